@@ -1,0 +1,423 @@
+#!/usr/bin/env python3
+"""Lane bench: bench transmitter -> board stripline -> pads -> the whole rx_lane in transistors.
+
+Run by signoff as the command bench `lane` (once a corner), or by `make lane CORNER=..`, which calls
+`signoff sim signoff/fujara_rx.toml lane --corner CORNER`. It reads $SIGNOFF_HEADER (models, corner,
+temperature, .param vdd) and $SIGNOFF_NETLIST (the listed cells), works in $SIGNOFF_DIR, and prints
+every figure as `name = number`. Three kinds of ngspice run, all on the corner's transistors:
+
+1. t_d: clkbuf + slicer, a +-10 mV input step moved across the sampled clock edge by bisection; t_d is
+   the bench clock edge (ckp at 50 %) to the slicer's effective sampling instant (clock-path delay
+   plus aperture; architecture, section Sampling instant).
+2. pulse: one isolated 1 UI pulse of the bench transmitter through channel, pads and rx_lane, with an
+   .ac of the same deck: pulse response at the slicer inputs (h0, eye centre by superposing the PRBS7
+   pattern on it) and the pad-to-slicer gain at 1 GHz (design review R8).
+3. lane: PRBS7 for about 190 UI; the slicer-input eye at the sampling instants, the nibbles read on
+   ckw rising, one alignment search against the transmitter's own sequence, errors, and the supply
+   energy of every block over the compared bits.
+
+The clocks are delayed by tphase = (eye centre - t_d) mod 1 ns (review R3), so the slicers sample at
+the eye centre; the eye is read at bench edge + t_d, and also at +-300 ps around it in 25 ps steps.
+A run that fails, aborts or ends short exits non-zero (review R6); a lane that never locks prints
+bits_compared = 0 and errors = bits_sent.
+"""
+import argparse
+import json
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+UI = 0.5e-9                    # 2 GBd
+TCK = 1.0e-9                   # half-rate clock period
+EDGE_TX = 60e-12 / 0.8         # 60 ps 10-90 % edges: a linear ramp of 75 ps
+EDGE_CK = 50e-12 / 0.8         # 50 ps clock edges (10-90 %)
+EMF_SIDE = 0.4                 # 1.6 Vppd EMF: +-0.4 V per side behind 50 ohm
+T0 = 1.0e-9                    # first transmitted bit starts here (50 % point); 0 V diff before
+
+# Fixed codes until the logic trains the lane (a later issue). Each was chosen at tt:
+# BOOST: CTLE boost code with the largest linear PRBS7 eye from the pulse response at tt
+#   (`benches/lane.py --sweep-boost` under `signoff sim ... lane --corner tt`; see docs/notes/lane-codes.md).
+BOOST = 7
+# DLEV: error-slicer threshold code, the mean "1" level at the slicer input at tt divided by
+#   6 mV (same sweep), so that the error slicer splits the ones about evenly.
+DLEV = 20
+# Offset trims at mid-code (16, about zero offset): the trim bench and offset calibration come later.
+TRIM_E = 16
+TRIM_O = 16
+
+SUPPLIES = ["fe", "ctle", "slc", "dmx", "clk", "bias"]
+
+
+def fail(msg):
+    print(f"lane: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def need_env(name):
+    v = os.environ.get(name)
+    if not v:
+        fail(f"${name} is not set (run through signoff sim/run)")
+    return v
+
+
+def prbs7(n, state=0x7F):
+    """PRBS7, x^7 + x^6 + 1, Fibonacci form; the transmitter's own sequence."""
+    out = []
+    for _ in range(n):
+        b = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | b) & 0x7F
+        out.append(b)
+    return np.array(out, dtype=int)
+
+
+def bits_code(value, nbits, vdd):
+    return [vdd if (value >> k) & 1 else 0.0 for k in range(nbits)]
+
+
+def write_spiceinit(d):
+    pdk = need_env("PDK_ROOT")
+    osdi = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for f in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        p = os.path.join(osdi, f)
+        if not os.path.exists(p):
+            fail(f"missing model library {p}")
+        lines.append(f"osdi {p}")
+    with open(os.path.join(d, ".spiceinit"), "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+
+
+def run_ngspice(d, name, deck):
+    path = os.path.join(d, name + ".sp")
+    with open(path, "w") as fh:
+        fh.write(deck)
+    log = os.path.join(d, name + ".log")
+    r = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=d,
+                       stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    text = open(log, errors="replace").read() if os.path.exists(log) else ""
+    bad = [m for m in ("aborted", "Error:", "error:", "Timestep too small", "singular matrix")
+           if m in text]
+    if r.returncode != 0 or bad:
+        fail(f"ngspice run {name} failed (exit {r.returncode}, {bad}); see {log}")
+    return text
+
+
+def read_wrdata(path, ncols):
+    """wrdata writes time,value pairs per vector; keep the first time column and the values."""
+    if not os.path.exists(path):
+        fail(f"no waveform file {path}")
+    try:
+        a = np.loadtxt(path)
+    except ValueError as e:
+        fail(f"unreadable waveform file {path}: {e}")
+    if a.ndim != 2 or a.shape[1] != 2 * ncols:
+        fail(f"waveform file {path} has {a.shape} columns, expected {2 * ncols}")
+    t = a[:, 0]
+    return t, a[:, 1::2]
+
+
+CHANNEL = os.path.join(ROOT, "channel", "stripline.spice")
+
+
+def header_lines():
+    header = need_env("SIGNOFF_HEADER")
+    netlist = need_env("SIGNOFF_NETLIST")
+    for p in (header, netlist):
+        if not os.path.exists(p):
+            fail(f"missing {p}")
+    return (f".include {header}\n.include {netlist}\n"
+            f".include {ROOT}/spice/rx_lane.spice\n.include {CHANNEL}\n")
+
+
+def clock_sources(vdd, tphase):
+    """ckp's 50 % rising crossings at tphase + k ns; ckn is its complement."""
+    td = (tphase - EDGE_CK / 2) % TCK
+    pw = TCK / 2 - EDGE_CK
+    return (f"vckp ckp 0 PULSE(0 {vdd} {td:.4e} {EDGE_CK:.4e} {EDGE_CK:.4e} {pw:.4e} {TCK:.4e})\n"
+            f"vckn ckn 0 PULSE({vdd} 0 {td:.4e} {EDGE_CK:.4e} {EDGE_CK:.4e} {pw:.4e} {TCK:.4e})\n")
+
+
+def tx_pwl(levels, t0):
+    """Differential EMF per side: level list (+1, -1, 0) from t0, 0 V before, linear 75 ps edges."""
+    pts = [(0.0, 0.0)]
+    prev = 0.0
+    for n, a in enumerate(levels):
+        tb = t0 + n * UI
+        if a != prev:
+            pts.append((tb - EDGE_TX / 2, prev * EMF_SIDE))
+            pts.append((tb + EDGE_TX / 2, a * EMF_SIDE))
+        prev = a
+    return pts
+
+
+def pwl_text(name, node, pts, sign, extra=""):
+    body = " ".join(f"{t:.5e} {sign * v:.5f}" for t, v in pts)
+    # one point pair per continuation line keeps ngspice's line reader happy
+    words = body.split()
+    lines = [" ".join(words[i:i + 8]) for i in range(0, len(words), 8)]
+    return f"{name} {node} txcm PWL(" + "\n+ ".join(lines) + f") {extra}\n"
+
+
+def lane_deck(vdd, tphase, levels, boost, tstop, outfile, ac=False):
+    """The whole lane: TX (2 x 50 ohm), 200 fF TX pads, 100 nF, stripline, 200 fF RX pads, rx_lane."""
+    pts = tx_pwl(levels, T0)
+    acp = "AC 0.5" if ac else ""
+    acn = "AC 0.5 180" if ac else ""
+    d = "* fujara-rx lane bench (generated by benches/lane.py)\n" + header_lines()
+    d += "vtxcm txcm 0 0.6\n"
+    d += pwl_text("vtxp", "txep", pts, +1, acp)
+    d += pwl_text("vtxn", "txen", pts, -1, acn)
+    d += ("rtxp txep txp 50\nrtxn txen txn 50\n"
+          "ctxpp txp 0 200f\nctxpn txn 0 200f\n"
+          "cacp txp chp 100n\ncacn txn chn 100n\n"
+          "xch chp chn padp padn 0 stripline\n"
+          "cpadp padp 0 200f\ncpadn padn 0 200f\n")
+    for s in SUPPLIES:
+        d += f"vdd_{s} vdd_{s} 0 {vdd}\n"
+    # the bench's reference current is drawn from the bias block's own supply, so it is counted
+    d += "iref vdd_bias iref 100u\n"
+    d += clock_sources(vdd, tphase)
+    b = bits_code(boost, 3, vdd)
+    te = bits_code(TRIM_E, 5, vdd)
+    to = bits_code(TRIM_O, 5, vdd)
+    dl = bits_code(DLEV, 6, vdd)
+    ctl = [("cal", 0.0)] + [(f"b{k}", b[k]) for k in range(3)] \
+        + [(f"te{k}", te[k]) for k in range(5)] + [(f"to{k}", to[k]) for k in range(5)] \
+        + [(f"l{k}", dl[k]) for k in range(6)]
+    for n, v in ctl:
+        d += f"v_{n} {n} 0 {v}\n"
+    outs = " ".join([f"de{k}" for k in range(4)] + [f"do{k}" for k in range(4)]
+                    + [f"ee{k}" for k in range(4)])
+    d += ("xlane padp padn ckp ckn iref cal b0 b1 b2 te0 te1 te2 te3 te4 to0 to1 to2 to3 to4 "
+          f"l0 l1 l2 l3 l4 l5 {outs} ckw "
+          + " ".join(f"vdd_{s}" for s in SUPPLIES) + " 0 rx_lane\n")
+    for k in ("de", "do", "ee"):
+        for i in range(4):
+            d += f"c{k}{i} {k}{i} 0 10f\n"
+    d += "cckw ckw 0 10f\n"
+    d += ".options method=gear\n.control\n"
+    if ac:
+        d += ("ac dec 20 10meg 5g\n"
+              "let gps = mag(v(xlane.slp) - v(xlane.sln)) / mag(v(padp) - v(padn))\n"
+              "meas ac g1g find gps at=1e9\n"
+              "let g1g_db = 20*log10(g1g)\n"
+              "echo \"acgain_db = $&g1g_db\"\n")
+    vecs = (["v(xlane.slp)", "v(xlane.sln)", "v(ckw)"] + [f"v({k}{i})" for k in ("de", "do", "ee")
+                                                          for i in range(4)]
+            + [f"i(vdd_{s})" for s in SUPPLIES])
+    d += f"tran 5p {tstop:.4e} 0 10p\n"
+    d += f"wrdata {outfile} " + " ".join(vecs) + "\n"
+    d += "quit\n.endc\n.end\n"
+    return d, vecs
+
+
+def measure_td(d, vdd):
+    """Bench clock edge (ckp 50 %) to the slicer's effective sampling instant, by bisection."""
+    cm = 0.85 * vdd / 1.2
+    tedge = 3e-9                   # the judged edge; earlier edges settle the latch
+
+    def decides_one(ts):
+        deck = "* t_d: clkbuf + slicer, input step across the clock edge\n" + header_lines()
+        deck += f"vdd vdd 0 {vdd}\n" + clock_sources(vdd, 0.0)
+        deck += ("xckb ckp ckn ck0 ck180 ck0d ck180d vdd 0 clkbuf\n"
+                 "cw0 ck0 0 24f\ncw1 ck180 0 32f\ncw2 ck0d 0 30f\ncw3 ck180d 0 30f\n")
+        te = bits_code(TRIM_E, 5, vdd)
+        for k in range(5):
+            deck += f"vt{k} t{k} 0 {te[k]}\n"
+        # +10 mV before ts, -10 mV after: a 1 means the slicer sampled before ts
+        deck += (f"vip inp 0 PWL(0 {cm + 0.005} {ts:.5e} {cm + 0.005} {ts + 10e-12:.5e} {cm - 0.005})\n"
+                 f"vin inn 0 PWL(0 {cm - 0.005} {ts:.5e} {cm - 0.005} {ts + 10e-12:.5e} {cm + 0.005})\n"
+                 "xsl inp inn ck0 t0 t1 t2 t3 t4 q qb vdd 0 slicer\n"
+                 "xsl2 inp inn ck0 t0 t1 t2 t3 t4 q2 qb2 vdd 0 slicer\n"
+                 "xsl3 inp inn ck180 t0 t1 t2 t3 t4 q3 qb3 vdd 0 slicer\n"
+                 ".control\n"
+                 f"tran 2p {tedge + 0.9e-9:.4e}\n"
+                 f"meas tran qv find v(q) at={tedge + 0.85e-9:.4e}\n"
+                 "echo \"qv = $&qv\"\nquit\n.endc\n.end\n")
+        log = run_ngspice(d, "td", deck)
+        for line in log.splitlines():
+            if line.startswith("qv = "):
+                return float(line.split("=")[1]) > vdd / 2
+        fail("t_d run printed no decision")
+
+    lo, hi = tedge - 0.1e-9, tedge + 0.6e-9
+    if decides_one(lo) or not decides_one(hi):
+        fail("t_d search: the slicer did not follow the input step on either side")
+    for _ in range(10):                     # 700 ps / 2^10: under 1 ps
+        mid = (lo + hi) / 2
+        if decides_one(mid):                # sampled before the step at mid
+            hi = mid
+        else:
+            lo = mid
+    return (lo + hi) / 2 - tedge
+
+
+def linear_eye(t, p, phase, ncur=24, pre=2):
+    """PRBS7 eye height from the pulse response p(t) sampled at phase + k UI (superposition)."""
+    c = np.interp(phase + np.arange(-pre, ncur) * UI, t, p)
+    a = 2 * prbs7(127) - 1
+    y = np.array([sum(c[k + pre] * a[(n - k) % 127] for k in range(-pre, ncur)) for n in range(127)])
+    return y[a > 0].min() - y[a < 0].max(), y[a > 0].mean(), c[pre]
+
+
+def pulse_run(d, vdd, boost):
+    levels = [1]                             # one +1 bit on a 0 V differential baseline
+    tstop = T0 + 28e-9                       # channel delay ~10 ns plus 24 UI of tail
+    deck, vecs = lane_deck(vdd, 0.0, levels + [0] * 40, boost, tstop, "pulse.dat", ac=True)
+    log = run_ngspice(d, f"pulse_b{boost}", deck)
+    g = [float(l.split("=")[1]) for l in log.splitlines() if l.startswith("acgain_db = ")]
+    if not g:
+        fail("pulse run printed no 1 GHz gain")
+    t, v = read_wrdata(os.path.join(d, "pulse.dat"), len(vecs))
+    if t[-1] < tstop * 0.999:
+        fail(f"pulse run ended at {t[-1]:.3e} s, before {tstop:.3e} s")
+    p = v[:, 0] - v[:, 1]
+    base = np.interp(T0 - 0.2e-9, t, p)      # offset before the pulse
+    p = p - base
+    ipk = int(np.argmax(p))
+    best = None
+    for ph in np.arange(t[ipk] - 0.25e-9, t[ipk] + 0.25e-9, 5e-12):
+        e, m1, h0 = linear_eye(t, p, ph)
+        if best is None or e > best[0]:
+            best = (e, ph, m1, h0)
+    eye, ph, m1, h0 = best
+    return dict(gain_db=g[0], t_lat=ph - T0, eye=eye, mean_one=m1, h0=h0)
+
+
+def analyse(d, meta):
+    """Judge the PRBS7 lane run from its waveform file; exits non-zero on a short or bad run."""
+    vdd, tstop, tphase, td, tlat = (meta[k] for k in ("vdd", "tstop", "tphase", "td", "t_lat"))
+    nsent = meta["bits_sent"]
+    t, v = read_wrdata(os.path.join(d, "lane.dat"), meta["nvec"])
+    if t[-1] < tstop * 0.999:
+        fail(f"lane run ended at {t[-1]:.4e} s, before its stop time {tstop:.4e} s")
+    vd = v[:, 0] - v[:, 1]
+    ckw = v[:, 2]
+    nib = v[:, 3:15] > vdd / 2
+    cur = -v[:, 15:21]                        # supply currents drawn (ngspice: into + terminal)
+    tx = prbs7(meta["ntx"])
+
+    # --- compared window: from 10 UI after the first bit reaches the slicers to the end ---
+    t_cmp = T0 + tlat + 10 * UI
+    # --- eye at the slicers' sampling instants: E at tphase + td + k ns, O half a period later ---
+    inst = []
+    k0 = int(np.ceil((t_cmp - tphase - td) / TCK))
+    for k in range(k0, int((tstop - tphase - td) / TCK)):
+        for half in (0.0, 0.5):
+            inst.append(tphase + td + (k + half) * TCK)
+    inst = np.array(inst)
+
+    nbit = np.rint((inst - T0 - tlat) / UI).astype(int)    # the transmitted bit each instant judges
+    keep = (nbit >= 0) & (nbit < len(tx)) & (inst + 0.3e-9 < t[-1])
+    inst, nbit = inst[keep], nbit[keep]
+    bit = tx[nbit]
+
+    def eye_at(shift):
+        y = np.interp(inst + shift, t, vd)
+        return (y[bit == 1].min() - y[bit == 0].max()) * 1e3
+
+    eye = eye_at(0.0)
+    offs = np.arange(-300, 301, 25)
+    scan = [eye_at(o * 1e-12) for o in offs]
+    peak = offs[int(np.argmax(scan))]
+
+    # --- nibbles read on ckw rising, after the compared window opens ---
+    up = np.where((ckw[:-1] < vdd / 2) & (ckw[1:] >= vdd / 2))[0]
+    tw = t[up] + (vdd / 2 - ckw[up]) / (ckw[up + 1] - ckw[up]) * (t[up + 1] - t[up])
+    rx, er = [], []
+    for ti in tw:
+        if ti < t_cmp + 4 * TCK:            # the word register holds bits sampled up to 4 ns before
+            continue
+        i = int(np.searchsorted(t, ti))
+        w = nib[min(i, len(t) - 1)]
+        for j in range(4):
+            rx += [int(w[j]), int(w[4 + j])]     # e_j then o_j (even bit first)
+            er.append(int(w[8 + j]))
+    rx = np.array(rx, dtype=int)
+
+    # --- one alignment search against the transmitter's own sequence ---
+    locked = len(rx) >= 127 and rx[:127].sum() >= 64
+    if locked:
+        idx = np.arange(len(rx))
+        errs = [int(np.sum(rx != tx[(s + idx) % 127])) for s in range(127)]
+        shift = int(np.argmin(errs))
+        nerr, ncmp = errs[shift], len(rx)
+    else:
+        nerr, ncmp, shift = nsent, 0, -1
+
+    # --- energy over the compared window ---
+    m = t >= t_cmp
+    tt_ = t[m]
+    pw = {s: vdd * np.trapezoid(cur[m, i], tt_) / (tt_[-1] - tt_[0]) for i, s in enumerate(SUPPLIES)}
+    ptot = sum(pw.values())
+
+    fig = dict(bits_sent=nsent, bits_compared=ncmp, errors=nerr, eye_height_mv=eye,
+               peak_offset_ps=abs(int(peak)), eye_peak_at_ps=int(peak),
+               energy_pj=ptot / 2e9 * 1e12, power_mw=ptot * 1e3,
+               err_slicer_ones_pct=100.0 * np.mean(er) if er else 0.0)
+    for s in pw:
+        fig[f"p_{s}_mw"] = pw[s] * 1e3
+    with open(os.path.join(d, "eye_scan.json"), "w") as fh:
+        json.dump(dict(offsets_ps=offs.tolist(), eye_mv=scan, align=shift), fh)
+    return fig
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--analyse", metavar="DIR", help="judge an earlier run's waveform in DIR only")
+    ap.add_argument("--sweep-boost", action="store_true",
+                    help="pulse response and linear eye at every CTLE code (chooses BOOST)")
+    ap.add_argument("--bits", type=int, default=210, help="bits the transmitter sends")
+    ap.add_argument("--channel", default=CHANNEL, help="board channel netlist (subcircuit stripline)")
+    args = ap.parse_args()
+    globals()["CHANNEL"] = os.path.abspath(args.channel)
+
+    if args.analyse:
+        meta = json.load(open(os.path.join(args.analyse, "lane.json")))
+        for k, v in analyse(args.analyse, meta).items():
+            print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+        return
+
+    d = need_env("SIGNOFF_DIR")
+    vdd = float(need_env("SIGNOFF_VDD"))
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    open(need_env("SIGNOFF_NETLIST")).read()
+    write_spiceinit(d)
+    print(f"# lane at corner {corner}, vdd {vdd} V, boost {BOOST}, dlev {DLEV}, trims {TRIM_E}/{TRIM_O}")
+
+    if args.sweep_boost:
+        for b in range(8):
+            r = pulse_run(d, vdd, b)
+            print(f"# boost {b}: linear eye {r['eye'] * 1e3:.1f} mV, h0 {r['h0'] * 1e3:.1f} mV, "
+                  f"mean one {r['mean_one'] * 1e3:.1f} mV, gain@1GHz {r['gain_db']:.2f} dB")
+            print(f"sweep_eye_b{b}_mv = {r['eye'] * 1e3:.2f}")
+        return
+
+    td = measure_td(d, vdd)
+    pr = pulse_run(d, vdd, BOOST)
+    tphase = (T0 + pr["t_lat"] - td) % TCK
+    print(f"td_ps = {td * 1e12:.1f}")
+    print(f"tphase_ps = {tphase * 1e12:.1f}")
+    print(f"latency_ps = {pr['t_lat'] * 1e12:.1f}")
+    print(f"gain_1ghz_db = {pr['gain_db']:.2f}")
+    print(f"h0_mv = {pr['h0'] * 1e3:.1f}")
+    print(f"linear_eye_mv = {pr['eye'] * 1e3:.1f}")
+
+    ntx = args.bits
+    tstop = T0 + ntx * UI
+    levels = [2 * b - 1 for b in prbs7(ntx)]
+    deck, vecs = lane_deck(vdd, tphase, levels, BOOST, tstop, "lane.dat")
+    meta = dict(vdd=vdd, tstop=tstop, tphase=tphase, td=td, t_lat=pr["t_lat"], bits_sent=ntx,
+                ntx=ntx, nvec=len(vecs), corner=corner)
+    with open(os.path.join(d, "lane.json"), "w") as fh:
+        json.dump(meta, fh)
+    run_ngspice(d, "lane", deck)
+    for k, v in analyse(d, meta).items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+
+
+if __name__ == "__main__":
+    main()
