@@ -1,0 +1,162 @@
+* rx_fe: fujara-rx front end, one lane, fully differential
+*
+*  pad -> RS (rppd) -> x (~0.3 V) -> M1 common gate -> RD -> d1
+*     booster MB senses x through C1 and drives M1's gate through C2 (the level shift:
+*     AC coupling, M1's gate biased from the M1 replica through R2, corners < 1 MHz)
+*  d1 -> C3 -> gain stage: two source-degenerated common-source halves M3 + RT || CT, loads RL
+*  d3 -> C4 -> PMOS source follower MS (gate biased at vss through R4), current from MP3 -> out
+*
+* Ports: padp padn outp outn ib vdd vss.  ib: 50 uA sourced into the pin by the bias block.
+* outp follows padp (non-inverting).  Output common mode free: ~0.5 V (ff) .. 0.61 V (ss_cold).
+* Gain pad to output 0.05 .. 0.87 dB (held by RL/RT and RD/RS ratios), supply 14.5 .. 15.9 mA.
+*
+* Sizing: sizing/tables (summary.md and {nmos,pmos}_{corner}.csv). Headroom ledger beside each
+* transistor: "ss_cold vds - vdss = margin; ff ..." from the PSP operating point (benches/fe_ac.sp).
+* rppd: 260 ohm/sq (tt), +-10 % at wcs/bcs, plus 35 ohm.um / w contact a side (resistors_mod.lib).
+* cap_cmim: 1.5 fF/um2 (+-10 %).  Wire load 0.2 fF/um on every net estimated over 20 um.
+*
+* The paper's active-inductor load (an NMOS with a gate resistor) is not used: see
+* docs/notes/rx_fe-active-inductor.md.  The bandwidth is extended by the RC source
+* degeneration of the gain stage (CT) instead.
+.subckt rx_fe padp padn outp outn ib vdd vss
+
+*==== bias ========================================================================================
+* MN0: the ib diode. 50 uA in 2 um at L 0.2: 25 uA/um, gm/ID ~8.5 at tt
+*      (nmos_tt.csv L 0.2: gm/ID 8 at 31.8 uA/um). RD0 (5.5 k) drops 0.28 V so MN0 sits at
+*      vds ~ x, like the input sinks MCS it sets (a plain diode at vds = VGS = 0.65 V gave MCS
+*      only 5.6 mA at ss_cold: docs/notes/rx_fe-mirror.md).
+*      ledger ss_cold 0.361 - 0.183 = 178 mV; ff 0.305 - 0.187 = 118 mV
+XRD0 ib nd0 vss rppd w=0.5u l=10.4u
+XMN0 nd0 ib vss vss sg13_lv_nmos w=2u l=0.2u ng=1
+* MN1: 50 uA copy into the PMOS diode MP0.  ledger ss_cold 0.500 - 0.183 = 318 mV; ff 515 mV
+XMN1 nbp ib vss vss sg13_lv_nmos w=2u l=0.2u ng=1
+* MP0: PMOS diode, 50 uA in 10 um at L 0.35: 5 uA/um, gm/ID ~9
+*      (pmos_tt.csv L 0.35: gm/ID 8 at 6.46 uA/um).  ledger ss_cold 0.640 - 0.182 = 458 mV; ff 367 mV
+XMP0 nbp nbp vdd vdd sg13_lv_pmos w=10u l=0.35u ng=4
+* MP2: ~35 uA (0.62 x MP0) into the gain-stage replica M3R.
+*      ledger ss_cold 0.341 - 0.182 = 159 mV; ff 0.550 - 0.191 = 359 mV
+XMP2 ng3 nbp vdd vdd sg13_lv_pmos w=6.2u l=0.35u ng=3
+* M3R + RTR: 1/22 replica of a gain-stage half (M3 + RT): ng3 = VGS(M3) + 35 uA x 4.4 k, so each
+*      half runs 22 x 35 uA = 0.68 (ss_cold) .. 0.84 mA (ff) with its source at ~0.15 V.
+*      ledger (diode) ss_cold 0.652 - 0.143 = 509 mV; ff 403 mV
+XM3R ng3 ng3 nt3r vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+XRTR nt3r vss vss rppd w=0.5u l=8.2u
+* Input-node replica.  MP1 sources ~60 uA into RX (4.8 k): nxr = 0.30 V at every corner
+* (55 uA x 5.2 k at ss_cold, 64 uA x 4.3 k at ff: the PMOS copy rises where rppd falls).
+* M1R, a diode fed from vdd through RTOP (3 .. 7 uA), lifts nrg to nxr + VGS(M1): through R2
+* the M1 gates put x at nxr (x = 0.287 V ss_cold, 0.327 tt, 0.313 ss, 0.339 ff).
+* (A PMOS feeding the diode M1R from the top cannot work: at ss x >= 0.29 V for MCS (vdss
+*  0.24 V at 105 C) and x + VGS(M1) = 0.92 V leaves it 0.22 V against its own vdss of 0.19 V:
+*  docs/notes/rx_fe-replica.md.)
+* MP1 ledger ss_cold 0.845 - 0.182 = 662 mV; ff 0.962 - 0.191 = 771 mV
+* M1R ledger (diode) ss_cold 0.676 - 0.135 = 541 mV; ff 0.624 - 0.184 = 440 mV
+XMP1 nxr nbp vdd vdd sg13_lv_pmos w=10u l=0.35u ng=4
+XRTOP vdd nrg vss rppd w=0.5u l=104u
+XM1R nrg nrg nxr vss sg13_lv_nmos w=0.35u l=0.13u ng=1
+XRX nxr vss vss rppd w=0.5u l=8.9u
+* wire: nrg to both M1 gate resistors ~150 um; ng3 to both gain-stage gate resistors ~150 um;
+*       ib (gate line of MCS, MB bias) to every sink ~150 um
+CWnrg nrg vss 30f
+CWng3 ng3 vss 30f
+CWib ib vss 30f
+
+*==== positive half (padp -> outp) ==============================================================
+* RS: 44 ohm (w 10, l 1.42: 37 + 7 ohm contacts); with Zin(RGC) ~4-7 ohm at 10 MHz the
+*     termination is 2 x (RS + Zin) = 91 (ff, bcs) .. 109 ohm (ss, wcs).  Carries +-5 mA.
+XRSP padp xp vss rppd w=10u l=1.42u
+* MCSP: input bias sink, 127:1 copy of MN0: 6.05 (ss_cold) .. 6.49 mA (ff); 25 uA/um at L 0.2,
+*       gm/ID ~8 (nmos_tt.csv L 0.2: gm/ID 8 at 31.8 uA/um, VDSAT 0.22 V). M1 keeps
+*       6.05 - 5 = 1.05 mA at +5 mA forced in (bench: 1.42 mA, x rises and MCS with it).
+*       ledger ss_cold 0.287 - 0.183 = 104 mV; ff 0.339 - 0.187 = 151 mV (ss 0.313 - 0.240 = 73 mV)
+XMCSP xp ib vss vss sg13_lv_nmos w=254u l=0.2u ng=127
+* M1P: common-gate input, 6.05 mA in 400 um: 15 uA/um, gm/ID ~12 (nmos_ss_cold.csv L 0.13:
+*      gm/ID 12 at 15.5 uA/um, VGS 0.67 V); gm 73 mS, 1/gm 14 ohm; low density keeps
+*      nrg = x + VGS(M1) below vdd. Carries 1 .. 11.5 mA at +-5 mA in.
+*      ledger ss_cold 0.558 - 0.153 = 405 mV; ff 0.657 - 0.161 = 496 mV
+XM1P d1p g1p xp vss sg13_lv_nmos w=400u l=0.13u ng=160
+* RDP: 45 ohm load: pad -> d1 gain 45/49 (-0.7 dB); d1 = vdd - 0.30 V; at -5 mA (11 mA in M1)
+*      d1 falls to 0.57 V at ss_cold, M1 still 0.28 V above x.
+XRDP vdd d1p vss rppd w=20u l=3.19u
+* Booster: C1 (1 pF) from x to MB's gate, biased from ib through R1 (220 k): corner 0.72 MHz
+*      (0.89 MHz at bcs). MBP: 5:1 copy of MN0, 0.21 (ss_cold) .. 0.23 mA (ff), gm/ID ~9,
+*      gm 1.9 mS; RB 2.05 k: gain gm.RB ~ 4, Zin(10 MHz) = 1/(gm1 (1 + A)) ~ 3 ohm.
+*      MB ledger ss_cold 0.689 - 0.182 = 507 mV; ff 0.848 - 0.187 = 661 mV
+XC1P xp bgp cap_cmim w=25.8u l=25.8u
+XR1P ib bgp vss rppd w=0.5u l=423u
+XMBP bdp bgp vss vss sg13_lv_nmos w=7.2u l=0.2u ng=4
+XRBP vdd bdp vss rppd w=1u l=7.6u
+* C2 (3 pF) carries the booster output to M1's gate, biased at nrg through R2 (80 k): corner
+*      with the 4.5 pF gate node 0.44 MHz. CG (1 pF) holds M1's gate above the booster's band
+*      (RB x ~1.5 pF, ~50 MHz): there Zin settles at 1/gm1 ~14 ohm instead of rising to ~3/gm1
+*      as the gate follows x (docs/notes/rx_fe-booster-band.md).
+XC2P bdp g1p cap_cmim w=44.7u l=44.7u
+XR2P nrg g1p vss rppd w=0.5u l=154u
+XCGP g1p vss cap_cmim w=25.8u l=25.8u
+* Gain stage half. C3 (2 pF) from d1, gate biased at ng3 through R3 (250 k): corner 0.32 MHz.
+*      M3P: 22:1 copy of M3R, 0.68 .. 0.84 mA in 55 um: ~14 uA/um, gm/ID ~12 (nmos_tt.csv L 0.13:
+*      gm/ID 12 at 11.7 uA/um); gm 8.9 (ss_cold) .. 9.9 mS (ff).
+*      RT (200 ohm) to vss: source at 0.15 V with no VDSAT floor, degeneration gm.RT ~1.8
+*      (docs/notes/rx_fe-gain-stage.md); CT (0.25 pF) across RT: zero at 3.2 GHz, the stage
+*      gains up to 1 + gm.RT at high frequency and flattens the response to 1.8 .. 2.2 GHz.
+*      RL 496 ohm: gain RL/(RT + 1/gm) ~1.6; d3 = vdd - 0.37 V, swing +-0.25 V at +-5 mA in.
+*      M3 ledger ss_cold 0.627 - 0.143 = 484 mV; ff 0.730 - 0.156 = 574 mV
+XC3P d1p g3p cap_cmim w=36.5u l=36.5u
+XR3P ng3 g3p vss rppd w=0.5u l=480u
+XM3P d3p g3p s3p vss sg13_lv_nmos w=55u l=0.13u ng=22
+XRT3P s3p vss vss rppd w=2u l=1.27u
+XCTP s3p vss cap_cmim w=13u l=13u
+XRLP vdd d3p vss rppd w=2u l=3.55u
+* Output follower. C4 (2 pF) from d3 to MS's gate, biased at vss through R4 (250 k): corner
+*      0.32 MHz; the gate swings about 0 V (-0.27 .. +0.27 V), out = gate + VSG ~0.5 .. 0.61 V, so
+*      MP3 keeps >= 0.25 V across the swing at ss_cold (an NMOS follower fed from d3 would need
+*      its gate >= 0.8 V: docs/notes/rx_fe-gain-stage.md). Bulk tied to source (own n-well).
+*      MS: 0.22 (ss_cold) .. 0.26 mA (ff) in 45 um at L 0.13: ~5 uA/um, gm/ID ~14
+*      (pmos_tt.csv L 0.13: gm/ID 12 at 6.57 uA/um); gm 3.3 .. 3.6 mS into ~150 fF.
+*      MS ledger ss_cold 0.613 - 0.139 = 475 mV; ff 0.498 - 0.155 = 344 mV
+*      MP3 (4.2:1 copy of MP0) ledger ss_cold 0.527 - 0.182 = 345 mV; ff 0.762 - 0.191 = 571 mV
+*      The p half drives outn: pad -> d1 is non-inverting (current in lowers M1's current), the
+*      CS stage inverts and the follower follows, so crossing the outputs makes outp follow padp.
+XC4P d3p g4p cap_cmim w=36.5u l=36.5u
+XR4P g4p vss vss rppd w=0.5u l=480u
+XMSP vss g4p outn outn sg13_lv_pmos w=45u l=0.13u ng=18
+XMP3P outn nbp vdd vdd sg13_lv_pmos w=42u l=0.35u ng=17
+* wire (0.2 fF/um): pad to RS 40 um; x across MCS and M1 60 um; d1 60 um; g1 (C2, CG, M1)
+*      60 um; booster drain 30 um; d3 30 um; output to the pin 30 um
+CWpadp padp vss 8f
+CWxp xp vss 12f
+CWd1p d1p vss 12f
+CWg1p g1p vss 12f
+CWbdp bdp vss 6f
+CWd3p d3p vss 6f
+CWoutn outn vss 6f
+
+*==== negative half (padn -> outn), the same ======================================================
+XRSN padn xn vss rppd w=10u l=1.42u
+XMCSN xn ib vss vss sg13_lv_nmos w=254u l=0.2u ng=127
+XM1N d1n g1n xn vss sg13_lv_nmos w=400u l=0.13u ng=160
+XRDN vdd d1n vss rppd w=20u l=3.19u
+XC1N xn bgn cap_cmim w=25.8u l=25.8u
+XR1N ib bgn vss rppd w=0.5u l=423u
+XMBN bdn bgn vss vss sg13_lv_nmos w=7.2u l=0.2u ng=4
+XRBN vdd bdn vss rppd w=1u l=7.6u
+XC2N bdn g1n cap_cmim w=44.7u l=44.7u
+XR2N nrg g1n vss rppd w=0.5u l=154u
+XCGN g1n vss cap_cmim w=25.8u l=25.8u
+XC3N d1n g3n cap_cmim w=36.5u l=36.5u
+XR3N ng3 g3n vss rppd w=0.5u l=480u
+XM3N d3n g3n s3n vss sg13_lv_nmos w=55u l=0.13u ng=22
+XRT3N s3n vss vss rppd w=2u l=1.27u
+XCTN s3n vss cap_cmim w=13u l=13u
+XRLN vdd d3n vss rppd w=2u l=3.55u
+XC4N d3n g4n cap_cmim w=36.5u l=36.5u
+XR4N g4n vss vss rppd w=0.5u l=480u
+XMSN vss g4n outp outp sg13_lv_pmos w=45u l=0.13u ng=18
+XMP3N outp nbp vdd vdd sg13_lv_pmos w=42u l=0.35u ng=17
+CWpadn padn vss 8f
+CWxn xn vss 12f
+CWd1n d1n vss 12f
+CWg1n g1n vss 12f
+CWbdn bdn vss 6f
+CWd3n d3n vss 6f
+CWoutp outp vss 6f
+.ends rx_fe
