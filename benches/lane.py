@@ -40,10 +40,10 @@ T0 = 1.0e-9                    # first transmitted bit starts here (50 % point);
 # Fixed codes until the logic trains the lane (a later issue). Each was chosen at tt:
 # BOOST: CTLE boost code with the largest linear PRBS7 eye from the pulse response at tt
 #   (`benches/lane.py --sweep-boost` under `signoff sim ... lane --corner tt`; see docs/notes/lane-codes.md).
-BOOST = 7
+BOOST = 5
 # DLEV: error-slicer threshold code, the mean "1" level at the slicer input at tt divided by
 #   6 mV (same sweep), so that the error slicer splits the ones about evenly.
-DLEV = 20
+DLEV = 21
 # Offset trims at mid-code (16, about zero offset): the trim bench and offset calibration come later.
 TRIM_E = 16
 TRIM_O = 16
@@ -205,6 +205,9 @@ def lane_deck(vdd, tphase, levels, boost, tstop, outfile, ac=False):
               "meas ac g1g find gps at=1e9\n"
               "let g1g_db = 20*log10(g1g)\n"
               "echo \"acgain_db = $&g1g_db\"\n")
+    if ac:                                   # an .ac deck runs alone: a tran after it in the same
+        d += "quit\n.endc\n.end\n"           # session started from a disturbed state
+        return d, []
     vecs = (["v(xlane.slp)", "v(xlane.sln)", "v(ckw)"] + [f"v({k}{i})" for k in ("de", "do", "ee")
                                                           for i in range(4)]
             + [f"i(vdd_{s})" for s in SUPPLIES])
@@ -266,11 +269,13 @@ def linear_eye(t, p, phase, ncur=24, pre=2):
 def pulse_run(d, vdd, boost):
     levels = [1]                             # one +1 bit on a 0 V differential baseline
     tstop = T0 + 28e-9                       # channel delay ~10 ns plus 24 UI of tail
-    deck, vecs = lane_deck(vdd, 0.0, levels + [0] * 40, boost, tstop, "pulse.dat", ac=True)
-    log = run_ngspice(d, f"pulse_b{boost}", deck)
+    deck, _ = lane_deck(vdd, 0.0, levels + [0] * 40, boost, tstop, "", ac=True)
+    log = run_ngspice(d, f"ac_b{boost}", deck)
     g = [float(l.split("=")[1]) for l in log.splitlines() if l.startswith("acgain_db = ")]
     if not g:
-        fail("pulse run printed no 1 GHz gain")
+        fail("ac run printed no 1 GHz gain")
+    deck, vecs = lane_deck(vdd, 0.0, levels + [0] * 40, boost, tstop, "pulse.dat")
+    run_ngspice(d, f"pulse_b{boost}", deck)
     t, v = read_wrdata(os.path.join(d, "pulse.dat"), len(vecs))
     if t[-1] < tstop * 0.999:
         fail(f"pulse run ended at {t[-1]:.3e} s, before {tstop:.3e} s")
