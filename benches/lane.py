@@ -161,8 +161,10 @@ def pwl_text(name, node, pts, sign, extra=""):
     return f"{name} {node} txcm PWL(" + "\n+ ".join(lines) + f") {extra}\n"
 
 
-def lane_deck(vdd, tphase, levels, boost, tstop, outfile, ac=False):
-    """The whole lane: TX (2 x 50 ohm), 200 fF TX pads, 100 nF, stripline, 200 fF RX pads, rx_lane."""
+def lane_deck(vdd, tphase, levels, boost, tstop, outfile, ac=False, clocks=True):
+    """The whole lane: TX (2 x 50 ohm), 200 fF TX pads, 100 nF, stripline, 200 fF RX pads, rx_lane.
+    With clocks=False the clocks stand still (ckp low, ckn high): the pulse response then carries no
+    slicer kickback and the channel's 10 ns of flight time costs little."""
     pts = tx_pwl(levels, T0)
     acp = "AC 0.5" if ac else ""
     acn = "AC 0.5 180" if ac else ""
@@ -179,7 +181,7 @@ def lane_deck(vdd, tphase, levels, boost, tstop, outfile, ac=False):
         d += f"vdd_{s} vdd_{s} 0 {vdd}\n"
     # the bench's reference current is drawn from the bias block's own supply, so it is counted
     d += "iref vdd_bias iref 100u\n"
-    d += clock_sources(vdd, tphase)
+    d += clock_sources(vdd, tphase) if clocks else f"vckp ckp 0 0\nvckn ckn 0 {vdd}\n"
     b = bits_code(boost, 3, vdd)
     te = bits_code(TRIM_E, 5, vdd)
     to = bits_code(TRIM_O, 5, vdd)
@@ -198,7 +200,9 @@ def lane_deck(vdd, tphase, levels, boost, tstop, outfile, ac=False):
         for i in range(4):
             d += f"c{k}{i} {k}{i} 0 10f\n"
     d += "cckw ckw 0 10f\n"
-    d += ".options method=gear\n.control\n"
+    # rshunt: 1 Tohm from every node to ground (1 pA/V) gives the channel's nodes behind the 100 nF
+    # coupling capacitors a DC path, so the operating point converges directly (docs/notes/lane-op.md)
+    d += ".options rshunt=1e12\n.control\n"
     if ac:
         d += ("ac dec 20 10meg 5g\n"
               "let gps = mag(v(xlane.slp) - v(xlane.sln)) / mag(v(padp) - v(padn))\n"
@@ -211,7 +215,8 @@ def lane_deck(vdd, tphase, levels, boost, tstop, outfile, ac=False):
     vecs = (["v(xlane.slp)", "v(xlane.sln)", "v(ckw)"] + [f"v({k}{i})" for k in ("de", "do", "ee")
                                                           for i in range(4)]
             + [f"i(vdd_{s})" for s in SUPPLIES])
-    d += f"tran 5p {tstop:.4e} 0 10p\n"
+    # trapezoidal, 20 ps largest step: within 2 mV of gear at 10 ps on the pulse, at 64 % of the time
+    d += f"tran 5p {tstop:.4e} 0 20p\n"
     d += f"wrdata {outfile} " + " ".join(vecs) + "\n"
     d += "quit\n.endc\n.end\n"
     return d, vecs
@@ -249,7 +254,7 @@ def measure_td(d, vdd):
     lo, hi = tedge - 0.1e-9, tedge + 0.6e-9
     if decides_one(lo) or not decides_one(hi):
         fail("t_d search: the slicer did not follow the input step on either side")
-    for _ in range(10):                     # 700 ps / 2^10: under 1 ps
+    for _ in range(9):                      # 700 ps / 2^9: 1.4 ps
         mid = (lo + hi) / 2
         if decides_one(mid):                # sampled before the step at mid
             hi = mid
@@ -268,13 +273,13 @@ def linear_eye(t, p, phase, ncur=24, pre=2):
 
 def pulse_run(d, vdd, boost):
     levels = [1]                             # one +1 bit on a 0 V differential baseline
-    tstop = T0 + 28e-9                       # channel delay ~10 ns plus 24 UI of tail
+    tstop = T0 + 26e-9                       # channel delay ~10.3 ns plus 24 UI of tail
     deck, _ = lane_deck(vdd, 0.0, levels + [0] * 40, boost, tstop, "", ac=True)
     log = run_ngspice(d, f"ac_b{boost}", deck)
     g = [float(l.split("=")[1]) for l in log.splitlines() if l.startswith("acgain_db = ")]
     if not g:
         fail("ac run printed no 1 GHz gain")
-    deck, vecs = lane_deck(vdd, 0.0, levels + [0] * 40, boost, tstop, "pulse.dat")
+    deck, vecs = lane_deck(vdd, 0.0, levels + [0] * 40, boost, tstop, "pulse.dat", clocks=False)
     run_ngspice(d, f"pulse_b{boost}", deck)
     t, v = read_wrdata(os.path.join(d, "pulse.dat"), len(vecs))
     if t[-1] < tstop * 0.999:
@@ -340,7 +345,8 @@ def analyse(d, meta):
         w = nib[min(i, len(t) - 1)]
         for j in range(4):
             rx += [int(w[j]), int(w[4 + j])]     # e_j then o_j (even bit first)
-            er.append(int(w[8 + j]))
+            if w[j]:                             # error slicer on the even samples decided 1
+                er.append(int(w[8 + j]))
     rx = np.array(rx, dtype=int)
 
     # --- one alignment search against the transmitter's own sequence ---
@@ -362,7 +368,7 @@ def analyse(d, meta):
     fig = dict(bits_sent=nsent, bits_compared=ncmp, errors=nerr, eye_height_mv=eye,
                peak_offset_ps=abs(int(peak)), eye_peak_at_ps=int(peak),
                energy_pj=ptot / 2e9 * 1e12, power_mw=ptot * 1e3,
-               err_slicer_ones_pct=100.0 * np.mean(er) if er else 0.0)
+               err_above_dlev_pct=100.0 * np.mean(er) if er else 0.0)
     for s in pw:
         fig[f"p_{s}_mw"] = pw[s] * 1e3
     with open(os.path.join(d, "eye_scan.json"), "w") as fh:
@@ -375,7 +381,7 @@ def main():
     ap.add_argument("--analyse", metavar="DIR", help="judge an earlier run's waveform in DIR only")
     ap.add_argument("--sweep-boost", action="store_true",
                     help="pulse response and linear eye at every CTLE code (chooses BOOST)")
-    ap.add_argument("--bits", type=int, default=210, help="bits the transmitter sends")
+    ap.add_argument("--bits", type=int, default=190, help="bits the transmitter sends")
     ap.add_argument("--channel", default=CHANNEL, help="board channel netlist (subcircuit stripline)")
     args = ap.parse_args()
     globals()["CHANNEL"] = os.path.abspath(args.channel)

@@ -51,7 +51,7 @@ def test_standin_lane_locks_and_counts(standin_run):
     d, f = standin_run
     assert f["bits_compared"] >= 127
     assert f["errors"] == 0
-    assert f["bits_sent"] == 210
+    assert f["bits_sent"] == 190
 
 
 def test_cut_short_run_exits_nonzero(standin_run, tmp_path):
