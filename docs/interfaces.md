@@ -33,7 +33,9 @@ fixes the conventions between them that `spice/rx_lane.spice` relies on. Each bl
 ## Clocks and the demultiplexer
 - The bench drives `clkbuf.ckp/ckn`: ideal complementary 1 GHz, 0 to vdd, 50 ps edges, both delayed by tphase.
 - `clkbuf`: `ck0` follows ckp, `ck180` follows ckn, each after the buffer delay; `ck0d` and `ck180d` are
-  ck0 and ck180 delayed about 250 ps more. Loads: ck0 clocks slicer E and slicer_err; ck180 clocks slicer O
+  ck0 and ck180 delayed by an rppd-MIM delay and a mid-supply detector (295 ps at ff to 438 ps at
+  ss_cold in clk_timing): what the word registers need is that delay plus the shift flop's clock-to-q
+  less div4's delay, which is held near 250 ps because div4 delays ckw on purpose (245-471 ps). Loads: ck0 clocks slicer E and slicer_err; ck180 clocks slicer O
   and div4; ck180d clocks demux E and demux Err; ck0d clocks demux O.
 - Slicer E decides on ck0 rising at k ns (bit e_k), slicer O on ck180 rising at k + 0.5 ns (bit o_k).
   Each demux4 shifts `d` on its `ck` rising edge, which comes about 750 ps after its slicer's clock rise,
@@ -44,3 +46,12 @@ fixes the conventions between them that `spice/rx_lane.spice` relies on. Each bl
 - `demux4.q0` holds the earliest of the four bits, `q3` the latest. The words are stable from ckw falling +
   clock-to-q until the next ckw falling, so the logic (and the lane bench) reads them on ckw rising.
 - The received stream is e_j, o_j, e_j+1, o_j+1, ... (even bit first).
+
+## Training sequence (the logic, not built yet)
+- The bring-up sequencer runs reset -> cal -> adapt -> cal again at the trained boost code -> check ->
+  run. The CTLE's output offset is part of what the trim cancels, and it moves with the boost code
+  (its DC gain falls by about 8 dB from code 0 to code 7), so the trim is taken again once the code is
+  trained (second review of the plan, case 1). The trim bench reports the worst residual offset at
+  codes 0 and 7 after that sequence.
+- The logic reads de, do and ee on ckw rising and interleaves e_j, o_j (even bit first); a logic test
+  replays the nibbles recorded by a transistor lane run through the RTL (second review, case 2).
