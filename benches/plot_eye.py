@@ -46,7 +46,7 @@ def main():
     bx.set_title("eye height around the instant")
     bx.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(out, dpi=90)
+    fig.savefig(out, dpi=64)
 
 
 if __name__ == "__main__":
