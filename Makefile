@@ -5,6 +5,7 @@ CORNERS := tt ss ss_cold ff
 CORNER  ?= tt
 PY      := .venv/bin/python
 CONFIG  := signoff/fujara_rx.toml
+SIGNOFF ?= signoff
 SIM     := build/signoff/fujara_rx.sim
 
 .PHONY: venv lane test sizing channel eye-plot trim eye ami layout datasheet
@@ -17,13 +18,19 @@ $(PY):
 venv: $(PY)
 
 # PRBS7 through the bench transmitter, channel, pads and the whole transistor lane at one corner.
+# Prints the lane's figures and signoff's verdict on each lane row; exits non-zero while a row is
+# unmet or unmeasured (today: ami_eye_error, which waits for the model).
 lane: $(PY)
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make lane: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
-	signoff sim $(CONFIG) lane --corner $(CORNER) > $(SIM).lane.$(CORNER).txt 2>&1 || \
-	  { cat $(SIM).lane.$(CORNER).txt; exit 1; }
-	@grep -E '^(bits_sent|bits_compared|errors|eye_height_mv|energy_pj|td_ps|tphase_ps|gain_1ghz_db|h0_mv|peak_offset_ps) =' \
-	  $(SIM).lane/spec/lane/$(CORNER)/command.log
+	@mkdir -p build/signoff
+	@$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) > $(SIM).lane.$(CORNER).txt 2>&1; rc=$$?; \
+	  log=$(SIM).lane/spec/lane/$(CORNER)/command.log; \
+	  if grep -qE '^bits_sent = ' $$log 2>/dev/null; then \
+	    grep -E '^(bits_sent|bits_compared|errors|eye_height_mv|energy_pj|td_ps|tphase_ps|gain_1ghz_db|h0_mv|peak_offset_ps) =' $$log; \
+	    grep -E '^row ' $(SIM).lane.$(CORNER).txt; \
+	  else cat $(SIM).lane.$(CORNER).txt; fi; \
+	  exit $$rc
 
 # The project's own tests, then the whole sign-off, then the list of what is still open.
 test: $(PY)

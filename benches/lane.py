@@ -9,9 +9,10 @@ every figure as `name = number`. Three kinds of ngspice run, all on the corner's
 1. t_d: clkbuf + slicer, a +-10 mV input step moved across the sampled clock edge by bisection; t_d is
    the bench clock edge (ckp at 50 %) to the slicer's effective sampling instant (clock-path delay
    plus aperture; architecture, section Sampling instant).
-2. pulse: one isolated 1 UI pulse of the bench transmitter through channel, pads and rx_lane, with an
-   .ac of the same deck: pulse response at the slicer inputs (h0, eye centre by superposing the PRBS7
-   pattern on it) and the pad-to-slicer gain at 1 GHz (design review R8).
+2. pulse: one isolated 1 UI pulse of the bench transmitter through channel, pads and rx_lane with its
+   clocks held still, and an .ac of the same circuit in a deck of its own: pulse response at the
+   slicer inputs (h0, eye centre by superposing the PRBS7 pattern on it) and the pad-to-slicer gain
+   at 1 GHz (design review R8).
 3. lane: PRBS7 for about 190 UI; the slicer-input eye at the sampling instants, the nibbles read on
    ckw rising, one alignment search against the transmitter's own sequence, errors, and the supply
    energy of every block over the compared bits.

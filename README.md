@@ -86,6 +86,10 @@ On a fresh machine with the kit under `$PDK_ROOT` and `signoff`, `ngspice` and P
     make lane CORNER=tt     # PRBS7 through the channel and the whole transistor lane (tt ss ss_cold ff)
     make test               # the project's tests, the whole sign-off, then signoff/pending
 
+`make lane` prints bits sent, bits compared, errors, the eye height, energy per bit, t_d, tphase,
+the 1 GHz gain and h0, then signoff's verdict on each lane row, and exits non-zero while a lane row
+is unmet or unmeasured: today `ami_eye_error`, which waits for the model (`make lane CORNER=tt`,
+run 2026-12-20: 190 bits sent, 152 compared, 0 errors, eye 159.4 mVppd, 12.70 pJ/bit).
 Each makes the Python environment (`.venv`, with numpy, scipy, scikit-rf, matplotlib and pytest) on
 first use. `make sizing` and `make channel` regenerate the sizing tables and the channel netlist.
 `make trim`, `make eye`, `make ami`, `make layout` and `make datasheet` are not built yet and say so.
