@@ -19,3 +19,10 @@ Not fixed yet (slicer_kickback and fujara_rx:spec:sampling_instant in signoff/pe
 belongs in the slicer, not in the bench: cross-coupled neutralisation capacitors (each input to
 the opposite input device's drain, about that device's Cgd) cancel the differential part of the
 kickback; a small input buffer would remove it at some power.
+
+## Found at the change's review (not yet measured)
+The t_d deck in benches/lane.py loads ck0 with two data slicers, where the lane loads it with slicer
+E and slicer_err, whose clock pin is heavier (25 / 43 fF against 16 / 24 fF with clk low / high, tt,
+from the slicer helper's scratch run). t_d is therefore measured with a lighter ck0 than the lane's,
+so the instant the bench assumes may lie a few ps early. The next change to the lane bench puts
+slicer_err (with the ladder) in the t_d deck and reruns the lane at every corner before it is judged.
