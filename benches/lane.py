@@ -1,27 +1,5 @@
 #!/usr/bin/env python3
-"""Lane bench: bench transmitter -> board stripline -> pads -> the whole rx_lane in transistors.
-
-Run by signoff as the command bench `lane` (once a corner), or by `make lane CORNER=..`, which calls
-`signoff sim signoff/fujara_rx.toml lane --corner CORNER`. It reads $SIGNOFF_HEADER (models, corner,
-temperature, .param vdd) and $SIGNOFF_NETLIST (the listed cells), works in $SIGNOFF_DIR, and prints
-every figure as `name = number`. Three kinds of ngspice run, all on the corner's transistors:
-
-1. t_d: clkbuf + slicer, a +-10 mV input step moved across the sampled clock edge by bisection; t_d is
-   the bench clock edge (ckp at 50 %) to the slicer's effective sampling instant (clock-path delay
-   plus aperture; architecture, section Sampling instant).
-2. pulse: one isolated 1 UI pulse of the bench transmitter through channel, pads and rx_lane with its
-   clocks held still, and an .ac of the same circuit in a deck of its own: pulse response at the
-   slicer inputs (h0, eye centre by superposing the PRBS7 pattern on it) and the pad-to-slicer gain
-   at 1 GHz (design review R8).
-3. lane: PRBS7 for about 190 UI; the slicer-input eye at the sampling instants, the nibbles read on
-   ckw rising, one alignment search against the transmitter's own sequence, errors, and the supply
-   energy of every block over the compared bits.
-
-The clocks are delayed by tphase = (eye centre - t_d) mod 1 ns (review R3), so the slicers sample at
-the eye centre; the eye is read at bench edge + t_d, and also at +-300 ps around it in 25 ps steps.
-A run that fails, aborts or ends short exits non-zero (review R6); a lane that never locks prints
-bits_compared = 0 and errors = bits_sent.
-"""
+"""Lane bench: the model trained by the logic at the corner, then the whole transistor lane."""
 import argparse
 import json
 import os
@@ -37,17 +15,6 @@ EDGE_TX = 60e-12 / 0.8         # 60 ps 10-90 % edges: a linear ramp of 75 ps
 EDGE_CK = 50e-12 / 0.8         # 50 ps clock edges (10-90 %)
 EMF_SIDE = 0.4                 # 1.6 Vppd EMF: +-0.4 V per side behind 50 ohm
 T0 = 1.0e-9                    # first transmitted bit starts here (50 % point); 0 V diff before
-
-# Fixed codes until the logic trains the lane (a later issue). Each was chosen at tt:
-# BOOST: CTLE boost code with the largest linear PRBS7 eye from the pulse response at tt
-#   (`benches/lane.py --sweep-boost` under `signoff sim ... lane --corner tt`; see docs/notes/lane-codes.md).
-BOOST = 5
-# DLEV: error-slicer threshold code, the mean "1" level at the slicer input at tt divided by
-#   6 mV (same sweep), so that the error slicer splits the ones about evenly.
-DLEV = 21
-# Offset trims at mid-code (16, about zero offset): the trim bench and offset calibration come later.
-TRIM_E = 16
-TRIM_O = 16
 
 SUPPLIES = ["fe", "ctle", "slc", "dmx", "clk", "bias"]
 
@@ -134,11 +101,12 @@ def header_lines():
 
 
 def clock_sources(vdd, tphase):
-    """ckp's 50 % rising crossings at tphase + k ns; ckn is its complement."""
+    """The bench's clocks behind 50 ohm each: EMF 50 % rising crossings of ckp at tphase + k ns."""
     td = (tphase - EDGE_CK / 2) % TCK
     pw = TCK / 2 - EDGE_CK
-    return (f"vckp ckp 0 PULSE(0 {vdd} {td:.4e} {EDGE_CK:.4e} {EDGE_CK:.4e} {pw:.4e} {TCK:.4e})\n"
-            f"vckn ckn 0 PULSE({vdd} 0 {td:.4e} {EDGE_CK:.4e} {EDGE_CK:.4e} {pw:.4e} {TCK:.4e})\n")
+    return (f"vckp ckpe 0 PULSE(0 {vdd} {td:.4e} {EDGE_CK:.4e} {EDGE_CK:.4e} {pw:.4e} {TCK:.4e})\n"
+            f"vckn ckne 0 PULSE({vdd} 0 {td:.4e} {EDGE_CK:.4e} {EDGE_CK:.4e} {pw:.4e} {TCK:.4e})\n"
+            "rckp ckpe ckp 50\nrckn ckne ckn 50\n")
 
 
 def tx_pwl(levels, t0):
@@ -162,7 +130,7 @@ def pwl_text(name, node, pts, sign, extra=""):
     return f"{name} {node} txcm PWL(" + "\n+ ".join(lines) + f") {extra}\n"
 
 
-def lane_deck(vdd, tphase, levels, boost, tstop, outfile, ac=False, clocks=True):
+def lane_deck(vdd, tphase, levels, codes, tstop, outfile, ac=False, clocks=True):
     """The whole lane: TX (2 x 50 ohm), 200 fF TX pads, 100 nF, stripline, 200 fF RX pads, rx_lane.
     With clocks=False the clocks stand still (ckp low, ckn high): the pulse response then carries no
     slicer kickback and the channel's 10 ns of flight time costs little."""
@@ -182,11 +150,12 @@ def lane_deck(vdd, tphase, levels, boost, tstop, outfile, ac=False, clocks=True)
         d += f"vdd_{s} vdd_{s} 0 {vdd}\n"
     # the bench's reference current is drawn from the bias block's own supply, so it is counted
     d += "iref vdd_bias iref 100u\n"
-    d += clock_sources(vdd, tphase) if clocks else f"vckp ckp 0 0\nvckn ckn 0 {vdd}\n"
-    b = bits_code(boost, 3, vdd)
-    te = bits_code(TRIM_E, 5, vdd)
-    to = bits_code(TRIM_O, 5, vdd)
-    dl = bits_code(DLEV, 6, vdd)
+    d += (clock_sources(vdd, tphase) if clocks else
+          f"vckp ckpe 0 0\nvckn ckne 0 {vdd}\nrckp ckpe ckp 50\nrckn ckne ckn 50\n")
+    b = bits_code(codes["boost"], 3, vdd)
+    te = bits_code(codes["trim_e"], 5, vdd)
+    to = bits_code(codes["trim_o"], 5, vdd)
+    dl = bits_code(codes["dlev"], 6, vdd)
     ctl = [("cal", 0.0)] + [(f"b{k}", b[k]) for k in range(3)] \
         + [(f"te{k}", te[k]) for k in range(5)] + [(f"to{k}", to[k]) for k in range(5)] \
         + [(f"l{k}", dl[k]) for k in range(6)]
@@ -223,28 +192,51 @@ def lane_deck(vdd, tphase, levels, boost, tstop, outfile, ac=False, clocks=True)
     return d, vecs
 
 
-def measure_td(d, vdd):
-    """Bench clock edge (ckp 50 %) to the slicer's effective sampling instant, by bisection."""
+RCTLE = 300                    # CTLE output impedance per side (RL2, rppd 1.2 sq at 260 ohm/sq)
+CW_SL = "20f"                  # CTLE -> slicers wire, each side (rx_lane.spice)
+
+
+def slicer_loads(vdd, codes):
+    """The lane's loads on the slicer inputs and clocks: slicers E, O, slicer_err with its ladder at
+    the dLev code, div4 on ck180, three demux4 on the delayed taps, and the lane's wire loads."""
+    te = bits_code(codes["trim_e"], 5, vdd)
+    to = bits_code(codes["trim_o"], 5, vdd)
+    dl = bits_code(codes["dlev"], 6, vdd)
+    deck = "".join(f"vte{k} te{k} 0 {te[k]}\nvto{k} to{k} 0 {to[k]}\n" for k in range(5))
+    deck += "".join(f"vl{k} l{k} 0 {dl[k]}\n" for k in range(6))
+    deck += ("xckb ckp ckn ck0 ck180 ck0d ck180d vdd 0 clkbuf\n"
+             "cw0 ck0 0 24f\ncw1 ck180 0 32f\ncw2 ck0d 0 30f\ncw3 ck180d 0 30f\n"
+             f"cwp inp 0 {CW_SL}\ncwn inn 0 {CW_SL}\n"
+             "xsle inp inn ck0 te0 te1 te2 te3 te4 qe qeb vdd 0 slicer\n"
+             "xslo inp inn ck180 to0 to1 to2 to3 to4 qo qob vdd 0 slicer\n"
+             "xsler inp inn refp refn ck0 qr qrb vdd 0 slicer_err\n"
+             "xlad l0 l1 l2 l3 l4 l5 refp refn vdd 0 ref_ladder\n"
+             "cwrp refp 0 6f\ncwrn refn 0 6f\ncwqe qe 0 12f\ncwqo qo 0 12f\ncwqr qr 0 12f\n"
+             "xdiv ck180 ckw vdd 0 div4\ncckw ckw 0 40f\n"
+             "xdme qe ck180d ckw de0 de1 de2 de3 vdd 0 demux4\n"
+             "xdmo qo ck0d ckw do0 do1 do2 do3 vdd 0 demux4\n"
+             "xdmr qr ck180d ckw ee0 ee1 ee2 ee3 vdd 0 demux4\n")
+    return deck
+
+
+def measure_td(d, vdd, codes):
+    """Bench clock edge (ckp EMF at 50 %) to slicer E's effective sampling instant, by bisection.
+    Clocks behind 50 ohm, the input step behind the CTLE's output impedance, every lane load on
+    ck0 and ck180 (review L1, L2)."""
     cm = 0.85 * vdd / 1.2
     tedge = 3e-9                   # the judged edge; earlier edges settle the latch
 
     def decides_one(ts):
-        deck = "* t_d: clkbuf + slicer, input step across the clock edge\n" + header_lines()
-        deck += f"vdd vdd 0 {vdd}\n" + clock_sources(vdd, 0.0)
-        deck += ("xckb ckp ckn ck0 ck180 ck0d ck180d vdd 0 clkbuf\n"
-                 "cw0 ck0 0 24f\ncw1 ck180 0 32f\ncw2 ck0d 0 30f\ncw3 ck180d 0 30f\n")
-        te = bits_code(TRIM_E, 5, vdd)
-        for k in range(5):
-            deck += f"vt{k} t{k} 0 {te[k]}\n"
+        deck = "* t_d: clkbuf + slicers with the lane's loads, input step across the clock edge\n"
+        deck += header_lines() + f"vdd vdd 0 {vdd}\n" + clock_sources(vdd, 0.0)
         # +10 mV before ts, -10 mV after: a 1 means the slicer sampled before ts
-        deck += (f"vip inp 0 PWL(0 {cm + 0.005} {ts:.5e} {cm + 0.005} {ts + 10e-12:.5e} {cm - 0.005})\n"
-                 f"vin inn 0 PWL(0 {cm - 0.005} {ts:.5e} {cm - 0.005} {ts + 10e-12:.5e} {cm + 0.005})\n"
-                 "xsl inp inn ck0 t0 t1 t2 t3 t4 q qb vdd 0 slicer\n"
-                 "xsl2 inp inn ck0 t0 t1 t2 t3 t4 q2 qb2 vdd 0 slicer\n"
-                 "xsl3 inp inn ck180 t0 t1 t2 t3 t4 q3 qb3 vdd 0 slicer\n"
-                 ".control\n"
+        deck += (f"vip vip 0 PWL(0 {cm + 0.005} {ts:.5e} {cm + 0.005} {ts + 10e-12:.5e} {cm - 0.005})\n"
+                 f"vin vin 0 PWL(0 {cm - 0.005} {ts:.5e} {cm - 0.005} {ts + 10e-12:.5e} {cm + 0.005})\n"
+                 f"rip vip inp {RCTLE}\nrin vin inn {RCTLE}\n")
+        deck += slicer_loads(vdd, codes)
+        deck += (".control\n"
                  f"tran 2p {tedge + 0.9e-9:.4e}\n"
-                 f"meas tran qv find v(q) at={tedge + 0.85e-9:.4e}\n"
+                 f"meas tran qv find v(qe) at={tedge + 0.85e-9:.4e}\n"
                  "echo \"qv = $&qv\"\nquit\n.endc\n.end\n")
         log = run_ngspice(d, "td", deck)
         for line in log.splitlines():
@@ -264,6 +256,71 @@ def measure_td(d, vdd):
     return (lo + hi) / 2 - tedge
 
 
+def slicer_threshold_mv(d, vdd, code, name):
+    """Input-referred threshold of the transistor data slicer at trim code `code`: a bounded
+    single-decision bisection (8 steps over +-100 mV, 0.8 mV), after a forced 1 and after a forced 0,
+    averaged; inputs behind the CTLE's output impedance at its output common mode (review T1)."""
+    cm = 0.85 * vdd / 1.2
+    t = bits_code(code, 5, vdd)
+    deck = f"* threshold of the data slicer at trim code {code}\n" + header_lines()
+    deck += f".param a0=0.15 a1=0\nvdd vdd 0 {vdd}\n"
+    deck += f"vclk clke 0 PULSE(0 {vdd} 0.475n {EDGE_CK:.4e} {EDGE_CK:.4e} {TCK / 2 - EDGE_CK:.4e} {TCK:.4e})\n"
+    deck += "rclk clke clk 50\n"
+    deck += "vda da 0 PWL(0 {a0} 1.1n {a0} 1.11n {a1})\n"
+    deck += (f"evp vip 0 vol='{cm} + v(da)/2'\nevn vin 0 vol='{cm} - v(da)/2'\n"
+             f"rip vip inp {RCTLE}\nrin vin inn {RCTLE}\ncwp inp 0 {CW_SL}\ncwn inn 0 {CW_SL}\n")
+    deck += "".join(f"vt{k} t{k} 0 {t[k]}\n" for k in range(5))
+    deck += "xs inp inn clk t0 t1 t2 t3 t4 q qb vdd 0 slicer\ncq q 0 12f\ncqb qb 0 5f\n"
+    deck += f""".control
+let vh = {vdd / 2}
+let tsum = 0
+let ip = 0
+let lo = 0
+let hi = 0
+let mid = 0
+let k = 0
+let qv = 0
+let vp = 0
+save v(q)
+while ip < 2
+  let vp = 0.15 - 0.3*ip
+  alterparam a0 = $&vp
+  let lo = -0.1
+  let hi = 0.1
+  let k = 0
+  while k < 8
+    let mid = (lo + hi)/2
+    alterparam a1 = $&mid
+    reset
+    tran 5p 2.3n
+    let qv = v(q)[length(v(q)) - 1]
+    destroy all
+    if qv > vh
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let k = k + 1
+  end
+  let tsum = tsum + (lo + hi)/2
+  let ip = ip + 1
+end
+let thr = 500*tsum
+echo "thr_mv = $&thr"
+quit
+.endc
+.end
+"""
+    log = run_ngspice(d, name, deck)
+    for line in log.splitlines():
+        if line.startswith("thr_mv = "):
+            v = float(line.split("=")[1])
+            if abs(v) > 99.0:
+                fail(f"slicer threshold search at code {code} ran to its window's edge ({v:.1f} mV)")
+            return v
+    fail(f"slicer threshold run {name} printed no threshold")
+
+
 def linear_eye(t, p, phase, ncur=24, pre=2):
     """PRBS7 eye height from the pulse response p(t) sampled at phase + k UI (superposition)."""
     c = np.interp(phase + np.arange(-pre, ncur) * UI, t, p)
@@ -272,16 +329,16 @@ def linear_eye(t, p, phase, ncur=24, pre=2):
     return y[a > 0].min() - y[a < 0].max(), y[a > 0].mean(), c[pre]
 
 
-def pulse_run(d, vdd, boost):
+def pulse_run(d, vdd, codes):
     levels = [1]                             # one +1 bit on a 0 V differential baseline
     tstop = T0 + 26e-9                       # channel delay ~10.3 ns plus 24 UI of tail
-    deck, _ = lane_deck(vdd, 0.0, levels + [0] * 40, boost, tstop, "", ac=True)
-    log = run_ngspice(d, f"ac_b{boost}", deck)
+    deck, _ = lane_deck(vdd, 0.0, levels + [0] * 40, codes, tstop, "", ac=True)
+    log = run_ngspice(d, "ac", deck)
     g = [float(l.split("=")[1]) for l in log.splitlines() if l.startswith("acgain_db = ")]
     if not g:
         fail("ac run printed no 1 GHz gain")
-    deck, vecs = lane_deck(vdd, 0.0, levels + [0] * 40, boost, tstop, "pulse.dat", clocks=False)
-    run_ngspice(d, f"pulse_b{boost}", deck)
+    deck, vecs = lane_deck(vdd, 0.0, levels + [0] * 40, codes, tstop, "pulse.dat", clocks=False)
+    run_ngspice(d, "pulse", deck)
     t, v = read_wrdata(os.path.join(d, "pulse.dat"), len(vecs))
     if t[-1] < tstop * 0.999:
         fail(f"pulse run ended at {t[-1]:.3e} s, before {tstop:.3e} s")
@@ -331,6 +388,8 @@ def analyse(d, meta):
         return (y[bit == 1].min() - y[bit == 0].max()) * 1e3
 
     eye = eye_at(0.0)
+    y0 = np.interp(inst, t, vd)
+    max_one = np.abs(y0).max() * 1e3
     offs = np.arange(-300, 301, 25)
     scan = [eye_at(o * 1e-12) for o in offs]
     peak = offs[int(np.argmax(scan))]
@@ -338,12 +397,13 @@ def analyse(d, meta):
     # --- nibbles read on ckw rising, after the compared window opens ---
     up = np.where((ckw[:-1] < vdd / 2) & (ckw[1:] >= vdd / 2))[0]
     tw = t[up] + (vdd / 2 - ckw[up]) / (ckw[up + 1] - ckw[up]) * (t[up + 1] - t[up])
-    rx, er = [], []
+    rx, er, words = [], [], []
     for ti in tw:
         if ti < t_cmp + 4 * TCK:            # the word register holds bits sampled up to 4 ns before
             continue
         i = int(np.searchsorted(t, ti))
         w = nib[min(i, len(t) - 1)]
+        words.append(tuple(int(sum(int(w[4 * g + j]) << j for j in range(4))) for g in range(3)))
         for j in range(4):
             rx += [int(w[j]), int(w[4 + j])]     # e_j then o_j (even bit first)
             if w[j]:                             # error slicer on the even samples decided 1
@@ -366,7 +426,13 @@ def analyse(d, meta):
     pw = {s: vdd * np.trapezoid(cur[m, i], tt_) / (tt_[-1] - tt_[0]) for i, s in enumerate(SUPPLIES)}
     ptot = sum(pw.values())
 
+    with open(os.path.join(d, "nibbles.txt"), "w") as fh:
+        fh.write(f"# nibbles read on ckw rising by benches/lane.py at corner {meta.get('corner', '?')}, "
+                 f"codes {meta.get('codes', {})}\n# one ckw a line: de do ee in hex, bit 0 = q0 the earliest\n")
+        for w in words:
+            fh.write("%X %X %X\n" % w)
     fig = dict(bits_sent=nsent, bits_compared=ncmp, errors=nerr, eye_height_mv=eye,
+               max_one_mv=max_one,
                peak_offset_ps=abs(int(peak)), eye_peak_at_ps=int(peak),
                energy_pj=ptot / 2e9 * 1e12, power_mw=ptot * 1e3,
                err_above_dlev_pct=100.0 * np.mean(er) if er else 0.0)
@@ -377,11 +443,113 @@ def analyse(d, meta):
     return fig
 
 
+def run_tool(d, name, argv):
+    """One step of the model part, from the project root; its output kept in the run folder."""
+    log = os.path.join(d, name + ".out")
+    r = subprocess.run(argv, cwd=ROOT, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True)
+    with open(log, "w") as fh:
+        fh.write(r.stdout)
+    if r.returncode != 0:
+        fail(f"{name} failed (exit {r.returncode}); see {log}")
+    return parse_figures(r.stdout)
+
+
+def parse_figures(text):
+    out = {}
+    for line in text.splitlines():
+        if " = " in line and not line.startswith("#"):
+            k, v = line.split(" = ", 1)
+            try:
+                out[k.strip()] = float(v)
+            except ValueError:
+                pass
+    return out
+
+
+def say(name, value, fmt="{:.6g}"):
+    print(f"{name} = " + (fmt.format(value) if isinstance(value, float) else str(value)))
+
+
+def model_part(d, corner):
+    """Fit the model to the transistor blocks at this corner, train the RTL on it, judge the codes."""
+    py = sys.executable
+    params = os.path.join(d, "fujara_rx.params")
+    fit = run_tool(d, "fit", [py, "model/fit.py", "--out", d])
+    for k, v in fit.items():
+        say(k, v)
+    run_tool(d, "model_build", ["make", "-s", "-C", "model"])
+    tr = run_tool(d, "train", [py, "tb/train.py", "--params", params, "--out", d, "--seed", "1"])
+    need = ("trained_boost", "trained_dlev", "trained_trim_e", "trained_trim_o", "train_state")
+    if any(k not in tr for k in need):
+        fail(f"training printed no {[k for k in need if k not in tr]}; see {d}/train.out")
+    for k, v in tr.items():
+        say(k, v)
+    codes = dict(boost=int(tr["trained_boost"]), dlev=int(tr["trained_dlev"]),
+                 trim_e=int(tr["trained_trim_e"]), trim_o=int(tr["trained_trim_o"]))
+
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    from fujara_model import Model
+    m = Model(params, 1)
+    eyes = [m.eye_mv(b) for b in range(8)]
+    best = int(np.argmax(eyes))
+    say("model_eye_mv", eyes[codes["boost"]])
+    say("model_best_eye_mv", eyes[best])
+    say("model_best_boost", best)
+    say("adapt_loss_pct", 100.0 * (1.0 - eyes[codes["boost"]] / eyes[best]))
+    say("model_h0_mv", m.h0_mv(codes["boost"]))
+    say("model_max_one_mv", m.max_one_mv(codes["boost"]))
+    for b in range(8):
+        print(f"# model at boost {b}: eye {eyes[b]:.1f} mV, h0 {m.h0_mv(b):.1f} mV, "
+              f"largest one {m.max_one_mv(b):.1f} mV")
+    m.close()
+    se = run_tool(d, "stateye", [py, "model/stateye.py", "--params", params,
+                                 "--boost", str(codes["boost"]), "--out", d])
+    for k in ("vmargin_1e12_mv", "hmargin_1e12_ui", "noise_mv", "jitter_ps"):
+        if k not in se:
+            fail(f"statistical eye printed no {k}; see {d}/stateye.out")
+        say(k, se[k])
+    return codes, eyes[codes["boost"]]
+
+
+def lane_part(d, vdd, corner, codes, nbits):
+    """The corner's whole transistor deck with the trained codes."""
+    td = measure_td(d, vdd, codes)
+    pr = pulse_run(d, vdd, codes)
+    tphase = (T0 + pr["t_lat"] - td) % TCK
+    say("td_ps", td * 1e12, "{:.1f}")
+    say("tphase_ps", tphase * 1e12, "{:.1f}")
+    say("latency_ps", pr["t_lat"] * 1e12, "{:.1f}")
+    say("gain_1ghz_db", pr["gain_db"], "{:.2f}")
+    say("h0_mv", pr["h0"] * 1e3, "{:.1f}")
+    say("linear_eye_mv", pr["eye"] * 1e3, "{:.1f}")
+    thr = {}
+    for s, key in (("e", "trim_e"), ("o", "trim_o")):
+        thr[s] = slicer_threshold_mv(d, vdd, codes[key], f"thr_{s}")
+        say(f"threshold_{s}_mv", thr[s], "{:.2f}")
+    say("trim_threshold_mv", max(abs(thr["e"]), abs(thr["o"])), "{:.2f}")
+
+    tstop = T0 + nbits * UI
+    levels = [2 * b - 1 for b in prbs7(nbits)]
+    deck, vecs = lane_deck(vdd, tphase, levels, codes, tstop, "lane.dat")
+    meta = dict(vdd=vdd, tstop=tstop, tphase=tphase, td=td, t_lat=pr["t_lat"], bits_sent=nbits,
+                ntx=nbits, nvec=len(vecs), corner=corner, codes=codes)
+    with open(os.path.join(d, "lane.json"), "w") as fh:
+        json.dump(meta, fh)
+    run_ngspice(d, "lane", deck)
+    fig = analyse(d, meta)
+    for k, v in fig.items():
+        say(k, v)
+    return fig
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--bench", choices=("model", "lane"), default="lane",
+                    help="model: fit, train and judge the model; lane: then the transistor lane")
     ap.add_argument("--analyse", metavar="DIR", help="judge an earlier run's waveform in DIR only")
-    ap.add_argument("--sweep-boost", action="store_true",
-                    help="pulse response and linear eye at every CTLE code (chooses BOOST)")
+    ap.add_argument("--codes", metavar="B,L,TE,TO",
+                    help="skip the model and run the lane at these codes (the script's own tests)")
     ap.add_argument("--bits", type=int, default=190, help="bits the transmitter sends")
     ap.add_argument("--channel", default=CHANNEL, help="board channel netlist (subcircuit stripline)")
     args = ap.parse_args()
@@ -390,7 +558,7 @@ def main():
     if args.analyse:
         meta = json.load(open(os.path.join(args.analyse, "lane.json")))
         for k, v in analyse(args.analyse, meta).items():
-            print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+            say(k, v)
         return
 
     d = need_env("SIGNOFF_DIR")
@@ -398,37 +566,23 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     open(need_env("SIGNOFF_NETLIST")).read()
     write_spiceinit(d)
-    print(f"# lane at corner {corner}, vdd {vdd} V, boost {BOOST}, dlev {DLEV}, trims {TRIM_E}/{TRIM_O}")
-
-    if args.sweep_boost:
-        for b in range(8):
-            r = pulse_run(d, vdd, b)
-            print(f"# boost {b}: linear eye {r['eye'] * 1e3:.1f} mV, h0 {r['h0'] * 1e3:.1f} mV, "
-                  f"mean one {r['mean_one'] * 1e3:.1f} mV, gain@1GHz {r['gain_db']:.2f} dB")
-            print(f"sweep_eye_b{b}_mv = {r['eye'] * 1e3:.2f}")
+    if args.codes:
+        b, l, te, to = (int(x) for x in args.codes.split(","))
+        codes, model_eye = dict(boost=b, dlev=l, trim_e=te, trim_o=to), None
+    else:
+        codes, model_eye = model_part(d, corner)
+    print(f"# {args.bench} at corner {corner}, vdd {vdd} V, codes {codes}")
+    say("boost", codes["boost"])
+    say("dlev", codes["dlev"])
+    say("trim_e", codes["trim_e"])
+    say("trim_o", codes["trim_o"])
+    if args.bench == "model":
         return
-
-    td = measure_td(d, vdd)
-    pr = pulse_run(d, vdd, BOOST)
-    tphase = (T0 + pr["t_lat"] - td) % TCK
-    print(f"td_ps = {td * 1e12:.1f}")
-    print(f"tphase_ps = {tphase * 1e12:.1f}")
-    print(f"latency_ps = {pr['t_lat'] * 1e12:.1f}")
-    print(f"gain_1ghz_db = {pr['gain_db']:.2f}")
-    print(f"h0_mv = {pr['h0'] * 1e3:.1f}")
-    print(f"linear_eye_mv = {pr['eye'] * 1e3:.1f}")
-
-    ntx = args.bits
-    tstop = T0 + ntx * UI
-    levels = [2 * b - 1 for b in prbs7(ntx)]
-    deck, vecs = lane_deck(vdd, tphase, levels, BOOST, tstop, "lane.dat")
-    meta = dict(vdd=vdd, tstop=tstop, tphase=tphase, td=td, t_lat=pr["t_lat"], bits_sent=ntx,
-                ntx=ntx, nvec=len(vecs), corner=corner)
-    with open(os.path.join(d, "lane.json"), "w") as fh:
-        json.dump(meta, fh)
-    run_ngspice(d, "lane", deck)
-    for k, v in analyse(d, meta).items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    fig = lane_part(d, vdd, corner, codes, args.bits)
+    if model_eye is not None:
+        eye = fig["eye_height_mv"]
+        err = 100.0 * abs(model_eye - eye) / eye if eye > 0 else 1e3
+        say("ami_eye_error_pct", err, "{:.2f}")
 
 
 if __name__ == "__main__":

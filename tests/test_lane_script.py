@@ -37,7 +37,8 @@ def standin_run(tmp_path_factory):
     env = dict(os.environ, SIGNOFF_HEADER=str(hdr),
                SIGNOFF_NETLIST=os.path.join(ROOT, "behav", "standins.spice"),
                SIGNOFF_DIR=str(d), SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt", PDK_ROOT=PDK)
-    r = subprocess.run([sys.executable, LANE], env=env, capture_output=True, text=True, timeout=600)
+    r = subprocess.run([sys.executable, LANE, "--codes", "5,21,16,16"], env=env, capture_output=True,
+                       text=True, timeout=600)
     assert r.returncode == 0, r.stderr
     return d, figures(r.stdout)
 

@@ -25,6 +25,6 @@ BOOST = 5: the largest eye. DLEV = 21: the mean "1" level at code 5 (126.8 mV) o
 
 ## Failure met on the way
 The first sweep gave eyes of -8 V at some codes: the .ac and the transient ran in one ngspice
-session, and the transient after the .ac started from a disturbed state (the slicer inputs swung
+run, and the transient after the .ac started from a disturbed state (the slicer inputs swung
 +-500 mV before any data arrived). Cause: ngspice's state after an .ac with these OSDI devices. Fix:
 the .ac runs in a deck of its own; the transient deck has no .ac.

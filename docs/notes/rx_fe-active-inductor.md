@@ -1,6 +1,6 @@
 # rx_fe: the paper's active-inductor load does not fit 1.14 V
 
-**Failure.** The brief asks for active-inductor peaking, an NMOS with a gate resistor as the
+**Failure.** The specification asks for active-inductor peaking, an NMOS with a gate resistor as the
 load (the RGC paper's Section III.2). Every placement was checked at ss_cold (vdd 1.14 V):
 - gain-stage load (gate resistor to vdd): out = vdd - VGS(load, body effect) ~0.55 V, and the
   linear swing is about Vov of the load: +-0.15 V per side against the +-0.25 V needed;
@@ -14,4 +14,5 @@ load (the RGC paper's Section III.2). Every placement was checked at ss_cold (vd
 
 **Fix.** Peaking from RC source degeneration: CT 0.25 pF across RT 200 ohm (zero at 3.2 GHz,
 high-frequency gain up to 1 + gm.RT = 2.8). It is linear, with no DC drop. The block carries no
-active inductor; the lead should know this differs from the specification's brief.
+active inductor, which differs from the specification; it stays listed in `signoff/pending` as
+`rx_fe_active_inductor`.

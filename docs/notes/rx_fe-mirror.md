@@ -3,7 +3,7 @@
 **Failure.** MCS (the input-node sink, 125:1 copy of the ib diode MN0, L 0.2 um) sits at vds = x
 (~0.3 V), while a plain diode sits at vds = VGS = 0.58 V (tt) .. 0.66 V (ss_cold). With gds/ID
 about 0.4 /V at L 0.2 (sizing/tables nmos_*.csv), the copy came out 11 % low: 5.6 mA at ss_cold,
-under the brief's 6 mA per side. Later, with x at 0.27 V at ss_cold against MN0 at 0.39 V, it
+under the architecture's 6 mA per side. Later, with x at 0.27 V at ss_cold against MN0 at 0.39 V, it
 was 5.80 mA.
 
 **Fix.** RD0 (5.5 k) between ib and MN0's drain sets MN0 at vds = VGS - 0.28 V, close to x, and
