@@ -1,4 +1,4 @@
-# fujara-rx: make lane CORNER=tt|ss|ss_cold|ff, make test, make sizing, make channel.
+# fujara-rx: make lane CORNER=tt|ss|ss_cold|ff, trim, eye, ami, logic, test, sizing, channel.
 # Every figure comes from the sign-off tool `signoff` (on this machine's PATH), which runs the benches.
 
 CORNERS := tt ss ss_cold ff
@@ -8,7 +8,7 @@ CONFIG  := signoff/fujara_rx.toml
 SIGNOFF ?= signoff
 SIM     := build/signoff/fujara_rx.sim
 
-.PHONY: venv lane test sizing channel eye-plot trim eye ami layout datasheet
+.PHONY: corner-ok venv lane test sizing channel eye-plot trim eye ami logic model-lib layout datasheet
 
 # The Python environment the benches and tests use; made on first use.
 $(PY):
@@ -17,23 +17,54 @@ $(PY):
 
 venv: $(PY)
 
-# PRBS7 through the bench transmitter, channel, pads and the whole transistor lane at one corner.
-# Prints the lane's figures and signoff's verdict on each lane row; exits non-zero while a row is
-# unmet or unmeasured (today: ami_eye_error, which waits for the model).
-lane: $(PY)
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
-	  *) echo "make lane: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
+# PRBS7 through the bench transmitter, channel, pads and the whole transistor lane at one corner, with
+# the codes the logic found on the model fitted at that corner. Prints the trained codes, the lane's
+# figures and signoff's verdict on each lane row; exits non-zero while a row is unmet.
+LANE_FIGS := boost|dlev|trim_e|trim_o|train_state|bits_sent|bits_compared|errors|eye_height_mv|max_one_mv|energy_pj|td_ps|tphase_ps|gain_1ghz_db|h0_mv|peak_offset_ps|threshold_e_mv|threshold_o_mv|model_eye_mv|ami_eye_error_pct|adapt_loss_pct
+lane: corner-ok $(PY) model-lib
 	@mkdir -p build/signoff
 	@$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) > $(SIM).lane.$(CORNER).txt 2>&1; rc=$$?; \
 	  log=$(SIM).lane/spec/lane/$(CORNER)/command.log; \
 	  if grep -qE '^bits_sent = ' $$log 2>/dev/null; then \
-	    grep -E '^(bits_sent|bits_compared|errors|eye_height_mv|energy_pj|td_ps|tphase_ps|gain_1ghz_db|h0_mv|peak_offset_ps) =' $$log; \
-	    grep -E '^row ' $(SIM).lane.$(CORNER).txt; \
+	    grep -E '^($(LANE_FIGS)) =' $$log; grep -E '^row ' $(SIM).lane.$(CORNER).txt; \
 	  else cat $(SIM).lane.$(CORNER).txt; fi; \
 	  exit $$rc
 
+# The mismatch trim bench: 30 fixed-seed samples at tt, offsets before and after the RTL's calibration.
+trim: $(PY)
+	@mkdir -p build/signoff
+	@$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 30 > $(SIM).trim.txt 2>&1; rc=$$?; \
+	  grep -E '^(trim|row)' $(SIM).trim.txt; exit $$rc
+
+# The model at CORNER: fitted to the blocks, trained by the RTL, its statistical eye and bathtub
+# (docs/img/stateye_CORNER.png).
+eye: corner-ok $(PY) model-lib
+	@mkdir -p build/signoff docs/img
+	@$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) > $(SIM).model.$(CORNER).txt 2>&1; rc=$$?; \
+	  d=$(SIM).model/spec/model/$(CORNER); \
+	  grep -E '^(boost|dlev|trim_e|trim_o|model_eye_mv|model_best_eye_mv|adapt_loss_pct|vmargin_1e12_mv|hmargin_1e12_ui|noise_mv|jitter_ps) =' $$d/command.log; \
+	  grep -E '^row ' $(SIM).model.$(CORNER).txt; \
+	  if [ -f $$d/stateye.png ]; then cp $$d/stateye.png docs/img/stateye_$(CORNER).png; \
+	    echo "wrote docs/img/stateye_$(CORNER).png"; else echo "make eye: no stateye.png" >&2; rc=1; fi; \
+	  exit $$rc
+
+# The model's eye against the transistor lane's at CORNER, same codes, PRBS7 and sampling instant.
+ami: corner-ok $(PY) model-lib
+	@mkdir -p build/signoff
+	@$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) > $(SIM).lane.$(CORNER).txt 2>&1; rc=$$?; \
+	  grep -E '^(boost|dlev|model_eye_mv|eye_height_mv|ami_eye_error_pct) =' $(SIM).lane/spec/lane/$(CORNER)/command.log; \
+	  grep -E '^row ami_eye_error' $(SIM).lane.$(CORNER).txt; exit $$rc
+
+# The logic's cocotb benches on Icarus.
+logic: $(PY) model-lib
+	$(PY) tb/run_logic.py
+
+# The model's library (C++17, g++ -O2).
+model-lib:
+	$(MAKE) -s -C model
+
 # The project's own tests, then the whole sign-off, then the list of what is still open.
-test: $(PY)
+test: $(PY) model-lib
 	$(PY) -m pytest -q tests
 	signoff run $(CONFIG)
 	@echo "---- signoff/pending ----"
@@ -50,6 +81,10 @@ channel: $(PY)
 eye-plot: $(PY)
 	$(PY) benches/plot_eye.py $(SIM).lane/spec/lane/$(CORNER) docs/img/eye_$(CORNER).png
 
+corner-ok:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "make: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
+
 # Parts of the specification not built yet (each stands in signoff/pending).
-trim eye ami layout datasheet:
+layout datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 2
