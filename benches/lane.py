@@ -197,8 +197,9 @@ CW_SL = "20f"                  # CTLE -> slicers wire, each side (rx_lane.spice)
 
 
 def slicer_loads(vdd, codes):
-    """The lane's loads on the slicer inputs and clocks: slicers E, O, slicer_err with its ladder at
-    the dLev code, div4 on ck180, three demux4 on the delayed taps, and the lane's wire loads."""
+    """The lane's loads on the slicer inputs and on ck0 and ck180: slicers E, O, slicer_err with its
+    ladder at the dLev code, div4 on ck180 and the lane's wires. The demultiplexers hang on the
+    delayed taps, behind clkbuf's RC delay from ck0 and ck180: their clock pins stand as 4 fF each."""
     te = bits_code(codes["trim_e"], 5, vdd)
     to = bits_code(codes["trim_o"], 5, vdd)
     dl = bits_code(codes["dlev"], 6, vdd)
@@ -212,10 +213,8 @@ def slicer_loads(vdd, codes):
              "xsler inp inn refp refn ck0 qr qrb vdd 0 slicer_err\n"
              "xlad l0 l1 l2 l3 l4 l5 refp refn vdd 0 ref_ladder\n"
              "cwrp refp 0 6f\ncwrn refn 0 6f\ncwqe qe 0 12f\ncwqo qo 0 12f\ncwqr qr 0 12f\n"
-             "xdiv ck180 ckw vdd 0 div4\ncckw ckw 0 40f\n"
-             "xdme qe ck180d ckw de0 de1 de2 de3 vdd 0 demux4\n"
-             "xdmo qo ck0d ckw do0 do1 do2 do3 vdd 0 demux4\n"
-             "xdmr qr ck180d ckw ee0 ee1 ee2 ee3 vdd 0 demux4\n")
+             "xdiv ck180 ckw vdd 0 div4\ncckw ckw 0 52f\n"
+             "cdm0 ck0d 0 4f\ncdm180 ck180d 0 8f\n")
     return deck
 
 
@@ -234,8 +233,9 @@ def measure_td(d, vdd, codes):
                  f"vin vin 0 PWL(0 {cm - 0.005} {ts:.5e} {cm - 0.005} {ts + 10e-12:.5e} {cm + 0.005})\n"
                  f"rip vip inp {RCTLE}\nrin vin inn {RCTLE}\n")
         deck += slicer_loads(vdd, codes)
+        # 10 ps largest step: the decision is set by where the input step lies, not by the step size
         deck += (".control\n"
-                 f"tran 2p {tedge + 0.9e-9:.4e}\n"
+                 f"tran 5p {tedge + 0.9e-9:.4e} 0 10p\n"
                  f"meas tran qv find v(qe) at={tedge + 0.85e-9:.4e}\n"
                  "echo \"qv = $&qv\"\nquit\n.endc\n.end\n")
         log = run_ngspice(d, "td", deck)
@@ -244,10 +244,10 @@ def measure_td(d, vdd, codes):
                 return float(line.split("=")[1]) > vdd / 2
         fail("t_d run printed no decision")
 
-    lo, hi = tedge - 0.1e-9, tedge + 0.6e-9
+    lo, hi = tedge - 0.05e-9, tedge + 0.35e-9
     if decides_one(lo) or not decides_one(hi):
         fail("t_d search: the slicer did not follow the input step on either side")
-    for _ in range(9):                      # 700 ps / 2^9: 1.4 ps
+    for _ in range(8):                      # 400 ps / 2^8: 1.6 ps
         mid = (lo + hi) / 2
         if decides_one(mid):                # sampled before the step at mid
             hi = mid
