@@ -1,0 +1,69 @@
+* chain_noise: rx_fe + ctle noise at the CTLE outputs, every boost code, in the loads of
+* chain_ac.sp. The bench source is 2 x 50 ohm made noiseless, so the figure is the receiver's own
+* (pads, rx_fe with its termination, ctle, bias); the slicers add their input capacitance.
+* model/fit.py sets: vrefp vrefn (ref_ladder's levels), fnlo fnhi (the integration band, Hz).
+* Prints noise_v_code<c> = rms volts over fnlo..fnhi.
+
+* KLU breaks .noise: the sparse solver
+.options sparse
+.csparam vddc = {vdd}
+.csparam fnloc = {fnlo}
+.csparam fnhic = {fnhi}
+
+Vdd vdd 0 {vdd}
+Iref vdd iref 100u
+Xbias iref ibfe ibctle vdd 0 bias
+
+* bench source: 100 ohm differential, noiseless, 100 nF, RX pads; the channel is left out
+Vtxcm txcm 0 0.6
+Vtxp txep txcm dc 0 ac 0.5
+Vtxn txen txcm dc 0 ac 0.5 180
+Rtxp txep txp 50 noisy=0
+Rtxn txen txn 50 noisy=0
+Cacp txp padp 100n
+Cacn txn padn 100n
+Cpadp padp 0 200f
+Cpadn padn 0 200f
+
+Vcal cal 0 0
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
+Vt4 t4 0 {vdd}
+Vck0 ck0 0 0
+Vck180 ck180 0 {vdd}
+
+Xfe padp padn fep fen ibfe vdd 0 rx_fe
+Cwfep fep 0 8f
+Cwfen fen 0 8f
+Xctle fep fen slp sln cal b0 b1 b2 ibctle vdd 0 ctle
+Cwslp slp 0 20f
+Cwsln sln 0 20f
+Xsle slp sln ck0 0 0 0 0 t4 qe qeb vdd 0 slicer
+Xslo slp sln ck180 0 0 0 0 t4 qo qob vdd 0 slicer
+Xsler slp sln refp refn ck0 qr qrb vdd 0 slicer_err
+Vrefp refp 0 {vrefp}
+Vrefn refn 0 {vrefn}
+Cqe qe 0 12f
+Cqo qo 0 12f
+Cqr qr 0 12f
+
+.control
+let code = 0
+while code < 8
+  let vb = (code - 2*floor(code/2))*vddc
+  alter vb0 dc = $&vb
+  let vb = (floor(code/2) - 2*floor(code/4))*vddc
+  alter vb1 dc = $&vb
+  let vb = floor(code/4)*vddc
+  alter vb2 dc = $&vb
+  noise v(slp, sln) vtxp dec 20 $&fnloc $&fnhic
+  let x = onoise_total
+  echo "noise_v_code$&code = $&x"
+  destroy all
+  let code = code + 1
+end
+echo "chain_noise_done = 1"
+quit
+.endc
+.end

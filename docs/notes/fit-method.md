@@ -1,0 +1,79 @@
+# Fit: how model/fit.py makes the parameter table
+
+`model/fit.py --out DIR` runs the decks in `model/decks/` at the corner that signoff sets
+($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and writes `DIR/fujara_rx.params`. Every run is checked: exit
+code, error lines in the log, the stop time of each transient, every printed value expected and
+finite, every waveform file of the expected shape. At most two ngspice runs at once, one thread each.
+
+## Runs
+| deck | what | gives |
+|---|---|---|
+| `ladder.sp` | ref_ladder at codes 10 and 40: op, and Z at refp (10 kHz, 1 GHz) | its levels, resistance and decoupling |
+| `chain_ac.sp` | bench TX (2 x 50 ohm, 200 fF, 100 nF), stripline, 200 fF pads, rx_fe (bias block, 100 uA), 8 fF wires, ctle, 20 fF wires, slicers E and O and slicer_err | channel on a linear grid; rx_fe and ctle on 10 kHz to 20 GHz, 20 points a decade, every code; mute at codes 0 and 7; output impedance at 100 MHz |
+| `chain_noise.sp` | the same receiver behind a noiseless 100 ohm source, `.options sparse` | output noise at every code |
+| `slicer.sp` | 7 data slicer copies and 4 slicer_err copies in one transient, a run a bisection step | thresholds |
+
+Slicer clocks stand still in the small-signal decks as in the lane's pulse run (ck0 low, ck180
+high). slicer_err's references in those decks are the ladder's levels from `ladder.sp` as ideal
+sources: its 600 fF decoupling holds them at AC ground, and the ladder's 1000 nodes cost 3.4 s an
+operating point (docs/notes/fit-deck-cost.md).
+
+## Channel
+The pad differential over the EMF differential on the grid k / (16384 x 5 ps), k = 1 .. 1638
+(12.2 MHz to 20 GHz; above it the line and pads leave less than -140 dB), inverse FFT with the
+delay kept. The DC bin is the one that makes the response causal, and the table's samples sum to
+it exactly (docs/notes/fit-channel-dc.md). The samples run from t = 0 to the main cursor plus
+40 UI, or further until they hold that DC gain to 1 % (about 77 UI after the main cursor here).
+
+## rx_fe and ctle
+H(s) = k prod(1 - f/z) / prod(1 - f/p), f = s/2pi in Hz. The zeros at the origin (rx_fe two, from
+its two internal coupling capacitors; the CTLE one, its input coupling) are counted from the slope
+at 10 kHz, taken out, and written as zeros at -1 Hz with k scaled to match: 1 - f/z is undefined
+at z = 0, and the difference is below 1e-4 above 10 kHz. The rest is a vector fit (real and
+complex poles, 30 pole relocations, weight 1/|H|, so that the error is relative, as in dB),
+residues constrained so that H falls as f^-1 or faster above the data (docs/notes/fit-proper.md),
+zeros from the fitted state space. The pole count is the least from 2 to 12 that meets half the
+tolerance; the best one is kept otherwise.
+
+Tolerance: 0.5 dB and 5 degrees from 100 kHz to 4 GHz, judged on the table's own printed numbers;
+a miss exits non-zero. 100 kHz keeps the coupling corners (0.2 to 0.6 MHz) inside the judged band.
+Found at tt and ss_cold: rx_fe 0.05 dB and 0.27 degrees with 10 poles; the CTLE 0.24 dB and 2.4
+degrees worst over the codes with 5 or 6 poles.
+
+## Slicers and ladder
+Bisections of 9 steps, each copy its own input: the data slicer over +-120 mV (0.47 mV), the error
+slicer over its ladder difference +-30 %. Each step is a fresh 2.3 ns run: a forced decision on
++-250 mV (relative to the expected threshold for slicer_err), then the input under test; q is read
+in the second cycle's hold and judged at vdd/2. Every input comes through a resistor of the CTLE's
+output impedance a side (100 MHz, mean of codes 0 and 7) at the CTLE's output common mode, with
+20 fF of wire a side. slicer_err's refp and refn come from a Thevenin copy of the ladder (level,
+resistance, decoupling from `ladder.sp`): in the 100 ps of a decision the ladder answers through
+its decoupling only.
+- slicer_thr0_mv: the mean of code 0 after a forced 1 and after a forced 0.
+- trim_w_mv[k]: threshold at code 2^k minus threshold at code 0, both after a forced 1; signs as
+  measured.
+- ladder_step_mv, err_offset_mv: from the thresholds at codes 10 and 40 (each the mean after a
+  forced 1 and a forced 0).
+A threshold whose search ends at its window's edge exits non-zero. A copy whose q has not resolved
+by the read (input within the last step of its threshold) is judged at vdd/2 and counted
+(`slicer_undecided`; docs/notes/fit-slicer-undecided.md).
+
+## Mute and noise
+mute_residual: |H| at 1 GHz with cal = 1 over |H| with cal = 0, the larger of codes 0 and 7.
+noise_mv: `.noise` output at the CTLE outputs integrated over 10 MHz to 10 GHz (rms), every code,
+with the source resistors noiseless: the receiver's own noise at the slicer input.
+jitter_ps = 2: stated, not fitted: a bench clock source, Gaussian, rms.
+
+## What the table leaves out
+- rx_fe's input impedance below about 10 MHz (microsecond time constants of its coupling corners),
+  which moves the pad gain from 0.44 at 1 MHz to 0.41 at 12 MHz (tt); and the 100 nF corner.
+- Large-signal behaviour: compression of rx_fe and the CTLE, slicer decision time and metastability.
+- Slicer noise and the latch's own kickback onto the CTLE in the lane (the threshold benches see it
+  through the resistor only); the error slicer's threshold depends on that source impedance
+  (docs/notes/fit-err-kickback.md).
+- Clock jitter (stated), supply noise, mismatch (slicer_e_offset_mv and slicer_o_offset_mv are 0;
+  tests set them).
+
+## Cost
+`signoff sim signoff/fujara_rx.toml <bench> --corner tt`: 97 CPU s; ss_cold 108 CPU s (one
+machine, loaded): the slicer bisection is half of it (9 runs of 5 to 6 s).
