@@ -1,11 +1,6 @@
-* chain_ac: bench transmitter, board channel, pads, rx_fe, ctle and its slicer loads, small signal.
-* model/fit.py puts the corner's header, the cells, the stripline and these parameters before it:
-*   nlin, dfl   the channel's linear grid (dfl, 2 dfl .. nlin dfl), for its impulse response
-*   fzout       frequency at which the CTLE's output impedance is read (Hz)
-*   vrefp, vrefn  ref_ladder's levels (from ladder.sp): its 600 fF decoupling holds refp and refn
-*               at AC ground, so the error slicer's reference pair needs only these DC levels
-* Prints name = number lines and writes chain_lin.txt (hch hfe) and chain_code<c>.txt (hfe hct hch),
-* wrdata columns f re im for each.
+* chain_ac: the receiver behind the bench transmitter and the board channel, small signal, at the
+* corner model/fit.py puts before it (docs/notes/fit-method.md).
+* From fit.py: nlin, dfl (the channel's grid dfl .. nlin dfl), fzout (Hz), vrefp, vrefn (ladder.sp).
 
 .csparam vddc = {vdd}
 .csparam nlinc = {nlin}
@@ -83,6 +78,7 @@ let fstop = nlinc*dflc
 ac lin $&nlinc $&dflc $&fstop
 let hch = v(padp) - v(padn)
 let hfe = (v(fep) - v(fen))/(v(padp) - v(padn))
+* wrdata: f re im a vector
 wrdata chain_lin.txt hch hfe
 
 * every boost code: rx_fe and ctle on a log grid; at codes 0 and 7 the mute and the output

@@ -1,8 +1,5 @@
-* chain_noise: rx_fe + ctle noise at the CTLE outputs, every boost code, in the loads of
-* chain_ac.sp. The bench source is 2 x 50 ohm made noiseless, so the figure is the receiver's own
-* (pads, rx_fe with its termination, ctle, bias); the slicers add their input capacitance.
-* model/fit.py sets: vrefp vrefn (ref_ladder's levels), fnlo fnhi (the integration band, Hz).
-* Prints noise_v_code<c> = rms volts over fnlo..fnhi.
+* chain_noise: the receiver's own noise at the CTLE outputs, every boost code (docs/notes/fit-method.md).
+* From fit.py: vrefp, vrefn (ladder.sp), fnlo, fnhi (the integration band, Hz).
 
 * KLU breaks .noise: the sparse solver
 .options sparse

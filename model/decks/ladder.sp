@@ -1,7 +1,5 @@
-* ladder: ref_ladder at two codes (lo, hi from model/fit.py's .param lines), its levels and its
-* output impedance, for the error slicer's threshold bench (slicer.sp drives slicer_err from a
-* Thevenin copy: in the ~100 ps of a decision the ladder answers through its decoupling only).
-* Prints name = number lines.
+* ladder: ref_ladder at two codes, its levels and its output impedance, for the error slicer's
+* Thevenin copy in slicer.sp (docs/notes/fit-method.md). From fit.py: la0..la5, lb0..lb5 (0/1).
 
 
 Vdd vdd 0 {vdd}

@@ -1,17 +1,9 @@
-* slicer: one step of the threshold bisections of the data slicer (trim codes 0, 1, 2, 4, 8, 16)
-* and of the error slicer (ladder codes lo and hi). Every copy sits in one transient with its own
-* input; model/fit.py runs this deck once a step with the inputs x0..x10 of that step, for a fixed
-* number of steps (a fresh run a step: a full reset). 2.3 ns: cycle 1 (clk rises at 0.5 ns) a
-* forced decision on the input `pre`, cycle 2 (1.5 ns) the input under test; q read in cycle 2's
-* hold. Each input comes through rout (the CTLE's output impedance a side, from chain_ac.sp) at
-* the CTLE's output common mode vcm, with 20 fF of wire a side (rx_lane).
-* The error slicer's refp and refn come from a Thevenin copy of ref_ladder a copy (ladder.sp: its
-* levels erp/ern, resistance rlad and decoupling clad): in the ~100 ps of a decision the ladder
-* answers through its decoupling only.
-* model/fit.py sets: vcm rout x0..x10 dpre eprelo eprehi erplo ernlo erphi ernhi rlad clad.
-* Prints q<k> = its decision (V).
+* slicer: one step of the threshold bisections, every copy in one transient with its own input
+* (docs/notes/fit-method.md). From fit.py: vcm, rout (the CTLE's output, chain_ac.sp), x0..x10, dpre,
+* eprelo, eprehi, erplo, ernlo, erphi, ernhi, rlad, clad (ladder.sp).
 
 Vdd vdd 0 {vdd}
+* clk rises (50 %) at 0.5 ns (the forced decision) and 1.5 ns (the input under test)
 Vclk clk 0 pulse(0 {vdd} 0.475n 50p 50p 450p 1n)
 Vcm cm 0 {vcm}
 Von on 0 {vdd}
@@ -67,6 +59,7 @@ X10 cm clk q10 vdd fit_eslc pre={eprehi-dpre} x={x10} rout={rout} vrp={erphi} vr
 
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10)
+* q read in the second cycle's hold
 tran 10p 2.3n
 let n = length(time) - 1
 let tend = time[n]
