@@ -416,6 +416,8 @@ def main():
         fits_ok &= ct[c]["ok"]
         a = np.abs(hct)
         fig[f"ctle_peak_code{c}_db"] = 20 * np.log10(np.interp(1e9, fc, a) / np.interp(10e6, fc, a))
+    fig["ctle_step_min_db"] = min(fig[f"ctle_peak_code{c + 1}_db"] - fig[f"ctle_peak_code{c}_db"]
+                                  for c in range(7))   # monotonic codes, about 1.5 dB a code
     fig["ctle_fit_err_db"] = max(ct[c]["err_db"] for c in range(8))
     fig["ctle_fit_err_deg"] = max(ct[c]["err_deg"] for c in range(8))
     fig["ctle_fit_poles_max"] = max(ct[c]["npoles"] for c in range(8))
