@@ -1,0 +1,181 @@
+`timescale 1ns/1ps
+// APB-lite registers in the ckw domain. Read data and the address check are taken in the setup
+// phase, writes land in the access phase; no wait states. Unmapped addresses and writes to
+// read-only registers answer with pslverr.
+
+module regs (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  logic        psel_i,
+  input  logic        penable_i,
+  input  logic        pwrite_i,
+  input  logic [7:0]  paddr_i,
+  input  logic [31:0] pwdata_i,
+  output logic [31:0] prdata_o,
+  output logic        pready_o,
+  output logic        pslverr_o,
+  // status in
+  input  logic [2:0]  state_i,
+  input  logic        fault_i,
+  input  logic [1:0]  cause_i,
+  input  logic [2:0]  fstate_i,
+  input  logic        oor_e_i,
+  input  logic        oor_o_i,
+  input  logic        lock_i,
+  input  logic        boost_pin_i,
+  input  logic        dlev_pin_i,
+  input  logic        settled_i,
+  input  logic        cal_i,         // codes driven now
+  input  logic [2:0]  boost_i,
+  input  logic [4:0]  trim_e_i,
+  input  logic [4:0]  trim_o_i,
+  input  logic [5:0]  dlev_i,
+  input  logic [31:0] bits_i,
+  input  logic [31:0] errs_i,
+  // control out
+  output logic        en_o,
+  output logic        restart_o,
+  output logic        ovr_o,
+  output logic        ovr_cal_o,
+  output logic [2:0]  ovr_boost_o,
+  output logic [4:0]  ovr_trim_e_o,
+  output logic [4:0]  ovr_trim_o_o,
+  output logic [5:0]  ovr_dlev_o,
+  output logic [7:0]  nvote_o,
+  output logic [3:0]  settle_o,
+  output logic [7:0]  vote_o,
+  output logic [7:0]  turns_o,
+  output logic [19:0] cal_to_o,
+  output logic [19:0] adapt_to_o,
+  output logic [19:0] chk_to_o,
+  output logic [19:0] chk_win_o,
+  output logic [15:0] chk_maxerr_o
+);
+
+  localparam logic [7:0] ACtrl    = 8'h00;
+  localparam logic [7:0] AStatus  = 8'h04;
+  localparam logic [7:0] ACodes   = 8'h08;
+  localparam logic [7:0] AOvr     = 8'h0C;
+  localparam logic [7:0] ACalCfg  = 8'h10;
+  localparam logic [7:0] ALmsCfg  = 8'h14;
+  localparam logic [7:0] ACalTo   = 8'h18;
+  localparam logic [7:0] AAdaptTo = 8'h1C;
+  localparam logic [7:0] AChkTo   = 8'h20;
+  localparam logic [7:0] AChkWin  = 8'h24;
+  localparam logic [7:0] AChkMax  = 8'h28;
+  localparam logic [7:0] ABits    = 8'h2C;
+  localparam logic [7:0] AErrs    = 8'h30;
+
+  // reset values
+  localparam logic [31:0] RCtrl    = 32'h0000_0001;   // en
+  localparam logic [31:0] ROvr     = 32'h0010_1000;   // trims 16, boost 0, dlev 0, cal 0
+  localparam logic [31:0] RCalCfg  = 32'h0000_0440;   // N 64, settle 4
+  localparam logic [31:0] RLmsCfg  = 32'h0000_0820;   // T 32, R 8
+  localparam logic [19:0] RCalTo   = 20'd2048;
+  localparam logic [19:0] RAdaptTo = 20'd65536;
+  localparam logic [19:0] RChkTo   = 20'd4096;
+  localparam logic [19:0] RChkWin  = 20'd2048;
+  localparam logic [15:0] RChkMax  = 16'd0;
+
+  logic        en_q, ovr_q, restart_q;
+  logic [31:0] ovrc_q, calcfg_q, lmscfg_q;
+  logic [19:0] calto_q, adaptto_q, chkto_q, chkwin_q;
+  logic [15:0] chkmax_q;
+  logic [31:0] rdata_q, rdata;
+  logic        err_q, err;
+  logic        setup, wr;
+  logic [31:0] status, codes;
+
+  assign status = {17'd0, fstate_i, 1'b0, settled_i, dlev_pin_i, boost_pin_i, lock_i,
+                   oor_o_i, oor_e_i, cause_i, fault_i, state_i};
+  assign codes  = {2'd0, dlev_i, 3'd0, trim_o_i, 3'd0, trim_e_i, 1'b0, boost_i, 3'd0, cal_i};
+
+  always_comb begin
+    rdata = '0;
+    err   = 1'b0;
+    case (paddr_i)
+      ACtrl:    rdata = {29'd0, ovr_q, 1'b0, en_q};
+      AStatus:  begin rdata = status; err = pwrite_i; end
+      ACodes:   begin rdata = codes;  err = pwrite_i; end
+      AOvr:     rdata = ovrc_q;
+      ACalCfg:  rdata = calcfg_q;
+      ALmsCfg:  rdata = lmscfg_q;
+      ACalTo:   rdata = {12'd0, calto_q};
+      AAdaptTo: rdata = {12'd0, adaptto_q};
+      AChkTo:   rdata = {12'd0, chkto_q};
+      AChkWin:  rdata = {12'd0, chkwin_q};
+      AChkMax:  rdata = {16'd0, chkmax_q};
+      ABits:    begin rdata = bits_i; err = pwrite_i; end
+      AErrs:    begin rdata = errs_i; err = pwrite_i; end
+      default:  err = 1'b1;
+    endcase
+  end
+
+  assign setup = psel_i && !penable_i;
+  assign wr    = psel_i && penable_i && pwrite_i && !err_q;
+
+  always_ff @(posedge clk_i) begin
+    if (!rst_ni) begin
+      rdata_q   <= '0;
+      err_q     <= 1'b0;
+      en_q      <= RCtrl[0];
+      restart_q <= 1'b0;
+      ovr_q     <= RCtrl[2];
+      ovrc_q    <= ROvr;
+      calcfg_q  <= RCalCfg;
+      lmscfg_q  <= RLmsCfg;
+      calto_q   <= RCalTo;
+      adaptto_q <= RAdaptTo;
+      chkto_q   <= RChkTo;
+      chkwin_q  <= RChkWin;
+      chkmax_q  <= RChkMax;
+    end else begin
+      restart_q <= 1'b0;
+      if (setup) begin
+        rdata_q <= rdata;
+        err_q   <= err;
+      end
+      if (wr) begin
+        case (paddr_i)
+          ACtrl: begin
+            en_q      <= pwdata_i[0];
+            restart_q <= pwdata_i[1];
+            ovr_q     <= pwdata_i[2];
+          end
+          AOvr:     ovrc_q    <= pwdata_i & 32'h3F1F_1F71;
+          ACalCfg:  calcfg_q  <= pwdata_i & 32'h0000_0FFF;
+          ALmsCfg:  lmscfg_q  <= pwdata_i & 32'h0000_FFFF;
+          ACalTo:   calto_q   <= pwdata_i[19:0];
+          AAdaptTo: adaptto_q <= pwdata_i[19:0];
+          AChkTo:   chkto_q   <= pwdata_i[19:0];
+          AChkWin:  chkwin_q  <= pwdata_i[19:0];
+          AChkMax:  chkmax_q  <= pwdata_i[15:0];
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  assign prdata_o     = rdata_q;
+  assign pready_o     = 1'b1;
+  assign pslverr_o    = psel_i && penable_i && err_q;
+
+  assign en_o         = en_q;
+  assign restart_o    = restart_q;
+  assign ovr_o        = ovr_q;
+  assign ovr_cal_o    = ovrc_q[0];
+  assign ovr_boost_o  = ovrc_q[6:4];
+  assign ovr_trim_e_o = ovrc_q[12:8];
+  assign ovr_trim_o_o = ovrc_q[20:16];
+  assign ovr_dlev_o   = ovrc_q[29:24];
+  assign nvote_o      = calcfg_q[7:0];
+  assign settle_o     = calcfg_q[11:8];
+  assign vote_o       = lmscfg_q[7:0];
+  assign turns_o      = lmscfg_q[15:8];
+  assign cal_to_o     = calto_q;
+  assign adapt_to_o   = adaptto_q;
+  assign chk_to_o     = chkto_q;
+  assign chk_win_o    = chkwin_q;
+  assign chk_maxerr_o = chkmax_q;
+
+endmodule

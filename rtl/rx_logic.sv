@@ -1,0 +1,125 @@
+`timescale 1ns/1ps
+// fujara-rx logic on ckw (250 MHz): gearbox, PRBS7 checker, offset calibration of both data
+// slicers, SS-LMS of boost and dLev, the bring-up sequencer and the registers.
+
+module rx_logic (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  logic [3:0]  de_i,
+  input  logic [3:0]  do_i,
+  input  logic [3:0]  ee_i,
+  output logic [15:0] word_o,
+  output logic        word_valid_o,
+  output logic [7:0]  err_word_o,
+  output logic        cal_o,
+  output logic [2:0]  boost_o,
+  output logic [4:0]  trim_e_o,
+  output logic [4:0]  trim_o_o,
+  output logic [5:0]  dlev_o,
+  input  logic        psel_i,
+  input  logic        penable_i,
+  input  logic        pwrite_i,
+  input  logic [7:0]  paddr_i,
+  input  logic [31:0] pwdata_i,
+  output logic [31:0] prdata_o,
+  output logic        pready_o,
+  output logic        pslverr_o,
+  output logic [2:0]  state_o,
+  output logic        fault_o,
+  output logic [1:0]  cause_o,
+  output logic        oor_e_o,
+  output logic        oor_o_o,
+  output logic        lock_o
+);
+
+  logic [3:0]  de_s, do_s, ee_s;
+  logic [15:0] word;
+  logic        word_valid;
+  logic        lock;
+  logic [31:0] bits, errs;
+  logic [4:0]  trim_e, trim_o;
+  logic        done_e, done_o, oor_e, oor_o;
+  logic [2:0]  boost;
+  logic [5:0]  dlev;
+  logic        boost_pin, dlev_pin, settled;
+  logic [2:0]  state, fstate;
+  logic        fault;
+  logic [1:0]  cause;
+  logic        cal, cal_start, lms_en, lms_clear, chk_clear;
+  logic        en, restart, ovr, ovr_cal;
+  logic [2:0]  ovr_boost;
+  logic [4:0]  ovr_trim_e, ovr_trim_o;
+  logic [5:0]  ovr_dlev;
+  logic [7:0]  nvote, vote, turns;
+  logic [3:0]  settle;
+  logic [19:0] cal_to, adapt_to, chk_to, chk_win;
+  logic [15:0] chk_maxerr;
+
+  rx_gear u_gear (
+    .clk_i, .rst_ni, .de_i, .do_i, .ee_i,
+    .de_o(de_s), .do_o(do_s), .ee_o(ee_s),
+    .word_o(word), .err_word_o, .word_valid_o(word_valid)
+  );
+
+  prbs7_chk u_chk (
+    .clk_i, .rst_ni, .clear_i(chk_clear), .valid_i(word_valid), .word_i(word),
+    .lock_o(lock), .bits_o(bits), .errs_o(errs)
+  );
+
+  offset_cal u_cal_e (
+    .clk_i, .rst_ni, .start_i(cal_start), .nvote_i(nvote), .settle_i(settle), .dec_i(de_s),
+    .trim_o(trim_e), .busy_o(), .done_o(done_e), .oor_o(oor_e)
+  );
+
+  offset_cal u_cal_o (
+    .clk_i, .rst_ni, .start_i(cal_start), .nvote_i(nvote), .settle_i(settle), .dec_i(do_s),
+    .trim_o(trim_o), .busy_o(), .done_o(done_o), .oor_o(oor_o)
+  );
+
+  sslms u_lms (
+    .clk_i, .rst_ni, .clear_i(lms_clear), .en_i(lms_en), .de_i(de_s), .do_i(do_s), .ee_i(ee_s),
+    .vote_i(vote), .turns_i(turns), .boost_o(boost), .dlev_o(dlev),
+    .boost_pin_o(boost_pin), .dlev_pin_o(dlev_pin), .settled_o(settled)
+  );
+
+  seq u_seq (
+    .clk_i, .rst_ni, .en_i(en), .restart_i(restart),
+    .cal_to_i(cal_to), .adapt_to_i(adapt_to), .chk_to_i(chk_to), .chk_win_i(chk_win),
+    .chk_maxerr_i(chk_maxerr), .cal_done_i(done_e && done_o), .settled_i(settled),
+    .lock_i(lock), .errs_i(errs), .state_o(state), .cal_o(cal), .cal_start_o(cal_start),
+    .lms_en_o(lms_en), .lms_clear_o(lms_clear), .chk_clear_o(chk_clear), .fault_o(fault),
+    .cause_o(cause), .fstate_o(fstate)
+  );
+
+  regs u_regs (
+    .clk_i, .rst_ni, .psel_i, .penable_i, .pwrite_i, .paddr_i, .pwdata_i, .prdata_o,
+    .pready_o, .pslverr_o,
+    .state_i(state), .fault_i(fault), .cause_i(cause), .fstate_i(fstate),
+    .oor_e_i(oor_e), .oor_o_i(oor_o), .lock_i(lock), .boost_pin_i(boost_pin),
+    .dlev_pin_i(dlev_pin), .settled_i(settled),
+    .cal_i(cal_o), .boost_i(boost_o), .trim_e_i(trim_e_o), .trim_o_i(trim_o_o), .dlev_i(dlev_o),
+    .bits_i(bits), .errs_i(errs),
+    .en_o(en), .restart_o(restart), .ovr_o(ovr), .ovr_cal_o(ovr_cal), .ovr_boost_o(ovr_boost),
+    .ovr_trim_e_o(ovr_trim_e), .ovr_trim_o_o(ovr_trim_o), .ovr_dlev_o(ovr_dlev),
+    .nvote_o(nvote), .settle_o(settle), .vote_o(vote), .turns_o(turns),
+    .cal_to_o(cal_to), .adapt_to_o(adapt_to), .chk_to_o(chk_to), .chk_win_o(chk_win),
+    .chk_maxerr_o(chk_maxerr)
+  );
+
+  // codes to the analog, or the override register's
+  assign cal_o    = ovr ? ovr_cal    : cal;
+  assign boost_o  = ovr ? ovr_boost  : boost;
+  assign trim_e_o = ovr ? ovr_trim_e : trim_e;
+  assign trim_o_o = ovr ? ovr_trim_o : trim_o;
+  assign dlev_o   = ovr ? ovr_dlev   : dlev;
+
+  assign word_o       = word;
+  assign word_valid_o = word_valid;
+  assign state_o      = state;
+  assign fault_o      = fault;
+  assign cause_o      = cause;
+  assign oor_e_o      = oor_e;
+  assign oor_o_o      = oor_o;
+  assign lock_o       = lock;
+
+endmodule

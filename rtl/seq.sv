@@ -1,0 +1,143 @@
+`timescale 1ns/1ps
+// Bring-up sequencer: reset -> cal -> adapt -> cal at the trained boost code -> check -> run.
+// Each state but run has a time-out in ckw cycles. An out-of-range trim is only a flag: the check
+// state decides whether the lane works.
+
+module seq (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  logic        en_i,
+  input  logic        restart_i,
+  input  logic [19:0] cal_to_i,
+  input  logic [19:0] adapt_to_i,
+  input  logic [19:0] chk_to_i,      // lock wait
+  input  logic [19:0] chk_win_i,     // ckw counted after lock
+  input  logic [15:0] chk_maxerr_i,
+  input  logic        cal_done_i,    // both slicers
+  input  logic        settled_i,
+  input  logic        lock_i,
+  input  logic [31:0] errs_i,
+  output logic [2:0]  state_o,
+  output logic        cal_o,
+  output logic        cal_start_o,
+  output logic        lms_en_o,
+  output logic        lms_clear_o,
+  output logic        chk_clear_o,
+  output logic        fault_o,
+  output logic [1:0]  cause_o,
+  output logic [2:0]  fstate_o       // state the fault came from
+);
+
+  localparam logic [2:0] SReset = 3'd0;
+  localparam logic [2:0] SCal   = 3'd1;
+  localparam logic [2:0] SAdapt = 3'd2;
+  localparam logic [2:0] SCal2  = 3'd3;
+  localparam logic [2:0] SCheck = 3'd4;
+  localparam logic [2:0] SRun   = 3'd5;
+  localparam logic [2:0] SFault = 3'd6;
+
+  localparam logic [1:0] CNone    = 2'd0;
+  localparam logic [1:0] CNoLock  = 2'd1;
+  localparam logic [1:0] CTimeout = 2'd2;
+  localparam logic [1:0] CErrors  = 2'd3;
+
+  logic [2:0]  state_q, state_d;
+  logic [19:0] cnt_q, cnt_d;
+  logic        seen_q, seen_d;       // lock seen in check
+  logic [1:0]  cause_q, cause_d;
+  logic [2:0]  fstate_q, fstate_d;
+
+  logic        errs_over;
+
+  assign errs_over = (errs_i > {16'd0, chk_maxerr_i});
+
+  always_comb begin
+    state_d  = state_q;
+    cnt_d    = (cnt_q == 20'hF_FFFF) ? cnt_q : cnt_q + 20'd1;
+    seen_d   = seen_q;
+    cause_d  = cause_q;
+    fstate_d = fstate_q;
+
+    case (state_q)
+      SReset: begin
+        cnt_d = '0;
+        if (en_i) state_d = SCal;
+      end
+      SCal, SCal2: begin
+        if (cnt_q >= 20'd2 && cal_done_i) begin
+          state_d = (state_q == SCal) ? SAdapt : SCheck;
+          cnt_d   = '0;
+          seen_d  = 1'b0;
+        end else if (cnt_q >= cal_to_i) begin
+          state_d = SFault;
+          cause_d = CTimeout;
+        end
+      end
+      SAdapt: begin
+        if (settled_i) begin
+          state_d = SCal2;
+          cnt_d   = '0;
+        end else if (cnt_q >= adapt_to_i) begin
+          state_d = SFault;
+          cause_d = CTimeout;
+        end
+      end
+      SCheck: begin
+        if (!seen_q) begin
+          if (cnt_q != '0 && lock_i) begin
+            seen_d = 1'b1;
+            cnt_d  = '0;
+          end else if (cnt_q >= chk_to_i) begin
+            state_d = SFault;
+            cause_d = CNoLock;
+          end
+        end else if (!lock_i || errs_over) begin
+          state_d = SFault;
+          cause_d = CErrors;
+        end else if (cnt_q >= chk_win_i) begin
+          state_d = SRun;
+        end
+      end
+      SRun: ;
+      SFault: ;
+      default: state_d = SFault;
+    endcase
+
+    if (state_d == SFault && state_q != SFault) fstate_d = state_q;
+
+    if (restart_i) begin
+      state_d  = SReset;
+      cnt_d    = '0;
+      seen_d   = 1'b0;
+      cause_d  = CNone;
+      fstate_d = SReset;
+    end
+  end
+
+  always_ff @(posedge clk_i) begin
+    if (!rst_ni) begin
+      state_q  <= SReset;
+      cnt_q    <= '0;
+      seen_q   <= 1'b0;
+      cause_q  <= CNone;
+      fstate_q <= SReset;
+    end else begin
+      state_q  <= state_d;
+      cnt_q    <= cnt_d;
+      seen_q   <= seen_d;
+      cause_q  <= cause_d;
+      fstate_q <= fstate_d;
+    end
+  end
+
+  assign state_o     = state_q;
+  assign cal_o       = (state_q == SCal) || (state_q == SCal2);
+  assign cal_start_o = cal_o && (cnt_q == '0);
+  assign lms_en_o    = (state_q == SAdapt);
+  assign lms_clear_o = (state_q == SReset);
+  assign chk_clear_o = (state_q == SCheck) && (cnt_q == '0) && !seen_q;
+  assign fault_o     = (state_q == SFault);
+  assign cause_o     = cause_q;
+  assign fstate_o    = fstate_q;
+
+endmodule

@@ -1,0 +1,183 @@
+`timescale 1ns/1ps
+// Sign-sign LMS of the error-slicer level and the CTLE boost code, on even samples with d_k = 1
+// (the error slicer compares with +dLev only): e_k = +1 when the sample lies above dLev.
+//   dlev  += sign(e_k)
+//   boost += sign(e_k) * sign(d_k-1), d_k-1 the odd bit before
+// Each sum goes through a vote counter of +-T before a code step. A step that reverses the last
+// one, or pushes against an end, is a turn; the loops have settled after R turns each. A code
+// pushed against an end is flagged. Boost votes start after dLev's first turn.
+
+module sslms (
+  input  logic       clk_i,
+  input  logic       rst_ni,
+  input  logic       clear_i,        // codes back to 0, flags and turns cleared
+  input  logic       en_i,
+  input  logic [3:0] de_i,
+  input  logic [3:0] do_i,
+  input  logic [3:0] ee_i,
+  input  logic [7:0] vote_i,         // T
+  input  logic [7:0] turns_i,        // R
+  output logic [2:0] boost_o,
+  output logic [5:0] dlev_o,
+  output logic       boost_pin_o,
+  output logic       dlev_pin_o,
+  output logic       settled_o
+);
+
+  logic [2:0] boost_q, boost_d;
+  logic [5:0] dlev_q, dlev_d;
+  logic [9:0] bacc_q, bacc_d;        // vote counters, two's complement
+  logic [9:0] lacc_q, lacc_d;
+  logic       bdir_q, bdir_d;        // last step up
+  logic       ldir_q, ldir_d;
+  logic [7:0] bturn_q, bturn_d;
+  logic [7:0] lturn_q, lturn_d;
+  logic       bpin_q, bpin_d;
+  logic       lpin_q, lpin_d;
+  logic       oprev_q;               // o3 of the previous ckw
+
+  logic [3:0] dprev;
+  logic [3:0] use_l, use_b;
+  logic [3:0] up_l, up_b;
+  logic [9:0] sum_l, sum_b;
+  logic [9:0] tv, ltot, btot;
+  logic       b_on;
+  logic       l_up, l_dn, b_up, b_dn;
+
+  assign dprev = {do_i[2:0], oprev_q};
+  assign b_on  = (lturn_q != 8'd0);
+  assign use_l = en_i ? de_i : 4'b0000;
+  assign use_b = b_on ? use_l : 4'b0000;
+  assign up_l  = ee_i;
+  assign up_b  = ~(ee_i ^ dprev);    // sign(e) * sign(d_k-1) > 0
+  assign tv    = (vote_i == 8'd0) ? 10'd1 : {2'b00, vote_i};
+
+  function automatic logic [9:0] votes(input logic [3:0] use_v, input logic [3:0] up_v);
+    logic [9:0] s;
+    s = '0;
+    for (int i = 0; i < 4; i++) begin
+      if (use_v[i]) s = up_v[i] ? s + 10'd1 : s - 10'd1;
+    end
+    return s;
+  endfunction
+
+  assign sum_l = votes(use_l, up_l);
+  assign sum_b = votes(use_b, up_b);
+  assign ltot  = lacc_q + sum_l;
+  assign btot  = bacc_q + sum_b;
+  assign l_up  = !ltot[9] && (ltot >= tv);
+  assign l_dn  =  ltot[9] && ((-ltot) >= tv);
+  assign b_up  = !btot[9] && (btot >= tv);
+  assign b_dn  =  btot[9] && ((-btot) >= tv);
+
+  function automatic logic sat_inc(input logic [7:0] v);
+    return (v != 8'hFF);
+  endfunction
+
+  always_comb begin
+    dlev_d  = dlev_q;
+    lacc_d  = ltot;
+    ldir_d  = ldir_q;
+    lturn_d = lturn_q;
+    lpin_d  = lpin_q;
+    boost_d = boost_q;
+    bacc_d  = btot;
+    bdir_d  = bdir_q;
+    bturn_d = bturn_q;
+    bpin_d  = bpin_q;
+
+    // dLev: step at +-T
+    if (l_up) begin
+      lacc_d = '0;
+      if (dlev_q == 6'd63) begin
+        lpin_d = 1'b1;
+        if (sat_inc(lturn_q)) lturn_d = lturn_q + 8'd1;
+      end else begin
+        dlev_d = dlev_q + 6'd1;
+        if (!ldir_q && sat_inc(lturn_q)) lturn_d = lturn_q + 8'd1;
+      end
+      ldir_d = 1'b1;
+    end else if (l_dn) begin
+      lacc_d = '0;
+      if (dlev_q == 6'd0) begin
+        lpin_d = 1'b1;
+        if (sat_inc(lturn_q)) lturn_d = lturn_q + 8'd1;
+      end else begin
+        dlev_d = dlev_q - 6'd1;
+        if (ldir_q && sat_inc(lturn_q)) lturn_d = lturn_q + 8'd1;
+      end
+      ldir_d = 1'b0;
+    end
+
+    // boost: step at +-T
+    if (b_up) begin
+      bacc_d = '0;
+      if (boost_q == 3'd7) begin
+        bpin_d = 1'b1;
+        if (sat_inc(bturn_q)) bturn_d = bturn_q + 8'd1;
+      end else begin
+        boost_d = boost_q + 3'd1;
+        if (!bdir_q && sat_inc(bturn_q)) bturn_d = bturn_q + 8'd1;
+      end
+      bdir_d = 1'b1;
+    end else if (b_dn) begin
+      bacc_d = '0;
+      if (boost_q == 3'd0) begin
+        bpin_d = 1'b1;
+        if (sat_inc(bturn_q)) bturn_d = bturn_q + 8'd1;
+      end else begin
+        boost_d = boost_q - 3'd1;
+        if (bdir_q && sat_inc(bturn_q)) bturn_d = bturn_q + 8'd1;
+      end
+      bdir_d = 1'b0;
+    end
+
+    if (clear_i) begin
+      dlev_d  = '0;
+      lacc_d  = '0;
+      ldir_d  = 1'b1;
+      lturn_d = '0;
+      lpin_d  = 1'b0;
+      boost_d = '0;
+      bacc_d  = '0;
+      bdir_d  = 1'b1;
+      bturn_d = '0;
+      bpin_d  = 1'b0;
+    end
+  end
+
+  always_ff @(posedge clk_i) begin
+    if (!rst_ni) begin
+      dlev_q  <= '0;
+      lacc_q  <= '0;
+      ldir_q  <= 1'b1;
+      lturn_q <= '0;
+      lpin_q  <= 1'b0;
+      boost_q <= '0;
+      bacc_q  <= '0;
+      bdir_q  <= 1'b1;
+      bturn_q <= '0;
+      bpin_q  <= 1'b0;
+      oprev_q <= 1'b0;
+    end else begin
+      dlev_q  <= dlev_d;
+      lacc_q  <= lacc_d;
+      ldir_q  <= ldir_d;
+      lturn_q <= lturn_d;
+      lpin_q  <= lpin_d;
+      boost_q <= boost_d;
+      bacc_q  <= bacc_d;
+      bdir_q  <= bdir_d;
+      bturn_q <= bturn_d;
+      bpin_q  <= bpin_d;
+      oprev_q <= do_i[3];
+    end
+  end
+
+  assign boost_o     = boost_q;
+  assign dlev_o      = dlev_q;
+  assign boost_pin_o = bpin_q;
+  assign dlev_pin_o  = lpin_q;
+  assign settled_o   = (lturn_q >= turns_i) && (bturn_q >= turns_i);
+
+endmodule
