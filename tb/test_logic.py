@@ -1,0 +1,330 @@
+"""cocotb tests of rx_logic: the loops around the lane model, calibration that can't succeed, the
+checker's dead-lane cases, a replay of a transistor lane's nibbles, reset, and a lane with no data."""
+import os
+import random
+
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge
+
+from lane_tb import (ADAPT, ADAPT_TO, BITS, CAL, CAL2, CASES, CAUSE_NAMES, CHECK, CHK_MAX,
+                     CHK_TO, CHK_WIN, CODES, CTRL, ERRS, FAULT, IDLE, LMSCFG, OVR, PRBS7, RUN, Feeder,
+                     STATE_NAMES, STATUS, CALCFG, CAL_TO, ZEROS, Lane, apb_read, apb_write,
+                     model_class, nibbles, params, prbs7, settled, start, state)
+
+SEED = 7
+OUTPUTS = ("word_o", "word_valid_o", "err_word_o", "cal_o", "boost_o", "trim_e_o", "trim_o_o",
+           "dlev_o", "prdata_o", "pready_o", "pslverr_o", "state_o", "fault_o", "cause_o",
+           "oor_e_o", "oor_o_o", "lock_o")
+RESET_VALUES = {CTRL: 0x1, OVR: 0x0010_1000, CALCFG: 0x440, LMSCFG: 0x820, CAL_TO: 2048,
+                ADAPT_TO: 65536, CHK_TO: 4096, CHK_WIN: 2048, CHK_MAX: 0}
+SEQ_LIMIT = 2048 + 65536 + 2048 + 4096 + 2048 + 64      # every state's time-out, end to end
+
+
+def best_trim(m, slicer):
+    return min(range(32), key=lambda t: abs(m.threshold_mv(slicer, t)))
+
+
+def end_code(m, slicer):
+    """The code a SAR must end at when no code brings the threshold through zero."""
+    return 0 if m.threshold_mv(slicer, 0) > 0 and m.threshold_mv(slicer, 31) > 0 else 31
+
+
+async def reset(dut):
+    """Synchronous reset of a running bench."""
+    await FallingEdge(dut.clk_i)
+    dut.rst_ni.value = 0
+    for s in (dut.de_i, dut.do_i, dut.ee_i):
+        s.value = 0
+    for _ in range(2):
+        await RisingEdge(dut.clk_i)
+    await FallingEdge(dut.clk_i)
+    dut.rst_ni.value = 1
+
+
+async def status(dut):
+    v, _ = await apb_read(dut, STATUS)
+    return {"state": v & 7, "fault": (v >> 3) & 1, "cause": (v >> 4) & 3, "oor_e": (v >> 6) & 1,
+            "oor_o": (v >> 7) & 1, "lock": (v >> 8) & 1, "boost_pin": (v >> 9) & 1,
+            "dlev_pin": (v >> 10) & 1, "settled": (v >> 11) & 1}
+
+
+async def sequence(dut, m, limit=SEQ_LIMIT, watch=None):
+    """The whole bring-up on the model; returns the lane and the states passed through."""
+    lane = Lane(dut, m)
+    seen = []
+
+    def done():
+        s = state(dut)
+        if not seen or seen[-1] != s:
+            seen.append(s)
+        if watch:
+            watch(lane)
+        return s in (RUN, FAULT)
+    ok = await lane.run_until(done, limit)
+    assert ok, f"sequence did not end in {limit} ckw (states {[STATE_NAMES[s] for s in seen]})"
+    return lane, seen
+
+
+def check_words(words):
+    """PRBS7 check in Python on 16-bit words: errors after the first clean 16 bits."""
+    bits = [(w >> i) & 1 for w in words for i in range(16)]
+    for k in range(7, len(bits) - 16):
+        if all(bits[j] == bits[j - 7] ^ bits[j - 6] for j in range(k, k + 16)):
+            errs = sum(bits[j] != bits[j - 7] ^ bits[j - 6] for j in range(k + 16, len(bits)))
+            return len(bits) - k - 16, errs
+    return 0, None
+
+
+@cocotb.test()
+async def test_reset_known(dut):
+    """(f) every output known one cycle after reset, and after, with registers at their reset values."""
+    from cocotb.clock import Clock
+    Clock(dut.clk_i, 4, unit="ns").start()
+    for s in (dut.de_i, dut.do_i, dut.ee_i, dut.psel_i, dut.penable_i, dut.pwrite_i,
+              dut.paddr_i, dut.pwdata_i):
+        s.value = 0
+    dut.rst_ni.value = 0
+    await RisingEdge(dut.clk_i)
+    await FallingEdge(dut.clk_i)
+    bad = [n for n in OUTPUTS if not getattr(dut, n).value.is_resolvable]
+    assert not bad, f"X or Z after one reset cycle: {bad}"
+    dut.rst_ni.value = 1
+    rng = random.Random(SEED)
+    for cyc in range(600):
+        await FallingEdge(dut.clk_i)
+        dut.de_i.value, dut.do_i.value, dut.ee_i.value = (rng.randrange(16) for _ in range(3))
+        bad = [n for n in OUTPUTS if not getattr(dut, n).value.is_resolvable]
+        assert not bad, f"X or Z at cycle {cyc} after reset: {bad}"
+    await reset(dut)
+    wrong = []
+    for addr, want in RESET_VALUES.items():
+        got, err = await apb_read(dut, addr)
+        if got != want or err:
+            wrong.append((hex(addr), hex(got), err))
+    _, err = await apb_read(dut, 0xFC)
+    if not err:
+        wrong.append(("0xfc", "no pslverr"))
+    assert not wrong, f"registers after reset: {wrong}"
+
+
+@cocotb.test()
+async def test_checker(dut):
+    """(d) lock on PRBS7, never on all zeros, all ones or 1010; planted errors counted exactly."""
+    await start(dut)
+    await apb_write(dut, CTRL, 0x2)            # sequencer held in reset
+    bits = prbs7(8 * 800, seed=0x35)
+    rng = random.Random(SEED)
+    # single bits, then four close together (one or two words), clear of the counts' reads
+    planted = sorted(rng.sample(range(8 * 100, 8 * 600, 61), 24)) + [8 * 650 + d for d in (0, 3, 7, 8)]
+    for k in planted:
+        bits[k] ^= 1
+    feed = Feeder(dut, nibbles(bits))
+    await feed.wait(60)
+    e0, _ = await apb_read(dut, ERRS)
+    b0, _ = await apb_read(dut, BITS)
+    await feed.wait(760)
+    e1, _ = await apb_read(dut, ERRS)
+    b1, _ = await apb_read(dut, BITS)
+    await feed.task
+    locks = [s[0] for s in feed.seen[40:790]]
+    dut._log.info(f"PRBS7: lock after {feed.seen.index(next(s for s in feed.seen if s[0]))} ckw, "
+                  f"{e1 - e0} errors counted of {len(planted)} planted in {b1 - b0} bits")
+    assert all(locks), f"lock lost on sparse errors at ckw {40 + locks.index(0)}"
+    assert e0 == 0, f"{e0} errors on clean PRBS7"
+    assert e1 - e0 == len(planted), f"counted {e1 - e0} errors, planted {len(planted)}"
+    assert b1 - b0 >= 16 * 340, f"only {b1 - b0} bits counted"
+
+    dead = {"zeros": [0] * 4096, "ones": [1] * 4096, "1010": [1, 0] * 2048,
+            "0011": [0, 0, 1, 1] * 1024}
+    for name, stream in dead.items():
+        # after lock, the lane dies
+        await reset(dut)
+        await apb_write(dut, CTRL, 0x2)
+        feed = Feeder(dut, nibbles(prbs7(8 * 40)) + nibbles(stream)[:64])
+        await feed.task
+        assert any(s[0] for s in feed.seen[:40]), f"no lock on PRBS7 before {name}"
+        assert feed.seen[-1][0] == 0, f"lock held on {name} after PRBS7"
+        # from reset, never
+        await reset(dut)
+        await apb_write(dut, CTRL, 0x2)
+        feed = Feeder(dut, nibbles(stream))
+        await feed.task
+        assert not any(s[0] for s in feed.seen), f"lock on {name}"
+
+
+@cocotb.test()
+async def test_lane_replay(dut):
+    """(e) a transistor lane's recorded nibbles through the gearbox and the checker: no errors after lock."""
+    path = os.path.join(CASES, "lane_nibbles_tt.txt")
+    assert os.path.exists(path), f"{path} is missing"
+    rows = []
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            line = line.strip()
+            if not line or line.startswith("#"):
+                continue
+            parts = line.split()
+            assert len(parts) == 3, f"line {n}: '{line}' is not three hex digits"
+            rows.append(tuple(int(p, 16) for p in parts))
+    assert rows, "no nibbles in the file"
+    await start(dut)
+    await apb_write(dut, CTRL, 0x2)
+    feed = Feeder(dut, rows)
+    await feed.task
+    lock, nbits, errs = feed.at_end()
+    seen = feed.seen[:len(rows) + 3]
+    first = next((k for k, s in enumerate(seen) if s[0]), None)
+    dut._log.info(f"replay: {len(rows)} ckw, lock at ckw {first}, {nbits} bits checked, {errs} errors")
+    assert first is not None, "no lock on the recorded lane"
+    assert all(s[0] for s in seen[first:]), "lock lost on the recorded lane"
+    assert nbits >= 64, f"only {nbits} bits checked after lock"
+    assert errs == 0, f"{errs} errors in {nbits} bits after lock"
+
+
+@cocotb.test()
+async def test_offset_cal(dut):
+    """(a) offset calibration ends within 1 LSB of the model's best trim, both slicers, tt and ss_cold."""
+    Model = model_class()
+    await start(dut)
+    misses = []
+    for corner in ("tt", "ss_cold"):
+        for off_e, off_o in ((0, 0), (20, -25)):
+            await reset(dut)
+            m = Model(params(corner), SEED)
+            m.set("slicer_e_offset_mv", off_e)
+            m.set("slicer_o_offset_mv", off_o)
+            m.pattern(PRBS7)
+            lane = Lane(dut, m)
+            ok = await lane.run_until(lambda: state(dut) not in (0, CAL), 4000)
+            assert ok and state(dut) == ADAPT, f"{corner}: cal did not end ({STATE_NAMES[state(dut)]})"
+            got = (int(dut.trim_e_o.value), int(dut.trim_o_o.value))
+            best = (best_trim(m, 0), best_trim(m, 1))
+            dut._log.info(f"{corner} offsets {off_e}/{off_o} mV: trims {got}, best {best}, "
+                          f"after {lane.cycle} ckw; thresholds "
+                          f"{m.threshold_mv(0, got[0]):.1f} {m.threshold_mv(1, got[1]):.1f} mV")
+            for s in (0, 1):
+                if abs(got[s] - best[s]) > 1:
+                    misses.append(f"{corner} {off_e}/{off_o} slicer {'EO'[s]}: {got[s]} vs {best[s]}")
+            m.close()
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def test_cal_out_of_range(dut):
+    """(b) slicer E 60 mV off: flagged, end code kept, run only on a clean check; 200 mV: fault on errors."""
+    Model = model_class()
+    await start(dut)
+    for off in (60, 200):
+        await reset(dut)
+        m = Model(params("tt"), SEED)
+        m.set("slicer_e_offset_mv", off)
+        m.pattern(PRBS7)
+        end = end_code(m, 0)
+        trims = []
+
+        def watch(lane):
+            s = state(dut)
+            if s in (ADAPT, CHECK) and (not trims or trims[-1][0] != s):
+                trims.append((s, int(dut.trim_e_o.value)))
+        lane, seen = await sequence(dut, m, watch=watch)
+        st = await status(dut)
+        dut._log.info(f"{off} mV: states {[STATE_NAMES[s] for s in seen]}, cause "
+                      f"{CAUSE_NAMES[st['cause']]}, trims after each cal {trims}, end code {end}")
+        assert st["oor_e"] == 1, f"{off} mV: oor_e not flagged"
+        assert st["oor_o"] == 0, f"{off} mV: oor_o flagged"
+        assert [t for _, t in trims] == [end, end], f"{off} mV: end code {end} not kept: {trims}"
+        if off == 200:
+            assert RUN not in seen, "200 mV: the lane ran"
+            assert st["state"] == FAULT and CAUSE_NAMES[st["cause"]] == "errors", \
+                f"200 mV: ends in {STATE_NAMES[st['state']]}, cause {CAUSE_NAMES[st['cause']]}"
+        else:
+            if st["state"] == RUN:
+                words = []
+                while len(words) < 400:
+                    await lane.step()
+                    if int(dut.word_valid_o.value):
+                        words.append(int(dut.word_o.value))
+                n, errs = check_words(words)
+                dut._log.info(f"60 mV: in run, {n} bits checked in Python, {errs} errors")
+                assert errs == 0 and n > 0, f"60 mV: ran with {errs} errors in {n} bits"
+            else:
+                maxerr, _ = await apb_read(dut, CHK_MAX)
+                errs, _ = await apb_read(dut, ERRS)
+                assert CAUSE_NAMES[st["cause"]] == "errors" and errs > maxerr, \
+                    f"60 mV: fault with cause {CAUSE_NAMES[st['cause']]} and {errs} errors"
+        m.close()
+
+
+@cocotb.test()
+async def test_sslms_trains(dut):
+    """(c) from boost 0 and dLev 0 the loops reach a boost whose model eye is within 15 % of the best."""
+    Model = model_class()
+    await start(dut)
+    misses = []
+    for corner in ("tt", "ss_cold"):
+        await reset(dut)
+        m = Model(params(corner), SEED)
+        m.pattern(PRBS7)
+        start_codes = []
+
+        def watch(lane):
+            if state(dut) == ADAPT and not start_codes:
+                start_codes.append((int(dut.boost_o.value), int(dut.dlev_o.value)))
+        lane, seen = await sequence(dut, m, watch=watch)
+        boost, dlev = int(dut.boost_o.value), int(dut.dlev_o.value)
+        eyes = [m.eye_mv(b) for b in range(8)]
+        loss = 1 - eyes[boost] / max(eyes)
+        st = await status(dut)
+        dut._log.info(f"{corner}: boost {boost} dlev {dlev} after {lane.cycle} ckw, eyes "
+                      f"{[round(e, 1) for e in eyes]} mV, loss {100 * loss:.1f} %, h0 "
+                      f"{m.h0_mv(boost):.1f} mV, states {[STATE_NAMES[s] for s in seen]}, "
+                      f"pins {st['boost_pin']}/{st['dlev_pin']}")
+        if start_codes != [(0, 0)]:
+            misses.append(f"{corner}: adapt started at {start_codes}")
+        if loss > 0.15:
+            misses.append(f"{corner}: boost {boost} eye {eyes[boost]:.1f} mV, best {max(eyes):.1f} mV")
+        if st["state"] != RUN:
+            misses.append(f"{corner}: ends in {STATE_NAMES[st['state']]} ({CAUSE_NAMES[st['cause']]})")
+        m.close()
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def test_sslms_pinned(dut):
+    """(c) a ladder too short for the eye: dLev pins at its top and is flagged."""
+    Model = model_class()
+    await start(dut)
+    m = Model(params("tt"), SEED)
+    m.set("ladder_step_mv", 1.0)               # 63 mV of ladder under a 100 mV main cursor
+    m.pattern(PRBS7)
+    lane = Lane(dut, m)
+    ok = await lane.run_until(lambda: state(dut) not in (0, CAL, ADAPT), 65536 + 4096)
+    st = await status(dut)
+    dlev = int(dut.dlev_o.value)
+    dut._log.info(f"pinned: dlev {dlev}, h0 {m.h0_mv(int(dut.boost_o.value)):.1f} mV, "
+                  f"state {STATE_NAMES[st['state']]}, flags {st['boost_pin']}/{st['dlev_pin']}")
+    m.close()
+    assert ok, "adapt did not end"
+    assert dlev == 63 and st["dlev_pin"] == 1, f"dLev {dlev}, pin flag {st['dlev_pin']}"
+
+
+@cocotb.test()
+async def test_no_data(dut):
+    """(g) no data (TX idle, then constant zeros): the sequencer times out into fault, never run."""
+    Model = model_class()
+    await start(dut)
+    misses = []
+    for kind, name in ((IDLE, "idle"), (ZEROS, "zeros")):
+        await reset(dut)
+        m = Model(params("tt"), SEED)
+        m.pattern(kind)
+        lane, seen = await sequence(dut, m)
+        st = await status(dut)
+        dut._log.info(f"{name}: states {[STATE_NAMES[s] for s in seen]}, cause "
+                      f"{CAUSE_NAMES[st['cause']]} after {lane.cycle} ckw")
+        if RUN in seen or st["state"] != FAULT:
+            misses.append(f"{name}: states {[STATE_NAMES[s] for s in seen]}")
+        elif CAUSE_NAMES[st["cause"]] not in ("no_lock", "adapt_timeout"):
+            misses.append(f"{name}: cause {CAUSE_NAMES[st['cause']]}")
+        m.close()
+    assert not misses, "; ".join(misses)
