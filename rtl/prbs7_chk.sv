@@ -1,83 +1,94 @@
 `timescale 1ns/1ps
-// PRBS7 (x^7 + x^6 + 1) checker on 16-bit words, bit 0 first received.
-// Unlocked it predicts each bit from the last seven received (self-synchronising); it locks on a
-// clean word with at least 4 transitions in the last 32 bits, then runs on its own prediction so
-// that each wrong bit counts once. It drops lock on a word with 8 or more errors or on a stream
-// with fewer than 4 transitions in 32 bits.
+// PRBS7 (x^7 + x^6 + 1) checker on W-bit words, bit 0 first received.
+// Unlocked it predicts each bit from the last seven received (self-synchronising); it locks after
+// 16 clean bits with at least 4 transitions in the last 32, then runs on its own prediction so
+// that each wrong bit counts once. It drops lock on a word with W/2 or more errors, or on a stream
+// with fewer than 4 transitions in 32 bits. Every second bit of PRBS7 is PRBS7 again, so the same
+// checker with W = 8 follows one data slicer's bits alone.
 
-module prbs7_chk (
-  input  logic        clk_i,
-  input  logic        rst_ni,
-  input  logic        clear_i,       // drop lock, zero the counts
-  input  logic        valid_i,
-  input  logic [15:0] word_i,
-  output logic        lock_o,
-  output logic [31:0] bits_o,        // checked while locked, saturating
-  output logic [31:0] errs_o
+module prbs7_chk #(
+  parameter int unsigned W = 16     // up to 18
+) (
+  input  logic         clk_i,
+  input  logic         rst_ni,
+  input  logic         clear_i,      // drop lock, zero the counts
+  input  logic         valid_i,
+  input  logic [W-1:0] word_i,
+  output logic         lock_o,
+  output logic [31:0]  bits_o,       // checked while locked, saturating
+  output logic [31:0]  errs_o
 );
 
   localparam int unsigned MinTrans = 4;
-  localparam int unsigned MaxErrs  = 8;
+  localparam int unsigned Clean    = 16;
+  localparam int unsigned MaxErrs  = W / 2;
 
-  logic [6:0]  hist_q, hist_d;       // hist[6] the latest bit
-  logic [15:0] prev_q, prev_d;       // previous word
-  logic        seen_q, seen_d;       // a word received since clear
-  logic        lock_q, lock_d;
-  logic [31:0] bits_q, bits_d;
-  logic [31:0] errs_q, errs_d;
+  logic [6:0]   hist_q, hist_d;      // last seven bits, hist[0] the earliest
+  logic [31:0]  win_q, win_d;        // last 32 bits received, the latest on top
+  logic [4:0]   run_q, run_d;        // clean bits in a row, up to 16
+  logic         seen_q, seen_d;      // a word received since clear
+  logic         lock_q, lock_d;
+  logic [31:0]  bits_q, bits_d;
+  logic [31:0]  errs_q, errs_d;
 
-  logic [15:0] err;
-  logic [22:0] strm;
-  logic [15:0] pred;
-  logic [6:0]  hist_new;
-  logic [4:0]  nerr;
-  logic [31:0] win;
-  logic [5:0]  ntrans;
-  logic        live;
+  logic [W-1:0] err, err_rx, err_run;
+  logic [W+6:0] rx;
+  logic [12:0]  run1;
+  logic [18:0]  run2;
+  logic [24:0]  run3;
+  logic [6:0]   hist_new;
+  logic [31:0]  win_new;
+  logic [5:0]   nerr;
+  logic [5:0]   ntrans;
+  logic [5:0]   run_new;
+  logic [4:0]   run_sat;
+  logic         live;
 
-  // the stream, oldest bit first: seven of history, then the word (received, or predicted
-  // once locked); prediction b[k] = b[k-7] ^ b[k-6]
-  assign strm[6:0] = hist_q;
-  for (genvar i = 0; i < 16; i++) begin : g_bit
-    assign pred[i]     = strm[i] ^ strm[i+1];
-    assign strm[i+7]   = lock_q ? pred[i] : word_i[i];
-    assign err[i]      = word_i[i] ^ pred[i];
-  end
+  // prediction b[k] = b[k-7] ^ b[k-6], oldest bit first. Unlocked, from the received bits:
+  assign rx      = {word_i, hist_q};
+  assign err_rx  = word_i ^ rx[W-1:0] ^ rx[W:1];
+  // locked, the sequence runs on from its last seven bits, six bits a stage
+  assign run1    = {hist_q[5:0] ^ hist_q[6:1], hist_q};
+  assign run2    = {run1[11:6] ^ run1[12:7], run1};
+  assign run3    = {run2[17:12] ^ run2[18:13], run2};
+  assign err_run = word_i ^ run3[W+6:7];
 
-  assign hist_new = strm[22:16];
-  assign win = {word_i, prev_q};
+  assign err      = lock_q ? err_run : err_rx;
+  assign hist_new = lock_q ? run3[W+6:W] : rx[W+6:W];
+  assign win_new  = {word_i, win_q[31:W]};
 
-  always_comb begin
-    nerr = '0;
-    for (int i = 0; i < 16; i++) nerr = nerr + {4'd0, err[i]};
-    ntrans = '0;
-    for (int i = 0; i < 31; i++) ntrans = ntrans + {5'd0, win[i] ^ win[i+1]};
-  end
+  assign nerr   = 6'($countones(err));
+  assign ntrans = 6'($countones(win_new[31:1] ^ win_new[30:0]));
 
-  assign live = (ntrans >= 6'(MinTrans));
+  assign live    = (ntrans >= 6'(MinTrans));
+  assign run_new = (nerr == '0) ? ({1'b0, run_q} + 6'(W)) : 6'd0;
+  assign run_sat = (run_new >= 6'(Clean)) ? 5'(Clean) : run_new[4:0];
 
   always_comb begin
     hist_d = hist_q;
-    prev_d = prev_q;
+    win_d  = win_q;
+    run_d  = run_q;
     seen_d = seen_q;
     lock_d = lock_q;
     bits_d = bits_q;
     errs_d = errs_q;
     if (clear_i) begin
+      run_d  = '0;
       seen_d = 1'b0;
       lock_d = 1'b0;
       bits_d = '0;
       errs_d = '0;
     end else if (valid_i) begin
       hist_d = hist_new;
-      prev_d = word_i;
+      win_d  = win_new;
       seen_d = 1'b1;
+      run_d  = seen_q ? run_sat : 5'd0;
       if (lock_q) begin
-        bits_d = (bits_q > 32'hFFFF_FFEF) ? 32'hFFFF_FFFF : bits_q + 32'd16;
-        errs_d = (errs_q > 32'hFFFF_FFFF - 32'd16) ? 32'hFFFF_FFFF : errs_q + {27'd0, nerr};
-        if (!live || nerr >= 5'(MaxErrs)) lock_d = 1'b0;
+        bits_d = (bits_q > 32'hFFFF_FFFF - 32'(W)) ? 32'hFFFF_FFFF : bits_q + 32'(W);
+        errs_d = (errs_q > 32'hFFFF_FFFF - 32'(W)) ? 32'hFFFF_FFFF : errs_q + {26'd0, nerr};
+        if (!live || nerr >= 6'(MaxErrs)) lock_d = 1'b0;
       end else begin
-        lock_d = seen_q && (nerr == 5'd0) && live;
+        lock_d = seen_q && (run_new >= 6'(Clean)) && live;
       end
     end
   end
@@ -85,14 +96,16 @@ module prbs7_chk (
   always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       hist_q <= '0;
-      prev_q <= '0;
+      win_q  <= '0;
+      run_q  <= '0;
       seen_q <= 1'b0;
       lock_q <= 1'b0;
       bits_q <= '0;
       errs_q <= '0;
     end else begin
       hist_q <= hist_d;
-      prev_q <= prev_d;
+      win_q  <= win_d;
+      run_q  <= run_d;
       seen_q <= seen_d;
       lock_q <= lock_d;
       bits_q <= bits_d;

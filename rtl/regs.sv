@@ -22,6 +22,8 @@ module regs (
   input  logic        oor_e_i,
   input  logic        oor_o_i,
   input  logic        lock_i,
+  input  logic        sub_lock_e_i,
+  input  logic        sub_lock_o_i,
   input  logic        boost_pin_i,
   input  logic        dlev_pin_i,
   input  logic        settled_i,
@@ -86,8 +88,21 @@ module regs (
   logic        setup, wr;
   logic [31:0] status, codes;
 
-  assign status = {17'd0, fstate_i, 1'b0, settled_i, dlev_pin_i, boost_pin_i, lock_i,
-                   oor_o_i, oor_e_i, cause_i, fault_i, state_i};
+  always_comb begin
+    status        = '0;
+    status[2:0]   = state_i;
+    status[3]     = fault_i;
+    status[5:4]   = cause_i;
+    status[6]     = oor_e_i;
+    status[7]     = oor_o_i;
+    status[8]     = lock_i;
+    status[9]     = boost_pin_i;
+    status[10]    = dlev_pin_i;
+    status[11]    = settled_i;
+    status[14:12] = fstate_i;
+    status[16]    = sub_lock_e_i;
+    status[17]    = sub_lock_o_i;
+  end
   assign codes  = {2'd0, dlev_i, 3'd0, trim_o_i, 3'd0, trim_e_i, 1'b0, boost_i, 3'd0, cal_i};
 
   always_comb begin

@@ -35,7 +35,8 @@ module rx_logic (
   logic [3:0]  de_s, do_s, ee_s;
   logic [15:0] word;
   logic        word_valid;
-  logic        lock;
+  logic        lock, sub_lock_e, sub_lock_o;
+  logic [7:0]  word_e, word_od;
   logic [31:0] bits, errs;
   logic [4:0]  trim_e, trim_o;
   logic        done_e, done_o, oor_e, oor_o;
@@ -66,6 +67,22 @@ module rx_logic (
     .lock_o(lock), .bits_o(bits), .errs_o(errs)
   );
 
+  // each data slicer's bits alone
+  for (genvar i = 0; i < 8; i++) begin : g_sub
+    assign word_e[i]  = word[2*i];
+    assign word_od[i] = word[2*i+1];
+  end
+
+  prbs7_chk #(.W(8)) u_chk_e (
+    .clk_i, .rst_ni, .clear_i(chk_clear), .valid_i(word_valid), .word_i(word_e),
+    .lock_o(sub_lock_e), .bits_o(), .errs_o()
+  );
+
+  prbs7_chk #(.W(8)) u_chk_o (
+    .clk_i, .rst_ni, .clear_i(chk_clear), .valid_i(word_valid), .word_i(word_od),
+    .lock_o(sub_lock_o), .bits_o(), .errs_o()
+  );
+
   offset_cal u_cal_e (
     .clk_i, .rst_ni, .start_i(cal_start), .nvote_i(nvote), .settle_i(settle), .dec_i(de_s),
     .trim_o(trim_e), .busy_o(), .done_o(done_e), .oor_o(oor_e)
@@ -86,7 +103,7 @@ module rx_logic (
     .clk_i, .rst_ni, .en_i(en), .restart_i(restart),
     .cal_to_i(cal_to), .adapt_to_i(adapt_to), .chk_to_i(chk_to), .chk_win_i(chk_win),
     .chk_maxerr_i(chk_maxerr), .cal_done_i(done_e && done_o), .settled_i(settled),
-    .lock_i(lock), .errs_i(errs), .state_o(state), .cal_o(cal), .cal_start_o(cal_start),
+    .lock_i(lock), .sub_lock_i(sub_lock_e || sub_lock_o), .errs_i(errs), .state_o(state), .cal_o(cal), .cal_start_o(cal_start),
     .lms_en_o(lms_en), .lms_clear_o(lms_clear), .chk_clear_o(chk_clear), .fault_o(fault),
     .cause_o(cause), .fstate_o(fstate)
   );
@@ -95,7 +112,8 @@ module rx_logic (
     .clk_i, .rst_ni, .psel_i, .penable_i, .pwrite_i, .paddr_i, .pwdata_i, .prdata_o,
     .pready_o, .pslverr_o,
     .state_i(state), .fault_i(fault), .cause_i(cause), .fstate_i(fstate),
-    .oor_e_i(oor_e), .oor_o_i(oor_o), .lock_i(lock), .boost_pin_i(boost_pin),
+    .oor_e_i(oor_e), .oor_o_i(oor_o), .lock_i(lock), .sub_lock_e_i(sub_lock_e),
+    .sub_lock_o_i(sub_lock_o), .boost_pin_i(boost_pin),
     .dlev_pin_i(dlev_pin), .settled_i(settled),
     .cal_i(cal_o), .boost_i(boost_o), .trim_e_i(trim_e_o), .trim_o_i(trim_o_o), .dlev_i(dlev_o),
     .bits_i(bits), .errs_i(errs),

@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 // Bring-up sequencer: reset -> cal -> adapt -> cal at the trained boost code -> check -> run.
 // Each state but run has a time-out in ckw cycles. An out-of-range trim is only a flag: the check
-// state decides whether the lane works.
+// state decides whether the lane works. No lock in check is cause errors when one data slicer's
+// own bits were PRBS7 (the pattern arrives, broken), else no_lock.
 
 module seq (
   input  logic        clk_i,
@@ -16,6 +17,7 @@ module seq (
   input  logic        cal_done_i,    // both slicers
   input  logic        settled_i,
   input  logic        lock_i,
+  input  logic        sub_lock_i,    // one data slicer's own bits are PRBS7
   input  logic [31:0] errs_i,
   output logic [2:0]  state_o,
   output logic        cal_o,
@@ -44,6 +46,7 @@ module seq (
   logic [2:0]  state_q, state_d;
   logic [19:0] cnt_q, cnt_d;
   logic        seen_q, seen_d;       // lock seen in check
+  logic        sub_q, sub_d;         // a slicer's own lock seen in check
   logic [1:0]  cause_q, cause_d;
   logic [2:0]  fstate_q, fstate_d;
 
@@ -55,6 +58,7 @@ module seq (
     state_d  = state_q;
     cnt_d    = (cnt_q == 20'hF_FFFF) ? cnt_q : cnt_q + 20'd1;
     seen_d   = seen_q;
+    sub_d    = sub_q;
     cause_d  = cause_q;
     fstate_d = fstate_q;
 
@@ -68,6 +72,7 @@ module seq (
           state_d = (state_q == SCal) ? SAdapt : SCheck;
           cnt_d   = '0;
           seen_d  = 1'b0;
+          sub_d   = 1'b0;
         end else if (cnt_q >= cal_to_i) begin
           state_d = SFault;
           cause_d = CTimeout;
@@ -84,12 +89,13 @@ module seq (
       end
       SCheck: begin
         if (!seen_q) begin
+          if (cnt_q != '0 && sub_lock_i) sub_d = 1'b1;
           if (cnt_q != '0 && lock_i) begin
             seen_d = 1'b1;
             cnt_d  = '0;
           end else if (cnt_q >= chk_to_i) begin
             state_d = SFault;
-            cause_d = CNoLock;
+            cause_d = sub_q ? CErrors : CNoLock;
           end
         end else if (!lock_i || errs_over) begin
           state_d = SFault;
@@ -109,6 +115,7 @@ module seq (
       state_d  = SReset;
       cnt_d    = '0;
       seen_d   = 1'b0;
+      sub_d    = 1'b0;
       cause_d  = CNone;
       fstate_d = SReset;
     end
@@ -119,12 +126,14 @@ module seq (
       state_q  <= SReset;
       cnt_q    <= '0;
       seen_q   <= 1'b0;
+      sub_q    <= 1'b0;
       cause_q  <= CNone;
       fstate_q <= SReset;
     end else begin
       state_q  <= state_d;
       cnt_q    <= cnt_d;
       seen_q   <= seen_d;
+      sub_q    <= sub_d;
       cause_q  <= cause_d;
       fstate_q <= fstate_d;
     end

@@ -43,6 +43,7 @@ module sslms (
   logic [9:0] tv, ltot, btot;
   logic       b_on;
   logic       l_up, l_dn, b_up, b_dn;
+  logic       lt_inc, bt_inc;
 
   assign dprev = {do_i[2:0], oprev_q};
   assign b_on  = (lturn_q != 8'd0);
@@ -52,17 +53,9 @@ module sslms (
   assign up_b  = ~(ee_i ^ dprev);    // sign(e) * sign(d_k-1) > 0
   assign tv    = (vote_i == 8'd0) ? 10'd1 : {2'b00, vote_i};
 
-  function automatic logic [9:0] votes(input logic [3:0] use_v, input logic [3:0] up_v);
-    logic [9:0] s;
-    s = '0;
-    for (int i = 0; i < 4; i++) begin
-      if (use_v[i]) s = up_v[i] ? s + 10'd1 : s - 10'd1;
-    end
-    return s;
-  endfunction
-
-  assign sum_l = votes(use_l, up_l);
-  assign sum_b = votes(use_b, up_b);
+  // votes: +1 for each used sample that says up, -1 for each that says down
+  assign sum_l = 10'($countones(use_l & up_l)) * 10'd2 - 10'($countones(use_l));
+  assign sum_b = 10'($countones(use_b & up_b)) * 10'd2 - 10'($countones(use_b));
   assign ltot  = lacc_q + sum_l;
   assign btot  = bacc_q + sum_b;
   assign l_up  = !ltot[9] && (ltot >= tv);
@@ -70,9 +63,8 @@ module sslms (
   assign b_up  = !btot[9] && (btot >= tv);
   assign b_dn  =  btot[9] && ((-btot) >= tv);
 
-  function automatic logic sat_inc(input logic [7:0] v);
-    return (v != 8'hFF);
-  endfunction
+  assign lt_inc = (lturn_q != 8'hFF);
+  assign bt_inc = (bturn_q != 8'hFF);
 
   always_comb begin
     dlev_d  = dlev_q;
@@ -91,20 +83,20 @@ module sslms (
       lacc_d = '0;
       if (dlev_q == 6'd63) begin
         lpin_d = 1'b1;
-        if (sat_inc(lturn_q)) lturn_d = lturn_q + 8'd1;
+        if (lt_inc) lturn_d = lturn_q + 8'd1;
       end else begin
         dlev_d = dlev_q + 6'd1;
-        if (!ldir_q && sat_inc(lturn_q)) lturn_d = lturn_q + 8'd1;
+        if (!ldir_q && lt_inc) lturn_d = lturn_q + 8'd1;
       end
       ldir_d = 1'b1;
     end else if (l_dn) begin
       lacc_d = '0;
       if (dlev_q == 6'd0) begin
         lpin_d = 1'b1;
-        if (sat_inc(lturn_q)) lturn_d = lturn_q + 8'd1;
+        if (lt_inc) lturn_d = lturn_q + 8'd1;
       end else begin
         dlev_d = dlev_q - 6'd1;
-        if (ldir_q && sat_inc(lturn_q)) lturn_d = lturn_q + 8'd1;
+        if (ldir_q && lt_inc) lturn_d = lturn_q + 8'd1;
       end
       ldir_d = 1'b0;
     end
@@ -114,20 +106,20 @@ module sslms (
       bacc_d = '0;
       if (boost_q == 3'd7) begin
         bpin_d = 1'b1;
-        if (sat_inc(bturn_q)) bturn_d = bturn_q + 8'd1;
+        if (bt_inc) bturn_d = bturn_q + 8'd1;
       end else begin
         boost_d = boost_q + 3'd1;
-        if (!bdir_q && sat_inc(bturn_q)) bturn_d = bturn_q + 8'd1;
+        if (!bdir_q && bt_inc) bturn_d = bturn_q + 8'd1;
       end
       bdir_d = 1'b1;
     end else if (b_dn) begin
       bacc_d = '0;
       if (boost_q == 3'd0) begin
         bpin_d = 1'b1;
-        if (sat_inc(bturn_q)) bturn_d = bturn_q + 8'd1;
+        if (bt_inc) bturn_d = bturn_q + 8'd1;
       end else begin
         boost_d = boost_q - 3'd1;
-        if (bdir_q && sat_inc(bturn_q)) bturn_d = bturn_q + 8'd1;
+        if (bdir_q && bt_inc) bturn_d = bturn_q + 8'd1;
       end
       bdir_d = 1'b0;
     end

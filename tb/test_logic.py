@@ -298,13 +298,14 @@ async def test_sslms_pinned(dut):
     m.set("ladder_step_mv", 1.0)               # 63 mV of ladder under a 100 mV main cursor
     m.pattern(PRBS7)
     lane = Lane(dut, m)
-    ok = await lane.run_until(lambda: state(dut) not in (0, CAL, ADAPT), 65536 + 4096)
+    ok = await lane.run_until(lambda: int(dut.dlev_o.value) == 63, 4096)
+    await lane.run_until(lambda: False, 1024)   # pushing against the top
     st = await status(dut)
     dlev = int(dut.dlev_o.value)
-    dut._log.info(f"pinned: dlev {dlev}, h0 {m.h0_mv(int(dut.boost_o.value)):.1f} mV, "
-                  f"state {STATE_NAMES[st['state']]}, flags {st['boost_pin']}/{st['dlev_pin']}")
+    dut._log.info(f"pinned: dlev {dlev} after {lane.cycle} ckw, h0 {m.h0_mv(int(dut.boost_o.value)):.1f} mV, "
+                  f"state {STATE_NAMES[st['state']]}, flags boost {st['boost_pin']} dlev {st['dlev_pin']}")
     m.close()
-    assert ok, "adapt did not end"
+    assert ok, "dLev never reached 63"
     assert dlev == 63 and st["dlev_pin"] == 1, f"dLev {dlev}, pin flag {st['dlev_pin']}"
 
 
