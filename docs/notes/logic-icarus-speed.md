@@ -11,5 +11,5 @@ ones): a full training of 7000 ckw cost 7 s and the logic bench over its 3 CPU m
 
 **Fix.** Vector expressions: unlocked, the prediction is `word ^ s[W-1:0] ^ s[W:1]` over
 `s = {word, history}`; locked, the sequence is run on from its seven bits six bits a stage
-(`run1`..`run3`); counts are `$countones`. The same logic, 30 times faster (about 0.15 ms a ckw
-with live inputs), and yosys maps it the same way.
+(`run1`..`run3`); counts are `$countones`. The same logic, about six times faster (0.12 to 0.16 ms
+a ckw with live inputs on a shared machine); the logic bench went from 85 s to 17 s.
