@@ -108,6 +108,39 @@ async def test_reset_known(dut):
 
 
 @cocotb.test()
+async def test_regs(dut):
+    """Registers: write and read back, pslverr on read-only and unmapped, override of the codes, restart."""
+    await start(dut)
+    wrong = []
+    rw = {OVR: 0x2A15_0B51, CALCFG: 0x0000_0A21, LMSCFG: 0x0000_0410, CAL_TO: 0xABCDE,
+          ADAPT_TO: 0x12345, CHK_TO: 0x54321, CHK_WIN: 0x0F0F0, CHK_MAX: 0xBEEF}
+    for addr, v in rw.items():
+        err = await apb_write(dut, addr, v)
+        got, rerr = await apb_read(dut, addr)
+        if err or rerr or got != v:
+            wrong.append(f"{addr:#04x}: wrote {v:#x}, read {got:#x}, pslverr {err}/{rerr}")
+    for addr in (STATUS, CODES, BITS, ERRS, 0x34, 0xFC):
+        if not await apb_write(dut, addr, 0xFFFF_FFFF):
+            wrong.append(f"{addr:#04x}: write without pslverr")
+    await apb_write(dut, CTRL, 0x5)            # en, override
+    await FallingEdge(dut.clk_i)
+    want = (1, 5, 11, 21, 42)                  # cal, boost, trims, dlev of 0x2A15_0B51
+    got = (int(dut.cal_o.value), int(dut.boost_o.value), int(dut.trim_e_o.value),
+           int(dut.trim_o_o.value), int(dut.dlev_o.value))
+    if got != want:
+        wrong.append(f"override drives {got}, not {want}")
+    codes_reg, _ = await apb_read(dut, CODES)
+    if codes_reg != 0x2A15_0B51:
+        wrong.append(f"CODES reads {codes_reg:#x} under override")
+    await apb_write(dut, CTRL, 0x3)            # restart, override off
+    for _ in range(2):                         # restart pulse, then reset state, then cal
+        await FallingEdge(dut.clk_i)
+    if state(dut) != CAL or int(dut.cal_o.value) != 1:
+        wrong.append(f"after restart: state {STATE_NAMES[state(dut)]}, cal {int(dut.cal_o.value)}")
+    assert not wrong, "; ".join(wrong)
+
+
+@cocotb.test()
 async def test_checker(dut):
     """(d) lock on PRBS7, never on all zeros, all ones or 1010; planted errors counted exactly."""
     await start(dut)
