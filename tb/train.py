@@ -1,7 +1,7 @@
 """Training of rx_logic on the lane model: the whole bring-up sequence, one ckw a step (the RTL's
 codes into the model, the model's nibbles into the RTL), noise on, fixed seed.
 
-    python tb/train.py --params P --out DIR [--seed S]
+    python tb/train.py --params P --out DIR [--seed S] [--plot PNG]
 
 Prints the trained codes and the end state as `name = number`; writes DIR/train.json and
 DIR/train_trace.csv. train_state: 0 run, else the fault's cause (1 no_lock, 2 adapt_timeout,
@@ -69,11 +69,34 @@ if cocotb is not None:
                     last = row[1:]
 
 
+def plot(out, png, title):
+    """The code trace of a training as a small figure."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    rows = list(csv.DictReader(open(os.path.join(out, "train_trace.csv"))))
+    t = [int(r["cycle"]) for r in rows]
+    fig, ax = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    for key, lab in (("dlev", "dLev"), ("trim_e", "trim E"), ("trim_o", "trim O")):
+        ax[0].step(t, [int(r[key]) for r in rows], where="post", label=lab)
+    ax[0].set_ylabel("code")
+    ax[0].legend(fontsize=8, loc="upper left")
+    ax[1].step(t, [int(r["boost"]) for r in rows], where="post", label="boost")
+    ax[1].step(t, [int(r["state"]) for r in rows], where="post", label="state (1 cal, 2 adapt, 3 cal2, 4 check, 5 run)")
+    ax[1].set_ylabel("code")
+    ax[1].set_xlabel("ckw cycle (4 ns)")
+    ax[1].legend(fontsize=8, loc="upper left")
+    ax[0].set_title(title, fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png, dpi=80)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--params", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--plot", help="write the code trace to this PNG")
     a = ap.parse_args()
     out = os.path.abspath(a.out)
     os.makedirs(out, exist_ok=True)
@@ -103,6 +126,8 @@ def main():
     for k in ("trained_boost", "trained_dlev", "trained_trim_e", "trained_trim_o", "train_state",
               "train_cycles", "oor_e", "oor_o"):
         print(f"{k} = {res[k]}")
+    if a.plot:
+        plot(out, a.plot, f"python tb/train.py --params {a.params} --seed {a.seed}")
     return 0
 
 
