@@ -4,7 +4,7 @@
 CXX      ?= g++
 CXXFLAGS := -std=c++17 -O2 -fPIC -Wall -Wextra
 LDFLAGS  := -shared
-SRC      := lane.cpp params.cpp
+SRC      := lane.cpp params.cpp ami.cpp
 HDR      := fujara_model.h lane.h
 LIB      := build/libfujara_rx.so
 
