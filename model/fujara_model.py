@@ -41,6 +41,7 @@ class Model:
     """One lane: Model(param_path, seed); codes(), pattern(), step() -> (de, do, ee), one ckw a step."""
 
     def __init__(self, param_path, seed=1):
+        self._h = None
         self._lib = library()
         self._h = self._lib.fujara_model_open(os.fsencode(param_path), seed)
         if not self._h:

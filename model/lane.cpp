@@ -237,10 +237,24 @@ struct Lane {
         }
     }
 
+    /* slicer parameters, copied out of the table once a change */
+    double thr0 = 0, offset[2] = {0, 0}, trim_w[5] = {0}, err_offset = 0, ladder = 0, mute = 0, sigma[8] = {0};
+    void slicers() {
+        thr0 = P.one("slicer_thr0_mv");
+        offset[0] = P.one("slicer_e_offset_mv");
+        offset[1] = P.one("slicer_o_offset_mv");
+        for (int k = 0; k < 5; ++k) trim_w[k] = P.at("trim_w_mv")[k];
+        err_offset = P.one("err_offset_mv");
+        ladder = P.one("ladder_step_mv");
+        mute = P.one("mute_residual");
+        for (int c = 0; c < 8; ++c) sigma[c] = P.at("noise_mv")[c];
+    }
+
+    /* slicer_thr0_mv + sum of the set trim bits' signed weights + its extra offset */
     double threshold(int slicer, int t) const {
-        double thr = P.one("slicer_thr0_mv") + P.one(slicer ? "slicer_o_offset_mv" : "slicer_e_offset_mv");
+        double thr = thr0 + offset[slicer];
         for (int k = 0; k < 5; ++k)
-            if ((t >> k) & 1) thr += P.at("trim_w_mv")[k];
+            if ((t >> k) & 1) thr += trim_w[k];
         return thr;
     }
 
@@ -288,9 +302,14 @@ struct Lane {
             auto idx = [&](long j) { return (j - L) * NSUB + k.ic; }; // symbol m - j against bit m - L
             k.w.assign(J, 0.0);
             for (long j = 0; j < J; ++j) k.w[j] = 1e3 * k.pulse.at(idx(j));
-            k.z = k.pulse.modes_at(idx(J));
-            for (cplx &z : k.z) z *= 1e3;
-            k.l = k.pulse.lambda();
+            std::vector<cplx> z = k.pulse.modes_at(idx(J)), l = k.pulse.lambda();
+            k.z.clear();
+            k.l.clear();
+            for (size_t j = 0; j < z.size(); ++j)     // modes that have rung down by then are dropped:
+                if (1e3 * std::abs(z[j]) / (1.0 - std::abs(l[j])) > 1e-9) { // under 1e-9 mV in all
+                    k.z.push_back(1e3 * z[j]);
+                    k.l.push_back(l[j]);
+                }
             k.s.assign(k.z.size(), 0.0);
         }
         size_t ring = 1;
@@ -305,8 +324,8 @@ struct Lane {
 
     uint32_t step() {
         const double thr_e = threshold(0, trim_e), thr_o = threshold(1, trim_o);
-        const double thr_err = P.one("err_offset_mv") + dlev * P.one("ladder_step_mv");
-        const double gain = cal ? P.one("mute_residual") : 1.0, sigma = P.at("noise_mv")[boost];
+        const double thr_err = err_offset + dlev * ladder;          // error slicer on the ladder
+        const double gain = cal ? mute : 1.0, sd = sigma[boost];
         uint32_t de = 0, dO = 0, ee = 0;
         for (int u = 0; u < 8; ++u, ++m) {
             hist[m & mask] = symbol();
@@ -317,7 +336,7 @@ struct Lane {
             double v = 0.0;
             for (long j = 0; j < J; ++j) v += k.w[j] * hist[(m - j) & mask];
             for (size_t j = 0; j < k.z.size(); ++j) v += (k.z[j] * k.s[j]).real();
-            v = gain * v + sigma * noise.next();
+            v = gain * v + sd * noise.next();
             if (u % 2 == 0) {
                 de |= uint32_t(v - thr_e > 0) << (u / 2);
                 ee |= uint32_t(v - thr_err > 0) << (u / 2);
@@ -367,6 +386,7 @@ void *fujara_model_open(const char *param_path, uint32_t seed) {
         delete l;
         return nullptr;
     }
+    l->slicers();
     l->build();
     last_error.clear();
     return l;
@@ -398,6 +418,7 @@ int fujara_model_set(void *m, const char *key, double value) {
         return -1;
     }
     l->P = q;
+    l->slicers();
     if (chain_key(name)) l->build();
     return 0;
 }
