@@ -7,9 +7,10 @@ import argparse
 import os
 
 AMI_ROOT = "fujara_rx"
+IGNORE_BITS = 30000   # SS-LMS from codes 0 to a trained lane, T = 32 (docs/notes/model-getwave-lms.md)
 
 
-def ami_text(params_path, boost=0, dlev=0, trim_e=16, trim_o=16):
+def ami_text(params_path, boost=0, dlev=0, trim_e=16, trim_o=16, adapt=False, vote=32):
     """The .ami parameter tree for one parameter table; the codes become the defaults."""
     path = os.path.abspath(params_path)
     if '"' in path:
@@ -21,7 +22,7 @@ def ami_text(params_path, boost=0, dlev=0, trim_e=16, trim_o=16):
         (AMI_Version (Usage Info) (Type String) (Format Value "7.0") (Description "IBIS-AMI version"))
         (Init_Returns_Impulse (Usage Info) (Type Boolean) (Format Value True) (Description "AMI_Init filters the impulse"))
         (GetWave_Exists (Usage Info) (Type Boolean) (Format Value True) (Description "AMI_GetWave filters the waveform"))
-        (Ignore_Bits (Usage Info) (Type Integer) (Format Value 0) (Description "no adaptation in AMI_GetWave"))
+        (Ignore_Bits (Usage Info) (Type Integer) (Format Value {IGNORE_BITS if adapt else 0}) (Description "bits the SS-LMS of AMI_GetWave takes"))
         (Max_Init_Aggressors (Usage Info) (Type Integer) (Format Value 8) (Description "aggressor impulses filtered alike"))
     )
     (Model_Specific
@@ -29,6 +30,8 @@ def ami_text(params_path, boost=0, dlev=0, trim_e=16, trim_o=16):
         (dlev (Usage In) (Type Integer) (Format Range {dlev} 0 63) (Description "error-slicer ladder code"))
         (trim_e (Usage In) (Type Integer) (Format Range {trim_e} 0 31) (Description "slicer E offset trim"))
         (trim_o (Usage In) (Type Integer) (Format Range {trim_o} 0 31) (Description "slicer O offset trim"))
+        (adapt (Usage In) (Type Boolean) (Format Value {"True" if adapt else "False"}) (Description "AMI_GetWave runs the SS-LMS of boost and dlev"))
+        (vote (Usage In) (Type Integer) (Format Range {vote} 1 255) (Description "SS-LMS vote counter T"))
         (params (Usage In) (Type String) (Format Value "{path}") (Description "parameter table from model/fit.py"))
     )
 )
@@ -52,8 +55,9 @@ def main():
     ap.add_argument("--dlev", type=int, default=0)
     ap.add_argument("--trim-e", type=int, default=16)
     ap.add_argument("--trim-o", type=int, default=16)
+    ap.add_argument("--adapt", action="store_true", help="AMI_GetWave runs the SS-LMS")
     a = ap.parse_args()
-    write_ami(a.params, a.out, boost=a.boost, dlev=a.dlev, trim_e=a.trim_e, trim_o=a.trim_o)
+    write_ami(a.params, a.out, boost=a.boost, dlev=a.dlev, trim_e=a.trim_e, trim_o=a.trim_o, adapt=a.adapt)
     print(f"ami = {a.out}")
 
 

@@ -233,3 +233,43 @@ def test_missing_library_is_named(lib, monkeypatch, tmp_path):
     monkeypatch.setattr(lib, "LIB_PATH", str(tmp_path / "libfujara_rx.so"))
     with pytest.raises(FileNotFoundError, match="make -C model"):
         lib.Model(str(tmp_path / "t.params"), 1)
+
+
+def ami_model(lib, table, tmp_path, n, **codes):
+    from pyibisami.ami.configurator import AMIParamConfigurator
+    from pyibisami.ami.model import AMIModel
+    from ami import write_ami
+    cfg = AMIParamConfigurator(open(write_ami(table, str(tmp_path / "f.ami"), **codes)).read())
+    dt = 500e-12 / 32
+    h = np.zeros(n)
+    h[0] = 1.0 / dt
+    model = AMIModel(lib.LIB_PATH)
+    model.initialize(cfg.get_init(500e-12, dt, h, ami_params=cfg.input_ami_params))
+    return model, np.array(model.initOut) * dt
+
+
+def test_getwave_is_init_convolved(lib, table, tmp_path):
+    from lane import prbs7
+    model, g = ami_model(lib, table, tmp_path, 2048, boost=4)
+    x = np.repeat(0.4 * (2 * prbs7(300) - 1), 32).astype(float)
+    got, _, _ = model.getWave(x, bits_per_call=64)
+    assert np.abs(got - np.convolve(x, g)[:len(x)]).max() < 1e-9
+
+
+def test_getwave_lms_finds_the_one_level(lib, table, tmp_path):
+    """dlev settles where the error slicer splits the ones at the sampling instant: half above"""
+    from lane import prbs7
+    model, g = ami_model(lib, table, tmp_path, 2048, boost=0, dlev=0, adapt=True, vote=8)
+    x = np.repeat(0.4 * (2 * prbs7(20000) - 1), 32).astype(float)
+    _, ck, po = model.getWave(x, bits_per_call=500)
+    last = po[-1]
+    dlev = int(last.split("(dlev ")[1].split(")")[0])
+    boost = int(last.split("(boost ")[1].split(")")[0])
+    y = np.convolve(x, g)[:len(x)].reshape(-1, 32)[-5000:]   # the last 5000 UI, 32 phases
+    bits = 2 * prbs7(20000)[-5000:] - 1
+    lag = int(np.argmax([np.dot(np.roll(bits, k), y[:, 16]) for k in range(8)]))
+    bits = np.roll(bits, lag)
+    ph = int(round((ck[0] + 250e-12) / (500e-12 / 32))) % 32     # the model's sampling instant
+    above = np.mean(y[bits > 0, ph] * 1e3 > dlev * 6.0 + 0.5)  # err_offset 0.5 mV, 6 mV a code
+    assert 0 <= boost <= 7
+    assert abs(above - 0.5) < 0.1, (dlev, above)
