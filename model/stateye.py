@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""fujara-rx statistical eye: AMI_Init's impulse (through pyibis-ami's AMIModel) with PRBS7 data,
-input-referred Gaussian noise and Gaussian clock jitter; margins at a BER of 1e-12.
+"""fujara-rx statistical eye: AMI_Init's impulse (pyibis-ami's AMIModel), PRBS7 data, input-referred
+Gaussian noise and Gaussian clock jitter, margins at a BER of 1e-12.
 
 Usage: python model/stateye.py --params P --boost B --out DIR   (after `make -C model`)
-Prints vmargin_1e12_mv, hmargin_1e12_ui, noise_mv, jitter_ps (and the noiseless eye twice: from the
-AMI impulse and from the model's own C API); writes DIR/fujara_rx.ami and DIR/stateye.png.
 """
 import argparse
 import os
