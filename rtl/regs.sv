@@ -47,6 +47,7 @@ module regs (
   output logic [3:0]  settle_o,
   output logic [7:0]  vote_o,
   output logic [7:0]  turns_o,
+  output logic [15:0] hold_o,
   output logic [19:0] cal_to_o,
   output logic [19:0] adapt_to_o,
   output logic [19:0] chk_to_o,
@@ -72,7 +73,7 @@ module regs (
   localparam logic [31:0] RCtrl    = 32'h0000_0001;   // en
   localparam logic [31:0] ROvr     = 32'h0010_1000;   // trims 16, boost 0, dlev 0, cal 0
   localparam logic [31:0] RCalCfg  = 32'h0000_0440;   // N 64, settle 4
-  localparam logic [31:0] RLmsCfg  = 32'h0000_0820;   // T 32, R 8
+  localparam logic [31:0] RLmsCfg  = 32'h0200_0820;   // T 32, R 8, H 512
   localparam logic [19:0] RCalTo   = 20'd2048;
   localparam logic [19:0] RAdaptTo = 20'd65536;
   localparam logic [19:0] RChkTo   = 20'd4096;
@@ -159,7 +160,7 @@ module regs (
           end
           AOvr:     ovrc_q    <= pwdata_i & 32'h3F1F_1F71;
           ACalCfg:  calcfg_q  <= pwdata_i & 32'h0000_0FFF;
-          ALmsCfg:  lmscfg_q  <= pwdata_i & 32'h0000_FFFF;
+          ALmsCfg:  lmscfg_q  <= pwdata_i;
           ACalTo:   calto_q   <= pwdata_i[19:0];
           AAdaptTo: adaptto_q <= pwdata_i[19:0];
           AChkTo:   chkto_q   <= pwdata_i[19:0];
@@ -187,6 +188,7 @@ module regs (
   assign settle_o     = calcfg_q[11:8];
   assign vote_o       = lmscfg_q[7:0];
   assign turns_o      = lmscfg_q[15:8];
+  assign hold_o       = lmscfg_q[31:16];
   assign cal_to_o     = calto_q;
   assign adapt_to_o   = adaptto_q;
   assign chk_to_o     = chkto_q;

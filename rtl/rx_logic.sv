@@ -52,6 +52,7 @@ module rx_logic (
   logic [4:0]  ovr_trim_e, ovr_trim_o;
   logic [5:0]  ovr_dlev;
   logic [7:0]  nvote, vote, turns;
+  logic [15:0] hold;
   logic [3:0]  settle;
   logic [19:0] cal_to, adapt_to, chk_to, chk_win;
   logic [15:0] chk_maxerr;
@@ -95,7 +96,7 @@ module rx_logic (
 
   sslms u_lms (
     .clk_i, .rst_ni, .clear_i(lms_clear), .en_i(lms_en), .de_i(de_s), .do_i(do_s), .ee_i(ee_s),
-    .vote_i(vote), .turns_i(turns), .boost_o(boost), .dlev_o(dlev),
+    .vote_i(vote), .turns_i(turns), .hold_i(hold), .boost_o(boost), .dlev_o(dlev),
     .boost_pin_o(boost_pin), .dlev_pin_o(dlev_pin), .settled_o(settled)
   );
 
@@ -119,7 +120,7 @@ module rx_logic (
     .bits_i(bits), .errs_i(errs),
     .en_o(en), .restart_o(restart), .ovr_o(ovr), .ovr_cal_o(ovr_cal), .ovr_boost_o(ovr_boost),
     .ovr_trim_e_o(ovr_trim_e), .ovr_trim_o_o(ovr_trim_o), .ovr_dlev_o(ovr_dlev),
-    .nvote_o(nvote), .settle_o(settle), .vote_o(vote), .turns_o(turns),
+    .nvote_o(nvote), .settle_o(settle), .vote_o(vote), .turns_o(turns), .hold_o(hold),
     .cal_to_o(cal_to), .adapt_to_o(adapt_to), .chk_to_o(chk_to), .chk_win_o(chk_win),
     .chk_maxerr_o(chk_maxerr)
   );

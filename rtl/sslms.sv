@@ -4,8 +4,9 @@
 //   dlev  += sign(e_k)
 //   boost += sign(e_k) * sign(d_k-1), d_k-1 the odd bit before
 // Each sum goes through a vote counter of +-T before a code step. A step that reverses the last
-// one, or pushes against an end, is a turn; the loops have settled after R turns each. A code
-// pushed against an end is flagged. Boost votes start after dLev's first turn.
+// one, a push against an end, or H ckw without a step (the votes balance) is a turn; the loops
+// have settled after R turns each. A code pushed against an end is flagged. Boost votes start
+// after dLev's first turn.
 
 module sslms (
   input  logic       clk_i,
@@ -17,6 +18,7 @@ module sslms (
   input  logic [3:0] ee_i,
   input  logic [7:0] vote_i,         // T
   input  logic [7:0] turns_i,        // R
+  input  logic [15:0] hold_i,        // H, 0 = no turn on a hold
   output logic [2:0] boost_o,
   output logic [5:0] dlev_o,
   output logic       boost_pin_o,
@@ -34,6 +36,8 @@ module sslms (
   logic [7:0] lturn_q, lturn_d;
   logic       bpin_q, bpin_d;
   logic       lpin_q, lpin_d;
+  logic [15:0] lhold_q, lhold_d;     // ckw since the last step
+  logic [15:0] bhold_q, bhold_d;
   logic       oprev_q;               // o3 of the previous ckw
 
   logic [3:0] dprev;
@@ -44,6 +48,7 @@ module sslms (
   logic       b_on;
   logic       l_up, l_dn, b_up, b_dn;
   logic       lt_inc, bt_inc;
+  logic       l_held, b_held;
 
   assign dprev = {do_i[2:0], oprev_q};
   assign b_on  = (lturn_q != 8'd0);
@@ -63,6 +68,9 @@ module sslms (
   assign b_up  = !btot[9] && (btot >= tv);
   assign b_dn  =  btot[9] && ((-btot) >= tv);
 
+  assign l_held = en_i && (hold_i != 16'd0) && (lhold_q >= hold_i - 16'd1);
+  assign b_held = en_i && b_on && (hold_i != 16'd0) && (bhold_q >= hold_i - 16'd1);
+
   assign lt_inc = (lturn_q != 8'hFF);
   assign bt_inc = (bturn_q != 8'hFF);
 
@@ -77,8 +85,11 @@ module sslms (
     bdir_d  = bdir_q;
     bturn_d = bturn_q;
     bpin_d  = bpin_q;
+    lhold_d = en_i ? lhold_q + 16'd1 : lhold_q;
+    bhold_d = (en_i && b_on) ? bhold_q + 16'd1 : bhold_q;
 
-    // dLev: step at +-T
+    // dLev: step at +-T, or a turn on a hold
+    if (l_up || l_dn) lhold_d = '0;
     if (l_up) begin
       lacc_d = '0;
       if (dlev_q == 6'd63) begin
@@ -99,9 +110,13 @@ module sslms (
         if (ldir_q && lt_inc) lturn_d = lturn_q + 8'd1;
       end
       ldir_d = 1'b0;
+    end else if (l_held) begin
+      lhold_d = '0;
+      if (lt_inc) lturn_d = lturn_q + 8'd1;
     end
 
-    // boost: step at +-T
+    // boost: step at +-T, or a turn on a hold
+    if (b_up || b_dn) bhold_d = '0;
     if (b_up) begin
       bacc_d = '0;
       if (boost_q == 3'd7) begin
@@ -122,6 +137,9 @@ module sslms (
         if (bdir_q && bt_inc) bturn_d = bturn_q + 8'd1;
       end
       bdir_d = 1'b0;
+    end else if (b_held) begin
+      bhold_d = '0;
+      if (bt_inc) bturn_d = bturn_q + 8'd1;
     end
 
     if (clear_i) begin
@@ -135,6 +153,8 @@ module sslms (
       bdir_d  = 1'b1;
       bturn_d = '0;
       bpin_d  = 1'b0;
+      lhold_d = '0;
+      bhold_d = '0;
     end
   end
 
@@ -150,6 +170,8 @@ module sslms (
       bdir_q  <= 1'b1;
       bturn_q <= '0;
       bpin_q  <= 1'b0;
+      lhold_q <= '0;
+      bhold_q <= '0;
       oprev_q <= 1'b0;
     end else begin
       dlev_q  <= dlev_d;
@@ -162,6 +184,8 @@ module sslms (
       bdir_q  <= bdir_d;
       bturn_q <= bturn_d;
       bpin_q  <= bpin_d;
+      lhold_q <= lhold_d;
+      bhold_q <= bhold_d;
       oprev_q <= do_i[3];
     end
   end

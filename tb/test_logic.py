@@ -15,7 +15,7 @@ SEED = 7
 OUTPUTS = ("word_o", "word_valid_o", "err_word_o", "cal_o", "boost_o", "trim_e_o", "trim_o_o",
            "dlev_o", "prdata_o", "pready_o", "pslverr_o", "state_o", "fault_o", "cause_o",
            "oor_e_o", "oor_o_o", "lock_o")
-RESET_VALUES = {CTRL: 0x1, OVR: 0x0010_1000, CALCFG: 0x440, LMSCFG: 0x820, CAL_TO: 2048,
+RESET_VALUES = {CTRL: 0x1, OVR: 0x0010_1000, CALCFG: 0x440, LMSCFG: 0x0200_0820, CAL_TO: 2048,
                 ADAPT_TO: 65536, CHK_TO: 4096, CHK_WIN: 2048, CHK_MAX: 0}
 SEQ_LIMIT = 2048 + 65536 + 2048 + 4096 + 2048 + 64      # every state's time-out, end to end
 
@@ -112,7 +112,7 @@ async def test_regs(dut):
     """Registers: write and read back, pslverr on read-only and unmapped, override of the codes, restart."""
     await start(dut)
     wrong = []
-    rw = {OVR: 0x2A15_0B51, CALCFG: 0x0000_0A21, LMSCFG: 0x0000_0410, CAL_TO: 0xABCDE,
+    rw = {OVR: 0x2A15_0B51, CALCFG: 0x0000_0A21, LMSCFG: 0x0100_0410, CAL_TO: 0xABCDE,
           ADAPT_TO: 0x12345, CHK_TO: 0x54321, CHK_WIN: 0x0F0F0, CHK_MAX: 0xBEEF}
     for addr, v in rw.items():
         err = await apb_write(dut, addr, v)
