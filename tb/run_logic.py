@@ -29,12 +29,13 @@ def main():
     runner = get_runner("icarus")
     try:
         runner.build(sources=RTL, hdl_toplevel="rx_logic", build_dir=build, always=True,
-                     timescale=("1ns", "1ps"))
+                     timescale=("1ns", "1ps"), log_file=os.path.join(build, "build.log"))
         xml = runner.test(test_module="test_logic", hdl_toplevel="rx_logic", build_dir=build,
                           test_dir=TB, results_xml=os.path.join(build, "results.xml"),
+                          log_file=os.path.join(build, "sim.log"),
                           extra_env={"PYTHONPATH": TB + os.pathsep + os.environ.get("PYTHONPATH", "")})
     except Exception as e:
-        print(f"logic bench could not run: {e}", file=sys.stderr)
+        print(f"logic bench could not run: {e} (logs in {build})", file=sys.stderr)
         return 2
     if not os.path.exists(xml):
         print(f"logic bench: no results file {xml}", file=sys.stderr)
@@ -50,6 +51,7 @@ def main():
         print(f"# test {n}: {'pass' if ok else 'fail'}")
     print(f"failures = {failures}")
     print(f"tests = {len(names)}")
+    print(f"# log: {os.path.relpath(os.path.join(build, 'sim.log'), ROOT)}")
     return 0
 
 
