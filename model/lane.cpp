@@ -205,9 +205,9 @@ struct Code {               // one boost code
     Pulse pulse;
     long ic = 0;            // eye centre (index into the pulse)
     double eye = 0, h0 = 0, max_one = 0;
-    std::vector<double> w;  // cursors (mV) on symbols m, m-1, ..., m-J+1 of the latest symbol m
-    std::vector<cplx> z, l; // the rest, on m-J, m-J-1, ...: Re sum_j z_j l_j^q (mV)
-    std::vector<cplx> s;    // s_j = sum_q l_j^q a_(m-J-q)
+    std::vector<double> w;  // cursors (mV) on symbols m-J+1, ..., m-1, m of the latest symbol m
+    std::vector<cplx> z;    // the rest, on m-J, m-J-1, ...: Re sum_j z_j lambda_j^q (mV)
+    std::vector<size_t> mode; // lambda_j's accumulator
 };
 
 struct Lane {
@@ -215,8 +215,9 @@ struct Lane {
     Code code[8];
     int L = 0;                // decision latency (UI): the sample of bit n waits for symbol n + L
     long J = 0;               // cursors held as samples
-    std::vector<double> hist; // transmitted symbols, a ring
-    size_t mask = 0;
+    std::vector<cplx> lambda, acc; // modes e^(p UI) of every code; acc = sum_q lambda^q a_(m-J-q)
+    std::vector<double> hist; // transmitted symbols: a ring of R, written twice (i and i + R), so the
+    size_t R = 0;             // last J always lie side by side
     uint64_t m = 0;           // symbols sent
     int cal = 0, boost = 0, trim_e = 16, trim_o = 16, dlev = 0;
     int pattern = FUJARA_PRBS7;
@@ -272,6 +273,7 @@ struct Lane {
                 for (size_t i = 0; i < tx.size(); ++i) pad[i + j] += g[j] * tx[i];
         L = 0;
         J = 0;
+        lambda.clear();
         for (int c = 0; c < 8; ++c) {
             Code &k = code[c];
             PartialFractions pf = partial_fractions(fe_ctle(P, c));
@@ -300,24 +302,27 @@ struct Lane {
             Code &k = code[c];
             auto idx = [&](long j) { return (j - L) * NSUB + k.ic; }; // symbol m - j against bit m - L
             k.w.assign(J, 0.0);
-            for (long j = 0; j < J; ++j) k.w[j] = 1e3 * k.pulse.at(idx(j));
+            for (long j = 0; j < J; ++j) k.w[J - 1 - j] = 1e3 * k.pulse.at(idx(j));
             std::vector<cplx> z = k.pulse.modes_at(idx(J)), l = k.pulse.lambda();
             k.z.clear();
-            k.l.clear();
-            for (size_t j = 0; j < z.size(); ++j)     // modes that have rung down by then are dropped:
-                if (1e3 * std::abs(z[j]) / (1.0 - std::abs(l[j])) > 1e-9) { // under 1e-9 mV in all
-                    k.z.push_back(1e3 * z[j]);
-                    k.l.push_back(l[j]);
-                }
-            k.s.assign(k.z.size(), 0.0);
+            k.mode.clear();
+            for (size_t j = 0; j < z.size(); ++j) {   // modes rung down by then (under 1e-6 mV) go
+                if (1e3 * std::abs(z[j]) / (1.0 - std::abs(l[j])) < 1e-6) continue;
+                size_t q = std::find(lambda.begin(), lambda.end(), l[j]) - lambda.begin();
+                if (q == lambda.size()) lambda.push_back(l[j]); // rx_fe's poles: one for all codes
+                k.z.push_back(1e3 * z[j]);
+                k.mode.push_back(q);
+            }
         }
+        acc.assign(lambda.size(), 0.0);
         size_t ring = 1;
         while (ring < size_t(J) + 1) ring <<= 1;
-        if (hist.size() != ring) {
-            std::vector<double> h(ring, 0.0); // the line idle before the first symbol
-            for (size_t j = 0; j < std::min(ring, hist.size()); ++j) h[(m - j) & (ring - 1)] = hist[(m - j) & mask];
+        if (ring != R) {
+            std::vector<double> h(2 * ring, 0.0); // the line idle before the first symbol
+            for (size_t j = 0; j < std::min(ring, R); ++j)
+                h[(m - j) & (ring - 1)] = h[((m - j) & (ring - 1)) + ring] = hist[(m - j) & (R - 1)];
             hist.swap(h);
-            mask = ring - 1;
+            R = ring;
         }
     }
 
@@ -327,14 +332,27 @@ struct Lane {
         const double gain = cal ? mute : 1.0, sd = sigma[boost];
         uint32_t de = 0, dO = 0, ee = 0;
         for (int u = 0; u < 8; ++u, ++m) {
-            hist[m & mask] = symbol();
-            const double old = hist[(m - J) & mask]; // the symbol leaving the sampled cursors
-            for (Code &k : code)
-                for (size_t j = 0; j < k.s.size(); ++j) k.s[j] = k.l[j] * k.s[j] + old;
+            const size_t p = (m & (R - 1)) + R;
+            hist[p] = hist[p - R] = symbol();
+            const double old = hist[p - J]; // the symbol leaving the sampled cursors
+            for (size_t q = 0; q < acc.size(); ++q) { // acc = lambda acc + old, written out (no __muldc3)
+                const double r = lambda[q].real() * acc[q].real() - lambda[q].imag() * acc[q].imag() + old;
+                acc[q].imag(lambda[q].real() * acc[q].imag() + lambda[q].imag() * acc[q].real());
+                acc[q].real(r);
+            }
             const Code &k = code[boost];
             double v = 0.0;
-            for (long j = 0; j < J; ++j) v += k.w[j] * hist[(m - j) & mask];
-            for (size_t j = 0; j < k.z.size(); ++j) v += (k.z[j] * k.s[j]).real();
+            const double *a = &hist[p + 1 - J];
+            double v0 = 0.0, v1 = 0.0;                // two partial sums: half the dependency chain
+            long j = 0;
+            for (; j + 1 < J; j += 2) {
+                v0 += k.w[j] * a[j];
+                v1 += k.w[j + 1] * a[j + 1];
+            }
+            if (j < J) v0 += k.w[j] * a[j];
+            v = v0 + v1;
+            for (size_t j = 0; j < k.z.size(); ++j)
+                v += k.z[j].real() * acc[k.mode[j]].real() - k.z[j].imag() * acc[k.mode[j]].imag();
             v = gain * v + sd * noise.next();
             if (u % 2 == 0) {
                 de |= uint32_t(v - thr_e > 0) << (u / 2);
