@@ -7,7 +7,7 @@ import argparse
 import os
 
 AMI_ROOT = "fujara_rx"
-IGNORE_BITS = 30000   # SS-LMS from codes 0 to settled, T = 32: 12000 to 20000 bits on the 14 dB channel
+IGNORE_BITS = 30000   # SS-LMS from codes 0 to settled, T = 32: about 18000 bits on the tt table
 
 
 def ami_text(params_path, boost=0, dlev=0, trim_e=16, trim_o=16, adapt=False, vote=32):
