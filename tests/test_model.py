@@ -273,3 +273,21 @@ def test_getwave_lms_finds_the_one_level(lib, table, tmp_path):
     above = np.mean(y[bits > 0, ph] * 1e3 > dlev * 6.0 + 0.5)  # err_offset 0.5 mV, 6 mV a code
     assert 0 <= boost <= 7
     assert abs(above - 0.5) < 0.1, (dlev, above)
+
+
+def test_stateye_margins(lib, tmp_path):
+    """noise alone, no jitter: the opening at 1e-12 is the eye less about 2 x 6.4 to 7 sigma"""
+    t = dict(TABLE)
+    t["noise_mv"] = "2 2 2 2 2 2 2 2"
+    t["jitter_ps"] = "0"
+    p = write_table(tmp_path / "s.params", t)
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "model", "stateye.py"), "--params", p,
+                        "--boost", "3", "--out", str(tmp_path / "eye")], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    fig = {k.strip(): float(v) for k, v in (l.split("=") for l in r.stdout.splitlines() if "=" in l)}
+    for k in ("vmargin_1e12_mv", "hmargin_1e12_ui", "noise_mv", "jitter_ps", "eye_mv", "model_eye_mv"):
+        assert k in fig, k
+    assert fig["eye_mv"] == pytest.approx(fig["model_eye_mv"], rel=0.01)
+    assert fig["eye_mv"] - 2 * 7.1 * 2 < fig["vmargin_1e12_mv"] < fig["eye_mv"] - 2 * 6.0 * 2
+    assert 0.5 < fig["hmargin_1e12_ui"] < 1.0
+    assert os.path.getsize(tmp_path / "eye" / "stateye.png") > 1000
