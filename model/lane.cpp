@@ -88,11 +88,6 @@ double Filter::step(double x) {
     return out;
 }
 
-void Filter::reset() {
-    std::fill(y_.begin(), y_.end(), cplx(0.0));
-    x_ = 0.0;
-}
-
 /* ---------- channel impulse onto the step ----------
  * step response S(t): the running sum, sample i reaching its full weight at (i + 1/2) dt_in, linear
  * between; new sample j = S((j + 1/2) dt) - S((j - 1/2) dt). The DC gain (the sum) is kept. */

@@ -43,7 +43,6 @@ public:
     Filter() = default;
     Filter(const PartialFractions &pf, double dt);
     double step(double x);
-    void reset();
     const std::vector<cplx> &state() const { return y_; } // each section's output, last sample
 private:
     double d_ = 0.0, x_ = 0.0;
