@@ -196,12 +196,12 @@ def main():
     else:
         hmargin = 0.0
 
-    print(f"boost = {args.boost}")
+    print(f"eye_boost = {args.boost}")
     print(f"vmargin_1e12_mv = {vm * 1e3:.2f}")
     print(f"hmargin_1e12_ui = {hmargin:.4f}")
     print(f"noise_mv = {noise_mv:.4g}")
     print(f"jitter_ps = {jitter_ps:.4g}")
-    print(f"eye_mv = {eye.max() * 1e3:.2f}")
+    print(f"ami_eye_mv = {eye.max() * 1e3:.2f}")
     print(f"model_eye_mv = {model_eye:.2f}")
     plot(os.path.join(args.out, "stateye.png"), yf, a, phases, ipk, step, ui, sigma_n, sigma_j,
          lber, vm, args.boost, noise_mv, jitter_ps)

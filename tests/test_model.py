@@ -285,9 +285,9 @@ def test_stateye_margins(lib, tmp_path):
                         "--boost", "3", "--out", str(tmp_path / "eye")], capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     fig = {k.strip(): float(v) for k, v in (l.split("=") for l in r.stdout.splitlines() if "=" in l)}
-    for k in ("vmargin_1e12_mv", "hmargin_1e12_ui", "noise_mv", "jitter_ps", "eye_mv", "model_eye_mv"):
+    for k in ("vmargin_1e12_mv", "hmargin_1e12_ui", "noise_mv", "jitter_ps", "ami_eye_mv", "model_eye_mv"):
         assert k in fig, k
-    assert fig["eye_mv"] == pytest.approx(fig["model_eye_mv"], rel=0.01)
-    assert fig["eye_mv"] - 2 * 7.1 * 2 < fig["vmargin_1e12_mv"] < fig["eye_mv"] - 2 * 6.0 * 2
+    assert fig["ami_eye_mv"] == pytest.approx(fig["model_eye_mv"], rel=0.01)
+    assert fig["ami_eye_mv"] - 2 * 7.1 * 2 < fig["vmargin_1e12_mv"] < fig["ami_eye_mv"] - 2 * 6.0 * 2
     assert 0.5 < fig["hmargin_1e12_ui"] < 1.0
     assert os.path.getsize(tmp_path / "eye" / "stateye.png") > 1000
