@@ -488,6 +488,9 @@ def model_part(d, corner):
     codes = dict(boost=int(tr["trained_boost"]), dlev=int(tr["trained_dlev"]),
                  trim_e=int(tr["trained_trim_e"]), trim_o=int(tr["trained_trim_o"]))
 
+    run_tool(d, "ami", [py, "model/ami.py", "--params", params, "--out", os.path.join(d, "fujara_rx.ami"),
+                        "--boost", str(codes["boost"]), "--dlev", str(codes["dlev"]),
+                        "--trim-e", str(codes["trim_e"]), "--trim-o", str(codes["trim_o"])])
     sys.path.insert(0, os.path.join(ROOT, "model"))
     from fujara_model import Model
     m = Model(params, 1)
