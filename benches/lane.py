@@ -528,7 +528,10 @@ def lane_part(d, vdd, corner, codes, nbits):
     say("linear_eye_mv", pr["eye"] * 1e3, "{:.1f}")
     thr = {}
     for s, key in (("e", "trim_e"), ("o", "trim_o")):
-        thr[s] = slicer_threshold_mv(d, vdd, codes[key], f"thr_{s}")
+        if s == "o" and codes["trim_o"] == codes["trim_e"]:
+            thr[s] = thr["e"]                # the two slicers are one cell: same code, same threshold
+        else:
+            thr[s] = slicer_threshold_mv(d, vdd, codes[key], f"thr_{s}")
         say(f"threshold_{s}_mv", thr[s], "{:.2f}")
     say("trim_threshold_mv", max(abs(thr["e"]), abs(thr["o"])), "{:.2f}")
 
