@@ -346,12 +346,15 @@ def pulse_run(d, vdd, codes):
     base = np.interp(T0 - 0.2e-9, t, p)      # offset before the pulse
     p = p - base
     ipk = int(np.argmax(p))
-    best = None
-    for ph in np.arange(t[ipk] - 0.25e-9, t[ipk] + 0.25e-9, 5e-12):
-        e, m1, h0 = linear_eye(t, p, ph)
-        if best is None or e > best[0]:
-            best = (e, ph, m1, h0)
-    eye, ph, m1, h0 = best
+    # eye centre: the middle of the phases where the linear eye is at least half its largest; its
+    # flat top makes the largest alone a poor centre (docs/notes/lane-sampling-instant.md)
+    phs = np.arange(t[ipk] - 0.4e-9, t[ipk] + 0.4e-9, 5e-12)
+    eyes = np.array([linear_eye(t, p, ph)[0] for ph in phs])
+    if eyes.max() <= 0:
+        fail("pulse response gives a closed linear eye at every phase")
+    wide = phs[eyes >= 0.5 * eyes.max()]
+    ph = 0.5 * (wide[0] + wide[-1])
+    eye, m1, h0 = linear_eye(t, p, ph)
     return dict(gain_db=g[0], t_lat=ph - T0, eye=eye, mean_one=m1, h0=h0)
 
 

@@ -1,4 +1,4 @@
-# Lane: the eye's peak lies 50 to 75 ps after the sampling instant at ss and ss_cold
+# Lane: the eye's peak lay 50 to 100 ps after the sampling instant at ss and ss_cold
 
 Seen (lane bench, eye scan at +-300 ps in 25 ps steps around the slicers' instant, review R3):
 the eye-height peak lies at -25 ps (tt), +50 ps (ss), +75 ps (ss_cold) and -25 ps (ff) from the
@@ -15,14 +15,25 @@ vdd and couple through the gate-drain capacitance onto the CTLE outputs (a few h
 takes 10 to 25 mV off the eye at the instant and skews the eye-versus-phase curve towards later
 phases. The pulse run has still clocks, so it carries no kickback.
 
-Not fixed yet (slicer_kickback and fujara_rx:spec:sampling_instant in signoff/pending). The fix
-belongs in the slicer, not in the bench: cross-coupled neutralisation capacitors (each input to
-the opposite input device's drain, about that device's Cgd) cancel the differential part of the
-kickback; a small input buffer would remove it at some power.
+The slicers now carry neutralising capacitors (docs/notes/slicer-kickback.md).
 
-## Found at the change's review (not yet measured)
-The t_d deck in benches/lane.py loads ck0 with two data slicers, where the lane loads it with slicer
-E and slicer_err, whose clock pin is heavier (25 / 43 fF against 16 / 24 fF with clk low / high, tt,
-from the slicer helper's scratch run). t_d is therefore measured with a lighter ck0 than the lane's,
-so the instant the bench assumes may lie a few ps early. The next change to the lane bench puts
-slicer_err (with the ladder) in the t_d deck and reruns the lane at every corner before it is judged.
+## The cause that stayed: the eye centre taken at the linear eye's largest
+With the neutralised slicers, the t_d deck at the lane's clock loads (review L1, L2) and the trained
+codes, ss_cold still put the eye's peak at +100 ps (`signoff sim signoff/fujara_rx.toml lane
+--corner ss_cold`, eye 240 mV at the instant, 263 mV at +100 ps). Read from that run's own pulse
+response: the linear PRBS7 eye against phase opens from 10072 to 10512 ps, the same opening as the
+transient eye's (10087 to 10517 ps), but it is flat on top and its largest value lies at 10202 ps,
+near its early edge, where the transient eye's largest lies mid-opening. The instant followed the
+largest of a flat curve. The middle of the phases where the linear eye is at least half its
+largest lies 90 ps later at ss_cold and 27.5 ps earlier at tt, against the transient peaks at
++100 and -25 ps from the old instants: within 10 ps at both.
+
+**Fix** (benches/lane.py, pulse_run): the eye centre is the middle of the phases where the linear
+eye is at least half its largest, searched over +-400 ps of the pulse's peak. The row stays 25 ps.
+
+## Clock load of the t_d deck (review L2)
+The t_d deck first loaded ck0 with two data slicers, where the lane loads it with slicer E and
+slicer_err, whose clock pin is heavier (25 / 43 fF against 16 / 24 fF with clk low / high, tt).
+It now carries slicer E, slicer O, slicer_err with its ladder, div4 and the lane's wires, with the
+clocks behind 50 ohm (t_d 111.7 ps at tt against 112.6 ps before, `signoff sim` of the lane bench
+at tt with the first-lane codes).
