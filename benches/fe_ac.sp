@@ -1,5 +1,6 @@
 * fe_ac: rx_fe with 200 fF pads, driven from a 100 ohm differential source
-* Prints: bw_ghz rl_db zdiff_ohm gain_db gain_1ghz_db peaking_db headroom_mv (and the worst
+* Prints: bw_ghz rl_db zdiff_ohm gain_db gain_1ghz_db peaking_db zout_ohm zout_1ghz_ohm
+*         headroom_mv (and the worst
 *         device on an echo line) m1_min_ma compression_db vin_cm_v out_cm_v i_ma ibias_ma
 *         (plus the meas results the figures are made of: f3 z20 and the transient peaks)
 * signoff supplies the models, the corner's temperature, .param vdd and the cell rx_fe.
@@ -21,9 +22,22 @@ Cpadp padp 0 200f
 Cpadn padn 0 200f
 * forced differential current for the DC sweep: +I into padp, -I into padn (0 elsewhere)
 Ifd padn padp dc 0
-* load: the CTLE's on-chip coupling capacitor and input, about 100 fF a side
-Cldp outp 0 100f
-Cldn outn 0 100f
+* load: the CTLE cell itself behind the 40 um of wire of rx_lane.spice (8 fF a side), on its
+* own supply so that i_ma stays rx_fe's; boost code 5 (the lane's), cal off, its 50 uA bias,
+* its outputs on the slicers' and wire's 56 fF a side
+Cwfp outp 0 8f
+Cwfn outn 0 8f
+Vddl vddl 0 {vdd}
+Iibl vddl ibl 50u
+Vcall call 0 0
+Vbl0 bl0 0 {vdd}
+Vbl1 bl1 0 0
+Vbl2 bl2 0 {vdd}
+Xload outp outn lop lon call bl0 bl1 bl2 ibl vddl 0 ctle
+Clop lop 0 56f
+Clon lon 0 56f
+* output impedance probe: 1 A differential into the outputs in its own .ac (0 elsewhere)
+Izo outn outp dc 0 ac 0
 
 Xdut padp padn outp outn ib vdd 0 rx_fe
 
@@ -190,8 +204,21 @@ set amp_l = $&amp_l
 set amp_s = $&amp_s
 echo "bw_ghz = $&bw_ghz"
 echo "zdiff_ohm = $&zdiff_ohm"
+
 echo "gain_db = $&gain_db"
 echo "peaking_db = $&peaking_db"
+* output impedance a side, the CTLE attached (its input is 2 pF into 125 kohm: open at 10 MHz)
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter @izo[acmag] = 1
+ac dec 100 10e6 2e9
+let zo = mag(v(outp) - v(outn))/2
+let zout_ohm = zo[0]
+meas ac zout_1ghz_ohm find zo at=1e9
+echo "zout_ohm = $&zout_ohm"
+alter @izo[acmag] = 0
+alter @vsp[acmag] = 0.5
+alter @vsn[acmag] = 0.5
 
 * ---------------- DC sweep: -5..+5 mA forced into each input ----------------
 * (the board capacitors block DC, so all of Ifd goes into the pads; each input passes through
