@@ -1,12 +1,14 @@
 * clk_timing: clock buffers, slicers, demultiplexers and divider (design review R4)
 * (signoff supplies the models, the corner, .param vdd and the cells)
 *
-* What runs: clkbuf on ideal complementary 1 GHz clocks (0 to vdd, 50 ps edges); slicer E on ck0,
-* slicer O on ck180 and a third slicer on ck0 standing for slicer_err (trim code 16, input CM
-* 0.85 V); demux E and the error demux shift on ck180d, demux O on ck0d; div4 on ck180 gives ckw
-* to all three, whose word registers load on ckw falling (docs/interfaces.md). Clock, data and
-* ckw wires carry the loads of rx_lane.spice. A second div4 starts from the other power-up state.
-* The bias block sits on the same supply with two diode-NMOS consumers.
+* What runs: clkbuf on complementary 1 GHz clocks (0 to vdd, 50 ps 10-90 % edges, through 50 ohm
+* each); slicer E on ck0, slicer O on ck180 (trim code 16) and slicer_err on ck0 with its ladder's
+* output impedance at dLev 21 (the lane's code), all three driven from the CTLE's output
+* impedance at the CTLE's output common mode (0.85/1.2 of vdd); demux E and the error demux shift on ck180d, demux O on ck0d; div4
+* on ck180 gives ckw to all three, whose word registers load on ckw falling (docs/interfaces.md).
+* Clock, data, reference and ckw wires carry the loads of rx_lane.spice. A second div4 starts from
+* the other power-up state. The bias block sits on the same supply and feeds copies of the
+* consumers' input diodes (rx_fe's MN0 with RD0, the CTLE's MB).
 * Input: a 2 Gb/s stream e0 o0 e1 o1 ... (even bit first), changing mid-way between the two
 * slicers' sampling instants: 4 pairs of preamble (e 1010, o 0101), then a walking one in each
 * even nibble (1000 0100 0010 0001) and its inverse, and the same walking the other way in the
@@ -20,13 +22,16 @@
 *   hold_min_ps   least (next change of D - active clock edge) over the same flops and edges
 *   order_errors  bits of de (demux E), do (demux O) and ee (error demux) out of place, read at
 *                 ckw rising: a word loaded at a ckw fall that follows the ck180 rise m (ns) must
-*                 hold de = e(m-4)..e(m-1) in q0..q3, do = o(m-4)..o(m-1) and ee = de (the same
-*                 four bit pairs in all three, q0 the earliest), where e(k), o(k) are the slicers'
-*                 own decisions (q read 1 ns after their clock); plus every decision at +-300 mV
-*                 that differs from the driven bit. 99 if fewer than 6 words were read (fails closed)
-*   decision_errors_300mv, decision_errors_2mv  slicer decisions that differ from the driven
-*                 bits at each amplitude (at +-2 mV the untrimmed slicer's offset decides;
-*                 trimming is the trim bench's and the lane's business)
+*                 hold de = e(m-4)..e(m-1) in q0..q3, do = o(m-4)..o(m-1) and ee = r(m-4)..r(m-1)
+*                 (the same four bit pairs in all three, q0 the earliest), where e(k), o(k), r(k)
+*                 are the slicers' own decisions (q read 1 ns after their clock); plus every
+*                 decision_errors_300mv and err_decision_errors. 99 if fewer than 6 words were
+*                 read (fails closed)
+*   decision_errors_300mv, decision_errors_2mv  data-slicer decisions (E and O) that differ from
+*                 the driven bits at each amplitude (at +-2 mV the untrimmed slicer's offset
+*                 decides; trimming is the trim bench's and the lane's business)
+*   err_decision_errors  error-slicer decisions that differ from (input > dLev 21 threshold, about
+*                 120 mV): the driven bit at +-300 mV, 0 at +-2 mV
 *   words_read    words compared
 *   div4_start_errors  div4 copies (started from states 00 and 11) whose ckw period is not
 *                 4 ns +- 2 % over 6 periods, or that stop
@@ -39,17 +44,26 @@
 * Setup and hold are read at the flop's pins (D node, the demux's ck or ckw pin, div4's ck pin),
 * at vdd/2, over every edge, by bounded walks of meas (at most 80 steps per node).
 
-.param vcm=0.85
+.param vcm={0.85*vdd/1.2}   $ the CTLE's output CM (its CMFB reference, 0.85/1.2 of vdd)
+.param rctle=310             $ the CTLE's output impedance a side (ctle_ac zout_ohm, tt: 311 ohm at 10 MHz, 294 at 1 GHz)
 
 Vdd  vdd  0 {vdd}
 Vclk vddc 0 {vdd}
-Vckp ckp 0 pulse(0 {vdd} 0.2n 50p 50p 450p 1n)
-Vckn ckn 0 pulse({vdd} 0 0.2n 50p 50p 450p 1n)
+* bench clocks: 50 ps 10-90 % (62.5 ps 0-100 %) behind 50 ohm each, as the lane's
+Vckp ckpe 0 pulse(0 {vdd} 0.2n 62.5p 62.5p 437.5p 1n)
+Vckn ckne 0 pulse({vdd} 0 0.2n 62.5p 62.5p 437.5p 1n)
+Rckp ckpe ckp 50
+Rckn ckne ckn 50
 
-* ---- input: differential stream about the CTLE's 0.85 V common mode ----
+* ---- input: differential stream about the CTLE's output common mode, from its output impedance ----
 Vcm cm 0 {vcm}
-Ep  inp cm dif 0 0.5
-En  inn cm dif 0 -0.5
+Ep  sp cm dif 0 0.5
+En  sn cm dif 0 -0.5
+Rop sp inp {rctle}
+Ron sn inn {rctle}
+* CTLE output to the three slicers: 100 um a side (rx_lane.spice)
+cw_inp inp 0 20f
+cw_inn inn 0 20f
 Vdif dif 0 pwl(0.000n 0.3 0.560n 0.3 0.590n -0.3 1.060n -0.3 1.090n -0.3 1.560n -0.3 1.590n 0.3 
 + 2.060n 0.3 2.090n 0.3 2.560n 0.3 2.590n -0.3 3.060n -0.3 3.090n -0.3 3.560n -0.3 3.590n 0.3 
 + 4.060n 0.3 4.090n 0.3 4.560n 0.3 4.590n -0.3 5.060n -0.3 5.090n -0.3 5.560n -0.3 5.590n -0.3 
@@ -80,10 +94,21 @@ cw_ck180  ck180  0 32f
 cw_ck0d   ck0d   0 30f
 cw_ck180d ck180d 0 30f
 
-* ---- slicers, trim code 16 (t4 high) ----
+* ---- slicers, trim code 16 (t4 high); error slicer and ladder at dLev 21 (010101) ----
 xsle inp inn ck0   0 0 0 0 vdd qe qeb vdd 0 slicer
 xslo inp inn ck180 0 0 0 0 vdd qo qob vdd 0 slicer
-xslr inp inn ck0   0 0 0 0 vdd qr qrb vdd 0 slicer
+xslr inp inn refp refn ck0 qr qrb vdd 0 slicer_err
+* the ladder at dLev 21 as its output impedance (ref_ladder at tt: taps 304 and 262 of 400 units
+* of vdd, 20.1 and 29.2 kohm through the string and switches, its 600 fF MIM and 16 fF of wire on
+* each output: 253 ohm at 1 GHz); the whole ladder costs 185 s of CPU a corner here
+Vlp lp 0 {vdd*304/400}
+Vln ln 0 {vdd*262/400}
+Rlp lp refp 20.1k
+Rln ln refn 29.2k
+Clp refp 0 616f
+Cln refn 0 616f
+cw_refp refp 0 6f
+cw_refn refn 0 6f
 cw_qe qe 0 12f
 cw_qo qo 0 12f
 cw_qr qr 0 12f
@@ -111,15 +136,17 @@ cee1 ee1 0 10f
 cee2 ee2 0 10f
 cee3 ee3 0 10f
 
-* ---- bias: 100 uA in, two 50 uA outputs into diode NMOS consumers ----
+* ---- bias: 100 uA in, two 50 uA outputs into copies of the consumers' input diodes ----
 Iref vdd iref 100u
 xbias iref ibfe ibctle vdd 0 bias
 cw_ibfe   ibfe   0 30f
 cw_ibctle ibctle 0 24f
 Vife   ibfe   ibfe_d   0
 Victle ibctle ibctle_d 0
-XMcfe ibfe_d   ibfe_d   0 0 sg13_lv_nmos w=4u l=0.5u ng=4
-XMcct ibctle_d ibctle_d 0 0 sg13_lv_nmos w=4u l=0.5u ng=4
+* rx_fe: RD0 5.5 kohm into the diode MN0 (its gate on the pin); the CTLE: the diode MB
+XRcfe ibfe_d ncfe 0 rppd w=0.5u l=10.4u
+XMcfe ncfe ibfe_d 0 0 sg13_lv_nmos w=2u l=0.2u ng=1
+XMcct ibctle_d ibctle_d 0 0 sg13_lv_nmos w=16u l=0.5u ng=2
 
 .control
 set noaskquit
@@ -352,13 +379,21 @@ end
 let nb = length(ebits)
 let qed = 0*ebits
 let qod = 0*obits
+let qrd = 0*ebits
 let decision_errors_300mv = 0
 let decision_errors_2mv = 0
+let err_decision_errors = 0
 let k = 0
 while k lt nb
   let ts = tck0 + k*1e-9 + 1e-9
   meas tran vq find v(qe) at=$&ts > /dev/null
   let qed[k] = vq gt h
+  meas tran vq find v(qr) at=$&ts > /dev/null
+  let qrd[k] = vq gt h
+  let rexp = ebits[k]*abig[k]
+  if qrd[k] ne rexp
+    let err_decision_errors = err_decision_errors + 1
+  end
   let ts = ts + 0.5e-9
   meas tran vq find v(qo) at=$&ts > /dev/null
   let qod[k] = vq gt h
@@ -380,7 +415,7 @@ while k lt nb
 end
 
 * ---- bit order: words read at ckw rising, against the slicers' decisions ----
-let order_errors = decision_errors_300mv
+let order_errors = decision_errors_300mv + err_decision_errors
 let words_read = 0
 let x = 7e-9
 let k = 0
@@ -401,6 +436,7 @@ while k lt 20
         let ii = j + i
         let be = qed[ii]
         let bo = qod[ii]
+        let br = qrd[ii]
         if i eq 0
           meas tran vde find v(de0) at=$&tr > /dev/null
           meas tran vdo find v(do0) at=$&tr > /dev/null
@@ -430,7 +466,7 @@ while k lt 20
         if do_b ne bo
           let order_errors = order_errors + 1
         end
-        if ee_b ne be
+        if ee_b ne br
           let order_errors = order_errors + 1
         end
         let i = i + 1
@@ -447,6 +483,7 @@ if words_read lt 6
 end
 echo "slicer E decisions: $&qed"
 echo "slicer O decisions: $&qod"
+echo "error slicer decisions: $&qrd"
 
 
 * ---- div4 start-up from both states: 8 periods of ckw and of the spare's ckw2 ----
@@ -470,6 +507,7 @@ echo "order_errors = $&order_errors"
 echo "words_read = $&words_read"
 echo "decision_errors_300mv = $&decision_errors_300mv"
 echo "decision_errors_2mv = $&decision_errors_2mv"
+echo "err_decision_errors = $&err_decision_errors"
 echo "div4_start_errors = $&div4_start_errors"
 echo "td_ps = $&td_ps"
 echo "tdd_ps = $&tdd_ps"

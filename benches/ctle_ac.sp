@@ -1,6 +1,8 @@
-* ctle_ac: the CTLE alone at one corner. Peaking and gain at every boost code, output common mode,
-* headroom of every saturated device, supply current, and the residual at the output with cal = 1
-* and PRBS7 at the input. signoff supplies the models, the corner, .param vdd and the ctle cell.
+* ctle_ac: the CTLE at one corner, driven from rx_fe's output impedance and loaded by the slicers,
+* the error slicer with its ladder and their wires. Peaking and gain at every boost code (output
+* over the CTLE's own input pins), output common mode, output impedance, headroom of every saturated
+* device, supply current, and the residual at the output with cal = 1 and PRBS7 at the input.
+* signoff supplies the models, the corner, .param vdd and the cells.
 
 .param vcm=0.6          $ DC level of the driven pins; the CTLE AC-couples its inputs, so any level serves
 .param cw=0.2f          $ wire capacitance per um
@@ -16,7 +18,7 @@ Vb2 b2 0 0
 * differential drive around vcm: .ac 1 V differential; .tran PRBS7 (x^7 + x^6 + 1, seed all ones,
 * the first 64 bits) at 2 Gb/s, +-300 mV differential, 75 ps 0-100 % edges (60 ps 10-90 %),
 * starting at 0 V differential, first edge at 0.5 ns
-Vinp inp 0 dc {vcm} ac 0.5 pwl(
+Vinp sp 0 dc {vcm} ac 0.5 pwl(
 + 0.000n {vcm} 0.500n {vcm} 0.575n {vcm+0.15} 4.000n {vcm+0.15} 4.075n {vcm-0.15} 7.000n {vcm-0.15}
 + 7.075n {vcm+0.15} 7.500n {vcm+0.15} 7.575n {vcm-0.15} 10.000n {vcm-0.15} 10.075n {vcm+0.15}
 + 11.000n {vcm+0.15} 11.075n {vcm-0.15} 13.000n {vcm-0.15} 13.075n {vcm+0.15} 13.500n {vcm+0.15}
@@ -29,7 +31,7 @@ Vinp inp 0 dc {vcm} ac 0.5 pwl(
 + 27.075n {vcm+0.15} 27.500n {vcm+0.15} 27.575n {vcm-0.15} 28.500n {vcm-0.15} 28.575n {vcm+0.15}
 + 31.000n {vcm+0.15} 31.075n {vcm-0.15} 31.500n {vcm-0.15} 31.575n {vcm+0.15} 32.000n {vcm+0.15}
 + 32.075n {vcm-0.15})
-Vinn inn 0 dc {vcm} ac 0.5 180 pwl(
+Vinn sn 0 dc {vcm} ac 0.5 180 pwl(
 + 0.000n {vcm} 0.500n {vcm} 0.575n {vcm-0.15} 4.000n {vcm-0.15} 4.075n {vcm+0.15} 7.000n {vcm+0.15}
 + 7.075n {vcm-0.15} 7.500n {vcm-0.15} 7.575n {vcm+0.15} 10.000n {vcm+0.15} 10.075n {vcm-0.15}
 + 11.000n {vcm-0.15} 11.075n {vcm+0.15} 13.000n {vcm+0.15} 13.075n {vcm-0.15} 13.500n {vcm-0.15}
@@ -43,11 +45,34 @@ Vinn inn 0 dc {vcm} ac 0.5 180 pwl(
 + 31.000n {vcm-0.15} 31.075n {vcm+0.15} 31.500n {vcm+0.15} 31.575n {vcm-0.15} 32.000n {vcm-0.15}
 + 32.075n {vcm+0.15})
 
+* source impedance: rx_fe's output, 302 ohm a side at 10 MHz and 286 ohm at 1 GHz (fe_ac zout_ohm,
+* zout_1ghz_ohm at tt; 261 to 348 ohm over the corners), then 40 um of wire as rx_lane.spice
+Rfp sp inp 300
+Rfn sn inn 300
+Cwip inp 0 {40*cw}
+Cwin inn 0 {40*cw}
+
 Xdut inp inn outp outn cal b0 b1 b2 ib vdd 0 ctle
 
-* load per side: 3 slicers at 12 fF each, and 100 um of wire at 0.2 fF/um
-Clp outp 0 {3*12f + 100*cw}
-Cln outn 0 {3*12f + 100*cw}
+* load as rx_lane.spice: 100 um of wire a side, slicers E and O (trim 16), slicer_err and its
+* ladder (dLev 21, the lane's), on their own supply. Clocks held high: the latches evaluate,
+* resolved by .nodeset (E to 1, O and the error slicer to 0), where each input pair is on and its
+* input capacitance is the larger of its two states (9.7 fF against 5.6 fF in precharge, tt)
+Cwop outp 0 {100*cw}
+Cwon outn 0 {100*cw}
+Vslc vslc 0 {vdd}
+Vck  ckh 0 {vdd}
+Vt4  t4 0 {vdd}
+Vl1  lh 0 {vdd}
+Xsle outp outn ckh 0 0 0 0 t4 qe qeb vslc 0 slicer
+Xslo outp outn ckh 0 0 0 0 t4 qo qob vslc 0 slicer
+Xsler outp outn refp refn ckh qr qrb vslc 0 slicer_err
+Xlad lh 0 lh 0 lh 0 refp refn vslc 0 ref_ladder
+Cwrp refp 0 {30*cw}
+Cwrn refn 0 {30*cw}
+.nodeset v(xsle.op)={vdd} v(xsle.on)=0 v(xslo.op)=0 v(xslo.on)={vdd} v(xsler.op)=0 v(xsler.on)={vdd}
+* output impedance probe: 1 A differential into the outputs in its own .ac (0 elsewhere)
+Izo outn outp dc 0 ac 0
 
 .control
 op
@@ -148,7 +173,7 @@ while code < 8
   let vb = floor(code/4)*vddc
   alter vb2 dc = $&vb
   ac dec 40 100k 10g
-  let hd = mag(v(outp) - v(outn))
+  let hd = mag((v(outp) - v(outn))/(v(inp) - v(inn)))
   meas ac h10m find hd at=10e6
   meas ac h1g find hd at=1e9
   let pk[code] = 20*log10(h1g/h10m)
@@ -164,6 +189,17 @@ let ac_corner_mhz = fc_hz/1e6
 let droop_7ui_pct = 100*(1 - exp(-2*pi*fc_hz*3.5e-9))
 echo "ac_corner_mhz = $&ac_corner_mhz"
 echo "droop_7ui_pct = $&droop_7ui_pct"
+
+* output impedance a side at code 7, the slicers attached
+alter @vinp[acmag] = 0
+alter @vinn[acmag] = 0
+alter @izo[acmag] = 1
+ac dec 40 10e6 2e9
+let zo = mag(v(outp) - v(outn))/2
+let zout_ohm = zo[0]
+meas ac zout_1ghz_ohm find zo at=1e9
+echo "zout_ohm = $&zout_ohm"
+alter @izo[acmag] = 0
 
 * cal = 1 at code 0 (the most DC gain): PRBS7 at the pins; largest deviation of the differential
 * output from its mean after 2 ns
