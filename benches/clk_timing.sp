@@ -39,8 +39,8 @@
 *   skew_ps       |(ck180 - ckn) - (ck0 - ckp)| at rising edges
 *   edge_ps       the slowest 20-80 % edge (rise or fall) of ck0 and ck180 with their loads
 *   clk_mw        clkbuf supply power
-*   tdiv_ps       ck180 rise to ckw fall; tcq_shift_ps demux ck rise to s3 change (demux E)
-*   ibfe_ua, ibctle_ua  bias outputs into diode-NMOS consumers
+*   tdiv_ps       ck180 rise to ckw fall; tcq_shift_ps demux ck rise to s3 change (demux O, on ck0d)
+*   ibfe_ua, ibctle_ua  bias outputs into copies of the consumers' input diodes
 * Setup and hold are read at the flop's pins (D node, the demux's ck or ckw pin, div4's ck pin),
 * at vdd/2, over every edge, by bounded walks of meas (at most 80 steps per node).
 
@@ -180,9 +180,9 @@ meas tran iclk avg idc from=20n to=36n > /dev/null
 meas tran twf when v(ckw)=$&h fall=1 td=$&t180 > /dev/null
 let tb = twf - 1e-9
 meas tran tdiv180 when v(ck180)=$&h rise=1 td=$&tb > /dev/null
-meas tran ts3 when v(xdme.s3)=$&h cross=1 td=20n > /dev/null
+meas tran ts3 when v(xdmo.s3)=$&h cross=1 td=20n > /dev/null
 let tb = ts3 - 1e-9
-meas tran tcks3 when v(ck180d)=$&h rise=1 td=$&tb > /dev/null
+meas tran tcks3 when v(ck0d)=$&h rise=1 td=$&tb > /dev/null
 let ife = -i(vife)
 let ict = -i(victle)
 meas tran ibfe avg ife from=20n to=36n > /dev/null

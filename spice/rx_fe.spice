@@ -96,16 +96,17 @@ XCGP g1p vss cap_cmim w=25.8u l=25.8u
 *      M3P: 22:1 copy of M3R, 0.68 .. 0.84 mA in 55 um: ~14 uA/um, gm/ID ~12 (nmos_tt.csv L 0.13:
 *      gm/ID 12 at 11.7 uA/um); gm 8.9 (ss_cold) .. 9.9 mS (ff).
 *      RT (200 ohm) to vss: source at 0.15 V with no VDSAT floor, degeneration gm.RT ~1.8
-*      (docs/notes/rx_fe-gain-stage.md); CT (0.46 pF) across RT: zero at 1.7 GHz, the stage
-*      gains up to 1 + gm.RT at high frequency and flattens the response to 1.9 .. 2.6 GHz
-*      into the CTLE's own input (0.25 pF gave 1.11 GHz at ss: docs/notes/corners-fe-load.md).
+*      (docs/notes/rx_fe-gain-stage.md); CT (0.54 pF) across RT: zero at 1.5 GHz, the stage
+*      gains up to 1 + gm.RT at high frequency and flattens the response to 2.35 .. 3.1 GHz
+*      into the CTLE's own input, 1.6 GHz with ss devices and bcs RC (0.25 pF gave 1.11 GHz
+*      at ss: docs/notes/corners-fe-load.md).
 *      RL 496 ohm: gain RL/(RT + 1/gm) ~1.6; d3 = vdd - 0.37 V, swing +-0.25 V at +-5 mA in.
 *      M3 ledger ss_cold 0.627 - 0.143 = 484 mV; ff 0.730 - 0.156 = 574 mV
 XC3P d1p g3p cap_cmim w=36.5u l=36.5u
 XR3P ng3 g3p vss rppd w=0.5u l=480u
 XM3P d3p g3p s3p vss sg13_lv_nmos w=55u l=0.13u ng=22
 XRT3P s3p vss vss rppd w=2u l=1.27u
-XCTP s3p vss cap_cmim w=17.5u l=17.5u
+XCTP s3p vss cap_cmim w=19u l=19u
 XRLP vdd d3p vss rppd w=2u l=3.55u
 * Output follower. C4 (2 pF) from d3 to MS's gate, biased at vss through R4 (250 k): corner
 *      0.32 MHz; the gate swings about 0 V (-0.27 .. +0.27 V), out = gate + VSG ~0.5 .. 0.61 V, so
@@ -147,7 +148,7 @@ XC3N d1n g3n cap_cmim w=36.5u l=36.5u
 XR3N ng3 g3n vss rppd w=0.5u l=480u
 XM3N d3n g3n s3n vss sg13_lv_nmos w=55u l=0.13u ng=22
 XRT3N s3n vss vss rppd w=2u l=1.27u
-XCTN s3n vss cap_cmim w=17.5u l=17.5u
+XCTN s3n vss cap_cmim w=19u l=19u
 XRLN vdd d3n vss rppd w=2u l=3.55u
 XC4N d3n g4n cap_cmim w=36.5u l=36.5u
 XR4N g4n vss vss rppd w=0.5u l=480u
