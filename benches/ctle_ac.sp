@@ -55,9 +55,11 @@ Cwin inn 0 {40*cw}
 Xdut inp inn outp outn cal b0 b1 b2 ib vdd 0 ctle
 
 * load as rx_lane.spice: 100 um of wire a side, slicers E and O (trim 16), slicer_err and its
-* ladder (dLev 21, the lane's), on their own supply. Clocks held high: the latches evaluate,
-* resolved by .nodeset (E to 1, O and the error slicer to 0), where each input pair is on and its
-* input capacitance is the larger of its two states (9.7 fF against 5.6 fF in precharge, tt)
+* ladder (dLev 21, the lane's), on their own supply. Clocks held high: each input pair is on, the
+* larger of its two input capacitances (9.7 fF resolved, 9.8 fF at the latch's balance point,
+* against 5.6 fF precharged, tt). The .ac's operating point, reached by gmin stepping, may leave a
+* latch at its balance point; .ic starts the muted transient resolved (E to 1, O and the error
+* slicer to 0), since a latch that resolves during it kicks back 1.6 mV (ss devices, -40 C, bcs)
 Cwop outp 0 {100*cw}
 Cwon outn 0 {100*cw}
 Vslc vslc 0 {vdd}
@@ -71,6 +73,7 @@ Xlad lh 0 lh 0 lh 0 refp refn vslc 0 ref_ladder
 Cwrp refp 0 {30*cw}
 Cwrn refn 0 {30*cw}
 .nodeset v(xsle.op)={vdd} v(xsle.on)=0 v(xslo.op)=0 v(xslo.on)={vdd} v(xsler.op)=0 v(xsler.on)={vdd}
+.ic v(xsle.op)={vdd} v(xsle.on)=0 v(xslo.op)=0 v(xslo.on)={vdd} v(xsler.op)=0 v(xsler.on)={vdd}
 * output impedance probe: 1 A differential into the outputs in its own .ac (0 elsewhere)
 Izo outn outp dc 0 ac 0
 
