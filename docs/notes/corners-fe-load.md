@@ -25,3 +25,7 @@ block's 16 mA.
 (261-348 ohm over the corners, `fe_ac zout_ohm`), which `ctle_ac` uses as its source (300 ohm);
 the CTLE 311 / 294 ohm at tt (282-343 ohm, `ctle_ac zout_ohm`), which `clk_timing` uses as the
 slicers' source (310 ohm).
+
+**In the lane** (`signoff sim signoff/fujara_rx.toml lane --corner tt`, boost 5, dLev 21): 0
+errors in 152 bits, eye 176.1 mVppd (159.4 before), pad-to-slicer gain at 1 GHz 2.36 dB (1.44),
+h0 131.9 mV (125.8); the eye-height peak now lies 50 ps after the sampling instant (25 ps before).
