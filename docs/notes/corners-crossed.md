@@ -1,0 +1,68 @@
+# Crossed corners: device, passive, temperature and supply corners apart
+
+The locked corners tie slow devices to wcs resistors and capacitors and fast devices to bcs. Each
+block's short benches were run once at five crossed corners, outside the sign-off run, from a
+configuration of the same benches, cells, [spice] and rows with these corners and no locked file
+(`signoff sim CONFIG BENCH --corner NAME`; signoff took the file as it was):
+
+| corner | devices | vdd | temp | rppd, MIM, HBT |
+|---|---|---|---|---|
+| ss_cold_bcs | ss | 1.14 V | -40 C | bcs |
+| ff_hot_lv_bcs | ff | 1.14 V | 105 C | bcs |
+| ff_hot_lv_wcs | ff | 1.14 V | 105 C | wcs |
+| ss_bcs | ss | 1.14 V | 105 C | bcs |
+| ff_wcs | ff | 1.26 V | -40 C | wcs |
+
+`slicer_tr` was left out: 7 to 17 CPU minutes a corner. Every run is one bench at one corner;
+figures as printed, rx_fe with CT 0.54 pF.
+
+| corner | bench | figure | limit | held or failed |
+|---|---|---|---|---|
+| ss_cold_bcs | fe_ac | bw_ghz 2.27, rl_db 21.1 | >= 1.4, >= 10 | held |
+| ss_cold_bcs | fe_ac | headroom_mv 84.7, m1_min_ma 1.18, compression_db 0.54 | >= 50, >= 1, <= 1 | held |
+| ss_cold_bcs | fe_ac | ibias_ma 5.79 (architecture: >= 6 a side) | budget | failed (budget, no row) |
+| ss_cold_bcs | ctle_ac | peak_code7_db 10.62 | >= 12 | failed |
+| ss_cold_bcs | ctle_ac | peak_code0_db 1.35, headroom_mv 93.8, out_cm_v 0.808 | <= 4, >= 50, 0.8-0.9 | held |
+| ss_cold_bcs | ctle_ac | mute_residual_mv 0.0046 (1.63 before the bench's `.ic`, mended) | <= 1 | held |
+| ss_cold_bcs | clk_timing | setup_min_ps 237.9, hold_min_ps 185.5, order_errors 0 | >= 150, >= 150, 0 | held |
+| ff_hot_lv_bcs | fe_ac | headroom_mv 10.2 (MN0) | >= 50 | failed |
+| ff_hot_lv_bcs | fe_ac | bw_ghz 1.85, rl_db 20.1, m1_min_ma 2.20, compression_db 0.44 | >= 1.4, >= 10, >= 1, <= 1 | held |
+| ff_hot_lv_bcs | ctle_ac | peak_code7_db 10.71 | >= 12 | failed |
+| ff_hot_lv_bcs | ctle_ac | peak_code0_db 1.48, headroom_mv 79.4, out_cm_v 0.806, mute 0.002 mV | <= 4, >= 50, 0.8-0.9, <= 1 | held |
+| ff_hot_lv_bcs | clk_timing | setup_min_ps 281.3, hold_min_ps 177.3, order_errors 0 | >= 150, >= 150, 0 | held |
+| ff_hot_lv_wcs | fe_ac | headroom_mv -39.7 (MN0 in triode) | >= 50 | failed |
+| ff_hot_lv_wcs | fe_ac | compression_db 1.13 | <= 1 | failed |
+| ff_hot_lv_wcs | fe_ac | i_ma 17.7 (architecture: <= 16 mA) | budget | failed (budget, no row) |
+| ff_hot_lv_wcs | fe_ac | bw_ghz 2.51, rl_db 16.0, m1_min_ma 2.73 | >= 1.4, >= 10, >= 1 | held |
+| ff_hot_lv_wcs | ctle_ac | peak_code7_db 13.80, peak_code0_db 2.79, headroom_mv 79.4, out_cm_v 0.805, mute 0.002 mV | as above | held |
+| ff_hot_lv_wcs | clk_timing | setup_min_ps 243.4, hold_min_ps 216.1, order_errors 0 | >= 150, >= 150, 0 | held |
+| ss_bcs | fe_ac | bw_ghz 1.59 (1.37 with CT 0.46 pF, mended) | >= 1.4 | held |
+| ss_bcs | fe_ac | rl_db 19.6, headroom_mv 57.3, m1_min_ma 1.51, compression_db 0.44 | >= 10, >= 50, >= 1, <= 1 | held |
+| ss_bcs | ctle_ac | peak_code7_db 10.44 | >= 12 | failed |
+| ss_bcs | ctle_ac | peak_code0_db 1.27, headroom_mv 89.7, out_cm_v 0.808, mute 0.004 mV | <= 4, >= 50, 0.8-0.9, <= 1 | held |
+| ss_bcs | clk_timing | setup_min_ps 239.0, hold_min_ps 157.1, order_errors 0 | >= 150, >= 150, 0 | held |
+| ss_bcs | clk_timing | edge_ps 60.4 (architecture: <= 60 ps at ss) | budget | failed (budget, no row) |
+| ff_wcs | fe_ac | bw_ghz 3.17, rl_db 16.7, headroom_mv 66.9, m1_min_ma 2.18, compression_db 0.56 | >= 1.4, >= 10, >= 50, >= 1, <= 1 | held |
+| ff_wcs | ctle_ac | peak_code7_db 14.50, peak_code0_db 3.04, headroom_mv 142.0, out_cm_v 0.892, mute 0.002 mV | >= 12, <= 4, >= 50, 0.8-0.9, <= 1 | held |
+| ff_wcs | clk_timing | setup_min_ps 243.8, hold_min_ps 224.2, order_errors 0 | >= 150, >= 150, 0 | held |
+
+The peaking and bandwidth rows bind only at ss and ss_cold, and the headroom and compression rows
+at the four locked corners; "failed" above means the block misses that row's limit there.
+
+**Mended.** rx_fe's bandwidth with ss devices and bcs RC: 1.37 GHz with CT 0.46 pF, 1.59 GHz
+with CT 0.54 pF (the RT CT zero sits 20 % higher at bcs; corners-fe-load.md). The CTLE bench's
+muted transient read 1.63 mV at ss_cold_bcs: a slicer latch left at its balance point by the
+operating point resolved 2.1 ns in and kicked back onto the CTLE output; the transient now starts
+with the latches resolved (`.ic`).
+
+**Not mended.**
+- CTLE peaking at code 7 with bcs RC: 10.4-10.7 dB. The Rs Cs zero moves with R and C together, so
+  the whole code range shifts by 1.4 dB between wcs and bcs. Cs 0.63 pF (20.5 um square, from
+  0.52 pF) would hold 12.2 dB at code 7 with bcs and 3.7 dB at code 0 at ss_cold: 0.2 and 0.3 dB
+  of margin, against 1.6 and 1.2 dB today at the locked corners. A wider code range (more
+  peaking at code 7 without raising code 0), not Cs, is the repair.
+- rx_fe's ib diode MN0 with ff devices at 105 C and 1.14 V: VGS 0.51 V less RD0's fixed 0.28-0.30 V
+  leaves 0.21 V against its vdss of 0.25 V (-40 mV with wcs, 10 mV with bcs). MCS then copies it
+  13 % high (7.3 mA a side with wcs), M1 nears triode at -5 mA and the gain compresses 1.13 dB.
+  RD0 cannot be lowered without the ss_cold sink falling under 6 mA (rx_fe-mirror.md): MN0's
+  drain has to follow the input node x, not sit a fixed drop below VGS.
