@@ -26,6 +26,9 @@ block's 16 mA.
 the CTLE 311 / 294 ohm at tt (282-343 ohm, `ctle_ac zout_ohm`), which `clk_timing` uses as the
 slicers' source (310 ohm).
 
-**In the lane** (`signoff sim signoff/fujara_rx.toml lane --corner tt`, boost 5, dLev 21): 0
-errors in 152 bits, eye 176.1 mVppd (159.4 before), pad-to-slicer gain at 1 GHz 2.36 dB (1.44),
-h0 131.9 mV (125.8); the eye-height peak now lies 50 ps after the sampling instant (25 ps before).
+**In the lane** (`signoff sim signoff/fujara_rx.toml lane --corner C`, boost 5, dLev 21), against
+the run before: tt 0 errors in 152 bits, eye 176.1 mVppd (159.4), pad-to-slicer gain at 1 GHz
+2.36 dB (1.44), h0 131.9 mV (125.8); ss_cold 0 errors, eye 227.9 mVppd (234.4), gain 6.02 dB
+(4.78), h0 175.3 mV (174.0). The eye-height peak lies 50 ps (tt) and 100 ps (ss_cold) after the
+sampling instant, against 25 and 75 ps before (row sampling_instant, 25 ps, pending for the
+slicers' kickback).
