@@ -24,5 +24,5 @@ on the slicers' inputs (0.85 V at every corner), with a third data slicer for sl
 the run from 40 to about 200 CPU s at tt with no figure moved (peaking, gain, CM, Zout and mute
 residual equal to every printed digit against ideal references); in `clk_timing` the whole ladder
 took 473 s at tt against 303 s with its output impedance, and the same setup, hold and t_d.
-CPU a corner (`/usr/bin/time` on `signoff sim`, a shared machine): fe_ac 23 s; ctle_ac 197-313 s;
-clk_timing 303-338 s.
+CPU a corner (`/usr/bin/time` on `signoff sim`, a shared machine): fe_ac 23 s; ctle_ac 197-356 s;
+clk_timing 303-338 s; the lane 821 s (tt), 775 s (ss_cold).
