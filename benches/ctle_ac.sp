@@ -55,7 +55,7 @@ Cwin inn 0 {40*cw}
 Xdut inp inn outp outn cal b0 b1 b2 ib vdd 0 ctle
 
 * load as rx_lane.spice: 100 um of wire a side, slicers E and O (trim 16), slicer_err and its
-* ladder (dLev 21, the lane's), on their own supply. Clocks held high: each input pair is on, the
+* ladder (dLev 21, the lane's, as its output impedance below), on their own supply. Clocks held high: each input pair is on, the
 * larger of its two input capacitances (9.7 fF resolved, 9.8 fF at the latch's balance point,
 * against 5.6 fF precharged, tt). The .ac's operating point, reached by gmin stepping, may leave a
 * latch at its balance point; .ic starts the muted transient resolved (E to 1, O and the error
@@ -65,11 +65,17 @@ Cwon outn 0 {100*cw}
 Vslc vslc 0 {vdd}
 Vck  ckh 0 {vdd}
 Vt4  t4 0 {vdd}
-Vl1  lh 0 {vdd}
 Xsle outp outn ckh 0 0 0 0 t4 qe qeb vslc 0 slicer
 Xslo outp outn ckh 0 0 0 0 t4 qo qob vslc 0 slicer
 Xsler outp outn refp refn ckh qr qrb vslc 0 slicer_err
-Xlad lh 0 lh 0 lh 0 refp refn vslc 0 ref_ladder
+* the ladder at dLev 21 as its output impedance (taps 304 and 262 of 400 units of vdd, 20.1 and
+* 29.2 kohm, its 600 fF MIM; as clk_timing): the whole ladder took 200 of 300 CPU s here, no figure moved
+Vlp lp 0 {vdd*304/400}
+Vln ln 0 {vdd*262/400}
+Rlp lp refp 20.1k
+Rln ln refn 29.2k
+Clp refp 0 600f
+Cln refn 0 600f
 Cwrp refp 0 {30*cw}
 Cwrn refn 0 {30*cw}
 .nodeset v(xsle.op)={vdd} v(xsle.on)=0 v(xslo.op)=0 v(xslo.on)={vdd} v(xsler.op)=0 v(xsler.on)={vdd}

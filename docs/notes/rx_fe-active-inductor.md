@@ -12,7 +12,8 @@ load (the RGC paper's Section III.2). Every placement was checked at ss_cold (vd
 - as the booster load, tried: its VGS forces RB from 2 k down to 0.8 k, the booster gain falls
   from 4 to about 2.6, and Zdiff(ss) rises from 109 to 119 ohm, with no in-band gain.
 
-**Fix.** Peaking from RC source degeneration: CT 0.25 pF across RT 200 ohm (zero at 3.2 GHz,
+**Fix.** Peaking from RC source degeneration: CT across RT 200 ohm (0.25 pF and a zero at 3.2 GHz at first; 0.54 pF
+and 1.5 GHz once rx_fe drove the real CTLE: docs/notes/corners-fe-load.md;
 high-frequency gain up to 1 + gm.RT = 2.8). It is linear, with no DC drop. The block carries no
 active inductor, which differs from the specification; it stays listed in `signoff/pending` as
 `rx_fe_active_inductor`.
