@@ -1,41 +1,90 @@
-* slicer: StrongARM latch + NAND SR latch (direct reset), 5-bit switched-capacitor trim.
+* slicer: StrongARM latch + NAND SR latch (direct reset), 5-bit trim by a
+* coarse and a fine trim pair on a resistor-string DAC.
 * Ports: inp inn clk t0 t1 t2 t3 t4 q qb vdd vss
 *   clk high = evaluate, clk low = precharge (q, qb hold the last decision).
-*   q = 1 when inp > inn (plus the trimmed threshold).
-*   Trim t[4:0] (0..vdd, t0 the LSB): code 16 = zero offset; a higher code
-*   moves the threshold up (q = 1 needs a larger inp - inn).
-* Input common mode 0.85 V +- 0.05 V (from the CTLE).
+*   q = 1 when inp - inn > threshold.
+*   Trim t[4:0] (0..vdd, t0 the LSB): threshold = (code - 15.5) x 2.9 mV at
+*   the input CM 0.85/1.2 of vdd (the CTLE's); a higher code moves the
+*   threshold up (q = 1 needs a larger inp - inn).
 *
-* Headroom (ss_cold, vdd 1.14 V, -40 C): the input pair's source falls to
-* about 0.1 V when the tail switch closes, so the pair starts with VGS about
-* 0.85 - 0.1 = 0.75 V (0.70 V at the lowest CM 0.80 V), above the 0.52 V for
-* 1 uA/um (sizing/tables/summary.md, VGS for 1 uA/um, L 0.13, ss_cold): no
-* two VGS are stacked in the evaluation path (tail switch, input device,
-* cross-coupled NMOS conduct in turn, not as a biased stack).
+* Headroom (ss_cold, vdd 1.14 V, -40 C): the pairs' source falls to about
+* 0.1 V when the tail switch closes, so the pairs start with VGS about
+* 0.81 - 0.1 = 0.71 V, above the 0.52 V for 1 uA/um (sizing/tables/summary.md,
+* VGS for 1 uA/um, L 0.13, ss_cold): no two VGS are stacked in the evaluation
+* path (tail switch, input device, cross-coupled NMOS conduct in turn).
 *
-* Trim: binary PMOS-switch gate capacitors on the integration nodes
-* dp (inp side) and dn (inn side), complementary (see the banks below).
-* PMOS switches (gate low = on) conduct from the start of the discharge
-* (node at vdd), where an NMOS switch would hold its cap off for the first
-* VTH of the fall, which is when the offset is set.
+* Trim: two trim pairs of the input pair's own 1 um fingers share the
+* tail's source node s and are cross-wired (vtp* pulls on the inn side, vtn*
+* on the inp side): a fine pair of 1 finger and a coarse pair of 2. With all
+* pairs at one common mode and one source, their differential currents are
+* gm x v with gm in the finger ratio, so the threshold is (1/6) x (vtpf -
+* vtnf) + (2/6) x (vtpc - vtnc) (times 1.065, measured): a step that follows
+* resistor ratios and vdd, not the pairs' overdrive (the switched-capacitor
+* trim moved by (I/gm) dC/C: +-33 mV at ss_cold, +-55 mV at ff).
+* One rppd string of vdd, 24 equal units of df/2 (df = 8.17 mV at 1.2 V)
+* around 0.85/1.2 of vdd (the CTLE's CMFB ratio, so the trim pairs sit at
+* the input pair's CM): fine taps at (i - 3.5) df, i = code[2:0]; coarse
+* taps at (j - 1.5) x 4 df, j = code[4:3]; vtp* take tap i (j), vtn* tap
+* 7 - i (3 - j), each by a PMOS tree (slicer_sel): threshold = (code -
+* 15.5) x 2.9 mV. Coarse and fine split the 5-bit tree's 124 switches to 40
+* (docs/notes/slicer-trim-pair.md). The string is the DAC's only static
+* current: vdd / 128 kohm = 9.4 uA (11 uW at tt).
 *
-* Size of the cell about 15 x 12 um: no net runs over 20 um, so no wire load.
+* Kickback: each input has a capacitor of its device's overlap Cgd to the
+* opposite integration node, so each input sees the same capacitance to
+* both drains and the drains' fall couples no differential charge into the
+* CTLE output while the pair is in saturation (the sampling instant).
+*
+* Size of the cell about 25 x 15 um with the string and trees: no signal
+* net runs over 20 um, so no wire load.
+
+* ---- 2:1 selector of the trim trees: PMOS only (taps 0.74 to 0.87 V at
+* ss_cold: an NMOS with its gate at 1.14 V would have VGS 0.27 to 0.4 V);
+* bodies on the top tap (w = h24, one n-well) so that no switch sees body effect
+* beyond the tap span. 1 um: about 7 kohm at VSG 0.74 V, ss_cold; three in
+* series and the 30 kohm string tap into 40 fF settle in about 2 ns.
+.subckt slicer_sel a b y sa sb w
+XA y sa a w sg13_lv_pmos w=1u l=0.13u ng=1
+XB y sb b w sg13_lv_pmos w=1u l=0.13u ng=1
+.ends slicer_sel
 
 .subckt slicer inp inn clk t0 t1 t2 t3 t4 q qb vdd vss
 
-* -- tail switch: W 12 um, twice the pair, so that its VDS stays about
-* 0.1 V at the pair's peak current (about 0.55 mA at VGS 0.75 V: ID/W
-* 46 uA/um at VGS 0.7 V, L 0.13, tt, sizing/tables/nmos_tt.csv, times 12 um)
+* -- tail switch: W 12 um, 4/3 of the pairs (6 + 3 um), so that its VDS stays
+* about 0.1 V at the pairs' peak current (about 0.7 mA at VGS 0.75 V: ID/W
+* 46 uA/um at VGS 0.7 V, L 0.13, tt, sizing/tables/nmos_tt.csv)
 XM0  s   clk vss vss sg13_lv_nmos w=12u l=0.13u ng=12
 
 * -- input pair: W 6 um (ng 6, 1 um fingers near the tables' 1.25 um).
 * At VGS 0.7 V, L 0.13: gm/ID 7.5, ID/W 46 uA/um, Cgg 1.33 fF/um
 * (sizing/tables/nmos_tt.csv) -> 0.28 mA and 2.1 mS per side at the start
-* of evaluation; Cgg 8 fF per side, under the 12 fF row with overlap Miller.
-* With the latch below, 4 um (tail 8 um) gave q at 447 ps for 2 mV at ss_cold,
-* 6 um (tail 12 um) 411 ps.
+* of evaluation; Cgg 8 fF per side. With the latch below, 4 um (tail 8 um)
+* gave q at 447 ps for 2 mV at ss_cold, 6 um (tail 12 um) 411 ps.
 XM1  dp  inp s   vss sg13_lv_nmos w=6u l=0.13u ng=6
 XM2  dn  inn s   vss sg13_lv_nmos w=6u l=0.13u ng=6
+
+* -- trim pairs: fine 1 finger (1/6 of the input pair), coarse 2 fingers
+* (1/3), on the same source s; cross-wired. Fine gates +-29 mV, coarse
+* +-49 mV about the CM: inside the pairs' linear range.
+XM1f dn  vtpf s  vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM2f dp  vtnf s  vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM1c dn  vtpc s  vss sg13_lv_nmos w=2u l=0.13u ng=2
+XM2c dp  vtnc s  vss sg13_lv_nmos w=2u l=0.13u ng=2
+
+* -- neutralising capacitors: each input to the opposite integration node,
+* about the input device's overlap Cgd (6 um): the smallest MIM, 1.14 x
+* 1.14 um, about 2.1 fF with its fringe. (Half-width MOS dummies matched
+* the triode Cgd too but added 5 fF of input capacitance in evaluation:
+* 14.7 fF against the 12 fF budget; docs/notes/slicer-kickback.md)
+XD1  inp dn  cap_cmim w=1.14u l=1.14u
+XD2  inn dp  cap_cmim w=1.14u l=1.14u
+* -- the trim pairs' dummies (their gates sit on MIM, not on the CTLE):
+* half-width MOS, gate on the trim gate, drain and source on the opposite
+* node, for a symmetric load on dp and dn
+XD1f dp  vtpf dp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XD2f dn  vtnf dn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XD1c dp  vtpc dp vss sg13_lv_nmos w=1u l=0.13u ng=1
+XD2c dn  vtnc dn vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * -- cross-coupled NMOS: W 3 um, half the pair. At the metastable level
 * (op, on about 0.6 V at ss_cold) VGS 0.6 V gives only 5.7 uA/um at gm/ID 16.5
@@ -57,21 +106,70 @@ XM8  on  clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XM9  dp  clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XM10 dn  clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* -- trim banks. Unit = one PMOS switch 0.15/0.13 whose far diffusion is
-* left open: with its gate low the unit adds its gate-channel capacitance
-* (Cgg 1.2 fF/um at L 0.13, pmos_tt.csv: about 0.18 fF) and the open
-* diffusion to the node while the node is above |VTP|, i.e. during the
-* integration that sets the offset; off, it leaves only its drain junction,
-* the same in every unit. Weights by m. A switch is on for a low gate.
-* dp (inp side) holds `code` units: gates from the inverted trim bits.
-* dn (inn side) holds 31 - code units, gates on the trim bits, plus one
-* fixed unit: dp + dn = 32 units at every code, so the speed and the LSB
-* do not move with the code, and the threshold is linear in the code:
-* offset ~ (C(dn) - C(dp)) / C = (32 - 2 code) units, zero at code 16.
-* (A one-sided bank of 0..31 units against 15 fixed ones gave -48 / +62 mV
-* at codes 0 / 31: removing capacitance acts more than adding it. A unit
-* with a 0.15/0.13 NMOS gate capacitor behind the switch gave an LSB of
-* 5.8 mV at tt; the bare switch gives 3.2 mV.)
+* -- trim DAC string: vdd - Rt - h24 ... h0 - Rb - vss, 128 kohm, 9.4 uA.
+* rppd R = 260 ohm/sq x l/w + 70 ohm.um/w (heads). h_k = vdd x (0.7083 +
+* (k - 12) x 0.003404): 24 units of 435 ohm (w 1, l 1.4); Rt 73.7 units
+* (32.1 kohm, w 0.5, l 61.4), Rb 196.1 units (85.3 kohm, w 0.5, l 163.8):
+* the ratios set the CM (0.85/1.2) and the step (4.08 mV at 1.2 V)
+XRt  vdd h24 vss rppd w=0.5u l=61.4u
+XRb  h0  vss vss rppd w=0.5u l=163.8u
+XRh0  h0 h1 vss rppd w=1u l=1.4u
+XRh1  h1 h2 vss rppd w=1u l=1.4u
+XRh2  h2 h3 vss rppd w=1u l=1.4u
+XRh3  h3 h4 vss rppd w=1u l=1.4u
+XRh4  h4 h5 vss rppd w=1u l=1.4u
+XRh5  h5 h6 vss rppd w=1u l=1.4u
+XRh6  h6 h7 vss rppd w=1u l=1.4u
+XRh7  h7 h8 vss rppd w=1u l=1.4u
+XRh8  h8 h9 vss rppd w=1u l=1.4u
+XRh9  h9 h10 vss rppd w=1u l=1.4u
+XRh10 h10 h11 vss rppd w=1u l=1.4u
+XRh11 h11 h12 vss rppd w=1u l=1.4u
+XRh12 h12 h13 vss rppd w=1u l=1.4u
+XRh13 h13 h14 vss rppd w=1u l=1.4u
+XRh14 h14 h15 vss rppd w=1u l=1.4u
+XRh15 h15 h16 vss rppd w=1u l=1.4u
+XRh16 h16 h17 vss rppd w=1u l=1.4u
+XRh17 h17 h18 vss rppd w=1u l=1.4u
+XRh18 h18 h19 vss rppd w=1u l=1.4u
+XRh19 h19 h20 vss rppd w=1u l=1.4u
+XRh20 h20 h21 vss rppd w=1u l=1.4u
+XRh21 h21 h22 vss rppd w=1u l=1.4u
+XRh22 h22 h23 vss rppd w=1u l=1.4u
+XRh23 h23 h24 vss rppd w=1u l=1.4u
+
+* -- trees (t_k low picks the even child); the n-well sits on the top tap h24
+* fine: vtpf = f[code 2:0], vtnf = f[7 - code 2:0]
+XPF0_0 h5 h7 pf0_0 t0 tb0 h24 slicer_sel
+XPF0_1 h9 h11 pf0_1 t0 tb0 h24 slicer_sel
+XPF0_2 h13 h15 pf0_2 t0 tb0 h24 slicer_sel
+XPF0_3 h17 h19 pf0_3 t0 tb0 h24 slicer_sel
+XPF1_0 pf0_0 pf0_1 pf1_0 t1 tb1 h24 slicer_sel
+XPF1_1 pf0_2 pf0_3 pf1_1 t1 tb1 h24 slicer_sel
+XPF2_0 pf1_0 pf1_1 vtpf t2 tb2 h24 slicer_sel
+XNF0_0 h5 h7 nf0_0 tb0 t0 h24 slicer_sel
+XNF0_1 h9 h11 nf0_1 tb0 t0 h24 slicer_sel
+XNF0_2 h13 h15 nf0_2 tb0 t0 h24 slicer_sel
+XNF0_3 h17 h19 nf0_3 tb0 t0 h24 slicer_sel
+XNF1_0 nf0_0 nf0_1 nf1_0 tb1 t1 h24 slicer_sel
+XNF1_1 nf0_2 nf0_3 nf1_1 tb1 t1 h24 slicer_sel
+XNF2_0 nf1_0 nf1_1 vtnf tb2 t2 h24 slicer_sel
+* coarse: vtpc = c[code 4:3], vtnc = c[3 - code 4:3]
+XPC0_0 h0 h8 pc0_0 t3 tb3 h24 slicer_sel
+XPC0_1 h16 h24 pc0_1 t3 tb3 h24 slicer_sel
+XPC1_0 pc0_0 pc0_1 vtpc t4 tb4 h24 slicer_sel
+XNC0_0 h0 h8 nc0_0 tb3 t3 h24 slicer_sel
+XNC0_1 h16 h24 nc0_1 tb3 t3 h24 slicer_sel
+XNC1_0 nc0_0 nc0_1 vtnc tb4 t4 h24 slicer_sel
+
+* -- decoupling: 40 fF MIM (cap_cmim 5.16 x 5.16 um) on each trim gate holds
+* it against the kick of its pair's Cgs when s falls (2 um: about 2.5 fF,
+* 0.4 V): about 25 mV common, a few mV differential, 1/3 or 1/6 at the input
+XCpf vtpf vss cap_cmim w=5.16u l=5.16u
+XCnf vtnf vss cap_cmim w=5.16u l=5.16u
+XCpc vtpc vss cap_cmim w=5.16u l=5.16u
+XCnc vtnc vss cap_cmim w=5.16u l=5.16u
+
 * Trim-bit inverters: minimum devices, static.
 XT0  tb0 t0  vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XT0n tb0 t0  vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
@@ -83,21 +181,6 @@ XT3  tb3 t3  vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XT3n tb3 t3  vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XT4  tb4 t4  vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XT4n tb4 t4  vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-* dp bank: code units (switch on when t_k = 1, gate tb_k low); unit 5 is a
-* dummy held off, the copy of dn's fixed unit
-XS0p dp  tb0 c0p vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-XS1p dp  tb1 c1p vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2
-XS2p dp  tb2 c2p vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4
-XS3p dp  tb3 c3p vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8
-XS4p dp  tb4 c4p vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16
-XS5p dp  vdd c5p vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-* dn bank: 31 - code units (switch on when t_k = 0) + one fixed unit on
-XS0n dn  t0  c0n vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-XS1n dn  t1  c1n vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2
-XS2n dn  t2  c2n vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4
-XS3n dn  t3  c3n vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8
-XS4n dn  t4  c4n vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16
-XS5n dn  vss c5n vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 
 * -- NAND SR latch with direct reset. The core is two cross-coupled NANDs,
 * q = NAND(op, qb) and qb = NAND(on, q), which hold the decision while op

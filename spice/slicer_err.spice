@@ -13,6 +13,9 @@
 * mode, whatever the pairs' large-signal shape: the threshold is the
 * reference difference itself, with no gain to calibrate (+-189 mV per side
 * at code 63 steers each pair hard, but the two steer alike).
+* Kickback: the data inputs have a capacitor of their device's overlap Cgd
+* to the opposite integration node, the references a half-width MOS dummy
+* there (spice/slicer.spice, Kickback).
 * The reference's common mode comes from ref_ladder (283/400 of vdd), the
 * same ratio as the CTLE's CMFB reference, so the two pairs track.
 *
@@ -42,6 +45,11 @@ XM0  s   clk vss vss sg13_lv_nmos w=12u l=0.13u ng=12
 XM1  dp  inp s   vss sg13_lv_nmos w=6u l=0.13u ng=6
 XM2  dn  inn s   vss sg13_lv_nmos w=6u l=0.13u ng=6
 
+* -- neutralising capacitors (as the data slicer): each data input to the
+* opposite integration node, about the device's overlap Cgd
+XD1  inp dn  cap_cmim w=1.14u l=1.14u
+XD2  inn dp  cap_cmim w=1.14u l=1.14u
+
 * -- cross-coupled NMOS: W 3 um, half the pair. At the metastable level
 * (op, on about 0.6 V at ss_cold) VGS 0.6 V gives only 5.7 uA/um at gm/ID 16.5
 * (nmos_ss_cold.csv, L 0.13): regeneration there is near weak inversion,
@@ -66,6 +74,11 @@ XM10 dn  clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XM0r sr  clk vss vss sg13_lv_nmos w=12u l=0.13u ng=12
 XM1r dn  refp sr vss sg13_lv_nmos w=6u l=0.13u ng=6
 XM2r dp  refn sr vss sg13_lv_nmos w=6u l=0.13u ng=6
+* their neutralising dummies (half-width MOS; the references sit on 600 fF,
+* so their gate load costs nothing): refp's device drains into dn, so its
+* dummy sits on dp
+XD1r dp  refp dp  vss sg13_lv_nmos w=3u l=0.13u ng=3
+XD2r dn  refn dn  vss sg13_lv_nmos w=3u l=0.13u ng=3
 
 * -- NAND SR latch with direct reset. The core is two cross-coupled NANDs,
 * q = NAND(op, qb) and qb = NAND(on, q), which hold the decision while op

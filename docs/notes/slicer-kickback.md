@@ -1,0 +1,32 @@
+# slicer: kickback onto the CTLE output (review L3)
+
+**Failure.** When a StrongARM fires, its integration nodes fall from vdd and the input
+devices' gate-drain capacitance pushes charge into the CTLE output (333 ohm, 80 fF a side).
+Whatever differs between the two sides reaches the other slicers as a differential error; in
+the lane the eye's peak moved 50 to 75 ps late at the slow corners (lane-sampling-instant.md).
+
+**Fix.** Each data input has a capacitor of about its device's overlap Cgd (the smallest MIM,
+1.14 x 1.14 um, about 2.1 fF with its fringe) to the opposite integration node. Each input then
+sees the same capacitance to both drains, and while the pair is in saturation (the sampling
+instant) the drains' fall couples no differential charge into the CTLE output. slicer_err has
+the same capacitors on its data inputs and half-width MOS dummies on its reference pair, whose
+gates sit on 600 fF.
+
+**Failure on the way.** Half-width MOS dummies (gate on the input, drain and source on the
+opposite node) match the triode Cgd as well, but their channel forms once the node has fallen,
+and the input capacitance in evaluation rose from 9.8 to 14.7 fF (tt, .ac at 1 GHz) against the
+12 fF budget. The MIM adds 2.1 fF: 7.4 / 11.8 fF (precharge / evaluation).
+
+Measured (scratch, tt, E + O + slicer_err on one CTLE output model, DC input, the pins'
+difference against the input at clk rise + 36 ps, two cycles, mV):
+
+| input | no neutralisation | MOS dummies | MIM |
+|---|---|---|---|
+| +20 mV | -1.9 / -2.5 | -0.6 / -0.2 | -0.1 / -0.5 |
+| +100 mV | -10.3 / -8.2 | -2.6 / -1.2 | -3.8 / -2.2 |
+
+The common-mode dip the slicers put on the CTLE output at the clock edge grows from 43 to 63 mV
+(tt): both drains fall, and each input now couples to two of them. The input pair then starts
+its integration lower than the trim and reference pairs, whose gates sit on MIM: that raises
+the trim range and slicer_err's threshold by several per cent in this environment
+(slicer_tr's figures, which drive the slicers from the CTLE's output impedance).

@@ -1,0 +1,37 @@
+# slicer: the trim range followed the corner; a full-tree DAC tripled the bench time
+
+**Failure 1 (review L4).** The switched-capacitor trim moved the threshold by (I/gm of the input
+pair) x dC/C, so the pair's overdrive set the step: +-33 mV at ss_cold and +-54.6 mV at ff against
++-45 mV +-10 % (slicer-trim-corners.md).
+
+**Fix.** The capacitor banks are gone. Trim pairs of the input pair's own 1 um fingers share its
+source node and are cross-wired onto the integration nodes (the reference pair of slicer_err
+is the model). With every pair at one common mode and one source, the differential currents are
+gm x v with gm in the finger ratio, so threshold = (W_trim / W_in) x (vtp - vtn): resistor ratios
+and vdd, not overdrive. The trim gates come from one rppd string of vdd centred on 0.85/1.2 of
+vdd, the CTLE's CMFB ratio, so the trim pairs sit at the input pair's common mode (at 0.85 V
+fixed with vdd 1.14 V they would not, and the ratio would be off by about 10 %). Higher code =
+threshold up: vtp drives the inn side. The gm ratio came out 1.065 x the finger ratio at tt,
+ss_cold and ff alike (scratch bisections at codes 0, 16, 31), so the string's step was cut from
+4.35 to 4.08 mV.
+
+**Failure 2.** The first DAC was a 32-tap string with a 5-level PMOS tree for vtp and another
+for vtn: 124 switches. Range and LSB were right, but the slicer alone cost 3.2 times as much
+CPU per simulated ns (two slicers, 9 ns at tt: 11.6 s against 3.6 s for the capacitive trim;
+3.2 s with the string and no trees): the static PSP switches are evaluated at every step.
+
+**Fix.** Coarse and fine: a fine pair of one finger (1/6) on 8 taps 8.17 mV apart (bits 0..2)
+and a coarse pair of two fingers (1/3) on 4 taps 32.7 mV apart (bits 3, 4), both from one
+string of 24 equal units: 40 switches, 5.9 s for the same run. The coarse carries (7-8, 15-16,
+23-24) rest on the finger ratio of like devices; the coarse pair at +-49 mV a gate compresses a
+little more than the fine pair at +-29 mV, so a carry step is about 0.8 of a fine step
+(2.34 against 2.9 mV at tt): monotonic. The string draws vdd / 128 kohm = 9.4 uA a slicer (11 uW,
+about 11 fJ a decision of the energy row). 40 fF of MIM on each trim gate holds it against the
+kick of its pair's Cgs; after a full-scale code step the DAC is within 1.4 % in 2 ns.
+
+Scratch bisections (one decision after a forced 1, codes 0 / 16 / 31, mV): tt -43.2 / 2.5 / 45.9,
+ss_cold -40.8 / 1.4 / 41.2, ff -46.7 / 2.9 / 50.6. The half span (+-44.5, +-41.0, +-48.6 mV) sits
+inside 40.5 to 49.5 mV; its spread is vdd (+-5 %) and 2 to 4 % of the pairs' large-signal
+shape. Code 16 sits half an LSB up by design (the 32 codes straddle zero) plus about 1 mV of
+the latch's lean, so the smaller side about code 16 (15 LSB) is about 40 mV at ss_cold:
+slicer_tr prints both.
