@@ -1,96 +1,117 @@
-* slicer_tr: data slicer, error slicer and reference ladder, transient bench
+* slicer_tr: data slicer and error slicer, transient bench
 * (signoff supplies the models, the corner, .param vdd and the cells)
 *
 * Figures (name = number):
 *   tcq_20mv_ps   clk rise (50 %) to q crossing vdd/2, +-20 mV input, the
 *                 worse of q rising and q falling (q falls after a 1)
 *   tcq_2mv_ps    the same for +-2 mV
-*   trim_lsb_mv   (threshold at code 31 - threshold at code 0) / 31
-*   trim_range_mv the smaller of thr(31) - thr(16) and thr(16) - thr(0)
-*   trim_zero_mv  threshold at code 16 (the untrimmed offset of this copy)
+*   energy_fj     data slicer's supply energy per decision (alternating
+*                 +-20 and +-2 mV, q toggling every cycle: the most),
+*                 the trim DAC's static current included
+*   dac_ua        the slicer's static current after its first decisions,
+*                 clk low (the trim DAC string's, and leakage)
+*   aperture_ps   instant after clk rise (50 %) at which the slicer decides:
+*                 a -20 -> +20 mV step at the source moved across the edge,
+*                 less the source's own delay to the pins (its RC)
+*   trim_thr_code<c>_mv  threshold at trim code c = 0, 7, 8, 15, 16, 23, 24, 31
+*   trim_zero_mv  threshold at code 16 (after a 1 and after a 0, averaged)
+*   trim_range_mv half the span, (thr(31) - thr(0))/2
+*   trim_range_min_mv the smaller of thr(31) - thr(16) and thr(16) - thr(0)
+*   trim_lsb_mv   (thr(31) - thr(0))/31
+*   trim_lsb_max_mv the largest single-code step: the fine segment's steps
+*                 (codes 0..7 and 24..31, whose eight taps are equal units)
+*                 as their mean, and the coarse carries 7-8, 15-16, 23-24
+*   trim_lsb_min_mv the smallest such step (< 0: not monotonic)
 *   memory_mv     threshold after a 1 minus threshold after a 0, code 16
 *   err_thr_code10_mv, err_thr_code50_mv  slicer_err's threshold at its data
-*                 input with ref_ladder at codes 10 and 50
+*                 input, references at ladder codes 10 and 50
 *   err_thr_error_pct  the worse |threshold - code x 6 mV| / (code x 6 mV)
-*   energy_fj     data slicer's supply energy per decision (alternating
-*                 +-20 and +-2 mV, q toggling every cycle: the most)
-*   ladder_ua     ref_ladder's supply current (the larger of codes 10, 50)
-*   aperture_ps   instant after clk rise (50 %) at which the slicer decides:
-*                 a -20 -> +20 mV input step moved across the edge
+*   kickback_mv   differential kickback at the CTLE output at the sampling
+*                 instants (clk rise + aperture, both phases, cycles 2 to 4),
+*                 DC input +-20 mV: the worst |v(outp) - v(outn) - input|
+*   kickback_100mv_mv  the same at +100 mV (an eye's worth)
 *   cin_ff        data slicer's input capacitance per side (the larger of
 *                 precharge and evaluation, .ac at 1 GHz)
-* A threshold is the differential input at which q flips: a bisection
-* (alterparam + reset, 2-cycle transients: cycle 1 a forced decision `pre`,
-* cycle 2 the input under test, q read in cycle 2's hold); 9 steps over
-* +-120 mV for the trim (0.5 mV), 8 over code x 6 mV +-30 % for slicer_err.
-* At trim code 16 and for slicer_err it is taken after a forced 1 and after
-* a forced 0 and averaged (the slicer leans about 1 mV towards toggling);
-* at codes 0 and 31 after a forced 1 only (the lean cancels in the LSB).
-* Searches run at a 10 ps print step (thresholds within 0.35 mV of 2 ps,
-* checked at tt): the ladder's 400 resistors and 430 switch and decoder
-* devices make each 2.3 ns transient about 9 s.
-* Input common mode: 0.85 V for the data slicer (the brief); slicer_err's
-* data input sits at the CTLE's CM, 0.85/1.2 of vdd (its CMFB reference),
-* the same ratio as ref_ladder's CM, as in the lane.
-* Clock: 1 GHz, 0 to vdd, 50 ps edges, rises (50 %) at 0.5 + k ns.
+* Drive (review L1): the three slicers of the lane (E on clk, O on clkb,
+* slicer_err on clk) share one node pair driven from the CTLE's output:
+* a copy of its load resistor (rppd w 4 l 4.86, 333 ohm at tt, following
+* the rppd corner) from an ideal source at the CTLE's CM, 0.85/1.2 of vdd
+* (its CMFB ratio), with its own 60 fF (drains, sense, wire in the cell)
+* and 100 um of wire (20 fF) per side. slicer_err's references: the
+* ladder's Thevenin equivalent at the code (its tap ratio (283 +- code)/400
+* of vdd, 10 kohm: the string's 8.3 kohm at its CM tap and two switches,
+* and its 600 fF): the ladder's 800 devices would cost about 2.3 CPU s per
+* simulated ns, three quarters of this bench. Clocks through 50 ohm.
+* A threshold is the differential source voltage at which q flips: a
+* bisection (alterparam + reset; cycle 0, clk rising at 0.1 ns, a forced
+* decision `pre`, cycle 1 at 1.1 ns the input under test, q read at 1.6 ns):
+* 8 steps over +-64 mV at codes 0 and 31 (0.5 mV), then 6 steps over +-4 mV
+* around the straight line through them (0.13 mV) at the other codes;
+* slicer_err 6 steps over code x 6 mV +-20 %. At code 16 and for slicer_err
+* after a forced 1 and after a forced 0, averaged; elsewhere after a 1.
+* Every search is bounded by its count.
 
-.param vcm=0.85 vcme={0.85*vdd/1.2} clklo=0
-* data slicer input per cycle (V differential), step for the aperture
+.param vcm={0.85*vdd/1.2} clklo=0
+* source per cycle (V differential, on 0.1 + k ns edges), step for the aperture
 .param a0=0.02 a1=-0.02 a2=0.02 a3=-0.02 a4=0.002 a5=-0.002 a6=0.002 a7=-0.002
 .param ts=5n astep=0
-* trim bits (code 16) and ladder bits (code 10)
-.param b0=0 b1=0 b2=0 b3=0 b4=1
-.param e0=0 e1=1 e2=0 e3=1 e4=0 e5=0
-* slicer_err data input: cycle 0 (pre) and cycle 1 (under test)
-.param ea0=0 ea1=0
+* trim bits (code 16), ladder code
+.param b0=0 b1=0 b2=0 b3=0 b4=1 lcode=10
 
 Vdd  vdd  0 {vdd}
 Vdds vdds 0 {vdd}
 Vdde vdde 0 {vdd}
-Vddl vddl 0 {vdd}
-Vclk clk  0 pulse({clklo} {vdd} 0.475n 50p 50p 450p 1n)
+Vclks clks 0 pulse({clklo} {vdd} 0.075n 50p 50p 450p 1n)
+Vclkbs clkbs 0 pulse({vdd} {clklo} 0.075n 50p 50p 450p 1n)
+Rclk  clks clk 50
+Rclkb clkbs clkb 50
 
-* ---- data slicer ----
-Vda  da 0 pwl(0 {a0} 1.1n {a0} 1.11n {a1} 2.1n {a1} 2.11n {a2} 3.1n {a2} 3.11n {a3}
-+ 4.1n {a3} 4.11n {a4} 5.1n {a4} 5.11n {a5} 6.1n {a5} 6.11n {a6} 7.1n {a6} 7.11n {a7})
+* ---- the CTLE's output: source, its load resistor, its capacitance ----
+Vda  da 0 pwl(0 {a0} 0.6n {a0} 0.61n {a1} 1.6n {a1} 1.61n {a2} 2.6n {a2} 2.61n {a3}
++ 3.6n {a3} 3.61n {a4} 4.6n {a4} 4.61n {a5} 5.6n {a5} 5.61n {a6} 6.6n {a6} 6.61n {a7})
 Vdb  db 0 pwl(0 0 {ts} 0 {ts+10p} {astep})
-Ep   inp 0 vol='vcm + (v(da) + v(db))/2'
-En   inn 0 vol='vcm - (v(da) + v(db))/2'
-Vinac inpac inp dc 0 ac 1
+Esp  sp 0 vol='vcm + (v(da) + v(db))/2'
+Esn  sn 0 vol='vcm - (v(da) + v(db))/2'
+XRop sp outp 0 rppd w=4u l=4.86u
+XRon sn outn 0 rppd w=4u l=4.86u
+Cop  outp 0 80f
+Con  outn 0 80f
+Ed   xd 0 outp outn 1
+Esd  xs 0 sp sn 1
+* slicer E: its inp through a 0 V source for the input current (.ac)
+Vinac inpac outp dc 0 ac 1
 Vt0  t0 0 {b0*vdd}
 Vt1  t1 0 {b1*vdd}
 Vt2  t2 0 {b2*vdd}
 Vt3  t3 0 {b3*vdd}
 Vt4  t4 0 {b4*vdd}
-Xs   inpac inn clk t0 t1 t2 t3 t4 q qb vdds 0 slicer
+Xs   inpac outn clk t0 t1 t2 t3 t4 q qb vdds 0 slicer
+Xo   outp outn clkb t0 t1 t2 t3 t4 qo qob vdd 0 slicer
 * demux flop input plus a short wire, each output
 Cq   q  0 5f
 Cqb  qb 0 5f
+Cqo  qo  0 5f
+Cqob qob 0 5f
 
-* ---- ref_ladder and slicer_err ----
-Vd0  d0 0 {e0*vdd}
-Vd1  d1 0 {e1*vdd}
-Vd2  d2 0 {e2*vdd}
-Vd3  d3 0 {e3*vdd}
-Vd4  d4 0 {e4*vdd}
-Vd5  d5 0 {e5*vdd}
-Xl   d0 d1 d2 d3 d4 d5 refp refn vddl 0 ref_ladder
-Vde  de 0 pwl(0 {ea0} 1.1n {ea0} 1.11n {ea1})
-Epe  inpe 0 vol='vcme + v(de)/2'
-Ene  inne 0 vol='vcme - v(de)/2'
-Xe   inpe inne refp refn clk qe qeb vdde 0 slicer_err
+* ---- slicer_err on clk, references: the ladder's Thevenin at lcode ----
+Vrp  rps 0 {vdd*(283 + lcode)/400}
+Vrn  rns 0 {vdd*(283 - lcode)/400}
+Rrp  rps refp 10k
+Rrn  rns refn 10k
+XCrp refp 0 cap_cmim w=20u l=20u
+XCrn refn 0 cap_cmim w=20u l=20u
+Xe   outp outn refp refn clk qe qeb vdde 0 slicer_err
 Cqe  qe  0 5f
 Cqeb qeb 0 5f
 
 .control
 set num_threads=1
 * every vector that outlives an analysis is made here, in the const plot
-* (a vector made after an analysis belongs to that analysis' plot and is
-* gone from view after the next one)
 let lo = 0
 let hi = 0
 let mid = 0
 let k = 0
+let nk = 0
 let ic = 0
 let ip = 0
 let c = 0
@@ -99,43 +120,47 @@ let vp = 0
 let tsum = 0
 let tdif = 0
 let mem16 = 0
-let lad = 0
-let il = 0
 let cin_pre = 0
 let cin_ev = 0
-let codes = vector(3)
-let thr = vector(3)
-let ecodes = vector(2)
+let codes = vector(8)
+let thr = vector(8)
 let ethr = vector(2)
-let bb0 = 0
-let bb1 = 0
-let bb2 = 0
-let bb3 = 0
-let bb4 = 0
-let bb5 = 0
+let bb = 0
 let npre = 1
-* keep only what the figures read (the ladder has about 1000 nodes)
-save v(q) v(qe) v(vdd) i(vdds) i(vddl) v(refp) v(refn) i(vinac)
+let vh = 0
+let vddv = 0
+let dacu = 0
+let apt = 0
+let rcd = 0
+let kick = 0
+let kick20 = 0
+let kv = 0
+let idc = 0
+let vdc = 0
+let x = 0
+let steps = vector(10)
+save v(q) v(qe) v(vdd) i(vdds) i(vinac) v(xd) v(xs)
 op
-let vtmp = v(vdd)
-set vddv = "$&vtmp"
-let vtmp = v(vdd)/2
-set vh = "$&vtmp"
+let vddv = v(vdd)
+let vh = v(vdd)/2
+destroy all
 
 * ---- clock-to-q and energy: +20 -20 +20 -20 +2 -2 +2 -2 mV ----
-tran 1p 9n
-meas tran tq20r when v(q)=$vh rise=1 td=2.5n
-meas tran tq20f when v(q)=$vh fall=1 td=3.5n
-meas tran tq2r  when v(q)=$vh rise=1 td=6.5n
-meas tran tq2f  when v(q)=$vh fall=1 td=7.5n
-meas tran qs integ i(vdds) from=1n to=9n
-let tcq20 = 1e12*((tq20r - 2.5e-9) + (tq20f - 3.5e-9) + abs((tq20r - 2.5e-9) - (tq20f - 3.5e-9)))/2
-let tcq2  = 1e12*((tq2r - 6.5e-9) + (tq2f - 7.5e-9) + abs((tq2r - 6.5e-9) - (tq2f - 7.5e-9)))/2
-let tq20rp = 1e12*(tq20r - 2.5e-9)
-let tq20fp = 1e12*(tq20f - 3.5e-9)
-let tq2rp = 1e12*(tq2r - 6.5e-9)
-let tq2fp = 1e12*(tq2f - 7.5e-9)
-let efj = -1e15*qs*$vddv/8
+tran 1p 8.6n
+meas tran tq20r when v(q)=$&vh rise=1 td=2.1n
+meas tran tq20f when v(q)=$&vh fall=1 td=3.1n
+meas tran tq2r  when v(q)=$&vh rise=1 td=6.1n
+meas tran tq2f  when v(q)=$&vh fall=1 td=7.1n
+meas tran qs integ i(vdds) from=0.6n to=8.6n
+meas tran idc avg i(vdds) from=1.0n to=1.05n
+let dacu = -1e6*idc
+let tq20rp = 1e12*(tq20r - 2.1e-9)
+let tq20fp = 1e12*(tq20f - 3.1e-9)
+let tq2rp = 1e12*(tq2r - 6.1e-9)
+let tq2fp = 1e12*(tq2f - 7.1e-9)
+let tcq20 = (tq20rp + tq20fp + abs(tq20rp - tq20fp))/2
+let tcq2 = (tq2rp + tq2fp + abs(tq2rp - tq2fp))/2
+let efj = -1e15*qs*vddv/8
 echo "tcq_20mv_ps = $&tcq20"
 echo "tcq_2mv_ps = $&tcq2"
 echo "tcq_20mv_rise_ps = $&tq20rp"
@@ -143,72 +168,140 @@ echo "tcq_20mv_fall_ps = $&tq20fp"
 echo "tcq_2mv_rise_ps = $&tq2rp"
 echo "tcq_2mv_fall_ps = $&tq2fp"
 echo "energy_fj = $&efj"
+echo "dac_ua = $&dacu"
+destroy all
 
-* ---- aperture: cycle 0 at -20 mV (q = 0); cycle 1 -20 mV, stepping to
-* +20 mV at ts; q = 1 means the step came before the decision ----
+* ---- aperture: cycles 0 and 1 at -20 mV (q = 0); the source steps to
+* +20 mV at ts; q = 1 at 1.6 ns means the step came before the decision ----
 alterparam a0 = -0.02
 alterparam a1 = -0.02
 alterparam astep = 0.04
-let lo = 1.3e-9
-let hi = 1.7e-9
+let lo = 0.9e-9
+let hi = 1.3e-9
 let k = 0
-while k < 9
+while k < 7
   let mid = (lo + hi)/2
   alterparam ts = $&mid
   reset
-  tran 5p 2.3n
+  tran 5p 1.6n
   let qv = v(q)[length(v(q)) - 1]
   destroy all
-  if qv > $vh
+  if qv > vh
     let lo = mid
   else
     let hi = mid
   end
   let k = k + 1
 end
-let apt = 1e12*((lo + hi)/2 + 5e-12 - 1.5e-9)
+* the source's own delay to the pins: step at 0.9 ns, pins cross 0 at ...
+alterparam ts = 0.9n
+reset
+tran 2p 1.05n
+meas tran txs when v(xs)=0 cross=1 td=0.85n
+meas tran txd when v(xd)=0 cross=1 td=0.85n
+let rcd = txd - txs
+destroy all
+let apt = 1e12*((lo + hi)/2 + 5e-12 + rcd - 1.1e-9)
+let x = 1e12*rcd
+echo "source_delay_ps = $&x"
 echo "aperture_ps = $&apt"
 alterparam astep = 0
 alterparam ts = 5n
 
-* ---- trim: thresholds at codes 0, 16, 31 ----
+* ---- kickback: DC input +20 and -20 mV, four cycles; the pins' difference
+* at the instants clk rise + aperture (E, slicer_err) and clkb rise +
+* aperture (O) of cycles 2 to 4, against the input ----
+let ip = 0
+while ip < 3
+  let vdc = 0.02 - 0.04*ip
+  if ip = 2
+    let vdc = 0.1
+    let kick20 = kick
+    let kick = 0
+  end
+  alterparam a0 = $&vdc
+  alterparam a1 = $&vdc
+  alterparam a2 = $&vdc
+  alterparam a3 = $&vdc
+  alterparam a4 = $&vdc
+  alterparam a5 = $&vdc
+  reset
+  tran 2p 4.7n
+  let k = 0
+  while k < 6
+    let x = 2.1e-9 + 0.5e-9*k + 1e-12*apt
+    meas tran vk find v(xd) at=$&x
+    let kv = abs(vk - vdc)
+    if kv > kick
+      let kick = kv
+    end
+    let k = k + 1
+  end
+  destroy all
+  let ip = ip + 1
+end
+let kick = 1000*kick
+let kick20 = 1000*kick20
+echo "kickback_mv = $&kick20"
+echo "kickback_100mv_mv = $&kick"
+alterparam a0 = 0.02
+alterparam a1 = -0.02
+alterparam a2 = 0.02
+alterparam a3 = -0.02
+alterparam a4 = 0.002
+alterparam a5 = -0.002
+
+* ---- trim: thresholds at codes 0, 31, then 7, 8, 15, 16, 23, 24 ----
 let codes[0] = 0
-let codes[1] = 16
-let codes[2] = 31
+let codes[1] = 31
+let codes[2] = 7
+let codes[3] = 8
+let codes[4] = 15
+let codes[5] = 16
+let codes[6] = 23
+let codes[7] = 24
 let ic = 0
-while ic < 3
+while ic < 8
   let c = codes[ic]
-  let bb0 = c % 2
-  let bb1 = floor(c/2) % 2
-  let bb2 = floor(c/4) % 2
-  let bb3 = floor(c/8) % 2
-  let bb4 = floor(c/16) % 2
-  alterparam b0 = $&bb0
-  alterparam b1 = $&bb1
-  alterparam b2 = $&bb2
-  alterparam b3 = $&bb3
-  alterparam b4 = $&bb4
+  let bb = c % 2
+  alterparam b0 = $&bb
+  let bb = floor(c/2) % 2
+  alterparam b1 = $&bb
+  let bb = floor(c/4) % 2
+  alterparam b2 = $&bb
+  let bb = floor(c/8) % 2
+  alterparam b3 = $&bb
+  let bb = floor(c/16) % 2
+  alterparam b4 = $&bb
   let tsum = 0
   let tdif = 0
   let npre = 1
-  if ic = 1
+  if c = 16
     let npre = 2
   end
   let ip = 0
   while ip < npre
     let vp = 0.15 - 0.3*ip
     alterparam a0 = $&vp
-    let lo = -0.12
-    let hi = 0.12
+    if ic < 2
+      let lo = -0.064
+      let hi = 0.064
+      let nk = 8
+    else
+      let mid = thr[0] + (thr[1] - thr[0])*c/31
+      let lo = mid - 0.004
+      let hi = mid + 0.004
+      let nk = 6
+    end
     let k = 0
-    while k < 9
+    while k < nk
       let mid = (lo + hi)/2
       alterparam a1 = $&mid
       reset
-      tran 10p 2.3n
+      tran 10p 1.6n
       let qv = v(q)[length(v(q)) - 1]
       destroy all
-      if qv > $vh
+      if qv > vh
         let hi = mid
       else
         let lo = mid
@@ -219,22 +312,56 @@ while ic < 3
     let tdif = tdif + (1 - 2*ip)*(lo + hi)/2
     let ip = ip + 1
   end
-  let thr[ic] = 1000*tsum/npre
-  if ic = 1
+  let thr[ic] = tsum/npre
+  if c = 16
     let mem16 = 1000*tdif
   end
   let ic = ic + 1
 end
+let thr = 1000*thr
 let t0v = thr[0]
-let t16v = thr[1]
-let t31v = thr[2]
-let lsb = (t31v - t0v)/31
-let rng = ((t31v - t16v) + (t16v - t0v) - abs((t31v - t16v) - (t16v - t0v)))/2
+let t31v = thr[1]
+let t16v = thr[5]
 echo "trim_thr_code0_mv = $&t0v"
-echo "trim_zero_mv = $&t16v"
+let x = thr[2]
+echo "trim_thr_code7_mv = $&x"
+let x = thr[3]
+echo "trim_thr_code8_mv = $&x"
+let x = thr[4]
+echo "trim_thr_code15_mv = $&x"
+echo "trim_thr_code16_mv = $&t16v"
+let x = thr[6]
+echo "trim_thr_code23_mv = $&x"
+let x = thr[7]
+echo "trim_thr_code24_mv = $&x"
 echo "trim_thr_code31_mv = $&t31v"
+echo "trim_zero_mv = $&t16v"
+let lsb = (t31v - t0v)/31
+let rng = (t31v - t0v)/2
+let rngm = ((t31v - t16v) + (t16v - t0v) - abs((t31v - t16v) - (t16v - t0v)))/2
+* steps: fine (mean of 0..7 and of 24..31), carries 7-8, 15-16, 23-24
+let steps[0] = (thr[2] - thr[0])/7
+let steps[1] = (thr[1] - thr[7])/7
+let steps[2] = thr[3] - thr[2]
+let steps[3] = thr[5] - thr[4]
+let steps[4] = thr[7] - thr[6]
+let smax = steps[0]
+let smin = steps[0]
+let k = 1
+while k < 5
+  if steps[k] > smax
+    let smax = steps[k]
+  end
+  if steps[k] < smin
+    let smin = steps[k]
+  end
+  let k = k + 1
+end
 echo "trim_lsb_mv = $&lsb"
+echo "trim_lsb_max_mv = $&smax"
+echo "trim_lsb_min_mv = $&smin"
 echo "trim_range_mv = $&rng"
+echo "trim_range_min_mv = $&rngm"
 echo "memory_mv = $&mem16"
 alterparam b0 = 0
 alterparam b1 = 0
@@ -242,48 +369,27 @@ alterparam b2 = 0
 alterparam b3 = 0
 alterparam b4 = 1
 
-* ---- slicer_err thresholds with ref_ladder at codes 10 and 50 ----
-let ecodes[0] = 10
-let ecodes[1] = 50
+* ---- slicer_err thresholds, references at ladder codes 10 and 50 ----
 let ic = 0
 while ic < 2
-  let c = ecodes[ic]
-  let bb0 = c % 2
-  let bb1 = floor(c/2) % 2
-  let bb2 = floor(c/4) % 2
-  let bb3 = floor(c/8) % 2
-  let bb4 = floor(c/16) % 2
-  let bb5 = floor(c/32) % 2
-  alterparam e0 = $&bb0
-  alterparam e1 = $&bb1
-  alterparam e2 = $&bb2
-  alterparam e3 = $&bb3
-  alterparam e4 = $&bb4
-  alterparam e5 = $&bb5
-  reset
-  op
-  let il = -1e6*i(vddl)
-  if il > lad
-    let lad = il
-  end
-  let vrefd = 1000*(v(refp) - v(refn))
-  echo "ladder_refdiff_mv_code$&c = $&vrefd"
+  let c = 10 + 40*ic
+  alterparam lcode = $&c
   let tsum = 0
   let ip = 0
   while ip < 2
     let vp = 0.006*c + 0.15 - 0.3*ip
-    alterparam ea0 = $&vp
-    let lo = 0.006*c*0.7
-    let hi = 0.006*c*1.3
+    alterparam a0 = $&vp
+    let lo = 0.006*c*0.8
+    let hi = 0.006*c*1.2
     let k = 0
-    while k < 8
+    while k < 6
       let mid = (lo + hi)/2
-      alterparam ea1 = $&mid
+      alterparam a1 = $&mid
       reset
-      tran 10p 2.3n
+      tran 10p 1.6n
       let qv = v(qe)[length(v(qe)) - 1]
       destroy all
-      if qv > $vh
+      if qv > vh
         let hi = mid
       else
         let lo = mid
@@ -304,17 +410,18 @@ let eerr = 100*(er10 + er50 + abs(er10 - er50))/2
 echo "err_thr_code10_mv = $&et10"
 echo "err_thr_code50_mv = $&et50"
 echo "err_thr_error_pct = $&eerr"
-echo "ladder_ua = $&lad"
 
 * ---- input capacitance, precharge (clk low) and evaluation (clk high) ----
 alterparam clklo = 0
 reset
 ac lin 1 1g 1g
 let cin_pre = 1e15*imag(i(vinac))/(2*pi*1e9)
-alterparam clklo = $vddv
+destroy all
+alterparam clklo = $&vddv
 reset
 ac lin 1 1g 1g
 let cin_ev = 1e15*imag(i(vinac))/(2*pi*1e9)
+destroy all
 let cinv = (abs(cin_pre) + abs(cin_ev) + abs(abs(cin_pre) - abs(cin_ev)))/2
 echo "cin_precharge_ff = $&cin_pre"
 echo "cin_evaluate_ff = $&cin_ev"

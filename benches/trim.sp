@@ -1,0 +1,229 @@
+* trim: data-slicer offsets before and after trim, CTLE muted, mismatch on
+* (signoff supplies the models, the corner, the seed, .param vdd and the cells)
+*
+* Figures (name = number):
+*   offset_e_before_mv, offset_o_before_mv  offset of slicers E and O at trim
+*                 code 16, boost 0 (signed)
+*   offset_before_mv  the larger |offset| of the two
+*   code_e_b0, code_o_b0, code_e_b7, code_o_b7  trim codes that the RTL's
+*                 offset_cal found against these transistors at boost 0 and 7
+*   oor_e_b0 ... oor_o_b7  its out-of-range flags
+*   offset_e_after_b0_mv ... offset_o_after_b7_mv  offsets at those codes
+*   offset_after_mv   the largest |offset after| of both slicers, both codes
+*   cal_done      1 when both calibrations finished at both codes
+* Offset: the differential input at a data slicer's inputs at which it turns
+* from 0 to 1, with the CTLE attached (its own offset included) and muted.
+* It is found by adding a DC voltage vx in series with each slicer's inputs
+* (+vx/2 on inp, -vx/2 on inn, between the CTLE output and that slicer):
+* the slicer then sees the CTLE's muted output plus vx, so the vx at which
+* it turns is the signal at the CTLE output that balances the slicer's and
+* the CTLE's offsets together, at the slicer's own input. (The CTLE's input
+* cannot carry it: it is AC-coupled, muted, and feeds both slicers.)
+* One transient does it all, sequenced by benches/trim_cosim.sv through
+* ngspice's d_cosim on Icarus (built here, in the run's folder), because an
+* Icarus simulation runs once per ngspice run (a second transient hangs:
+* docs/notes/trim-cosim-once.md). Clock: ck0, 1 GHz, one decision of each
+* slicer a cycle. Cycles (ck0 edges at 0.1 + k ns; reset to k = 3, the
+* sequencer's first edge seen at k = 5; as run with behavioural slicers):
+*   k   8..32   bisection at trim 16, boost 0: offset before (read 33.6 ns)
+*   k  34..53   the RTL's offset_cal (one per slicer) at boost 0
+*   k  56..74   bisection at its codes: offset after, boost 0 (75.6 ns)
+*   k  76       boost 0 -> 7; k 86..104 offset_cal again (the sequencer
+*               recalibrates at the trained code); k 107..125 bisection (126 ns)
+* Bisection: 8 steps over +-64 mV (before) and 6 over +-16 mV (after), to
+* 0.5 mV codes, vx from an 8-bit code through dac_bridges (a result at a
+* window's edge is beyond it). A step holds its test value for two decisions: two
+* ones put the offset below it, two zeros above, and a one and a zero end
+* the search there (the slicer decides 1 and 0 equally often at that input,
+* leaning on its last decision: the offset's definition). offset_cal: N = 1
+* decision a step, settle 2 cycles (the trim DAC settles to 1.4 % of a
+* full-scale step in 2 ns); its codes reach t0..t4 through dac_bridges.
+* Error slicer: on ck0 with E, its references from the ladder's Thevenin
+* equivalent at code 21 (its tap ratio; 10 kohm: the string's 8.3 kohm at its
+* CM tap and two switches; its 600 fF): the
+* ladder's 800 devices would cost about 2.3 CPU s per simulated ns.
+* Drive: the CTLE input from rx_fe's output impedance (100 ohm per side to
+* its output CM, muted anyway); clocks through 50 ohm, 50 ps edges.
+
+.param vcmi=0.55 dlev=21
+
+Vdd  vdd  0 {vdd}
+Vdds vdds 0 {vdd}
+Iib  vdd ib 50u
+Vcal cal 0 {vdd}
+* boost code from the sequencer: 0 or 7
+Vb0  b0 bst 0
+Vb1  b1 bst 0
+Vb2  b2 bst 0
+
+* ---- rx_fe's output impedance into the CTLE (muted) ----
+Vfe  fe 0 {vcmi}
+Rfep fe fep 100
+Rfen fe fen 100
+Cfep fep 0 8f
+Cfen fen 0 8f
+Xctle fep fen outp outn cal b0 b1 b2 ib vdd 0 ctle
+* 100 um of wire to the slicers, each side
+Cwp  outp 0 20f
+Cwn  outn 0 20f
+
+* ---- clocks: 1 GHz, ck0 rises (50 %) at 0.1 + k ns, through 50 ohm ----
+Vck0  ck0s  0 pulse(0 {vdd} 0.075n 50p 50p 450p 1n)
+Vck1  ck1s  0 pulse({vdd} 0 0.075n 50p 50p 450p 1n)
+Rck0  ck0s ck0 50
+Rck1  ck1s ck1 50
+
+* ---- slicer E (ck0) and O (ck180), each behind its own series vx ----
+Bxep  ep outp v = 0.25m*(128*v(vx7)+64*v(vx6)+32*v(vx5)+16*v(vx4)+8*v(vx3)+4*v(vx2)+2*v(vx1)+v(vx0))/{vdd} - 32m
+Bxen  en outn v = -0.25m*(128*v(vx7)+64*v(vx6)+32*v(vx5)+16*v(vx4)+8*v(vx3)+4*v(vx2)+2*v(vx1)+v(vx0))/{vdd} + 32m
+Bxop  op outp v = 0.25m*(128*v(vy7)+64*v(vy6)+32*v(vy5)+16*v(vy4)+8*v(vy3)+4*v(vy2)+2*v(vy1)+v(vy0))/{vdd} - 32m
+Bxon  on outn v = -0.25m*(128*v(vy7)+64*v(vy6)+32*v(vy5)+16*v(vy4)+8*v(vy3)+4*v(vy2)+2*v(vy1)+v(vy0))/{vdd} + 32m
+Exe  vxe 0 vol='v(ep) - v(outp) - v(en) + v(outn)'
+Exo  vxo 0 vol='v(op) - v(outp) - v(on) + v(outn)'
+Xe  ep en ck0 te0 te1 te2 te3 te4 qe qeb vdds 0 slicer
+Xo  op on ck1 to0 to1 to2 to3 to4 qo qob vdds 0 slicer
+* demux flop and wire, each output
+Cqe  qe  0 5f
+Cqeb qeb 0 5f
+Cqo  qo  0 5f
+Cqob qob 0 5f
+
+* ---- slicer_err on ck0, references: ladder Thevenin at code dlev ----
+Vrp  rps 0 {vdd*(283 + dlev)/400}
+Vrn  rns 0 {vdd*(283 - dlev)/400}
+Rrp  rps refp 10k
+Rrn  rns refn 10k
+XCrp refp 0 cap_cmim w=20u l=20u
+XCrn refn 0 cap_cmim w=20u l=20u
+Xr  outp outn refp refn ck0 qr qrb vdds 0 slicer_err
+Cqr  qr  0 5f
+Cqrb qrb 0 5f
+
+* ---- the sequencer with the RTL's offset calibration (d_cosim, Icarus) ----
+Vrst rst 0 pwl(0 0 3.9n 0 3.95n {vdd})
+Aadc [ck0 rst qe qo] [dck drst dqe dqo] adcb
+.model adcb adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+Acal [dck drst dqe dqo]
++ [dbst dte4 dte3 dte2 dte1 dte0 dto4 dto3 dto2 dto1 dto0
++ dvx7 dvx6 dvx5 dvx4 dvx3 dvx2 dvx1 dvx0 dvy7 dvy6 dvy5 dvy4 dvy3 dvy2 dvy1 dvy0
++ ddone_e ddone_o door_e door_o] seq
+.model seq d_cosim simulation="ivlng" sim_args=["trim_cosim.vvp"]
+Adac [dbst dte4 dte3 dte2 dte1 dte0 dto4 dto3 dto2 dto1 dto0
++ dvx7 dvx6 dvx5 dvx4 dvx3 dvx2 dvx1 dvx0 dvy7 dvy6 dvy5 dvy4 dvy3 dvy2 dvy1 dvy0
++ ddone_e ddone_o door_e door_o]
++ [bst te4 te3 te2 te1 te0 to4 to3 to2 to1 to0
++ vx7 vx6 vx5 vx4 vx3 vx2 vx1 vx0 vy7 vy6 vy5 vy4 vy3 vy2 vy1 vy0
++ done_e done_o oor_e oor_o] dacb
+.model dacb dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
++ input_load=1f
+
+.control
+set num_threads=1
+let vh = 0
+let t = 0
+let k = 0
+let x = 0
+let cod = vector(4)
+let oor = vector(4)
+let off = vector(6)
+let dn = 0
+let ob = 0
+let oa = 0
+let cal_done = 0
+save v(vdd) v(vxe) v(vxo) v(te0) v(te1) v(te2) v(te3) v(te4) v(to0) v(to1) v(to2)
++ v(to3) v(to4) v(done_e) v(done_o) v(oor_e) v(oor_o)
+
+* ---- the RTL and the sequencer, built for Icarus in this run's folder ----
+shell iverilog -g2012 -o trim_cosim.vvp $ROOT/benches/trim_cosim.sv $ROOT/rtl/offset_cal.sv
+
+tran 50p 126.5n
+let vh = v(vdd)[0]/2
+* offsets: vx at the ends of the three bisections
+meas tran x0 find v(vxe) at=33.6n
+meas tran x1 find v(vxo) at=33.6n
+meas tran x2 find v(vxe) at=75.6n
+meas tran x3 find v(vxo) at=75.6n
+meas tran x4 find v(vxe) at=126n
+meas tran x5 find v(vxo) at=126n
+let off[0] = 1000*x0
+let off[1] = 1000*x1
+let off[2] = 1000*x2
+let off[3] = 1000*x3
+let off[4] = 1000*x4
+let off[5] = 1000*x5
+* codes and flags at 60 ns (boost 0 done) and at the end (boost 7 done)
+let t = 80e-9
+let k = 0
+while k < 2
+  meas tran c4 find v(te4) at=$&t
+  meas tran c3 find v(te3) at=$&t
+  meas tran c2 find v(te2) at=$&t
+  meas tran c1 find v(te1) at=$&t
+  meas tran c0 find v(te0) at=$&t
+  let cod[2*k] = (16*c4 + 8*c3 + 4*c2 + 2*c1 + c0)/(2*vh)
+  meas tran c4 find v(to4) at=$&t
+  meas tran c3 find v(to3) at=$&t
+  meas tran c2 find v(to2) at=$&t
+  meas tran c1 find v(to1) at=$&t
+  meas tran c0 find v(to0) at=$&t
+  let cod[2*k+1] = (16*c4 + 8*c3 + 4*c2 + 2*c1 + c0)/(2*vh)
+  meas tran de find v(done_e) at=$&t
+  meas tran do find v(done_o) at=$&t
+  meas tran oe find v(oor_e) at=$&t
+  meas tran oo find v(oor_o) at=$&t
+  let dn = dn + (de + do)/(2*vh)
+  let oor[2*k] = oe/(2*vh)
+  let oor[2*k+1] = oo/(2*vh)
+  let t = 126e-9
+  let k = k + 1
+end
+let cal_done = floor(dn/4 + 0.01)
+echo "cal_done = $&cal_done"
+let x = cod[0]
+echo "code_e_b0 = $&x"
+let x = cod[1]
+echo "code_o_b0 = $&x"
+let x = cod[2]
+echo "code_e_b7 = $&x"
+let x = cod[3]
+echo "code_o_b7 = $&x"
+let x = oor[0]
+echo "oor_e_b0 = $&x"
+let x = oor[1]
+echo "oor_o_b0 = $&x"
+let x = oor[2]
+echo "oor_e_b7 = $&x"
+let x = oor[3]
+echo "oor_o_b7 = $&x"
+let x = off[0]
+echo "offset_e_before_mv = $&x"
+let x = off[1]
+echo "offset_o_before_mv = $&x"
+let x = off[2]
+echo "offset_e_after_b0_mv = $&x"
+let x = off[3]
+echo "offset_o_after_b0_mv = $&x"
+let x = off[4]
+echo "offset_e_after_b7_mv = $&x"
+let x = off[5]
+echo "offset_o_after_b7_mv = $&x"
+let ob = abs(off[0])
+if abs(off[1]) > ob
+  let ob = abs(off[1])
+end
+let oa = abs(off[2])
+let k = 3
+while k < 6
+  if abs(off[k]) > oa
+    let oa = abs(off[k])
+  end
+  let k = k + 1
+end
+* a calibration that did not finish fails the row
+if cal_done < 1
+  let oa = 1000
+end
+echo "offset_before_mv = $&ob"
+echo "offset_after_mv = $&oa"
+.endc
+.end
