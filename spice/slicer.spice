@@ -18,17 +18,18 @@
 * on the inp side): a fine pair of 1 finger and a coarse pair of 2. With all
 * pairs at one common mode and one source, their differential currents are
 * gm x v with gm in the finger ratio, so the threshold is (1/6) x (vtpf -
-* vtnf) + (2/6) x (vtpc - vtnc) (times 1.065, measured): a step that follows
+* vtnf) + (2/6) x (vtpc - vtnc) (times about 1.15 as measured from the
+* CTLE's output impedance, docs/notes/slicer-trim-pair.md): a step that follows
 * resistor ratios and vdd, not the pairs' overdrive (the switched-capacitor
 * trim moved by (I/gm) dC/C: +-33 mV at ss_cold, +-55 mV at ff).
-* One rppd string of vdd, 24 equal units of df/2 (df = 8.17 mV at 1.2 V)
+* One rppd string of vdd, 24 equal units of df/2 (df = 7.48 mV at 1.2 V)
 * around 0.85/1.2 of vdd (the CTLE's CMFB ratio, so the trim pairs sit at
 * the input pair's CM): fine taps at (i - 3.5) df, i = code[2:0]; coarse
 * taps at (j - 1.5) x 4 df, j = code[4:3]; vtp* take tap i (j), vtn* tap
 * 7 - i (3 - j), each by a PMOS tree (slicer_sel): threshold = (code -
 * 15.5) x 2.9 mV. Coarse and fine split the 5-bit tree's 124 switches to 40
 * (docs/notes/slicer-trim-pair.md). The string is the DAC's only static
-* current: vdd / 128 kohm = 9.4 uA (11 uW at tt).
+* current: vdd / 139 kohm = 8.6 uA (10 uW at tt).
 *
 * Kickback: each input has a capacitor of its device's overlap Cgd to the
 * opposite integration node, so each input sees the same capacitance to
@@ -64,8 +65,8 @@ XM1  dp  inp s   vss sg13_lv_nmos w=6u l=0.13u ng=6
 XM2  dn  inn s   vss sg13_lv_nmos w=6u l=0.13u ng=6
 
 * -- trim pairs: fine 1 finger (1/6 of the input pair), coarse 2 fingers
-* (1/3), on the same source s; cross-wired. Fine gates +-29 mV, coarse
-* +-49 mV about the CM: inside the pairs' linear range.
+* (1/3), on the same source s; cross-wired. Fine gates +-26 mV, coarse
+* +-45 mV about the CM: inside the pairs' linear range.
 XM1f dn  vtpf s  vss sg13_lv_nmos w=1u l=0.13u ng=1
 XM2f dp  vtnf s  vss sg13_lv_nmos w=1u l=0.13u ng=1
 XM1c dn  vtpc s  vss sg13_lv_nmos w=2u l=0.13u ng=2
@@ -78,13 +79,8 @@ XM2c dp  vtnc s  vss sg13_lv_nmos w=2u l=0.13u ng=2
 * 14.7 fF against the 12 fF budget; docs/notes/slicer-kickback.md)
 XD1  inp dn  cap_cmim w=1.14u l=1.14u
 XD2  inn dp  cap_cmim w=1.14u l=1.14u
-* -- the trim pairs' dummies (their gates sit on MIM, not on the CTLE):
-* half-width MOS, gate on the trim gate, drain and source on the opposite
-* node, for a symmetric load on dp and dn
-XD1f dp  vtpf dp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XD2f dn  vtnf dn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XD1c dp  vtpc dp vss sg13_lv_nmos w=1u l=0.13u ng=1
-XD2c dn  vtnc dn vss sg13_lv_nmos w=1u l=0.13u ng=1
+* (the trim gates sit on MIM, not on the CTLE: no neutralisation; each of dp
+* and dn carries one fine and one coarse trim drain, so the load is symmetric)
 
 * -- cross-coupled NMOS: W 3 um, half the pair. At the metastable level
 * (op, on about 0.6 V at ss_cold) VGS 0.6 V gives only 5.7 uA/um at gm/ID 16.5
@@ -106,13 +102,13 @@ XM8  on  clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XM9  dp  clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XM10 dn  clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* -- trim DAC string: vdd - Rt - h24 ... h0 - Rb - vss, 128 kohm, 9.4 uA.
+* -- trim DAC string: vdd - Rt - h24 ... h0 - Rb - vss, 139 kohm, 8.6 uA.
 * rppd R = 260 ohm/sq x l/w + 70 ohm.um/w (heads). h_k = vdd x (0.7083 +
-* (k - 12) x 0.003404): 24 units of 435 ohm (w 1, l 1.4); Rt 73.7 units
-* (32.1 kohm, w 0.5, l 61.4), Rb 196.1 units (85.3 kohm, w 0.5, l 163.8):
-* the ratios set the CM (0.85/1.2) and the step (4.08 mV at 1.2 V)
-XRt  vdd h24 vss rppd w=0.5u l=61.4u
-XRb  h0  vss vss rppd w=0.5u l=163.8u
+* (k - 12) x 0.003116): 24 units of 435 ohm (w 1, l 1.4); Rt 81.6 units
+* (35.5 kohm, w 0.5, l 68.0), Rb 215.3 units (93.7 kohm, w 0.5, l 179.9):
+* the ratios set the CM (0.85/1.2) and the step (3.74 mV at 1.2 V)
+XRt  vdd h24 vss rppd w=0.5u l=68.0u
+XRb  h0  vss vss rppd w=0.5u l=179.9u
 XRh0  h0 h1 vss rppd w=1u l=1.4u
 XRh1  h1 h2 vss rppd w=1u l=1.4u
 XRh2  h2 h3 vss rppd w=1u l=1.4u

@@ -5,14 +5,15 @@
 *   clk high = evaluate, clk low = precharge (q, qb hold the last decision).
 *   q = 1 when (inp - inn) > (refp - refn).
 *
-* The reference pair (XM1r, XM2r) is a copy of the data pair with its own
-* copy of the tail switch (XM0r), cross-wired: refp pulls on the inn side
-* (dn), refn on the inp side (dp). The currents into dp and dn are
+* The reference pair (XM1r, XM2r) is the data pair's device at 5/6 of
+* its width, with its own tail switch (XM0r), cross-wired: refp pulls on the
+* inn side (dn), refn on the inp side (dp). The currents into dp and dn are
 *   I(dp) = f(inp) + f(refn),  I(dn) = f(inn) + f(refp),
-* equal when inp - inn = refp - refn if both pairs sit at the same common
-* mode, whatever the pairs' large-signal shape: the threshold is the
-* reference difference itself, with no gain to calibrate (+-189 mV per side
-* at code 63 steers each pair hard, but the two steer alike).
+* so with equal pairs at one common mode the threshold would be the
+* reference difference itself, whatever the pairs' large-signal shape. The
+* data inputs' common mode dips at the clock edge (the slicers' kick on the
+* CTLE output) while the references sit on 600 fF: the narrower reference
+* pair undoes that (see the pair).
 * Kickback: the data inputs have a capacitor of their device's overlap Cgd
 * to the opposite integration node, the references a half-width MOS dummy
 * there (spice/slicer.spice, Kickback).
@@ -70,15 +71,21 @@ XM8  on  clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XM9  dp  clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XM10 dn  clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* -- reference pair and its tail: copies of XM1, XM2, XM0 (see above)
-XM0r sr  clk vss vss sg13_lv_nmos w=12u l=0.13u ng=12
-XM1r dn  refp sr vss sg13_lv_nmos w=6u l=0.13u ng=6
-XM2r dp  refn sr vss sg13_lv_nmos w=6u l=0.13u ng=6
+* -- reference pair and its tail: the data pair's devices at 5/6 of its
+* width (5 of its 1 um fingers). From the CTLE's output impedance the data
+* inputs' common mode dips about 60 mV at the clock edge (the slicers'
+* kick on 80 fF) while the references sit on 600 fF, so the data pair
+* integrates weaker: with equal pairs the threshold came out 1.10 to 1.17 x
+* code x 6 mV (slicer_tr, tt and ss_cold); 5.25/6 left +4 % at tt and
+* +10 % at ff (docs/notes/slicer-err-gain.md)
+XM0r sr  clk vss vss sg13_lv_nmos w=10u l=0.13u ng=10
+XM1r dn  refp sr vss sg13_lv_nmos w=5u l=0.13u ng=5
+XM2r dp  refn sr vss sg13_lv_nmos w=5u l=0.13u ng=5
 * their neutralising dummies (half-width MOS; the references sit on 600 fF,
 * so their gate load costs nothing): refp's device drains into dn, so its
 * dummy sits on dp
-XD1r dp  refp dp  vss sg13_lv_nmos w=3u l=0.13u ng=3
-XD2r dn  refn dn  vss sg13_lv_nmos w=3u l=0.13u ng=3
+XD1r dp  refp dp  vss sg13_lv_nmos w=2.5u l=0.13u ng=3
+XD2r dn  refn dn  vss sg13_lv_nmos w=2.5u l=0.13u ng=3
 
 * -- NAND SR latch with direct reset. The core is two cross-coupled NANDs,
 * q = NAND(op, qb) and qb = NAND(on, q), which hold the decision while op

@@ -35,3 +35,17 @@ inside 40.5 to 49.5 mV; its spread is vdd (+-5 %) and 2 to 4 % of the pairs' lar
 shape. Code 16 sits half an LSB up by design (the 32 codes straddle zero) plus about 1 mV of
 the latch's lean, so the smaller side about code 16 (15 LSB) is about 40 mV at ss_cold:
 slicer_tr prints both.
+
+**Failure 3.** From the CTLE's output impedance, with slicer O and slicer_err on the same node
+(slicer_tr), the range came out larger than in the scratch runs from a resistor: +-48.3 mV at tt
+and +-44.8 mV at ss_cold, a gm factor of about 1.12 to 1.14 in place of 1.065. The slicers' kick
+pulls the shared input node's common mode down by about 60 mV at the clock edge (the
+neutralising capacitors add to it, slicer-kickback.md) while the trim gates sit on their MIM, so
+the input pair integrates at a lower VGS than the trim pairs. The lane has the same node, so the
+bench's figure is the one to centre.
+**Fix.** The string's step went from 4.08 to 3.78 mV: +-46.0 mV at tt and +-49.5 mV at ff
+(the edge), so then to 3.74 mV (0.003116 of vdd a half unit, 139 kohm, 8.6 uA), centring the
+half span between ss_cold and ff; their ratio, about 1.19, leaves about 0.5 mV of margin at
+each end of 40.5 to 49.5 mV. The fine steps at ff (3.27 mV at 3.78) stay just above 3.2 mV
+because the coarse carries are short (0.5 to 2.4 mV): the coarse pair's inner step, with
+its gates at +-15 mV, gives less than its outer steps at +-45 mV.
