@@ -45,8 +45,8 @@
 * A threshold is the differential source voltage at which q flips: a
 * bisection (alterparam + reset; cycle 0, clk rising at 0.1 ns, a forced
 * decision `pre`, cycle 1 at 1.1 ns the input under test, q read at 1.6 ns):
-* 8 steps over +-64 mV at codes 0 and 31 (0.5 mV), then 6 steps over +-4 mV
-* around the straight line through them (0.13 mV) at the other codes;
+* 8 steps over +-64 mV at codes 0 and 31 (0.5 mV), then 5 steps over +-4 mV
+* around the straight line through them (0.25 mV) at the other codes;
 * slicer_err 6 steps over code x 6 mV +-20 %. At code 16 and for slicer_err
 * after a forced 1 and after a forced 0, averaged; elsewhere after a 1.
 * Every search is bounded by its count.
@@ -291,7 +291,7 @@ while ic < 8
       let mid = thr[0] + (thr[1] - thr[0])*c/31
       let lo = mid - 0.004
       let hi = mid + 0.004
-      let nk = 6
+      let nk = 5
     end
     let k = 0
     while k < nk
