@@ -16,4 +16,17 @@ expected at 1 mV resolution; it also showed the schedule one cycle later than co
 reset (the sequencer sees its first edge at k = 5), so each result is read 0.5 ns after the
 edge that sets it.
 
-**Cost.** 100 ns of CTLE, three slicers and the sequencer, one transient a sample.
+**Cost.** 126 ns of CTLE, three slicers and the sequencer in one transient: about 190 CPU s a
+sample at tt (30 samples: 5695 CPU s, `signoff sim signoff/fujara_rx.toml trim --corner tt
+--samples 30 -j 2`), against the plan's 60 s. About 77 accepted time points a ns at 20 ms each
+(two clock phases, about 450 PSP devices); the bisections are 60 of the 126 ns. Open.
+
+**Seen in the 30 samples.** The slicer leans on its last decision (memory_mv in slicer_tr, about
+3 mV at tt): around its threshold there is a band of inputs where it alternates 1 and 0, i.e.
+decides 1 and 0 equally often, which is the offset's definition. A bisection step that sees a
+one and a zero at its test value stops there, so the offsets come out on the search's own grid
+(0, 4, 8, ... mV at the step where the band is met) and lie within half the band of its centre.
+The RTL's SAR with N = 1 meets the same band, so after trim a slicer sits within about one LSB
+plus half the band of zero: in the 30 samples at tt every offset after trim was -4 to 0 mV
+(E and O, boost 0 and 7), before trim -24 to +28 mV (standard deviation 11.1 mV over the 60
+slicers, on the search's grid).
