@@ -30,3 +30,8 @@ The common-mode dip the slicers put on the CTLE output at the clock edge grows f
 its integration lower than the trim and reference pairs, whose gates sit on MIM: that raises
 the trim range and slicer_err's threshold by several per cent in this environment
 (slicer_tr's figures, which drive the slicers from the CTLE's output impedance).
+
+slicer_tr (CTLE output model, sampling instants of both phases, cycles 2 to 4, mV at +-20 / +100
+mV): tt 1.24 / 4.0, ss 0.67 / 2.8, ss_cold 0.83 / 3.0, ff 1.98 / 5.5. Input capacitance
+(evaluation): tt 11.9, ss 11.5, ss_cold 11.8, ff 12.3 fF: open at ff by 0.3 fF, the capacitor
+being the smallest MIM.

@@ -49,3 +49,16 @@ half span between ss_cold and ff; their ratio, about 1.19, leaves about 0.5 mV o
 each end of 40.5 to 49.5 mV. The fine steps at ff (3.27 mV at 3.78) stay just above 3.2 mV
 because the coarse carries are short (0.5 to 2.4 mV): the coarse pair's inner step, with
 its gates at +-15 mV, gives less than its outer steps at +-45 mV.
+
+Figures after the fix (`signoff sim signoff/fujara_rx.toml slicer_tr --corner C`, mV):
+
+| corner | thr(0) / thr(16) / thr(31) | trim_range | range about 16 | trim_lsb | largest / smallest step |
+|---|---|---|---|---|---|
+| tt | -44.3 / 0.8 / 46.8 | 45.5 | 45.1 | 2.94 | 2.99 / 0.69 |
+| ss | -40.8 / 1.0 / 41.8 | 41.3 | 40.8 | 2.66 | 2.71 / 1.91 |
+| ss_cold | -43.3 / 0.6 / 41.3 | 42.3 | 40.6 | 2.73 | 2.78 / 2.48 |
+| ff | -47.3 / 1.1 / 50.8 | 49.0 | 48.3 | 3.16 | 3.25 / 0.54 |
+
+Open: the largest step at ff is 3.25 mV against 3.2 (the short middle carry makes the fine
+steps long for the same span); a coarse pair of more fingers at smaller swings, or a string
+fine enough to set the coarse taps apart from the fine ones, would even the carries.
