@@ -1,16 +1,5 @@
 `timescale 1ns/1ps
-// Trim bench sequencer for ngspice's d_cosim: the RTL's offset_cal, one per
-// data slicer, and the bench's own bisection of the DC input vx added at
-// each slicer's inputs. One input and one output vector; the bridges take
-// the bits most significant first. One cycle = one decision of each slicer
-// (clk is slicer E's clock, 1 GHz).
-// Schedule (cycles after reset): 2 idle; bisection at trim 16, boost 0;
-// calibration at boost 0; bisection at its codes; boost 7 and a wait;
-// calibration at boost 7; bisection at its codes; then everything holds.
-// A bisection step holds the test value for two decisions: two ones put the
-// offset below it, two zeros above it, and a one and a zero (the slicer
-// decides 1 and 0 equally often there, leaning on its last decision) end
-// the search at it. Each result is shown on vx for two cycles.
+// Trim bench sequencer (docs/notes/trim-cosim-once.md)
 
 module trim_cosim (
   input  logic [3:0]  in_i,   // clk, rst_n, q of slicer E, q of slicer O
@@ -44,6 +33,8 @@ module trim_cosim (
   );
 
   // ---- bench sequencer and bisection ----
+  // a step: two decisions at one test value; 1 1 offset below, 0 0 above,
+  // 1 0 or 0 1 equally often there: the search ends
   typedef enum logic [2:0] {Idle, Bisect, Show, Cal, Boost, Hold} phase_t;
   phase_t     phase;
   logic [1:0] round;          // 0: before, 1: boost 0, 2: boost 7

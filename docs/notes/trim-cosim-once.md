@@ -8,8 +8,10 @@ then ngspice hung (0 % CPU) in the following transient. libvvp keeps one simulat
 process, and a reset circuit cannot start it again.
 
 **Fix.** One transient does everything: benches/trim_cosim.sv holds both offset_cal instances
-and a small sequencer that also does the offset bisections (one decision a step, the DC input
-vx from an 8-bit code through dac_bridges) and steps the boost code. The deck reads vx, the codes
+and a small sequencer that also does the offset bisections (the DC input vx from an 8-bit code
+through dac_bridges) and steps the boost code. Its schedule, in ck0 cycles: 2 idle; bisection at
+trim 16, boost 0; offset_cal at boost 0; bisection at its codes; boost 7 and 8 cycles; offset_cal
+at boost 7; bisection at its codes; then everything holds. Each result shows on vx for 2 cycles. The deck reads vx, the codes
 and the flags at fixed times. A behavioural run (threshold sources in place of the slicers,
 offsets -8.95 and +22.15 mV) read -8.5 and +22.5 mV before and -0.5 and -1.5 mV after, as
 expected at 1 mV resolution; it also showed the schedule one cycle later than counted from the
