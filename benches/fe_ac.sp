@@ -171,7 +171,7 @@ echo "headroom_mv = $&headroom_mv"
 echo "vin_cm_v = $&vin_cm_v"
 echo "out_cm_v = $&out_cm_v"
 echo "i_ma = $&i_ma"
-* input bias a side (the RGC input sinks MCSP/MCSN; the brief asks >= 6 mA)
+* input bias a side (the RGC input sinks MCSP/MCSN; the architecture asks >= 6 mA)
 let ibias_ma = @n.xdut.xmcsp.nsg13_lv_nmos[ids]*1e3
 if @n.xdut.xmcsn.nsg13_lv_nmos[ids]*1e3 < ibias_ma
   let ibias_ma = @n.xdut.xmcsn.nsg13_lv_nmos[ids]*1e3

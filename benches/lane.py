@@ -180,7 +180,7 @@ def lane_deck(vdd, tphase, levels, codes, tstop, outfile, ac=False, clocks=True)
               "let g1g_db = 20*log10(g1g)\n"
               "echo \"acgain_db = $&g1g_db\"\n")
     if ac:                                   # an .ac deck runs alone: a tran after it in the same
-        d += "quit\n.endc\n.end\n"           # session started from a disturbed state
+        d += "quit\n.endc\n.end\n"           # run started from a disturbed state
         return d, []
     vecs = (["v(xlane.slp)", "v(xlane.sln)", "v(ckw)"] + [f"v({k}{i})" for k in ("de", "do", "ee")
                                                           for i in range(4)]
