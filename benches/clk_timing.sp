@@ -1,48 +1,6 @@
 * clk_timing: clock buffers, slicers, demultiplexers and divider (design review R4)
 * (signoff supplies the models, the corner, .param vdd and the cells)
-*
-* What runs: clkbuf on complementary 1 GHz clocks (0 to vdd, 50 ps 10-90 % edges, through 50 ohm
-* each); slicer E on ck0, slicer O on ck180 (trim code 16) and slicer_err on ck0 with its ladder's
-* output impedance at dLev 21 (the lane's code), all three driven from the CTLE's output
-* impedance at the CTLE's output common mode (0.85/1.2 of vdd); demux E and the error demux shift on ck180d, demux O on ck0d; div4
-* on ck180 gives ckw to all three, whose word registers load on ckw falling (docs/interfaces.md).
-* Clock, data, reference and ckw wires carry the loads of rx_lane.spice. A second div4 starts from
-* the other power-up state. The bias block sits on the same supply and feeds copies of the
-* consumers' input diodes (rx_fe's MN0 with RD0, the CTLE's MB).
-* Input: a 2 Gb/s stream e0 o0 e1 o1 ... (even bit first), changing mid-way between the two
-* slicers' sampling instants: 4 pairs of preamble (e 1010, o 0101), then a walking one in each
-* even nibble (1000 0100 0010 0001) and its inverse, and the same walking the other way in the
-* odd nibbles; amplitude +-300 mV differential for the preamble and the even-numbered nibbles,
-* +-2 mV for the odd-numbered ones.
-*
-* Figures (name = number):
-*   setup_min_ps  least (active clock edge - last change of D before it) over every flop: the
-*                 4 shift and 4 word flops of each of the three demux4, and both div4 flops;
-*                 changes of D from 6 ns (after start-up) to the end
-*   hold_min_ps   least (next change of D - active clock edge) over the same flops and edges
-*   order_errors  bits of de (demux E), do (demux O) and ee (error demux) out of place, read at
-*                 ckw rising: a word loaded at a ckw fall that follows the ck180 rise m (ns) must
-*                 hold de = e(m-4)..e(m-1) in q0..q3, do = o(m-4)..o(m-1) and ee = r(m-4)..r(m-1)
-*                 (the same four bit pairs in all three, q0 the earliest), where e(k), o(k), r(k)
-*                 are the slicers' own decisions (q read 1 ns after their clock); plus every
-*                 decision_errors_300mv and err_decision_errors. 99 if fewer than 6 words were
-*                 read (fails closed)
-*   decision_errors_300mv, decision_errors_2mv  data-slicer decisions (E and O) that differ from
-*                 the driven bits at each amplitude (at +-2 mV the untrimmed slicer's offset
-*                 decides; trimming is the trim bench's and the lane's business)
-*   err_decision_errors  error-slicer decisions that differ from (input > dLev 21 threshold, about
-*                 120 mV): the driven bit at +-300 mV, 0 at +-2 mV
-*   words_read    words compared
-*   div4_start_errors  div4 copies (started from states 00 and 11) whose ckw period is not
-*                 4 ns +- 2 % over 6 periods, or that stop
-*   td_ps         ckp rise to ck0 rise (50 %); tdd_ps ck0 rise to ck0d rise, tdd180_ps ck180 to ck180d
-*   skew_ps       |(ck180 - ckn) - (ck0 - ckp)| at rising edges
-*   edge_ps       the slowest 20-80 % edge (rise or fall) of ck0 and ck180 with their loads
-*   clk_mw        clkbuf supply power
-*   tdiv_ps       ck180 rise to ckw fall; tcq_shift_ps demux ck rise to s3 change (demux O, on ck0d)
-*   ibfe_ua, ibctle_ua  bias outputs into copies of the consumers' input diodes
-* Setup and hold are read at the flop's pins (D node, the demux's ck or ckw pin, div4's ck pin),
-* at vdd/2, over every edge, by bounded walks of meas (at most 80 steps per node).
+* figures and drive: docs/benches.md
 
 .param vcm={0.85*vdd/1.2}   $ the CTLE's output CM (its CMFB reference, 0.85/1.2 of vdd)
 .param rctle=310             $ the CTLE's output impedance a side (ctle_ac zout_ohm, tt: 311 ohm at 10 MHz, 294 at 1 GHz)

@@ -1,9 +1,5 @@
 * fe_ac: rx_fe with 200 fF pads, driven from a 100 ohm differential source
-* Prints: bw_ghz rl_db zdiff_ohm gain_db gain_1ghz_db peaking_db zout_ohm zout_1ghz_ohm
-*         headroom_mv (and the worst
-*         device on an echo line) m1_min_ma compression_db vin_cm_v out_cm_v i_ma ibias_ma
-*         (plus the meas results the figures are made of: f3 z20 and the transient peaks)
-* signoff supplies the models, the corner's temperature, .param vdd and the cell rx_fe.
+* figures and drive: docs/benches.md
 
 Vdd vdd 0 {vdd}
 * bias: 50 uA into ib from an ideal source (docs/interfaces.md, Bias)

@@ -1,55 +1,6 @@
 * slicer_tr: data slicer and error slicer, transient bench
 * (signoff supplies the models, the corner, .param vdd and the cells)
-*
-* Figures (name = number):
-*   tcq_20mv_ps   clk rise (50 %) to q crossing vdd/2, +-20 mV input, the
-*                 worse of q rising and q falling (q falls after a 1)
-*   tcq_2mv_ps    the same for +-2 mV
-*   energy_fj     data slicer's supply energy per decision (alternating
-*                 +-20 and +-2 mV, q toggling every cycle: the most),
-*                 the trim DAC's static current included
-*   dac_ua        the slicer's static current after its first decisions,
-*                 clk low (the trim DAC string's, and leakage)
-*   aperture_ps   instant after clk rise (50 %) at which the slicer decides:
-*                 a -20 -> +20 mV step at the source moved across the edge,
-*                 less the source's own delay to the pins (its RC)
-*   trim_thr_code<c>_mv  threshold at trim code c = 0, 7, 8, 15, 16, 23, 24, 31
-*   trim_zero_mv  threshold at code 16 (after a 1 and after a 0, averaged)
-*   trim_range_mv half the span, (thr(31) - thr(0))/2
-*   trim_range_min_mv the smaller of thr(31) - thr(16) and thr(16) - thr(0)
-*   trim_lsb_mv   (thr(31) - thr(0))/31
-*   trim_lsb_max_mv the largest single-code step: the fine segment's steps
-*                 (codes 0..7 and 24..31, whose eight taps are equal units)
-*                 as their mean, and the coarse carries 7-8, 15-16, 23-24
-*   trim_lsb_min_mv the smallest such step (< 0: not monotonic)
-*   memory_mv     threshold after a 1 minus threshold after a 0, code 16
-*   err_thr_code10_mv, err_thr_code50_mv  slicer_err's threshold at its data
-*                 input, references at ladder codes 10 and 50
-*   err_thr_error_pct  the worse |threshold - code x 6 mV| / (code x 6 mV)
-*   kickback_mv   differential kickback at the CTLE output at the sampling
-*                 instants (clk rise + aperture, both phases, cycles 2 to 4),
-*                 DC input +-20 mV: the worst |v(outp) - v(outn) - input|
-*   kickback_100mv_mv  the same at +100 mV (an eye's worth)
-*   cin_ff        data slicer's input capacitance per side (the larger of
-*                 precharge and evaluation, .ac at 1 GHz)
-* Drive (review L1): the three slicers of the lane (E on clk, O on clkb,
-* slicer_err on clk) share one node pair driven from the CTLE's output:
-* a copy of its load resistor (rppd w 4 l 4.86, 333 ohm at tt, following
-* the rppd corner) from an ideal source at the CTLE's CM, 0.85/1.2 of vdd
-* (its CMFB ratio), with its own 60 fF (drains, sense, wire in the cell)
-* and 100 um of wire (20 fF) per side. slicer_err's references: the
-* ladder's Thevenin equivalent at the code (its tap ratio (283 +- code)/400
-* of vdd, 10 kohm: the string's 8.3 kohm at its CM tap and two switches,
-* and its 600 fF): the ladder's 800 devices would cost about 2.3 CPU s per
-* simulated ns, three quarters of this bench. Clocks through 50 ohm.
-* A threshold is the differential source voltage at which q flips: a
-* bisection (alterparam + reset; cycle 0, clk rising at 0.1 ns, a forced
-* decision `pre`, cycle 1 at 1.1 ns the input under test, q read at 1.6 ns):
-* 8 steps over +-64 mV at codes 0 and 31 (0.5 mV), then 5 steps over +-4 mV
-* around the straight line through them (0.25 mV) at the other codes;
-* slicer_err 6 steps over code x 6 mV +-20 %. At code 16 and for slicer_err
-* after a forced 1 and after a forced 0, averaged; elsewhere after a 1.
-* Every search is bounded by its count.
+* figures and drive: docs/benches.md
 
 .param vcm={0.85*vdd/1.2} clklo=0
 * source per cycle (V differential, on 0.1 + k ns edges), step for the aperture

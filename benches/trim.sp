@@ -1,49 +1,6 @@
 * trim: data-slicer offsets before and after trim, CTLE muted, mismatch on
 * (signoff supplies the models, the corner, the seed, .param vdd and the cells)
-*
-* Figures (name = number):
-*   offset_e_before_mv, offset_o_before_mv  offset of slicers E and O at trim
-*                 code 16, boost 0 (signed)
-*   offset_before_mv  the larger |offset| of the two
-*   code_e_b0, code_o_b0, code_e_b7, code_o_b7  trim codes that the RTL's
-*                 offset_cal found against these transistors at boost 0 and 7
-*   oor_e_b0 ... oor_o_b7  its out-of-range flags
-*   offset_e_after_b0_mv ... offset_o_after_b7_mv  offsets at those codes
-*   offset_after_mv   the largest |offset after| of both slicers, both codes
-*   cal_done      1 when both calibrations finished at both codes
-* Offset: the differential input at a data slicer's inputs at which it turns
-* from 0 to 1, with the CTLE attached (its own offset included) and muted.
-* It is found by adding a DC voltage vx in series with each slicer's inputs
-* (+vx/2 on inp, -vx/2 on inn, between the CTLE output and that slicer):
-* the slicer then sees the CTLE's muted output plus vx, so the vx at which
-* it turns is the signal at the CTLE output that balances the slicer's and
-* the CTLE's offsets together, at the slicer's own input. (The CTLE's input
-* cannot carry it: it is AC-coupled, muted, and feeds both slicers.)
-* One transient does it all, sequenced by benches/trim_cosim.sv through
-* ngspice's d_cosim on Icarus (built here, in the run's folder), because an
-* Icarus simulation runs once per ngspice run (a second transient hangs:
-* docs/notes/trim-cosim-once.md). Clock: ck0, 1 GHz, one decision of each
-* slicer a cycle. Cycles (ck0 edges at 0.1 + k ns; reset to k = 3, the
-* sequencer's first edge seen at k = 5; as run with behavioural slicers):
-*   k   8..32   bisection at trim 16, boost 0: offset before (read 33.6 ns)
-*   k  34..53   the RTL's offset_cal (one per slicer) at boost 0
-*   k  56..74   bisection at its codes: offset after, boost 0 (75.6 ns)
-*   k  76       boost 0 -> 7; k 86..104 offset_cal again (the sequencer
-*               recalibrates at the trained code); k 107..125 bisection (126 ns)
-* Bisection: 8 steps over +-64 mV (before) and 6 over +-16 mV (after), to
-* 0.5 mV codes, vx from an 8-bit code through dac_bridges (a result at a
-* window's edge is beyond it). A step holds its test value for two decisions: two
-* ones put the offset below it, two zeros above, and a one and a zero end
-* the search there (the slicer decides 1 and 0 equally often at that input,
-* leaning on its last decision: the offset's definition). offset_cal: N = 1
-* decision a step, settle 2 cycles (the trim DAC settles to 1.4 % of a
-* full-scale step in 2 ns); its codes reach t0..t4 through dac_bridges.
-* Error slicer: on ck0 with E, its references from the ladder's Thevenin
-* equivalent at code 21 (its tap ratio; 10 kohm: the string's 8.3 kohm at its
-* CM tap and two switches; its 600 fF): the
-* ladder's 800 devices would cost about 2.3 CPU s per simulated ns.
-* Drive: the CTLE input from rx_fe's output impedance (100 ohm per side to
-* its output CM, muted anyway); clocks through 50 ohm, 50 ps edges.
+* figures and drive: docs/benches.md
 
 .param vcmi=0.55 dlev=21
 

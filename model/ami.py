@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""fujara-rx .ami file: the [Algorithmic Model] parameter tree (IBIS 7.0) of libfujara_rx.so.
-
-Usage: python model/ami.py --params P --out model/build/fujara_rx.ami [--boost B --dlev D --trim-e T --trim-o T]
-"""
+"""fujara-rx .ami file: the [Algorithmic Model] parameter tree (IBIS 7.0) of libfujara_rx.so."""
 import argparse
 import os
 

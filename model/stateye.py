@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""fujara-rx statistical eye: AMI_Init's impulse (pyibis-ami's AMIModel), PRBS7 data, input-referred
-Gaussian noise and Gaussian clock jitter, margins at a BER of 1e-12.
-
-Usage: python model/stateye.py --params P --boost B --out DIR   (after `make -C model`)
-"""
+"""fujara-rx statistical eye at a BER of 1e-12, on AMI_Init's impulse through pyibis-ami's AMIModel."""
 import argparse
 import os
 import sys

@@ -1,6 +1,5 @@
-"""Logic bench: every cocotb test of tb/test_logic.py on Icarus, once.
-Prints one line a test, then `failures = N` and `tests = N`; exits non-zero only when the model,
-Icarus or cocotb could not run at all."""
+"""Logic bench: the cocotb tests of tb/test_logic.py on Icarus, once."""
+# a failed test is a figure (failures); Icarus or cocotb not running exits non-zero
 import os
 import re
 import subprocess

@@ -1,5 +1,4 @@
-"""cocotb tests of rx_logic: the loops around the lane model, calibration that can't succeed, the
-checker's dead-lane cases, a replay of a transistor lane's nibbles, reset, and a lane with no data."""
+"""cocotb tests of rx_logic on the lane model."""
 import os
 import random
 

@@ -1,11 +1,5 @@
-"""Training of rx_logic on the lane model: the whole bring-up sequence, one ckw a step (the RTL's
-codes into the model, the model's nibbles into the RTL), noise on, fixed seed.
-
-    python tb/train.py --params P --out DIR [--seed S] [--plot PNG]
-
-Prints the trained codes and the end state as `name = number`; writes DIR/train.json and
-DIR/train_trace.csv. train_state: 0 run, else the fault's cause (1 no_lock, 2 adapt_timeout,
-3 errors), 4 when the sequence did not end. Exits non-zero when Icarus or cocotb could not run."""
+"""Training of rx_logic on the lane model, one ckw a step, noise on, fixed seed."""
+# train_state: 0 run, else the fault's cause (1 no_lock, 2 adapt_timeout, 3 errors), 4 unfinished
 import argparse
 import csv
 import json

@@ -1,0 +1,167 @@
+# Bench decks: what each prints and how it drives its block
+
+Each deck under `benches/` is a plain ngspice deck that signoff runs at every corner it names
+(signoff supplies the models, the corner, the seed, `.param vdd` and the cells). Figures are printed
+as `name = number`. The definitions below are those of the decks.
+
+## slicer_tr
+
+```
+
+Figures (name = number):
+  tcq_20mv_ps   clk rise (50 %) to q crossing vdd/2, +-20 mV input, the
+                worse of q rising and q falling (q falls after a 1)
+  tcq_2mv_ps    the same for +-2 mV
+  energy_fj     data slicer's supply energy per decision (alternating
+                +-20 and +-2 mV, q toggling every cycle: the most),
+                the trim DAC's static current included
+  dac_ua        the slicer's static current after its first decisions,
+                clk low (the trim DAC string's, and leakage)
+  aperture_ps   instant after clk rise (50 %) at which the slicer decides:
+                a -20 -> +20 mV step at the source moved across the edge,
+                less the source's own delay to the pins (its RC)
+  trim_thr_code<c>_mv  threshold at trim code c = 0, 7, 8, 15, 16, 23, 24, 31
+  trim_zero_mv  threshold at code 16 (after a 1 and after a 0, averaged)
+  trim_range_mv half the span, (thr(31) - thr(0))/2
+  trim_range_min_mv the smaller of thr(31) - thr(16) and thr(16) - thr(0)
+  trim_lsb_mv   (thr(31) - thr(0))/31
+  trim_lsb_max_mv the largest single-code step: the fine segment's steps
+                (codes 0..7 and 24..31, whose eight taps are equal units)
+                as their mean, and the coarse carries 7-8, 15-16, 23-24
+  trim_lsb_min_mv the smallest such step (< 0: not monotonic)
+  memory_mv     threshold after a 1 minus threshold after a 0, code 16
+  err_thr_code10_mv, err_thr_code50_mv  slicer_err's threshold at its data
+                input, references at ladder codes 10 and 50
+  err_thr_error_pct  the worse |threshold - code x 6 mV| / (code x 6 mV)
+  kickback_mv   differential kickback at the CTLE output at the sampling
+                instants (clk rise + aperture, both phases, cycles 2 to 4),
+                DC input +-20 mV: the worst |v(outp) - v(outn) - input|
+  kickback_100mv_mv  the same at +100 mV (an eye's worth)
+  cin_ff        data slicer's input capacitance per side (the larger of
+                precharge and evaluation, .ac at 1 GHz)
+Drive (review L1): the three slicers of the lane (E on clk, O on clkb,
+slicer_err on clk) share one node pair driven from the CTLE's output:
+a copy of its load resistor (rppd w 4 l 4.86, 333 ohm at tt, following
+the rppd corner) from an ideal source at the CTLE's CM, 0.85/1.2 of vdd
+(its CMFB ratio), with its own 60 fF (drains, sense, wire in the cell)
+and 100 um of wire (20 fF) per side. slicer_err's references: the
+ladder's Thevenin equivalent at the code (its tap ratio (283 +- code)/400
+of vdd, 10 kohm: the string's 8.3 kohm at its CM tap and two switches,
+and its 600 fF): the ladder's 800 devices would cost about 2.3 CPU s per
+simulated ns, three quarters of this bench. Clocks through 50 ohm.
+A threshold is the differential source voltage at which q flips: a
+bisection (alterparam + reset; cycle 0, clk rising at 0.1 ns, a forced
+decision `pre`, cycle 1 at 1.1 ns the input under test, q read at 1.6 ns):
+8 steps over +-64 mV at codes 0 and 31 (0.5 mV), then 5 steps over +-4 mV
+around the straight line through them (0.25 mV) at the other codes;
+slicer_err 6 steps over code x 6 mV +-20 %. At code 16 and for slicer_err
+after a forced 1 and after a forced 0, averaged; elsewhere after a 1.
+Every search is bounded by its count.
+```
+
+## trim
+
+```
+
+Figures (name = number):
+  offset_e_before_mv, offset_o_before_mv  offset of slicers E and O at trim
+                code 16, boost 0 (signed)
+  offset_before_mv  the larger |offset| of the two
+  code_e_b0, code_o_b0, code_e_b7, code_o_b7  trim codes that the RTL's
+                offset_cal found against these transistors at boost 0 and 7
+  oor_e_b0 ... oor_o_b7  its out-of-range flags
+  offset_e_after_b0_mv ... offset_o_after_b7_mv  offsets at those codes
+  offset_after_mv   the largest |offset after| of both slicers, both codes
+  cal_done      1 when both calibrations finished at both codes
+Offset: the differential input at a data slicer's inputs at which it turns
+from 0 to 1, with the CTLE attached (its own offset included) and muted.
+It is found by adding a DC voltage vx in series with each slicer's inputs
+(+vx/2 on inp, -vx/2 on inn, between the CTLE output and that slicer):
+the slicer then sees the CTLE's muted output plus vx, so the vx at which
+it turns is the signal at the CTLE output that balances the slicer's and
+the CTLE's offsets together, at the slicer's own input. (The CTLE's input
+cannot carry it: it is AC-coupled, muted, and feeds both slicers.)
+One transient does it all, sequenced by benches/trim_cosim.sv through
+ngspice's d_cosim on Icarus (built here, in the run's folder), because an
+Icarus simulation runs once per ngspice run (a second transient hangs:
+docs/notes/trim-cosim-once.md). Clock: ck0, 1 GHz, one decision of each
+slicer a cycle. Cycles (ck0 edges at 0.1 + k ns; reset to k = 3, the
+sequencer's first edge seen at k = 5; as run with behavioural slicers):
+  k   8..32   bisection at trim 16, boost 0: offset before (read 33.6 ns)
+  k  34..53   the RTL's offset_cal (one per slicer) at boost 0
+  k  56..74   bisection at its codes: offset after, boost 0 (75.6 ns)
+  k  76       boost 0 -> 7; k 86..104 offset_cal again (the sequencer
+              recalibrates at the trained code); k 107..125 bisection (126 ns)
+Bisection: 8 steps over +-64 mV (before) and 6 over +-16 mV (after), to
+0.5 mV codes, vx from an 8-bit code through dac_bridges (a result at a
+window's edge is beyond it). A step holds its test value for two decisions: two
+ones put the offset below it, two zeros above, and a one and a zero end
+the search there (the slicer decides 1 and 0 equally often at that input,
+leaning on its last decision: the offset's definition). offset_cal: N = 1
+decision a step, settle 2 cycles (the trim DAC settles to 1.4 % of a
+full-scale step in 2 ns); its codes reach t0..t4 through dac_bridges.
+Error slicer: on ck0 with E, its references from the ladder's Thevenin
+equivalent at code 21 (its tap ratio; 10 kohm: the string's 8.3 kohm at its
+CM tap and two switches; its 600 fF): the
+ladder's 800 devices would cost about 2.3 CPU s per simulated ns.
+Drive: the CTLE input from rx_fe's output impedance (100 ohm per side to
+its output CM, muted anyway); clocks through 50 ohm, 50 ps edges.
+```
+
+## clk_timing
+
+```
+
+What runs: clkbuf on complementary 1 GHz clocks (0 to vdd, 50 ps 10-90 % edges, through 50 ohm
+each); slicer E on ck0, slicer O on ck180 (trim code 16) and slicer_err on ck0 with its ladder's
+output impedance at dLev 21 (the lane's code), all three driven from the CTLE's output
+impedance at the CTLE's output common mode (0.85/1.2 of vdd); demux E and the error demux shift on ck180d, demux O on ck0d; div4
+on ck180 gives ckw to all three, whose word registers load on ckw falling (docs/interfaces.md).
+Clock, data, reference and ckw wires carry the loads of rx_lane.spice. A second div4 starts from
+the other power-up state. The bias block sits on the same supply and feeds copies of the
+consumers' input diodes (rx_fe's MN0 with RD0, the CTLE's MB).
+Input: a 2 Gb/s stream e0 o0 e1 o1 ... (even bit first), changing mid-way between the two
+slicers' sampling instants: 4 pairs of preamble (e 1010, o 0101), then a walking one in each
+even nibble (1000 0100 0010 0001) and its inverse, and the same walking the other way in the
+odd nibbles; amplitude +-300 mV differential for the preamble and the even-numbered nibbles,
++-2 mV for the odd-numbered ones.
+
+Figures (name = number):
+  setup_min_ps  least (active clock edge - last change of D before it) over every flop: the
+                4 shift and 4 word flops of each of the three demux4, and both div4 flops;
+                changes of D from 6 ns (after start-up) to the end
+  hold_min_ps   least (next change of D - active clock edge) over the same flops and edges
+  order_errors  bits of de (demux E), do (demux O) and ee (error demux) out of place, read at
+                ckw rising: a word loaded at a ckw fall that follows the ck180 rise m (ns) must
+                hold de = e(m-4)..e(m-1) in q0..q3, do = o(m-4)..o(m-1) and ee = r(m-4)..r(m-1)
+                (the same four bit pairs in all three, q0 the earliest), where e(k), o(k), r(k)
+                are the slicers' own decisions (q read 1 ns after their clock); plus every
+                decision_errors_300mv and err_decision_errors. 99 if fewer than 6 words were
+                read (fails closed)
+  decision_errors_300mv, decision_errors_2mv  data-slicer decisions (E and O) that differ from
+                the driven bits at each amplitude (at +-2 mV the untrimmed slicer's offset
+                decides; trimming is the trim bench's and the lane's business)
+  err_decision_errors  error-slicer decisions that differ from (input > dLev 21 threshold, about
+                120 mV): the driven bit at +-300 mV, 0 at +-2 mV
+  words_read    words compared
+  div4_start_errors  div4 copies (started from states 00 and 11) whose ckw period is not
+                4 ns +- 2 % over 6 periods, or that stop
+  td_ps         ckp rise to ck0 rise (50 %); tdd_ps ck0 rise to ck0d rise, tdd180_ps ck180 to ck180d
+  skew_ps       |(ck180 - ckn) - (ck0 - ckp)| at rising edges
+  edge_ps       the slowest 20-80 % edge (rise or fall) of ck0 and ck180 with their loads
+  clk_mw        clkbuf supply power
+  tdiv_ps       ck180 rise to ckw fall; tcq_shift_ps demux ck rise to s3 change (demux O, on ck0d)
+  ibfe_ua, ibctle_ua  bias outputs into copies of the consumers' input diodes
+Setup and hold are read at the flop's pins (D node, the demux's ck or ckw pin, div4's ck pin),
+at vdd/2, over every edge, by bounded walks of meas (at most 80 steps per node).
+```
+
+## fe_ac
+
+```
+Prints: bw_ghz rl_db zdiff_ohm gain_db gain_1ghz_db peaking_db zout_ohm zout_1ghz_ohm
+        headroom_mv (and the worst
+        device on an echo line) m1_min_ma compression_db vin_cm_v out_cm_v i_ma ibias_ma
+        (plus the meas results the figures are made of: f3 z20 and the transient peaks)
+signoff supplies the models, the corner's temperature, .param vdd and the cell rx_fe.
+```
