@@ -396,6 +396,8 @@ def analyse(d, meta):
     offs = np.arange(-300, 301, 25)
     scan = [eye_at(o * 1e-12) for o in offs]
     peak = offs[int(np.argmax(scan))]
+    wide = offs[np.array(scan) >= 0.5 * max(scan)]       # middle of the half-height opening
+    centre = 0.5 * (wide[0] + wide[-1])
 
     # --- nibbles read on ckw rising, after the compared window opens ---
     up = np.where((ckw[:-1] < vdd / 2) & (ckw[1:] >= vdd / 2))[0]
@@ -436,7 +438,7 @@ def analyse(d, meta):
             fh.write("%X %X %X\n" % w)
     fig = dict(bits_sent=nsent, bits_compared=ncmp, errors=nerr, eye_height_mv=eye,
                max_one_mv=max_one,
-               peak_offset_ps=abs(int(peak)), eye_peak_at_ps=int(peak),
+               peak_offset_ps=abs(int(peak)), eye_peak_at_ps=int(peak), eye_centre_at_ps=float(centre),
                energy_pj=ptot / 2e9 * 1e12, power_mw=ptot * 1e3,
                err_above_dlev_pct=100.0 * np.mean(er) if er else 0.0)
     for s in pw:
