@@ -37,3 +37,18 @@ slicer_err, whose clock pin is heavier (25 / 43 fF against 16 / 24 fF with clk l
 It now carries slicer E, slicer O, slicer_err with its ladder, div4 and the lane's wires, with the
 clocks behind 50 ohm (t_d 111.7 ps at tt against 112.6 ps before, `signoff sim` of the lane bench
 at tt with the first-lane codes).
+
+## What stays: the slicers' residual kickback on a flat eye
+The sign-off run of commit 875502c (`bash .ci/run` on a clean clone: `signoff run
+signoff/fujara_rx.toml`, every corner) put the scan's largest at +50 (tt), +25 (ss), -75 (ss_cold)
+and +50 ps (ff). Each scan is flat on top within a few mV, and each has a dip that starts at the
+instant itself: 189 / 184 / 189 mV at 0 / +25 / +50 ps (tt), 165 / 155 / 166 (ff), 258 / 250 / 248 /
+252 mV at -50 / 0 / +25 / +50 ps (ss_cold). That dip is the slicers' residual kickback (the
+neutralised slicer still kicks 3 to 5.5 mV at 100 mV of input, `slicer_tr` kickback_100mv_mv), which
+lands on the waveform the scan reads just after the slicer decides; it cannot touch that decision.
+The middle of the scan's half-height opening lies within 12.5 ps of the instant at every corner
+(+12.5, +12.5, 0, +12.5 ps), and the eye at the instant is within 8 mV of the scan's largest. The
+lane prints that middle as `eye_centre_at_ps`; the row still judges the scan's largest, and stays
+listed. Attempts so far: the neutralising capacitors, and the eye centre from the half-height
+opening; a third would take the kickback at 100 mV of input below 2 mV (an input buffer, at the cost
+of power and input capacitance, which is already 12.3 fF at ff against 12).
