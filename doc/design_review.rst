@@ -23,97 +23,97 @@ form. The status column is true to the run named under the table.
      - high
      - input node near 0.3 V; booster reaches M1's gate through a level shift; 6 mA per side of bias
      - ``fe_ac`` at every corner: ``headroom_mv``, ``zdiff_ohm``, ``m1_min_ma`` (DC sweep of +-5 mA into each input); rows fe_headroom, fe_m1_min_current
-     - STATUS_R1
+     - met at every corner: headroom 73 to 118 mV, M1 keeps 1.42 to 1.84 mA; at ff devices, 105 C, 1.14 V the headroom is 10 mV (row fe_headroom_hot_low_supply, pending)
    * - R2
      - front-end to CTLE common mode cannot be biased
      - high
      - on-chip AC coupling into the CTLE (MIM + rppd to its own reference); FE gain kept low so long runs stay linear
      - ``ctle_ac`` ``headroom_mv``, ``ac_corner_mhz``, ``droop_7ui_pct``; ``fe_ac`` ``compression_db``; rows ctle_headroom, fe_compression
-     - STATUS_R2
+     - met at every corner: CTLE headroom 92 to 142 mV; FE compression 0.39 to 0.66 dB (0.44 dB at ff devices, 105 C, 1.14 V)
    * - R3
      - sampling instant lands 2 t_d late
      - high
      - tphase = eye centre - t_d (mod 1 ns); eye read at bench edge + t_d
      - ``lane`` eye scan at +-300 ps in 25 ps steps around the instant; row sampling_instant
-     - STATUS_R3
+     - the instant lies within 12.5 ps of the middle of the eye scan's half-height opening at every corner, but the scan's largest lies +50, +25, -75 and +50 ps from it on flat tops with the residual kickback dip (tt, ss, ss_cold, ff): row sampling_instant missed at tt, ss_cold and ff, pending
    * - R4
      - one word clock cannot serve both demultiplexer phases; the logic captures a racing word
      - high
      - shift registers on delayed taps mid-window, words on ckw falling, divider on ck180
      - ``clk_timing`` at every corner with +-2 mV and +-300 mV walking patterns; rows demux_setup, demux_hold, demux_order
-     - STATUS_R4
+     - met at every corner: setup >= 207 ps, hold >= 188 ps, order errors 0, with 50 ohm clocks and the CTLE's output impedance in front of the slicers
    * - R5
      - calibration shorts a live, shared net
      - high
      - ``cal`` mutes the CTLE input (series path open, both sides on the reference)
      - ``ctle_ac`` ``mute_residual_mv`` with PRBS7 at the input (row ctle_mute); ``trim`` with the CTLE muted and attached
-     - STATUS_R5
+     - mute met at every corner (2 to 5 uV); the trim bench runs with the CTLE muted and attached (worst 4 mV after trim). Calibration with PRBS7 through the channel against the TX idle is not run (pending review_r5_cal_with_data)
    * - R6
      - the lane checker passes a dead lane; benches fail open
      - high
      - the lane compares with the transmitter's own sequence after one alignment search and needs 64 ones in 127; the RTL checker locks only on PRBS7; every run checked for errors and its stop time
      - fault ``slicer_e_stuck_low`` (a stuck slicer E in ``clk_timing``); ``tests/test_lane_script.py`` (cut-short run, missing waveform, dead lane); cocotb test of the checker on zeros, ones and 1010
-     - STATUS_R6
+     - fault slicer_e_stuck_low caught (demux_order fails); the five script tests pass; the cocotb checker test (zeros, ones, 1010, 0011, planted errors counted exactly) passes
    * - R7
      - CTLE output common mode drifts with rppd
      - medium
      - CMFB to an rppd divider of vdd; the ladder's CM from the same ratio
      - ``ctle_ac`` ``out_cm_v`` (rows ctle_cm_low, ctle_cm_high); ``slicer_tr`` clock-to-q at that CM
-     - STATUS_R7
+     - met at every corner: CM 0.807 to 0.892 V; clock-to-q 133 to 286 ps at 20 mV and 423 ps at 2 mV (ss_cold)
    * - R8
      - the gain budget has floors but no ceiling; dLev pins at its top at ff
      - medium
      - a 6-bit ladder to 378 mV; h0 window; a pinned code is flagged; the fixed gain window was replaced by T4
      - ``lane`` prints the 1 GHz gain, h0, the largest one and the trained dLev at every corner; the model's per-code table in the ``model`` log
-     - STATUS_R8
+     - h0 113 to 188 mV, largest one 140 to 238 mV, dLev 17 to 35 at the trained codes; the model's per-code eye, h0 and largest one are in the model log at every corner
    * - C1
      - offset trimmed before the boost code is trained comes back at another code
      - medium
      - the sequencer calibrates again at the trained boost code
      - ``trim`` reports the residual at boost codes 0 and 7, each after its own calibration; ``seq`` in the cocotb benches
-     - STATUS_C1
+     - met: the trim bench's residual after calibration at boost 0 and at boost 7 is at most 4 mV over 30 samples; seq calibrates again at the trained code in every cocotb run
    * - C2
      - odd bits one pair late behind a retiming flop
      - high
      - no retiming flop: all three words hold the same bit pairs
      - ``clk_timing`` row demux_order; cocotb replay of a transistor lane run's nibbles through ``rx_gear`` and ``prbs7_chk``
-     - STATUS_C2
+     - fixed: order errors 0 at every corner; the replay of the tt lane's nibbles through rx_gear and prbs7_chk gives 0 errors
    * - C3
      - the front end's follower cannot carry the swing at ss_cold
      - high
      - front-end gain lowered to 0 to +0.9 dB
      - ``fe_ac`` ``compression_db`` at +-5 mA per side, row fe_compression
-     - STATUS_C3
+     - fixed: compression 0.39 to 0.66 dB at every corner
    * - L1
      - benches drive ideal sources into block pins
      - medium
      - 50 ohm behind the bench's clocks; each block's input from its driving block or its output impedance, each output loaded by its next stage
      - the decks of ``lane``, ``clk_timing``, ``ctle_ac``, ``slicer_tr``, ``trim`` and the t_d deck; their rows at every corner
-     - STATUS_L1
+     - done: clocks through 50 ohm in lane and clk_timing; ctle_ac from rx_fe's output impedance (300 ohm), slicer_tr, clk_timing and the t_d deck from the CTLE's (300 to 333 ohm); fe_ac loaded by the CTLE cell; rx_fe's CT went from 0.25 to 0.54 pF to keep 1.4 GHz into that load. Rows as in the README
    * - L2
      - t_d measured with a lighter clock load than the lane's
      - low
      - the t_d deck carries slicer E, slicer O, slicer_err with its ladder, div4, the demultiplexers and the lane's wires
      - ``lane`` ``td_ps`` at every corner
-     - STATUS_L2
+     - done: t_d 102.3 (tt), 141.4 (ss), 144.5 (ss_cold), 75.8 ps (ff) with the lane's loads
    * - L3
      - slicer kickback skews the eye around the instant
      - high
      - neutralising capacitors in the slicers
      - ``slicer_tr`` ``kickback_mv`` (row slicer_kickback); row sampling_instant
-     - STATUS_L3
+     - kickback 0.67 to 1.98 mV at 20 mV of input at every corner (row slicer_kickback met; 3 to 5.5 mV at 100 mV); sampling_instant as R3
    * - L4
      - the capacitive trim's range follows the pair's overdrive
      - high
      - a trim step that does not scale with overdrive
      - ``slicer_tr`` trim range and LSB at every corner; ``trim``
-     - STATUS_L4
+     - reach 40.6 to 48.3 mV on the smaller side and half-span 41.3 to 49.0 mV at every corner (met); largest step 3.25 mV at ff against 3.2 (pending)
    * - L5
      - CI over its time aim
      - low
      - the stuck-slicer fault aimed at ``clk_timing``; ``trim`` takes one decision a step; shorter ``slicer_tr`` searches
      - CI wall time and each bench's CPU time in the README
-     - STATUS_L5
+     - CI 46.5 minutes on 8 cores against 30: the trim bench takes about 190 CPU s a sample (pending trim_cpu); the lane is no longer rerun by a fault
    * - L6
      - review table split and without severity
      - low
@@ -125,7 +125,7 @@ form. The status column is true to the run named under the table.
      - low
      - the files speak of the specification and the project
      - a search of the tree for those words
-     - STATUS_L7
+     - no project file speaks of them
    * - L8
      - front end without its active inductor
      - high
@@ -143,24 +143,26 @@ form. The status column is true to the run named under the table.
      - high
      - the model takes each trim bit's signed weight from the transistor slicer at the corner; ``trim`` runs the RTL's own ``offset_cal`` on the transistors; the lane finds each data slicer's threshold at its trained trims
      - ``trim`` rows; ``lane`` ``trim_threshold_mv`` (row lane_trim_threshold, <= 12 mV)
-     - STATUS_T1
+     - met: the RTL's offset_cal on the transistors leaves at most 4 mV over 30 samples; the trained trims give 0.78 to 1.17 mV on the transistor slicer at every corner
    * - T2
      - the trim bench breaks the CI budget
      - low
      - one decision a step in the bench (no noise in the deck; the vote is tested in cocotb); single-decision bisections
      - CI wall time and each bench's CPU time in the README
-     - STATUS_T2
+     - trim takes one decision a step, but about 190 CPU s a sample (pending trim_cpu)
    * - T3
      - a slicer just beyond a narrow trim range stops a working lane
      - medium
      - ``oor`` is a flag; the end code is kept and the check state decides; trim range +-45 mV +-10 % (L4)
      - cocotb: 60 mV (flagged, runs on a clean check) and 200 mV (flagged, fault on errors)
-     - STATUS_T3
+     - met in cocotb: at 60 mV oor is flagged and the lane runs on a clean check; at 200 mV oor is flagged and seq ends in fault with cause errors
    * - T4
      - the gain window cannot hold the corner spread
      - medium
      - the budget holds h0 100 to 250 mV, the largest one <= 300 mV, dLev <= 56, the 1 GHz gain spread <= 3 dB
      - ``lane`` rows lane_h0_min, lane_h0_max, lane_max_one, lane_dlev at every corner; the spread in the README
-     - STATUS_T4
+     - h0, the largest one and dLev met at every corner; the 1 GHz gain spreads 4.5 dB over the corners (1.44 to 5.98 dB) against 3 dB (pending gain_spread)
 
-RUN_LINE
+The status column is from `bash .ci/run` (``signoff run signoff/fujara_rx.toml``) on a clean clone of
+commit 875502c, every bench at every corner it names, and the trim bench over 30 samples at tt;
+the figures stand in the README's results table.

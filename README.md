@@ -1,108 +1,178 @@
 # fujara-rx
 
 fujara-rx is a receiver slice for a processor's host link on IHP SG13G2 1.2 V CMOS: a 2 GBd NRZ
-lane from the pad to 16-bit words at 125 MHz, with a regulated-cascode front end, a CTLE, half-rate
-StrongARM slicers with offset trim, an error slicer on a reference ladder and 1:4 demultiplexers.
-It is product IP: hand-written SPICE subcircuits on the kit's sg13_lv transistors and passives,
-plain ngspice benches, and (in later issues) SystemVerilog training logic, an IBIS-AMI model and the
-drawn front end. No compliance with any standard is claimed.
+lane from the pad to 16-bit words at 125 MHz. A regulated-cascode front end takes the line, a
+two-stage CTLE with a 3-bit boost code equalises 14 dB of board loss, two half-rate StrongARM
+slicers with offset trim and an error slicer on a reference ladder decide the bits, and transistor
+1:4 demultiplexers hand nibbles at 250 MHz to SystemVerilog logic, which finishes the
+demultiplexing, checks PRBS7, calibrates the slicers' offsets and adapts the boost code and the
+error-slicer level by sign-sign LMS. A C++ IBIS-AMI model, fitted at every run to the transistor
+blocks at the corner being judged, is what the logic trains on; the transistor lane then runs with
+the codes it found. It is product IP: hand-written SPICE subcircuits on the kit's sg13_lv devices
+and passives, plain ngspice benches, synthesisable SystemVerilog and a model that reads like its
+equations. No compliance with any standard is claimed.
 
 Sign-off is the machine's `signoff` command, a tool this project needs (it is not part of the
-repository). **Only a run whose last line is `SIGNOFF PASS` is signed off**; today's runs end
-`SIGNOFF OPEN`, with every unmet row and every unbuilt part of the brief listed in
-`signoff/pending`.
+repository). **Only a run whose last line is `SIGNOFF PASS` is signed off.** Today's runs end
+`SIGNOFF OPEN`: every unmet row and every part of the specification not built yet is listed in
+`signoff/pending`, which `make test` prints after the verdict.
 
 ```
  bench TX ─ 200 fF ─ 100 nF ─ stripline 14 dB @ 1 GHz ─ 200 fF ─┐ padp/padn
  PRBS7, 2×50 Ω, 1.6 Vppd EMF, 60 ps edges                        ▼
  ┌rx_lane───────────────────────────────────────────────────────────────────────────┐
- │ rx_fe: rppd series R → RGC (level-shifted booster) → gain stage → follower        │
+ │ rx_fe: rppd series R → RGC (level-shifted booster) → gain stage (RC peaking) → SF  │
  │   ═ AC coupling ═> ctle (cal mute, 2 stages, b[2:0], CMFB) ─┬→ slicer E (ck0)     │
  │                                                             ├→ slicer O (ck180)   │
  │                              ref_ladder(l[5:0]) ────────────└→ slicer_err (ck0)   │
  │   slicer → demux4 (shift mid-window on ck180d / ck0d, word on ckw↓) → de, do, ee  │
  │ clkbuf(ckp,ckn → ck0,ck180,ck0d,ck180d)  div4(ck180 → ckw 250 MHz)  bias(iref)    │
  └──────────────────────────────────────────────────────────────────────────────────┘
+ rx_logic @ckw: rx_gear 8→16 bits, prbs7_chk, offset_cal ×2, sslms, seq, regs (APB-lite)
+   → cal, b[2:0], te/to[4:0], l[5:0] back to the lane
 ```
 
 ## Results
 
-Each figure names the run that made it. "lane" figures come from `make lane CORNER=…`, which runs
-`signoff sim signoff/fujara_rx.toml lane --corner …`; block figures from
-`signoff sim signoff/fujara_rx.toml BENCH --corner …`; the whole table from `make test`
-(`signoff run signoff/fujara_rx.toml`). All from transistors (schematic netlists: the front end is
-not drawn yet, so the rows marked "extracted" in the specification run on its schematic).
-
-Run: `bash .ci/run` (that is, `make test`: `signoff run signoff/fujara_rx.toml`) on a clean clone of
-commit 54e1b0b, 2026-12-20, every bench at every corner it names. Verdict: SIGNOFF OPEN (every miss is
-in `signoff/pending`); the planted fault `slicer_e_stuck_low` was caught; the run took 38 minutes on
-8 cores. The lane ran at boost code 5, dLev code 21 and trims 16, fixed in
-`benches/lane.py` until the logic trains them.
+Run: `bash .ci/run` (that is, `make test`: the project's tests, then `signoff run
+signoff/fujara_rx.toml`) on a clean clone of commit 875502c, 2026-12-21, every bench at every
+corner it names; the trim bench over 30 fixed-seed mismatch samples at tt. Verdict: SIGNOFF OPEN,
+every miss listed in `signoff/pending`; the faults check caught all three planted faults (`slicer_e_stuck_low` on `clk_timing`'s demux_order, `ctle_boost_bits_swapped` on the model's model_ctle_monotonic, `logic_boost_sign` on logic_failures; 737 s). All figures are from transistors (schematic
+netlists: the front end is not drawn yet, so the rows the specification marks "extracted" run on
+its schematic and stay listed as `rx_fe_layout`). The lane ran with the codes the logic trained on
+the model fitted at the same corner; none is typed in a bench.
 
 | row (limit) | tt | ss | ss_cold | ff | status |
 |---|---|---|---|---|---|
-| lane_errors, PRBS7 errors (0) | 0 | 0 | 0 | 0 | met |
+| lane_errors, lane_errors_tt: PRBS7 errors (0) | 0 | 0 | 0 | 0 | met |
 | lane_bits, bits compared (>= 127) | 152 | 152 | 152 | 152 | met |
-| eye_height at the slicer inputs (>= 80 mVppd) | 159.4 | 176.7 | 234.4 | 127.2 | met |
-| energy_per_bit (<= 20 pJ, tt) | 12.70 | (11.21) | (10.65) | (14.49) | met |
-| ami_eye_error (<= 20 %) | - | - | - | - | pending: no model yet |
-| fe_bandwidth (>= 1.4 GHz, ss and ss_cold; schematic) | | 1.76 | 2.21 | | met on the schematic |
+| eye_height at the slicer inputs (>= 80 mVppd) | 188.6 | 194.2 | 249.7 | 165.1 | met |
+| energy_per_bit (<= 20 pJ, tt) | 12.74 | (11.22) | (10.65) | (14.54) | met |
+| ami_eye_error, model against lane eye (<= 20 %) | 5.08 | 10.84 | 8.67 | 0.12 | met |
+| adapt_eye_loss, model eye at trained against best code (<= 15 %) | 0 | 0 | 13.80 | 0 | met |
+| margin_1e12, stretch (>= 20 mV) | 183.3 | 199.3 | 255.5 | 151.5 | met |
+| timing_margin, stretch (>= 0.3 UI) | 0.78 | 0.77 | 0.84 | 0.78 | met |
+| trim_offset_after, 30 samples (<= 12 mV) | 4 (worst) | | | | met |
+| trim_offset_before, 30 samples (reported) | 28 (worst) | | | | stretch, reported |
+| fe_bandwidth (>= 1.4 GHz, ss and ss_cold; schematic) | (2.44) | 2.35 | 3.12 | (2.53) | met on the schematic |
 | return_loss to 1 GHz (>= 10 dB; schematic) | 18.1 | 15.8 | 16.6 | 21.3 | met on the schematic |
-| ctle_peak_high, code 7 (>= 12 dB, slow corners) | | 13.52 | 14.01 | | met |
-| ctle_peak_low, code 0 (<= 4 dB, slow corners) | | 2.55 | 2.72 | | met |
-| trim_offset_after (<= 12 mV, 30 samples) | - | | | | pending: no trim bench yet |
+| ctle_peak_high, code 7 (>= 12 dB, slow corners) | | 13.53 | 14.01 | | met |
+| ctle_peak_low, code 0 (<= 4 dB, slow corners) | | 2.56 | 2.73 | | met |
 | channel_loss at 1 GHz (13.7 to 14.3 dB) | 14.05 | | | | met |
 | channel_pulse against FFT of S21 (<= 5 %) | 0.34 | | | | met |
-| adapt_eye_loss, ibis_ccomp, ibis_iv, logic_*, flow_* | - | - | - | - | pending: not built yet |
-| fe_headroom, least vds - vdsat (>= 50 mV) | 100 | 73 | 104 | 118 | met |
+| logic_failures (0), logic_tests (>= 6) | 0, 9 | | | | met |
+| ibis_ccomp, ibis_iv, flow_setup_slack, flow_hold_slack, flow_drc | - | - | - | - | pending: not built yet |
+| sampling_instant, instant to the eye scan's largest (<= 25 ps) | 50 | 25 | 75 | 50 | missed at tt, ss_cold, ff (pending) |
+| the same, instant to the middle of the scan's half-height opening (printed, not a row) | 12.5 | 12.5 | 0 | 12.5 | |
+| lane_trim_threshold, data slicers at their trained trims (<= 12 mV, T1) | 1.17 | 0.78 | 1.17 | 1.17 | met |
+| lane_h0_min / lane_h0_max, main cursor (100 to 250 mV, T4) | 131.7 | 144.3 | 187.9 | 112.8 | met |
+| lane_max_one, largest sample at the slicer input (<= 300 mV, T4) | 163.5 | 179.0 | 237.7 | 140.4 | met |
+| lane_dlev, trained dLev code (<= 56, T4) | 22 | 27 | 35 | 17 | met |
+| model_train_state, sequencer ends in run (0) | 0 | 0 | 0 | 0 | met |
+| model_ctle_monotonic, least peaking step between codes (>= 0.3 dB) | 1.32 | | 1.57 | 1.08 | met (worst 1.08 at ff) |
+| fe_headroom (>= 50 mV) | 100 | 73 | 104 | 118 | met |
 | fe_m1_min_current at +-5 mA (>= 1 mA) | 1.82 | 1.80 | 1.42 | 1.84 | met |
-| fe_compression at +-5 mA per side (<= 1 dB) | 0.44 | 0.66 | 0.66 | 0.39 | met |
+| fe_compression at +-5 mA per side (<= 1 dB) | 0.45 | 0.66 | 0.66 | 0.39 | met |
+| fe_headroom_hot_low_supply, ff devices at 105 C, 1.14 V (>= 50 mV) | | | | 10.2 | missed (pending) |
+| fe_compression_hot_low_supply, the same point (<= 1 dB) | | | | 0.44 | met |
 | ctle_headroom (>= 50 mV) | 113 | 92 | 116 | 142 | met |
 | ctle output CM (0.8 to 0.9 V) | 0.850 | 0.807 | 0.808 | 0.892 | met |
 | ctle_mute residual with cal = 1 (<= 1 mV) | 0.003 | 0.004 | 0.005 | 0.002 | met |
-| slicer clock-to-q, 20 mV (<= 300 ps) | 175 | 241 | 263 | 132 | met |
-| slicer clock-to-q, 2 mV (<= 430 ps, slow corners) | | 354 | 409 | | met |
-| demux setup / hold, least of every flop (>= 150 ps) | 269 / 190 | 240 / 194 | 211 / 232 | 283 / 188 | met |
+| slicer clock-to-q, 20 mV (<= 300 ps) | 179 | 251 | 286 | 133 | met |
+| slicer clock-to-q, 2 mV (<= 430 ps, slow corners) | | 328 | 423 | | met |
+| slicer_kickback at the CTLE output (<= 5 mV) | 1.24 | 0.67 | 0.83 | 1.98 | met |
+| slicer_trim_range, smaller side about code 16 (>= 40.5 mV) | 45.1 | 40.8 | 40.6 | 48.3 | met |
+| slicer_trim_span, half of code 0 to 31 (<= 49.5 mV) | 45.5 | 41.3 | 42.3 | 49.0 | met |
+| slicer_trim_lsb, largest single step (<= 3.2 mV) | 2.99 | 2.71 | 2.78 | 3.25 | missed at ff (pending) |
+| slicer_cin, input capacitance per side (<= 12 fF) | 11.9 | 11.5 | 11.8 | 12.3 | missed at ff (pending) |
+| demux setup / hold, least of every flop (>= 150 ps) | 265 / 190 | 239 / 194 | 207 / 233 | 280 / 188 | met |
 | demux bit order errors (0) | 0 | 0 | 0 | 0 | met |
-| sampling instant to eye peak (<= 25 ps) | 25 | 50 | 75 | 25 | missed at ss, ss_cold (pending) |
 
-Printed by the lane bench at the same run (`build/signoff/fujara_rx/spec/lane/CORNER/command.log`):
+Printed by the model and lane benches at the same run (`build/signoff/fujara_rx/spec/BENCH/CORNER/command.log`):
 
 | figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| t_d, clock edge to sampling instant (ps) | 112.6 | 155.0 | 163.2 | 82.5 |
-| pad-to-slicer gain at 1 GHz (dB; architecture window +6 to +10, missed) | 1.44 | 1.44 | 4.78 | 0.75 |
-| main cursor h0 (mV; window 100 to 250) | 125.8 | 129.5 | 174.0 | 117.7 |
-| lane power (mW): rx_fe / ctle / slicers + ladder / demux + div4 / clkbuf / bias + iref | 19.06 / 4.44 / 0.34 / 0.53 / 0.73 / 0.30 | 17.11 / 3.64 / 0.30 / 0.48 / 0.61 / 0.28 | 15.94 / 3.69 / 0.30 / 0.50 / 0.58 / 0.28 | 21.36 / 5.42 / 0.39 / 0.60 / 0.89 / 0.33 |
+| trained codes: boost / dLev / trim E / trim O | 5 / 22 / 15 / 15 | 4 / 27 / 15 / 15 | 5 / 35 / 15 / 15 | 6 / 17 / 15 / 15 |
+| model eye at the trained code / best code (mV) | 198.2 / 198.2 | 215.2 / 215.2 | 271.3 / 314.8 (code 4) | 164.9 / 164.9 |
+| pad-to-slicer gain at 1 GHz, trained code (dB; spread 4.5 dB against 3, pending) | 2.34 | 2.42 | 5.98 | 1.44 |
+| t_d, clock edge to sampling instant (ps) | 102.3 | 141.4 | 144.5 | 75.8 |
+| noise assumed by the margins, rms at the slicer input (mV) | 1.14 | 1.20 | 1.23 | 1.05 |
 
-Plots: `docs/img/channel_loss.png` (made by `make channel`), `docs/img/eye_tt.png` and
-`docs/img/eye_ss_cold.png` (slicer-input eyes and the eye-height scan of the run above, by
-`benches/plot_eye.py`).
+The margins assume the input-referred noise of rx_fe and the CTLE from transistor .noise at the
+corner (10 MHz to 10 GHz, rms at the slicer input, row above) and a Gaussian clock jitter of 2 ps
+rms, a figure stated for the bench's clock source, not measured.
+
+Bench cost in that run (wall minutes of each run on the loaded 8-core machine, about its CPU
+minutes), beside the architecture's ledger: lane 19 to 21.5 a corner (ledger 13 + 3); model 3.5 to
+4 (3); trim 92 for 30 samples (ledger 30: each sample is one 126 ns transient of the CTLE and three
+slicers, because Icarus runs once an ngspice run under d_cosim; pending `trim_cpu`); slicer_tr 6.4
+to 7.1 (7); clk_timing 6.2 to 6.5 (3); ctle_ac 1.5 to 1.7; fe_ac 0.3 to 0.5; logic 0.5 (3); channel
+0.2. The sign-off's spec phase took 1931 s and the faults 737 s; the whole CI took 46.5 minutes on 8 cores (288 CPU minutes), 16.5 over the 30-minute aim: the trim bench alone is 62 CPU minutes over its ledger, and each lane corner sits on the critical path at about 20 minutes.
+
+Plots: `docs/img/channel_loss.png` (`make channel`); `docs/img/train_tt.png`, the training trace at
+tt (`python tb/train.py --params tests/cases/params_tt.txt --out build/train_tt --plot
+docs/img/train_tt.png`); `docs/img/stateye_tt.png`, the model's statistical eye and bathtub at tt
+(`make eye CORNER=tt`); `docs/img/eye_tt.png` and `docs/img/eye_ss_cold.png`, slicer-input eyes of
+the first transistor lane (fixed codes, before training; `benches/plot_eye.py`).
+
+## Training
+
+The logic trains the lane; no code is typed in a bench. The `model` and `lane` benches
+(`benches/lane.py`) do, at the corner being judged:
+
+1. `model/fit.py` runs the transistor blocks at the corner through `$SIGNOFF_NETLIST`: the channel
+   with the pads into rx_fe's input, rx_fe and the CTLE at all eight codes (.ac, AC coupling
+   included, fitted as rational transfer functions within 0.5 dB and 5 degrees from 100 kHz to
+   4 GHz), the data slicer's threshold at trim code 0 and at each trim bit alone (so the model
+   holds the transistors' trim direction and bit order), the ladder's step, the mute and the
+   noise of rx_fe and the CTLE (.noise). A fit beyond its tolerance stops the bench.
+2. `make -C model` builds the C++ model (`model/`, C++17, standard library only), with the
+   IBIS-AMI entry points and a C API that steps the lane one ckw at a time.
+3. `tb/train.py` runs the RTL (`rtl/rx_logic.sv`, Icarus under cocotb) on the model with noise:
+   offset calibration, SS-LMS of boost and dLev, calibration again at the trained boost, PRBS7
+   check, run.
+4. The model's noiseless eye at every boost code gives the adapt loss; `model/stateye.py` gives
+   the statistical eye at 1e-12 through pyibis-ami's `AMIModel` on AMI_Init's impulse.
+5. As `lane`: the corner's whole transistor deck runs with those codes.
+
+The statistical eye assumes the input-referred noise of rx_fe and the CTLE from transistor .noise
+(10 MHz to 10 GHz, rms at the slicer input: 1.05 to 1.23 mV at the trained codes) and a Gaussian clock jitter of 2 ps rms,
+a figure stated for the bench's clock source, not measured.
 
 ## Use
 
-On a fresh machine with the kit under `$PDK_ROOT` and `signoff`, `ngspice` and Python 3 on the path:
+On a fresh machine with the kit under `$PDK_ROOT` and `signoff`, `ngspice`, Icarus Verilog, g++ and
+Python 3 on the path:
 
-    make lane CORNER=tt     # PRBS7 through the channel and the whole transistor lane (tt ss ss_cold ff)
+    make lane CORNER=ss     # the model fitted and trained at ss, then PRBS7 through the whole transistor lane
     make test               # the project's tests, the whole sign-off, then signoff/pending
 
-`make lane` prints bits sent, bits compared, errors, the eye height, energy per bit, t_d, tphase,
-the 1 GHz gain and h0, then signoff's verdict on each lane row, and exits non-zero while a lane row
-is unmet or unmeasured: today `ami_eye_error`, which waits for the model (`make lane CORNER=tt`,
-run 2026-12-20: 190 bits sent, 152 compared, 0 errors, eye 159.4 mVppd, 12.70 pJ/bit).
-Each makes the Python environment (`.venv`, with numpy, scipy, scikit-rf, matplotlib and pytest) on
-first use. `make sizing` and `make channel` regenerate the sizing tables and the channel netlist.
-`make trim`, `make eye`, `make ami`, `make layout` and `make datasheet` are not built yet and say so.
+Each makes the Python environment (`.venv`: numpy, scipy, scikit-rf, matplotlib, pytest, cocotb,
+pyibis-ami) and the model's library on first use. The targets:
+
+| target | prints |
+|---|---|
+| `make lane CORNER=c` | the trained codes, bits sent, bits compared, errors, the eye height, the largest one, energy per bit, t_d, tphase, the 1 GHz gain, h0, the eye peak's offset from the instant, each data slicer's threshold at its trims, the model's eye and its error against the lane, then signoff's verdict on each row; non-zero exit while a row is unmet (c = tt, ss, ss_cold, ff) |
+| `make trim` | the mismatch trim bench, 30 samples at tt: offsets before and after the RTL's calibration, and the row's verdict |
+| `make eye CORNER=c` | the model at the corner: trained codes, the model's eye at them and at the best code, the adapt loss, the margins at 1e-12 with the noise and jitter they assume; writes `docs/img/stateye_c.png` (statistical eye and bathtub) |
+| `make ami CORNER=c` | the model's eye against the transistor lane's at the same codes, PRBS7 and instant, and the `ami_eye_error` row |
+| `make logic` | the cocotb benches of the logic on Icarus: one line a test, failures and tests |
+| `make test` | the project's pytest tests (lane script on stand-ins, the model), then `signoff run signoff/fujara_rx.toml`, then `signoff/pending` |
+| `make sizing`, `make channel` | regenerate the sizing tables and the channel netlist |
+| `make layout`, `make datasheet` | not built yet; they say so and exit non-zero |
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
 | `spice/` | one leaf block a file (`rx_fe`, `ctle`, `slicer`, `slicer_err`, `ref_ladder`, `demux4`, `div4`, `clkbuf`, `bias`) and `rx_lane.spice`, which wires them with the floorplan's wire loads |
-| `benches/` | ngspice decks `fe_ac`, `ctle_ac`, `slicer_tr`, `clk_timing`, `channel`; `lane.py`, the lane bench |
+| `rtl/` | the logic: `rx_gear`, `prbs7_chk`, `offset_cal`, `sslms`, `seq`, `regs`, top `rx_logic` (ports and registers in `docs/interfaces.md`) |
+| `model/` | the C++ lane model and IBIS-AMI library, its ctypes wrapper, the `.ami` writer, the statistical eye, and `fit.py` with its decks |
+| `tb/` | cocotb benches of the logic, the training driver `train.py` |
+| `benches/` | ngspice decks `fe_ac`, `ctle_ac`, `slicer_tr`, `clk_timing`, `trim` (with its d_cosim wrapper), `channel`; `lane.py`, the model and lane benches |
 | `channel/` | the board stripline: RLGC generator, generated netlist, pulse check against S21 |
 | `sizing/` | gm/ID, fT and FO4 tables from sg13_lv sweeps (generated, with their generator) |
 | `behav/` | behavioural stand-ins used only by the lane script's own tests |
-| `signoff/` | the sign-off configuration, the locked limits copy and `pending` |
-| `docs/` | block interfaces, the design-review table, design-failure notes, plots |
-| `tests/` | the project's tests and planted faults |
+| `signoff/` | the sign-off configuration, the locked limits copies and `pending` |
+| `doc/`, `docs/` | the design-review table; block interfaces, design-failure notes, plots |
+| `tests/` | the project's tests, the logic's test cases (parameter sets, recorded nibbles) and planted faults |
