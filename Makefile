@@ -13,7 +13,7 @@ SIM     := build/signoff/fujara_rx.sim
 # The Python environment the benches and tests use; made on first use.
 $(PY):
 	python3 -m venv .venv
-	.venv/bin/pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest cocotb==2.1.0 pyibis-ami==10.1.0
+	.venv/bin/pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest cocotb==2.1.0 pyibis-ami==10.1.0 gdstk==1.0.2
 
 venv: $(PY)
 
