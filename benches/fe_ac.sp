@@ -161,6 +161,30 @@ if v < hmin
   let hmin = v
   set worst = xmp3n
 end
+let v = -1
+let v = @n.xdut.xmap.nsg13_lv_pmos[vsat]
+if v < hmin
+  let hmin = v
+  set worst = xmap
+end
+let v = -1
+let v = @n.xdut.xmlp.nsg13_lv_nmos[vsat]
+if v < hmin
+  let hmin = v
+  set worst = xmlp
+end
+let v = -1
+let v = @n.xdut.xman.nsg13_lv_pmos[vsat]
+if v < hmin
+  let hmin = v
+  set worst = xman
+end
+let v = -1
+let v = @n.xdut.xmln.nsg13_lv_nmos[vsat]
+if v < hmin
+  let hmin = v
+  set worst = xmln
+end
 let headroom_mv = hmin*1e3
 echo "worst headroom device: $worst"
 echo "headroom_mv = $&headroom_mv"
@@ -173,6 +197,20 @@ if @n.xdut.xmcsn.nsg13_lv_nmos[ids]*1e3 < ibias_ma
   let ibias_ma = @n.xdut.xmcsn.nsg13_lv_nmos[ids]*1e3
 end
 echo "ibias_ma = $&ibias_ma"
+* active inductor (p half): Z = (1 + s Rg C)/(gm + s C), C = Cgs + CA; inductive above the zero
+* 1/(2 pi Rg C) where Rg > 1/gm, up to the pole gm/(2 pi C); Rg from its level-shift current
+let ai_rg_ohm = (v(xdut.map) - v(xdut.gap))/@n.xdut.xmlp.nsg13_lv_nmos[ids]
+let ai_gm_ms = @n.xdut.xmap.nsg13_lv_pmos[gm]*1e3
+let ai_c_ff = (@n.xdut.xmap.nsg13_lv_pmos[cgs] + @c.xdut.xcap.c1[capacitance])*1e15
+let ai_f_ind_ghz = 1/(2*pi*ai_rg_ohm*ai_c_ff*1e-15)/1e9
+let ai_f_pole_ghz = ai_gm_ms*1e-3/(2*pi*ai_c_ff*1e-15)/1e9
+let ai_vsd_v = v(vdd) - v(xdut.map)
+echo "ai_rg_ohm = $&ai_rg_ohm"
+echo "ai_gm_ms = $&ai_gm_ms"
+echo "ai_c_ff = $&ai_c_ff"
+echo "ai_f_ind_ghz = $&ai_f_ind_ghz"
+echo "ai_f_pole_ghz = $&ai_f_pole_ghz"
+echo "ai_vsd_v = $&ai_vsd_v"
 
 * ---------------- small signal: bandwidth, gain, impedance, return loss ----------------
 ac dec 100 10e6 20e9

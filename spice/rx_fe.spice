@@ -3,21 +3,20 @@
 *  pad -> RS (rppd) -> x (~0.3 V) -> M1 common gate -> RD -> d1
 *     booster MB senses x through C1 and drives M1's gate through C2 (the level shift:
 *     AC coupling, M1's gate biased from the M1 replica through R2, corners < 1 MHz)
-*  d1 -> C3 -> gain stage: two source-degenerated common-source halves M3 + RT || CT, loads RL
+*  d1 -> C3 -> gain stage: two source-degenerated common-source halves M3 + RT || CT, each loaded
+*     by RL in series with an active inductor: PMOS MA with gate resistor RG (Z = (1 + s RG C) /
+*     (gm + s C)), its gate level-shifted by the sink ML, RP across it -> d3
 *  d3 -> C4 -> PMOS source follower MS (gate biased at vss through R4), current from MP3 -> out
 *
 * Ports: padp padn outp outn ib vdd vss.  ib: 50 uA sourced into the pin by the bias block.
 * outp follows padp (non-inverting).  Output common mode free: ~0.5 V (ff) .. 0.61 V (ss_cold).
-* Gain pad to output 0.05 .. 0.87 dB (held by RL/RT and RD/RS ratios), supply 14.5 .. 15.9 mA.
+* Gain pad to output -0.64 .. +0.38 dB at DC, -0.97 .. +0.76 dB at 1 GHz; supply 14.5 .. 15.9 mA.
 *
 * Sizing: sizing/tables (summary.md and {nmos,pmos}_{corner}.csv). Headroom ledger beside each
 * transistor: "ss_cold vds - vdss = margin; ff ..." from the PSP operating point (benches/fe_ac.sp).
 * rppd: 260 ohm/sq (tt), +-10 % at wcs/bcs, plus 35 ohm.um / w contact a side (resistors_mod.lib).
 * cap_cmim: 1.5 fF/um2 (+-10 %).  Wire load 0.2 fF/um on every net estimated over 20 um.
-*
-* The paper's active-inductor load (an NMOS with a gate resistor) is not used: see
-* docs/notes/rx_fe-active-inductor.md.  The bandwidth is extended by the RC source
-* degeneration of the gain stage (CT) instead.
+* Active-inductor placements tried and why this one stands: docs/notes/rx_fe-active-inductor.md.
 .subckt rx_fe padp padn outp outn ib vdd vss
 
 *==== bias ========================================================================================
@@ -100,14 +99,31 @@ XCGP g1p vss cap_cmim w=25.8u l=25.8u
 *      gains up to 1 + gm.RT at high frequency and flattens the response to 2.35 .. 3.1 GHz
 *      into the CTLE's own input, 1.6 GHz with ss devices and bcs RC (0.25 pF gave 1.11 GHz
 *      at ss: docs/notes/corners-fe-load.md).
-*      RL 496 ohm: gain RL/(RT + 1/gm) ~1.6; d3 = vdd - 0.37 V, swing +-0.25 V at +-5 mA in.
-*      M3 ledger ss_cold 0.627 - 0.143 = 484 mV; ff 0.730 - 0.156 = 574 mV
+*      M3 ledger ss_cold 0.329 - 0.148 = 181 mV; ff 0.512 - 0.160 = 352 mV (ss 164 mV)
+* Load: RL in series with the active inductor MA || RP (docs/notes/rx_fe-active-inductor.md).
+*      DC: RL + (RP || 1/gm(MA)) ~ 295 + 170 ohm; above 1/(2 pi RG C) ~0.65 .. 0.87 GHz MA's
+*      branch rises toward RG, the load toward RL + RP || RG ~ 1.1 k: +1.5 .. 2 dB at 1 GHz.
+*      RL 295 ohm: DC gain ~0.5 dB under the plain 496 ohm load, held by the ss compression.
+*      MA: PMOS diode through RG, 0.23 (ss_cold) .. 0.41 mA (ff) in 60 um, gm 3.8 .. 5.2 mS
+*      (1/gm ~ 190 .. 260 ohm < RG: inductive); wide and short so VSG and vdss stay low.
+*      ML: level shift, 30 uA (0.6:1 copy of MN0) through RG (4.2 k): 0.13 V, so MA's vsd is
+*      VSG - 0.13 V (0.32 .. 0.47 V) instead of VSG; the gate still follows ma at DC.
+*      CA (30 fF) with Cgs (18 .. 20 fF): C for the zero 1/(2 pi RG C); pole gm/(2 pi C) 12 .. 17 GHz.
+*      RP (1.0 k) across MA: carries 55 .. 65 % of the DC so MA's share of the +-0.7 mA long-run
+*      swing stays small (compression 0.90 dB at ss, expansion at ss_cold) and lowers the DC load.
+*      MA ledger ss_cold 0.470 - 0.133 = 337 mV; ff 0.385 - 0.162 = 223 mV (ff 105 C 1.14 V: 92 mV)
+*      ML ledger ss_cold 0.534 - 0.179 = 355 mV; ff 0.743 - 0.186 = 557 mV
 XC3P d1p g3p cap_cmim w=36.5u l=36.5u
 XR3P ng3 g3p vss rppd w=0.5u l=480u
 XM3P d3p g3p s3p vss sg13_lv_nmos w=55u l=0.13u ng=22
 XRT3P s3p vss vss rppd w=2u l=1.27u
 XCTP s3p vss cap_cmim w=19u l=19u
-XRLP vdd d3p vss rppd w=2u l=3.55u
+XRLP map d3p vss rppd w=2u l=2.0u
+XMAP map gap vdd vdd sg13_lv_pmos w=60u l=0.13u ng=24
+XRGP map gap vss rppd w=0.5u l=8u
+XMLP gap ib vss vss sg13_lv_nmos w=1.2u l=0.2u ng=1
+XCAP gap vdd cap_cmim w=4.5u l=4.5u
+XRPP vdd map vss rppd w=2u l=7.4u
 * Output follower. C4 (2 pF) from d3 to MS's gate, biased at vss through R4 (250 k): corner
 *      0.32 MHz; the gate swings about 0 V (-0.27 .. +0.27 V), out = gate + VSG ~0.5 .. 0.61 V, so
 *      MP3 keeps >= 0.25 V across the swing at ss_cold (an NMOS follower fed from d3 would need
@@ -149,7 +165,12 @@ XR3N ng3 g3n vss rppd w=0.5u l=480u
 XM3N d3n g3n s3n vss sg13_lv_nmos w=55u l=0.13u ng=22
 XRT3N s3n vss vss rppd w=2u l=1.27u
 XCTN s3n vss cap_cmim w=19u l=19u
-XRLN vdd d3n vss rppd w=2u l=3.55u
+XRLN man d3n vss rppd w=2u l=2.0u
+XMAN man gan vdd vdd sg13_lv_pmos w=60u l=0.13u ng=24
+XRGN man gan vss rppd w=0.5u l=8u
+XMLN gan ib vss vss sg13_lv_nmos w=1.2u l=0.2u ng=1
+XCAN gan vdd cap_cmim w=4.5u l=4.5u
+XRPN vdd man vss rppd w=2u l=7.4u
 XC4N d3n g4n cap_cmim w=36.5u l=36.5u
 XR4N g4n vss vss rppd w=0.5u l=480u
 XMSN vss g4n outp outp sg13_lv_pmos w=45u l=0.13u ng=18
