@@ -10,7 +10,7 @@
 *
 * Ports: padp padn outp outn ib vdd vss.  ib: 50 uA sourced into the pin by the bias block.
 * outp follows padp (non-inverting).  Output common mode free: ~0.5 V (ff) .. 0.61 V (ss_cold).
-* Gain pad to output -0.64 .. +0.38 dB at DC, -0.97 .. +0.76 dB at 1 GHz; supply 14.5 .. 15.9 mA.
+* Gain pad to output +0.08 .. +1.51 dB at DC, -0.01 .. +1.62 dB at 1 GHz; supply 14.5 .. 15.9 mA.
 *
 * Sizing: sizing/tables (summary.md and {nmos,pmos}_{corner}.csv). Headroom ledger beside each
 * transistor: "ss_cold vds - vdss = margin; ff ..." from the PSP operating point (benches/fe_ac.sp).
@@ -99,31 +99,33 @@ XCGP g1p vss cap_cmim w=25.8u l=25.8u
 *      gains up to 1 + gm.RT at high frequency and flattens the response to 2.35 .. 3.1 GHz
 *      into the CTLE's own input, 1.6 GHz with ss devices and bcs RC (0.25 pF gave 1.11 GHz
 *      at ss: docs/notes/corners-fe-load.md).
-*      M3 ledger ss_cold 0.329 - 0.148 = 181 mV; ff 0.512 - 0.160 = 352 mV (ss 164 mV)
+*      M3 ledger ss_cold 0.344 - 0.147 = 197 mV; ff 0.517 - 0.160 = 357 mV (ss 170 mV)
 * Load: RL in series with the active inductor MA || RP (docs/notes/rx_fe-active-inductor.md).
-*      DC: RL + (RP || 1/gm(MA)) ~ 295 + 170 ohm; above 1/(2 pi RG C) ~0.65 .. 0.87 GHz MA's
-*      branch rises toward RG, the load toward RL + RP || RG ~ 1.1 k: +1.5 .. 2 dB at 1 GHz.
-*      RL 295 ohm: DC gain ~0.5 dB under the plain 496 ohm load, held by the ss compression.
-*      MA: PMOS diode through RG, 0.23 (ss_cold) .. 0.41 mA (ff) in 60 um, gm 3.8 .. 5.2 mS
-*      (1/gm ~ 190 .. 260 ohm < RG: inductive); wide and short so VSG and vdss stay low.
-*      ML: level shift, 30 uA (0.6:1 copy of MN0) through RG (4.2 k): 0.13 V, so MA's vsd is
-*      VSG - 0.13 V (0.32 .. 0.47 V) instead of VSG; the gate still follows ma at DC.
-*      CA (30 fF) with Cgs (18 .. 20 fF): C for the zero 1/(2 pi RG C); pole gm/(2 pi C) 12 .. 17 GHz.
-*      RP (1.0 k) across MA: carries 55 .. 65 % of the DC so MA's share of the +-0.7 mA long-run
-*      swing stays small (compression 0.90 dB at ss, expansion at ss_cold) and lowers the DC load.
-*      MA ledger ss_cold 0.470 - 0.133 = 337 mV; ff 0.385 - 0.162 = 223 mV (ff 105 C 1.14 V: 92 mV)
-*      ML ledger ss_cold 0.534 - 0.179 = 355 mV; ff 0.743 - 0.186 = 557 mV
+*      DC: RL + RP || 1/gm(MA) ~ 320 + 200 ohm; above the zero 1/(2 pi RG C) (0.29 .. 0.40 GHz)
+*      MA's branch rises toward RG and the load toward RL + RP || RG ~ 950 ohm, up to the pole
+*      gm/(2 pi C) (3.3 .. 6.3 GHz): +2.4 .. 2.8 dB pad to output at 1 GHz.
+*      RL 321 ohm: sets the DC gain; more compresses over 1 dB at ss (0.92 dB here).
+*      MA: PMOS diode through RG, 0.12 (ss_cold) .. 0.29 mA (ff) in 60 um, gm 2.5 .. 4.2 mS
+*      (1/gm 400 .. 240 ohm, RG 10 x that: inductive); wide and short for low VSG and vdss.
+*      RG 4.2 k (rppd, 0.5 um): L ~ RG C / gm ~ 130 nH at tt.
+*      ML: level shift, 30 uA (0.6:1 copy of MN0) through RG: 0.13 V, so MA's vsd is VSG - 0.13 V
+*      (0.30 .. 0.44 V) instead of VSG; the gate still follows ma at DC.
+*      CA 96 fF with Cgs 15 .. 19 fF: C sets the zero below 0.4 GHz at every corner.
+*      RP 737 ohm across MA: carries 65 (ff) .. 80 % (ss_cold) of the DC, so MA's share of the
+*      +-0.7 mA long-run swing stays small, and sets the branch's high-frequency level.
+*      MA ledger ss_cold 0.436 - 0.118 = 318 mV; ff 0.361 - 0.150 = 211 mV (ff 105 C 1.14 V: 82 mV)
+*      ML ledger ss_cold 0.567 - 0.179 = 388 mV; ff 0.766 - 0.186 = 580 mV
 XC3P d1p g3p cap_cmim w=36.5u l=36.5u
 XR3P ng3 g3p vss rppd w=0.5u l=480u
 XM3P d3p g3p s3p vss sg13_lv_nmos w=55u l=0.13u ng=22
 XRT3P s3p vss vss rppd w=2u l=1.27u
 XCTP s3p vss cap_cmim w=19u l=19u
-XRLP map d3p vss rppd w=2u l=2.0u
+XRLP map d3p vss rppd w=2u l=2.2u
 XMAP map gap vdd vdd sg13_lv_pmos w=60u l=0.13u ng=24
 XRGP map gap vss rppd w=0.5u l=8u
 XMLP gap ib vss vss sg13_lv_nmos w=1.2u l=0.2u ng=1
-XCAP gap vdd cap_cmim w=4.5u l=4.5u
-XRPP vdd map vss rppd w=2u l=7.4u
+XCAP gap vdd cap_cmim w=8u l=8u
+XRPP vdd map vss rppd w=2u l=5.4u
 * Output follower. C4 (2 pF) from d3 to MS's gate, biased at vss through R4 (250 k): corner
 *      0.32 MHz; the gate swings about 0 V (-0.27 .. +0.27 V), out = gate + VSG ~0.5 .. 0.61 V, so
 *      MP3 keeps >= 0.25 V across the swing at ss_cold (an NMOS follower fed from d3 would need
@@ -165,12 +167,12 @@ XR3N ng3 g3n vss rppd w=0.5u l=480u
 XM3N d3n g3n s3n vss sg13_lv_nmos w=55u l=0.13u ng=22
 XRT3N s3n vss vss rppd w=2u l=1.27u
 XCTN s3n vss cap_cmim w=19u l=19u
-XRLN man d3n vss rppd w=2u l=2.0u
+XRLN man d3n vss rppd w=2u l=2.2u
 XMAN man gan vdd vdd sg13_lv_pmos w=60u l=0.13u ng=24
 XRGN man gan vss rppd w=0.5u l=8u
 XMLN gan ib vss vss sg13_lv_nmos w=1.2u l=0.2u ng=1
-XCAN gan vdd cap_cmim w=4.5u l=4.5u
-XRPN vdd man vss rppd w=2u l=7.4u
+XCAN gan vdd cap_cmim w=8u l=8u
+XRPN vdd man vss rppd w=2u l=5.4u
 XC4N d3n g4n cap_cmim w=36.5u l=36.5u
 XR4N g4n vss vss rppd w=0.5u l=480u
 XMSN vss g4n outp outp sg13_lv_pmos w=45u l=0.13u ng=18
