@@ -10,7 +10,7 @@
 *
 * Ports: padp padn outp outn ib vdd vss.  ib: 50 uA sourced into the pin by the bias block.
 * outp follows padp (non-inverting).  Output common mode free: ~0.5 V (ff) .. 0.61 V (ss_cold).
-* Gain pad to output +0.08 .. +1.51 dB at DC, -0.01 .. +1.62 dB at 1 GHz; supply 14.5 .. 15.9 mA.
+* Gain pad to output -1.34 .. +0.08 dB at DC, -1.91 .. -0.32 dB at 1 GHz; supply 14.5 .. 15.9 mA.
 *
 * Sizing: sizing/tables (summary.md and {nmos,pmos}_{corner}.csv). Headroom ledger beside each
 * transistor: "ss_cold vds - vdss = margin; ff ..." from the PSP operating point (benches/fe_ac.sp).
@@ -71,11 +71,12 @@ XMCSP xp ib vss vss sg13_lv_nmos w=254u l=0.2u ng=127
 * M1P: common-gate input, 6.05 mA in 400 um: 15 uA/um, gm/ID ~12 (nmos_ss_cold.csv L 0.13:
 *      gm/ID 12 at 15.5 uA/um, VGS 0.67 V); gm 73 mS, 1/gm 14 ohm; low density keeps
 *      nrg = x + VGS(M1) below vdd. Carries 1 .. 11.5 mA at +-5 mA in.
-*      ledger ss_cold 0.558 - 0.153 = 405 mV; ff 0.657 - 0.161 = 496 mV
+*      ledger ss_cold 0.602 - 0.152 = 450 mV; ff 0.696 - 0.160 = 536 mV
 XM1P d1p g1p xp vss sg13_lv_nmos w=400u l=0.13u ng=160
-* RDP: 45 ohm load: pad -> d1 gain 45/49 (-0.7 dB); d1 = vdd - 0.30 V; at -5 mA (11 mA in M1)
-*      d1 falls to 0.57 V at ss_cold, M1 still 0.28 V above x.
-XRDP vdd d1p vss rppd w=20u l=3.19u
+* RDP: 38 ohm load: pad -> d1 gain 38/49 (-2.2 dB); d1 = vdd - 0.25 V; at -5 mA (11 mA in M1)
+*      d1 falls to 0.72 V at ss_cold. Lower than the 45 ohm it was, so that the active inductor's
+*      lift at ss_cold keeps the trained lane's h0 under 250 mV (rx_fe-active-inductor.md).
+XRDP vdd d1p vss rppd w=20u l=2.65u
 * Booster: C1 (1 pF) from x to MB's gate, biased from ib through R1 (220 k): corner 0.72 MHz
 *      (0.89 MHz at bcs). MBP: 5:1 copy of MN0, 0.21 (ss_cold) .. 0.23 mA (ff), gm/ID ~9,
 *      gm 1.9 mS; RB 2.05 k: gain gm.RB ~ 4, Zin(10 MHz) = 1/(gm1 (1 + A)) ~ 3 ohm.
@@ -95,16 +96,16 @@ XCGP g1p vss cap_cmim w=25.8u l=25.8u
 *      M3P: 22:1 copy of M3R, 0.68 .. 0.84 mA in 55 um: ~14 uA/um, gm/ID ~12 (nmos_tt.csv L 0.13:
 *      gm/ID 12 at 11.7 uA/um); gm 8.9 (ss_cold) .. 9.9 mS (ff).
 *      RT (200 ohm) to vss: source at 0.15 V with no VDSAT floor, degeneration gm.RT ~1.8
-*      (docs/notes/rx_fe-gain-stage.md); CT (0.54 pF) across RT: zero at 1.5 GHz, the stage
-*      gains up to 1 + gm.RT at high frequency and flattens the response to 2.35 .. 3.1 GHz
-*      into the CTLE's own input, 1.6 GHz with ss devices and bcs RC (0.25 pF gave 1.11 GHz
-*      at ss: docs/notes/corners-fe-load.md).
+*      (docs/notes/rx_fe-gain-stage.md); CT (0.38 pF) across RT: zero at 2.1 GHz, the stage
+*      gains up to 1 + gm.RT at high frequency. With the active inductor below, 0.54 pF (1.5 GHz)
+*      gave the lane too little CTLE boost to train at ss_cold (h0 over 250 mV); with 0.38 pF the
+*      response holds 2.3 .. 2.7 GHz, 1.84 GHz with ss devices and bcs RC at 105 C.
 *      M3 ledger ss_cold 0.344 - 0.147 = 197 mV; ff 0.517 - 0.160 = 357 mV (ss 170 mV)
 * Load: RL in series with the active inductor MA || RP (docs/notes/rx_fe-active-inductor.md).
 *      DC: RL + RP || 1/gm(MA) ~ 320 + 200 ohm; above the zero 1/(2 pi RG C) (0.29 .. 0.40 GHz)
 *      MA's branch rises toward RG and the load toward RL + RP || RG ~ 950 ohm, up to the pole
-*      gm/(2 pi C) (3.3 .. 6.3 GHz): +2.4 .. 2.8 dB pad to output at 1 GHz.
-*      RL 321 ohm: sets the DC gain; more compresses over 1 dB at ss (0.92 dB here).
+*      gm/(2 pi C) (3.3 .. 6.3 GHz): +2.4 .. 2.8 dB pad to output at 1 GHz with CT 0.54 pF.
+*      RL 321 ohm: 0.67 dB compression at ss with RD 38 ohm (0.92 dB with RD 45 ohm).
 *      MA: PMOS diode through RG, 0.12 (ss_cold) .. 0.29 mA (ff) in 60 um, gm 2.5 .. 4.2 mS
 *      (1/gm 400 .. 240 ohm, RG 10 x that: inductive); wide and short for low VSG and vdss.
 *      RG 4.2 k (rppd, 0.5 um): L ~ RG C / gm ~ 130 nH at tt.
@@ -119,7 +120,7 @@ XC3P d1p g3p cap_cmim w=36.5u l=36.5u
 XR3P ng3 g3p vss rppd w=0.5u l=480u
 XM3P d3p g3p s3p vss sg13_lv_nmos w=55u l=0.13u ng=22
 XRT3P s3p vss vss rppd w=2u l=1.27u
-XCTP s3p vss cap_cmim w=19u l=19u
+XCTP s3p vss cap_cmim w=16u l=16u
 XRLP map d3p vss rppd w=2u l=2.2u
 XMAP map gap vdd vdd sg13_lv_pmos w=60u l=0.13u ng=24
 XRGP map gap vss rppd w=0.5u l=8u
@@ -154,7 +155,7 @@ CWoutn outn vss 6f
 XRSN padn xn vss rppd w=10u l=1.42u
 XMCSN xn ib vss vss sg13_lv_nmos w=254u l=0.2u ng=127
 XM1N d1n g1n xn vss sg13_lv_nmos w=400u l=0.13u ng=160
-XRDN vdd d1n vss rppd w=20u l=3.19u
+XRDN vdd d1n vss rppd w=20u l=2.65u
 XC1N xn bgn cap_cmim w=25.8u l=25.8u
 XR1N ib bgn vss rppd w=0.5u l=423u
 XMBN bdn bgn vss vss sg13_lv_nmos w=7.2u l=0.2u ng=4
@@ -166,7 +167,7 @@ XC3N d1n g3n cap_cmim w=36.5u l=36.5u
 XR3N ng3 g3n vss rppd w=0.5u l=480u
 XM3N d3n g3n s3n vss sg13_lv_nmos w=55u l=0.13u ng=22
 XRT3N s3n vss vss rppd w=2u l=1.27u
-XCTN s3n vss cap_cmim w=19u l=19u
+XCTN s3n vss cap_cmim w=16u l=16u
 XRLN man d3n vss rppd w=2u l=2.2u
 XMAN man gan vdd vdd sg13_lv_pmos w=60u l=0.13u ng=24
 XRGN man gan vss rppd w=0.5u l=8u
