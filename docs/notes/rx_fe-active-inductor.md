@@ -45,7 +45,8 @@ long-run swing, and RP sets the high-frequency level. The load rises from RL + R
 (~520 ohm) above the zero 1/(2 pi RG C) (0.29 to 0.40 GHz) toward RL + RP || RG (~950 ohm), up to
 the pole gm/(2 pi C) (3.3 to 6.3 GHz).
 
-Figures from `signoff sim signoff/fujara_rx.toml fe_ac --corner C`:
+With RD 45 ohm and CT 0.54 pF as before, figures from
+`signoff sim signoff/fujara_rx.toml fe_ac --corner C`:
 
 | corner | gain DC | gain 1 GHz | before (DC / 1 GHz) | peaking | BW | compression |
 |---|---|---|---|---|---|---|
@@ -54,12 +55,49 @@ Figures from `signoff sim signoff/fujara_rx.toml fe_ac --corner C`:
 | ss_cold | +1.51 | +1.62 | +0.85 / -1.20 | 1.19 | 2.95 | 0.52 |
 | ff | +0.08 | +0.05 | +0.03 / -2.50 | 1.09 | 3.12 | -0.13 |
 
-The 1 GHz gain rises by 2.4 to 2.8 dB. Supply current and input bias are unchanged
-(14.5 .. 15.9 mA, >= 6.05 mA a side).
+The 1 GHz gain rises by 2.4 to 2.8 dB. Supply current and input bias are unchanged.
 
-An earlier step of the same circuit had CA 30 fF (zero at 0.66 .. 0.87 GHz), RP 1.0 k and
-RL 295 ohm. It gave 1 GHz -0.97 .. +0.76 dB and DC -0.64 .. +0.38 dB, with 0.90 dB compression at
-ss. It keeps the DC gain lower, but the 1 GHz gain is 0.9 dB less.
+**The lane at ss_cold.** The lane at ff (`signoff sim signoff/fujara_rx.toml lane --corner ff`)
+gained from this:
+
+| ff | eye | h0 | largest one | dLev | pad-to-slicer gain at 1 GHz | boost |
+|---|---|---|---|---|---|---|
+| before | 165.1 mVppd | 112.8 mV | 140.4 mV | 17 | 1.44 dB | 6 |
+| now | 208.3 mVppd | 142.9 mV | 180.5 mV | 24 | 3.81 dB | 5 |
+
+At ss_cold, though, the model (`signoff sim signoff/fujara_rx.toml model --corner ss_cold`)
+trained boost 3 (5 before). h0 came out at 290 mV and the largest one at 336 mV, against the lane's
+rows of 250 and 300 mV. The CTLE makes its peaking by lowering its DC gain. Each dB of rx_fe
+lift lets the training step down about a code, which raises the low-frequency gain by more than
+the lift. At ff the model's h0 equals the lane's (143.4 against 142.9 mV), so the lane at ss_cold
+would miss both rows.
+
+**Settled at ss_cold.** The whole lane's gain at ss_cold has to come down, and the active inductor
+cannot give ff more than ss_cold: its zero is lowest with wcs R and C, and MA carries least at
+ss_cold. The settlement takes the lift back from the RGC load and from CT:
+
+| RD, CT | boost trained at ss_cold | h0 | largest one | model eye |
+|---|---|---|---|---|
+| 45 ohm, 0.54 pF | 3 | 290 mV | 336 mV | 474 mV |
+| 38 ohm, 0.54 pF | 3 | 248 | 286 | 406 |
+| 36 ohm, 0.54 pF | 2 | 257 | 316 | 383 |
+| 38 ohm, 0.38 pF (stands) | 4 | 215 | 242 | 364 |
+
+A smaller RD also raises d1's pole. Going from 38 to 36 ohm therefore trained a lower code and
+moved h0 up, not down. A smaller CT gives back the peaking that the active inductor now supplies.
+It holds 1.84 GHz with ss devices and bcs RC at 105 C (1.59 GHz with 0.54 pF).
+
+What stands (RD 38 ohm, CT 0.38 pF), from `signoff sim signoff/fujara_rx.toml fe_ac --corner C`:
+
+| corner | gain DC | gain 1 GHz | peaking | BW | RL | compression | headroom |
+|---|---|---|---|---|---|---|---|
+| tt | -1.24 dB | -1.61 dB | 0.79 dB | 2.46 GHz | 18.7 dB | 0.11 dB | 100 mV |
+| ss | -1.34 | -1.91 | 0.70 | 2.28 | 16.2 | 0.67 | 73 |
+| ss_cold | +0.08 | -0.32 | 0.87 | 2.45 | 17.1 | 0.09 | 106 |
+| ff | -1.33 | -1.61 | 0.83 | 2.67 | 22.1 | -0.06 | 118 |
+
+The 1 GHz gain is 0.5 to 0.9 dB above where it stood without the active inductor, and the DC gain
+is 1.4 dB lower at tt and ff. The 1 GHz spread over the corners is 1.6 dB (1.3 dB before).
 
 ## Why not +3 dB at 1 GHz
 The peaking figure is the EMF-referred response's maximum over its 10 MHz value. Above the
