@@ -57,13 +57,13 @@ With RD 45 ohm and CT 0.54 pF as before, figures from
 
 The 1 GHz gain rises by 2.4 to 2.8 dB. Supply current and input bias are unchanged.
 
-**The lane at ss_cold.** The lane at ff (`signoff sim signoff/fujara_rx.toml lane --corner ff`)
-gained from this:
+**The lane at ss_cold.** With those sizes the lane at ff
+(`signoff sim signoff/fujara_rx.toml lane --corner ff`) gained:
 
 | ff | eye | h0 | largest one | dLev | pad-to-slicer gain at 1 GHz | boost |
 |---|---|---|---|---|---|---|
 | before | 165.1 mVppd | 112.8 mV | 140.4 mV | 17 | 1.44 dB | 6 |
-| now | 208.3 mVppd | 142.9 mV | 180.5 mV | 24 | 3.81 dB | 5 |
+| with the active inductor, RD 45 ohm, CT 0.54 pF | 208.3 mVppd | 142.9 mV | 180.5 mV | 24 | 3.81 dB | 5 |
 
 At ss_cold, though, the model (`signoff sim signoff/fujara_rx.toml model --corner ss_cold`)
 trained boost 3 (5 before). h0 came out at 290 mV and the largest one at 336 mV, against the lane's
@@ -97,7 +97,7 @@ What stands (RD 38 ohm, CT 0.38 pF), from `signoff sim signoff/fujara_rx.toml fe
 | ff | -1.33 | -1.61 | 0.83 | 2.67 | 22.1 | -0.06 | 118 |
 
 The 1 GHz gain is 0.5 to 0.9 dB above where it stood without the active inductor, and the DC gain
-is 1.4 dB lower at tt and ff. The 1 GHz spread over the corners is 1.6 dB (1.3 dB before).
+is 1.3 to 1.4 dB lower at tt, ss and ff (0.8 dB at ss_cold). The 1 GHz spread over the corners is 1.6 dB (1.3 dB before).
 
 ## Why not +3 dB at 1 GHz
 The peaking figure is the EMF-referred response's maximum over its 10 MHz value. Above the
