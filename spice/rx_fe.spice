@@ -97,9 +97,9 @@ XCGP g1p vss cap_cmim w=25.8u l=25.8u
 *      gm/ID 12 at 11.7 uA/um); gm 8.9 (ss_cold) .. 9.9 mS (ff).
 *      RT (200 ohm) to vss: source at 0.15 V with no VDSAT floor, degeneration gm.RT ~1.8
 *      (docs/notes/rx_fe-gain-stage.md); CT (0.38 pF) across RT: zero at 2.1 GHz, the stage
-*      gains up to 1 + gm.RT at high frequency. With the active inductor below, 0.54 pF (1.5 GHz)
-*      gave the lane too little CTLE boost to train at ss_cold (h0 over 250 mV); with 0.38 pF the
-*      response holds 2.3 .. 2.7 GHz, 1.84 GHz with ss devices and bcs RC at 105 C.
+*      gains up to 1 + gm.RT at high frequency. 0.54 pF (1.5 GHz) beside the active inductor
+*      trained the lane at ss_cold to boost 3, h0 290 mV (row 250); 0.38 pF: bandwidth
+*      2.3 .. 2.7 GHz, 1.84 GHz with ss devices and bcs RC at 105 C.
 *      M3 ledger ss_cold 0.344 - 0.147 = 197 mV; ff 0.517 - 0.160 = 357 mV (ss 170 mV)
 * Load: RL in series with the active inductor MA || RP (docs/notes/rx_fe-active-inductor.md).
 *      DC: RL + RP || 1/gm(MA) ~ 320 + 200 ohm; above the zero 1/(2 pi RG C) (0.29 .. 0.40 GHz)
