@@ -99,6 +99,12 @@ What stands (RD 38 ohm, CT 0.38 pF), from `signoff sim signoff/fujara_rx.toml fe
 The 1 GHz gain is 0.5 to 0.9 dB above where it stood without the active inductor, and the DC gain
 is 1.3 to 1.4 dB lower at tt, ss and ff (0.8 dB at ss_cold). The 1 GHz spread over the corners is 1.6 dB (1.3 dB before).
 
+The lane at ss_cold with these sizes (`signoff sim signoff/fujara_rx.toml lane --corner ss_cold`):
+boost 4, dLev 40, eye 327.8 mVppd (249.7 before), h0 214 mV, largest one 254.4 mV, pad-to-slicer
+gain at 1 GHz 6.80 dB (5.98 before), sampling instant 25 ps from the scan's largest. Every lane row
+is met there. The model at tt, ss and ff trained boost 4, 3 and 5, with eyes of 232.5, 255.0 and
+185.0 mV (198.2, 215.2 and 164.9 before).
+
 ## Why not +3 dB at 1 GHz
 The peaking figure is the EMF-referred response's maximum over its 10 MHz value. Above the
 booster's band, Zin rises, so the pad voltage rises about 1 dB by 1 GHz. Each dB of pad-referred
