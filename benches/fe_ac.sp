@@ -44,173 +44,18 @@ op
 let vin_cm_v = (v(padp) + v(padn))/2
 let out_cm_v = (v(outp) + v(outn))/2
 let i_ma = -i(vdd)*1e3
-* every transistor of rx_fe is a saturated device: vsat = |vds| - vdss (PSP)
-let hmin = 10
-set worst = none
-let v = -1
-let v = @n.xdut.xmn0.nsg13_lv_nmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xmn0
-end
-let v = -1
-let v = @n.xdut.xmn1.nsg13_lv_nmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xmn1
-end
-let v = -1
-let v = @n.xdut.xmp0.nsg13_lv_pmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xmp0
-end
-let v = -1
-let v = @n.xdut.xmp2.nsg13_lv_pmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xmp2
-end
-let v = -1
-let v = @n.xdut.xm3r.nsg13_lv_nmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xm3r
-end
-let v = -1
-let v = @n.xdut.xmp1.nsg13_lv_pmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xmp1
-end
-let v = -1
-let v = @n.xdut.xm1r.nsg13_lv_nmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xm1r
-end
-let v = -1
-let v = @n.xdut.xmcsp.nsg13_lv_nmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xmcsp
-end
-let v = -1
-let v = @n.xdut.xm1p.nsg13_lv_nmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xm1p
-end
-let v = -1
-let v = @n.xdut.xmbp.nsg13_lv_nmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xmbp
-end
-let v = -1
-let v = @n.xdut.xm3p.nsg13_lv_nmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xm3p
-end
-let v = -1
-let v = @n.xdut.xmsp.nsg13_lv_pmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xmsp
-end
-let v = -1
-let v = @n.xdut.xmp3p.nsg13_lv_pmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xmp3p
-end
-let v = -1
-let v = @n.xdut.xmcsn.nsg13_lv_nmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xmcsn
-end
-let v = -1
-let v = @n.xdut.xm1n.nsg13_lv_nmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xm1n
-end
-let v = -1
-let v = @n.xdut.xmbn.nsg13_lv_nmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xmbn
-end
-let v = -1
-let v = @n.xdut.xm3n.nsg13_lv_nmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xm3n
-end
-let v = -1
-let v = @n.xdut.xmsn.nsg13_lv_pmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xmsn
-end
-let v = -1
-let v = @n.xdut.xmp3n.nsg13_lv_pmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xmp3n
-end
-let v = -1
-let v = @n.xdut.xmap.nsg13_lv_pmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xmap
-end
-let v = -1
-let v = @n.xdut.xmlp.nsg13_lv_nmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xmlp
-end
-let v = -1
-let v = @n.xdut.xman.nsg13_lv_pmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xman
-end
-let v = -1
-let v = @n.xdut.xmln.nsg13_lv_nmos[vsat]
-if v < hmin
-  let hmin = v
-  set worst = xmln
-end
-let headroom_mv = hmin*1e3
-echo "worst headroom device: $worst"
-echo "headroom_mv = $&headroom_mv"
+* every transistor's operating point, read by benches/fe_op.py (headroom, input bias, the
+* active inductor): names come from the netlist, schematic or extracted, not from the deck
+show : vsat vds vdss ids gm cgs > fe_op.txt
+show c : capacitance > fe_cap.txt
 echo "vin_cm_v = $&vin_cm_v"
 echo "out_cm_v = $&out_cm_v"
 echo "i_ma = $&i_ma"
-* input bias a side (the RGC input sinks MCSP/MCSN; the architecture asks >= 6 mA)
-let ibias_ma = @n.xdut.xmcsp.nsg13_lv_nmos[ids]*1e3
-if @n.xdut.xmcsn.nsg13_lv_nmos[ids]*1e3 < ibias_ma
-  let ibias_ma = @n.xdut.xmcsn.nsg13_lv_nmos[ids]*1e3
-end
-echo "ibias_ma = $&ibias_ma"
-* active inductor (p half): Z = (1 + s Rg C)/(gm + s C), C = Cgs + CA; inductive above the zero
-* 1/(2 pi Rg C) where Rg > 1/gm, up to the pole gm/(2 pi C); Rg from its level-shift current
-let ai_rg_ohm = (v(xdut.map) - v(xdut.gap))/@n.xdut.xmlp.nsg13_lv_nmos[ids]
-let ai_gm_ms = @n.xdut.xmap.nsg13_lv_pmos[gm]*1e3
-let ai_c_ff = (@n.xdut.xmap.nsg13_lv_pmos[cgs] + @c.xdut.xcap.c1[capacitance])*1e15
-let ai_f_ind_ghz = 1/(2*pi*ai_rg_ohm*ai_c_ff*1e-15)/1e9
-let ai_f_pole_ghz = ai_gm_ms*1e-3/(2*pi*ai_c_ff*1e-15)/1e9
+* active inductor (p half), its nodes: Rg = (map - gap) / I(ML), by benches/fe_op.py
 let ai_vsd_v = v(vdd) - v(xdut.map)
-echo "ai_rg_ohm = $&ai_rg_ohm"
-echo "ai_gm_ms = $&ai_gm_ms"
-echo "ai_c_ff = $&ai_c_ff"
-echo "ai_f_ind_ghz = $&ai_f_ind_ghz"
-echo "ai_f_pole_ghz = $&ai_f_pole_ghz"
+let ai_vrg_v = v(xdut.map) - v(xdut.gap)
 echo "ai_vsd_v = $&ai_vsd_v"
+echo "ai_vrg_v = $&ai_vrg_v"
 
 * ---------------- small signal: bandwidth, gain, impedance, return loss ----------------
 ac dec 100 10e6 20e9
@@ -254,18 +99,16 @@ alter @izo[acmag] = 0
 alter @vsp[acmag] = 0.5
 alter @vsn[acmag] = 0.5
 
-* ---------------- DC sweep: -5..+5 mA forced into each input ----------------
-* (the board capacitors block DC, so all of Ifd goes into the pads; each input passes through
-*  -5..+5 mA and its M1 current depends on its own input only)
-save @n.xdut.xm1p.nsg13_lv_nmos[ids] @n.xdut.xm1n.nsg13_lv_nmos[ids]
-dc Ifd -5m 5m 0.25m
-let i1p = @n.xdut.xm1p.nsg13_lv_nmos[ids]
-let i1n = @n.xdut.xm1n.nsg13_lv_nmos[ids]
-let m1_min_ma = vecmin(i1p)*1e3
-if vecmin(i1n) < vecmin(i1p)
-  let m1_min_ma = vecmin(i1n)*1e3
-end
-echo "m1_min_ma = $&m1_min_ma"
+* ---------------- DC: +-5 mA forced into each input ----------------
+* (the board capacitors block DC, so all of Ifd goes into the pads; each M1 carries least at the
+*  end where its own input takes +5 mA; benches/fe_op.py sums its fingers)
+alter @ifd[dc] = 5e-3
+op
+show : ids > fe_dcp.txt
+alter @ifd[dc] = -5e-3
+op
+show : ids > fe_dcn.txt
+alter @ifd[dc] = 0
 
 * ---------------- compression: 20 MHz sine, 5 mA against 0.5 mA a side ----------------
 * quasi-static (20 MHz is far above the 1 MHz coupling corners and far below the bandwidth);
