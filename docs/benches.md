@@ -160,8 +160,24 @@ at vdd/2, over every edge, by bounded walks of meas (at most 80 steps per node).
 
 ```
 Prints: bw_ghz rl_db zdiff_ohm gain_db gain_1ghz_db peaking_db zout_ohm zout_1ghz_ohm
-        headroom_mv (and the worst
-        device on an echo line) m1_min_ma compression_db vin_cm_v out_cm_v i_ma ibias_ma
+        compression_db vin_cm_v out_cm_v i_ma ai_vsd_v ai_vrg_v
         (plus the meas results the figures are made of: f3 z20 and the transient peaks)
-signoff supplies the models, the corner's temperature, .param vdd and the cell rx_fe.
+Post (benches/fe_op.py): headroom_mv (and the worst device on an echo line) ibias_ma m1_min_ma
+        ai_rg_ohm ai_gm_ms ai_c_ff ai_f_ind_ghz ai_f_pole_ghz
+signoff supplies the models, the corner's temperature, .param vdd and the cell rx_fe (its
+schematic, or its extracted netlist once drawn).
 ```
+
+The deck writes ngspice's `show` tables of every transistor at the operating point (vsat, vds,
+vdss, ids, gm, cgs), of every capacitor, and of the transistor currents with +5 mA and -5 mA
+forced into the inputs. The post script matches each transistor of the run's netlist to its
+schematic device by its model, gate and source/drain nets, so the extracted front end, whose
+fingers are numbered one by one, gives the same figures as the schematic:
+- headroom_mv: the least vsat = |vds| - vdss (PSP) over every transistor of rx_fe, all of which are
+  saturated devices;
+- ibias_ma: the smaller of the two input sinks' currents (MCSP, MCSN), fingers summed;
+- m1_min_ma: the smaller of the two RGC input devices' currents (M1P, M1N) at either end of the
+  +-5 mA forcing; each carries least where its own input takes +5 mA;
+- the active inductor (p half), Z = (1 + s Rg C)/(gm + s C) with C = Cgs(MA) + CA: ai_rg_ohm =
+  ai_vrg_v / I(ML), ai_gm_ms = gm(MA), ai_c_ff = C, ai_f_ind_ghz = 1/(2 pi Rg C) (the zero, where it
+  turns inductive), ai_f_pole_ghz = gm/(2 pi C); ai_vsd_v is MA's source-drain voltage.
