@@ -56,9 +56,6 @@ XM1R nrg nrg nxr vss sg13_lv_nmos w=0.35u l=0.13u ng=1
 XRX nxr vss vss rppd w=0.5u l=8.9u
 * wire: nrg to both M1 gate resistors ~150 um; ng3 to both gain-stage gate resistors ~150 um;
 *       ib (gate line of MCS, MB bias) to every sink ~150 um
-CWnrg nrg vss 30f
-CWng3 ng3 vss 30f
-CWib ib vss 30f
 
 *==== positive half (padp -> outp) ==============================================================
 * RS: 44 ohm (w 10, l 1.42: 37 + 7 ohm contacts); with Zin(RGC) ~4-7 ohm at 10 MHz the
@@ -124,13 +121,6 @@ XMSP vss g4p outn outn sg13_lv_pmos w=45u l=0.13u ng=18
 XMP3P outn nbp vdd vdd sg13_lv_pmos w=42u l=0.35u ng=17
 * wire (0.2 fF/um): pad to RS 40 um; x across MCS and M1 60 um; d1 60 um; g1 (C2, CG, M1)
 *      60 um; booster drain 30 um; d3 30 um; output to the pin 30 um
-CWpadp padp vss 8f
-CWxp xp vss 12f
-CWd1p d1p vss 12f
-CWg1p g1p vss 12f
-CWbdp bdp vss 6f
-CWd3p d3p vss 6f
-CWoutn outn vss 6f
 
 *==== negative half (padn -> outn), the same ======================================================
 XRSN padn xn vss rppd w=10u l=1.42u
@@ -154,11 +144,4 @@ XC4N d3n g4n cap_cmim w=36.5u l=36.5u
 XR4N g4n vss vss rppd w=0.5u l=480u
 XMSN vss g4n outp outp sg13_lv_pmos w=45u l=0.13u ng=18
 XMP3N outp nbp vdd vdd sg13_lv_pmos w=42u l=0.35u ng=17
-CWpadn padn vss 8f
-CWxn xn vss 12f
-CWd1n d1n vss 12f
-CWg1n g1n vss 12f
-CWbdn bdn vss 6f
-CWd3n d3n vss 6f
-CWoutp outp vss 6f
 .ends rx_fe
