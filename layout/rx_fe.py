@@ -148,6 +148,8 @@ def mos(tag, model, w, l, ng, dpin=0.6, spin=0.6, pmos=False, gside=-1):
         ya, yb = sy if i % 2 == 0 else dy
         if i % 2 == 0 and sext:
             rect(c, "Metal1", sx - 0.08, sext, sx + 0.08, 0.0)
+        if i % 2 and sext:                  # M1.d: the drain pad's area
+            rect(c, "Metal1", sx - 0.105, -0.25, sx + 0.105, h)
         rect(c, "Metal1", sx - 0.105, ya, sx + 0.105, yb)
         rect(c, "Metal2", sx - 0.105, ya, sx + 0.105, yb)
         cuts(c, "Via1", sx - 0.095, ya + 0.05, sx + 0.095, yb - 0.05, 0.19, 0.29)
@@ -192,9 +194,10 @@ def finish(part, frame):
 
 def rppd(tag, w, l, b=0, pin=None):
     """A p+ poly resistor: the PCell (bent b times), Metal2 up or down from each contact. With b odd
-    both ends are at the bottom. Extraction counts each bend as 2 w + ps of length (0.18 um space):
-    the legs are shortened by as much, so the drawn length is the schematic's."""
-    leg = (l - b * (2 * w + 0.18)) / (b + 1)
+    both ends are at the bottom. LVS counts a bend as 2 w + ps of length (ps 0.18 um), the kit's
+    model as 2 w / 1.85 + ps: the legs split the difference, both within 0.6 % of the schematic."""
+    bend = ((2 * w + 0.18) + (2 * (w + 0.006) / 1.85 + 0.18)) / 2
+    leg = (l - b * bend) / (b + 1)
     dev = pcell("rppd", w=f"{w}u", l=f"{q(leg)}u", b=b)
     c = ly.create_cell(tag)
     c.insert(db.DCellInstArray(dev.cell_index(), db.DTrans()))
@@ -333,6 +336,9 @@ def halves(names, centre=(), gap=1.2, **opts):
     """A row: the P half's devices left to right, the centre, the N half's mirrored on the right."""
     left, right = [], []
     for n in names:
+        if n == "TIE":                      # a substrate tie on each side (LU.b: 20 um)
+            left, right = left + ties(), ties() + right
+            continue
         o = dict(opts.get(n, {}))
         my = o.pop("my", 0)
         left += item(n, 0, my, **o)
@@ -340,13 +346,13 @@ def halves(names, centre=(), gap=1.2, **opts):
     return Row(left + list(centre) + right, gap)
 
 
-def interleave(p, n, k, order, **o):
+def interleave(p, n, k, order, my=0, **o):
     """Segments of a P/N pair in the given order of 'A' (P) and 'B' (N): common centroid."""
     a, na = parts(p, k=k, **o)
     b, nb = parts(n, k=k, **o)
     out, ia, ib = [], iter(a), iter(b)
     for ch in order:
-        out.append((next(ia), na, 0, 0) if ch == "A" else (next(ib), nb, 0, 0))
+        out.append((next(ia), na, 0, my) if ch == "A" else (next(ib), nb, 0, my))
     return out
 
 
@@ -362,23 +368,25 @@ ROWS = [
     halves(["XRSP"], interleave("XMCSP", "XMCSN", 4, "ABBAABBA")),
     # common-gate inputs M1, ABBA twice, loads RD at the ends
     halves(["XRDP"], interleave("XM1P", "XM1N", 4, "ABBAABBA", dpin=3.0, spin=3.0)),
-    # RGC capacitors, level-shift resistor R2, gain-stage degeneration CT
-    halves(["XR2P", "XC2P", "XCGP", "XC1P", "XCTP"], gap=2.0,
+    # the coupling capacitors, each between the channels of the nets it joins; R2 outermost
+    halves(["XR2P", "XC2P", "XCGP", "XC1P", "XC3P", "XC4P"], gap=2.0,
            **{"XR2P": {"b": 3}, "XCGP": {"tside": "bot"}, "XC1P": {"tside": "bot", "bside": "top"},
-              "XCTP": {"bside": "top"}}),
-    # booster, gain stage (M3 ABBA), follower (MS ABBA) and its source
-    halves(["XR1P", "XMBP", "XRBP", "XRLP", "XRT3P"],
-           ties() + interleave("XM3P", "XM3N", 2, "ABBA") + ties() + interleave("XMSP", "XMSN", 2, "ABBA")
-           + ties(), gap=1.5,
-           **{"XR1P": {"b": 9}, "XMBP": R, "XRBP": R}),
-    # gain-stage and follower coupling, their gate resistors
-    halves(["XR3P", "XR4P", "XC3P", "XC4P", "XMP3P"], gap=2.0,
-           **{"XR3P": {"b": 11}, "XR4P": {"b": 11}, "XC3P": {"tside": "bot"}, "XC4P": {"tside": "bot"},
-              "XMP3P": R}),
+              "XC3P": {"tside": "bot", "bside": "top"}, "XC4P": {"bside": "top"}}),
+    # gate resistors outermost, booster, gain-stage loads, follower source, then the
+    # gain stage (M3 ABBA) and the follower (MS ABBA) in the centre, pins of both down
+    halves(["XR1P", "XR3P", "XR4P", "TIE", "XMBP", "XRBP", "XRLP", "XRT3P", "XMP3P"],
+           ties() + interleave("XM3P", "XM3N", 2, "ABBA", my=1) + ties()
+           + interleave("XMSP", "XMSN", 2, "ABBA", my=1) + ties(), gap=1.5,
+           **{"XR1P": {"b": 9}, "XR3P": {"b": 11}, "XR4P": {"b": 11}, "XMBP": R, "XRBP": R, "XRLP": R,
+              "XRT3P": R}),
 ]
-# bias, shared by the halves
-BIAS = ["XRD0", "XMN0", "XMN1", "XMP0", "XMP2", "XM3R", "XRTR", "XMP1", "XM1R", "XRX"]
-ROWS.append(Row(ties() + sum((item(n, b=(3 if n == "XRTOP" else 0)) for n in ["XRTOP"] + BIAS), []) + ties(), 1.5))
+# degeneration capacitors CT at the ends of the bias row
+BIAS = ["XRTOP", "XRD0", "XMN0", "XMN1", "XMP0", "XMP2", "XM3R", "XRTR", "XMP1", "XM1R", "XRX"]
+ROWS.append(halves(["XCTP"], ties() + sum((item(n, b=(3 if n == "XRTOP" else 0)) for n in BIAS), []) + ties(),
+                   gap=1.5, **{"XCTP": {"tside": "bot"}}))
+# trunks drawn inside the block rather than at its edge (x of a gap in the rows they cross)
+TRUNK_AT = {}
+
 
 # ---- wiring: one Metal3 track a net in each channel between rows; Metal2 up from the row below,
 # Metal4 down from the row above; nets met in several channels climb a Metal4 trunk at the edge ----
@@ -397,7 +405,8 @@ def tw(net):
 for r in ROWS:
     r.place(-r.width / 2, 0.0, draw=False)
 X1, X2 = min(r.x1 for r in ROWS), max(r.x2 for r in ROWS)
-RX1, RX2 = X1 - 1.5 - RING, X2 + 1.5 + RING             # guard ring's outer edges
+RX1, RX2 = min(r.x1 for r in ROWS[:2]) - 1.5 - RING, max(r.x2 for r in ROWS[:2]) + 1.5 + RING   # guard ring
+
 
 # channels: channel i lies above row i; its pins (net, x, width, 'lo' | 'hi')
 CH = [[(n, x, w, "lo") for n, x, w in ROWS[i].top] +
@@ -408,10 +417,13 @@ for i, ch in enumerate(CH):
         seen.setdefault(n, set()).add(i)
 TRUNK_NETS = sorted(n for n, s in seen.items() if len(s) > 1 or n in ("vdd", "vss"))
 TRUNK = {}                                             # net -> list of x
-xl, xr = RX1 - 1.5, RX2 + 1.5
+xl, xr = min(X1, RX1) - 1.5, max(X2, RX2) + 1.5
 for n in TRUNK_NETS:
     sides = "LR" if n in ("vdd", "vss") else ("R" if HALF.get(n) == "N" else "L")
     TRUNK[n] = []
+    if n in TRUNK_AT:
+        TRUNK[n] = [q(x) for x in TRUNK_AT[n]]
+        continue
     if "L" in sides:
         TRUNK[n].append(q(xl - tw(n) / 2))
         xl -= tw(n) + SPACE
