@@ -391,7 +391,7 @@ TRUNK_AT = {}
 # ---- wiring: one Metal3 track a net in each channel between rows; Metal2 up from the row below,
 # Metal4 down from the row above; nets met in several channels climb a Metal4 trunk at the edge ----
 TRACK = {"vdd": 3.0, "vss": 3.0, "xp": 2.5, "xn": 2.5, "d1p": 2.5, "d1n": 2.5}   # mA nets (um)
-SPACE = 0.6                                            # Metal3/4 wide-line space with margin
+SPACE = 1.2                                            # track space: Metal3/4 wide-line rule and less coupling
 PAD = 0.8                                              # landing strip of the pins from above
 RING = 1.2                                             # guard-ring width
 SHIELD = 1.0                                           # input shield lines and their gap
