@@ -192,24 +192,26 @@ def finish(part, frame):
     return part
 
 
-def rppd(tag, w, l, b=0, pin=None):
-    """A p+ poly resistor: the PCell (bent b times), Metal2 up or down from each contact. With b odd
-    both ends are at the bottom. LVS counts a bend as 2 w + ps of length (ps 0.18 um), the kit's
-    model as 2 w / 1.85 + ps: the legs split the difference, both within 0.6 % of the schematic."""
+def rppd(tag, w, l, b=0, pin=None, flat=False):
+    """A p+ poly resistor: the PCell (bent b times, or laid flat), Metal2 up or down from each
+    contact. With b odd, or flat, both ends are at the bottom. LVS counts a bend as 2 w + ps of
+    length (ps 0.18 um), the kit's model as 2 w / 1.85 + ps: the legs split the difference."""
     bend = ((2 * w + 0.18) + (2 * (w + 0.006) / 1.85 + 0.18)) / 2
     leg = (l - b * bend) / (b + 1)
     dev = pcell("rppd", w=f"{w}u", l=f"{q(leg)}u", b=b)
     c = ly.create_cell(tag)
-    c.insert(db.DCellInstArray(dev.cell_index(), db.DTrans()))
-    bb = dev.dbbox()
-    pads = sorted([p.bbox().to_dtype(ly.dbu) for p in db.Region(dev.begin_shapes_rec(LI["Metal1"])).merged().each()],
+    t = db.DTrans(db.DTrans.R90 if flat else db.DTrans.R0)
+    c.insert(db.DCellInstArray(dev.cell_index(), t))
+    bb = dev.dbbox().transformed(t)
+    pads = sorted([p.bbox().to_dtype(ly.dbu).transformed(t)
+                   for p in db.Region(dev.begin_shapes_rec(LI["Metal1"])).merged().each()],
                   key=lambda r: (r.bottom, r.left))
     top, bot = bb.top + 0.3, bb.bottom - 0.3
     pins = []
     pw = pin or min(w - 0.04, 4.0)
     for term, p in zip("ab", pads):
         cx = (p.left + p.right) / 2
-        up = p.bottom > bb.center().y
+        up = p.bottom > bb.center().y and not flat
         pw_ = min(pw, p.width())
         vias(c, 1, 2, p.left, p.bottom, p.right, p.top)
         if up:
