@@ -367,7 +367,7 @@ def ties(h=1.0):
 R = {"my": 1}                                          # pins face down
 ROWS = [
     # input sinks MCS, ABBA twice, between the series terminations
-    halves(["XRSP"], interleave("XMCSP", "XMCSN", 4, "ABBAABBA")),
+    halves(["XRSP"], interleave("XMCSP", "XMCSN", 4, "ABBAABBA", dpin=3.0, spin=3.0)),
     # common-gate inputs M1, ABBA twice, loads RD at the ends
     halves(["XRDP"], interleave("XM1P", "XM1N", 4, "ABBAABBA", dpin=3.0, spin=3.0)),
     # the coupling capacitors, each between the channels of the nets it joins; R2 outermost
