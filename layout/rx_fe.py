@@ -119,7 +119,7 @@ class Part:
         self.x1, self.y1, self.x2, self.y2 = bb.left, bb.bottom, bb.right, bb.top
 
 
-def mos(tag, model, w, l, ng, dpin=0.6, spin=0.6, pmos=False, gside=-1):
+def mos(tag, model, w, l, ng, dpin=0.6, spin=0.6, pmos=False, gside=-1, m3=False):
     """One transistor: PCell fingers, poly gate strap with contacts on top, drain strap (Metal2)
     over the upper half of the fingers, source strap over the lower half; n-well tie for a PMOS."""
     dev = pcell("pmos" if pmos else "nmos", w=f"{w}u", l=f"{l}u", ng=ng)
@@ -167,6 +167,9 @@ def mos(tag, model, w, l, ng, dpin=0.6, spin=0.6, pmos=False, gside=-1):
         right = tx + 0.4
     rect(c, "Metal2", strips[0] - 0.105, sy[0], right - 0.02 if pmos else strips[-1 if ng % 2 == 0 else -2] + 0.105, sy[1])
     rect(c, "Metal2", strips[1] - 0.105, dy[0], strips[-1 if ng % 2 else -2] + 0.105, dy[1])
+    if m3:                                  # mA devices: Metal3 doubles both straps
+        vias(c, 2, 3, strips[0] - 0.105, sy[0], strips[-1 if ng % 2 == 0 else -2] + 0.105, sy[1])
+        vias(c, 2, 3, strips[1] - 0.105, dy[0], strips[-1 if ng % 2 else -2] + 0.105, dy[1])
     top = h + 0.9
     bot = min(sy[0], -0.31 if pmos else -0.18) - 0.4
     # pins: gate at its strap's end, drain up from the drain strap, source down from the source strap
@@ -367,9 +370,9 @@ def ties(h=1.0):
 R = {"my": 1}                                          # pins face down
 ROWS = [
     # input sinks MCS, ABBA twice, between the series terminations
-    halves(["XRSP"], interleave("XMCSP", "XMCSN", 4, "ABBAABBA", dpin=3.0, spin=3.0)),
+    halves(["XRSP"], interleave("XMCSP", "XMCSN", 4, "ABBAABBA", dpin=3.0, spin=3.0, m3=True)),
     # common-gate inputs M1, ABBA twice, loads RD at the ends
-    halves(["XRDP"], interleave("XM1P", "XM1N", 4, "ABBAABBA", dpin=3.0, spin=3.0)),
+    halves(["XRDP"], interleave("XM1P", "XM1N", 4, "ABBAABBA", dpin=3.0, spin=3.0, m3=True)),
     # the coupling capacitors, each between the channels of the nets it joins; R2 outermost
     halves(["XR2P", "XC2P", "XCGP", "XC1P", "XC3P", "XC4P"], gap=2.0,
            **{"XR2P": {"b": 3}, "XCGP": {"tside": "bot"}, "XC1P": {"tside": "bot", "bside": "top"},
