@@ -389,8 +389,6 @@ ROWS = [
 BIAS = ["XRTOP", "XRD0", "XMN0", "XMN1", "XMP0", "XMP2", "XM3R", "XRTR", "XMP1", "XM1R", "XRX"]
 ROWS.append(halves(["XCTP"], ties() + sum((item(n, b=(3 if n == "XRTOP" else 0)) for n in BIAS), []) + ties(),
                    gap=1.5, **{"XCTP": {"tside": "bot"}}))
-# trunks drawn inside the block rather than at its edge (x of a gap in the rows they cross)
-TRUNK_AT = {}
 
 
 # ---- wiring: one Metal3 track a net in each channel between rows; Metal2 up from the row below,
@@ -426,9 +424,6 @@ xl, xr = min(X1, RX1) - 1.5, max(X2, RX2) + 1.5
 for n in TRUNK_NETS:
     sides = "LR" if n in ("vdd", "vss") else ("R" if HALF.get(n) == "N" else "L")
     TRUNK[n] = []
-    if n in TRUNK_AT:
-        TRUNK[n] = [q(x) for x in TRUNK_AT[n]]
-        continue
     if "L" in sides:
         TRUNK[n].append(q(xl - tw(n) / 2))
         xl -= tw(n) + SPACE
@@ -499,7 +494,6 @@ for n, x, w in ROWS[0].bot:
     if n == "vss":
         rect(TOP, "Metal2", x - w / 2, G1 + 0.1, x + w / 2, ROWS[0].y1)
 # the ring's foot reaches both vss trunks
-FOOT = (G1 - 0.0, G1 + RING)
 vias(TOP, 1, 2, RX1, G1, RX2, G1 + RING)
 for tx in TRUNK["vss"]:
     a, b = min(tx - tw("vss") / 2, RX1), max(tx + tw("vss") / 2, RX2)
