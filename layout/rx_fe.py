@@ -397,6 +397,7 @@ TRACK = {"vdd": 3.0, "vss": 3.0, "xp": 2.5, "xn": 2.5, "d1p": 2.5, "d1n": 2.5}  
 SPACE = 1.2                                            # track space: Metal3/4 wide-line rule and less coupling
 PAD = 0.8                                              # landing strip of the pins from above
 RING = 1.2                                             # guard-ring width
+NRING = 2.0                                            # n-well ring outside it
 SHIELD = 1.0                                           # input shield lines and their gap
 HALF = {n: d[-1] for d in DEV for n in DEV[d][1] if d[-1] in "PN" and d[:-1] + "PN"[d[-1] == "P"] in DEV}
 
@@ -420,7 +421,7 @@ for i, ch in enumerate(CH):
         seen.setdefault(n, set()).add(i)
 TRUNK_NETS = sorted(n for n, s in seen.items() if len(s) > 1 or n in ("vdd", "vss"))
 TRUNK = {}                                             # net -> list of x
-xl, xr = min(X1, RX1) - 1.5, max(X2, RX2) + 1.5
+xl, xr = min(X1, RX1 - 1.0 - NRING) - 1.5, max(X2, RX2 + 1.0 + NRING) + 1.5
 for n in TRUNK_NETS:
     sides = "LR" if n in ("vdd", "vss") else ("R" if HALF.get(n) == "N" else "L")
     TRUNK[n] = []
@@ -501,6 +502,22 @@ for tx in TRUNK["vss"]:
     vias(TOP, 2, 4, tx - tw("vss") / 2, G1, tx + tw("vss") / 2, G1 + RING)
 for x1, x2 in [(RX1, RX1 + RING), (RX2 - RING, RX2)]:
     vias(TOP, 1, 2, x1, G1 + RING + 0.4, x2, G2 - RING - 0.4)
+
+# n-well ring (vdd) outside the p+ ring: minority carriers from the substrate
+N1, N2 = RX1 - 1.0 - NRING, RX2 + 1.0 + NRING
+M1_, M2_ = G1 - 1.0 - NRING, G2 + 1.0 + NRING
+for x1, y1, x2, y2 in [(N1, M1_, N2, M1_ + NRING), (N1, M2_ - NRING, N2, M2_),
+                       (N1, M1_, N1 + NRING, M2_), (N2 - NRING, M1_, N2, M2_)]:
+    rect(TOP, "NWell", x1, y1, x2, y2)
+    rect(TOP, "Activ", x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5)
+    rect(TOP, "Metal1", x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5)
+for x1, y1, x2, y2 in [(N1, M1_, N2, M1_ + NRING), (N1, M2_ - NRING, N2, M2_)]:
+    cuts(TOP, "Cont", x1 + 0.6, y1 + 0.6, x2 - 0.6, y2 - 0.6, 0.16, 0.26)
+for x1, x2 in [(N1, N1 + NRING), (N2 - NRING, N2)]:
+    cuts(TOP, "Cont", x1 + 0.6, M1_ + NRING + 0.4, x2 - 0.6, M2_ - NRING - 0.4, 0.16, 0.26)
+    for t1, t2, a, b in TRACKS["vdd"]:
+        if M1_ + NRING < t1 and t2 < M2_ - NRING and a <= x1 and x2 <= b:
+            vias(TOP, 1, 3, x1 + 0.5, t1, x2 - 0.5, t2)
 
 # input route: pad port -> RS on Metal3, vss lines beside it and Metal2 under it
 YB = G1 - 6.0
