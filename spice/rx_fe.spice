@@ -3,21 +3,20 @@
 *  pad -> RS (rppd) -> x (~0.3 V) -> M1 common gate -> RD -> d1
 *     booster MB senses x through C1 and drives M1's gate through C2 (the level shift:
 *     AC coupling, M1's gate biased from the M1 replica through R2, corners < 1 MHz)
-*  d1 -> C3 -> gain stage: two source-degenerated common-source halves M3 + RT || CT, loads RL
+*  d1 -> C3 -> gain stage: two source-degenerated common-source halves M3 + RT || CT, each loaded
+*     by RL in series with an active inductor: PMOS MA with gate resistor RG (Z = (1 + s RG C) /
+*     (gm + s C)), its gate level-shifted by the sink ML, RP across it -> d3
 *  d3 -> C4 -> PMOS source follower MS (gate biased at vss through R4), current from MP3 -> out
 *
 * Ports: padp padn outp outn ib vdd vss.  ib: 50 uA sourced into the pin by the bias block.
 * outp follows padp (non-inverting).  Output common mode free: ~0.5 V (ff) .. 0.61 V (ss_cold).
-* Gain pad to output 0.05 .. 0.87 dB (held by RL/RT and RD/RS ratios), supply 14.5 .. 15.9 mA.
+* Gain pad to output -1.34 .. +0.08 dB at DC, -1.91 .. -0.32 dB at 1 GHz; supply 14.5 .. 15.9 mA.
 *
 * Sizing: sizing/tables (summary.md and {nmos,pmos}_{corner}.csv). Headroom ledger beside each
 * transistor: "ss_cold vds - vdss = margin; ff ..." from the PSP operating point (benches/fe_ac.sp).
 * rppd: 260 ohm/sq (tt), +-10 % at wcs/bcs, plus 35 ohm.um / w contact a side (resistors_mod.lib).
 * cap_cmim: 1.5 fF/um2 (+-10 %).  Wire load 0.2 fF/um on every net estimated over 20 um.
-*
-* The paper's active-inductor load (an NMOS with a gate resistor) is not used: see
-* docs/notes/rx_fe-active-inductor.md.  The bandwidth is extended by the RC source
-* degeneration of the gain stage (CT) instead.
+* Active-inductor placements tried and why this one stands: docs/notes/rx_fe-active-inductor.md.
 .subckt rx_fe padp padn outp outn ib vdd vss
 
 *==== bias ========================================================================================
@@ -69,11 +68,12 @@ XMCSP xp ib vss vss sg13_lv_nmos w=254u l=0.2u ng=127
 * M1P: common-gate input, 6.05 mA in 400 um: 15 uA/um, gm/ID ~12 (nmos_ss_cold.csv L 0.13:
 *      gm/ID 12 at 15.5 uA/um, VGS 0.67 V); gm 73 mS, 1/gm 14 ohm; low density keeps
 *      nrg = x + VGS(M1) below vdd. Carries 1 .. 11.5 mA at +-5 mA in.
-*      ledger ss_cold 0.558 - 0.153 = 405 mV; ff 0.657 - 0.161 = 496 mV
+*      ledger ss_cold 0.602 - 0.152 = 450 mV; ff 0.696 - 0.160 = 536 mV
 XM1P d1p g1p xp vss sg13_lv_nmos w=400u l=0.13u ng=160
-* RDP: 45 ohm load: pad -> d1 gain 45/49 (-0.7 dB); d1 = vdd - 0.30 V; at -5 mA (11 mA in M1)
-*      d1 falls to 0.57 V at ss_cold, M1 still 0.28 V above x.
-XRDP vdd d1p vss rppd w=20u l=3.19u
+* RDP: 38 ohm load: pad -> d1 gain 38/49 (-2.2 dB); d1 = vdd - 0.25 V; at -5 mA (11 mA in M1)
+*      d1 falls to 0.72 V at ss_cold. Lower than the 45 ohm it was, so that the active inductor's
+*      lift at ss_cold keeps the trained lane's h0 under 250 mV (rx_fe-active-inductor.md).
+XRDP vdd d1p vss rppd w=20u l=2.65u
 * Booster: C1 (1 pF) from x to MB's gate, biased from ib through R1 (220 k): corner 0.72 MHz
 *      (0.89 MHz at bcs). MBP: 5:1 copy of MN0, 0.21 (ss_cold) .. 0.23 mA (ff), gm/ID ~9,
 *      gm 1.9 mS; RB 2.05 k: gain gm.RB ~ 4, Zin(10 MHz) = 1/(gm1 (1 + A)) ~ 3 ohm.
@@ -93,18 +93,37 @@ XCGP g1p vss cap_cmim w=25.8u l=25.8u
 *      M3P: 22:1 copy of M3R, 0.68 .. 0.84 mA in 55 um: ~14 uA/um, gm/ID ~12 (nmos_tt.csv L 0.13:
 *      gm/ID 12 at 11.7 uA/um); gm 8.9 (ss_cold) .. 9.9 mS (ff).
 *      RT (200 ohm) to vss: source at 0.15 V with no VDSAT floor, degeneration gm.RT ~1.8
-*      (docs/notes/rx_fe-gain-stage.md); CT (0.54 pF) across RT: zero at 1.5 GHz, the stage
-*      gains up to 1 + gm.RT at high frequency and flattens the response to 2.35 .. 3.1 GHz
-*      into the CTLE's own input, 1.6 GHz with ss devices and bcs RC (0.25 pF gave 1.11 GHz
-*      at ss: docs/notes/corners-fe-load.md).
-*      RL 496 ohm: gain RL/(RT + 1/gm) ~1.6; d3 = vdd - 0.37 V, swing +-0.25 V at +-5 mA in.
-*      M3 ledger ss_cold 0.627 - 0.143 = 484 mV; ff 0.730 - 0.156 = 574 mV
+*      (docs/notes/rx_fe-gain-stage.md); CT (0.38 pF) across RT: zero at 2.1 GHz, the stage
+*      gains up to 1 + gm.RT at high frequency. 0.54 pF (1.5 GHz) beside the active inductor
+*      trained the lane at ss_cold to boost 3, h0 290 mV (row 250); 0.38 pF: bandwidth
+*      2.3 .. 2.7 GHz, 1.84 GHz with ss devices and bcs RC at 105 C.
+*      M3 ledger ss_cold 0.344 - 0.147 = 197 mV; ff 0.517 - 0.160 = 357 mV (ss 170 mV)
+* Load: RL in series with the active inductor MA || RP (docs/notes/rx_fe-active-inductor.md).
+*      DC: RL + RP || 1/gm(MA) ~ 320 + 200 ohm; above the zero 1/(2 pi RG C) (0.29 .. 0.40 GHz)
+*      MA's branch rises toward RG and the load toward RL + RP || RG ~ 950 ohm, up to the pole
+*      gm/(2 pi C) (3.3 .. 6.3 GHz): +2.4 .. 2.8 dB pad to output at 1 GHz with CT 0.54 pF.
+*      RL 321 ohm: 0.67 dB compression at ss with RD 38 ohm (0.92 dB with RD 45 ohm).
+*      MA: PMOS diode through RG, 0.12 (ss_cold) .. 0.29 mA (ff) in 60 um, gm 2.5 .. 4.2 mS
+*      (1/gm 400 .. 240 ohm, RG 10 x that: inductive); wide and short for low VSG and vdss.
+*      RG 4.2 k (rppd, 0.5 um): L ~ RG C / gm ~ 130 nH at tt.
+*      ML: level shift, 30 uA (0.6:1 copy of MN0) through RG: 0.13 V, so MA's vsd is VSG - 0.13 V
+*      (0.30 .. 0.44 V) instead of VSG; the gate still follows ma at DC.
+*      CA 96 fF with Cgs 15 .. 19 fF: C sets the zero below 0.4 GHz at every corner.
+*      RP 737 ohm across MA: carries 65 (ff) .. 80 % (ss_cold) of the DC, so MA's share of the
+*      +-0.7 mA long-run swing stays small, and sets the branch's high-frequency level.
+*      MA ledger ss_cold 0.436 - 0.118 = 318 mV; ff 0.361 - 0.150 = 211 mV (ff 105 C 1.14 V: 82 mV)
+*      ML ledger ss_cold 0.567 - 0.179 = 388 mV; ff 0.766 - 0.186 = 580 mV
 XC3P d1p g3p cap_cmim w=36.5u l=36.5u
 XR3P ng3 g3p vss rppd w=0.5u l=480u
 XM3P d3p g3p s3p vss sg13_lv_nmos w=55u l=0.13u ng=22
 XRT3P s3p vss vss rppd w=2u l=1.27u
-XCTP s3p vss cap_cmim w=19u l=19u
-XRLP vdd d3p vss rppd w=2u l=3.55u
+XCTP s3p vss cap_cmim w=16u l=16u
+XRLP map d3p vss rppd w=2u l=2.2u
+XMAP map gap vdd vdd sg13_lv_pmos w=60u l=0.13u ng=24
+XRGP map gap vss rppd w=0.5u l=8u
+XMLP gap ib vss vss sg13_lv_nmos w=1.2u l=0.2u ng=1
+XCAP gap vdd cap_cmim w=8u l=8u
+XRPP vdd map vss rppd w=2u l=5.4u
 * Output follower. C4 (2 pF) from d3 to MS's gate, biased at vss through R4 (250 k): corner
 *      0.32 MHz; the gate swings about 0 V (-0.27 .. +0.27 V), out = gate + VSG ~0.5 .. 0.61 V, so
 *      MP3 keeps >= 0.25 V across the swing at ss_cold (an NMOS follower fed from d3 would need
@@ -126,7 +145,7 @@ XMP3P outn nbp vdd vdd sg13_lv_pmos w=42u l=0.35u ng=17
 XRSN padn xn vss rppd w=10u l=1.42u
 XMCSN xn ib vss vss sg13_lv_nmos w=254u l=0.2u ng=127
 XM1N d1n g1n xn vss sg13_lv_nmos w=400u l=0.13u ng=160
-XRDN vdd d1n vss rppd w=20u l=3.19u
+XRDN vdd d1n vss rppd w=20u l=2.65u
 XC1N xn bgn cap_cmim w=25.8u l=25.8u
 XR1N ib bgn vss rppd w=0.5u l=423u
 XMBN bdn bgn vss vss sg13_lv_nmos w=7.2u l=0.2u ng=4
@@ -138,8 +157,13 @@ XC3N d1n g3n cap_cmim w=36.5u l=36.5u
 XR3N ng3 g3n vss rppd w=0.5u l=480u
 XM3N d3n g3n s3n vss sg13_lv_nmos w=55u l=0.13u ng=22
 XRT3N s3n vss vss rppd w=2u l=1.27u
-XCTN s3n vss cap_cmim w=19u l=19u
-XRLN vdd d3n vss rppd w=2u l=3.55u
+XCTN s3n vss cap_cmim w=16u l=16u
+XRLN man d3n vss rppd w=2u l=2.2u
+XMAN man gan vdd vdd sg13_lv_pmos w=60u l=0.13u ng=24
+XRGN man gan vss rppd w=0.5u l=8u
+XMLN gan ib vss vss sg13_lv_nmos w=1.2u l=0.2u ng=1
+XCAN gan vdd cap_cmim w=8u l=8u
+XRPN vdd man vss rppd w=2u l=5.4u
 XC4N d3n g4n cap_cmim w=36.5u l=36.5u
 XR4N g4n vss vss rppd w=0.5u l=480u
 XMSN vss g4n outp outp sg13_lv_pmos w=45u l=0.13u ng=18
