@@ -244,9 +244,10 @@ def cmim(tag, w, l, tside="top", bside="bot"):
         vias(c, 2, 5, bx - 1.0, l + 1.2, bx + 1.0, l + 2.6)
         rect(c, "Metal2", bx - 1.0, l + 1.2, bx + 1.0, top)
     pins.append(("b", bx, bside, 2.0))
+    tm = bbox_of(dev, "TopMetal1")          # the top plate, inset by the PCell's Vmim grid
     ix = w + 2.4                        # the island, 1 um clear of the bottom plate
-    iy = l - 1.8 if tside == "top" else 0.12
-    rect(c, "TopMetal1", w - 1.0, iy - 0.16, w + 3.2, iy + 1.84)
+    iy = tm.top - 1.84 if tside == "top" else tm.bottom + 0.16
+    rect(c, "TopMetal1", tm.right - 1.0, iy - 0.16, w + 3.2, iy + 1.84)
     rect(c, "Metal5", ix - 0.8, iy, ix + 0.8, iy + 1.6)
     cuts(c, "TopVia1", ix - 0.21, iy + 0.59, ix + 0.21, iy + 1.01, 0.42, 0.42)
     vias(c, 2, 5, ix - 0.8, iy, ix + 0.8, iy + 1.6)
@@ -377,13 +378,14 @@ ROWS = [
     halves(["XR2P", "XC2P", "XCGP", "XC1P", "XC3P", "XC4P"], gap=2.0,
            **{"XR2P": {"b": 3}, "XCGP": {"tside": "bot"}, "XC1P": {"tside": "bot", "bside": "top"},
               "XC3P": {"tside": "bot", "bside": "top"}, "XC4P": {"bside": "top"}}),
-    # gate resistors outermost, booster, gain-stage loads, follower source, then the
-    # gain stage (M3 ABBA) and the follower (MS ABBA) in the centre, pins of both down
-    halves(["XR1P", "XR3P", "XR4P", "TIE", "XMBP", "XRBP", "XRLP", "XRT3P", "XMP3P"],
+    # gate resistors outermost, booster, active inductor (CA, ML, RG, RP, MA), gain-stage loads,
+    # follower source, then the gain stage (M3 ABBA) and the follower (MS ABBA), pins of both down
+    halves(["XR1P", "XR3P", "XR4P", "TIE", "XMBP", "XRBP", "XCAP", "TIE", "XMLP", "XRGP", "XRPP", "XMAP",
+            "XRLP", "XRT3P", "XMP3P"],
            ties() + interleave("XM3P", "XM3N", 2, "ABBA", my=1) + ties()
            + interleave("XMSP", "XMSN", 2, "ABBA", my=1) + ties(), gap=1.5,
            **{"XR1P": {"b": 9}, "XR3P": {"b": 11}, "XR4P": {"b": 11}, "XMBP": R, "XRBP": R, "XRLP": R,
-              "XRT3P": R}),
+              "XRT3P": R, "XRGP": {"flat": True, "my": 1}, "XCAP": {"bside": "top"}}),
 ]
 # degeneration capacitors CT at the ends of the bias row
 BIAS = ["XRTOP", "XRD0", "XMN0", "XMN1", "XMP0", "XMP2", "XM3R", "XRTR", "XMP1", "XM1R", "XRX"]
