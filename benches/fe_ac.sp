@@ -44,6 +44,9 @@ op
 let vin_cm_v = (v(padp) + v(padn))/2
 let out_cm_v = (v(outp) + v(outn))/2
 let i_ma = -i(vdd)*1e3
+* devices by name, where rx_fe is its schematic (signoff/rx_fe.toml sets rx_fe_numbered:
+* the extracted transistors are numbered finger by finger)
+if $?rx_fe_numbered eq 0
 * every transistor of rx_fe is a saturated device: vsat = |vds| - vdss (PSP)
 let hmin = 10
 set worst = none
@@ -188,28 +191,35 @@ end
 let headroom_mv = hmin*1e3
 echo "worst headroom device: $worst"
 echo "headroom_mv = $&headroom_mv"
+end
 echo "vin_cm_v = $&vin_cm_v"
 echo "out_cm_v = $&out_cm_v"
 echo "i_ma = $&i_ma"
 * input bias a side (the RGC input sinks MCSP/MCSN; the architecture asks >= 6 mA)
+if $?rx_fe_numbered eq 0
 let ibias_ma = @n.xdut.xmcsp.nsg13_lv_nmos[ids]*1e3
 if @n.xdut.xmcsn.nsg13_lv_nmos[ids]*1e3 < ibias_ma
   let ibias_ma = @n.xdut.xmcsn.nsg13_lv_nmos[ids]*1e3
 end
 echo "ibias_ma = $&ibias_ma"
+end
 * active inductor (p half): Z = (1 + s Rg C)/(gm + s C), C = Cgs + CA; inductive above the zero
 * 1/(2 pi Rg C) where Rg > 1/gm, up to the pole gm/(2 pi C); Rg from its level-shift current
+if $?rx_fe_numbered eq 0
 let ai_rg_ohm = (v(xdut.map) - v(xdut.gap))/@n.xdut.xmlp.nsg13_lv_nmos[ids]
 let ai_gm_ms = @n.xdut.xmap.nsg13_lv_pmos[gm]*1e3
 let ai_c_ff = (@n.xdut.xmap.nsg13_lv_pmos[cgs] + @c.xdut.xcap.c1[capacitance])*1e15
 let ai_f_ind_ghz = 1/(2*pi*ai_rg_ohm*ai_c_ff*1e-15)/1e9
 let ai_f_pole_ghz = ai_gm_ms*1e-3/(2*pi*ai_c_ff*1e-15)/1e9
+end
 let ai_vsd_v = v(vdd) - v(xdut.map)
+if $?rx_fe_numbered eq 0
 echo "ai_rg_ohm = $&ai_rg_ohm"
 echo "ai_gm_ms = $&ai_gm_ms"
 echo "ai_c_ff = $&ai_c_ff"
 echo "ai_f_ind_ghz = $&ai_f_ind_ghz"
 echo "ai_f_pole_ghz = $&ai_f_pole_ghz"
+end
 echo "ai_vsd_v = $&ai_vsd_v"
 
 * ---------------- small signal: bandwidth, gain, impedance, return loss ----------------
@@ -257,8 +267,11 @@ alter @vsn[acmag] = 0.5
 * ---------------- DC sweep: -5..+5 mA forced into each input ----------------
 * (the board capacitors block DC, so all of Ifd goes into the pads; each input passes through
 *  -5..+5 mA and its M1 current depends on its own input only)
+if $?rx_fe_numbered eq 0
 save @n.xdut.xm1p.nsg13_lv_nmos[ids] @n.xdut.xm1n.nsg13_lv_nmos[ids]
+end
 dc Ifd -5m 5m 0.25m
+if $?rx_fe_numbered eq 0
 let i1p = @n.xdut.xm1p.nsg13_lv_nmos[ids]
 let i1n = @n.xdut.xm1n.nsg13_lv_nmos[ids]
 let m1_min_ma = vecmin(i1p)*1e3
@@ -266,6 +279,7 @@ if vecmin(i1n) < vecmin(i1p)
   let m1_min_ma = vecmin(i1n)*1e3
 end
 echo "m1_min_ma = $&m1_min_ma"
+end
 
 * ---------------- compression: 20 MHz sine, 5 mA against 0.5 mA a side ----------------
 * quasi-static (20 MHz is far above the 1 MHz coupling corners and far below the bandwidth);
