@@ -1,14 +1,15 @@
-# fujara-rx: make lane CORNER=tt|ss|ss_cold|ff, trim, eye, ami, logic, test, sizing, channel.
+# fujara-rx: make lane CORNER=tt|ss|ss_cold|ff, trim, eye, ami, layout, logic, test, sizing, channel.
 # Every figure comes from the sign-off tool `signoff` (on this machine's PATH), which runs the benches.
 
 CORNERS := tt ss ss_cold ff
 CORNER  ?= tt
 PY      := .venv/bin/python
+LPY     := .venv-layout/bin/python
 CONFIG  := signoff/fujara_rx.toml
 SIGNOFF ?= signoff
 SIM     := build/signoff/fujara_rx.sim
 
-.PHONY: corner-ok venv lane test sizing channel eye-plot trim eye ami logic model-lib layout datasheet
+.PHONY: corner-ok venv lane test sizing channel eye-plot trim eye ami logic model-lib gds layout datasheet
 
 # The Python environment the benches and tests use; made on first use.
 $(PY):
@@ -16,6 +17,12 @@ $(PY):
 	.venv/bin/pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest cocotb==2.1.0 pyibis-ami==10.1.0 gdstk==1.0.2
 
 venv: $(PY)
+
+# The layout's Python: the machine's Python with KLayout ($$PYTHON_EXE), gdstk beside it.
+$(LPY):
+	@test -x "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE, a Python with the klayout module, is not set" >&2; exit 1; }
+	$(PYTHON_EXE) -m venv --system-site-packages .venv-layout
+	.venv-layout/bin/pip install --quiet --disable-pip-version-check gdstk==1.0.2
 
 # PRBS7 through the bench transmitter, channel, pads and the whole transistor lane at one corner, with
 # the codes the logic found on the model fitted at that corner. Prints the trained codes, the lane's
@@ -63,12 +70,27 @@ logic: $(PY) model-lib
 model-lib:
 	$(MAKE) -s -C model
 
-# The project's own tests, then the whole sign-off, then the list of what is still open.
-test: $(PY) model-lib
+# The front end's GDS, build/gds/rx_fe.gds, from its layout script (never committed).
+gds: $(LPY)
+	$(LPY) layout/rx_fe.py
+
+# rx_fe drawn, its DRC, LVS and extraction, and fe_ac on the extracted netlist at every corner;
+# prints the checks, the front end's figures and the verdict, and redraws docs/img/rx_fe_layout.png.
+FE_FIGS := bw_ghz|rl_db|zdiff_ohm|gain_db|gain_1ghz_db|peaking_db|headroom_mv|m1_min_ma|ibias_ma|compression_db|i_ma|ai_rg_ohm|ai_gm_ms|ai_f_ind_ghz|ai_f_pole_ghz
+layout: gds $(PY)
+	@mkdir -p build/signoff
+	@$(SIGNOFF) run signoff/rx_fe.toml > build/signoff/rx_fe.run.txt 2>&1; rc=$$?; \
+	  grep -E '^(PASS|FAIL|OPEN) +(drc|lvs|pex|spec)|^row |^SIGNOFF' build/signoff/rx_fe.run.txt; \
+	  for c in $(CORNERS); do f=build/signoff/rx_fe/spec/fe_ac/$$c; \
+	    [ -f $$f/run.log ] && echo "$$c (extracted): `cat $$f/run.log $$f/post.log 2>/dev/null | grep -E '^($(FE_FIGS)) =' | tr '\n' ' '`"; done; \
+	  $(LPY) layout/plot_rx_fe.py; exit $$rc
+
+# The project's own tests, then both sign-off configurations (the drawn front end alone, and the
+# lane), then the list of what is still open; fails if either configuration fails.
+test: $(PY) model-lib gds
 	$(PY) -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "---- signoff/pending ----"
-	@cat signoff/pending
+	@rc=0; signoff run signoff/rx_fe.toml || rc=1; signoff run $(CONFIG) || rc=1; \
+	  echo "---- signoff/pending ----"; cat signoff/pending; exit $$rc
 
 # Generated views, each from its generator.
 sizing: $(PY)
@@ -86,5 +108,5 @@ corner-ok:
 	  *) echo "make: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
 # Parts of the specification not built yet (each stands in signoff/pending).
-layout datasheet:
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 2

@@ -1,6 +1,6 @@
 """Draws docs/img/rx_fe_layout.png from build/gds/rx_fe.gds with the kit's layer colours.
 
-Run from the project root after layout/rx_fe.py: $PYTHON_EXE layout/plot_rx_fe.py
+Run from the project root after layout/rx_fe.py: .venv-layout/bin/python layout/plot_rx_fe.py
 """
 import os
 import struct

@@ -1,9 +1,9 @@
 """rx_fe layout: the kit's PCells placed in rows, wired through channels between the rows.
 
-Run from the project root: $PYTHON_EXE layout/rx_fe.py  ->  build/gds/rx_fe.gds (top cell rx_fe).
-Sizes and nets come from spice/rx_fe.spice; placement, segmenting and wiring are written here.
+Devices come from the kit's generators through KLayout; gdstk places and wires them in the top cell.
 Floorplan and its reasons: docs/notes/layout-rx_fe.md.
 """
+import math
 import os
 import re
 import sys
@@ -11,11 +11,13 @@ import sys
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 os.environ.setdefault("KLAYOUT_PATH", KIT)
 sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+import gdstk  # noqa: E402
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCells)
 
 SCHEMATIC = "spice/rx_fe.spice"
 OUT = "build/gds/rx_fe.gds"
+DEVICES = "build/gds/rx_fe_devices.gds"                # the device cells, KLayout's
 
 # ---- layers (IHP SG13G2) ----
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
@@ -40,14 +42,20 @@ def box(x1, y1, x2, y2):
 
 
 def rect(cell, layer, x1, y1, x2, y2):
-    cell.shapes(LI[layer]).insert(box(x1, y1, x2, y2))
+    if isinstance(cell, gdstk.Cell):                   # the top cell
+        b = box(x1, y1, x2, y2)
+        n, d = LAYERS[layer] if isinstance(layer, str) else layer
+        cell.add(gdstk.rectangle((b.left, b.bottom), (b.right, b.top), layer=n, datatype=d))
+    else:                                              # a device cell
+        cell.shapes(LI[layer]).insert(box(x1, y1, x2, y2))
 
 
 def label(cell, metal, text, x1, y1, x2, y2):
+    """A port: metal, its pin shape (datatype 2) and its text (datatype 25), in the top cell."""
     n, _ = LAYERS[metal]
     rect(cell, metal, x1, y1, x2, y2)
-    cell.shapes(ly.layer(n, 2)).insert(box(x1, y1, x2, y2))
-    cell.shapes(ly.layer(n, 25)).insert(db.DText(text, db.DTrans(db.DVector(q((x1 + x2) / 2), q((y1 + y2) / 2)))))
+    rect(cell, (n, 2), x1, y1, x2, y2)
+    cell.add(gdstk.Label(text, (q((x1 + x2) / 2), q((y1 + y2) / 2)), layer=n, texttype=25))
 
 
 def cuts(cell, layer, x1, y1, x2, y2, size, space):
@@ -292,7 +300,7 @@ def parts(name, k=1, b=0, **o):
     raise SystemExit(f"{name}: no part for {model}")
 
 
-TOP = ly.create_cell("rx_fe")
+TOP = gdstk.Cell("rx_fe")
 NPTAP = [0]
 
 
@@ -315,10 +323,11 @@ class Row:
         for part, nets, mx, my in self.items:
             fx1, fx2 = (-part.x2, -part.x1) if mx else (part.x1, part.x2)
             fy1, fy2 = (-part.y2, -part.y1) if my else (part.y1, part.y2)
-            code = {(0, 0): db.DTrans.R0, (1, 0): db.DTrans.M90, (0, 1): db.DTrans.M0, (1, 1): db.DTrans.R180}[(mx, my)]
-            t = db.DTrans(code, q(x - fx1), q(y0 - fy1))
+            # mirror about y (mx), about x (my), both: a half turn
+            refl, rot = {(0, 0): (False, 0), (1, 0): (True, 180), (0, 1): (True, 0), (1, 1): (False, 180)}[(mx, my)]
             if draw:
-                TOP.insert(db.DCellInstArray(part.cell.cell_index(), t))
+                TOP.add(gdstk.Reference(CELLS[part.cell.name], (q(x - fx1), q(y0 - fy1)),
+                                        rotation=math.radians(rot), x_reflection=refl))
             for term, px, side, w in part.pins:
                 gx = (-px if mx else px) + x - fx1
                 side = {"top": "bot", "bot": "top"}[side] if my else side
@@ -407,6 +416,11 @@ HALF = {n: d[-1] for d in DEV for n in DEV[d][1] if d[-1] in "PN" and d[:-1] + "
 def tw(net):
     return TRACK.get(net, 0.5)
 
+
+# the device cells, as KLayout drew them, into gdstk
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+ly.write(DEVICES)
+CELLS = {c.name: c for c in gdstk.read_gds(DEVICES).cells}
 
 for r in ROWS:
     r.place(-r.width / 2, 0.0, draw=False)
@@ -555,8 +569,9 @@ for n in ("vdd", "vss", "ib", "outp", "outn"):
         t1, t2, a, b = TRACKS[n][0]
         label(TOP, "Metal3", n, a, t1, a + (t2 - t1), t2)
 
-bb = TOP.dbbox()
-rect(TOP, "prBoundary", bb.left - 1.0, bb.bottom, bb.right + 1.0, bb.top + 1.0)
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-ly.write(OUT)
-print(f"{OUT}: {bb.width():.1f} x {bb.height():.1f} um, {len(TRUNK)} trunks")
+(bx1, by1), (bx2, by2) = TOP.bounding_box()
+rect(TOP, "prBoundary", bx1 - 1.0, by1, bx2 + 1.0, by2 + 1.0)
+lib = gdstk.Library("rx_fe", unit=1e-6, precision=1e-9)
+lib.add(TOP, *TOP.dependencies(True))
+lib.write_gds(OUT)
+print(f"{OUT}: {bx2 - bx1:.1f} x {by2 - by1:.1f} um, {len(TRUNK)} trunks")

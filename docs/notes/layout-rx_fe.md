@@ -1,9 +1,9 @@
 # rx_fe layout: floorplan, wiring, and the failures met on the way
 
 `layout/rx_fe.py` draws rx_fe from the kit's own PCells (nmos, pmos, rppd, cmim, through KLayout's
-Python), with sizes and nets read from `spice/rx_fe.spice`, and writes `build/gds/rx_fe.gds`. The
-script uses `klayout.db` for its placing and wiring as well: gdstk is not installed in
-`$PYTHON_EXE`, which already carries KLayout for the PCells.
+Python), with sizes and nets read from `spice/rx_fe.spice`; gdstk places them and draws the top
+cell's wiring, rings, shields and ports, and writes `build/gds/rx_fe.gds`. It runs in
+`.venv-layout` (`make gds`): `$PYTHON_EXE`, which carries KLayout, with gdstk beside it.
 
 ## Floorplan
 
