@@ -1,6 +1,9 @@
 * fe_ac: rx_fe with 200 fF pads, driven from a 100 ohm differential source
 * figures and drive: docs/benches.md
 
+* KLU: the extracted front end's 711 transistor fingers (docs/notes/layout-rx_fe-solver.md)
+.options klu
+
 Vdd vdd 0 {vdd}
 * bias: 50 uA into ib from an ideal source (docs/interfaces.md, Bias)
 Iib vdd ib 50u

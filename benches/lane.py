@@ -96,7 +96,8 @@ def header_lines():
     for p in (header, netlist):
         if not os.path.exists(p):
             fail(f"missing {p}")
-    return (f".include {header}\n.include {netlist}\n"
+    # KLU: the extracted front end's 711 transistor fingers (docs/notes/layout-rx_fe-solver.md)
+    return (f".options klu\n.include {header}\n.include {netlist}\n"
             f".include {ROOT}/spice/rx_lane.spice\n.include {CHANNEL}\n")
 
 
