@@ -21,7 +21,7 @@ repository). **Only a run whose last line is `SIGNOFF PASS` is signed off.** Tod
  bench TX ─ 200 fF ─ 100 nF ─ stripline 14 dB @ 1 GHz ─ 200 fF ─┐ padp/padn
  PRBS7, 2×50 Ω, 1.6 Vppd EMF, 60 ps edges                        ▼
  ┌rx_lane───────────────────────────────────────────────────────────────────────────┐
- │ rx_fe: rppd series R → RGC (level-shifted booster) → gain stage (RC peaking) → SF  │
+ │ rx_fe: rppd series R → RGC (level-shifted booster) → gain, active-inductor load → SF│
  │   ═ AC coupling ═> ctle (cal mute, 2 stages, b[2:0], CMFB) ─┬→ slicer E (ck0)     │
  │                                                             ├→ slicer O (ck180)   │
  │                              ref_ladder(l[5:0]) ────────────└→ slicer_err (ck0)   │
@@ -148,7 +148,8 @@ Python 3 on the path:
     make test               # the project's tests, the whole sign-off, then signoff/pending
 
 Each makes the Python environment (`.venv`: numpy, scipy, scikit-rf, matplotlib, pytest, cocotb,
-pyibis-ami) and the model's library on first use. The targets:
+pyibis-ami, gdstk) and the model's library on first use; the layout's (`.venv-layout`) is
+`$PYTHON_EXE`, a Python with KLayout's module, with gdstk beside it. The targets:
 
 | target | prints |
 |---|---|
@@ -157,9 +158,11 @@ pyibis-ami) and the model's library on first use. The targets:
 | `make eye CORNER=c` | the model at the corner: trained codes, the model's eye at them and at the best code, the adapt loss, the margins at 1e-12 with the noise and jitter they assume; writes `docs/img/stateye_c.png` (statistical eye and bathtub) |
 | `make ami CORNER=c` | the model's eye against the transistor lane's at the same codes, PRBS7 and instant, and the `ami_eye_error` row |
 | `make logic` | the cocotb benches of the logic on Icarus: one line a test, failures and tests |
-| `make test` | the project's pytest tests (lane script on stand-ins, the model), then `signoff run signoff/fujara_rx.toml`, then `signoff/pending` |
+| `make gds` | draws the front end: `build/gds/rx_fe.gds` and its size (never committed) |
+| `make layout` | the front end drawn, then `signoff run signoff/rx_fe.toml`: DRC, LVS and extraction, the `fe_bandwidth_extracted` row, the front end's figures at every corner from its extracted netlist and the verdict; redraws `docs/img/rx_fe_layout.png` |
+| `make test` | the project's pytest tests (lane script on stand-ins, the model), the front end drawn, then `signoff run signoff/rx_fe.toml` and `signoff run signoff/fujara_rx.toml`, then `signoff/pending`; non-zero exit if either run fails |
 | `make sizing`, `make channel` | regenerate the sizing tables and the channel netlist |
-| `make layout`, `make datasheet` | not built yet; they say so and exit non-zero |
+| `make datasheet` | not built yet; it says so and exits non-zero |
 
 ## Layout of the repository
 
@@ -169,10 +172,11 @@ pyibis-ami) and the model's library on first use. The targets:
 | `rtl/` | the logic: `rx_gear`, `prbs7_chk`, `offset_cal`, `sslms`, `seq`, `regs`, top `rx_logic` (ports and registers in `docs/interfaces.md`) |
 | `model/` | the C++ lane model and IBIS-AMI library, its ctypes wrapper, the `.ami` writer, the statistical eye, and `fit.py` with its decks |
 | `tb/` | cocotb benches of the logic, the training driver `train.py` |
-| `benches/` | ngspice decks `fe_ac`, `ctle_ac`, `slicer_tr`, `clk_timing`, `trim` (with its d_cosim wrapper), `channel`; `lane.py`, the model and lane benches |
+| `benches/` | ngspice decks `fe_ac` (with its operating-point script `fe_op.py`), `ctle_ac`, `slicer_tr`, `clk_timing`, `trim` (with its d_cosim wrapper), `channel`; `lane.py`, the model and lane benches |
+| `layout/` | `rx_fe.py`, the front end's layout script (the kit's PCells through KLayout, placed and wired by gdstk), and the plot of its GDS |
 | `channel/` | the board stripline: RLGC generator, generated netlist, pulse check against S21 |
 | `sizing/` | gm/ID, fT and FO4 tables from sg13_lv sweeps (generated, with their generator) |
 | `behav/` | behavioural stand-ins used only by the lane script's own tests |
-| `signoff/` | the sign-off configuration, the locked limits copies and `pending` |
+| `signoff/` | the two sign-off configurations (`fujara_rx.toml`, the lane; `rx_fe.toml`, the drawn front end alone), the locked limits copies and `pending` |
 | `doc/`, `docs/` | the design-review table; block interfaces, design-failure notes, plots |
 | `tests/` | the project's tests, the logic's test cases (parameter sets, recorded nibbles) and planted faults |
