@@ -80,9 +80,9 @@ FE_FIGS := bw_ghz|rl_db|zdiff_ohm|gain_db|gain_1ghz_db|peaking_db|headroom_mv|m1
 layout: gds $(PY)
 	@mkdir -p build/signoff
 	@$(SIGNOFF) run signoff/rx_fe.toml > build/signoff/rx_fe.run.txt 2>&1; rc=$$?; \
-	  grep -E '^(PASS|FAIL|OPEN) +(drc|lvs|pex|spec)|^row |^SIGNOFF' build/signoff/rx_fe.run.txt; \
+	  grep -E '^(PASS|FAIL|OPEN) +(drc|lvs|pex|spec|faults)|^row |^SIGNOFF' build/signoff/rx_fe.run.txt; \
 	  for c in $(CORNERS); do f=build/signoff/rx_fe/spec/fe_ac/$$c; \
-	    [ -f $$f/run.log ] && echo "$$c (extracted): `cat $$f/run.log $$f/post.log 2>/dev/null | grep -E '^($(FE_FIGS)) =' | tr '\n' ' '`"; done; \
+	    [ -f $$f/run.log ] && echo "$$c (extracted): `cat $$f/run.log $$f/post.log 2>/dev/null | grep -E '^($(FE_FIGS)) +=' | sed -E 's/ +at=.*//; s/ +=  */ = /' | tr '\n' ' '`"; done; \
 	  $(LPY) layout/plot_rx_fe.py; exit $$rc
 
 # The project's own tests, then both sign-off configurations (the drawn front end alone, and the
