@@ -8,10 +8,17 @@ whose two 100 ns compression transients take seconds on the schematic, took abou
 and 29 minutes at ss_cold on the extracted block (`signoff sim signoff/rx_fe.toml fe_ac --corner
 ss`, `signoff run signoff/rx_fe.toml`), and a lane corner would have taken longer still.
 
-**Fix.** `.options klu` in fe_ac and in the decks that benches/lane.py writes. The same ss deck,
+**Fix.** `.options klu` in fe_ac and in the lane bench's two transient decks (pulse and lane); its
+t_d, threshold and .ac decks and the model's fit stay on the default solver. The same ss deck,
 run by hand with `.options klu` added, took 128 s against more than 4 minutes with the default
 solver side by side, and printed the same figures; `signoff run signoff/rx_fe.toml` then took 2 min
 12 s for DRC, LVS, extraction and fe_ac at the four corners.
+
+**A warning KLU prints.** With KLU, PSP's noise node (`#NOI`, which has no DC path) can make the
+first factorisation singular ("singular matrix: check node n.xs.xn2e.nsg13_lv_pmos#NOI" in the lane
+bench's threshold deck at tt, and at a demux PMOS in its .ac deck at ss); ngspice then completes the
+operating point by gmin stepping. The lane bench's check lets that case through and fails on a
+singular matrix at any other node.
 
 **Not everywhere.** With `options = "klu"` for every bench, the ladder deck of the model's fit
 printed "singular matrix" (node xlb.n0, which the fit treats as a failed run) and clk_timing stopped
