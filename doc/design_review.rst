@@ -23,19 +23,19 @@ form. The status column is true to the run named under the table.
      - high
      - input node near 0.3 V; booster reaches M1's gate through a level shift; 6 mA per side of bias
      - ``fe_ac`` at every corner: ``headroom_mv``, ``zdiff_ohm``, ``m1_min_ma`` (DC sweep of +-5 mA into each input); rows fe_headroom, fe_m1_min_current
-     - met at every corner: headroom 73 to 118 mV, M1 keeps 1.42 to 1.84 mA; at ff devices, 105 C, 1.14 V the headroom is 10 mV (row fe_headroom_hot_low_supply, pending)
+     - met at every corner on the extracted front end: headroom 73 to 118 mV, M1 keeps 1.43 to 1.84 mA; at ff devices, 105 C, 1.14 V the headroom is 10 mV (row fe_headroom_hot_low_supply, pending; two repairs tried)
    * - R2
      - front-end to CTLE common mode cannot be biased
      - high
      - on-chip AC coupling into the CTLE (MIM + rppd to its own reference); FE gain kept low so long runs stay linear
      - ``ctle_ac`` ``headroom_mv``, ``ac_corner_mhz``, ``droop_7ui_pct``; ``fe_ac`` ``compression_db``; rows ctle_headroom, fe_compression
-     - met at every corner: CTLE headroom 92 to 142 mV; FE compression 0.39 to 0.66 dB (0.44 dB at ff devices, 105 C, 1.14 V)
+     - met at every corner: CTLE headroom 92 to 142 mV; FE compression at most 0.63 dB on the extracted front end
    * - R3
      - sampling instant lands 2 t_d late
      - high
      - tphase = eye centre - t_d (mod 1 ns); eye read at bench edge + t_d
      - ``lane`` eye scan at +-300 ps in 25 ps steps around the instant; row sampling_instant
-     - the instant lies within 12.5 ps of the middle of the eye scan's half-height opening at every corner, but the scan's largest lies +50, +25, -75 and +50 ps from it on flat tops with the residual kickback dip (tt, ss, ss_cold, ff): row sampling_instant missed at tt, ss_cold and ff, pending
+     - on the extracted front end the instant lies within 12.5 ps of the middle of the eye scan's half-height opening at every corner, but the scan's largest lies 50, 50, 25 and 75 ps from it on flat tops with the residual kickback dip (tt, ss, ss_cold, ff): row sampling_instant met at ss_cold, missed at tt, ss and ff, pending
    * - R4
      - one word clock cannot serve both demultiplexer phases; the logic captures a racing word
      - high
@@ -83,13 +83,13 @@ form. The status column is true to the run named under the table.
      - high
      - front-end gain lowered to 0 to +0.9 dB
      - ``fe_ac`` ``compression_db`` at +-5 mA per side, row fe_compression
-     - fixed: compression 0.39 to 0.66 dB at every corner
+     - fixed: compression at most 0.63 dB at every corner on the extracted front end (0.04 dB at ss_cold), with its active-inductor load
    * - L1
      - benches drive ideal sources into block pins
      - medium
      - 50 ohm behind the bench's clocks; each block's input from its driving block or its output impedance, each output loaded by its next stage
      - the decks of ``lane``, ``clk_timing``, ``ctle_ac``, ``slicer_tr``, ``trim`` and the t_d deck; their rows at every corner
-     - done: clocks through 50 ohm in lane and clk_timing; ctle_ac from rx_fe's output impedance (300 ohm), slicer_tr, clk_timing and the t_d deck from the CTLE's (300 to 333 ohm); fe_ac loaded by the CTLE cell; rx_fe's CT went from 0.25 to 0.54 pF to keep 1.4 GHz into that load. Rows as in the README
+     - done: clocks through 50 ohm in lane and clk_timing; ctle_ac from rx_fe's output impedance (300 ohm), slicer_tr, clk_timing and the t_d deck from the CTLE's (300 to 333 ohm); fe_ac loaded by the CTLE cell; rx_fe's CT went from 0.25 to 0.54 pF to keep 1.4 GHz into that load (0.38 pF beside the active inductor). Rows as in the README
    * - L2
      - t_d measured with a lighter clock load than the lane's
      - low
@@ -131,7 +131,7 @@ form. The status column is true to the run named under the table.
      - high
      - active-inductor peaking with low DC gain, before the front end is drawn
      - ``fe_ac`` and the lane's 1 GHz gain at every corner
-     - open: comes with the drawn front end (``rx_fe_active_inductor`` in ``signoff/pending``)
+     - fixed: the gain stage's load is RL in series with a PMOS active inductor (4.2 kohm gate resistor, zero 0.30 to 0.44 GHz) with a resistor across it; fe_ac prints its figures; the front end's 1 GHz gain is -3.7 to -2.1 dB on the extracted block against +3 dB (pending rx_fe_gain)
    * - L9
      - a planned V/R-tracking bias that the design does not need
      - low
@@ -161,8 +161,9 @@ form. The status column is true to the run named under the table.
      - medium
      - the budget holds h0 100 to 250 mV, the largest one <= 300 mV, dLev <= 56, the 1 GHz gain spread <= 3 dB
      - ``lane`` rows lane_h0_min, lane_h0_max, lane_max_one, lane_dlev at every corner; the spread in the README
-     - h0, the largest one and dLev met at every corner; the 1 GHz gain spreads 4.5 dB over the corners (1.44 to 5.98 dB) against 3 dB (pending gain_spread)
+     - h0 (103.5 to 182.6 mV), the largest one (at most 211 mV) and dLev (at most 35) met at every corner on the extracted front end; the 1 GHz gain spreads 4.1 dB over the corners (1.01 to 5.08 dB) against 3 dB (pending gain_spread)
 
-The status column is from `bash .ci/run` (``signoff run signoff/fujara_rx.toml``) on a clean clone of
-commit 875502c, every bench at every corner it names, and the trim bench over 30 samples at tt;
-the figures stand in the README's results table.
+The status column is from `bash .ci/run` (``signoff run signoff/rx_fe.toml``, then ``signoff run
+signoff/fujara_rx.toml`` with the extracted front end) on a clean clone of commit f5988f6, every
+bench at every corner it names, and the trim bench over 30 samples at tt; the figures stand in the
+README's results table.

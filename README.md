@@ -13,9 +13,10 @@ and passives, plain ngspice benches, synthesisable SystemVerilog and a model tha
 equations. No compliance with any standard is claimed.
 
 Sign-off is the machine's `signoff` command, a tool this project needs (it is not part of the
-repository). **Only a run whose last line is `SIGNOFF PASS` is signed off.** Today's runs end
-`SIGNOFF OPEN`: every unmet row and every part of the specification not built yet is listed in
-`signoff/pending`, which `make test` prints after the verdict.
+repository). **Only a run whose last line is `SIGNOFF PASS` is signed off.** The drawn front end's
+configuration (`signoff/rx_fe.toml`) ends `SIGNOFF PASS`; the lane's (`signoff/fujara_rx.toml`)
+ends `SIGNOFF OPEN`: every unmet row and every part of the specification not built yet is listed
+in `signoff/pending`, which `make test` prints after the verdicts.
 
 ```
  bench TX ─ 200 fF ─ 100 nF ─ stripline 14 dB @ 1 GHz ─ 200 fF ─┐ padp/padn
@@ -34,47 +35,55 @@ repository). **Only a run whose last line is `SIGNOFF PASS` is signed off.** Tod
 
 ## Results
 
-Run: `bash .ci/run` (that is, `make test`: the project's tests, then `signoff run
-signoff/fujara_rx.toml`) on a clean clone of commit 875502c, 2026-12-21, every bench at every
-corner it names; the trim bench over 30 fixed-seed mismatch samples at tt. Verdict: SIGNOFF OPEN,
-every miss listed in `signoff/pending`; the faults check caught all three planted faults (`slicer_e_stuck_low` on `clk_timing`'s demux_order, `ctle_boost_bits_swapped` on the model's model_ctle_monotonic, `logic_boost_sign` on logic_failures; 737 s). All figures are from transistors (schematic
-netlists: the front end is not drawn yet, so the rows the specification marks "extracted" run on
-its schematic and stay listed as `rx_fe_layout`). The lane ran with the codes the logic trained on
-the model fitted at the same corner; none is typed in a bench.
+Run: `bash .ci/run` (that is, `make test`: the project's tests, the front end drawn, then `signoff
+run signoff/rx_fe.toml` and `signoff run signoff/fujara_rx.toml`) on a clean clone of commit
+f5988f6, 2026-12-21, every bench at every corner it names; the trim bench over 30 fixed-seed
+mismatch samples at tt. Verdicts: SIGNOFF PASS for `rx_fe` (the drawn front end alone: DRC 0
+errors with the kit's KLayout deck, LVS match, extraction, `fe_bandwidth_extracted` met, and its
+layout fault caught by LVS) and SIGNOFF OPEN for `fujara_rx`, every miss listed in
+`signoff/pending`; the faults check of `fujara_rx` caught its three planted faults
+(`slicer_e_stuck_low` on `clk_timing`'s demux_order, `ctle_boost_bits_swapped` on the model's
+model_ctle_monotonic, `logic_boost_sign` on logic_failures; 690 s). All figures are from
+transistors. The front end is its extracted layout in every bench (Magic's extraction through
+signoff, capacitance only), marked "extracted" below; the CTLE, slicers, ladder, demultiplexers,
+clock buffers and bias are schematics, as the specification draws only the front end, so signoff
+labels the rows "met on the schematic". The lane ran with the codes the logic trained on the model
+fitted at the same corner; none is typed in a bench.
 
 | row (limit) | tt | ss | ss_cold | ff | status |
 |---|---|---|---|---|---|
-| lane_errors, lane_errors_tt: PRBS7 errors (0) | 0 | 0 | 0 | 0 | met |
+| lane_errors, lane_errors_tt: PRBS7 errors, extracted front end (0) | 0 | 0 | 0 | 0 | met |
 | lane_bits, bits compared (>= 127) | 152 | 152 | 152 | 152 | met |
-| eye_height at the slicer inputs (>= 80 mVppd) | 188.6 | 194.2 | 249.7 | 165.1 | met |
-| energy_per_bit (<= 20 pJ, tt) | 12.74 | (11.22) | (10.65) | (14.54) | met |
-| ami_eye_error, model against lane eye (<= 20 %) | 5.08 | 10.84 | 8.67 | 0.12 | met |
-| adapt_eye_loss, model eye at trained against best code (<= 15 %) | 0 | 0 | 13.80 | 0 | met |
-| margin_1e12, stretch (>= 20 mV) | 183.3 | 199.3 | 255.5 | 151.5 | met |
-| timing_margin, stretch (>= 0.3 UI) | 0.78 | 0.77 | 0.84 | 0.78 | met |
+| eye_height at the slicer inputs, extracted front end (>= 80 mVppd; target 160) | 183.2 | 192.9 | 291.7 | 148.9 | met (ff below the 160 target) |
+| energy_per_bit (<= 20 pJ, tt) | 12.74 | (11.23) | (10.64) | (14.55) | met |
+| ami_eye_error, model against lane eye (<= 20 %) | 6.16 | 12.75 | 6.54 | 4.06 | met |
+| adapt_eye_loss, model eye at trained against best code (<= 15 %) | 9.34 | 5.74 | 11.04 | 13.45 | met |
+| margin_1e12, stretch (>= 20 mV) | 179.9 | 201.6 | 295.0 | 141.7 | met |
+| timing_margin, stretch (>= 0.3 UI) | 0.82 | 0.80 | 0.81 | 0.84 | met |
 | trim_offset_after, 30 samples (<= 12 mV) | 4 (worst) | | | | met |
 | trim_offset_before, 30 samples (reported) | 28 (worst) | | | | stretch, reported |
-| fe_bandwidth (>= 1.4 GHz, ss and ss_cold; schematic) | (2.44) | 2.35 | 3.12 | (2.53) | met on the schematic |
-| return_loss to 1 GHz (>= 10 dB; schematic) | 18.1 | 15.8 | 16.6 | 21.3 | met on the schematic |
+| fe_bandwidth, extracted (>= 1.4 GHz, ss and ss_cold) | (1.59) | 1.41 | 1.46 | (1.80) | met |
+| fe_bandwidth_extracted, `signoff/rx_fe.toml` (>= 1.4 GHz) | | 1.41 | 1.46 | | met |
+| return_loss to 1 GHz, extracted (>= 10 dB) | 18.4 | 16.0 | 16.9 | 21.7 | met |
 | ctle_peak_high, code 7 (>= 12 dB, slow corners) | | 13.53 | 14.01 | | met |
 | ctle_peak_low, code 0 (<= 4 dB, slow corners) | | 2.56 | 2.73 | | met |
 | channel_loss at 1 GHz (13.7 to 14.3 dB) | 14.05 | | | | met |
 | channel_pulse against FFT of S21 (<= 5 %) | 0.34 | | | | met |
 | logic_failures (0), logic_tests (>= 6) | 0, 9 | | | | met |
 | ibis_ccomp, ibis_iv, flow_setup_slack, flow_hold_slack, flow_drc | - | - | - | - | pending: not built yet |
-| sampling_instant, instant to the eye scan's largest (<= 25 ps) | 50 | 25 | 75 | 50 | missed at tt, ss_cold, ff (pending) |
-| the same, instant to the middle of the scan's half-height opening (printed, not a row) | 12.5 | 12.5 | 0 | 12.5 | |
+| sampling_instant, instant to the eye scan's largest (<= 25 ps) | 50 | 50 | 25 | 75 | missed at tt, ss, ff (pending) |
+| the same, instant to the middle of the scan's half-height opening (printed, not a row) | 0 | 0 | 12.5 | 0 | |
 | lane_trim_threshold, data slicers at their trained trims (<= 12 mV, T1) | 1.17 | 0.78 | 1.17 | 1.17 | met |
-| lane_h0_min / lane_h0_max, main cursor (100 to 250 mV, T4) | 131.7 | 144.3 | 187.9 | 112.8 | met |
-| lane_max_one, largest sample at the slicer input (<= 300 mV, T4) | 163.5 | 179.0 | 237.7 | 140.4 | met |
-| lane_dlev, trained dLev code (<= 56, T4) | 22 | 27 | 35 | 17 | met |
+| lane_h0_min / lane_h0_max, main cursor (100 to 250 mV, T4) | 121.6 | 125.3 | 182.6 | 103.5 | met |
+| lane_max_one, largest sample at the slicer input (<= 300 mV, T4) | 147.5 | 148.0 | 211.1 | 131.5 | met |
+| lane_dlev, trained dLev code (<= 56, T4) | 22 | 25 | 35 | 18 | met |
 | model_train_state, sequencer ends in run (0) | 0 | 0 | 0 | 0 | met |
-| model_ctle_monotonic, least peaking step between codes (>= 0.3 dB) | 1.32 | | 1.57 | 1.08 | met (worst 1.08 at ff) |
-| fe_headroom (>= 50 mV) | 100 | 73 | 104 | 118 | met |
-| fe_m1_min_current at +-5 mA (>= 1 mA) | 1.82 | 1.80 | 1.42 | 1.84 | met |
-| fe_compression at +-5 mA per side (<= 1 dB) | 0.45 | 0.66 | 0.66 | 0.39 | met |
-| fe_headroom_hot_low_supply, ff devices at 105 C, 1.14 V (>= 50 mV) | | | | 10.2 | missed (pending) |
-| fe_compression_hot_low_supply, the same point (<= 1 dB) | | | | 0.44 | met |
+| model_ctle_monotonic, least peaking step between codes (>= 0.3 dB) | 1.32 | 1.51 | 1.57 | 1.08 | met |
+| fe_headroom, extracted (>= 50 mV) | 100 | 73 | 106 | 118 | met |
+| fe_m1_min_current at +-5 mA, extracted (>= 1 mA) | 1.82 | 1.80 | 1.43 | 1.84 | met |
+| fe_compression at +-5 mA per side, extracted (<= 1 dB) | 0.10 | 0.63 | 0.04 | -0.05 | met |
+| fe_headroom_hot_low_supply, ff devices at 105 C, 1.14 V, extracted (>= 50 mV) | | | | 10.2 | missed (pending) |
+| fe_compression_hot_low_supply, the same point (<= 1 dB) | | | | 0.27 | met |
 | ctle_headroom (>= 50 mV) | 113 | 92 | 116 | 142 | met |
 | ctle output CM (0.8 to 0.9 V) | 0.850 | 0.807 | 0.808 | 0.892 | met |
 | ctle_mute residual with cal = 1 (<= 1 mV) | 0.003 | 0.004 | 0.005 | 0.002 | met |
@@ -88,26 +97,33 @@ the model fitted at the same corner; none is typed in a bench.
 | demux setup / hold, least of every flop (>= 150 ps) | 265 / 190 | 239 / 194 | 207 / 233 | 280 / 188 | met |
 | demux bit order errors (0) | 0 | 0 | 0 | 0 | met |
 
-Printed by the model and lane benches at the same run (`build/signoff/fujara_rx/spec/BENCH/CORNER/command.log`):
+Printed by the benches at the same run (`build/signoff/fujara_rx/spec/BENCH/CORNER/`):
 
 | figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| trained codes: boost / dLev / trim E / trim O | 5 / 22 / 15 / 15 | 4 / 27 / 15 / 15 | 5 / 35 / 15 / 15 | 6 / 17 / 15 / 15 |
-| model eye at the trained code / best code (mV) | 198.2 / 198.2 | 215.2 / 215.2 | 271.3 / 314.8 (code 4) | 164.9 / 164.9 |
-| pad-to-slicer gain at 1 GHz, trained code (dB; spread 4.5 dB against 3, pending) | 2.34 | 2.42 | 5.98 | 1.44 |
+| trained codes: boost / dLev / trim E / trim O | 5 / 22 / 15 / 15 | 5 / 25 / 15 / 15 | 5 / 35 / 15 / 15 | 6 / 18 / 15 / 15 |
+| model eye at the trained code / best code (mV) | 194.5 / 214.6 | 217.5 / 230.7 | 310.7 / 349.3 | 155.0 / 179.1 |
+| pad-to-slicer gain at 1 GHz, trained code (dB; spread 4.1 dB against 3, pending) | 1.62 | 1.39 | 5.08 | 1.01 |
+| rx_fe gain at DC / at 1 GHz, extracted (dB; architecture: +3 dB at 1 GHz, pending) | -1.66 / -3.08 | -1.74 / -3.66 | -0.31 / -2.14 | -1.79 / -2.81 |
+| active inductor: Rg (kohm), gm (mS), zero / pole (GHz), extracted | 4.20, 3.63, 0.36 / 5.5 | 4.67, 3.15, 0.30 / 4.4 | 4.58, 2.50, 0.31 / 3.5 | 3.77, 4.24, 0.44 / 7.0 |
 | t_d, clock edge to sampling instant (ps) | 102.3 | 141.4 | 144.5 | 75.8 |
-| noise assumed by the margins, rms at the slicer input (mV) | 1.14 | 1.20 | 1.23 | 1.05 |
+| noise assumed by the margins, rms at the slicer input (mV) | 1.14 | 1.21 | 1.21 | 1.04 |
 
 The margins assume the input-referred noise of rx_fe and the CTLE from transistor .noise at the
 corner (10 MHz to 10 GHz, rms at the slicer input, row above) and a Gaussian clock jitter of 2 ps
 rms, a figure stated for the bench's clock source, not measured.
 
 Bench cost in that run (wall minutes of each run on the loaded 8-core machine, about its CPU
-minutes), beside the architecture's ledger: lane 19 to 21.5 a corner (ledger 13 + 3); model 3.5 to
-4 (3); trim 92 for 30 samples (ledger 30: each sample is one 126 ns transient of the CTLE and three
-slicers, because Icarus runs once an ngspice run under d_cosim; pending `trim_cpu`); slicer_tr 6.4
-to 7.1 (7); clk_timing 6.2 to 6.5 (3); ctle_ac 1.5 to 1.7; fe_ac 0.3 to 0.5; logic 0.5 (3); channel
-0.2. The sign-off's spec phase took 1931 s and the faults 737 s; the whole CI took 46.5 minutes on 8 cores (288 CPU minutes), 16.5 over the 30-minute aim: the trim bench alone is 62 CPU minutes over its ledger, and each lane corner sits on the critical path at about 20 minutes.
+minutes), beside the architecture's ledger: lane 27 to 29 a corner on the extracted front end
+(ledger 13 + 3; the schematic lane took 19 to 21.5); model 4.9 to 6.4 (3); trim 95 for 30 samples
+(ledger 30: each sample is one 126 ns transient of the CTLE and three slicers, because Icarus runs
+once an ngspice run under d_cosim; pending `trim_cpu`); slicer_tr 5.6 to 6.8 (7); clk_timing 5.4 to
+6.1 (3); ctle_ac 1.4 to 1.8; fe_ac about 1 to 2.5 on the extracted front end; logic 0.4 (3);
+channel under 0.1. The `rx_fe` run took about 3.5 minutes (DRC 20 s, LVS 5 s, extraction 5 s, fe_ac
+at ss and ss_cold 153 s, its fault 9 s); the lane configuration's spec phase took 2396 s and its
+faults 690 s. The whole CI took 56 minutes on 8 cores, 26 over the 30-minute aim: each lane corner
+on the extracted front end (711 transistor fingers where the schematic has 53) sits on the
+critical path at 27 to 29 minutes, and the trim bench is 65 CPU minutes over its ledger.
 
 Plots: `docs/img/channel_loss.png` (`make channel`); `docs/img/train_tt.png`, the training trace at
 tt (`python tb/train.py --params tests/cases/params_tt.txt --out build/train_tt --plot
@@ -138,6 +154,38 @@ The logic trains the lane; no code is typed in a bench. The `model` and `lane` b
 The statistical eye assumes the input-referred noise of rx_fe and the CTLE from transistor .noise
 (10 MHz to 10 GHz, rms at the slicer input: 1.05 to 1.23 mV at the trained codes) and a Gaussian clock jitter of 2 ps rms,
 a figure stated for the bench's clock source, not measured.
+
+## The front end and its layout
+
+rx_fe takes the line through a series rppd resistor into a regulated-cascode input (common-gate
+M1 whose gate a booster drives through a level-shifting coupling capacitor), then a
+source-degenerated gain stage whose load is RL in series with an active inductor: a PMOS MA with
+a 4.2 kohm gate resistor RG, its gate shifted 0.13 V by a 30 uA sink, a 96 fF capacitor to vdd and
+737 ohm across it. The active inductor turns inductive above its zero, 1/(2 pi RG C), at 0.30 to
+0.44 GHz, up to its pole gm/(2 pi C) at 3.5 to 7.0 GHz (extracted, the four corners); the resistor
+across it carries most of the DC current, so long runs stay linear (compression at most 0.63 dB at
++-5 mA a side). A PMOS
+source follower drives the CTLE. Why each placement of the active inductor was or was not taken,
+and why its 1 GHz gain stops short of the architecture's +3 dB, is in
+`docs/notes/rx_fe-active-inductor.md`.
+
+`layout/rx_fe.py` draws it (`make gds`): the kit's PCells through KLayout's Python, placed and
+wired by gdstk in five rows (451 x 236 um): the input sinks MCS and the common-gate inputs M1 in
+common-centroid ABBA segments inside a p+ guard ring and an n-well ring, each input on Metal3
+between vss lines over a vss Metal2 plate, the coupling capacitors in one row between the
+channels of their nets, the gain stage M3 and the follower MS in ABBA segments, the bias in the
+top row; every port labelled on metal in the top cell (`docs/img/rx_fe_layout.png`, floorplan and
+the failures met in `docs/notes/layout-rx_fe.md`). The GDS is built, never committed.
+`signoff/rx_fe.toml` (kind analog) judges the drawn block alone: DRC with the kit's KLayout deck,
+LVS and extraction by signoff, and the locked row `fe_bandwidth_extracted` at ss and ss_cold.
+`signoff/fujara_rx.toml` gives rx_fe its `layout` key, so fe_ac, the model's fit and the lane
+simulate the extracted netlist. A planted layout slip (`tests/faults/rx_fe_strip_unlanded.patch`:
+the last source or drain strip of every transistor left without its via) must fail LVS.
+
+The extracted netlist lists every finger on its own (711 transistors against 53 in the
+schematic); fe_ac and the lane's transients solve it with KLU (`docs/notes/layout-rx_fe-solver.md`),
+and fe_ac reads its operating-point figures by matching each finger to its schematic device by
+its nets (`benches/fe_op.py`).
 
 ## Use
 

@@ -52,3 +52,9 @@ lane prints that middle as `eye_centre_at_ps`; the row still judges the scan's l
 listed. Attempts so far: the neutralising capacitors, and the eye centre from the half-height
 opening; a third would take the kickback at 100 mV of input below 2 mV (an input buffer, at the cost
 of power and input capacitance, which is already 12.3 fF at ff against 12).
+
+## With the active inductor and the extracted front end
+The sign-off run of commit f5988f6 (`bash .ci/run` on a clean clone, the lane on the extracted
+front end) put the scan's largest at 50 (tt), 50 (ss), 25 (ss_cold) and 75 ps (ff) from the
+instant, and the middle of the half-height opening at 0, 0, 12.5 and 0 ps: the instant sits on
+the opening's middle, and the row still judges the scan's largest. No third attempt was made.
