@@ -128,8 +128,10 @@ critical path at 27 to 29 minutes, and the trim bench is 65 CPU minutes over its
 Plots: `docs/img/channel_loss.png` (`make channel`); `docs/img/train_tt.png`, the training trace at
 tt (`python tb/train.py --params tests/cases/params_tt.txt --out build/train_tt --plot
 docs/img/train_tt.png`); `docs/img/stateye_tt.png`, the model's statistical eye and bathtub at tt
-(`make eye CORNER=tt`); `docs/img/eye_tt.png` and `docs/img/eye_ss_cold.png`, slicer-input eyes of
-the first transistor lane (fixed codes, before training; `benches/plot_eye.py`).
+(`make eye CORNER=tt` on f5988f6, the extracted front end: the same codes and margins as the
+sign-off run); `docs/img/rx_fe_layout.png`, the drawn front end (`make layout`);
+`docs/img/eye_tt.png` and `docs/img/eye_ss_cold.png`, slicer-input eyes of the first transistor
+lane (fixed codes, before training and before the active inductor; `benches/plot_eye.py`).
 
 ## Training
 
