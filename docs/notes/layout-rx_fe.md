@@ -92,11 +92,12 @@ own drain-to-source wiring (8 fF), and the p and n halves' tracks crossing at th
 by finger as X0 ... Xn (`X0 xp g1p d1p vss sg13_lv_nmos w=2.5u l=0.13u`), so every probe of a
 schematic name (`@n.xdut.xm1p.nsg13_lv_nmos[vsat]`, `[ids]`, `[gm]`, `[cgs]`, `@c.xdut.xcap.c1`)
 was an ngspice error, which voids the run: fe_bandwidth_extracted was not measured although the
-deck printed bw_ghz. Fix: `signoff/rx_fe.toml` sets the ngspice variable `rx_fe_numbered` in its
-`[spice] init`, and fe_ac reads its devices by name only where that variable is not set, so the
-same deck gives every figure on the schematic and its net figures (bandwidth, return loss, gain,
-impedances, compression) on the extracted block; headroom, input-sink current, M1's least
-current and the active inductor's figures stay schematic figures.
+deck printed bw_ghz. First fix: an ngspice variable set in `signoff/rx_fe.toml` made fe_ac skip
+its named probes on the extracted block, which left headroom, input bias, M1's least current and
+the active inductor's figures unmeasured there. Fix that stands: fe_ac writes ngspice's `show`
+tables of every transistor and capacitor, and `benches/fe_op.py` matches each finger to its
+schematic device by its model, gate and source/drain nets, so the same figures come from the
+schematic and from the extracted block (docs/benches.md, fe_ac).
 
 Tried first: a netlist of the schematic's named devices with Magic's wiring capacitors added, as
 the project's own extraction (signoff's `extracted`). It gave 1.93 GHz at ss where Magic's gives
