@@ -92,6 +92,8 @@ def main():
     by_key = {}
     for name, (model, nets) in sch.items():
         k = key(model, nets)
+        if k in by_key:
+            fail(f"{by_key[k]} and {name} share their model and nets: the fingers cannot be told apart")
         if k is not None:
             by_key[k] = name
     # each device of the run -> its schematic device
