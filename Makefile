@@ -9,7 +9,7 @@ CONFIG  := signoff/fujara_rx.toml
 SIGNOFF ?= signoff
 SIM     := build/signoff/fujara_rx.sim
 
-.PHONY: corner-ok venv lane test sizing channel eye-plot trim eye ami logic model-lib gds layout datasheet
+.PHONY: corner-ok venv lane test sizing channel eye-plot trim eye ami logic model-lib gds layout datasheet ibis
 
 # The Python environment the benches and tests use; made on first use.
 $(PY):
@@ -61,6 +61,17 @@ ami: corner-ok $(PY) model-lib
 	@$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) > $(SIM).lane.$(CORNER).txt 2>&1; rc=$$?; \
 	  grep -E '^(boost|dlev|model_eye_mv|eye_height_mv|ami_eye_error_pct) =' $(SIM).lane/spec/lane/$(CORNER)/command.log; \
 	  grep -E '^row ami_eye_error' $(SIM).lane.$(CORNER).txt; exit $$rc
+
+# The IBIS file from transistors: ibis/make_ibis.py runs the ibis bench at tt, ss and ff (the typ,
+# min and max columns) and writes ibis/fujara_rx.ibs and .ami; the bench then judges the file just
+# written at each corner: C_comp, the fresh C at 1 GHz, the errors, the tables' full-scale currents.
+IBIS_FIGS := c_comp_ff|c_fresh_ff|ccomp_error_pct|gnd_clamp_fs_ma|power_clamp_fs_ma|iv_error_pct
+ibis: $(PY) gds model-lib
+	$(PY) ibis/make_ibis.py
+	@rc=0; for c in tt ss ff; do \
+	  $(SIGNOFF) sim $(CONFIG) ibis --corner $$c > $(SIM).ibis.$$c.txt 2>&1 || rc=1; \
+	  echo "$$c: `grep -E '^($(IBIS_FIGS)) =' $(SIM).ibis/spec/ibis/$$c/command.log | tr '\n' ' '`"; \
+	  grep -E '^row ' $(SIM).ibis.$$c.txt; done; exit $$rc
 
 # The logic's cocotb benches on Icarus.
 logic: $(PY) model-lib
