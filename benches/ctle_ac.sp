@@ -1,8 +1,6 @@
-* ctle_ac: the CTLE at one corner, driven from rx_fe's output impedance and loaded by the slicers,
-* the error slicer with its ladder and their wires. Peaking and gain at every boost code (output
-* over the CTLE's own input pins), output common mode, output impedance, headroom of every saturated
-* device, supply current, and the residual at the output with cal = 1 and PRBS7 at the input.
-* signoff supplies the models, the corner, .param vdd and the cells.
+* ctle_ac: the CTLE between rx_fe's output impedance and its load in the lane: the data slicers,
+* the error slicer with its ladder, and their wires.
+* (signoff supplies the models, the corner, .param vdd and the cells)
 
 .param vcm=0.6          $ DC level of the driven pins; the CTLE AC-couples its inputs, so any level serves
 .param cw=0.2f          $ wire capacitance per um

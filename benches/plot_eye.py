@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """Eye diagram at the data-slicer inputs from one lane run (lane.dat and lane.json in its folder).
 
-Usage: plot_eye.py RUN_DIR OUT.png   (make eye-plot CORNER=tt after make lane CORNER=tt)
-Folds the differential slicer-input voltage over 2 UI around each sampling instant of the compared
-bits, marks the instants (bench clock edge + t_d) and the eye height there, and adds the eye-height
-scan at +-300 ps that the lane bench printed (design review R3).
+The differential slicer-input voltage is folded over 2 UI around each sampling instant of the
+compared bits (bench clock edge + t_d), beside the lane bench's eye-height scan at +-300 ps (design
+review R3). `make eye-plot CORNER=tt` draws it after `make lane CORNER=tt`.
 """
 import json
 import os
