@@ -7,6 +7,7 @@ folders (report.json, spec/values.csv, each bench's logs). Anything missing or u
 before the file is written.
 """
 import argparse
+import csv
 import datetime
 import hashlib
 import json
@@ -472,14 +473,15 @@ def load_values(run, partial):
         if partial:
             return {}
         stop(f"{path} is missing")
-    lines = open(path).read().splitlines()
-    if not lines or lines[0] != "row,where,value,unit,netlist":
+    with open(path, newline="") as fh:
+        lines = list(csv.reader(fh))
+    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
         stop(f"{path}: header {lines[:1]} is not row,where,value,unit,netlist")
     vals = {}
-    for ln in lines[1:]:
-        if not ln.strip():
+    for cells in lines[1:]:
+        ln = ",".join(cells)
+        if not cells:
             continue
-        cells = ln.split(",")
         if len(cells) != 5:
             stop(f"{path}: line not parsed: {ln!r}")
         row, where, value, unit, netlist = cells
@@ -545,6 +547,8 @@ def pending_for(pend, config, row):
 # ---------------------------------------------------------------- writing
 
 def fmt(v):
+    if v != v or v in (float("inf"), float("-inf")):
+        return str(v)
     if v == int(v) and abs(v) < 1e6:
         return str(int(v))
     return f"{v:.4g}" if abs(v) >= 0.01 else f"{v:.3g}"
@@ -778,9 +782,12 @@ def build(args):
     o += ["", "# fujara-rx datasheet", ""]
     o.append("## The run")
     o.append("")
+    stale = [f for r in reps.values() for f in r["stale"]]
     o.append(f"Every figure below comes from the sign-off runs named here, read from their folders by "
-             f"`docs/make_datasheet.py`; none is typed by hand. The sources are commit `{head}`"
-             + (" with uncommitted changes" if dirty else "") + ".")
+             f"`docs/make_datasheet.py`; none is typed by hand. It was generated at commit `{head}`"
+             + (" with uncommitted changes" if dirty else "")
+             + (f"; these inputs of the runs have changed since: {', '.join(stale)}." if stale else
+                ", whose files equal every input that the runs hashed (report.json, inputs)."))
     o.append("")
     o.append("| configuration | folder | date of the run (UTC) | signoff | inputs hashed | verdict |")
     o.append("|---|---|---|---|---|---|")
