@@ -61,6 +61,15 @@ POWER = [("p_fe_mw", "rx_fe"), ("p_ctle_mw", "ctle"), ("p_slc_mw", "slicers, err
          ("p_bias_mw", "bias (with the bench's 100 uA reference)"), ("power_mw", "total"),
          ("energy_pj", "energy per bit (pJ), total / 2 Gb/s")]
 
+# benches whose every figure the datasheet lists, once the configuration has them
+EXTRA_BENCHES = [
+    ("flow", "The logic's layout",
+     "The logic is placed and routed by its OpenROAD flow on ihp-sg13g2 (`make flow`)."),
+    ("ibis", "IBIS",
+     "`ibis/fujara_rx.ibs` models the receiver's input; its C_comp and clamp tables come from transistor "
+     "sweeps at tt, ss and ff (`make ibis`)."),
+]
+
 # every plot under docs/img/, with what it shows and the run that made it; another PNG stops the generator
 PLOTS = [
     (r"channel_loss\.png", "the board stripline's differential insertion loss", "`make channel`"),
@@ -951,6 +960,31 @@ def build(args):
         (("noise assumed, rms at the slicer input (mV)",), "noise_mv", lambda v: f"{v:.3f}"),
         (("jitter assumed, rms (ps)",), "jitter_ps", fmt)], model)
     o.append("")
+
+    for bench, title, what in EXTRA_BENCHES:
+        o.append(f"## {title}")
+        o.append("")
+        b = {x["name"]: x for x in cfg.get("bench", [])}.get(bench)
+        if b is None:
+            o.append(f"{what} The configuration has no bench `{bench}` yet; its rows stand in `signoff/pending`.")
+            o.append("")
+            continue
+        bc = []
+        for row in cfg["spec"]:
+            if row["figure"].split(".")[0] == bench:
+                bc += [c for c in row_corners(row, corners) if c not in bc]
+        figs = {c: bench_log(run, bench, c, partial, []) for c in bc}
+        names = []
+        for f in figs.values():
+            names += [k for k in (f or {}) if k not in names]
+        o.append(f"{what} Every figure that the bench printed (`spec/{bench}/CORNER/`):")
+        o.append("")
+        o.append("| figure | " + " | ".join(bc) + " |")
+        o.append("|---" * (1 + len(bc)) + "|")
+        for k in names:
+            o.append(f"| {k} | " + " | ".join("not run" if figs[c] is None else
+                                               fmt(figs[c][k]) if k in figs[c] else "" for c in bc) + " |")
+        o.append("")
 
     o.append("## Open items")
     o.append("")
