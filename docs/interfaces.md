@@ -77,7 +77,7 @@ Ports of `rx_logic` (all on clk_i = ckw):
 | cal_o | out | 1 | CTLE input mute (cal and cal2) |
 | boost_o, trim_e_o, trim_o_o, dlev_o | out | 3, 5, 5, 6 | codes to the analog (or the override register's) |
 | psel_i, penable_i, pwrite_i, paddr_i, pwdata_i | in | 1, 1, 1, 8, 32 | APB-lite |
-| prdata_o, pready_o, pslverr_o | out | 32, 1, 1 | pready is always 1 |
+| prdata_o, pready_o, pslverr_o | out | 32, 1, 1 | read data, taken in the setup phase; pready always 1 (no wait states); pslverr in the access phase for an unmapped address or a write to a read-only register |
 | state_o | out | 3 | 0 reset, 1 cal, 2 adapt, 3 cal2, 4 check, 5 run, 6 fault |
 | fault_o, cause_o | out | 1, 2 | cause: 0 none, 1 no_lock, 2 adapt_timeout (adapt or a cal past its time-out), 3 errors |
 | oor_e_o, oor_o_o | out | 1 | the last calibration of slicer E / O ended at 0 or 31 still one-sided |
