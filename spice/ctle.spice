@@ -16,7 +16,8 @@
 * Common modes: input gates and stage-1 outputs at vri = 0.82 vdd (own rppd divider), outputs at
 *   vrc = 0.85/1.2 vdd (rppd divider, the ratio the error slicer's ladder uses).
 *   Each stage's tail current is set by its CMFB, so I = (vdd - Vref)/RL tracks rppd: the gains
-*   gm RL and gm Rs hold over the resistor corners; only the Rs Cs zero moves with R and MIM.
+*   gm RL and gm Rs hold over the resistor corners; only the Rs Cs zero moves. Cs is MOS gate
+*   capacitance, whose oxide corner runs against rppd's: Rs Cs moves +8 % to -5 % (MIM: +21 to -19 %).
 * Sizes from sizing/tables/summary.md (sg13_lv sweeps; "tt L 0.13 gm/ID 12 = 11.7 uA/um" reads
 *   the nmos table at tt, L 0.13 um, gm/ID 12 column); "sim" figures are this cell's operating
 *   point in benches/ctle_ac.sp. Headroom ledger: hr = vds - vdss (PSP) at ss_cold / ff.
@@ -124,8 +125,19 @@ XM1n  o1p g1n s1n vss sg13_lv_nmos w=40u l=0.13u ng=8
 * sim gm/ID 13.1, vdss 0.155 tt; hr 151 / 304 mV
 XMT1p s1p t1 vss vss sg13_lv_nmos w=100u l=0.35u ng=10
 XMT1n s1n t1 vss vss sg13_lv_nmos w=100u l=0.35u ng=10
-* degeneration: Cs 520 fF MIM between the sources; zero 1/(2 pi Rs Cs) = 410 MHz at code 7 (tt)
-XCS1  s1p s1n cap_cmim w=18.62u l=18.62u
+* degeneration capacitance: two PMOS gate capacitors in strong inversion, gates on the sources,
+* channel and well on m1 (held at vdd by RCM1; a virtual ground for the differential signal):
+* 1.17 pF each at tt, 585 fF between the sources. Gate oxide is thicker at ss (x1.04) and
+* thinner at ff, so C falls where rppd rises: Rs Cs moves +8 % (ss_cold) / -5 % (ff) against
+* +21 / -19 % with MIM, and the 1 GHz gain spread from ss_cold to ff at code 5 falls from 3.6 to
+* 1.5 dB. Vsg = vdd - v(s1p) = 0.82-0.86 V, 12.1 (ss_cold) to 12.9 fF/um2 (ff), flat within
+* 2 % over +-100 mV; L 0.5 um keeps the channel's own L^2/(12 mu Vov) near 7 ps (21 GHz, an
+* estimate: PSP's quasi-static charge leaves it out). The common mode reaches ground through
+* them only via m1's well capacitance. Zero 1/(2 pi Rs Cs) = 370 MHz at code 7 (tt)
+XCS1p m1 s1p m1 m1 sg13_lv_pmos w=190u l=0.5u ng=19
+XCS1n m1 s1n m1 m1 sg13_lv_pmos w=190u l=0.5u ng=19
+* 20 kohm: no DC current (gate leakage only); sets m1 at vdd
+XRCM1 vdd m1 vss rppd w=0.5u l=38.65u
 * Rs at code 7: 740 ohm rppd alone; each branch j (two rppd halves + NMOS switch, Ron about 7 %
 * of the branch at ss) adds in parallel for code <= j: Rs = 741 645 561 486 418 354 296 241 ohm
 * for codes 7..0 (tt): about 1.5 dB of peaking a code, monotonic by construction (thermometer)
@@ -183,7 +195,10 @@ XM2n  outp o1n s2n vss sg13_lv_nmos w=50u l=0.13u ng=10
 * tt L 0.35 gm/ID 12 = 7.78 uA/um -> 8.8 uA/um, sim gm/ID 11.8; hr 116 / 264 mV
 XMT2p s2p t2 vss vss sg13_lv_nmos w=120u l=0.35u ng=12
 XMT2n s2n t2 vss vss sg13_lv_nmos w=120u l=0.35u ng=12
-XCS2  s2p s2n cap_cmim w=18.62u l=18.62u
+* the same PMOS gate capacitors as stage 1 (Vsg 0.85-0.89 V), channel and well on m2
+XCS2p m2 s2p m2 m2 sg13_lv_pmos w=190u l=0.5u ng=19
+XCS2n m2 s2n m2 m2 sg13_lv_pmos w=190u l=0.5u ng=19
+XRCM2 vdd m2 vss rppd w=0.5u l=38.65u
 * the same degeneration bank as stage 1, driven by the same enables
 XRS2   s2p s2n  vss rppd w=2u l=5.44u
 XRS2a0 s2p x2a0 vss rppd w=2u l=4.35u
@@ -236,6 +251,8 @@ Cws1p  s1p  vss 8f   $ 40 um, sources across pair, tails, Cs and the bank
 Cws1n  s1n  vss 8f
 Cws2p  s2p  vss 8f
 Cws2n  s2n  vss 8f
+Cwm1   m1   vss 60f  $ the capacitors' n-well to substrate (about 2 x 250 um2) and 40 um of wire
+Cwm2   m2   vss 60f
 Cwt1   t1   vss 12f  $ 60 um, tail gates
 Cwt2   t2   vss 12f
 Cwoa1  oa1  vss 8f   $ 40 um, OTA output to MPC and its 2 pF
