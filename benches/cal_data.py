@@ -11,15 +11,18 @@ docs/notes/trim-cosim-once.md):
 
 The deck is benches/trim.sp downstream of the CTLE's input, element for element (the muted CTLE,
 slicers E and O with their offset sources, slicer_err with the ladder's Thevenin references, the
-clocks, benches/trim_cosim.sv with rtl/offset_cal.sv through d_cosim, N = 1 decision a step).
+clocks, the reset, the bridges and the d_cosim instance, N = 1 decision a step), with one change:
+d_cosim runs benches/cal_data_cosim.sv, the trim sequencer's ports and offset_cal settings with
+one calibration and no offset bisections (trim_cosim.sv's first calibration starts at 34.1 ns,
+after its bisection: 54 ns runs, 590 to 612 CPU s for two samples; docs/notes/review-r5-cal-data.md).
 In front of the CTLE, in place of trim.sp's ideal source behind 100 ohm, it has what the lane bench
 has (benches/lane.py, lane_deck): TX 2 x 50 ohm, 200 fF TX pads, 100 nF, the board stripline,
 200 fF RX pads, rx_fe (extracted where it is drawn) with 50 uA into its ib, 40 um of wire each side.
 
-The sequencer's first offset_cal (boost code 0, the code of the product's first calibration: the
-LMS is cleared in reset) starts at 34.1 ns, 23 ns after the first bit reaches the front end's
-output; its codes are final at 50.1 ns and done rises at 53.1 ns; the run stops at 54 ns. The
-sequencer's later rounds (the bisection at the found codes, boost 7) are not reached.
+Schedule (ck0 rises at 0.1 + k ns): the first bit reaches rx_fe's output at 10.9 ns (tt); the
+start pulse comes at 12.1 ns and both offset_cal instances (boost code 0, as in the product's
+first calibration: the LMS is cleared in reset) read the slicers at 16.1, 19.1, 22.1, 25.1 and
+28.1 ns (codes final) and 31.1 ns (range check, done); the run stops at 32 ns.
 
 Figures (name = number):
   code_e_data, code_o_data   trim codes of slicers E and O at the end of calibration, data run
@@ -28,17 +31,13 @@ Figures (name = number):
                              did not finish in either run)
   cal_done_data, cal_done_idle  1 when both slicers' offset_cal finished
   oor_data, oor_idle         1 when either slicer's code ended out of range
-  offset_e_before_mv_data ...  slicer E and O offsets at trim 16 from the sequencer's bisection
-                             before calibration, each run (both data and idle: data is arriving)
-  fe_swing_mv                largest |v(fep) - v(fen)| at rx_fe's output from 15 ns to the end,
+  fe_swing_mv                largest |v(fep) - v(fen)| at rx_fe's output from 12 ns to the end,
                              data run: the data reaches the CTLE's (muted) input; below 100 mV
                              the run is void and the bench exits non-zero
   decisions_cal              decisions of slicers E and O as the sequencer reads them, both at each
-                             ck0 edge from calibration's start (34.1 ns) to its last decision
-                             (50.1 ns), the settling cycles' included
+                             ck0 edge from 13.1 to 31.1 ns (the calibration's, the settling
+                             cycles' included)
   decisions_differ_cal       how many of them differ between the data run and the idle run
-  decisions_differ_bisection the same at the edges from 11.1 to 33.1 ns (the sequencer's bisection
-                             at trim 16, data arriving)
   decisions_differ_before_data  the same at the edges from 1.1 to 10.1 ns, before the first bit
                              reaches rx_fe's output (10.9 ns at tt): what the two runs' different
                              time steps alone do to a decision at the edge of the slicer's band
@@ -57,16 +56,15 @@ ROOT = lane.ROOT
 TRIM = os.path.join(ROOT, "benches", "trim.sp")
 # trim.sp's ideal front end (a source at rx_fe's output CM behind 100 ohm and 8 fF a side): replaced
 TRIM_FE = ("vfe", "rfep", "rfen", "cfep", "cfen")
-NBITS = 106                    # PRBS7 bits from T0 = 1 ns to the stop time
-TSTOP = 54e-9
-T_BEFORE = 33.6e-9             # the sequencer shows the offsets before calibration (trim.sp's x0)
-T_CODES = 53.6e-9              # codes final at 50.1 ns, done at 53.1 ns
-FE_FROM = 15e-9                # the first bit is at rx_fe's output by about 11 ns
+COSIM = "cal_data_cosim"
+NBITS = 62                     # PRBS7 bits from T0 = 1 ns to the stop time
+TSTOP = 32e-9
+T_CODES = 31.6e-9              # codes final at 28.1 ns, done at 31.1 ns
+FE_FROM = 12e-9                # the first bit is at rx_fe's output by about 11 ns
 FE_MIN_MV = 100.0
 VEC = ["v(fep)", "v(fen)", "v(qe)", "v(qo)"]
 # decision windows: the ck0 edges (0.1 + k ns) at which the sequencer reads q of E and O
-WINDOWS = (("before_data", 1.1e-9, 10.1e-9), ("bisection", 11.1e-9, 33.1e-9),
-           ("cal", 34.1e-9, 50.1e-9))
+WINDOWS = (("before_data", 1.1e-9, 10.1e-9), ("cal", 13.1e-9, 31.1e-9))
 T_Q = -30e-12                  # q read 5 ps before ck0's ramp starts
 
 
@@ -99,10 +97,11 @@ def trim_body():
     if dropped != set(TRIM_FE):
         fail(f"benches/trim.sp no longer has its ideal front end {sorted(set(TRIM_FE) - dropped)}")
     text = "\n".join(body) + "\n"
-    for need in ("Xctle fep fen outp outn cal", "d_cosim", "trim_cosim.vvp"):
-        if need not in text:
-            fail(f"benches/trim.sp has no '{need}'")
-    return text
+    for need in ("Xctle fep fen outp outn cal", ".model seq d_cosim", 'sim_args=["trim_cosim.vvp"]'):
+        if text.count(need) != 1:
+            fail(f"benches/trim.sp has not one '{need}'")
+    # the same ports under d_cosim, the short schedule inside
+    return text.replace('sim_args=["trim_cosim.vvp"]', f'sim_args=["{COSIM}.vvp"]')
 
 
 def deck(data):
@@ -127,21 +126,15 @@ def deck(data):
     d += "* ---- benches/trim.sp from the CTLE on ----\n" + trim_body()
     # channel nodes behind the 100 nF have no DC path but through rx_fe (docs/notes/lane-op.md)
     d += ".options rshunt=1e12\n"
-    vvp = os.path.join(ROOT, "benches", "trim_cosim.sv")
+    sv = os.path.join(ROOT, "benches", COSIM + ".sv")
     cal = os.path.join(ROOT, "rtl", "offset_cal.sv")
     bits = " ".join(f"v(te{k}) v(to{k})" for k in range(5))
     d += f""".control
 set num_threads=1
-save {' '.join(VEC)} v(vxe) v(vxo) v(vdd) {bits} v(done_e) v(done_o) v(oor_e) v(oor_o)
-shell iverilog -g2012 -o trim_cosim.vvp {vvp} {cal}
+save {' '.join(VEC)} v(vdd) {bits} v(done_e) v(done_o) v(oor_e) v(oor_o)
+shell iverilog -g2012 -o {COSIM}.vvp {sv} {cal}
 tran 50p {TSTOP:.4e}
 let vh = v(vdd)[0]/2
-meas tran xe find v(vxe) at={T_BEFORE:.4e}
-meas tran xo find v(vxo) at={T_BEFORE:.4e}
-let x = 1000*xe
-echo "offset_e_before_mv = $&x"
-let x = 1000*xo
-echo "offset_o_before_mv = $&x"
 """
     for s in ("e", "o"):
         for k in range(5):
@@ -166,7 +159,7 @@ quit
 
 def figures(text, name):
     out = {}
-    for key in ("offset_e_before_mv", "offset_o_before_mv", "code_e", "code_o", "cal_done", "oor"):
+    for key in ("code_e", "code_o", "cal_done", "oor"):
         vals = [l.split("=", 1)[1] for l in text.splitlines() if l.startswith(key + " = ")]
         if len(vals) != 1:
             fail(f"run {name} printed {len(vals)} values of {key}")
@@ -212,8 +205,6 @@ def main():
         f = fig[name]
         for k in ("code_e", "code_o", "cal_done", "oor"):
             print(f"{k}_{name} = {int(f[k])}")
-        for k in ("offset_e_before_mv", "offset_o_before_mv"):
-            print(f"{k}_{name} = {round(f[k], 2) + 0.0:.2f}")
     print(f"fe_swing_mv = {fe_swing:.1f}")
     for name, lo, hi in WINDOWS:
         n, ndiff = decisions(lo, hi)

@@ -1,0 +1,54 @@
+`timescale 1ns/1ps
+// cal_data bench sequencer: the trim bench's ports (benches/trim_cosim.sv) and its offset_cal
+// settings, with one calibration at boost 0 started as soon as the channel has delivered the
+// transmitter's first bits, and no offset bisections (docs/notes/review-r5-cal-data.md)
+
+module cal_data_cosim (
+  input  logic [3:0]  in_i,   // clk, rst_n, q of slicer E, q of slicer O
+  output logic [30:0] out_o   // boost, trim_e[4:0], trim_o[4:0], vx_e[7:0], vx_o[7:0],
+                              // done_e, done_o, oor_e, oor_o
+);
+
+  localparam logic [7:0] NVote    = 8'd1;  // as the trim bench: one decision a step
+  localparam logic [3:0] Settle   = 4'd2;  // as the trim bench
+  localparam logic [3:0] CalStart = 4'd7;  // ck0 cycles from reset to start: 12.1 ns in the deck,
+                                           // after the first bit's 10.9 ns to rx_fe's output
+  localparam logic [7:0] VxZero   = 8'd128;  // the trim bench's offset sources at 0 V
+
+  logic clk, rst_n, q_e, q_o;
+  assign {clk, rst_n, q_e, q_o} = in_i;
+
+  // ---- the RTL under test ----
+  logic       start;
+  logic [4:0] trim_e, trim_o;
+  logic       done_e, done_o, oor_e, oor_o;
+
+  offset_cal u_cal_e (
+    .clk_i(clk), .rst_ni(rst_n), .start_i(start), .nvote_i(NVote), .settle_i(Settle),
+    .dec_i({4{q_e}}), .trim_o(trim_e), .busy_o(), .done_o(done_e), .oor_o(oor_e)
+  );
+
+  offset_cal u_cal_o (
+    .clk_i(clk), .rst_ni(rst_n), .start_i(start), .nvote_i(NVote), .settle_i(Settle),
+    .dec_i({4{q_o}}), .trim_o(trim_o), .busy_o(), .done_o(done_o), .oor_o(oor_o)
+  );
+
+  // ---- one start pulse, CalStart cycles after reset ----
+  logic [3:0] wait_c;
+  logic       started;
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      wait_c <= CalStart; start <= 1'b0; started <= 1'b0;
+    end else begin
+      start <= 1'b0;
+      if (wait_c != 4'd0) wait_c <= wait_c - 4'd1;
+      else if (!started) begin
+        start <= 1'b1; started <= 1'b1;
+      end
+    end
+  end
+
+  assign out_o = {1'b0, trim_e, trim_o, VxZero, VxZero, done_e, done_o, oor_e, oor_o};
+
+endmodule
