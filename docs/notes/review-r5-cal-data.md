@@ -24,8 +24,9 @@ CTLE and slicers):
 | 2 | 8 / 9 | 14 / 15 | 1 of 20 / 9 of 38 | 1 |
 
 Both calibrations finished in every run, no code out of range; rx_fe's output swung 232 and
-241 mV in the data runs. Row cal_with_data: met, 1 LSB at most 1 (sample 2). 352 CPU s for the
-four runs (3 min 7 s wall, the two samples side by side).
+241 mV in the data runs. Row cal_with_data: met, 1 LSB at most 1 (sample 2). 352 and 304 CPU s
+for the four runs in two runs of the bench (3 min 7 s and 2 min 34 s wall, the two samples side by
+side, on a shared machine), the same figures both times.
 
 **What the 1 LSB of sample 2 is: the time steps, not the data.** Slicer O's decisions in the data
 run part from the idle run's at the ck0 edge of 8.1 ns (O's decision at 7.6 ns), before the
@@ -66,7 +67,7 @@ and E 16, O 22 idle: code_diff_lsb 16 against 1.
   before the data in sample 2, and its offset before trim read 2.0 mV with the data, 0.0 idle. Fix: benches/cal_data_cosim.sv, the
   same ports and offset_cal settings, starts the calibration at 12.1 ns, the second ck0 edge after
   the first bit reaches rx_fe's output (10.9 ns), and does no bisections; the deck swaps only the d_cosim model's
-  vvp. The runs are 32 ns: 352 CPU s for two samples.
+  vvp. The runs are 32 ns: 304 to 352 CPU s for two samples.
 - *A leak figure at the numerical floor.* The first version printed the largest difference
   between the two runs' CTLE outputs before each clock edge. On nominal devices it read 26 uV in
   calibration and 24 uV before any data arrived; in sample 2 it read 417 uV before the data, once
