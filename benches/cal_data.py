@@ -28,7 +28,7 @@ Figures (name = number):
   code_e_data, code_o_data   trim codes of slicers E and O at the end of calibration, data run
   code_e_idle, code_o_idle   the same, TX idle
   code_diff_lsb              max over E and O of |code(data) - code(idle)| (32 when a calibration
-                             did not finish in either run)
+                             did not finish in one of the runs)
   cal_done_data, cal_done_idle  1 when both slicers' offset_cal finished
   oor_data, oor_idle         1 when either slicer's code ended out of range
   fe_swing_mv                largest |v(fep) - v(fen)| at rx_fe's output from 12 ns to the end,
