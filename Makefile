@@ -9,7 +9,7 @@ CONFIG  := signoff/fujara_rx.toml
 SIGNOFF ?= signoff
 SIM     := build/signoff/fujara_rx.sim
 
-.PHONY: corner-ok venv lane test sizing channel eye-plot trim eye ami logic model-lib gds layout datasheet
+.PHONY: corner-ok venv lane test sizing channel eye-plot trim eye ami logic model-lib gds layout flow datasheet
 
 # The Python environment the benches and tests use; made on first use.
 $(PY):
@@ -84,6 +84,20 @@ layout: gds $(PY)
 	  for c in $(CORNERS); do f=build/signoff/rx_fe/spec/fe_ac/$$c; \
 	    [ -f $$f/run.log ] && echo "$$c (extracted): `cat $$f/run.log $$f/post.log 2>/dev/null | grep -E '^($(FE_FIGS)) +=' | sed -E 's/ +at=.*//; s/ +=  */ = /' | tr '\n' ' '`"; done; \
 	  $(LPY) layout/plot_rx_fe.py; exit $$rc
+
+# The logic through the kit's stock OpenROAD flow (flow/run.py, results under build/flow/): prints the
+# slack at the slow and fast Liberty, DRC errors, route violations, cells and area, and signoff's verdict
+# on the flow rows; redraws docs/img/rx_logic_layout.png from the routed GDS.
+FLOW_FIGS := setup_slack_ns|hold_slack_ns|setup_slack_slow_ns|setup_slack_fast_ns|hold_slack_slow_ns|hold_slack_fast_ns|drc_errors|route_violations|cells|cell_area_um2|die_area_um2|flow_cpu_min
+flow: $(LPY)
+	@mkdir -p build/signoff
+	@$(SIGNOFF) sim $(CONFIG) flow > $(SIM).flow.txt 2>&1; rc=$$?; \
+	  log=`ls $(SIM).flow/spec/flow/*/command.log 2>/dev/null | head -1`; \
+	  if [ -n "$$log" ] && grep -qE '^setup_slack_ns = ' $$log; then \
+	    grep -E '^($(FLOW_FIGS)) =' $$log; grep -E '^row ' $(SIM).flow.txt; \
+	    $(LPY) flow/plot_layout.py || rc=1; \
+	  else cat $(SIM).flow.txt; [ -n "$$log" ] && tail -20 $$log; rc=1; fi; \
+	  exit $$rc
 
 # The project's own tests, then both sign-off configurations (the drawn front end alone, and the
 # lane), then the list of what is still open; fails if either configuration fails.
