@@ -203,13 +203,16 @@ def finish(part, frame):
     return part
 
 
-def rppd(tag, w, l, b=0, pin=None, flat=False):
-    """A p+ poly resistor: the PCell (bent b times, or laid flat), Metal2 up or down from each
-    contact. With b odd, or flat, both ends are at the bottom. LVS counts a bend as 2 w + ps of
-    length (ps 0.18 um), the kit's model as 2 w / 1.85 + ps: the legs split the difference."""
+def rppd(tag, w, l, b=0, pin=None, flat=False, kind="rppd"):
+    """A poly resistor, rppd (p+) or rhigh: the PCell (bent b times, or laid flat), Metal2 up or
+    down from each contact. With b odd, or flat, both ends are at the bottom. LVS counts a bend
+    as 2 w + ps of length (ps 0.18 um), the kit's rppd model as 2 w / 1.85 + ps: the legs split
+    the difference (rhigh is drawn straight only)."""
+    if kind != "rppd" and b:
+        raise SystemExit(f"{tag}: a bent {kind} has no drawn length rule here")
     bend = ((2 * w + 0.18) + (2 * (w + 0.006) / 1.85 + 0.18)) / 2
     leg = (l - b * bend) / (b + 1)
-    dev = pcell("rppd", w=f"{w}u", l=f"{q(leg)}u", b=b)
+    dev = pcell(kind, w=f"{w}u", l=f"{q(leg)}u", b=b)
     c = ly.create_cell(tag)
     t = db.DTrans(db.DTrans.R90 if flat else db.DTrans.R0)
     c.insert(db.DCellInstArray(dev.cell_index(), t))
@@ -293,8 +296,8 @@ def parts(name, k=1, b=0, **o):
         out = [finish(*mos(f"{tag}_{i}" if k > 1 else tag, model, q(w * n / ng), l, n,
                            pmos=model.endswith("pmos"), **o)) for i, n in enumerate(split(ng, k))]
         return out, dict(zip("dgsb", nets))
-    if model == "rppd":
-        return [rppd(tag, um(p["w"]), um(p["l"]), b, **o)], {"a": nets[0], "b": nets[1]}
+    if model in ("rppd", "rhigh"):
+        return [rppd(tag, um(p["w"]), um(p["l"]), b, kind=model, **o)], {"a": nets[0], "b": nets[1]}
     if model == "cap_cmim":
         return [cmim(tag, um(p["w"]), um(p["l"]), **o)], {"t": nets[0], "b": nets[1]}
     raise SystemExit(f"{name}: no part for {model}")

@@ -10,66 +10,78 @@
 *
 * Ports: padp padn outp outn ib vdd vss.  ib: 50 uA sourced into the pin by the bias block.
 * outp follows padp (non-inverting).  Output common mode free: ~0.5 V (ff) .. 0.61 V (ss_cold).
-* Gain pad to output -1.34 .. +0.08 dB at DC, -1.91 .. -0.32 dB at 1 GHz; supply 14.5 .. 15.9 mA.
+* Gain pad to output -1.30 .. -0.14 dB at DC, -1.79 .. -0.19 dB at 1 GHz; supply 15.1 .. 15.9 mA
+* (this netlist at the four corners, benches/fe_ac.sp; the drawn block's own figures:
+* docs/notes/layout-rx_fe-fingers.md).
 *
 * Sizing: sizing/tables (summary.md and {nmos,pmos}_{corner}.csv). Headroom ledger beside each
 * transistor: "ss_cold vds - vdss = margin; ff ..." from the PSP operating point (benches/fe_ac.sp).
 * rppd: 260 ohm/sq (tt), +-10 % at wcs/bcs, plus 35 ohm.um / w contact a side (resistors_mod.lib).
-* cap_cmim: 1.5 fF/um2 (+-10 %).  Wire load 0.2 fF/um on every net estimated over 20 um.
+* rhigh: 1360 ohm/sq (tt), +-25 % at wcs/bcs, TC -2300 ppm/K (resistors_mod.lib).
+* cap_cmim: 1.5 fF/um2 (+-10 %).  Drawn by layout/rx_fe.py: no wire-load capacitors here, the
+* wiring's capacitance comes with the extracted netlist (docs/notes/layout-rx_fe.md).
+* Fingers: each finger is its own device in the extracted netlist, so M1, MA and MS, which copy
+* no reference, have 40, 10 and 10 fingers of 10, 6 and 4.5 um; the copies in mirrors keep their
+* reference's finger (docs/notes/layout-rx_fe-fingers.md).
 * Active-inductor placements tried and why this one stands: docs/notes/rx_fe-active-inductor.md.
 .subckt rx_fe padp padn outp outn ib vdd vss
 
 *==== bias ========================================================================================
 * MN0: the ib diode. 50 uA in 2 um at L 0.2: 25 uA/um, gm/ID ~8.5 at tt
-*      (nmos_tt.csv L 0.2: gm/ID 8 at 31.8 uA/um). RD0 (5.5 k) drops 0.28 V so MN0 sits at
-*      vds ~ x, like the input sinks MCS it sets (a plain diode at vds = VGS = 0.65 V gave MCS
-*      only 5.6 mA at ss_cold: docs/notes/rx_fe-mirror.md).
-*      ledger ss_cold 0.361 - 0.183 = 178 mV; ff 0.305 - 0.187 = 118 mV
-XRD0 ib nd0 vss rppd w=0.5u l=10.4u
+*      (nmos_tt.csv L 0.2: gm/ID 8 at 31.8 uA/um). RD0 (5.5 k at tt) drops 0.28 V so MN0 sits
+*      at vds ~ x, like the input sinks MCS it sets (a plain diode at vds = VGS = 0.65 V gave MCS
+*      only 5.6 mA at ss_cold: docs/notes/rx_fe-mirror.md). RD0 is rhigh: its drop falls where
+*      MN0's VGS falls, 0.40 V at ss_cold, 0.28 ss, 0.24 ff and 0.18 V with ff devices at 105 C
+*      and bcs (rppd: 0.25 V there left MN0 10 mV of margin: docs/notes/rx_fe-mirror-hot.md).
+*      ledger ss_cold 0.267 - 0.186 = 81 mV; ff 0.303 - 0.187 = 116 mV (ff 105 C 1.14 V: 79 mV)
+XRD0 ib nd0 vss rhigh w=0.5u l=1.6u
 XMN0 nd0 ib vss vss sg13_lv_nmos w=2u l=0.2u ng=1
-* MN1: 50 uA copy into the PMOS diode MP0.  ledger ss_cold 0.500 - 0.183 = 318 mV; ff 515 mV
+* MN1: 50 uA copy into the PMOS diode MP0.  ledger ss_cold 0.494 - 0.186 = 308 mV; ff 515 mV
 XMN1 nbp ib vss vss sg13_lv_nmos w=2u l=0.2u ng=1
 * MP0: PMOS diode, 50 uA in 10 um at L 0.35: 5 uA/um, gm/ID ~9
-*      (pmos_tt.csv L 0.35: gm/ID 8 at 6.46 uA/um).  ledger ss_cold 0.640 - 0.182 = 458 mV; ff 367 mV
+*      (pmos_tt.csv L 0.35: gm/ID 8 at 6.46 uA/um).  ledger ss_cold 0.646 - 0.186 = 460 mV; ff 367 mV
 XMP0 nbp nbp vdd vdd sg13_lv_pmos w=10u l=0.35u ng=4
 * MP2: ~35 uA (0.62 x MP0) into the gain-stage replica M3R.
-*      ledger ss_cold 0.341 - 0.182 = 159 mV; ff 0.550 - 0.191 = 359 mV
+*      ledger ss_cold 0.328 - 0.185 = 143 mV; ff 0.550 - 0.191 = 359 mV
 XMP2 ng3 nbp vdd vdd sg13_lv_pmos w=6.2u l=0.35u ng=3
 * M3R + RTR: 1/22 replica of a gain-stage half (M3 + RT): ng3 = VGS(M3) + 35 uA x 4.4 k, so each
-*      half runs 22 x 35 uA = 0.68 (ss_cold) .. 0.84 mA (ff) with its source at ~0.15 V.
-*      ledger (diode) ss_cold 0.652 - 0.143 = 509 mV; ff 403 mV
+*      half runs 22 x 35 uA = 0.67 (ss_cold) .. 0.81 mA (ff) with its source at ~0.15 V.
+*      ledger (diode) ss_cold 0.656 - 0.145 = 512 mV; ff 403 mV
 XM3R ng3 ng3 nt3r vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 XRTR nt3r vss vss rppd w=0.5u l=8.2u
 * Input-node replica.  MP1 sources ~60 uA into RX (4.8 k): nxr = 0.30 V at every corner
 * (55 uA x 5.2 k at ss_cold, 64 uA x 4.3 k at ff: the PMOS copy rises where rppd falls).
 * M1R, a diode fed from vdd through RTOP (3 .. 7 uA), lifts nrg to nxr + VGS(M1): through R2
-* the M1 gates put x at nxr (x = 0.287 V ss_cold, 0.327 tt, 0.313 ss, 0.339 ff).
+* the M1 gates put x at nxr (x = 0.298 V ss_cold, 0.328 tt, 0.314 ss, 0.339 ff). M1R is 0.6 um
+* wide so that its VGS follows M1's 10 um fingers (0.35 um put x 28 mV higher at tt).
 * (A PMOS feeding the diode M1R from the top cannot work: at ss x >= 0.29 V for MCS (vdss
 *  0.24 V at 105 C) and x + VGS(M1) = 0.92 V leaves it 0.22 V against its own vdss of 0.19 V:
 *  docs/notes/rx_fe-replica.md.)
-* MP1 ledger ss_cold 0.845 - 0.182 = 662 mV; ff 0.962 - 0.191 = 771 mV
-* M1R ledger (diode) ss_cold 0.676 - 0.135 = 541 mV; ff 0.624 - 0.184 = 440 mV
+* MP1 ledger ss_cold 0.827 - 0.186 = 641 mV; ff 0.959 - 0.191 = 768 mV
+* M1R ledger (diode) ss_cold 0.641 - 0.121 = 520 mV; ff 0.587 - 0.161 = 426 mV
 XMP1 nxr nbp vdd vdd sg13_lv_pmos w=10u l=0.35u ng=4
 XRTOP vdd nrg vss rppd w=0.5u l=104u
-XM1R nrg nrg nxr vss sg13_lv_nmos w=0.35u l=0.13u ng=1
+XM1R nrg nrg nxr vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XRX nxr vss vss rppd w=0.5u l=8.9u
-* wire: nrg to both M1 gate resistors ~150 um; ng3 to both gain-stage gate resistors ~150 um;
-*       ib (gate line of MCS, MB bias) to every sink ~150 um
 
 *==== positive half (padp -> outp) ==============================================================
 * RS: 44 ohm (w 10, l 1.42: 37 + 7 ohm contacts); with Zin(RGC) ~4-7 ohm at 10 MHz the
 *     termination is 2 x (RS + Zin) = 91 (ff, bcs) .. 109 ohm (ss, wcs).  Carries +-5 mA.
 XRSP padp xp vss rppd w=10u l=1.42u
-* MCSP: input bias sink, 127:1 copy of MN0: 6.05 (ss_cold) .. 6.49 mA (ff); 25 uA/um at L 0.2,
+* MCSP: input bias sink, 127:1 copy of MN0: 6.28 (ss) .. 6.50 mA (ff, ss_cold); 25 uA/um at L 0.2,
 *       gm/ID ~8 (nmos_tt.csv L 0.2: gm/ID 8 at 31.8 uA/um, VDSAT 0.22 V). M1 keeps
-*       6.05 - 5 = 1.05 mA at +5 mA forced in (bench: 1.42 mA, x rises and MCS with it).
-*       ledger ss_cold 0.287 - 0.183 = 104 mV; ff 0.339 - 0.187 = 151 mV (ss 0.313 - 0.240 = 73 mV)
+*       6.28 - 5 = 1.28 mA at +5 mA forced in (bench: 1.71 mA at ss, x rises and MCS with it).
+*       2 um fingers as MN0's: wider ones copy MN0 by a ratio that moves over the corners
+*       (+6.6 % at tt, +8.6 % at ss_cold with 3 um: docs/notes/layout-rx_fe-fingers.md).
+*       ledger ss_cold 0.298 - 0.186 = 112 mV; ff 0.339 - 0.187 = 152 mV (ss 0.314 - 0.238 = 77 mV)
 XMCSP xp ib vss vss sg13_lv_nmos w=254u l=0.2u ng=127
 * M1P: common-gate input, 6.05 mA in 400 um: 15 uA/um, gm/ID ~12 (nmos_ss_cold.csv L 0.13:
 *      gm/ID 12 at 15.5 uA/um, VGS 0.67 V); gm 73 mS, 1/gm 14 ohm; low density keeps
 *      nrg = x + VGS(M1) below vdd. Carries 1 .. 11.5 mA at +-5 mA in.
-*      ledger ss_cold 0.602 - 0.152 = 450 mV; ff 0.696 - 0.160 = 536 mV
-XM1P d1p g1p xp vss sg13_lv_nmos w=400u l=0.13u ng=160
+*      40 fingers of 10 um: each gate 77 squares of 7 ohm silicided poly, contacted at one end:
+*      ~180 ohm distributed with ~16 fF, a 55 GHz corner (4.5 ohm for the 40 in parallel).
+*      ledger ss_cold 0.574 - 0.153 = 421 mV; ff 0.697 - 0.158 = 540 mV
+XM1P d1p g1p xp vss sg13_lv_nmos w=400u l=0.13u ng=40
 * RDP: 38 ohm load: pad -> d1 gain 38/49 (-2.2 dB); d1 = vdd - 0.25 V; at -5 mA (11 mA in M1)
 *      d1 falls to 0.72 V at ss_cold. Lower than the 45 ohm it was, so that the active inductor's
 *      lift at ss_cold keeps the trained lane's h0 under 250 mV (rx_fe-active-inductor.md).
@@ -77,7 +89,7 @@ XRDP vdd d1p vss rppd w=20u l=2.65u
 * Booster: C1 (1 pF) from x to MB's gate, biased from ib through R1 (220 k): corner 0.72 MHz
 *      (0.89 MHz at bcs). MBP: 5:1 copy of MN0, 0.21 (ss_cold) .. 0.23 mA (ff), gm/ID ~9,
 *      gm 1.9 mS; RB 2.05 k: gain gm.RB ~ 4, Zin(10 MHz) = 1/(gm1 (1 + A)) ~ 3 ohm.
-*      MB ledger ss_cold 0.689 - 0.182 = 507 mV; ff 0.848 - 0.187 = 661 mV
+*      MB ledger ss_cold 0.665 - 0.186 = 480 mV; ff 0.848 - 0.187 = 661 mV
 XC1P xp bgp cap_cmim w=25.8u l=25.8u
 XR1P ib bgp vss rppd w=0.5u l=423u
 XMBP bdp bgp vss vss sg13_lv_nmos w=7.2u l=0.2u ng=4
@@ -90,14 +102,15 @@ XC2P bdp g1p cap_cmim w=44.7u l=44.7u
 XR2P nrg g1p vss rppd w=0.5u l=154u
 XCGP g1p vss cap_cmim w=25.8u l=25.8u
 * Gain stage half. C3 (2 pF) from d1, gate biased at ng3 through R3 (250 k): corner 0.32 MHz.
-*      M3P: 22:1 copy of M3R, 0.68 .. 0.84 mA in 55 um: ~14 uA/um, gm/ID ~12 (nmos_tt.csv L 0.13:
+*      M3P: 22:1 copy of M3R, 0.67 .. 0.81 mA in 55 um: ~14 uA/um, gm/ID ~12 (nmos_tt.csv L 0.13:
 *      gm/ID 12 at 11.7 uA/um); gm 8.9 (ss_cold) .. 9.9 mS (ff).
 *      RT (200 ohm) to vss: source at 0.15 V with no VDSAT floor, degeneration gm.RT ~1.8
 *      (docs/notes/rx_fe-gain-stage.md); CT (0.38 pF) across RT: zero at 2.1 GHz, the stage
 *      gains up to 1 + gm.RT at high frequency. 0.54 pF (1.5 GHz) beside the active inductor
 *      trained the lane at ss_cold to boost 3, h0 290 mV (row 250); 0.38 pF: bandwidth
 *      2.3 .. 2.7 GHz, 1.84 GHz with ss devices and bcs RC at 105 C.
-*      M3 ledger ss_cold 0.344 - 0.147 = 197 mV; ff 0.517 - 0.160 = 357 mV (ss 170 mV)
+*      M3 ledger ss_cold 0.324 - 0.150 = 174 mV; ff 0.516 - 0.160 = 357 mV (ss 175 mV)
+*      M3 keeps M3R's 2.5 um fingers: 10 of 5.5 um ran more current and compressed 0.94 dB at ss.
 * Load: RL in series with the active inductor MA || RP (docs/notes/rx_fe-active-inductor.md).
 *      DC: RL + RP || 1/gm(MA) ~ 320 + 200 ohm; above the zero 1/(2 pi RG C) (0.29 .. 0.40 GHz)
 *      MA's branch rises toward RG and the load toward RL + RP || RG ~ 950 ohm, up to the pole
@@ -111,15 +124,16 @@ XCGP g1p vss cap_cmim w=25.8u l=25.8u
 *      CA 96 fF with Cgs 15 .. 19 fF: C sets the zero below 0.4 GHz at every corner.
 *      RP 737 ohm across MA: carries 65 (ff) .. 80 % (ss_cold) of the DC, so MA's share of the
 *      +-0.7 mA long-run swing stays small, and sets the branch's high-frequency level.
-*      MA ledger ss_cold 0.436 - 0.118 = 318 mV; ff 0.361 - 0.150 = 211 mV (ff 105 C 1.14 V: 82 mV)
-*      ML ledger ss_cold 0.567 - 0.179 = 388 mV; ff 0.766 - 0.186 = 580 mV
+*      MA (10 fingers of 6 um) ledger ss_cold 0.438 - 0.122 = 316 mV; ff 0.361 - 0.150 = 212 mV
+*      (ff 105 C 1.14 V: 86 mV)
+*      ML ledger ss_cold 0.556 - 0.183 = 373 mV; ff 0.766 - 0.186 = 580 mV
 XC3P d1p g3p cap_cmim w=36.5u l=36.5u
 XR3P ng3 g3p vss rppd w=0.5u l=480u
 XM3P d3p g3p s3p vss sg13_lv_nmos w=55u l=0.13u ng=22
 XRT3P s3p vss vss rppd w=2u l=1.27u
 XCTP s3p vss cap_cmim w=16u l=16u
 XRLP map d3p vss rppd w=2u l=2.2u
-XMAP map gap vdd vdd sg13_lv_pmos w=60u l=0.13u ng=24
+XMAP map gap vdd vdd sg13_lv_pmos w=60u l=0.13u ng=10
 XRGP map gap vss rppd w=0.5u l=8u
 XMLP gap ib vss vss sg13_lv_nmos w=1.2u l=0.2u ng=1
 XCAP gap vdd cap_cmim w=8u l=8u
@@ -130,21 +144,19 @@ XRPP vdd map vss rppd w=2u l=5.4u
 *      its gate >= 0.8 V: docs/notes/rx_fe-gain-stage.md). Bulk tied to source (own n-well).
 *      MS: 0.22 (ss_cold) .. 0.26 mA (ff) in 45 um at L 0.13: ~5 uA/um, gm/ID ~14
 *      (pmos_tt.csv L 0.13: gm/ID 12 at 6.57 uA/um); gm 3.3 .. 3.6 mS into ~150 fF.
-*      MS ledger ss_cold 0.613 - 0.139 = 475 mV; ff 0.498 - 0.155 = 344 mV
-*      MP3 (4.2:1 copy of MP0) ledger ss_cold 0.527 - 0.182 = 345 mV; ff 0.762 - 0.191 = 571 mV
+*      MS (10 fingers of 4.5 um) ledger ss_cold 0.616 - 0.140 = 476 mV; ff 0.498 - 0.154 = 344 mV
+*      MP3 (4.2:1 copy of MP0, its 2.5 um fingers) ledger ss_cold 0.524 - 0.186 = 338 mV; ff 0.762 - 0.191 = 571 mV
 *      The p half drives outn: pad -> d1 is non-inverting (current in lowers M1's current), the
 *      CS stage inverts and the follower follows, so crossing the outputs makes outp follow padp.
 XC4P d3p g4p cap_cmim w=36.5u l=36.5u
 XR4P g4p vss vss rppd w=0.5u l=480u
-XMSP vss g4p outn outn sg13_lv_pmos w=45u l=0.13u ng=18
+XMSP vss g4p outn outn sg13_lv_pmos w=45u l=0.13u ng=10
 XMP3P outn nbp vdd vdd sg13_lv_pmos w=42u l=0.35u ng=17
-* wire (0.2 fF/um): pad to RS 40 um; x across MCS and M1 60 um; d1 60 um; g1 (C2, CG, M1)
-*      60 um; booster drain 30 um; d3 30 um; output to the pin 30 um
 
 *==== negative half (padn -> outn), the same ======================================================
 XRSN padn xn vss rppd w=10u l=1.42u
 XMCSN xn ib vss vss sg13_lv_nmos w=254u l=0.2u ng=127
-XM1N d1n g1n xn vss sg13_lv_nmos w=400u l=0.13u ng=160
+XM1N d1n g1n xn vss sg13_lv_nmos w=400u l=0.13u ng=40
 XRDN vdd d1n vss rppd w=20u l=2.65u
 XC1N xn bgn cap_cmim w=25.8u l=25.8u
 XR1N ib bgn vss rppd w=0.5u l=423u
@@ -159,13 +171,13 @@ XM3N d3n g3n s3n vss sg13_lv_nmos w=55u l=0.13u ng=22
 XRT3N s3n vss vss rppd w=2u l=1.27u
 XCTN s3n vss cap_cmim w=16u l=16u
 XRLN man d3n vss rppd w=2u l=2.2u
-XMAN man gan vdd vdd sg13_lv_pmos w=60u l=0.13u ng=24
+XMAN man gan vdd vdd sg13_lv_pmos w=60u l=0.13u ng=10
 XRGN man gan vss rppd w=0.5u l=8u
 XMLN gan ib vss vss sg13_lv_nmos w=1.2u l=0.2u ng=1
 XCAN gan vdd cap_cmim w=8u l=8u
 XRPN vdd man vss rppd w=2u l=5.4u
 XC4N d3n g4n cap_cmim w=36.5u l=36.5u
 XR4N g4n vss vss rppd w=0.5u l=480u
-XMSN vss g4n outp outp sg13_lv_pmos w=45u l=0.13u ng=18
+XMSN vss g4n outp outp sg13_lv_pmos w=45u l=0.13u ng=10
 XMP3N outp nbp vdd vdd sg13_lv_pmos w=42u l=0.35u ng=17
 .ends rx_fe

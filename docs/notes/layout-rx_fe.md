@@ -12,10 +12,10 @@ Rows from the pads upward, the p half on the left and the n half mirrored on the
 | row | left and right ends | centre |
 |---|---|---|
 | 0 | RS (series termination) | MCS, 4 segments a side, ABBAABBA |
-| 1 | RD (load) | M1, 4 segments a side (40 fingers each), ABBAABBA |
+| 1 | RD (load) | M1, 4 segments a side (10 fingers of 10 um each), ABBAABBA |
 | 2 | R2, C2, CG, C1, C3, C4 | |
 | 3 | R1, R3, R4, booster MB and RB, active inductor MA, RG, ML, CA, RP, loads RL and RT, MP3 | M3 ABBA, MS ABBA (own n-wells), substrate ties |
-| 4 | CT | the shared bias |
+| 4 | CT | the shared bias (RD0 in rhigh, drawn straight) |
 
 A p+ guard ring (Activ, pSD, contacts, Metal1, Metal2 on its foot and sides) closes rows 0 and 1;
 its foot takes the input sinks' sources and joins both vss trunks. An n-well ring tied to vdd runs
@@ -104,3 +104,8 @@ the project's own extraction (signoff's `extracted`). It gave 1.93 GHz at ss whe
 1.59 GHz: ngspice simulates Magic's transistors finger by finger, and M1's 160 fingers as separate
 devices put d1's corner at 3.18 GHz where one 160-finger device with the same summed junction
 areas and perimeters puts it at 3.98 GHz. Magic's netlist is the one signed off.
+
+**Fewer, wider fingers.** M1 as 40 fingers of 10 um (160 of 2.5 um before), MA and MS as 10 each:
+477 extracted transistors instead of 761, and the extracted bandwidth at ss rose from 1.412 to
+1.442 GHz with the same circuit (`signoff sim signoff/fujara_rx.toml fe_ac --corner ss`);
+docs/notes/layout-rx_fe-fingers.md.

@@ -10,3 +10,7 @@ was 5.80 mA.
 the x replica was made to hold 0.30 V at every corner (rx_fe-replica.md). The ratio is 127:1.
 The remaining spread is 6.05 (ss_cold) .. 6.49 mA (ff), from MN0's VGS moving against a fixed x.
 It costs 0.9 mA of supply at ff (15.87 mA against 16).
+
+**Since RD0 is rhigh** (rx_fe-mirror-hot.md), its drop is largest at ss_cold, MN0 sits below x
+there, and the spread is 6.29 (ss) .. 6.50 mA (ss_cold, ff); 15.9 mA of supply at ff, 15.5 at
+ss_cold (`signoff sim signoff/fujara_rx.toml fe_ac --corner C`, extracted).
