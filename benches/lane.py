@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -529,9 +530,19 @@ def model_part(d, corner):
 
 
 def lane_part(d, vdd, corner, codes, nbits):
-    """The corner's whole transistor deck with the trained codes."""
-    td = measure_td(d, vdd, codes)
-    pr = pulse_run(d, vdd, codes)
+    """The corner's whole transistor deck with the trained codes. The t_d search runs beside the
+    .ac, pulse and threshold decks, two ngspice runs at a time, each one thread; none uses another's
+    result (docs/notes/layout-rx_fe-fingers.md)."""
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        td_run = pool.submit(measure_td, d, vdd, codes)
+        pr = pulse_run(d, vdd, codes)
+        thr = {}
+        for s, key in (("e", "trim_e"), ("o", "trim_o")):
+            if s == "o" and codes["trim_o"] == codes["trim_e"]:
+                thr[s] = thr["e"]            # the two slicers are one cell: same code, same threshold
+            else:
+                thr[s] = slicer_threshold_mv(d, vdd, codes[key], f"thr_{s}")
+        td = td_run.result()                 # a failed search exits here, as it did alone
     tphase = (T0 + pr["t_lat"] - td) % TCK
     say("td_ps", td * 1e12, "{:.1f}")
     say("tphase_ps", tphase * 1e12, "{:.1f}")
@@ -539,12 +550,7 @@ def lane_part(d, vdd, corner, codes, nbits):
     say("gain_1ghz_db", pr["gain_db"], "{:.2f}")
     say("h0_mv", pr["h0"] * 1e3, "{:.1f}")
     say("linear_eye_mv", pr["eye"] * 1e3, "{:.1f}")
-    thr = {}
-    for s, key in (("e", "trim_e"), ("o", "trim_o")):
-        if s == "o" and codes["trim_o"] == codes["trim_e"]:
-            thr[s] = thr["e"]                # the two slicers are one cell: same code, same threshold
-        else:
-            thr[s] = slicer_threshold_mv(d, vdd, codes[key], f"thr_{s}")
+    for s in ("e", "o"):
         say(f"threshold_{s}_mv", thr[s], "{:.2f}")
     say("trim_threshold_mv", max(abs(thr["e"]), abs(thr["o"])), "{:.2f}")
 

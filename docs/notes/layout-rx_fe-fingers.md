@@ -119,3 +119,14 @@ GHz (ss_cold).
 | whole bench wall (s) | 845 | 549 | 573 |
 
 "CI before" is the README's clean-clone run of the design as it was, on the loaded CI machine.
+
+## The short decks side by side
+
+After the model part, benches/lane.py ran the t_d search (ten decks, 92 s), the lane's .ac and
+pulse (58 s) and the threshold deck (10 s) one after another, though none uses another's result
+(tt, after the change above). The t_d search now runs beside the other three, each run still one
+ngspice thread, so the phase takes about as long as the search. The same command at tt printed
+every figure of the run before it unchanged (all but the fit's own timing lines, compared by
+`diff`); the phase from the statistical eye to the lane transient took 142 s against 163 s, on a
+machine then loaded by other runs (the lane transient itself 337 s against 289 s in the two runs,
+the pulse 91 s wall for 63 s of CPU). On an idle machine the phase should take the search's 92 s.
