@@ -1,7 +1,7 @@
 * fe_ac: rx_fe with 200 fF pads, driven from a 100 ohm differential source
 * figures and drive: docs/benches.md
 
-* KLU: the extracted front end's 711 transistor fingers (docs/notes/layout-rx_fe-solver.md)
+* KLU: the extracted front end's 477 transistor fingers (docs/notes/layout-rx_fe-solver.md)
 .options klu
 
 Vdd vdd 0 {vdd}

@@ -103,7 +103,7 @@ def header_lines(klu=False):
     for p in (header, netlist):
         if not os.path.exists(p):
             fail(f"missing {p}")
-    # KLU for the lane's transients: the extracted front end's 711 transistor fingers
+    # KLU for the lane's transients: the extracted front end's 477 transistor fingers
     # (docs/notes/layout-rx_fe-solver.md)
     return (f"{'.options klu' if klu else ''}\n.include {header}\n.include {netlist}\n"
             f".include {ROOT}/spice/rx_lane.spice\n.include {CHANNEL}\n")
