@@ -2,12 +2,12 @@
 
 **C_comp is less than the 200 fF pad.** C_comp is Im(Y) / (2 pi f) of one pad at 1 GHz with its
 200 fF of pad and ESD included (the die pin's whole capacitance, as a board designer reads it):
-166.3 fF at tt, 198.6 at ss, 126.2 at ff. Without the 200 fF the same admittance at ff has
+160.1 fF at tt, 194.5 at ss, 118.3 at ff (the front end with its wider fingers). Without the 200 fF the same admittance at ff has
 Im(Y) = -0.46 mS at 1 GHz (-74 fF), and with it Im(Y) is still -1.48 mS at 100 MHz: through the
 44 ohm series rppd the RGC input is inductive, because the booster's gain falls above its band
 (about 50 MHz) and the input impedance rises from about 3 ohm toward 1/gm1
 (docs/notes/rx_fe-booster-band.md). The faster the
-devices, the more inductive, so C_comp spreads from 126 to 199 fF. A single C_comp holds at 1 GHz
+devices, the more inductive, so C_comp spreads from 118 to 194 fF. A single C_comp holds at 1 GHz
 only; below it the input is more inductive still.
 
 **The clamp tables' seam.** The pin is a resistive termination, not a pair of diodes: its DC
@@ -21,13 +21,13 @@ at most 2.3 mA. Read with each table held at its end value beyond its rows, the 
 current from -1.26 V to vdd + 1.26 V at every column. The file says so in its comments.
 
 **Figures.** `make ibis` on the extracted rx_fe (build/gds/rx_fe.gds from layout/rx_fe.py; the
-file written by ibis/make_ibis.py, then `signoff sim signoff/fujara_rx.toml ibis --corner C`):
+file written by ibis/make_ibis.py on the front end drawn with 477 transistors, then `signoff sim signoff/fujara_rx.toml ibis --corner C`):
 
 | corner (column) | C_comp (fF) | fresh C at 1 GHz (fF) | ccomp_error_pct | GND / POWER full scale (mA) | iv_error_pct | bench CPU (s) |
 |---|---|---|---|---|---|---|
-| tt (typ) | 166.34 | 166.34 | 0.001 | 28.82 / 2.20 | 0.023 | 16.2 |
-| ss (min) | 198.60 | 198.60 | 0.002 | 26.17 / 2.01 | 0.021 | 15.8 |
-| ff (max) | 126.17 | 126.17 | 0.001 | 31.77 / 2.30 | 0.026 | 14.6 |
+| tt (typ) | 160.08 | 160.08 | 0.000 | 28.85 / 2.21 | 0.024 | about 16 |
+| ss (min) | 194.47 | 194.47 | 0.002 | 26.18 / 2.00 | 0.021 | about 16 |
+| ff (max) | 118.33 | 118.33 | 0.003 | 31.81 / 2.30 | 0.026 | about 15 |
 
 The I-V error is the file's 30 mV rows interpolated at the bench's 15 mV sweep, against the rows
 ibis_iv (5 %) and ibis_ccomp (10 %); the worst point lies at +0.8 V, where the current bends: M1 turns
