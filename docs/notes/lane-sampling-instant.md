@@ -58,3 +58,52 @@ The sign-off run of commit f5988f6 (`bash .ci/run` on a clean clone, the lane on
 front end) put the scan's largest at 50 (tt), 50 (ss), 25 (ss_cold) and 75 ps (ff) from the
 instant, and the middle of the half-height opening at 0, 0, 12.5 and 0 ps: the instant sits on
 the opening's middle, and the row still judges the scan's largest. No third attempt was made.
+
+## Third attempt: neutralisation that tracks the input devices' Cgd (not kept)
+Tried: in the data slicer and in slicer_err's data pair, the MIM neutralising capacitors XD1/XD2
+gave way to cross-coupled dummies of the input device, as the textbook neutralised StrongARM has
+them: an sg13_lv NMOS of 1 um fingers, gate on the input, drain and source on the opposite
+integration node, body on vss. While that node is high its channel is off and it couples through
+its overlap alone (twice the device's drain-side overlap, since both ends sit on the node); once
+the node falls below the gate by a threshold its channel forms, as the input device's own channel
+moves towards its drain in triode, so it follows the input device's Cgd over corners and bias,
+where the MIM is one fixed value. Sized for the 100 mV kickback below 2 mV: 4 um (two thirds of the
+6 um input device); half width (3 um) still left 2.66 mV at tt (scratch deck: slicer_tr's
+clock-to-q, kickback and input-capacitance sections alone).
+
+Runs: `signoff sim signoff/fujara_rx.toml slicer_tr --corner C` with the dummies, against the same
+bench with the MIM:
+
+| corner | kickback_100mv_mv | kickback_mv | cin_ff | tcq_2mv_ps | trim_range_min_mv |
+|---|---|---|---|---|---|
+| tt | 4.01 -> 1.12 | 1.24 -> 0.85 | 11.87 -> 16.28 | 224 -> 224 | 45.1 -> 43.8 |
+| ss_cold | 2.99 -> 0.58 | 0.83 -> 0.72 | 11.75 -> 15.79 | 423 -> 472 | 40.6 -> 40.0 |
+| ff | 5.45 -> 1.82 | 1.98 -> 1.03 | 12.29 -> 17.30 | 161 -> 160 | 48.3 -> 47.3 |
+
+The kickback falls below 2 mV at all three corners, but the input capacitance misses its 12 fF
+row by 4 to 5 fF, the 2 mV decision at ss_cold misses 430 ps, and the trim's smaller side at
+ss_cold falls under 40.5 mV (the integration nodes carry 4 um more gate and the common-mode dip
+changes). Not kept; the MIM stays. The lane was not run on it.
+
+Why the kickback cannot go below 2 mV inside the 12 fF row with this core:
+- The residual with the MIM is under-neutralisation. At the instant (30 to 45 ps after the
+  clock's mid-rise) the integration nodes have already fallen far: dp 0.60 V and dn 0.81 V at tt
+  with 100 mV in (scratch deck, waveform at the instant), so the winning input device is entering
+  triode and its effective gate-drain coupling is about twice its overlap. Two smallest MIMs a side
+  (about 4.2 fF) take the 100 mV kickback at tt to 0.82 mV (from 4.01), but the input capacitance
+  to 13.9 fF.
+- slicer_cin is read in the evaluation state, where both integration nodes sit at 0 V: there
+  every neutralising element counts in full. A MIM costs its own value (2.1 fF); a MOS dummy's
+  channel is fully on there (about 1.6 fF a um), so per fF of input capacitance the dummy
+  neutralises less than the MIM does. The 6 um input device alone is 9.7 fF at tt (about 9.9 at
+  ff), which leaves 2.1 to 2.3 fF for any neutraliser: one smallest MIM, the present design.
+- A 5 um input pair with one 1.5 x 1.5 um MIM fits both (cin 11.7 / 11.8 / 11.9 fF, 100 mV
+  kickback 0.47 / 1.92 / 1.41 mV at tt / ss_cold / ff, scratch deck), but at ss_cold its 2 mV
+  decision did not resolve inside the 500 ps clock-high window; the 6 um pair's is already 423 ps
+  against 430.
+So with this StrongARM the kickback at 100 mV and the input capacitance trade against each
+other through the input device's size, and the decision time at ss_cold holds that size at 6 um.
+Best figures stand: the MIM's 4.0 / 3.0 / 5.5 mV at 100 mV (tt / ss_cold / ff), the eye scan's
+largest 50 / 50 / 25 / 75 ps from the instant. What is left: a faster latch at ss_cold (so the
+input pair can shrink to 5 um and carry a 3.5 fF neutraliser), or an input buffer at the cost of
+power and common-mode room.

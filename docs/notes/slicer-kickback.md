@@ -35,3 +35,13 @@ slicer_tr (CTLE output model, sampling instants of both phases, cycles 2 to 4, m
 mV): tt 1.24 / 4.0, ss 0.67 / 2.8, ss_cold 0.83 / 3.0, ff 1.98 / 5.5. Input capacitance
 (evaluation): tt 11.9, ss 11.5, ss_cold 11.8, ff 12.3 fF: open at ff by 0.3 fF, the capacitor
 being the smallest MIM.
+
+**Third attempt (not kept): MOS dummies in place of the MIM.** 4 um NMOS dummies (gate on the
+input, drain and source on the opposite integration node) in the data slicer and slicer_err's
+data pair take the 100 mV kickback to 1.12 / 0.58 / 1.82 mV (tt / ss_cold / ff, `signoff sim
+signoff/fujara_rx.toml slicer_tr --corner C`), but the input capacitance to 16.3 / 15.8 / 17.3 fF
+and the 2 mV decision at ss_cold to 472 ps. The residual with the MIM is under-neutralisation
+(the winning input device is entering triode at the instant); the input-capacitance row, read
+with both integration nodes at 0 V, leaves room for one smallest MIM beside the 6 um input
+device, and the decision time at ss_cold keeps the device at 6 um. Figures and the analysis:
+docs/notes/lane-sampling-instant.md, third attempt.
