@@ -59,6 +59,53 @@ Figures after the fix (`signoff sim signoff/fujara_rx.toml slicer_tr --corner C`
 | ss_cold | -43.3 / 0.6 / 41.3 | 42.3 | 40.6 | 2.73 | 2.78 / 2.48 |
 | ff | -47.3 / 1.1 / 50.8 | 49.0 | 48.3 | 3.16 | 3.25 / 0.54 |
 
-Open: the largest step at ff is 3.25 mV against 3.2 (the short middle carry makes the fine
-steps long for the same span); a coarse pair of more fingers at smaller swings, or a string
-fine enough to set the coarse taps apart from the fine ones, would even the carries.
+Open: the largest step at ff is 3.25 mV against 3.2 (the carries are short, so the fine
+steps are long for the same span). Attempts and why they miss: below.
+
+## The largest step at ff against the smaller side at ss and ss_cold (L4, open)
+The three rows hold each other. A step at ff is 1.16 (ss_cold) to 1.19 (ss) times a step at the
+slow corners: vdd (1.26 against 1.14 V) and the trim pairs' gm gain over the input pair (1.24 at
+ff, 1.17 at ss_cold from the CTLE's output impedance). The smaller side is codes 16 to 31, 15
+steps, and the largest step at ff is at least the mean (the span over 31). So the design needs
+(smaller side at ss, ss_cold) / (largest step at ff) >= 40.5 / 3.2 = 12.66; as it stands it is
+40.79 / 3.25 = 12.55 at ss and 40.64 / 3.25 = 12.50 at ss_cold. With even steps at ff it would
+be 12.9: the loss is the unevenness at ff (fine 3.25 mV, carries 2.41 mV).
+
+The short middle carry is not the coarse pair: it is the bench's reading of the decision
+memory. Codes other than 16 are searched after a forced 1, code 16 as the mean after a 1 and
+a 0, and memory_mv (threshold after a 1 minus after a 0) is +3.0 (tt), +1.0 (ss), -0.75
+(ss_cold) and +3.25 mV (ff); the 15-16 step reads half of it short at tt and ff (after a 1 on
+both sides the middle carry at ff is 2.16 mV, near the outer 2.41) and 0.375 mV long at
+ss_cold. The memory's cause: docs/notes/slicer-decision-memory.md. Measured against 8 fine steps,
+a coarse step is 3.2 % short at ff and about 1.3 % short at ss_cold.
+
+Tried (each `signoff sim signoff/fujara_rx.toml slicer_tr --corner C`; mV, ps):
+
+| change | ff largest step / half span | ss_cold smaller side / largest step / tcq_2mv | ss smaller side |
+|---|---|---|---|
+| as it stands | 3.25 / 49.0 | 40.64 / 2.78 / 423 | 40.79 |
+| fine pair 0.98 um, coarse 2.025 um (fine -2 %, coarse +1.3 %) | 3.21 / 49.5 | 40.63 / 3.62 (15-16) / 453 | |
+| fine gates' MIM 20 fF (gate kicked as far as the coarse pair's) | 3.38 (23-24) / 48.5 | 39.91 / 3.05 / 451 | |
+| string centre 30 mV above the input CM (1.2 V), same step | 3.72 / 55.75 | 47.90 / 3.25 / 431 | |
+| centre +30 mV, step x 0.85 | 3.21 / 47.75 | 40.52 / 2.73 / 425 | |
+| centre +45 mV, step x 0.79 | 3.16 / 47.0 | 40.51 / 2.78 / 427 | |
+| centre +60 mV, step x 0.74 | 3.12 / 47.0 | 41.00 / 2.76 / 430 (429.6) | |
+| centre +52 mV, step x 0.77 | 3.14 / 47.25 | 41.00 / 2.76 / 428 | 38.25 (tt 42.26) |
+
+- Evening the carries by the pairs' widths, or by the fine gates' decoupling, moves the slow
+  corners with ff: what evens ff (a coarse step 3.2 % longer) overshoots ss_cold, whose coarse
+  step is only about 1.3 % short and whose middle carry already reads the memory long. The width
+  change also grew code 16's half-step offset (8 x 2.025 - 7 x 0.98 against 8 x 2 - 7 x 1), and
+  the 2 mV decision at ss_cold, whose input after a 0 is effectively 2 mV less that offset
+  (about 1 mV), slowed by 30 ps.
+- With the string's centre above the input CM, the trim pairs integrate at more overdrive than
+  the input pair and their gm gain grows more at ss_cold (span +17.2 % for +30 mV) than at ff
+  (+13.8 %): the ff/ss_cold step ratio falls from 1.16 to 1.10 (+60 mV). At ss (105 C) it grows
+  less than at ff, so ff/ss rises from 1.19 to 1.22 and the smaller side at ss falls to 38.25
+  mV at the step that holds ff. The centre trades ss against ss_cold and cannot hold both.
+  The trim pairs also take more of the tail's current: the 2 mV decision at ss_cold slows by
+  about 1.1 ps for each 10 mV (423 to 430 ps at +60 mV).
+Not kept: the string and pairs stay as above. Best figure: 3.25 mV at ff (as it stands).
+What would close it: a slicer without the decision memory (then the middle carry is a true
+step at every corner and a coarse pair about 2 % longer evens ff without overshooting
+ss_cold's middle carry), with the 2 mV decision at ss_cold given room first (7 ps now).
