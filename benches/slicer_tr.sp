@@ -362,7 +362,10 @@ echo "err_thr_code10_mv = $&et10"
 echo "err_thr_code50_mv = $&et50"
 echo "err_thr_error_pct = $&eerr"
 
-* ---- input capacitance, precharge (clk low) and evaluation (clk high) ----
+* ---- input capacitance, precharge (clk low) and evaluation (clk high), inputs at balance ----
+alterparam a0 = 0
+alterparam a1 = 0
+alterparam astep = 0
 alterparam clklo = 0
 reset
 ac lin 1 1g 1g
