@@ -66,3 +66,15 @@ with the latches resolved (`.ic`).
   13 % high (7.3 mA a side with wcs), M1 nears triode at -5 mA and the gain compresses 1.13 dB.
   RD0 cannot be lowered without the ss_cold sink falling under 6 mA (rx_fe-mirror.md): MN0's
   drain has to follow the input node x, not sit a fixed drop below VGS.
+
+## Since: the CTLE's Cs in PMOS gate capacitance, RD0 in rhigh
+Both repairs above changed the crossed cases; these figures are from hand runs, not from CI.
+- CTLE code-7 peaking with bcs passives, with Cs now PMOS gate capacitance (ctle-gain-spread.md,
+  attempt 2; ctle_ac's deck run by hand with the corner's ingredients swapped): 11.65 dB with ss
+  devices at 105 C, 12.27 dB at -40 C, 12.70 dB with ff devices at 105 C. The hot ss case still
+  misses 12 dB by 0.35 dB.
+- rx_fe with RD0 in rhigh (rx_fe-mirror-hot.md, third attempt): the locked-corner crossed row
+  fe_headroom_hot_low_supply (ff devices, 105 C, 1.14 V, bcs passives) is met at 79.2 mV
+  (`signoff sim signoff/fujara_rx.toml fe_ac --corner ff`, the row's `at`). With wcs passives at
+  that point (schematic, by hand) compression is 0.86 dB, within 1 dB, and MN0 is still 23 mV
+  short of saturation + 50 mV.
