@@ -76,5 +76,5 @@ Both repairs above changed the crossed cases; these figures are from hand runs, 
 - rx_fe with RD0 in rhigh (rx_fe-mirror-hot.md, third attempt): the locked-corner crossed row
   fe_headroom_hot_low_supply (ff devices, 105 C, 1.14 V, bcs passives) is met at 79.2 mV
   (`signoff sim signoff/fujara_rx.toml fe_ac --corner ff`, the row's `at`). With wcs passives at
-  that point (schematic, by hand) compression is 0.86 dB, within 1 dB, and MN0 is still 23 mV
-  short of saturation + 50 mV.
+  that point (schematic, by hand) compression is 0.86 dB, within 1 dB, and MN0's vds - vdsat is
+  -23 mV against 50.
