@@ -1,48 +1,7 @@
 #!/usr/bin/env python3
-"""cal_data: the RTL's offset calibration with PRBS7 through the channel, and with the TX idle.
-
-Design review R5: calibration mutes the CTLE's input (cal = 1), so the trim codes it finds must not
-depend on what the far end sends. Two transient runs of one deck, at the corner and mismatch sample
-signoff gives (command bench, one ngspice process each: Icarus runs once a process under d_cosim,
-docs/notes/trim-cosim-once.md):
-
-  data  the bench transmitter sends PRBS7 (1.6 Vppd EMF, 60 ps edges, 2 GBd from T0 = 1 ns)
-  idle  the same transmitter held at its common mode (0 V differential EMF); nothing else changes
-
-The deck is benches/trim.sp downstream of the CTLE's input, element for element (the muted CTLE,
-slicers E and O with their offset sources, slicer_err with the ladder's Thevenin references, the
-clocks, the reset, the bridges and the d_cosim instance, N = 1 decision a step), with one change:
-d_cosim runs benches/cal_data_cosim.sv, the trim sequencer's ports and offset_cal settings with
-one calibration and no offset bisections (trim_cosim.sv's first calibration starts at 34.1 ns,
-after its bisection: 54 ns runs, 590 to 612 CPU s for two samples; docs/notes/review-r5-cal-data.md).
-In front of the CTLE, in place of trim.sp's ideal source behind 100 ohm, it has what the lane bench
-has (benches/lane.py, lane_deck): TX 2 x 50 ohm, 200 fF TX pads, 100 nF, the board stripline,
-200 fF RX pads, rx_fe (extracted where it is drawn) with 50 uA into its ib, 40 um of wire each side.
-
-Schedule (ck0 rises at 0.1 + k ns): the first bit reaches rx_fe's output at 10.9 ns (tt); the
-start pulse comes at 12.1 ns and both offset_cal instances (boost code 0, as in the product's
-first calibration: the LMS is cleared in reset) read the slicers at 16.1, 19.1, 22.1, 25.1 and
-28.1 ns (codes final) and 31.1 ns (range check, done); the run stops at 32 ns.
-
-Figures (name = number):
-  code_e_data, code_o_data   trim codes of slicers E and O at the end of calibration, data run
-  code_e_idle, code_o_idle   the same, TX idle
-  code_diff_lsb              max over E and O of |code(data) - code(idle)| (32 when a calibration
-                             did not finish in one of the runs)
-  cal_done_data, cal_done_idle  1 when both slicers' offset_cal finished
-  oor_data, oor_idle         1 when either slicer's code ended out of range
-  fe_swing_mv                largest |v(fep) - v(fen)| at rx_fe's output from 12 ns to the end,
-                             data run: the data reaches the CTLE's (muted) input; below 100 mV
-                             the run is void and the bench exits non-zero
-  decisions_cal              decisions of slicers E and O as the sequencer reads them, both at each
-                             ck0 edge from 13.1 to 31.1 ns (the calibration's, the settling
-                             cycles' included)
-  decisions_differ_cal       how many of them differ between the data run and the idle run
-  decisions_differ_before_data  the same at the edges from 1.1 to 10.1 ns, before the first bit
-                             reaches rx_fe's output (10.9 ns at tt): what the two runs' different
-                             time steps alone do to a decision at the edge of the slicer's band
-  q is read 5 ps before ck0's ramp starts (0.07 + k ns), as the sequencer's bridge sees it: E's
-  decision of the edge before, O's of half a period before (q holds through the precharge).
+"""Review R5: the trim codes that the RTL's offset calibration finds behind the muted CTLE must not
+depend on what the far end sends. The same deck runs twice, with PRBS7 through the channel and the
+front end, and with the transmitter idle (docs/notes/review-r5-cal-data.md).
 """
 import os
 import sys

@@ -1,6 +1,4 @@
-"""Draws docs/img/rx_logic_layout.png from the routed rx_logic (build/flow/.../6_final.gds, flow/run.py).
-
-Run from the project root after flow/run.py: $PYTHON_EXE flow/plot_layout.py [PNG]
+"""The routed rx_logic as docs/img/rx_logic_layout.png, drawn with the kit's KLayout layer properties.
 """
 import os
 import struct

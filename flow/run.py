@@ -1,12 +1,6 @@
 #!/usr/bin/env python3
-"""rx_logic through the kit's stock OpenROAD flow (ORFS at $FLOW_HOME, flow/config.mk), then its figures.
-
-Results under build/flow/. Prints, one `name = number` a line: setup_slack_ns and hold_slack_ns (the
-worst of the slow and fast Liberty corners, each read alone on 6_final.odb + 6_final.spef by
-flow/sta.tcl), drc_errors (items in the report of the kit's KLayout DRC deck on 6_final.gds, density left out),
-route_violations (the detailed router's last count), cells and cell_area_um2 (no fill), die_area_um2,
-flow_cpu_min. Exits non-zero if a step fails or a figure is missing or unparsed.
-Run from the project's root: python3 flow/run.py
+"""rx_logic through the kit's stock OpenROAD flow (flow/config.mk), timed alone at the slow and the
+fast Liberty, checked by the kit's KLayout DRC deck (docs/notes/flow-rx_logic.md).
 """
 import os
 import re

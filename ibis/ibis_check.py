@@ -1,20 +1,7 @@
 #!/usr/bin/env python3
-"""ibis bench: the committed IBIS file ibis/fujara_rx.ibs against fresh transistor runs of rx_fe.
-
-At the corner being judged (tt -> typ, ss -> min, ff -> max column) it runs rx_fe (extracted,
-through $SIGNOFF_HEADER and $SIGNOFF_NETLIST) twice:
-  - .ac at 1 GHz: the single-ended input admittance Y of padp with its 200 fF of pad and ESD,
-    C = Im(Y) / (2 pi f);
-  - .dc: padp forced from -VSPAN to vdd + VSPAN in steps of H_FRESH, the pin's DC current.
-In both, padn sits as the lane has it: 200 fF to ground and 100 nF to the line's 50 ohm, so at DC
-it floats at rx_fe's own input level. It writes the fresh tables (ibis_fresh.json) into its run
-folder, which ibis/make_ibis.py turns into the file, then reads the file with pyibis-ami's IBIS
-parser and prints
-  ccomp_error_pct = |C_comp(file) - C(fresh)| / C(fresh) x 100
-  iv_error_pct    = largest |I(file) - I(fresh)| / the table's full-scale current x 100,
-over both clamp tables; the file's tables (step H_FILE) are interpolated linearly at every fresh
-point (step H_FRESH), so the points halfway between the file's rows are judged too.
-A parse failure, a missing table, column or value, or a failed simulation exits non-zero.
+"""The committed IBIS file against fresh runs of the extracted rx_fe at the corner: C_comp against
+Im(Y)/(2 pi f) of one pad at 1 GHz, and the clamp tables against the pad's DC current
+(docs/notes/ibis-file.md).
 """
 import json
 import os

@@ -1,16 +1,7 @@
 #!/usr/bin/env python3
-"""Write ibis/fujara_rx.ibs (IBIS 7.0) and ibis/fujara_rx.ami from transistor runs of rx_fe.
-
-Usage (from the project's root): .venv/bin/python ibis/make_ibis.py   (or `make ibis`)
-
-For each of tt, ss, ff (the file's typ, min and max columns) it runs the ibis bench,
-`signoff sim signoff/fujara_rx.toml ibis --corner C`, which simulates the extracted rx_fe and leaves
-its fresh tables in its run folder (ibis_fresh.json; see ibis/ibis_check.py). The bench then judges
-the file that was there before, so its verdict here is not looked at: `make ibis` runs it again on
-the file just written. From the tables it writes C_comp, [GND Clamp] and [POWER Clamp] (every
-second row of the bench's sweep) and the pin's levels. The .ami file is model/ami.py's tree for the
-committed tt parameter table, at the codes that tb/train.py (the RTL on the model, seed 1, as the
-model bench runs it) trains on that table; the built library's AMI_Init is run once with it.
+"""The IBIS file of the receiver's input, ibis/fujara_rx.ibs, and its .ami, from transistor runs of
+the extracted rx_fe at tt, ss and ff (the typ, min and max columns); `make ibis` writes and then
+judges them (docs/notes/ibis-file.md).
 """
 import datetime
 import json

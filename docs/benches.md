@@ -181,3 +181,36 @@ fingers are numbered one by one, gives the same figures as the schematic:
 - the active inductor (p half), Z = (1 + s Rg C)/(gm + s C) with C = Cgs(MA) + CA: ai_rg_ohm =
   ai_vrg_v / I(ML), ai_gm_ms = gm(MA), ai_c_ff = C, ai_f_ind_ghz = 1/(2 pi Rg C) (the zero, where it
   turns inductive), ai_f_pole_ghz = gm/(2 pi C); ai_vsd_v is MA's source-drain voltage.
+
+## cal_data
+
+A command bench (benches/cal_data.py) at tt, mismatch samples 1 and 2: the deck of `trim` from the
+CTLE's input on, behind the lane's transmitter, channel, pads and the extracted front end, run once
+with PRBS7 and once with the transmitter idle.
+
+```
+Schedule (ck0 rises at 0.1 + k ns): the first bit reaches rx_fe's output at 10.9 ns (tt); the
+start pulse comes at 12.1 ns and both offset_cal instances (boost code 0, as in the product's
+first calibration: the LMS is cleared in reset) read the slicers at 16.1, 19.1, 22.1, 25.1 and
+28.1 ns (codes final) and 31.1 ns (range check, done); the run stops at 32 ns.
+
+Figures (name = number):
+  code_e_data, code_o_data   trim codes of slicers E and O at the end of calibration, data run
+  code_e_idle, code_o_idle   the same, TX idle
+  code_diff_lsb              max over E and O of |code(data) - code(idle)| (32 when a calibration
+                             did not finish in one of the runs)
+  cal_done_data, cal_done_idle  1 when both slicers' offset_cal finished
+  oor_data, oor_idle         1 when either slicer's code ended out of range
+  fe_swing_mv                largest |v(fep) - v(fen)| at rx_fe's output from 12 ns to the end,
+                             data run: the data reaches the CTLE's (muted) input; below 100 mV
+                             the run is void and the bench exits non-zero
+  decisions_cal              decisions of slicers E and O as the sequencer reads them, both at each
+                             ck0 edge from 13.1 to 31.1 ns (the calibration's, the settling
+                             cycles' included)
+  decisions_differ_cal       how many of them differ between the data run and the idle run
+  decisions_differ_before_data  the same at the edges from 1.1 to 10.1 ns, before the first bit
+                             reaches rx_fe's output (10.9 ns at tt): what the two runs' different
+                             time steps alone do to a decision at the edge of the slicer's band
+  q is read 5 ps before ck0's ramp starts (0.07 + k ns), as the sequencer's bridge sees it: E's
+  decision of the edge before, O's of half a period before (q holds through the precharge).
+```
