@@ -87,29 +87,48 @@ let dn = 0
 let ob = 0
 let oa = 0
 let cal_done = 0
-save v(vdd) v(vxe) v(vxo) v(te0) v(te1) v(te2) v(te3) v(te4) v(to0) v(to1) v(to2)
+let tend = 0
+let ended = 0
+save v(vdd) v(bst) v(vxe) v(vxo) v(te0) v(te1) v(te2) v(te3) v(te4) v(to0) v(to1) v(to2)
 + v(to3) v(to4) v(done_e) v(done_o) v(oor_e) v(oor_o)
 
 * ---- the RTL and the sequencer, built for Icarus in this run's folder ----
 shell iverilog -g2012 -o trim_cosim.vvp $ROOT/benches/trim_cosim.sv $ROOT/rtl/offset_cal.sv
 
+* the run ends at the sequencer's end mark (vx codes 0 and 255 at boost 7), or at 126.5 ns
+stop when v(bst) > 0.6 when v(vxe) < -0.06375 when v(vxo) > 0.06325
 tran 50p 126.5n
 let vh = v(vdd)[0]/2
-* offsets: vx at the ends of the three bisections
-meas tran x0 find v(vxe) at=33.6n
-meas tran x1 find v(vxo) at=33.6n
-meas tran x2 find v(vxe) at=75.6n
-meas tran x3 find v(vxo) at=75.6n
-meas tran x4 find v(vxe) at=126n
-meas tran x5 find v(vxo) at=126n
+let tend = time[length(time) - 1]
+let ended = 0
+if v(vxe)[length(time) - 1] < -0.06375
+  let ended = 1
+end
+let x = 1e9*tend
+echo "sequence ended at $&x ns"
+* each result shows on vx for one cycle, read 0.5 ns after the edge that sets it:
+* before, 19.5 ns ahead of the first calibration's done (offset_cal takes 18 cycles
+* from the cycle after its start); after at boost 0, 0.5 ns ahead of the boost step;
+* after at boost 7, 0.5 ns ahead of the end mark
+meas tran tdone when v(done_e)=$&vh rise=1
+meas tran tbst when v(bst)=$&vh rise=1
+let t = tdone - 19.5n
+meas tran x0 find v(vxe) at=$&t
+meas tran x1 find v(vxo) at=$&t
+let t = tbst - 0.5n
+meas tran x2 find v(vxe) at=$&t
+meas tran x3 find v(vxo) at=$&t
+let t = tend - 0.5n
+meas tran x4 find v(vxe) at=$&t
+meas tran x5 find v(vxo) at=$&t
 let off[0] = 1000*x0
 let off[1] = 1000*x1
 let off[2] = 1000*x2
 let off[3] = 1000*x3
 let off[4] = 1000*x4
 let off[5] = 1000*x5
-* codes and flags at 60 ns (boost 0 done) and at the end (boost 7 done)
-let t = 80e-9
+* codes and flags ahead of the boost step (boost 0 done) and of the end mark (boost 7 done)
+let t = tbst - 0.5n
 let k = 0
 while k < 2
   meas tran c4 find v(te4) at=$&t
@@ -131,7 +150,7 @@ while k < 2
   let dn = dn + (de + do)/(2*vh)
   let oor[2*k] = oe/(2*vh)
   let oor[2*k+1] = oo/(2*vh)
-  let t = 126e-9
+  let t = tend - 0.5n
   let k = k + 1
 end
 let cal_done = floor(dn/4 + 0.01)
@@ -176,8 +195,12 @@ while k < 6
   end
   let k = k + 1
 end
-* a calibration that did not finish fails the row
+* a calibration that did not finish, or a sequence that did not reach its end, fails the row
 if cal_done < 1
+  let oa = 1000
+end
+if ended < 1
+  echo "the sequencer's end mark was not reached by 126.5 ns"
   let oa = 1000
 end
 echo "offset_before_mv = $&ob"

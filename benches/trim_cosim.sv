@@ -9,10 +9,12 @@ module trim_cosim (
 
   localparam logic [7:0] NVote   = 8'd1;  // one decision a step: the deck has no noise
   localparam logic [3:0] Settle  = 4'd2;  // trim DAC settles in 2 ns to 1.4 % of a step
-  localparam int         CalWait = 20;    // offset_cal ends 18 cycles after start
-  localparam int         BstWait = 8;     // CTLE after the boost step
+  localparam int         CalWait = 20;    // time-out: offset_cal ends 18 cycles after start
+  localparam int         BstWait = 4;     // CTLE after the boost step: 0.1 mV differential in 2 ns
   localparam int         BisSteps = 8;    // before: +-64 mV in 0.5 mV codes, to 0.5 mV
   localparam int         BisStepsA = 6;   // after: +-16 mV (codes 96..160), to 0.5 mV
+  localparam logic [7:0] EndE = 8'd0;     // end mark on vx: codes no search reaches together
+  localparam logic [7:0] EndO = 8'd255;
 
   logic clk, rst_n, q_e, q_o;
   assign {clk, rst_n, q_e, q_o} = in_i;
@@ -45,7 +47,8 @@ module trim_cosim (
   logic [7:0] lo_e, hi_e, lo_o, hi_o;
   logic [7:0] vx_e, vx_o;
 
-  // one bisection update from the two decisions a, b at the test value t
+  // one bisection update from the two decisions a, b at the test value t;
+  // lo = hi: the search has ended, and t stays
   function automatic logic [23:0] bis(input logic a, b, input logic [7:0] lo, hi, t);
     logic [7:0] lo_n, hi_n, t_n;
     lo_n = lo; hi_n = hi;
@@ -55,6 +58,13 @@ module trim_cosim (
     t_n = 8'(({1'b0, lo_n} + {1'b0, hi_n} + 9'd1) >> 1);
     return {lo_n, hi_n, t_n};
   endfunction
+
+  // the update of both searches at this step, and whether both have ended
+  logic [23:0] nx_e, nx_o;
+  logic        ended;
+  assign nx_e  = bis(da_e, q_e, lo_e, hi_e, vx_e);
+  assign nx_o  = bis(da_o, q_o, lo_o, hi_o, vx_o);
+  assign ended = (nx_e[23:16] == nx_e[15:8]) && (nx_o[23:16] == nx_o[15:8]);
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
@@ -77,13 +87,15 @@ module trim_cosim (
             2'd0: begin
               sub <= 2'd1;
               if (step != 0) begin
-                {lo_e, hi_e, vx_e} <= bis(da_e, q_e, lo_e, hi_e, vx_e);
-                {lo_o, hi_o, vx_o} <= bis(da_o, q_o, lo_o, hi_o, vx_o);
+                {lo_e, hi_e, vx_e} <= nx_e;
+                {lo_o, hi_o, vx_o} <= nx_o;
               end else begin
                 vx_e <= 8'd128; vx_o <= 8'd128;
               end
-              if (int'(step) == ((round == 2'd0) ? BisSteps : BisStepsA)) begin
-                phase <= Show; wait_c <= 8'd1;
+              // the last step, or both searches ended: the result shows for one cycle
+              if ((int'(step) == ((round == 2'd0) ? BisSteps : BisStepsA)) ||
+                  ((step != 0) && ended)) begin
+                phase <= Show; wait_c <= 8'd0;
               end
             end
             2'd1: sub <= 2'd2;
@@ -95,7 +107,9 @@ module trim_cosim (
         end
         Show: begin
           if (wait_c != 0) wait_c <= wait_c - 8'd1;
-          else if (round == 2'd2) phase <= Hold;
+          else if (round == 2'd2) begin
+            phase <= Hold; vx_e <= EndE; vx_o <= EndO;
+          end
           else if (round == 2'd1) begin
             phase <= Boost; boost <= 1'b1; wait_c <= 8'(BstWait); vx_e <= 8'd128; vx_o <= 8'd128;
           end else begin
@@ -103,8 +117,10 @@ module trim_cosim (
           end
         end
         Cal: begin
+          // on to the bisection the cycle after both calibrations end (or at the time-out)
           if (wait_c != 0) wait_c <= wait_c - 8'd1;
-          else begin
+          if ((wait_c == 0) ||
+              ((int'(wait_c) < CalWait - 1) && !busy_e && !busy_o && done_e && done_o)) begin
             phase <= Bisect; step <= '0; sub <= '0; round <= round + 2'd1;
             lo_e <= 8'd96; hi_e <= 8'd160; lo_o <= 8'd96; hi_o <= 8'd160;
           end
