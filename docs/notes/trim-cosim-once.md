@@ -9,19 +9,71 @@ process, and a reset circuit cannot start it again.
 
 **Fix.** One transient does everything: benches/trim_cosim.sv holds both offset_cal instances
 and a small sequencer that also does the offset bisections (the DC input vx from an 8-bit code
-through dac_bridges) and steps the boost code. Its schedule, in ck0 cycles: 2 idle; bisection at
-trim 16, boost 0; offset_cal at boost 0; bisection at its codes; boost 7 and 8 cycles; offset_cal
-at boost 7; bisection at its codes; then everything holds. Each result shows on vx for 2 cycles. The deck reads vx, the codes
-and the flags at fixed times. A behavioural run (threshold sources in place of the slicers,
-offsets -8.95 and +22.15 mV) read -8.5 and +22.5 mV before and -0.5 and -1.5 mV after, as
-expected at 1 mV resolution; it also showed the schedule one cycle later than counted from the
-reset (the sequencer sees its first edge at k = 5), so each result is read 0.5 ns after the
-edge that sets it.
+through dac_bridges) and steps the boost code; its schedule is under the cost paragraphs below.
+The deck reads vx, the codes and the flags at times the sequence marks. A behavioural run
+(threshold sources in place of the slicers, offsets -8.95 and +22.15 mV) read -8.5 and +22.5 mV
+before and -0.5 and -1.5 mV after, as expected at 1 mV resolution; it also showed the schedule
+one cycle later than counted from the reset (the sequencer sees its first edge at k = 5), so each
+result is read 0.5 ns after the edge that sets it.
 
-**Cost.** 126 ns of CTLE, three slicers and the sequencer in one transient: about 190 CPU s a
-sample at tt (30 samples: 5695 CPU s, `signoff sim signoff/fujara_rx.toml trim --corner tt
---samples 30 -j 2`), against the plan's 60 s. About 77 accepted time points a ns at 20 ms each
-(two clock phases, about 450 PSP devices); the bisections are 60 of the 126 ns. Open.
+**Cost, first schedule.** 126 ns of CTLE, three slicers and the sequencer in one transient, in ck0
+cycles: 2 idle; bisection at trim 16, boost 0 (8 steps of 3 cycles); offset_cal at boost 0 (20);
+bisection at its codes (6 steps); boost 7 and 8 cycles; offset_cal at boost 7; bisection at its
+codes; each result on vx for 2 cycles, read at fixed times. About 190 CPU s a sample at tt when
+first run (30 samples: 5695 CPU s, `signoff sim signoff/fujara_rx.toml trim --corner tt
+--samples 30 -j 2`), against the plan's 60 s. After the CTLE's PMOS degeneration capacitors the
+same schedule took 237 CPU s for `--samples 3 -j 2` at tt, 79 s a sample.
+
+**Profile (sample 1, tt, that deck by hand with `rusage` and the time vector written).** 9516
+accepted and 2850 rejected time points, 44476 Newton iterations, 74.6 s of analysis of which
+64.1 s device load (PSP), 5.7 s factor, 1.7 s solve. The step does not depend on the phase: 75.6
+points a ns in reset and idle, 74.7 in the first bisection, 73.9 and 73.7 in the calibrations,
+77.0 and 76.8 in the later bisections, 75.6 in the boost wait. It is set by the clocks and the
+slicers, about 75 points a cycle: 22 in the 100 ps from the start of ck0's rising ramp and 21 at
+its fall (ck180's rise), where the pulse sources' ramp corners are breakpoints and the StrongARMs
+start; 16 in E's regeneration and its SR latch's output edge and 14 in O's; 4 steps a cycle at
+the 50 ps cap, and 10 under 2 ps (restarts after the ramp corners and the adc_bridge's 1 ps
+events). A vx or trim change adds about 3 points to its cycle (77.8 against 74.9). The cost is
+the number of cycles.
+
+**Second schedule (kept).** The searches stop once they have ended: a step whose two decisions
+differ sets lo = hi at its test value, and every later step repeats that value, so the sequencer
+leaves the bisection at the first step after which both E's and O's searches have ended (or at its
+last step, 8 before and 6 after, as before). Each result shows on vx for one cycle; the calibration
+phase ends the cycle after both offset_cal instances say done (20 cycles remain its time-out); the
+boost step waits 4 cycles (the muted CTLE's differential output is within 0.1 mV of its final value
+2 ns after the step, its common mode within 4 mV by 3 ns and 1 mV by 8 ns; the first SAR decision
+comes 8 cycles after the step, against 12). After the last result the sequencer puts vx codes 0 and
+255 on E and O at boost 7, which no search reaches together, and the deck stops the transient there
+(`stop when`); a run that reaches 126.5 ns without the mark fails the row. The deck reads each
+result 0.5 ns after the edge that sets it: the first 19.5 ns ahead of the first calibration's done
+(offset_cal takes 18 cycles from the cycle after its start), the second 0.5 ns ahead of the boost
+step, the third 0.5 ns ahead of the end mark; the codes and flags at the last two. The RTL, N = 1,
+settle 2, the bisections' steps and grid, the tolerances and the elements of the deck are
+unchanged. Samples 1 to 3 ended at 91.1, 88.1 and 85.1 ns (the first search ended after its 4th or
+5th test value of 8, the later ones after their 1st to 3rd of 6) and printed the same figures as
+the first schedule, all 18 offsets, 12 codes and 12 flags: codes E/O 17/14, 20/12 (21/12 at boost
+7), 21/23 (21/21); before -4/+4, -16/+8, -16/-20 mV; after 0 or -4 mV. `signoff sim
+signoff/fujara_rx.toml trim --corner tt --samples 3 -j 2`: 174 CPU s against 237, 58 s a sample.
+The machine's load moves a run's CPU time by about 20 % (sample 1 alone: 49 to 63 s); the points
+and iterations do not (6768 and 31355 against 9516 and 44476).
+
+**30 samples with the second schedule** (`signoff sim signoff/fujara_rx.toml trim --corner tt
+--samples 30 -j 2`, load average about 9 on 8 cores): 1451 CPU s user and 5 s system, 48.5 s a
+sample, 12.3 minutes on two cores; the sequences ended at 79 to 97 ns (mean 88.8). Every
+calibration finished, no code out of range; offsets before trim -40 to +28 mV (E -32 to +20, O -40
+to +28; standard deviation 14.6 mV over the 60 slicers), after trim -4 to +4 mV (offset_after_mv
+4 mV in every sample). The last 30-sample run before the CTLE's PMOS degeneration capacitors read
+-24 to +28 mV before and -4 to 0 mV after.
+
+**Tried and not kept.** adc_bridge delays 10 ps instead of 1 ps with dac_bridge edges of 50 ps
+matched to the clock's: 6781 points against 6768, the same figures. A 100 ps step cap (tran's tmax)
+instead of the implied 50 ps: 3 % fewer points. Not tried: settle 1 (the trim string settles to 1.4
+% of a step in 2 ns, about 12 % in 1 ns, 6 mV on the MSB's step); two cycles a bisection step (E's
+decision at the edge that changes vx is void, and reading q at ck0's fall, 0.5 ns after the
+decision, catches a latch still turning for an input inside the decision band); a looser trtol
+(ngspice sets trtol = 1 for circuits with XSPICE devices, "Reducing trtol to 1 for xspice 'A'
+devices", against 7 in the benches without them).
 
 **Seen in the 30 samples.** The slicer leans on its last decision (memory_mv in slicer_tr, about
 3 mV at tt): around its threshold there is a band of inputs where it alternates 1 and 0, i.e.
