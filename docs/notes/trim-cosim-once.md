@@ -62,9 +62,23 @@ and iterations do not (6768 and 31355 against 9516 and 44476).
 --samples 30 -j 2`, load average about 9 on 8 cores): 1451 CPU s user and 5 s system, 48.5 s a
 sample, 12.3 minutes on two cores; the sequences ended at 79 to 97 ns (mean 88.8). Every
 calibration finished, no code out of range; offsets before trim -40 to +28 mV (E -32 to +20, O -40
-to +28; standard deviation 14.6 mV over the 60 slicers), after trim -4 to +4 mV (offset_after_mv
-4 mV in every sample). The last 30-sample run before the CTLE's PMOS degeneration capacitors read
--24 to +28 mV before and -4 to 0 mV after.
+to +28; standard deviation 14.6 mV over the 60 slicers), after trim -4 to +4 mV, offset_after_mv 4
+mV in 28 samples and 0 in 2. The last 30-sample run before the CTLE's PMOS degeneration capacitors
+read -24 to +28 mV before and -4 to 0 mV after.
+
+**The same 30 samples with the first schedule** (samples 1 to 3 from the run above; 4 to 30 each
+sample's deck by hand with the first trim_cosim.sv and control section, two at a time on the same
+loaded machine: 59 to 77 CPU s a sample, mean 68.5): every offset before is the same in all 30
+samples, and so is offset_after_mv. 24 samples print every code and offset the same. In 6 a figure
+after trim differs: a calibration code by one or two LSB in 4 (sample 6, O: 14 and 16 at boost 0,
+16 and 14 at boost 7; 16, E boost 0: 16 and 15; 24, E boost 7: 16 and 15; 27, O boost 0: 19 and
+17), with its offset after 0 and -4 mV either way round, and in 2 the offset after at the same code
+(-4 and -2 mV, samples 8 and 18). In each a test value falls inside the slicer's decision band
+(samples 6, 16 and 24: that slicer's offset before is 0 mV, at code 16, where the SAR starts),
+where the decision follows the slicer's last ones; the second schedule starts the first calibration
+7 to 13 cycles sooner and the second 22 to 31, after fewer decisions at the same input, so the
+alternation there has another phase. Both codes leave the slicer within the band, and the row's
+figure is the same in every sample.
 
 **Tried and not kept.** adc_bridge delays 10 ps instead of 1 ps with dac_bridge edges of 50 ps
 matched to the clock's: 6781 points against 6768, the same figures. A 100 ps step cap (tran's tmax)
