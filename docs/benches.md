@@ -85,13 +85,18 @@ One transient does it all, sequenced by benches/trim_cosim.sv through
 ngspice's d_cosim on Icarus (built here, in the run's folder), because an
 Icarus simulation runs once per ngspice run (a second transient hangs:
 docs/notes/trim-cosim-once.md). Clock: ck0, 1 GHz, one decision of each
-slicer a cycle. Cycles (ck0 edges at 0.1 + k ns; reset to k = 3, the
-sequencer's first edge seen at k = 5; as run with behavioural slicers):
-  k   8..32   bisection at trim 16, boost 0: offset before (read 33.6 ns)
-  k  34..53   the RTL's offset_cal (one per slicer) at boost 0
-  k  56..74   bisection at its codes: offset after, boost 0 (75.6 ns)
-  k  76       boost 0 -> 7; k 86..104 offset_cal again (the sequencer
-              recalibrates at the trained code); k 107..125 bisection (126 ns)
+slicer a cycle. Sequence (ck0 edges at 0.1 + k ns; reset to k = 3, the
+sequencer's first edge seen at k = 5): bisection at trim 16, boost 0
+(offset before); the RTL's offset_cal (one per slicer) at boost 0, 18
+cycles; bisection at its codes (offset after, boost 0); boost 0 -> 7 and
+4 cycles' wait (the muted CTLE within 0.1 mV in 2 ns); offset_cal again
+(the sequencer recalibrates at the trained code); bisection (boost 7);
+then an end mark on vx (codes 0 and 255), at which the transient stops
+(79 to 97 ns at tt, 126.5 ns at most; not reached, the row fails). A
+bisection ends as soon as both slicers' searches have ended; each result
+shows on vx for one cycle. Reads: the offset before 19.5 ns ahead of the
+first done, the offset after at boost 0 0.5 ns ahead of the boost step,
+at boost 7 0.5 ns ahead of the end mark.
 Bisection: 8 steps over +-64 mV (before) and 6 over +-16 mV (after), to
 0.5 mV codes, vx from an 8-bit code through dac_bridges (a result at a
 window's edge is beyond it). A step holds its test value for two decisions: two

@@ -59,7 +59,7 @@ and E 16, O 22 idle: code_diff_lsb 16 against 1.
 
 **Failures met and fixed.**
 - *A row of one sample.* `samples = 1` is refused ("needs samples, 2 or more"). Fix: two samples.
-- *CPU over the budget with the trim sequencer.* Reused as it is, benches/trim_cosim.sv starts the
+- *CPU over the budget with the trim sequencer.* Reused as it then was, benches/trim_cosim.sv started the
   first calibration at 34.1 ns, after its offset bisection at trim 16, so each run was a 54 ns
   transient: 267 CPU s for the two runs on nominal devices, 590 and 612 CPU s for two samples,
   against 10 CPU minutes. Codes then: nominal E 16/16, O 14/14; sample 1 E 15/15, O 22/22;
