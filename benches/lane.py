@@ -69,11 +69,13 @@ def run_ngspice(d, name, deck):
                        stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     text = open(log, errors="replace").read() if os.path.exists(log) else ""
     bad = [m for m in ("aborted", "Error:", "error:", "Timestep too small") if m in text]
-    # KLU finds PSP's noise node (#NOI, no DC path) singular at the first factorisation and ngspice
-    # completes the operating point by gmin stepping; any other singular node fails the run
-    nodes = re.findall(r"singular matrix:\s+check node (\S+)", text)
-    if text.count("singular matrix") != len(nodes) or any(
-            not n.endswith("#NOI") for n in nodes) or (nodes and "gmin stepping completed" not in text):
+    # KLU finds PSP's noise node (#NOI, no DC path) singular at the first factorisation, and with the
+    # slicers' latches the Newton search can meet a singular step elsewhere; ngspice then completes
+    # the operating point by gmin stepping, source stepping or its transient op. A singular matrix
+    # that no completed operating point follows fails the run (docs/notes/lane-op.md)
+    done = ("gmin stepping completed", "Source stepping completed", "Transient op finished successfully")
+    last = text.rfind("singular matrix")
+    if last >= 0 and not any(text.find(m, last) >= 0 for m in done):
         bad.append("singular matrix")
     if r.returncode != 0 or bad:
         fail(f"ngspice run {name} failed (exit {r.returncode}, {bad}); see {log}")

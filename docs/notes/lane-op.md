@@ -12,3 +12,20 @@ stepping methods lose their way there.
 Fix: `.options rshunt=1e12` in the lane decks: 1 Tohm from every node to ground (1 pA/V, against
 6 mA of input bias per pad), which gives those nodes a DC path. The operating point then converges
 without stepping.
+
+## The singular-matrix check after the front end's wider fingers
+Seen (`signoff sim signoff/fujara_rx.toml lane --corner ss`, the CTLE with PMOS Cs and the front
+end drawn with 477 transistors): the pulse deck's operating point met a singular step at an rppd's
+internal node in slicer O's trim string (xslo.xrh0) during dynamic gmin stepping, failed gmin and
+source stepping, and ngspice found it by its transient op ("Transient op finished successfully");
+the pulse then ran to its end. At ss_cold the same node was singular once and dynamic gmin stepping
+completed. The bench's check accepted a singular matrix only at PSP's #NOI nodes and only before
+"gmin stepping completed", so both runs failed. The same happened to cal_data's data run at tt
+(sample 2: #NOI only, completed by source stepping).
+
+Cause: a Newton step from the latches' unresolved state, not a node without a DC path
+(rshunt gives every node one): each search found the operating point by one of ngspice's methods.
+
+Fix (benches/lane.py, run_ngspice): a singular matrix fails the run unless a completed operating
+point follows it (gmin stepping, source stepping or the transient op); one in the transient itself,
+or one that nothing completes, still fails it, as do a short run and every other error.
