@@ -51,12 +51,43 @@ module seq (
   logic [2:0]  fstate_q, fstate_d;
 
   logic        errs_over;
+  logic        cal_over, adapt_over, chk_over, win_over;   // cnt_q >= each time-out
+  logic [19:0] cnt_inc;              // cnt_q + 1, each bit from its own prefix AND (no ripple)
 
-  assign errs_over = (errs_i > {16'd0, chk_maxerr_i});
+  assign cnt_inc[0] = !cnt_q[0];
+  for (genvar i = 1; i < 20; i++) begin : g_inc
+    assign cnt_inc[i] = cnt_q[i] ^ (&cnt_q[i-1:0]);
+  end
+
+  // a >= b with Kogge-Stone carries (>= maps to a ripple carry): maxerr, then the time-outs
+  logic [4:0] ge;
+  for (genvar t = 0; t < 5; t++) begin : g_ge
+    logic [31:0] a, b, g0, p0, g1, p1, g2, p2, g3, p3, g4, p4, g5;
+    assign a  = (t == 0) ? {16'd0, chk_maxerr_i} : 32'(cnt_q);
+    assign b  = (t == 0) ? errs_i : (t == 1) ? 32'(cal_to_i) : (t == 2) ? 32'(adapt_to_i) :
+                (t == 3) ? 32'(chk_to_i) : 32'(chk_win_i);
+    assign g0 = a & ~b;
+    assign p0 = ~(a ^ b);
+    assign g1 = g0 | (p0 & (g0 << 1));
+    assign p1 = p0 & {p0[30:0], 1'b1};
+    assign g2 = g1 | (p1 & (g1 << 2));
+    assign p2 = p1 & {p1[29:0], 2'b11};
+    assign g3 = g2 | (p2 & (g2 << 4));
+    assign p3 = p2 & {p2[27:0], 4'hF};
+    assign g4 = g3 | (p3 & (g3 << 8));
+    assign p4 = p3 & {p3[23:0], 8'hFF};
+    assign g5 = g4 | (p4 & (g4 << 16));
+    assign ge[t] = g5[31] | (p4[31] & p4[15]);   // greater, or equal
+  end
+  assign errs_over  = !ge[0];
+  assign cal_over   = ge[1];
+  assign adapt_over = ge[2];
+  assign chk_over   = ge[3];
+  assign win_over   = ge[4];
 
   always_comb begin
     state_d  = state_q;
-    cnt_d    = (cnt_q == 20'hF_FFFF) ? cnt_q : cnt_q + 20'd1;
+    cnt_d    = (&cnt_q) ? cnt_q : cnt_inc;
     seen_d   = seen_q;
     sub_d    = sub_q;
     cause_d  = cause_q;
@@ -73,7 +104,7 @@ module seq (
           cnt_d   = '0;
           seen_d  = 1'b0;
           sub_d   = 1'b0;
-        end else if (cnt_q >= cal_to_i) begin
+        end else if (cal_over) begin
           state_d = SFault;
           cause_d = CTimeout;
         end
@@ -82,7 +113,7 @@ module seq (
         if (settled_i) begin
           state_d = SCal2;
           cnt_d   = '0;
-        end else if (cnt_q >= adapt_to_i) begin
+        end else if (adapt_over) begin
           state_d = SFault;
           cause_d = CTimeout;
         end
@@ -93,14 +124,14 @@ module seq (
           if (cnt_q != '0 && lock_i) begin
             seen_d = 1'b1;
             cnt_d  = '0;
-          end else if (cnt_q >= chk_to_i) begin
+          end else if (chk_over) begin
             state_d = SFault;
             cause_d = sub_q ? CErrors : CNoLock;
           end
         end else if (!lock_i || errs_over) begin
           state_d = SFault;
           cause_d = CErrors;
-        end else if (cnt_q >= chk_win_i) begin
+        end else if (win_over) begin
           state_d = SRun;
         end
       end
