@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
-// APB-lite registers in the ckw domain. Read data and the address check are taken in the setup
-// phase, writes land in the access phase; no wait states. Unmapped addresses and writes to
-// read-only registers answer with pslverr.
+// APB-lite registers in the ckw domain. Read data, the address check and the write address are
+// taken in the setup phase, writes land in the access phase; no wait states. Unmapped addresses
+// and writes to read-only registers answer with pslverr.
 
 module regs (
   input  logic        clk_i,
@@ -37,7 +37,7 @@ module regs (
   // control out
   output logic        en_o,
   output logic        restart_o,
-  output logic        ovr_o,
+  output logic [4:0]  ovr_o,        // one copy a code group: cal, boost, trim_e, trim_o, dlev
   output logic        ovr_cal_o,
   output logic [2:0]  ovr_boost_o,
   output logic [4:0]  ovr_trim_e_o,
@@ -80,12 +80,20 @@ module regs (
   localparam logic [19:0] RChkWin  = 20'd2048;
   localparam logic [15:0] RChkMax  = 16'd0;
 
-  logic        en_q, ovr_q, restart_q;
+  logic        en_q, restart_q;
+  // ovr in five copies, one a code group's output mux, each a light load on the outputs' short
+  // budget; each takes pwdata[2] through its own (always open) gate so that synthesis keeps them apart
+  logic [4:0]  ovr_q, ovr_in;
+  logic        ovr0;
   logic [31:0] ovrc_q, calcfg_q, lmscfg_q;
   logic [19:0] calto_q, adaptto_q, chkto_q, chkwin_q;
   logic [15:0] chkmax_q;
   logic [31:0] rdata_q, rdata;
   logic        err_q, err;
+  logic [31:0] rsel;
+  logic [3:0]  widx;                // word index
+  logic        mapped, ronly;
+  logic [7:0]  waddr_q;             // paddr from the setup phase (APB holds it into the access)
   logic        setup, wr;
   logic [31:0] status, codes;
 
@@ -106,37 +114,49 @@ module regs (
   end
   assign codes  = {2'd0, dlev_i, 3'd0, trim_o_i, 3'd0, trim_e_i, 1'b0, boost_i, 3'd0, cal_i};
 
+  // read data by the word index paddr[5:2] (a mux on four bits), zero off the map: the late
+  // address decides through as few gates as it can
   always_comb begin
-    rdata = '0;
-    err   = 1'b0;
-    case (paddr_i)
-      ACtrl:    rdata = {29'd0, ovr_q, 1'b0, en_q};
-      AStatus:  begin rdata = status; err = pwrite_i; end
-      ACodes:   begin rdata = codes;  err = pwrite_i; end
-      AOvr:     rdata = ovrc_q;
-      ACalCfg:  rdata = calcfg_q;
-      ALmsCfg:  rdata = lmscfg_q;
-      ACalTo:   rdata = {12'd0, calto_q};
-      AAdaptTo: rdata = {12'd0, adaptto_q};
-      AChkTo:   rdata = {12'd0, chkto_q};
-      AChkWin:  rdata = {12'd0, chkwin_q};
-      AChkMax:  rdata = {16'd0, chkmax_q};
-      ABits:    begin rdata = bits_i; err = pwrite_i; end
-      AErrs:    begin rdata = errs_i; err = pwrite_i; end
-      default:  err = 1'b1;
+    case (widx)
+      4'h0:    rsel = {29'd0, ovr0, 1'b0, en_q};
+      4'h1:    rsel = status;
+      4'h2:    rsel = codes;
+      4'h3:    rsel = ovrc_q;
+      4'h4:    rsel = calcfg_q;
+      4'h5:    rsel = lmscfg_q;
+      4'h6:    rsel = {12'd0, calto_q};
+      4'h7:    rsel = {12'd0, adaptto_q};
+      4'h8:    rsel = {12'd0, chkto_q};
+      4'h9:    rsel = {12'd0, chkwin_q};
+      4'hA:    rsel = {16'd0, chkmax_q};
+      4'hB:    rsel = bits_i;
+      4'hC:    rsel = errs_i;
+      default: rsel = '0;
     endcase
   end
+  assign widx   = paddr_i[5:2];
+  assign mapped = (paddr_i[7:6] == 2'b00) && (paddr_i[1:0] == 2'b00) && (widx <= 4'hC);
+  // read-only: status, codes, bits, errs
+  assign ronly  = (widx == 4'h1) || (widx == 4'h2) || (widx == 4'hB) || (widx == 4'hC);
+  assign rdata  = mapped ? rsel : '0;
+  assign err    = !mapped || (pwrite_i && ronly);
 
   assign setup = psel_i && !penable_i;
+  assign ovr0  = ovr_q[0];
+  // the address is ACtrl = 0 at the write: each copy's gate is open
+  for (genvar k = 0; k < 5; k++) begin : g_ovr
+    assign ovr_in[k] = pwdata_i[2] && !waddr_q[k + 2];
+  end
   assign wr    = psel_i && penable_i && pwrite_i && !err_q;
 
   always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       rdata_q   <= '0;
       err_q     <= 1'b0;
+      waddr_q   <= '0;
       en_q      <= RCtrl[0];
       restart_q <= 1'b0;
-      ovr_q     <= RCtrl[2];
+      ovr_q     <= {5{RCtrl[2]}};
       ovrc_q    <= ROvr;
       calcfg_q  <= RCalCfg;
       lmscfg_q  <= RLmsCfg;
@@ -150,13 +170,14 @@ module regs (
       if (setup) begin
         rdata_q <= rdata;
         err_q   <= err;
+        waddr_q <= paddr_i;
       end
       if (wr) begin
-        case (paddr_i)
+        case (waddr_q)   // decoded from the setup phase's register: the access phase's inputs are late
           ACtrl: begin
             en_q      <= pwdata_i[0];
             restart_q <= pwdata_i[1];
-            ovr_q     <= pwdata_i[2];
+            ovr_q     <= ovr_in;
           end
           AOvr:     ovrc_q    <= pwdata_i & 32'h3F1F_1F71;
           ACalCfg:  calcfg_q  <= pwdata_i & 32'h0000_0FFF;

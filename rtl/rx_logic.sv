@@ -47,7 +47,8 @@ module rx_logic (
   logic        fault;
   logic [1:0]  cause;
   logic        cal, cal_start, lms_en, lms_clear, chk_clear;
-  logic        en, restart, ovr, ovr_cal;
+  logic        en, restart, ovr_cal;
+  logic [4:0]  ovr;
   logic [2:0]  ovr_boost;
   logic [4:0]  ovr_trim_e, ovr_trim_o;
   logic [5:0]  ovr_dlev;
@@ -125,12 +126,12 @@ module rx_logic (
     .chk_maxerr_o(chk_maxerr)
   );
 
-  // codes to the analog, or the override register's
-  assign cal_o    = ovr ? ovr_cal    : cal;
-  assign boost_o  = ovr ? ovr_boost  : boost;
-  assign trim_e_o = ovr ? ovr_trim_e : trim_e;
-  assign trim_o_o = ovr ? ovr_trim_o : trim_o;
-  assign dlev_o   = ovr ? ovr_dlev   : dlev;
+  // codes to the analog, or the override register's (a copy of ovr for each group)
+  assign cal_o    = ovr[0] ? ovr_cal    : cal;
+  assign boost_o  = ovr[1] ? ovr_boost  : boost;
+  assign trim_e_o = ovr[2] ? ovr_trim_e : trim_e;
+  assign trim_o_o = ovr[3] ? ovr_trim_o : trim_o;
+  assign dlev_o   = ovr[4] ? ovr_dlev   : dlev;
 
   assign word_o       = word;
   assign word_valid_o = word_valid;
