@@ -8,21 +8,22 @@ router's count. Results under `build/flow/`.
 ## Figures
 
 From `make flow` (that is `signoff sim signoff/fujara_rx.toml flow`, a no_corners bench shown
-as tt), NUM_CORES = 2:
+as tt), NUM_CORES = 2, on the RTL with the fix below (the first RTL's figures beside it):
 
-| figure | value |
-|---|---|
-| setup slack, slow Liberty (1.08 V, 125 C) | -1.721 ns |
-| setup slack, fast Liberty (1.32 V, -40 C) | +0.475 ns |
-| hold slack, slow / fast | +0.224 / +0.118 ns |
-| DRC items (kit deck, main and full rule set, density left out) | 0 |
-| detailed router's violations | 0 |
-| cells (no fill) / their area | 8,212 / 109,372 um2 |
-| die | 514.8 x 514.8 um (264,993 um2) |
-| CPU (flow, timing, DRC) / wall | 46.4 CPU min / 25.8 min (detailed routing 22.5 CPU min, DRC about 15) |
+| figure | value | first RTL |
+|---|---|---|
+| setup slack, slow Liberty (1.08 V, 125 C) | -0.066 ns | -1.721 ns |
+| setup slack, fast Liberty (1.32 V, -40 C) | +0.478 ns | +0.475 ns |
+| hold slack, slow / fast | +0.140 / +0.120 ns | +0.224 / +0.118 ns |
+| DRC items (kit deck, main and full rule set, density left out) | 0 | 0 |
+| detailed router's violations | 0 | 0 |
+| cells (no fill) / their area | 8,448 / 110,225 um2 | 8,212 / 109,372 um2 |
+| die | 537.5 x 537.5 um (288,960 um2) | 514.8 x 514.8 um (264,993 um2) |
+| CPU (flow, timing, DRC) / wall | 42.4 CPU min / 21.7 min (DRC 6.7 min) | 46.4 CPU min / 25.8 min |
 
-Rows: flow_setup_slack missed (-1.7206 ns), flow_hold_slack met (0.1184 ns), flow_drc met (0),
-flow_route_violations met (0). Layout: `docs/img/rx_logic_layout.png` (`flow/plot_layout.py`).
+Rows: flow_setup_slack missed (-0.0659 ns), flow_hold_slack met (0.1203 ns), flow_drc met (0),
+flow_route_violations met (0). Layout: `docs/img/rx_logic_layout.png` (`flow/plot_layout.py`;
+`make flow` redraws it).
 
 ## Failures met
 
@@ -51,30 +52,74 @@ against 35 %, M1.j to M5.j 22.8, 8.7, 7.9, 1.3 and 0.8 % against 35 %, TM1.c and
 Fix: the runner is called with `--no_density`; the main deck and the full rule set run as they
 stand (0 items each).
 
-## Unmet: setup at the slow Liberty (flow_setup_slack)
+## Setup at the slow Liberty: the RTL's one-cycle paths (flow_setup_slack)
 
-The RTL does not meet 4 ns at the kit's slow Liberty (1.08 V, 125 C) with the 5 % derate. Already
-in the netlist straight from synthesis (no wires, ideal clock) the worst setup slack is -1.55 ns at
-slow and +0.46 ns at typical; 193 endpoints fail at slow. In the routed design 202 endpoints
-fail at slow; the worst of each block: `sslms` -1.721 ns (81 endpoints: bturn_q, bhold_q, bacc_q,
-boost, lturn_q ...; worst path u_gear.de_o[3] to u_lms.bturn_q[5], 5.3 ns of logic from the flop's
-clock pin), `prbs7_chk` (16-bit) -1.662 ns (32: the error count errs_q), `offset_cal` -1.625 and
--1.621 ns (33 each: trim code, cnt_q, ones_q, oor),
-`seq` -0.456 ns (8), the 8-bit `prbs7_chk` -0.378 ns (1), `regs` -0.148 ns (1), and the outputs
-trim_e_o -0.202, dlev_o -0.126, trim_o_o -0.050 ns (from the override register ovr_o through its
-buffers and the code mux: the clock tree's 0.98 ns latency comes out of the 2.4 ns that the 40 %
-output budget leaves). At the fast Liberty every path meets (+0.475 ns).
+**Seen.** The first RTL missed 4 ns at the kit's slow Liberty (1.08 V, 125 C) with the 5 % derate
+by 1.721 ns routed (202 endpoints; -1.55 ns already in the netlist straight from synthesis, ideal
+clock): `sslms` -1.721 ns (u_gear.de_o[3] to u_lms.bturn_q[5], 5.3 ns of logic), `prbs7_chk`
+(16-bit) -1.662 ns (errs_q), `offset_cal` -1.625 ns, `seq` -0.456 ns, the 8-bit `prbs7_chk`
+-0.378 ns, `regs` -0.148 ns, the outputs trim_e_o, dlev_o, trim_o_o down to -0.202 ns. The flow's
+own repair (at floorplan, after the tree, after global routing) and ABC's delay target (4000 and
+2000 ps against 0) did not move it.
 
-Tried, with the figure each gave (worst setup slack at slow):
-- ABC's delay target 4000 and 2000 ps against 0 (synthesis alone, `make synth`): -1.551 ns each.
-- The flow's own repair at floorplan, after the tree (POST_CTS_TCL, both corners) and after global
-  routing: -1.37 ns at floorplan, -1.73 ns after the tree, -2.12 ns after global routing, -1.721 ns
-  routed (`python3 flow/run.py`, and the same from `make flow`).
+**Cause.** Each step was one chain in one ckw: in `sslms` the vote popcount, the add into the vote
+counter, the compare against +-T, then the code step, the turn and hold counts; in `prbs7_chk` the
+16-bit error popcount, then the 32-bit saturating add; in `offset_cal` the decisions left, their
+mask and popcount, the running sums, then 2 x ones > N. And synthesis maps every `+`, `-` and
+compare to a ripple carry, and ABC, whose own delay model (no wires, no load) sees those paths
+meet 4 ns, keeps ripples and long AND chains (a 20-bit count's +1 as 19 and2 in a row, a 10-bit
+compare as 10 a21oi) and weak buffers on the wide selects.
 
-The paths are one-cycle logic in the RTL: in `sslms`, the vote popcount, the accumulator add and
-the magnitude compare against T decide the code step, the turn count and the hold counters in the
-same ckw; in `prbs7_chk`, the error popcount of a 16-bit word feeds the saturating 32-bit error
-count; in `offset_cal`, the decisions left, their mask and popcount, the running sums and the
-2 x ones > N compare decide the SAR step. None is a multicycle path (each register loads every
-ckw, or on the strobe, with its inputs from the ckw just before). Meeting 4 ns
-at slow needs a register stage in each (the popcounts, or the compare), an RTL change.
+**Fix.** Each module keeps its cycle behaviour at its ports; no latency is added anywhere.
+- `sslms`: the compares against +-T for each of the nine possible vote sums s = -4..4 are made
+  from the registered vote counter and T while the votes are counted; the sum, one-hot, only
+  selects. Each compare is the sign of one sum of three (acc + s - T, acc + s + T - 1) by a
+  carry-save step and Kogge-Stone carries; T = 0 (taken as 1) is acc against a constant. The turn
+  count's step and the hold count's restart are likewise made for each sum and selected; hold - 1
+  <= count is the carry of count + ~hold + 2.
+- `prbs7_chk`: the error count is kept as high part, a carry flag and the low four bits. A word's
+  errors (two half-word popcounts, carry-save with the low part) add to the low four bits only;
+  their carry waits in the flag and goes into the high part with the next word, and the output
+  takes the high part or the high part + 1 by the flag, so errs_o is the same number each ckw.
+  Only the locked prediction's errors are counted (no mux on that path); "no error" for the clean
+  run is a NOR, not a count; of the window's transitions the kept bits' come from the registered
+  window, and the word's own need only reach what those leave short of four.
+- `offset_cal`: with four or more decisions left, take = 4 and cnt_new = cnt + 4; with fewer,
+  cnt_new = N. The step's end and the majority's compare 2 (ones + k) > cnt_new for each k = 0..4
+  come from the registers (signs of sums of three, as above), and the prefix counts of this ckw's
+  decisions only select. N - cnt by Kogge-Stone carries.
+- `seq`: the time-out compares and errs > maxerr by Kogge-Stone carries, the count's +1 with a
+  prefix AND for each bit.
+- `regs`: the write address is taken in the setup phase (APB holds it into the access phase; the
+  address check already was), the read data is chosen by the word index paddr[5:2] with a map
+  check; ovr is kept in five copies, one for each code group's output mux, each through its own
+  (always open) gate so that synthesis keeps them apart.
+
+**Checked.**
+- Old and new side by side in Icarus, every output compared each ckw, random inputs and resets,
+  registers set anywhere in their ranges in both at once (saturating counts near their top, turn
+  and hold counts), fixed seeds (throwaway benches, not kept): `sslms` 200,000 ckw seed 12345
+  (47,247 code steps), `prbs7_chk` W = 16 and W = 8 200,000 ckw each seed 4242 (PRBS7 with planted
+  errors, noise, zeros, ones; valid random and every second ckw), `offset_cal` 200,000 ckw seed 777
+  (1,011 calibrations, N from 0 to 255 and changed mid-run, settle 0 to 15), `seq` 200,000 ckw
+  seed 99 (every state), and the whole `rx_logic` 100,000 ckw seed 2026 (random APB-lite reads and
+  writes of every register and unmapped addresses, PRBS7 or noise on the nibbles; every state):
+  0 mismatches in each.
+- The logic bench (`signoff sim signoff/fujara_rx.toml logic`, tt): failures = 0, tests = 9, in
+  17.7 s of `make logic` (as before: the carries are vector expressions, no function calls).
+
+**Still missing.** Routed, the worst setup slack at the slow Liberty is -0.066 ns (from -1.721 ns),
+on 44 endpoints, 43 of them in `sslms`: T (u_regs.lmscfg_q) through its fan-out to the 36
+sums of three, the carries, the select and the code, turn, hold and vote-counter updates
+(u_lms.dlev_o[3] -0.066, bacc_q[8] -0.054, lturn_q[1] -0.042, bhold_q, lhold_q down to -0.01);
+besides them u_seq.fstate_o[2] -0.009. Tried, each with the figure it gave:
+- The same logic in other but equal forms, synthesis alone (the flow's synthesis, then the slow
+  Liberty's STA with an ideal clock): ABC's result moves by +-0.3 ns with the form (worst slack
+  from -0.40 to +0.27 ns); this RTL gave +0.27 ns there and -0.066 ns routed.
+- T taken into `sslms` through two registers (T and its complement, 0 taken as 1), one ckw late,
+  so that T's fan-out to the 36 sums starts at flops beside them and the T = 0 select is gone
+  (checked against the first RTL with T one ckw late: 200,000 ckw, seed 12345, 0 mismatches; the
+  logic bench 9 tests, 0 failures): `make flow` gave -0.132 ns at the slow Liberty (+0.477 ns
+  fast, hold +0.153 / +0.130 ns), worse, so it was not kept.
+Next: keep acc - T and acc + T as registers in `sslms` (with T one ckw late), so that each
+compare is against a constant only and T reaches none of them in the ckw of the step.
