@@ -77,9 +77,9 @@ PLOTS = [
      "`make eye CORNER={0}`"),
     (r"train_(\w+)\.png", "the training trace at {0}: the codes of both loops against ckw",
      "`python tb/train.py --params tests/cases/params_{0}.txt --out build/train_{0} --plot docs/img/train_{0}.png`"),
-    (r"eye_(\w+)\.png", "the eye at the data-slicer inputs at {0}, of the first transistor lane: fixed "
-     "codes, before training and before the front end's active inductor",
-     "`benches/plot_eye.py` on that lane's run folder (now `make lane CORNER={0}`, then `make eye-plot CORNER={0}`)"),
+    (r"eye_(\w+)\.png", "the eye at the data-slicer inputs at {0}, the lane on the extracted front end at "
+     "the codes trained at that corner, and the eye height against the sampling offset",
+     "`make lane CORNER={0}`, then `make eye-plot CORNER={0}`"),
     (r"rx_fe_layout\.png", "the drawn front end (layout/rx_fe.py)", "`make layout`"),
     (r"rx_logic_layout\.png", "the logic's routed layout", "`make flow`"),
 ]
