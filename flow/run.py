@@ -92,7 +92,7 @@ def main():
     # and its full rule set run as they stand.
     with open(WORK / "drc.log", "w") as f:
         rc = subprocess.run([env["PYTHON_EXE"], str(deck / "run_drc.py"), f"--path={gds}",
-                             "--topcell=rx_logic", f"--run_dir={drc_dir}", "--mp=2", "--no_density"],
+                             "--topcell=rx_logic", f"--run_dir={drc_dir}", "--mp=4", "--no_density"],
                             stdout=f, stderr=subprocess.STDOUT, env=env).returncode
     dbs = sorted(drc_dir.glob("*.lyrdb"))
     if not dbs:

@@ -123,3 +123,11 @@ besides them u_seq.fstate_o[2] -0.009. Tried, each with the figure it gave:
   fast, hold +0.153 / +0.130 ns), worse, so it was not kept.
 Next: keep acc - T and acc + T as registers in `sslms` (with T one ckw late), so that each
 compare is against a constant only and T reaches none of them in the ckw of the step.
+
+## A larger setup margin for the flow's repair
+Tried: SETUP_SLACK_MARGIN 0.3 ns (from 0.1) with four threads, so that repair before routing
+over-fixes what routing takes back (`python3 flow/run.py` with flow/config.mk so changed).
+Routed setup slack at the slow Liberty came out -0.123 ns (fast +0.493 ns, hold +0.122 ns at both),
+worse than -0.066 ns with 0.1 ns and two threads: the routed result moves by about 0.1 ns with the
+route, more than the margin buys. Not kept. The kit's DRC deck now runs in four parts (`--mp=4`),
+which changes its time, not its result.
