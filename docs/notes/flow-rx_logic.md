@@ -124,6 +124,35 @@ besides them u_seq.fstate_o[2] -0.009. Tried, each with the figure it gave:
 Next: keep acc - T and acc + T as registers in `sslms` (with T one ckw late), so that each
 compare is against a constant only and T reaches none of them in the ckw of the step.
 
+## acc - T and acc + T as registers in sslms (flow_setup_slack)
+Tried: beside each vote counter, acc - T and acc + T (T = 0 taken as 1; 12 bits) as registers
+written with it: (acc + vote) -+ T each ckw as one sum of three (carry-save, Kogge-Stone carries),
+-T and +T on a step, a clear or a reset (T's reset value, 32, as a parameter). Each compare of
+acc + s against +-T for the nine vote sums is then a register against a constant (acc - T >= -s,
+acc + T <= -s); the sum only selects, as before. The registers take T as it stands when they are
+written, so a write of T reaches the compares one ckw after it reaches the port; a clear (the
+sequencer's reset state, where each training starts) or a reset loads them from the T of that ckw,
+so a T written before a training starts is seen exactly as before, and one written during the
+adaptation acts one ckw later.
+- Old and new side by side in Icarus (throwaway bench), 200,000 ckw, seed 12345, random votes with
+  a bias that moves, en 90 %, clears and resets now and then, R and H changed mid-run, T changed
+  86 times (0 to 23): against the old module fed T one ckw late, 0 mismatches of any output in any
+  ckw (15,587 dLev steps); against the old module fed T as written, 11,349 ckw differ (first at
+  ckw 3114), the one-ckw lag above. The same with each T change in the ckw of a clear (107
+  changes): 0 mismatches against either.
+- The logic bench (`signoff sim signoff/fujara_rx.toml logic`, tt): failures = 0, tests = 9.
+- `python3 flow/run.py` (NUM_CORES = 2): setup slack at the slow Liberty -1.348 ns (u_gear.de_o[2]
+  to u_lms.lp_q[5]), fast +0.462 ns; hold +0.175 / +0.116 ns (slow / fast); DRC 0 items; the
+  detailed router's violations 0; 8,914 cells, 118,047 um2 (die 296,105 um2), 49.0 CPU min.
+  The flow's own timing report after global routing gave -1.72 ns already.
+
+Cause: the new registers' update is the vote sum (two popcounts of the word) into a 12-bit sum of
+three and then the step's select, about 5 ns at the slow Liberty; the compares left the critical
+path, but the register that replaces them is written through a deeper chain than the counter's own
+acc + vote. Not kept (the RTL stays as above). Next, if tried: write acc - T and acc + T through
+the same select as the compares, from the registers (acc -+ T + s for the nine s, made while the
+votes are counted), so that the word's votes only select there too.
+
 ## A larger setup margin for the flow's repair
 Tried: SETUP_SLACK_MARGIN 0.3 ns (from 0.1) with four threads, so that repair before routing
 over-fixes what routing takes back (`python3 flow/run.py` with flow/config.mk so changed).
