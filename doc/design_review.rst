@@ -23,19 +23,19 @@ form. The status column is true to the run named under the table.
      - high
      - input node near 0.3 V; booster reaches M1's gate through a level shift; 6 mA per side of bias
      - ``fe_ac`` at every corner: ``headroom_mv``, ``zdiff_ohm``, ``m1_min_ma`` (DC sweep of +-5 mA into each input); rows fe_headroom, fe_m1_min_current
-     - met at every corner on the extracted front end: headroom 73 to 118 mV, M1 keeps 1.43 to 1.84 mA; at ff devices, 105 C, 1.14 V the headroom is 10 mV (row fe_headroom_hot_low_supply, pending; two repairs tried)
+     - met at every corner on the extracted front end: headroom 77 to 116 mV, M1 keeps 1.71 to 1.84 mA; with ff devices at 105 C and 1.14 V the headroom is 79 mV (row fe_headroom_hot_low_supply met, with RD0 in rhigh)
    * - R2
      - front-end to CTLE common mode cannot be biased
      - high
      - on-chip AC coupling into the CTLE (MIM + rppd to its own reference); FE gain kept low so long runs stay linear
      - ``ctle_ac`` ``headroom_mv``, ``ac_corner_mhz``, ``droop_7ui_pct``; ``fe_ac`` ``compression_db``; rows ctle_headroom, fe_compression
-     - met at every corner: CTLE headroom 92 to 142 mV; FE compression at most 0.63 dB on the extracted front end
+     - met at every corner: CTLE headroom 92 to 142 mV; FE compression at most 0.60 dB on the extracted front end (0.24 dB with ff devices at 105 C and 1.14 V)
    * - R3
      - sampling instant lands 2 t_d late
      - high
      - tphase = eye centre - t_d (mod 1 ns); eye read at bench edge + t_d
      - ``lane`` eye scan at +-300 ps in 25 ps steps around the instant; row sampling_instant
-     - on the extracted front end the instant lies within 12.5 ps of the middle of the eye scan's half-height opening at every corner, but the scan's largest lies 50, 50, 25 and 75 ps from it on flat tops with the residual kickback dip (tt, ss, ss_cold, ff): row sampling_instant met at ss_cold, missed at tt, ss and ff, pending
+     - on the extracted front end the eye scan's largest lies 25, 25, 0 and 50 ps from the instant (tt, ss, ss_cold, ff), on flat tops with the residual kickback dip: row sampling_instant met at tt, ss and ss_cold, missed at ff, pending after three attempts
    * - R4
      - one word clock cannot serve both demultiplexer phases; the logic captures a racing word
      - high
@@ -46,8 +46,8 @@ form. The status column is true to the run named under the table.
      - calibration shorts a live, shared net
      - high
      - ``cal`` mutes the CTLE input (series path open, both sides on the reference)
-     - ``ctle_ac`` ``mute_residual_mv`` with PRBS7 at the input (row ctle_mute); ``trim`` with the CTLE muted and attached
-     - mute met at every corner (2 to 5 uV); the trim bench runs with the CTLE muted and attached (worst 4 mV after trim). Calibration with PRBS7 through the channel against the TX idle is not run (pending review_r5_cal_with_data)
+     - ``ctle_ac`` ``mute_residual_mv`` with PRBS7 at the input (row ctle_mute); ``trim`` with the CTLE muted and attached; ``cal_data``: the RTL's offset_cal (N = 1) against the transistor slicers behind the channel, the extracted front end and the muted CTLE, once with PRBS7 and once with the TX idle, mismatch samples 1 and 2 at tt (row cal_with_data)
+     - mute met at every corner (2 to 5 uV); the trim bench runs with the CTLE muted and attached (worst 4 mV after trim); with PRBS7 through the channel the trim codes equal the TX idle's in both samples (row cal_with_data met, 0 LSB); with the mute off the same bench moves a code by 16 LSB (docs/notes/review-r5-cal-data.md)
    * - R6
      - the lane checker passes a dead lane; benches fail open
      - high
@@ -65,7 +65,7 @@ form. The status column is true to the run named under the table.
      - medium
      - a 6-bit ladder to 378 mV; h0 window; a pinned code is flagged; the fixed gain window was replaced by T4
      - ``lane`` prints the 1 GHz gain, h0, the largest one and the trained dLev at every corner; the model's per-code table in the ``model`` log
-     - h0 113 to 188 mV, largest one 140 to 238 mV, dLev 17 to 35 at the trained codes; the model's per-code eye, h0 and largest one are in the model log at every corner
+     - h0 121 to 193 mV, largest one 144 to 219 mV, dLev 23 to 36 at the trained codes; the model's per-code eye, h0 and largest one are in the model log at every corner
    * - C1
      - offset trimmed before the boost code is trained comes back at another code
      - medium
@@ -83,7 +83,7 @@ form. The status column is true to the run named under the table.
      - high
      - front-end gain lowered to 0 to +0.9 dB
      - ``fe_ac`` ``compression_db`` at +-5 mA per side, row fe_compression
-     - fixed: compression at most 0.63 dB at every corner on the extracted front end (0.04 dB at ss_cold), with its active-inductor load
+     - fixed: compression at most 0.60 dB at every corner on the extracted front end (0.16 dB at ss_cold), with its active-inductor load
    * - L1
      - benches drive ideal sources into block pins
      - medium
@@ -95,25 +95,25 @@ form. The status column is true to the run named under the table.
      - low
      - the t_d deck carries slicer E, slicer O, slicer_err with its ladder, div4, the demultiplexers and the lane's wires
      - ``lane`` ``td_ps`` at every corner
-     - done: t_d 102.3 (tt), 141.4 (ss), 144.5 (ss_cold), 75.8 ps (ff) with the lane's loads
+     - done: t_d 102.3 (tt), 141.4 (ss), 144.5 (ss_cold), 74.2 ps (ff) with the lane's loads
    * - L3
      - slicer kickback skews the eye around the instant
      - high
      - neutralising capacitors in the slicers
      - ``slicer_tr`` ``kickback_mv`` (row slicer_kickback); row sampling_instant
-     - kickback 0.67 to 1.98 mV at 20 mV of input at every corner (row slicer_kickback met; 3 to 5.5 mV at 100 mV); sampling_instant as R3
+     - kickback 0.67 to 1.98 mV at 20 mV of input at every corner (row slicer_kickback met; 3 to 5.5 mV at 100 mV; MOS dummies that took it below 2 mV cost 16 to 17 fF of input and the 2 mV decision at ss_cold); sampling_instant as R3
    * - L4
      - the capacitive trim's range follows the pair's overdrive
      - high
      - a trim step that does not scale with overdrive
      - ``slicer_tr`` trim range and LSB at every corner; ``trim``
-     - reach 40.6 to 48.3 mV on the smaller side and half-span 41.3 to 49.0 mV at every corner (met); largest step 3.25 mV at ff against 3.2 (pending)
+     - reach 40.6 to 48.3 mV on the smaller side and half-span 41.3 to 49.0 mV at every corner (met); largest step 3.25 mV at ff against 3.2 (pending after three attempts)
    * - L5
      - CI over its time aim
      - low
      - the stuck-slicer fault aimed at ``clk_timing``; ``trim`` takes one decision a step; shorter ``slicer_tr`` searches
      - CI wall time and each bench's CPU time in the README
-     - CI 46.5 minutes on 8 cores against 30: the trim bench takes about 190 CPU s a sample (pending trim_cpu); the lane is no longer rerun by a fault
+     - CI over its aim, by the minutes the README gives with each bench's CPU: the lane corner now takes about 10 minutes (the front end drawn with fewer, wider fingers) and the trim bench 48.5 CPU s a sample; the logic's flow (about 22 minutes on two threads) is the longest bench
    * - L6
      - review table split and without severity
      - low
@@ -131,7 +131,7 @@ form. The status column is true to the run named under the table.
      - high
      - active-inductor peaking with low DC gain, before the front end is drawn
      - ``fe_ac`` and the lane's 1 GHz gain at every corner
-     - fixed: the gain stage's load is RL in series with a PMOS active inductor (4.2 kohm gate resistor, zero 0.30 to 0.44 GHz) with a resistor across it; fe_ac prints its figures; the front end's 1 GHz gain is -3.7 to -2.1 dB on the extracted block against +3 dB (pending rx_fe_gain)
+     - fixed: the gain stage's load is RL in series with a PMOS active inductor (4.2 kohm gate resistor, zero 0.30 to 0.44 GHz) with a resistor across it; fe_ac prints its figures; the front end's 1 GHz gain is -3.5 to -1.9 dB on the extracted block against +3 dB (pending rx_fe_gain)
    * - L9
      - a planned V/R-tracking bias that the design does not need
      - low
@@ -149,7 +149,7 @@ form. The status column is true to the run named under the table.
      - low
      - one decision a step in the bench (no noise in the deck; the vote is tested in cocotb); single-decision bisections
      - CI wall time and each bench's CPU time in the README
-     - trim takes one decision a step, but about 190 CPU s a sample (pending trim_cpu)
+     - met: one decision a step, and the sequence ends when its searches have ended: 48.5 CPU s a sample at tt against 60
    * - T3
      - a slicer just beyond a narrow trim range stops a working lane
      - medium
@@ -161,9 +161,9 @@ form. The status column is true to the run named under the table.
      - medium
      - the budget holds h0 100 to 250 mV, the largest one <= 300 mV, dLev <= 56, the 1 GHz gain spread <= 3 dB
      - ``lane`` rows lane_h0_min, lane_h0_max, lane_max_one, lane_dlev at every corner; the spread in the README
-     - h0 (103.5 to 182.6 mV), the largest one (at most 211 mV) and dLev (at most 35) met at every corner on the extracted front end; the 1 GHz gain spreads 4.1 dB over the corners (1.01 to 5.08 dB) against 3 dB (pending gain_spread)
+     - h0 (121.0 to 192.6 mV), the largest one (at most 219 mV) and dLev (at most 36) met at every corner on the extracted front end; the 1 GHz gain spreads 3.9 dB over the corners (1.23 dB ss to 5.16 dB ss_cold) against 3 dB, from 4.1 before the CTLE's Cs became PMOS gate capacitance (pending gain_spread)
 
 The status column is from `bash .ci/run` (``signoff run signoff/rx_fe.toml``, then ``signoff run
-signoff/fujara_rx.toml`` with the extracted front end) on a clean clone of commit f5988f6, every
+signoff/fujara_rx.toml`` with the extracted front end) on a clean clone of commit b45975f, every
 bench at every corner it names, and the trim bench over 30 samples at tt; the figures stand in the
 README's results table.

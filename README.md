@@ -133,22 +133,26 @@ rx_fe takes the line through a series rppd resistor into a regulated-cascode inp
 M1 whose gate a booster drives through a level-shifting coupling capacitor), then a
 source-degenerated gain stage whose load is RL in series with an active inductor: a PMOS MA with
 a 4.2 kohm gate resistor, its gate shifted 0.13 V by a 30 uA sink, a 96 fF capacitor to vdd and
-737 ohm across it. It is inductive from its zero at 0.30 to 0.44 GHz up to its pole at 3.5 to
+737 ohm across it. It is inductive from its zero at 0.30 to 0.44 GHz up to its pole at 4.0 to
 7.0 GHz (extracted, the four corners); the resistor across it carries most of the DC current, so
 long runs stay linear. A PMOS source follower drives the CTLE. Why the active inductor sits where
 it does, and why its 1 GHz gain stops short of the architecture's +3 dB, is in
 `docs/notes/rx_fe-active-inductor.md`.
 
 `layout/rx_fe.py` draws it (`make gds`) from the kit's PCells through KLayout's Python, placed and
-wired by gdstk in five rows (451 x 236 um): the input sinks and the common-gate inputs in
+wired by gdstk in five rows (451 x 239 um): the input sinks and the common-gate inputs in
 common-centroid segments inside a p+ guard ring and an n-well ring, each input on Metal3 between vss
 lines, the coupling capacitors in one row, the gain stage and the follower in common-centroid
 segments, the bias on top, every port labelled in the top cell (`docs/img/rx_fe_layout.png`;
 floorplan and failures met in `docs/notes/layout-rx_fe.md`). `signoff/rx_fe.toml` judges the block
 alone: DRC with the kit's KLayout deck, LVS, extraction and `fe_bandwidth_extracted`.
 `signoff/fujara_rx.toml` gives rx_fe its `layout` key, so fe_ac, the model's fit and the lane
-simulate the extracted netlist (711 transistor fingers against 53 in the schematic, solved with KLU:
-`docs/notes/layout-rx_fe-solver.md`). A planted layout slip, the last source or drain strip of every
+simulate the extracted netlist (477 transistors against 53 in the schematic, solved with KLU:
+`docs/notes/layout-rx_fe-solver.md`). Its fingers are as wide as each device allows: M1 in 40 of
+10 um, while the input sinks keep 127 fingers of 2 um each, true copies of their reference MN0's
+one finger (`docs/notes/layout-rx_fe-fingers.md`). MN0's drop resistor RD0 is rhigh, whose
+temperature coefficient keeps MN0 saturated with fast devices at 105 C and 1.14 V
+(`docs/notes/rx_fe-mirror-hot.md`). A planted layout slip, the last source or drain strip of every
 transistor left without its via, must fail LVS.
 
 ## Layout of the repository
@@ -159,7 +163,7 @@ transistor left without its via, must fail LVS.
 | `rtl/` | the logic: `rx_gear`, `prbs7_chk`, `offset_cal`, `sslms`, `seq`, `regs`, top `rx_logic` (ports and registers in `docs/interfaces.md`) |
 | `model/` | the C++ lane model and IBIS-AMI library, its ctypes wrapper, the `.ami` writer, the statistical eye, and `fit.py` with its decks |
 | `tb/` | cocotb benches of the logic, the training driver `train.py` |
-| `benches/` | ngspice decks `fe_ac` (with its operating-point script `fe_op.py`), `ctle_ac`, `slicer_tr`, `clk_timing`, `trim` (with its d_cosim wrapper), `channel`; `lane.py`, the model and lane benches |
+| `benches/` | ngspice decks `fe_ac` (with its operating-point script `fe_op.py`), `ctle_ac`, `slicer_tr`, `clk_timing`, `trim` (with its d_cosim wrapper), `channel`; `lane.py`, the model and lane benches; `cal_data.py`, calibration with PRBS7 against the TX idle (review R5) |
 | `layout/` | `rx_fe.py`, the front end's layout script, and the plot of its GDS |
 | `flow/` | the logic's OpenROAD flow on ihp-sg13g2 (`make flow`) |
 | `ibis/` | `fujara_rx.ibs`, the input's IBIS model from transistor sweeps at tt, ss and ff (`make ibis`) |
