@@ -298,22 +298,29 @@ def registers():
              re.finditer(r"localparam\s+logic\s*\[\d+:0\]\s*(R\w+)\s*=\s*([^;]+);", body)}
     if len(addr) < 2:
         stop("rtl/regs.sv: address localparams not parsed")
-    # read mux: address -> expression, and which answer a write with an error (read-only)
-    mux = re.search(r"case\s*\(paddr_i\)(.*?)endcase", body, re.S)
+    # read mux by word index (case (widx), widx = paddr_i[5:2]): address -> expression; read-only
+    # from the ronly decode
+    if not re.search(r"assign\s+widx\s*=\s*paddr_i\[5:2\]\s*;", body):
+        stop("rtl/regs.sv: the read index widx = paddr_i[5:2] not found")
+    mux = re.search(r"case\s*\(widx\)(.*?)endcase", body, re.S)
     if not mux:
         stop("rtl/regs.sv: read case not found")
-    read_expr, ro = {}, set()
-    for m in re.finditer(r"(A\w+)\s*:\s*(begin(.*?)end|rdata\s*=\s*([^;]+);)", mux.group(1), re.S):
-        a = m.group(1)
-        inner = m.group(3) if m.group(3) is not None else f"rdata = {m.group(4)};"
-        r = re.search(r"rdata\s*=\s*([^;]+);", inner)
-        if not r:
-            stop(f"rtl/regs.sv: no read data for {a}")
-        read_expr[a] = r.group(1).strip()
-        if re.search(r"err\s*=\s*pwrite_i", inner):
-            ro.add(a)
+    by_addr = {v: k for k, v in addr.items()}
+    read_expr = {}
+    for m in re.finditer(r"4'h([0-9A-Fa-f])\s*:\s*rsel\s*=\s*([^;]+);", mux.group(1)):
+        a = by_addr.get(4 * int(m.group(1), 16))
+        if a is None:
+            stop(f"rtl/regs.sv: read index {m.group(1)} has no address localparam")
+        read_expr[a] = m.group(2).strip()
     if set(read_expr) != set(addr):
         stop(f"rtl/regs.sv: addresses {sorted(set(addr) ^ set(read_expr))} not in both the map and the read case")
+    rom = re.search(r"assign\s+ronly\s*=\s*([^;]+);", body)
+    if not rom:
+        stop("rtl/regs.sv: the read-only decode not found")
+    ro = {by_addr[4 * int(h, 16)] for h in re.findall(r"widx\s*==\s*4'h([0-9A-Fa-f])", rom.group(1))}
+    # one bit of a replicated register read under its own name (assign ovr0 = ovr_q[0])
+    alias = {m.group(1): m.group(2) for m in
+             re.finditer(r"assign\s+(\w+)\s*=\s*(\w+)_q\[0\]\s*;", body)}
     # bit-built words (status) and concatenations (codes)
     built = {}
     for m in re.finditer(r"^\s*(\w+)\[(\d+)(?::(\d+))?\]\s*=\s*(\w+)\s*;", body, re.M):
@@ -340,8 +347,15 @@ def registers():
         if v is None:
             stop(f"rtl/regs.sv: reset value {m.group(2)} not parsed")
         rst[m.group(1)] = (v >> int(m.group(3))) & 1 if m.group(3) else v
+    for m in re.finditer(r"(\w+)_q\s*<=\s*\{\d+\{(R\w+)\[(\d+)\]\}\}\s*;", rblock.group(1)):
+        if reset.get(m.group(2)) is None:
+            stop(f"rtl/regs.sv: reset value {m.group(2)} not parsed")
+        bit = (reset[m.group(2)] >> int(m.group(3))) & 1
+        for a_name, base in alias.items():
+            if base == m.group(1):
+                rst[a_name] = bit
     # write case: fields written that the read does not return (strobes)
-    wcase = re.search(r"if\s*\(wr\)\s*begin\s*case\s*\(paddr_i\)(.*?)endcase", body, re.S)
+    wcase = re.search(r"if\s*\(wr\)\s*begin\s*case\s*\((?:paddr_i|waddr_q)\)(.*?)endcase", body, re.S)
     if not wcase:
         stop("rtl/regs.sv: write case not found")
     strobes = {}
@@ -356,7 +370,7 @@ def registers():
         if expr.startswith("{"):
             for sig, lo, w in concat_fields(expr, widths):
                 whole = [n for n, flo, fw in carried.get(sig, []) if (flo, fw) == (0, widths[sig])]
-                fields.append((whole[0] if len(whole) == 1 else re.sub(r"_[qi]$", "", sig), lo, w))
+                fields.append((whole[0] if len(whole) == 1 else alias.get(sig, re.sub(r"_[qi]$", "", sig)), lo, w))
                 if sig in rst:
                     rv |= rst[sig] << lo
                 elif a not in ro:
@@ -644,6 +658,8 @@ def spec_table(name, cfg, rep, vals, pend, partial):
             if c in per:
                 vs = [v["value"] for v in per[c]]
                 cells.append(fmt(vs[0]) if len(vs) == 1 else f"{fmt(min(vs))} to {fmt(max(vs))} ({len(vs)} values)")
+            elif any(v["where"].startswith(f"{c} sample ") for v in other):
+                cells.append("samples")
             elif c in want and not row.get("at"):
                 cells.append("not run")
             else:
@@ -657,7 +673,16 @@ def spec_table(name, cfg, rep, vals, pend, partial):
             oth = f"{', '.join(want)} at {md(json.dumps(row['at']))}: not run"
         it = items.get(rn)
         why = pending_for(pend, name, rn)
-        if it is None:
+        note = None
+        if it is None and spec is not None and row.get("stretch"):
+            # a stretch row is a note of the spec check, not an item: "stretch row NAME, met on ..."
+            note = next((n for n in spec.get("notes", []) if n.startswith(f"stretch row {rn}, ")), None)
+        if note is not None:
+            word = note[len(f"stretch row {rn}, "):].split(" ", 1)[0].rstrip(":,")
+            status = {"met": "met (stretch)", "missed": "stretch: unmet", "measured": "reported (stretch)"}.get(word)
+            if status is None:
+                stop(f"{rep['folder']}/report.json: stretch row {rn}: note not parsed: {note}")
+        elif it is None:
             if spec is None:
                 status = "not run (spec check not run)"
             elif row.get("min") is None and row.get("max") is None:
