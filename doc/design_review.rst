@@ -113,7 +113,7 @@ form. The status column is true to the run named under the table.
      - low
      - the stuck-slicer fault aimed at ``clk_timing``; ``trim`` takes one decision a step; shorter ``slicer_tr`` searches
      - CI wall time and each bench's CPU time in the README
-     - CI over its aim, by the minutes the README gives with each bench's CPU: the lane corner now takes about 10 minutes (the front end drawn with fewer, wider fingers) and the trim bench 48.5 CPU s a sample; the logic's flow (about 22 minutes on two threads) is the longest bench
+     - CI 34 minutes on 8 cores against 30 (each bench's time in the README): a lane corner now takes 9 to 10 minutes (the front end drawn with fewer, wider fingers) and the trim bench 48.5 CPU s a sample; the logic's flow (18 minutes on two threads) is the longest bench
    * - L6
      - review table split and without severity
      - low
@@ -164,6 +164,6 @@ form. The status column is true to the run named under the table.
      - h0 (121.0 to 192.6 mV), the largest one (at most 219 mV) and dLev (at most 36) met at every corner on the extracted front end; the 1 GHz gain spreads 3.9 dB over the corners (1.23 dB ss to 5.16 dB ss_cold) against 3 dB, from 4.1 before the CTLE's Cs became PMOS gate capacitance (pending gain_spread)
 
 The status column is from `bash .ci/run` (``signoff run signoff/rx_fe.toml``, then ``signoff run
-signoff/fujara_rx.toml`` with the extracted front end) on a clean clone of commit b45975f, every
+signoff/fujara_rx.toml`` with the extracted front end) on a clean clone of commit 23583e7, every
 bench at every corner it names, and the trim bench over 30 samples at tt; the figures stand in the
 README's results table.

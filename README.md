@@ -30,49 +30,58 @@ the pins, the registers and every figure of the last sign-off run.
 
 ## Results
 
-Run: `bash .ci/run` (that is, `make test`) on a clean clone of commit f5988f6, 2026-12-21, every
+Run: `bash .ci/run` (that is, `make test`) on a clean clone of commit 23583e7, 2026-12-21, every
 bench at every corner it names; the trim bench over 30 fixed-seed mismatch samples at tt. Verdicts:
 SIGNOFF PASS for `rx_fe` (the drawn front end alone: DRC 0 errors with the kit's KLayout deck, LVS
-match, extraction, `fe_bandwidth_extracted` met, its layout fault caught by LVS) and SIGNOFF OPEN
-for `fujara_rx`, every miss listed in `signoff/pending`; `fujara_rx` caught its three planted
-faults. All figures are from transistors. The front end is its extracted layout in every bench
-(Magic's extraction through signoff, capacitance only), marked "extracted"; the other blocks are
-schematics, as the specification draws only the front end. The lane ran with the codes the logic
-trained on the model fitted at the same corner; none is typed in a bench. The specification's rows:
+match, extraction, `fe_bandwidth_extracted` 1.43 GHz at ss and 1.60 at ss_cold, its layout fault
+caught by LVS) and SIGNOFF OPEN for `fujara_rx`, every miss listed in `signoff/pending`, with its
+three planted faults caught. All figures are from transistors. The front end is its extracted
+layout in every bench (Magic's extraction through signoff, capacitance only), marked "extracted";
+the other blocks are schematics, as the specification draws only the front end. The lane ran with
+the codes the logic trained on the model fitted at the same corner; none is typed in a bench. The
+datasheet (`make datasheet`, `docs/datasheet.md`) holds every row of both configurations from the
+same run. The specification's rows:
 
 | row (limit) | tt | ss | ss_cold | ff | status |
 |---|---|---|---|---|---|
 | lane_errors, lane_errors_tt: PRBS7 errors, extracted front end (0) | 0 | 0 | 0 | 0 | met |
 | lane_bits, bits compared (>= 127) | 152 | 152 | 152 | 152 | met |
-| eye_height at the slicer inputs, extracted front end (>= 80 mVppd; target 160) | 183.2 | 192.9 | 291.7 | 148.9 | met (ff below the 160 target) |
-| energy_per_bit (<= 20 pJ, tt) | 12.74 | (11.23) | (10.64) | (14.55) | met |
-| ami_eye_error, model against lane eye (<= 20 %) | 6.16 | 12.75 | 6.54 | 4.06 | met |
-| adapt_eye_loss, model eye at trained against best code (<= 15 %) | 9.34 | 5.74 | 11.04 | 13.45 | met |
-| margin_1e12, stretch (>= 20 mV) | 179.9 | 201.6 | 295.0 | 141.7 | met |
-| timing_margin, stretch (>= 0.3 UI) | 0.82 | 0.80 | 0.81 | 0.84 | met |
+| eye_height at the slicer inputs, extracted front end (>= 80 mVppd) | 214.3 | 186.8 | 317.1 | 210.6 | met |
+| energy_per_bit (<= 20 pJ, tt) | 12.76 | (11.89) | (11.15) | (14.56) | met |
+| ami_eye_error, model against lane eye (<= 20 %) | 9.55 | 15.60 | 10.25 | 3.40 | met |
+| adapt_eye_loss, model eye at trained against best code (<= 15 %) | 0 | 3.89 | 0 | 4.24 | met |
+| margin_1e12, stretch (>= 20 mV) | 219.2 | 200.2 | 333.6 | 203.1 | met |
+| timing_margin, stretch (>= 0.3 UI) | 0.83 | 0.81 | 0.84 | 0.83 | met |
 | trim_offset_after, 30 samples (<= 12 mV) | 4 (worst) | | | | met |
-| trim_offset_before, 30 samples (reported) | 28 (worst) | | | | stretch, reported |
-| fe_bandwidth, extracted (>= 1.4 GHz, ss and ss_cold) | (1.59) | 1.41 | 1.46 | (1.80) | met |
-| fe_bandwidth_extracted, `signoff/rx_fe.toml` (>= 1.4 GHz) | | 1.41 | 1.46 | | met |
-| return_loss to 1 GHz, extracted (>= 10 dB) | 18.4 | 16.0 | 16.9 | 21.7 | met |
-| ctle_peak_high, code 7 (>= 12 dB, slow corners) | | 13.53 | 14.01 | | met |
-| ctle_peak_low, code 0 (<= 4 dB, slow corners) | | 2.56 | 2.73 | | met |
+| trim_offset_before, 30 samples (reported) | 40 (worst) | | | | reported |
+| fe_bandwidth, extracted (>= 1.4 GHz, ss and ss_cold) | (1.63) | 1.43 | 1.60 | (1.82) | met |
+| return_loss to 1 GHz, extracted (>= 10 dB) | 18.6 | 16.1 | 17.3 | 22.0 | met |
+| ctle_peak_high, code 7 (>= 12 dB, slow corners) | | 13.24 | 13.99 | | met |
+| ctle_peak_low, code 0 (<= 4 dB, slow corners) | | 2.39 | 2.71 | | met |
 | channel_loss at 1 GHz (13.7 to 14.3 dB) | 14.05 | | | | met |
 | channel_pulse against FFT of S21 (<= 5 %) | 0.34 | | | | met |
+| ibis_ccomp (<= 10 %), ibis_iv (<= 5 %), tt / ss / ff | 0.000, 0.024 | 0.002, 0.021 | | 0.003, 0.026 | met |
 | logic_failures (0), logic_tests (>= 6) | 0, 9 | | | | met |
-| ibis_ccomp, ibis_iv, flow_setup_slack, flow_hold_slack, flow_drc | - | - | - | - | pending: not built yet |
+| flow_setup_slack (>= 0 ns), worst of slow and fast Liberty | -0.066 | | | | missed, pending |
+| flow_hold_slack (>= 0 ns), flow_drc (0) | 0.120, 0 | | | | met |
 
 The margins assume the input-referred noise of rx_fe and the CTLE from transistor .noise at the
-corner (10 MHz to 10 GHz, rms at the slicer input: 1.04 to 1.21 mV) and a Gaussian clock jitter of
-2 ps rms, a figure stated for the bench's clock source, not measured. The project's own rows (the
-design review's findings) are in the datasheet; four of them are missed and pending:
-sampling_instant at tt, ss and ff, slicer_trim_lsb and slicer_cin at ff, and
-fe_headroom_hot_low_supply at ff devices, 105 C and 1.14 V.
+corner (10 MHz to 10 GHz, rms at the slicer input: 1.14 to 1.22 mV) and a Gaussian clock jitter of
+2 ps rms, a figure stated for the bench's clock source, not measured. The trained codes (boost /
+dLev) are 4 / 24, 5 / 24, 4 / 36 and 4 / 23; the IBIS file's C_comp is 160 / 194 / 118 fF (typ /
+min / max). The project's own rows (the design review's findings) are in the datasheet; three of
+them are missed and pending: sampling_instant at ff (50 ps against 25), slicer_trim_lsb (3.25 mV
+against 3.2) and slicer_cin (12.2 fF against 12) at ff.
 
-Bench cost in that run (wall minutes a corner on the loaded 8-core machine): lane 27 to 29 on the
-extracted front end; model 4.9 to 6.4; trim 95 for 30 samples (pending `trim_cpu`); slicer_tr 5.6
-to 6.8; clk_timing 5.4 to 6.1; ctle_ac 1.4 to 1.8; fe_ac 1 to 2.5; logic 0.4; channel under 0.1.
-The whole CI took 56 minutes on 8 cores, each lane corner on the critical path.
+Bench cost in that run (wall minutes a run, one core each unless named; 8 cores): lane 9.3 to
+10.0 a corner on the extracted front end; flow 18.0 on two threads (37.6 CPU minutes); model 1.7 to
+1.9; slicer_tr 2.5 to 2.9; clk_timing 2.2 to 2.5; cal_data 1.9 to 2.2 a sample (2 samples); trim 0.7
+to 1.2 a sample (30 samples, 26.6 minutes in all); fe_ac 0.5 to 1.1; ctle_ac 0.6 to 0.7; ibis 0.1
+to 0.2; logic 0.4; channel 0.1. The whole CI took 34 minutes on 8 cores (2030 s), 4 over the
+architecture's 30: about 122 minutes of bench time, and the flow, the longest bench, starts only
+when the lane corners and the trim samples free their cores (9.5 minutes into the spec check),
+because sign-off takes the benches in the order of the specification's rows, where the flow's come
+last. The spec check took 27.5 minutes, the faults 4.4 and the drawn front end's configuration 1.
 
 ## Use
 
