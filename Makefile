@@ -41,15 +41,15 @@ trim: $(PY)
 	@$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 30 > $(SIM).trim.txt 2>&1; rc=$$?; \
 	  grep -E '^(trim|row)' $(SIM).trim.txt; exit $$rc
 
-# the model at CORNER, its statistical eye and bathtub (docs/img/stateye_CORNER.png)
+# the model at CORNER, its statistical eye and bathtub (doc/img/stateye_CORNER.png)
 eye: corner-ok $(PY) model-lib
-	@mkdir -p build/signoff docs/img
+	@mkdir -p build/signoff doc/img
 	@$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) > $(SIM).model.$(CORNER).txt 2>&1; rc=$$?; \
 	  d=$(SIM).model/spec/model/$(CORNER); \
 	  grep -E '^(boost|dlev|trim_e|trim_o|model_eye_mv|model_best_eye_mv|adapt_loss_pct|vmargin_1e12_mv|hmargin_1e12_ui|noise_mv|jitter_ps) =' $$d/command.log; \
 	  grep -E '^row ' $(SIM).model.$(CORNER).txt; \
-	  if [ -f $$d/stateye.png ]; then cp $$d/stateye.png docs/img/stateye_$(CORNER).png; \
-	    echo "wrote docs/img/stateye_$(CORNER).png"; else echo "make eye: no stateye.png" >&2; rc=1; fi; \
+	  if [ -f $$d/stateye.png ]; then cp $$d/stateye.png doc/img/stateye_$(CORNER).png; \
+	    echo "wrote doc/img/stateye_$(CORNER).png"; else echo "make eye: no stateye.png" >&2; rc=1; fi; \
 	  exit $$rc
 
 # the model's eye against the transistor lane's at CORNER
@@ -80,7 +80,7 @@ model-lib:
 gds: $(LPY)
 	$(LPY) layout/rx_fe.py
 
-# rx_fe's own sign-off run on its layout, and docs/img/rx_fe_layout.png
+# rx_fe's own sign-off run on its layout, and doc/img/rx_fe_layout.png
 FE_FIGS := bw_ghz|rl_db|zdiff_ohm|gain_db|gain_1ghz_db|peaking_db|headroom_mv|m1_min_ma|ibias_ma|compression_db|i_ma|ai_rg_ohm|ai_gm_ms|ai_f_ind_ghz|ai_f_pole_ghz
 layout: gds $(PY)
 	@mkdir -p build/signoff
@@ -90,7 +90,7 @@ layout: gds $(PY)
 	    [ -f $$f/run.log ] && echo "$$c (extracted): `cat $$f/run.log $$f/post.log 2>/dev/null | grep -E '^($(FE_FIGS)) +=' | sed -E 's/ +at=.*//; s/ +=  */ = /' | tr '\n' ' '`"; done; \
 	  $(LPY) layout/plot_rx_fe.py; exit $$rc
 
-# the logic through the kit's stock OpenROAD flow; redraws docs/img/rx_logic_layout.png
+# the logic through the kit's stock OpenROAD flow; redraws doc/img/rx_logic_layout.png
 FLOW_FIGS := setup_slack_ns|hold_slack_ns|setup_slack_slow_ns|setup_slack_fast_ns|hold_slack_slow_ns|hold_slack_fast_ns|drc_errors|route_violations|cells|cell_area_um2|die_area_um2|flow_cpu_min
 flow: $(LPY)
 	@mkdir -p build/signoff
@@ -117,12 +117,12 @@ channel: $(PY)
 
 # the eye plot of the last `make lane` run at CORNER
 eye-plot: $(PY)
-	$(PY) benches/plot_eye.py $(SIM).lane/spec/lane/$(CORNER) docs/img/eye_$(CORNER).png
+	$(PY) benches/plot_eye.py $(SIM).lane/spec/lane/$(CORNER) doc/img/eye_$(CORNER).png
 
 corner-ok:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
-# docs/datasheet.md from the last sign-off runs (build/signoff/fujara_rx/, build/signoff/rx_fe/)
+# doc/datasheet.md from the last sign-off runs (build/signoff/fujara_rx/, build/signoff/rx_fe/)
 datasheet: $(PY)
-	$(PY) docs/make_datasheet.py
+	$(PY) doc/make_datasheet.py

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Review R5: the trim codes that the RTL's offset calibration finds behind the muted CTLE must not
 depend on what the far end sends. The same deck runs twice, with PRBS7 through the channel and the
-front end, and with the transmitter idle (docs/notes/review-r5-cal-data.md).
+front end, and with the transmitter idle (doc/notes/review-r5-cal-data.md).
 """
 import os
 import sys
@@ -83,7 +83,7 @@ def deck(data):
           "xfe padp padn fep fen ibfe vdd 0 rx_fe\n"
           "cw_fep fep 0 8f\ncw_fen fen 0 8f\n")
     d += "* ---- benches/trim.sp from the CTLE on ----\n" + trim_body()
-    # channel nodes behind the 100 nF have no DC path but through rx_fe (docs/notes/lane-op.md)
+    # channel nodes behind the 100 nF have no DC path but through rx_fe (doc/notes/lane-op.md)
     d += ".options rshunt=1e12\n"
     sv = os.path.join(ROOT, "benches", COSIM + ".sv")
     cal = os.path.join(ROOT, "rtl", "offset_cal.sv")

@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 // cal_data bench sequencer: the trim bench's ports (benches/trim_cosim.sv) and its offset_cal
 // settings, with one calibration at boost 0 started as soon as the channel has delivered the
-// transmitter's first bits, and no offset bisections (docs/notes/review-r5-cal-data.md)
+// transmitter's first bits, and no offset bisections (doc/notes/review-r5-cal-data.md)
 
 module cal_data_cosim (
   input  logic [3:0]  in_i,   // clk, rst_n, q of slicer E, q of slicer O

@@ -1,6 +1,6 @@
 * clk_timing: clock buffers, slicers, demultiplexers and divider (design review R4)
 * (signoff supplies the models, the corner, .param vdd and the cells)
-* figures and drive: docs/benches.md
+* figures and drive: doc/benches.md
 
 .param vcm={0.85*vdd/1.2}   $ the CTLE's output CM (its CMFB reference, 0.85/1.2 of vdd)
 .param rctle=310             $ the CTLE's output impedance a side (ctle_ac zout_ohm, tt: 311 ohm at 10 MHz, 294 at 1 GHz)

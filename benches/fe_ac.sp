@@ -1,11 +1,11 @@
 * fe_ac: rx_fe with 200 fF pads, driven from a 100 ohm differential source
-* figures and drive: docs/benches.md
+* figures and drive: doc/benches.md
 
-* KLU: the extracted front end's 477 transistor fingers (docs/notes/layout-rx_fe-solver.md)
+* KLU: the extracted front end's 477 transistor fingers (doc/notes/layout-rx_fe-solver.md)
 .options klu
 
 Vdd vdd 0 {vdd}
-* bias: 50 uA into ib from an ideal source (docs/interfaces.md, Bias)
+* bias: 50 uA into ib from an ideal source (doc/interfaces.md, Bias)
 Iib vdd ib 50u
 
 * source: 1 V differential EMF for .ac, 50 ohm a side, 100 nF board coupling

@@ -72,7 +72,7 @@ def run_ngspice(d, name, deck):
     # KLU finds PSP's noise node (#NOI, no DC path) singular at the first factorisation, and with the
     # slicers' latches the Newton search can meet a singular step elsewhere; ngspice then completes
     # the operating point by gmin stepping, source stepping or its transient op. A singular matrix
-    # that no completed operating point follows fails the run (docs/notes/lane-op.md)
+    # that no completed operating point follows fails the run (doc/notes/lane-op.md)
     done = ("gmin stepping completed", "Source stepping completed", "Transient op finished successfully")
     last = text.rfind("singular matrix")
     if last >= 0 and not any(text.find(m, last) >= 0 for m in done):
@@ -106,7 +106,7 @@ def header_lines(klu=False):
         if not os.path.exists(p):
             fail(f"missing {p}")
     # KLU for the lane's transients: the extracted front end's 477 transistor fingers
-    # (docs/notes/layout-rx_fe-solver.md)
+    # (doc/notes/layout-rx_fe-solver.md)
     return (f"{'.options klu' if klu else ''}\n.include {header}\n.include {netlist}\n"
             f".include {ROOT}/spice/rx_lane.spice\n.include {CHANNEL}\n")
 
@@ -182,7 +182,7 @@ def lane_deck(vdd, tphase, levels, codes, tstop, outfile, ac=False, clocks=True)
             d += f"c{k}{i} {k}{i} 0 10f\n"
     d += "cckw ckw 0 10f\n"
     # rshunt: 1 Tohm from every node to ground (1 pA/V) gives the channel's nodes behind the 100 nF
-    # coupling capacitors a DC path, so the operating point converges directly (docs/notes/lane-op.md)
+    # coupling capacitors a DC path, so the operating point converges directly (doc/notes/lane-op.md)
     d += ".options rshunt=1e12\n.control\n"
     if ac:
         d += ("ac dec 20 10meg 5g\n"
@@ -358,7 +358,7 @@ def pulse_run(d, vdd, codes):
     p = p - base
     ipk = int(np.argmax(p))
     # eye centre: the middle of the phases where the linear eye is at least half its largest; its
-    # flat top makes the largest alone a poor centre (docs/notes/lane-sampling-instant.md)
+    # flat top makes the largest alone a poor centre (doc/notes/lane-sampling-instant.md)
     phs = np.arange(t[ipk] - 0.4e-9, t[ipk] + 0.4e-9, 5e-12)
     eyes = np.array([linear_eye(t, p, ph)[0] for ph in phs])
     if eyes.max() <= 0:
@@ -534,7 +534,7 @@ def model_part(d, corner):
 def lane_part(d, vdd, corner, codes, nbits):
     """The corner's whole transistor deck with the trained codes. The t_d search runs beside the
     .ac, pulse and threshold decks, two ngspice runs at a time, each one thread; none uses another's
-    result (docs/notes/layout-rx_fe-fingers.md)."""
+    result (doc/notes/layout-rx_fe-fingers.md)."""
     with ThreadPoolExecutor(max_workers=1) as pool:
         td_run = pool.submit(measure_td, d, vdd, codes)
         pr = pulse_run(d, vdd, codes)

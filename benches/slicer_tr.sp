@@ -1,6 +1,6 @@
 * slicer_tr: data slicer and error slicer, transient bench
 * (signoff supplies the models, the corner, .param vdd and the cells)
-* figures and drive: docs/benches.md
+* figures and drive: doc/benches.md
 
 .param vcm={0.85*vdd/1.2} clklo=0
 * source per cycle (V differential, on 0.1 + k ns edges), step for the aperture

@@ -1,6 +1,6 @@
 * trim: data-slicer offsets before and after trim, CTLE muted, mismatch on
 * (signoff supplies the models, the corner, the seed, .param vdd and the cells)
-* figures and drive: docs/benches.md
+* figures and drive: doc/benches.md
 
 .param vcmi=0.55 dlev=21
 

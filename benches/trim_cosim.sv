@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// Trim bench sequencer (docs/notes/trim-cosim-once.md)
+// Trim bench sequencer (doc/notes/trim-cosim-once.md)
 
 module trim_cosim (
   input  logic [3:0]  in_i,   // clk, rst_n, q of slicer E, q of slicer O

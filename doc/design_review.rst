@@ -47,7 +47,7 @@ form. The status column is true to the run named under the table.
      - high
      - ``cal`` mutes the CTLE input (series path open, both sides on the reference)
      - ``ctle_ac`` ``mute_residual_mv`` with PRBS7 at the input (row ctle_mute); ``trim`` with the CTLE muted and attached; ``cal_data``: the RTL's offset_cal (N = 1) against the transistor slicers behind the channel, the extracted front end and the muted CTLE, once with PRBS7 and once with the TX idle, mismatch samples 1 and 2 at tt (row cal_with_data)
-     - mute met at every corner (2 to 5 uV); the trim bench runs with the CTLE muted and attached (worst 4 mV after trim); with PRBS7 through the channel the trim codes equal the TX idle's in both samples (row cal_with_data met, 0 LSB); with the mute off the same bench moves a code by 16 LSB (docs/notes/review-r5-cal-data.md)
+     - mute met at every corner (2 to 5 uV); the trim bench runs with the CTLE muted and attached (worst 4 mV after trim); with PRBS7 through the channel the trim codes equal the TX idle's in both samples (row cal_with_data met, 0 LSB); with the mute off the same bench moves a code by 16 LSB (doc/notes/review-r5-cal-data.md)
    * - R6
      - the lane checker passes a dead lane; benches fail open
      - high

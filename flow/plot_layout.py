@@ -1,4 +1,4 @@
-"""The routed rx_logic as docs/img/rx_logic_layout.png, drawn with the kit's KLayout layer properties.
+"""The routed rx_logic as doc/img/rx_logic_layout.png, drawn with the kit's KLayout layer properties.
 """
 import os
 import struct
@@ -37,4 +37,4 @@ def main(out):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "docs/img/rx_logic_layout.png")
+    main(sys.argv[1] if len(sys.argv) > 1 else "doc/img/rx_logic_layout.png")

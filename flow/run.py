@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """rx_logic through the kit's stock OpenROAD flow (flow/config.mk), timed alone at the slow and the
-fast Liberty, checked by the kit's KLayout DRC deck (docs/notes/flow-rx_logic.md).
+fast Liberty, checked by the kit's KLayout DRC deck (doc/notes/flow-rx_logic.md).
 """
 import os
 import re

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The committed IBIS file against fresh runs of the extracted rx_fe at the corner: C_comp against
 Im(Y)/(2 pi f) of one pad at 1 GHz, and the clamp tables against the pad's DC current
-(docs/notes/ibis-file.md).
+(doc/notes/ibis-file.md).
 """
 import json
 import os
@@ -39,7 +39,7 @@ def deck_head(title, vdd):
         if not os.path.exists(p):
             fail(f"missing {p}")
     # the default (sparse) solver: with KLU the sweep's first factorisation found padn singular
-    # (docs/notes/ibis-padn-singular.md); these runs are DC and one .ac point, seconds either way.
+    # (doc/notes/ibis-padn-singular.md); these runs are DC and one .ac point, seconds either way.
     # The bias is the 50 uA into ib that fe_ac gives; the outputs carry the 8 fF of wire and the
     # 56 fF of slicers and wire behind the CTLE's AC-coupled input (no DC load), which the RGC
     # input does not see at DC or at 1 GHz

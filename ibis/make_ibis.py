@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The IBIS file of the receiver's input, ibis/fujara_rx.ibs, and its .ami, from transistor runs of
 the extracted rx_fe at tt, ss and ff (the typ, min and max columns); `make ibis` writes and then
-judges them (docs/notes/ibis-file.md).
+judges them (doc/notes/ibis-file.md).
 """
 import datetime
 import json

@@ -1,7 +1,7 @@
 """rx_fe layout: the kit's PCells placed in rows, wired through channels between the rows.
 
 Devices come from the kit's generators through KLayout; gdstk places and wires them in the top cell.
-Floorplan and its reasons: docs/notes/layout-rx_fe.md.
+Floorplan and its reasons: doc/notes/layout-rx_fe.md.
 """
 import math
 import os
@@ -379,7 +379,7 @@ def ties(h=1.0):
     return [(ps[0], nets, 0, 0)]
 
 
-# ---- floorplan: rows from the pads upward (docs/notes/layout-rx_fe.md) ----
+# ---- floorplan: rows from the pads upward (doc/notes/layout-rx_fe.md) ----
 R = {"my": 1}                                          # pins face down
 ROWS = [
     # input sinks MCS, ABBA twice, between the series terminations

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """fujara-rx model parameters at one corner, from the transistor decks in model/decks/.
 
-Method, tolerances and what the table leaves out: docs/notes/fit-method.md.
+Method, tolerances and what the table leaves out: doc/notes/fit-method.md.
 """
 import argparse
 import concurrent.futures as cf

@@ -6,12 +6,12 @@
 * Plain mirrors, not an rppd-tracking (V/R) current: a V/R generator needs an amplifier whose
 * input and output both sit about 0.3 V from a rail, and at ss_cold (1.14 V, VGS 0.52 V for
 * 1 uA/um) neither an NMOS nor a PMOS pair keeps its tail and load saturated there. The CTLE holds its
-* output CM with its own CMFB (docs/interfaces.md), so the mirrors only have to copy 100 uA well.
+* output CM with its own CMFB (doc/interfaces.md), so the mirrors only have to copy 100 uA well.
 * Currents from vdd: 50 uA (MN1/MP0 branch) + 2 x 50 uA out = 150 uA, plus the bench's 100 uA
 * into iref: 0.25 mA (<= 0.5 mA).
 * NMOS L 2 um at 12.5 uA/um: the two NMOS see VDS 0.55-0.71 V (diode) against 0.42-0.77 V (MN1),
 * and at ff a denser, longer device keeps that copy within 4 %; at 2.5 uA/um and L 2 um the
-* copy was 9 % high at ff (docs/notes/clocking-bias-mirror.md).
+* copy was 9 % high at ff (doc/notes/clocking-bias-mirror.md).
 * PMOS L 0.5 um at 2.5 uA/um (VSG 0.53 V tt, 0.59 V ss_cold from the bench; pmos gm/ID 16 at
 * L 0.5 gives 0.84 uA/um at 0.44 V tt, sizing/tables/summary.md): an L 2 um PMOS needed VSG 0.89 V
 * at ss and pushed MN1 into triode.

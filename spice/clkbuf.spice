@@ -16,8 +16,8 @@
 * (FO4 107 / 77 / 56 ps, sizing/tables/fo4.csv). The comparator inverter and the output inverter
 * add about 180 ps at tt with the lane's loads (more at ss_cold, where vdd/2 sits near VT and the
 * inverter's crossing current is small): tdd about 340 ps at tt, against "about 250 ps" in
-* docs/interfaces.md. What the word registers need is tdd + (shift clock-to-q - t_div) within
-* 250 +- 100 ps at every corner, not tdd itself (docs/notes/clocking-quarter-delay.md).
+* doc/interfaces.md. What the word registers need is tdd + (shift clock-to-q - t_div) within
+* 250 +- 100 ps at every corner, not tdd itself (doc/notes/clocking-quarter-delay.md).
 * Digital block: rail-to-rail gates, no saturated device, no stacked VGS; the comparator inverters
 * draw crowbar current around their crossing (counted in clk_mw).
 

@@ -3,12 +3,12 @@
 *   d    slicer q (changes <= 430 ps after its slicer clock rises)
 *   ck   this phase's delayed clock (ck180d for demux E and Err, ck0d for demux O), 1 GHz
 *   ckw  word clock from div4, 250 MHz; the word register loads on ckw falling
-*   q0..q3 the word: q0 the earliest of the four bits, q3 the latest (docs/interfaces.md)
+*   q0..q3 the word: q0 the earliest of the four bits, q3 the latest (doc/interfaces.md)
 * Shift register on ck rising: s3 <= d, s2 <= s3, s1 <= s2, s0 <= s1, so after four shifts s0 holds
 * the earliest bit. Each shift stage reaches the next one through a hold delay (demux4_hold): a bare
 * chain of edge flops has a hold time of one clock-to-q (190 ps tt, 130 ps ff from the ck pin),
 * and the design review asks 150 ps at every flop; with the delay the hold is about 410 ps at tt
-* and the setup 1 ns minus that (docs/notes/clocking-shift-hold.md). The word register samples
+* and the setup 1 ns minus that (doc/notes/clocking-shift-hold.md). The word register samples
 * s0..s3 (before the hold delays) on ckw falling.
 * Flops: static transmission-gate master-slave flops of sg13_lv devices, no kit standard cells.
 * FO4 delay (Wn 1 um, Wp 2 um) 77 ps tt, 103 ps ss_cold, 107 ps ss, 56 ps ff (sizing/tables/fo4.csv).

@@ -7,9 +7,9 @@
 * starts from any power-up state, and ckw changes on every second ck rise (50 % duty).
 * Each feedback runs through a hold delay (the same two long inverters as demux4, plus one inverter
 * for the inversion on a), so the hold time at both flops is 330-400 ps tt rather than one
-* clock-to-q; setup = 1 ns - that (docs/notes/clocking-shift-hold.md).
+* clock-to-q; setup = 1 ns - that (doc/notes/clocking-shift-hold.md).
 * ckw falls t_div = clock-to-q + buffer after a ck180 rise, matched to the demux4 shift flop's
-* clock-to-q so that ckw falls half-way between the E and O shift edges (docs/interfaces.md).
+* clock-to-q so that ckw falls half-way between the E and O shift edges (doc/interfaces.md).
 * FO4 delay (Wn 1 um, Wp 2 um) 77 ps tt, 103 ps ss_cold, 107 ps ss, 56 ps ff (sizing/tables/fo4.csv).
 * Digital block: rail-to-rail gates, no saturated device; nothing stacks two VGS.
 
@@ -59,7 +59,7 @@ XHB qa  db vdd vss div4_hold
 * 200 um of wire to the three demuxes in rx_lane.spice (40 fF), FO ~3.5. The two minimum
 * inverters first add about 60 ps at tt (85 ss, 84 ss_cold, 43 ff): t_div (ck rise to ckw fall) then
 * sits about 150 ps above the demux4 shift flop's clock-to-q at tt (338 against 188 ps), which centres the word
-* registers' window over the corners (docs/notes/clocking-quarter-delay.md).
+* registers' window over the corners (doc/notes/clocking-quarter-delay.md).
 XP1 qd1  qb   vss vss sg13_lv_nmos w=0.5u l=0.13u
 XP2 qd1  qb   vdd vdd sg13_lv_pmos w=1u l=0.13u
 XP3 qd2  qd1  vss vss sg13_lv_nmos w=0.5u l=0.13u

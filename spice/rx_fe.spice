@@ -12,27 +12,27 @@
 * outp follows padp (non-inverting).  Output common mode free: ~0.5 V (ff) .. 0.61 V (ss_cold).
 * Gain pad to output -1.30 .. -0.14 dB at DC, -1.79 .. -0.19 dB at 1 GHz; supply 15.1 .. 15.9 mA
 * (this netlist at the four corners, benches/fe_ac.sp; the drawn block's own figures:
-* docs/notes/layout-rx_fe-fingers.md).
+* doc/notes/layout-rx_fe-fingers.md).
 *
 * Sizing: sizing/tables (summary.md and {nmos,pmos}_{corner}.csv). Headroom ledger beside each
 * transistor: "ss_cold vds - vdss = margin; ff ..." from the PSP operating point (benches/fe_ac.sp).
 * rppd: 260 ohm/sq (tt), +-10 % at wcs/bcs, plus 35 ohm.um / w contact a side (resistors_mod.lib).
 * rhigh: 1360 ohm/sq (tt), +-25 % at wcs/bcs, TC -2300 ppm/K (resistors_mod.lib).
 * cap_cmim: 1.5 fF/um2 (+-10 %).  Drawn by layout/rx_fe.py: no wire-load capacitors here, the
-* wiring's capacitance comes with the extracted netlist (docs/notes/layout-rx_fe.md).
+* wiring's capacitance comes with the extracted netlist (doc/notes/layout-rx_fe.md).
 * Fingers: each finger is its own device in the extracted netlist, so M1, MA and MS, which copy
 * no reference, have 40, 10 and 10 fingers of 10, 6 and 4.5 um; the copies in mirrors keep their
-* reference's finger (docs/notes/layout-rx_fe-fingers.md).
-* Active-inductor placements tried and why this one stands: docs/notes/rx_fe-active-inductor.md.
+* reference's finger (doc/notes/layout-rx_fe-fingers.md).
+* Active-inductor placements tried and why this one stands: doc/notes/rx_fe-active-inductor.md.
 .subckt rx_fe padp padn outp outn ib vdd vss
 
 *==== bias ========================================================================================
 * MN0: the ib diode. 50 uA in 2 um at L 0.2: 25 uA/um, gm/ID ~8.5 at tt
 *      (nmos_tt.csv L 0.2: gm/ID 8 at 31.8 uA/um). RD0 (5.5 k at tt) drops 0.28 V so MN0 sits
 *      at vds ~ x, like the input sinks MCS it sets (a plain diode at vds = VGS = 0.65 V gave MCS
-*      only 5.6 mA at ss_cold: docs/notes/rx_fe-mirror.md). RD0 is rhigh: its drop falls where
+*      only 5.6 mA at ss_cold: doc/notes/rx_fe-mirror.md). RD0 is rhigh: its drop falls where
 *      MN0's VGS falls, 0.40 V at ss_cold, 0.28 ss, 0.24 ff and 0.18 V with ff devices at 105 C
-*      and bcs (rppd: 0.25 V there left MN0 10 mV of margin: docs/notes/rx_fe-mirror-hot.md).
+*      and bcs (rppd: 0.25 V there left MN0 10 mV of margin: doc/notes/rx_fe-mirror-hot.md).
 *      ledger ss_cold 0.267 - 0.186 = 81 mV; ff 0.303 - 0.187 = 116 mV (ff 105 C 1.14 V: 79 mV)
 XRD0 ib nd0 vss rhigh w=0.5u l=1.6u
 XMN0 nd0 ib vss vss sg13_lv_nmos w=2u l=0.2u ng=1
@@ -56,7 +56,7 @@ XRTR nt3r vss vss rppd w=0.5u l=8.2u
 * wide so that its VGS follows M1's 10 um fingers (0.35 um put x 28 mV higher at tt).
 * (A PMOS feeding the diode M1R from the top cannot work: at ss x >= 0.29 V for MCS (vdss
 *  0.24 V at 105 C) and x + VGS(M1) = 0.92 V leaves it 0.22 V against its own vdss of 0.19 V:
-*  docs/notes/rx_fe-replica.md.)
+*  doc/notes/rx_fe-replica.md.)
 * MP1 ledger ss_cold 0.827 - 0.186 = 641 mV; ff 0.959 - 0.191 = 768 mV
 * M1R ledger (diode) ss_cold 0.641 - 0.121 = 520 mV; ff 0.587 - 0.161 = 426 mV
 XMP1 nxr nbp vdd vdd sg13_lv_pmos w=10u l=0.35u ng=4
@@ -72,7 +72,7 @@ XRSP padp xp vss rppd w=10u l=1.42u
 *       gm/ID ~8 (nmos_tt.csv L 0.2: gm/ID 8 at 31.8 uA/um, VDSAT 0.22 V). M1 keeps
 *       6.28 - 5 = 1.28 mA at +5 mA forced in (bench: 1.71 mA at ss, x rises and MCS with it).
 *       2 um fingers as MN0's: wider ones copy MN0 by a ratio that moves over the corners
-*       (+6.6 % at tt, +8.6 % at ss_cold with 3 um: docs/notes/layout-rx_fe-fingers.md).
+*       (+6.6 % at tt, +8.6 % at ss_cold with 3 um: doc/notes/layout-rx_fe-fingers.md).
 *       ledger ss_cold 0.298 - 0.186 = 112 mV; ff 0.339 - 0.187 = 152 mV (ss 0.314 - 0.238 = 77 mV)
 XMCSP xp ib vss vss sg13_lv_nmos w=254u l=0.2u ng=127
 * M1P: common-gate input, 6.05 mA in 400 um: 15 uA/um, gm/ID ~12 (nmos_ss_cold.csv L 0.13:
@@ -97,7 +97,7 @@ XRBP vdd bdp vss rppd w=1u l=7.6u
 * C2 (3 pF) carries the booster output to M1's gate, biased at nrg through R2 (80 k): corner
 *      with the 4.5 pF gate node 0.44 MHz. CG (1 pF) holds M1's gate above the booster's band
 *      (RB x ~1.5 pF, ~50 MHz): there Zin settles at 1/gm1 ~14 ohm instead of rising to ~3/gm1
-*      as the gate follows x (docs/notes/rx_fe-booster-band.md).
+*      as the gate follows x (doc/notes/rx_fe-booster-band.md).
 XC2P bdp g1p cap_cmim w=44.7u l=44.7u
 XR2P nrg g1p vss rppd w=0.5u l=154u
 XCGP g1p vss cap_cmim w=25.8u l=25.8u
@@ -105,13 +105,13 @@ XCGP g1p vss cap_cmim w=25.8u l=25.8u
 *      M3P: 22:1 copy of M3R, 0.67 .. 0.81 mA in 55 um: ~14 uA/um, gm/ID ~12 (nmos_tt.csv L 0.13:
 *      gm/ID 12 at 11.7 uA/um); gm 8.9 (ss_cold) .. 9.9 mS (ff).
 *      RT (200 ohm) to vss: source at 0.15 V with no VDSAT floor, degeneration gm.RT ~1.8
-*      (docs/notes/rx_fe-gain-stage.md); CT (0.38 pF) across RT: zero at 2.1 GHz, the stage
+*      (doc/notes/rx_fe-gain-stage.md); CT (0.38 pF) across RT: zero at 2.1 GHz, the stage
 *      gains up to 1 + gm.RT at high frequency. 0.54 pF (1.5 GHz) beside the active inductor
 *      trained the lane at ss_cold to boost 3, h0 290 mV (row 250); 0.38 pF: bandwidth
 *      2.3 .. 2.7 GHz, 1.84 GHz with ss devices and bcs RC at 105 C.
 *      M3 ledger ss_cold 0.324 - 0.150 = 174 mV; ff 0.516 - 0.160 = 357 mV (ss 175 mV)
 *      M3 keeps M3R's 2.5 um fingers: 10 of 5.5 um ran more current and compressed 0.94 dB at ss.
-* Load: RL in series with the active inductor MA || RP (docs/notes/rx_fe-active-inductor.md).
+* Load: RL in series with the active inductor MA || RP (doc/notes/rx_fe-active-inductor.md).
 *      DC: RL + RP || 1/gm(MA) ~ 320 + 200 ohm; above the zero 1/(2 pi RG C) (0.29 .. 0.40 GHz)
 *      MA's branch rises toward RG and the load toward RL + RP || RG ~ 950 ohm, up to the pole
 *      gm/(2 pi C) (3.3 .. 6.3 GHz): +2.4 .. 2.8 dB pad to output at 1 GHz with CT 0.54 pF.
@@ -141,7 +141,7 @@ XRPP vdd map vss rppd w=2u l=5.4u
 * Output follower. C4 (2 pF) from d3 to MS's gate, biased at vss through R4 (250 k): corner
 *      0.32 MHz; the gate swings about 0 V (-0.27 .. +0.27 V), out = gate + VSG ~0.5 .. 0.61 V, so
 *      MP3 keeps >= 0.25 V across the swing at ss_cold (an NMOS follower fed from d3 would need
-*      its gate >= 0.8 V: docs/notes/rx_fe-gain-stage.md). Bulk tied to source (own n-well).
+*      its gate >= 0.8 V: doc/notes/rx_fe-gain-stage.md). Bulk tied to source (own n-well).
 *      MS: 0.22 (ss_cold) .. 0.26 mA (ff) in 45 um at L 0.13: ~5 uA/um, gm/ID ~14
 *      (pmos_tt.csv L 0.13: gm/ID 12 at 6.57 uA/um); gm 3.3 .. 3.6 mS into ~150 fF.
 *      MS (10 fingers of 4.5 um) ledger ss_cold 0.616 - 0.140 = 476 mV; ff 0.498 - 0.154 = 344 mV

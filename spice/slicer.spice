@@ -19,7 +19,7 @@
 * pairs at one common mode and one source, their differential currents are
 * gm x v with gm in the finger ratio, so the threshold is (1/6) x (vtpf -
 * vtnf) + (2/6) x (vtpc - vtnc) (times about 1.15 as measured from the
-* CTLE's output impedance, docs/notes/slicer-trim-pair.md): a step that follows
+* CTLE's output impedance, doc/notes/slicer-trim-pair.md): a step that follows
 * resistor ratios and vdd, not the pairs' overdrive (the switched-capacitor
 * trim moved by (I/gm) dC/C: +-33 mV at ss_cold, +-55 mV at ff).
 * One rppd string of vdd, 24 equal units of df/2 (df = 7.48 mV at 1.2 V)
@@ -28,7 +28,7 @@
 * taps at (j - 1.5) x 4 df, j = code[4:3]; vtp* take tap i (j), vtn* tap
 * 7 - i (3 - j), each by a PMOS tree (slicer_sel): threshold = (code -
 * 15.5) x 2.9 mV. Coarse and fine split the 5-bit tree's 124 switches to 40
-* (docs/notes/slicer-trim-pair.md). The string is the DAC's only static
+* (doc/notes/slicer-trim-pair.md). The string is the DAC's only static
 * current: vdd / 139 kohm = 8.6 uA (10 uW at tt).
 *
 * Kickback: each input has a capacitor of its device's overlap Cgd to the
@@ -76,7 +76,7 @@ XM2c dp  vtnc s  vss sg13_lv_nmos w=2u l=0.13u ng=2
 * about the input device's overlap Cgd (6 um): the smallest MIM, 1.14 x
 * 1.14 um, about 2.1 fF with its fringe. (Half-width MOS dummies matched
 * the triode Cgd too but added 5 fF of input capacitance in evaluation:
-* 14.7 fF against the 12 fF budget; docs/notes/slicer-kickback.md)
+* 14.7 fF against the 12 fF budget; doc/notes/slicer-kickback.md)
 XD1  inp dn  cap_cmim w=1.14u l=1.14u
 XD2  inn dp  cap_cmim w=1.14u l=1.14u
 * (the trim gates sit on MIM, not on the CTLE: no neutralisation; each of dp

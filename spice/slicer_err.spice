@@ -77,7 +77,7 @@ XM10 dn  clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * kick on 80 fF) while the references sit on 600 fF, so the data pair
 * integrates weaker: with equal pairs the threshold came out 1.10 to 1.17 x
 * code x 6 mV (slicer_tr, tt and ss_cold); 5.25/6 left +4 % at tt and
-* +10 % at ff (docs/notes/slicer-err-gain.md)
+* +10 % at ff (doc/notes/slicer-err-gain.md)
 XM0r sr  clk vss vss sg13_lv_nmos w=10u l=0.13u ng=10
 XM1r dn  refp sr vss sg13_lv_nmos w=5u l=0.13u ng=5
 XM2r dp  refn sr vss sg13_lv_nmos w=5u l=0.13u ng=5

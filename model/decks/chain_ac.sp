@@ -1,5 +1,5 @@
 * chain_ac: the receiver behind the bench transmitter and the board channel, small signal, at the
-* corner model/fit.py puts before it (docs/notes/fit-method.md).
+* corner model/fit.py puts before it (doc/notes/fit-method.md).
 * From fit.py: nlin, dfl (the channel's grid dfl .. nlin dfl), fzout (Hz), vrefp, vrefn (ladder.sp).
 
 .csparam vddc = {vdd}
@@ -24,7 +24,7 @@ Cacp txp chp 100n
 Cacn txn chn 100n
 Xch chp chn padp padn 0 stripline
 * 1 Tohm from every node to ground: a DC path for the channel nodes behind the 100 nF
-* (docs/notes/lane-op.md)
+* (doc/notes/lane-op.md)
 .options rshunt=1e12
 * RX pad and ESD capacitance
 Cpadp padp 0 200f

@@ -1,4 +1,4 @@
-* chain_noise: the receiver's own noise at the CTLE outputs, every boost code (docs/notes/fit-method.md).
+* chain_noise: the receiver's own noise at the CTLE outputs, every boost code (doc/notes/fit-method.md).
 * From fit.py: vrefp, vrefn (ladder.sp), fnlo, fnhi (the integration band, Hz).
 
 * KLU breaks .noise: the sparse solver

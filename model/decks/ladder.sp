@@ -1,5 +1,5 @@
 * ladder: ref_ladder at two codes, its levels and its output impedance, for the error slicer's
-* Thevenin copy in slicer.sp (docs/notes/fit-method.md). From fit.py: la0..la5, lb0..lb5 (0/1).
+* Thevenin copy in slicer.sp (doc/notes/fit-method.md). From fit.py: la0..la5, lb0..lb5 (0/1).
 
 
 Vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * slicer: one step of the threshold bisections, every copy in one transient with its own input
-* (docs/notes/fit-method.md). From fit.py: vcm, rout (the CTLE's output, chain_ac.sp), x0..x10, dpre,
+* (doc/notes/fit-method.md). From fit.py: vcm, rout (the CTLE's output, chain_ac.sp), x0..x10, dpre,
 * eprelo, eprehi, erplo, ernlo, erphi, ernhi, rlad, clad (ladder.sp).
 
 Vdd vdd 0 {vdd}

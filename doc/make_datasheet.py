@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""The fujara-rx datasheet, docs/datasheet.md, written from the last sign-off run of both configurations.
+"""The fujara-rx datasheet, doc/datasheet.md, written from the last sign-off run of both configurations.
 
 Pins and registers are parsed from spice/rx_lane.spice, rtl/rx_logic.sv and rtl/regs.sv, and held
-against docs/interfaces.md and the logic benches' register map; every figure comes from the run
+against doc/interfaces.md and the logic benches' register map; every figure comes from the run
 folders (report.json, spec/values.csv, each bench's logs). Anything missing or unparsed stops it
 before the file is written.
 """
@@ -70,13 +70,13 @@ EXTRA_BENCHES = [
      "sweeps at tt, ss and ff (`make ibis`)."),
 ]
 
-# every plot under docs/img/, with what it shows and the run that made it; another PNG stops the generator
+# every plot under doc/img/, with what it shows and the run that made it; another PNG stops the generator
 PLOTS = [
     (r"channel_loss\.png", "the board stripline's differential insertion loss", "`make channel`"),
     (r"stateye_(\w+)\.png", "the model's statistical eye and bathtub at {0}, at the trained codes",
      "`make eye CORNER={0}`"),
     (r"train_(\w+)\.png", "the training trace at {0}: the codes of both loops against ckw",
-     "`python tb/train.py --params tests/cases/params_{0}.txt --out build/train_{0} --plot docs/img/train_{0}.png`"),
+     "`python tb/train.py --params tests/cases/params_{0}.txt --out build/train_{0} --plot doc/img/train_{0}.png`"),
     (r"eye_(\w+)\.png", "the eye at the data-slicer inputs at {0}, the lane on the extracted front end at "
      "the codes trained at that corner, and the eye height against the sampling offset",
      "`make lane CORNER={0}`, then `make eye-plot CORNER={0}`"),
@@ -191,8 +191,8 @@ def sv_ports(text, module):
 
 
 def interface_table(title):
-    """The markdown table under the line of docs/interfaces.md that starts with title."""
-    lines = read("docs/interfaces.md").splitlines()
+    """The markdown table under the line of doc/interfaces.md that starts with title."""
+    lines = read("doc/interfaces.md").splitlines()
     for i, line in enumerate(lines):
         if line.startswith(title):
             rows = []
@@ -204,16 +204,16 @@ def interface_table(title):
                     continue
                 rows.append(cells)
             if len(rows) < 2:
-                stop(f"docs/interfaces.md: table '{title}' is empty")
+                stop(f"doc/interfaces.md: table '{title}' is empty")
             return rows[0], rows[1:]
-    stop(f"docs/interfaces.md: no table under '{title}'")
+    stop(f"doc/interfaces.md: no table under '{title}'")
 
 
 def logic_pins():
     ports = sv_ports(read("rtl/rx_logic.sv"), "rx_logic")
     head, rows = interface_table("Ports of `rx_logic`")
     if head[:4] != ["port", "dir", "width", "meaning"]:
-        stop(f"docs/interfaces.md: rx_logic port table has columns {head}")
+        stop(f"doc/interfaces.md: rx_logic port table has columns {head}")
     rtl = {n: (d, w) for n, d, w in ports}
     seen, out = set(), []
     for names, d, widths, what in rows:
@@ -222,20 +222,20 @@ def logic_pins():
         if len(ws) == 1:
             ws = ws * len(ns)
         if len(ws) != len(ns):
-            stop(f"docs/interfaces.md: rx_logic ports {names}: {len(ns)} names, {len(ws)} widths")
+            stop(f"doc/interfaces.md: rx_logic ports {names}: {len(ns)} names, {len(ws)} widths")
         for n, w in zip(ns, ws):
             if n not in rtl:
-                stop(f"docs/interfaces.md names rx_logic port {n}, which rtl/rx_logic.sv lacks")
+                stop(f"doc/interfaces.md names rx_logic port {n}, which rtl/rx_logic.sv lacks")
             rd, rw = rtl[n]
             if ("in" if rd == "input" else "out") != d:
-                stop(f"rx_logic port {n}: {rd} in the RTL, '{d}' in docs/interfaces.md")
+                stop(f"rx_logic port {n}: {rd} in the RTL, '{d}' in doc/interfaces.md")
             if rw != w:
-                stop(f"rx_logic port {n}: width {rw} in the RTL, {w} in docs/interfaces.md")
+                stop(f"rx_logic port {n}: width {rw} in the RTL, {w} in doc/interfaces.md")
             seen.add(n)
         out.append((ns, what))
     lost = [n for n in rtl if n not in seen]
     if lost:
-        stop(f"rtl/rx_logic.sv ports with no meaning in docs/interfaces.md: {lost}")
+        stop(f"rtl/rx_logic.sv ports with no meaning in doc/interfaces.md: {lost}")
     order = [n for n, _, _ in ports]
     rows = []
     for ns, what in sorted(out, key=lambda r: order.index(r[0][0])):
@@ -402,7 +402,7 @@ def registers():
 
 def check_registers(regs):
     """Names and addresses against tb/lane_tb.py, reset values against tb/test_logic.py,
-    access against docs/interfaces.md; the field texts of docs/interfaces.md join the table."""
+    access against doc/interfaces.md; the field texts of doc/interfaces.md join the table."""
     tb = read("tb/lane_tb.py")
     names = {}
     for m in re.finditer(r"^([A-Z_, ]+?)\s*=\s*(0x[0-9A-Fa-f, x]+)$", tb, re.M):
@@ -422,7 +422,7 @@ def check_registers(regs):
         tbreset[k] = int(v.replace("_", ""), 0)
     head, rows = interface_table("Registers (")
     if head[:4] != ["addr", "name", "access", "fields (reset)"]:
-        stop(f"docs/interfaces.md: register table has columns {head}")
+        stop(f"doc/interfaces.md: register table has columns {head}")
     doc = {int(r[0], 16): r for r in rows}
     for r in regs:
         r["name"] = names[r["addr"]]
@@ -432,12 +432,12 @@ def check_registers(regs):
             stop(f"{r['name']}: a read-write register that tb/test_logic.py's RESET_VALUES lacks")
         d = doc.get(r["addr"])
         if d is None:
-            stop(f"docs/interfaces.md: no register at {r['addr']:#04x}")
+            stop(f"doc/interfaces.md: no register at {r['addr']:#04x}")
         if d[1] != r["name"] or d[2] != r["access"]:
-            stop(f"register {r['addr']:#04x}: {r['name']} {r['access']} in the RTL, {d[1]} {d[2]} in docs/interfaces.md")
+            stop(f"register {r['addr']:#04x}: {r['name']} {r['access']} in the RTL, {d[1]} {d[2]} in doc/interfaces.md")
         r["doc"] = d[3]
     if len(doc) != len(regs):
-        stop("docs/interfaces.md lists registers that rtl/regs.sv lacks")
+        stop("doc/interfaces.md lists registers that rtl/regs.sv lacks")
 
 
 # ---------------------------------------------------------------- the run
@@ -727,7 +727,7 @@ def noise_jitter_source():
 
 
 def plots():
-    d = os.path.join(ROOT, "docs", "img")
+    d = os.path.join(ROOT, "doc", "img")
     out = []
     for f in sorted(os.listdir(d)) if os.path.isdir(d) else []:
         if not f.endswith(".png"):
@@ -736,20 +736,20 @@ def plots():
             m = re.fullmatch(pat, f)
             if m:
                 r = subprocess.run(["git", "log", "-1", "--format=%h %ad", "--date=short", "--",
-                                    f"docs/img/{f}"], cwd=ROOT, capture_output=True, text=True)
+                                    f"doc/img/{f}"], cwd=ROOT, capture_output=True, text=True)
                 if r.returncode != 0:
-                    stop(f"git log of docs/img/{f} failed")
+                    stop(f"git log of doc/img/{f} failed")
                 out.append((f, what.format(*m.groups()), how.format(*m.groups()),
                             r.stdout.strip() or "not committed"))
                 break
         else:
-            stop(f"docs/img/{f}: no entry in PLOTS of docs/make_datasheet.py says what made it")
+            stop(f"doc/img/{f}: no entry in PLOTS of doc/make_datasheet.py says what made it")
     for need in ("channel_loss.png", "rx_fe_layout.png"):
         if need not in [o[0] for o in out]:
-            stop(f"docs/img/{need} is missing")
+            stop(f"doc/img/{need} is missing")
     for pre in ("stateye_", "train_", "eye_"):
         if not any(o[0].startswith(pre) for o in out):
-            stop(f"docs/img/ holds no {pre}*.png")
+            stop(f"doc/img/ holds no {pre}*.png")
     return out
 
 
@@ -803,14 +803,14 @@ def build(args):
 
     o = []
     rp = reps["fujara_rx"]
-    how = "docs/make_datasheet.py --partial from the PARTIAL" if partial else \
-        "docs/make_datasheet.py (make datasheet) from the"
+    how = "doc/make_datasheet.py --partial from the PARTIAL" if partial else \
+        "doc/make_datasheet.py (make datasheet) from the"
     o.append(f"<!-- generated by {how} sign-off runs in "
              f"{os.path.relpath(args.run, ROOT)}/ and {os.path.relpath(args.fe_run, ROOT)}/ "
              f"({rp['date']:%Y-%m-%d %H:%M} UTC) at commit {head[:7]}; do not edit -->")
     if partial:
         o.append("")
-        o.append(f"**Made from a partial run (`docs/make_datasheet.py --partial`), for the generator's own "
+        o.append(f"**Made from a partial run (`doc/make_datasheet.py --partial`), for the generator's own "
                  f"development: the checks, rows and corners the run left out read \"not run\". It is not the "
                  f"datasheet of a signed-off lane.**")
     o += ["", "# fujara-rx datasheet", ""]
@@ -818,7 +818,7 @@ def build(args):
     o.append("")
     stale = [f for r in reps.values() for f in r["stale"]]
     o.append(f"Every figure below comes from the sign-off runs named here, read from their folders by "
-             f"`docs/make_datasheet.py`; none is typed by hand. It was generated at commit `{head}`"
+             f"`doc/make_datasheet.py`; none is typed by hand. It was generated at commit `{head}`"
              + (" with uncommitted changes" if dirty else "")
              + (f"; these inputs of the runs have changed since: {', '.join(stale)}." if stale else
                 ", whose files equal every input that the runs hashed (report.json, inputs)."))
@@ -872,7 +872,7 @@ def build(args):
     for p, d, w in group_pins(lane_pin):
         o.append(f"| {p} | {d} | {md(w)} |")
     o.append("")
-    o.append("The logic, `rx_logic` (from `rtl/rx_logic.sv`; meanings from `docs/interfaces.md`); every port "
+    o.append("The logic, `rx_logic` (from `rtl/rx_logic.sv`; meanings from `doc/interfaces.md`); every port "
              "is on clk_i = ckw:")
     o.append("")
     o.append("| port | direction | width | meaning |")
@@ -884,7 +884,7 @@ def build(args):
     o.append("## Registers")
     o.append("")
     o.append("`regs` is an APB-lite slave with 32-bit registers and no wait states (from `rtl/regs.sv`; "
-             "names as in the logic benches, meanings from `docs/interfaces.md`). A write to a read-only "
+             "names as in the logic benches, meanings from `doc/interfaces.md`). A write to a read-only "
              "register or an unmapped address answers with pslverr.")
     o.append("")
     o.append("| address | name | access | reset | bits | meaning |")
@@ -1025,7 +1025,7 @@ def build(args):
 
     o.append("## Plots")
     o.append("")
-    o.append("Each plot is committed under `docs/img/` beside the command that made it; they are not "
+    o.append("Each plot is committed under `doc/img/` beside the command that made it; they are not "
              "redrawn by this generator.")
     o.append("")
     o.append("| plot | shows | made by | committed in |")
@@ -1042,7 +1042,7 @@ def main():
                     help="the lane's run folder (default build/signoff/fujara_rx)")
     ap.add_argument("--fe-run", default=os.path.join(ROOT, "build/signoff/rx_fe"),
                     help="the front end's run folder (default build/signoff/rx_fe)")
-    ap.add_argument("--out", default=os.path.join(ROOT, "docs/datasheet.md"))
+    ap.add_argument("--out", default=os.path.join(ROOT, "doc/datasheet.md"))
     ap.add_argument("--partial", action="store_true",
                     help="accept a partial run (development): what it left out reads 'not run', "
                          "and the datasheet says so in its first lines")

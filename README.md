@@ -10,7 +10,7 @@ error-slicer level by sign-sign LMS. A C++ IBIS-AMI model, fitted at every run t
 blocks at the corner being judged, is what the logic trains on; the transistor lane then runs with
 the codes it found. It is product IP: hand-written SPICE subcircuits on the kit's sg13_lv devices
 and passives, plain ngspice benches, synthesisable SystemVerilog and a model that reads like its
-equations. No compliance with any standard is claimed. The datasheet, `docs/datasheet.md`, holds
+equations. No compliance with any standard is claimed. The datasheet, `doc/datasheet.md`, holds
 the pins, the registers and every figure of the last sign-off run.
 
 ```
@@ -39,7 +39,7 @@ three planted faults caught. All figures are from transistors. The front end is 
 layout in every bench (Magic's extraction through signoff, capacitance only), marked "extracted";
 the other blocks are schematics, as the specification draws only the front end. The lane ran with
 the codes the logic trained on the model fitted at the same corner; none is typed in a bench. The
-datasheet (`make datasheet`, `docs/datasheet.md`) holds every row of both configurations from the
+datasheet (`make datasheet`, `doc/datasheet.md`) holds every row of both configurations from the
 same run. The specification's rows:
 
 | row (limit) | tt | ss | ss_cold | ff | status |
@@ -105,17 +105,17 @@ after the verdicts.
 |---|---|
 | `make lane CORNER=c` | the trained codes, bits sent, bits compared, errors, the eye height, the largest one, energy per bit, t_d, tphase, the 1 GHz gain, h0, the eye peak's offset from the instant, each data slicer's threshold at its trims, the model's eye and its error against the lane, then signoff's verdict on each row; non-zero exit while a row is unmet (c = tt, ss, ss_cold, ff) |
 | `make trim` | the mismatch trim bench, 30 samples at tt: offsets before and after the RTL's calibration, and the row's verdict |
-| `make eye CORNER=c` | the model at the corner: trained codes, the model's eye at them and at the best code, the adapt loss, the margins at 1e-12 with the noise and jitter they assume; writes `docs/img/stateye_c.png` |
+| `make eye CORNER=c` | the model at the corner: trained codes, the model's eye at them and at the best code, the adapt loss, the margins at 1e-12 with the noise and jitter they assume; writes `doc/img/stateye_c.png` |
 | `make ami CORNER=c` | the model's eye against the transistor lane's at the same codes, PRBS7 and instant, and the `ami_eye_error` row |
-| `make eye-plot CORNER=c` | writes `docs/img/eye_c.png`, the slicer-input eye of the last `make lane` at that corner |
+| `make eye-plot CORNER=c` | writes `doc/img/eye_c.png`, the slicer-input eye of the last `make lane` at that corner |
 | `make logic` | the cocotb benches of the logic on Icarus: one line a test, failures and tests |
 | `make flow` | the logic's OpenROAD flow on ihp-sg13g2: `flow.setup_slack_ns`, `flow.hold_slack_ns`, `flow.drc_errors`, `flow.route_violations` |
 | `make ibis` | regenerates `ibis/fujara_rx.ibs` from transistor sweeps of the input at tt, ss and ff, and prints `ibis.ccomp_error_pct` and `ibis.iv_error_pct` |
 | `make gds` | draws the front end: `build/gds/rx_fe.gds` and its size (never committed) |
-| `make layout` | the front end drawn, then `signoff run signoff/rx_fe.toml`: DRC, LVS and extraction, the `fe_bandwidth_extracted` row, the front end's figures at every corner from its extracted netlist and the verdict; redraws `docs/img/rx_fe_layout.png` |
+| `make layout` | the front end drawn, then `signoff run signoff/rx_fe.toml`: DRC, LVS and extraction, the `fe_bandwidth_extracted` row, the front end's figures at every corner from its extracted netlist and the verdict; redraws `doc/img/rx_fe_layout.png` |
 | `make test` | the project's pytest tests, the front end drawn, then `signoff run signoff/rx_fe.toml` and `signoff run signoff/fujara_rx.toml`, then `signoff/pending`; non-zero exit if either run fails |
-| `make datasheet` | writes `docs/datasheet.md` from the last runs of both configurations (`build/signoff/fujara_rx/`, `build/signoff/rx_fe/`) and names them; fails on a partial run, a missing file or an unparsed line |
-| `make sizing`, `make channel` | regenerate the sizing tables and the channel netlist (`make channel` also `docs/img/channel_loss.png`) |
+| `make datasheet` | writes `doc/datasheet.md` from the last runs of both configurations (`build/signoff/fujara_rx/`, `build/signoff/rx_fe/`) and names them; fails on a partial run, a missing file or an unparsed line |
+| `make sizing`, `make channel` | regenerate the sizing tables and the channel netlist (`make channel` also `doc/img/channel_loss.png`) |
 
 ## Training
 
@@ -146,22 +146,22 @@ a 4.2 kohm gate resistor, its gate shifted 0.13 V by a 30 uA sink, a 96 fF capac
 7.0 GHz (extracted, the four corners); the resistor across it carries most of the DC current, so
 long runs stay linear. A PMOS source follower drives the CTLE. Why the active inductor sits where
 it does, and why its 1 GHz gain stops short of the architecture's +3 dB, is in
-`docs/notes/rx_fe-active-inductor.md`.
+`doc/notes/rx_fe-active-inductor.md`.
 
 `layout/rx_fe.py` draws it (`make gds`) from the kit's PCells through KLayout's Python, placed and
 wired by gdstk in five rows (451 x 239 um): the input sinks and the common-gate inputs in
 common-centroid segments inside a p+ guard ring and an n-well ring, each input on Metal3 between vss
 lines, the coupling capacitors in one row, the gain stage and the follower in common-centroid
-segments, the bias on top, every port labelled in the top cell (`docs/img/rx_fe_layout.png`;
-floorplan and failures met in `docs/notes/layout-rx_fe.md`). `signoff/rx_fe.toml` judges the block
+segments, the bias on top, every port labelled in the top cell (`doc/img/rx_fe_layout.png`;
+floorplan and failures met in `doc/notes/layout-rx_fe.md`). `signoff/rx_fe.toml` judges the block
 alone: DRC with the kit's KLayout deck, LVS, extraction and `fe_bandwidth_extracted`.
 `signoff/fujara_rx.toml` gives rx_fe its `layout` key, so fe_ac, the model's fit and the lane
 simulate the extracted netlist (477 transistors against 53 in the schematic, solved with KLU:
-`docs/notes/layout-rx_fe-solver.md`). Its fingers are as wide as each device allows: M1 in 40 of
+`doc/notes/layout-rx_fe-solver.md`). Its fingers are as wide as each device allows: M1 in 40 of
 10 um, while the input sinks keep 127 fingers of 2 um each, true copies of their reference MN0's
-one finger (`docs/notes/layout-rx_fe-fingers.md`). MN0's drop resistor RD0 is rhigh, whose
+one finger (`doc/notes/layout-rx_fe-fingers.md`). MN0's drop resistor RD0 is rhigh, whose
 temperature coefficient keeps MN0 saturated with fast devices at 105 C and 1.14 V
-(`docs/notes/rx_fe-mirror-hot.md`). A planted layout slip, the last source or drain strip of every
+(`doc/notes/rx_fe-mirror-hot.md`). A planted layout slip, the last source or drain strip of every
 transistor left without its via, must fail LVS.
 
 ## Layout of the repository
@@ -169,7 +169,7 @@ transistor left without its via, must fail LVS.
 | path | what |
 |---|---|
 | `spice/` | one leaf block a file (`rx_fe`, `ctle`, `slicer`, `slicer_err`, `ref_ladder`, `demux4`, `div4`, `clkbuf`, `bias`) and `rx_lane.spice`, which wires them with the floorplan's wire loads |
-| `rtl/` | the logic: `rx_gear`, `prbs7_chk`, `offset_cal`, `sslms`, `seq`, `regs`, top `rx_logic` (ports and registers in `docs/interfaces.md`) |
+| `rtl/` | the logic: `rx_gear`, `prbs7_chk`, `offset_cal`, `sslms`, `seq`, `regs`, top `rx_logic` (ports and registers in `doc/interfaces.md`) |
 | `model/` | the C++ lane model and IBIS-AMI library, its ctypes wrapper, the `.ami` writer, the statistical eye, and `fit.py` with its decks |
 | `tb/` | cocotb benches of the logic, the training driver `train.py` |
 | `benches/` | ngspice decks `fe_ac` (with its operating-point script `fe_op.py`), `ctle_ac`, `slicer_tr`, `clk_timing`, `trim` (with its d_cosim wrapper), `channel`; `lane.py`, the model and lane benches; `cal_data.py`, calibration with PRBS7 against the TX idle (review R5) |
@@ -180,6 +180,5 @@ transistor left without its via, must fail LVS.
 | `sizing/` | gm/ID, fT and FO4 tables from sg13_lv sweeps (generated, with their generator) |
 | `behav/` | behavioural stand-ins used only by the lane script's own tests |
 | `signoff/` | the two sign-off configurations (`fujara_rx.toml`, the lane; `rx_fe.toml`, the drawn front end alone), the locked limits copies and `pending` |
-| `docs/` | `datasheet.md` (generated by `make_datasheet.py`), block interfaces, bench definitions, design-failure notes, plots |
-| `doc/` | the design-review table |
+| `doc/` | the design-review table `design_review.rst`, `datasheet.md` (generated by `make_datasheet.py`), block interfaces, bench definitions, design-failure notes, plots |
 | `tests/` | the project's tests, the logic's test cases (parameter sets, recorded nibbles) and planted faults |

@@ -33,6 +33,6 @@ the run before: tt 0 errors in 152 bits, eye 176.1 mVppd (159.4), pad-to-slicer 
 sampling instant, against 25 and 75 ps before (row sampling_instant, 25 ps, pending for the
 slicers' kickback).
 
-**Later.** With the active-inductor load in the gain stage CT is 0.38 pF (docs/notes/rx_fe-active-inductor.md);
+**Later.** With the active-inductor load in the gain stage CT is 0.38 pF (doc/notes/rx_fe-active-inductor.md);
 slow devices with fast passives then give 1.84 GHz on the schematic, and the extracted front end gives
 1.41 GHz (ss) and 1.46 GHz (ss_cold) in the sign-off run of f5988f6.

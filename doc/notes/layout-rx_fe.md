@@ -97,7 +97,7 @@ its named probes on the extracted block, which left headroom, input bias, M1's l
 the active inductor's figures unmeasured there. Fix that stands: fe_ac writes ngspice's `show`
 tables of every transistor and capacitor, and `benches/fe_op.py` matches each finger to its
 schematic device by its model, gate and source/drain nets, so the same figures come from the
-schematic and from the extracted block (docs/benches.md, fe_ac).
+schematic and from the extracted block (doc/benches.md, fe_ac).
 
 Tried first: a netlist of the schematic's named devices with Magic's wiring capacitors added, as
 the project's own extraction (signoff's `extracted`). It gave 1.93 GHz at ss where Magic's gives
@@ -108,4 +108,4 @@ areas and perimeters puts it at 3.98 GHz. Magic's netlist is the one signed off.
 **Fewer, wider fingers.** M1 as 40 fingers of 10 um (160 of 2.5 um before), MA and MS as 10 each:
 477 extracted transistors instead of 761, and the extracted bandwidth at ss rose from 1.412 to
 1.442 GHz with the same circuit (`signoff sim signoff/fujara_rx.toml fe_ac --corner ss`);
-docs/notes/layout-rx_fe-fingers.md.
+doc/notes/layout-rx_fe-fingers.md.

@@ -76,7 +76,7 @@ memory. Codes other than 16 are searched after a forced 1, code 16 as the mean a
 a 0, and memory_mv (threshold after a 1 minus after a 0) is +3.0 (tt), +1.0 (ss), -0.75
 (ss_cold) and +3.25 mV (ff); the 15-16 step reads half of it short at tt and ff (after a 1 on
 both sides the middle carry at ff is 2.16 mV, near the outer 2.41) and 0.375 mV long at
-ss_cold. The memory's cause: docs/notes/slicer-decision-memory.md. Measured against 8 fine steps,
+ss_cold. The memory's cause: doc/notes/slicer-decision-memory.md. Measured against 8 fine steps,
 a coarse step is 3.2 % short at ff and about 1.3 % short at ss_cold.
 
 Tried (each `signoff sim signoff/fujara_rx.toml slicer_tr --corner C`; mV, ps):

@@ -44,4 +44,4 @@ and the 2 mV decision at ss_cold to 472 ps. The residual with the MIM is under-n
 (the winning input device is entering triode at the instant); the input-capacitance row, read
 with both integration nodes at 0 V, leaves room for one smallest MIM beside the 6 um input
 device, and the decision time at ss_cold keeps the device at 6 um. Figures and the analysis:
-docs/notes/lane-sampling-instant.md, third attempt.
+doc/notes/lane-sampling-instant.md, third attempt.

@@ -6,7 +6,7 @@
 Im(Y) = -0.46 mS at 1 GHz (-74 fF), and with it Im(Y) is still -1.48 mS at 100 MHz: through the
 44 ohm series rppd the RGC input is inductive, because the booster's gain falls above its band
 (about 50 MHz) and the input impedance rises from about 3 ohm toward 1/gm1
-(docs/notes/rx_fe-booster-band.md). The faster the
+(doc/notes/rx_fe-booster-band.md). The faster the
 devices, the more inductive, so C_comp spreads from 118 to 194 fF. A single C_comp holds at 1 GHz
 only; below it the input is more inductive still.
 

@@ -32,7 +32,7 @@ side, on a shared machine), the same figures both times.
 run part from the idle run's at the ck0 edge of 8.1 ns (O's decision at 7.6 ns), before the
 transmitter's first bit can reach the receiver (T0 = 1 ns plus the channel's 9.86 ns; rx_fe's output
 moves first at 10.9 ns). At trim 16 in sample 2 slicer O sits in its decision band, where it
-alternates 1 and 0 on its own memory (docs/notes/trim-cosim-once.md), and the alternation slipped
+alternates 1 and 0 on its own memory (doc/notes/trim-cosim-once.md), and the alternation slipped
 one cycle. The two runs differ there only in their time steps: the data in the channel sets the
 data run's truncation-error steps from 1 ns on. From then on the slicers' kickback at the shared
 CTLE output differs, and the last SAR bits of both slicers, each in its band at the end of the

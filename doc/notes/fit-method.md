@@ -16,13 +16,13 @@ finite, every waveform file of the expected shape. At most two ngspice runs at o
 Slicer clocks stand still in the small-signal decks as in the lane's pulse run (ck0 low, ck180
 high). slicer_err's references in those decks are the ladder's levels from `ladder.sp` as ideal
 sources: its 600 fF decoupling holds them at AC ground, and the ladder's 1000 nodes cost 3.4 s an
-operating point (docs/notes/fit-deck-cost.md).
+operating point (doc/notes/fit-deck-cost.md).
 
 ## Channel
 The pad differential over the EMF differential on the grid k / (16384 x 5 ps), k = 1 .. 1638
 (12.2 MHz to 20 GHz; above it the line and pads leave less than -140 dB), inverse FFT with the
 delay kept. The DC bin is the one that makes the response causal, and the table's samples sum to
-it exactly (docs/notes/fit-channel-dc.md). The samples run from t = 0 to the main cursor plus
+it exactly (doc/notes/fit-channel-dc.md). The samples run from t = 0 to the main cursor plus
 40 UI, or further until they hold that DC gain to 1 % (about 77 UI after the main cursor here).
 
 ## rx_fe and ctle
@@ -31,7 +31,7 @@ its two internal coupling capacitors; the CTLE one, its input coupling) are coun
 at 10 kHz, taken out, and written as zeros at -1 Hz with k scaled to match: 1 - f/z is undefined
 at z = 0, and the difference is below 1e-4 above 10 kHz. The rest is a vector fit (real and
 complex poles, 30 pole relocations, weight 1/|H|, so that the error is relative, as in dB),
-residues constrained so that H falls as f^-1 or faster above the data (docs/notes/fit-proper.md),
+residues constrained so that H falls as f^-1 or faster above the data (doc/notes/fit-proper.md),
 zeros from the fitted state space. The pole count is the least from 2 to 12 that meets half the
 tolerance; the best one is kept otherwise.
 
@@ -56,7 +56,7 @@ its decoupling only.
   forced 1 and a forced 0).
 A threshold whose search ends at its window's edge exits non-zero. A copy whose q has not resolved
 by the read (input within the last step of its threshold) is judged at vdd/2 and counted
-(`slicer_undecided`; docs/notes/fit-slicer-undecided.md).
+(`slicer_undecided`; doc/notes/fit-slicer-undecided.md).
 
 ## Mute and noise
 mute_residual: |H| at 1 GHz with cal = 1 over |H| with cal = 0, the larger of codes 0 and 7.
@@ -70,7 +70,7 @@ jitter_ps = 2: stated, not fitted: a bench clock source, Gaussian, rms.
 - Large-signal behaviour: compression of rx_fe and the CTLE, slicer decision time and metastability.
 - Slicer noise and the latch's own kickback onto the CTLE in the lane (the threshold benches see it
   through the resistor only); the error slicer's threshold depends on that source impedance
-  (docs/notes/fit-err-kickback.md).
+  (doc/notes/fit-err-kickback.md).
 - Clock jitter (stated), supply noise, mismatch (slicer_e_offset_mv and slicer_o_offset_mv are 0;
   tests set them).
 

@@ -22,7 +22,7 @@ as tt), NUM_CORES = 2, on the RTL with the fix below (the first RTL's figures be
 | CPU (flow, timing, DRC) / wall | 42.4 CPU min / 21.7 min (DRC 6.7 min) | 46.4 CPU min / 25.8 min |
 
 Rows: flow_setup_slack missed (-0.0659 ns), flow_hold_slack met (0.1203 ns), flow_drc met (0),
-flow_route_violations met (0). Layout: `docs/img/rx_logic_layout.png` (`flow/plot_layout.py`;
+flow_route_violations met (0). Layout: `doc/img/rx_logic_layout.png` (`flow/plot_layout.py`;
 `make flow` redraws it).
 
 ## Failures met

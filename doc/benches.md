@@ -84,7 +84,7 @@ cannot carry it: it is AC-coupled, muted, and feeds both slicers.)
 One transient does it all, sequenced by benches/trim_cosim.sv through
 ngspice's d_cosim on Icarus (built here, in the run's folder), because an
 Icarus simulation runs once per ngspice run (a second transient hangs:
-docs/notes/trim-cosim-once.md). Clock: ck0, 1 GHz, one decision of each
+doc/notes/trim-cosim-once.md). Clock: ck0, 1 GHz, one decision of each
 slicer a cycle. Sequence (ck0 edges at 0.1 + k ns; reset to k = 3, the
 sequencer's first edge seen at k = 5): bisection at trim 16, boost 0
 (offset before); the RTL's offset_cal (one per slicer) at boost 0, 18
@@ -121,7 +121,7 @@ What runs: clkbuf on complementary 1 GHz clocks (0 to vdd, 50 ps 10-90 % edges, 
 each); slicer E on ck0, slicer O on ck180 (trim code 16) and slicer_err on ck0 with its ladder's
 output impedance at dLev 21 (the lane's code), all three driven from the CTLE's output
 impedance at the CTLE's output common mode (0.85/1.2 of vdd); demux E and the error demux shift on ck180d, demux O on ck0d; div4
-on ck180 gives ckw to all three, whose word registers load on ckw falling (docs/interfaces.md).
+on ck180 gives ckw to all three, whose word registers load on ckw falling (doc/interfaces.md).
 Clock, data, reference and ckw wires carry the loads of rx_lane.spice. A second div4 starts from
 the other power-up state. The bias block sits on the same supply and feeds copies of the
 consumers' input diodes (rx_fe's MN0 with RD0, the CTLE's MB).

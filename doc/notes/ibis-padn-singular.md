@@ -4,7 +4,7 @@ Seen: the ibis bench's DC sweep of padp (-1.26 V to vdd + 1.26 V, padn on 200 fF
 the lane) with `.options klu` printed "singular matrix: check node padn" at its first point at ss
 (`signoff sim signoff/fujara_rx.toml ibis --corner ss`), then finished by dynamic gmin stepping;
 the lane bench's ngspice check, which the ibis bench uses, fails a run on a singular matrix at any
-node but PSP's noise node. Adding `.options rshunt=1e12` (as docs/notes/lane-op.md does for the
+node but PSP's noise node. Adding `.options rshunt=1e12` (as doc/notes/lane-op.md does for the
 lane) made tt print the same warning as well.
 
 Cause: padn's only DC path runs through the series rppd resistor into rx_fe (its capacitors are

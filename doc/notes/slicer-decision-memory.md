@@ -27,4 +27,4 @@ the same channel load whatever q holds, takes tt to +0.5 mV but ss_cold to -2.4 
 2 mV decision at ss_cold from 423 to 491 ps against 430 (slicer_tr's clock-to-q section in the
 scratch deck). The memory, which leans towards toggling, also speeds the bench's alternating
 2 mV decisions; a latch without it needs that time back first. It matters to the trim's
-largest-step row: docs/notes/slicer-trim-pair.md.
+largest-step row: doc/notes/slicer-trim-pair.md.

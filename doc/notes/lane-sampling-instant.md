@@ -15,7 +15,7 @@ vdd and couple through the gate-drain capacitance onto the CTLE outputs (a few h
 takes 10 to 25 mV off the eye at the instant and skews the eye-versus-phase curve towards later
 phases. The pulse run has still clocks, so it carries no kickback.
 
-The slicers now carry neutralising capacitors (docs/notes/slicer-kickback.md).
+The slicers now carry neutralising capacitors (doc/notes/slicer-kickback.md).
 
 ## The cause that stayed: the eye centre taken at the linear eye's largest
 With the neutralised slicers, the t_d deck at the lane's clock loads (review L1, L2) and the trained
