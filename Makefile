@@ -26,7 +26,7 @@ $(LPY):
 
 # the whole transistor lane at one corner, with the codes the logic trained on the model
 LANE_FIGS := boost|dlev|trim_e|trim_o|train_state|bits_sent|bits_compared|errors|eye_height_mv|max_one_mv|energy_pj|td_ps|tphase_ps|gain_1ghz_db|h0_mv|peak_offset_ps|threshold_e_mv|threshold_o_mv|model_eye_mv|ami_eye_error_pct|adapt_loss_pct
-lane: corner-ok $(PY) model-lib
+lane: corner-ok $(PY) model-lib gds
 	@mkdir -p build/signoff
 	@$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) > $(SIM).lane.$(CORNER).txt 2>&1; rc=$$?; \
 	  log=$(SIM).lane/spec/lane/$(CORNER)/command.log; \
@@ -42,7 +42,7 @@ trim: $(PY)
 	  grep -E '^(trim|row)' $(SIM).trim.txt; exit $$rc
 
 # the model at CORNER, its statistical eye and bathtub (doc/img/stateye_CORNER.png)
-eye: corner-ok $(PY) model-lib
+eye: corner-ok $(PY) model-lib gds
 	@mkdir -p build/signoff doc/img
 	@$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) > $(SIM).model.$(CORNER).txt 2>&1; rc=$$?; \
 	  d=$(SIM).model/spec/model/$(CORNER); \
@@ -53,7 +53,7 @@ eye: corner-ok $(PY) model-lib
 	  exit $$rc
 
 # the model's eye against the transistor lane's at CORNER
-ami: corner-ok $(PY) model-lib
+ami: corner-ok $(PY) model-lib gds
 	@mkdir -p build/signoff
 	@$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) > $(SIM).lane.$(CORNER).txt 2>&1; rc=$$?; \
 	  grep -E '^(boost|dlev|model_eye_mv|eye_height_mv|ami_eye_error_pct) =' $(SIM).lane/spec/lane/$(CORNER)/command.log; \
