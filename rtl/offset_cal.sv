@@ -1,12 +1,13 @@
 `timescale 1ns/1ps
 // Offset calibration of one data slicer, CTLE input muted: 5-bit SAR from code 16.
 // A decision of 1 means the threshold lies below the muted input: keep the bit (threshold up).
+// Each step takes N decisions, four a ckw; the last ckw takes what is left.
 
 module offset_cal (
   input  logic       clk_i,
   input  logic       rst_ni,
   input  logic       start_i,
-  input  logic [7:0] nvote_i,
+  input  logic [7:0] nvote_i,        // N, at least 1
   input  logic [3:0] settle_i,
   input  logic [3:0] dec_i,
   output logic [4:0] trim_o,
@@ -18,83 +19,23 @@ module offset_cal (
   localparam logic [4:0] CodeMid = 5'd16;
 
   logic [4:0] code_q, code_d;
-  logic [2:0] bit_q, bit_d;      // bit under test; 0 then the final step
+  logic [2:0] bit_q, bit_d;      // bit under test
   logic       last_q, last_d;    // final step at the end code
   logic       busy_q, busy_d;
   logic       done_q, done_d;
   logic       oor_q, oor_d;
   logic [3:0] wait_q, wait_d;    // settle count-down
-  logic [8:0] cnt_q, cnt_d;      // decisions taken
-  logic [8:0] ones_q, ones_d;    // ones among them
+  logic [7:0] left_q, left_d;    // decisions still to take
+  logic [8:0] need_q, need_d;    // N/2 (floor) less the ones so far, two's complement
 
-  logic [8:0] nvote;
-  logic [8:0] left;
-  logic [2:0] ones_now;          // ones among the last decisions, fewer than four left
-  logic [8:0] cnt_new, ones_new;
-  logic       ge4;
-  logic [4:0] maj4, majn;        // 2 (ones + k) > cnt + 4 and > N, k = 0 .. 4
-  logic [9:0] dn;               // N - cnt
-  logic [2:0] p1, p2, p3, p4;    // ones among the first 1 .. 4 decisions
+  logic [3:0] take;              // decisions used this ckw
+  logic [8:0] ones;
   logic       step_end, maj;
 
-  // N = 0 taken as 1
-  assign nvote = {1'b0, nvote_i[7:1], nvote_i[0] || (nvote_i == 8'd0)};
-  // N - cnt by carry-save and Kogge-Stone carries (a - maps to a ripple carry)
-  for (genvar t = 0; t < 1; t++) begin : g_dn
-    logic [9:0] x, y, g0, p0, g1, p1, g2, p2, g3, p3, g4;
-    assign x  = {1'b0, nvote} ^ ~{1'b0, cnt_q} ^ 10'd1;
-    assign y  = {(({1'b0, nvote}) & (~{1'b0, cnt_q}) | ({1'b0, nvote}) & (10'd1) | (~{1'b0, cnt_q}) & (10'd1)) << 1};
-    assign g0 = x & y;
-    assign p0 = x ^ y;
-    assign g1 = g0 | (p0 & (g0 << 1));
-    assign p1 = p0 & (p0 << 1);
-    assign g2 = g1 | (p1 & (g1 << 2));
-    assign p2 = p1 & (p1 << 2);
-    assign g3 = g2 | (p2 & (g2 << 4));
-    assign p3 = p2 & (p2 << 4);
-    assign g4 = g3 | (p3 & (g3 << 8));
-    assign dn = p0 ^ {g4[8:0], 1'b0};
-  end
-  assign left  = dn[8:0];
-
-  // Taken a step at a time the count and its compares would chain; instead: with four or more
-  // left, take = 4 and cnt_new = cnt + 4; with fewer, cnt_new = N. The step's end and the
-  // majority's compare for each possible count of ones come from the registers alone, and this
-  // ckw's decisions only select (ones <= cnt <= 255, so nothing wraps).
-  assign ge4      = (left >= 9'd4);
-  assign p1       = {2'b00, dec_i[0]};
-  assign p2       = p1 + {2'b00, dec_i[1]};
-  assign p3       = p2 + {2'b00, dec_i[2]};
-  assign p4       = p3 + {2'b00, dec_i[3]};
-  assign cnt_new  = ge4 ? cnt_q + 9'd4 : nvote;
-  assign ones_new = ones_q + {6'd0, p4};        // loaded only with four or more left
-  assign step_end = busy_q && (wait_q == 4'd0) && (!ge4 || ($signed(dn) <= 10'sd4));
-  // each compare the sign of one sum of three, as above
-  for (genvar k = 0; k < 5; k++) begin : g_maj
-    logic [1:0] sgn;
-    for (genvar t = 0; t < 2; t++) begin : g_t
-      logic [11:0] a;
-      assign a = (t == 0) ? {3'd0, cnt_q} : {3'd0, nvote};
-      localparam logic [11:0] C = (t == 0) ? 12'(5 - 2 * k) : 12'(1 - 2 * k);
-      logic [11:0] x, y, g0, p0, g1, p1, g2, p2, g3, p3, g4;
-      assign x  = a ^ ~{2'd0, ones_q, 1'b0} ^ C;
-      assign y  = {((a) & (~{2'd0, ones_q, 1'b0}) | (a) & (C) | (~{2'd0, ones_q, 1'b0}) & (C)) << 1};
-      assign g0 = x & y;
-      assign p0 = x ^ y;
-      assign g1 = g0 | (p0 & (g0 << 1));
-      assign p1 = p0 & (p0 << 1);
-      assign g2 = g1 | (p1 & (g1 << 2));
-      assign p2 = p1 & (p1 << 2);
-      assign g3 = g2 | (p2 & (g2 << 4));
-      assign p3 = p2 & (p2 << 4);
-      assign g4 = g3 | (p3 & (g3 << 8));
-      assign sgn[t] = p0[11] ^ g4[10];
-    end
-    assign maj4[k] = sgn[0];   // cnt + 4 - 2 (ones + k) < 0
-    assign majn[k] = sgn[1];   // N - 2 (ones + k) < 0
-  end
-  assign ones_now = (left[1:0] == 2'd3) ? p3 : (left[1:0] == 2'd2) ? p2 : (left[1:0] == 2'd1) ? p1 : 3'd0;
-  assign maj      = ge4 ? maj4[p4] : majn[ones_now];  // 2*ones > N
+  assign take     = (left_q >= 8'd4) ? 4'b1111 : 4'((1 << left_q[1:0]) - 1);
+  assign ones     = 9'($countones(dec_i & take));
+  assign step_end = (left_q <= 8'd4);
+  assign maj      = ($signed(need_q) < $signed(ones));  // more ones than N/2
 
   always_comb begin
     code_d = code_q;
@@ -104,8 +45,8 @@ module offset_cal (
     done_d = done_q;
     oor_d  = oor_q;
     wait_d = wait_q;
-    cnt_d  = cnt_q;
-    ones_d = ones_q;
+    left_d = left_q;
+    need_d = need_q;
 
     if (start_i) begin
       code_d = CodeMid;
@@ -115,17 +56,17 @@ module offset_cal (
       done_d = 1'b0;
       oor_d  = 1'b0;
       wait_d = settle_i;
-      cnt_d  = '0;
-      ones_d = '0;
+      left_d = nvote_i;
+      need_d = {2'b00, nvote_i[7:1]};
     end else if (busy_q) begin
       if (wait_q != 4'd0) begin
         wait_d = wait_q - 4'd1;
       end else if (!step_end) begin
-        cnt_d  = cnt_new;
-        ones_d = ones_new;
+        left_d = left_q - 8'd4;
+        need_d = need_q - ones;
       end else begin
-        cnt_d  = '0;
-        ones_d = '0;
+        left_d = nvote_i;
+        need_d = {2'b00, nvote_i[7:1]};
         wait_d = settle_i;
         if (last_q) begin
           oor_d  = ((code_q == 5'd31) && maj) || ((code_q == 5'd0) && !maj);
@@ -154,8 +95,8 @@ module offset_cal (
       done_q <= 1'b0;
       oor_q  <= 1'b0;
       wait_q <= 4'd0;
-      cnt_q  <= '0;
-      ones_q <= '0;
+      left_q <= '0;
+      need_q <= '0;
     end else begin
       code_q <= code_d;
       bit_q  <= bit_d;
@@ -164,8 +105,8 @@ module offset_cal (
       done_q <= done_d;
       oor_q  <= oor_d;
       wait_q <= wait_d;
-      cnt_q  <= cnt_d;
-      ones_q <= ones_d;
+      left_q <= left_d;
+      need_q <= need_d;
     end
   end
 

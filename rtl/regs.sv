@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 // APB-lite registers in the ckw domain. Read data, the address check and the write address are
 // taken in the setup phase, writes land in the access phase; no wait states. Unmapped addresses
-// and writes to read-only registers answer with pslverr.
+// and writes to read-only registers answer with pslverr. N and T are stored as at least 1.
 
 module regs (
   input  logic        clk_i,
@@ -35,9 +35,9 @@ module regs (
   input  logic [31:0] bits_i,
   input  logic [31:0] errs_i,
   // control out
-  output logic        en_o,
+  output logic        start_o,
   output logic        restart_o,
-  output logic [4:0]  ovr_o,        // one copy a code group: cal, boost, trim_e, trim_o, dlev
+  output logic        ovr_o,
   output logic        ovr_cal_o,
   output logic [2:0]  ovr_boost_o,
   output logic [4:0]  ovr_trim_e_o,
@@ -70,7 +70,7 @@ module regs (
   localparam logic [7:0] AErrs    = 8'h30;
 
   // reset values
-  localparam logic [31:0] RCtrl    = 32'h0000_0001;   // en
+  localparam logic [31:0] RCtrl    = 32'h0000_0000;   // idle until start
   localparam logic [31:0] ROvr     = 32'h0010_1000;   // trims 16, boost 0, dlev 0, cal 0
   localparam logic [31:0] RCalCfg  = 32'h0000_0440;   // N 64, settle 4
   localparam logic [31:0] RLmsCfg  = 32'h0200_0820;   // T 32, R 8, H 512
@@ -80,11 +80,7 @@ module regs (
   localparam logic [19:0] RChkWin  = 20'd2048;
   localparam logic [15:0] RChkMax  = 16'd0;
 
-  logic        en_q, restart_q;
-  // ovr in five copies, one a code group's output mux, each a light load on the outputs' short
-  // budget; each takes pwdata[2] through its own (always open) gate so that synthesis keeps them apart
-  logic [4:0]  ovr_q, ovr_in;
-  logic        ovr0;
+  logic        start_q, restart_q, ovr_q;
   logic [31:0] ovrc_q, calcfg_q, lmscfg_q;
   logic [19:0] calto_q, adaptto_q, chkto_q, chkwin_q;
   logic [15:0] chkmax_q;
@@ -96,6 +92,7 @@ module regs (
   logic [7:0]  waddr_q;             // paddr from the setup phase (APB holds it into the access)
   logic        setup, wr;
   logic [31:0] status, codes;
+  logic [7:0]  low1;                // pwdata[7:0], 0 stored as 1
 
   always_comb begin
     status        = '0;
@@ -118,7 +115,7 @@ module regs (
   // address decides through as few gates as it can
   always_comb begin
     case (widx)
-      4'h0:    rsel = {29'd0, ovr0, 1'b0, en_q};
+      4'h0:    rsel = {29'd0, ovr_q, 1'b0, start_q};
       4'h1:    rsel = status;
       4'h2:    rsel = codes;
       4'h3:    rsel = ovrc_q;
@@ -142,21 +139,17 @@ module regs (
   assign err    = !mapped || (pwrite_i && ronly);
 
   assign setup = psel_i && !penable_i;
-  assign ovr0  = ovr_q[0];
-  // the address is ACtrl = 0 at the write: each copy's gate is open
-  for (genvar k = 0; k < 5; k++) begin : g_ovr
-    assign ovr_in[k] = pwdata_i[2] && !waddr_q[k + 2];
-  end
   assign wr    = psel_i && penable_i && pwrite_i && !err_q;
+  assign low1  = (pwdata_i[7:0] == 8'd0) ? 8'd1 : pwdata_i[7:0];
 
   always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       rdata_q   <= '0;
       err_q     <= 1'b0;
       waddr_q   <= '0;
-      en_q      <= RCtrl[0];
+      start_q   <= RCtrl[0];
       restart_q <= 1'b0;
-      ovr_q     <= {5{RCtrl[2]}};
+      ovr_q     <= RCtrl[2];
       ovrc_q    <= ROvr;
       calcfg_q  <= RCalCfg;
       lmscfg_q  <= RLmsCfg;
@@ -175,13 +168,13 @@ module regs (
       if (wr) begin
         case (waddr_q)   // decoded from the setup phase's register: the access phase's inputs are late
           ACtrl: begin
-            en_q      <= pwdata_i[0];
+            start_q   <= pwdata_i[0];
             restart_q <= pwdata_i[1];
-            ovr_q     <= ovr_in;
+            ovr_q     <= pwdata_i[2];
           end
           AOvr:     ovrc_q    <= pwdata_i & 32'h3F1F_1F71;
-          ACalCfg:  calcfg_q  <= pwdata_i & 32'h0000_0FFF;
-          ALmsCfg:  lmscfg_q  <= pwdata_i;
+          ACalCfg:  calcfg_q  <= {20'd0, pwdata_i[11:8], low1};
+          ALmsCfg:  lmscfg_q  <= {pwdata_i[31:8], low1};
           ACalTo:   calto_q   <= pwdata_i[19:0];
           AAdaptTo: adaptto_q <= pwdata_i[19:0];
           AChkTo:   chkto_q   <= pwdata_i[19:0];
@@ -197,7 +190,7 @@ module regs (
   assign pready_o     = 1'b1;
   assign pslverr_o    = psel_i && penable_i && err_q;
 
-  assign en_o         = en_q;
+  assign start_o      = start_q;
   assign restart_o    = restart_q;
   assign ovr_o        = ovr_q;
   assign ovr_cal_o    = ovrc_q[0];

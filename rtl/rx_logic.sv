@@ -46,17 +46,17 @@ module rx_logic (
   logic [2:0]  state, fstate;
   logic        fault;
   logic [1:0]  cause;
-  logic        cal, cal_start, lms_en, lms_clear, chk_clear;
-  logic        en, restart, ovr_cal;
-  logic [4:0]  ovr;
+  logic        idle, cal, cal_start, lms_en, lms_clear, chk_clear;
+  logic        start, restart, ovr, ovr_cal;
   logic [2:0]  ovr_boost;
   logic [4:0]  ovr_trim_e, ovr_trim_o;
   logic [5:0]  ovr_dlev;
-  logic [7:0]  nvote, vote, turns;
-  logic [15:0] hold;
-  logic [3:0]  settle;
+  logic [7:0]  nvote, vote, turns, nvote_sh, vote_sh, turns_sh;
+  logic [15:0] hold, hold_sh;
+  logic [3:0]  settle, settle_sh;
   logic [19:0] cal_to, adapt_to, chk_to, chk_win;
-  logic [15:0] chk_maxerr;
+  logic [19:0] cal_to_sh, adapt_to_sh, chk_to_sh, chk_win_sh;
+  logic [15:0] chk_maxerr, chk_max_sh;
 
   rx_gear u_gear (
     .clk_i, .rst_ni, .de_i, .do_i, .ee_i,
@@ -86,28 +86,29 @@ module rx_logic (
   );
 
   offset_cal u_cal_e (
-    .clk_i, .rst_ni, .start_i(cal_start), .nvote_i(nvote), .settle_i(settle), .dec_i(de_s),
+    .clk_i, .rst_ni, .start_i(cal_start), .nvote_i(nvote_sh), .settle_i(settle_sh), .dec_i(de_s),
     .trim_o(trim_e), .busy_o(), .done_o(done_e), .oor_o(oor_e)
   );
 
   offset_cal u_cal_o (
-    .clk_i, .rst_ni, .start_i(cal_start), .nvote_i(nvote), .settle_i(settle), .dec_i(do_s),
+    .clk_i, .rst_ni, .start_i(cal_start), .nvote_i(nvote_sh), .settle_i(settle_sh), .dec_i(do_s),
     .trim_o(trim_o), .busy_o(), .done_o(done_o), .oor_o(oor_o)
   );
 
   sslms u_lms (
     .clk_i, .rst_ni, .clear_i(lms_clear), .en_i(lms_en), .de_i(de_s), .do_i(do_s), .ee_i(ee_s),
-    .vote_i(vote), .turns_i(turns), .hold_i(hold), .boost_o(boost), .dlev_o(dlev),
+    .vote_i(vote_sh), .turns_i(turns_sh), .hold_i(hold_sh), .boost_o(boost), .dlev_o(dlev),
     .boost_pin_o(boost_pin), .dlev_pin_o(dlev_pin), .settled_o(settled)
   );
 
   seq u_seq (
-    .clk_i, .rst_ni, .en_i(en), .restart_i(restart),
-    .cal_to_i(cal_to), .adapt_to_i(adapt_to), .chk_to_i(chk_to), .chk_win_i(chk_win),
-    .chk_maxerr_i(chk_maxerr), .cal_done_i(done_e && done_o), .settled_i(settled),
-    .lock_i(lock), .sub_lock_i(sub_lock_e || sub_lock_o), .errs_i(errs), .state_o(state), .cal_o(cal), .cal_start_o(cal_start),
-    .lms_en_o(lms_en), .lms_clear_o(lms_clear), .chk_clear_o(chk_clear), .fault_o(fault),
-    .cause_o(cause), .fstate_o(fstate)
+    .clk_i, .rst_ni, .start_i(start), .restart_i(restart),
+    .cal_to_i(cal_to_sh), .adapt_to_i(adapt_to_sh), .chk_to_i(chk_to_sh),
+    .chk_win_i(chk_win_sh), .chk_maxerr_i(chk_max_sh), .cal_done_i(done_e && done_o), .settled_i(settled),
+    .lock_i(lock), .sub_lock_i(sub_lock_e || sub_lock_o), .errs_i(errs), .state_o(state),
+    .idle_o(idle), .cal_o(cal), .cal_start_o(cal_start), .lms_en_o(lms_en),
+    .lms_clear_o(lms_clear), .chk_clear_o(chk_clear), .fault_o(fault), .cause_o(cause),
+    .fstate_o(fstate)
   );
 
   regs u_regs (
@@ -119,19 +120,38 @@ module rx_logic (
     .dlev_pin_i(dlev_pin), .settled_i(settled),
     .cal_i(cal_o), .boost_i(boost_o), .trim_e_i(trim_e_o), .trim_o_i(trim_o_o), .dlev_i(dlev_o),
     .bits_i(bits), .errs_i(errs),
-    .en_o(en), .restart_o(restart), .ovr_o(ovr), .ovr_cal_o(ovr_cal), .ovr_boost_o(ovr_boost),
-    .ovr_trim_e_o(ovr_trim_e), .ovr_trim_o_o(ovr_trim_o), .ovr_dlev_o(ovr_dlev),
-    .nvote_o(nvote), .settle_o(settle), .vote_o(vote), .turns_o(turns), .hold_o(hold),
-    .cal_to_o(cal_to), .adapt_to_o(adapt_to), .chk_to_o(chk_to), .chk_win_o(chk_win),
-    .chk_maxerr_o(chk_maxerr)
+    .start_o(start), .restart_o(restart), .ovr_o(ovr), .ovr_cal_o(ovr_cal),
+    .ovr_boost_o(ovr_boost), .ovr_trim_e_o(ovr_trim_e), .ovr_trim_o_o(ovr_trim_o),
+    .ovr_dlev_o(ovr_dlev), .nvote_o(nvote), .settle_o(settle), .vote_o(vote), .turns_o(turns),
+    .hold_o(hold), .cal_to_o(cal_to), .adapt_to_o(adapt_to), .chk_to_o(chk_to),
+    .chk_win_o(chk_win), .chk_maxerr_o(chk_maxerr)
   );
 
-  // codes to the analog, or the override register's (a copy of ovr for each group)
-  assign cal_o    = ovr[0] ? ovr_cal    : cal;
-  assign boost_o  = ovr[1] ? ovr_boost  : boost;
-  assign trim_e_o = ovr[2] ? ovr_trim_e : trim_e;
-  assign trim_o_o = ovr[3] ? ovr_trim_o : trim_o;
-  assign dlev_o   = ovr[4] ? ovr_dlev   : dlev;
+  // The loops' configuration: loaded while the sequencer is idle, so a register written in any
+  // other state reaches them at the next start. Two-cycle paths from the registers: the
+  // sequencer leaves idle two ckw or more after the last register write lands (APB's setup
+  // phase, then the start bit's own write).
+  always_ff @(posedge clk_i) begin
+    if (idle) begin
+      nvote_sh   <= nvote;
+      settle_sh  <= settle;
+      vote_sh    <= vote;
+      turns_sh   <= turns;
+      hold_sh    <= hold;
+      cal_to_sh  <= cal_to;
+      adapt_to_sh <= adapt_to;
+      chk_to_sh  <= chk_to;
+      chk_win_sh <= chk_win;
+      chk_max_sh <= chk_maxerr;
+    end
+  end
+
+  // codes to the analog, or the override register's
+  assign cal_o    = ovr ? ovr_cal    : cal;
+  assign boost_o  = ovr ? ovr_boost  : boost;
+  assign trim_e_o = ovr ? ovr_trim_e : trim_e;
+  assign trim_o_o = ovr ? ovr_trim_o : trim_o;
+  assign dlev_o   = ovr ? ovr_dlev   : dlev;
 
   assign word_o       = word;
   assign word_valid_o = word_valid;

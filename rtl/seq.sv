@@ -1,13 +1,13 @@
 `timescale 1ns/1ps
-// Bring-up sequencer: reset -> cal -> adapt -> cal at the trained boost code -> check -> run.
-// Each state but run has a time-out in ckw cycles. An out-of-range trim is only a flag: the check
-// state decides whether the lane works. No lock in check is cause errors when one data slicer's
-// own bits were PRBS7 (the pattern arrives, broken), else no_lock.
+// Bring-up sequencer: idle until the start bit, then cal -> adapt -> cal at the trained boost
+// code -> check -> run. Each state but idle and run has a time-out in ckw cycles. An out-of-range
+// trim is only a flag: the check state decides whether the lane works. No lock in check is cause
+// errors when one data slicer's own bits were PRBS7 (the pattern arrives, broken), else no_lock.
 
 module seq (
   input  logic        clk_i,
   input  logic        rst_ni,
-  input  logic        en_i,
+  input  logic        start_i,
   input  logic        restart_i,
   input  logic [19:0] cal_to_i,
   input  logic [19:0] adapt_to_i,
@@ -20,6 +20,7 @@ module seq (
   input  logic        sub_lock_i,    // one data slicer's own bits are PRBS7
   input  logic [31:0] errs_i,
   output logic [2:0]  state_o,
+  output logic        idle_o,
   output logic        cal_o,
   output logic        cal_start_o,
   output logic        lms_en_o,
@@ -30,7 +31,7 @@ module seq (
   output logic [2:0]  fstate_o       // state the fault came from
 );
 
-  localparam logic [2:0] SReset = 3'd0;
+  localparam logic [2:0] SIdle  = 3'd0;
   localparam logic [2:0] SCal   = 3'd1;
   localparam logic [2:0] SAdapt = 3'd2;
   localparam logic [2:0] SCal2  = 3'd3;
@@ -44,67 +45,37 @@ module seq (
   localparam logic [1:0] CErrors  = 2'd3;
 
   logic [2:0]  state_q, state_d;
-  logic [19:0] cnt_q, cnt_d;
+  logic [19:0] cnt_q;
+  logic        clr;                  // the count restarts
   logic        seen_q, seen_d;       // lock seen in check
   logic        sub_q, sub_d;         // a slicer's own lock seen in check
   logic [1:0]  cause_q, cause_d;
   logic [2:0]  fstate_q, fstate_d;
-
-  logic        errs_over;
-  logic        cal_over, adapt_over, chk_over, win_over;   // cnt_q >= each time-out
-  logic [19:0] cnt_inc;              // cnt_q + 1, each bit from its own prefix AND (no ripple)
-
-  assign cnt_inc[0] = !cnt_q[0];
-  for (genvar i = 1; i < 20; i++) begin : g_inc
-    assign cnt_inc[i] = cnt_q[i] ^ (&cnt_q[i-1:0]);
-  end
-
-  // a >= b with Kogge-Stone carries (>= maps to a ripple carry): maxerr, then the time-outs
-  logic [4:0] ge;
-  for (genvar t = 0; t < 5; t++) begin : g_ge
-    logic [31:0] a, b, g0, p0, g1, p1, g2, p2, g3, p3, g4, p4, g5;
-    assign a  = (t == 0) ? {16'd0, chk_maxerr_i} : 32'(cnt_q);
-    assign b  = (t == 0) ? errs_i : (t == 1) ? 32'(cal_to_i) : (t == 2) ? 32'(adapt_to_i) :
-                (t == 3) ? 32'(chk_to_i) : 32'(chk_win_i);
-    assign g0 = a & ~b;
-    assign p0 = ~(a ^ b);
-    assign g1 = g0 | (p0 & (g0 << 1));
-    assign p1 = p0 & {p0[30:0], 1'b1};
-    assign g2 = g1 | (p1 & (g1 << 2));
-    assign p2 = p1 & {p1[29:0], 2'b11};
-    assign g3 = g2 | (p2 & (g2 << 4));
-    assign p3 = p2 & {p2[27:0], 4'hF};
-    assign g4 = g3 | (p3 & (g3 << 8));
-    assign p4 = p3 & {p3[23:0], 8'hFF};
-    assign g5 = g4 | (p4 & (g4 << 16));
-    assign ge[t] = g5[31] | (p4[31] & p4[15]);   // greater, or equal
-  end
-  assign errs_over  = !ge[0];
-  assign cal_over   = ge[1];
-  assign adapt_over = ge[2];
-  assign chk_over   = ge[3];
-  assign win_over   = ge[4];
+  logic        first_q;              // cnt_q = 0: a state's first ckw
+  // the count against each time-out and the errors against their limit, registered: each acts
+  // one ckw after the count reaches it, and not in a state's first ckw
+  logic        calto_q, adaptto_q, chkto_q, chkwin_q, errs_q;
 
   always_comb begin
     state_d  = state_q;
-    cnt_d    = (&cnt_q) ? cnt_q : cnt_inc;
+    clr      = 1'b0;
     seen_d   = seen_q;
     sub_d    = sub_q;
     cause_d  = cause_q;
     fstate_d = fstate_q;
 
     case (state_q)
-      SReset: begin
-        cnt_d = '0;
-        if (en_i) state_d = SCal;
+      SIdle: begin
+        clr = 1'b1;
+        if (start_i) state_d = SCal;
       end
       SCal, SCal2: begin
-        if (cnt_q >= 20'd2 && cal_done_i) begin
+        if (!first_q && cal_done_i) begin
           state_d = (state_q == SCal) ? SAdapt : SCheck;
-          cnt_d   = '0;
+          clr     = 1'b1;
           seen_d  = 1'b0;
           sub_d   = 1'b0;
-        end else if (cal_over) begin
+        end else if (calto_q && !first_q) begin
           state_d = SFault;
           cause_d = CTimeout;
         end
@@ -112,26 +83,26 @@ module seq (
       SAdapt: begin
         if (settled_i) begin
           state_d = SCal2;
-          cnt_d   = '0;
-        end else if (adapt_over) begin
+          clr     = 1'b1;
+        end else if (adaptto_q && !first_q) begin
           state_d = SFault;
           cause_d = CTimeout;
         end
       end
       SCheck: begin
         if (!seen_q) begin
-          if (cnt_q != '0 && sub_lock_i) sub_d = 1'b1;
-          if (cnt_q != '0 && lock_i) begin
+          if (!first_q && sub_lock_i) sub_d = 1'b1;
+          if (!first_q && lock_i) begin
             seen_d = 1'b1;
-            cnt_d  = '0;
-          end else if (chk_over) begin
+            clr    = 1'b1;
+          end else if (chkto_q && !first_q) begin
             state_d = SFault;
             cause_d = sub_q ? CErrors : CNoLock;
           end
-        end else if (!lock_i || errs_over) begin
+        end else if (!lock_i || errs_q) begin
           state_d = SFault;
           cause_d = CErrors;
-        end else if (win_over) begin
+        end else if (chkwin_q && !first_q) begin
           state_d = SRun;
         end
       end
@@ -143,39 +114,52 @@ module seq (
     if (state_d == SFault && state_q != SFault) fstate_d = state_q;
 
     if (restart_i) begin
-      state_d  = SReset;
-      cnt_d    = '0;
+      state_d  = SIdle;
+      clr      = 1'b1;
       seen_d   = 1'b0;
       sub_d    = 1'b0;
       cause_d  = CNone;
-      fstate_d = SReset;
+      fstate_d = SIdle;
     end
   end
 
   always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
-      state_q  <= SReset;
+      state_q  <= SIdle;
       cnt_q    <= '0;
+      first_q  <= 1'b1;
       seen_q   <= 1'b0;
       sub_q    <= 1'b0;
       cause_q  <= CNone;
-      fstate_q <= SReset;
+      fstate_q <= SIdle;
+      calto_q   <= 1'b0;
+      adaptto_q <= 1'b0;
+      chkto_q   <= 1'b0;
+      chkwin_q  <= 1'b0;
+      errs_q    <= 1'b0;
     end else begin
       state_q  <= state_d;
-      cnt_q    <= cnt_d;
+      cnt_q    <= clr ? '0 : cnt_q + 20'd1;
+      first_q  <= clr;
       seen_q   <= seen_d;
       sub_q    <= sub_d;
       cause_q  <= cause_d;
       fstate_q <= fstate_d;
+      calto_q   <= (cnt_q >= cal_to_i);
+      adaptto_q <= (cnt_q >= adapt_to_i);
+      chkto_q   <= (cnt_q >= chk_to_i);
+      chkwin_q  <= (cnt_q >= chk_win_i);
+      errs_q    <= (errs_i > 32'(chk_maxerr_i));
     end
   end
 
   assign state_o     = state_q;
+  assign idle_o      = (state_q == SIdle);
   assign cal_o       = (state_q == SCal) || (state_q == SCal2);
-  assign cal_start_o = cal_o && (cnt_q == '0);
+  assign cal_start_o = cal_o && first_q;
   assign lms_en_o    = (state_q == SAdapt);
-  assign lms_clear_o = (state_q == SReset);
-  assign chk_clear_o = (state_q == SCheck) && (cnt_q == '0) && !seen_q;
+  assign lms_clear_o = (state_q == SIdle);
+  assign chk_clear_o = (state_q == SCheck) && first_q && !seen_q;
   assign fault_o     = (state_q == SFault);
   assign cause_o     = cause_q;
   assign fstate_o    = fstate_q;

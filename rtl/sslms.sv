@@ -3,258 +3,183 @@
 // (the error slicer compares with +dLev only): e_k = +1 when the sample lies above dLev.
 //   dlev  += sign(e_k)
 //   boost += sign(e_k) * sign(d_k-1), d_k-1 the odd bit before
-// Each sum goes through a vote counter of +-T before a code step. A step that reverses the last
-// one, a push against an end, or H ckw without a step (the votes balance) is a turn; the loops
-// have settled after R turns each. A code pushed against an end is flagged. Boost votes start
-// after dLev's first turn.
+// Each ckw's votes are summed into a register, then added to a vote counter that starts at T; a
+// code steps down when its registered counter reaches 0 and up when it reaches 2T. After a step of either code the votes of the next Drop ckw
+// are dropped. A step that reverses the last one, a push against an end, or H ckw without a step
+// (the votes balance) is a turn; the loops have settled after R turns each. A code pushed against
+// an end is flagged. Boost votes start after dLev's first turn.
 
 module sslms (
-  input  logic       clk_i,
-  input  logic       rst_ni,
-  input  logic       clear_i,        // codes back to 0, flags and turns cleared
-  input  logic       en_i,
-  input  logic [3:0] de_i,
-  input  logic [3:0] do_i,
-  input  logic [3:0] ee_i,
-  input  logic [7:0] vote_i,         // T
-  input  logic [7:0] turns_i,        // R
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  logic        clear_i,       // codes back to 0, flags and turns cleared
+  input  logic        en_i,
+  input  logic [3:0]  de_i,
+  input  logic [3:0]  do_i,
+  input  logic [3:0]  ee_i,
+  input  logic [7:0]  vote_i,        // T, at least 1
+  input  logic [7:0]  turns_i,       // R
   input  logic [15:0] hold_i,        // H, 0 = no turn on a hold
-  output logic [2:0] boost_o,
-  output logic [5:0] dlev_o,
-  output logic       boost_pin_o,
-  output logic       dlev_pin_o,
-  output logic       settled_o
+  output logic [2:0]  boost_o,
+  output logic [5:0]  dlev_o,
+  output logic        boost_pin_o,
+  output logic        dlev_pin_o,
+  output logic        settled_o
 );
 
-  logic [2:0] boost_q, boost_d;
-  logic [5:0] dlev_q, dlev_d;
-  logic [9:0] bacc_q, bacc_d;        // vote counters, two's complement
-  logic [9:0] lacc_q, lacc_d;
-  logic       bdir_q, bdir_d;        // last step up
-  logic       ldir_q, ldir_d;
-  logic [7:0] bturn_q, bturn_d;
-  logic [7:0] lturn_q, lturn_d;
-  logic       bpin_q, bpin_d;
-  logic       lpin_q, lpin_d;
-  logic [15:0] lhold_q, lhold_d;     // ckw since the last step
-  logic [15:0] bhold_q, bhold_d;
-  logic       oprev_q;               // o3 of the previous ckw
+  // ckw after a code step whose votes are dropped: the input flops and the vote register (2),
+  // the word the demultiplexers load on the step's own ckw falling, sliced before the step (1),
+  // and the next, whose first bits meet the CTLE still settling (1; 2 ns to 0.1 mV)
+  localparam logic [2:0] Drop = 3'd4;
 
-  logic [3:0] dprev;
-  logic [3:0] use_l, use_b;
-  logic [3:0] up_l, up_b;
-  logic [9:0] sum_l, sum_b;
-  logic [9:0] ltot, btot;
-  logic [8:0] lge, lle, bge, ble;    // acc + s >= T, acc + s <= -T, for s = -4 .. 4
-  logic [8:0] linc, binc;            // turn count steps, for each s
-  logic [8:0] lclr, bclr;            // hold count restarts, for each s
-  logic       vz;
-  logic [1:0] hcy;
-  logic       lu_inc, ld_inc, lh_inc, bu_inc, bd_inc, bh_inc;
-  logic [9:0] vs_l, vs_b;
-  logic [3:0] il, ib;                // s + 4
-  logic [8:0] sl, sb;                // the same, one-hot: each select a light load
-  logic       b_on;
-  logic       l_up, l_dn, b_up, b_dn;
-  logic       lt_inc, bt_inc;
-  logic       l_held, b_held;
+  logic [2:0]  boost_q, boost_d;
+  logic [5:0]  dlev_q, dlev_d;
+  logic [3:0]  lsum_q, bsum_q;       // this ckw's votes, -4 .. 4
+  logic [10:0] lacc_q, lacc_d;       // vote counters, T + the votes since the last step
+  logic [10:0] bacc_q, bacc_d;
+  logic [2:0]  quiet_q, quiet_d;     // ckw of votes still to drop
+  logic        ldir_q, ldir_d;       // last step up
+  logic        bdir_q, bdir_d;
+  logic [7:0]  lturn_q, lturn_d;
+  logic [7:0]  bturn_q, bturn_d;
+  logic        lpin_q, lpin_d;
+  logic        bpin_q, bpin_d;
+  logic [15:0] lhold_q, lhold_d;     // ckw since the last step or turn
+  logic [15:0] bhold_q, bhold_d;
+  logic        lheld_q, bheld_q;     // the count has reached H
+  logic        oprev_q;              // o3 of the previous ckw
+
+  logic [3:0]  dprev, up_l, up_b;
+  logic [3:0]  lsum, bsum;
+  logic        b_on;
+  logic        l_up, l_dn, b_up, b_dn, l_held, b_held;
+  logic        l_end, b_end;         // a push against an end
 
   assign dprev = {do_i[2:0], oprev_q};
   assign b_on  = (lturn_q != 8'd0);
-  assign use_l = en_i ? de_i : 4'b0000;
-  assign use_b = b_on ? use_l : 4'b0000;
-  // vote sums of the samples alone: en and b_on pick the sum 0 (index 4) at the select below
-  assign vs_l  = 10'($countones(de_i & up_l)) * 10'd2 - 10'($countones(de_i));
-  assign vs_b  = 10'($countones(de_i & up_b)) * 10'd2 - 10'($countones(de_i));
-  assign il    = en_i ? 4'(vs_l[3:0] + 4'd4) : 4'd4;
-  assign ib    = (en_i && b_on) ? 4'(vs_b[3:0] + 4'd4) : 4'd4;
-  assign sl    = 9'(1) << il;
-  assign sb    = 9'(1) << ib;
   assign up_l  = ee_i;
   assign up_b  = ~(ee_i ^ dprev);    // sign(e) * sign(d_k-1) > 0
+  // +1 for each sample with d = 1 that says up, -1 for each that says down
+  assign lsum  = 4'($countones(de_i & up_l)) * 4'd2 - 4'($countones(de_i));
+  assign bsum  = 4'($countones(de_i & up_b)) * 4'd2 - 4'($countones(de_i));
 
-  // votes: +1 for each used sample that says up, -1 for each that says down
-  assign sum_l = 10'($countones(use_l & up_l)) * 10'd2 - 10'($countones(use_l));
-  assign sum_b = 10'($countones(use_b & up_b)) * 10'd2 - 10'($countones(use_b));
-  assign ltot  = lacc_q + sum_l;
-  assign btot  = bacc_q + sum_b;
-
-  // The compares against +-T for each of the nine vote sums s, from the registered counter and T
-  // while the votes are counted; the sum only selects one (|acc| < T <= 255: nothing wraps).
-  // Each compare is the sign of acc + s -+ T as one sum of three (acc, vote, a constant), by
-  // carry-save and Kogge-Stone carries (a + maps to a ripple carry); with T = 0 (taken as 1) it is
-  // acc against a constant.
-  assign vz = (vote_i == 8'd0);
-  for (genvar k = 0; k < 9; k++) begin : g_cmp
-    logic [3:0] sgn;                 // signs of: acc+s-T, acc+s+T-1 for dLev, then for boost
-    for (genvar t = 0; t < 4; t++) begin : g_t
-      localparam logic [15:0] C = (t % 2 == 0) ? 16'(k - 3) : 16'(k - 5);
-      logic [15:0] a, b;
-      assign a = (t < 2) ? 16'($signed(lacc_q)) : 16'($signed(bacc_q));
-      assign b = (t % 2 == 0) ? ~{8'd0, vote_i} : {8'd0, vote_i};
-      logic [15:0] x, y, g0, p0, g1, p1, g2, p2, g3, p3, g4;
-      assign x  = a ^ b ^ C;
-      assign y  = {((a) & (b) | (a) & (C) | (b) & (C)) << 1};
-      assign g0 = x & y;
-      assign p0 = x ^ y;
-      assign g1 = g0 | (p0 & (g0 << 1));
-      assign p1 = p0 & (p0 << 1);
-      assign g2 = g1 | (p1 & (g1 << 2));
-      assign p2 = p1 & (p1 << 2);
-      assign g3 = g2 | (p2 & (g2 << 4));
-      assign p3 = p2 & (p2 << 4);
-      assign g4 = g3 | (p3 & (g3 << 8));
-      assign sgn[t] = p0[15] ^ g4[14];
-    end
-    assign lge[k] = vz ? ($signed(lacc_q) >= $signed(10'(5 - k))) : !sgn[0];  // acc + s >= T
-    assign lle[k] = vz ? ($signed(lacc_q) <= $signed(10'(3 - k))) : sgn[1];   // acc + s <= -T
-    assign bge[k] = vz ? ($signed(bacc_q) >= $signed(10'(5 - k))) : !sgn[2];
-    assign ble[k] = vz ? ($signed(bacc_q) <= $signed(10'(3 - k))) : sgn[3];
-  end
-
-  // whether the turn count steps, for each sum, from the registers alone
-  assign lu_inc = lt_inc && ((dlev_q == 6'd63) || !ldir_q);
-  assign ld_inc = lt_inc && ((dlev_q == 6'd0) || ldir_q);
-  assign lh_inc = lt_inc && l_held;
-  assign bu_inc = bt_inc && ((boost_q == 3'd7) || !bdir_q);
-  assign bd_inc = bt_inc && ((boost_q == 3'd0) || bdir_q);
-  assign bh_inc = bt_inc && b_held;
-  for (genvar k = 0; k < 9; k++) begin : g_inc
-    assign linc[k] = lge[k] ? lu_inc : lle[k] ? ld_inc : lh_inc;
-    assign binc[k] = bge[k] ? bu_inc : ble[k] ? bd_inc : bh_inc;
-    assign lclr[k] = lge[k] || lle[k] || l_held;   // the hold count restarts
-    assign bclr[k] = bge[k] || ble[k] || b_held;
-  end
-  assign l_up  = |(lge & sl);
-  assign l_dn  = |(lle & sl);
-  assign b_up  = |(bge & sb);
-  assign b_dn  = |(ble & sb);
-
-  // hold - 1 <= count: the carry out of count + ~hold + 2
-  for (genvar t = 0; t < 2; t++) begin : g_hold
-    logic [16:0] a, b;
-    assign a = {1'b0, (t == 0) ? lhold_q : bhold_q};
-    assign b = {1'b0, ~hold_i};
-    logic [16:0] x, y, g0, p0, g1, p1, g2, p2, g3, p3, g4;
-    assign x  = a ^ b ^ 17'd2;
-    assign y  = {((a) & (b) | (a) & (17'd2) | (b) & (17'd2)) << 1};
-    assign g0 = x & y;
-    assign p0 = x ^ y;
-    assign g1 = g0 | (p0 & (g0 << 1));
-    assign p1 = p0 & (p0 << 1);
-    assign g2 = g1 | (p1 & (g1 << 2));
-    assign p2 = p1 & (p1 << 2);
-    assign g3 = g2 | (p2 & (g2 << 4));
-    assign p3 = p2 & (p2 << 4);
-    assign g4 = g3 | (p3 & (g3 << 8));
-    assign hcy[t] = p0[16] ^ g4[15];
-  end
-  assign l_held = en_i && (hold_i != 16'd0) && hcy[0];
-  assign b_held = en_i && b_on && (hold_i != 16'd0) && hcy[1];
-
-
-  assign lt_inc = (lturn_q != 8'hFF);
-  assign bt_inc = (bturn_q != 8'hFF);
+  assign l_up   = en_i && !lacc_q[10] && (lacc_q[9:0] >= {1'b0, vote_i, 1'b0});
+  assign l_dn   = en_i && (lacc_q[10] || lacc_q == 11'd0);
+  assign b_up   = en_i && !bacc_q[10] && (bacc_q[9:0] >= {1'b0, vote_i, 1'b0});
+  assign b_dn   = en_i && (bacc_q[10] || bacc_q == 11'd0);
+  assign l_end  = (l_up && dlev_q == 6'd63) || (l_dn && dlev_q == 6'd0);
+  assign b_end  = (b_up && boost_q == 3'd7) || (b_dn && boost_q == 3'd0);
+  assign l_held = en_i && lheld_q;
+  assign b_held = en_i && b_on && bheld_q;
 
   always_comb begin
     dlev_d  = dlev_q;
-    lacc_d  = ltot;
+    lacc_d  = lacc_q;
     ldir_d  = ldir_q;
     lturn_d = lturn_q;
     lpin_d  = lpin_q;
+    lhold_d = en_i ? lhold_q + 16'd1 : '0;
     boost_d = boost_q;
-    bacc_d  = btot;
+    bacc_d  = bacc_q;
     bdir_d  = bdir_q;
     bturn_d = bturn_q;
     bpin_d  = bpin_q;
-    lhold_d = |(lclr & sl) ? '0 : en_i ? lhold_q + 16'd1 : lhold_q;
-    bhold_d = |(bclr & sb) ? '0 : (en_i && b_on) ? bhold_q + 16'd1 : bhold_q;
+    bhold_d = (en_i && b_on) ? bhold_q + 16'd1 : '0;
+    quiet_d = (quiet_q != 3'd0) ? quiet_q - 3'd1 : quiet_q;
 
-    // dLev: step at +-T (a turn on a hold: the turn and hold counts above)
-    if (l_up) begin
-      lacc_d = '0;
-      if (dlev_q == 6'd63) begin
-        lpin_d = 1'b1;
-      end else begin
-        dlev_d = dlev_q + 6'd1;
-      end
-      ldir_d = 1'b1;
-    end else if (l_dn) begin
-      lacc_d = '0;
-      if (dlev_q == 6'd0) begin
-        lpin_d = 1'b1;
-      end else begin
-        dlev_d = dlev_q - 6'd1;
-      end
-      ldir_d = 1'b0;
+    if (en_i && quiet_q == 3'd0) begin
+      lacc_d = lacc_q + {{7{lsum_q[3]}}, lsum_q};
+      bacc_d = bacc_q + {{7{bsum_q[3]}}, bsum_q};
     end
 
-    // boost: step at +-T
-    if (b_up) begin
-      bacc_d = '0;
-      if (boost_q == 3'd7) begin
-        bpin_d = 1'b1;
-      end else begin
-        boost_d = boost_q + 3'd1;
-      end
-      bdir_d = 1'b1;
-    end else if (b_dn) begin
-      bacc_d = '0;
-      if (boost_q == 3'd0) begin
-        bpin_d = 1'b1;
-      end else begin
-        boost_d = boost_q - 3'd1;
-      end
-      bdir_d = 1'b0;
+    // dLev
+    if (l_up || l_dn) begin
+      lacc_d  = {3'b000, vote_i};
+      lhold_d = '0;
+      quiet_d = Drop;
+      ldir_d  = l_up;
+      if (l_end) lpin_d = 1'b1;
+      else if (l_up) dlev_d = dlev_q + 6'd1;
+      else dlev_d = dlev_q - 6'd1;
+      if (l_end || l_up != ldir_q) lturn_d = lturn_q + 8'd1;
+    end else if (l_held) begin
+      lhold_d = '0;
+      lturn_d = lturn_q + 8'd1;
     end
 
-    if (|(linc & sl)) lturn_d = lturn_q + 8'd1;
-    if (|(binc & sb)) bturn_d = bturn_q + 8'd1;
+    // boost
+    if (b_up || b_dn) begin
+      bacc_d  = {3'b000, vote_i};
+      bhold_d = '0;
+      quiet_d = Drop;
+      bdir_d  = b_up;
+      if (b_end) bpin_d = 1'b1;
+      else if (b_up) boost_d = boost_q + 3'd1;
+      else boost_d = boost_q - 3'd1;
+      if (b_end || b_up != bdir_q) bturn_d = bturn_q + 8'd1;
+    end else if (b_held) begin
+      bhold_d = '0;
+      bturn_d = bturn_q + 8'd1;
+    end
+
+    if (lturn_q == 8'hFF) lturn_d = lturn_q;
+    if (bturn_q == 8'hFF) bturn_d = bturn_q;
 
     if (clear_i) begin
       dlev_d  = '0;
-      lacc_d  = '0;
+      lacc_d  = {3'b000, vote_i};
       ldir_d  = 1'b1;
       lturn_d = '0;
       lpin_d  = 1'b0;
+      lhold_d = '0;
       boost_d = '0;
-      bacc_d  = '0;
+      bacc_d  = {3'b000, vote_i};
       bdir_d  = 1'b1;
       bturn_d = '0;
       bpin_d  = 1'b0;
-      lhold_d = '0;
       bhold_d = '0;
+      quiet_d = '0;
     end
   end
 
   always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       dlev_q  <= '0;
+      lsum_q  <= '0;
       lacc_q  <= '0;
       ldir_q  <= 1'b1;
       lturn_q <= '0;
       lpin_q  <= 1'b0;
+      lhold_q <= '0;
+      lheld_q <= 1'b0;
       boost_q <= '0;
+      bsum_q  <= '0;
       bacc_q  <= '0;
       bdir_q  <= 1'b1;
       bturn_q <= '0;
       bpin_q  <= 1'b0;
-      lhold_q <= '0;
       bhold_q <= '0;
+      bheld_q <= 1'b0;
+      quiet_q <= '0;
       oprev_q <= 1'b0;
     end else begin
       dlev_q  <= dlev_d;
+      lsum_q  <= en_i ? lsum : 4'd0;
       lacc_q  <= lacc_d;
       ldir_q  <= ldir_d;
       lturn_q <= lturn_d;
       lpin_q  <= lpin_d;
+      lhold_q <= lhold_d;
+      lheld_q <= (hold_i != 16'd0) && (lhold_q >= hold_i) && !(l_up || l_dn || l_held);
       boost_q <= boost_d;
+      bsum_q  <= (en_i && b_on) ? bsum : 4'd0;
       bacc_q  <= bacc_d;
       bdir_q  <= bdir_d;
       bturn_q <= bturn_d;
       bpin_q  <= bpin_d;
-      lhold_q <= lhold_d;
       bhold_q <= bhold_d;
+      bheld_q <= (hold_i != 16'd0) && (bhold_q >= hold_i) && !(b_up || b_dn || b_held);
+      quiet_q <= quiet_d;
       oprev_q <= do_i[3];
     end
   end

@@ -18,8 +18,8 @@ CTRL, STATUS, CODES, OVR, CALCFG, LMSCFG = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
 CAL_TO, ADAPT_TO, CHK_TO, CHK_WIN, CHK_MAX, BITS, ERRS = 0x18, 0x1C, 0x20, 0x24, 0x28, 0x2C, 0x30
 
 # seq states and causes
-RESET, CAL, ADAPT, CAL2, CHECK, RUN, FAULT = range(7)
-STATE_NAMES = ["reset", "cal", "adapt", "cal2", "check", "run", "fault"]
+IDLE_STATE, CAL, ADAPT, CAL2, CHECK, RUN, FAULT = range(7)
+STATE_NAMES = ["idle", "cal", "adapt", "cal2", "check", "run", "fault"]
 CAUSE_NAMES = ["none", "no_lock", "adapt_timeout", "errors"]
 
 # model patterns
@@ -61,7 +61,7 @@ def nibbles(bits):
 
 
 async def start(dut):
-    """Clock, all inputs known, synchronous reset for two cycles."""
+    """Clock, all inputs known, synchronous reset for two cycles; the sequencer left idle."""
     Clock(dut.clk_i, CKW_NS, unit="ns").start()
     dut.rst_ni.value = 0
     for s in (dut.de_i, dut.do_i, dut.ee_i, dut.psel_i, dut.penable_i, dut.pwrite_i,
@@ -71,6 +71,11 @@ async def start(dut):
         await RisingEdge(dut.clk_i)
     await FallingEdge(dut.clk_i)
     dut.rst_ni.value = 1
+
+
+async def go(dut):
+    """CTRL.start: the sequencer leaves idle."""
+    await apb_write(dut, CTRL, 0x1)
 
 
 async def apb_write(dut, addr, data):
@@ -122,8 +127,9 @@ class Feeder:
             self.i = k + 1
 
     def at_end(self):
-        """The checker's figures once the last full word of the rows is counted, none after."""
-        return self.seen[len(self.rows) + 2]
+        """The checker's figures once the last full word of the rows is counted, none after:
+        a word is in the gearbox two ckw after its second nibble, judged and counted in two more."""
+        return self.seen[len(self.rows) + 4]
 
     async def wait(self, n):
         while self.i < n:

@@ -6,17 +6,23 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge
 
 from lane_tb import (ADAPT, ADAPT_TO, BITS, CAL, CAL2, CASES, CAUSE_NAMES, CHECK, CHK_MAX,
-                     CHK_TO, CHK_WIN, CODES, CTRL, ERRS, FAULT, IDLE, LMSCFG, OVR, PRBS7, RUN, Feeder,
-                     STATE_NAMES, STATUS, CALCFG, CAL_TO, ZEROS, Lane, apb_read, apb_write,
-                     model_class, nibbles, params, prbs7, settled, start, state)
+                     CHK_TO, CHK_WIN, CODES, CTRL, ERRS, FAULT, IDLE, IDLE_STATE, LMSCFG, OVR, PRBS7,
+                     RUN, Feeder, STATE_NAMES, STATUS, CALCFG, CAL_TO, ZEROS, Lane, apb_read,
+                     apb_write, go, model_class, nibbles, params, prbs7, start, state)
 
 SEED = 7
 OUTPUTS = ("word_o", "word_valid_o", "err_word_o", "cal_o", "boost_o", "trim_e_o", "trim_o_o",
            "dlev_o", "prdata_o", "pready_o", "pslverr_o", "state_o", "fault_o", "cause_o",
            "oor_e_o", "oor_o_o", "lock_o")
-RESET_VALUES = {CTRL: 0x1, OVR: 0x0010_1000, CALCFG: 0x440, LMSCFG: 0x0200_0820, CAL_TO: 2048,
+RESET_VALUES = {CTRL: 0x0, OVR: 0x0010_1000, CALCFG: 0x440, LMSCFG: 0x0200_0820, CAL_TO: 2048,
                 ADAPT_TO: 65536, CHK_TO: 4096, CHK_WIN: 2048, CHK_MAX: 0}
 SEQ_LIMIT = 2048 + 65536 + 2048 + 4096 + 2048 + 64      # every state's time-out, end to end
+CONFIG = (CALCFG, LMSCFG, CAL_TO, ADAPT_TO, CHK_TO, CHK_WIN, CHK_MAX)
+# values that change any loop they reach: one decision a SAR step, T = R = H = 1, every time-out 1
+HOSTILE = {CALCFG: 0x001, LMSCFG: 0x0001_0101, CAL_TO: 1, ADAPT_TO: 1, CHK_TO: 1, CHK_WIN: 1,
+           CHK_MAX: 0xFFFF}
+SHADOWS = {"nvote_sh": 1, "settle_sh": 0, "vote_sh": 1, "turns_sh": 1, "hold_sh": 1,
+           "cal_to_sh": 1, "adapt_to_sh": 1, "chk_to_sh": 1, "chk_win_sh": 1, "chk_max_sh": 0xFFFF}
 
 
 def best_trim(m, slicer):
@@ -29,7 +35,7 @@ def end_code(m, slicer):
 
 
 async def reset(dut):
-    """Synchronous reset of a running bench."""
+    """Synchronous reset of a running bench: the sequencer idle."""
     await FallingEdge(dut.clk_i)
     dut.rst_ni.value = 0
     for s in (dut.de_i, dut.do_i, dut.ee_i):
@@ -40,11 +46,17 @@ async def reset(dut):
     dut.rst_ni.value = 1
 
 
+async def restart(dut):
+    """Reset, then the start bit."""
+    await reset(dut)
+    await go(dut)
+
+
 async def status(dut):
     v, _ = await apb_read(dut, STATUS)
     return {"state": v & 7, "fault": (v >> 3) & 1, "cause": (v >> 4) & 3, "oor_e": (v >> 6) & 1,
             "oor_o": (v >> 7) & 1, "lock": (v >> 8) & 1, "boost_pin": (v >> 9) & 1,
-            "dlev_pin": (v >> 10) & 1, "settled": (v >> 11) & 1}
+            "dlev_pin": (v >> 10) & 1, "settled": (v >> 11) & 1, "fstate": (v >> 12) & 7}
 
 
 async def sequence(dut, m, limit=SEQ_LIMIT, watch=None):
@@ -76,24 +88,30 @@ def check_words(words):
 
 @cocotb.test()
 async def test_reset_known(dut):
-    """(f) every output known one cycle after reset, and after, with registers at their reset values."""
+    """(f) X on every input through one reset edge: each output known after it, and after, with
+    registers at their reset values and the sequencer idle."""
     from cocotb.clock import Clock
+    from cocotb.types import LogicArray
     Clock(dut.clk_i, 4, unit="ns").start()
-    for s in (dut.de_i, dut.do_i, dut.ee_i, dut.psel_i, dut.penable_i, dut.pwrite_i,
-              dut.paddr_i, dut.pwdata_i):
-        s.value = 0
+    inputs = (dut.de_i, dut.do_i, dut.ee_i, dut.psel_i, dut.penable_i, dut.pwrite_i,
+              dut.paddr_i, dut.pwdata_i)
+    for s in inputs:
+        s.value = LogicArray("X" * len(s))
     dut.rst_ni.value = 0
     await RisingEdge(dut.clk_i)
     await FallingEdge(dut.clk_i)
-    bad = [n for n in OUTPUTS if not getattr(dut, n).value.is_resolvable]
-    assert not bad, f"X or Z after one reset cycle: {bad}"
+    bad = [f"{n} = {getattr(dut, n).value}" for n in OUTPUTS if not getattr(dut, n).value.is_resolvable]
+    assert not bad, f"X or Z after one reset edge with X on every input: {', '.join(bad)}"
+    for s in inputs:
+        s.value = 0
     dut.rst_ni.value = 1
     rng = random.Random(SEED)
     for cyc in range(600):
         await FallingEdge(dut.clk_i)
         dut.de_i.value, dut.do_i.value, dut.ee_i.value = (rng.randrange(16) for _ in range(3))
-        bad = [n for n in OUTPUTS if not getattr(dut, n).value.is_resolvable]
-        assert not bad, f"X or Z at cycle {cyc} after reset: {bad}"
+        bad = [f"{n} = {getattr(dut, n).value}" for n in OUTPUTS if not getattr(dut, n).value.is_resolvable]
+        assert not bad, f"X or Z at cycle {cyc} after reset: {', '.join(bad)}"
+        assert state(dut) == IDLE_STATE, f"left idle without the start bit (cycle {cyc})"
     await reset(dut)
     wrong = []
     for addr, want in RESET_VALUES.items():
@@ -108,7 +126,8 @@ async def test_reset_known(dut):
 
 @cocotb.test()
 async def test_regs(dut):
-    """Registers: write and read back, pslverr on read-only and unmapped, override of the codes, restart."""
+    """Registers: write and read back, N and T stored as at least 1, pslverr on read-only and
+    unmapped, override of the codes, start and restart."""
     await start(dut)
     wrong = []
     rw = {OVR: 0x2A15_0B51, CALCFG: 0x0000_0A21, LMSCFG: 0x0100_0410, CAL_TO: 0xABCDE,
@@ -118,10 +137,19 @@ async def test_regs(dut):
         got, rerr = await apb_read(dut, addr)
         if err or rerr or got != v:
             wrong.append(f"{addr:#04x}: wrote {v:#x}, read {got:#x}, pslverr {err}/{rerr}")
+    for addr, v, want in ((CALCFG, 0x0000_0300, 0x0000_0301), (LMSCFG, 0x0200_0800, 0x0200_0801)):
+        await apb_write(dut, addr, v)
+        got, _ = await apb_read(dut, addr)
+        if got != want:
+            wrong.append(f"{addr:#04x}: wrote {v:#x} (0 in [7:0]), read {got:#x}, not {want:#x}")
     for addr in (STATUS, CODES, BITS, ERRS, 0x34, 0xFC):
         if not await apb_write(dut, addr, 0xFFFF_FFFF):
             wrong.append(f"{addr:#04x}: write without pslverr")
-    await apb_write(dut, CTRL, 0x5)            # en, override
+    for _ in range(4):
+        await FallingEdge(dut.clk_i)
+    if state(dut) != IDLE_STATE:
+        wrong.append(f"without the start bit: state {STATE_NAMES[state(dut)]}")
+    await apb_write(dut, CTRL, 0x4)            # override, still idle
     await FallingEdge(dut.clk_i)
     want = (1, 5, 11, 21, 42)                  # cal, boost, trims, dlev of 0x2A15_0B51
     got = (int(dut.cal_o.value), int(dut.boost_o.value), int(dut.trim_e_o.value),
@@ -131,19 +159,29 @@ async def test_regs(dut):
     codes_reg, _ = await apb_read(dut, CODES)
     if codes_reg != 0x2A15_0B51:
         wrong.append(f"CODES reads {codes_reg:#x} under override")
-    await apb_write(dut, CTRL, 0x3)            # restart, override off
-    for _ in range(2):                         # restart pulse, then reset state, then cal
+    await apb_write(dut, CTRL, 0x1)            # start, override off
+    await FallingEdge(dut.clk_i)               # idle, then cal
+    if state(dut) != CAL or int(dut.cal_o.value) != 1:
+        wrong.append(f"after start: state {STATE_NAMES[state(dut)]}, cal {int(dut.cal_o.value)}")
+    for _ in range(20):
+        await FallingEdge(dut.clk_i)
+    await apb_write(dut, CTRL, 0x3)            # restart, start held
+    for _ in range(2):                         # restart pulse, then idle, then cal
         await FallingEdge(dut.clk_i)
     if state(dut) != CAL or int(dut.cal_o.value) != 1:
         wrong.append(f"after restart: state {STATE_NAMES[state(dut)]}, cal {int(dut.cal_o.value)}")
+    await apb_write(dut, CTRL, 0x2)            # restart, start off: idle stays
+    for _ in range(4):
+        await FallingEdge(dut.clk_i)
+    if state(dut) != IDLE_STATE:
+        wrong.append(f"after restart without start: state {STATE_NAMES[state(dut)]}")
     assert not wrong, "; ".join(wrong)
 
 
 @cocotb.test()
 async def test_checker(dut):
     """(d) lock on PRBS7, never on all zeros, all ones or 1010; planted errors counted exactly."""
-    await start(dut)
-    await apb_write(dut, CTRL, 0x2)            # sequencer held in reset
+    await start(dut)                           # the sequencer idle
     bits = prbs7(8 * 800, seed=0x35)
     rng = random.Random(SEED)
     # single bits, then four close together (one or two words), clear of the counts' reads
@@ -171,14 +209,12 @@ async def test_checker(dut):
     for name, stream in dead.items():
         # after lock, the lane dies
         await reset(dut)
-        await apb_write(dut, CTRL, 0x2)
         feed = Feeder(dut, nibbles(prbs7(8 * 40)) + nibbles(stream)[:64])
         await feed.task
         assert any(s[0] for s in feed.seen[:40]), f"no lock on PRBS7 before {name}"
         assert feed.seen[-1][0] == 0, f"lock held on {name} after PRBS7"
         # from reset, never
         await reset(dut)
-        await apb_write(dut, CTRL, 0x2)
         feed = Feeder(dut, nibbles(stream))
         await feed.task
         assert not any(s[0] for s in feed.seen), f"lock on {name}"
@@ -200,7 +236,6 @@ async def test_lane_replay(dut):
             rows.append(tuple(int(p, 16) for p in parts))
     assert rows, "no nibbles in the file"
     await start(dut)
-    await apb_write(dut, CTRL, 0x2)
     feed = Feeder(dut, rows)
     await feed.task
     lock, nbits, errs = feed.at_end()
@@ -221,7 +256,7 @@ async def test_offset_cal(dut):
     misses = []
     for corner in ("tt", "ss_cold"):
         for off_e, off_o in ((0, 0), (20, -25)):
-            await reset(dut)
+            await restart(dut)
             m = Model(params(corner), SEED)
             m.set("slicer_e_offset_mv", off_e)
             m.set("slicer_o_offset_mv", off_o)
@@ -243,11 +278,12 @@ async def test_offset_cal(dut):
 
 @cocotb.test()
 async def test_cal_out_of_range(dut):
-    """(b) slicer E 60 mV off: flagged, end code kept, run only on a clean check; 200 mV: fault on errors."""
+    """(b) slicer E 60 mV off: flagged, end code kept, in run with no error; 200 mV: flagged, end
+    code kept, fault with cause errors."""
     Model = model_class()
     await start(dut)
     for off in (60, 200):
-        await reset(dut)
+        await restart(dut)
         m = Model(params("tt"), SEED)
         m.set("slicer_e_offset_mv", off)
         m.pattern(PRBS7)
@@ -270,20 +306,19 @@ async def test_cal_out_of_range(dut):
             assert st["state"] == FAULT and CAUSE_NAMES[st["cause"]] == "errors", \
                 f"200 mV: ends in {STATE_NAMES[st['state']]}, cause {CAUSE_NAMES[st['cause']]}"
         else:
-            if st["state"] == RUN:
-                words = []
-                while len(words) < 400:
-                    await lane.step()
-                    if int(dut.word_valid_o.value):
-                        words.append(int(dut.word_o.value))
-                n, errs = check_words(words)
-                dut._log.info(f"60 mV: in run, {n} bits checked in Python, {errs} errors")
-                assert errs == 0 and n > 0, f"60 mV: ran with {errs} errors in {n} bits"
-            else:
-                maxerr, _ = await apb_read(dut, CHK_MAX)
-                errs, _ = await apb_read(dut, ERRS)
-                assert CAUSE_NAMES[st["cause"]] == "errors" and errs > maxerr, \
-                    f"60 mV: fault with cause {CAUSE_NAMES[st['cause']]} and {errs} errors"
+            errs_chk, _ = await apb_read(dut, ERRS)
+            assert st["state"] == RUN, \
+                f"60 mV: ends in {STATE_NAMES[st['state']]}, cause {CAUSE_NAMES[st['cause']]}, " \
+                f"{errs_chk} errors in check"
+            assert errs_chk == 0, f"60 mV: in run after {errs_chk} errors in check"
+            words = []
+            while len(words) < 400:
+                await lane.step()
+                if int(dut.word_valid_o.value):
+                    words.append(int(dut.word_o.value))
+            n, errs = check_words(words)
+            dut._log.info(f"60 mV: in run, {n} bits checked in Python, {errs} errors")
+            assert errs == 0 and n > 0, f"60 mV: ran with {errs} errors in {n} bits"
         m.close()
 
 
@@ -294,7 +329,7 @@ async def test_sslms_trains(dut):
     await start(dut)
     misses = []
     for corner in ("tt", "ss_cold"):
-        await reset(dut)
+        await restart(dut)
         m = Model(params(corner), SEED)
         m.pattern(PRBS7)
         start_codes = []
@@ -329,6 +364,7 @@ async def test_sslms_pinned(dut):
     m = Model(params("tt"), SEED)
     m.set("ladder_step_mv", 1.0)               # 63 mV of ladder under a 100 mV main cursor
     m.pattern(PRBS7)
+    await go(dut)
     lane = Lane(dut, m)
     ok = await lane.run_until(lambda: int(dut.dlev_o.value) == 63, 4096)
     await lane.run_until(lambda: False, 1024)   # pushing against the top
@@ -348,7 +384,7 @@ async def test_no_data(dut):
     await start(dut)
     misses = []
     for kind, name in ((IDLE, "idle"), (ZEROS, "zeros")):
-        await reset(dut)
+        await restart(dut)
         m = Model(params("tt"), SEED)
         m.pattern(kind)
         lane, seen = await sequence(dut, m)
@@ -360,4 +396,162 @@ async def test_no_data(dut):
         elif CAUSE_NAMES[st["cause"]] not in ("no_lock", "adapt_timeout"):
             misses.append(f"{name}: cause {CAUSE_NAMES[st['cause']]}")
         m.close()
+    assert not misses, "; ".join(misses)
+
+
+class DeadLane(Lane):
+    """The lane model, with every slicer stuck low once dead is set."""
+    dead = False
+
+    async def step(self):
+        out = await super().step()
+        if self.dead:
+            self.dut.de_i.value, self.dut.do_i.value, self.dut.ee_i.value = 0, 0, 0
+            return 0, 0, 0
+        return out
+
+
+@cocotb.test()
+async def test_dead_after_cal(dut):
+    """(B2) slicers stuck low once the first calibration ends: fault with cause no_lock."""
+    Model = model_class()
+    await start(dut)
+    await go(dut)
+    m = Model(params("tt"), SEED)
+    m.pattern(PRBS7)
+    lane = DeadLane(dut, m)
+    seen = []
+
+    def done():
+        s = state(dut)
+        if not seen or seen[-1] != s:
+            seen.append(s)
+        if CAL in seen and s != CAL:
+            lane.dead = True
+        return s in (RUN, FAULT)
+    ok = await lane.run_until(done, SEQ_LIMIT)
+    st = await status(dut)
+    lock_seen = int(dut.u_chk.lock_o.value)
+    dut._log.info(f"dead after cal: states {[STATE_NAMES[s] for s in seen]}, cause "
+                  f"{CAUSE_NAMES[st['cause']]}, fault from {STATE_NAMES[st['fstate']]}, "
+                  f"after {lane.cycle} ckw")
+    m.close()
+    assert ok, f"no end in {SEQ_LIMIT} ckw (states {[STATE_NAMES[s] for s in seen]})"
+    assert st["state"] == FAULT and CAUSE_NAMES[st["cause"]] == "no_lock", \
+        f"ends in {STATE_NAMES[st['state']]}, cause {CAUSE_NAMES[st['cause']]}, lock {lock_seen}"
+
+
+async def write_config(dut, values):
+    for addr in CONFIG:
+        await apb_write(dut, addr, values[addr])
+
+
+async def traced(dut, m, write_in=None, limit=SEQ_LIMIT, tail=64):
+    """A whole sequence on the model from the start bit, with the hostile configuration written
+    when the sequencer enters write_in (None: never), the lane stepping on meanwhile; the trace
+    of states and codes each ckw to the end and tail ckw past it."""
+    lane = Lane(dut, m, trace=True)
+    await go(dut)
+    written = []
+
+    async def writer():
+        while state(dut) != write_in:
+            await FallingEdge(dut.clk_i)
+        written.append(lane.cycle)
+        await write_config(dut, HOSTILE)
+    w = cocotb.start_soon(writer()) if write_in is not None else None
+    ok = await lane.run_until(lambda: state(dut) in (RUN, FAULT), limit)
+    await lane.run_until(lambda: False, tail)
+    if w is not None and not written:
+        w.cancel()
+    elif w is not None:
+        await w
+    return ok, lane.trace, written
+
+
+@cocotb.test()
+async def test_config_every_state(dut):
+    """(V5) every configuration register written in every state of seq: the loops and the
+    sequence as without the writes until the next start, which takes the new values."""
+    Model = model_class()
+    await start(dut)
+    misses = []
+    refs = {}
+    for pattern in (PRBS7, ZEROS):
+        await reset(dut)
+        m = Model(params("tt"), SEED)
+        m.pattern(pattern)
+        ok, refs[pattern], _ = await traced(dut, m)
+        m.close()
+        if not ok:
+            misses.append(f"reference on pattern {pattern} did not end")
+    states = [(s, PRBS7) for s in (CAL, ADAPT, CAL2, CHECK, RUN)] + [(FAULT, ZEROS)]
+    for s, pattern in states:
+        await reset(dut)
+        m = Model(params("tt"), SEED)
+        m.pattern(pattern)
+        ok, trace, written = await traced(dut, m, write_in=s)
+        m.close()
+        ref = refs[pattern]
+        first = next((k for k, (a, b) in enumerate(zip(trace, ref)) if a != b), None)
+        dut._log.info(f"written in {STATE_NAMES[s]} at ckw {written}: {len(trace)} ckw traced, "
+                      f"ends in {STATE_NAMES[trace[-1][1]]}, first difference "
+                      f"{None if first is None else (trace[first], ref[first])}")
+        if not written:
+            misses.append(f"{STATE_NAMES[s]}: never entered")
+        elif first is not None or len(trace) != len(ref):
+            misses.append(f"{STATE_NAMES[s]}: the trace differs at ckw "
+                          f"{first if first is not None else min(len(trace), len(ref))}")
+        # the next start takes the values: one ckw allowed in cal, so cal times out
+        await apb_write(dut, CTRL, 0x3)
+        lane = Lane(dut, Model(params("tt"), SEED))
+        await lane.run_until(lambda: state(dut) in (RUN, FAULT), 64)
+        lane.m.close()
+        sh = {n: int(getattr(dut, n).value) for n in SHADOWS}
+        st = await status(dut)
+        if sh != SHADOWS:
+            misses.append(f"{STATE_NAMES[s]}: after restart the loops read {sh}")
+        if not (st["state"] == FAULT and st["fstate"] == CAL and CAUSE_NAMES[st["cause"]] == "adapt_timeout"):
+            misses.append(f"{STATE_NAMES[s]}: after restart {STATE_NAMES[st['state']]} from "
+                          f"{STATE_NAMES[st['fstate']]}, cause {CAUSE_NAMES[st['cause']]}")
+    # written while idle: taken at the start
+    await reset(dut)
+    await write_config(dut, HOSTILE)
+    m = Model(params("tt"), SEED)
+    m.pattern(PRBS7)
+    ok, trace, _ = await traced(dut, m)
+    m.close()
+    st = await status(dut)
+    if not (st["state"] == FAULT and st["fstate"] == CAL):
+        misses.append(f"idle: after the start {STATE_NAMES[st['state']]} from {STATE_NAMES[st['fstate']]}")
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def test_train_vote(dut):
+    """(V5) training with T = 0 (stored as 1), 1 and 255: each ends in run with no error in check;
+    T = 0 trains exactly as T = 1."""
+    Model = model_class()
+    await start(dut)
+    misses = []
+    traces = {}
+    for t in (0, 1, 255):
+        await reset(dut)
+        await apb_write(dut, LMSCFG, (RESET_VALUES[LMSCFG] & ~0xFF) | t)
+        m = Model(params("tt"), SEED)
+        m.pattern(PRBS7)
+        ok, traces[t], _ = await traced(dut, m)
+        st = await status(dut)
+        errs, _ = await apb_read(dut, ERRS)
+        boost = int(dut.boost_o.value)
+        eyes = [m.eye_mv(b) for b in range(8)]
+        dut._log.info(f"T = {t}: {STATE_NAMES[st['state']]} (cause {CAUSE_NAMES[st['cause']]}) after "
+                      f"{len(traces[t])} ckw, boost {boost} dlev {int(dut.dlev_o.value)}, {errs} "
+                      f"errors in check, eye loss {100 * (1 - eyes[boost] / max(eyes)):.1f} %")
+        m.close()
+        if not ok or st["state"] != RUN or errs != 0:
+            misses.append(f"T = {t}: ends in {STATE_NAMES[st['state']]}, cause "
+                          f"{CAUSE_NAMES[st['cause']]}, {errs} errors")
+    if traces[0] != traces[1]:
+        misses.append("T = 0 trains otherwise than T = 1")
     assert not misses, "; ".join(misses)

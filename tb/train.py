@@ -8,8 +8,8 @@ import sys
 
 TB = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, TB)
-from lane_tb import (FAULT, PRBS7, ROOT, RTL, RUN, STATE_NAMES, Lane, model_class,  # noqa: E402
-                     start, state)
+from lane_tb import (FAULT, PRBS7, ROOT, RTL, RUN, STATE_NAMES, Lane, go,  # noqa: E402
+                     model_class, start, state)
 
 LIMIT = 2048 + 65536 + 2048 + 4096 + 2048 + 64   # every state's time-out, end to end
 
@@ -26,6 +26,7 @@ if cocotb is not None:
         m = Model(os.environ["TRAIN_PARAMS"], int(os.environ["TRAIN_SEED"]))
         m.pattern(PRBS7)
         await start(dut)
+        await go(dut)
         lane = Lane(dut, m, trace=True)
         ended = await lane.run_until(lambda: state(dut) in (RUN, FAULT), LIMIT)
         s = state(dut)
