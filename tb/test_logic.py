@@ -413,32 +413,38 @@ class DeadLane(Lane):
 
 @cocotb.test()
 async def test_dead_after_cal(dut):
-    """(B2) slicers stuck low once the first calibration ends: fault with cause no_lock."""
+    """(B2) slicers stuck low once a calibration ends (the first, or the one before check): fault
+    with cause no_lock."""
     Model = model_class()
     await start(dut)
-    await go(dut)
-    m = Model(params("tt"), SEED)
-    m.pattern(PRBS7)
-    lane = DeadLane(dut, m)
-    seen = []
+    misses = []
+    for cal_state in (CAL, CAL2):
+        await restart(dut)
+        m = Model(params("tt"), SEED)
+        m.pattern(PRBS7)
+        lane = DeadLane(dut, m)
+        seen = []
 
-    def done():
-        s = state(dut)
-        if not seen or seen[-1] != s:
-            seen.append(s)
-        if CAL in seen and s != CAL:
-            lane.dead = True
-        return s in (RUN, FAULT)
-    ok = await lane.run_until(done, SEQ_LIMIT)
-    st = await status(dut)
-    lock_seen = int(dut.u_chk.lock_o.value)
-    dut._log.info(f"dead after cal: states {[STATE_NAMES[s] for s in seen]}, cause "
-                  f"{CAUSE_NAMES[st['cause']]}, fault from {STATE_NAMES[st['fstate']]}, "
-                  f"after {lane.cycle} ckw")
-    m.close()
-    assert ok, f"no end in {SEQ_LIMIT} ckw (states {[STATE_NAMES[s] for s in seen]})"
-    assert st["state"] == FAULT and CAUSE_NAMES[st["cause"]] == "no_lock", \
-        f"ends in {STATE_NAMES[st['state']]}, cause {CAUSE_NAMES[st['cause']]}, lock {lock_seen}"
+        def done():
+            s = state(dut)
+            if not seen or seen[-1] != s:
+                seen.append(s)
+            if cal_state in seen and s != cal_state:
+                lane.dead = True
+            return s in (RUN, FAULT)
+        ok = await lane.run_until(done, SEQ_LIMIT)
+        st = await status(dut)
+        name = STATE_NAMES[cal_state]
+        dut._log.info(f"dead after {name}: states {[STATE_NAMES[s] for s in seen]}, cause "
+                      f"{CAUSE_NAMES[st['cause']]}, fault from {STATE_NAMES[st['fstate']]}, "
+                      f"after {lane.cycle} ckw")
+        m.close()
+        if not ok:
+            misses.append(f"dead after {name}: no end in {SEQ_LIMIT} ckw")
+        elif not (st["state"] == FAULT and CAUSE_NAMES[st["cause"]] == "no_lock"):
+            misses.append(f"dead after {name}: ends in {STATE_NAMES[st['state']]}, cause "
+                          f"{CAUSE_NAMES[st['cause']]}")
+    assert not misses, "; ".join(misses)
 
 
 async def write_config(dut, values):
