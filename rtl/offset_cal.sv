@@ -27,14 +27,13 @@ module offset_cal (
   logic [3:0] wait_q, wait_d;    // settle count-down
   logic [7:0] left_q, left_d;    // decisions still to take
   logic [8:0] need_q, need_d;    // N/2 (floor) less the ones so far, two's complement
+  logic [3:0] take_q;            // decisions used in this ckw, from left_q
+  logic       end_q;             // left_q <= 4: this ckw ends the step
 
-  logic [3:0] take;              // decisions used this ckw
   logic [8:0] ones;
-  logic       step_end, maj;
+  logic       maj;
 
-  assign take     = (left_q >= 8'd4) ? 4'b1111 : 4'((1 << left_q[1:0]) - 1);
-  assign ones     = 9'($countones(dec_i & take));
-  assign step_end = (left_q <= 8'd4);
+  assign ones     = 9'($countones(dec_i & take_q));
   assign maj      = ($signed(need_q) < $signed(ones));  // more ones than N/2
 
   always_comb begin
@@ -61,7 +60,7 @@ module offset_cal (
     end else if (busy_q) begin
       if (wait_q != 4'd0) begin
         wait_d = wait_q - 4'd1;
-      end else if (!step_end) begin
+      end else if (!end_q) begin
         left_d = left_q - 8'd4;
         need_d = need_q - ones;
       end else begin
@@ -96,6 +95,8 @@ module offset_cal (
       oor_q  <= 1'b0;
       wait_q <= 4'd0;
       left_q <= '0;
+      take_q <= '0;
+      end_q  <= 1'b1;
       need_q <= '0;
     end else begin
       code_q <= code_d;
@@ -106,6 +107,8 @@ module offset_cal (
       oor_q  <= oor_d;
       wait_q <= wait_d;
       left_q <= left_d;
+      take_q <= (left_d >= 8'd4) ? 4'b1111 : 4'((1 << left_d[1:0]) - 1);
+      end_q  <= (left_d <= 8'd4);
       need_q <= need_d;
     end
   end

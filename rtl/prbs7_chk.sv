@@ -1,15 +1,16 @@
 `timescale 1ns/1ps
 // PRBS7 (x^7 + x^6 + 1) checker on W-bit words, bit 0 first received.
 // Unlocked it predicts each bit from the last seven received (self-synchronising); it locks after
-// 16 clean bits with at least 4 transitions in the last 32, never while its 7-bit history is all
+// 16 clean bits with at least 4 transitions in the last 32 (each bit against the one before), never while its 7-bit history is all
 // zeros or all ones, then runs on its own prediction so that each wrong bit counts once. It drops
 // lock on a word with W/2 or more errors, or on a stream with fewer than 4 transitions in 32 bits.
 // Every second bit of PRBS7 is PRBS7 again, so the same checker with W = 8 follows one data
-// slicer's bits alone. A word is judged in the ckw after it arrives and counted in the next:
-// valid_i comes at most every second ckw (rx_gear's word strobe).
+// slicer's bits alone. A word's errors and transitions are counted by nibble as it arrives,
+// summed and judged in the next ckw and added to the counts in the one after: valid_i comes at
+// most every second ckw (rx_gear's word strobe).
 
 module prbs7_chk #(
-  parameter int unsigned W = 16     // up to 18
+  parameter int unsigned W = 16     // 8 or 16
 ) (
   input  logic         clk_i,
   input  logic         rst_ni,
@@ -24,28 +25,30 @@ module prbs7_chk #(
   localparam int unsigned MinTrans = 4;
   localparam int unsigned Clean    = 16;
   localparam int unsigned MaxErrs  = W / 2;
+  localparam int unsigned Nib      = W / 4;
 
-  logic [6:0]   hist_q;              // last seven bits, hist[0] the earliest
-  logic [30:0]  tr_q;                // transitions between neighbours of the last 32 bits
-  logic         last_q;              // the last bit received
-  logic [W-1:0] err_q;               // the last word's wrong bits
-  logic         judge_q;             // a word to judge
-  logic         count_q;             // a word to count
-  logic [4:0]   nerr_q;              // its errors
-  logic [4:0]   run_q;               // clean bits in a row, up to 16
-  logic         seen_q;              // a word judged since clear
-  logic         lock_q;
-  logic [32:0]  bits_q, errs_q;      // the top bit: saturated
+  logic [6:0]        hist_q;         // last seven bits, hist[0] the earliest
+  logic              last_q;         // the last bit received
+  logic [7:0][2:0]   tr_q;           // transitions in each nibble of the last 32 bits
+  logic [Nib-1:0][2:0] err_q;        // wrong bits in each nibble of the last word
+  logic              clean_q;        // none
+  logic              judge_q;        // a word to judge
+  logic              count_q;        // a word to count
+  logic [4:0]        nerr_q;         // its errors
+  logic [4:0]        run_q;          // clean bits in a row, up to 16
+  logic              seen_q;         // a word judged since clear
+  logic              lock_q;
+  logic [32:0]       bits_q, errs_q; // the top bit: saturated
 
-  logic [W-1:0] err_rx, err_run;
+  logic [W-1:0] err_rx, err_run, err, tr;
+  logic [Nib-1:0][2:0] err_n, tr_n;  // this word's counts by nibble
   logic [W+6:0] rx;
   logic [12:0]  run1;
   logic [18:0]  run2;
   logic [24:0]  run3;
   logic [4:0]   nerr;
   logic [5:0]   ntrans, run_new;
-  logic [W-1:0] tr_new;
-  logic         live, flat;
+  logic         flat;
 
   // prediction b[k] = b[k-7] ^ b[k-6], oldest bit first. Unlocked, from the received bits:
   assign rx      = {word_i, hist_q};
@@ -55,22 +58,31 @@ module prbs7_chk #(
   assign run2    = {run1[11:6] ^ run1[12:7], run1};
   assign run3    = {run2[17:12] ^ run2[18:13], run2};
   assign err_run = word_i ^ run3[W+6:7];
-  assign tr_new  = word_i ^ {word_i[W-2:0], last_q};
+  assign err     = lock_q ? err_run : err_rx;
+  assign tr      = word_i ^ {word_i[W-2:0], last_q};
+  for (genvar j = 0; j < Nib; j++) begin : g_nib
+    assign err_n[j] = 3'(err[4*j]) + 3'(err[4*j+1]) + 3'(err[4*j+2]) + 3'(err[4*j+3]);
+    assign tr_n[j]  = 3'(tr[4*j]) + 3'(tr[4*j+1]) + 3'(tr[4*j+2]) + 3'(tr[4*j+3]);
+  end
 
-  // the word judged: from the registers
-  assign nerr    = 5'($countones(err_q));
-  assign ntrans  = 6'($countones(tr_q));
-  assign live    = (ntrans >= 6'(MinTrans));
+  // the word judged: sums of the registered nibble counts
+  if (Nib == 4) begin : g_sum4
+    assign nerr = (5'(err_q[0]) + 5'(err_q[1])) + (5'(err_q[2]) + 5'(err_q[3]));
+  end else begin : g_sum2
+    assign nerr = 5'(err_q[0]) + 5'(err_q[1]);
+  end
+  assign ntrans  = ((6'(tr_q[0]) + 6'(tr_q[1])) + (6'(tr_q[2]) + 6'(tr_q[3]))) +
+                   ((6'(tr_q[4]) + 6'(tr_q[5])) + (6'(tr_q[6]) + 6'(tr_q[7])));
   assign flat    = (hist_q == 7'h00) || (hist_q == 7'h7F);
-  assign run_new = (err_q == '0) ? ({1'b0, run_q} + 6'(W)) : 6'd0;
-
+  assign run_new = clean_q ? ({1'b0, run_q} + 6'(W)) : 6'd0;
 
   always_ff @(posedge clk_i) begin
     if (!rst_ni || clear_i) begin
       hist_q  <= '0;
-      tr_q    <= '0;
       last_q  <= 1'b0;
+      tr_q    <= '0;
       err_q   <= '0;
+      clean_q <= 1'b0;
       judge_q <= 1'b0;
       count_q <= 1'b0;
       nerr_q  <= '0;
@@ -82,18 +94,19 @@ module prbs7_chk #(
     end else begin
       judge_q <= valid_i;
       if (valid_i) begin
-        hist_q <= lock_q ? run3[W+6:W] : rx[W+6:W];
-        tr_q   <= {tr_new, tr_q[30:W]};
-        last_q <= word_i[W-1];
-        err_q  <= lock_q ? err_run : err_rx;
+        hist_q  <= lock_q ? run3[W+6:W] : rx[W+6:W];
+        last_q  <= word_i[W-1];
+        clean_q <= (err == '0);
+        err_q   <= err_n;
+        tr_q    <= {tr_n, tr_q[7:Nib]};
       end
       count_q <= judge_q && lock_q;
       if (judge_q) begin
         nerr_q <= nerr;
         seen_q <= 1'b1;
         run_q  <= !seen_q ? 5'd0 : (run_new >= 6'(Clean)) ? 5'(Clean) : run_new[4:0];
-        if (lock_q) lock_q <= live && (nerr < 5'(MaxErrs));
-        else lock_q <= seen_q && (run_new >= 6'(Clean)) && live && !flat;
+        if (lock_q) lock_q <= (ntrans >= 6'(MinTrans)) && (nerr < 5'(MaxErrs));
+        else lock_q <= seen_q && (run_new >= 6'(Clean)) && (ntrans >= 6'(MinTrans)) && !flat;
       end
       if (count_q) begin
         if (!bits_q[32]) bits_q <= bits_q + 33'(W);

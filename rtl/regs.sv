@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
-// APB-lite registers in the ckw domain. Read data, the address check and the write address are
-// taken in the setup phase, writes land in the access phase; no wait states. Unmapped addresses
-// and writes to read-only registers answer with pslverr. N and T are stored as at least 1.
+// APB-lite registers in the ckw domain. Read data, the address check and the write decision are
+// taken in the setup phase; a write lands at the end of the access phase that always follows it;
+// no wait states. Unmapped addresses and writes to read-only registers answer with pslverr.
+// N and T are stored as at least 1.
 
 module regs (
   input  logic        clk_i,
@@ -90,7 +91,7 @@ module regs (
   logic [3:0]  widx;                // word index
   logic        mapped, ronly;
   logic [7:0]  waddr_q;             // paddr from the setup phase (APB holds it into the access)
-  logic        setup, wr;
+  logic        setup, wr, wr_q;
   logic [31:0] status, codes;
   logic [7:0]  low1;                // pwdata[7:0], 0 stored as 1
 
@@ -139,7 +140,7 @@ module regs (
   assign err    = !mapped || (pwrite_i && ronly);
 
   assign setup = psel_i && !penable_i;
-  assign wr    = psel_i && penable_i && pwrite_i && !err_q;
+  assign wr    = wr_q;
   assign low1  = (pwdata_i[7:0] == 8'd0) ? 8'd1 : pwdata_i[7:0];
 
   always_ff @(posedge clk_i) begin
@@ -147,6 +148,7 @@ module regs (
       rdata_q   <= '0;
       err_q     <= 1'b0;
       waddr_q   <= '0;
+      wr_q      <= 1'b0;
       start_q   <= RCtrl[0];
       restart_q <= 1'b0;
       ovr_q     <= RCtrl[2];
@@ -160,13 +162,14 @@ module regs (
       chkmax_q  <= RChkMax;
     end else begin
       restart_q <= 1'b0;
+      wr_q      <= setup && pwrite_i && !err;
       if (setup) begin
         rdata_q <= rdata;
         err_q   <= err;
         waddr_q <= paddr_i;
       end
       if (wr) begin
-        case (waddr_q)   // decoded from the setup phase's register: the access phase's inputs are late
+        case (waddr_q)
           ACtrl: begin
             start_q   <= pwdata_i[0];
             restart_q <= pwdata_i[1];

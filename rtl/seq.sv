@@ -45,7 +45,8 @@ module seq (
   localparam logic [1:0] CErrors  = 2'd3;
 
   logic [2:0]  state_q, state_d;
-  logic [19:0] cnt_q;
+  logic [19:0] cnt_q;                // ckw in this state: the upper half steps as the lower wraps
+  logic        wrap_q;               // the lower half all ones
   logic        clr;                  // the count restarts
   logic        seen_q, seen_d;       // lock seen in check
   logic        sub_q, sub_d;         // a slicer's own lock seen in check
@@ -128,6 +129,7 @@ module seq (
       state_q  <= SIdle;
       cnt_q    <= '0;
       first_q  <= 1'b1;
+      wrap_q   <= 1'b0;
       seen_q   <= 1'b0;
       sub_q    <= 1'b0;
       cause_q  <= CNone;
@@ -139,7 +141,10 @@ module seq (
       errs_q    <= 1'b0;
     end else begin
       state_q  <= state_d;
-      cnt_q    <= clr ? '0 : cnt_q + 20'd1;
+      cnt_q[9:0] <= clr ? '0 : cnt_q[9:0] + 10'd1;
+      wrap_q     <= !clr && (cnt_q[9:0] == 10'h3FE);
+      if (clr) cnt_q[19:10] <= '0;
+      else if (wrap_q) cnt_q[19:10] <= cnt_q[19:10] + 10'd1;
       first_q  <= clr;
       seen_q   <= seen_d;
       sub_q    <= sub_d;
