@@ -59,9 +59,9 @@ async def status(dut):
             "dlev_pin": (v >> 10) & 1, "settled": (v >> 11) & 1, "fstate": (v >> 12) & 7}
 
 
-async def sequence(dut, m, limit=SEQ_LIMIT, watch=None):
+async def sequence(dut, m, limit=SEQ_LIMIT, watch=None, lane=None):
     """The whole bring-up on the model; returns the lane and the states passed through."""
-    lane = Lane(dut, m)
+    lane = lane or Lane(dut, m)
     seen = []
 
     def done():
@@ -69,7 +69,7 @@ async def sequence(dut, m, limit=SEQ_LIMIT, watch=None):
         if not seen or seen[-1] != s:
             seen.append(s)
         if watch:
-            watch(lane)
+            watch(lane, seen)
         return s in (RUN, FAULT)
     ok = await lane.run_until(done, limit)
     assert ok, f"sequence did not end in {limit} ckw (states {[STATE_NAMES[s] for s in seen]})"
@@ -290,7 +290,7 @@ async def test_cal_out_of_range(dut):
         end = end_code(m, 0)
         trims = []
 
-        def watch(lane):
+        def watch(lane, seen):
             s = state(dut)
             if s in (ADAPT, CHECK) and (not trims or trims[-1][0] != s):
                 trims.append((s, int(dut.trim_e_o.value)))
@@ -334,7 +334,7 @@ async def test_sslms_trains(dut):
         m.pattern(PRBS7)
         start_codes = []
 
-        def watch(lane):
+        def watch(lane, seen):
             if state(dut) == ADAPT and not start_codes:
                 start_codes.append((int(dut.boost_o.value), int(dut.dlev_o.value)))
         lane, seen = await sequence(dut, m, watch=watch)
@@ -422,26 +422,18 @@ async def test_dead_after_cal(dut):
         await restart(dut)
         m = Model(params("tt"), SEED)
         m.pattern(PRBS7)
-        lane = DeadLane(dut, m)
-        seen = []
 
-        def done():
-            s = state(dut)
-            if not seen or seen[-1] != s:
-                seen.append(s)
-            if cal_state in seen and s != cal_state:
+        def kill(lane, seen):
+            if cal_state in seen and seen[-1] != cal_state:
                 lane.dead = True
-            return s in (RUN, FAULT)
-        ok = await lane.run_until(done, SEQ_LIMIT)
+        lane, seen = await sequence(dut, m, watch=kill, lane=DeadLane(dut, m))
         st = await status(dut)
         name = STATE_NAMES[cal_state]
         dut._log.info(f"dead after {name}: states {[STATE_NAMES[s] for s in seen]}, cause "
                       f"{CAUSE_NAMES[st['cause']]}, fault from {STATE_NAMES[st['fstate']]}, "
                       f"after {lane.cycle} ckw")
         m.close()
-        if not ok:
-            misses.append(f"dead after {name}: no end in {SEQ_LIMIT} ckw")
-        elif not (st["state"] == FAULT and CAUSE_NAMES[st["cause"]] == "no_lock"):
+        if not (st["state"] == FAULT and CAUSE_NAMES[st["cause"]] == "no_lock"):
             misses.append(f"dead after {name}: ends in {STATE_NAMES[st['state']]}, cause "
                           f"{CAUSE_NAMES[st['cause']]}")
     assert not misses, "; ".join(misses)

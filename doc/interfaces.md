@@ -48,7 +48,7 @@ fixes the conventions between them that `spice/rx_lane.spice` relies on. Each bl
 - The received stream is e_j, o_j, e_j+1, o_j+1, ... (even bit first).
 
 ## Training sequence
-- The bring-up sequencer runs reset -> cal -> adapt -> cal again at the trained boost code -> check ->
+- The bring-up sequencer runs idle (until the start bit) -> cal -> adapt -> cal again at the trained boost code -> check ->
   run. The CTLE's output offset is part of what the trim cancels, and it moves with the boost code
   (its DC gain falls by about 8 dB from code 0 to code 7), so the trim is taken again once the code is
   trained (second review of the plan, case 1). The trim bench reports the worst residual offset at
@@ -60,12 +60,12 @@ fixes the conventions between them that `spice/rx_lane.spice` relies on. Each bl
 | module | job |
 |---|---|
 | `rx_gear` | input flops for de, do, ee (sampled on ckw rising); two ckw -> one 16-bit word at 125 MHz, bit 0 first received (e_j, o_j, e_j+1, ...), `word_valid` one ckw in two; the eight ee bits beside it |
-| `prbs7_chk` | x^7 + x^6 + 1 on W-bit words; self-synchronising until it locks (16 clean bits, >= 4 transitions in the last 32), then runs on its own prediction so each wrong bit counts once; drops lock on a word with >= W/2 errors or < 4 transitions in 32 bits; bits and errors counted while locked, saturating at 2^32 - 1. Used with W = 16 on the word and with W = 8 on each data slicer's bits alone |
+| `prbs7_chk` | x^7 + x^6 + 1 on W-bit words; self-synchronising until it locks (16 clean bits, >= 4 transitions in the last 32 bits, each bit against the one before, and a 7-bit history neither all zeros nor all ones), then runs on its own prediction so each wrong bit counts once; drops lock on a word with >= W/2 errors or < 4 transitions in 32 bits; bits and errors counted while locked, saturating at 2^32 - 1; clear drops lock, empties the window and the history and zeroes the counts. A word's errors and transitions are counted by nibble in the ckw after the word strobe, summed and judged (lock) in the next, and added to the counts in the one after. Used with W = 16 on the word and with W = 8 on each data slicer's bits alone |
 | `offset_cal` | one per data slicer: SAR from code 16, bit 4 down to 0, settle then N decisions (majority of ones keeps the bit); one more step at the end code: `oor` when it is 31 and still 1, or 0 and still 0; `oor` is a flag, the code is kept |
-| `sslms` | on even samples with d_k = 1: dLev += sign(e_k), boost += sign(e_k) sign(o_k-1) (o_k-1 the odd bit before e_k); each through a +-T vote counter before a code step; a reversal, a push against an end, or H ckw without a step is a turn; settled after R turns of each loop; boost votes start after dLev's first turn; a push against an end sets the code's pin flag |
-| `seq` | reset -> cal -> adapt -> cal2 (at the trained boost) -> check -> run, or fault |
-| `regs` | APB-lite, no wait states: read data and address check taken in the setup phase, writes in the access phase; `pslverr` on an unmapped address or a write to a read-only register |
-| `rx_logic` | the top |
+| `sslms` | on even samples with d_k = 1: dLev += sign(e_k), boost += sign(e_k) sign(o_k-1) (o_k-1 the odd bit before e_k); each ckw's vote sum is registered, then counted into the net votes still wanted for a step up and for a step down (T each after a step), and the code steps when one of the registered counts reaches 0: a code changes three ckw after the rising edge that sampled the nibbles that completed its vote (two ckw later than a step within the ckw of its samples). After a step of either code the votes of the next 4 ckw are dropped: the nibbles sampled on the step's own rising edge and the one before (already in the pipeline), the word the demultiplexers load on the step's ckw falling (sliced before the step) and the next (its first bits meet the CTLE still settling). A reversal, a push against an end, or H ckw without a step is a turn, counted in the ckw after it; settled after R turns of each loop; boost votes start after dLev's first turn; a push against an end sets the code's pin flag |
+| `seq` | idle (until CTRL.start) -> cal -> adapt -> cal2 (at the trained boost) -> check -> run, or fault |
+| `regs` | APB-lite, no wait states: read data, address check and the write decision taken in the setup phase, a write lands at the end of the access phase that follows; `pslverr` on an unmapped address or a write to a read-only register; N and T stored as at least 1 |
+| `rx_logic` | the top; the loops' configuration in shadow copies (`*_sh`), loaded while the sequencer is idle |
 
 Ports of `rx_logic` (all on clk_i = ckw):
 | port | dir | width | meaning |
@@ -78,32 +78,42 @@ Ports of `rx_logic` (all on clk_i = ckw):
 | boost_o, trim_e_o, trim_o_o, dlev_o | out | 3, 5, 5, 6 | codes to the analog (or the override register's) |
 | psel_i, penable_i, pwrite_i, paddr_i, pwdata_i | in | 1, 1, 1, 8, 32 | APB-lite |
 | prdata_o, pready_o, pslverr_o | out | 32, 1, 1 | read data, taken in the setup phase; pready always 1 (no wait states); pslverr in the access phase for an unmapped address or a write to a read-only register |
-| state_o | out | 3 | 0 reset, 1 cal, 2 adapt, 3 cal2, 4 check, 5 run, 6 fault |
+| state_o | out | 3 | 0 idle, 1 cal, 2 adapt, 3 cal2, 4 check, 5 run, 6 fault |
 | fault_o, cause_o | out | 1, 2 | cause: 0 none, 1 no_lock, 2 adapt_timeout (adapt or a cal past its time-out), 3 errors |
 | oor_e_o, oor_o_o | out | 1 | the last calibration of slicer E / O ended at 0 or 31 still one-sided |
-| lock_o | out | 1 | the word checker is locked |
+| lock_o | out | 1 | the word checker is locked (set or cleared in the second ckw after the word strobe of the word that decides it) |
 
-Sequencer: each state but run counts ckw from its entry. cal and cal2: cal_o = 1, both SARs start
-together; done when both are done, else fault (cause 2) at CAL_TO. adapt: both loops run; done when
-settled, else fault (cause 2) at ADAPT_TO. check: the checkers are cleared on entry; the word checker
-must lock by CHK_TO, else fault with cause 3 (errors) if either slicer's own bits locked, or cause 1
-(no_lock) if neither did; after lock, fault (cause 3) as soon as lock drops or the error count passes
-CHK_MAX, run after CHK_WIN ckw. The codes are frozen outside adapt. An `oor` flag never sends the
-sequencer to fault. Writing CTRL.restart goes back to reset (loops cleared to boost 0, dLev 0).
+Sequencer: after reset it waits in idle (state 0) with the loops cleared (boost 0, dLev 0) until
+CTRL.start is 1; with start held at 1 a restart runs the sequence again. Each state but idle and
+run counts ckw from its entry. cal and cal2: cal_o = 1, both SARs start together; done when both
+are done, else fault (cause 2) one ckw after the count reaches CAL_TO. adapt: both loops run; done
+when settled, else fault (cause 2) one ckw after the count reaches ADAPT_TO. check: the checkers
+are cleared on entry; the word checker must lock within CHK_TO (+1) ckw, else fault with cause 3
+(errors) if either slicer's own bits locked, or cause 1 (no_lock) if neither did; after lock, fault
+(cause 3) as soon as lock drops, or one ckw after the error count passes CHK_MAX, run one ckw after
+the count reaches CHK_WIN. The codes are frozen outside adapt. An `oor` flag never sends the
+sequencer to fault. Writing CTRL.restart goes back to idle (loops cleared to boost 0, dLev 0).
+
+Configuration seen by the loops: N, the settle count, T, R, H, CAL_TO, ADAPT_TO, CHK_TO, CHK_WIN
+and CHK_MAX reach the loops and the sequencer through shadow copies loaded in every ckw while the
+sequencer is idle. A register written in any other state takes effect at the next start (after a
+restart, or a reset and the start bit), never in a running sequence. The paths from the registers
+to the shadows are two-cycle paths: the sequencer leaves idle two ckw or more after the last
+register write lands (the start bit's own write needs a setup phase after it).
 
 Registers (byte addresses; 32-bit; reset values in brackets):
 | addr | name | access | fields (reset) |
 |---|---|---|---|
-| 0x00 | CTRL | RW | [0] en (1): start the sequence from reset; [1] restart (write 1, reads 0); [2] ovr (0): drive the codes from OVR |
+| 0x00 | CTRL | RW | [0] start (0): the sequencer leaves idle; [1] restart (write 1, reads 0): back to idle; [2] ovr (0): drive the codes from OVR |
 | 0x04 | STATUS | RO | [2:0] state, [3] fault, [5:4] cause, [6] oor_e, [7] oor_o, [8] lock, [9] boost_pin, [10] dlev_pin, [11] settled, [14:12] state the fault came from, [16] lock of slicer E's bits alone, [17] lock of slicer O's bits alone |
 | 0x08 | CODES | RO | codes driven now: [0] cal, [6:4] boost, [12:8] trim_e, [20:16] trim_o, [29:24] dlev |
 | 0x0C | OVR | RW | same layout (0x0010_1000: cal 0, boost 0, trims 16, dlev 0) |
-| 0x10 | CALCFG | RW | [7:0] N decisions a SAR step (0x40 = 64; 0 is taken as 1), [11:8] settle ckw after a code change (4) |
-| 0x14 | LMSCFG | RW | [7:0] T, vote threshold of both loops (0x20 = 32; 0 is taken as 1), [15:8] R, turns of each loop to settle (8), [31:16] H, ckw without a step that count as a turn (0x200 = 512; 0: never) |
+| 0x10 | CALCFG | RW | [7:0] N decisions a SAR step (0x40 = 64; writing 0 stores 1), [11:8] settle ckw after a code change (4) |
+| 0x14 | LMSCFG | RW | [7:0] T, vote threshold of both loops (0x20 = 32; writing 0 stores 1), [15:8] R, turns of each loop to settle (8), [31:16] H, ckw without a step that count as a turn (0x200 = 512; 0: never) |
 | 0x18 | CAL_TO | RW | [19:0] cal time-out, ckw (2048) |
 | 0x1C | ADAPT_TO | RW | [19:0] adapt time-out, ckw (65536) |
 | 0x20 | CHK_TO | RW | [19:0] ckw to lock in check (4096) |
 | 0x24 | CHK_WIN | RW | [19:0] ckw counted after lock in check (2048, 16384 bits) |
 | 0x28 | CHK_MAX | RW | [15:0] errors allowed in the check window (0) |
-| 0x2C | BITS | RO | bits checked while locked, since the last check entry (saturating) |
+| 0x2C | BITS | RO | bits checked while locked, since the last check entry (saturating; a word counted in the third ckw after its strobe) |
 | 0x30 | ERRS | RO | errors counted while locked, since the last check entry (saturating) |
