@@ -4,16 +4,12 @@
 // Each step takes N decisions, four a ckw; the last ckw takes what is left.
 
 module offset_cal (
-  input  logic       clk_i,
-  input  logic       rst_ni,
-  input  logic       start_i,
+  input  logic       clk_i, rst_ni, start_i,
   input  logic [7:0] nvote_i,        // N, at least 1
   input  logic [3:0] settle_i,
   input  logic [3:0] dec_i,
   output logic [4:0] trim_o,
-  output logic       busy_o,
-  output logic       done_o,
-  output logic       oor_o
+  output logic       busy_o, done_o, oor_o
 );
 
   localparam logic [4:0] CodeMid = 5'd16;

@@ -3,81 +3,51 @@
 // first; two ckw make one word, bit 0 the first received, with the error slicer's bits beside it.
 
 module rx_gear (
-  input  logic        clk_i,
-  input  logic        rst_ni,
-  input  logic [3:0]  de_i,
-  input  logic [3:0]  do_i,
-  input  logic [3:0]  ee_i,
-  output logic [3:0]  de_o,          // sampled nibbles, for the loops
-  output logic [3:0]  do_o,
-  output logic [3:0]  ee_o,
+  input  logic        clk_i, rst_ni,
+  input  logic [3:0]  de_i, do_i, ee_i,
+  output logic [3:0]  de_o, do_o, ee_o,     // sampled nibbles, for the loops
   output logic [15:0] word_o,
   output logic [7:0]  err_word_o,
   output logic        word_valid_o
 );
 
-  logic [3:0]  de_q, do_q, ee_q;
   logic        live_q;               // sampled nibbles valid
   logic        half_q;               // first half of a word held
-  logic [7:0]  first_q, first_d;
-  logic [3:0]  ferr_q, ferr_d;
-  logic [15:0] word_q, word_d;
-  logic [7:0]  err_q, err_d;
-  logic        valid_d, valid_q;
+  logic [7:0]  first_q;
+  logic [3:0]  ferr_q;
   logic [7:0]  pairs;
 
   // e0 o0 e1 o1 e2 o2 e3 o3
-  assign pairs = {do_q[3], de_q[3], do_q[2], de_q[2], do_q[1], de_q[1], do_q[0], de_q[0]};
-
-  always_comb begin
-    first_d = first_q;
-    ferr_d  = ferr_q;
-    word_d  = word_q;
-    err_d   = err_q;
-    valid_d = 1'b0;
-    if (!live_q) begin
-      // nothing sampled yet
-    end else if (!half_q) begin
-      first_d = pairs;
-      ferr_d  = ee_q;
-    end else begin
-      word_d  = {pairs, first_q};
-      err_d   = {ee_q, ferr_q};
-      valid_d = 1'b1;
-    end
-  end
+  assign pairs = {do_o[3], de_o[3], do_o[2], de_o[2], do_o[1], de_o[1], do_o[0], de_o[0]};
 
   always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
-      de_q    <= '0;
-      do_q    <= '0;
-      ee_q    <= '0;
-      live_q  <= 1'b0;
-      half_q  <= 1'b0;
-      first_q <= '0;
-      ferr_q  <= '0;
-      word_q  <= '0;
-      err_q   <= '0;
-      valid_q <= 1'b0;
+      de_o         <= '0;
+      do_o         <= '0;
+      ee_o         <= '0;
+      live_q       <= 1'b0;
+      half_q       <= 1'b0;
+      first_q      <= '0;
+      ferr_q       <= '0;
+      word_o       <= '0;
+      err_word_o   <= '0;
+      word_valid_o <= 1'b0;
     end else begin
-      de_q    <= de_i;
-      do_q    <= do_i;
-      ee_q    <= ee_i;
-      live_q  <= 1'b1;
-      half_q  <= half_q ^ live_q;
-      first_q <= first_d;
-      ferr_q  <= ferr_d;
-      word_q  <= word_d;
-      err_q   <= err_d;
-      valid_q <= valid_d;
+      de_o         <= de_i;
+      do_o         <= do_i;
+      ee_o         <= ee_i;
+      live_q       <= 1'b1;
+      half_q       <= half_q ^ live_q;
+      word_valid_o <= live_q && half_q;
+      if (live_q && !half_q) begin
+        first_q <= pairs;
+        ferr_q  <= ee_o;
+      end
+      if (live_q && half_q) begin
+        word_o     <= {pairs, first_q};
+        err_word_o <= {ee_o, ferr_q};
+      end
     end
   end
-
-  assign de_o         = de_q;
-  assign do_o         = do_q;
-  assign ee_o         = ee_q;
-  assign word_o       = word_q;
-  assign err_word_o   = err_q;
-  assign word_valid_o = valid_q;
 
 endmodule

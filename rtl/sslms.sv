@@ -11,21 +11,16 @@
 // against an end is flagged. Boost votes start after dLev's first turn.
 
 module sslms (
-  input  logic        clk_i,
-  input  logic        rst_ni,
-  input  logic        clear_i,       // codes back to 0, flags and turns cleared
+  input  logic        clk_i, rst_ni,
+  input  logic        clear_i,            // codes back to 0, flags and turns cleared
   input  logic        en_i,
-  input  logic [3:0]  de_i,
-  input  logic [3:0]  do_i,
-  input  logic [3:0]  ee_i,
-  input  logic [7:0]  vote_i,        // T, at least 1
-  input  logic [7:0]  turns_i,       // R
-  input  logic [15:0] hold_i,        // H, 0 = no turn on a hold
+  input  logic [3:0]  de_i, do_i, ee_i,
+  input  logic [7:0]  vote_i,             // T, at least 1
+  input  logic [7:0]  turns_i,            // R
+  input  logic [15:0] hold_i,             // H, 0 = no turn on a hold
   output logic [2:0]  boost_o,
   output logic [5:0]  dlev_o,
-  output logic        boost_pin_o,
-  output logic        dlev_pin_o,
-  output logic        settled_o
+  output logic        boost_pin_o, dlev_pin_o, settled_o
 );
 
   // ckw after a code step whose votes are dropped: the input flops and the vote register (2),
