@@ -45,8 +45,19 @@ setup uncertainty, ideal clock) and the register-to-shadow paths as two-cycle pa
 | worst hold slack | | +0.21 ns |
 | cells / area | 6,723 / 86,402 um2 | 5,411 / 86,153 um2 |
 
-ABC's result moves by a few tenths of a ns with the form of the RTL; before placement +0.8 ns
-was the aim on every register-to-register path, to leave room for wires.
+The flow's own synthesis (`make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk synth`), timed
+the same way: +0.89 ns register to register (u_seq.wrap_q), +0.33 ns from inputs, +0.46 ns to
+outputs, hold +0.21 ns, 5,412 cells, 85,608 um2. ABC's result moves by a few tenths of a ns with
+the form of the RTL; before placement +0.8 ns was the aim on every register-to-register path, to
+leave room for wires.
+
+In that netlist the configuration registers are u_regs.calcfg_q, u_regs.lmscfg_q,
+u_regs.cal_to_o, u_regs.adapt_to_o, u_regs.chk_to_o, u_regs.chk_win_o and u_regs.chk_maxerr_o
+(yosys names a register after the output it drives), and the shadows nvote_sh, settle_sh,
+vote_sh, turns_sh, hold_sh, cal_to_sh, adapt_to_sh, chk_to_sh, chk_win_sh and chk_max_sh (140
+flops). The two-cycle paths as timed here, which leave the load enable from u_seq a one-cycle
+path: `set_multicycle_path -setup 2 -from [get_cells u_regs.*] -to [get_cells *_sh*]` and the
+same with `-hold 1`.
 
 **Checked.** `signoff sim signoff/fujara_rx.toml logic`: failures = 0, tests = 12. Beside it,
 throwaway Icarus benches against the previous forms, random inputs and fixed seeds: `offset_cal`
