@@ -1,57 +1,39 @@
 `timescale 1ns/1ps
-// APB-lite registers in the ckw domain. Read data, the address check and the write address are
-// taken in the setup phase, writes land in the access phase; no wait states. Unmapped addresses
-// and writes to read-only registers answer with pslverr.
+// APB-lite registers in the ckw domain. Read data, the address check and the write decision are
+// taken in the setup phase; a write lands at the end of the access phase that always follows it;
+// no wait states. Unmapped addresses and writes to read-only registers answer with pslverr.
+// N and T are stored as at least 1.
 
 module regs (
-  input  logic        clk_i,
-  input  logic        rst_ni,
-  input  logic        psel_i,
-  input  logic        penable_i,
-  input  logic        pwrite_i,
+  input  logic        clk_i, rst_ni,
+  input  logic        psel_i, penable_i, pwrite_i,
   input  logic [7:0]  paddr_i,
   input  logic [31:0] pwdata_i,
   output logic [31:0] prdata_o,
-  output logic        pready_o,
-  output logic        pslverr_o,
+  output logic        pready_o, pslverr_o,
   // status in
   input  logic [2:0]  state_i,
   input  logic        fault_i,
   input  logic [1:0]  cause_i,
   input  logic [2:0]  fstate_i,
-  input  logic        oor_e_i,
-  input  logic        oor_o_i,
-  input  logic        lock_i,
-  input  logic        sub_lock_e_i,
-  input  logic        sub_lock_o_i,
-  input  logic        boost_pin_i,
-  input  logic        dlev_pin_i,
-  input  logic        settled_i,
-  input  logic        cal_i,         // codes driven now
+  input  logic        oor_e_i, oor_o_i, lock_i, sub_lock_e_i, sub_lock_o_i,
+  input  logic        boost_pin_i, dlev_pin_i, settled_i,
+  // codes driven now
+  input  logic        cal_i,
   input  logic [2:0]  boost_i,
-  input  logic [4:0]  trim_e_i,
-  input  logic [4:0]  trim_o_i,
+  input  logic [4:0]  trim_e_i, trim_o_i,
   input  logic [5:0]  dlev_i,
-  input  logic [31:0] bits_i,
-  input  logic [31:0] errs_i,
+  input  logic [31:0] bits_i, errs_i,
   // control out
-  output logic        en_o,
-  output logic        restart_o,
-  output logic [4:0]  ovr_o,        // one copy a code group: cal, boost, trim_e, trim_o, dlev
-  output logic        ovr_cal_o,
+  output logic        start_o, restart_o, ovr_o, ovr_cal_o,
   output logic [2:0]  ovr_boost_o,
-  output logic [4:0]  ovr_trim_e_o,
-  output logic [4:0]  ovr_trim_o_o,
+  output logic [4:0]  ovr_trim_e_o, ovr_trim_o_o,
   output logic [5:0]  ovr_dlev_o,
   output logic [7:0]  nvote_o,
   output logic [3:0]  settle_o,
-  output logic [7:0]  vote_o,
-  output logic [7:0]  turns_o,
+  output logic [7:0]  vote_o, turns_o,
   output logic [15:0] hold_o,
-  output logic [19:0] cal_to_o,
-  output logic [19:0] adapt_to_o,
-  output logic [19:0] chk_to_o,
-  output logic [19:0] chk_win_o,
+  output logic [19:0] cal_to_o, adapt_to_o, chk_to_o, chk_win_o,
   output logic [15:0] chk_maxerr_o
 );
 
@@ -70,7 +52,7 @@ module regs (
   localparam logic [7:0] AErrs    = 8'h30;
 
   // reset values
-  localparam logic [31:0] RCtrl    = 32'h0000_0001;   // en
+  localparam logic [31:0] RCtrl    = 32'h0000_0000;   // idle until start
   localparam logic [31:0] ROvr     = 32'h0010_1000;   // trims 16, boost 0, dlev 0, cal 0
   localparam logic [31:0] RCalCfg  = 32'h0000_0440;   // N 64, settle 4
   localparam logic [31:0] RLmsCfg  = 32'h0200_0820;   // T 32, R 8, H 512
@@ -80,11 +62,7 @@ module regs (
   localparam logic [19:0] RChkWin  = 20'd2048;
   localparam logic [15:0] RChkMax  = 16'd0;
 
-  logic        en_q, restart_q;
-  // ovr in five copies, one a code group's output mux, each a light load on the outputs' short
-  // budget; each takes pwdata[2] through its own (always open) gate so that synthesis keeps them apart
-  logic [4:0]  ovr_q, ovr_in;
-  logic        ovr0;
+  logic        start_q, restart_q, ovr_q;
   logic [31:0] ovrc_q, calcfg_q, lmscfg_q;
   logic [19:0] calto_q, adaptto_q, chkto_q, chkwin_q;
   logic [15:0] chkmax_q;
@@ -94,8 +72,9 @@ module regs (
   logic [3:0]  widx;                // word index
   logic        mapped, ronly;
   logic [7:0]  waddr_q;             // paddr from the setup phase (APB holds it into the access)
-  logic        setup, wr;
+  logic        setup, wr, wr_q;
   logic [31:0] status, codes;
+  logic [7:0]  low1;                // pwdata[7:0], 0 stored as 1
 
   always_comb begin
     status        = '0;
@@ -118,7 +97,7 @@ module regs (
   // address decides through as few gates as it can
   always_comb begin
     case (widx)
-      4'h0:    rsel = {29'd0, ovr0, 1'b0, en_q};
+      4'h0:    rsel = {29'd0, ovr_q, 1'b0, start_q};
       4'h1:    rsel = status;
       4'h2:    rsel = codes;
       4'h3:    rsel = ovrc_q;
@@ -142,21 +121,18 @@ module regs (
   assign err    = !mapped || (pwrite_i && ronly);
 
   assign setup = psel_i && !penable_i;
-  assign ovr0  = ovr_q[0];
-  // the address is ACtrl = 0 at the write: each copy's gate is open
-  for (genvar k = 0; k < 5; k++) begin : g_ovr
-    assign ovr_in[k] = pwdata_i[2] && !waddr_q[k + 2];
-  end
-  assign wr    = psel_i && penable_i && pwrite_i && !err_q;
+  assign wr    = wr_q;
+  assign low1  = (pwdata_i[7:0] == 8'd0) ? 8'd1 : pwdata_i[7:0];
 
   always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       rdata_q   <= '0;
       err_q     <= 1'b0;
       waddr_q   <= '0;
-      en_q      <= RCtrl[0];
+      wr_q      <= 1'b0;
+      start_q   <= RCtrl[0];
       restart_q <= 1'b0;
-      ovr_q     <= {5{RCtrl[2]}};
+      ovr_q     <= RCtrl[2];
       ovrc_q    <= ROvr;
       calcfg_q  <= RCalCfg;
       lmscfg_q  <= RLmsCfg;
@@ -167,21 +143,22 @@ module regs (
       chkmax_q  <= RChkMax;
     end else begin
       restart_q <= 1'b0;
+      wr_q      <= setup && pwrite_i && !err;
       if (setup) begin
         rdata_q <= rdata;
         err_q   <= err;
         waddr_q <= paddr_i;
       end
       if (wr) begin
-        case (waddr_q)   // decoded from the setup phase's register: the access phase's inputs are late
+        case (waddr_q)
           ACtrl: begin
-            en_q      <= pwdata_i[0];
+            start_q   <= pwdata_i[0];
             restart_q <= pwdata_i[1];
-            ovr_q     <= ovr_in;
+            ovr_q     <= pwdata_i[2];
           end
           AOvr:     ovrc_q    <= pwdata_i & 32'h3F1F_1F71;
-          ACalCfg:  calcfg_q  <= pwdata_i & 32'h0000_0FFF;
-          ALmsCfg:  lmscfg_q  <= pwdata_i;
+          ACalCfg:  calcfg_q  <= {20'd0, pwdata_i[11:8], low1};
+          ALmsCfg:  lmscfg_q  <= {pwdata_i[31:8], low1};
           ACalTo:   calto_q   <= pwdata_i[19:0];
           AAdaptTo: adaptto_q <= pwdata_i[19:0];
           AChkTo:   chkto_q   <= pwdata_i[19:0];
@@ -197,7 +174,7 @@ module regs (
   assign pready_o     = 1'b1;
   assign pslverr_o    = psel_i && penable_i && err_q;
 
-  assign en_o         = en_q;
+  assign start_o      = start_q;
   assign restart_o    = restart_q;
   assign ovr_o        = ovr_q;
   assign ovr_cal_o    = ovrc_q[0];
