@@ -1,14 +1,19 @@
 /* fujara-rx IBIS-AMI entry points (IBIS 7.0, Algorithmic Modeling Interface): the receiver's rx_fe and
  * CTLE at the boost code of the .ami parameters, on the caller's impulse (AMI_Init) or waveform
  * (AMI_GetWave). The filters are those of the lane model (lane.cpp): exact for an input linear
- * between the caller's samples, at whatever sample_interval it uses. */
+ * between the caller's samples, at whatever sample_interval it uses. The fitted tables of the four
+ * lane corners and the parameters' declared ranges (model/tables/) are compiled in. */
 #include "lane.h"
 
 #include <algorithm>
 #include <cctype>
+#include <cerrno>
 #include <cmath>
+#include <cstdlib>
 #include <cstring>
+#include <deque>
 #include <memory>
+#include <sstream>
 
 using namespace fujara;
 
@@ -58,57 +63,207 @@ bool parse(const char *&c, Node &n, std::string &err) {
     return true;
 }
 
-const Node *find(const Node &n, const std::string &name) {
-    if (n.name == name && !n.atoms.empty()) return &n;
-    for (const Node &k : n.kids)
-        if (const Node *f = find(k, name)) return f;
-    return nullptr;
+/* one parameter of model/tables/ami_params.txt: "name | type | format | default | description" */
+struct Decl {
+    std::string name, type, format, def;
+    long lo = 0, hi = 0;                // Range
+    std::vector<std::string> choices;   // List
+};
+
+std::string strip(const std::string &s) {
+    size_t a = s.find_first_not_of(" \t\r\n");
+    if (a == std::string::npos) return "";
+    return s.substr(a, s.find_last_not_of(" \t\r\n") - a + 1);
 }
+
+std::vector<std::string> words(const std::string &s) {
+    std::vector<std::string> w;
+    std::istringstream in(s);
+    for (std::string x; in >> x;) w.push_back(x);
+    return w;
+}
+
+bool whole_long(const std::string &s, long &v) {
+    if (s.empty()) return false;
+    char *end = nullptr;
+    errno = 0;
+    v = std::strtol(s.c_str(), &end, 10);
+    return *end == '\0' && errno == 0;
+}
+
+bool declarations(std::vector<Decl> &out, std::string &err) {
+    const char *text = embedded_file("ami_params.txt");
+    if (!text) {
+        err = "no parameter list compiled in";
+        return false;
+    }
+    std::istringstream in(text);
+    std::string line;
+    for (int no = 1; std::getline(in, line); ++no) {
+        line = strip(line.substr(0, line.find('#')));
+        if (line.empty()) continue;
+        std::vector<std::string> f;
+        for (size_t a = 0;;) {
+            size_t b = line.find('|', a);
+            f.push_back(strip(line.substr(a, b == std::string::npos ? b : b - a)));
+            if (b == std::string::npos) break;
+            a = b + 1;
+        }
+        const std::string where = "ami_params.txt:" + std::to_string(no) + ": ";
+        if (f.size() != 5) {
+            err = where + "five fields expected";
+            return false;
+        }
+        Decl d;
+        d.name = f[0];
+        d.type = f[1];
+        d.def = f[3];
+        std::vector<std::string> fmt = words(f[2]);
+        d.format = fmt.empty() ? "" : fmt[0];
+        bool ok = (d.type == "Integer" && d.format == "Range" && fmt.size() == 3 && whole_long(fmt[1], d.lo) &&
+                   whole_long(fmt[2], d.hi) && d.lo <= d.hi) ||
+                  (d.type == "Boolean" && d.format == "Value" && fmt.size() == 1) ||
+                  (d.type == "String" && d.format == "List" && fmt.size() >= 2) ||
+                  (d.type == "String" && d.format == "Value" && fmt.size() == 1);
+        if (!ok) {
+            err = where + "type " + d.type + " with format '" + f[2] + "'";
+            return false;
+        }
+        d.choices.assign(fmt.begin() + 1, fmt.end());
+        out.push_back(d);
+    }
+    return true;
+}
+
+/* one value against its declaration; "" when it holds, else why not */
+std::string bad_value(const Decl &d, const std::string &v) {
+    const std::string head = d.name + " = '" + v + "'";
+    if (d.type == "Integer") {
+        long x;
+        if (!whole_long(v, x)) return head + " is not an Integer";
+        if (x < d.lo || x > d.hi)
+            return head + " is outside its range " + std::to_string(d.lo) + " .. " + std::to_string(d.hi);
+    } else if (d.type == "Boolean") {
+        if (v != "True" && v != "False") return head + " is not a Boolean (True or False)";
+    } else if (d.format == "List") {
+        if (std::find(d.choices.begin(), d.choices.end(), v) == d.choices.end()) {
+            std::string all;
+            for (const std::string &c : d.choices) all += " " + c;
+            return head + " is not one of" + all;
+        }
+    }
+    return "";
+}
+
+/* the caller's "(root (name value) ...)" over the declared defaults, every value checked */
+bool ami_values(const Node &root, std::map<std::string, std::string> &val, std::string &err) {
+    std::vector<Decl> decl;
+    if (!declarations(decl, err)) return false;
+    for (const Decl &d : decl) {
+        if (!(err = bad_value(d, d.def)).empty()) {
+            err = "default " + err;
+            return false;
+        }
+        val[d.name] = d.def;
+    }
+    if (!root.atoms.empty()) {
+        err = "stray '" + root.atoms[0] + "' after the root name " + root.name;
+        return false;
+    }
+    std::map<std::string, int> seen;
+    for (const Node &k : root.kids) {
+        auto d = std::find_if(decl.begin(), decl.end(), [&](const Decl &x) { return x.name == k.name; });
+        if (d == decl.end()) {
+            err = "unknown parameter '" + k.name + "'" + (k.atoms.empty() ? "" : " = '" + k.atoms[0] + "'");
+            return false;
+        }
+        if (!k.kids.empty() || k.atoms.size() != 1) {
+            err = k.name + " takes one value, got " + std::to_string(k.atoms.size() + k.kids.size());
+            return false;
+        }
+        if (seen[k.name]++) {
+            err = k.name + " given twice";
+            return false;
+        }
+        if (!(err = bad_value(*d, k.atoms[0])).empty()) return false;
+        val[k.name] = k.atoms[0];
+    }
+    return true;
+}
+
+/* the RTL's pipeline around rtl/sslms.sv: a step decided on a word's votes reaches the CTLE and the
+ * ladder kStepLatencyCkw ckw after the next word, and the votes of the kDroppedWords words after a
+ * step, sampled before it reached the analog, are dropped (0 and 0: the step in the next word) */
+constexpr int kStepLatencyCkw = 0;
+constexpr int kDroppedWords = 0;
 
 /* sign-sign LMS of the CTLE boost code and the error-slicer level, as rtl/sslms.sv does it a ckw
  * (8 UI, even bit first), on even samples with d_k = 1:
  *   dlev  += sign(e_k)                 e_k = +1 when the sample lies above dlev
  *   boost += sign(e_k) sign(d_k-1)     d_k-1 the odd bit before
- * each through a vote counter of +-T before a code step; boost votes start after dlev's first turn */
+ * each through a vote counter of +-T before a code step. A reversal, a push at an end, or H ckw
+ * without a dlev step (a hold) is a turn; boost votes start after dlev's first turn */
 struct Sslms {
-    int vote = 32, lacc = 0, bacc = 0, lturns = 0;
+    int vote = 32, hold = 512, boost = 0, dlev = 0;
+    int lacc = 0, bacc = 0, lturns = 0, lheld = 0; // lheld: ckw since dlev's last step or turn
     bool ldir = true, oprev = false;
-    void ckw(const bool d[8], const bool e[8], int &boost, int &dlev) {
+    bool ckw(const bool d[8], const bool e[8], bool en) { // true on a code step
         int sl = 0, sb = 0;
-        for (int j = 0; j < 4; ++j) {
+        for (int j = 0; en && j < 4; ++j) {
             if (!d[2 * j]) continue;
             bool dprev = j ? d[2 * j - 1] : oprev;
             sl += e[2 * j] ? 1 : -1;
             if (lturns) sb += e[2 * j] == dprev ? 1 : -1;
         }
         oprev = d[7];
-        lacc += sl;
-        bacc += sb;
-        if (lacc >= vote || -lacc >= vote) {
-            bool up = lacc > 0;
+        const bool held = en && hold && lheld >= hold - 1;
+        const int lt = lacc + sl, bt = bacc + sb;
+        bool step = false;
+        lacc = lt;
+        bacc = bt;
+        if (lt >= vote || -lt >= vote) {
+            bool up = lt > 0;
             int next = dlev + (up ? 1 : -1);
-            if (next < 0 || next > 63 || up != ldir) ++lturns; // a reversal or a push at an end
-            if (next >= 0 && next <= 63) dlev = next;
+            if (next < 0 || next > 63 || up != ldir) ++lturns;
+            if (next >= 0 && next <= 63) dlev = next, step = true;
             ldir = up;
             lacc = 0;
-        }
-        if (bacc >= vote || -bacc >= vote) {
-            boost = std::clamp(boost + (bacc > 0 ? 1 : -1), 0, 7);
+            lheld = 0;
+        } else if (held) {
+            ++lturns;
+            lheld = 0;
+        } else if (en)
+            ++lheld;
+        if (bt >= vote || -bt >= vote) {
+            int next = std::clamp(boost + (bt > 0 ? 1 : -1), 0, 7);
+            step |= next != boost;
+            boost = next;
             bacc = 0;
         }
+        lturns = std::min(lturns, 255);
+        return step;
     }
+};
+
+struct Pending {
+    long word;
+    int boost, dlev;
 };
 
 struct Ami {
     Params P;
-    int boost = 0, dlev = 0;
+    std::string source;          // "shipped table" or the table's path
+    int boost = 0, dlev = 0;     // the codes at the analog
     bool adapt = false;
-    Filter rx[8];            // rx_fe then the CTLE, at each boost code (the code switches mid-wave)
+    double thr[2] = {0, 0}, err_offset = 0, ladder = 0; // V
+    Filter rx[8];                // rx_fe then the CTLE, at each boost code (the code switches mid-wave)
     double dt = 0;
-    long nspui = 0, centre = 0; // samples a UI; eye centre of the Init impulse (sample index)
-    long i = 0;              // samples seen by GetWave
+    long nspui = 0, centre = 0;  // samples a UI; eye centre of the Init impulse (sample index)
+    long i = 0;                  // samples seen by GetWave
     bool d[8] = {}, e[8] = {};
     Sslms lms;
+    std::deque<Pending> pending; // steps on their way to the analog
+    int drop = 0;                // words still to drop
     std::string out, msg;
     std::string codes() const {
         return "(fujara_rx (boost " + std::to_string(boost) + ") (dlev " + std::to_string(dlev) + "))";
@@ -147,7 +302,7 @@ long eye_centre(const std::vector<double> &h, long nspui) {
     return best;
 }
 
-char *hold(std::string &s, const std::string &v) {
+char *keep(std::string &s, const std::string &v) {
     s = v;
     return &s[0];
 }
@@ -160,24 +315,44 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
               char *AMI_parameters_in, char **AMI_parameters_out, void **AMI_memory_handle, char **msg) {
     static std::string fail_msg, fail_out;
     auto fail = [&](const std::string &why) {
-        if (msg) *msg = hold(fail_msg, "fujara_rx: " + why);
-        if (AMI_parameters_out) *AMI_parameters_out = hold(fail_out, "(fujara_rx)");
+        if (msg) *msg = keep(fail_msg, "fujara_rx: AMI_Init failed: " + why);
+        if (AMI_parameters_out) *AMI_parameters_out = keep(fail_out, "(fujara_rx)");
         if (AMI_memory_handle) *AMI_memory_handle = nullptr;
         return 0L;
     };
+    if (!AMI_memory_handle) return fail("no memory handle");
+    *AMI_memory_handle = nullptr;
     Node root;
+    std::map<std::string, std::string> val;
     std::string err;
     const char *c = AMI_parameters_in ? AMI_parameters_in : "";
-    if (!parse(c, root, err)) return fail(err);
-    const Node *path = find(root, "params");
-    if (!path) return fail("no (params \"table\") among the AMI parameters");
+    if (!parse(c, root, err) || !ami_values(root, val, err)) return fail(err);
     std::unique_ptr<Ami> a(new Ami);
-    if (!read_params(path->atoms[0], a->P, err)) return fail(err);
-    if (const Node *b = find(root, "boost")) a->boost = std::atoi(b->atoms[0].c_str()) & 7;
-    if (const Node *b = find(root, "dlev")) a->dlev = std::atoi(b->atoms[0].c_str()) & 63;
-    if (const Node *b = find(root, "adapt")) a->adapt = b->atoms[0] == "True" || b->atoms[0] == "true";
-    if (const Node *b = find(root, "vote")) a->lms.vote = std::max(1, std::atoi(b->atoms[0].c_str()));
+    const std::string &corner = val["corner"], &table = val["table"];
+    if (table.empty()) {
+        const char *text = embedded_file(corner + ".params");
+        if (!text) return fail("corner = '" + corner + "' has no table compiled in");
+        if (!read_params_text(text, corner + ".params", a->P, err)) return fail("shipped table: " + err);
+        a->source = "shipped table";
+    } else {
+        if (!read_params(table, a->P, err)) return fail("table = '" + table + "': " + err);
+        a->source = "table " + table;
+    }
+    if (a->P.corner != corner)
+        return fail("the " + a->source + " is for corner " + a->P.corner + ", not corner = '" + corner + "'");
+    a->boost = std::atoi(val["boost"].c_str());
+    a->dlev = std::atoi(val["dlev"].c_str());
+    a->adapt = val["adapt"] == "True";
+    for (int s = 0; s < 2; ++s)
+        a->thr[s] = 1e-3 * slicer_threshold_mv(a->P, s, std::atoi(val[s ? "trim_o" : "trim_e"].c_str()));
+    a->ladder = 1e-3 * a->P.one("ladder_step_mv");
+    a->err_offset = 1e-3 * a->P.one("err_offset_mv");
+    a->lms.vote = std::atoi(val["vote"].c_str());
+    a->lms.hold = std::atoi(val["hold"].c_str());
+    a->lms.boost = a->boost;
+    a->lms.dlev = a->dlev;
     if (!(sample_interval > 0) || !(bit_time >= sample_interval)) return fail("sample_interval or bit_time out of range");
+    if (!impulse_matrix || row_size < 1 || aggressors < 0) return fail("no impulse matrix");
     a->dt = sample_interval;
     a->nspui = std::lround(bit_time / sample_interval);
     const PartialFractions pf = partial_fractions(fe_ctle(a->P, a->boost));
@@ -188,10 +363,10 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
     }
     a->centre = eye_centre(std::vector<double>(impulse_matrix, impulse_matrix + rows), a->nspui);
     for (int c = 0; c < 8; ++c) a->rx[c] = Filter(partial_fractions(fe_ctle(a->P, c)), sample_interval);
-    if (AMI_parameters_out) *AMI_parameters_out = hold(a->out, a->codes());
+    if (AMI_parameters_out) *AMI_parameters_out = keep(a->out, a->codes());
     if (msg)
-        *msg = hold(a->msg, "fujara_rx: rx_fe and CTLE code " + std::to_string(a->boost) + " of " + a->P.corner +
-                                " on the impulse");
+        *msg = keep(a->msg, "fujara_rx: rx_fe and CTLE code " + std::to_string(a->boost) + " of " + a->P.corner +
+                                " on the impulse (" + a->source + ")");
     *AMI_memory_handle = a.release();
     return 1;
 }
@@ -200,26 +375,35 @@ long AMI_GetWave(double *wave, long wave_size, double *clock_times, char **AMI_p
     Ami *a = static_cast<Ami *>(AMI_memory);
     if (!a) return 0;
     const int n = int(wave_size);
-    const double ladder = a->P.one("ladder_step_mv") * 1e-3, err_offset = a->P.one("err_offset_mv") * 1e-3;
     int ticks = 0;
     for (int k = 0; k < n; ++k, ++a->i) {
         double v = 0.0, x = wave[k];
-        for (int c = 0; c < 8; ++c) { // every code runs, so a code step switches without a transient
+        for (int c = 0; c < 8; ++c) { // every code runs while adapting: a step switches without a transient
+            if (c != a->boost && !a->adapt) continue;
             double y = a->rx[c].step(x);
             if (c == a->boost) v = y;
         }
         wave[k] = v;
         long u = a->i - a->centre; // the slicers sample at the eye centre of the Init impulse, UI apart
         if (u % a->nspui) continue;
-        long bit = u / a->nspui;
+        long bit = u / a->nspui, word = (bit - ((bit % 8 + 8) % 8)) / 8;
         if (clock_times) clock_times[ticks++] = a->i * a->dt - 0.5 * a->nspui * a->dt; // sample - UI/2
-        int slot = int(((bit % 8) + 8) % 8);
-        a->d[slot] = v > 0.0;                                 // data slicer, trimmed
-        a->e[slot] = v > err_offset + a->dlev * ladder;      // error slicer on the ladder
-        if (slot == 7 && a->adapt) {
-            a->lms.ckw(a->d, a->e, a->boost, a->dlev);
-            a->out = a->codes();
+        int slot = int(bit - 8 * word);
+        a->d[slot] = v > a->thr[slot & 1];                    // data slicers E and O, trimmed
+        a->e[slot] = v > a->err_offset + a->dlev * a->ladder; // error slicer on the ladder
+        if (slot != 7 || !a->adapt) continue;
+        const bool en = a->drop == 0;
+        a->drop -= !en;
+        if (a->lms.ckw(a->d, a->e, en)) {
+            a->pending.push_back({word + 1 + kStepLatencyCkw, a->lms.boost, a->lms.dlev});
+            a->drop = kDroppedWords;
         }
+        while (!a->pending.empty() && a->pending.front().word <= word + 1) { // from the next word on
+            a->boost = a->pending.front().boost;
+            a->dlev = a->pending.front().dlev;
+            a->pending.pop_front();
+        }
+        a->out = a->codes();
     }
     if (clock_times) clock_times[ticks] = -1.0;
     if (AMI_parameters_out) *AMI_parameters_out = &a->out[0];

@@ -233,25 +233,15 @@ struct Lane {
     }
 
     /* slicer parameters, copied out of the table once a change */
-    double thr0 = 0, offset[2] = {0, 0}, trim_w[5] = {0}, err_offset = 0, ladder = 0, mute = 0, sigma[8] = {0};
+    double err_offset = 0, ladder = 0, mute = 0, sigma[8] = {0};
     void slicers() {
-        thr0 = P.one("slicer_thr0_mv");
-        offset[0] = P.one("slicer_e_offset_mv");
-        offset[1] = P.one("slicer_o_offset_mv");
-        for (int k = 0; k < 5; ++k) trim_w[k] = P.at("trim_w_mv")[k];
         err_offset = P.one("err_offset_mv");
         ladder = P.one("ladder_step_mv");
         mute = P.one("mute_residual");
         for (int c = 0; c < 8; ++c) sigma[c] = P.at("noise_mv")[c];
     }
 
-    /* slicer_thr0_mv + sum of the set trim bits' signed weights + its extra offset */
-    double threshold(int slicer, int t) const {
-        double thr = thr0 + offset[slicer];
-        for (int k = 0; k < 5; ++k)
-            if ((t >> k) & 1) thr += trim_w[k];
-        return thr;
-    }
+    double threshold(int slicer, int t) const { return slicer_threshold_mv(P, slicer, t); }
 
     /* TX pulse through the channel, then rx_fe and the CTLE at each code; eye centres, cursors */
     void build() {

@@ -19,7 +19,17 @@ struct Params {
     double one(const std::string &key) const { return v.at(key)[0]; }
 };
 bool read_params(const std::string &path, Params &p, std::string &err);
+bool read_params_text(const std::string &text, const std::string &origin, Params &p, std::string &err);
 bool check_params(const Params &p, std::string &err);
+/* data slicer threshold (mV, input-referred): thr0 + the slicer's offset + the set trim bits' weights */
+double slicer_threshold_mv(const Params &p, int slicer, int trim);
+
+/* files compiled in by model/Makefile from model/tables/, ended by {nullptr, nullptr} */
+struct Embedded {
+    const char *name, *text;
+};
+extern const Embedded embedded[];
+const char *embedded_file(const std::string &name); // nullptr when not compiled in
 
 /* H(s) = k prod(1 - s/z) / prod(1 - s/p), z and p in Hz */
 struct Rational {

@@ -38,12 +38,36 @@ std::string trim(const std::string &s) {
 
 } // namespace
 
+static bool read_stream(std::istream &in, const std::string &path, Params &p, std::string &err);
+
 bool read_params(const std::string &path, Params &p, std::string &err) {
     std::ifstream in(path);
     if (!in) {
         err = "cannot open parameter file '" + path + "'";
         return false;
     }
+    return read_stream(in, path, p, err);
+}
+
+bool read_params_text(const std::string &text, const std::string &origin, Params &p, std::string &err) {
+    std::istringstream in(text);
+    return read_stream(in, origin, p, err);
+}
+
+const char *embedded_file(const std::string &name) {
+    for (const Embedded *e = embedded; e->name; ++e)
+        if (name == e->name) return e->text;
+    return nullptr;
+}
+
+double slicer_threshold_mv(const Params &p, int slicer, int trim) {
+    double thr = p.one("slicer_thr0_mv") + p.one(slicer ? "slicer_o_offset_mv" : "slicer_e_offset_mv");
+    for (int k = 0; k < 5; ++k)
+        if ((trim >> k) & 1) thr += p.at("trim_w_mv")[k];
+    return thr;
+}
+
+static bool read_stream(std::istream &in, const std::string &path, Params &p, std::string &err) {
     const auto keys = table_keys();
     std::string line;
     int no = 0;

@@ -1,0 +1,246 @@
+"""The IBIS-AMI kit as board and package teams receive it: ibis/fujara_rx.ibs, ibis/fujara_rx.ami and
+model/build/libfujara_rx.so copied alone into an empty folder, loaded from another folder through
+pyibis-ami at each lane corner."""
+import ctypes
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+KIT = ("ibis/fujara_rx.ibs", "ibis/fujara_rx.ami", "model/build/libfujara_rx.so")
+CORNERS = ("tt", "ss", "ss_cold", "ff")
+UI = 500e-12
+NSPUI = 32
+DT = UI / NSPUI
+
+
+@pytest.fixture(scope="module")
+def kit(tmp_path_factory):
+    """the three files alone in one folder; the tests run from another"""
+    r = subprocess.run(["make", "-s", "-C", os.path.join(ROOT, "model")], capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    folder = tmp_path_factory.mktemp("kit")
+    for f in KIT:
+        assert os.path.isfile(os.path.join(ROOT, f)), f"{f} is missing"
+        shutil.copy(os.path.join(ROOT, f), folder)
+    assert sorted(os.listdir(folder)) == sorted(os.path.basename(f) for f in KIT)
+    elsewhere = tmp_path_factory.mktemp("elsewhere")
+    here = os.getcwd()
+    os.chdir(elsewhere)
+    from pyibisami.ibis.file import IBISModel
+    ibis = IBISModel(str(folder / "fujara_rx.ibs"))
+    yield ibis
+    os.chdir(here)
+
+
+def configurator(ibis):
+    from pyibisami.ami.configurator import AMIParamConfigurator
+    assert ibis.mod == "rx_in"
+    assert ibis.dll_path.is_file() and ibis.ami_path.is_file(), (ibis.dll_path, ibis.ami_path)
+    return AMIParamConfigurator(ibis.ami_path.read_text())
+
+
+def channel(n=1024, tau=60e-12):
+    """a first-order channel, its impulse in V/s at DT"""
+    t = np.arange(n) * DT
+    return np.exp(-t / tau) / tau * (1 - np.exp(-DT / tau)) / (DT / tau)
+
+
+def init(ibis, h=None, **change):
+    """AMI_Init through pyibis-ami with the .ami's values, some changed or added"""
+    from pyibisami.ami.model import AMIModel
+    cfg = configurator(ibis)
+    params = dict(cfg.input_ami_params, **change)
+    model = AMIModel(str(ibis.dll_path))
+    model.initialize(cfg.get_init(UI, DT, channel() if h is None else h, ami_params=params))
+    return model, (model.msg or b"").decode(), params
+
+
+def init_return(ibis, params):
+    """AMI_Init's return value and handle. pyibis-ami's AMIModel.initialize calls AMI_Init and drops
+    what it returns, so this step alone calls it by ctypes, with pyibis-ami's own parameter string."""
+    from pyibisami.ami.model import ami_params_string
+    lib = ctypes.CDLL(str(ibis.dll_path))
+    f = lib.AMI_Init
+    f.restype = ctypes.c_long
+    f.argtypes = [ctypes.POINTER(ctypes.c_double), ctypes.c_long, ctypes.c_long, ctypes.c_double,
+                  ctypes.c_double, ctypes.c_char_p, ctypes.POINTER(ctypes.c_char_p),
+                  ctypes.POINTER(ctypes.c_void_p), ctypes.POINTER(ctypes.c_char_p)]
+    h = channel()
+    buf = (ctypes.c_double * len(h))(*h)
+    out, handle, msg = ctypes.c_char_p(), ctypes.c_void_p(), ctypes.c_char_p()
+    rc = f(buf, len(h), 0, DT, UI, ami_params_string(params).encode(), ctypes.byref(out),
+           ctypes.byref(handle), ctypes.byref(msg))
+    if handle.value:
+        lib.AMI_Close.argtypes = [ctypes.c_void_p]
+        lib.AMI_Close(handle)
+    return rc, handle.value, msg.value.decode()
+
+
+def prbs7(n):
+    s, out = 0x7F, []
+    for _ in range(n):
+        b = ((s >> 6) ^ (s >> 5)) & 1
+        s = ((s << 1) | b) & 0x7F
+        out.append(b)
+    return np.array(out)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_kit_runs_from_an_empty_folder(kit, corner):
+    model, msg, _ = init(kit, corner=corner)
+    assert msg.startswith("fujara_rx: rx_fe") and f"of {corner} " in msg and "shipped table" in msg, msg
+    h = np.array(model.initOut) * DT
+    assert np.all(np.isfinite(h))
+    assert 0.05 < np.abs(h).max() < 10 and abs(h.sum()) < 0.9 * np.abs(h).max() * 10
+    x = np.repeat(0.2 * (2.0 * prbs7(400) - 1), NSPUI)
+    unit = np.zeros(len(x))
+    unit[0] = 1 / DT
+    model, msg, _ = init(kit, h=unit, corner=corner)
+    g = np.array(model.initOut) * DT                                # rx_fe and the CTLE alone
+    y, clocks, _ = model.getWave(x.copy(), bits_per_call=100)
+    assert np.all(np.isfinite(y)) and 0.01 < np.abs(y).max() < 10
+    n = 2 * len(x)
+    want = np.fft.irfft(np.fft.rfft(x, n) * np.fft.rfft(g, n), n)[:len(x)]
+    assert np.abs(y - want).max() < 1e-9                            # GetWave is the Init impulse
+    assert np.all(np.diff(clocks[clocks > 0]) == pytest.approx(UI))
+
+
+def test_each_corner_is_its_committed_table(kit, tmp_path):
+    """the compiled-in table of a corner gives what the committed file gives, read in its place"""
+    got = {}
+    for corner in CORNERS:
+        shipped, msg, _ = init(kit, corner=corner, boost=3)
+        path = os.path.join(ROOT, "model", "tables", f"{corner}.params")
+        read, msg2, _ = init(kit, corner=corner, boost=3, table=path)
+        assert "shipped table" in msg and path in msg2, (msg, msg2)
+        assert np.array(shipped.initOut) == pytest.approx(np.array(read.initOut), rel=0, abs=0)
+        got[corner] = np.array(shipped.initOut)
+    for a in CORNERS:
+        for b in CORNERS:
+            if a < b:
+                assert np.abs(got[a] - got[b]).max() > 1e-3 * np.abs(got[a]).max(), (a, b)
+
+
+@pytest.mark.parametrize("change, names", [
+    ({"boost": 9}, ("boost", "'9'", "0 .. 7")),
+    ({"boost": -1}, ("boost", "'-1'", "0 .. 7")),
+    ({"boost": "abc"}, ("boost", "'abc'", "Integer")),
+    ({"bost": 5}, ("unknown parameter", "'bost'", "'5'")),
+    ({"dlev": 64}, ("dlev", "'64'", "0 .. 63")),
+    ({"adapt": "maybe"}, ("adapt", "'maybe'", "Boolean")),
+    ({"corner": "typ"}, ("corner", "'typ'", "tt ss ss_cold ff")),
+    ({"table": "/nonexistent/fujara_rx.params"}, ("table", "/nonexistent/fujara_rx.params", "cannot open")),
+])
+def test_bad_parameter_fails_naming_it(kit, change, names):
+    model, msg, params = init(kit, **change)
+    assert msg.startswith("fujara_rx: AMI_Init failed: "), msg
+    for n in names:
+        assert n in msg, (n, msg)
+    rc, handle, msg2 = init_return(kit, params)
+    assert (rc, handle, msg2) == (0, None, msg)
+
+
+def test_unreadable_table_fails_naming_it(kit, tmp_path):
+    bad = tmp_path / "garbled.params"
+    bad.write_text("corner = tt\nfe_k 1\n")
+    _, msg, params = init(kit, table=str(bad))
+    assert msg.startswith("fujara_rx: AMI_Init failed: table = ") and str(bad) in msg and "no '='" in msg, msg
+    assert init_return(kit, params)[0] == 0
+    _, msg, _ = init(kit, table=os.path.join(ROOT, "model", "tables", "ss.params"))   # corner tt, ss table
+    assert "for corner ss, not corner = 'tt'" in msg, msg
+
+
+def test_declared_ranges_are_the_checked_ones(kit):
+    """the .ami's Model_Specific against model/tables/ami_params.txt (compiled in), each Range's ends
+    accepted by AMI_Init and one past each refused"""
+    from ami import declarations
+    decl = declarations()
+    cfg = configurator(kit)
+    ms = cfg.ami_param_defs["Model_Specific"]
+    assert sorted(ms) == sorted(decl)
+    for name, d in decl.items():
+        p = ms[name]
+        assert (p.ptype, p.pusage) == (d["type"], "In"), name
+        if d["type"] == "Integer":
+            lo, hi = (int(v) for v in d["values"])
+            assert (p.pmin, p.pmax) == (lo, hi), name
+            for v, ok in ((lo, True), (hi, True), (lo - 1, False), (hi + 1, False)):
+                _, msg, _ = init(kit, **{name: v})
+                assert msg.startswith("fujara_rx: rx_fe") == ok, (name, v, msg)
+        elif d["format"] == "List":
+            assert p.pvalue == d["values"], name
+            for v in d["values"]:
+                _, msg, _ = init(kit, **{name: v})
+                assert msg.startswith("fujara_rx: rx_fe"), (name, v, msg)
+
+
+def test_shipped_ami_names_the_corners(kit):
+    text = kit.ami_path.read_text()
+    assert "typ, min, max are the corners tt, ss, ff; ss_cold has no IBIS column" in text
+    cfg = configurator(kit)
+    params = cfg.input_ami_params
+    assert (params["corner"], params["table"]) == ("tt", "")
+
+
+def adapt_run(kit, corner, nbits, **change):
+    """GetWave with adapt True on PRBS7 through the corner table's own channel: the codes each 500 bits"""
+    from stateye import read_table, resample
+    t = read_table(os.path.join(ROOT, "model", "tables", f"{corner}.params"))
+    cdt = float(t["chan_dt_ps"][0]) * 1e-12
+    hc = np.array([float(v) for v in t["chan_impulse"]])
+    g = resample(hc, cdt, DT, int(len(hc) * cdt / DT) + 2)        # V per V of EMF, each step DT
+    a = 0.8 * (2.0 * prbs7(127) - 1)
+    period = np.zeros(127 * NSPUI)
+    np.add.at(period, np.arange(len(g)) % len(period), g)
+    emf = np.repeat(a, NSPUI)
+    pad = np.fft.irfft(np.fft.rfft(emf) * np.fft.rfft(period), len(period))
+    x = np.tile(pad, nbits // 127 + 1)[:nbits * NSPUI]
+    model, msg, _ = init(kit, h=g / DT, corner=corner, adapt=True, boost=0, dlev=0, **change)
+    assert msg.startswith("fujara_rx: rx_fe"), msg
+    y, _, out = model.getWave(x, bits_per_call=500)
+    codes = [(int(o.split("(boost ")[1].split(")")[0]), int(o.split("(dlev ")[1].split(")")[0])) for o in out]
+    return y, np.array(codes)
+
+
+def settled_bits(codes):
+    """bits after which boost and dlev stay within one code of where they end (the median of the
+    last fifth)"""
+    end = np.round(np.median(codes[-len(codes) // 5:], axis=0))
+    off = np.abs(codes - end).max(axis=1) > 1
+    return 500 * (int(np.nonzero(off)[0].max()) + 1 if off.any() else 0), end
+
+
+def test_ignore_bits_covers_the_training(kit):
+    from ami import IGNORE_BITS, IGNORE_CORNER, IGNORE_SETTLED
+    assert f"(Ignore_Bits (Usage Info) (Type Integer) (Format Value {IGNORE_BITS})" in kit.ami_path.read_text()
+    settled = {}
+    for corner in CORNERS:
+        _, codes = adapt_run(kit, corner, IGNORE_BITS * 5 // 4)
+        settled[corner], end = settled_bits(codes)
+        assert end[0] > 0 and end[1] > 0, (corner, end)
+    print("settled bits:", settled)
+    slowest = max(settled, key=settled.get)
+    assert max(settled.values()) <= IGNORE_BITS, settled
+    assert slowest == IGNORE_CORNER and settled[slowest] == IGNORE_SETTLED, settled
+
+
+def test_trims_move_the_decisions(kit):
+    """a small eye: at trim 16 the ones reach the data slicers and dlev climbs to them; at trim 31
+    (about +44 mV) every decision is 0, no sample votes and dlev stays at 0. AMI_Init is linear: the
+    trims leave its impulse as it was."""
+    x = np.repeat(0.02 * (2.0 * prbs7(6000) - 1), NSPUI)
+    dlev, impulse = {}, {}
+    for trim in (16, 31):
+        model, msg, _ = init(kit, adapt=True, boost=0, dlev=0, trim_e=trim, trim_o=trim, vote=4)
+        impulse[trim] = np.array(model.initOut)
+        _, _, out = model.getWave(x.copy(), bits_per_call=500)
+        dlev[trim] = int(out[-1].split("(dlev ")[1].split(")")[0])
+    assert np.array_equal(impulse[16], impulse[31])
+    assert dlev[31] == 0 and dlev[16] > 2, dlev
