@@ -5,6 +5,7 @@ Im(Y)/(2 pi f) of one pad at 1 GHz, and the clamp tables against the pad's DC cu
 """
 import json
 import os
+import re
 import sys
 
 import numpy as np
@@ -22,6 +23,9 @@ H_FILE = 0.03              # the file's step: 85 rows (GND), 43 rows (POWER); ev
 H_FRESH = H_FILE / 2       # the check's step: the file's rows and the points halfway between
 COLUMN = {"tt": 0, "ss": 1, "ff": 2}           # IBIS typ, min, max
 COLUMN_NAME = ("typ", "min", "max")
+# C_comp goes by value (min the smallest, max the largest), not by corner; the file names the
+# corner of each column on this comment line, which make_ibis.py writes
+CCOMP_FROM = re.compile(r"^\| C_comp by value: typ (\w+), min (\w+), max (\w+)\s*$", re.M)
 
 
 def fail(msg):
@@ -165,9 +169,28 @@ def table_of(mdl, key, col):
     return curve.v, curve.current(COLUMN_NAME[col])
 
 
-def compare(mdl, fresh, col):
+def ccomp_columns(path, mdl):
+    """C_comp's three values, the corner each came from (the file's comment), and min <= typ <= max."""
+    with open(path) as fh:
+        text = fh.read()
+    found = CCOMP_FROM.findall(text)
+    rows = re.findall(r"^C_comp[ \t]+(.*)$", text, re.M)
+    if len(rows) != 1 or len(rows[0].split("|")[0].split()) != 3 or "NA" in rows[0].split("|")[0].split():
+        fail(f"{path}: C_comp is not one row of three values, typ, min and max: {rows}")
+    if len(found) != 1:
+        fail(f"{path} names the corners of C_comp's columns {len(found)} times, not once "
+             "(a line '| C_comp by value: typ C, min C, max C')")
+    corners = found[0]
+    if sorted(corners) != sorted(COLUMN):
+        fail(f"C_comp's columns come from {corners}, not from tt, ss and ff once each")
+    vals = [column_of(mdl.ccomp, "C_comp", k) for k in range(3)]
+    order_ok = vals[1] <= vals[0] <= vals[2]
+    return dict(zip(corners, range(3))), vals, order_ok
+
+
+def compare(mdl, fresh, col, ccol):
     vdd = fresh["vdd"]
-    c_file = column_of(mdl.ccomp, "C_comp", col)
+    c_file = column_of(mdl.ccomp, "C_comp", ccol)
     ccomp_err = abs(c_file - fresh["c_f"]) / fresh["c_f"] * 100
     v, i = np.array(fresh["v"]), np.array(fresh["i"])
     errs = {}
@@ -229,7 +252,13 @@ def main():
     if abs(vr - vdd) > 1e-6 or abs(tr - temp) > 1e-6:
         fail(f"the file's {COLUMN_NAME[col]} column is for {vr:g} V, {tr:g} C; "
              f"the corner {corner} is {vdd:g} V, {temp:g} C")
-    c_file, ccomp_err, errs = compare(mdl, fresh, col)
+    landed, cvals, order_ok = ccomp_columns(IBS, mdl)
+    print("# C_comp typ/min/max " + " / ".join(f"{v * 1e15:.2f}" for v in cvals) + " fF, from "
+          + ", ".join(f"{c} ({COLUMN_NAME[landed[c]]})" for c in sorted(landed, key=landed.get)))
+    print(f"ccomp_order_ok = {int(order_ok)}")
+    ccol = landed[corner]
+    print(f"# the {corner} C_comp is in the {COLUMN_NAME[ccol]} column")
+    c_file, ccomp_err, errs = compare(mdl, fresh, col, ccol)
     print(f"c_comp_ff = {c_file * 1e15:.2f}")
     print(f"ccomp_error_pct = {ccomp_err:.3f}")
     for key, (e, fs, vat) in errs.items():
@@ -238,6 +267,8 @@ def main():
     print(f"gnd_clamp_fs_ma = {errs['gnd_clamp'][1] * 1e3:.3f}")
     print(f"power_clamp_fs_ma = {errs['power_clamp'][1] * 1e3:.3f}")
     print(f"iv_error_pct = {max(e for e, _, _ in errs.values()):.3f}")
+    if not order_ok:
+        fail("C_comp is not min <= typ <= max: IBIS puts the smallest value in min, the largest in max")
 
 
 if __name__ == "__main__":

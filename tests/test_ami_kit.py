@@ -244,3 +244,28 @@ def test_trims_move_the_decisions(kit):
         dlev[trim] = int(out[-1].split("(dlev ")[1].split(")")[0])
     assert np.array_equal(impulse[16], impulse[31])
     assert dlev[31] == 0 and dlev[16] > 2, dlev
+
+
+def test_ibis_ccomp_by_value(tmp_path):
+    """C_comp's min and max columns hold the smallest and largest values; the ibis bench reads the
+    order and the corner of each column from the file, and fails on a column missing"""
+    sys.path.insert(0, os.path.join(ROOT, "ibis"))
+    import ibis_check as chk
+    text = open(os.path.join(ROOT, "ibis", "fujara_rx.ibs")).read()
+    row = next(ln for ln in text.splitlines() if ln.startswith("C_comp "))
+    typ, lo, hi = row.split()[1:]
+    swapped = text.replace(row, f"C_comp          {typ}  {hi}  {lo}").replace(
+        "| C_comp by value: typ tt, min ff, max ss", "| C_comp by value: typ tt, min ss, max ff")
+    na = text.replace(row, f"C_comp          {typ}  NA  {hi}")
+    got = {}
+    for name, t in (("file", text), ("swapped", swapped), ("na", na)):
+        p = tmp_path / f"{name}.ibs"
+        p.write_text(t)
+        try:
+            got[name] = chk.ccomp_columns(str(p), chk.read_ibs(str(p))[1])
+        except SystemExit as e:
+            got[name] = e.code
+    landed, vals, ok = got["file"]
+    assert ok and vals[1] <= vals[0] <= vals[2] and landed["tt"] == 0 and sorted(landed) == ["ff", "ss", "tt"]
+    assert got["swapped"][2] is False
+    assert got["na"] == 1
