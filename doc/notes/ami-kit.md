@@ -1,0 +1,48 @@
+# AMI kit: it loaded only in the project's root, at tt, and took any value
+
+**Seen.** The `.ibs`, `.ami` and `.so` copied alone into a folder and loaded from another through
+pyibis-ami: AMI_Init failed with "cannot open parameter file 'tests/cases/params_tt.txt'". From the
+project's root it ran, but only the tt table existed (typ, min and max only in the `.ibs`, and
+nothing for ss_cold), and every value was taken: `boost 9` ran code 1, `boost -1` code 7,
+`boost abc` code 0, `bost 5` was ignored, `dlev 64` ran code 0, `adapt maybe` ran as False.
+`trim_e` and `trim_o` were declared In and never read, and Ignore_Bits was 0 while adapt could be
+True.
+
+**Cause.** The `.ami` held a `params` path, relative to the simulator's folder, and AMI_Init read
+the table from it. Values went through `atoi` and a bit mask, unknown names were skipped, and the
+declared ranges lived only in model/ami.py. GetWave's data decisions had a threshold of 0, and
+model/ami.py wrote Ignore_Bits 0 unless its own adapt default was True.
+
+**Fix.**
+- The fitted tables of tt, ss, ss_cold and ff are in model/tables/, copied by
+  model/tables/collect.py from `signoff sim signoff/fujara_rx.toml model --corner C` (the run
+  folder's `fujara_rx.params`), and model/Makefile compiles them into `libfujara_rx.so`. A
+  `corner` parameter (tt, ss, ss_cold, ff; default tt) picks one. The `.ami` says that the `.ibs`
+  columns typ, min and max are tt, ss and ff, and that ss_cold has no IBIS column. The project's
+  benches point at their run's table through `table` (empty by default), and a table whose corner
+  line is not `corner` fails.
+- model/tables/ami_params.txt declares every parameter once. model/ami.py writes the `.ami` from
+  it, and the library compiles it in and checks each value: an Integer must be whole and in its
+  range, a Boolean True or False, a List value one of its list. A name not declared, a value given
+  twice or a missing or garbled table also fails. AMI_Init then returns 0 and says why in msg, for
+  example "fujara_rx: AMI_Init failed: boost = '9' is outside its range 0 .. 7".
+- The trims set the thresholds of GetWave's even (E) and odd (O) decisions through the table's
+  fitted bit weights, as in the lane model. AMI_Init's impulse is linear and does not change.
+- Ignore_Bits is 32000 whatever adapt's default, since the user may set adapt. From boost 0 and
+  dlev 0 on PRBS7 through each table's channel, the SS-LMS stayed within one code of where it
+  ended after 18000 bits (tt), 19000 (ss), 28000 (ss_cold) and 17000 (ff). At ss_cold dlev climbs
+  alone longest before its first turn lets boost move. 28000 is rounded up to 32000.
+- GetWave's SS-LMS also counts a turn after H ckw without a dlev step, as rtl/sslms.sv does. The
+  RTL's step latency and dropped words are two constants in model/ami.cpp (0 and 0: the step
+  reaches the analog in the next word, and no votes are dropped).
+
+**Shown by.** `pytest -q tests/test_ami_kit.py`. It builds the library, copies the three files
+into an empty folder and runs from another. It loads the `.ibs` with pyibis-ami's IBISModel and
+the `.ami` with its parameter parser, then runs AMI_Init and GetWave through AMIModel at each
+corner. It checks that each corner's compiled-in table gives what its committed file gives, and
+that each bad value above fails with a message naming the parameter and the value. AMIModel drops
+AMI_Init's return value, so a ctypes call with pyibis-ami's own parameter string reads the 0 and
+the empty handle. The test also checks that the `.ami`'s ranges are those AMI_Init enforces, that
+trim 31 leaves dlev at 0 where trim 16 lets it climb, and that Ignore_Bits covers the settling at
+every corner. The settling figures above are what `pytest -q -s tests/test_ami_kit.py -k ignore_bits`
+prints (no corner option: it runs all four tables).

@@ -1,0 +1,31 @@
+# IBIS file: C_comp's columns in corner order, not value order
+
+**Seen.** ibis/fujara_rx.ibs held C_comp 160.08 / 194.47 / 118.33 fF as typ / min / max: the tt,
+ss and ff values, in the same corner order as the clamp tables. IBIS puts the smallest C_comp in
+min and the largest in max, and IBIS checkers warn when min is not the smallest. So a board tool
+that pairs the min column with the weak corner got 194 fF at its fast corner. pyibis-ami's parser
+takes the file without a warning.
+
+**Cause.** ibis/make_ibis.py wrote every typ/min/max row from tt, ss and ff in turn. For C_comp the
+order runs the other way: the slow corner gives the largest value (the RGC input is least inductive
+at 1 GHz there; doc/notes/ibis-file.md).
+
+**Fix.** make_ibis.py writes C_comp by value, 160.08 / 118.33 / 194.47 fF (typ tt, min ff, max ss).
+A comment line above it, `| C_comp by value: typ tt, min ff, max ss`, names the corner of each
+column. It stops if tt's value does not lie between the other two. The clamp tables, temperatures
+and voltages stay in corner order. The ibis bench (ibis/ibis_check.py) reads that line and the
+C_comp row. It fails if either is missing or a column is NA, prints `ccomp_order_ok` (1 when
+min <= typ <= max), and fails when the order is wrong. It compares each corner's fresh C_comp with
+the column that corner landed in.
+
+**Figures.** `signoff sim signoff/fujara_rx.toml ibis --corner C` on the regenerated file:
+
+| corner | C_comp column | file (fF) | fresh (fF) | ccomp_error_pct | ccomp_order_ok | iv_error_pct |
+|---|---|---|---|---|---|---|
+| tt | typ | 160.08 | 160.08 | 0.000 | 1 | 0.024 |
+| ss | max | 194.47 | 194.47 | 0.002 | 1 | 0.021 |
+| ff | min | 118.33 | 118.33 | 0.003 | 1 | 0.026 |
+
+`pytest -q tests/test_ami_kit.py -k ibis_ccomp` checks the same reading of the committed file. It
+also checks that the bench reads a copy with min and max swapped as out of order, and fails on a
+copy with an NA column.
