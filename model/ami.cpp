@@ -122,7 +122,8 @@ bool declarations(std::vector<Decl> &out, std::string &err) {
         d.format = fmt.empty() ? "" : fmt[0];
         bool ok = (d.type == "Integer" && d.format == "Range" && fmt.size() == 3 && whole_long(fmt[1], d.lo) &&
                    whole_long(fmt[2], d.hi) && d.lo <= d.hi) ||
-                  (d.type == "Boolean" && d.format == "Value" && fmt.size() == 1) ||
+                  (d.type == "Boolean" && d.format == "List" && fmt.size() == 3 && fmt[1] == "True" &&
+                   fmt[2] == "False") ||
                   (d.type == "String" && d.format == "List" && fmt.size() >= 2) ||
                   (d.type == "String" && d.format == "Value" && fmt.size() == 1);
         if (!ok) {

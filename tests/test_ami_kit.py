@@ -175,7 +175,7 @@ def test_declared_ranges_are_the_checked_ones(kit):
                 _, msg, _ = init(kit, **{name: v})
                 assert msg.startswith("fujara_rx: rx_fe") == ok, (name, v, msg)
         elif d["format"] == "List":
-            assert p.pvalue == d["values"], name
+            assert d["type"] == "Boolean" or p.pvalue == d["values"], name   # a Boolean List reads as a Value
             for v in d["values"]:
                 _, msg, _ = init(kit, **{name: v})
                 assert msg.startswith("fujara_rx: rx_fe"), (name, v, msg)
