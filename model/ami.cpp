@@ -192,63 +192,71 @@ bool ami_values(const Node &root, std::map<std::string, std::string> &val, std::
     return true;
 }
 
-/* the RTL's pipeline around rtl/sslms.sv: a step decided on a word's votes reaches the CTLE and the
- * ladder kStepLatencyCkw ckw after the next word, and the votes of the kDroppedWords words after a
- * step, sampled before it reached the analog, are dropped (0 and 0: the step in the next word) */
-constexpr int kStepLatencyCkw = 0;
-constexpr int kDroppedWords = 0;
-
-/* sign-sign LMS of the CTLE boost code and the error-slicer level, as rtl/sslms.sv does it a ckw
- * (8 UI, even bit first), on even samples with d_k = 1:
+/* rtl/sslms.sv, one ckw a call (8 UI, even bit first), on even samples with d_k = 1:
  *   dlev  += sign(e_k)                 e_k = +1 when the sample lies above dlev
  *   boost += sign(e_k) sign(d_k-1)     d_k-1 the odd bit before
- * each through a vote counter of +-T before a code step. A reversal, a push at an end, or H ckw
- * without a dlev step (a hold) is a turn; boost votes start after dlev's first turn */
+ * Each ckw's vote sum enters two counts a code, the net votes still wanted for a step up and for
+ * a step down (both T after a step); a code steps when a registered count reaches 0, and the next
+ * word meets the new code. After a step of either code the votes of the next kDroppedWords ckw
+ * are dropped. A reversal, a push at an end, or H ckw without a step is a turn, counted in the
+ * ckw after; boost votes start after dlev's first turn. The words are the slicers' own: the RTL's
+ * input flops lie outside this copy. */
+constexpr int kStepLatencyCkw = 2; // ckw from a word to the step its votes decide: sum, count registers
+constexpr int kDroppedWords = 4;   // the RTL's Drop
+
 struct Sslms {
-    int vote = 32, hold = 512, boost = 0, dlev = 0;
-    int lacc = 0, bacc = 0, lturns = 0, lheld = 0; // lheld: ckw since dlev's last step or turn
-    bool ldir = true, oprev = false;
-    bool ckw(const bool d[8], const bool e[8], bool en) { // true on a code step
-        int sl = 0, sb = 0;
-        for (int j = 0; en && j < 4; ++j) {
+    struct Loop {
+        int code = 0, top = 0, up = 0, dn = 0, turns = 0, hold = 0;
+        bool dir = true, turn_p = false, held_q = false;
+        std::deque<int> sums;        // vote sums on their way to the counts, oldest first
+    };
+    int vote = 32, hold = 512, quiet = 0;
+    bool oprev = false;
+    Loop loop[2];                    // dlev, boost
+    void start(int dlev, int boost) {
+        for (int k = 0; k < 2; ++k) {
+            loop[k] = Loop();
+            loop[k].code = k ? boost : dlev;
+            loop[k].top = k ? 7 : 63;
+            loop[k].up = loop[k].dn = vote;
+            loop[k].sums.assign(kStepLatencyCkw - 1, 0);
+        }
+    }
+    void ckw(const bool d[8], const bool e[8]) {
+        const bool on[2] = {true, loop[0].turns != 0};
+        int sum[2] = {0, 0};
+        for (int j = 0; j < 4; ++j) {
             if (!d[2 * j]) continue;
             bool dprev = j ? d[2 * j - 1] : oprev;
-            sl += e[2 * j] ? 1 : -1;
-            if (lturns) sb += e[2 * j] == dprev ? 1 : -1;
+            sum[0] += e[2 * j] ? 1 : -1;
+            sum[1] += e[2 * j] == dprev ? 1 : -1;
         }
         oprev = d[7];
-        const bool held = en && hold && lheld >= hold - 1;
-        const int lt = lacc + sl, bt = bacc + sb;
-        bool step = false;
-        lacc = lt;
-        bacc = bt;
-        if (lt >= vote || -lt >= vote) {
-            bool up = lt > 0;
-            int next = dlev + (up ? 1 : -1);
-            if (next < 0 || next > 63 || up != ldir) ++lturns;
-            if (next >= 0 && next <= 63) dlev = next, step = true;
-            ldir = up;
-            lacc = 0;
-            lheld = 0;
-        } else if (held) {
-            ++lturns;
-            lheld = 0;
-        } else if (en)
-            ++lheld;
-        if (bt >= vote || -bt >= vote) {
-            int next = std::clamp(boost + (bt > 0 ? 1 : -1), 0, 7);
-            step |= next != boost;
-            boost = next;
-            bacc = 0;
+        bool stepped = false;
+        for (int k = 0; k < 2; ++k) {
+            Loop &l = loop[k];
+            const bool go_up = l.up <= 0, go_dn = l.dn <= 0, step = go_up || go_dn;
+            const bool at_end = (go_up && l.code == l.top) || (go_dn && l.code == 0);
+            const bool held = on[k] && l.held_q;
+            l.sums.push_back(on[k] ? sum[k] : 0);
+            const int v = l.sums.front();
+            l.sums.pop_front();
+            if (l.turn_p) l.turns = std::min(l.turns + 1, 255);
+            l.turn_p = (step && (at_end || go_up != l.dir)) || (!step && held);
+            l.held_q = hold && l.hold >= hold && !(step || held);
+            l.hold = (!on[k] || step || held) ? 0 : l.hold + 1;
+            if (step) {
+                l.up = l.dn = vote;
+                l.dir = go_up;
+                if (!at_end) l.code += go_up ? 1 : -1;
+            } else if (quiet == 0) {
+                l.up -= v;
+                l.dn += v;
+            }
+            stepped |= step;
         }
-        lturns = std::min(lturns, 255);
-        return step;
+        quiet = stepped ? kDroppedWords : std::max(quiet - 1, 0);
     }
-};
-
-struct Pending {
-    long word;
-    int boost, dlev;
 };
 
 struct Ami {
@@ -263,8 +271,6 @@ struct Ami {
     long i = 0;                  // samples seen by GetWave
     bool d[8] = {}, e[8] = {};
     Sslms lms;
-    std::deque<Pending> pending; // steps on their way to the analog
-    int drop = 0;                // words still to drop
     std::string out, msg;
     std::string codes() const {
         return "(fujara_rx (boost " + std::to_string(boost) + ") (dlev " + std::to_string(dlev) + "))";
@@ -350,8 +356,7 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
     a->err_offset = 1e-3 * a->P.one("err_offset_mv");
     a->lms.vote = std::atoi(val["vote"].c_str());
     a->lms.hold = std::atoi(val["hold"].c_str());
-    a->lms.boost = a->boost;
-    a->lms.dlev = a->dlev;
+    a->lms.start(a->dlev, a->boost);
     if (!(sample_interval > 0) || !(bit_time >= sample_interval)) return fail("sample_interval or bit_time out of range");
     if (!impulse_matrix || row_size < 1 || aggressors < 0) return fail("no impulse matrix");
     a->dt = sample_interval;
@@ -387,23 +392,15 @@ long AMI_GetWave(double *wave, long wave_size, double *clock_times, char **AMI_p
         wave[k] = v;
         long u = a->i - a->centre; // the slicers sample at the eye centre of the Init impulse, UI apart
         if (u % a->nspui) continue;
-        long bit = u / a->nspui, word = (bit - ((bit % 8 + 8) % 8)) / 8;
+        long bit = u / a->nspui, word = (bit - ((bit % 8 + 8) % 8)) / 8; // floor(bit / 8)
         if (clock_times) clock_times[ticks++] = a->i * a->dt - 0.5 * a->nspui * a->dt; // sample - UI/2
         int slot = int(bit - 8 * word);
         a->d[slot] = v > a->thr[slot & 1];                    // data slicers E and O, trimmed
         a->e[slot] = v > a->err_offset + a->dlev * a->ladder; // error slicer on the ladder
         if (slot != 7 || !a->adapt) continue;
-        const bool en = a->drop == 0;
-        a->drop -= !en;
-        if (a->lms.ckw(a->d, a->e, en)) {
-            a->pending.push_back({word + 1 + kStepLatencyCkw, a->lms.boost, a->lms.dlev});
-            a->drop = kDroppedWords;
-        }
-        while (!a->pending.empty() && a->pending.front().word <= word + 1) { // from the next word on
-            a->boost = a->pending.front().boost;
-            a->dlev = a->pending.front().dlev;
-            a->pending.pop_front();
-        }
+        a->lms.ckw(a->d, a->e);       // the codes from the next word on
+        a->dlev = a->lms.loop[0].code;
+        a->boost = a->lms.loop[1].code;
         a->out = a->codes();
     }
     if (clock_times) clock_times[ticks] = -1.0;

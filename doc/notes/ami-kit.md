@@ -30,11 +30,15 @@ model/ami.py wrote Ignore_Bits 0 unless its own adapt default was True.
   fitted bit weights, as in the lane model. AMI_Init's impulse is linear and does not change.
 - Ignore_Bits is 32000 whatever adapt's default, since the user may set adapt. From boost 0 and
   dlev 0 on PRBS7 through each table's channel, the SS-LMS stayed within one code of where it
-  ended after 18000 bits (tt), 19000 (ss), 28000 (ss_cold) and 17000 (ff). At ss_cold dlev climbs
-  alone longest before its first turn lets boost move. 28000 is rounded up to 32000.
-- GetWave's SS-LMS also counts a turn after H ckw without a dlev step, as rtl/sslms.sv does. The
-  RTL's step latency and dropped words are two constants in model/ami.cpp (0 and 0: the step
-  reaches the analog in the next word, and no votes are dropped).
+  ended after 21000 bits (tt), 21000 (ss), 28500 (ss_cold) and 19500 (ff). At ss_cold dlev climbs
+  alone longest before its first turn lets boost move. 28500 is rounded up to 32000.
+- GetWave's SS-LMS follows rtl/sslms.sv as the RTL now has it. Each ckw's vote sum is registered
+  and enters two counts a code (votes still wanted up and down). A code steps when a registered
+  count reaches 0, two ckw after the word whose votes decided it, and the word after that meets
+  the new code. The votes of the next 4 ckw are then dropped, and a turn counts in the ckw after
+  it. The two figures are named constants in model/ami.cpp (kStepLatencyCkw 2, kDroppedWords 4,
+  the RTL's Drop). Before, a step came in the ckw of its votes and no vote was dropped. The
+  RTL's input flops are outside the copy: its words are the slicers' own decisions.
 
 **Shown by.** `pytest -q tests/test_ami_kit.py`. It builds the library, copies the three files
 into an empty folder and runs from another. It loads the `.ibs` with pyibis-ami's IBISModel and
