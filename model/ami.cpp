@@ -3,6 +3,7 @@
  * (AMI_GetWave). The filters are those of the lane model (lane.cpp): exact for an input linear
  * between the caller's samples, at whatever sample_interval it uses. The fitted tables of the four
  * lane corners and the parameters' declared ranges (model/tables/) are compiled in. */
+#include "fujara_model.h"
 #include "lane.h"
 
 #include <algorithm>
@@ -412,5 +413,28 @@ long AMI_Close(void *AMI_memory) {
     delete static_cast<Ami *>(AMI_memory);
     return 1;
 }
+
+void *fujara_sslms_open(int vote, int hold) {
+    Sslms *l = new Sslms;
+    l->vote = vote;
+    l->hold = hold;
+    l->start(0, 0);
+    return l;
+}
+
+uint32_t fujara_sslms_ckw(void *lms, uint32_t nibbles) {
+    Sslms *l = static_cast<Sslms *>(lms);
+    bool d[8], e[8];
+    for (int j = 0; j < 4; ++j) {
+        d[2 * j] = (nibbles >> j) & 1;
+        d[2 * j + 1] = (nibbles >> (4 + j)) & 1;
+        e[2 * j] = (nibbles >> (8 + j)) & 1;
+        e[2 * j + 1] = false;
+    }
+    l->ckw(d, e);
+    return uint32_t(l->loop[0].code) | uint32_t(l->loop[1].code) << 8;
+}
+
+void fujara_sslms_close(void *lms) { delete static_cast<Sslms *>(lms); }
 
 } // extern "C"

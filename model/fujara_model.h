@@ -35,6 +35,12 @@ double fujara_model_max_one_mv(void *m, int boost);
 /* data slicer threshold at a trim code, input-referred (mV); slicer 0 = E, 1 = O */
 double fujara_model_threshold_mv(void *m, int slicer, int trim);
 
+/* AMI_GetWave's SS-LMS alone, from codes 0 (its check against rtl/sslms.sv): one ckw a step,
+ * de[3:0] | do[3:0] << 4 | ee[3:0] << 8 in, the codes after it out: dlev | boost << 8 */
+void *fujara_sslms_open(int vote, int hold);
+uint32_t fujara_sslms_ckw(void *l, uint32_t nibbles);
+void fujara_sslms_close(void *l);
+
 #ifdef __cplusplus
 }
 #endif

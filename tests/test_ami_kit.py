@@ -269,3 +269,68 @@ def test_ibis_ccomp_by_value(tmp_path):
     assert ok and vals[1] <= vals[0] <= vals[2] and landed["tt"] == 0 and sorted(landed) == ["ff", "ss", "tt"]
     assert got["swapped"][2] is False
     assert got["na"] == 1
+
+
+LMS_BENCH = """`timescale 1ns/1ps
+module lms_bench;
+  logic clk = 0, rst_n = 0;
+  logic [3:0] de = 0, dod = 0, ee = 0;
+  logic [7:0] vote;
+  logic [15:0] hold;
+  logic [2:0] boost;
+  logic [5:0] dlev;
+  integer i, f, seed, lean;
+  sslms dut(.clk_i(clk), .rst_ni(rst_n), .clear_i(1'b0), .en_i(1'b1), .de_i(de), .do_i(dod), .ee_i(ee),
+            .vote_i(vote), .turns_i(8'd8), .hold_i(hold), .boost_o(boost), .dlev_o(dlev),
+            .boost_pin_o(), .dlev_pin_o(), .settled_o());
+  always #2 clk = ~clk;
+  initial begin
+    void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("vote=%d", vote));
+    void'($value$plusargs("hold=%d", hold));
+    f = $fopen("rtl.txt", "w");
+    repeat (3) @(posedge clk);
+    #1 rst_n = 1;
+    for (i = 0; i < 20000; i = i + 1) begin
+      lean = (i / 1500) % 4;   // stretches where the error slicer leans up, down, or neither
+      de = $random(seed);
+      dod = $random(seed);
+      ee = lean == 0 ? $random(seed) | $random(seed) : lean == 1 ? $random(seed) & $random(seed) : $random(seed);
+      @(posedge clk);
+      #1 $fwrite(f, "%0d %0d %0d %0d %0d\\n", de, dod, ee, dlev, boost);
+    end
+    $fclose(f);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("seed, vote, hold", [(1, 3, 7), (12345, 1, 0), (99, 5, 40)])
+def test_lms_copy_follows_the_rtl(kit, tmp_path, seed, vote, hold):
+    """GetWave's SS-LMS against rtl/sslms.sv under Icarus, ckw by ckw, on random nibbles"""
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is missing"
+    (tmp_path / "lms_bench.sv").write_text(LMS_BENCH)
+    r = subprocess.run(["iverilog", "-g2012", "-o", "lms", "-s", "lms_bench", "lms_bench.sv",
+                        os.path.join(ROOT, "rtl", "sslms.sv")], cwd=tmp_path, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    r = subprocess.run(["vvp", "-n", "lms", f"+seed={seed}", f"+vote={vote}", f"+hold={hold}"],
+                       cwd=tmp_path, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    rows = np.loadtxt(tmp_path / "rtl.txt", dtype=int)
+    assert rows.shape == (20000, 5)
+    lib = ctypes.CDLL(str(kit.dll_path))
+    lib.fujara_sslms_open.restype = ctypes.c_void_p
+    lib.fujara_sslms_open.argtypes = [ctypes.c_int, ctypes.c_int]
+    lib.fujara_sslms_ckw.restype = ctypes.c_uint32
+    lib.fujara_sslms_ckw.argtypes = [ctypes.c_void_p, ctypes.c_uint32]
+    lib.fujara_sslms_close.argtypes = [ctypes.c_void_p]
+    h = lib.fujara_sslms_open(vote, hold)
+    got = np.array([lib.fujara_sslms_ckw(h, int(de | do << 4 | ee << 8)) for de, do, ee, _, _ in rows])
+    lib.fujara_sslms_close(h)
+    copy = np.stack([got & 0xFF, got >> 8], axis=1)
+    bad = [int(k) for k in np.nonzero((copy != rows[:, 3:]).any(axis=1))[0]]
+    first = f"first at ckw {bad[0]}: rtl {rows[bad[0], 3:]}, copy {copy[bad[0]]}" if bad else ""
+    assert not first, f"{len(bad)} of 20000 ckw differ, {first} (dlev, boost)"
+    assert (np.diff(rows[:, 3:], axis=0) != 0).sum() > 1000       # the codes move

@@ -38,7 +38,8 @@ model/ami.py wrote Ignore_Bits 0 unless its own adapt default was True.
   the new code. The votes of the next 4 ckw are then dropped, and a turn counts in the ckw after
   it. The two figures are named constants in model/ami.cpp (kStepLatencyCkw 2, kDroppedWords 4,
   the RTL's Drop). Before, a step came in the ckw of its votes and no vote was dropped. The
-  RTL's input flops are outside the copy: its words are the slicers' own decisions.
+  RTL's input flops are outside the copy: its words are the slicers' own decisions. The copy is
+  also reachable alone through the C API (`fujara_sslms_*`), so that it can be run against the RTL.
 
 **Shown by.** `pytest -q tests/test_ami_kit.py`. It builds the library, copies the three files
 into an empty folder and runs from another. It loads the `.ibs` with pyibis-ami's IBISModel and
@@ -49,4 +50,10 @@ AMI_Init's return value, so a ctypes call with pyibis-ami's own parameter string
 the empty handle. The test also checks that the `.ami`'s ranges are those AMI_Init enforces, that
 trim 31 leaves dlev at 0 where trim 16 lets it climb, and that Ignore_Bits covers the settling at
 every corner. The settling figures above are what `pytest -q -s tests/test_ami_kit.py -k ignore_bits`
-prints (no corner option: it runs all four tables).
+prints (no corner option: it runs all four tables). `test_lms_copy_follows_the_rtl` runs
+rtl/sslms.sv under Icarus on 20000 ckw of random nibbles (three seeds; T 1, 3 and 5; H 0, 7 and
+40), steps the copy on the same nibbles, and compares dlev and boost after every ckw. Against the
+sslms.sv of 'rtl: ready for the flow' none of the 3 x 20000 ckw differs. A longer run of the
+same check found no difference in 4 x 200000 ckw, with 13000 to 48000 code changes in each run.
+Against the earlier sslms.sv, which stepped in the ckw of its votes, the copy differs from the
+third ckw on.
