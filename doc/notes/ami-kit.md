@@ -53,7 +53,8 @@ every corner. The settling figures above are what `pytest -q -s tests/test_ami_k
 prints (no corner option: it runs all four tables). `test_lms_copy_follows_the_rtl` runs
 rtl/sslms.sv under Icarus on 20000 ckw of random nibbles (three seeds; T 1, 3 and 5; H 0, 7 and
 40), steps the copy on the same nibbles, and compares dlev and boost after every ckw. Against the
-sslms.sv of 'rtl: ready for the flow' none of the 3 x 20000 ckw differs. A longer run of the
-same check found no difference in 4 x 200000 ckw, with 13000 to 48000 code changes in each run.
+sslms.sv of 'rtl: ready for the flow' none of the 3 x 20000 ckw differs. A throwaway Icarus
+bench of the same form under build/, not kept, ran 4 x 200000 ckw (T 1, 2, 3 and 5), with 13000
+to 48000 code changes in each run, and found no difference either.
 Against the earlier sslms.sv, which stepped in the ckw of its votes, the copy differs from the
 third ckw on.
