@@ -9,7 +9,7 @@ CONFIG  := signoff/fujara_rx.toml
 SIGNOFF ?= signoff
 SIM     := build/signoff/fujara_rx.sim
 
-.PHONY: corner-ok venv lane test sizing channel eye-plot trim eye ami logic model-lib gds layout flow datasheet ibis
+.PHONY: corner-ok venv lane test sizing channel eye-plot trim eye ami logic model-lib gds layout flow datasheet ibis tables
 
 # the benches' and tests' Python, made on first use
 $(PY):
@@ -59,7 +59,7 @@ ami: corner-ok $(PY) model-lib gds
 	  grep -E '^(boost|dlev|model_eye_mv|eye_height_mv|ami_eye_error_pct) =' $(SIM).lane/spec/lane/$(CORNER)/command.log; \
 	  grep -E '^row ami_eye_error' $(SIM).lane.$(CORNER).txt; exit $$rc
 
-# the IBIS file from transistor sweeps at tt, ss, ff (typ, min, max), then judged at each
+# the IBIS file from transistor sweeps at tt, ss, ff (typ, min, max; C_comp's columns by value), then judged at each
 IBIS_FIGS := c_comp_ff|c_fresh_ff|ccomp_error_pct|gnd_clamp_fs_ma|power_clamp_fs_ma|iv_error_pct
 ibis: $(PY) gds model-lib
 	$(PY) ibis/make_ibis.py
@@ -72,7 +72,11 @@ ibis: $(PY) gds model-lib
 logic: $(PY) model-lib
 	$(PY) tb/run_logic.py
 
-# the model's library (C++17, g++ -O2)
+# the shipped model tables (model/tables/), from the model bench's fit at each lane corner
+tables: $(PY) gds
+	$(PY) model/tables/collect.py $(CORNERS)
+
+# the model's library (C++17, g++ -O2), the shipped tables compiled in
 model-lib:
 	$(MAKE) -s -C model
 

@@ -68,8 +68,8 @@ same run. The specification's rows:
 The margins assume the input-referred noise of rx_fe and the CTLE from transistor .noise at the
 corner (10 MHz to 10 GHz, rms at the slicer input: 1.14 to 1.22 mV) and a Gaussian clock jitter of
 2 ps rms, a figure stated for the bench's clock source, not measured. The trained codes (boost /
-dLev) are 4 / 24, 5 / 24, 4 / 36 and 4 / 23; the IBIS file's C_comp is 160 / 194 / 118 fF (typ /
-min / max). The project's own rows (the design review's findings) are in the datasheet; three of
+dLev) are 4 / 24, 5 / 24, 4 / 36 and 4 / 23; the IBIS file's C_comp is 160 / 118 / 194 fF (typ /
+min / max, from tt, ff and ss: by value, as IBIS requires). The project's own rows (the design review's findings) are in the datasheet; three of
 them are missed and pending: sampling_instant at ff (50 ps against 25), slicer_trim_lsb (3.25 mV
 against 3.2) and slicer_cin (12.2 fF against 12) at ff.
 

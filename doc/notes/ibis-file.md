@@ -23,13 +23,14 @@ current from -1.26 V to vdd + 1.26 V at every column. The file says so in its co
 **Figures.** `make ibis` on the extracted rx_fe (build/gds/rx_fe.gds from layout/rx_fe.py; the
 file written by ibis/make_ibis.py on the front end drawn with 477 transistors, then `signoff sim signoff/fujara_rx.toml ibis --corner C`):
 
-| corner (column) | C_comp (fF) | fresh C at 1 GHz (fF) | ccomp_error_pct | GND / POWER full scale (mA) | iv_error_pct | bench CPU (s) |
+| corner (clamp column; C_comp column) | C_comp (fF) | fresh C at 1 GHz (fF) | ccomp_error_pct | GND / POWER full scale (mA) | iv_error_pct | bench CPU (s) |
 |---|---|---|---|---|---|---|
-| tt (typ) | 160.08 | 160.08 | 0.000 | 28.85 / 2.21 | 0.024 | about 16 |
-| ss (min) | 194.47 | 194.47 | 0.002 | 26.18 / 2.00 | 0.021 | about 16 |
-| ff (max) | 118.33 | 118.33 | 0.003 | 31.81 / 2.30 | 0.026 | about 15 |
+| tt (typ; typ) | 160.08 | 160.08 | 0.000 | 28.85 / 2.21 | 0.024 | about 16 |
+| ss (min; max) | 194.47 | 194.47 | 0.002 | 26.18 / 2.00 | 0.021 | about 16 |
+| ff (max; min) | 118.33 | 118.33 | 0.003 | 31.81 / 2.30 | 0.026 | about 15 |
 
 The I-V error is the file's 30 mV rows interpolated at the bench's 15 mV sweep, against the rows
 ibis_iv (5 %) and ibis_ccomp (10 %); the worst point lies at +0.8 V, where the current bends: M1 turns
 off there and the pin's current is left to the input sink MCS. The bench's CPU (signoff included) is within the
-architecture's 2 CPU minutes a corner.
+architecture's 2 CPU minutes a corner. C_comp's columns go by value since the review's B18, the clamps' by corner
+(doc/notes/ibis-ccomp-order.md).
