@@ -2,8 +2,8 @@ Design review table
 ===================
 
 Every finding against the design, from the review of the plan (R1 to R8), its second review (cases
-C1 to C3), the review of the first transistor lane (L1 to L9) and the review of the training plan
-(T1 to T4), with the failing case it names, its severity, the fix (or the reason for none), and the
+C1 to C3), the review of the first transistor lane (L1 to L9), the review of the training plan (T1 to
+T4), the review of the built lane (B1 to B20) and the review of the revised plan (V1 to V5), with the failing case it names, its severity, the fix (or the reason for none), and the
 test or run that shows what became of it. Severity: *high*, the lane fails a binding row or carries
 wrong data; *medium*, a row is met only by luck or a check can pass wrongly; *low*, cost, time or
 form. The status column is true to the run named under the table.
@@ -131,7 +131,7 @@ form. The status column is true to the run named under the table.
      - high
      - active-inductor peaking with low DC gain, before the front end is drawn
      - ``fe_ac`` and the lane's 1 GHz gain at every corner
-     - fixed: the gain stage's load is RL in series with a PMOS active inductor (4.2 kohm gate resistor, zero 0.30 to 0.44 GHz) with a resistor across it; fe_ac prints its figures; the front end's 1 GHz gain is -3.5 to -1.9 dB on the extracted block against +3 dB (pending rx_fe_gain)
+     - open: the active inductor is in, but the failing case holds. The gain stage's load is RL in series with a PMOS active inductor (4.2 kohm gate resistor, zero 0.30 to 0.44 GHz) with a resistor across it; fe_ac prints its figures; the front end's 1 GHz gain is -3.5 to -1.9 dB on the extracted block against +3 dB (pending rx_fe_gain)
    * - L9
      - a planned V/R-tracking bias that the design does not need
      - low
@@ -162,6 +162,156 @@ form. The status column is true to the run named under the table.
      - the budget holds h0 100 to 250 mV, the largest one <= 300 mV, dLev <= 56, the 1 GHz gain spread <= 3 dB
      - ``lane`` rows lane_h0_min, lane_h0_max, lane_max_one, lane_dlev at every corner; the spread in the README
      - h0 (121.0 to 192.6 mV), the largest one (at most 219 mV) and dLev (at most 36) met at every corner on the extracted front end; the 1 GHz gain spreads 3.9 dB over the corners (1.23 dB ss to 5.16 dB ss_cold) against 3 dB, from 4.1 before the CTLE's Cs became PMOS gate capacitance (pending gain_spread)
+   * - B1
+     - the logic misses setup at the slow Liberty because each LMS step must finish in one ckw
+     - high
+     - plain RTL (``+``, ``>=``, counters) with registered vote sums: a code steps from registered counts three ckw after its samples; the configuration read from shadow copies loaded while idle, the only two-cycle paths in the SDC
+     - ``flow`` at the slow and fast Liberty with the 5 % derate (rows flow_setup_slack, flow_hold_slack, flow_drc, flow_route_violations); ``logic``; the model and lane benches train the new RTL at every corner
+     - @B1
+   * - B2
+     - a dead lane is reported as cause errors
+     - high
+     - ``prbs7_chk``'s clear empties its window and history; no lock while the 7-bit history is all zeros or all ones
+     - cocotb ``test_dead_after_cal``: slicers stuck low after the first calibration, and after the one before check
+     - @LOGIC: both cases end in fault with cause no_lock
+   * - B3
+     - the out-of-range test passes whatever happens
+     - medium
+     - each case asserts its end state
+     - cocotb ``test_cal_out_of_range``: 60 mV flagged and in run with 0 errors; 200 mV flagged and in fault with cause errors
+     - @LOGIC: both end states asserted and met
+   * - B4
+     - the IBIS-AMI kit loads only inside the repository, and only at tt
+     - high
+     - the fitted tables of tt, ss, ss_cold and ff compiled into the library (``model/tables/``, ``make tables``); a ``corner`` parameter picks one
+     - ``tests/test_ami_kit.py``: the ``.ibs``, ``.ami`` and ``.so`` copied alone into an empty folder, loaded from another through pyibis-ami (IBISModel, AMIModel) at each corner, AMI_Init and GetWave run
+     - @PYTEST: passes at the four corners
+   * - B5
+     - bad AMI parameters run silently
+     - medium
+     - every value checked against its declared range and type (one list, ``model/tables/ami_params.txt``, written into the ``.ami`` and compiled into the library); AMI_Init fails with a message naming it
+     - ``tests/test_ami_kit.py``: boost 9, boost -1, boost abc, bost 5, dlev 64, adapt maybe, a corner not in the four, a missing or garbled table
+     - @PYTEST: each fails with a message naming the parameter
+   * - B6
+     - the AMI model declares what it does not do
+     - low
+     - the trims move GetWave's data-slicer thresholds through the fitted bit weights; Ignore_Bits 32000, above the slowest corner's settling (28500 bits at ss_cold)
+     - ``tests/test_ami_kit.py``: GetWave with two trim codes; ``tests/test_model.py``
+     - @PYTEST: the trims act; Ignore_Bits covers the training
+   * - B7
+     - the model's eye is compared at another instant
+     - medium
+     - the model's eye at the lane's own instant, through AMI_Init's impulse response
+     - ``lane`` ``ami_eye_error_pct`` at every corner (row ami_eye_error)
+     - @B7
+   * - B8
+     - the margins are openings
+     - medium
+     - vertical margin about the trained threshold at the lane's instant less the residual offset after trim; timing margin the smaller half-opening about the instant; the noise and jitter named
+     - ``model`` ``vmargin_1e12_mv``, ``hmargin_1e12_ui`` at every corner (stretch rows margin_1e12, timing_margin)
+     - @B8
+   * - B9
+     - the input sinks' return is a 1.2 um strip that the extraction cannot see
+     - high
+     - straps sized for their current from the kit's rules; MN0's source Kelvin from the sinks' strap; a resistance ledger for every path over 1 mA
+     - the layout note's ledger; ``fe_ac`` at every corner; one RC-extracted ``fe_ac`` at ss
+     - open: not yet reworked
+   * - B10
+     - the regulated cascode does no work at the data rate
+     - high
+     - a booster with abs(1 + A) >= 3 at 1 GHz at ss (V4): M1 near its floor, no extra gate capacitance, about 8 mS of booster gm
+     - ``fe_ac`` prints abs(1 + A) and Zin over 1/gm1 at every corner
+     - open: not yet reworked
+   * - B11
+     - the front end's follower limits it
+     - medium
+     - follower current for Zout <= 150 ohm into the CTLE
+     - ``fe_ac`` bandwidth, 1 GHz gain and Zout
+     - open: not yet reworked
+   * - B12
+     - the drawn block's bandwidth row stands on 2.2 %
+     - medium
+     - B9 to B11; target 1.6 GHz at ss extracted
+     - ``fe_bandwidth_extracted``
+     - open: 1.43 GHz at ss extracted, met by 2.2 %
+   * - B13
+     - the layout script carries a general router
+     - medium
+     - explicit routes for each net, sized to their current
+     - ``layout/rx_fe.py``; DRC and LVS
+     - open: not yet reworked
+   * - B14
+     - records claim more than the runs
+     - medium
+     - statuses and comments true to the last run
+     - this table; ``spice/rx_fe.spice``'s comments
+     - open for rx_fe's netlist comments; L8's status above now reads open, as its failing case holds
+   * - B15
+     - the slicers kick the shared CTLE output
+     - high
+     - a preamplifier in front of each of the three slicers
+     - ``slicer_kickback`` at the lane's largest one; the CTLE output's CM dip in the lane; error samples above dLev 35 to 65 %
+     - open: not yet built
+   * - B16
+     - one circuit fault is a bench edit
+     - low
+     - a slip in a block's netlist, caught by a row
+     - the faults check
+     - open: ``slicer_e_stuck_low`` still edits ``clk_timing``
+   * - B17
+     - the crossed corners are not complete
+     - medium
+     - every block's shortest bench at the crossings after the changes
+     - ``doc/notes/corners-crossed.md``
+     - open: pending row crossed_corners
+   * - B18
+     - the IBIS file's C_comp columns are in corner order, not value order
+     - low
+     - C_comp min and max by value (min from ff, max from ss), the corner of each in a comment
+     - ``ibis`` prints ``ccomp_order_ok`` and fails on a wrong order (row ibis_ccomp_order at tt, ss, ff)
+     - @B18
+   * - B19
+     - the README's first command fails on a fresh clone
+     - medium
+     - every target that simulates the lane or the model draws the front end first (``gds``)
+     - ``tests/test_make_targets.py``: each README target's dry run from the tracked files alone; a fresh clone with an empty HOME, ``make lane CORNER=tt`` alone
+     - @B19
+   * - B20
+     - the slicers' offset spread is wider than planned
+     - medium
+     - the preamp's gain divides the StrongARM's share; the offset sigma before trim printed by the trim bench
+     - ``trim`` prints the sigma over its samples
+     - open: not yet built
+   * - V1
+     - a preamp DC-coupled to the CTLE has no operating point at ss_cold
+     - high
+     - AC coupling to a replica-set gate bias, split tails with rppd degeneration, CMFB on the loads
+     - ``preamp`` bench at every corner
+     - open: not yet built
+   * - V2
+     - the preamp moves the slicer's node away from the model
+     - medium
+     - every slicer figure referred to the CTLE output; the model gets the preamp as a fitted block
+     - ``ami_eye_error``, ``sampling_instant``, ``lane_trim_threshold`` at every corner
+     - open: not yet built
+   * - V3
+     - the AMI kit's corners miss the cold one
+     - medium
+     - the four lane corners ship; ``corner`` takes tt, ss, ss_cold, ff; the ``.ami`` maps typ, min, max to tt, ss, ff and says ss_cold has no IBIS column
+     - ``tests/test_ami_kit.py`` from an empty folder at each corner
+     - @PYTEST: passes at the four corners, ss_cold with its own table
+   * - V4
+     - a booster gain of 2 does not give a third of 1/gm1
+     - high
+     - abs(1 + A) >= 3 at 1 GHz at ss; CG dropped, M1 near its floor, about 8 mS of booster gm
+     - ``fe_ac`` prints abs(1 + A) and Zin over 1/gm1 at every corner
+     - open: not yet reworked
+   * - V5
+     - the configuration is not static as planned
+     - high
+     - ``seq`` waits in idle for CTRL.start; the loops read shadow copies loaded while idle; T and N stored as at least 1; votes taken before a step reached the analog dropped
+     - cocotb ``test_config_every_state`` (every configuration register written in every state: the trace equals a run without writes, the next start takes the new values) and ``test_train_vote`` (T = 0, 1, 255)
+     - @LOGIC: met; T = 0 trains exactly as T = 1
 
 The status column is from `bash .ci/run` (``signoff run signoff/rx_fe.toml``, then ``signoff run
 signoff/fujara_rx.toml`` with the extracted front end) on a clean clone of commit 23583e7, every
