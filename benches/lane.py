@@ -332,12 +332,25 @@ quit
     fail(f"slicer threshold run {name} printed no threshold")
 
 
-def linear_eye(t, p, phase, ncur=24, pre=2):
+def linear_eye(t, p, phase, ncur=24, pre=2, ui=UI):
     """PRBS7 eye height from the pulse response p(t) sampled at phase + k UI (superposition)."""
-    c = np.interp(phase + np.arange(-pre, ncur) * UI, t, p)
+    c = np.interp(phase + np.arange(-pre, ncur) * ui, t, p)
     a = 2 * prbs7(127) - 1
     y = np.array([sum(c[k + pre] * a[(n - k) % 127] for k in range(-pre, ncur)) for n in range(127)])
     return y[a > 0].min() - y[a < 0].max(), y[a > 0].mean(), c[pre]
+
+
+def eye_centre(t, p, t_pk, ui=UI):
+    """The lane's sampling instant on a pulse response p(t) whose peak lies at t_pk: the middle of the
+    phases, within 400 ps of the peak in 5 ps steps, where the linear eye is at least half its
+    largest; its flat top makes the largest alone a poor centre (doc/notes/lane-sampling-instant.md).
+    The same rule places the model's instant (model/stateye.py). None for a closed eye."""
+    phs = np.arange(t_pk - 0.4e-9, t_pk + 0.4e-9, 5e-12)
+    eyes = np.array([linear_eye(t, p, ph, ui=ui)[0] for ph in phs])
+    if eyes.max() <= 0:
+        return None
+    wide = phs[eyes >= 0.5 * eyes.max()]
+    return 0.5 * (wide[0] + wide[-1])
 
 
 def pulse_run(d, vdd, codes):
@@ -357,16 +370,11 @@ def pulse_run(d, vdd, codes):
     base = np.interp(T0 - 0.2e-9, t, p)      # offset before the pulse
     p = p - base
     ipk = int(np.argmax(p))
-    # eye centre: the middle of the phases where the linear eye is at least half its largest; its
-    # flat top makes the largest alone a poor centre (doc/notes/lane-sampling-instant.md)
-    phs = np.arange(t[ipk] - 0.4e-9, t[ipk] + 0.4e-9, 5e-12)
-    eyes = np.array([linear_eye(t, p, ph)[0] for ph in phs])
-    if eyes.max() <= 0:
+    ph = eye_centre(t, p, t[ipk])
+    if ph is None:
         fail("pulse response gives a closed linear eye at every phase")
-    wide = phs[eyes >= 0.5 * eyes.max()]
-    ph = 0.5 * (wide[0] + wide[-1])
     eye, m1, h0 = linear_eye(t, p, ph)
-    return dict(gain_db=g[0], t_lat=ph - T0, eye=eye, mean_one=m1, h0=h0)
+    return dict(gain_db=g[0], t_lat=ph - T0, eye=eye, mean_one=m1, h0=h0, t=t - T0, p=p)
 
 
 def analyse(d, meta):
@@ -510,9 +518,10 @@ def model_part(d, corner):
     sys.path.insert(0, os.path.join(ROOT, "model"))
     from fujara_model import Model
     m = Model(params, 1)
+    # each code's eye at its own best phase (lane.cpp): the adapt loss compares codes, not instants
     eyes = [m.eye_mv(b) for b in range(8)]
     best = int(np.argmax(eyes))
-    say("model_eye_mv", eyes[codes["boost"]])
+    say("model_eye_best_phase_mv", eyes[codes["boost"]])
     say("model_best_eye_mv", eyes[best])
     say("model_best_boost", best)
     say("adapt_loss_pct", 100.0 * (1.0 - eyes[codes["boost"]] / eyes[best]))
@@ -522,13 +531,62 @@ def model_part(d, corner):
         print(f"# model at boost {b}: eye {eyes[b]:.1f} mV, h0 {m.h0_mv(b):.1f} mV, "
               f"largest one {m.max_one_mv(b):.1f} mV")
     m.close()
+    # the statistical eye through AMI_Init at the trained codes; its instant is the lane's rule
+    # (eye_centre) on the model's own pulse, as this bench runs no transistor lane
     se = run_tool(d, "stateye", [py, "model/stateye.py", "--params", params,
-                                 "--boost", str(codes["boost"]), "--out", d])
-    for k in ("vmargin_1e12_mv", "hmargin_1e12_ui", "noise_mv", "jitter_ps"):
+                                 "--boost", str(codes["boost"]), "--dlev", str(codes["dlev"]),
+                                 "--trim-e", str(codes["trim_e"]), "--trim-o", str(codes["trim_o"]),
+                                 "--out", d])
+    for k in STATEYE_FIGS:
         if k not in se:
             fail(f"statistical eye printed no {k}; see {d}/stateye.out")
         say(k, se[k])
-    return codes, eyes[codes["boost"]]
+    return codes, dict(instant=se["model_eye_mv"], best_phase=eyes[codes["boost"]])
+
+
+# what model/stateye.py prints, in that order: the judged margins, what they assume, the old figures
+STATEYE_FIGS = ("model_eye_mv", "model_instant_ps", "model_peak_ps", "vmargin_1e12_mv", "hmargin_1e12_ui",
+                "noise_mv", "jitter_ps", "threshold_e_model_mv", "threshold_o_model_mv",
+                "residual_offset_mv", "v1e12_hi_mv", "v1e12_lo_mv", "vhalf_1e12_mv",
+                "hhalf_e_early_ui", "hhalf_e_late_ui", "hhalf_o_early_ui", "hhalf_o_late_ui",
+                "ami_eye_mv", "vopen_best_phase_1e12_mv", "hwidth_1e12_ui")
+
+
+def model_at_lane_instant(d, codes, pr):
+    """The model's noiseless PRBS7 eye (AMI_Init's impulse through pyibis-ami, model/stateye.py) at
+    the lane's instant. Both time axes run from the TX bit's first 50 % point. Four placements of the
+    lane's instant on the model's axis are printed; model_eye_mv (the model part's) takes the lane's
+    rule on the model's own pulse, and the others show how far that lies from the lane's instant
+    (doc/notes/margin-instant.md):
+      rule     eye_centre on the model's pulse (the model bench's own instant)
+      peak     the lane's instant less its pulse peak, added to the model's pulse peak
+      latency  the lane's latency itself
+      aligned  the lane's latency plus the shift that best matches the model's pulse to the lane's
+               (normalised cross-correlation over -1 to +3 UI about the lane's peak)"""
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import stateye as se
+    pulse, dt, ui = se.ami_pulse(os.path.join(d, "fujara_rx.params"), codes, d)
+    a = 2 * prbs7(127) - 1
+    yf = se.periodic_wave(pulse, a)
+    step = dt / se.FINE
+    tm = np.arange(len(pulse)) * dt - se.TX_MID                  # model time from the TX bit
+    pk_m = se.pulse_peak(pulse, dt) - se.TX_MID
+    rule = eye_centre(tm, pulse, pk_m, ui)
+    tl, pl = pr["t"], pr["p"]                                    # lane time from T0
+    g = np.arange(tl[0], tl[-1], 1e-12)
+    pg = np.interp(g, tl, pl)
+    pk_l = se.pulse_peak(pg, 1e-12) + g[0]
+    w = (g >= pk_l - ui) & (g <= pk_l + 3 * ui)
+    shifts = np.arange(-150, 150.5, 0.5) * 1e-12
+    cc = [np.dot(pg[w], q) / np.linalg.norm(q) for q in (np.interp(g[w] + s, tm, pulse) for s in shifts)]
+    shift = shifts[int(np.argmax(cc))]
+    lat = pr["t_lat"]
+    at = dict(rule=rule, peak=pk_m + lat - pk_l, latency=lat, aligned=lat + shift)
+    fig = dict(lane_peak_ps=pk_l * 1e12, model_align_ps=shift * 1e12)
+    for k, t in at.items():
+        fig[f"model_instant_{k}_ps"] = t * 1e12
+        fig[f"model_eye_{k}_mv"] = 1e3 * se.eye_at(yf, a, int(round((t + se.TX_MID) / step)))
+    return fig
 
 
 def lane_part(d, vdd, corner, codes, nbits):
@@ -567,7 +625,7 @@ def lane_part(d, vdd, corner, codes, nbits):
     fig = analyse(d, meta)
     for k, v in fig.items():
         say(k, v)
-    return fig
+    return fig, pr
 
 
 def main():
@@ -605,11 +663,16 @@ def main():
     say("trim_o", codes["trim_o"])
     if args.bench == "model":
         return
-    fig = lane_part(d, vdd, corner, codes, args.bits)
+    fig, pr = lane_part(d, vdd, corner, codes, args.bits)
     if model_eye is not None:
+        mf = model_at_lane_instant(d, codes, pr)
+        for k, v in mf.items():
+            say(k, v, "{:.2f}")
         eye = fig["eye_height_mv"]
-        err = 100.0 * abs(model_eye - eye) / eye if eye > 0 else 1e3
-        say("ami_eye_error_pct", err, "{:.2f}")
+        err = lambda m: 100.0 * abs(m - eye) / eye if eye > 0 else 1e3  # noqa: E731
+        say("ami_eye_error_pct", err(model_eye["instant"]), "{:.2f}")
+        # the earlier comparison (the model at its best phase against the lane at its instant), unjudged
+        say("ami_eye_error_best_phase_pct", err(model_eye["best_phase"]), "{:.2f}")
 
 
 if __name__ == "__main__":
