@@ -726,6 +726,19 @@ def noise_jitter_source():
     return float(j.group(1)), j.group(2).strip(), band
 
 
+def residual_source(cfg):
+    """the residual offset model/stateye.py subtracts, and the locked row whose bound it is"""
+    m = re.search(r"^RESIDUAL_MV\s*=\s*([\d.]+)", read("model/stateye.py"), re.M)
+    if not m:
+        stop("model/stateye.py: RESIDUAL_MV not found")
+    rows = [r for r in cfg["spec"] if r["name"] == "trim_offset_after"]
+    if len(rows) != 1 or "max" not in rows[0]:
+        stop("the configuration holds no row trim_offset_after with a max")
+    if abs(float(m.group(1)) - rows[0]["max"]) > 1e-9:
+        stop(f"model/stateye.py subtracts {m.group(1)} mV; row trim_offset_after's bound is {rows[0]['max']}")
+    return float(m.group(1))
+
+
 def plots():
     d = os.path.join(ROOT, "doc", "img")
     out = []
@@ -791,13 +804,22 @@ def build(args):
     lane = per_corner(run, "lane", cnames, partial,
                       ["boost", "dlev", "trim_e", "trim_o"] + [k for k, _ in POWER])
     model = per_corner(run, "model", cnames, partial,
-                       ["boost", "dlev", "trim_e", "trim_o", "model_eye_mv", "model_best_eye_mv",
-                        "model_best_boost", "adapt_loss_pct", "vmargin_1e12_mv", "hmargin_1e12_ui",
-                        "noise_mv", "jitter_ps", "train_state"])
+                       ["boost", "dlev", "trim_e", "trim_o", "model_eye_mv", "model_eye_best_phase_mv",
+                        "model_best_eye_mv", "model_best_boost", "adapt_loss_pct", "vmargin_1e12_mv",
+                        "hmargin_1e12_ui", "noise_mv", "jitter_ps", "train_state", "model_instant_ps",
+                        "model_peak_ps", "threshold_e_model_mv", "threshold_o_model_mv",
+                        "residual_offset_mv", "vhalf_1e12_mv", "vopen_best_phase_1e12_mv", "hwidth_1e12_ui"])
+    ami = per_corner(run, "lane", cnames, partial,
+                     ["eye_height_mv", "model_eye_mv", "ami_eye_error_pct", "ami_eye_error_best_phase_pct",
+                      "model_eye_best_phase_mv", "latency_ps", "model_instant_rule_ps",
+                      "model_instant_aligned_ps", "model_eye_aligned_mv"])
     jit, jit_why, band = noise_jitter_source()
+    resid = residual_source(cfg)
     for c, f in model.items():
         if f is not None and abs(f["jitter_ps"] - jit) > 1e-9:
             stop(f"model at {c}: jitter_ps {f['jitter_ps']} against model/fit.py's {jit}")
+        if f is not None and abs(f["residual_offset_mv"] - resid) > 1e-9:
+            stop(f"model at {c}: residual_offset_mv {f['residual_offset_mv']} against model/stateye.py's {resid}")
     pics = plots()
     head, dirty = git_head()
 
@@ -963,27 +985,77 @@ def build(args):
     rows = [(("trained boost",), "boost", fmt), (("trained dLev",), "dlev", fmt),
             (("trained trim E",), "trim_e", fmt), (("trained trim O",), "trim_o", fmt),
             (("sequencer end state (0 run)",), "train_state", fmt),
-            (("model eye at the trained code (mV)",), "model_eye_mv", lambda v: f"{v:.1f}"),
+            (("model eye at the trained code, at the sampling instant (mV)",), "model_eye_mv",
+             lambda v: f"{v:.1f}"),
+            (("model eye at the trained code, at its best phase (mV)",), "model_eye_best_phase_mv",
+             lambda v: f"{v:.1f}"),
             (("best code",), "model_best_boost", fmt),
-            (("model eye at the best code (mV)",), "model_best_eye_mv", lambda v: f"{v:.1f}"),
+            (("model eye at the best code, at its best phase (mV)",), "model_best_eye_mv",
+             lambda v: f"{v:.1f}"),
             (("adapt loss (%)",), "adapt_loss_pct", lambda v: f"{v:.2f}")]
     o += corner_table(["figure"], rows, model)
+    o.append("")
+    o.append("The adapt loss compares boost codes, each at its own best phase. The sampling instant is the "
+             "lane's: the middle of the phases where the linear PRBS7 eye of the pulse response is at least "
+             "half its largest (`eye_centre` in `benches/lane.py`), which the transistor lane's clocks are "
+             "set to and which the model bench takes on the model's own pulse.")
+    o.append("")
+    o.append("The model against the transistor lane at the same codes (bench `lane`): the model's noiseless "
+             "PRBS7 eye through AMI_Init's impulse, at the instant the lane's rule gives on the model's "
+             "pulse, against the lane's eye at its slicers' instant. The latency is the lane's instant "
+             "after the transmitted bit's first 50 % point; \"aligned\" places the lane's instant on the "
+             "model's pulse by the shift that best matches the two pulses, as a check of the mapping.")
+    o.append("")
+    o += corner_table(["figure"], [
+        (("lane eye at its instant (mV)",), "eye_height_mv", lambda v: f"{v:.1f}"),
+        (("model eye at the instant (mV)",), "model_eye_mv", lambda v: f"{v:.1f}"),
+        (("ami_eye_error (%)",), "ami_eye_error_pct", lambda v: f"{v:.2f}"),
+        (("lane's instant, latency (ps)",), "latency_ps", lambda v: f"{v:.1f}"),
+        (("model's instant by the lane's rule (ps)",), "model_instant_rule_ps", lambda v: f"{v:.1f}"),
+        (("lane's instant on the model, aligned (ps)",), "model_instant_aligned_ps", lambda v: f"{v:.1f}"),
+        (("model eye there (mV)",), "model_eye_aligned_mv", lambda v: f"{v:.1f}"),
+        (("model eye at its best phase (mV), unjudged",), "model_eye_best_phase_mv", lambda v: f"{v:.1f}"),
+        (("error at the model's best phase (%), unjudged",), "ami_eye_error_best_phase_pct",
+         lambda v: f"{v:.2f}")], ami)
     o.append("")
 
     o.append("## Margins at 1e-12")
     o.append("")
     o.append(f"The model's statistical eye (`model/stateye.py`, through pyibis-ami on the impulse of "
-             f"AMI_Init at the trained boost code) gives the vertical and horizontal margins at a BER of "
-             f"1e-12. It assumes a Gaussian input-referred noise, the rms at the slicer input of rx_fe and the "
-             f"CTLE from a transistor .noise analysis at the corner from {hz(band[0])} to {hz(band[1])} "
-             f"(`model/decks/chain_noise.sp`, run by `model/fit.py`), and a Gaussian clock jitter of "
-             f"{jit:g} ps rms ({jit_why}).")
+             f"AMI_Init at the trained codes, PRBS7 from the bench transmitter) gives both margins at a BER "
+             f"of 1e-12, at the sampling instant above and at the trained threshold: each data slicer's "
+             f"threshold at its trained trim code, from the fitted signed weights of its trim bits. A phase "
+             f"and threshold pass when neither a one nor a zero is misread with a probability above 1e-12.")
+    o.append("")
+    o.append(f"- Vertical margin: the smaller distance, over both data slicers, from the trained threshold to "
+             f"the 1e-12 edge at the instant, less {resid:g} mV, the worst residual offset after trim that the "
+             f"row trim_offset_after admits (the model's slicers carry no mismatch, and this bench shares no "
+             f"result with the trim bench).")
+    o.append("- Timing margin: the smaller half-opening about the instant, early or late, over both data "
+             "slicers, at the trained threshold, with no residual offset subtracted.")
+    o.append(f"- Noise: Gaussian, input-referred, the rms at the slicer input of rx_fe and the CTLE from a "
+             f"transistor .noise analysis at the corner from {hz(band[0])} to {hz(band[1])} "
+             f"(`model/decks/chain_noise.sp`, run by `model/fit.py`), one sample a bit.")
+    o.append(f"- Jitter: Gaussian sampling-clock jitter of {jit:g} ps rms ({jit_why}).")
+    o.append("- Left out: crosstalk; supply and substrate noise; the slicers' own noise, decision time, "
+             "metastability and kickback; the preamplifiers, not yet in the lane; the clock buffers' own "
+             "jitter, duty-cycle error and the skew between ck0 and ck180; mismatch beyond the residual "
+             "offset (the trained thresholds are those of the nominal slicer); compression of rx_fe and the "
+             "CTLE; patterns longer than PRBS7; the transmitter's own jitter and noise.")
     o.append("")
     o += corner_table(["figure"], [
         (("vertical margin at 1e-12 (mV)",), "vmargin_1e12_mv", lambda v: f"{v:.1f}"),
-        (("horizontal margin at 1e-12 (UI)",), "hmargin_1e12_ui", lambda v: f"{v:.3f}"),
+        (("the same before the residual offset (mV)",), "vhalf_1e12_mv", lambda v: f"{v:.1f}"),
+        (("trained threshold, slicer E (mV)",), "threshold_e_model_mv", lambda v: f"{v:.2f}"),
+        (("trained threshold, slicer O (mV)",), "threshold_o_model_mv", lambda v: f"{v:.2f}"),
+        (("residual offset subtracted (mV)",), "residual_offset_mv", fmt),
+        (("timing margin at 1e-12 (UI)",), "hmargin_1e12_ui", lambda v: f"{v:.3f}"),
+        (("sampling instant, latency (ps)",), "model_instant_ps", lambda v: f"{v:.1f}"),
         (("noise assumed, rms at the slicer input (mV)",), "noise_mv", lambda v: f"{v:.3f}"),
-        (("jitter assumed, rms (ps)",), "jitter_ps", fmt)], model)
+        (("jitter assumed, rms (ps)",), "jitter_ps", fmt),
+        (("whole 1e-12 opening, best phase, free threshold (mV), unjudged",), "vopen_best_phase_1e12_mv",
+         lambda v: f"{v:.1f}"),
+        (("whole 1e-12 width at 0 mV (UI), unjudged",), "hwidth_1e12_ui", lambda v: f"{v:.3f}")], model)
     o.append("")
 
     for bench, title, what in EXTRA_BENCHES:
