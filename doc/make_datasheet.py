@@ -70,6 +70,30 @@ EXTRA_BENCHES = [
      "sweeps at tt, ss and ff (`make ibis`)."),
 ]
 
+# the model's figures against the lane (bench lane) and its margins (bench model): label, figure, digits
+FIGURE_ROWS = {
+    "lane": [("lane eye at its instant (mV)", "eye_height_mv", 1),
+             ("model eye at the instant (mV)", "model_eye_mv", 1),
+             ("ami_eye_error (%)", "ami_eye_error_pct", 2),
+             ("lane's instant, latency (ps)", "latency_ps", 1),
+             ("model's instant by the lane's rule (ps)", "model_instant_rule_ps", 1),
+             ("lane's instant on the model, aligned (ps)", "model_instant_aligned_ps", 1),
+             ("model eye there (mV)", "model_eye_aligned_mv", 1),
+             ("model eye at its best phase (mV), unjudged", "model_eye_best_phase_mv", 1),
+             ("error at the model's best phase (%), unjudged", "ami_eye_error_best_phase_pct", 2)],
+    "model": [("vertical margin at 1e-12 (mV)", "vmargin_1e12_mv", 1),
+              ("the same before the residual offset (mV)", "vhalf_1e12_mv", 1),
+              ("trained threshold, slicer E (mV)", "threshold_e_model_mv", 2),
+              ("trained threshold, slicer O (mV)", "threshold_o_model_mv", 2),
+              ("residual offset subtracted (mV)", "residual_offset_mv", None),
+              ("timing margin at 1e-12 (UI)", "hmargin_1e12_ui", 3),
+              ("sampling instant, latency (ps)", "model_instant_ps", 1),
+              ("noise assumed, rms at the slicer input (mV)", "noise_mv", 3),
+              ("jitter assumed, rms (ps)", "jitter_ps", None),
+              ("whole 1e-12 opening, best phase, free threshold (mV), unjudged", "vopen_best_phase_1e12_mv", 1),
+              ("whole 1e-12 width at 0 mV (UI), unjudged", "hwidth_1e12_ui", 3)],
+}
+
 # every plot under doc/img/, with what it shows and the run that made it; another PNG stops the generator
 PLOTS = [
     (r"channel_loss\.png", "the board stripline's differential insertion loss", "`make channel`"),
@@ -577,6 +601,11 @@ def fmt(v):
     return f"{v:.4g}" if abs(v) >= 0.01 else f"{v:.3g}"
 
 
+def fixed(rows):
+    """(label, figure, digits) rows for corner tables; digits None prints as fmt does"""
+    return [((label,), key, fmt if d is None else (lambda v, d=d: f"{v:.{d}f}")) for label, key, d in rows]
+
+
 def hz(f):
     for unit, scale in (("GHz", 1e9), ("MHz", 1e6), ("kHz", 1e3)):
         if f >= scale:
@@ -805,14 +834,9 @@ def build(args):
                       ["boost", "dlev", "trim_e", "trim_o"] + [k for k, _ in POWER])
     model = per_corner(run, "model", cnames, partial,
                        ["boost", "dlev", "trim_e", "trim_o", "model_eye_mv", "model_eye_best_phase_mv",
-                        "model_best_eye_mv", "model_best_boost", "adapt_loss_pct", "vmargin_1e12_mv",
-                        "hmargin_1e12_ui", "noise_mv", "jitter_ps", "train_state", "model_instant_ps",
-                        "model_peak_ps", "threshold_e_model_mv", "threshold_o_model_mv",
-                        "residual_offset_mv", "vhalf_1e12_mv", "vopen_best_phase_1e12_mv", "hwidth_1e12_ui"])
-    ami = per_corner(run, "lane", cnames, partial,
-                     ["eye_height_mv", "model_eye_mv", "ami_eye_error_pct", "ami_eye_error_best_phase_pct",
-                      "model_eye_best_phase_mv", "latency_ps", "model_instant_rule_ps",
-                      "model_instant_aligned_ps", "model_eye_aligned_mv"])
+                        "model_best_eye_mv", "model_best_boost", "adapt_loss_pct", "train_state"]
+                       + [r[1] for r in FIGURE_ROWS["model"]])
+    ami = per_corner(run, "lane", cnames, partial, [r[1] for r in FIGURE_ROWS["lane"]])
     jit, jit_why, band = noise_jitter_source()
     resid = residual_source(cfg)
     for c, f in model.items():
@@ -1006,17 +1030,7 @@ def build(args):
              "after the transmitted bit's first 50 % point; \"aligned\" places the lane's instant on the "
              "model's pulse by the shift that best matches the two pulses, as a check of the mapping.")
     o.append("")
-    o += corner_table(["figure"], [
-        (("lane eye at its instant (mV)",), "eye_height_mv", lambda v: f"{v:.1f}"),
-        (("model eye at the instant (mV)",), "model_eye_mv", lambda v: f"{v:.1f}"),
-        (("ami_eye_error (%)",), "ami_eye_error_pct", lambda v: f"{v:.2f}"),
-        (("lane's instant, latency (ps)",), "latency_ps", lambda v: f"{v:.1f}"),
-        (("model's instant by the lane's rule (ps)",), "model_instant_rule_ps", lambda v: f"{v:.1f}"),
-        (("lane's instant on the model, aligned (ps)",), "model_instant_aligned_ps", lambda v: f"{v:.1f}"),
-        (("model eye there (mV)",), "model_eye_aligned_mv", lambda v: f"{v:.1f}"),
-        (("model eye at its best phase (mV), unjudged",), "model_eye_best_phase_mv", lambda v: f"{v:.1f}"),
-        (("error at the model's best phase (%), unjudged",), "ami_eye_error_best_phase_pct",
-         lambda v: f"{v:.2f}")], ami)
+    o += corner_table(["figure"], fixed(FIGURE_ROWS["lane"]), ami)
     o.append("")
 
     o.append("## Margins at 1e-12")
@@ -1043,19 +1057,7 @@ def build(args):
              "offset (the trained thresholds are those of the nominal slicer); compression of rx_fe and the "
              "CTLE; patterns longer than PRBS7; the transmitter's own jitter and noise.")
     o.append("")
-    o += corner_table(["figure"], [
-        (("vertical margin at 1e-12 (mV)",), "vmargin_1e12_mv", lambda v: f"{v:.1f}"),
-        (("the same before the residual offset (mV)",), "vhalf_1e12_mv", lambda v: f"{v:.1f}"),
-        (("trained threshold, slicer E (mV)",), "threshold_e_model_mv", lambda v: f"{v:.2f}"),
-        (("trained threshold, slicer O (mV)",), "threshold_o_model_mv", lambda v: f"{v:.2f}"),
-        (("residual offset subtracted (mV)",), "residual_offset_mv", fmt),
-        (("timing margin at 1e-12 (UI)",), "hmargin_1e12_ui", lambda v: f"{v:.3f}"),
-        (("sampling instant, latency (ps)",), "model_instant_ps", lambda v: f"{v:.1f}"),
-        (("noise assumed, rms at the slicer input (mV)",), "noise_mv", lambda v: f"{v:.3f}"),
-        (("jitter assumed, rms (ps)",), "jitter_ps", fmt),
-        (("whole 1e-12 opening, best phase, free threshold (mV), unjudged",), "vopen_best_phase_1e12_mv",
-         lambda v: f"{v:.1f}"),
-        (("whole 1e-12 width at 0 mV (UI), unjudged",), "hwidth_1e12_ui", lambda v: f"{v:.3f}")], model)
+    o += corner_table(["figure"], fixed(FIGURE_ROWS["model"]), model)
     o.append("")
 
     for bench, title, what in EXTRA_BENCHES:
