@@ -555,14 +555,13 @@ STATEYE_FIGS = ("model_eye_mv", "model_instant_ps", "model_peak_ps", "vmargin_1e
 def model_at_lane_instant(d, codes, pr):
     """The model's noiseless PRBS7 eye (AMI_Init's impulse through pyibis-ami, model/stateye.py) at
     the lane's instant. Both time axes run from the TX bit's first 50 % point. Four placements of the
-    lane's instant on the model's axis are printed; model_eye_mv (the model part's) takes the lane's
-    rule on the model's own pulse, and the others show how far that lies from the lane's instant
-    (doc/notes/margin-instant.md):
-      rule     eye_centre on the model's pulse (the model bench's own instant)
-      peak     the lane's instant less its pulse peak, added to the model's pulse peak
-      latency  the lane's latency itself
+    lane's instant on the model's axis are printed (doc/notes/margin-instant.md):
       aligned  the lane's latency plus the shift that best matches the model's pulse to the lane's
-               (normalised cross-correlation over -1 to +3 UI about the lane's peak)"""
+               (normalised cross-correlation over -1 to +3 UI about the lane's peak): the lane's own
+               instant, where ami_eye_error takes the model's eye
+      latency  the lane's latency itself (right when the model's delay is)
+      rule     eye_centre on the model's pulse: the model bench's instant, which runs no lane
+      peak     the lane's instant less its pulse peak, added to the model's pulse peak"""
     sys.path.insert(0, os.path.join(ROOT, "model"))
     import stateye as se
     pulse, dt, ui = se.ami_pulse(os.path.join(d, "fujara_rx.params"), codes, d)
@@ -579,9 +578,12 @@ def model_at_lane_instant(d, codes, pr):
     w = (g >= pk_l - ui) & (g <= pk_l + 3 * ui)
     shifts = np.arange(-150, 150.5, 0.5) * 1e-12
     cc = [np.dot(pg[w], q) / np.linalg.norm(q) for q in (np.interp(g[w] + s, tm, pulse) for s in shifts)]
-    shift = shifts[int(np.argmax(cc))]
+    best = int(np.argmax(cc))
+    if best in (0, len(shifts) - 1):
+        fail(f"the model's pulse matches the lane's best at the search's edge ({shifts[best] * 1e12:+.0f} ps)")
+    shift = shifts[best]
     lat = pr["t_lat"]
-    at = dict(rule=rule, peak=pk_m + lat - pk_l, latency=lat, aligned=lat + shift)
+    at = dict(aligned=lat + shift, latency=lat, rule=rule, peak=pk_m + lat - pk_l)
     fig = dict(lane_peak_ps=pk_l * 1e12, model_align_ps=shift * 1e12)
     for k, t in at.items():
         fig[f"model_instant_{k}_ps"] = t * 1e12
@@ -670,8 +672,10 @@ def main():
             say(k, v, "{:.2f}")
         eye = fig["eye_height_mv"]
         err = lambda m: 100.0 * abs(m - eye) / eye if eye > 0 else 1e3  # noqa: E731
-        say("ami_eye_error_pct", err(model_eye["instant"]), "{:.2f}")
-        # the earlier comparison (the model at its best phase against the lane at its instant), unjudged
+        say("ami_eye_error_pct", err(mf["model_eye_aligned_mv"]), "{:.2f}")
+        # unjudged: the model at the model bench's instant, and the earlier comparison (the model at
+        # its best phase against the lane at its instant)
+        say("ami_eye_error_rule_pct", err(model_eye["instant"]), "{:.2f}")
         say("ami_eye_error_best_phase_pct", err(model_eye["best_phase"]), "{:.2f}")
 
 
