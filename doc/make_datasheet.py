@@ -73,12 +73,13 @@ EXTRA_BENCHES = [
 # the model's figures against the lane (bench lane) and its margins (bench model): label, figure, digits
 FIGURE_ROWS = {
     "lane": [("lane eye at its instant (mV)", "eye_height_mv", 1),
-             ("model eye at the instant (mV)", "model_eye_mv", 1),
-             ("ami_eye_error (%)", "ami_eye_error_pct", 2),
              ("lane's instant, latency (ps)", "latency_ps", 1),
-             ("model's instant by the lane's rule (ps)", "model_instant_rule_ps", 1),
-             ("lane's instant on the model, aligned (ps)", "model_instant_aligned_ps", 1),
+             ("the same on the model's pulse, aligned (ps)", "model_instant_aligned_ps", 1),
              ("model eye there (mV)", "model_eye_aligned_mv", 1),
+             ("ami_eye_error (%)", "ami_eye_error_pct", 2),
+             ("model's instant by the lane's rule (ps)", "model_instant_rule_ps", 1),
+             ("model eye there (mV), unjudged", "model_eye_rule_mv", 1),
+             ("error there (%), unjudged", "ami_eye_error_rule_pct", 2),
              ("model eye at its best phase (mV), unjudged", "model_eye_best_phase_mv", 1),
              ("error at the model's best phase (%), unjudged", "ami_eye_error_best_phase_pct", 2)],
     "model": [("vertical margin at 1e-12 (mV)", "vmargin_1e12_mv", 1),
@@ -1025,21 +1026,23 @@ def build(args):
              "set to and which the model bench takes on the model's own pulse.")
     o.append("")
     o.append("The model against the transistor lane at the same codes (bench `lane`): the model's noiseless "
-             "PRBS7 eye through AMI_Init's impulse, at the instant the lane's rule gives on the model's "
-             "pulse, against the lane's eye at its slicers' instant. The latency is the lane's instant "
-             "after the transmitted bit's first 50 % point; \"aligned\" places the lane's instant on the "
-             "model's pulse by the shift that best matches the two pulses, as a check of the mapping.")
+             "PRBS7 eye through AMI_Init's impulse against the lane's eye, both at the lane's instant. The "
+             "latency is that instant after the transmitted bit's first 50 % point; it is carried onto the "
+             "model's pulse by the shift that best matches the two pulses (\"aligned\"). The model "
+             "bench, which runs no lane, takes the lane's rule on the model's pulse; its instant and eye "
+             "are listed beside it.")
     o.append("")
     o += corner_table(["figure"], fixed(FIGURE_ROWS["lane"]), ami)
     o.append("")
 
     o.append("## Margins at 1e-12")
     o.append("")
-    o.append(f"The model's statistical eye (`model/stateye.py`, through pyibis-ami on the impulse of "
-             f"AMI_Init at the trained codes, PRBS7 from the bench transmitter) gives both margins at a BER "
-             f"of 1e-12, at the sampling instant above and at the trained threshold: each data slicer's "
-             f"threshold at its trained trim code, from the fitted signed weights of its trim bits. A phase "
-             f"and threshold pass when neither a one nor a zero is misread with a probability above 1e-12.")
+    o.append("The model's statistical eye (`model/stateye.py`, through pyibis-ami on the impulse of "
+             "AMI_Init at the trained codes, PRBS7 from the bench transmitter) gives both margins at a BER "
+             "of 1e-12, at the model bench's sampling instant (the lane's rule on the model's pulse, above) "
+             "and at the trained threshold: each data slicer's threshold at its trained trim code, from the "
+             "fitted signed weights of its trim bits. A phase and threshold pass when neither a one nor a "
+             "zero is misread with a probability above 1e-12.")
     o.append("")
     o.append(f"- Vertical margin: the smaller distance, over both data slicers, from the trained threshold to "
              f"the 1e-12 edge at the instant, less {resid:g} mV, the worst residual offset after trim that the "
