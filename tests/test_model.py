@@ -276,18 +276,25 @@ def test_getwave_lms_finds_the_one_level(lib, table, tmp_path):
 
 
 def test_stateye_margins(lib, tmp_path):
-    """noise alone, no jitter: the opening at 1e-12 is the eye less about 2 x 6.4 to 7 sigma"""
+    """noise alone, no jitter: the opening at 1e-12 is the eye less about 2 x 6.4 to 7 sigma, the
+    vertical margin the smaller side of it about the trained threshold less the after-trim bound,
+    and the timing margin at most half a UI"""
     t = dict(TABLE)
     t["noise_mv"] = "2 2 2 2 2 2 2 2"
     t["jitter_ps"] = "0"
     p = write_table(tmp_path / "s.params", t)
     r = subprocess.run([sys.executable, os.path.join(ROOT, "model", "stateye.py"), "--params", p,
-                        "--boost", "3", "--out", str(tmp_path / "eye")], capture_output=True, text=True)
+                        "--boost", "3", "--trim-e", "16", "--trim-o", "16", "--out", str(tmp_path / "eye")],
+                       capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     fig = {k.strip(): float(v) for k, v in (l.split("=") for l in r.stdout.splitlines() if "=" in l)}
-    for k in ("vmargin_1e12_mv", "hmargin_1e12_ui", "noise_mv", "jitter_ps", "ami_eye_mv", "model_eye_mv"):
+    for k in ("vmargin_1e12_mv", "hmargin_1e12_ui", "noise_mv", "jitter_ps", "ami_eye_mv", "model_eye_mv",
+              "vopen_best_phase_1e12_mv", "vhalf_1e12_mv", "v1e12_hi_mv", "v1e12_lo_mv", "residual_offset_mv"):
         assert k in fig, k
-    assert fig["ami_eye_mv"] == pytest.approx(fig["model_eye_mv"], rel=0.01)
-    assert fig["ami_eye_mv"] - 2 * 7.1 * 2 < fig["vmargin_1e12_mv"] < fig["ami_eye_mv"] - 2 * 6.0 * 2
-    assert 0.5 < fig["hmargin_1e12_ui"] < 1.0
+    assert fig["ami_eye_mv"] - 2 * 7.1 * 2 < fig["vopen_best_phase_1e12_mv"] < fig["ami_eye_mv"] - 2 * 6.0 * 2
+    opening = fig["v1e12_hi_mv"] - fig["v1e12_lo_mv"]
+    assert fig["model_eye_mv"] - 2 * 7.1 * 2 < opening < fig["model_eye_mv"] - 2 * 6.0 * 2
+    assert fig["vhalf_1e12_mv"] <= opening / 2 + 0.01
+    assert fig["vmargin_1e12_mv"] == pytest.approx(fig["vhalf_1e12_mv"] - fig["residual_offset_mv"], abs=0.02)
+    assert 0.25 < fig["hmargin_1e12_ui"] <= 0.5
     assert os.path.getsize(tmp_path / "eye" / "stateye.png") > 1000
