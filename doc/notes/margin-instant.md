@@ -68,8 +68,9 @@ The eye about 0 V is not symmetric: at tt the 1e-12 edges at the instant lie at 
 -113.7 mV, so the ones' side sets the margin at every corner.
 
 ## Figures
-`signoff sim signoff/fujara_rx.toml model --corner tt`, and the model part of
-`signoff sim signoff/fujara_rx.toml lane --corner C` (the same script and figures):
+`signoff sim signoff/fujara_rx.toml model --corner C` at tt and ss_cold (rows margin_1e12 and
+timing_margin met there), and the model part of `signoff sim signoff/fujara_rx.toml lane --corner C`
+at every corner (the same script, the same figures):
 
 | corner | boost | vmargin_1e12_mv (before the 12 mV) | hmargin_1e12_ui (early / late) | old: whole opening, whole width |
 |---|---|---|---|---|
