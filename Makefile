@@ -25,7 +25,7 @@ $(LPY):
 	.venv-layout/bin/pip install --quiet --disable-pip-version-check gdstk==1.0.2
 
 # the whole transistor lane at one corner, with the codes the logic trained on the model
-LANE_FIGS := boost|dlev|trim_e|trim_o|train_state|bits_sent|bits_compared|errors|eye_height_mv|max_one_mv|energy_pj|td_ps|tphase_ps|gain_1ghz_db|h0_mv|peak_offset_ps|threshold_e_mv|threshold_o_mv|model_eye_mv|ami_eye_error_pct|adapt_loss_pct
+LANE_FIGS := boost|dlev|trim_e|trim_o|train_state|bits_sent|bits_compared|errors|eye_height_mv|max_one_mv|energy_pj|td_ps|tphase_ps|gain_1ghz_db|h0_mv|peak_offset_ps|threshold_e_mv|threshold_o_mv|latency_ps|model_eye_mv|model_eye_aligned_mv|ami_eye_error_pct|ami_eye_error_rule_pct|ami_eye_error_best_phase_pct|adapt_loss_pct
 lane: corner-ok $(PY) model-lib gds
 	@mkdir -p build/signoff
 	@$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) > $(SIM).lane.$(CORNER).txt 2>&1; rc=$$?; \
@@ -46,7 +46,7 @@ eye: corner-ok $(PY) model-lib gds
 	@mkdir -p build/signoff doc/img
 	@$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) > $(SIM).model.$(CORNER).txt 2>&1; rc=$$?; \
 	  d=$(SIM).model/spec/model/$(CORNER); \
-	  grep -E '^(boost|dlev|trim_e|trim_o|model_eye_mv|model_best_eye_mv|adapt_loss_pct|vmargin_1e12_mv|hmargin_1e12_ui|noise_mv|jitter_ps) =' $$d/command.log; \
+	  grep -E '^(boost|dlev|trim_e|trim_o|model_eye_mv|model_eye_best_phase_mv|model_best_eye_mv|model_instant_ps|adapt_loss_pct|threshold_e_model_mv|threshold_o_model_mv|residual_offset_mv|vhalf_1e12_mv|vmargin_1e12_mv|hmargin_1e12_ui|noise_mv|jitter_ps) =' $$d/command.log; \
 	  grep -E '^row ' $(SIM).model.$(CORNER).txt; \
 	  if [ -f $$d/stateye.png ]; then cp $$d/stateye.png doc/img/stateye_$(CORNER).png; \
 	    echo "wrote doc/img/stateye_$(CORNER).png"; else echo "make eye: no stateye.png" >&2; rc=1; fi; \
@@ -56,7 +56,7 @@ eye: corner-ok $(PY) model-lib gds
 ami: corner-ok $(PY) model-lib gds
 	@mkdir -p build/signoff
 	@$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) > $(SIM).lane.$(CORNER).txt 2>&1; rc=$$?; \
-	  grep -E '^(boost|dlev|model_eye_mv|eye_height_mv|ami_eye_error_pct) =' $(SIM).lane/spec/lane/$(CORNER)/command.log; \
+	  grep -E '^(boost|dlev|latency_ps|model_instant_aligned_ps|model_eye_aligned_mv|eye_height_mv|ami_eye_error_pct|ami_eye_error_rule_pct|ami_eye_error_best_phase_pct) =' $(SIM).lane/spec/lane/$(CORNER)/command.log; \
 	  grep -E '^row ami_eye_error' $(SIM).lane.$(CORNER).txt; exit $$rc
 
 # the IBIS file from transistor sweeps at tt, ss, ff (typ, min, max; C_comp's columns by value), then judged at each
