@@ -15,12 +15,15 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 # SDC_FILE is unset when POST_CTS_TCL runs: the same file under a name of the project's own
 export RX_LOGIC_SDC = $(FLOW_DIR)/constraint.sdc
 
-# Two threads at most: the machine is shared
-export NUM_CORES = 2
+# Four threads: in the sign-off run the flow starts beside the four lane corners (one core each)
+# on an 8-core machine; on two cores the same work is only time-sliced
+export NUM_CORES = 4
 
-# Floorplan: a modest utilisation, so placement and routing are not what limits timing
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.55
+# Floorplan: 55 % of a 430 um core; one free site each side of every cell for its Metal2 pin access
+export CORE_UTILIZATION = 55
+export PLACE_DENSITY = 0.65
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Repair at both Liberty corners (slow 1.08 V 125 C, fast 1.32 V -40 C), not the typical one alone
 export CORNERS = slow fast
@@ -36,7 +39,7 @@ export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
-# Routing tracks on the cells' grid (0.48 x, 0.42 y on Metal1-Metal5), and fastroute's adjustment
+# Routing tracks on the cells' grid (0.48 x, 0.42 y on Metal1-Metal5); fastroute keeps Metal2 for pin access
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 

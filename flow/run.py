@@ -90,9 +90,13 @@ def main():
     # Its density tables are left out: they judge each layer's share of the whole layout's box
     # (AFil.g, M1.j-M5.j, TM1.c, TM2.c), which only the chip's fill can meet; the kit's main deck
     # and its full rule set run as they stand.
+    # Flat: the routing is all in the top cell, and the extra rules take half the time of deep mode.
+    # Three workers: the extra rules (one KLayout process, the longest) on one, the tables on two,
+    # which end before it; on a two-core machine the three only share the time.
     with open(WORK / "drc.log", "w") as f:
         rc = subprocess.run([env["PYTHON_EXE"], str(deck / "run_drc.py"), f"--path={gds}",
-                             "--topcell=rx_logic", f"--run_dir={drc_dir}", "--mp=4", "--no_density"],
+                             "--topcell=rx_logic", f"--run_dir={drc_dir}", "--mp=3", "--run_mode=flat",
+                             "--no_density"],
                             stdout=f, stderr=subprocess.STDOUT, env=env).returncode
     dbs = sorted(drc_dir.glob("*.lyrdb"))
     if not dbs:
