@@ -19,7 +19,8 @@ export RX_LOGIC_SDC = $(FLOW_DIR)/constraint.sdc
 # on an 8-core machine; on two cores the same work is only time-sliced
 export NUM_CORES = 4
 
-# Floorplan: 55 % of a 430 um core; one free site each side of every cell for its Metal2 pin access
+# Floorplan: cells on 55 % of the core (a 430 um die); a free site each side of every cell for
+# its Metal2 pin access
 export CORE_UTILIZATION = 55
 export PLACE_DENSITY = 0.65
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1

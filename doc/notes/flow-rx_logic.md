@@ -8,22 +8,103 @@ router's count. Results under `build/flow/`.
 ## Figures
 
 From `make flow` (that is `signoff sim signoff/fujara_rx.toml flow`, a no_corners bench shown
-as tt), NUM_CORES = 2, on the RTL with the fix below (the first RTL's figures beside it):
+as tt) at 40ccf16: the plain RTL, NUM_CORES = 4, DRC flat on three workers. Beside it the figures
+of 5652708 (the retimed RTL, two threads, DRC deep on four workers) from this note's earlier run:
 
-| figure | value | first RTL |
+| figure | 40ccf16 | 5652708 |
 |---|---|---|
-| setup slack, slow Liberty (1.08 V, 125 C) | -0.066 ns | -1.721 ns |
-| setup slack, fast Liberty (1.32 V, -40 C) | +0.478 ns | +0.475 ns |
-| hold slack, slow / fast | +0.140 / +0.120 ns | +0.224 / +0.118 ns |
-| DRC items (kit deck, main and full rule set, density left out) | 0 | 0 |
+| setup slack, slow Liberty (1.08 V, 125 C) | +0.227 ns | -0.066 ns |
+| setup slack, fast Liberty (1.32 V, -40 C) | +0.503 ns | +0.478 ns |
+| hold slack, slow / fast | +0.146 / +0.119 ns | +0.140 / +0.120 ns |
+| DRC items (kit deck: main tables and the extra rules, density left out) | 0 | 0 |
 | detailed router's violations | 0 | 0 |
-| cells (no fill) / their area | 8,448 / 110,225 um2 | 8,212 / 109,372 um2 |
-| die | 537.5 x 537.5 um (288,960 um2) | 514.8 x 514.8 um (264,993 um2) |
-| CPU (flow, timing, DRC) / wall | 42.4 CPU min / 21.7 min (DRC 6.7 min) | 46.4 CPU min / 25.8 min |
+| cells (no fill) / their area | 6,468 / 101,331 um2 | 8,448 / 110,225 um2 |
+| die | 429.5 x 429.5 um (184,505 um2) | 537.5 x 537.5 um (288,960 um2) |
+| CPU (flow_cpu_min: flow, timing, DRC) / wall | 40.4 CPU min / 15.2 min | 42.4 CPU min / 21.7 min |
 
-Rows: flow_setup_slack missed (-0.0659 ns), flow_hold_slack met (0.1203 ns), flow_drc met (0),
-flow_route_violations met (0). Layout: `doc/img/rx_logic_layout.png` (`flow/plot_layout.py`;
-`make flow` redraws it).
+Rows: flow_setup_slack met (0.2267 ns), flow_hold_slack met (0.119 ns), flow_drc met (0),
+flow_route_violations met (0). Layout: `doc/img/rx_logic_layout.png` (`flow/plot_layout.py`,
+redrawn by that `make flow`).
+
+The worst setup path at the slow Liberty runs from port to port (penable_i to pslverr_o,
++0.227 ns); register to register the worst is u_lms.turn_q[9] to u_seq.cnt_q[16], +0.38 ns
+(13 cells after the launching flop). Hold is worst at the fast Liberty, u_gear.first_q[3] to
+u_gear.word_o[3], +0.119 ns.
+
+## Where the time goes
+
+CPU minutes (user + system) and wall minutes of each step, from ORFS's own per-step lines
+(`Elapsed time ... CPU time` in build/flow/logs/ihp-sg13g2/rx_logic/base/*.log) and, for DRC,
+`/usr/bin/time` around the kit's runner; whole runs from `/usr/bin/time -v`.
+
+| step | 5652708, 2 threads (CPU / wall) | 40ccf16, 4 threads (CPU / wall) |
+|---|---|---|
+| synthesis | 0.60 / 0.60 | 0.29 / 0.28 |
+| floorplan (with its repair) | 0.20 / 0.18 | 0.13 / 0.11 |
+| placement (global, resize, detailed) | 2.02 / 1.38 | 1.14 / 0.65 |
+| clock tree and its repair | 2.67 / 1.44 | 0.40 / 0.25 |
+| global routing (pin access, repair) | 12.09 / 6.57 | 1.20 / 0.46 |
+| detailed routing | 24.9 by its second pass, stopped there | 15.64 / 4.48 |
+| fill, GDS, final report | not reached | 0.58 / 0.48 |
+| kit's DRC | not reached (deep mode, two workers, on e1 below: 36.2 / 17.7) | about 20 / 7.8 (flat, three workers) |
+| whole bench (timing, DRC and the plot included) | at least 42.5 CPU by the router's second pass | 40.5 / 15.2 |
+
+5652708 was measured with `python3 flow/run.py` (NUM_CORES = 2) and stopped in detailed routing:
+its global routing spent 3.2 minutes in repair_timing (setup -0.374 ns, 115 endpoints left) and
+2.3 minutes (4.5 CPU) in pin access; the router's first pass took 15.0 CPU minutes and left 2,576
+violations, 990 of them Metal2 shorts and 733 Metal2 spacing, and the second pass still had 2,246
+at 40 %. 40ccf16's router: pin access 0.5 CPU min, then five passes (1,313, 325, 198, 3 and 0
+violations). 40ccf16's DRC CPU is the bench's (`/usr/bin/time -v make flow`: 40.5 CPU minutes)
+less the flow's steps (19.4) and the timing; the earlier figure of 42.4 CPU minutes for 5652708
+in this note's table is its own earlier run, below what its steps took here.
+
+Left above the architecture's 10 CPU minutes: the detailed router (15.6) and the kit's DRC (about
+20), of which the extra rules alone are 7.8 minutes on one core.
+
+## Attempts on the flow's time
+
+Each run by hand (`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk finish` with the overrides
+named on the command line, a WORK_HOME of its own under build/ and NUM_CORES = 2, timed by
+`/usr/bin/time -v`), then flow/sta.tcl at both Liberty corners and the kit's runner as in
+flow/run.py; the plain RTL from the `rtl` branch (e1 on 4c2364a, the rest on fddc374).
+
+| run | change | cells | die | detailed router CPU | flow CPU / wall | DRC CPU / wall | setup slow |
+|---|---|---|---|---|---|---|---|
+| e1 | plain RTL; one site of padding beside each cell; Metal2 0.5, Metal3 0.3, Metal4-5 0.1 in global routing; 35 % | 6,939 | 284,356 um2 | 14.1 (4 passes) | 21.1 / 12.6 | 36.2 / 17.7 (deep, 2 workers) | +0.113 ns |
+| e2 | e1 at 55 %, place density 0.65 | 6,468 | 184,505 um2 | 15.7 (5 passes) | 21.3 / 12.2 | 20.4 / 7.9 (flat, 3 workers) | +0.227 ns |
+| e3 | e2 without the padding | | 184,505 um2 | pin access 2.7, first two passes 10.5, 387 left: stopped | | | |
+| final | e2 with 4 threads (40ccf16) | 6,468 | 184,505 um2 | 15.6 (5 passes) | 19.4 / 6.7 (its steps) | about 20 / 7.8 | +0.227 ns |
+
+- The padding is kept: without it pin access takes four times as long and the router's first two
+  passes alone cost as much as all five with it.
+- 55 % against 35 %: the same flow CPU (21.3 against 21.1 minutes; the router 11 % more), a die
+  35 % smaller, DRC in less time and more setup slack; kept.
+- Four threads against two: the router's CPU the same (15.6 against 15.7 minutes), its wall time
+  from 8.2 to 4.5 minutes.
+- DRC, deep against flat: the kit's extra rules (`sg13g2_maximal`, one KLayout process) took
+  1,057 s in deep mode and 565 s in flat mode on e1's GDS (0 items each); in flat mode the tables
+  take about 12 minutes of CPU between them. The routing lies flat in the top cell, which is
+  likely why deep mode's hierarchy buys nothing here. The runner's `--run_mode=flat` is one of its own options; the rules
+  are the same.
+- DRC workers: the extra rules are the longest single job and start first; the tables on two
+  more workers end before them, so three workers set the wall time to the extra rules' 7.8 minutes.
+  On a two-core machine the three share the time and the CPU is the same.
+- NUM_CORES = 4: in the sign-off run the flow starts beside the four lane corners, one core each,
+  on an 8-core machine; on two cores the threads only share the time (the router's CPU does not
+  grow with its threads).
+
+## Timing closed: the plain RTL
+
+The plain RTL (`doc/notes/logic-plain-rtl.md`: the LMS steps from registered counts, the
+sequencer's compares and the checker's counts a ckw later, the loops' configuration in shadow
+copies loaded while the sequencer is idle) took setup at the slow Liberty from -0.066 ns to
++0.227 ns routed, with 1,980 fewer cells. `flow/constraint.sdc` makes the paths from u_regs'
+configuration registers (calcfg_q, lmscfg_q and the time-out, window and error limits, 140 flops)
+to their shadows (140 flops) two-cycle paths (setup 2, hold 1), from the registers' clock pins to
+the shadows' data pins only (not their reset tie cells), and stops if the two lists differ or are
+empty; the shadows' load enable from u_seq stays a one-ckw path. Those paths are short (6.92 ns
+of slack against 8 ns): the exception states the rule of doc/interfaces.md and does not close
+timing. No path of the RTL misses.
 
 ## Failures met
 
@@ -52,111 +133,21 @@ against 35 %, M1.j to M5.j 22.8, 8.7, 7.9, 1.3 and 0.8 % against 35 %, TM1.c and
 Fix: the runner is called with `--no_density`; the main deck and the full rule set run as they
 stand (0 items each).
 
-## Setup at the slow Liberty: the RTL's one-cycle paths (flow_setup_slack)
+## Before the plain RTL: setup at the slow Liberty (flow_setup_slack)
 
-**Seen.** The first RTL missed 4 ns at the kit's slow Liberty (1.08 V, 125 C) with the 5 % derate
-by 1.721 ns routed (202 endpoints; -1.55 ns already in the netlist straight from synthesis, ideal
-clock): `sslms` -1.721 ns (u_gear.de_o[3] to u_lms.bturn_q[5], 5.3 ns of logic), `prbs7_chk`
-(16-bit) -1.662 ns (errs_q), `offset_cal` -1.625 ns, `seq` -0.456 ns, the 8-bit `prbs7_chk`
--0.378 ns, `regs` -0.148 ns, the outputs trim_e_o, dlev_o, trim_o_o down to -0.202 ns. The flow's
-own repair (at floorplan, after the tree, after global routing) and ABC's delay target (4000 and
-2000 ps against 0) did not move it.
-
-**Cause.** Each step was one chain in one ckw: in `sslms` the vote popcount, the add into the vote
-counter, the compare against +-T, then the code step, the turn and hold counts; in `prbs7_chk` the
-16-bit error popcount, then the 32-bit saturating add; in `offset_cal` the decisions left, their
-mask and popcount, the running sums, then 2 x ones > N. And synthesis maps every `+`, `-` and
-compare to a ripple carry, and ABC, whose own delay model (no wires, no load) sees those paths
-meet 4 ns, keeps ripples and long AND chains (a 20-bit count's +1 as 19 and2 in a row, a 10-bit
-compare as 10 a21oi) and weak buffers on the wide selects.
-
-**Fix.** Each module keeps its cycle behaviour at its ports; no latency is added anywhere.
-- `sslms`: the compares against +-T for each of the nine possible vote sums s = -4..4 are made
-  from the registered vote counter and T while the votes are counted; the sum, one-hot, only
-  selects. Each compare is the sign of one sum of three (acc + s - T, acc + s + T - 1) by a
-  carry-save step and Kogge-Stone carries; T = 0 (taken as 1) is acc against a constant. The turn
-  count's step and the hold count's restart are likewise made for each sum and selected; hold - 1
-  <= count is the carry of count + ~hold + 2.
-- `prbs7_chk`: the error count is kept as high part, a carry flag and the low four bits. A word's
-  errors (two half-word popcounts, carry-save with the low part) add to the low four bits only;
-  their carry waits in the flag and goes into the high part with the next word, and the output
-  takes the high part or the high part + 1 by the flag, so errs_o is the same number each ckw.
-  Only the locked prediction's errors are counted (no mux on that path); "no error" for the clean
-  run is a NOR, not a count; of the window's transitions the kept bits' come from the registered
-  window, and the word's own need only reach what those leave short of four.
-- `offset_cal`: with four or more decisions left, take = 4 and cnt_new = cnt + 4; with fewer,
-  cnt_new = N. The step's end and the majority's compare 2 (ones + k) > cnt_new for each k = 0..4
-  come from the registers (signs of sums of three, as above), and the prefix counts of this ckw's
-  decisions only select. N - cnt by Kogge-Stone carries.
-- `seq`: the time-out compares and errs > maxerr by Kogge-Stone carries, the count's +1 with a
-  prefix AND for each bit.
-- `regs`: the write address is taken in the setup phase (APB holds it into the access phase; the
-  address check already was), the read data is chosen by the word index paddr[5:2] with a map
-  check; ovr is kept in five copies, one for each code group's output mux, each through its own
-  (always open) gate so that synthesis keeps them apart.
-
-**Checked.**
-- Old and new side by side in Icarus, every output compared each ckw, random inputs and resets,
-  registers set anywhere in their ranges in both at once (saturating counts near their top, turn
-  and hold counts), fixed seeds (throwaway benches, not kept): `sslms` 200,000 ckw seed 12345
-  (47,247 code steps), `prbs7_chk` W = 16 and W = 8 200,000 ckw each seed 4242 (PRBS7 with planted
-  errors, noise, zeros, ones; valid random and every second ckw), `offset_cal` 200,000 ckw seed 777
-  (1,011 calibrations, N from 0 to 255 and changed mid-run, settle 0 to 15), `seq` 200,000 ckw
-  seed 99 (every state), and the whole `rx_logic` 100,000 ckw seed 2026 (random APB-lite reads and
-  writes of every register and unmapped addresses, PRBS7 or noise on the nibbles; every state):
-  0 mismatches in each.
-- The logic bench (`signoff sim signoff/fujara_rx.toml logic`, tt): failures = 0, tests = 9, in
-  17.7 s of `make logic` (as before: the carries are vector expressions, no function calls).
-
-**Still missing.** Routed, the worst setup slack at the slow Liberty is -0.066 ns (from -1.721 ns),
-on 44 endpoints, 43 of them in `sslms`: T (u_regs.lmscfg_q) through its fan-out to the 36
-sums of three, the carries, the select and the code, turn, hold and vote-counter updates
-(u_lms.dlev_o[3] -0.066, bacc_q[8] -0.054, lturn_q[1] -0.042, bhold_q, lhold_q down to -0.01);
-besides them u_seq.fstate_o[2] -0.009. Tried, each with the figure it gave:
-- The same logic in other but equal forms, synthesis alone (the flow's synthesis, then the slow
-  Liberty's STA with an ideal clock): ABC's result moves by +-0.3 ns with the form (worst slack
-  from -0.40 to +0.27 ns); this RTL gave +0.27 ns there and -0.066 ns routed.
-- T taken into `sslms` through two registers (T and its complement, 0 taken as 1), one ckw late,
-  so that T's fan-out to the 36 sums starts at flops beside them and the T = 0 select is gone
-  (checked against the first RTL with T one ckw late: 200,000 ckw, seed 12345, 0 mismatches; the
-  logic bench 9 tests, 0 failures): `make flow` gave -0.132 ns at the slow Liberty (+0.477 ns
-  fast, hold +0.153 / +0.130 ns), worse, so it was not kept.
-Next: keep acc - T and acc + T as registers in `sslms` (with T one ckw late), so that each
-compare is against a constant only and T reaches none of them in the ckw of the step.
-
-## acc - T and acc + T as registers in sslms (flow_setup_slack)
-Tried: beside each vote counter, acc - T and acc + T (T = 0 taken as 1; 12 bits) as registers
-written with it: (acc + vote) -+ T each ckw as one sum of three (carry-save, Kogge-Stone carries),
--T and +T on a step, a clear or a reset (T's reset value, 32, as a parameter). Each compare of
-acc + s against +-T for the nine vote sums is then a register against a constant (acc - T >= -s,
-acc + T <= -s); the sum only selects, as before. The registers take T as it stands when they are
-written, so a write of T reaches the compares one ckw after it reaches the port; a clear (the
-sequencer's reset state, where each training starts) or a reset loads them from the T of that ckw,
-so a T written before a training starts is seen exactly as before, and one written during the
-adaptation acts one ckw later.
-- Old and new side by side in Icarus (throwaway bench), 200,000 ckw, seed 12345, random votes with
-  a bias that moves, en 90 %, clears and resets now and then, R and H changed mid-run, T changed
-  86 times (0 to 23): against the old module fed T one ckw late, 0 mismatches of any output in any
-  ckw (15,587 dLev steps); against the old module fed T as written, 11,349 ckw differ (first at
-  ckw 3114), the one-ckw lag above. The same with each T change in the ckw of a clear (107
-  changes): 0 mismatches against either.
-- The logic bench (`signoff sim signoff/fujara_rx.toml logic`, tt): failures = 0, tests = 9.
-- `python3 flow/run.py` (NUM_CORES = 2): setup slack at the slow Liberty -1.348 ns (u_gear.de_o[2]
-  to u_lms.lp_q[5]), fast +0.462 ns; hold +0.175 / +0.116 ns (slow / fast); DRC 0 items; the
-  detailed router's violations 0; 8,914 cells, 118,047 um2 (die 296,105 um2), 49.0 CPU min.
-  The flow's own timing report after global routing gave -1.72 ns already.
-
-Cause: the new registers' update is the vote sum (two popcounts of the word) into a 12-bit sum of
-three and then the step's select, about 5 ns at the slow Liberty; the compares left the critical
-path, but the register that replaces them is written through a deeper chain than the counter's own
-acc + vote. Not kept (the RTL stays as above). Next, if tried: write acc - T and acc + T through
-the same select as the compares, from the registers (acc -+ T + s for the nine s, made while the
-votes are counted), so that the word's votes only select there too.
-
-## A larger setup margin for the flow's repair
-Tried: SETUP_SLACK_MARGIN 0.3 ns (from 0.1) with four threads, so that repair before routing
-over-fixes what routing takes back (`python3 flow/run.py` with flow/config.mk so changed).
-Routed setup slack at the slow Liberty came out -0.123 ns (fast +0.493 ns, hold +0.122 ns at both),
-worse than -0.066 ns with 0.1 ns and two threads: the routed result moves by about 0.1 ns with the
-route, more than the margin buys. Not kept. The kit's DRC deck now runs in four parts (`--mp=4`),
-which changes its time, not its result.
+The first RTL missed 4 ns at the slow Liberty by 1.721 ns routed (202 endpoints: `sslms`,
+`prbs7_chk`, `offset_cal`, `seq`, `regs` and the code outputs), because each step was one chain in
+one ckw (the vote popcount, the add into the counter, the compares against +-T, the step, the turn
+and hold counts) and synthesis mapped every `+` and compare to a ripple carry that ABC, blind to
+wires and load, judged fast enough. The flow's own repair and ABC's delay target did not move it.
+Tried, with the routed setup slack at the slow Liberty each gave:
+- the same cycle behaviour with the compares made for each possible vote sum from the registers,
+  carry-save sums and hand-built Kogge-Stone carries in `sslms`, `prbs7_chk`, `offset_cal`, `seq`,
+  and the write address taken in `regs`' setup phase: -0.066 ns (44 endpoints, 43 in `sslms`,
+  T's fan-out into the 36 compares); checked against the first RTL in Icarus, 0 mismatches;
+- T taken into `sslms` one ckw late through two registers: -0.132 ns;
+- acc - T and acc + T as registers beside each vote counter: -1.348 ns (their update is the vote
+  sum into a 12-bit sum of three, a deeper chain than the counter's own);
+- SETUP_SLACK_MARGIN 0.3 ns instead of 0.1 with four threads: -0.123 ns.
+The step decided in the ckw of its samples was the cause; the plain RTL above, with the step a
+ckw or two later (the design review's finding B1), is the fix.
