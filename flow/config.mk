@@ -40,7 +40,7 @@ export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
-# Routing tracks on the cells' grid (0.48 x, 0.42 y on Metal1-Metal5); fastroute keeps Metal2 for pin access
+# Routing tracks on the cells' grid (0.48 x, 0.42 y on Metal1-Metal5); fastroute keeps most of Metal2 for pin access
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
