@@ -111,6 +111,7 @@ after the verdicts.
 | `make logic` | the cocotb benches of the logic on Icarus: one line a test, failures and tests |
 | `make flow` | the logic's OpenROAD flow on ihp-sg13g2: `flow.setup_slack_ns`, `flow.hold_slack_ns`, `flow.drc_errors`, `flow.route_violations` |
 | `make ibis` | regenerates `ibis/fujara_rx.ibs` from transistor sweeps of the input at tt, ss and ff, and prints `ibis.ccomp_error_pct` and `ibis.iv_error_pct` |
+| `make tables` | the model bench at the four corners, then `model/tables/CORNER.params`, the fitted tables the library ships |
 | `make gds` | draws the front end: `build/gds/rx_fe.gds` and its size (never committed) |
 | `make layout` | the front end drawn, then `signoff run signoff/rx_fe.toml`: DRC, LVS and extraction, the `fe_bandwidth_extracted` row, the front end's figures at every corner from its extracted netlist and the verdict; redraws `doc/img/rx_fe_layout.png` |
 | `make test` | the project's pytest tests, the front end drawn, then `signoff run signoff/rx_fe.toml` and `signoff run signoff/fujara_rx.toml`, then `signoff/pending`; non-zero exit if either run fails |
@@ -130,11 +131,29 @@ The logic trains the lane; no code is typed in a bench. The `model` and `lane` b
 2. `make -C model` builds the C++ model (C++17, standard library only) with the IBIS-AMI entry
    points and a C API that steps the lane one ckw at a time.
 3. `tb/train.py` runs the RTL (`rtl/rx_logic.sv`, Icarus under cocotb) on the model with noise:
-   offset calibration, SS-LMS of boost and dLev, calibration again at the trained boost, PRBS7
-   check, run.
+   after reset the sequencer waits in idle until the script writes CTRL.start, which loads the
+   loops' shadow copies of N, T, R, H and the time-outs; then offset calibration, SS-LMS of boost
+   and dLev (each step decided from registered vote counts three ckw after its samples, the votes
+   of the next four ckw dropped), calibration again at the trained boost, PRBS7 check, run.
 4. The model's noiseless eye at every boost code gives the adapt loss; `model/stateye.py` gives
-   the statistical eye at 1e-12 through pyibis-ami's `AMIModel` on AMI_Init's impulse.
-5. As `lane`: the corner's whole transistor deck runs with those codes.
+   the statistical eye at 1e-12 through pyibis-ami's `AMIModel` on AMI_Init's impulse, and the
+   margins at the lane's sampling instant about the trained thresholds.
+5. As `lane`: the corner's whole transistor deck runs with those codes, and the model's eye is
+   taken through AMI_Init's impulse at the lane's own instant (`ami_eye_error`).
+
+## The IBIS-AMI kit
+
+Board and package teams receive three files: `ibis/fujara_rx.ibs`, `ibis/fujara_rx.ami` and
+`model/build/libfujara_rx.so` (`make model-lib`). They work from any folder: the fitted tables of
+tt, ss, ss_cold and ff (`model/tables/`, written by `make tables` from the model bench's fit at
+each corner) are compiled into the library, and the `.ami` parameter `corner` picks one. The
+`.ibs` columns typ, min and max are the corners tt, ss and ff for the clamp tables; ss_cold has no
+IBIS column; C_comp's min and max hold the smallest and largest values (ff and ss), as IBIS
+requires. Every parameter is checked against its declared range and type, and AMI_Init fails with
+a message naming a bad one. `trim_e` and `trim_o` move the data slicers' thresholds in GetWave
+through the fitted bit weights; with `adapt` True, GetWave runs the RTL's SS-LMS and Ignore_Bits
+(32000) covers its training. `tests/test_ami_kit.py` copies the three files into an empty folder
+and loads them from another through pyibis-ami at each corner (`doc/notes/ami-kit.md`).
 
 ## The front end and its layout
 
@@ -170,7 +189,7 @@ transistor left without its via, must fail LVS.
 |---|---|
 | `spice/` | one leaf block a file (`rx_fe`, `ctle`, `slicer`, `slicer_err`, `ref_ladder`, `demux4`, `div4`, `clkbuf`, `bias`) and `rx_lane.spice`, which wires them with the floorplan's wire loads |
 | `rtl/` | the logic: `rx_gear`, `prbs7_chk`, `offset_cal`, `sslms`, `seq`, `regs`, top `rx_logic` (ports and registers in `doc/interfaces.md`) |
-| `model/` | the C++ lane model and IBIS-AMI library, its ctypes wrapper, the `.ami` writer, the statistical eye, and `fit.py` with its decks |
+| `model/` | the C++ lane model and IBIS-AMI library, its ctypes wrapper, the `.ami` writer, the statistical eye, `fit.py` with its decks, and `tables/`, the four corners' fitted tables the library ships (with their generator) |
 | `tb/` | cocotb benches of the logic, the training driver `train.py` |
 | `benches/` | ngspice decks `fe_ac` (with its operating-point script `fe_op.py`), `ctle_ac`, `slicer_tr`, `clk_timing`, `trim` (with its d_cosim wrapper), `channel`; `lane.py`, the model and lane benches; `cal_data.py`, calibration with PRBS7 against the TX idle (review R5) |
 | `layout/` | `rx_fe.py`, the front end's layout script, and the plot of its GDS |
