@@ -207,11 +207,12 @@ def sv_ports(text, module):
         line = line.split("//")[0].strip().rstrip(",")
         if not line:
             continue
-        r = re.fullmatch(r"(input|output)\s+logic\s*(\[(\d+):(\d+)\])?\s*(\w+)", line)
+        r = re.fullmatch(r"(input|output)\s+logic\s*(\[(\d+):(\d+)\])?\s*(\w+(?:\s*,\s*\w+)*)", line)
         if not r:
             stop(f"{module}: port line not parsed: {line!r}")
         width = int(r.group(3)) - int(r.group(4)) + 1 if r.group(2) else 1
-        ports.append((r.group(5), r.group(1), width))
+        for name in re.split(r"\s*,\s*", r.group(5)):
+            ports.append((name, r.group(1), width))
     return ports
 
 
