@@ -53,7 +53,7 @@ form. The status column is true to the run named under the table.
      - high
      - the lane compares with the transmitter's own sequence after one alignment search and needs 64 ones in 127; the RTL checker locks only on PRBS7; every run checked for errors and its stop time
      - fault ``slicer_e_stuck_low`` (a stuck slicer E in ``clk_timing``); ``tests/test_lane_script.py`` (cut-short run, missing waveform, dead lane); cocotb test of the checker on zeros, ones and 1010
-     - fault slicer_e_stuck_low caught (demux_order fails); the five script tests pass; the cocotb checker test (zeros, ones, 1010, 0011, planted errors counted exactly) passes
+     - fault slicer_e_stuck_low caught (demux_order fails); the lane script's tests pass (eight); the cocotb checker test (zeros, ones, 1010, 0011, planted errors counted exactly) passes
    * - R7
      - CTLE output common mode drifts with rppd
      - medium
@@ -65,7 +65,7 @@ form. The status column is true to the run named under the table.
      - medium
      - a 6-bit ladder to 378 mV; h0 window; a pinned code is flagged; the fixed gain window was replaced by T4
      - ``lane`` prints the 1 GHz gain, h0, the largest one and the trained dLev at every corner; the model's per-code table in the ``model`` log
-     - h0 121 to 193 mV, largest one 144 to 219 mV, dLev 23 to 36 at the trained codes; the model's per-code eye, h0 and largest one are in the model log at every corner
+     - h0 121 to 193 mV, largest one 144 to 219 mV, dLev 23 to 35 at the trained codes; the model's per-code eye, h0 and largest one are in the model log at every corner
    * - C1
      - offset trimmed before the boost code is trained comes back at another code
      - medium
@@ -161,55 +161,55 @@ form. The status column is true to the run named under the table.
      - medium
      - the budget holds h0 100 to 250 mV, the largest one <= 300 mV, dLev <= 56, the 1 GHz gain spread <= 3 dB
      - ``lane`` rows lane_h0_min, lane_h0_max, lane_max_one, lane_dlev at every corner; the spread in the README
-     - h0 (121.0 to 192.6 mV), the largest one (at most 219 mV) and dLev (at most 36) met at every corner on the extracted front end; the 1 GHz gain spreads 3.9 dB over the corners (1.23 dB ss to 5.16 dB ss_cold) against 3 dB, from 4.1 before the CTLE's Cs became PMOS gate capacitance (pending gain_spread)
+     - h0 (121.0 to 192.6 mV), the largest one (at most 219 mV) and dLev (at most 35) met at every corner on the extracted front end; the 1 GHz gain spreads 3.9 dB over the corners (1.23 dB ss to 5.16 dB ss_cold) against 3 dB, from 4.1 before the CTLE's Cs became PMOS gate capacitance (pending gain_spread)
    * - B1
      - the logic misses setup at the slow Liberty because each LMS step must finish in one ckw
      - high
      - plain RTL (``+``, ``>=``, counters) with registered vote sums: a code steps from registered counts three ckw after its samples; the configuration read from shadow copies loaded while idle, the only two-cycle paths in the SDC
      - ``flow`` at the slow and fast Liberty with the 5 % derate (rows flow_setup_slack, flow_hold_slack, flow_drc, flow_route_violations); ``logic``; the model and lane benches train the new RTL at every corner
-     - @B1
+     - met: setup +0.227 ns (slow Liberty) and +0.503 ns (fast), hold +0.131 and +0.115 ns with the 5 % derate, 0 router violations, 0 DRC errors, 6,471 cells; the logic bench's 12 tests pass; the model and lane benches train the new RTL at every corner to 4/24, 5/24, 4/35, 4/23 (boost/dLev) and every lane row is met with those codes
    * - B2
      - a dead lane is reported as cause errors
      - high
      - ``prbs7_chk``'s clear empties its window and history; no lock while the 7-bit history is all zeros or all ones
      - cocotb ``test_dead_after_cal``: slicers stuck low after the first calibration, and after the one before check
-     - @LOGIC: both cases end in fault with cause no_lock
+     - met: both cases end in fault with cause no_lock (logic bench, 0 failures of 12)
    * - B3
      - the out-of-range test passes whatever happens
      - medium
      - each case asserts its end state
      - cocotb ``test_cal_out_of_range``: 60 mV flagged and in run with 0 errors; 200 mV flagged and in fault with cause errors
-     - @LOGIC: both end states asserted and met
+     - met: both end states asserted and reached
    * - B4
      - the IBIS-AMI kit loads only inside the repository, and only at tt
      - high
      - the fitted tables of tt, ss, ss_cold and ff compiled into the library (``model/tables/``, ``make tables``); a ``corner`` parameter picks one
      - ``tests/test_ami_kit.py``: the ``.ibs``, ``.ami`` and ``.so`` copied alone into an empty folder, loaded from another through pyibis-ami (IBISModel, AMIModel) at each corner, AMI_Init and GetWave run
-     - @PYTEST: passes at the four corners
+     - met: passes at the four corners
    * - B5
      - bad AMI parameters run silently
      - medium
      - every value checked against its declared range and type (one list, ``model/tables/ami_params.txt``, written into the ``.ami`` and compiled into the library); AMI_Init fails with a message naming it
      - ``tests/test_ami_kit.py``: boost 9, boost -1, boost abc, bost 5, dlev 64, adapt maybe, a corner not in the four, a missing or garbled table
-     - @PYTEST: each fails with a message naming the parameter
+     - met: each fails with a message naming the parameter
    * - B6
      - the AMI model declares what it does not do
      - low
      - the trims move GetWave's data-slicer thresholds through the fitted bit weights; Ignore_Bits 32000, above the slowest corner's settling (28500 bits at ss_cold)
      - ``tests/test_ami_kit.py``: GetWave with two trim codes; ``tests/test_model.py``
-     - @PYTEST: the trims act; Ignore_Bits covers the training
+     - met: two trim codes give different decisions in GetWave; Ignore_Bits 32000 against 28500 bits of training at ss_cold
    * - B7
      - the model's eye is compared at another instant
      - medium
      - the model's eye at the lane's own instant, through AMI_Init's impulse response
      - ``lane`` ``ami_eye_error_pct`` at every corner (row ami_eye_error)
-     - @B7
+     - met: 9.08 / 13.52 / 10.02 / 3.29 % (tt, ss, ss_cold, ff); the model's delay is the transistors' within 2.5 ps, and the old best-phase comparison gave 9.55 / 15.60 / 10.25 / 3.40 % (``doc/notes/margin-instant.md``)
    * - B8
      - the margins are openings
      - medium
      - vertical margin about the trained threshold at the lane's instant less the residual offset after trim; timing margin the smaller half-opening about the instant; the noise and jitter named
      - ``model`` ``vmargin_1e12_mv``, ``hmargin_1e12_ui`` at every corner (stretch rows margin_1e12, timing_margin)
-     - @B8
+     - met: 94.6 / 83.0 / 148.2 / 85.8 mV and 0.41 / 0.40 / 0.42 / 0.41 UI, against the old openings of 200 to 334 mV and 0.81 to 0.84 UI; the noise (1.14 to 1.22 mV rms, transistor .noise) and the stated 2 ps rms jitter named in the README and the datasheet
    * - B9
      - the input sinks' return is a 1.2 um strip that the extraction cannot see
      - high
@@ -269,13 +269,13 @@ form. The status column is true to the run named under the table.
      - low
      - C_comp min and max by value (min from ff, max from ss), the corner of each in a comment
      - ``ibis`` prints ``ccomp_order_ok`` and fails on a wrong order (row ibis_ccomp_order at tt, ss, ff)
-     - @B18
+     - met: C_comp 160.08 / 118.33 / 194.47 fF (typ tt, min ff, max ss); ``ccomp_order_ok`` 1 at tt, ss, ff
    * - B19
      - the README's first command fails on a fresh clone
      - medium
      - every target that simulates the lane or the model draws the front end first (``gds``)
      - ``tests/test_make_targets.py``: each README target's dry run from the tracked files alone; a fresh clone with an empty HOME, ``make lane CORNER=tt`` alone
-     - @B19
+     - met: the dry runs of every README target pass; a fresh clone with an empty HOME ran ``make lane CORNER=tt`` alone to the lane's figures, exit 0
    * - B20
      - the slicers' offset spread is wider than planned
      - medium
@@ -299,7 +299,7 @@ form. The status column is true to the run named under the table.
      - medium
      - the four lane corners ship; ``corner`` takes tt, ss, ss_cold, ff; the ``.ami`` maps typ, min, max to tt, ss, ff and says ss_cold has no IBIS column
      - ``tests/test_ami_kit.py`` from an empty folder at each corner
-     - @PYTEST: passes at the four corners, ss_cold with its own table
+     - met: passes at the four corners, ss_cold with its own table
    * - V4
      - a booster gain of 2 does not give a third of 1/gm1
      - high
@@ -311,9 +311,10 @@ form. The status column is true to the run named under the table.
      - high
      - ``seq`` waits in idle for CTRL.start; the loops read shadow copies loaded while idle; T and N stored as at least 1; votes taken before a step reached the analog dropped
      - cocotb ``test_config_every_state`` (every configuration register written in every state: the trace equals a run without writes, the next start takes the new values) and ``test_train_vote`` (T = 0, 1, 255)
-     - @LOGIC: met; T = 0 trains exactly as T = 1
+     - met: the trace with writes in every state equals the one without; T = 0, 1 and 255 end in run with 0 errors, and T = 0 trains exactly as T = 1
 
 The status column is from `bash .ci/run` (``signoff run signoff/rx_fe.toml``, then ``signoff run
-signoff/fujara_rx.toml`` with the extracted front end) on a clean clone of commit 23583e7, every
+signoff/fujara_rx.toml`` with the extracted front end) on a clean clone of commit 1e80590, every
 bench at every corner it names, and the trim bench over 30 samples at tt; the figures stand in the
-README's results table.
+README's results table. B19's fresh-clone ``make lane CORNER=tt`` ran on a clone of 9cbe3f6, whose
+changes since 1e80590 are the README alone.

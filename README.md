@@ -30,58 +30,95 @@ the pins, the registers and every figure of the last sign-off run.
 
 ## Results
 
-Run: `bash .ci/run` (that is, `make test`) on a clean clone of commit 23583e7, 2026-12-21, every
-bench at every corner it names; the trim bench over 30 fixed-seed mismatch samples at tt. Verdicts:
-SIGNOFF PASS for `rx_fe` (the drawn front end alone: DRC 0 errors with the kit's KLayout deck, LVS
-match, extraction, `fe_bandwidth_extracted` 1.43 GHz at ss and 1.60 at ss_cold, its layout fault
-caught by LVS) and SIGNOFF OPEN for `fujara_rx`, every miss listed in `signoff/pending`, with its
-three planted faults caught. All figures are from transistors. The front end is its extracted
-layout in every bench (Magic's extraction through signoff, capacitance only), marked "extracted";
-the other blocks are schematics, as the specification draws only the front end. The lane ran with
-the codes the logic trained on the model fitted at the same corner; none is typed in a bench. The
-datasheet (`make datasheet`, `doc/datasheet.md`) holds every row of both configurations from the
-same run. The specification's rows:
+Run: `bash .ci/run` (that is, `make test`) on a clean clone of commit 1e80590, 2026-12-21, with an
+empty HOME, every bench at every corner it names; the trim bench over 30 fixed-seed mismatch
+samples at tt. It exits 0. Verdicts: SIGNOFF PASS for `rx_fe` (the drawn front end alone: DRC 0
+errors with the kit's KLayout deck, LVS match, extraction, `fe_bandwidth_extracted` 1.43 GHz at ss
+and 1.60 at ss_cold, its layout fault caught by LVS) and SIGNOFF OPEN for `fujara_rx` (48 of 51
+rows met, every miss listed in `signoff/pending`, its three planted faults caught). All figures
+are from transistors. The front end is its extracted layout in every bench (Magic's extraction
+through signoff, capacitance only), marked "extracted"; the other blocks are schematics, as the
+specification draws only the front end. The lane ran with the codes the logic (the plain RTL of
+`rtl/`) trained on the model fitted at the same corner; none is typed in a bench. The datasheet
+(`make datasheet`, `doc/datasheet.md`) holds every row of both configurations from the same run.
+The specification's rows:
 
 | row (limit) | tt | ss | ss_cold | ff | status |
 |---|---|---|---|---|---|
 | lane_errors, lane_errors_tt: PRBS7 errors, extracted front end (0) | 0 | 0 | 0 | 0 | met |
 | lane_bits, bits compared (>= 127) | 152 | 152 | 152 | 152 | met |
 | eye_height at the slicer inputs, extracted front end (>= 80 mVppd) | 214.3 | 186.8 | 317.1 | 210.6 | met |
-| energy_per_bit (<= 20 pJ, tt) | 12.76 | (11.89) | (11.15) | (14.56) | met |
-| ami_eye_error, model against lane eye (<= 20 %) | 9.55 | 15.60 | 10.25 | 3.40 | met |
+| energy_per_bit (<= 20 pJ, tt) | 12.76 | | | | met |
+| ami_eye_error, model's eye at the lane's instant against the lane's (<= 20 %) | 9.08 | 13.52 | 10.02 | 3.29 | met |
 | adapt_eye_loss, model eye at trained against best code (<= 15 %) | 0 | 3.89 | 0 | 4.24 | met |
-| margin_1e12, stretch (>= 20 mV) | 219.2 | 200.2 | 333.6 | 203.1 | met |
-| timing_margin, stretch (>= 0.3 UI) | 0.83 | 0.81 | 0.84 | 0.83 | met |
+| margin_1e12, stretch: about the trained threshold at the instant, less 12 mV (>= 20 mV) | 94.6 | 83.0 | 148.2 | 85.8 | met |
+| timing_margin, stretch: smaller half-opening about the instant (>= 0.3 UI) | 0.41 | 0.40 | 0.42 | 0.41 | met |
 | trim_offset_after, 30 samples (<= 12 mV) | 4 (worst) | | | | met |
 | trim_offset_before, 30 samples (reported) | 40 (worst) | | | | reported |
-| fe_bandwidth, extracted (>= 1.4 GHz, ss and ss_cold) | (1.63) | 1.43 | 1.60 | (1.82) | met |
+| fe_bandwidth, extracted (>= 1.4 GHz, ss and ss_cold) | | 1.43 | 1.60 | | met |
 | return_loss to 1 GHz, extracted (>= 10 dB) | 18.6 | 16.1 | 17.3 | 22.0 | met |
 | ctle_peak_high, code 7 (>= 12 dB, slow corners) | | 13.24 | 13.99 | | met |
 | ctle_peak_low, code 0 (<= 4 dB, slow corners) | | 2.39 | 2.71 | | met |
 | channel_loss at 1 GHz (13.7 to 14.3 dB) | 14.05 | | | | met |
 | channel_pulse against FFT of S21 (<= 5 %) | 0.34 | | | | met |
 | ibis_ccomp (<= 10 %), ibis_iv (<= 5 %), tt / ss / ff | 0.000, 0.024 | 0.002, 0.021 | | 0.003, 0.026 | met |
-| logic_failures (0), logic_tests (>= 6) | 0, 9 | | | | met |
-| flow_setup_slack (>= 0 ns), worst of slow and fast Liberty | -0.066 | | | | missed, pending |
-| flow_hold_slack (>= 0 ns), flow_drc (0) | 0.120, 0 | | | | met |
+| logic_failures (0), logic_tests (>= 6) | 0, 12 | | | | met |
+| flow_setup_slack (>= 0 ns), worst of slow and fast Liberty | 0.227 | | | | met |
+| flow_hold_slack (>= 0 ns), flow_drc (0), flow_route_violations (0) | 0.115, 0, 0 | | | | met |
 
-The margins assume the input-referred noise of rx_fe and the CTLE from transistor .noise at the
-corner (10 MHz to 10 GHz, rms at the slicer input: 1.14 to 1.22 mV) and a Gaussian clock jitter of
-2 ps rms, a figure stated for the bench's clock source, not measured. The trained codes (boost /
-dLev) are 4 / 24, 5 / 24, 4 / 36 and 4 / 23; the IBIS file's C_comp is 160 / 118 / 194 fF (typ /
-min / max, from tt, ff and ss: by value, as IBIS requires). The project's own rows (the design review's findings) are in the datasheet; three of
-them are missed and pending: sampling_instant at ff (50 ps against 25), slicer_trim_lsb (3.25 mV
-against 3.2) and slicer_cin (12.2 fF against 12) at ff.
+The margins are the model's (`model/stateye.py`, through pyibis-ami on AMI_Init's impulse at the
+trained codes) at a BER of 1e-12, at the lane's sampling instant (the lane's rule on the model's
+pulse, within 4.6 ps of where the transistor lane samples) and at the trained threshold of each
+data slicer (its trained trim code through the fitted signed weights of its trim bits). The
+vertical margin is the smaller distance from the trained threshold to the 1e-12 edge, less 12 mV,
+the worst residual offset after trim that row trim_offset_after admits; the timing margin is the
+smaller half-opening, early or late, about the instant. They assume the input-referred noise of
+rx_fe and the CTLE from transistor .noise at the corner (10 MHz to 10 GHz, rms at the slicer
+input: 1.14 to 1.22 mV) and a Gaussian clock jitter of 2 ps rms, a figure stated for the bench's
+clock source, not measured. They leave out crosstalk, supply and substrate noise, the slicers' own
+noise, decision time, metastability and kickback, the preamplifiers (not yet in the lane), the
+clock buffers' own jitter, duty-cycle error and the skew between ck0 and ck180, mismatch beyond
+the residual offset, compression, patterns longer than PRBS7 and the transmitter's own jitter and
+noise. Until the previous run they were the whole 1e-12 opening at the best phase with a free
+threshold (200 to 334 mV) and the whole width (0.81 to 0.84 UI) (`doc/notes/margin-instant.md`).
+`ami_eye_error` compares the model's eye with the lane's at the lane's own instant, carried onto
+the model's pulse by the shift that best matches the two pulses (9.55 / 15.60 / 10.25 / 3.40 %
+before, at the model's best phase).
 
-Bench cost in that run (wall minutes a run, one core each unless named; 8 cores): lane 9.3 to
-10.0 a corner on the extracted front end; flow 18.0 on two threads (37.6 CPU minutes); model 1.7 to
-1.9; slicer_tr 2.5 to 2.9; clk_timing 2.2 to 2.5; cal_data 1.9 to 2.2 a sample (2 samples); trim 0.7
-to 1.2 a sample (30 samples, 26.6 minutes in all); fe_ac 0.5 to 1.1; ctle_ac 0.6 to 0.7; ibis 0.1
-to 0.2; logic 0.4; channel 0.1. The whole CI took 34 minutes on 8 cores (2030 s), 4 over the
-architecture's 30: about 122 minutes of bench time, and the flow, the longest bench, starts only
-when the lane corners and the trim samples free their cores (9.5 minutes into the spec check),
-because sign-off takes the benches in the order of the specification's rows, where the flow's come
-last. The spec check took 27.5 minutes, the faults 4.4 and the drawn front end's configuration 1.
+The trained codes (boost / dLev) are 4 / 24, 5 / 24, 4 / 35 and 4 / 23 (tt, ss, ss_cold, ff),
+trims 15 / 15 at every corner. Against the previous RTL's 4 / 24, 5 / 24, 4 / 36 and 4 / 23, only
+dLev at ss_cold moved, by one code: the new loops step three ckw after their samples and drop the
+votes of the next four ckw, so the random walk about the settled level ends one code lower;
+the data slicers' eye does not depend on dLev, and the lane's figures at ss_cold are unchanged.
+The IBIS file's C_comp is 160 / 118 / 194 fF (typ / min / max, from tt, ff and ss: by value, as
+IBIS requires). The project's own rows (the design review's findings) are in the datasheet; three
+of them are missed and pending: sampling_instant at ff (50 ps against 25), slicer_trim_lsb
+(3.25 mV against 3.2) and slicer_cin (12.2 fF against 12) at ff.
+
+The logic, routed by the kit's stock OpenROAD flow (`make flow`): 6,471 cells on a die of
+429.5 x 429.5 um, setup slack +0.227 ns at the slow Liberty and +0.503 ns at the fast, hold
++0.131 and +0.115 ns, with the 5 % derate; 0 router violations and 0 DRC errors with the kit's
+KLayout deck. The plain RTL (`+`, `>=`, counters; each LMS step from registered counts) and a
+floorplan the router finishes in four passes took the flow from 93.5 to 33.8 CPU minutes run alone
+(13.6 minutes on four threads); in the sign-off run, beside the four lane corners, it took 52.1
+CPU minutes and 27.1 minutes of wall time (`doc/notes/flow-rx_logic.md`).
+
+Bench cost in that run (wall minutes a run, one core each unless named; 8 cores, every bench
+sharing them): lane 28.0 to 30.1 a corner on the extracted front end; flow 27.1 on four threads
+(52.1 CPU minutes); model 4.7 to 5.4; slicer_tr 7.2 to 7.8; clk_timing 6.4 to 7.0; cal_data 5.2 a
+sample (2 samples); trim 2.3 to 4.3 a sample (30 samples, 94.6 minutes in all); fe_ac 1.4 to 2.7;
+ctle_ac 1.8 to 2.3; ibis 0.3 to 0.6; logic 1.5; channel 0.4. The whole CI took 61.1 minutes on 8
+cores and 393 CPU minutes (`/usr/bin/time bash .ci/run`: 23,346 s user, 235 s system): 31 minutes
+over the architecture's 30 and about twice the 200 CPU minutes that keep a 2-core machine within
+120 minutes. The spec check took 46.2 minutes, the faults 11.0, and the tests and the drawn front end's
+configuration about 3. Every bench ran two to three times as long per run as in the run of 23583e7
+(lane 9.3 to 10.0 minutes a corner then, trim 0.7 to 1.2 a sample): a lane corner alone, `make
+lane CORNER=tt` on a fresh clone beside the sign-off run's last 20 minutes, took about 22 CPU
+minutes against 10 then, so most of the rise is this machine's speed today, not the benches; the rest is
+the flow's four threads beside eight one-core runs. The flow starts first, with the lane corners
+(the sign-off run takes its benches in the order of the locked rows, the longest first), so the
+critical path is a lane corner and the trim samples behind it. What remains to bring the run
+under 30 minutes and 200 CPU minutes is in `signoff/pending` (ci_time).
 
 ## Use
 
@@ -94,6 +131,12 @@ KLayout's `klayout` module, and `signoff`, `ngspice`, Icarus Verilog, g++ and Py
 Each makes the Python environment (`.venv`: numpy, scipy, scikit-rf, matplotlib, pytest, cocotb,
 pyibis-ami, gdstk) and the model's library on first use; the layout's (`.venv-layout`) is made from
 `$PYTHON_EXE`, with gdstk beside it.
+
+On a fresh clone (of 9cbe3f6) with an empty HOME, `make lane CORNER=tt` alone makes both environments, the
+model's library and the front end's GDS, then runs the lane and prints its figures (exit 0, every
+lane row met at tt, 20.1 minutes of wall time beside the sign-off run named under Results). Each
+target that simulates the lane, the model or the front end draws the front end first
+(`tests/test_make_targets.py` checks every target of the table below from the tracked files).
 
 Sign-off is the machine's `signoff` command, a tool this project needs (it is not part of the
 repository). **Only a run whose last line is `SIGNOFF PASS` is signed off.** `signoff/rx_fe.toml`
