@@ -1,8 +1,4 @@
 * bias: reference mirrors (fujara-rx)
-* ports: iref ibfe ibctle vdd vss
-*   iref    the bench forces 100 uA from vdd into it; sunk in a diode NMOS (MN0)
-*   ibfe    sources 50 uA into rx_fe's ib (its own diode NMOS at about 0.5-0.7 V)
-*   ibctle  sources 50 uA into the ctle's ib (the same)
 * Plain mirrors, not an rppd-tracking (V/R) current: a V/R generator needs an amplifier whose
 * input and output both sit about 0.3 V from a rail, and at ss_cold (1.14 V, VGS 0.52 V for
 * 1 uA/um) neither an NMOS nor a PMOS pair keeps its tail and load saturated there. The CTLE holds its

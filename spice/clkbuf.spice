@@ -1,10 +1,4 @@
 * clkbuf: local clock buffers (fujara-rx)
-* ports: ckp ckn ck0 ck180 ck0d ck180d vdd vss
-*   ckp, ckn   ideal complementary 1 GHz from the bench, 0 to vdd
-*   ck0        follows ckp: clocks slicer E and slicer_err
-*   ck180      follows ckn: clocks slicer O and div4
-*   ck0d       ck0 delayed about 250 ps more: clocks demux O
-*   ck180d     ck180 delayed about 250 ps more: clocks demux E and demux Err
 * Two identical chains, one per phase, so ck0/ck180 skew is only load mismatch.
 * Main chain: two inverters, taper 4. The last (Wn 8 / Wp 16 um) drives 80 fF with 20-80 % edges
 * <= 60 ps at ss: the FO4 cell (Wn 1 / Wp 2 um, about 15 fF of load) gives 79 ps 20-80 % at ss

@@ -1,13 +1,6 @@
 * ctle: two-stage source-degenerated CTLE with on-chip AC coupling, cal mute, 3-bit boost code
 * and a CMFB per stage, for the fujara-rx receiver slice (IHP SG13G2, sg13_lv devices only).
 *
-* Ports: inp inn   data from rx_fe (free common mode; AC-coupled here)
-*        outp outn to the slicers: CM = 0.85/1.2 of vdd by CMFB, load 3 slicers + 100 um wire
-*        cal       1 = mute: series switches open, both gates on the input reference
-*        b0 b1 b2  boost code, b0 LSB; 0 = least peaking, 7 = most (about 1.5 dB a code)
-*        ib        50 uA from the bias block, sunk here in a diode-connected NMOS
-*        vdd vss
-*
 * Signal path (non-inverting, inp -> outp):
 *   inp -Cc- cp -[PMOS T switch]- g1p -> stage 1 (M1p/M1n, split tails, Rs1 || Cs1, RL1)
 *   -> o1p/o1n -> stage 2 (same, RL2) -> outp/outn.
@@ -25,14 +18,14 @@
 
 .subckt ctle inp inn outp outn cal b0 b1 b2 ib vdd vss
 
-*---- bias: 50 uA from the bias block, mirrored to the two CMFB amplifiers ----------------------
+* bias: 50 uA from the bias block, mirrored to the two CMFB amplifiers
 * tt L 0.5 gm/ID 16 = 2.58 uA/um: 50 uA in 16 um (3.1 uA/um, sim gm/ID 15.3); hr 304 / 210 mV
 XMB   ib   ib vss vss sg13_lv_nmos w=16u l=0.5u ng=2
 * OTA tails, 1:2 of MB (about 21 uA each, sim); hr 251 / 417 mV (1), 240 / 392 mV (2)
 XMI1  ot1  ib vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 XMI2  ot2  ib vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 
-*---- references: rppd dividers of vdd, decoupled by MIM ----------------------------------------
+* references: rppd dividers of vdd, decoupled by MIM
 * vri = 41k/50k = 0.82 vdd (0.935 V ss_cold, 1.033 V ff): input gate CM and stage-1 output CM,
 * high enough that the stage-1 and stage-2 tails keep >= 115 mV of headroom at ss_cold; 24 uA
 XRri1 vdd vri vss rppd w=1u l=34.55u
@@ -44,7 +37,7 @@ XRrc1 vdd vrc vss rppd w=1u l=53.90u
 XRrc2 vrc vss vss rppd w=1u l=131.28u
 XCrc  vrc vss cap_cmim w=18.26u l=18.26u
 
-*---- AC coupling: 2 pF MIM + 125 kohm rppd to vri: corner 0.60 MHz tt, 0.75 MHz ff (bcs) ------
+* AC coupling: 2 pF MIM + 125 kohm rppd to vri: corner 0.60 MHz tt, 0.75 MHz ff (bcs)
 * tau 250 ns: droop over a 7-UI run 3.5 ns / 250 ns = 1.4 % (bench 1.3 % tt, 1.6 % ff; <= 2 %);
 * 1.5 fF/um2 -> 36.5 um square
 XCcp  inp cp cap_cmim w=36.52u l=36.52u
@@ -53,9 +46,9 @@ XCcn  inn cn cap_cmim w=36.52u l=36.52u
 XRbp  cp vri vss rppd w=0.5u l=243.0u
 XRbn  cn vri vss rppd w=0.5u l=243.0u
 
-*---- cal mute: a T switch per side. Two PMOS series switches (on at cal = 0: vsg = vri = 0.93 to
-*---- 1.03 V; an NMOS would not turn on at that channel level) open at cal = 1, and PMOS shunts put
-*---- their middle node and the gate on vri, so coupling across an open switch is shunted twice
+* cal mute: a T switch per side. Two PMOS series switches (on at cal = 0: vsg = vri = 0.93 to
+* 1.03 V; an NMOS would not turn on at that channel level) open at cal = 1, and PMOS shunts put
+* their middle node and the gate on vri, so coupling across an open switch is shunted twice
 * series: 12 um each, 240 ohm each at tt (300 ss_cold) into the stage-1 gate: costs 0.25 dB at
 * 1 GHz against one switch; 24 um lost more to its own capacitance
 XMSp  cp cal mp vdd sg13_lv_pmos w=12u l=0.13u ng=2
@@ -75,7 +68,7 @@ Cx2n  mn  g1n 0.2f
 XMIcp calb cal vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMIcn calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-*---- code decoder: thermometer enables e0..e6, ej = 1 (branch j on) when code <= j --------------
+* code decoder: thermometer enables e0..e6, ej = 1 (branch j on) when code <= j
 * static CMOS, minimum devices (DC only). e0 = NOR3(b0,b1,b2), e1 = NOR2(b1,b2),
 * e2 = NOT(b0 b1 + b2), e3 = NOT b2, e4 = NOT(b2 (b0 + b1)), e5 = NAND2(b1,b2), e6 = NAND3(b0,b1,b2)
 XQ0p1 q0a b0 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -238,7 +231,7 @@ XMPC2 t2 oa2 vdd vdd sg13_lv_pmos w=192u l=0.5u ng=12
 XMD2  t2 t2 vss vss sg13_lv_nmos w=15u l=0.35u ng=2
 XCK2  oa2 vdd cap_cmim w=36.52u l=36.52u
 
-*---- wire capacitance, 0.2 fF/um, estimated lengths in a 150 x 120 um block ---------------------
+* wire capacitance, 0.2 fF/um, estimated lengths in a 150 x 120 um block
 Cwinp  inp  vss 6f   $ 30 um, pin to coupling capacitor
 Cwinn  inn  vss 6f
 Cwg1p  g1p  vss 8f   $ 40 um, switch to the 8-finger pair

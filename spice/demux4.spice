@@ -1,9 +1,4 @@
 * demux4: 1:4 demultiplexer of one slicer phase (fujara-rx)
-* ports: d ck ckw q0 q1 q2 q3 vdd vss
-*   d    slicer q (changes <= 430 ps after its slicer clock rises)
-*   ck   this phase's delayed clock (ck180d for demux E and Err, ck0d for demux O), 1 GHz
-*   ckw  word clock from div4, 250 MHz; the word register loads on ckw falling
-*   q0..q3 the word: q0 the earliest of the four bits, q3 the latest (doc/interfaces.md)
 * Shift register on ck rising: s3 <= d, s2 <= s3, s1 <= s2, s0 <= s1, so after four shifts s0 holds
 * the earliest bit. Each shift stage reaches the next one through a hold delay (demux4_hold): a bare
 * chain of edge flops has a hold time of one clock-to-q (190 ps tt, 130 ps ff from the ck pin),

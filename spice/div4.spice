@@ -1,7 +1,4 @@
 * div4: self-starting divide-by-4, 2-flop Johnson counter (fujara-rx)
-* ports: ck ckw vdd vss
-*   ck   ck180 from clkbuf, 1 GHz
-*   ckw  250 MHz word clock, 50 % duty, to demux E, O and Err (their word registers load on ckw falling)
 * Johnson counter on ck rising: a <= not b, b <= a; ckw = b buffered. The states run
 * 00 -> 10 -> 11 -> 01 -> 00: with two flops all four states are in the cycle, so the counter
 * starts from any power-up state, and ckw changes on every second ck rise (50 % duty).

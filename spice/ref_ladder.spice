@@ -1,5 +1,4 @@
 * ref_ladder: rppd reference ladder with tap switches for the error slicer.
-* Ports: d0 d1 d2 d3 d4 d5 refp refn vdd vss
 *   code = d[5:0] (d0 the LSB, 0..vdd levels);
 *   refp = VCM + code x 3 mV, refn = VCM - code x 3 mV (at vdd = 1.2 V), so
 *   refp - refn = code x 6 mV = slicer_err's threshold at its data input

@@ -1,6 +1,5 @@
 * slicer: StrongARM latch + NAND SR latch (direct reset), 5-bit trim by a
 * coarse and a fine trim pair on a resistor-string DAC.
-* Ports: inp inn clk t0 t1 t2 t3 t4 q qb vdd vss
 *   clk high = evaluate, clk low = precharge (q, qb hold the last decision).
 *   q = 1 when inp - inn > threshold.
 *   Trim t[4:0] (0..vdd, t0 the LSB): threshold = (code - 15.5) x 2.9 mV at

@@ -1,7 +1,6 @@
 * slicer_err: the error slicer. The data slicer's StrongARM core and NAND SR
 * latch (spice/slicer.spice, same devices and sizes) with a second input pair
 * for the threshold, and no trim (its offset is absorbed by the dLev loop).
-* Ports: inp inn refp refn clk q qb vdd vss
 *   clk high = evaluate, clk low = precharge (q, qb hold the last decision).
 *   q = 1 when (inp - inn) > (refp - refn).
 *
