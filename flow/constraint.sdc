@@ -17,9 +17,9 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 
 # The 125 MHz word: rx_gear's half_q toggles every ckw and only selects which half of the word
 # loads; it clocks nothing, so there is no generated clock. word_o, err_word_o and word_valid_o
-# are registers on ckw (word_q, err_q, valid_q): word_valid_o is high for one ckw in two and the
-# receiver takes word_o on the ckw rise after the one that raised word_valid_o. They are timed as
-# ckw outputs below, with no multicycle path: that next rise is the true budget, one ckw period.
+# are flops on ckw in rx_gear: word_valid_o is high for one ckw in two and the receiver takes
+# word_o on the ckw rise after the one that raised word_valid_o. They are timed as ckw outputs
+# below, with no multicycle path: that next rise is the true budget, one ckw period.
 
 # derate: 5 % on cells and nets, early and late
 set_timing_derate -early 0.95
