@@ -117,8 +117,11 @@ lane CORNER=tt` on a fresh clone beside the sign-off run's last 20 minutes, took
 minutes against 10 then, so most of the rise is this machine's speed today, not the benches; the rest is
 the flow's four threads beside eight one-core runs. The flow starts first, with the lane corners
 (the sign-off run takes its benches in the order of the locked rows, the longest first), so the
-critical path is a lane corner and the trim samples behind it. What remains to bring the run
-under 30 minutes and 200 CPU minutes is in `signoff/pending` (ci_time).
+critical path is a lane corner and the trim samples behind it. A second clean-clone run, of fc76057, whose
+changes since 1e80590 are documents and the datasheet's generator, gave the same values.csv, the
+same verdicts and 3 of 3 faults in 48.6 minutes and 311 CPU minutes (18,479 s user, 180 s
+system; the flow 44.1 CPU minutes), with nothing else running beside it. What remains to bring
+the run under 30 minutes and 200 CPU minutes is in `signoff/pending` (ci_time).
 
 ## Use
 
