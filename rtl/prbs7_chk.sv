@@ -1,9 +1,10 @@
 `timescale 1ns/1ps
 // PRBS7 (x^7 + x^6 + 1) checker on W-bit words, bit 0 first received.
 // Unlocked it predicts each bit from the last seven received (self-synchronising); it locks after
-// 16 clean bits with at least 4 transitions in the last 32 (each bit against the one before), never while its 7-bit history is all
-// zeros or all ones, then runs on its own prediction so that each wrong bit counts once. It drops
-// lock on a word with W/2 or more errors, or on a stream with fewer than 4 transitions in 32 bits.
+// 16 clean bits with at least 4 transitions in the last 32 (each bit against the one before),
+// never while its 7-bit history is all zeros or all ones, then runs on its own prediction so that
+// each wrong bit counts once. It drops lock on a word with W/2 or more errors, or on a stream
+// with fewer than 4 transitions in 32 bits.
 // Every second bit of PRBS7 is PRBS7 again, so the same checker with W = 8 follows one data
 // slicer's bits alone. A word's errors and transitions are counted by nibble as it arrives,
 // summed and judged in the next ckw and added to the counts in the one after: valid_i comes at
