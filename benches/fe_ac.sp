@@ -16,9 +16,11 @@ Rsp sp ap 50
 Rsn sn an 50
 Cbp ap padp 100n
 Cbn an padn 100n
-* pad and ESD capacitance
-Cpadp padp 0 200f
-Cpadn padn 0 200f
+* pad and ESD capacitance, each through a 0 V probe of its current
+Cpadp padp cpp 200f
+Cpadn padn cpn 200f
+Vcpp cpp 0 0
+Vcpn cpn 0 0
 * forced differential current for the DC sweep: +I into padp, -I into padn (0 elsewhere)
 Ifd padn padp dc 0
 * load: the CTLE cell itself behind the 40 um of wire of rx_lane.spice (8 fF a side), on its
@@ -84,6 +86,17 @@ let amp_l = 5e-3*(50 + z20/2)
 let amp_s = amp_l/10
 set amp_l = $&amp_l
 set amp_s = $&amp_s
+* the regulated cascode: |1 + A| = |vx - vg1|/|vx| (A the booster's gain, x to M1's gate, with
+* its phase), and the input node's impedance: vx over the current through RS (the source's less
+* the pad capacitor's); benches/fe_op.py divides it by 1/gm1 from the operating point
+let vx = v(xdut.xp) - v(xdut.xn)
+let onepa = mag(vx - (v(xdut.g1p) - v(xdut.g1n)))/mag(vx)
+let ixd = (v(sp) - v(ap))/50 - i(vcpp) - (v(sn) - v(an))/50 + i(vcpn)
+let zx = mag(vx/ixd)
+meas ac boost_1pa_10m find onepa at=10e6
+meas ac boost_1pa_1g find onepa at=1e9
+meas ac zx_10m_ohm find zx at=10e6
+meas ac zx_1g_ohm find zx at=1e9
 echo "bw_ghz = $&bw_ghz"
 echo "zdiff_ohm = $&zdiff_ohm"
 

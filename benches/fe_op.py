@@ -160,6 +160,15 @@ def main():
     print(f"ai_f_ind_ghz = {1 / (2 * 3.141592653589793 * rg * c) / 1e9:.4g}")
     print(f"ai_f_pole_ghz = {gm / (2 * 3.141592653589793 * c) / 1e9:.4g}")
 
+    # the input node's impedance over 1/gm1 (M1P's fingers), at 10 MHz and 1 GHz
+    gm1 = sum(t["gm"] for t in vals["xm1p"])
+    print(f"gm1_ms = {gm1 * 1e3:.4g}")
+    for f in ("10m", "1g"):
+        m = re.search(rf"^zx_{f}_ohm\s*=\s*(\S+)", log, re.M)
+        if not m:
+            fail(f"run.log holds no zx_{f}_ohm")
+        print(f"zx_gm1_{f} = {float(m.group(1)) * gm1:.4g}")
+
     # M1 at +-5 mA forced into the inputs: each carries least where its own input takes +5 mA
     low = None
     for f in ("fe_dcp.txt", "fe_dcn.txt"):

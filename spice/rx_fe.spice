@@ -10,8 +10,8 @@
 *
 * Ports: padp padn outp outn ib vdd vss.  ib: 50 uA sourced into the pin by the bias block.
 * outp follows padp (non-inverting).  Output common mode free: ~0.5 V (ff) .. 0.61 V (ss_cold).
-* Gain pad to output -1.30 .. -0.14 dB at DC, -1.79 .. -0.19 dB at 1 GHz; supply 15.1 .. 15.9 mA
-* (this netlist at the four corners, benches/fe_ac.sp; the drawn block's own figures:
+* Gain pad to output -1.05 .. 0.00 dB at DC, +1.56 .. +2.72 dB at 1 GHz; supply 19.1 .. 20.9 mA
+* (this netlist as drawn from the schematic at the four corners, benches/fe_ac.sp; the drawn block's own figures:
 * doc/notes/layout-rx_fe-fingers.md).
 *
 * Sizing: sizing/tables (summary.md and {nmos,pmos}_{corner}.csv). Headroom ledger beside each
@@ -52,17 +52,21 @@ XRTR nt3r vss vss rppd w=0.5u l=8.2u
 * Input-node replica.  MP1 sources ~60 uA into RX (4.8 k): nxr = 0.30 V at every corner
 * (55 uA x 5.2 k at ss_cold, 64 uA x 4.3 k at ff: the PMOS copy rises where rppd falls).
 * M1R, a diode fed from vdd through RTOP (3 .. 7 uA), lifts nrg to nxr + VGS(M1): through R2
-* the M1 gates put x at nxr (x = 0.298 V ss_cold, 0.328 tt, 0.314 ss, 0.339 ff). M1R is 0.6 um
-* wide so that its VGS follows M1's 10 um fingers (0.35 um put x 28 mV higher at tt).
+* the M1 gates put x near nxr (x = 0.283 V ss_cold, 0.298 ss, 0.303 tt, 0.307 ff, schematic).
+* M1R is 0.35 um wide so that its VGS follows M1 at 31 uA/um; RX is 9.6 um for x >= 0.28 V.
 * (A PMOS feeding the diode M1R from the top cannot work: at ss x >= 0.29 V for MCS (vdss
 *  0.24 V at 105 C) and x + VGS(M1) = 0.92 V leaves it 0.22 V against its own vdss of 0.19 V:
 *  doc/notes/rx_fe-replica.md.)
 * MP1 ledger ss_cold 0.827 - 0.186 = 641 mV; ff 0.959 - 0.191 = 768 mV
 * M1R ledger (diode) ss_cold 0.641 - 0.121 = 520 mV; ff 0.587 - 0.161 = 426 mV
+* MP4 -> MNB: the booster's own diode, 62 uA (1.25:1 copy of MP0) in 4 um at L 0.2, 16 uA/um:
+*      MB runs at this density rather than MN0's 25 uA/um, for gm/ID ~9 instead of ~7.
+XMP4 nbb nbp vdd vdd sg13_lv_pmos w=12.5u l=0.35u ng=5
+XMNB nbb nbb vss vss sg13_lv_nmos w=4u l=0.2u ng=2
 XMP1 nxr nbp vdd vdd sg13_lv_pmos w=10u l=0.35u ng=4
 XRTOP vdd nrg vss rppd w=0.5u l=104u
-XM1R nrg nrg nxr vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XRX nxr vss vss rppd w=0.5u l=8.9u
+XM1R nrg nrg nxr vss sg13_lv_nmos w=0.35u l=0.13u ng=1
+XRX nxr vss vss rppd w=0.5u l=9.6u
 
 *==== positive half (padp -> outp) ==============================================================
 * RS: 44 ohm (w 10, l 1.42: 37 + 7 ohm contacts); with Zin(RGC) ~4-7 ohm at 10 MHz the
@@ -75,32 +79,31 @@ XRSP padp xp vss rppd w=10u l=1.42u
 *       (+6.6 % at tt, +8.6 % at ss_cold with 3 um: doc/notes/layout-rx_fe-fingers.md).
 *       ledger ss_cold 0.298 - 0.186 = 112 mV; ff 0.339 - 0.187 = 152 mV (ss 0.314 - 0.238 = 77 mV)
 XMCSP xp ib vss vss sg13_lv_nmos w=254u l=0.2u ng=127
-* M1P: common-gate input, 6.05 mA in 400 um: 15 uA/um, gm/ID ~12 (nmos_ss_cold.csv L 0.13:
-*      gm/ID 12 at 15.5 uA/um, VGS 0.67 V); gm 73 mS, 1/gm 14 ohm; low density keeps
-*      nrg = x + VGS(M1) below vdd. Carries 1 .. 11.5 mA at +-5 mA in.
-*      40 fingers of 10 um: each gate 77 squares of 7 ohm silicided poly, contacted at one end:
-*      ~180 ohm distributed with ~16 fF, a 55 GHz corner (4.5 ohm for the 40 in parallel).
-*      ledger ss_cold 0.574 - 0.153 = 421 mV; ff 0.697 - 0.158 = 540 mV
-XM1P d1p g1p xp vss sg13_lv_nmos w=400u l=0.13u ng=40
+* M1P: common-gate input, 6.2 mA in 200 um: 31 uA/um, gm/ID ~8, gm 51 mS at ss (1/gm 20 ohm).
+*      200 um keeps the gate's capacitance low enough for the booster at 1 GHz, and its bias
+*      nrg = x + VGS(M1) 0.2 V under vdd at ss_cold. Carries 1.7 .. 11 mA at +-5 mA in.
+*      20 fingers of 10 um, contacted at one end.
+XM1P d1p g1p xp vss sg13_lv_nmos w=200u l=0.13u ng=20
 * RDP: 38 ohm load: pad -> d1 gain 38/49 (-2.2 dB); d1 = vdd - 0.25 V; at -5 mA (11 mA in M1)
 *      d1 falls to 0.72 V at ss_cold. Lower than the 45 ohm it was, so that the active inductor's
 *      lift at ss_cold keeps the trained lane's h0 under 250 mV (rx_fe-active-inductor.md).
 XRDP vdd d1p vss rppd w=20u l=2.65u
-* Booster: C1 (1 pF) from x to MB's gate, biased from ib through R1 (220 k): corner 0.72 MHz
-*      (0.89 MHz at bcs). MBP: 5:1 copy of MN0, 0.21 (ss_cold) .. 0.23 mA (ff), gm/ID ~9,
-*      gm 1.9 mS; RB 2.05 k: gain gm.RB ~ 4, Zin(10 MHz) = 1/(gm1 (1 + A)) ~ 3 ohm.
-*      MB ledger ss_cold 0.665 - 0.186 = 480 mV; ff 0.848 - 0.187 = 661 mV
-XC1P xp bgp cap_cmim w=25.8u l=25.8u
-XR1P ib bgp vss rppd w=0.5u l=423u
-XMBP bdp bgp vss vss sg13_lv_nmos w=7.2u l=0.2u ng=4
-XRBP vdd bdp vss rppd w=1u l=7.6u
-* C2 (3 pF) carries the booster output to M1's gate, biased at nrg through R2 (80 k): corner
-*      with the 4.5 pF gate node 0.44 MHz. CG (1 pF) holds M1's gate above the booster's band
-*      (RB x ~1.5 pF, ~50 MHz): there Zin settles at 1/gm1 ~14 ohm instead of rising to ~3/gm1
-*      as the gate follows x (doc/notes/rx_fe-booster-band.md).
-XC2P bdp g1p cap_cmim w=44.7u l=44.7u
+* Booster: C1 (2 pF) from x to MB's gate, biased from the booster diode MNB through R1 (220 k):
+*      corner 0.36 MHz. MBP: 25:1 copy of MNB, 1.6 mA in 100 um (16 uA/um, gm/ID ~9), gm 14 mS
+*      at ss, 50 fingers of 2 um as MNB's. RB 420 ohm (4 um wide for 1.6 mA): gm.RB ~4.4 with
+*      MB's rds. |1 + A| = 4.5 at 10 MHz, 3.5 at 1 GHz at ss (4.1 ss_cold), so the input node
+*      stays at 0.24 .. 0.30 of 1/gm1 from DC to 1 GHz (schematic, benches/fe_ac.sp at ss).
+*      At 1 GHz A is set by gm against M1's gate (C2 in series): M1 at 200 um, no other
+*      capacitance on the gate (doc/notes/rx_fe-booster-band.md).
+*      MB ledger ss 0.414 - 0.206 = 208 mV
+XC1P xp bgp cap_cmim w=36.5u l=36.5u
+XR1P nbb bgp vss rppd w=0.5u l=423u
+XMBP bdp bgp vss vss sg13_lv_nmos w=100u l=0.2u ng=50
+XRBP vdd bdp vss rppd w=4u l=6u
+* C2 (5 pF) carries the booster output to M1's gate (0.9 of it across the gate's ~0.5 pF),
+*      biased at nrg through R2 (80 k): corner 0.37 MHz.
+XC2P bdp g1p cap_cmim w=57.7u l=57.7u
 XR2P nrg g1p vss rppd w=0.5u l=154u
-XCGP g1p vss cap_cmim w=25.8u l=25.8u
 * Gain stage half. C3 (2 pF) from d1, gate biased at ng3 through R3 (250 k): corner 0.32 MHz.
 *      M3P: 22:1 copy of M3R, 0.67 .. 0.81 mA in 55 um: ~14 uA/um, gm/ID ~12 (nmos_tt.csv L 0.13:
 *      gm/ID 12 at 11.7 uA/um); gm 8.9 (ss_cold) .. 9.9 mS (ff).
@@ -142,29 +145,28 @@ XRPP vdd map vss rppd w=2u l=5.4u
 *      0.32 MHz; the gate swings about 0 V (-0.27 .. +0.27 V), out = gate + VSG ~0.5 .. 0.61 V, so
 *      MP3 keeps >= 0.25 V across the swing at ss_cold (an NMOS follower fed from d3 would need
 *      its gate >= 0.8 V: doc/notes/rx_fe-gain-stage.md). Bulk tied to source (own n-well).
-*      MS: 0.22 (ss_cold) .. 0.26 mA (ff) in 45 um at L 0.13: ~5 uA/um, gm/ID ~14
-*      (pmos_tt.csv L 0.13: gm/ID 12 at 6.57 uA/um); gm 3.3 .. 3.6 mS into ~150 fF.
-*      MS (10 fingers of 4.5 um) ledger ss_cold 0.616 - 0.140 = 476 mV; ff 0.498 - 0.154 = 344 mV
-*      MP3 (4.2:1 copy of MP0, its 2.5 um fingers) ledger ss_cold 0.524 - 0.186 = 338 mV; ff 0.762 - 0.191 = 571 mV
+*      MS: 0.89 mA at ss in 90 um at L 0.13: ~10 uA/um, gm 8 mS; Zout into the CTLE 130 ohm at
+*      1 GHz at ss (112 tt, 108 ss_cold, 97 ff, schematic): its gate sits on the active
+*      inductor's ~1 k, so the current and not the width sets it. 20 fingers of 4.5 um.
+*      MP3: 16:1 copy of MP0, its 2.5 um fingers (64).
 *      The p half drives outn: pad -> d1 is non-inverting (current in lowers M1's current), the
 *      CS stage inverts and the follower follows, so crossing the outputs makes outp follow padp.
 XC4P d3p g4p cap_cmim w=36.5u l=36.5u
 XR4P g4p vss vss rppd w=0.5u l=480u
-XMSP vss g4p outn outn sg13_lv_pmos w=45u l=0.13u ng=10
-XMP3P outn nbp vdd vdd sg13_lv_pmos w=42u l=0.35u ng=17
+XMSP vss g4p outn outn sg13_lv_pmos w=90u l=0.13u ng=20
+XMP3P outn nbp vdd vdd sg13_lv_pmos w=160u l=0.35u ng=64
 
 *==== negative half (padn -> outn), the same ======================================================
 XRSN padn xn vss rppd w=10u l=1.42u
 XMCSN xn ib vss vss sg13_lv_nmos w=254u l=0.2u ng=127
-XM1N d1n g1n xn vss sg13_lv_nmos w=400u l=0.13u ng=40
+XM1N d1n g1n xn vss sg13_lv_nmos w=200u l=0.13u ng=20
 XRDN vdd d1n vss rppd w=20u l=2.65u
-XC1N xn bgn cap_cmim w=25.8u l=25.8u
-XR1N ib bgn vss rppd w=0.5u l=423u
-XMBN bdn bgn vss vss sg13_lv_nmos w=7.2u l=0.2u ng=4
-XRBN vdd bdn vss rppd w=1u l=7.6u
-XC2N bdn g1n cap_cmim w=44.7u l=44.7u
+XC1N xn bgn cap_cmim w=36.5u l=36.5u
+XR1N nbb bgn vss rppd w=0.5u l=423u
+XMBN bdn bgn vss vss sg13_lv_nmos w=100u l=0.2u ng=50
+XRBN vdd bdn vss rppd w=4u l=6u
+XC2N bdn g1n cap_cmim w=57.7u l=57.7u
 XR2N nrg g1n vss rppd w=0.5u l=154u
-XCGN g1n vss cap_cmim w=25.8u l=25.8u
 XC3N d1n g3n cap_cmim w=36.5u l=36.5u
 XR3N ng3 g3n vss rppd w=0.5u l=480u
 XM3N d3n g3n s3n vss sg13_lv_nmos w=55u l=0.13u ng=22
@@ -178,6 +180,6 @@ XCAN gan vdd cap_cmim w=8u l=8u
 XRPN vdd man vss rppd w=2u l=5.4u
 XC4N d3n g4n cap_cmim w=36.5u l=36.5u
 XR4N g4n vss vss rppd w=0.5u l=480u
-XMSN vss g4n outp outp sg13_lv_pmos w=45u l=0.13u ng=10
-XMP3N outp nbp vdd vdd sg13_lv_pmos w=42u l=0.35u ng=17
+XMSN vss g4n outp outp sg13_lv_pmos w=90u l=0.13u ng=20
+XMP3N outp nbp vdd vdd sg13_lv_pmos w=160u l=0.35u ng=64
 .ends rx_fe
