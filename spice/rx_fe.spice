@@ -53,7 +53,8 @@ XRTR nt3r vss vss rppd w=0.5u l=8.2u
 * (55 uA x 5.2 k at ss_cold, 64 uA x 4.3 k at ff: the PMOS copy rises where rppd falls).
 * M1R, a diode fed from vdd through RTOP (3 .. 7 uA), lifts nrg to nxr + VGS(M1): through R2
 * the M1 gates put x near nxr (x = 0.283 V ss_cold, 0.298 ss, 0.303 tt, 0.307 ff, schematic).
-* M1R is 0.35 um wide so that its VGS follows M1 at 31 uA/um; RX is 9.6 um for x >= 0.28 V.
+* M1R is 0.35 um wide so that its VGS follows M1 at 31 uA/um; RX 10.2 um holds MCS 51 mV over
+* its vdss with ss devices and bcs passives at 105 C (x 0.30 .. 0.34 V at the locked corners).
 * (A PMOS feeding the diode M1R from the top cannot work: at ss x >= 0.29 V for MCS (vdss
 *  0.24 V at 105 C) and x + VGS(M1) = 0.92 V leaves it 0.22 V against its own vdss of 0.19 V:
 *  doc/notes/rx_fe-replica.md.)
@@ -66,7 +67,7 @@ XMNB nbb nbb vss vss sg13_lv_nmos w=4u l=0.2u ng=2
 XMP1 nxr nbp vdd vdd sg13_lv_pmos w=10u l=0.35u ng=4
 XRTOP vdd nrg vss rppd w=0.5u l=104u
 XM1R nrg nrg nxr vss sg13_lv_nmos w=0.35u l=0.13u ng=1
-XRX nxr vss vss rppd w=0.5u l=9.6u
+XRX nxr vss vss rppd w=0.5u l=10.2u
 
 *==== positive half (padp -> outp) ==============================================================
 * RS: 44 ohm (w 10, l 1.42: 37 + 7 ohm contacts); with Zin(RGC) ~4-7 ohm at 10 MHz the
