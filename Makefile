@@ -85,7 +85,7 @@ gds: $(LPY)
 	$(LPY) layout/rx_fe.py
 
 # rx_fe's own sign-off run on its layout, and doc/img/rx_fe_layout.png
-FE_FIGS := bw_ghz|rl_db|zdiff_ohm|gain_db|gain_1ghz_db|peaking_db|headroom_mv|m1_min_ma|ibias_ma|compression_db|i_ma|ai_rg_ohm|ai_gm_ms|ai_f_ind_ghz|ai_f_pole_ghz
+FE_FIGS := bw_ghz|rl_db|zdiff_ohm|gain_db|gain_1ghz_db|peaking_db|boost_1pa_10m|boost_1pa_1g|zx_gm1_10m|zx_gm1_1g|zout_1ghz_ohm|headroom_mv|m1_min_ma|ibias_ma|compression_db|i_ma|ai_rg_ohm|ai_gm_ms|ai_f_ind_ghz|ai_f_pole_ghz
 layout: gds $(PY)
 	@mkdir -p build/signoff
 	@$(SIGNOFF) run signoff/rx_fe.toml > build/signoff/rx_fe.run.txt 2>&1; rc=$$?; \

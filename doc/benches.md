@@ -165,10 +165,11 @@ at vdd/2, over every edge, by bounded walks of meas (at most 80 steps per node).
 
 ```
 Prints: bw_ghz rl_db zdiff_ohm gain_db gain_1ghz_db peaking_db zout_ohm zout_1ghz_ohm
+        boost_1pa_10m boost_1pa_1g zx_10m_ohm zx_1g_ohm
         compression_db vin_cm_v out_cm_v i_ma ai_vsd_v ai_vrg_v
         (plus the meas results the figures are made of: f3 z20 and the transient peaks)
 Post (benches/fe_op.py): headroom_mv (and the worst device on an echo line) ibias_ma m1_min_ma
-        ai_rg_ohm ai_gm_ms ai_c_ff ai_f_ind_ghz ai_f_pole_ghz
+        gm1_ms zx_gm1_10m zx_gm1_1g ai_rg_ohm ai_gm_ms ai_c_ff ai_f_ind_ghz ai_f_pole_ghz
 signoff supplies the models, the corner's temperature, .param vdd and the cell rx_fe (its
 schematic, or its extracted netlist once drawn).
 ```
@@ -180,6 +181,12 @@ schematic device by its model, gate and source/drain nets, so the extracted fron
 fingers are numbered one by one, gives the same figures as the schematic:
 - headroom_mv: the least vsat = |vds| - vdss (PSP) over every transistor of rx_fe, all of which are
   saturated devices;
+- the regulated cascode, from the .ac run: boost_1pa_10m and boost_1pa_1g = |vx - vg1| / |vx|,
+  differential, which is |1 + A| with A the booster's gain from x to M1's gate with its phase;
+  zx_10m_ohm and zx_1g_ohm, the input node's impedance a side, vx over the current through RS
+  (the source's current less the pad capacitor's, read on a 0 V probe under each pad
+  capacitor); zx_gm1_10m and zx_gm1_1g, that impedance over 1/gm1, gm1 summed over M1P's fingers
+  at the operating point;
 - ibias_ma: the smaller of the two input sinks' currents (MCSP, MCSN), fingers summed;
 - m1_min_ma: the smaller of the two RGC input devices' currents (M1P, M1N) at either end of the
   +-5 mA forcing; each carries least where its own input takes +5 mA;
