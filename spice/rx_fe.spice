@@ -53,21 +53,21 @@ XRTR nt3r vss vss rppd w=0.5u l=8.2u
 * (55 uA x 5.2 k at ss_cold, 64 uA x 4.3 k at ff: the PMOS copy rises where rppd falls).
 * M1R, a diode fed from vdd through RTOP (3 .. 7 uA), lifts nrg to nxr + VGS(M1): through R2
 * the M1 gates put x near nxr (x = 0.283 V ss_cold, 0.298 ss, 0.303 tt, 0.307 ff, schematic).
-* M1R is 0.35 um wide so that its VGS follows M1 at 31 uA/um; RX 10.2 um holds MCS 51 mV over
-* its vdss with ss devices and bcs passives at 105 C (x 0.30 .. 0.34 V at the locked corners).
+* M1R is 0.35 um wide so that its VGS follows M1 at 35 uA/um; RX 11 um holds MCS 54 mV over
+* its vdss with ss devices and bcs passives at 105 C.
 * (A PMOS feeding the diode M1R from the top cannot work: at ss x >= 0.29 V for MCS (vdss
 *  0.24 V at 105 C) and x + VGS(M1) = 0.92 V leaves it 0.22 V against its own vdss of 0.19 V:
 *  doc/notes/rx_fe-replica.md.)
 * MP1 ledger ss_cold 0.827 - 0.186 = 641 mV; ff 0.959 - 0.191 = 768 mV
 * M1R ledger (diode) ss_cold 0.641 - 0.121 = 520 mV; ff 0.587 - 0.161 = 426 mV
-* MP4 -> MNB: the booster's own diode, 62 uA (1.25:1 copy of MP0) in 4 um at L 0.2, 16 uA/um:
-*      MB runs at this density rather than MN0's 25 uA/um, for gm/ID ~9 instead of ~7.
+* MP4 -> MNB: the booster's own diode, 62 .. 70 uA (1.25:1 copy of MP0) in 4 um at L 0.13:
+*      MB copies it at 16 uA/um, gm/ID ~10, where a copy of MN0 ran 25 uA/um at L 0.2, gm/ID ~7.
 XMP4 nbb nbp vdd vdd sg13_lv_pmos w=12.5u l=0.35u ng=5
-XMNB nbb nbb vss vss sg13_lv_nmos w=4u l=0.2u ng=2
+XMNB nbb nbb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMP1 nxr nbp vdd vdd sg13_lv_pmos w=10u l=0.35u ng=4
 XRTOP vdd nrg vss rppd w=0.5u l=104u
 XM1R nrg nrg nxr vss sg13_lv_nmos w=0.35u l=0.13u ng=1
-XRX nxr vss vss rppd w=0.5u l=10.2u
+XRX nxr vss vss rppd w=0.5u l=11u
 
 *==== positive half (padp -> outp) ==============================================================
 * RS: 44 ohm (w 10, l 1.42: 37 + 7 ohm contacts); with Zin(RGC) ~4-7 ohm at 10 MHz the
@@ -80,26 +80,27 @@ XRSP padp xp vss rppd w=10u l=1.42u
 *       (+6.6 % at tt, +8.6 % at ss_cold with 3 um: doc/notes/layout-rx_fe-fingers.md).
 *       ledger ss_cold 0.298 - 0.186 = 112 mV; ff 0.339 - 0.187 = 152 mV (ss 0.314 - 0.238 = 77 mV)
 XMCSP xp ib vss vss sg13_lv_nmos w=254u l=0.2u ng=127
-* M1P: common-gate input, 6.2 mA in 200 um: 31 uA/um, gm/ID ~8, gm 51 mS at ss (1/gm 20 ohm).
-*      200 um keeps the gate's capacitance low enough for the booster at 1 GHz, and its bias
-*      nrg = x + VGS(M1) 0.2 V under vdd at ss_cold. Carries 1.7 .. 11 mA at +-5 mA in.
-*      20 fingers of 10 um, contacted at one end.
-XM1P d1p g1p xp vss sg13_lv_nmos w=200u l=0.13u ng=20
-* RDP: 38 ohm load: pad -> d1 gain 38/49 (-2.2 dB); d1 = vdd - 0.25 V; at -5 mA (11 mA in M1)
-*      d1 falls to 0.72 V at ss_cold. Lower than the 45 ohm it was, so that the active inductor's
-*      lift at ss_cold keeps the trained lane's h0 under 250 mV (rx_fe-active-inductor.md).
-XRDP vdd d1p vss rppd w=20u l=2.65u
+* M1P: common-gate input, 6.3 mA in 180 um: 35 uA/um, gm/ID ~8, gm 49 mS at ss (1/gm 20 ohm).
+*      180 um keeps the gate's capacitance low enough for the booster at 1 GHz, and its bias
+*      nrg = x + VGS(M1) under vdd at ss_cold. Carries 1.8 .. 11 mA at +-5 mA in.
+*      18 fingers of 10 um, contacted at one end.
+XM1P d1p g1p xp vss sg13_lv_nmos w=180u l=0.13u ng=18
+* RDP: 33 ohm load: pad -> d1 gain 33/49; d1 = vdd - 0.21 V. 33 rather than 38 ohm since the
+*      booster flattened the input: the gain rose 3 dB at 1 GHz and the trained lane's h0 at
+*      ss_cold went to 279 mV against 250 on the schematic (doc/notes/rx_fe-booster-band.md).
+XRDP vdd d1p vss rppd w=20u l=2.3u
 * Booster: C1 (2 pF) from x to MB's gate, biased from the booster diode MNB through R1 (220 k):
-*      corner 0.36 MHz. MBP: 25:1 copy of MNB, 1.6 mA in 100 um (16 uA/um, gm/ID ~9), gm 14 mS
-*      at ss, 50 fingers of 2 um as MNB's. RB 420 ohm (4 um wide for 1.6 mA): gm.RB ~4.4 with
-*      MB's rds. |1 + A| = 4.5 at 10 MHz, 3.5 at 1 GHz at ss (4.1 ss_cold), so the input node
-*      stays at 0.24 .. 0.30 of 1/gm1 from DC to 1 GHz (schematic, benches/fe_ac.sp at ss).
-*      At 1 GHz A is set by gm against M1's gate (C2 in series): M1 at 200 um, no other
-*      capacitance on the gate (doc/notes/rx_fe-booster-band.md).
-*      MB ledger ss 0.414 - 0.206 = 208 mV
+*      corner 0.36 MHz. MBP: 25:1 copy of MNB, 1.55 mA in 100 um at L 0.13 (16 uA/um), gm 16 mS
+*      at ss, 50 fingers of 2 um as MNB's; L 0.13 for less drain and gate capacitance a mS.
+*      RB 420 ohm (4 um wide for 1.6 mA): gm.RB ~4.8 with MB's rds. |1 + A| = 4.8 at 10 MHz and
+*      4.0 at 1 GHz at ss (4.4 ss_cold), so the input node stays at 0.22 .. 0.26 of 1/gm1 from
+*      DC to 1 GHz (schematic, benches/fe_ac.sp). At 1 GHz A is set by gm against M1's gate
+*      (C2 in series): M1 at 180 um, no other capacitance on the gate
+*      (doc/notes/rx_fe-booster-band.md).
+*      MB ledger ss 0.439 - 0.192 = 248 mV; ss_cold 304 mV
 XC1P xp bgp cap_cmim w=36.5u l=36.5u
 XR1P nbb bgp vss rppd w=0.5u l=423u
-XMBP bdp bgp vss vss sg13_lv_nmos w=100u l=0.2u ng=50
+XMBP bdp bgp vss vss sg13_lv_nmos w=100u l=0.13u ng=50
 XRBP vdd bdp vss rppd w=4u l=6u
 * C2 (5 pF) carries the booster output to M1's gate (0.9 of it across the gate's ~0.5 pF),
 *      biased at nrg through R2 (80 k): corner 0.37 MHz.
@@ -160,11 +161,11 @@ XMP3P outn nbp vdd vdd sg13_lv_pmos w=160u l=0.35u ng=64
 *==== negative half (padn -> outn), the same ======================================================
 XRSN padn xn vss rppd w=10u l=1.42u
 XMCSN xn ib vss vss sg13_lv_nmos w=254u l=0.2u ng=127
-XM1N d1n g1n xn vss sg13_lv_nmos w=200u l=0.13u ng=20
-XRDN vdd d1n vss rppd w=20u l=2.65u
+XM1N d1n g1n xn vss sg13_lv_nmos w=180u l=0.13u ng=18
+XRDN vdd d1n vss rppd w=20u l=2.3u
 XC1N xn bgn cap_cmim w=36.5u l=36.5u
 XR1N nbb bgn vss rppd w=0.5u l=423u
-XMBN bdn bgn vss vss sg13_lv_nmos w=100u l=0.2u ng=50
+XMBN bdn bgn vss vss sg13_lv_nmos w=100u l=0.13u ng=50
 XRBN vdd bdn vss rppd w=4u l=6u
 XC2N bdn g1n cap_cmim w=57.7u l=57.7u
 XR2N nrg g1n vss rppd w=0.5u l=154u

@@ -32,10 +32,20 @@ gm/ID is high. Each step, fe_ac at ss on the schematic, |1 + A| at 1 GHz:
 | MB a 30:1 copy (1.6 mA), RB 440 ohm | 2.95 | MB's gm/ID 7 at MN0's 25 uA/um |
 | M1 160 um | 2.89 | x fell again; the gate's capacitance is not all of the load |
 | C1 2 pF, C2 5 pF, MB from its own diode at 16 uA/um (80 um) | 3.12 | C1 and C2 dividers 0.83 and 0.87 before |
-| MB 100 um from its own diode (1.6 mA, gm 14 mS), RB 4 x 6 um | 3.51 | 4.05 at ss_cold; chosen |
+| MB 100 um from its own diode (1.6 mA, gm 14 mS), RB 4 x 6 um | 3.51 | 4.05 at ss_cold; 3.03 on the first drawn block |
+| M1 180 um; MB and its diode at L 0.13 (16 mS) | 3.98 | 4.41 at ss_cold; chosen |
 
-At the chosen point the pieces at ss are: x to MB's gate 0.92 (C1 against MB's input), MB's
+At the 3.51 point the pieces at ss were: x to MB's gate 0.92 (C1 against MB's input), MB's
 stage 4.4 at 10 MHz and 2.95 at 1 GHz (RB with MB's rds, its pole near 0.55 GHz on M1's gate
 through C2 and MB's own drain), C2 onto the gate 0.92. The input node sits at 0.24 of 1/gm1 at
 10 MHz and 0.31 at 1 GHz. The cost is current: 1.6 mA a side in MB and 62 uA in its diode, against
 0.22 mA before.
+
+**Knock-on: the lane's gain at ss_cold.** With the input flat to 1 GHz, rx_fe's gain at 1 GHz rose
+about 3 dB at every corner (schematic, fe_ac: +1.56 dB at ss, +2.72 dB at ss_cold), and the
+trained lane on the schematic (`signoff sim` of the lane at ss_cold with the cells' schematics)
+put h0 at 278.5 mV and its largest one at 314 mV against the rows' 250 and 300, at boost code 2.
+RD went from 38 to 33 ohm (-1.1 dB at every frequency; compression at ss 0.52 dB, from 0.69).
+A smaller CT (0.25 and 0.18 pF) took only 0.4 and 0.6 dB off the 1 GHz gain: the 2.7 dB of
+peaking on the schematic is the active inductor's lift, which the input's rising impedance used
+to cancel.
