@@ -236,7 +236,7 @@ def rppd(tag, w, l, b=0, pin=None, flat=False, kind="rppd"):
     return finish(Part(c, pins), (bb.left - 0.3, bot, bb.right + 0.3, top))
 
 
-def cmim(tag, w, l, tside="top", bside="bot"):
+def cmim(tag, w, l, tside="top", bside="bot", bx=0):
     """A MIM capacitor: bottom plate (Metal5) through a tab above or below the plate, top plate
     (TopMetal1) through a tab out of its right side to TopVia1 on a Metal5 island, then the via
     stack to Metal2, up or down."""
@@ -245,7 +245,7 @@ def cmim(tag, w, l, tside="top", bside="bot"):
     c.insert(db.DCellInstArray(dev.cell_index(), db.DTrans()))
     top, bot = l + 3.2, -3.2
     pins = []
-    bx = w / 2
+    bx = w - 1.4 if bx else w / 2                     # the bottom plate's tab: centre, or by the island
     if bside == "bot":
         rect(c, "Metal5", bx - 1.0, -2.6, bx + 1.0, -0.6)
         vias(c, 2, 5, bx - 1.0, -2.6, bx + 1.0, -1.2)
@@ -282,6 +282,50 @@ def ptap(tag, w, h):
 
 
 
+# ---- the kit's current and resistance figures ----
+# SG13G2 Process Specification, 2.15 Maximum Current Densities (11 years at 105 C): Metal1 1 mA/um
+# (w > 0.36 um), Metal2 to Metal5 2 mA/um (w > 0.3 um), Via1 to Via4 0.4 mA a cut, Cont 0.3 mA.
+# 2.13: sheet resistance (target) Metal1 110, Metal2 to Metal5 88 mohm/sq; 2.14: Via1 to Via4 9 ohm.
+JMAX = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0}
+ICUT = 0.4
+RSQ = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088}
+RCUT = 9.0
+CUT, CUTSP = 0.19, 0.29                                # via cut and its space in arrays
+
+
+def wide(i, layer="Metal3", least=0.5):
+    """The width that carries i mA on the layer, rounded up to 0.1 um."""
+    return max(least, math.ceil(i / JMAX[layer] * 10 - 1e-6) / 10)
+
+
+def ncuts(w, h):
+    n = lambda s: max(1, int((s - 0.12 + CUTSP) / (CUT + CUTSP) + 1e-6))
+    return n(w) * n(h)
+
+
+def cut_h(i, w, least=0.8):
+    """The height of a via array w wide that carries i mA."""
+    nx = max(1, int((w - 0.12 + CUTSP) / (CUT + CUTSP) + 1e-6))
+    ny = max(1, math.ceil(i / ICUT / nx))
+    return max(least, q(ny * (CUT + CUTSP) - CUTSP + 0.14))
+
+
+# the most each device carries (mA): fe_ac at +-5 mA of line current, the schematic's figures
+DEVI = {"XRS": 5.0, "XMCS": 6.5, "XM1": 11.5, "XRD": 11.5, "XMB": 1.6, "XRB": 1.6}
+
+
+def devi(dev):
+    return DEVI.get(dev[:-1] if dev[-1] in "PN" and dev[:-1] in DEVI else dev, 0.0)
+
+
+LEDGER = []                                            # (path, piece, layer, w, l, cuts, ohm, mA)
+
+
+def book(path, piece, layer, w, l, i, cuts=0):
+    r = RCUT / cuts if cuts else RSQ[layer] * l / w
+    LEDGER.append((path, piece, layer, w, l, cuts, r, i))
+
+
 # ---- the schematic's devices as parts ----
 def split(n, k):
     return [n // k + (1 if i < n % k else 0) for i in range(k)]
@@ -295,11 +339,17 @@ def parts(name, k=1, b=0, **o):
         w, l, ng = um(p["w"]), um(p["l"]), int(p.get("ng", 1))
         out = [finish(*mos(f"{tag}_{i}" if k > 1 else tag, model, q(w * n / ng), l, n,
                            pmos=model.endswith("pmos"), **o)) for i, n in enumerate(split(ng, k))]
+        for x in out:
+            x.dev, x.k = name, k
         return out, dict(zip("dgsb", nets))
     if model in ("rppd", "rhigh"):
-        return [rppd(tag, um(p["w"]), um(p["l"]), b, kind=model, **o)], {"a": nets[0], "b": nets[1]}
+        out = [rppd(tag, um(p["w"]), um(p["l"]), b, kind=model, **o)]
+        out[0].dev, out[0].k = name, 1
+        return out, {"a": nets[0], "b": nets[1]}
     if model == "cap_cmim":
-        return [cmim(tag, um(p["w"]), um(p["l"]), **o)], {"t": nets[0], "b": nets[1]}
+        out = [cmim(tag, um(p["w"]), um(p["l"]), **o)]
+        out[0].dev, out[0].k = name, 1
+        return out, {"t": nets[0], "b": nets[1]}
     raise SystemExit(f"{name}: no part for {model}")
 
 
@@ -307,12 +357,21 @@ TOP = gdstk.Cell("rx_fe")
 NPTAP = [0]
 
 
-def tie(h=1.0):
+def ties(h=1.0, my=0):
+    """A substrate tie (LU.b: N+ Activ within 20 um of one)."""
     NPTAP[0] += 1
-    return [ptap(f"ptap{NPTAP[0]}", 1.0, h)], {"s": "vss"}
+    p = ptap(f"ptap{NPTAP[0]}", 1.0, h)
+    p.dev, p.k = "TIE", 1
+    return [(p, {"s": "vss"}, 0, my)]
 
 
-# A placed part: (part, netmap, mirror x, mirror y) -> instance and pins (net, x, side, width).
+class Pin:
+    def __init__(self, net, x, y, w, dev, term, side, k):
+        self.net, self.x, self.y, self.w, self.dev, self.term, self.side = net, x, y, w, dev, term, side
+        self.i = devi(dev) / k if dev in DEV and term != "g" else 0.0   # its share of the current
+
+
+# A placed part: (part, netmap, mirror x, mirror y) -> instance and pins.
 class Row:
     def __init__(self, items, gap=1.2):
         self.items, self.gap = items, gap
@@ -321,26 +380,25 @@ class Row:
 
     def place(self, x0, y0, draw=True):
         self.x1, self.y1, self.y2 = x0, y0, y0 + self.height
-        self.top, self.bot = [], []
+        self.top, self.bot, self.frames = [], [], []
         x = x0
         for part, nets, mx, my in self.items:
             fx1, fx2 = (-part.x2, -part.x1) if mx else (part.x1, part.x2)
             fy1, fy2 = (-part.y2, -part.y1) if my else (part.y1, part.y2)
-            # mirror about y (mx), about x (my), both: a half turn
             refl, rot = {(0, 0): (False, 0), (1, 0): (True, 180), (0, 1): (True, 0), (1, 1): (False, 180)}[(mx, my)]
             if draw:
                 TOP.add(gdstk.Reference(CELLS[part.cell.name], (q(x - fx1), q(y0 - fy1)),
                                         rotation=math.radians(rot), x_reflection=refl))
+            self.frames.append((part.dev, x, x + fx2 - fx1, part))
             for term, px, side, w in part.pins:
-                gx = (-px if mx else px) + x - fx1
+                gx = q((-px if mx else px) + x - fx1)
                 side = {"top": "bot", "bot": "top"}[side] if my else side
-                net = nets[term]
                 if side == "top":
                     if draw:
                         rect(TOP, "Metal2", gx - w / 2, y0 + fy2 - fy1, gx + w / 2, self.y2)
-                    self.top.append((net, q(gx), w))
+                    self.top.append(Pin(nets[term], gx, self.y2, w, part.dev, term, "top", part.k))
                 else:
-                    self.bot.append((net, q(gx), w))
+                    self.bot.append(Pin(nets[term], gx, y0, w, part.dev, term, "bot", part.k))
             x += fx2 - fx1 + self.gap
         self.x2 = x - self.gap
 
@@ -354,13 +412,14 @@ def halves(names, centre=(), gap=1.2, **opts):
     """A row: the P half's devices left to right, the centre, the N half's mirrored on the right."""
     left, right = [], []
     for n in names:
-        if n == "TIE":                      # a substrate tie on each side (LU.b: 20 um)
-            left, right = left + ties(), ties() + right
+        if n.startswith("TIE"):                       # TIEUP: its pin up
+            my = int(n == "TIEUP")
+            left, right = left + ties(my=my), ties(my=my) + right
             continue
         o = dict(opts.get(n, {}))
-        my = o.pop("my", 0)
-        left += item(n, 0, my, **o)
-        right = item(n[:-1] + "N", 1, my, **o)[::-1] + right
+        my, mx = o.pop("my", 0), o.pop("mx", 0)
+        left += item(n, mx, my, **o)
+        right = item(n[:-1] + "N", 1 - mx, my, **o)[::-1] + right
     return Row(left + list(centre) + right, gap)
 
 
@@ -374,207 +433,338 @@ def interleave(p, n, k, order, my=0, **o):
     return out
 
 
-def ties(h=1.0):
-    ps, nets = tie(h)
-    return [(ps[0], nets, 0, 0)]
-
-
 # ---- floorplan: rows from the pads upward (doc/notes/layout-rx_fe.md) ----
-R = {"my": 1}                                          # pins face down
+UP, DOWN = {"my": 1}, {"my": 1}                       # a part turned over: its pins face the other way
+MCS = interleave("XMCSP", "XMCSN", 4, "ABBAABBA", dpin=3.0, spin=3.0, m3=True)
+M1 = interleave("XM1P", "XM1N", 4, "ABBAABBA", dpin=3.0, spin=3.0, m3=True)
+M3 = interleave("XM3P", "XM3N", 2, "ABBA", my=1)
+MS = interleave("XMSP", "XMSN", 2, "ABBA", my=1)
+BIAS = ["XRTOP", "XMN1", "XMP0", "XMP2", "XM3R", "XRTR", "TIE", "XMP4", "XMNB", "XMP1", "XM1R", "XRX"]
 ROWS = [
-    # input sinks MCS, ABBA twice, between the series terminations
-    halves(["XRSP"], interleave("XMCSP", "XMCSN", 4, "ABBAABBA", dpin=3.0, spin=3.0, m3=True)),
-    # common-gate inputs M1, ABBA twice, loads RD at the ends
-    halves(["XRDP"], interleave("XM1P", "XM1N", 4, "ABBAABBA", dpin=3.0, spin=3.0, m3=True)),
-    # the coupling capacitors, each between the channels of the nets it joins; R2 outermost
-    halves(["XR2P", "XC2P", "XCGP", "XC1P", "XC3P", "XC4P"], gap=2.0,
-           **{"XR2P": {"b": 3}, "XCGP": {"tside": "bot"}, "XC1P": {"tside": "bot", "bside": "top"},
-              "XC3P": {"tside": "bot", "bside": "top"}, "XC4P": {"bside": "top"}}),
-    # gate resistors outermost, booster, active inductor (CA, ML, RG, RP, MA), gain-stage loads,
-    # follower source, then the gain stage (M3 ABBA) and the follower (MS ABBA), pins of both down
-    halves(["XR1P", "XR3P", "XR4P", "TIE", "XMBP", "XRBP", "XCAP", "TIE", "XMLP", "XRGP", "XRPP", "XMAP",
-            "XRLP", "XRT3P", "XMP3P"],
-           ties() + interleave("XM3P", "XM3N", 2, "ABBA", my=1) + ties()
-           + interleave("XMSP", "XMSN", 2, "ABBA", my=1) + ties(), gap=1.5,
-           **{"XR1P": {"b": 9}, "XR3P": {"b": 11}, "XR4P": {"b": 11}, "XMBP": R, "XRBP": R, "XRLP": R,
-              "XRT3P": R, "XRGP": {"flat": True, "my": 1}, "XCAP": {"bside": "top"}}),
+    # 0: the input sinks MCS ABBA twice round their reference MN0 (its source on the sinks' strap),
+    #    the series terminations RS at the ends
+    halves(["XRSP"], MCS[:4] + item("XRD0", my=1, flat=True) + item("XMN0") + MCS[4:]),
+    # 1: the common-gate inputs M1 ABBA twice, their loads RD at the ends (pins 6 um: 11.5 mA)
+    halves(["XRDP"], M1, **{"XRDP": {"pin": 6.0}}),
+    # 2: the booster: C2 (bd over g1) beside M1's gates, MB between C1 and C2; R2 at the centre
+    halves(["XC3P", "XR1P", "XC1P", "TIE", "XMBP", "TIE", "XRBP", "XC2P", "XR2P"], gap=1.5,
+           **{"XC3P": {"tside": "bot", "bside": "top"}, "XR1P": {"b": 7, "my": 1},
+              "XC1P": {"tside": "bot", "bside": "top"}, "XMBP": {"dpin": 1.0, "spin": 1.0},
+              "XC2P": {"mx": 1, "tside": "top", "bside": "bot"}, "XR2P": {"b": 3}}),
+    # 3: the gain stage and follower, M3 and MS ABBA with their pins down, C4 and RL beside them
+    halves(["XR3P", "XC4P", "XR4P", "XRLP"],
+           ties() + M3[:2] + ties() + MS + ties() + M3[2:] + ties(), gap=1.5,
+           **{"XR3P": {"b": 9}, "XR4P": {"b": 9}, "XC4P": {"tside": "bot", "bside": "bot", "bx": 1},
+              "XRLP": DOWN}),
+    # 4: the active inductors (RP, MA, RG, ML, CA) over the gain stage, then RT, CT, the follower's MP3
+    halves(["XMP3P", "XCTP", "XRT3P", "TIEUP", "XCAP", "XMLP", "XRGP", "XMAP", "XRPP"], gap=1.5,
+           **{"XMP3P": {"my": 1, "k": 3}, "XCTP": {"tside": "bot", "bside": "top"}, "XCAP": {"tside": "bot", "bside": "top"},
+              "XMLP": DOWN, "XRGP": {"flat": True}, "XMAP": DOWN, "XRPP": DOWN}),
+    # 5: the shared bias
+    Row(ties() + sum((ties() if n == "TIE" else item(n, b=(3 if n == "XRTOP" else 0)) for n in BIAS), []) + ties(),
+        gap=1.5),
 ]
-# degeneration capacitors CT at the ends of the bias row
-BIAS = ["XRTOP", "XRD0", "XMN0", "XMN1", "XMP0", "XMP2", "XM3R", "XRTR", "XMP1", "XM1R", "XRX"]
-ROWS.append(halves(["XCTP"], ties() + sum((item(n, b=(3 if n == "XRTOP" else 0)) for n in BIAS), []) + ties(),
-                   gap=1.5, **{"XCTP": {"tside": "bot"}}))
 
 
-# ---- wiring: one Metal3 track a net in each channel between rows; Metal2 up from the row below,
-# Metal4 down from the row above; nets met in several channels climb a Metal4 trunk at the edge ----
-TRACK = {"vdd": 3.0, "vss": 3.0, "xp": 2.5, "xn": 2.5, "d1p": 2.5, "d1n": 2.5}   # mA nets (um)
-SPACE = 1.2                                            # track space: Metal3/4 wide-line rule and less coupling
-PAD = 0.8                                              # landing strip of the pins from above
-RING = 1.2                                             # guard-ring width
-NRING = 2.0                                            # n-well ring outside it
-SHIELD = 1.0                                           # input shield lines and their gap
-HALF = {n: d[-1] for d in DEV for n in DEV[d][1] if d[-1] in "PN" and d[:-1] + "PN"[d[-1] == "P"] in DEV}
+# ---- routes ----
+# Each channel lies above its row. Tracks run on Metal3, bottom up as listed; the pins of the row
+# below rise to their track on Metal2, those of the row above drop to it on Metal4. An entry is a
+# net, or its left (<) or right (>) piece: the pins on that side and the column or spine there.
+# A track is as wide as its current needs over the pins that carry it, narrow beyond them.
+TRACKS = [
+    [["ib"], ["nd0"], ["xp"], ["xn"]],
+    [["vss"], ["vdd"], ["nrg"], ["xp", "xn"], ["g1p"], ["g1n"], ["d1p"], ["d1n"]],
+    [["nbb<", "bdp", "bdn", "nbb>"], ["bgp", "bgn"], ["ng3<", "ng3>"], ["g3p"], ["g3n"],
+     ["g4p"], ["d3p"], ["vss"], ["d3n"], ["g4n"]],
+    [["s3p"], ["s3n"], ["outn"], ["outp"], ["map", "man"], ["gap", "gan"], ["ib<", "ib>"], ["nbp<", "nbp>"]],
+    [["nrg<", "nt3r", "nxr"], ["vdd"], ["vss"]],
+    [["ib<", "nxr"], ["nbb"], ["nbp"], ["ng3"], ["nrg"], ["vss"]],
+]
+# what a track carries (mA) where it is over 1 mA: the supplies from the spines, x and d1 with M1
+CURRENT = {(0, "xp"): 11.5, (0, "xn"): 11.5, (1, "d1p"): 11.5, (1, "d1n"): 11.5,
+           (1, "vdd"): 1.6, (1, "vss"): 1.6, (2, "bdp"): 1.6, (2, "bdn"): 1.6, (2, "vss"): 1.8,
+           (4, "vdd"): 2.0, (4, "vss"): 1.2}
+NARROW = 0.5                                           # a track's width where it carries no current
+SPACE = 1.2                                            # between tracks: Metal3's wide-line space and less coupling
+RING, NRING = 1.2, 2.0                                 # p+ guard ring, n-well ring outside it
+SHIELD = 1.0                                           # the input's shield lines and their gap
+# Metal4 links between two channels' tracks: net, x (a pin's or a gap's), channels
+LINK_W = 0.5
 
 
-def tw(net):
-    return TRACK.get(net, 0.5)
+def frame(dev, row):
+    return [f for f in ROWS[row].frames if f[0] == dev]
 
 
-# the device cells, as KLayout drew them, into gdstk
+def gap(a, b, row):
+    """The middle of the gap between parts a and b of a row."""
+    return q((frame(a, row)[0][2] + frame(b, row)[0][1]) / 2)
+
+
+def pin(dev, term, row, side):
+    return [p for p in (ROWS[row].top if side == "top" else ROWS[row].bot) if p.dev == dev and p.term == term][0].x
+
+
+# Metal4 columns of the bias nets beyond the rows' left and right ends: net, lowest and highest channel
+COLUMNS = [("ib", 0, 5), ("nbp", 3, 5), ("ng3", 2, 5), ("nbb", 2, 5), ("nrg", 1, 5)]
+SPINE = {"vss": ("Metal4", 4.0), "vdd": ("Metal5", 4.0)}   # 3.5 mA each at most (the upper rows' half)
+BAR = 8.0                                              # supply bars along the lower edge: 15 mA on Metal5
+
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(DEVICES)
 CELLS = {c.name: c for c in gdstk.read_gds(DEVICES).cells}
-
 for r in ROWS:
     r.place(-r.width / 2, 0.0, draw=False)
-X1, X2 = min(r.x1 for r in ROWS), max(r.x2 for r in ROWS)
-RX1, RX2 = min(r.x1 for r in ROWS[:2]) - 1.5 - RING, max(r.x2 for r in ROWS[:2]) + 1.5 + RING   # guard ring
+LINKS = [("xp", pin("XC1P", "t", 2, "bot"), 0, 1), ("xn", pin("XC1N", "t", 2, "bot"), 0, 1),
+         ("nxr", gap("XMP1", "XM1R", 5), 4, 5)]
+
+RINGX = max(abs(v) for r in ROWS[:2] for v in (r.x1, r.x2)) + 1.5 + RING      # the guard ring's outer x
+XIN = max([abs(v) for r in ROWS for v in (r.x1, r.x2)] + [RINGX + 1.0 + NRING]) + 3.0
+COLX = {n: q(XIN + k * 1.7) for k, (n, *_) in enumerate(COLUMNS)}
+SPX = {"vss": q(XIN + len(COLUMNS) * 1.7 + 2.0 + SPINE["vss"][1] / 2)}
+SPX["vdd"] = q(SPX["vss"] + SPINE["vss"][1] / 2 + 1.5 + SPINE["vdd"][1] / 2)
 
 
-# channels: channel i lies above row i; its pins (net, x, width, 'lo' | 'hi')
-CH = [[(n, x, w, "lo") for n, x, w in ROWS[i].top] +
-      ([(n, x, w, "hi") for n, x, w in ROWS[i + 1].bot] if i + 1 < len(ROWS) else []) for i in range(len(ROWS))]
-seen = {}
-for i, ch in enumerate(CH):
-    for n, *_ in ch:
-        seen.setdefault(n, set()).add(i)
-TRUNK_NETS = sorted(n for n, s in seen.items() if len(s) > 1 or n in ("vdd", "vss"))
-TRUNK = {}                                             # net -> list of x
-xl, xr = min(X1, RX1 - 1.0 - NRING) - 1.5, max(X2, RX2 + 1.0 + NRING) + 1.5
-for n in TRUNK_NETS:
-    sides = "LR" if n in ("vdd", "vss") else ("R" if HALF.get(n) == "N" else "L")
-    TRUNK[n] = []
-    if "L" in sides:
-        TRUNK[n].append(q(xl - tw(n) / 2))
-        xl -= tw(n) + SPACE
-    if "R" in sides:
-        TRUNK[n].append(q(xr + tw(n) / 2))
-        xr += tw(n) + SPACE
+def ends(ch, entry):
+    """The net of a track entry, its pins, and the x of its columns, spines and links there."""
+    net, side = entry.rstrip("<>"), entry[-1] if entry[-1] in "<>" else ""
+    pins = [p for p, _ in CHPINS[ch] if p.net == net and (not side or (p.x < 0) == (side == "<"))]
+    xs = []
+    sides = [-1, 1] if not side else [-1 if side == "<" else 1]
+    for n, lo, hi in COLUMNS:
+        if n == net and lo <= ch <= hi:
+            xs += [s * COLX[n] for s in sides]
+    if net in SPINE:
+        xs += [s * SPX[net] for s in sides]
+    xs += [x for n, x, a, b in LINKS if n == net and ch in (a, b) and (not side or (x < 0) == (side == "<"))]
+    return net, pins, xs
 
-# row heights and the channels' tracks, bottom up
-y = 0.0
-TRACKS = {}                                            # net -> [(y1, y2, x1, x2)]
-for i, (r, ch) in enumerate(zip(ROWS, CH)):
-    r.place(r.x1, y)
-    y = r.y2 + (RING + 1.5 if i == 1 else 0.0) + SPACE  # row 1 is closed by the guard ring's top side
-    spans = {}
-    for n, x, w, _ in ch:
-        a, b = spans.get(n, (x - w / 2, x + w / 2))
-        spans[n] = (min(a, x - w / 2), max(b, x + w / 2))
-    for n in spans:
-        for tx in TRUNK.get(n, []):
-            a, b = spans[n]
-            spans[n] = (min(a, tx - tw(n) / 2), max(b, tx + tw(n) / 2))
-    tracks = []                                        # [(right end, [nets])], left-edge packing
-    for n in sorted(spans, key=lambda k: spans[k][0]):
-        for t in tracks:
-            if t[0] + SPACE + 0.5 < spans[n][0]:
-                t[0] = spans[n][1]
-                t[1].append(n)
-                break
-        else:
-            tracks.append([spans[n][1], [n]])
-    ty = {}
-    for _, nets in tracks:
-        h = max(tw(n) for n in nets)
-        for n in nets:
-            a, b = spans[n]
-            ty[n] = (y, y + h)
-            rect(TOP, "Metal3", a, y, b, y + h)
-            TRACKS.setdefault(n, []).append((y, y + h, a, b))
+
+# the pins of each channel: the row below's top pins (lo) and the row above's bottom pins (hi);
+# RD's vdd pins go straight down on Metal5 to the supply bar instead
+def chpins(i):
+    lo = [(p, "lo") for p in ROWS[i].top]
+    hi = [(p, "hi") for p in ROWS[i + 1].bot if not (p.dev in ("XRDP", "XRDN") and p.term == "a")] if i + 1 < len(ROWS) else []
+    return lo + hi
+
+
+CHPINS = [chpins(i) for i in range(len(ROWS))]
+for i, ch in enumerate(CHPINS):
+    listed = {e.rstrip("<>") for t in TRACKS[i] for e in t}
+    for p, _ in ch:
+        if p.net not in listed:
+            raise SystemExit(f"channel {i}: {p.dev}.{p.term} on {p.net} has no track")
+
+# every track's pieces: (x1, x2, width) wide and narrow; two entries on one track may not meet
+SPANS = {}
+for i, tracks in enumerate(TRACKS):
+    for t in tracks:
+        for e in t:
+            net, pins, xs = ends(i, e)
+            if not pins and not xs:
+                raise SystemExit(f"channel {i}: {e} has nothing to join")
+            cur = CURRENT.get((i, net), 0.0)
+            allx = [p.x - p.w / 2 for p in pins] + [p.x + p.w / 2 for p in pins] + xs
+            pieces = [(min(allx), max(allx), NARROW)]
+            if cur:
+                wx = [p.x - p.w / 2 for p in pins if p.i] + [p.x + p.w / 2 for p in pins if p.i]
+                wx += [x for x in xs if net in SPINE]
+                pieces.append((min(wx), max(wx), wide(cur)))
+            SPANS[(i, e)] = pieces
+        spans = sorted((SPANS[(i, e)][0][:2], e) for e in t)
+        for (a, e1), (b, e2) in zip(spans, spans[1:]):
+            if a[1] + 2.0 > b[0]:
+                raise SystemExit(f"channel {i}: {e1} and {e2} meet on one track")
+
+
+def entry(ch, net, x, must=True):
+    for t in TRACKS[ch]:
+        for e in t:
+            if e.rstrip("<>") == net and (e[-1] not in "<>" or (x < 0) == (e[-1] == "<")):
+                return e
+    if must:
+        raise SystemExit(f"channel {ch}: no track for {net} at x = {x}")
+
+
+def track_w(ch, e, x):
+    """The track's width at x: wide where it carries current."""
+    return max(w for x1, x2, w in SPANS[(ch, e)] if x1 - 0.01 <= x <= x2 + 0.01)
+
+
+TY = {}                                                # (channel, entry) -> the track's centre y
+
+
+def channel(i, y):
+    """Channel i's tracks from y up; returns the y of the row above."""
+    y += SPACE
+    for t in TRACKS[i]:
+        h = max(w for e in t for *_, w in SPANS[(i, e)])
+        for e in t:
+            TY[(i, e)] = q(y + h / 2)
+            for x1, x2, w in SPANS[(i, e)]:
+                rect(TOP, "Metal3", x1, TY[(i, e)] - w / 2, x2, TY[(i, e)] + w / 2)
         y += h + SPACE
-    y_hi = y + (PAD if any(s == "hi" for *_, s in ch) else 0.0)
-    for n, x, w, s in ch:
-        t1, t2 = ty[n]
+    return q(y + max([cut_h(p.i, p.w) for p, s in CHPINS[i] if s == "hi"] + [0.8]))
+
+
+def stubs(i, y_hi):
+    """Each pin of channel i to its track: Metal2 up from below, Metal4 down from above."""
+    for p, s in CHPINS[i]:
+        e = entry(i, p.net, p.x)
+        yc, w = TY[(i, e)], track_w(i, e, p.x)
+        a, b = p.x - p.w / 2, p.x + p.w / 2
         if s == "lo":
-            rect(TOP, "Metal2", x - w / 2, r.y2, x + w / 2, t2)
-            vias(TOP, 2, 3, x - w / 2, t1, x + w / 2, t2)
+            rect(TOP, "Metal2", a, p.y, b, yc + w / 2)
+            vias(TOP, 2, 3, a, yc - w / 2, b, yc + w / 2)
+            n, l = ncuts(p.w - 0.12, w - 0.12), yc - p.y
+            layer = "Metal2"
         else:
-            vias(TOP, 2, 4, x - w / 2, y_hi - PAD, x + w / 2, y_hi - 0.1)
-            rect(TOP, "Metal2", x - w / 2, y_hi - PAD, x + w / 2, y_hi)
-            rect(TOP, "Metal4", x - w / 2, t1, x + w / 2, y_hi - 0.1)
-            vias(TOP, 3, 4, x - w / 2, t1, x + w / 2, t2)
-    y = y_hi
+            h = cut_h(p.i, p.w)
+            vias(TOP, 2, 4, a, y_hi - h, b, y_hi - 0.1)
+            rect(TOP, "Metal2", a, y_hi - h, b, y_hi)
+            rect(TOP, "Metal4", a, yc - w / 2, b, y_hi - 0.1)
+            vias(TOP, 3, 4, a, yc - w / 2, b, yc + w / 2)
+            n, l = min(ncuts(p.w - 0.12, w - 0.12), ncuts(p.w - 0.12, h - 0.22)), y_hi - yc
+            layer = "Metal4"
+        if p.i:
+            book(f"{p.net}: {p.dev}.{p.term}", "stub", layer, p.w, l, p.i)
+            book(f"{p.net}: {p.dev}.{p.term}", "its vias at the track", "Via", 0, 0, p.i, n)
+
+
+# ---- heights, bottom up ----
+HS = 4.0                                               # the sinks' strap: Metal2 and Metal3, 6.5 mA a half
+G1 = q(-HS - 1.5 - RING)                               # guard ring's foot
+N1Y = q(G1 - 1.0 - NRING)                              # n-well ring's foot
+YBAR2 = q(N1Y - 2.0)
+YBAR1 = q(YBAR2 - BAR)
+YB = q(YBAR1 - 2.0)                                    # the block's lower edge: the inputs' ports
+y = 0.0
+for i, r in enumerate(ROWS):
+    r.place(r.x1, y)
+    if i:
+        CHPINS[i - 1] = chpins(i - 1)
+        stubs(i - 1, y)
+    y = channel(i, r.y2 + (RING + 1.5 + 1.0 + NRING if i == 1 else 0.0))
+CHPINS[-1] = chpins(len(ROWS) - 1)
+stubs(len(ROWS) - 1, y)
+G2 = q(ROWS[1].y2 + 1.0 + RING)                        # guard ring's top
 Y2 = y
 
-# guard ring round the input rows (p+ substrate ties), Metal2 on its sides and foot
-G1 = ROWS[0].y1 - 1.5 - RING
-G2 = ROWS[1].y2 + 1.0 + RING
-for x1, y1, x2, y2, m2 in [(RX1, G1, RX2, G1 + RING, True), (RX1, G2 - RING, RX2, G2, False),
-                           (RX1, G1, RX1 + RING, G2, True), (RX2 - RING, G1, RX2, G2, True)]:
+# ---- supplies: bars along the lower edge, spines at both ends, the ports at the bars' middle ----
+for net, (layer, w) in SPINE.items():
+    for s in (-1, 1):
+        x = s * SPX[net]
+        tops = [TY[(i, e)] + track_w(i, e, x) / 2 for i, t in enumerate(TRACKS) for tt in t for e in tt
+                if e.rstrip("<>") == net]
+        rect(TOP, layer, x - w / 2, YBAR1, x + w / 2, max(tops))
+        for i, t in enumerate(TRACKS):
+            for tt in t:
+                for e in tt:
+                    if e.rstrip("<>") == net and (e[-1] not in "<>" or (s < 0) == (e[-1] == "<")):
+                        tw = track_w(i, e, x)
+                        vias(TOP, 3, 4 if layer == "Metal4" else 5, x - w / 2, TY[(i, e)] - tw / 2, x + w / 2, TY[(i, e)] + tw / 2)
+    rect(TOP, layer, -SPX[net] - w / 2, YBAR1, SPX[net] + w / 2, YBAR2)
+label(TOP, "Metal5", "vdd", -1.0, YBAR1, 1.0, YBAR2)
+label(TOP, "Metal4", "vss", -1.0, YBAR1, 1.0, YBAR2)
+
+# RD's vdd straight down to the bar on Metal5 (its 11.5 mA), tying the n-well ring on the way
+for p in ROWS[1].bot:
+    if p.dev in ("XRDP", "XRDN") and p.term == "a":
+        h = cut_h(p.i, p.w)
+        a, b = p.x - p.w / 2, p.x + p.w / 2
+        vias(TOP, 2, 5, a, ROWS[1].y1 - h, b, ROWS[1].y1 - 0.1)
+        rect(TOP, "Metal2", a, ROWS[1].y1 - h, b, ROWS[1].y1)
+        rect(TOP, "Metal5", a, YBAR2 - 0.1, b, ROWS[1].y1 - 0.1)
+        vias(TOP, 1, 5, a, N1Y + 0.5, b, N1Y + NRING - 0.5)
+        path = f"vdd: port to {p.dev}"
+        book(path, "bar, from the port", "Metal5", BAR, abs(p.x), p.i + 3.5)
+        book(path, "drop", "Metal5", p.w, ROWS[1].y1 - YBAR2, p.i)
+        for v in (2, 3, 4):
+            book(path, f"Via{v} at RD", "Via", 0, 0, p.i, ncuts(p.w - 0.12, h - 0.22))
+        book(path, "RD's pin", "Metal2", p.w, 0.9, p.i)
+
+# the columns and links of the narrow nets
+for net, lo, hi in COLUMNS:
+    for s in (-1, 1):
+        x = s * COLX[net]
+        side = [(i, entry(i, net, x, False)) for i in range(lo, hi + 1) if entry(i, net, x, False)]
+        ys = [TY[k] for k in side]
+        rect(TOP, "Metal4", x - LINK_W / 2, min(ys) - NARROW / 2, x + LINK_W / 2, max(ys) + NARROW / 2)
+        for k in side:
+            vias(TOP, 3, 4, x - LINK_W / 2, TY[k] - NARROW / 2, x + LINK_W / 2, TY[k] + NARROW / 2)
+for net, x, a, b in LINKS:
+    ya, yb = TY[(a, entry(a, net, x))], TY[(b, entry(b, net, x))]
+    rect(TOP, "Metal4", x - LINK_W / 2, ya - NARROW / 2, x + LINK_W / 2, yb + NARROW / 2)
+    for yy in (ya, yb):
+        vias(TOP, 3, 4, x - LINK_W / 2, yy - NARROW / 2, x + LINK_W / 2, yy + NARROW / 2)
+
+# ---- the input sinks' strap: their sources and MN0's (Kelvin), out to the vss bar at the middle ----
+mcs = [f for f in ROWS[0].frames if f[0].startswith("XMCS")]
+SX1, SX2 = min(f[1] for f in mcs), max(f[2] for f in mcs)
+vias(TOP, 2, 3, SX1, -HS, SX2, 0.0)
+EXW = 7.0                                              # the strap's way out: 13 mA
+vias(TOP, 2, 3, -EXW / 2, YBAR1, EXW / 2, -HS)
+vias(TOP, 1, 2, -EXW / 2, G1 + 0.1, EXW / 2, G1 + RING - 0.1)       # the guard ring tied here
+vias(TOP, 3, 4, -EXW / 2, YBAR1, EXW / 2, YBAR2)
+for p in ROWS[0].bot:
+    if p.net == "vss" and p.dev.startswith("XMCS"):
+        path = f"vss: port to {p.dev} at {p.x:+.0f}"
+        book(path, "Via3 to the bar", "Via", 0, 0, 13.0, ncuts(EXW - 0.12, BAR - 0.12))
+        book(path, "way out (Metal2)", "Metal2", EXW, -HS - YBAR2, 6.5)
+        book(path, "way out (Metal3)", "Metal3", EXW, -HS - YBAR2, 6.5)
+        book(path, "strap (Metal2)", "Metal2", HS, abs(p.x), 6.5 / 2)
+        book(path, "strap (Metal3)", "Metal3", HS, abs(p.x), 6.5 / 2)
+
+# ---- guard ring (p+, vss) round the input rows, n-well ring (vdd) outside it ----
+RX1, RX2 = -RINGX, RINGX
+for x1, y1, x2, y2 in [(RX1, G1, RX2, G1 + RING), (RX1, G2 - RING, RX2, G2),
+                       (RX1, G1, RX1 + RING, G2), (RX2 - RING, G1, RX2, G2)]:
     rect(TOP, "Activ", x1, y1, x2, y2)
     rect(TOP, "pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
     rect(TOP, "Metal1", x1, y1, x2, y2)
 for x1, y1, x2, y2 in [(RX1, G1, RX2, G1 + RING), (RX1, G2 - RING, RX2, G2)]:
     cuts(TOP, "Cont", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.16, 0.26)
-for x1, y1, x2, y2 in [(RX1, G1 + RING + 0.4, RX1 + RING, G2 - RING - 0.4), (RX2 - RING, G1 + RING + 0.4, RX2, G2 - RING - 0.4)]:
-    cuts(TOP, "Cont", x1 + 0.1, y1, x2 - 0.1, y2, 0.16, 0.26)
-# the input sinks' sources straight down into the ring's foot
-for n, x, w in ROWS[0].bot:
-    if n == "vss":
-        rect(TOP, "Metal2", x - w / 2, G1 + 0.1, x + w / 2, ROWS[0].y1)
-# the ring's foot reaches both vss trunks
-vias(TOP, 1, 2, RX1, G1, RX2, G1 + RING)
-for tx in TRUNK["vss"]:
-    a, b = min(tx - tw("vss") / 2, RX1), max(tx + tw("vss") / 2, RX2)
-    rect(TOP, "Metal2", a, G1, b, G1 + RING)
-    vias(TOP, 2, 4, tx - tw("vss") / 2, G1, tx + tw("vss") / 2, G1 + RING)
 for x1, x2 in [(RX1, RX1 + RING), (RX2 - RING, RX2)]:
-    vias(TOP, 1, 2, x1, G1 + RING + 0.4, x2, G2 - RING - 0.4)
-
-# n-well ring (vdd) outside the p+ ring: minority carriers from the substrate
+    cuts(TOP, "Cont", x1 + 0.1, G1 + RING + 0.4, x2 - 0.1, G2 - RING - 0.4, 0.16, 0.26)
 N1, N2 = RX1 - 1.0 - NRING, RX2 + 1.0 + NRING
-M1_, M2_ = G1 - 1.0 - NRING, G2 + 1.0 + NRING
-for x1, y1, x2, y2 in [(N1, M1_, N2, M1_ + NRING), (N1, M2_ - NRING, N2, M2_),
-                       (N1, M1_, N1 + NRING, M2_), (N2 - NRING, M1_, N2, M2_)]:
+N2Y = G2 + 1.0 + NRING
+for x1, y1, x2, y2 in [(N1, N1Y, N2, N1Y + NRING), (N1, N2Y - NRING, N2, N2Y),
+                       (N1, N1Y, N1 + NRING, N2Y), (N2 - NRING, N1Y, N2, N2Y)]:
     rect(TOP, "NWell", x1, y1, x2, y2)
     rect(TOP, "Activ", x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5)
     rect(TOP, "Metal1", x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5)
-for x1, y1, x2, y2 in [(N1, M1_, N2, M1_ + NRING), (N1, M2_ - NRING, N2, M2_)]:
+for x1, y1, x2, y2 in [(N1, N1Y, N2, N1Y + NRING), (N1, N2Y - NRING, N2, N2Y)]:
     cuts(TOP, "Cont", x1 + 0.6, y1 + 0.6, x2 - 0.6, y2 - 0.6, 0.16, 0.26)
 for x1, x2 in [(N1, N1 + NRING), (N2 - NRING, N2)]:
-    cuts(TOP, "Cont", x1 + 0.6, M1_ + NRING + 0.4, x2 - 0.6, M2_ - NRING - 0.4, 0.16, 0.26)
-    for t1, t2, a, b in TRACKS["vdd"]:
-        if M1_ + NRING < t1 and t2 < M2_ - NRING and a <= x1 and x2 <= b:
-            vias(TOP, 1, 3, x1 + 0.5, t1, x2 - 0.5, t2)
+    cuts(TOP, "Cont", x1 + 0.6, N1Y + NRING + 0.4, x2 - 0.6, N2Y - NRING - 0.4, 0.16, 0.26)
 
-# input route: pad port -> RS on Metal3, vss lines beside it and Metal2 under it
-YB = G1 - 6.0
-for n, x, w in ROWS[0].bot:
-    if n in ("padp", "padn"):
-        vias(TOP, 2, 3, x - w / 2, ROWS[0].y1 - 0.8, x + w / 2, ROWS[0].y1)
-        rect(TOP, "Metal2", x - w / 2, ROWS[0].y1 - 0.8, x + w / 2, ROWS[0].y1)
-        rect(TOP, "Metal3", x - w / 2, YB, x + w / 2, ROWS[0].y1)
-        label(TOP, "Metal3", n, x - w / 2, YB, x + w / 2, YB + w)
-        for sx in (x - w / 2 - SHIELD - SHIELD, x + w / 2 + SHIELD):
-            rect(TOP, "Metal3", sx, YB, sx + SHIELD, G1 + RING)
-            vias(TOP, 2, 3, sx, G1, sx + SHIELD, G1 + RING)
-        rect(TOP, "Metal2", x - w / 2 - 2 * SHIELD, YB, x + w / 2 + 2 * SHIELD, G1 + RING)
-    elif n != "vss":
-        raise SystemExit(f"row 0 has a bottom pin of {n}: it has no channel below")
+# ---- the inputs: pad port -> RS on Metal3, vss lines beside it, a vss Metal2 plate under it ----
+for p in ROWS[0].bot:
+    if p.net in ("padp", "padn"):
+        a, b = p.x - p.w / 2, p.x + p.w / 2
+        vias(TOP, 2, 3, a, -0.8, b, 0.0)
+        rect(TOP, "Metal3", a, YB, b, 0.0)
+        label(TOP, "Metal3", p.net, a, YB, b, YB + p.w)
+        for sx in (a - 2 * SHIELD, b + SHIELD):
+            vias(TOP, 2, 3, sx, YB, sx + SHIELD, G1 + RING)
+            vias(TOP, 3, 4, sx, YBAR1, sx + SHIELD, YBAR2)
+        rect(TOP, "Metal2", a - 2 * SHIELD, YB, b + 2 * SHIELD, G1 + RING)
+        book(f"{p.net}: port to RS", "line", "Metal3", p.w, -YB, p.i)
+    elif not (p.net == "vss" and (p.dev.startswith("XMCS") or p.dev == "XMN0")):
+        raise SystemExit(f"row 0 has a bottom pin {p.dev}.{p.term} of {p.net}: it has no channel below")
 
-# trunks, and the ports on them
-for n, xs in TRUNK.items():
-    ys = [t for t in TRACKS.get(n, [])]
-    for tx in xs:
-        y1 = min([t[0] for t in ys] + ([G1] if n == "vss" else []))
-        y2 = max(t[1] for t in ys)
-        rect(TOP, "Metal4", tx - tw(n) / 2, y1, tx + tw(n) / 2, y2)
-        for t1, t2, a, b in ys:
-            if a <= tx <= b:
-                vias(TOP, 3, 4, tx - tw(n) / 2, t1, tx + tw(n) / 2, t2)
-for n in ("vdd", "vss", "ib", "outp", "outn"):
-    if n in TRUNK:
-        tx = TRUNK[n][0]
-        y2 = max(t[1] for t in TRACKS[n])
-        label(TOP, "Metal4", n, tx - tw(n) / 2, y2 - tw(n), tx + tw(n) / 2, y2)
-    else:
-        t1, t2, a, b = TRACKS[n][0]
-        label(TOP, "Metal3", n, a, t1, a + (t2 - t1), t2)
+# the remaining ports: ib on its column's top, the outputs on their tracks' left ends
+x = -COLX["ib"]
+yt = max(TY[(i, e)] for i, t in enumerate(TRACKS) for tt in t for e in tt if e.rstrip("<>") == "ib")
+label(TOP, "Metal4", "ib", x - LINK_W / 2, yt - 1.0, x + LINK_W / 2, yt)
+for n in ("outp", "outn"):
+    e = entry(3, n, -1)
+    x1 = SPANS[(3, e)][0][0]
+    label(TOP, "Metal3", n, x1, TY[(3, e)] - NARROW / 2, x1 + 1.0, TY[(3, e)] + NARROW / 2)
 
 (bx1, by1), (bx2, by2) = TOP.bounding_box()
 rect(TOP, "prBoundary", bx1 - 1.0, by1, bx2 + 1.0, by2 + 1.0)
 lib = gdstk.Library("rx_fe", unit=1e-6, precision=1e-9)
 lib.add(TOP, *TOP.dependencies(True))
 lib.write_gds(OUT)
-print(f"{OUT}: {bx2 - bx1:.1f} x {by2 - by1:.1f} um, {len(TRUNK)} trunks")
+print(f"{OUT}: {bx2 - bx1 + 2.0:.1f} x {by2 - by1 + 1.0:.1f} um")
