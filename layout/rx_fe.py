@@ -245,7 +245,7 @@ def cmim(tag, w, l, tside="top", bside="bot", bx=0):
     c.insert(db.DCellInstArray(dev.cell_index(), db.DTrans()))
     top, bot = l + 3.2, -3.2
     pins = []
-    bx = w - 1.4 if bx else w / 2                     # the bottom plate's tab: centre, or by the island
+    bx = {0: w / 2, 1: w - 1.4, -1: 1.4}[bx]           # the bottom plate's tab: centre, by the island, far from it
     if bside == "bot":
         rect(c, "Metal5", bx - 1.0, -2.6, bx + 1.0, -0.6)
         vias(c, 2, 5, bx - 1.0, -2.6, bx + 1.0, -1.2)
@@ -450,7 +450,7 @@ ROWS = [
     halves(["XC3P", "XR1P", "XC1P", "TIE", "XMBP", "TIE", "XRBP", "XC2P", "XR2P"], gap=1.5,
            **{"XC3P": {"tside": "bot", "bside": "top"}, "XR1P": {"b": 7, "my": 1},
               "XC1P": {"tside": "bot", "bside": "top"}, "XMBP": {"dpin": 1.0, "spin": 1.0},
-              "XC2P": {"mx": 1, "tside": "top", "bside": "bot"}, "XR2P": {"b": 3}}),
+              "XC2P": {"mx": 1, "tside": "top", "bside": "bot", "bx": -1}, "XR2P": {"b": 3}}),
     # 3: the gain stage and follower, M3 and MS ABBA with their pins down, C4 and RL beside them
     halves(["XR3P", "XC4P", "XR4P", "XRLP"],
            ties() + M3[:2] + ties() + MS + ties() + M3[2:] + ties(), gap=1.5,
@@ -473,7 +473,7 @@ ROWS = [
 # A track is as wide as its current needs over the pins that carry it, narrow beyond them.
 TRACKS = [
     [["ib"], ["nd0"], ["xp"], ["xn"]],
-    [["vss"], ["vdd"], ["nrg"], ["xp", "xn"], ["g1p"], ["g1n"], ["d1p"], ["d1n"]],
+    [["d1p"], ["d1n"], ["vss"], ["g1p"], ["vdd"], ["g1n"], ["nrg"], ["xp", "xn"]],
     [["nbb<", "bdp", "bdn", "nbb>"], ["bgp", "bgn"], ["ng3<", "ng3>"], ["g3p"], ["g3n"],
      ["g4p"], ["d3p"], ["vss"], ["d3n"], ["g4n"]],
     [["s3p"], ["s3n"], ["outn"], ["outp"], ["map", "man"], ["gap", "gan"], ["ib<", "ib>"], ["nbp<", "nbp>"]],
