@@ -233,7 +233,9 @@ def rppd(tag, w, l, b=0, pin=None, flat=False, kind="rppd"):
         else:
             rect(c, "Metal2", cx - pw_ / 2, bot, cx + pw_ / 2, p.top)
         pins.append((term, cx, "top" if up else "bot", pw_))
-    return finish(Part(c, pins), (bb.left - 0.3, bot, bb.right + 0.3, top))
+    part = finish(Part(c, pins), (bb.left - 0.3, bot, bb.right + 0.3, top))
+    part.pad = (pads[0].width(), pads[0].height())    # a contact pad, for the ledger's Via1 count
+    return part
 
 
 def cmim(tag, w, l, tside="top", bside="bot", bx=0):
@@ -245,16 +247,17 @@ def cmim(tag, w, l, tside="top", bside="bot", bx=0):
     c.insert(db.DCellInstArray(dev.cell_index(), db.DTrans()))
     top, bot = l + 3.2, -3.2
     pins = []
+    PW = 0.6                                           # a plate's pin: no current, little capacitance
     bx = {0: w / 2, 1: w - 1.4, -1: 1.4}[bx]           # the bottom plate's tab: centre, by the island, far from it
     if bside == "bot":
         rect(c, "Metal5", bx - 1.0, -2.6, bx + 1.0, -0.6)
         vias(c, 2, 5, bx - 1.0, -2.6, bx + 1.0, -1.2)
-        rect(c, "Metal2", bx - 1.0, bot, bx + 1.0, -1.2)
+        rect(c, "Metal2", bx - PW / 2, bot, bx + PW / 2, -1.2)
     else:
         rect(c, "Metal5", bx - 1.0, l + 0.6, bx + 1.0, l + 2.6)
         vias(c, 2, 5, bx - 1.0, l + 1.2, bx + 1.0, l + 2.6)
-        rect(c, "Metal2", bx - 1.0, l + 1.2, bx + 1.0, top)
-    pins.append(("b", bx, bside, 2.0))
+        rect(c, "Metal2", bx - PW / 2, l + 1.2, bx + PW / 2, top)
+    pins.append(("b", bx, bside, PW))
     tm = bbox_of(dev, "TopMetal1")          # the top plate, inset by the PCell's Vmim grid
     ix = w + 2.4                        # the island, 1 um clear of the bottom plate
     iy = tm.top - 1.84 if tside == "top" else tm.bottom + 0.16
@@ -263,10 +266,10 @@ def cmim(tag, w, l, tside="top", bside="bot", bx=0):
     cuts(c, "TopVia1", ix - 0.21, iy + 0.59, ix + 0.21, iy + 1.01, 0.42, 0.42)
     vias(c, 2, 5, ix - 0.8, iy, ix + 0.8, iy + 1.6)
     if tside == "top":
-        rect(c, "Metal2", ix - 0.8, iy, ix + 0.8, top)
+        rect(c, "Metal2", ix - PW / 2, iy, ix + PW / 2, top)
     else:
-        rect(c, "Metal2", ix - 0.8, bot, ix + 0.8, iy + 1.6)
-    pins.append(("t", ix, tside, 1.6))
+        rect(c, "Metal2", ix - PW / 2, bot, ix + PW / 2, iy + 1.6)
+    pins.append(("t", ix, tside, PW))
     return finish(Part(c, pins), (-1.6, bot, w + 3.4, top))
 
 
@@ -299,15 +302,17 @@ def wide(i, layer="Metal3", least=0.5):
 
 
 def ncuts(w, h):
+    """The cuts of an array in a w by h box of metal (as vias() draws it)."""
     n = lambda s: max(1, int((s - 0.12 + CUTSP) / (CUT + CUTSP) + 1e-6))
     return n(w) * n(h)
 
 
-def cut_h(i, w, least=0.8):
-    """The height of a via array w wide that carries i mA."""
+def cut_h(i, w):
+    """The height of a landing's via array, w wide, that carries i mA: at least 1.5 um where it
+    carries current, for a drop under 1 mV a level at an M1 segment's 2.9 mA."""
     nx = max(1, int((w - 0.12 + CUTSP) / (CUT + CUTSP) + 1e-6))
     ny = max(1, math.ceil(i / ICUT / nx))
-    return max(least, q(ny * (CUT + CUTSP) - CUTSP + 0.14))
+    return max(1.5 if i else 0.8, q(ny * (CUT + CUTSP) - CUTSP + 0.24))   # 0.12 inset, 0.1 under the row
 
 
 # the most each device carries (mA): fe_ac at +-5 mA of line current, the schematic's figures
@@ -316,14 +321,6 @@ DEVI = {"XRS": 5.0, "XMCS": 6.5, "XM1": 11.5, "XRD": 11.5, "XMB": 1.6, "XRB": 1.
 
 def devi(dev):
     return DEVI.get(dev[:-1] if dev[-1] in "PN" and dev[:-1] in DEVI else dev, 0.0)
-
-
-LEDGER = []                                            # (path, piece, layer, w, l, cuts, ohm, mA)
-
-
-def book(path, piece, layer, w, l, i, cuts=0):
-    r = RCUT / cuts if cuts else RSQ[layer] * l / w
-    LEDGER.append((path, piece, layer, w, l, cuts, r, i))
 
 
 # ---- the schematic's devices as parts ----
@@ -444,12 +441,12 @@ ROWS = [
     # 0: the input sinks MCS ABBA twice round their reference MN0 (its source on the sinks' strap),
     #    the series terminations RS at the ends
     halves(["XRSP"], MCS[:4] + item("XRD0", my=1, flat=True) + item("XMN0") + MCS[4:]),
-    # 1: the common-gate inputs M1 ABBA twice, their loads RD at the ends (pins 6 um: 11.5 mA)
-    halves(["XRDP"], M1, **{"XRDP": {"pin": 6.0}}),
+    # 1: the common-gate inputs M1 ABBA twice, their loads RD at the ends (pins 12 um: 11.5 mA)
+    halves(["XRDP"], M1, **{"XRDP": {"pin": 12.0}}),
     # 2: the booster: C2 (bd over g1) beside M1's gates, MB between C1 and C2; R2 at the centre
     halves(["XC3P", "XR1P", "XC1P", "TIE", "XMBP", "TIE", "XRBP", "XC2P", "XR2P"], gap=1.5,
            **{"XC3P": {"tside": "bot", "bside": "top"}, "XR1P": {"b": 7, "my": 1},
-              "XC1P": {"tside": "bot", "bside": "top"}, "XMBP": {"dpin": 1.0, "spin": 1.0},
+              "XC1P": {"tside": "bot", "bside": "top"}, "XMBP": {"dpin": 1.0, "spin": 3.0},
               "XC2P": {"mx": 1, "tside": "top", "bside": "bot", "bx": -1}, "XR2P": {"b": 3}}),
     # 3: the gain stage and follower, M3 and MS ABBA with their pins down, C4 and RL beside them
     halves(["XR3P", "XC4P", "XR4P", "XRLP"],
@@ -473,7 +470,7 @@ ROWS = [
 # A track is as wide as its current needs over the pins that carry it, narrow beyond them.
 TRACKS = [
     [["ib"], ["nd0"], ["xp"], ["xn"]],
-    [["d1p"], ["d1n"], ["vss"], ["g1p"], ["vdd"], ["g1n"], ["nrg"], ["xp", "xn"]],
+    [["g1p"], ["d1n"], ["d1p"], ["g1n"], ["nrg"], ["vss"], ["vdd"], ["xp", "xn"]],
     [["nbb<", "bdp", "bdn", "nbb>"], ["bgp", "bgn"], ["ng3<", "ng3>"], ["g3p"], ["g3n"],
      ["g4p"], ["d3p"], ["vss"], ["d3n"], ["g4n"]],
     [["s3p"], ["s3n"], ["outn"], ["outp"], ["map", "man"], ["gap", "gan"], ["ib<", "ib>"], ["nbp<", "nbp>"]],
@@ -484,6 +481,8 @@ TRACKS = [
 CURRENT = {(0, "xp"): 11.5, (0, "xn"): 11.5, (1, "d1p"): 11.5, (1, "d1n"): 11.5,
            (1, "vdd"): 1.6, (1, "vss"): 1.6, (2, "bdp"): 1.6, (2, "bdn"): 1.6, (2, "vss"): 1.8,
            (4, "vdd"): 2.0, (4, "vss"): 1.2}
+# supply tracks drawn wider than their current needs, for their drop (the layout note's ledger)
+WIDTH = {(1, "vdd"): 4.0, (1, "vss"): 4.0, (2, "vss"): 3.0, (4, "vdd"): 3.0, (4, "vss"): 3.0}
 NARROW = 0.5                                           # a track's width where it carries no current
 SPACE = 1.2                                            # between tracks: Metal3's wide-line space and less coupling
 RING, NRING = 1.2, 2.0                                 # p+ guard ring, n-well ring outside it
@@ -507,8 +506,8 @@ def pin(dev, term, row, side):
 
 # Metal4 columns of the bias nets beyond the rows' left and right ends: net, lowest and highest channel
 COLUMNS = [("ib", 0, 5), ("nbp", 3, 5), ("ng3", 2, 5), ("nbb", 2, 5), ("nrg", 1, 5)]
-SPINE = {"vss": ("Metal4", 4.0), "vdd": ("Metal5", 4.0)}   # 3.5 mA each at most (the upper rows' half)
-BAR = 8.0                                              # supply bars along the lower edge: 15 mA on Metal5
+SPINE = {"vss": ("Metal4", 10.0), "vdd": ("Metal5", 10.0)}  # 3.5 mA each at most (the upper rows' half)
+BAR = 12.0                                             # supply bars along the lower edge: 15 mA on Metal5
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(DEVICES)
@@ -569,7 +568,7 @@ for i, tracks in enumerate(TRACKS):
             if cur:
                 wx = [p.x - p.w / 2 for p in pins if p.i] + [p.x + p.w / 2 for p in pins if p.i]
                 wx += [x for x in xs if net in SPINE]
-                pieces.append((min(wx), max(wx), wide(cur)))
+                pieces.append((min(wx), max(wx), max(wide(cur), WIDTH.get((i, net), 0.0))))
             SPANS[(i, e)] = pieces
         spans = sorted((SPANS[(i, e)][0][:2], e) for e in t)
         for (a, e1), (b, e2) in zip(spans, spans[1:]):
@@ -592,6 +591,7 @@ def track_w(ch, e, x):
 
 
 TY = {}                                                # (channel, entry) -> the track's centre y
+RDH = 3.0                                              # RD's stack to the vdd bar: under 1 mV a level
 
 
 def channel(i, y):
@@ -604,7 +604,7 @@ def channel(i, y):
             for x1, x2, w in SPANS[(i, e)]:
                 rect(TOP, "Metal3", x1, TY[(i, e)] - w / 2, x2, TY[(i, e)] + w / 2)
         y += h + SPACE
-    return q(y + max([cut_h(p.i, p.w) for p, s in CHPINS[i] if s == "hi"] + [0.8]))
+    return q(y + max([cut_h(p.i, p.w) for p, s in CHPINS[i] if s == "hi"] + [0.8] + [RDH] * (i == 0)))
 
 
 def stubs(i, y_hi):
@@ -616,7 +616,7 @@ def stubs(i, y_hi):
         if s == "lo":
             rect(TOP, "Metal2", a, p.y, b, yc + w / 2)
             vias(TOP, 2, 3, a, yc - w / 2, b, yc + w / 2)
-            n, l = ncuts(p.w - 0.12, w - 0.12), yc - p.y
+            n = ncuts(p.w, w)
             layer = "Metal2"
         else:
             h = cut_h(p.i, p.w)
@@ -624,11 +624,10 @@ def stubs(i, y_hi):
             rect(TOP, "Metal2", a, y_hi - h, b, y_hi)
             rect(TOP, "Metal4", a, yc - w / 2, b, y_hi - 0.1)
             vias(TOP, 3, 4, a, yc - w / 2, b, yc + w / 2)
-            n, l = min(ncuts(p.w - 0.12, w - 0.12), ncuts(p.w - 0.12, h - 0.22)), y_hi - yc
+            n = min(ncuts(p.w, w), ncuts(p.w, h - 0.1))
             layer = "Metal4"
-        if p.i:
-            book(f"{p.net}: {p.dev}.{p.term}", "stub", layer, p.w, l, p.i)
-            book(f"{p.net}: {p.dev}.{p.term}", "its vias at the track", "Via", 0, 0, p.i, n)
+        if p.w * JMAX[layer] < p.i or n * ICUT < p.i:
+            raise SystemExit(f"{p.dev}.{p.term}: {p.w} um of {layer} and {n} cuts for {p.i:.2f} mA")
 
 
 # ---- heights, bottom up ----
@@ -670,18 +669,11 @@ label(TOP, "Metal4", "vss", -1.0, YBAR1, 1.0, YBAR2)
 # RD's vdd straight down to the bar on Metal5 (its 11.5 mA), tying the n-well ring on the way
 for p in ROWS[1].bot:
     if p.dev in ("XRDP", "XRDN") and p.term == "a":
-        h = cut_h(p.i, p.w)
         a, b = p.x - p.w / 2, p.x + p.w / 2
-        vias(TOP, 2, 5, a, ROWS[1].y1 - h, b, ROWS[1].y1 - 0.1)
-        rect(TOP, "Metal2", a, ROWS[1].y1 - h, b, ROWS[1].y1)
+        vias(TOP, 2, 5, a, ROWS[1].y1 - RDH, b, ROWS[1].y1 - 0.1)
+        rect(TOP, "Metal2", a, ROWS[1].y1 - RDH, b, ROWS[1].y1)
         rect(TOP, "Metal5", a, YBAR2 - 0.1, b, ROWS[1].y1 - 0.1)
         vias(TOP, 1, 5, a, N1Y + 0.5, b, N1Y + NRING - 0.5)
-        path = f"vdd: port to {p.dev}"
-        book(path, "bar, from the port", "Metal5", BAR, abs(p.x), p.i + 3.5)
-        book(path, "drop", "Metal5", p.w, ROWS[1].y1 - YBAR2, p.i)
-        for v in (2, 3, 4):
-            book(path, f"Via{v} at RD", "Via", 0, 0, p.i, ncuts(p.w - 0.12, h - 0.22))
-        book(path, "RD's pin", "Metal2", p.w, 0.9, p.i)
 
 # the columns and links of the narrow nets
 for net, lo, hi in COLUMNS:
@@ -706,14 +698,6 @@ EXW = 7.0                                              # the strap's way out: 13
 vias(TOP, 2, 3, -EXW / 2, YBAR1, EXW / 2, -HS)
 vias(TOP, 1, 2, -EXW / 2, G1 + 0.1, EXW / 2, G1 + RING - 0.1)       # the guard ring tied here
 vias(TOP, 3, 4, -EXW / 2, YBAR1, EXW / 2, YBAR2)
-for p in ROWS[0].bot:
-    if p.net == "vss" and p.dev.startswith("XMCS"):
-        path = f"vss: port to {p.dev} at {p.x:+.0f}"
-        book(path, "Via3 to the bar", "Via", 0, 0, 13.0, ncuts(EXW - 0.12, BAR - 0.12))
-        book(path, "way out (Metal2)", "Metal2", EXW, -HS - YBAR2, 6.5)
-        book(path, "way out (Metal3)", "Metal3", EXW, -HS - YBAR2, 6.5)
-        book(path, "strap (Metal2)", "Metal2", HS, abs(p.x), 6.5 / 2)
-        book(path, "strap (Metal3)", "Metal3", HS, abs(p.x), 6.5 / 2)
 
 # ---- guard ring (p+, vss) round the input rows, n-well ring (vdd) outside it ----
 RX1, RX2 = -RINGX, RINGX
@@ -749,7 +733,6 @@ for p in ROWS[0].bot:
             vias(TOP, 2, 3, sx, YB, sx + SHIELD, G1 + RING)
             vias(TOP, 3, 4, sx, YBAR1, sx + SHIELD, YBAR2)
         rect(TOP, "Metal2", a - 2 * SHIELD, YB, b + 2 * SHIELD, G1 + RING)
-        book(f"{p.net}: port to RS", "line", "Metal3", p.w, -YB, p.i)
     elif not (p.net == "vss" and (p.dev.startswith("XMCS") or p.dev == "XMN0")):
         raise SystemExit(f"row 0 has a bottom pin {p.dev}.{p.term} of {p.net}: it has no channel below")
 
@@ -768,3 +751,165 @@ lib = gdstk.Library("rx_fe", unit=1e-6, precision=1e-9)
 lib.add(TOP, *TOP.dependencies(True))
 lib.write_gds(OUT)
 print(f"{OUT}: {bx2 - bx1 + 2.0:.1f} x {by2 - by1 + 1.0:.1f} um")
+
+
+# ---- resistance ledger of the paths over 1 mA, the P half (the N half is its mirror) ----
+LEDGER = []                                            # path, piece, layer, w, l, cuts, ohm, mA, mV
+
+
+def piece(path, what, layer, w, l, i, cuts=0, par=1, mv=None):
+    """A piece of a path: its resistance, and a check that the kit's density rule holds."""
+    r = RCUT / cuts if cuts else RSQ[layer] * l / w / par
+    room = cuts * ICUT if cuts else w * JMAX[layer] * par
+    if room < i - 1e-9:
+        raise SystemExit(f"{path}, {what}: {room:.2f} mA allowed, {i:.2f} mA carried")
+    LEDGER.append((path, what, layer, w, l, cuts, r, i, r * i if mv is None else mv))
+
+
+def line(inj, w, layer, par=1):
+    """A track fed and tapped at points (x, mA in): its length, largest current and the most
+    voltage between two of its points (mV)."""
+    inj = sorted(inj)
+    v, vs, run, imax = 0.0, [0.0], 0.0, 0.0
+    for (xa, ia), (xb, _) in zip(inj, inj[1:]):
+        run += ia
+        v -= run * RSQ[layer] * (xb - xa) / w / par
+        vs.append(v)
+        imax = max(imax, abs(run))
+    return inj[-1][0] - inj[0][0], imax, max(vs) - min(vs)
+
+
+def find(dev, term, row, side):
+    return [p for p in (ROWS[row].top if side == "top" else ROWS[row].bot) if p.dev == dev and p.term == term]
+
+
+def part_of(dev):
+    return [f[3] for r in ROWS for f in r.frames if f[0] == dev][0]
+
+
+def pad_cuts(dev):
+    w, h = part_of(dev).pad
+    return ncuts(w, h)
+
+
+def ledger():
+    i1 = DEVI["XM1"] / 4                                # an M1 segment at 11.5 mA
+    ic = DEVI["XMCS"] / 4
+    # vdd to RD
+    rd = find("XRDP", "a", 1, "bot")[0]
+    n = ncuts(rd.w, RDH - 0.1)
+    path = "vdd: port to RDP"
+    piece(path, "bar, port to RD's drop", "Metal5", BAR, abs(rd.x), rd.i + 3.5)
+    piece(path, "drop", "Metal5", rd.w, ROWS[1].y1 - YBAR2, rd.i)
+    for v in (4, 3, 2):
+        piece(path, f"Via{v}", "Via", 0, 0, rd.i, n)
+    piece(path, "RD's pin", "Metal2", rd.w, 1.0, rd.i)
+    piece(path, "Via1 on RD's contacts", "Via", 0, 0, rd.i, pad_cuts("XRDP"))
+    # d1: RD to M1's drains
+    path = "d1p: RDP to M1P's drains"
+    rt = find("XRDP", "b", 1, "top")[0]
+    y = TY[(1, "d1p")]
+    tw = track_w(1, "d1p", rt.x)
+    piece(path, "Via1 on RD's contacts", "Via", 0, 0, rt.i, pad_cuts("XRDP"))
+    piece(path, "RD's pin and stub", "Metal2", rt.w, y - rt.y + 1.0, rt.i)
+    piece(path, "Via2", "Via", 0, 0, rt.i, ncuts(rt.w, tw))
+    drains = find("XM1P", "d", 1, "top")
+    l, imax, mv = line([(rt.x, rt.i)] + [(p.x, -i1) for p in drains], tw, "Metal3")
+    piece(path, "track", "Metal3", tw, l, imax, mv=mv)
+    d = drains[0]
+    piece(path, "an M1 segment's drain stub", "Metal2", d.w, y - d.y, i1)
+    piece(path, "its Via2", "Via", 0, 0, i1, ncuts(d.w, tw))
+    # x: M1's sources, the sinks' drains, RS
+    path = "xp: M1P's sources to MCSP and RSP"
+    y = TY[(0, "xp")]
+    tw = track_w(0, "xp", 0.0)
+    s = find("XM1P", "s", 1, "bot")[0]
+    h = cut_h(i1, s.w)
+    for v in (2, 3):
+        piece(path, f"an M1 segment's source, Via{v}", "Via", 0, 0, i1, ncuts(s.w, h - 0.1))
+    piece(path, "its Metal4 stub", "Metal4", s.w, ROWS[1].y1 - y, i1)
+    piece(path, "its Via3 on the track", "Via", 0, 0, i1, ncuts(s.w, tw))
+    rs = find("XRSP", "b", 0, "top")[0]
+    inj = [(p.x, i1) for p in find("XM1P", "s", 1, "bot")] + [(p.x, -ic) for p in find("XMCSP", "d", 0, "top")]
+    l, imax, mv = line(inj + [(rs.x, -rs.i)], tw, "Metal3")
+    piece(path, "track, at -5 mA of line current", "Metal3", tw, l, imax, mv=mv)
+    md = find("XMCSP", "d", 0, "top")[0]
+    piece(path, "a sink segment's drain stub", "Metal2", md.w, y - md.y, ic)
+    piece(path, "its Via2", "Via", 0, 0, ic, ncuts(md.w, tw))
+    piece(path, "RS's stub", "Metal2", rs.w, y - rs.y + 1.0, rs.i)
+    piece(path, "its Via2", "Via", 0, 0, rs.i, ncuts(rs.w, tw))
+    piece(path, "Via1 on RS's contacts", "Via", 0, 0, rs.i, pad_cuts("XRSP"))
+    # the pad line
+    path = "padp: port to RSP"
+    rb = find("XRSP", "a", 0, "bot")[0]
+    piece(path, "Metal3 line", "Metal3", rb.w, -YB, rb.i)
+    piece(path, "Via2", "Via", 0, 0, rb.i, ncuts(rb.w, 0.8))
+    piece(path, "Via1 on RS's contacts", "Via", 0, 0, rb.i, pad_cuts("XRSP"))
+    # the sinks' return
+    path = "vss: MCS's sources to the port"
+    srcs = [p for p in ROWS[0].bot if p.dev.startswith("XMCS")]
+    l, imax, mv = line([(p.x, ic) for p in srcs] + [(0.0, -ic * len(srcs))], HS, "Metal2", par=2)
+    piece(path, "strap, Metal2 and Metal3, to MN0's source", "Metal2", HS, l, imax, par=2, mv=mv)
+    piece(path, "way out, Metal2 and Metal3", "Metal2", EXW, -HS - YBAR2, ic * len(srcs), par=2)
+    piece(path, "Via3 to the bar", "Via", 0, 0, ic * len(srcs), ncuts(EXW, BAR))
+    # the booster: RB from vdd, MB to vss
+    rbp = find("XRBP", "a", 2, "bot")[0]
+    y = TY[(1, "vdd")]
+    tw = track_w(1, "vdd", rbp.x)
+    path = "vdd: port to RBP"
+    piece(path, "bar, port to the spine", "Metal5", BAR, SPX["vdd"], 3.5)
+    piece(path, "spine", "Metal5", SPINE["vdd"][1], y - YBAR2, 3.5)
+    for v in (4, 3):
+        piece(path, f"Via{v} at the spine", "Via", 0, 0, rbp.i, ncuts(SPINE["vdd"][1], tw))
+    piece(path, "track", "Metal3", tw, SPX["vdd"] - abs(rbp.x), rbp.i)
+    h = cut_h(rbp.i, rbp.w)
+    piece(path, "Via3 to RB's stub", "Via", 0, 0, rbp.i, ncuts(rbp.w, tw))
+    piece(path, "RB's Metal4 stub", "Metal4", rbp.w, ROWS[2].y1 - y, rbp.i)
+    for v in (3, 2):
+        piece(path, f"Via{v} under RB", "Via", 0, 0, rbp.i, ncuts(rbp.w, h - 0.1))
+    piece(path, "Via1 on RB's contacts", "Via", 0, 0, rbp.i, pad_cuts("XRBP"))
+    path = "bdp: RBP to MBP"
+    rbt, mbd = find("XRBP", "b", 2, "top")[0], find("XMBP", "d", 2, "top")[0]
+    y = TY[(2, "bdp")]
+    tw = track_w(2, "bdp", mbd.x)
+    piece(path, "Via1 on RB's contacts", "Via", 0, 0, rbt.i, pad_cuts("XRBP"))
+    piece(path, "RB's stub", "Metal2", rbt.w, y - rbt.y + 1.0, rbt.i)
+    piece(path, "its Via2", "Via", 0, 0, rbt.i, ncuts(rbt.w, tw))
+    piece(path, "track", "Metal3", tw, abs(rbt.x - mbd.x), rbt.i)
+    piece(path, "MB's drain stub", "Metal2", mbd.w, y - mbd.y, mbd.i)
+    piece(path, "its Via2", "Via", 0, 0, mbd.i, ncuts(mbd.w, tw))
+    path = "vss: MBP to the port"
+    mbs = find("XMBP", "s", 2, "bot")[0]
+    y = TY[(1, "vss")]
+    tw = track_w(1, "vss", mbs.x)
+    h = cut_h(mbs.i, mbs.w)
+    for v in (2, 3):
+        piece(path, f"Via{v} under MB", "Via", 0, 0, mbs.i, ncuts(mbs.w, h - 0.1))
+    piece(path, "MB's Metal4 stub", "Metal4", mbs.w, ROWS[2].y1 - y, mbs.i)
+    piece(path, "its Via3", "Via", 0, 0, mbs.i, ncuts(mbs.w, tw))
+    piece(path, "track", "Metal3", tw, SPX["vss"] - abs(mbs.x), mbs.i)
+    piece(path, "Via3 at the spine", "Via", 0, 0, mbs.i, ncuts(SPINE["vss"][1], tw))
+    piece(path, "spine", "Metal4", SPINE["vss"][1], y - YBAR1, 3.5)
+    piece(path, "bar, spine to the port", "Metal4", BAR, SPX["vss"], 3.5)
+    # the upper rows' supplies, at the bias row's channel
+    for net, layer in (("vdd", "Metal5"), ("vss", "Metal4")):
+        path = f"{net}: port to the bias row (channel 4)"
+        piece(path, "bar", layer, BAR, SPX[net], 3.5)
+        piece(path, "spine", layer, SPINE[net][1], TY[(4, net)] - YBAR1, 3.5)
+    return LEDGER
+
+
+ledger()
+if "--ledger" in sys.argv:
+    print("| path | piece | layer | w (um) | l (um) | cuts | R (ohm) | I (mA) | IR (mV) |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    last = None
+    for path, what, layer, w, l, n, r, i, mv in LEDGER + [(None,) * 9]:
+        if path != last and last is not None:
+            tot = sum(x[8] for x in LEDGER if x[0] == last)
+            print(f"| {last} | total | | | | | | | **{tot:.1f}** |")
+        if path is None:
+            break
+        last = path
+        geo = ("", "", str(n)) if n else (f"{w:.2f}", f"{l:.1f}", "")
+        print(f"| {path} | {what} | {'Via' if n else layer} | {geo[0]} | {geo[1]} | {geo[2]} | {r:.3f} | {i:.2f} | {mv:.2f} |")
