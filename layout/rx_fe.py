@@ -433,7 +433,7 @@ def interleave(p, n, k, order, my=0, **o):
 # ---- floorplan: rows from the pads upward (doc/notes/layout-rx_fe.md) ----
 UP, DOWN = {"my": 1}, {"my": 1}                       # a part turned over: its pins face the other way
 MCS = interleave("XMCSP", "XMCSN", 4, "ABBAABBA", dpin=3.0, spin=3.0, m3=True)
-M1 = interleave("XM1P", "XM1N", 4, "ABBAABBA", dpin=3.0, spin=3.0, m3=True)
+M1 = interleave("XM1P", "XM1N", 4, "ABBAABBA", dpin=1.6, spin=3.0, m3=True)   # drain pin clear of the gate's
 M3 = interleave("XM3P", "XM3N", 2, "ABBA", my=1)
 MS = interleave("XMSP", "XMSN", 2, "ABBA", my=1)
 BIAS = ["XRTOP", "XMN1", "XMP0", "XMP2", "XM3R", "XRTR", "TIE", "XMP4", "XMNB", "XMP1", "XM1R", "XRX"]
