@@ -23,9 +23,11 @@ DEVICES = "build/gds/rx_fe_devices.gds"                # the device cells, KLayo
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
           "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
           "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-          "TopMetal1": (126, 0), "NWell": (31, 0), "prBoundary": (189, 0)}
-METAL = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-VIA = {1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4"}   # Via n joins Metal n and n + 1
+          "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "NWell": (31, 0),
+          "prBoundary": (189, 0)}
+METAL = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIA = {1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4", 5: "TopVia1", 6: "TopVia2"}   # Via n joins Metal n and n + 1
+CUTS = {5: (0.42, 0.42, 0.42), 6: (0.9, 1.06, 0.5)}   # TopVia1, TopVia2: size, space, inset (TV1, TV2 rules)
 G = 0.005                                             # grid
 
 ly = db.Layout()
@@ -72,11 +74,12 @@ def cuts(cell, layer, x1, y1, x2, y2, size, space):
 
 
 def vias(cell, lo, hi, x1, y1, x2, y2):
-    """Metal lo..hi (1..5) joined in the box: cut arrays 0.05 inside each metal."""
+    """Metal lo..hi (1..7, TopMetal2 the 7th) joined in the box: cut arrays inside each metal."""
     for m in range(lo, hi + 1):
         rect(cell, METAL[m - 1], x1, y1, x2, y2)
     for m in range(lo + 1, hi + 1):
-        cuts(cell, VIA[m - 1], x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06, 0.19, 0.29)
+        size, space, e = CUTS.get(m - 1, (0.19, 0.29, 0.06))
+        cuts(cell, VIA[m - 1], x1 + e, y1 + e, x2 - e, y2 - e, size, space)
 
 
 def pcell(name, **params):
@@ -287,12 +290,17 @@ def ptap(tag, w, h):
 
 # ---- the kit's current and resistance figures ----
 # SG13G2 Process Specification, 2.15 Maximum Current Densities (11 years at 105 C): Metal1 1 mA/um
-# (w > 0.36 um), Metal2 to Metal5 2 mA/um (w > 0.3 um), Via1 to Via4 0.4 mA a cut, Cont 0.3 mA.
-# 2.13: sheet resistance (target) Metal1 110, Metal2 to Metal5 88 mohm/sq; 2.14: Via1 to Via4 9 ohm.
-JMAX = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0}
+# (w > 0.36 um), Metal2 to Metal5 2 mA/um (w > 0.3 um), TopMetal1 15, TopMetal2 16 mA/um; Via1 to
+# Via4 0.4 mA a cut, TopVia1 1.4, TopVia2 10 mA, Cont 0.3 mA. 2.13: sheet resistance (target)
+# Metal1 110, Metal2 to Metal5 88, TopMetal1 18, TopMetal2 11 mohm/sq; 2.14: Via1 to Via4 9 ohm a
+# cut, TopVia1 2.2, TopVia2 1.1.
+JMAX = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0,
+        "TopMetal2": 16.0}
 ICUT = 0.4
-RSQ = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088}
+RSQ = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088, "TopMetal1": 0.018,
+       "TopMetal2": 0.011}
 RCUT = 9.0
+CUTRI = {"Via": (RCUT, ICUT), "TopVia1": (2.2, 1.4), "TopVia2": (1.1, 10.0)}   # ohm and mA a cut
 CUT, CUTSP = 0.19, 0.29                                # via cut and its space in arrays
 
 
@@ -436,11 +444,11 @@ MCS = interleave("XMCSP", "XMCSN", 4, "ABBAABBA", dpin=3.0, spin=3.0, m3=True)
 M1 = interleave("XM1P", "XM1N", 4, "ABBAABBA", dpin=1.6, spin=3.0, m3=True)   # drain pin clear of the gate's
 M3 = interleave("XM3P", "XM3N", 2, "ABBA", my=1)
 MS = interleave("XMSP", "XMSN", 2, "ABBA", my=1)
-BIAS = ["XRTOP", "XMN1", "XMP0", "XMP2", "XM3R", "XRTR", "TIE", "XMP4", "XMNB", "XMP1", "XM1R", "XRX"]
+BIAS = ["XRTOP", "XMP0", "XMP2", "XM3R", "XRTR", "TIE", "XMP4", "XMNB", "XMP1", "XM1R", "XRX"]
 ROWS = [
-    # 0: the input sinks MCS ABBA twice round their reference MN0 (its source on the sinks' strap),
-    #    the series terminations RS at the ends
-    halves(["XRSP"], MCS[:4] + item("XRD0", my=1, flat=True) + item("XMN0") + MCS[4:]),
+    # 0: the input sinks MCS ABBA twice round their reference MN0 and its copy MN1 (their sources on
+    #    the sinks' strap), the series terminations RS at the ends
+    halves(["XRSP"], MCS[:4] + item("XRD0", my=1, flat=True) + item("XMN0") + item("XMN1") + MCS[4:]),
     # 1: the common-gate inputs M1 ABBA twice, their loads RD at the ends (pins 12 um: 11.5 mA)
     halves(["XRDP"], M1, **{"XRDP": {"pin": 12.0}}),
     # 2: the booster: C2 (bd over g1) beside M1's gates, MB between C1 and C2; R2 at the centre
@@ -469,7 +477,7 @@ ROWS = [
 # net, or its left (<) or right (>) piece: the pins on that side and the column or spine there.
 # A track is as wide as its current needs over the pins that carry it, narrow beyond them.
 TRACKS = [
-    [["ib"], ["nd0"], ["xp"], ["xn"]],
+    [["ib"], ["nd0"], ["nbp"], ["xp"], ["xn"]],
     [["g1p"], ["d1n"], ["d1p"], ["g1n"], ["nrg"], ["vss"], ["vdd"], ["xp", "xn"]],
     [["nbb<", "bdp", "bdn", "nbb>"], ["bgp", "bgn"], ["ng3<", "ng3>"], ["g3p"], ["g3n"],
      ["g4p"], ["d3p"], ["vss"], ["d3n"], ["g4n"]],
@@ -482,10 +490,11 @@ CURRENT = {(0, "xp"): 11.5, (0, "xn"): 11.5, (1, "d1p"): 11.5, (1, "d1n"): 11.5,
            (1, "vdd"): 1.6, (1, "vss"): 1.6, (2, "bdp"): 1.6, (2, "bdn"): 1.6, (2, "vss"): 1.8,
            (4, "vdd"): 2.0, (4, "vss"): 1.2}
 # supply tracks drawn wider than their current needs, for their drop (the layout note's ledger)
-WIDTH = {(1, "vdd"): 4.0, (1, "vss"): 4.0, (2, "vss"): 3.0, (4, "vdd"): 3.0, (4, "vss"): 3.0}
+# (and at least 2 um where they meet a spine's TopVia2)
+WIDTH = {(1, "vdd"): 4.0, (1, "vss"): 4.0, (2, "vss"): 3.0, (4, "vdd"): 3.0, (4, "vss"): 3.0, (5, "vss"): 2.0}
 NARROW = 0.5                                           # a track's width where it carries no current
 SPACE = 1.2                                            # between tracks: Metal3's wide-line space and less coupling
-RING, NRING = 1.2, 2.0                                 # p+ guard ring, n-well ring outside it
+RING, NRING = 1.2, 3.0                                 # p+ guard ring, n-well ring outside it (TopVia2 on its tie)
 SHIELD = 1.0                                           # the input's shield lines and their gap
 # Metal4 links between two channels' tracks: net, x (a pin's or a gap's), channels
 LINK_W = 0.5
@@ -505,9 +514,9 @@ def pin(dev, term, row, side):
 
 
 # Metal4 columns of the bias nets beyond the rows' left and right ends: net, lowest and highest channel
-COLUMNS = [("ib", 0, 5), ("nbp", 3, 5), ("ng3", 2, 5), ("nbb", 2, 5), ("nrg", 1, 5)]
-SPINE = {"vss": ("Metal4", 10.0), "vdd": ("Metal5", 10.0)}  # 3.5 mA each at most (the upper rows' half)
-BAR = 12.0                                             # supply bars along the lower edge: 15 mA on Metal5
+COLUMNS = [("ib", 0, 5), ("nbp", 0, 5), ("ng3", 2, 5), ("nbb", 2, 5), ("nrg", 1, 5)]
+SPINE = {"vss": ("TopMetal1", 10.0), "vdd": ("TopMetal2", 10.0)}  # 3.5 mA each at most (the upper rows' half)
+BAR = 12.0                                             # supply bars along the lower edge
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(DEVICES)
@@ -521,7 +530,7 @@ RINGX = max(abs(v) for r in ROWS[:2] for v in (r.x1, r.x2)) + 1.5 + RING      # 
 XIN = max([abs(v) for r in ROWS for v in (r.x1, r.x2)] + [RINGX + 1.0 + NRING]) + 3.0
 COLX = {n: q(XIN + k * 1.7) for k, (n, *_) in enumerate(COLUMNS)}
 SPX = {"vss": q(XIN + len(COLUMNS) * 1.7 + 2.0 + SPINE["vss"][1] / 2)}
-SPX["vdd"] = q(SPX["vss"] + SPINE["vss"][1] / 2 + 1.5 + SPINE["vdd"][1] / 2)
+SPX["vdd"] = q(SPX["vss"] + SPINE["vss"][1] / 2 + 3.0 + SPINE["vdd"][1] / 2)   # TM1.b between their stacks
 
 
 def ends(ch, entry):
@@ -565,7 +574,7 @@ for i, tracks in enumerate(TRACKS):
             cur = CURRENT.get((i, net), 0.0)
             allx = [p.x - p.w / 2 for p in pins] + [p.x + p.w / 2 for p in pins] + xs
             pieces = [(min(allx), max(allx), NARROW)]
-            if cur:
+            if cur or (i, net) in WIDTH:
                 wx = [p.x - p.w / 2 for p in pins if p.i] + [p.x + p.w / 2 for p in pins if p.i]
                 wx += [x for x in xs if net in SPINE]
                 pieces.append((min(wx), max(wx), max(wide(cur), WIDTH.get((i, net), 0.0))))
@@ -631,7 +640,7 @@ def stubs(i, y_hi):
 
 
 # ---- heights, bottom up ----
-HS = 4.0                                               # the sinks' strap: Metal2 and Metal3, 6.5 mA a half
+HS = 6.0                                               # the sinks' strap: Metal2 to Metal4, 6.5 mA a half
 G1 = q(-HS - 1.5 - RING)                               # guard ring's foot
 N1Y = q(G1 - 1.0 - NRING)                              # n-well ring's foot
 YBAR2 = q(N1Y - 2.0)
@@ -661,19 +670,21 @@ for net, (layer, w) in SPINE.items():
                 for e in tt:
                     if e.rstrip("<>") == net and (e[-1] not in "<>" or (s < 0) == (e[-1] == "<")):
                         tw = track_w(i, e, x)
-                        vias(TOP, 3, 4 if layer == "Metal4" else 5, x - w / 2, TY[(i, e)] - tw / 2, x + w / 2, TY[(i, e)] + tw / 2)
-    rect(TOP, layer, -SPX[net] - w / 2, YBAR1, SPX[net] + w / 2, YBAR2)
-label(TOP, "Metal5", "vdd", -1.0, YBAR1, 1.0, YBAR2)
+                        vias(TOP, 3, METAL.index(layer) + 1, x - w / 2, TY[(i, e)] - tw / 2, x + w / 2, TY[(i, e)] + tw / 2)
+# vss: Metal4 to TopMetal1 along the lower edge; vdd: TopMetal2 over it
+vias(TOP, 4, 6, -SPX["vss"] - SPINE["vss"][1] / 2, YBAR1, SPX["vss"] + SPINE["vss"][1] / 2, YBAR2)
+rect(TOP, "TopMetal2", -SPX["vdd"] - SPINE["vdd"][1] / 2, YBAR1, SPX["vdd"] + SPINE["vdd"][1] / 2, YBAR2)
+label(TOP, "TopMetal2", "vdd", -1.0, YBAR1, 1.0, YBAR2)
 label(TOP, "Metal4", "vss", -1.0, YBAR1, 1.0, YBAR2)
 
-# RD's vdd straight down to the bar on Metal5 (its 11.5 mA), tying the n-well ring on the way
+# RD's vdd straight down to the bar on TopMetal2 (its 11.5 mA), tying the n-well ring on the way
 for p in ROWS[1].bot:
     if p.dev in ("XRDP", "XRDN") and p.term == "a":
         a, b = p.x - p.w / 2, p.x + p.w / 2
-        vias(TOP, 2, 5, a, ROWS[1].y1 - RDH, b, ROWS[1].y1 - 0.1)
+        vias(TOP, 2, 7, a, ROWS[1].y1 - RDH, b, ROWS[1].y1 - 0.1)
         rect(TOP, "Metal2", a, ROWS[1].y1 - RDH, b, ROWS[1].y1)
-        rect(TOP, "Metal5", a, YBAR2 - 0.1, b, ROWS[1].y1 - 0.1)
-        vias(TOP, 1, 5, a, N1Y + 0.5, b, N1Y + NRING - 0.5)
+        rect(TOP, "TopMetal2", a, YBAR1, b, ROWS[1].y1 - 0.1)
+        vias(TOP, 1, 7, a, N1Y + 0.5, b, N1Y + NRING - 0.5)
 
 # the columns and links of the narrow nets
 for net, lo, hi in COLUMNS:
@@ -690,14 +701,13 @@ for net, x, a, b in LINKS:
     for yy in (ya, yb):
         vias(TOP, 3, 4, x - LINK_W / 2, yy - NARROW / 2, x + LINK_W / 2, yy + NARROW / 2)
 
-# ---- the input sinks' strap: their sources and MN0's (Kelvin), out to the vss bar at the middle ----
+# ---- the input sinks' strap: their sources, MN0's (Kelvin) and MN1's, out to the vss bar at the middle ----
 mcs = [f for f in ROWS[0].frames if f[0].startswith("XMCS")]
 SX1, SX2 = min(f[1] for f in mcs), max(f[2] for f in mcs)
-vias(TOP, 2, 3, SX1, -HS, SX2, 0.0)
+vias(TOP, 2, 4, SX1, -HS, SX2, 0.0)
 EXW = 7.0                                              # the strap's way out: 13 mA
-vias(TOP, 2, 3, -EXW / 2, YBAR1, EXW / 2, -HS)
+vias(TOP, 2, 4, -EXW / 2, YBAR1, EXW / 2, -HS)
 vias(TOP, 1, 2, -EXW / 2, G1 + 0.1, EXW / 2, G1 + RING - 0.1)       # the guard ring tied here
-vias(TOP, 3, 4, -EXW / 2, YBAR1, EXW / 2, YBAR2)
 
 # ---- guard ring (p+, vss) round the input rows, n-well ring (vdd) outside it ----
 RX1, RX2 = -RINGX, RINGX
@@ -733,7 +743,7 @@ for p in ROWS[0].bot:
             vias(TOP, 2, 3, sx, YB, sx + SHIELD, G1 + RING)
             vias(TOP, 3, 4, sx, YBAR1, sx + SHIELD, YBAR2)
         rect(TOP, "Metal2", a - 2 * SHIELD, YB, b + 2 * SHIELD, G1 + RING)
-    elif not (p.net == "vss" and (p.dev.startswith("XMCS") or p.dev == "XMN0")):
+    elif not (p.net == "vss" and (p.dev.startswith("XMCS") or p.dev in ("XMN0", "XMN1"))):
         raise SystemExit(f"row 0 has a bottom pin {p.dev}.{p.term} of {p.net}: it has no channel below")
 
 # the remaining ports: ib on its column's top, the outputs on their tracks' left ends
@@ -759,8 +769,8 @@ LEDGER = []                                            # path, piece, layer, w, 
 
 def piece(path, what, layer, w, l, i, cuts=0, par=1, mv=None):
     """A piece of a path: its resistance, and a check that the kit's density rule holds."""
-    r = RCUT / cuts if cuts else RSQ[layer] * l / w / par
-    room = cuts * ICUT if cuts else w * JMAX[layer] * par
+    r = CUTRI[layer][0] / cuts if cuts else RSQ[layer] * l / w / par
+    room = cuts * CUTRI[layer][1] if cuts else w * JMAX[layer] * par
     if room < i - 1e-9:
         raise SystemExit(f"{path}, {what}: {room:.2f} mA allowed, {i:.2f} mA carried")
     LEDGER.append((path, what, layer, w, l, cuts, r, i, r * i if mv is None else mv))
@@ -787,6 +797,13 @@ def part_of(dev):
     return [f[3] for r in ROWS for f in r.frames if f[0] == dev][0]
 
 
+def ncuts_top(v, w, h):
+    """TopVia1 (v = 5) or TopVia2 (6) cuts in a w by h box of metal."""
+    size, space, e = CUTS[v]
+    n = lambda s: max(1, int((s - 2 * e + space) / (size + space) + 1e-6))
+    return n(w) * n(h)
+
+
 def pad_cuts(dev):
     w, h = part_of(dev).pad
     return ncuts(w, h)
@@ -799,8 +816,10 @@ def ledger():
     rd = find("XRDP", "a", 1, "bot")[0]
     n = ncuts(rd.w, RDH - 0.1)
     path = "vdd: port to RDP"
-    piece(path, "bar, port to RD's drop", "Metal5", BAR, abs(rd.x), rd.i + 3.5)
-    piece(path, "drop", "Metal5", rd.w, ROWS[1].y1 - YBAR2, rd.i)
+    piece(path, "bar, port to RD's drop", "TopMetal2", BAR, abs(rd.x), rd.i + 3.5)
+    piece(path, "drop", "TopMetal2", rd.w, ROWS[1].y1 - YBAR2, rd.i)
+    piece(path, "TopVia2", "TopVia2", 0, 0, rd.i, ncuts_top(6, rd.w, RDH - 0.1))
+    piece(path, "TopVia1", "TopVia1", 0, 0, rd.i, ncuts_top(5, rd.w, RDH - 0.1))
     for v in (4, 3, 2):
         piece(path, f"Via{v}", "Via", 0, 0, rd.i, n)
     piece(path, "RD's pin", "Metal2", rd.w, 1.0, rd.i)
@@ -848,17 +867,19 @@ def ledger():
     # the sinks' return
     path = "vss: MCS's sources to the port"
     srcs = [p for p in ROWS[0].bot if p.dev.startswith("XMCS")]
-    l, imax, mv = line([(p.x, ic) for p in srcs] + [(0.0, -ic * len(srcs))], HS, "Metal2", par=2)
-    piece(path, "strap, Metal2 and Metal3, to MN0's source", "Metal2", HS, l, imax, par=2, mv=mv)
-    piece(path, "way out, Metal2 and Metal3", "Metal2", EXW, -HS - YBAR2, ic * len(srcs), par=2)
+    l, imax, mv = line([(p.x, ic) for p in srcs] + [(0.0, -ic * len(srcs))], HS, "Metal2", par=3)
+    piece(path, "strap, Metal2 to Metal4, to MN0's source", "Metal2", HS, l, imax, par=3, mv=mv)
+    piece(path, "way out, Metal2 to Metal4", "Metal2", EXW, -HS - YBAR2, ic * len(srcs), par=3)
     piece(path, "Via3 to the bar", "Via", 0, 0, ic * len(srcs), ncuts(EXW, BAR))
     # the booster: RB from vdd, MB to vss
     rbp = find("XRBP", "a", 2, "bot")[0]
     y = TY[(1, "vdd")]
     tw = track_w(1, "vdd", rbp.x)
     path = "vdd: port to RBP"
-    piece(path, "bar, port to the spine", "Metal5", BAR, SPX["vdd"], 3.5)
-    piece(path, "spine", "Metal5", SPINE["vdd"][1], y - YBAR2, 3.5)
+    piece(path, "bar, port to the spine", "TopMetal2", BAR, SPX["vdd"], 3.5)
+    piece(path, "spine", "TopMetal2", SPINE["vdd"][1], y - YBAR2, 3.5)
+    piece(path, "TopVia2 at the spine", "TopVia2", 0, 0, rbp.i, ncuts_top(6, SPINE["vdd"][1], tw))
+    piece(path, "TopVia1 at the spine", "TopVia1", 0, 0, rbp.i, ncuts_top(5, SPINE["vdd"][1], tw))
     for v in (4, 3):
         piece(path, f"Via{v} at the spine", "Via", 0, 0, rbp.i, ncuts(SPINE["vdd"][1], tw))
     piece(path, "track", "Metal3", tw, SPX["vdd"] - abs(rbp.x), rbp.i)
@@ -888,11 +909,13 @@ def ledger():
     piece(path, "MB's Metal4 stub", "Metal4", mbs.w, ROWS[2].y1 - y, mbs.i)
     piece(path, "its Via3", "Via", 0, 0, mbs.i, ncuts(mbs.w, tw))
     piece(path, "track", "Metal3", tw, SPX["vss"] - abs(mbs.x), mbs.i)
-    piece(path, "Via3 at the spine", "Via", 0, 0, mbs.i, ncuts(SPINE["vss"][1], tw))
-    piece(path, "spine", "Metal4", SPINE["vss"][1], y - YBAR1, 3.5)
-    piece(path, "bar, spine to the port", "Metal4", BAR, SPX["vss"], 3.5)
+    for v in (3, 4):
+        piece(path, f"Via{v} at the spine", "Via", 0, 0, mbs.i, ncuts(SPINE["vss"][1], tw))
+    piece(path, "TopVia1 at the spine", "TopVia1", 0, 0, mbs.i, ncuts_top(5, SPINE["vss"][1], tw))
+    piece(path, "spine", "TopMetal1", SPINE["vss"][1], y - YBAR1, 3.5)
+    piece(path, "bar, spine to the port (TopMetal1)", "TopMetal1", BAR, SPX["vss"], 3.5)
     # the upper rows' supplies, at the bias row's channel
-    for net, layer in (("vdd", "Metal5"), ("vss", "Metal4")):
+    for net, layer in (("vdd", "TopMetal2"), ("vss", "TopMetal1")):
         path = f"{net}: port to the bias row (channel 4)"
         piece(path, "bar", layer, BAR, SPX[net], 3.5)
         piece(path, "spine", layer, SPINE[net][1], TY[(4, net)] - YBAR1, 3.5)
