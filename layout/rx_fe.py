@@ -323,8 +323,10 @@ def cut_h(i, w):
     return max(1.5 if i else 0.8, q(ny * (CUT + CUTSP) - CUTSP + 0.24))   # 0.12 inset, 0.1 under the row
 
 
-# the most each device carries (mA): fe_ac at +-5 mA of line current, the schematic's figures
-DEVI = {"XRS": 5.0, "XMCS": 6.5, "XM1": 11.5, "XRD": 11.5, "XMB": 1.6, "XRB": 1.6}
+# the most each device carries (mA): fe_ac at +-5 mA of line current, the schematic's figures; the
+# gain stage and follower under 1 mA, listed for their sources' tracks (the RC run's drops)
+DEVI = {"XRS": 5.0, "XMCS": 6.5, "XM1": 11.5, "XRD": 11.5, "XMB": 1.6, "XRB": 1.6, "XM3": 0.8, "XRT3": 0.8,
+        "XMS": 1.0, "XMP3": 1.0}
 
 
 def devi(dev):
@@ -491,7 +493,8 @@ CURRENT = {(0, "xp"): 11.5, (0, "xn"): 11.5, (1, "d1p"): 11.5, (1, "d1n"): 11.5,
            (4, "vdd"): 2.0, (4, "vss"): 1.2}
 # supply tracks drawn wider than their current needs, for their drop (the layout note's ledger)
 # (and at least 2 um where they meet a spine's TopVia2)
-WIDTH = {(1, "vdd"): 4.0, (1, "vss"): 4.0, (2, "vss"): 3.0, (4, "vdd"): 3.0, (4, "vss"): 3.0, (5, "vss"): 2.0}
+WIDTH = {(1, "vdd"): 4.0, (1, "vss"): 4.0, (2, "vss"): 3.0, (4, "vdd"): 3.0, (4, "vss"): 3.0, (5, "vss"): 2.0,
+         (3, "s3p"): 2.0, (3, "s3n"): 2.0, (3, "outp"): 2.0, (3, "outn"): 2.0}     # and M3's degeneration, the outputs
 NARROW = 0.5                                           # a track's width where it carries no current
 SPACE = 1.2                                            # between tracks: Metal3's wide-line space and less coupling
 RING, NRING = 1.2, 3.0                                 # p+ guard ring, n-well ring outside it (TopVia2 on its tie)
