@@ -1,4 +1,4 @@
-"""rx_fe layout: the kit's PCells placed in rows, wired through channels between the rows.
+"""rx_fe layout: the kit's PCells placed in rows, each net's route drawn from the tables below.
 
 Devices come from the kit's generators through KLayout; gdstk places and wires them in the top cell.
 Floorplan and its reasons: doc/notes/layout-rx_fe.md.
@@ -19,7 +19,7 @@ SCHEMATIC = "spice/rx_fe.spice"
 OUT = "build/gds/rx_fe.gds"
 DEVICES = "build/gds/rx_fe_devices.gds"                # the device cells, KLayout's
 
-# ---- layers (IHP SG13G2) ----
+# layers (IHP SG13G2)
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
           "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
           "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
@@ -93,7 +93,7 @@ def bbox_of(cell, layer):
     return db.Region(cell.begin_shapes_rec(LI[layer])).bbox().to_dtype(ly.dbu)
 
 
-# ---- the schematic: device name -> (model, nets, parameters) ----
+# the schematic: device name -> (model, nets, parameters)
 def read_schematic(path):
     text = open(path).read()
     body = re.search(r"^\.subckt\s+rx_fe\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
@@ -121,7 +121,7 @@ def um(v):
 PORTS, DEV = read_schematic(SCHEMATIC)
 
 
-# ---- device cells: each brings its terminals to Metal2 stubs on its top or bottom edge ----
+# device cells: each brings its terminals to Metal2 stubs on its top or bottom edge
 # A pin: (terminal, x centre, side 'top' | 'bot', width). Terminals: d g s (MOS), a b (R), t b (MIM).
 class Part:
     def __init__(self, cell, pins):
@@ -288,7 +288,7 @@ def ptap(tag, w, h):
 
 
 
-# ---- the kit's current and resistance figures ----
+# the kit's current and resistance figures
 # SG13G2 Process Specification, 2.15 Maximum Current Densities (11 years at 105 C): Metal1 1 mA/um
 # (w > 0.36 um), Metal2 to Metal5 2 mA/um (w > 0.3 um), TopMetal1 15, TopMetal2 16 mA/um; Via1 to
 # Via4 0.4 mA a cut, TopVia1 1.4, TopVia2 10 mA, Cont 0.3 mA. 2.13: sheet resistance (target)
@@ -333,7 +333,7 @@ def devi(dev):
     return DEVI.get(dev[:-1] if dev[-1] in "PN" and dev[:-1] in DEVI else dev, 0.0)
 
 
-# ---- the schematic's devices as parts ----
+# the schematic's devices as parts
 def split(n, k):
     return [n // k + (1 if i < n % k else 0) for i in range(k)]
 
@@ -440,8 +440,8 @@ def interleave(p, n, k, order, my=0, **o):
     return out
 
 
-# ---- floorplan: rows from the pads upward (doc/notes/layout-rx_fe.md) ----
-UP, DOWN = {"my": 1}, {"my": 1}                       # a part turned over: its pins face the other way
+# floorplan: rows from the pads upward (doc/notes/layout-rx_fe.md)
+DOWN = {"my": 1}                                      # a part turned over: its pins face down
 MCS = interleave("XMCSP", "XMCSN", 4, "ABBAABBA", dpin=3.0, spin=3.0, m3=True)
 M1 = interleave("XM1P", "XM1N", 4, "ABBAABBA", dpin=1.6, spin=3.0, m3=True)   # drain pin clear of the gate's
 M3 = interleave("XM3P", "XM3N", 2, "ABBA", my=1)
@@ -473,7 +473,7 @@ ROWS = [
 ]
 
 
-# ---- routes ----
+# routes
 # Each channel lies above its row. Tracks run on Metal3, bottom up as listed; the pins of the row
 # below rise to their track on Metal2, those of the row above drop to it on Metal4. An entry is a
 # net, or its left (<) or right (>) piece: the pins on that side and the column or spine there.
@@ -642,7 +642,7 @@ def stubs(i, y_hi):
             raise SystemExit(f"{p.dev}.{p.term}: {p.w} um of {layer} and {n} cuts for {p.i:.2f} mA")
 
 
-# ---- heights, bottom up ----
+# heights, bottom up
 HS = 6.0                                               # the sinks' strap: Metal2 to Metal4, 6.5 mA a half
 G1 = q(-HS - 1.5 - RING)                               # guard ring's foot
 N1Y = q(G1 - 1.0 - NRING)                              # n-well ring's foot
@@ -659,9 +659,8 @@ for i, r in enumerate(ROWS):
 CHPINS[-1] = chpins(len(ROWS) - 1)
 stubs(len(ROWS) - 1, y)
 G2 = q(ROWS[1].y2 + 1.0 + RING)                        # guard ring's top
-Y2 = y
 
-# ---- supplies: bars along the lower edge, spines at both ends, the ports at the bars' middle ----
+# supplies: bars along the lower edge, spines at both ends, the ports at the bars' middle
 for net, (layer, w) in SPINE.items():
     for s in (-1, 1):
         x = s * SPX[net]
@@ -704,7 +703,7 @@ for net, x, a, b in LINKS:
     for yy in (ya, yb):
         vias(TOP, 3, 4, x - LINK_W / 2, yy - NARROW / 2, x + LINK_W / 2, yy + NARROW / 2)
 
-# ---- the input sinks' strap: their sources, MN0's (Kelvin) and MN1's, out to the vss bar at the middle ----
+# the input sinks' strap: their sources, MN0's (Kelvin) and MN1's, out to the vss bar at the middle
 mcs = [f for f in ROWS[0].frames if f[0].startswith("XMCS")]
 SX1, SX2 = min(f[1] for f in mcs), max(f[2] for f in mcs)
 vias(TOP, 2, 4, SX1, -HS, SX2, 0.0)
@@ -712,7 +711,7 @@ EXW = 7.0                                              # the strap's way out: 13
 vias(TOP, 2, 4, -EXW / 2, YBAR1, EXW / 2, -HS)
 vias(TOP, 1, 2, -EXW / 2, G1 + 0.1, EXW / 2, G1 + RING - 0.1)       # the guard ring tied here
 
-# ---- guard ring (p+, vss) round the input rows, n-well ring (vdd) outside it ----
+# guard ring (p+, vss) round the input rows, n-well ring (vdd) outside it
 RX1, RX2 = -RINGX, RINGX
 for x1, y1, x2, y2 in [(RX1, G1, RX2, G1 + RING), (RX1, G2 - RING, RX2, G2),
                        (RX1, G1, RX1 + RING, G2), (RX2 - RING, G1, RX2, G2)]:
@@ -735,7 +734,7 @@ for x1, y1, x2, y2 in [(N1, N1Y, N2, N1Y + NRING), (N1, N2Y - NRING, N2, N2Y)]:
 for x1, x2 in [(N1, N1 + NRING), (N2 - NRING, N2)]:
     cuts(TOP, "Cont", x1 + 0.6, N1Y + NRING + 0.4, x2 - 0.6, N2Y - NRING - 0.4, 0.16, 0.26)
 
-# ---- the inputs: pad port -> RS on Metal3, vss lines beside it, a vss Metal2 plate under it ----
+# the inputs: pad port -> RS on Metal3, vss lines beside it, a vss Metal2 plate under it
 for p in ROWS[0].bot:
     if p.net in ("padp", "padn"):
         a, b = p.x - p.w / 2, p.x + p.w / 2
@@ -766,7 +765,7 @@ lib.write_gds(OUT)
 print(f"{OUT}: {bx2 - bx1 + 2.0:.1f} x {by2 - by1 + 1.0:.1f} um")
 
 
-# ---- resistance ledger of the paths over 1 mA, the P half (the N half is its mirror) ----
+# resistance ledger of the paths over 1 mA, the P half (the N half is its mirror)
 LEDGER = []                                            # path, piece, layer, w, l, cuts, ohm, mA, mV
 
 
