@@ -220,9 +220,10 @@ the run folder with those names cut back to the net's.
 The RC netlist also carries the poly of the gates and resistor heads (the kit's rppd with postsim=1
 leaves its heads to the extraction). Its operating point against the capacitance-only one: M3 6 %
 less current, MA 9 to 11 %, MB 4 %, MCS and M1 1.5 to 1.7 %; vdd sags at most 14 mV inside the
-block and vss rises at most 12 mV (ngspice's operating point on the RC netlist). Before the
-thick-metal supplies, MN1 beside MN0 and 2 um source and output tracks, the same run gave
-compression 3.05 dB, bw 2.12 GHz and M3 10 % short.
+block and vss rises at most 12 mV (ngspice's operating point on the RC netlist). The first RC run
+of these routes (supplies on Metal4 and Metal5, MN1 in the bias row, 0.5 um source and output
+tracks) gave bw 2.03 GHz, rl 22.3 dB, compression 2.68 dB, M3 14 % and MN1 6 % short of their
+capacitance-only currents.
 
 ## Failures met
 
@@ -254,8 +255,8 @@ end, capacitor pins 0.6 um: 3.03.
 overlapping cuts). Fix: one array.
 
 **Sources 20 to 30 mV apart in the RC run** on M3's degeneration node s3 and the outputs, 0.7 to
-0.9 mA on 0.5 um tracks 80 to 120 um long: M3 10 % short of its schematic current, compression
-3 dB. Fix: 2 um tracks (s3 and the outputs are low-impedance nodes): compression 1.41 dB, M3 6 %
+0.9 mA on 0.5 um tracks 80 to 120 um long: M3 9 % short of its capacitance-only current,
+compression 2.95 dB. Fix: 2 um tracks (s3 and the outputs are low-impedance nodes): compression 1.41 dB, M3 6 %
 short.
 
 
