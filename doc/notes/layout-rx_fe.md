@@ -15,7 +15,7 @@ Rows from the pads upward, the P half on the left and the N half mirrored on the
 | 0 | RS (series termination) | MCS, 4 segments a side, ABBA, then RD0, MN0, MN1, then ABBA |
 | 1 | RD (load), pins 12 um | M1, 4 segments a side (5 fingers of 10 um each), ABBAABBA |
 | 2 | R2, C2, RB, MB, C1, R1, C3 (ties beside MB) | |
-| 3 | RL, C4, R4, R3 | M3 AB, MS ABBA, M3 BA, pins down, ties between them |
+| 3 | RL, R4, C4 (its bottom-plate tab by its top plate's, toward the middle), R3 | M3 AB, MS ABBA, M3 BA, pins down, ties between them |
 | 4 | RP, MA, RG, ML, CA, RT, CT, MP3 (3 segments) | |
 | 5 | | the shared bias (RTOP, MP0, MP2, M3R, RTR, MP4, MNB, MP1, M1R, RX), ties |
 
@@ -65,7 +65,8 @@ net runs:
 The channel orders keep the nets that set the bandwidth and the booster short and apart: each g1
 track lies beside the other half's d1, which moves with it, and M1's gate pins rise to it without
 crossing a d1 track; bd and bg are the lowest tracks of their channel, next to MB, C1, C2 and RB;
-C4 stands beside M3 and MS with both plates down, so d3 and g4 stay in one channel; C2's bottom plate
+C4 stands next to M3 and MS, past RL and R4, with both plates down, so d3 and g4 stay in one
+channel; C2's bottom plate
 (g1) leaves at its inner end, next to M1's gates.
 
 ## Current and resistance
