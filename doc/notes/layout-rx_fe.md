@@ -177,18 +177,18 @@ fe_ac on the extracted block, `signoff sim signoff/fujara_rx.toml fe_ac --corner
 figures as `signoff run signoff/rx_fe.toml` prints), against the schematic at ss (fe_ac's deck with
 spice/rx_fe.spice in place of the extracted netlist, ngspice and benches/fe_op.py by hand):
 
-| figure | schematic ss | extracted ss | extracted ss_cold |
-|---|---|---|---|
-| bw_ghz | 4.117 | 2.701 | 3.010 |
-| boost_1pa_1g (\|1 + A\| at 1 GHz) | 3.511 | 3.032 | 3.498 |
-| zx_gm1_1g | 0.305 | 0.353 | 0.307 |
-| zout_1ghz_ohm | 130.2 | 124.7 | 103.1 |
-| rl_db | 30.6 | 28.94 | 34.97 |
-| headroom_mv | 59.95 | 60.28 | 80.73 |
-| ibias_ma | 6.202 | 6.203 | 6.428 |
-| gain_1ghz_db | 1.565 | 0.357 | 1.570 |
-| peaking_db | 2.710 | 2.257 | 2.317 |
-| i_ma | 19.13 | 19.13 | 19.48 |
+| figure | schematic ss | extracted ss | extracted ss_cold | extracted tt | extracted ff |
+|---|---|---|---|---|---|
+| bw_ghz | 4.117 | 2.701 | 3.010 | 3.022 | 3.304 |
+| boost_1pa_1g (\|1 + A\| at 1 GHz) | 3.511 | 3.032 | 3.498 | 3.407 | 3.713 |
+| zx_gm1_1g | 0.305 | 0.353 | 0.307 | 0.313 | 0.284 |
+| zout_1ghz_ohm | 130.2 | 124.7 | 103.1 | 108.4 | 94.3 |
+| rl_db | 30.6 | 28.94 | 34.97 | 33.15 | 23.58 |
+| headroom_mv | 59.95 | 60.28 | 80.73 | 96.28 | 115.9 |
+| ibias_ma | 6.202 | 6.203 | 6.428 | 6.398 | 6.458 |
+| gain_1ghz_db | 1.565 | 0.357 | 1.570 | 0.715 | 0.738 |
+| peaking_db | 2.710 | 2.257 | 2.317 | 2.267 | 2.239 |
+| i_ma | 19.13 | 19.13 | 19.48 | 20.13 | 20.86 |
 
 Wiring capacitance on the booster's nets, ss (Magic's Cw lines of the extracted netlist; what
 dropping them gave, by ngspice on a copy of the run folder): bd 48 fF to all, 41 of it to vss (MB's
