@@ -446,15 +446,17 @@ MCS = interleave("XMCSP", "XMCSN", 4, "ABBAABBA", dpin=3.0, spin=3.0, m3=True)
 M1 = interleave("XM1P", "XM1N", 4, "ABBAABBA", dpin=1.6, spin=3.0, m3=True)   # drain pin clear of the gate's
 M3 = interleave("XM3P", "XM3N", 2, "ABBA", my=1)
 MS = interleave("XMSP", "XMSN", 2, "ABBA", my=1)
-BIAS = ["XRTOP", "XMP0", "XMP2", "XM3R", "XRTR", "TIE", "XMP4", "XMNB", "XMP1", "XM1R", "XRX"]
+BIAS = ["XRTOP", "XMP0", "XMP2", "XM3R", "XRTR", "TIE", "XMP4", "XMP1", "XM1R", "XRX"]
 ROWS = [
     # 0: the input sinks MCS ABBA twice round their reference MN0 and its copy MN1 (their sources on
     #    the sinks' strap), the series terminations RS at the ends
     halves(["XRSP"], MCS[:4] + item("XRD0", my=1, flat=True) + item("XMN0") + item("XMN1") + MCS[4:]),
     # 1: the common-gate inputs M1 ABBA twice, their loads RD at the ends (pins 12 um: 11.5 mA)
     halves(["XRDP"], M1, **{"XRDP": {"pin": 12.0}}),
-    # 2: the booster: C2 (bd over g1) beside M1's gates, MB between C1 and C2; R2 at the centre
-    halves(["XC3P", "XR1P", "XC1P", "TIE", "XMBP", "TIE", "XRBP", "XC2P", "XR2P"], gap=1.5,
+    # 2: the booster: C2 (bd over g1) beside M1's gates, MB between C1 and C2; R2, and MB's diode MNB
+    #    with its source on MB's vss track, at the centre
+    halves(["XC3P", "XR1P", "XC1P", "TIE", "XMBP", "TIE", "XRBP", "XC2P", "XR2P"], ties() + item("XMNB") + ties(),
+           gap=1.5,
            **{"XC3P": {"tside": "bot", "bside": "top"}, "XR1P": {"b": 7, "my": 1},
               "XC1P": {"tside": "bot", "bside": "top"}, "XMBP": {"dpin": 1.0, "spin": 3.0},
               "XC2P": {"mx": 1, "tside": "top", "bside": "bot", "bx": -1}, "XR2P": {"b": 3}}),
@@ -468,8 +470,9 @@ ROWS = [
            **{"XMP3P": {"my": 1, "k": 3}, "XCTP": {"tside": "bot", "bside": "top"}, "XCAP": {"tside": "bot", "bside": "top"},
               "XMLP": DOWN, "XRGP": {"flat": True}, "XMAP": DOWN, "XRPP": DOWN}),
     # 5: the shared bias
-    Row(ties() + sum((ties() if n == "TIE" else item(n, b=(3 if n == "XRTOP" else 0)) for n in BIAS), []) + ties(),
-        gap=1.5),
+    #    (M3R and RTR turned over: RTR's vss on channel 4's track beside RT's)
+    Row(ties() + sum((ties() if n == "TIE" else item(n, my=int(n in ("XM3R", "XRTR")), b=(3 if n == "XRTOP" else 0))
+                      for n in BIAS), []) + ties(), gap=1.5),
 ]
 
 
@@ -481,11 +484,11 @@ ROWS = [
 TRACKS = [
     [["ib"], ["nd0"], ["nbp"], ["xp"], ["xn"]],
     [["g1p"], ["d1n"], ["d1p"], ["g1n"], ["nrg"], ["vss"], ["vdd"], ["xp", "xn"]],
-    [["nbb<", "bdp", "bdn", "nbb>"], ["bgp", "bgn"], ["ng3<", "ng3>"], ["g3p"], ["g3n"],
+    [["bdp", "bdn"], ["bgp", "bgn"], ["nbb"], ["ng3<", "ng3>"], ["g3p"], ["g3n"],
      ["g4p"], ["d3p"], ["vss"], ["d3n"], ["g4n"]],
     [["s3p"], ["s3n"], ["outn"], ["outp"], ["map", "man"], ["gap", "gan"], ["ib<", "ib>"], ["nbp<", "nbp>"]],
-    [["nrg<", "nt3r", "nxr"], ["vdd"], ["vss"]],
-    [["ib<", "nxr"], ["nbb"], ["nbp"], ["ng3"], ["nrg"], ["vss"]],
+    [["nrg<", "nxr"], ["ng3<"], ["vdd"], ["vss"]],
+    [["ib<", "nt3r", "nxr"], ["nbb"], ["nbp"], ["ng3"], ["nrg"], ["vss"]],
 ]
 # what a track carries (mA) where it is over 1 mA: the supplies from the spines, x and d1 with M1
 CURRENT = {(0, "xp"): 11.5, (0, "xn"): 11.5, (1, "d1p"): 11.5, (1, "d1n"): 11.5,
@@ -493,7 +496,7 @@ CURRENT = {(0, "xp"): 11.5, (0, "xn"): 11.5, (1, "d1p"): 11.5, (1, "d1n"): 11.5,
            (4, "vdd"): 2.0, (4, "vss"): 1.2}
 # supply tracks drawn wider than their current needs, for their drop (the layout note's ledger)
 # (and at least 2 um where they meet a spine's TopVia2)
-WIDTH = {(1, "vdd"): 4.0, (1, "vss"): 4.0, (2, "vss"): 3.0, (4, "vdd"): 3.0, (4, "vss"): 3.0, (5, "vss"): 2.0,
+WIDTH = {(1, "vdd"): 4.0, (1, "vss"): 4.0, (2, "vss"): 3.0, (4, "vdd"): 3.0, (4, "vss"): 5.0, (5, "vss"): 2.0,
          (3, "s3p"): 2.0, (3, "s3n"): 2.0, (3, "outp"): 2.0, (3, "outn"): 2.0}     # and M3's degeneration, the outputs
 NARROW = 0.5                                           # a track's width where it carries no current
 SPACE = 1.2                                            # between tracks: Metal3's wide-line space and less coupling

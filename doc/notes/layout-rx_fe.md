@@ -4,7 +4,7 @@
 KLayout's Python), with sizes and nets read from `spice/rx_fe.spice`; gdstk places them and draws
 the top cell's routes, rings, shields and ports, and writes `build/gds/rx_fe.gds`. It runs in
 `.venv-layout` (`make gds`): `$PYTHON_EXE`, which carries KLayout, with gdstk beside it. The block
-is 489.8 x 340.9 um (`signoff run signoff/rx_fe.toml`: rx_fe.area_um2 = 1.6697e+05).
+is 500.6 x 346.3 um (`signoff run signoff/rx_fe.toml`: rx_fe.area_um2 = 1.7336e+05).
 
 ## Floorplan
 
@@ -14,10 +14,10 @@ Rows from the pads upward, the P half on the left and the N half mirrored on the
 |---|---|---|
 | 0 | RS (series termination) | MCS, 4 segments a side, ABBA, then RD0, MN0, MN1, then ABBA |
 | 1 | RD (load), pins 12 um | M1, 4 segments a side (5 fingers of 10 um each), ABBAABBA |
-| 2 | R2, C2, RB, MB, C1, R1, C3 (ties beside MB) | |
+| 2 | R2, C2, RB, MB, C1, R1, C3 (ties beside MB) | MNB, MB's diode, between two ties |
 | 3 | RL, R4, C4 (its bottom-plate tab by its top plate's, toward the middle), R3 | M3 AB, MS ABBA, M3 BA, pins down, ties between them |
 | 4 | RP, MA, RG, ML, CA, RT, CT, MP3 (3 segments) | |
-| 5 | | the shared bias (RTOP, MP0, MP2, M3R, RTR, MP4, MNB, MP1, M1R, RX), ties |
+| 5 | | the shared bias (RTOP, MP0, MP2, M3R and RTR turned over, MP4, MP1, M1R, RX), ties |
 
 A p+ guard ring (Activ, pSD, contacts, Metal1) closes rows 0 and 1 and is tied to vss at the middle
 of its foot, where the input sinks' strap leaves; an n-well ring tied to vdd runs 1 um outside it.
@@ -33,7 +33,9 @@ MN0, whose source sets the input sinks' current, sits in the middle of the sinks
 source pin on the sinks' own strap (Kelvin), at the point where the strap's current leaves for the
 vss port; MN1, its other copy, sits beside it on the same strap, so the PMOS mirrors' reference is
 the sinks' ground too (with MN1 in the bias row, 15 mV of spine and bar drop under it gave MN1 6 %
-less current in the RC-extracted run, and every PMOS copy with it).
+less current in the RC-extracted run, and every PMOS copy with it). For the same reason MNB, MB's
+diode, sits in the middle of MB's row with its source on MB's vss track, where no current flows
+between the two MBs, and RTR returns to vss on the track beside RT's (M3R and RTR turned over).
 
 ## Routes
 
@@ -127,7 +129,7 @@ two of its points; a path's total adds its pieces, each at its most current, so 
 | vss: MCS's sources to the port | way out, Metal2 to Metal4 | Metal2 | 7.00 | 8.7 |  | 0.036 | 13.00 | 0.47 |
 | vss: MCS's sources to the port | Via3 to the bar | Via |  |  | 350 | 0.026 | 13.00 | 0.33 |
 | vss: MCS's sources to the port | total | | | | | | | **2.4** |
-| vdd: port to RBP | bar, port to the spine | TopMetal2 | 12.00 | 238.9 |  | 0.219 | 3.50 | 0.77 |
+| vdd: port to RBP | bar, port to the spine | TopMetal2 | 12.00 | 244.3 |  | 0.224 | 3.50 | 0.78 |
 | vdd: port to RBP | spine | TopMetal2 | 10.00 | 87.2 |  | 0.096 | 3.50 | 0.34 |
 | vdd: port to RBP | TopVia2 at the spine | Via |  |  | 10 | 0.110 | 1.60 | 0.18 |
 | vdd: port to RBP | TopVia1 at the spine | Via |  |  | 44 | 0.050 | 1.60 | 0.08 |
@@ -139,7 +141,7 @@ two of its points; a path's total adds its pieces, each at its most current, so 
 | vdd: port to RBP | Via3 under RB | Via |  |  | 24 | 0.375 | 1.60 | 0.60 |
 | vdd: port to RBP | Via2 under RB | Via |  |  | 24 | 0.375 | 1.60 | 0.60 |
 | vdd: port to RBP | Via1 on RB's contacts | Via |  |  | 8 | 1.125 | 1.60 | 1.80 |
-| vdd: port to RBP | total | | | | | | | **10.8** |
+| vdd: port to RBP | total | | | | | | | **10.9** |
 | bdp: RBP to MBP | Via1 on RB's contacts | Via |  |  | 8 | 1.125 | 1.60 | 1.80 |
 | bdp: RBP to MBP | RB's stub | Metal2 | 3.96 | 2.6 |  | 0.058 | 1.60 | 0.09 |
 | bdp: RBP to MBP | its Via2 | Via |  |  | 16 | 0.562 | 1.60 | 0.90 |
@@ -156,14 +158,14 @@ two of its points; a path's total adds its pieces, each at its most current, so 
 | vss: MBP to the port | Via4 at the spine | Via |  |  | 168 | 0.054 | 1.60 | 0.09 |
 | vss: MBP to the port | TopVia1 at the spine | Via |  |  | 44 | 0.050 | 1.60 | 0.08 |
 | vss: MBP to the port | spine | TopMetal1 | 10.00 | 94.0 |  | 0.169 | 3.50 | 0.59 |
-| vss: MBP to the port | bar, spine to the port (TopMetal1) | TopMetal1 | 12.00 | 225.9 |  | 0.339 | 3.50 | 1.19 |
+| vss: MBP to the port | bar, spine to the port (TopMetal1) | TopMetal1 | 12.00 | 231.3 |  | 0.347 | 3.50 | 1.21 |
 | vss: MBP to the port | total | | | | | | | **9.1** |
-| vdd: port to the bias row (channel 4) | bar | TopMetal2 | 12.00 | 238.9 |  | 0.219 | 3.50 | 0.77 |
-| vdd: port to the bias row (channel 4) | spine | TopMetal2 | 10.00 | 290.9 |  | 0.320 | 3.50 | 1.12 |
+| vdd: port to the bias row (channel 4) | bar | TopMetal2 | 12.00 | 244.3 |  | 0.224 | 3.50 | 0.78 |
+| vdd: port to the bias row (channel 4) | spine | TopMetal2 | 10.00 | 294.3 |  | 0.324 | 3.50 | 1.13 |
 | vdd: port to the bias row (channel 4) | total | | | | | | | **1.9** |
-| vss: port to the bias row (channel 4) | bar | TopMetal1 | 12.00 | 225.9 |  | 0.339 | 3.50 | 1.19 |
-| vss: port to the bias row (channel 4) | spine | TopMetal1 | 10.00 | 295.1 |  | 0.531 | 3.50 | 1.86 |
-| vss: port to the bias row (channel 4) | total | | | | | | | **3.0** |
+| vss: port to the bias row (channel 4) | bar | TopMetal1 | 12.00 | 231.3 |  | 0.347 | 3.50 | 1.21 |
+| vss: port to the bias row (channel 4) | spine | TopMetal1 | 10.00 | 299.5 |  | 0.539 | 3.50 | 1.89 |
+| vss: port to the bias row (channel 4) | total | | | | | | | **3.1** |
 
 The worst total is x's, 18.5 mV at -5 mA of line current (8.8 mV of it along the track between M1's
 segments, the sinks' drains and RS); the worst single piece is that track. In the drawn block, each
@@ -208,20 +210,23 @@ the run folder with those names cut back to the net's.
 
 | figure (ss) | capacitance only | RC |
 |---|---|---|
-| ibias_ma, P side (MCSP) | 6.203 | 6.108 |
-| ibias_ma, N side (MCSN) | 6.203 | 6.097 |
-| bw_ghz | 2.701 | 2.201 |
-| rl_db | 28.94 | 22.28 |
-| boost_1pa_1g | 3.032 | 2.749 |
-| zout_1ghz_ohm | 124.7 | 132.2 |
-| compression_db | 0.655 | 1.411 |
-| headroom_mv | 60.28 | 50.68 |
-| i_ma | 19.13 | 18.74 |
+| ibias_ma, P side (MCSP) | 6.203 | 6.107 |
+| ibias_ma, N side (MCSN) | 6.203 | 6.096 |
+| bw_ghz | 2.701 | 2.214 |
+| rl_db | 28.94 | 22.29 |
+| boost_1pa_1g | 3.032 | 2.747 |
+| zout_1ghz_ohm | 124.7 | 132.0 |
+| compression_db | 0.655 | 1.500 |
+| headroom_mv | 60.28 | 50.44 |
+| i_ma | 19.13 | 18.79 |
 
 The RC netlist also carries the poly of the gates and resistor heads (the kit's rppd with postsim=1
-leaves its heads to the extraction). Its operating point against the capacitance-only one: M3 6 %
-less current, MA 9 to 11 %, MB 4 %, MCS and M1 1.5 to 1.7 %; vdd sags at most 14 mV inside the
-block and vss rises at most 12 mV (ngspice's operating point on the RC netlist). The first RC run
+leaves its heads to the extraction). Its operating point against the capacitance-only one: M3 4.3
+to 4.7 % less current, MA 6 to 7 %, MB 3 %, MCS and M1 1.5 to 1.7 %; vdd sags at most 14 mV inside
+the block and vss rises at most 12 mV (ngspice's operating point on the RC netlist). With every
+supply resistor of the RC netlist set to 1 mohm (ngspice on a copy of the run folder), compression
+is 1.42 dB, |1 + A| 2.88, bw 2.26 GHz and rl 22.7 dB: the rest of the difference lies in the
+signal paths' resistance, not in the supplies. The first RC run
 of these routes (supplies on Metal4 and Metal5, MN1 in the bias row, 0.5 um source and output
 tracks) gave bw 2.03 GHz, rl 22.3 dB, compression 2.68 dB, M3 14 % and MN1 6 % short of their
 capacitance-only currents.
@@ -257,8 +262,13 @@ overlapping cuts). Fix: one array.
 
 **Sources 20 to 30 mV apart in the RC run** on M3's degeneration node s3 and the outputs, 0.7 to
 0.9 mA on 0.5 um tracks 80 to 120 um long: M3 9 % short of its capacitance-only current,
-compression 2.95 dB. Fix: 2 um tracks (s3 and the outputs are low-impedance nodes): compression 1.41 dB, M3 6 %
-short.
+compression 2.95 dB. Fix: 2 um tracks (s3 and the outputs are low-impedance nodes): compression
+1.41 dB, M3 6 % short.
+
+**Mirrors split across the block's vss** in the RC run: RT returned to vss on channel 4's track
+and RTR on channel 5's, 7 mV apart, and MNB in the bias row stood some mV off MB's sources: M3 6 %
+and MB 4 % short. Fix: RTR turned over onto channel 4's track (5 um), and MNB moved beside MB's
+row, its source on MB's vss track: M3 4.5 % and MB 3 % short, |1 + A| in the RC run 2.75.
 
 
 **Bent resistors unlike the schematic.** LVS read R1 as 433.6 um long against 423 um (R3, R4
