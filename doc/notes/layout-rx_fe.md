@@ -68,8 +68,7 @@ The channel orders keep the nets that set the bandwidth and the booster short an
 track lies beside the other half's d1, which moves with it, and M1's gate pins rise to it without
 crossing a d1 track; bd and bg are the lowest tracks of their channel, next to MB, C1, C2 and RB;
 C4 stands next to M3 and MS, past RL and R4, with both plates down, so d3 and g4 stay in one
-channel; C2's bottom plate
-(g1) leaves at its inner end, next to M1's gates.
+channel; C2's bottom plate (g1) leaves at its inner end, next to M1's gates.
 
 ## Current and resistance
 
@@ -84,8 +83,9 @@ larger.
 
 The currents are the most each device carries, from the schematic's figures: M1 11.5 mA (5 mA of
 line current out of the pad on top of MCS's 6.5 mA), RD 11.5, MCS 6.5 (ss_cold, ff), RS 5, MB and RB
-1.6; M3 and RT 0.8, MS and MP3 1.0 are listed for their source tracks. The script checks every pin,
-track, bar, spine and via array that carries current against the rule and stops if one is short.
+1.6; M3 and RT 0.8, MS and MP3 1.0 are listed for their source tracks. The script sizes each
+current-carrying track from the rule, checks each current-carrying pin's stub and via array and
+each piece of the ledger against it, and stops if one is short.
 
 The ledger, the P half (the N half is its mirror), printed by `.venv-layout/bin/python
 layout/rx_fe.py --ledger`. A track fed and tapped at several points gives the most voltage between
@@ -188,7 +188,7 @@ spice/rx_fe.spice in place of the extracted netlist, ngspice and benches/fe_op.p
 | rl_db | 30.6 | 28.94 | 34.97 | 33.15 | 23.58 |
 | headroom_mv | 59.95 | 60.28 | 80.73 | 96.28 | 115.9 |
 | ibias_ma | 6.202 | 6.203 | 6.428 | 6.398 | 6.458 |
-| gain_1ghz_db | 1.565 | 0.357 | 1.570 | 0.715 | 0.738 |
+| gain_1ghz_db | 1.565 | 0.357 | 1.570 | 0.715 | 0.739 |
 | peaking_db | 2.710 | 2.257 | 2.317 | 2.267 | 2.239 |
 | i_ma | 19.13 | 19.13 | 19.48 | 20.13 | 20.86 |
 
@@ -266,8 +266,8 @@ compression 2.95 dB. Fix: 2 um tracks (s3 and the outputs are low-impedance node
 1.41 dB, M3 6 % short.
 
 **Mirrors split across the block's vss** in the RC run: RT returned to vss on channel 4's track
-and RTR on channel 5's, 7 mV apart, and MNB in the bias row stood some mV off MB's sources: M3 6 %
-and MB 4 % short. Fix: RTR turned over onto channel 4's track (5 um), and MNB moved beside MB's
+and RTR on channel 5's, and MNB's source sat in the bias row, away from MB's: M3 6 % and MB 4 %
+short. Fix: RTR turned over onto channel 4's track (5 um), and MNB moved beside MB's
 row, its source on MB's vss track: M3 4.5 % and MB 3 % short, |1 + A| in the RC run 2.75.
 
 
