@@ -31,7 +31,7 @@ def subckt_devices(text):
             continue
         if inside and w[0][0] in "xX":
             pos = [t for t in w[1:] if "=" not in t]
-            body[w[0].lower()] = (pos[-1].lower(), [n.lower() for n in pos[:-1]])
+            body[w[0].lower()] = (pos[-1].lower(), [n.lower().split("__")[0] for n in pos[:-1]])
     return body
 
 
