@@ -78,3 +78,31 @@ Both repairs above changed the crossed cases; these figures are from hand runs, 
   (`signoff sim signoff/fujara_rx.toml fe_ac --corner ff`, the row's `at`). With wcs passives at
   that point (schematic, by hand) compression is 0.86 dB, within 1 dB, and MN0's vds - vdsat is
   -23 mV against 50.
+
+## rx_fe with the booster at the data rate, extracted
+
+The front end with the wideband booster, the 0.9 mA follower and the layout drawn for its
+currents, fe_ac on the extracted block at the five crossings, each from a configuration of
+`signoff/fujara_rx.toml`'s benches and rows with these corners in place of the locked ones
+(`signoff sim CONFIG fe_ac --corner NAME`, outside CI):
+
+| corner | bw_ghz | rl_db | boost_1pa_1g | zout_1ghz_ohm | headroom_mv (worst) | ibias_ma | m1_min_ma | compression_db | i_ma |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_bcs | 1.95 | 24.2 | 3.70 | 108 | 88.4 (MCS) | 5.81 | 1.27 | 0.27 | 17.9 |
+| ff_hot_lv_bcs | 2.95 | 25.7 | 3.45 | 115 | 79.2 (MN0) | 6.37 | 1.87 | 0.22 | 20.3 |
+| ff_hot_lv_wcs | 3.39 | 30.9 | 3.47 | 110 | -22.9 (MN0) | 7.18 | 2.64 | 0.64 | 22.1 |
+| ss_bcs | 2.28 | 26.4 | 3.38 | 128 | 54.7 (MCS) | 5.78 | 1.33 | 0.05 | 18.1 |
+| ff_wcs | 4.11 | 35.9 | 4.02 | 88 | -28.9 (MN0) | 7.75 | 3.10 | 0.41 | 23.9 |
+
+Held at every crossing: the bandwidth (>= 1.4 GHz), the return loss (>= 10 dB), |1 + A| at 1 GHz
+(>= 3), the follower's Zout (<= 150 ohm), M1's least current (>= 1 mA) and the compression
+(<= 1 dB). The input sinks keep 54.7 mV over vdss at ss_bcs with RX at 11 um (42 mV at 10.2 um,
+schematic).
+
+Misses:
+- MN0's vds - vdsat with ff devices and wcs passives: -22.9 mV at 105 C and 1.14 V, -28.9 mV at
+  -40 C and 1.26 V, against 50. RD0 in rhigh is at its largest there (wcs, and cold for ff_wcs):
+  its fixed drop takes MN0 into triode, and the sinks then copy it high (7.2 and 7.8 mA a side,
+  the supply 22.1 and 23.9 mA). The repair named above stands: MN0's drain has to follow x.
+- The input sinks with bcs passives and ss devices: 5.81 mA a side at -40 C and 5.78 mA at 105 C,
+  against the architecture's 6 mA (a budget, no row); M1 still keeps 1.27 and 1.33 mA at +-5 mA.
