@@ -751,14 +751,15 @@ for p in ROWS[0].bot:
     elif not (p.net == "vss" and (p.dev.startswith("XMCS") or p.dev in ("XMN0", "XMN1"))):
         raise SystemExit(f"row 0 has a bottom pin {p.dev}.{p.term} of {p.net}: it has no channel below")
 
-# the remaining ports: ib on its column's top, the outputs on their tracks' left ends
+# the remaining ports: ib on its column's top, the outputs mid-way along their wide tracks
 x = -COLX["ib"]
 yt = max(TY[(i, e)] for i, t in enumerate(TRACKS) for tt in t for e in tt if e.rstrip("<>") == "ib")
 label(TOP, "Metal4", "ib", x - LINK_W / 2, yt - 1.0, x + LINK_W / 2, yt)
 for n in ("outp", "outn"):
     e = entry(3, n, -1)
-    x1 = SPANS[(3, e)][0][0]
-    label(TOP, "Metal3", n, x1, TY[(3, e)] - NARROW / 2, x1 + 1.0, TY[(3, e)] + NARROW / 2)
+    x1, x2, w = SPANS[(3, e)][-1]
+    xm = q((x1 + x2) / 2)
+    label(TOP, "Metal3", n, xm - 0.5, TY[(3, e)] - w / 2, xm + 0.5, TY[(3, e)] + w / 2)
 
 (bx1, by1), (bx2, by2) = TOP.bounding_box()
 rect(TOP, "prBoundary", bx1 - 1.0, by1, bx2 + 1.0, by2 + 1.0)
