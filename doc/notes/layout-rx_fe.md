@@ -202,36 +202,43 @@ of C2 would move 25 fF from g1 to bd, which cost the same per fF: no gain.
 
 ## RC-extracted run, ss
 
-`signoff sim build/rc/rx_fe_rc.toml fe_ac --corner ss`, where build/rc/rx_fe_rc.toml (not kept) is
-signoff/rx_fe.toml with `[[cell]] name = "rx_fe" parasitics = "rc"` and no fault. fe_op.py, the
-bench's post, stops on the RC netlist: Magic names a net's nodes `net__...` and fe_op.py matches
-devices by their net names, so ibias_ma and headroom_mv come from fe_op.py run by hand on a copy of
-the run folder with those names cut back to the net's.
+`signoff sim build/rc/rx_fe_rc.toml fe_ac --corner ss`, where build/rc/rx_fe_rc.toml (scratch, not
+committed, outside CI) is signoff/rx_fe.toml with `[[cell]] name = "rx_fe" parasitics = "rc"` and
+no fault; against `signoff sim signoff/fujara_rx.toml fe_ac --corner ss` (capacitance only), the
+circuit and drawing as they now are. fe_op.py reads the RC netlist's nodes (`net__piece`) as their
+net, so both columns come from the bench and its post as they stand.
 
 | figure (ss) | capacitance only | RC |
 |---|---|---|
-| ibias_ma, P side (MCSP) | 6.203 | 6.107 |
-| ibias_ma, N side (MCSN) | 6.203 | 6.096 |
-| bw_ghz | 2.701 | 2.214 |
-| rl_db | 28.94 | 22.29 |
-| boost_1pa_1g | 3.032 | 2.747 |
-| zout_1ghz_ohm | 124.7 | 132.0 |
-| compression_db | 0.655 | 1.500 |
-| headroom_mv | 60.28 | 50.44 |
-| i_ma | 19.13 | 18.79 |
+| input bias, P side (MCSP), mA | 6.286 | 6.186 |
+| input bias, N side (MCSN), mA | 6.286 | 6.175 |
+| bw_ghz | 2.780 | 2.273 |
+| rl_db | 30.17 | 23.11 |
+| zdiff_ohm | 104.7 | 112.6 |
+| boost_1pa_1g | 3.48 | 3.16 |
+| zout_1ghz_ohm | 124.7 | 131.7 |
+| gain_1ghz_db | -0.66 | -1.28 |
+| compression_db | 0.50 | 0.92 |
+| headroom_mv | 76.9 | 66.1 |
+| i_ma | 19.18 | 18.83 |
 
-The RC netlist also carries the poly of the gates and resistor heads (the kit's rppd with postsim=1
-leaves its heads to the extraction). Its operating point against the capacitance-only one: M3 4.3
-to 4.7 % less current, MA 6 to 7 %, MB 3 %, MCS and M1 1.5 to 1.7 %; vdd sags at most 14 mV inside
-the block and vss rises at most 12 mV (ngspice's operating point on the RC netlist). With every
-supply resistor of the RC netlist set to 1 mohm (ngspice on a copy of the run folder), compression
-is 1.42 dB, |1 + A| 2.88, bw 2.26 GHz and rl 22.7 dB: the rest of the difference lies in the
-signal paths' resistance, not in the supplies. The first RC run
-of these routes (supplies on Metal4 and Metal5, MN1 in the bias row, 0.5 um source and output
-tracks) gave bw 2.03 GHz, rl 22.3 dB, compression 2.68 dB, M3 14 % and MN1 6 % short of their
-capacitance-only currents.
+At ss_cold the RC run gives bw 2.43 GHz, rl 25.8 dB, |1 + A| 3.46 and compression 0.54 dB.
+The RC netlist also carries the poly of the gates and resistor heads (the kit's rppd with
+postsim=1 leaves its heads to the extraction), so the input's series resistance rises 4 ohm a side
+(zdiff) and the copies run 1.5 to 7 % short of their capacitance-only currents (M3 4.3 to 4.7 %,
+MA 6 to 7 %, MB 3 %, MCS and M1 1.6 to 1.7 %). Where the RC run probes a net, it probes one node of
+that net's mesh (the port's, or the label's): |1 + A| reads vx at the node named xp, which moves
+with the mesh, so the RC column's booster figures shift by a few per cent between drawings that
+leave the capacitance-only ones unchanged.
 
 ## Failures met
+
+**Compression 1.38 dB in the RC run at ss** (row 1 dB; 0.50 dB capacitance only). Setting every
+wire resistor of the outputs' nets to 1 mohm in a copy of the run folder (ngspice, ss) took it to
+0.81 dB; with only the outputs' wire resistors left in, it was 1.16 dB. The output ports were
+labelled at the far end of a 0.5 um stub of their tracks, where the CTLE and the bench's probe sit.
+Fix: each output port mid-way along its 2 um track, beside the follower: 0.92 dB at ss and 0.54 dB
+at ss_cold in the RC run; the capacitance-only netlist is unchanged.
 
 **Stubs from the x-only placing pass** (DRC M2.b 43, M2.e 14). The channels' pins were kept from
 the first pass, which places every row at y = 0 to find x, so each stub ran from y = 0 to its
