@@ -4,7 +4,7 @@
 KLayout's Python), with sizes and nets read from `spice/rx_fe.spice`; gdstk places them and draws
 the top cell's routes, rings, shields and ports, and writes `build/gds/rx_fe.gds`. It runs in
 `.venv-layout` (`make gds`): `$PYTHON_EXE`, which carries KLayout, with gdstk beside it. The block
-is 500.6 x 346.3 um (`signoff run signoff/rx_fe.toml`: rx_fe.area_um2 = 1.7336e+05).
+is 493.6 x 346.3 um (`signoff run signoff/rx_fe.toml`: rx_fe.area_um2 = 1.7092e+05).
 
 ## Floorplan
 
@@ -13,7 +13,7 @@ Rows from the pads upward, the P half on the left and the N half mirrored on the
 | row | left and right ends, outward from the middle | middle |
 |---|---|---|
 | 0 | RS (series termination) | MCS, 4 segments a side, ABBA, then RD0, MN0, MN1, then ABBA |
-| 1 | RD (load), pins 12 um | M1, 4 segments a side (5 fingers of 10 um each), ABBAABBA |
+| 1 | RD (load), pins 12 um | M1, 4 segments a side (its 18 fingers of 10 um as 5, 5, 4, 4), ABBAABBA |
 | 2 | R2, C2, RB, MB, C1, R1, C3 (ties beside MB) | MNB, MB's diode, between two ties |
 | 3 | RL, R4, C4 (its bottom-plate tab by its top plate's, toward the middle), R3 | M3 AB, MS ABBA, M3 BA, pins down, ties between them |
 | 4 | RP, MA, RG, ML, CA, RT, CT, MP3 (3 segments) | |
@@ -176,21 +176,26 @@ the finger to the strap's vias on the other: at M1's 6.2 mA of bias it carries 0
 ## The nets that set the bandwidth and the booster
 
 fe_ac on the extracted block, `signoff sim signoff/fujara_rx.toml fe_ac --corner C` (the same
-figures as `signoff run signoff/rx_fe.toml` prints), against the schematic at ss (fe_ac's deck with
-spice/rx_fe.spice in place of the extracted netlist, ngspice and benches/fe_op.py by hand):
+figures as `signoff run signoff/rx_fe.toml` prints), against the schematic at ss (the same command
+with a scratch copy of the configuration that has no `layout` key for rx_fe):
 
 | figure | schematic ss | extracted ss | extracted ss_cold | extracted tt | extracted ff |
 |---|---|---|---|---|---|
-| bw_ghz | 4.117 | 2.701 | 3.010 | 3.022 | 3.304 |
-| boost_1pa_1g (\|1 + A\| at 1 GHz) | 3.511 | 3.032 | 3.498 | 3.407 | 3.713 |
-| zx_gm1_1g | 0.305 | 0.353 | 0.307 | 0.313 | 0.284 |
-| zout_1ghz_ohm | 130.2 | 124.7 | 103.1 | 108.4 | 94.3 |
-| rl_db | 30.6 | 28.94 | 34.97 | 33.15 | 23.58 |
-| headroom_mv | 59.95 | 60.28 | 80.73 | 96.28 | 115.9 |
-| ibias_ma | 6.202 | 6.203 | 6.428 | 6.398 | 6.458 |
-| gain_1ghz_db | 1.565 | 0.357 | 1.570 | 0.715 | 0.739 |
-| peaking_db | 2.710 | 2.257 | 2.317 | 2.267 | 2.239 |
-| i_ma | 19.13 | 19.13 | 19.48 | 20.13 | 20.86 |
+| bw_ghz | 4.229 | 2.780 | 3.074 | 3.083 | 3.349 |
+| boost_1pa_1g (\|1 + A\| at 1 GHz) | 3.981 | 3.475 | 3.829 | 3.727 | 3.931 |
+| zx_gm1_1g | 0.265 | 0.304 | 0.276 | 0.282 | 0.265 |
+| zout_1ghz_ohm | 130.1 | 124.7 | 103.0 | 108.4 | 94.3 |
+| rl_db | 31.4 | 30.2 | 35.1 | 32.9 | 23.6 |
+| headroom_mv | 76.6 | 76.9 | 80.7 | 96.3 | 115.9 |
+| ibias_ma | 6.284 | 6.286 | 6.506 | 6.482 | 6.540 |
+| gain_1ghz_db | 0.52 | -0.66 | 0.50 | -0.34 | -0.33 |
+| peaking_db | 2.72 | 2.27 | 2.32 | 2.27 | 2.24 |
+| compression_db | 0.52 | 0.50 | 0.07 | 0.09 | -0.03 |
+| i_ma | 19.18 | 19.18 | 19.53 | 20.18 | 20.91 |
+
+The figures above are for the circuit as it now is (M1 180 um, the booster at L 0.13, RD 33 ohm);
+the drawing was first made for M1 at 200 um and the booster at L 0.2, where |1 + A| at 1 GHz was
+3.03 extracted at ss.
 
 Wiring capacitance on the booster's nets, ss (Magic's Cw lines of the extracted netlist; what
 dropping them gave, by ngspice on a copy of the run folder): bd 48 fF to all, 41 of it to vss (MB's
