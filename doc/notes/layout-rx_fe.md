@@ -197,7 +197,7 @@ The figures above are for the circuit as it now is (M1 180 um, the booster at L 
 the drawing was first made for M1 at 200 um and the booster at L 0.2, where |1 + A| at 1 GHz was
 3.03 extracted at ss.
 
-Wiring capacitance on the booster's nets, ss (Magic's Cw lines of the extracted netlist; what
+Wiring capacitance on the booster's nets, ss, on the first drawing (Magic's Cw lines of the extracted netlist; what
 dropping them gave, by ngspice on a copy of the run folder): bd 48 fF to all, 41 of it to vss (MB's
 own drain-to-source strips 15 fF and C2's top plate 10 fF among it); g1 61 fF, 41 to vss (C2's
 bottom plate 35 fF) and 6 to its own d1; bg 44 fF (C1's bottom plate 16 fF, MB's gate strap 8 fF).
