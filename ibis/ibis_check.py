@@ -181,11 +181,16 @@ def ccomp_columns(path, mdl):
         fail(f"{path} names the corners of C_comp's columns {len(found)} times, not once "
              "(a line '| C_comp by value: typ C, min C, max C')")
     corners = found[0]
-    if sorted(corners) != sorted(COLUMN):
-        fail(f"C_comp's columns come from {corners}, not from tt, ss and ff once each")
+    if corners[0] != "tt" or any(c not in COLUMN for c in corners) or len(set(corners)) < 2:
+        fail(f"C_comp's columns come from {corners}: typ from tt, min and max each from tt, ss or ff")
     vals = [column_of(mdl.ccomp, "C_comp", k) for k in range(3)]
     order_ok = vals[1] <= vals[0] <= vals[2]
-    return dict(zip(corners, range(3))), vals, order_ok
+    landed = {}
+    for k, c in enumerate(corners):
+        landed.setdefault(c, k)
+    for c in COLUMN:                       # a corner whose value lies between min and max: its IBIS column
+        landed.setdefault(c, COLUMN[c])
+    return landed, vals, order_ok
 
 
 def compare(mdl, fresh, col, ccol):
@@ -253,11 +258,15 @@ def main():
         fail(f"the file's {COLUMN_NAME[col]} column is for {vr:g} V, {tr:g} C; "
              f"the corner {corner} is {vdd:g} V, {temp:g} C")
     landed, cvals, order_ok = ccomp_columns(IBS, mdl)
+    named = CCOMP_FROM.findall(open(IBS).read())[0]
     print("# C_comp typ/min/max " + " / ".join(f"{v * 1e15:.2f}" for v in cvals) + " fF, from "
-          + ", ".join(f"{c} ({COLUMN_NAME[landed[c]]})" for c in sorted(landed, key=landed.get)))
+          + ", ".join(f"{c} ({COLUMN_NAME[k]})" for k, c in enumerate(named)))
     print(f"ccomp_order_ok = {int(order_ok)}")
     ccol = landed[corner]
-    print(f"# the {corner} C_comp is in the {COLUMN_NAME[ccol]} column")
+    if corner in named:
+        print(f"# the {corner} C_comp is in the {COLUMN_NAME[ccol]} column")
+    else:
+        print(f"# the {corner} C_comp lies between min and max; compared with its IBIS column, {COLUMN_NAME[ccol]}")
     c_file, ccomp_err, errs = compare(mdl, fresh, col, ccol)
     print(f"c_comp_ff = {c_file * 1e15:.2f}")
     print(f"ccomp_error_pct = {ccomp_err:.3f}")

@@ -125,12 +125,11 @@ def num(x, unit=""):
 
 
 def ccomp_corners(fresh):
-    """C_comp's columns by value (IBIS: min the smallest, max the largest); typ stays tt's."""
-    lo, hi = sorted(("ss", "ff"), key=lambda c: fresh[c]["c_f"])
-    if not fresh[lo]["c_f"] <= fresh["tt"]["c_f"] <= fresh[hi]["c_f"]:
-        fail("tt's C_comp " + f"{fresh['tt']['c_f'] * 1e15:.2f} fF is not between ss's and ff's: "
-             "one C_comp column could not hold its corner")
-    return "tt", lo, hi
+    """C_comp's columns by value (IBIS: min the smallest, max the largest); typ stays tt's.
+    Where tt's is itself the smallest or the largest, its value bounds that side too, and the
+    corner left out lies between min and max."""
+    order = sorted(("tt", "ss", "ff"), key=lambda c: fresh[c]["c_f"])
+    return "tt", order[0], order[-1]
 
 
 def ibs_text(fresh):
@@ -203,6 +202,7 @@ def ibs_text(fresh):
          f"Vinh = {vinh:.4f}V",
          "| C_comp goes by value, as IBIS reads it (min the smallest, max the largest), the other rows by corner",
          f"| C_comp by value: typ {cc[0]}, min {cc[1]}, max {cc[2]}",
+         *[f"| {c}'s C_comp, {fresh[c]['c_f'] * 1e15:.2f}fF, lies between min and max" for c in CORNERS if c not in cc],
          "| variable      typ          min          max",
          "C_comp          " + "  ".join(f"{fresh[c]['c_f'] * 1e15:.2f}fF" for c in cc),
          "|",
@@ -242,8 +242,9 @@ def main():
     codes = trained_codes()
     write_ami(codes)
     path = os.path.join(ROOT, "ibis", "fujara_rx.ibs")
+    text = ibs_text(fresh)
     with open(path, "w") as fh:
-        fh.write(ibs_text(fresh))
+        fh.write(text)
     kw, mdl = chk.read_ibs(path)        # pyibis-ami's parser on what was written; fails on a fault
     chk.check_ami(kw)
     for msg in check_ami_init():

@@ -254,8 +254,10 @@ def test_ibis_ccomp_by_value(tmp_path):
     text = open(os.path.join(ROOT, "ibis", "fujara_rx.ibs")).read()
     row = next(ln for ln in text.splitlines() if ln.startswith("C_comp "))
     typ, lo, hi = row.split()[1:]
+    named = next(ln for ln in text.splitlines() if ln.startswith("| C_comp by value: "))
+    c_typ, c_lo, c_hi = (w.rstrip(",") for w in named.split()[5::2])
     swapped = text.replace(row, f"C_comp          {typ}  {hi}  {lo}").replace(
-        "| C_comp by value: typ tt, min ff, max ss", "| C_comp by value: typ tt, min ss, max ff")
+        named, f"| C_comp by value: typ {c_typ}, min {c_hi}, max {c_lo}")
     na = text.replace(row, f"C_comp          {typ}  NA  {hi}")
     got = {}
     for name, t in (("file", text), ("swapped", swapped), ("na", na)):

@@ -29,3 +29,18 @@ the column that corner landed in.
 `pytest -q tests/test_ami_kit.py -k ibis_ccomp` checks the same reading of the committed file. It
 also checks that the bench reads a copy with min and max swapped as out of order, and fails on a
 copy with an NA column.
+
+## tt the largest
+
+**Failure.** With the booster working at 1 GHz the pin's C_comp fell to 49.81 fF at tt, 45.45 at
+ss and 47.84 at ff (the input node no longer rises to a capacitive 22 ohm at 1 GHz; what is left
+is mostly the shielded input route and RS). tt's value is now the largest, so no assignment of the
+three corners to typ, min and max keeps min <= typ <= max, and make_ibis.py stopped; it had opened
+the file before building its text, so it left an empty `.ibs`.
+
+**Fix.** typ stays tt's; min takes the smallest of the three corners and max the largest, so tt's
+value bounds the max side as well, and a comment line names the corner left out and its value
+(`| ff's C_comp, 47.84fF, lies between min and max`). The bench compares a corner named on the
+`C_comp by value` line with its column, and a corner left out with its IBIS column (ff with max):
+`make ibis` gives ccomp_error_pct 0.000 at tt, 0.008 at ss and 4.114 at ff, ccomp_order_ok 1 at
+all three. make_ibis.py now builds the text before it opens the file.
