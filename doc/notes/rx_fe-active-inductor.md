@@ -118,3 +118,15 @@ With the peaking at 1.5 dB, the 1 GHz gain stays within ~0.5 dB of the DC gain. 
 would then need ~+2.6 dB at DC. The ss compression forbids that: RL 373 ohm gave +0.40 dB DC and
 1.52 dB compression at ss. The same limit holds with a larger CA and RP: CA 74 fF with RP 1.0 k
 gave -0.01 dB at tt, +1.40 dB at ss_cold and 1.98 dB peaking there.
+
+## With the booster at the data rate
+The input node no longer rises toward 1 GHz (|1 + A| 3.5 to 3.9 there, extracted), so the pad
+voltage stays flat and the active inductor's lift shows whole: 2.2 to 2.3 dB of peaking on the
+extracted block (2.7 dB on the schematic), where the rising input used to cancel it. The 1 GHz gain
+rose about 3 dB, then RD went from 38 to 33 ohm (-1.1 dB) because the trained lane at ss_cold put
+h0 at 279 mV against its 250 mV row (schematic). Extracted, `signoff sim signoff/fujara_rx.toml
+fe_ac --corner C`: the 1 GHz gain is -0.34 (tt), -0.66 (ss), +0.50 (ss_cold) and -0.33 dB (ff), the
+DC gain -2.4 to -1.4 dB. +3 dB at 1 GHz would now need about 0.7 to 1.7 dB more gain at every
+frequency, and the trained lane at ss_cold (h0 215.7 mV, largest one 246.8 mV, extracted) has
+34 mV of h0 row left: the lane's own rows, not only the ss compression, hold the gain where it is.
+A smaller CT (0.25, 0.18 pF) only took 0.4 and 0.6 dB off the 1 GHz gain (schematic, ss_cold).
