@@ -131,7 +131,7 @@ form. The status column is true to the run named under the table.
      - high
      - active-inductor peaking with low DC gain, before the front end is drawn
      - ``fe_ac`` and the lane's 1 GHz gain at every corner
-     - open: the active inductor is in, but the failing case holds. The gain stage's load is RL in series with a PMOS active inductor (4.2 kohm gate resistor, zero 0.30 to 0.44 GHz) with a resistor across it; fe_ac prints its figures; the front end's 1 GHz gain is -3.5 to -1.9 dB on the extracted block against +3 dB (pending rx_fe_gain)
+     - open: the active inductor is in, and with the booster working at 1 GHz the front end's 1 GHz gain is -0.66 (ss) to +0.50 dB (ss_cold) extracted, -0.34 tt, -0.33 ff (from -3.5 to -1.9 dB), against +3 dB (pending rx_fe_gain); the trained lane's h0 row at ss_cold holds the gain there (doc/notes/rx_fe-active-inductor.md)
    * - L9
      - a planned V/R-tracking bias that the design does not need
      - low
@@ -215,37 +215,37 @@ form. The status column is true to the run named under the table.
      - high
      - straps sized for their current from the kit's rules; MN0's source Kelvin from the sinks' strap; a resistance ledger for every path over 1 mA
      - the layout note's ledger; ``fe_ac`` at every corner; one RC-extracted ``fe_ac`` at ss
-     - open: not yet reworked
+     - met: the input sinks return through their own 6 um strap (Metal2 to Metal4) with MN0's and MN1's sources on it; every path over 1 mA is sized by the kit's current densities (SG13G2 Process Specification, Maximum Current Densities) and has its row in the layout note's ledger, the worst path 18.5 mV (x at -5 mA of line current), the sinks' return 2.4 mV; input bias 6.29 (ss) to 6.54 mA (ff) a side extracted; RC-extracted fe_ac at ss: 6.186 / 6.175 mA a side, bandwidth 2.27 GHz and return loss 23.1 dB against 2.78 GHz and 30.2 dB capacitance-only, compression 0.92 dB
    * - B10
      - the regulated cascode does no work at the data rate
      - high
-     - a booster with abs(1 + A) >= 3 at 1 GHz at ss (V4): M1 near its floor, no extra gate capacitance, about 8 mS of booster gm
-     - ``fe_ac`` prints abs(1 + A) and Zin over 1/gm1 at every corner
-     - open: not yet reworked
+     - abs(1 + A) >= 3 at 1 GHz at ss (V4): M1 at 180 um, no extra gate capacitance, the booster from its own diode at 16 uA/um, 16 to 21 mS
+     - ``fe_ac`` prints boost_1pa_10m, boost_1pa_1g, zx_gm1_10m and zx_gm1_1g at every corner; row fe_booster_1ghz
+     - met: abs(1 + A) at 1 GHz 3.48 (ss), 3.83 (ss_cold), 3.73 (tt), 3.93 (ff) extracted (row fe_booster_1ghz at ss and ss_cold), 4.6 to 5.3 at 10 MHz; the input node at 0.20 to 0.23 of 1/gm1 at 10 MHz and 0.26 to 0.30 at 1 GHz; booster 1.5 to 1.9 mA a side from its own diode, M1 180 um, no CG
    * - B11
      - the front end's follower limits it
      - medium
      - follower current for Zout <= 150 ohm into the CTLE
-     - ``fe_ac`` bandwidth, 1 GHz gain and Zout
-     - open: not yet reworked
+     - ``fe_ac`` bandwidth, 1 GHz gain and ``zout_1ghz_ohm``; row fe_zout_1ghz
+     - met: Zout 124.7 (ss), 103.0 (ss_cold), 108.4 (tt), 94.3 ohm (ff) at 1 GHz extracted, row fe_zout_1ghz at every corner; the follower runs 0.88 to 1.0 mA a side
    * - B12
      - the drawn block's bandwidth row stands on 2.2 %
      - medium
      - B9 to B11; target 1.6 GHz at ss extracted
      - ``fe_bandwidth_extracted``
-     - open: 1.43 GHz at ss extracted, met by 2.2 %
+     - met: fe_bandwidth_extracted 2.78 GHz at ss and 3.07 GHz at ss_cold (row 1.4, target 1.6); 2.27 GHz at ss on the RC extraction
    * - B13
      - the layout script carries a general router
      - medium
      - explicit routes for each net, sized to their current
      - ``layout/rx_fe.py``; DRC and LVS
-     - open: not yet reworked
+     - met: ``layout/rx_fe.py`` draws each net from its channel's track table, bias columns, links and supply bars and spines, with no channel router or automatic trunk; the script checks every current-carrying pin and ledger piece against the kit's density rule and stops if one is short; DRC 0, LVS matched, the fault rx_fe_strip_unlanded caught
    * - B14
      - records claim more than the runs
      - medium
      - statuses and comments true to the last run
      - this table; ``spice/rx_fe.spice``'s comments
-     - open for rx_fe's netlist comments; L8's status above now reads open, as its failing case holds
+     - met: L8's status reads open with its figures; ``spice/rx_fe.spice``'s comments carry the extracted figures of the circuit as it now is at the corners named; this table's rows B9 to B14 and V4 are from the run named below
    * - B15
      - the slicers kick the shared CTLE output
      - high
@@ -303,9 +303,9 @@ form. The status column is true to the run named under the table.
    * - V4
      - a booster gain of 2 does not give a third of 1/gm1
      - high
-     - abs(1 + A) >= 3 at 1 GHz at ss; CG dropped, M1 near its floor, about 8 mS of booster gm
+     - abs(1 + A) >= 3 at 1 GHz at ss; CG dropped, M1 at 180 um, the booster from its own diode
      - ``fe_ac`` prints abs(1 + A) and Zin over 1/gm1 at every corner
-     - open: not yet reworked
+     - met: abs(1 + A) at 1 GHz 3.48 to 3.93 extracted, the input node at 0.26 to 0.30 of 1/gm1 at 1 GHz; the booster took 16 to 21 mS (1.5 to 1.9 mA a side) rather than 8 mS, since M1's gate and the booster's own drain load it; energy 15.54 pJ/bit at tt against the plan's ~15 (row 20)
    * - V5
      - the configuration is not static as planned
      - high
