@@ -130,3 +130,10 @@ every figure of the run before it unchanged (all but the fit's own timing lines,
 `diff`); the phase from the statistical eye to the lane transient took 142 s against 163 s, on a
 machine then loaded by other runs (the lane transient itself 337 s against 289 s in the two runs,
 the pulse 91 s wall for 63 s of CPU). On an idle machine the phase should take the search's 92 s.
+
+## Since: the booster at the data rate
+The figures above are for the circuit of that time (M1 40 fingers of 10 um, MS 10 of 4.5 um).
+With the booster working at 1 GHz, M1 is 18 fingers of 10 um (in segments of 5, 5, 4 and 4 a
+side), MS 20 of 4.5 um, the booster MB 50 of 2 um (its diode MNB's finger), MP3 64 of 2.5 um (MP0's
+finger) in 3 segments, each with its n-well tie. The rule stands: a device that copies no
+reference has fingers as wide as it allows, a copy keeps its reference's finger.
