@@ -203,31 +203,47 @@ and loads them from another through pyibis-ami at each corner (`doc/notes/ami-ki
 
 ## The front end and its layout
 
-rx_fe takes the line through a series rppd resistor into a regulated-cascode input (common-gate
-M1 whose gate a booster drives through a level-shifting coupling capacitor), then a
-source-degenerated gain stage whose load is RL in series with an active inductor: a PMOS MA with
-a 4.2 kohm gate resistor, its gate shifted 0.13 V by a 30 uA sink, a 96 fF capacitor to vdd and
-737 ohm across it. It is inductive from its zero at 0.30 to 0.44 GHz up to its pole at 4.0 to
-7.0 GHz (extracted, the four corners); the resistor across it carries most of the DC current, so
-long runs stay linear. A PMOS source follower drives the CTLE. Why the active inductor sits where
-it does, and why its 1 GHz gain stops short of the architecture's +3 dB, is in
-`doc/notes/rx_fe-active-inductor.md`.
+rx_fe takes the line through a series rppd resistor into a regulated-cascode input: common-gate M1
+(180 um) whose gate a booster drives through a 5 pF coupling capacitor, the booster MB (100 um at
+L 0.13, 1.5 to 1.9 mA a side from its own diode, 16 to 21 mS) sensing the input node through
+2 pF. |1 + A|, A the booster's gain from the input node to M1's gate with its phase, is 3.48 to
+3.93 at 1 GHz and 4.6 to 5.3 at 10 MHz on the extracted block, so the input node stays at 0.20 to
+0.30 of 1/gm1 from DC to 1 GHz and the technique isolates the pads at the data rate
+(`doc/notes/rx_fe-booster-band.md` has the steps to it). A source-degenerated gain stage follows,
+loaded by RL in series with an active inductor: a PMOS MA with a 4.2 kohm gate resistor, its gate
+shifted 0.13 V by a 30 uA sink, a 96 fF capacitor to vdd and 737 ohm across it, inductive from
+its zero at 0.28 to 0.44 GHz up to its pole at 4 to 7 GHz; the resistor across it carries most of
+the DC current, so long runs stay linear. A PMOS source follower of 0.9 to 1.0 mA drives the CTLE
+with 94 to 125 ohm at 1 GHz. With the input flat to 1 GHz, the active inductor's lift is the
+block's 2.2 to 2.3 dB of peaking; the 1 GHz gain is -0.66 to +0.50 dB, short of the architecture's
++3 dB because the trained lane's h0 at ss_cold holds it (`doc/notes/rx_fe-active-inductor.md`).
+Figures: `signoff sim signoff/fujara_rx.toml fe_ac --corner C` at the four corners, and the
+sign-off run named under Results.
 
 `layout/rx_fe.py` draws it (`make gds`) from the kit's PCells through KLayout's Python, placed and
-wired by gdstk in five rows (451 x 239 um): the input sinks and the common-gate inputs in
+wired by gdstk in six rows (493.6 x 346.3 um): the input sinks and the common-gate inputs in
 common-centroid segments inside a p+ guard ring and an n-well ring, each input on Metal3 between vss
-lines, the coupling capacitors in one row, the gain stage and the follower in common-centroid
-segments, the bias on top, every port labelled in the top cell (`doc/img/rx_fe_layout.png`;
-floorplan and failures met in `doc/notes/layout-rx_fe.md`). `signoff/rx_fe.toml` judges the block
-alone: DRC with the kit's KLayout deck, LVS, extraction and `fe_bandwidth_extracted`.
-`signoff/fujara_rx.toml` gives rx_fe its `layout` key, so fe_ac, the model's fit and the lane
-simulate the extracted netlist (477 transistors against 53 in the schematic, solved with KLU:
-`doc/notes/layout-rx_fe-solver.md`). Its fingers are as wide as each device allows: M1 in 40 of
-10 um, while the input sinks keep 127 fingers of 2 um each, true copies of their reference MN0's
-one finger (`doc/notes/layout-rx_fe-fingers.md`). MN0's drop resistor RD0 is rhigh, whose
-temperature coefficient keeps MN0 saturated with fast devices at 105 C and 1.14 V
-(`doc/notes/rx_fe-mirror-hot.md`). A planted layout slip, the last source or drain strip of every
-transistor left without its via, must fail LVS.
+lines over a vss plate, the booster and the coupling capacitors, the gain stage and the follower in
+common-centroid segments with C4 beside them, the active inductors and the follower's sources, the
+bias on top, every port labelled in the top cell (`doc/img/rx_fe_layout.png`). Each net's route is
+drawn explicitly: a table of Metal3 tracks for each channel between rows, the bias nets on their
+own Metal4 columns, named links, and vss and vdd on TopMetal1 and TopMetal2 bars and spines; there
+is no router. Every path that carries more than 1 mA is sized by the kit's current densities
+(SG13G2 Process Specification, Maximum Current Densities), and the script stops if one is short;
+the layout note's resistance ledger gives each such path's drop, the worst 18.5 mV. The input sinks
+return through their own 6 um strap, on which MN0, the reference they copy, takes its source
+(Kelvin). `doc/notes/layout-rx_fe.md` has the floorplan, the routes, the ledger, the nets that set
+the bandwidth and the booster, an RC-extracted run of fe_ac at ss against the capacitance-only one
+(input bias 6.19 and 6.18 mA a side against 6.29, bandwidth 2.27 against 2.78 GHz, return loss
+23.1 against 30.2 dB, compression 0.92 against 0.50 dB) and the failures met. `signoff/rx_fe.toml`
+judges the block alone: DRC with the kit's KLayout deck, LVS, extraction and
+`fe_bandwidth_extracted`. `signoff/fujara_rx.toml` gives rx_fe its `layout` key, so fe_ac, the
+model's fit and the lane simulate the extracted netlist (capacitance only, solved with KLU:
+`doc/notes/layout-rx_fe-solver.md`). Its fingers are as wide as each device allows, while every
+copy in a mirror keeps its reference's finger (`doc/notes/layout-rx_fe-fingers.md`). MN0's drop
+resistor RD0 is rhigh, whose temperature coefficient keeps MN0 saturated with fast devices at 105 C
+and 1.14 V (`doc/notes/rx_fe-mirror-hot.md`). A planted layout slip, the last source or drain
+strip of every transistor left without its via, must fail LVS.
 
 ## Layout of the repository
 
