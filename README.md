@@ -212,7 +212,7 @@ L 0.13, 1.5 to 1.9 mA a side from its own diode, 16 to 21 mS) sensing the input 
 (`doc/notes/rx_fe-booster-band.md` has the steps to it). A source-degenerated gain stage follows,
 loaded by RL in series with an active inductor: a PMOS MA with a 4.2 kohm gate resistor, its gate
 shifted 0.13 V by a 30 uA sink, a 96 fF capacitor to vdd and 737 ohm across it, inductive from
-its zero at 0.28 to 0.44 GHz up to its pole at 4 to 7 GHz; the resistor across it carries most of
+its zero at 0.30 to 0.44 GHz up to its pole at 4 to 7 GHz; the resistor across it carries most of
 the DC current, so long runs stay linear. A PMOS source follower of 0.9 to 1.0 mA drives the CTLE
 with 94 to 125 ohm at 1 GHz. With the input flat to 1 GHz, the active inductor's lift is the
 block's 2.2 to 2.3 dB of peaking; the 1 GHz gain is -0.66 to +0.50 dB, short of the architecture's
