@@ -35,7 +35,7 @@ form. The status column is true to the run named under the table.
      - high
      - tphase = eye centre - t_d (mod 1 ns); eye read at bench edge + t_d
      - ``lane`` eye scan at +-300 ps in 25 ps steps around the instant; row sampling_instant
-     - on the extracted front end the eye scan's largest lies 25, 25, 0 and 50 ps from the instant (tt, ss, ss_cold, ff), on flat tops with the residual kickback dip: row sampling_instant met at tt, ss and ss_cold, missed at ff, pending after three attempts
+     - on the extracted front end with the booster at the data rate the eye scan's largest lies 50, 25, 25 and 25 ps from the instant (tt, ss, ss_cold, ff), on flat tops with the residual kickback dip: row sampling_instant met at ss, ss_cold and ff, missed at tt (ff before), pending after three attempts
    * - R4
      - one word clock cannot serve both demultiplexer phases; the logic captures a racing word
      - high
@@ -65,7 +65,7 @@ form. The status column is true to the run named under the table.
      - medium
      - a 6-bit ladder to 378 mV; h0 window; a pinned code is flagged; the fixed gain window was replaced by T4
      - ``lane`` prints the 1 GHz gain, h0, the largest one and the trained dLev at every corner; the model's per-code table in the ``model`` log
-     - h0 121 to 193 mV, largest one 144 to 219 mV, dLev 23 to 35 at the trained codes; the model's per-code eye, h0 and largest one are in the model log at every corner
+     - h0 151 to 216 mV, largest one 172 to 247 mV, dLev 27 to 39 at the trained codes; the model's per-code eye, h0 and largest one are in the model log at every corner
    * - C1
      - offset trimmed before the boost code is trained comes back at another code
      - medium
@@ -161,13 +161,13 @@ form. The status column is true to the run named under the table.
      - medium
      - the budget holds h0 100 to 250 mV, the largest one <= 300 mV, dLev <= 56, the 1 GHz gain spread <= 3 dB
      - ``lane`` rows lane_h0_min, lane_h0_max, lane_max_one, lane_dlev at every corner; the spread in the README
-     - h0 (121.0 to 192.6 mV), the largest one (at most 219 mV) and dLev (at most 35) met at every corner on the extracted front end; the 1 GHz gain spreads 3.9 dB over the corners (1.23 dB ss to 5.16 dB ss_cold) against 3 dB, from 4.1 before the CTLE's Cs became PMOS gate capacitance (pending gain_spread)
+     - h0 (151.3 to 215.7 mV), the largest one (at most 246.8 mV) and dLev (at most 39) met at every corner on the extracted front end with the booster at the data rate; the 1 GHz gain spreads 3.64 dB over the corners (3.86 dB ss to 7.50 dB ss_cold) against 3 dB (3.9 dB before the booster worked at 1 GHz, 4.1 before the CTLE's Cs) became PMOS gate capacitance (pending gain_spread)
    * - B1
      - the logic misses setup at the slow Liberty because each LMS step must finish in one ckw
      - high
      - plain RTL (``+``, ``>=``, counters) with registered vote sums: a code steps from registered counts three ckw after its samples; the configuration read from shadow copies loaded while idle, the only two-cycle paths in the SDC
      - ``flow`` at the slow and fast Liberty with the 5 % derate (rows flow_setup_slack, flow_hold_slack, flow_drc, flow_route_violations); ``logic``; the model and lane benches train the new RTL at every corner
-     - met: setup +0.227 ns (slow Liberty) and +0.503 ns (fast), hold +0.131 and +0.115 ns with the 5 % derate, 0 router violations, 0 DRC errors, 6,471 cells; the logic bench's 12 tests pass; the model and lane benches train the new RTL at every corner to 4/24, 5/24, 4/35, 4/23 (boost/dLev) and every lane row is met with those codes
+     - met: setup +0.227 ns (slow Liberty) and +0.503 ns (fast), hold +0.131 and +0.115 ns with the 5 % derate, 0 router violations, 0 DRC errors, 6,471 cells; the logic bench's 12 tests pass; the model and lane benches train the RTL at every corner, now to 3/28, 3/29, 3/39, 3/27 (boost/dLev) on the front end with the booster at the data rate, and every lane row is met with those codes but sampling_instant at tt (pending)
    * - B2
      - a dead lane is reported as cause errors
      - high
@@ -203,13 +203,13 @@ form. The status column is true to the run named under the table.
      - medium
      - the model's eye at the lane's own instant, through AMI_Init's impulse response
      - ``lane`` ``ami_eye_error_pct`` at every corner (row ami_eye_error)
-     - met: 9.08 / 13.52 / 10.02 / 3.29 % (tt, ss, ss_cold, ff); the model's delay is the transistors' within 2.5 ps, and the old best-phase comparison gave 9.55 / 15.60 / 10.25 / 3.40 % (``doc/notes/margin-instant.md``)
+     - met: 9.69 / 10.07 / 10.33 / 4.54 % (tt, ss, ss_cold, ff); the model's delay is the transistors' within 2.5 ps (``doc/notes/margin-instant.md``)
    * - B8
      - the margins are openings
      - medium
      - vertical margin about the trained threshold at the lane's instant less the residual offset after trim; timing margin the smaller half-opening about the instant; the noise and jitter named
      - ``model`` ``vmargin_1e12_mv``, ``hmargin_1e12_ui`` at every corner (stretch rows margin_1e12, timing_margin)
-     - met: 94.6 / 83.0 / 148.2 / 85.8 mV and 0.41 / 0.40 / 0.42 / 0.41 UI, against the old openings of 200 to 334 mV and 0.81 to 0.84 UI; the noise (1.14 to 1.22 mV rms, transistor .noise) and the stated 2 ps rms jitter named in the README and the datasheet
+     - met: 111.7 / 113.2 / 170.3 / 100.2 mV and 0.43 / 0.42 / 0.42 / 0.42 UI, against the old openings of 200 to 334 mV and 0.81 to 0.84 UI; the noise (1.22 to 1.28 mV rms, transistor .noise) and the stated 2 ps rms jitter named in the README and the datasheet
    * - B9
      - the input sinks' return is a 1.2 um strip that the extraction cannot see
      - high
@@ -269,7 +269,7 @@ form. The status column is true to the run named under the table.
      - low
      - C_comp min and max by value (min from ff, max from ss), the corner of each in a comment
      - ``ibis`` prints ``ccomp_order_ok`` and fails on a wrong order (row ibis_ccomp_order at tt, ss, ff)
-     - met: C_comp 160.08 / 118.33 / 194.47 fF (typ tt, min ff, max ss); ``ccomp_order_ok`` 1 at tt, ss, ff
+     - met: C_comp 49.81 / 45.45 / 49.81 fF (typ tt, min ss, max tt; ff's 47.84 fF lies between, 4.1 % from max) on the front end with the booster at the data rate; ``ccomp_order_ok`` 1 at tt, ss, ff
    * - B19
      - the README's first command fails on a fresh clone
      - medium
@@ -314,7 +314,7 @@ form. The status column is true to the run named under the table.
      - met: the trace with writes in every state equals the one without; T = 0, 1 and 255 end in run with 0 errors, and T = 0 trains exactly as T = 1
 
 The status column is from `bash .ci/run` (``signoff run signoff/rx_fe.toml``, then ``signoff run
-signoff/fujara_rx.toml`` with the extracted front end) on a clean clone of commit 1e80590, every
+signoff/fujara_rx.toml`` with the extracted front end) on a clean clone of commit bd5c635, every
 bench at every corner it names, and the trim bench over 30 samples at tt; the figures stand in the
-README's results table. B19's fresh-clone ``make lane CORNER=tt`` ran on a clone of 9cbe3f6, whose
-changes since 1e80590 are the README alone.
+README's results table. B19's fresh-clone ``make lane CORNER=tt`` ran on a clone of 9cbe3f6; the
+RC-extracted run of B9 and the crossed corners of the front end are hand runs named in their notes.

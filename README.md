@@ -30,12 +30,13 @@ the pins, the registers and every figure of the last sign-off run.
 
 ## Results
 
-Run: `bash .ci/run` (that is, `make test`) on a clean clone of commit 1e80590, 2026-12-21, with an
+Run: `bash .ci/run` (that is, `make test`) on a clean clone of commit bd5c635, 2026-12-22, with an
 empty HOME, every bench at every corner it names; the trim bench over 30 fixed-seed mismatch
-samples at tt. It exits 0. Verdicts: SIGNOFF PASS for `rx_fe` (the drawn front end alone: DRC 0
-errors with the kit's KLayout deck, LVS match, extraction, `fe_bandwidth_extracted` 1.43 GHz at ss
-and 1.60 at ss_cold, its layout fault caught by LVS) and SIGNOFF OPEN for `fujara_rx` (48 of 51
-rows met, every miss listed in `signoff/pending`, its three planted faults caught). All figures
+samples at tt. It exits 0 (68 pytest tests passed). Verdicts: SIGNOFF PASS for `rx_fe` (the drawn
+front end alone: DRC 0 errors with the kit's KLayout deck, LVS match, extraction,
+`fe_bandwidth_extracted` 2.78 GHz at ss and 3.07 at ss_cold, its layout fault caught by LVS) and
+SIGNOFF OPEN for `fujara_rx` (50 of 53 rows met, every miss listed in `signoff/pending`, its three
+planted faults caught). All figures
 are from transistors. The front end is its extracted layout in every bench (Magic's extraction
 through signoff, capacitance only), marked "extracted"; the other blocks are schematics, as the
 specification draws only the front end. The lane ran with the codes the logic (the plain RTL of
@@ -47,21 +48,21 @@ The specification's rows:
 |---|---|---|---|---|---|
 | lane_errors, lane_errors_tt: PRBS7 errors, extracted front end (0) | 0 | 0 | 0 | 0 | met |
 | lane_bits, bits compared (>= 127) | 152 | 152 | 152 | 152 | met |
-| eye_height at the slicer inputs, extracted front end (>= 80 mVppd) | 214.3 | 186.8 | 317.1 | 210.6 | met |
-| energy_per_bit (<= 20 pJ, tt) | 12.76 | | | | met |
-| ami_eye_error, model's eye at the lane's instant against the lane's (<= 20 %) | 9.08 | 13.52 | 10.02 | 3.29 | met |
-| adapt_eye_loss, model eye at trained against best code (<= 15 %) | 0 | 3.89 | 0 | 4.24 | met |
-| margin_1e12, stretch: about the trained threshold at the instant, less 12 mV (>= 20 mV) | 94.6 | 83.0 | 148.2 | 85.8 | met |
-| timing_margin, stretch: smaller half-opening about the instant (>= 0.3 UI) | 0.41 | 0.40 | 0.42 | 0.41 | met |
+| eye_height at the slicer inputs, extracted front end (>= 80 mVppd) | 243.9 | 248.9 | 354.0 | 236.2 | met |
+| energy_per_bit (<= 20 pJ, tt) | 15.54 | | | | met |
+| ami_eye_error, model's eye at the lane's instant against the lane's (<= 20 %) | 9.69 | 10.07 | 10.33 | 4.54 | met |
+| adapt_eye_loss, model eye at trained against best code (<= 15 %) | 5.86 | 0 | 5.04 | 9.86 | met |
+| margin_1e12, stretch: about the trained threshold at the instant, less 12 mV (>= 20 mV) | 111.7 | 113.2 | 170.3 | 100.2 | met |
+| timing_margin, stretch: smaller half-opening about the instant (>= 0.3 UI) | 0.43 | 0.42 | 0.42 | 0.42 | met |
 | trim_offset_after, 30 samples (<= 12 mV) | 4 (worst) | | | | met |
 | trim_offset_before, 30 samples (reported) | 40 (worst) | | | | reported |
-| fe_bandwidth, extracted (>= 1.4 GHz, ss and ss_cold) | | 1.43 | 1.60 | | met |
-| return_loss to 1 GHz, extracted (>= 10 dB) | 18.6 | 16.1 | 17.3 | 22.0 | met |
+| fe_bandwidth, extracted (>= 1.4 GHz, ss and ss_cold) | | 2.78 | 3.07 | | met |
+| return_loss to 1 GHz, extracted (>= 10 dB) | 32.9 | 30.2 | 35.2 | 23.6 | met |
 | ctle_peak_high, code 7 (>= 12 dB, slow corners) | | 13.24 | 13.99 | | met |
 | ctle_peak_low, code 0 (<= 4 dB, slow corners) | | 2.39 | 2.71 | | met |
 | channel_loss at 1 GHz (13.7 to 14.3 dB) | 14.05 | | | | met |
 | channel_pulse against FFT of S21 (<= 5 %) | 0.34 | | | | met |
-| ibis_ccomp (<= 10 %), ibis_iv (<= 5 %), tt / ss / ff | 0.000, 0.024 | 0.002, 0.021 | | 0.003, 0.026 | met |
+| ibis_ccomp (<= 10 %), ibis_iv (<= 5 %), tt / ss / ff | 0.000, 0.018 | 0.008, 0.017 | | 4.114, 0.019 | met |
 | logic_failures (0), logic_tests (>= 6) | 0, 12 | | | | met |
 | flow_setup_slack (>= 0 ns), worst of slow and fast Liberty | 0.227 | | | | met |
 | flow_hold_slack (>= 0 ns), flow_drc (0), flow_route_violations (0) | 0.115, 0, 0 | | | | met |
@@ -74,7 +75,7 @@ vertical margin is the smaller distance from the trained threshold to the 1e-12 
 the worst residual offset after trim that row trim_offset_after admits; the timing margin is the
 smaller half-opening, early or late, about the instant. They assume the input-referred noise of
 rx_fe and the CTLE from transistor .noise at the corner (10 MHz to 10 GHz, rms at the slicer
-input: 1.14 to 1.22 mV) and a Gaussian clock jitter of 2 ps rms, a figure stated for the bench's
+input: 1.22 to 1.28 mV) and a Gaussian clock jitter of 2 ps rms, a figure stated for the bench's
 clock source, not measured. They leave out crosstalk, supply and substrate noise, the slicers' own
 noise, decision time, metastability and kickback, the preamplifiers (not yet in the lane), the
 clock buffers' own jitter, duty-cycle error and the skew between ck0 and ck180, mismatch beyond
@@ -82,45 +83,45 @@ the residual offset, compression, patterns longer than PRBS7 and the transmitter
 noise. Until the previous run they were the whole 1e-12 opening at the best phase with a free
 threshold (200 to 334 mV) and the whole width (0.81 to 0.84 UI) (`doc/notes/margin-instant.md`).
 `ami_eye_error` compares the model's eye with the lane's at the lane's own instant, carried onto
-the model's pulse by the shift that best matches the two pulses (9.55 / 15.60 / 10.25 / 3.40 %
-before, at the model's best phase).
+the model's pulse by the shift that best matches the two pulses.
 
-The trained codes (boost / dLev) are 4 / 24, 5 / 24, 4 / 35 and 4 / 23 (tt, ss, ss_cold, ff),
-trims 15 / 15 at every corner. Against the previous RTL's 4 / 24, 5 / 24, 4 / 36 and 4 / 23, only
-dLev at ss_cold moved, by one code: the new loops step three ckw after their samples and drop the
-votes of the next four ckw, so the random walk about the settled level ends one code lower;
-the data slicers' eye does not depend on dLev, and the lane's figures at ss_cold are unchanged.
-The IBIS file's C_comp is 160 / 118 / 194 fF (typ / min / max, from tt, ff and ss: by value, as
-IBIS requires). The project's own rows (the design review's findings) are in the datasheet; three
-of them are missed and pending: sampling_instant at ff (50 ps against 25), slicer_trim_lsb
-(3.25 mV against 3.2) and slicer_cin (12.2 fF against 12) at ff.
+The trained codes (boost / dLev) are 3 / 28, 3 / 29, 3 / 39 and 3 / 27 (tt, ss, ss_cold, ff),
+trims 15 / 15 at every corner, against 4 / 24, 5 / 24, 4 / 35 and 4 / 23 before the booster worked
+at 1 GHz: the front end now brings 2.2 to 2.3 dB of peaking of its own, so the CTLE trains one or
+two codes lower, and h0 is 155.8 / 151.3 / 215.7 / 152.7 mV (row 100 to 250), the largest one
+184.9 / 171.8 / 246.8 / 187.8 mV (row 300). The front end's own rows at every corner, extracted:
+|1 + A| at 1 GHz 3.73 / 3.48 / 3.83 / 3.93 (row fe_booster_1ghz, >= 3 at ss and ss_cold), the
+follower's Zout at 1 GHz 108.4 / 124.7 / 103.0 / 94.3 ohm (row fe_zout_1ghz, <= 150), headroom,
+M1's least current and compression met as before. The IBIS file's C_comp is 49.81 / 45.45 / 49.81
+fF (typ / min / max, from tt, ss and tt: by value, as IBIS requires; ff's 47.84 fF lies between
+them, 4.1 % from max). The project's own rows (the design review's findings) are in the
+datasheet; three rows are missed and pending: sampling_instant at tt (50 ps against 25; ff, which
+missed before, now holds 25), slicer_trim_lsb (3.25 mV against 3.2) and slicer_cin (12.2 fF
+against 12) at ff.
 
 The logic, routed by the kit's stock OpenROAD flow (`make flow`): 6,471 cells on a die of
 429.5 x 429.5 um, setup slack +0.227 ns at the slow Liberty and +0.503 ns at the fast, hold
 +0.131 and +0.115 ns, with the 5 % derate; 0 router violations and 0 DRC errors with the kit's
 KLayout deck. The plain RTL (`+`, `>=`, counters; each LMS step from registered counts) and a
 floorplan the router finishes in four passes took the flow from 93.5 to 33.8 CPU minutes run alone
-(13.6 minutes on four threads); in the sign-off run, beside the four lane corners, it took 52.1
-CPU minutes and 27.1 minutes of wall time (`doc/notes/flow-rx_logic.md`).
+(13.6 minutes on four threads); in the sign-off run of 1e80590, beside the four lane corners, it
+took 52.1 CPU minutes and 27.1 minutes of wall time, in that of bd5c635 19.7 minutes of wall time
+(`doc/notes/flow-rx_logic.md`).
 
-Bench cost in that run (wall minutes a run, one core each unless named; 8 cores, every bench
-sharing them): lane 28.0 to 30.1 a corner on the extracted front end; flow 27.1 on four threads
-(52.1 CPU minutes); model 4.7 to 5.4; slicer_tr 7.2 to 7.8; clk_timing 6.4 to 7.0; cal_data 5.2 a
-sample (2 samples); trim 2.3 to 4.3 a sample (30 samples, 94.6 minutes in all); fe_ac 1.4 to 2.7;
-ctle_ac 1.8 to 2.3; ibis 0.3 to 0.6; logic 1.5; channel 0.4. The whole CI took 61.1 minutes on 8
-cores and 393 CPU minutes (`/usr/bin/time bash .ci/run`: 23,346 s user, 235 s system): 31 minutes
-over the architecture's 30 and about twice the 200 CPU minutes that keep a 2-core machine within
-120 minutes. The spec check took 46.2 minutes, the faults 11.0, and the tests and the drawn front end's
-configuration about 3. Every bench ran two to three times as long per run as in the run of 23583e7
-(lane 9.3 to 10.0 minutes a corner then, trim 0.7 to 1.2 a sample): a lane corner alone, `make
-lane CORNER=tt` on a fresh clone beside the sign-off run's last 20 minutes, took about 22 CPU
-minutes against 10 then, so most of the rise is this machine's speed today, not the benches; the rest is
-the flow's four threads beside eight one-core runs. The flow starts first, with the lane corners
-(the sign-off run takes its benches in the order of the locked rows, the longest first), so the
-critical path is a lane corner and the trim samples behind it. A second clean-clone run, of fc76057, whose
-changes since 1e80590 are documents and the datasheet's generator, gave the same values.csv, the
-same verdicts and 3 of 3 faults in 48.6 minutes and 311 CPU minutes (18,479 s user, 180 s
-system; the flow 44.1 CPU minutes), with nothing else running beside it. What remains to bring
+Bench cost in that run (wall minutes a run, from each run folder's first and last file, one core
+each unless named; 8 cores, every bench sharing them): lane 20.7 to 23.5 a corner on the extracted
+front end; flow 19.7 on four threads; model 4.0 to 4.4; slicer_tr 4.4 to 4.9; clk_timing 4.6 to
+4.9; cal_data 5.1 and 11.8 (2 samples); trim 1.4 to 3.7 a sample (30 samples, 66.5 minutes in all);
+fe_ac 1.3 to 2.6; ctle_ac 1.2 to 1.5; ibis 0.3; logic 1.0; channel 0.2. The whole CI took 52.5
+minutes on 8 cores and 303 CPU minutes (`/usr/bin/time bash .ci/run`: 18,034 s user, 159 s
+system): 22.5 minutes over the architecture's 30 and about 1.5 times the 200 CPU minutes that keep
+a 2-core machine within 120 minutes. The spec check took 40.7 minutes and the faults 8.4. The flow
+starts first, with the lane corners (the sign-off run takes its benches in the order of the locked
+rows, the longest first), so the critical path is a lane corner and the trim samples behind it.
+The run of 1e80590 before it took 61.1 minutes and 393 CPU minutes, and one of fc76057 48.6 minutes
+and 311 CPU minutes with nothing beside it: the same benches run one and a half to three times as
+long from one day to the next on this machine (a lane corner 9.3 to 10.0 minutes in the run of
+23583e7). What remains to bring
 the run under 30 minutes and 200 CPU minutes is in `signoff/pending` (ci_time).
 
 ## Use
