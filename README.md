@@ -121,7 +121,9 @@ rows, the longest first), so the critical path is a lane corner and the trim sam
 The run of 1e80590 before it took 61.1 minutes and 393 CPU minutes, and one of fc76057 48.6 minutes
 and 311 CPU minutes with nothing beside it: the same benches run one and a half to three times as
 long from one day to the next on this machine (a lane corner 9.3 to 10.0 minutes in the run of
-23583e7). What remains to bring
+23583e7). A second clean-clone run, of 1b80932, whose changes since bd5c635 are documents and the
+datasheet, gave the same values.csv, the same verdicts and 3 of 3 faults in 55.6 minutes and 317
+CPU minutes (18,837 s user, 175 s system). What remains to bring
 the run under 30 minutes and 200 CPU minutes is in `signoff/pending` (ci_time).
 
 ## Use
