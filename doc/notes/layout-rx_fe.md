@@ -238,6 +238,16 @@ leave the capacitance-only ones unchanged.
 
 ## Failures met
 
+**Sized for the circuit it was first drawn for** (found on reading the script against the last
+runs; not yet mended). The script's DEVI and CURRENT tables hold the booster MB and RB at 1.6 mA,
+M1 at 11.5 mA, the input sinks at 6.5 mA and the follower at 1.0 mA. Since MB moved to L 0.13 it
+runs 1.55 mA at ss but 1.93 mA at ff and 1.83 mA with ff devices at 105 C and 1.14 V; the sinks run
+6.54 mA at ff (M1 11.54 mA at -5 mA), and 7.75 mA at the crossed ff_wcs (fe_ac on the extracted
+block; the booster 1.97 mA, the follower 1.13 mA there). The density rule is stated at 105 C,
+where the locked corner ss is within the tables, but the tracks and via arrays of bd and RB are
+short of the rule at the ff currents. Fix, to do: the tables from the largest corner's figures,
+then DRC, LVS, fe_ac and the lane again (pending rx_fe_layout_currents).
+
 **Compression 1.38 dB in the RC run at ss** (row 1 dB; 0.50 dB capacitance only). Setting every
 wire resistor of the outputs' nets to 1 mohm in a copy of the run folder (ngspice, ss) took it to
 0.81 dB; with only the outputs' wire resistors left in, it was 1.16 dB. The output ports were
