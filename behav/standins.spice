@@ -34,6 +34,16 @@ bp outp vss v = 0.85*v(vdd)/1.2 + v(op)/2
 bn outn vss v = 0.85*v(vdd)/1.2 - v(op)/2
 .ends ctle
 
+.subckt preamp inp inn outp outn ib vdd vss
+* gain 1.4, one pole at 4 GHz, output CM 0.85/1.2 vdd
+rib ib vss 10k
+ed d vss inp inn 1.4
+rd d o 100
+cd o vss 0.4p
+bp outp vss v = 0.85*v(vdd)/1.2 + v(o)/2
+bn outn vss v = 0.85*v(vdd)/1.2 - v(o)/2
+.ends preamp
+
 .subckt slicer inp inn clk t0 t1 t2 t3 t4 q qb vdd vss
 bd d vss v = (v(inp) - v(inn) > 0) ? 1 : 0
 a1 [d clk] [dd dclk] adc1
@@ -108,8 +118,9 @@ a10 [w0 w1 w2 w3] [q0 q1 q2 q3] dac1
 .model dac1 dac_bridge(out_low=0 out_high=1.2 t_rise=30p t_fall=30p)
 .ends demux4
 
-.subckt bias iref ibfe ibctle vdd vss
+.subckt bias iref ibfe ibctle ibpa vdd vss
 rr iref vss 6k
 rf vdd ibfe 12k
 rc vdd ibctle 12k
+rp vdd ibpa 7.5k
 .ends bias

@@ -94,9 +94,9 @@ cee1 ee1 0 10f
 cee2 ee2 0 10f
 cee3 ee3 0 10f
 
-* ---- bias: 100 uA in, two 50 uA outputs into copies of the consumers' input diodes ----
+* ---- bias: 100 uA in, its outputs into copies of the consumers' input diodes ----
 Iref vdd iref 100u
-xbias iref ibfe ibctle vdd 0 bias
+xbias iref ibfe ibctle ibpa vdd 0 bias
 cw_ibfe   ibfe   0 30f
 cw_ibctle ibctle 0 24f
 Vife   ibfe   ibfe_d   0
@@ -105,6 +105,9 @@ Victle ibctle ibctle_d 0
 XRcfe ibfe_d ncfe 0 rppd w=0.5u l=10.4u
 XMcfe ncfe ibfe_d 0 0 sg13_lv_nmos w=2u l=0.2u ng=1
 XMcct ibctle_d ibctle_d 0 0 sg13_lv_nmos w=16u l=0.5u ng=2
+* the four preamps' diodes (8 um each, L 0.5) on one line
+cw_ibpa ibpa 0 32f
+XMcpa ibpa ibpa 0 0 sg13_lv_nmos w=32u l=0.5u ng=16
 
 .control
 set noaskquit

@@ -2,20 +2,12 @@
 * each) and carries the inter-block wires of a 300 x 200 um floorplan at 0.2 fF/um (architecture,
 * section Blocks: wire loads). Not a listed cell: the lane bench includes it after the cells.
 *
-* Floorplan (um, left to right): rx_fe 0-90 | ctle 90-170 | slicers + ladder 170-230 | demux + div4
+* Floorplan (um, left to right): rx_fe 0-90 | ctle 90-170 | preamps, slicers + ladder 170-230 | demux + div4
 * 230-300; clkbuf and bias along the bottom edge (y 0-40). Wire lengths below are Manhattan
 * distances between block ports on that plan.
 *
-* Each block has its own supply pin so that the bench measures each block's energy.
-* Ports:
-*   padp padn            pads (the bench adds the 200 fF pad and ESD capacitance)
-*   ckp ckn              complementary 1 GHz clocks from the bench
-*   iref                 100 uA reference current from the bench
-*   cal b0 b1 b2         CTLE mute and boost code
-*   te0..te4 to0..to4    trim codes of data slicers E and O
-*   l0..l5               error-slicer threshold code (dLev)
-*   de0..de3 do0..do3 ee0..ee3 ckw   nibbles to the logic and its 250 MHz word clock
-*   vdd_fe vdd_ctle vdd_slc vdd_dmx vdd_clk vdd_bias vss
+* Each block has its own supply pin so that the bench measures each block's energy; the preamps
+* share the slicers' (vdd_slc).
 .subckt rx_lane padp padn ckp ckn iref cal b0 b1 b2
 + te0 te1 te2 te3 te4 to0 to1 to2 to3 to4 l0 l1 l2 l3 l4 l5
 + de0 de1 de2 de3 do0 do1 do2 do3 ee0 ee1 ee2 ee3 ckw
@@ -27,14 +19,29 @@ xfe   padp padn fep fen ibfe vdd_fe vss rx_fe
 cw_fep fep vss 8f
 cw_fen fen vss 8f
 xctle fep fen slp sln cal b0 b1 b2 ibctle vdd_ctle vss ctle
-* ctle out -> three slicers: 100 um each side (the CTLE bench loads the same)
+* ctle out -> three preamps: 100 um each side (the CTLE bench loads the same)
 cw_slp slp vss 20f
 cw_sln sln vss 20f
 
-* ---- slicers and threshold ladder ----
-xsle  slp sln ck0   te0 te1 te2 te3 te4 qe qeb vdd_slc vss slicer
-xslo  slp sln ck180 to0 to1 to2 to3 to4 qo qob vdd_slc vss slicer
-xsler slp sln refp refn ck0 qr qrb vdd_slc vss slicer_err
+* ---- preamps, slicers and threshold ladder ----
+* one preamp in front of each slicer; the fourth carries the ladder's levels to slicer_err's
+* reference pair, so that data and reference see the same gain (its threshold stays the ladder's)
+xpae  slp  sln  pep pen ibpa vdd_slc vss preamp
+xpao  slp  sln  pop pon ibpa vdd_slc vss preamp
+xpar  slp  sln  prp prn ibpa vdd_slc vss preamp
+xpal  refp refn plp pln ibpa vdd_slc vss preamp
+* preamp -> its slicer: 10 um each side
+cw_pep pep vss 2f
+cw_pen pen vss 2f
+cw_pop pop vss 2f
+cw_pon pon vss 2f
+cw_prp prp vss 2f
+cw_prn prn vss 2f
+cw_plp plp vss 2f
+cw_pln pln vss 2f
+xsle  pep pen ck0   te0 te1 te2 te3 te4 qe qeb vdd_slc vss slicer
+xslo  pop pon ck180 to0 to1 to2 to3 to4 qo qob vdd_slc vss slicer
+xsler prp prn plp pln ck0 qr qrb vdd_slc vss slicer_err
 xlad  l0 l1 l2 l3 l4 l5 refp refn vdd_slc vss ref_ladder
 * ladder -> error slicer: 30 um
 cw_refp refp vss 6f
@@ -60,9 +67,11 @@ xdme qe ck180d ckw de0 de1 de2 de3 vdd_dmx vss demux4
 xdmo qo ck0d   ckw do0 do1 do2 do3 vdd_dmx vss demux4
 xdmr qr ck180d ckw ee0 ee1 ee2 ee3 vdd_dmx vss demux4
 
-* ---- bias: 100 uA reference mirrored to the front end and the CTLE ----
-xbias iref ibfe ibctle vdd_bias vss bias
+* ---- bias: 100 uA reference mirrored to the front end, the CTLE and the preamps ----
+xbias iref ibfe ibctle ibpa vdd_bias vss bias
 * bias (bottom edge) -> rx_fe 150 um, -> ctle 120 um
 cw_ibfe   ibfe   vss 30f
 cw_ibctle ibctle vss 24f
+* bias -> preamps: 160 um
+cw_ibpa ibpa vss 32f
 .ends rx_lane

@@ -10,7 +10,9 @@
 Vdd vdd 0 {vdd}
 * bench reference current into the bias block, as in the lane
 Iref vdd iref 100u
-Xbias iref ibfe ibctle vdd 0 bias
+Xbias iref ibfe ibctle ibpa vdd 0 bias
+* the four preamps' diodes on the preamp line
+XMcpa ibpa ibpa 0 0 sg13_lv_nmos w=32u l=0.5u ng=16
 
 * bench transmitter: 1 V differential EMF, 50 ohm a side, 200 fF TX pads, 100 nF board capacitors
 Vtxcm txcm 0 0.6

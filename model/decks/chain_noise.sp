@@ -9,7 +9,9 @@
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
-Xbias iref ibfe ibctle vdd 0 bias
+Xbias iref ibfe ibctle ibpa vdd 0 bias
+* the four preamps' diodes on the preamp line
+XMcpa ibpa ibpa 0 0 sg13_lv_nmos w=32u l=0.5u ng=16
 
 * bench source: 100 ohm differential, noiseless, 100 nF, RX pads; the channel is left out
 Vtxcm txcm 0 0.6
