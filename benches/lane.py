@@ -208,9 +208,10 @@ CW_SL = "20f"                  # CTLE -> slicers wire, each side (rx_lane.spice)
 
 
 def slicer_loads(vdd, codes):
-    """The lane's loads on the slicer inputs and on ck0 and ck180: slicers E, O, slicer_err with its
-    ladder at the dLev code, div4 on ck180 and the lane's wires. The demultiplexers hang on the
-    delayed taps, behind clkbuf's RC delay from ck0 and ck180: their clock pins stand as 4 fF each."""
+    """The lane's loads on the CTLE output and on ck0 and ck180: three preamps with slicers E, O and
+    slicer_err behind them, the fourth preamp carrying the ladder's levels at the dLev code, div4 on
+    ck180 and the lane's wires. The demultiplexers hang on the delayed taps, behind clkbuf's RC delay
+    from ck0 and ck180: their clock pins stand as 4 fF each."""
     te = bits_code(codes["trim_e"], 5, vdd)
     to = bits_code(codes["trim_o"], 5, vdd)
     dl = bits_code(codes["dlev"], 6, vdd)
@@ -219,9 +220,15 @@ def slicer_loads(vdd, codes):
     deck += ("xckb ckp ckn ck0 ck180 ck0d ck180d vdd 0 clkbuf\n"
              "cw0 ck0 0 24f\ncw1 ck180 0 32f\ncw2 ck0d 0 30f\ncw3 ck180d 0 30f\n"
              f"cwp inp 0 {CW_SL}\ncwn inn 0 {CW_SL}\n"
-             "xsle inp inn ck0 te0 te1 te2 te3 te4 qe qeb vdd 0 slicer\n"
-             "xslo inp inn ck180 to0 to1 to2 to3 to4 qo qob vdd 0 slicer\n"
-             "xsler inp inn refp refn ck0 qr qrb vdd 0 slicer_err\n"
+             "iibpa vdd ibpa 80u\n"
+             "xpae inp inn pep pen ibpa vdd 0 preamp\n"
+             "xpao inp inn pop pon ibpa vdd 0 preamp\n"
+             "xpar inp inn prp prn ibpa vdd 0 preamp\n"
+             "xpal refp refn plp pln ibpa vdd 0 preamp\n"
+             + "".join(f"cw{n} {n} 0 2f\n" for n in ("pep", "pen", "pop", "pon", "prp", "prn", "plp", "pln"))
+             + "xsle pep pen ck0 te0 te1 te2 te3 te4 qe qeb vdd 0 slicer\n"
+             "xslo pop pon ck180 to0 to1 to2 to3 to4 qo qob vdd 0 slicer\n"
+             "xsler prp prn plp pln ck0 qr qrb vdd 0 slicer_err\n"
              "xlad l0 l1 l2 l3 l4 l5 refp refn vdd 0 ref_ladder\n"
              "cwrp refp 0 6f\ncwrn refn 0 6f\ncwqe qe 0 12f\ncwqo qo 0 12f\ncwqr qr 0 12f\n"
              "xdiv ck180 ckw vdd 0 div4\ncckw ckw 0 52f\n"
@@ -268,9 +275,10 @@ def measure_td(d, vdd, codes):
 
 
 def slicer_threshold_mv(d, vdd, code, name):
-    """Input-referred threshold of the transistor data slicer at trim code `code`: a bounded
-    single-decision bisection (8 steps over +-100 mV, 0.8 mV), after a forced 1 and after a forced 0,
-    averaged; inputs behind the CTLE's output impedance at its output common mode (review T1)."""
+    """Threshold of the transistor data slicer behind its preamp at trim code `code`, referred to the
+    CTLE output (V2): a bounded single-decision bisection (8 steps over +-100 mV, 0.8 mV), after a
+    forced 1 and after a forced 0, averaged; inputs behind the CTLE's output impedance at its output
+    common mode (review T1)."""
     cm = 0.85 * vdd / 1.2
     t = bits_code(code, 5, vdd)
     deck = f"* threshold of the data slicer at trim code {code}\n" + header_lines()
@@ -281,7 +289,8 @@ def slicer_threshold_mv(d, vdd, code, name):
     deck += (f"evp vip 0 vol='{cm} + v(da)/2'\nevn vin 0 vol='{cm} - v(da)/2'\n"
              f"rip vip inp {RCTLE}\nrin vin inn {RCTLE}\ncwp inp 0 {CW_SL}\ncwn inn 0 {CW_SL}\n")
     deck += "".join(f"vt{k} t{k} 0 {t[k]}\n" for k in range(5))
-    deck += "xs inp inn clk t0 t1 t2 t3 t4 q qb vdd 0 slicer\ncq q 0 12f\ncqb qb 0 5f\n"
+    deck += ("iib vdd ib 20u\nxp inp inn pp pn ib vdd 0 preamp\ncpp pp 0 2f\ncpn pn 0 2f\n"
+             "xs pp pn clk t0 t1 t2 t3 t4 q qb vdd 0 slicer\ncq q 0 12f\ncqb qb 0 5f\n")
     deck += f""".control
 let vh = {vdd / 2}
 let tsum = 0
@@ -411,6 +420,13 @@ def analyse(d, meta):
 
     eye = eye_at(0.0)
     y0 = np.interp(inst, t, vd)
+    # the CTLE output's common mode at the instants, against its mean over the compared window
+    cm = 0.5 * (v[:, 0] + v[:, 1])
+    mw = t >= t_cmp
+    cm_mean = np.trapezoid(cm[mw], t[mw]) / (t[mw][-1] - t[mw][0])
+    cm_dip = (cm_mean - np.interp(inst, t, cm)).max() * 1e3
+    near = np.concatenate([inst + o * 1e-12 for o in range(-100, 101, 5)])
+    cm_dip_near = (cm_mean - np.interp(near, t, cm)).max() * 1e3
     max_one = np.abs(y0).max() * 1e3
     offs = np.arange(-300, 301, 25)
     scan = [eye_at(o * 1e-12) for o in offs]
@@ -459,7 +475,8 @@ def analyse(d, meta):
                max_one_mv=max_one,
                peak_offset_ps=abs(int(peak)), eye_peak_at_ps=int(peak), eye_centre_at_ps=float(centre),
                energy_pj=ptot / 2e9 * 1e12, power_mw=ptot * 1e3,
-               err_above_dlev_pct=100.0 * np.mean(er) if er else 0.0)
+               err_above_dlev_pct=100.0 * np.mean(er) if er else 0.0,
+               cm_dip_mv=cm_dip, cm_dip_near_mv=cm_dip_near)
     for s in pw:
         fig[f"p_{s}_mw"] = pw[s] * 1e3
     with open(os.path.join(d, "eye_scan.json"), "w") as fh:

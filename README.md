@@ -18,9 +18,10 @@ the pins, the registers and every figure of the last sign-off run.
  PRBS7, 2×50 Ω, 1.6 Vppd EMF, 60 ps edges                        ▼
  ┌rx_lane───────────────────────────────────────────────────────────────────────────┐
  │ rx_fe: rppd series R → RGC (level-shifted booster) → gain, active-inductor load → SF│
- │   ═ AC coupling ═> ctle (cal mute, 2 stages, b[2:0], CMFB) ─┬→ slicer E (ck0)     │
- │                                                             ├→ slicer O (ck180)   │
- │                              ref_ladder(l[5:0]) ────────────└→ slicer_err (ck0)   │
+ │   ═ AC coupling ═> ctle (cal mute, 2 stages, CMFB) ─┬→ preamp → slicer E (ck0)    │
+ │                                                     ├→ preamp → slicer O (ck180)  │
+ │                                                     └→ preamp → slicer_err (ck0)  │
+ │                               ref_ladder(l[5:0]) → preamp → its reference pair    │
  │   slicer → demux4 (shift mid-window on ck180d / ck0d, word on ckw↓) → de, do, ee  │
  │ clkbuf(ckp,ckn → ck0,ck180,ck0d,ck180d)  div4(ck180 → ckw 250 MHz)  bias(iref)    │
  └──────────────────────────────────────────────────────────────────────────────────┘
