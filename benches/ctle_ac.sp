@@ -1,5 +1,5 @@
-* ctle_ac: the CTLE between rx_fe's output impedance and its load in the lane: the data slicers,
-* the error slicer with its ladder, and their wires.
+* ctle_ac: the CTLE between rx_fe's output impedance and its load in the lane: three preamps,
+* each with its slicer behind it, and their wires.
 * (signoff supplies the models, the corner, .param vdd and the cells)
 
 .param vcm=0.6          $ DC level of the driven pins; the CTLE AC-couples its inputs, so any level serves
@@ -52,20 +52,34 @@ Cwin inn 0 {40*cw}
 
 Xdut inp inn outp outn cal b0 b1 b2 ib vdd 0 ctle
 
-* load as rx_lane.spice: 100 um of wire a side, slicers E and O (trim 16), slicer_err and its
-* ladder (dLev 21, the lane's, as its output impedance below), on their own supply. Clocks held high: each input pair is on, the
-* larger of its two input capacitances (9.7 fF resolved, 9.8 fF at the latch's balance point,
-* against 5.6 fF precharged, tt). The .ac's operating point, reached by gmin stepping, may leave a
-* latch at its balance point; .ic starts the muted transient resolved (E to 1, O and the error
-* slicer to 0), since a latch that resolves during it kicks back 1.6 mV (ss devices, -40 C, bcs)
+* load as rx_lane.spice: 100 um of wire a side and three preamps (E, O and the error slicer's data
+* side), one 80 uA line into their four diodes (the fourth preamp carries the ladder's levels to
+* slicer_err's reference pair), 10 um of wire from each preamp to its slicer (E and O at trim 16),
+* all on their own supply. Clocks held high: each slicer's input pair is on, the larger of its two
+* input capacitances at its preamp's output. The .ac's operating point, reached by gmin stepping,
+* may leave a latch at its balance point; .ic starts the muted transient resolved (E to 1, O and
+* the error slicer to 0), so that no latch resolves during it and kicks back through its preamp
 Cwop outp 0 {100*cw}
 Cwon outn 0 {100*cw}
 Vslc vslc 0 {vdd}
+Iibpa vslc ibpa 80u
 Vck  ckh 0 {vdd}
 Vt4  t4 0 {vdd}
-Xsle outp outn ckh 0 0 0 0 t4 qe qeb vslc 0 slicer
-Xslo outp outn ckh 0 0 0 0 t4 qo qob vslc 0 slicer
-Xsler outp outn refp refn ckh qr qrb vslc 0 slicer_err
+Xpae outp outn pep pen ibpa vslc 0 preamp
+Xpao outp outn pop pon ibpa vslc 0 preamp
+Xpar outp outn prp prn ibpa vslc 0 preamp
+Xpal refp refn plp pln ibpa vslc 0 preamp
+Cwpep pep 0 {10*cw}
+Cwpen pen 0 {10*cw}
+Cwpop pop 0 {10*cw}
+Cwpon pon 0 {10*cw}
+Cwprp prp 0 {10*cw}
+Cwprn prn 0 {10*cw}
+Cwplp plp 0 {10*cw}
+Cwpln pln 0 {10*cw}
+Xsle pep pen ckh 0 0 0 0 t4 qe qeb vslc 0 slicer
+Xslo pop pon ckh 0 0 0 0 t4 qo qob vslc 0 slicer
+Xsler prp prn plp pln ckh qr qrb vslc 0 slicer_err
 * the ladder at dLev 21 as its output impedance (taps 304 and 262 of 400 units of vdd, 20.1 and
 * 29.2 kohm, its 600 fF MIM; as clk_timing): the whole ladder took 200 of 300 CPU s here, no figure moved
 Vlp lp 0 {vdd*304/400}
@@ -197,7 +211,7 @@ let droop_7ui_pct = 100*(1 - exp(-2*pi*fc_hz*3.5e-9))
 echo "ac_corner_mhz = $&ac_corner_mhz"
 echo "droop_7ui_pct = $&droop_7ui_pct"
 
-* output impedance a side at code 7, the slicers attached
+* output impedance a side at code 7, the preamps attached
 alter @vinp[acmag] = 0
 alter @vinn[acmag] = 0
 alter @izo[acmag] = 1

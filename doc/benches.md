@@ -194,6 +194,75 @@ fingers are numbered one by one, gives the same figures as the schematic:
   ai_vrg_v / I(ML), ai_gm_ms = gm(MA), ai_c_ff = C, ai_f_ind_ghz = 1/(2 pi Rg C) (the zero, where it
   turns inductive), ai_f_pole_ghz = gm/(2 pi C); ai_vsd_v is MA's source-drain voltage.
 
+## ctle_ac
+
+```
+Drive: rx_fe's output impedance (300 ohm a side) and 40 um of wire (8 fF) into the CTLE's AC-coupled
+inputs; .ac 1 V differential; for the mute, PRBS7 at +-300 mV differential, 60 ps 10-90 % edges.
+Load, as rx_lane.spice: 100 um of wire (20 fF) a side and three preamps on the CTLE's outputs (E, O
+and the error slicer's data side), one 80 uA line into their four diodes (the fourth preamp carries
+the ladder's levels, dLev 21 as its output impedance, to slicer_err's reference pair), 10 um of
+wire (2 fF) from each preamp to its slicer (E and O at trim code 16, slicer_err), all on their
+own supply. The slicers' clocks are held high: each input pair on, the larger of the slicer's
+two input capacitances at its preamp's output.
+
+Figures (name = number):
+  out_cm_v, in_cm_v   output CM and the input coupling's reference, at the operating point
+  i_ma          the CTLE's supply current, its 50 uA into ib included
+  headroom_mv   least vds - vdss (PSP) of every current source and saturated device (each on a
+                log line)
+  peak_code<c>_db  |H(1 GHz)| over |H(10 MHz)| at boost code c = 0..7
+  gain_1ghz_code<c>_db, dc_gain_code<c>_db  |H| at 1 GHz and at 10 MHz; gain_1ghz_min_db the least
+  ac_corner_mhz, droop_7ui_pct  the input coupling's -3 dB corner (code 7), and a single-pole
+                high pass's droop over 7 UI at it
+  zout_ohm, zout_1ghz_ohm  output impedance a side (code 7, the preamps attached), 10 MHz, 1 GHz
+  mute_residual_mv  cal = 1, code 0: the largest deviation of the differential output from its
+                mean after 2 ns, PRBS7 at the inputs
+```
+
+## preamp
+
+```
+Drive: the CTLE's output as slicer_tr models it: an ideal source at the CTLE's output CM
+(0.85/1.2 of vdd) behind a copy of its load resistor (rppd w 4 l 4.86, 333 ohm at tt, following
+the rppd corner), with its own 60 fF and 100 um of wire (20 fF) a side. On that node, as in
+rx_lane.spice, three preamps: the measured one (E) on its own supply, O, and the error slicer's
+data side, each with 20 uA into ib and a data slicer at trim code 16 behind 10 um of wire (2 fF);
+E and the third slicer on ck, O on ckb (1 GHz, 50 ps edges, through 50 ohm). The error slicer is a
+data slicer here: the same StrongARM core; its reference pair and the fourth preamp are left out.
+Loads: the slicers themselves throughout, no equivalent capacitance. For .op, .ac and the DC
+points their clocks are held high (each input pair on, the larger of the slicer's two input
+capacitances, the latch resolved by .nodeset); in the transient the clocks are low (precharge,
+no regeneration) until 20 ns, for the CMFB step, and run from 20.1 ns for the reverse isolation.
+
+Figures (name = number), of the measured preamp:
+  gain_100mhz, gain_1ghz  |vout_d / vin_d| at the preamp's own pins (.ac)
+  bw_ghz        where that gain falls 3 dB below its 1 MHz value; peaking_db its largest rise
+  cin_ff        input capacitance a side at 1 GHz with differential drive: Im(I/V)/w, I the
+                current into inp through a 0 V probe, V = v(inp)
+  out_cm_v, out_cm_err_mv  output CM at balance, and its difference from 0.7083 vdd (the slicers'
+                input CM); in_cm_v the input CM
+  i_ma          the preamp's supply current, its 20 uA into ib included
+  headroom_mv   least vds - vdss (PSP) at balance over the saturated devices: the bias diode XMB,
+                the pair XM1 XM2, the CMFB amplifier's XMT XMA XMR XMPA XMPB (each on a log line).
+                XMV, the CMFB's pull-down, is in triode by design, and the resistors are not
+                saturated devices: neither is read
+  headroom_300mv_mv  the same at +300 and at -300 mV differential in, the worse
+  gain_dc, compression_db  DC gain for +-10 mV, and 20 log10 of it over the large-signal gain from
+                balance to +300 mV and to -300 mV, the worse half
+  cmfb_step_mv, cmfb_overshoot_pct, cmfb_settle_ns  the output CM after a +25 mV CM step at the
+                source (slicers in precharge): its first excursion from the settled value (the
+                mean over 9.5 to 10 ns after the step), the excursion past that value after it as
+                a share of the first (the CMFB loop's ringing), and the step to the last crossing
+                of 1 mV about that value; cmfb_cm_shift_mv the settled CM's shift
+  reverse_diff_mv, reverse_cm_mv  the largest differential and common-mode difference between the
+                node (the CTLE output) and the source, with the three slicers clocked, over the
+                whole cycle: 3.35 ns at balance, then 3.35 ns at +250 and at -250 mV differential
+                (each from 0.65 ns after its 50 ps step); no DC flows into the gates, so this is
+                what the slicers' regeneration puts back through the preamps; the windows'
+                values on a log line
+```
+
 ## cal_data
 
 A command bench (benches/cal_data.py) at tt, mismatch samples 1 and 2: the deck of `trim` from the

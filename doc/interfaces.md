@@ -14,13 +14,26 @@ fixes the conventions between them that `spice/rx_lane.spice` relies on. Each bl
 - `bias.ibfe` and `bias.ibctle` each source 50 uA at tt (out of a PMOS mirror in `bias`) into the
   consumer's `ib` pin, where the consumer sinks it in its own diode-connected NMOS to vss and mirrors it.
   Block benches drive `ib` with an ideal 50 uA source from vdd; the bias block states its corner spread.
+- `bias.ibpa` sources 80 uA at tt into one line to the four preamps' `ib` pins; each preamp sinks its
+  share in its own diode-connected NMOS (XMB, 8 um, L 0.5), so the four diodes split the line's
+  current about equally (20 uA each) and each preamp mirrors it into its CMFB amplifier's tail.
+  Block benches drive each preamp's `ib` with 20 uA from an ideal source, or the 80 uA line into four
+  preamps as the lane does.
 
 ## Data path
 - `rx_fe.padp/padn` are the pads: the bench puts 200 fF from each pad to vss and the AC-coupled channel.
   rx_fe sets the pads' DC level (input node about 0.3 V) and the 100 ohm differential termination.
   Its outputs `outp/outn` have a free common mode: `ctle` AC-couples its inputs on chip.
 - `ctle.outp/outn`: common mode 0.85 V +- 0.05 V, from a CMFB whose reference is an rppd divider of vdd
-  (0.85/1.2 of vdd). The outputs drive three slicers (data E, data O, error) plus 100 um of wire.
+  (0.85/1.2 of vdd). The outputs drive three preamps (in front of data E, data O and the error
+  slicer's data pair) plus 100 um of wire.
+- `preamp.inp/inn`: DC-coupled to the CTLE's outputs (no DC current into them), at the CTLE's output
+  CM. `preamp.outp/outn` follow inp/inn (outp rises with inp) with a gain of 1 to 1.5, at an output
+  CM held by the preamp's own CMFB at 0.7083 vdd, the slicers' input CM (its reference an rppd
+  divider of its own vdd). Each drives one slicer (E, O) or slicer_err's data pair, through 10 um of
+  wire; a fourth preamp takes the ladder's refp/refn to slicer_err's reference pair. The preamps
+  share the slicers' supply (`vdd_slc` in rx_lane.spice). Every slicer figure is referred to the
+  preamp's input, the CTLE output.
   `cal` = 1 mutes the CTLE input (series path open, both sides on the CTLE's input reference).
   Boost code b[2:0]: 0 = least peaking, 7 = most.
 - `slicer`: StrongARM + NAND SR latch; evaluates while `clk` is high; q = 1 when inp > inn; q and qb
