@@ -1,0 +1,19 @@
+# preamp: the slicers' common-mode kick still reaches the CTLE output
+
+**Failure.** `preamp` bench, reverse isolation with the three slicers clocked: the CTLE output's
+common mode moves by up to 10.2 mV (tt), 7.9 (ss), 7.0 (ss_cold) and 12.3 mV (ff) against the 5 mV
+row, about 30 ps after ck rises, at balance and at +-250 mV alike. The differential part keeps
+within 0.9 to 1.5 mV (2 mV row).
+
+**Cause.** When a StrongARM's tail switch closes, its source node falls and the input pair's
+Cgs pulls both of the preamp's outputs down together; the preamp holds its output CM only
+through 2 kohm of load. Each pair device's overlap Cgd (4.3 fF at 10 um) couples that dip to its
+gate, the CTLE output (333 ohm, 80 fF and the three preamps' inputs), and E and the error slicer
+fire on the same edge. The dip was 30 to 69 mV with the slicers on the CTLE output (B15); the
+preamps divide it by 3 to 6, not by the 6 to 14 that the row needs.
+
+**Tried, on copies of the cell.** A 7 um pair (preamp-input-capacitance.md) cuts it to 6.1 mV
+(ss), 5.6 (ss_cold) and 9.5 mV (ff). A cascode on the pair cut it to 2.3 mV at ff, but the
+cascode has no room at +-300 mV (-80 mV at ff) and the differential part rose to 2.7 mV there.
+Open: the common-mode kick has to shrink where it starts, at the slicer's input, or the preamp's
+output CM has to be held at the kick's speed.
