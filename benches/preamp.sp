@@ -193,8 +193,8 @@ echo "peaking_db = $&peak_db"
 
 * ---- transient: the CMFB loop's step response, then the slicers clocked ----
 tran 2p 31.4n
-* CMFB: output CM after a +25 mV CM step at the source; its first excursion, the excursion past
-* the settled value after it, settling to 1 mV of the settled value
+* CMFB: output CM after a +25 mV CM step at the source; its larger excursion from the settled
+* value, the largest on the other side as a share of it, settling to 1 mV of the settled value
 let ocm = (v(pep) + v(pen))/2
 meas tran cm0 avg ocm from=2.5n to=3n
 meas tran cm1 avg ocm from=12.5n to=13n

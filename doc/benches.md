@@ -251,10 +251,10 @@ Figures (name = number), of the measured preamp:
   gain_dc, compression_db  DC gain for +-10 mV, and 20 log10 of it over the large-signal gain from
                 balance to +300 mV and to -300 mV, the worse half
   cmfb_step_mv, cmfb_overshoot_pct, cmfb_settle_ns  the output CM after a +25 mV CM step at the
-                source (slicers in precharge): its first excursion from the settled value (the
-                mean over 9.5 to 10 ns after the step), the excursion past that value after it as
-                a share of the first (the CMFB loop's ringing), and the step to the last crossing
-                of 1 mV about that value; cmfb_cm_shift_mv the settled CM's shift
+                source (slicers in precharge): its larger excursion from the settled value (the
+                mean over 9.5 to 10 ns after the step), the largest on the other side of that
+                value as a share of it (the CMFB loop's overshoot), and the time from the step to
+                the last crossing of 1 mV about that value; cmfb_cm_shift_mv the settled CM's shift
   reverse_diff_mv, reverse_cm_mv  the largest differential and common-mode difference between the
                 node (the CTLE output) and the source, with the three slicers clocked, over the
                 whole cycle: 3.35 ns at balance, then 3.35 ns at +250 and at -250 mV differential

@@ -16,6 +16,7 @@ preamp-cmfb-headroom.md makes room for. A trial copy with both changes:
 
 | corner | cin (fF) | gain 1 GHz | bandwidth (GHz) | least headroom, balance and +-300 mV (mV) | reverse CM (mV) |
 |---|---|---|---|---|---|
+| tt | 10.61 | 1.26 | 4.61 | 106.7 | 7.8 |
 | ss | 9.95 | 1.19 | 4.25 | 121.9 | 6.1 |
 | ss_cold | 10.48 | 1.31 | 4.17 | 145.6 | 5.6 |
 | ff | 11.33 | 1.31 | 5.01 | 77.5 | 9.5 |

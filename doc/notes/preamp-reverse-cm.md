@@ -12,8 +12,8 @@ gate, the CTLE output (333 ohm, 80 fF and the three preamps' inputs), and E and 
 fire on the same edge. The dip was 30 to 69 mV with the slicers on the CTLE output (B15); the
 preamps divide it by 3 to 6, not by the 6 to 14 that the row needs.
 
-**Tried, on copies of the cell.** A 7 um pair (preamp-input-capacitance.md) cuts it to 6.1 mV
-(ss), 5.6 (ss_cold) and 9.5 mV (ff). A cascode on the pair cut it to 2.3 mV at ff, but the
+**Tried, on copies of the cell.** A 7 um pair (preamp-input-capacitance.md) cuts it to 7.8 mV
+(tt), 6.1 (ss), 5.6 (ss_cold) and 9.5 mV (ff). A cascode on the pair cut it to 2.3 mV at ff, but the
 cascode has no room at +-300 mV (-80 mV at ff) and the differential part rose to 2.7 mV there.
 Open: the common-mode kick has to shrink where it starts, at the slicer's input, or the preamp's
 output CM has to be held at the kick's speed.
