@@ -183,7 +183,12 @@ def lane_deck(vdd, tphase, levels, codes, tstop, outfile, ac=False, clocks=True)
     d += "cckw ckw 0 10f\n"
     # rshunt: 1 Tohm from every node to ground (1 pA/V) gives the channel's nodes behind the 100 nF
     # coupling capacitors a DC path, so the operating point converges directly (doc/notes/lane-op.md)
-    d += ".options rshunt=1e12\n.control\n"
+    d += ".options rshunt=1e12\n"
+    # the ladder's levels at the dLev code as the operating point's first guess: with the fourth
+    # preamp on refp and refn, gmin stepping under KLU failed and the transient op left rx_fe in a
+    # state 4.5 mA from its own (doc/notes/lane-op.md)
+    lv = vdd * (283 + codes["dlev"]) / 400, vdd * (283 - codes["dlev"]) / 400
+    d += f".nodeset v(xlane.refp)={lv[0]:.5f} v(xlane.refn)={lv[1]:.5f}\n.control\n"
     if ac:
         d += ("ac dec 20 10meg 5g\n"
               "let gps = mag(v(xlane.slp) - v(xlane.sln)) / mag(v(padp) - v(padn))\n"

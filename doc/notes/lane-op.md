@@ -29,3 +29,18 @@ Cause: a Newton step from the latches' unresolved state, not a node without a DC
 Fix (benches/lane.py, run_ngspice): a singular matrix fails the run unless a completed operating
 point follows it (gmin stepping, source stepping or the transient op); one in the transient itself,
 or one that nothing completes, still fails it, as do a short run and every other error.
+
+## The fourth preamp on the ladder's levels
+Seen (`signoff sim signoff/fujara_rx.toml lane --corner tt`, the first lane with the four preamps):
+the pulse and PRBS decks' operating point failed dynamic gmin, true gmin and source stepping under
+KLU and ngspice completed it by its transient op, which left rx_fe drawing 25.0 mA instead of
+20.5 mA (the booster's coupled nodes not settled): the lane's energy read 17.7 pJ/bit. The same
+deck without KLU, or without the preamp on refp and refn, converged by dynamic gmin stepping to
+20.5 mA.
+
+Cause: the preamp that carries the ladder's levels to slicer_err sits on refp and refn, nodes
+whose only DC path is the ladder's tap switches; under KLU the stepping methods lost their way
+there. A transient op is not a DC solution of nodes whose time constants exceed its run.
+
+Fix (benches/lane.py, lane_deck): `.nodeset` of refp and refn at the ladder's levels for the dLev
+code (vdd x (283 +- code)/400); the operating point then completes by source stepping at 20.5 mA.
