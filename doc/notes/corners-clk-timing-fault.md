@@ -13,3 +13,8 @@ A stuck slicer O voids the run as before, which also fails closed.
 
 **Cost.** The fault reruns `clk_timing` at every corner: about 300 CPU s a corner (tt, ss,
 ss_cold, ff), 20 CPU minutes in all, against 837 s a corner for the lane it replaces.
+
+**Since.** That planted case edited the bench, not a circuit (design review B16), and is gone: its
+place is taken by `tests/faults/preamp_cmfb_sign.patch`, the preamp's CMFB amplifier with its
+inputs swapped in `spice/preamp.spice`, which the preamp bench's row preamp_cm catches (at tt the
+output CM sits 194 mV below 0.7083 vdd, against +-25 mV). The `tcq_shift_ps` change above stays.
