@@ -27,14 +27,16 @@ BLOCKS = {
              "booster, gain stage with an active-inductor load, source follower (drawn: layout/rx_fe.py)",
     "ctle": "two-stage source-degenerated CTLE, on-chip AC coupling in, 3-bit boost code b[2:0], "
             "cal mute, output common mode 0.85 V by CMFB",
-    "slicer": "StrongARM data slicer with a NAND SR latch and a 5-bit switched-capacitor offset trim "
-              "(one for the even phase on ck0, one for the odd on ck180)",
+    "preamp": "preamplifier in front of each slicer: pseudo-differential pair on rppd tails, gain about "
+              "1.3, output common mode by CMFB; a fourth carries the ladder's levels to the error slicer",
+    "slicer": "StrongARM data slicer with a NAND SR latch and a 5-bit offset trim (trim pairs on a resistor "
+              "string; one slicer for the even phase on ck0, one for the odd on ck180)",
     "slicer_err": "error slicer on the even phase: the same core with a second input pair for its threshold",
     "ref_ladder": "rppd reference ladder: the error slicer's threshold, code x 6 mV (dLev, 6 bits)",
     "demux4": "1:4 demultiplexer: shift register on a delayed clock tap, word register on ckw falling",
     "div4": "self-starting divide-by-4 of ck180: ckw, the 250 MHz word clock",
     "clkbuf": "clock buffers: ck0 and ck180 for the slicers, delayed taps for the demultiplexers",
-    "bias": "mirrors the bench's 100 uA reference into the front end and the CTLE",
+    "bias": "mirrors the bench's 100 uA reference into the front end, the CTLE and the preamps",
 }
 LOGIC = {
     "rx_gear": "gearbox: two ckw of nibbles into one 16-bit word at 125 MHz",
