@@ -11,8 +11,6 @@ Vdd vdd 0 {vdd}
 * bench reference current into the bias block, as in the lane
 Iref vdd iref 100u
 Xbias iref ibfe ibctle ibpa vdd 0 bias
-* the four preamps' diodes on the preamp line
-XMcpa ibpa ibpa 0 0 sg13_lv_nmos w=32u l=0.5u ng=16
 
 * bench transmitter: 1 V differential EMF, 50 ohm a side, 200 fF TX pads, 100 nF board capacitors
 Vtxcm txcm 0 0.6
@@ -48,12 +46,25 @@ Xfe padp padn fep fen ibfe vdd 0 rx_fe
 Cwfep fep 0 8f
 Cwfen fen 0 8f
 Xctle fep fen slp sln cal b0 b1 b2 ibctle vdd 0 ctle
-* ctle outputs: 100 um of wire a side and three slicers
+* ctle outputs: 100 um of wire a side and three preamps, each with its slicer behind 10 um of
+* wire; the fourth preamp carries the ladder's levels to slicer_err, all four on the bias line
 Cwslp slp 0 20f
 Cwsln sln 0 20f
-Xsle slp sln ck0 0 0 0 0 t4 qe qeb vdd 0 slicer
-Xslo slp sln ck180 0 0 0 0 t4 qo qob vdd 0 slicer
-Xsler slp sln refp refn ck0 qr qrb vdd 0 slicer_err
+Xpae slp sln pep pen ibpa vdd 0 preamp
+Xpao slp sln pop pon ibpa vdd 0 preamp
+Xpar slp sln prp prn ibpa vdd 0 preamp
+Xpal refp refn plp pln ibpa vdd 0 preamp
+Cwpep pep 0 2f
+Cwpen pen 0 2f
+Cwpop pop 0 2f
+Cwpon pon 0 2f
+Cwprp prp 0 2f
+Cwprn prn 0 2f
+Cwplp plp 0 2f
+Cwpln pln 0 2f
+Xsle pep pen ck0 0 0 0 0 t4 qe qeb vdd 0 slicer
+Xslo pop pon ck180 0 0 0 0 t4 qo qob vdd 0 slicer
+Xsler prp prn plp pln ck0 qr qrb vdd 0 slicer_err
 Vrefp refp 0 {vrefp}
 Vrefn refn 0 {vrefn}
 Cwrefp refp 0 6f
@@ -74,6 +85,8 @@ let ivdd_ma = -i(vdd)*1e3
 echo "ctle_out_cm_v = $&vcm"
 echo "fe_out_cm_v = $&vcmfe"
 echo "chain_idd_ma = $&ivdd_ma"
+let vcmpa = (v(pep) + v(pen))/2
+echo "preamp_out_cm_v = $&vcmpa"
 
 * channel: pad differential over EMF differential, and rx_fe on the same grid (code 0)
 let fstop = nlinc*dflc
@@ -98,7 +111,11 @@ while code < 8
   let hfe = (v(fep) - v(fen))/(v(padp) - v(padn))
   let hct = (v(slp) - v(sln))/(v(fep) - v(fen))
   let hch = v(padp) - v(padn)
-  wrdata chain_code{$&code}.txt hfe hct hch
+  * preamps E and O: slicer input over ctle output; the error path's data and reference preamps
+  let hpe = (v(pep) - v(pen))/(v(slp) - v(sln))
+  let hpo = (v(pop) - v(pon))/(v(slp) - v(sln))
+  let hpr = (v(prp) - v(prn))/(v(slp) - v(sln))
+  wrdata chain_code{$&code}.txt hfe hct hch hpe hpo hpr
   if (code = 0) | (code = 7)
   * mute: |ctle output over its input| at 1 GHz with cal = 1 (fit.py divides by the cal = 0 value)
   alter vcal dc = $&vddc

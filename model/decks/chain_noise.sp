@@ -1,4 +1,5 @@
-* chain_noise: the receiver's own noise at the CTLE outputs, every boost code (doc/notes/fit-method.md).
+* chain_noise: the receiver's own noise at slicer E's input (preamp E's output), every boost code
+* (doc/notes/fit-method.md; fit.py refers it to the CTLE output by the preamp's DC gain).
 * From fit.py: vrefp, vrefn (ladder.sp), fnlo, fnhi (the integration band, Hz).
 
 * KLU breaks .noise: the sparse solver
@@ -10,8 +11,6 @@
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 Xbias iref ibfe ibctle ibpa vdd 0 bias
-* the four preamps' diodes on the preamp line
-XMcpa ibpa ibpa 0 0 sg13_lv_nmos w=32u l=0.5u ng=16
 
 * bench source: 100 ohm differential, noiseless, 100 nF, RX pads; the channel is left out
 Vtxcm txcm 0 0.6
@@ -38,11 +37,25 @@ Cwfen fen 0 8f
 Xctle fep fen slp sln cal b0 b1 b2 ibctle vdd 0 ctle
 Cwslp slp 0 20f
 Cwsln sln 0 20f
-Xsle slp sln ck0 0 0 0 0 t4 qe qeb vdd 0 slicer
-Xslo slp sln ck180 0 0 0 0 t4 qo qob vdd 0 slicer
-Xsler slp sln refp refn ck0 qr qrb vdd 0 slicer_err
+Xpae slp sln pep pen ibpa vdd 0 preamp
+Xpao slp sln pop pon ibpa vdd 0 preamp
+Xpar slp sln prp prn ibpa vdd 0 preamp
+Xpal refp refn plp pln ibpa vdd 0 preamp
+Cwpep pep 0 2f
+Cwpen pen 0 2f
+Cwpop pop 0 2f
+Cwpon pon 0 2f
+Cwprp prp 0 2f
+Cwprn prn 0 2f
+Cwplp plp 0 2f
+Cwpln pln 0 2f
+Xsle pep pen ck0 0 0 0 0 t4 qe qeb vdd 0 slicer
+Xslo pop pon ck180 0 0 0 0 t4 qo qob vdd 0 slicer
+Xsler prp prn plp pln ck0 qr qrb vdd 0 slicer_err
 Vrefp refp 0 {vrefp}
 Vrefn refn 0 {vrefn}
+Cwrefp refp 0 6f
+Cwrefn refn 0 6f
 Cqe qe 0 12f
 Cqo qo 0 12f
 Cqr qr 0 12f
@@ -56,7 +69,7 @@ while code < 8
   alter vb1 dc = $&vb
   let vb = floor(code/4)*vddc
   alter vb2 dc = $&vb
-  noise v(slp, sln) vtxp dec 20 $&fnloc $&fnhic
+  noise v(pep, pen) vtxp dec 20 $&fnloc $&fnhic
   let x = onoise_total
   echo "noise_v_code$&code = $&x"
   destroy all

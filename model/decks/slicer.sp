@@ -1,6 +1,7 @@
 * slicer: one step of the threshold bisections, every copy in one transient with its own input
-* (doc/notes/fit-method.md). From fit.py: vcm, rout (the CTLE's output, chain_ac.sp), x0..x10, dpre,
-* eprelo, eprehi, erplo, ernlo, erphi, ernhi, rlad, clad (ladder.sp).
+* and behind its own preamp as in the lane, so that every threshold is the CTLE output's
+* (doc/notes/fit-method.md, doc/notes/fit-preamp.md). From fit.py: vcm, rout (the CTLE's output,
+* chain_ac.sp), x0..x10, dpre, eprelo, eprehi, erplo, ernlo, erphi, ernhi, rlad, clad (ladder.sp).
 
 Vdd vdd 0 {vdd}
 * clk rises (50 %) at 0.5 ns (the forced decision) and 1.5 ns (the input under test)
@@ -17,7 +18,15 @@ Rp sp inp {rout}
 Rn sn inn {rout}
 Cwp inp 0 20f
 Cwn inn 0 20f
-Xs inp inn clk t0 t1 t2 t3 t4 q qb vdd 0 slicer
+* the other two preamps on the ctle output: 7 to 8 fF a side each
+Cop inp 0 15f
+Con inn 0 15f
+* its preamp, 20 uA as from the bias line, 10 um of wire to the slicer
+Ipa vdd ib 20u
+Xpa inp inn pp pn ib vdd 0 preamp
+Cwpp pp 0 2f
+Cwpn pn 0 2f
+Xs pp pn clk t0 t1 t2 t3 t4 q qb vdd 0 slicer
 * demux flop input and wire
 Cq q 0 12f
 Cqb qb 0 12f
@@ -32,13 +41,24 @@ Rp sp inp {rout}
 Rn sn inn {rout}
 Cwp inp 0 20f
 Cwn inn 0 20f
+Cop inp 0 15f
+Con inn 0 15f
+Ipa vdd ib 20u
+Xpa inp inn pp pn ib vdd 0 preamp
+Cwpp pp 0 2f
+Cwpn pn 0 2f
+* the ladder's copy (its decoupling and 30 um of wire in clad) through the fourth preamp
 Vrp rp0 0 {vrp}
 Vrn rn0 0 {vrn}
 Rrp rp0 refp {rlad}
 Rrn rn0 refn {rlad}
 Crp refp 0 {clad}
 Crn refn 0 {clad}
-Xs inp inn refp refn clk q qb vdd 0 slicer_err
+Ipl vdd ibl 20u
+Xpl refp refn plp pln ibl vdd 0 preamp
+Cwlp plp 0 2f
+Cwln pln 0 2f
+Xs pp pn plp pln clk q qb vdd 0 slicer_err
 Cq q 0 12f
 Cqb qb 0 12f
 .ends fit_eslc
