@@ -362,18 +362,19 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
     if (!impulse_matrix || row_size < 1 || aggressors < 0) return fail("no impulse matrix");
     a->dt = sample_interval;
     a->nspui = std::lround(bit_time / sample_interval);
-    const PartialFractions pf = partial_fractions(fe_ctle(a->P, a->boost));
+    const PartialFractions pf = partial_fractions(rx_chain(a->P, a->boost));
     const int rows = int(row_size), cols = int(aggressors) + 1; // the caller's C long may be an int
     for (int k = 0; k < cols; ++k) { // victim, then each aggressor
         Filter f(pf, sample_interval);
         for (int i = 0; i < rows; ++i) impulse_matrix[size_t(k) * rows + i] = f.step(impulse_matrix[size_t(k) * rows + i]);
     }
     a->centre = eye_centre(std::vector<double>(impulse_matrix, impulse_matrix + rows), a->nspui);
-    for (int c = 0; c < 8; ++c) a->rx[c] = Filter(partial_fractions(fe_ctle(a->P, c)), sample_interval);
+    for (int c = 0; c < 8; ++c) a->rx[c] = Filter(partial_fractions(rx_chain(a->P, c)), sample_interval);
     if (AMI_parameters_out) *AMI_parameters_out = keep(a->out, a->codes());
     if (msg)
-        *msg = keep(a->msg, "fujara_rx: rx_fe and CTLE code " + std::to_string(a->boost) + " of " + a->P.corner +
-                                " on the impulse (" + a->source + ")");
+        *msg = keep(a->msg, "fujara_rx: rx_fe, CTLE code " + std::to_string(a->boost) +
+                                (has_preamp(a->P) ? " and preamp" : " and no preamp (a table made before it)") +
+                                " of " + a->P.corner + " on the impulse (" + a->source + ")");
     *AMI_memory_handle = a.release();
     return 1;
 }

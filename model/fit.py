@@ -335,7 +335,7 @@ def main():
     def chain_ac(lad):
         p = dict(nlin=nlin, dfl=dfl, fzout=FZOUT, vrefp=lad["ladder_lo_refp_v"],
                  vrefn=lad["ladder_lo_refn_v"])
-        exp = ["ctle_out_cm_v", "fe_out_cm_v", "chain_idd_ma", "mute_h1g_code0", "mute_h1g_code7",
+        exp = ["ctle_out_cm_v", "fe_out_cm_v", "preamp_out_cm_v", "chain_idd_ma", "mute_h1g_code0", "mute_h1g_code7",
                "ctle_zout_side_ohm_code0", "ctle_zout_side_ohm_code7", "chain_ac_done"]
         return rn.run("chain_ac", "chain_ac", p, exp, channel=True)
 
@@ -388,10 +388,11 @@ def main():
     # ---- channel ----
     f_lin, (hch_lin, _) = rn.wrdata("chain_lin.txt", 2, nlin)
     nlog = len(np.logspace(4, np.log10(20e9), int(round(20 * np.log10(20e9 / 1e4))) + 1))
-    codes = {}
+    codes, pas = {}, {}
     for c in range(8):
-        f, (hfe, hct, hch) = rn.wrdata(f"chain_code{c}.txt", 3, nlog)
+        f, (hfe, hct, hch, hpe, hpo, hpr) = rn.wrdata(f"chain_code{c}.txt", 6, nlog)
         codes[c] = (f, hfe, hct, hch)
+        pas[c] = (hpe, hpo, hpr)
     f, hfe, _, hch = codes[0]
     imp, imain, hdc = channel_impulse(f_lin, hch_lin)
     fig["chan_dc_gain"] = hdc
@@ -423,6 +424,33 @@ def main():
     fig["ctle_fit_poles_max"] = max(ct[c]["npoles"] for c in range(8))
     fig["ctle_fit_err_10ghz_db"] = max(ct[c]["err10_db"] for c in range(8))
 
+    # ---- preamp: E's, from the CTLE output to slicer E's input; its DC gain divided out ----
+    hpe, hpo, hpr = pas[0]
+    pa = fit_block("preamp", f, hpe)
+    fits_ok &= pa["ok"]
+    pa_gain = pa["k"]
+    pa["k"] = 1.0
+    fig["pa_gain_dc"] = pa_gain
+    fig["pa_gain_1ghz"] = float(np.interp(1e9, f, np.abs(hpe)))
+    below = np.nonzero(np.abs(hpe) < np.abs(hpe[0]) / np.sqrt(2))[0]
+    if not len(below):
+        fail("preamp: no -3 dB point below 20 GHz")
+    fig["pa_bw_ghz"] = float(f[below[0]]) / 1e9
+    ph = np.unwrap(np.angle(eval_zpk(f, 1.0, pa["z"], pa["p"])))
+    fig["pa_delay_ps"] = float(-np.interp(1e9, f, np.gradient(ph, 2 * np.pi * f))) * 1e12
+    fig["pa_fit_err_db"] = pa["err_db"]
+    fig["pa_fit_err_deg"] = pa["err_deg"]
+    fig["pa_fit_poles"] = pa["npoles"]
+    fig["pa_fit_err_10ghz_db"] = pa["err10_db"]
+    # O's and the error slicer's preamps against E's (slicer O evaluates in these decks: its load
+    # differs), and E's across the codes (the CTLE's output impedance must not enter it)
+    m = (f >= FIT_BAND[0]) & (f <= FIT_BAND[1])
+    fig["pa_o_vs_e_db"] = float(np.max(np.abs(20 * np.log10(np.abs(hpo[m] / hpe[m])))))
+    fig["pa_err_vs_e_db"] = float(np.max(np.abs(20 * np.log10(np.abs(hpr[m] / hpe[m])))))
+    fig["pa_codes_db"] = float(max(np.max(np.abs(20 * np.log10(np.abs(pas[c][0][m] / hpe[m]))))
+                                   for c in range(8)))
+    fig["preamp_out_cm_v"] = ac["preamp_out_cm_v"]
+
     # ---- mute ----
     mres = []
     for c in (0, 7):
@@ -450,8 +478,8 @@ def main():
     fig["ctle_out_cm_v"] = ac["ctle_out_cm_v"]
     fig["mute_residual"] = mute
 
-    # ---- noise ----
-    noise = [no[f"noise_v_code{c}"] * 1e3 for c in range(8)]
+    # ---- noise: at slicer E's input, over the preamp's DC gain (referred to the CTLE output) ----
+    noise = [no[f"noise_v_code{c}"] * 1e3 / pa_gain for c in range(8)]
     for c in range(8):
         fig[f"noise_code{c}_mv"] = noise[c]
 
@@ -473,12 +501,16 @@ def main():
         lines += [f"# ctle code {c}: {r['npoles']} poles, fit within {r['err_db']:.3f} dB and "
                   f"{r['err_deg']:.2f} deg", f"ctle{c}_k = {r['k']:.9e}", f"ctle{c}_z = {pairs(r['z'])}",
                   f"ctle{c}_p = {pairs(r['p'])}"]
+    lines += [f"# preamp: {pa['npoles']} poles, fit within {pa['err_db']:.3f} dB and {pa['err_deg']:.2f} deg; "
+              f"its DC gain {pa_gain:.4f} divided out, so that the slicers' levels are the CTLE output's",
+              f"pa_k = {pa['k']:.9e}", f"pa_z = {pairs(pa['z'])}", f"pa_p = {pairs(pa['p'])}"]
     lines += [f"slicer_thr0_mv = {thr0:.4f}",
               "trim_w_mv = " + " ".join(f"{w:.4f}" for w in trim_w),
               "slicer_e_offset_mv = 0", "slicer_o_offset_mv = 0",
               f"ladder_step_mv = {step:.5f}", f"err_offset_mv = {err_off:.4f}",
               f"mute_residual = {mute:.6e}",
-              f"# rms at the slicer input, {NOISE_BAND[0]:g} to {NOISE_BAND[1]:g} Hz, codes 0..7",
+              f"# rms at slicer E's input over the preamp's DC gain, {NOISE_BAND[0]:g} to {NOISE_BAND[1]:g} Hz, "
+              "codes 0..7",
               "noise_mv = " + " ".join(f"{v:.5f}" for v in noise),
               "# stated, not fitted: a bench clock source, Gaussian, rms",
               f"jitter_ps = {JITTER_PS:g}"]
@@ -494,7 +526,8 @@ def main():
     for k, v in fig.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     if not fits_ok:
-        bad = (["rx_fe"] if not fe["ok"] else []) + [f"ctle code {c}" for c in range(8) if not ct[c]["ok"]]
+        bad = (["rx_fe"] if not fe["ok"] else []) + [f"ctle code {c}" for c in range(8) if not ct[c]["ok"]] \
+            + (["preamp"] if not pa["ok"] else [])
         fail(f"fit beyond {FIT_DB} dB / {FIT_DEG} deg over {FIT_BAND[0]:g}..{FIT_BAND[1]:g} Hz: "
              + ", ".join(bad))
 

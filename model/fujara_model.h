@@ -1,5 +1,5 @@
 /* fujara-rx lane model: C API beside the IBIS-AMI entry points (AMI_Init, AMI_GetWave, AMI_Close).
- * One handle is one lane: bench transmitter, board channel, pads, rx_fe, CTLE at its boost code,
+ * One handle is one lane: bench transmitter, board channel, pads, rx_fe, CTLE at its boost code, preamp,
  * data slicers E and O with offset and trim, error slicer on the ladder, the cal mute.
  * Codes come from the logic; fujara_model_step advances one ckw (8 UI) and returns the nibbles. */
 #ifndef FUJARA_MODEL_H

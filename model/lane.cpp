@@ -1,8 +1,11 @@
-/* fujara-rx lane model: bench transmitter, channel, rx_fe, CTLE, slicers; the C API of fujara_model.h.
+/* fujara-rx lane model: bench transmitter, channel, rx_fe, CTLE, preamp, slicers; the C API of
+ * fujara_model.h.
  *
  * Linear part, at the step dt = UI/64:
  *   pad(t)    = tx_pulse(t) * h_chan(t)              (convolution, channel impulse of the table)
- *   slicer(t) = H_ctle[boost](H_fe(pad))             (rational H(s), filtered sample by sample)
+ *   slicer(t) = H_pa(H_ctle[boost](H_fe(pad)))       (rational H(s), filtered sample by sample)
+ * H_pa is the preamp's shape and delay with its DC gain divided out, so slicer(t), the thresholds
+ * and the noise are all referred to the CTLE output (V2).
  * The lane is linear up to the slicers, so its slicer input at bit n, sampled at the eye centre t_c,
  * is the sum of cursors v_n = sum_k p(t_c + k UI) a_(n-k), a = +-1 (the TX EMF is a * 0.8 V).
  * Slicers: decide 1 when v + noise - threshold > 0 (noise Gaussian, one sample a UI, shared by the
@@ -243,7 +246,7 @@ struct Lane {
 
     double threshold(int slicer, int t) const { return slicer_threshold_mv(P, slicer, t); }
 
-    /* TX pulse through the channel, then rx_fe and the CTLE at each code; eye centres, cursors */
+    /* TX pulse through the channel, then rx_fe, the CTLE at each code and the preamp; eye centres, cursors */
     void build() {
         const double ui = P.one("ui_ps") * 1e-12, dt = ui / NSUB;
         std::vector<double> g = resample_impulse(P.at("chan_impulse"), P.one("chan_dt_ps") * 1e-12, dt);
@@ -261,7 +264,7 @@ struct Lane {
         lambda.clear();
         for (int c = 0; c < 8; ++c) {
             Code &k = code[c];
-            PartialFractions pf = partial_fractions(fe_ctle(P, c));
+            PartialFractions pf = partial_fractions(rx_chain(P, c));
             Filter f(pf, dt);
             k.pulse.p.resize(pad.size());
             for (size_t i = 0; i < pad.size(); ++i) k.pulse.p[i] = f.step(pad[i]);
@@ -351,7 +354,8 @@ struct Lane {
 
 /* keys whose change rebuilds the linear chain */
 static bool chain_key(const std::string &k) {
-    return k == "ui_ps" || k.rfind("chan_", 0) == 0 || k.rfind("fe_", 0) == 0 || k.rfind("ctle", 0) == 0;
+    return k == "ui_ps" || k.rfind("chan_", 0) == 0 || k.rfind("fe_", 0) == 0 || k.rfind("ctle", 0) == 0 ||
+           k.rfind("pa_", 0) == 0;
 }
 
 /* "name" or "name[i]" */

@@ -37,8 +37,11 @@ struct Rational {
     std::vector<cplx> z, p;
 };
 bool rational_from(const Params &p, const std::string &name, Rational &h, std::string &err);
-/* rx_fe followed by the CTLE at a boost code, as one H(s) */
-Rational fe_ctle(const Params &p, int boost);
+/* the table carries the preamp (pa_k, pa_z, pa_p; a table made before it does not) */
+bool has_preamp(const Params &p);
+/* rx_fe, the CTLE at a boost code and the preamp, as one H(s): the slicers' input. The preamp's DC
+ * gain is divided out by the fit (pa_k = 1), so every level stays the CTLE output's (V2) */
+Rational rx_chain(const Params &p, int boost);
 
 /* H(s) = d + sum r / (s - p), poles and residues in rad/s */
 struct PartialFractions {

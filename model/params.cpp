@@ -29,6 +29,19 @@ std::map<std::string, int> table_keys() {
     return k;
 }
 
+/* the preamp (V2): all three or none; a table made before the preamp has none */
+const std::map<std::string, int> &preamp_keys() {
+    static const std::map<std::string, int> k = {{"pa_k", 1}, {"pa_z", -2}, {"pa_p", -3}};
+    return k;
+}
+
+bool count_ok(size_t n, int want) {
+    return want > 0 ? n == size_t(want)
+         : want == -1 ? n >= 1
+         : want == -2 ? n % 2 == 0
+         : (n % 2 == 0 && n >= 2);
+}
+
 std::string trim(const std::string &s) {
     size_t a = s.find_first_not_of(" \t\r\n");
     if (a == std::string::npos) return "";
@@ -94,7 +107,7 @@ static bool read_stream(std::istream &in, const std::string &path, Params &p, st
             have_corner = true;
             continue;
         }
-        if (!keys.count(key)) {
+        if (!keys.count(key) && !preamp_keys().count(key)) {
             err = where + "unknown key '" + key + "'";
             return false;
         }
@@ -122,21 +135,25 @@ static bool read_stream(std::istream &in, const std::string &path, Params &p, st
     return check_params(p, err);
 }
 
+bool has_preamp(const Params &p) { return p.v.count("pa_k") != 0; }
+
 bool check_params(const Params &p, std::string &err) {
-    for (const auto &kv : table_keys()) {
+    auto keys = table_keys();
+    int npa = 0;
+    for (const auto &kv : preamp_keys()) npa += p.v.count(kv.first) != 0;
+    if (npa != 0 && npa != int(preamp_keys().size())) {
+        err = "parameter table has part of the preamp: pa_k, pa_z and pa_p come together";
+        return false;
+    }
+    if (npa) keys.insert(preamp_keys().begin(), preamp_keys().end());
+    for (const auto &kv : keys) {
         auto it = p.v.find(kv.first);
         if (it == p.v.end()) {
             err = "parameter table has no '" + kv.first + "'";
             return false;
         }
-        size_t n = it->second.size();
-        int want = kv.second;
-        bool ok = want > 0 ? n == size_t(want)
-                : want == -1 ? n >= 1
-                : want == -2 ? n % 2 == 0
-                : (n % 2 == 0 && n >= 2);
-        if (!ok) {
-            err = "parameter '" + kv.first + "' has " + std::to_string(n) + " values";
+        if (!count_ok(it->second.size(), kv.second)) {
+            err = "parameter '" + kv.first + "' has " + std::to_string(it->second.size()) + " values";
             return false;
         }
         for (double d : it->second)
@@ -162,6 +179,7 @@ bool check_params(const Params &p, std::string &err) {
     if (!rational_from(p, "fe", h, err)) return false;
     for (int c = 0; c < 8; ++c)
         if (!rational_from(p, "ctle" + std::to_string(c), h, err)) return false;
+    if (npa && !rational_from(p, "pa", h, err)) return false;
     return true;
 }
 
@@ -204,14 +222,23 @@ bool rational_from(const Params &p, const std::string &name, Rational &h, std::s
     return true;
 }
 
-Rational fe_ctle(const Params &p, int boost) {
-    Rational fe, ctle;
+/* h = h g */
+static void cascade(Rational &h, const Rational &g) {
+    h.k *= g.k;
+    h.z.insert(h.z.end(), g.z.begin(), g.z.end());
+    h.p.insert(h.p.end(), g.p.begin(), g.p.end());
+}
+
+Rational rx_chain(const Params &p, int boost) {
+    Rational fe, g;
     std::string err;
     rational_from(p, "fe", fe, err);
-    rational_from(p, "ctle" + std::to_string(boost & 7), ctle, err);
-    fe.k *= ctle.k;
-    fe.z.insert(fe.z.end(), ctle.z.begin(), ctle.z.end());
-    fe.p.insert(fe.p.end(), ctle.p.begin(), ctle.p.end());
+    rational_from(p, "ctle" + std::to_string(boost & 7), g, err);
+    cascade(fe, g);
+    if (has_preamp(p)) {
+        rational_from(p, "pa", g, err);
+        cascade(fe, g);
+    }
     return fe;
 }
 

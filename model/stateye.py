@@ -70,7 +70,7 @@ def slowest_pole_hz(t):
 
 
 def ami_impulse(ami_path, boost, ui, dt, h_chan):
-    """AMI_Init on the channel impulse: rx_fe and the CTLE at `boost` (V per sample, step dt)."""
+    """AMI_Init on the channel impulse: rx_fe, the CTLE at `boost` and the preamp (V per sample, step dt)."""
     from pyibisami.ami.configurator import AMIParamConfigurator
     from pyibisami.ami.model import AMIModel
     cfg = AMIParamConfigurator(open(ami_path).read())
