@@ -103,13 +103,20 @@ def test_kit_runs_from_an_empty_folder(kit, corner):
     unit = np.zeros(len(x))
     unit[0] = 1 / DT
     model, msg, _ = init(kit, h=unit, corner=corner)
-    g = np.array(model.initOut) * DT                                # rx_fe and the CTLE alone
+    g = np.array(model.initOut) * DT                                # the receiver's filters alone
     y, clocks, _ = model.getWave(x.copy(), bits_per_call=100)
     assert np.all(np.isfinite(y)) and 0.01 < np.abs(y).max() < 10
     n = 2 * len(x)
     want = np.fft.irfft(np.fft.rfft(x, n) * np.fft.rfft(g, n), n)[:len(x)]
     assert np.abs(y - want).max() < 1e-9                            # GetWave is the Init impulse
     assert np.all(np.diff(clocks[clocks > 0]) == pytest.approx(UI))
+
+
+def test_shipped_tables_carry_the_preamp(kit):
+    """every corner's compiled-in table has the preamp in front of the slicers (V2): a table made
+    before it ends at the CTLE, and AMI_Init says so; `make tables` writes the preamp in"""
+    without = [c for c in CORNERS if "and preamp" not in init(kit, corner=c)[1]]
+    assert not without, f"shipped tables without the preamp: {without}"
 
 
 def test_each_corner_is_its_committed_table(kit, tmp_path):

@@ -12,7 +12,9 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 TRIM_W = [2.9, 5.8, 11.6, 23.2, 46.4]
-# clean channel (EMF into a matched 100 ohm: 1/2), first-order rx_fe, first-order CTLE with its zero
+# clean channel (EMF into a matched 100 ohm: 1/2), first-order rx_fe, first-order CTLE with its zero,
+# first-order preamp with its DC gain divided out (as the fit writes it)
+PA_HZ = 6e9
 TABLE = {
     "corner": "tt", "vdd": "1.2", "ui_ps": "500", "chan_dt_ps": "5", "chan_impulse": "0.5",
     "fe_k": "0.8", "fe_z": "", "fe_p": "-4e9 0",
@@ -20,6 +22,7 @@ TABLE = {
     "slicer_e_offset_mv": "0", "slicer_o_offset_mv": "0",
     "ladder_step_mv": "6.0", "err_offset_mv": "0.5", "mute_residual": "0.002",
     "noise_mv": "0 0 0 0 0 0 0 0", "jitter_ps": "5",
+    "pa_k": "1", "pa_z": "", "pa_p": f"{-PA_HZ:g} 0",
 }
 for _c in range(8):
     TABLE[f"ctle{_c}_k"] = f"{1.0 - 0.08 * _c:.2f}"
@@ -108,7 +111,7 @@ def test_model_eye_is_linear_superposition(lib, table):
     with lib.Model(table, 1) as m:
         for c in (0, 7):
             h = 0.5 * 0.8 / (1 + s / (2 * np.pi * 4e9)) * float(TABLE[f"ctle{c}_k"]) \
-                * (1 + s / (2 * np.pi * 2e9)) / (1 + s / (2 * np.pi * 5e9))
+                * (1 + s / (2 * np.pi * 2e9)) / (1 + s / (2 * np.pi * 5e9)) / (1 + s / (2 * np.pi * PA_HZ))
             y = np.fft.ifft(np.fft.fft(x) * h).real
             best = -1.0
             for ph in range(0, n, 2):
@@ -171,6 +174,7 @@ def test_noise_is_seeded(lib, table):
     ("fe_k 0.8\n", "no '='"),
     ("ladder_step_mv = 6.0\n", "twice"),
     ("bogus_key = 1\n", "unknown key"),
+    ("pa_k = 1\n", "twice"),
 ])
 def test_garbled_table_fails(lib, tmp_path, extra, why):
     path = write_table(tmp_path / "g.params", TABLE, extra)
@@ -184,6 +188,8 @@ def test_garbled_table_fails(lib, tmp_path, extra, why):
     ("vdd", "1.2x", "not a number"),
     ("ctle3_p", "-5e9 1e9", "conjugate"),
     ("ctle3_z", "-1e9 0 -2e9 0", "more zeros than poles"),
+    ("pa_p", "5e9 0", "left half plane"),
+    ("pa_p", "", "pa_p' has 0 values"),
 ])
 def test_bad_value_fails(lib, tmp_path, key, value, why):
     t = dict(TABLE)
@@ -199,10 +205,15 @@ def test_missing_key_and_file_fail(lib, tmp_path):
         lib.Model(write_table(tmp_path / "m.params", t), 1)
     with pytest.raises(ValueError, match="cannot open"):
         lib.Model(str(tmp_path / "absent.params"), 1)
+    t = dict(TABLE)
+    del t["pa_z"]
+    with pytest.raises(ValueError, match="come together"):
+        lib.Model(write_table(tmp_path / "p.params", t), 1)
 
 
 def test_ami_init_filters_impulse(lib, table, tmp_path):
-    """AMI_Init through pyibis-ami: a unit step through rx_fe and the CTLE against the analytic one"""
+    """AMI_Init through pyibis-ami: a unit impulse through rx_fe, the CTLE and the preamp against the
+    analytic one"""
     from pyibisami.ami.configurator import AMIParamConfigurator
     from pyibisami.ami.model import AMIModel
     from ami import write_ami
@@ -216,16 +227,50 @@ def test_ami_init_filters_impulse(lib, table, tmp_path):
     model = AMIModel(lib.LIB_PATH)
     model.initialize(init)
     got = np.array(model.initOut)                         # V/s, as given
-    # H = k (1 + s/wz) / ((1 + s/wf)(1 + s/wp)), k = 0.8 * ctle2_k: impulse response
-    # h(t) = sum A w e^(-w t); the impulse sample is a triangle of +-dt about t = 0 (linear between
-    # samples), so after it the exact output is h(t) with each mode scaled by (e^x + e^-x - 2)/x^2, x = w dt
-    k, wf, wz, wp = 0.8 * float(TABLE["ctle2_k"]), 2 * np.pi * 4e9, 2 * np.pi * 2e9, 2 * np.pi * 5e9
+    # H = k (1 + s/wz) / ((1 + s/wf)(1 + s/wp)(1 + s/wa)), k = 0.8 * ctle2_k: impulse response
+    # h(t) = sum A_i w_i e^(-w_i t), A_i = k (1 - w_i/wz) / prod (1 - w_i/w_j); the impulse sample is a
+    # triangle of +-dt about t = 0 (linear between samples), so after it the exact output is h(t) with
+    # each mode scaled by (e^x + e^-x - 2)/x^2, x = w dt
+    k, wz = 0.8 * float(TABLE["ctle2_k"]), 2 * np.pi * 2e9
+    w = 2 * np.pi * np.array([4e9, 5e9, PA_HZ])
     t = np.arange(n) * dt
     tri = lambda w: (np.exp(w * dt) + np.exp(-w * dt) - 2) / (w * dt) ** 2  # noqa: E731
-    want = k * (1 - wf / wz) / (1 - wf / wp) * wf * np.exp(-wf * t) * tri(wf) \
-        + k * (1 - wp / wz) / (1 - wp / wf) * wp * np.exp(-wp * t) * tri(wp)
+    want = sum(k * (1 - wi / wz) / np.prod([1 - wi / wj for wj in w if wj != wi])
+               * wi * np.exp(-wi * t) * tri(wi) for wi in w)
     assert np.abs(got - want)[1:].max() < 1e-9 * np.abs(want).max(), np.abs(got - want)[1:].max()
-    assert np.sum(got) * dt == pytest.approx(k, rel=1e-3)   # DC gain
+    assert np.sum(got) * dt == pytest.approx(k, rel=1e-3)   # DC gain: the preamp's is divided out
+    assert "and preamp" in model.msg.decode()
+
+
+def test_slower_preamp_closes_the_eye(lib, table, tmp_path):
+    """the preamp is in the slicers' path: a slower one (1 GHz) leaves less of the pulse at its eye
+    centre and a smaller eye (its DC gain stays 1: test_ami_init_filters_impulse)"""
+    t = dict(TABLE)
+    t["pa_p"] = "-1e9 0"
+    with lib.Model(table, 1) as m0, lib.Model(write_table(tmp_path / "d.params", t), 1) as m1:
+        assert m1.get("pa_k") == 1.0
+        assert m1.h0_mv(0) < m0.h0_mv(0)
+        assert m1.eye_mv(0) < m0.eye_mv(0)
+
+
+def test_table_before_the_preamp_reads(lib, tmp_path):
+    """a table made before the preamp (no pa_ keys) ends at the CTLE; AMI_Init says so"""
+    from pyibisami.ami.configurator import AMIParamConfigurator
+    from pyibisami.ami.model import AMIModel
+    from ami import write_ami
+    t = {k: v for k, v in TABLE.items() if not k.startswith("pa_")}
+    p = write_table(tmp_path / "old.params", t)
+    with lib.Model(p, 1) as m, lib.Model(write_table(tmp_path / "new.params"), 1) as m1:
+        with pytest.raises(KeyError):
+            m.get("pa_k")
+        assert m.eye_mv(0) > m1.eye_mv(0)
+    cfg = AMIParamConfigurator(open(write_ami(p, str(tmp_path / "o.ami"))).read())
+    dt = 500e-12 / 64
+    h = np.zeros(512)
+    h[0] = 1.0 / dt
+    model = AMIModel(lib.LIB_PATH)
+    model.initialize(cfg.get_init(500e-12, dt, h, ami_params=cfg.input_ami_params))
+    assert "no preamp" in model.msg.decode()
 
 
 def test_missing_library_is_named(lib, monkeypatch, tmp_path):
