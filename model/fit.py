@@ -432,12 +432,15 @@ def main():
     pa["k"] = 1.0
     fig["pa_gain_dc"] = pa_gain
     fig["pa_gain_1ghz"] = float(np.interp(1e9, f, np.abs(hpe)))
-    below = np.nonzero(np.abs(hpe) < np.abs(hpe[0]) / np.sqrt(2))[0]
+    # bandwidth and delay (at 1 GHz) on the fitted H, 1 MHz steps
+    ff = np.arange(1e6, 20e9, 1e6)
+    hf = eval_zpk(ff, 1.0, pa["z"], pa["p"])
+    below = np.nonzero(np.abs(hf) < 1 / np.sqrt(2))[0]
     if not len(below):
         fail("preamp: no -3 dB point below 20 GHz")
-    fig["pa_bw_ghz"] = float(f[below[0]]) / 1e9
-    ph = np.unwrap(np.angle(eval_zpk(f, 1.0, pa["z"], pa["p"])))
-    fig["pa_delay_ps"] = float(-np.interp(1e9, f, np.gradient(ph, 2 * np.pi * f))) * 1e12
+    fig["pa_bw_ghz"] = float(ff[below[0]]) / 1e9
+    ph = np.unwrap(np.angle(hf))
+    fig["pa_delay_ps"] = float(-np.interp(1e9, ff, np.gradient(ph, 2 * np.pi * ff))) * 1e12
     fig["pa_fit_err_db"] = pa["err_db"]
     fig["pa_fit_err_deg"] = pa["err_deg"]
     fig["pa_fit_poles"] = pa["npoles"]

@@ -9,9 +9,9 @@ finite, every waveform file of the expected shape. At most two ngspice runs at o
 | deck | what | gives |
 |---|---|---|
 | `ladder.sp` | ref_ladder at codes 10 and 40: op, and Z at refp (10 kHz, 1 GHz) | its levels, resistance and decoupling |
-| `chain_ac.sp` | bench TX (2 x 50 ohm, 200 fF, 100 nF), stripline, 200 fF pads, rx_fe (bias block, 100 uA), 8 fF wires, ctle, 20 fF wires, slicers E and O and slicer_err | channel on a linear grid; rx_fe and ctle on 10 kHz to 20 GHz, 20 points a decade, every code; mute at codes 0 and 7; output impedance at 100 MHz |
-| `chain_noise.sp` | the same receiver behind a noiseless 100 ohm source, `.options sparse` | output noise at every code |
-| `slicer.sp` | 7 data slicer copies and 4 slicer_err copies in one transient, a run a bisection step | thresholds |
+| `chain_ac.sp` | bench TX (2 x 50 ohm, 200 fF, 100 nF), stripline, 200 fF pads, rx_fe (bias block, 100 uA), 8 fF wires, ctle, 20 fF wires, three preamps with slicers E and O and slicer_err behind 2 fF wires, the fourth preamp on the references (all four on the bias block's preamp line) | channel on a linear grid; rx_fe, ctle and the preamps on 10 kHz to 20 GHz, 20 points a decade, every code; mute at codes 0 and 7; output impedance at 100 MHz |
+| `chain_noise.sp` | the same receiver behind a noiseless 100 ohm source, `.options sparse` | noise at slicer E's input at every code |
+| `slicer.sp` | 7 data slicer copies and 4 slicer_err copies in one transient, each behind its own preamp, a run a bisection step | thresholds referred to the CTLE output |
 
 Slicer clocks stand still in the small-signal decks as in the lane's pulse run (ck0 low, ck180
 high). slicer_err's references in those decks are the ladder's levels from `ladder.sp` as ideal
@@ -40,15 +40,22 @@ a miss exits non-zero. 100 kHz keeps the coupling corners (0.2 to 0.6 MHz) insid
 Found at tt and ss_cold: rx_fe 0.05 dB and 0.27 degrees with 10 poles; the CTLE 0.24 dB and 2.4
 degrees worst over the codes with 5 or 6 poles.
 
+## Preamp
+Preamp E's transfer from the CTLE output to slicer E's input (code 0; the same at every code to
+1e-7 dB), fitted as rx_fe and the CTLE are, with its DC gain divided out (`pa_k` = 1): every level
+of the table stays the CTLE output's (doc/notes/fit-preamp.md).
+
 ## Slicers and ladder
 Bisections of 9 steps, each copy its own input: the data slicer over +-120 mV (0.47 mV), the error
 slicer over its ladder difference +-30 %. Each step is a fresh 2.3 ns run: a forced decision on
 +-250 mV (relative to the expected threshold for slicer_err), then the input under test; q is read
 in the second cycle's hold and judged at vdd/2. Every input comes through a resistor of the CTLE's
 output impedance a side (100 MHz, mean of codes 0 and 7) at the CTLE's output common mode, with
-20 fF of wire a side. slicer_err's refp and refn come from a Thevenin copy of the ladder (level,
-resistance, decoupling from `ladder.sp`): in the 100 ps of a decision the ladder answers through
-its decoupling only.
+20 fF of wire and 15 fF for the other two preamps a side, into the copy's own preamp (20 uA, an
+ideal source) and 2 fF of wire to the slicer. slicer_err's refp and refn come from a Thevenin copy of the ladder (level,
+resistance, decoupling from `ladder.sp`) through a fourth preamp: in the 100 ps of a decision the
+ladder answers through its decoupling only. The source steps ahead of the preamp, so each
+threshold and trim weight is the CTLE output's.
 - slicer_thr0_mv: the mean of code 0 after a forced 1 and after a forced 0.
 - trim_w_mv[k]: threshold at code 2^k minus threshold at code 0, both after a forced 1; signs as
   measured.
@@ -60,20 +67,25 @@ by the read (input within the last step of its threshold) is judged at vdd/2 and
 
 ## Mute and noise
 mute_residual: |H| at 1 GHz with cal = 1 over |H| with cal = 0, the larger of codes 0 and 7.
-noise_mv: `.noise` output at the CTLE outputs integrated over 10 MHz to 10 GHz (rms), every code,
-with the source resistors noiseless: the receiver's own noise at the slicer input.
+noise_mv: `.noise` output at slicer E's input (preamp E's output) integrated over 10 MHz to 10 GHz
+(rms), every code, with the source resistors noiseless, over the preamp's DC gain: the receiver's
+own noise, the preamp's included, referred to the CTLE output.
 jitter_ps = 2: stated, not fitted: a bench clock source, Gaussian, rms.
 
 ## What the table leaves out
 - rx_fe's input impedance below about 10 MHz (microsecond time constants of its coupling corners),
   which moves the pad gain from 0.44 at 1 MHz to 0.41 at 12 MHz (tt); and the 100 nF corner.
 - Large-signal behaviour: compression of rx_fe and the CTLE, slicer decision time and metastability.
-- Slicer noise and the latch's own kickback onto the CTLE in the lane (the threshold benches see it
-  through the resistor only); the error slicer's threshold depends on that source impedance
-  (doc/notes/fit-err-kickback.md).
+- Slicer noise. The latch's kickback no longer reaches the CTLE output through the preamps (B15);
+  the threshold benches see what is left of it through the resistor
+  (doc/notes/fit-err-kickback.md, from before the preamps).
+- The preamp's compression (linear to +-300 mV in) and its own offset; its O copy's heavier load
+  while slicer O evaluates (doc/notes/fit-preamp.md).
 - Clock jitter (stated), supply noise, mismatch (slicer_e_offset_mv and slicer_o_offset_mv are 0;
   tests set them).
 
 ## Cost
-`signoff sim signoff/fujara_rx.toml <bench> --corner tt`: 97 CPU s; ss_cold 108 CPU s (one
-machine, loaded): the slicer bisection is half of it (9 runs of 5 to 6 s).
+`signoff sim signoff/fujara_rx.toml model --corner C`: the fit took 321 (tt), 326 (ss), 356
+(ss_cold) and 332 CPU s (ff), 270 to 295 s of wall time, on a loaded machine. The slicer
+bisection is about 200 CPU s of it (9 runs of about 22 s), and the preamps add about 115 CPU s a
+corner (doc/notes/fit-preamp.md).
