@@ -61,3 +61,16 @@ bench of the same form under build/, not kept, ran 4 x 200000 ckw (T 1, 2, 3 and
 to 48000 code changes in each run, and found no difference either.
 Against the earlier sslms.sv, which stepped in the ckw of its votes, the copy differs from the
 third ckw on.
+
+## The preamp in the kit (V2)
+AMI_Init's impulse and GetWave now run through rx_fe, the CTLE at the boost code and the preamp.
+The preamp is fitted with its DC gain divided out (doc/notes/fit-preamp.md), so the kit's levels
+and thresholds stay the CTLE output's. A shipped table from before the preamp has no `pa_` keys.
+The library reads it without a preamp, and AMI_Init's message says "no preamp (a table made
+before it)". `test_shipped_tables_carry_the_preamp` fails until `make tables` has run.
+
+The four tables fitted with the preamp (`signoff sim signoff/fujara_rx.toml model --corner C`)
+were tried in a copy of the tree. The SS-LMS then settled after 17000 (tt), 21000 (ss), 24000
+(ss_cold) and 15500 bits (ff) (`pytest -q -s tests/test_ami_kit.py -k ignore_bits`), so 32000
+stays. `IGNORE_SETTLED` in model/ami.py follows the committed tables and becomes the ss_cold
+figure that `make tables` leaves.
