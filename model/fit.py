@@ -335,8 +335,8 @@ def main():
     def chain_ac(lad):
         p = dict(nlin=nlin, dfl=dfl, fzout=FZOUT, vrefp=lad["ladder_lo_refp_v"],
                  vrefn=lad["ladder_lo_refn_v"])
-        exp = ["ctle_out_cm_v", "fe_out_cm_v", "preamp_out_cm_v", "chain_idd_ma", "mute_h1g_code0", "mute_h1g_code7",
-               "ctle_zout_side_ohm_code0", "ctle_zout_side_ohm_code7", "chain_ac_done"]
+        exp = ["ctle_out_cm_v", "fe_out_cm_v", "preamp_out_cm_v", "chain_idd_ma", "mute_h1g_code0",
+               "mute_h1g_code7", "ctle_zout_side_ohm_code0", "ctle_zout_side_ohm_code7", "chain_ac_done"]
         return rn.run("chain_ac", "chain_ac", p, exp, channel=True)
 
     def chain_noise(lad):
@@ -504,16 +504,17 @@ def main():
         lines += [f"# ctle code {c}: {r['npoles']} poles, fit within {r['err_db']:.3f} dB and "
                   f"{r['err_deg']:.2f} deg", f"ctle{c}_k = {r['k']:.9e}", f"ctle{c}_z = {pairs(r['z'])}",
                   f"ctle{c}_p = {pairs(r['p'])}"]
-    lines += [f"# preamp: {pa['npoles']} poles, fit within {pa['err_db']:.3f} dB and {pa['err_deg']:.2f} deg; "
-              f"its DC gain {pa_gain:.4f} divided out, so that the slicers' levels are the CTLE output's",
+    lines += [f"# preamp: {pa['npoles']} poles, fit within {pa['err_db']:.3f} dB and "
+              f"{pa['err_deg']:.2f} deg; its DC gain {pa_gain:.4f} divided out, so that the slicers' "
+              "levels are the CTLE output's",
               f"pa_k = {pa['k']:.9e}", f"pa_z = {pairs(pa['z'])}", f"pa_p = {pairs(pa['p'])}"]
     lines += [f"slicer_thr0_mv = {thr0:.4f}",
               "trim_w_mv = " + " ".join(f"{w:.4f}" for w in trim_w),
               "slicer_e_offset_mv = 0", "slicer_o_offset_mv = 0",
               f"ladder_step_mv = {step:.5f}", f"err_offset_mv = {err_off:.4f}",
               f"mute_residual = {mute:.6e}",
-              f"# rms at slicer E's input over the preamp's DC gain, {NOISE_BAND[0]:g} to {NOISE_BAND[1]:g} Hz, "
-              "codes 0..7",
+              f"# rms at slicer E's input over the preamp's DC gain, {NOISE_BAND[0]:g} to "
+              f"{NOISE_BAND[1]:g} Hz, codes 0..7",
               "noise_mv = " + " ".join(f"{v:.5f}" for v in noise),
               "# stated, not fitted: a bench clock source, Gaussian, rms",
               f"jitter_ps = {JITTER_PS:g}"]
