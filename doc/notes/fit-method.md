@@ -87,5 +87,5 @@ jitter_ps = 2: stated, not fitted: a bench clock source, Gaussian, rms.
 ## Cost
 `signoff sim signoff/fujara_rx.toml model --corner C`: the fit took 321 (tt), 326 (ss), 356
 (ss_cold) and 332 CPU s (ff), 270 to 295 s of wall time, on a loaded machine. The slicer
-bisection is about 200 CPU s of it (9 runs of about 22 s), and the preamps add about 115 CPU s a
-corner (doc/notes/fit-preamp.md).
+bisection is 150 to 200 CPU s of it (9 runs of 17 to 22 s), and the preamps add 80 to 115 CPU s
+a corner (doc/notes/fit-preamp.md).

@@ -48,12 +48,14 @@ common mode sits 7 mV (tt) to 13 mV (ff) under the CTLE's. The fits are two real
 half plane. Together they carry the delay beyond a single pole's.
 
 ## Cost
-Added to the fit at tt, each deck run alone beside its version without the preamps (user CPU,
-one thread, on a loaded machine): `chain_ac.sp` 100 -> 123 s, `chain_noise.sp` 39 -> 51 s, a
-bisection step of `slicer.sp` 13 -> 22 s (fifteen preamps in it), nine steps. That is about 115 CPU s
-a corner, 7.6 CPU minutes over the four corners of a CI run. The whole fit took 321 (tt), 326
-(ss), 356 (ss_cold) and 332 CPU s (ff), 268 to 295 s of wall time. The preamp's own fit and the
-three columns cost under a second.
+Each deck was run alone at tt beside its version without the preamps (user CPU, one thread, on a
+loaded machine): `chain_ac.sp` went from 100 to 123 s and `chain_noise.sp` from 39 to 51 s. A
+bisection step of `slicer.sp`, which now holds fifteen preamps, went from 12 to 17-22 s (steps
+0, 4 and 8), and the fit runs nine of them. The decks add 80 to 115 CPU s a corner, 5 to 8 CPU
+minutes over the four corners of a CI run. The whole fit took 321 (tt), 326 (ss), 356
+(ss_cold) and 332 CPU s (ff), with 268 to 295 s of wall time; the fit without the preamps took
+278 CPU s at tt on the same machine, at another time. The preamp's own fit and its bandwidth and
+delay take 0.01 s.
 
 ## Design failures met
 **The error slicer's step reads 4.6 to 5.0 mV a code.** Seen: through the preamps, slicer_err's
