@@ -20,7 +20,7 @@ Rfen fe fen 100
 Cfep fep 0 8f
 Cfen fen 0 8f
 Xctle fep fen outp outn cal b0 b1 b2 ib vdd 0 ctle
-* 100 um of wire to the slicers, each side
+* 100 um of wire to the three preamps, each side
 Cwp  outp 0 20f
 Cwn  outn 0 20f
 
@@ -30,29 +30,48 @@ Vck1  ck1s  0 pulse({vdd} 0 0.075n 50p 50p 450p 1n)
 Rck0  ck0s ck0 50
 Rck1  ck1s ck1 50
 
-* ---- slicer E (ck0) and O (ck180), each behind its own series vx ----
+* ---- preamps: one in front of each slicer, a fourth on slicer_err's references (as rx_lane) ----
+* 80 uA into the four preamps' diodes, as the bias block's preamp line
+Iibpa vdds ibpa 80u
+Cibpa ibpa 0 32f
+
+* ---- slicer E (ck0) and O (ck180), each behind its own series vx and preamp ----
+* vx sits between the CTLE output and the preamp: offsets are read at the CTLE output
 Bxep  ep outp v = 0.25m*(128*v(vx7)+64*v(vx6)+32*v(vx5)+16*v(vx4)+8*v(vx3)+4*v(vx2)+2*v(vx1)+v(vx0))/{vdd} - 32m
 Bxen  en outn v = -0.25m*(128*v(vx7)+64*v(vx6)+32*v(vx5)+16*v(vx4)+8*v(vx3)+4*v(vx2)+2*v(vx1)+v(vx0))/{vdd} + 32m
 Bxop  op outp v = 0.25m*(128*v(vy7)+64*v(vy6)+32*v(vy5)+16*v(vy4)+8*v(vy3)+4*v(vy2)+2*v(vy1)+v(vy0))/{vdd} - 32m
 Bxon  on outn v = -0.25m*(128*v(vy7)+64*v(vy6)+32*v(vy5)+16*v(vy4)+8*v(vy3)+4*v(vy2)+2*v(vy1)+v(vy0))/{vdd} + 32m
 Exe  vxe 0 vol='v(ep) - v(outp) - v(en) + v(outn)'
 Exo  vxo 0 vol='v(op) - v(outp) - v(on) + v(outn)'
-Xe  ep en ck0 te0 te1 te2 te3 te4 qe qeb vdds 0 slicer
-Xo  op on ck1 to0 to1 to2 to3 to4 qo qob vdds 0 slicer
+Xpe  ep en pep pen ibpa vdds 0 preamp
+Xpo  op on pop pon ibpa vdds 0 preamp
+* preamp to slicer: 10 um each side
+Cwpep pep 0 2f
+Cwpen pen 0 2f
+Cwpop pop 0 2f
+Cwpon pon 0 2f
+Xe  pep pen ck0 te0 te1 te2 te3 te4 qe qeb vdds 0 slicer
+Xo  pop pon ck1 to0 to1 to2 to3 to4 qo qob vdds 0 slicer
 * demux flop and wire, each output
 Cqe  qe  0 5f
 Cqeb qeb 0 5f
 Cqo  qo  0 5f
 Cqob qob 0 5f
 
-* ---- slicer_err on ck0, references: ladder Thevenin at code dlev ----
+* ---- slicer_err on ck0 behind its preamp, references: ladder Thevenin at code dlev ----
 Vrp  rps 0 {vdd*(283 + dlev)/400}
 Vrn  rns 0 {vdd*(283 - dlev)/400}
 Rrp  rps refp 10k
 Rrn  rns refn 10k
 XCrp refp 0 cap_cmim w=20u l=20u
 XCrn refn 0 cap_cmim w=20u l=20u
-Xr  outp outn refp refn ck0 qr qrb vdds 0 slicer_err
+Xpr  outp outn prp prn ibpa vdds 0 preamp
+Xpl  refp refn plp pln ibpa vdds 0 preamp
+Cwprp prp 0 2f
+Cwprn prn 0 2f
+Cwplp plp 0 2f
+Cwpln pln 0 2f
+Xr  prp prn plp pln ck0 qr qrb vdds 0 slicer_err
 Cqr  qr  0 5f
 Cqrb qrb 0 5f
 
