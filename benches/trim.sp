@@ -114,9 +114,9 @@ save v(vdd) v(bst) v(vxe) v(vxo) v(te0) v(te1) v(te2) v(te3) v(te4) v(to0) v(to1
 * ---- the RTL and the sequencer, built for Icarus in this run's folder ----
 shell iverilog -g2012 -o trim_cosim.vvp $ROOT/benches/trim_cosim.sv $ROOT/rtl/offset_cal.sv
 
-* the run ends at the sequencer's end mark (vx codes 0 and 255 at boost 7), or at 126.5 ns
+* the run ends at the sequencer's end mark (vx codes 0 and 255 at boost 7), or at 146.5 ns
 stop when v(bst) > 0.6 when v(vxe) < -0.06375 when v(vxo) > 0.06325
-tran 50p 126.5n
+tran 50p 146.5n
 let vh = v(vdd)[0]/2
 let tend = time[length(time) - 1]
 let ended = 0
@@ -219,7 +219,7 @@ if cal_done < 1
   let oa = 1000
 end
 if ended < 1
-  echo "the sequencer's end mark was not reached by 126.5 ns"
+  echo "the sequencer's end mark was not reached by 146.5 ns"
   let oa = 1000
 end
 echo "offset_before_mv = $&ob"

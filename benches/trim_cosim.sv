@@ -36,7 +36,10 @@ module trim_cosim (
 
   // ---- bench sequencer and bisection ----
   // a step: two decisions at one test value; 1 1 offset below, 0 0 above,
-  // 1 0 or 0 1 equally often there: the search ends
+  // 1 0 or 0 1 equally often there: the search ends.
+  // four cycles a step: the first decision read after a new vx is slicer E's
+  // at the edge where vx reaches the deck, taken on the old one behind its
+  // preamp (doc/notes/trim-preamp-void-decision.md)
   typedef enum logic [2:0] {Idle, Bisect, Show, Cal, Boost, Hold} phase_t;
   phase_t     phase;
   logic [1:0] round;          // 0: before, 1: boost 0, 2: boost 7
@@ -98,7 +101,7 @@ module trim_cosim (
                 phase <= Show; wait_c <= 8'd0;
               end
             end
-            2'd1: sub <= 2'd2;
+            2'd1, 2'd2: sub <= sub + 2'd1;
             default: begin
               da_e <= q_e; da_o <= q_o;
               sub <= 2'd0; step <= step + 4'd1;
