@@ -65,7 +65,9 @@ Every search is bounded by its count.
 
 Figures (name = number):
   offset_e_before_mv, offset_o_before_mv  offset of slicers E and O at trim
-                code 16, boost 0 (signed)
+                code 16, boost 0 (signed), referred to the CTLE output:
+                the figures of rows trim_offset_sigma_e and _o (their
+                sigma over the 30 samples, B20)
   offset_before_mv  the larger |offset| of the two
   code_e_b0, code_o_b0, code_e_b7, code_o_b7  trim codes that the RTL's
                 offset_cal found against these transistors at boost 0 and 7
@@ -73,14 +75,28 @@ Figures (name = number):
   offset_e_after_b0_mv ... offset_o_after_b7_mv  offsets at those codes
   offset_after_mv   the largest |offset after| of both slicers, both codes
   cal_done      1 when both calibrations finished at both codes
-Offset: the differential input at a data slicer's inputs at which it turns
-from 0 to 1, with the CTLE attached (its own offset included) and muted.
-It is found by adding a DC voltage vx in series with each slicer's inputs
-(+vx/2 on inp, -vx/2 on inn, between the CTLE output and that slicer):
-the slicer then sees the CTLE's muted output plus vx, so the vx at which
-it turns is the signal at the CTLE output that balances the slicer's and
-the CTLE's offsets together, at the slicer's own input. (The CTLE's input
-cannot carry it: it is AC-coupled, muted, and feeds both slicers.)
+Offset: the differential input at the CTLE output at which a data slicer,
+behind its preamp, turns from 0 to 1, with the CTLE attached (its own
+offset included) and muted: the CTLE output is the preamps' input and the
+specification's data-slicer input (architecture, V2), so the figure holds
+the CTLE's, the preamp's and the slicer's offsets together, the slicer's
+as it reaches the CTLE output through the preamp (gain 1.39 at tt). It is found by adding a DC
+voltage vx in series with each preamp's inputs (+vx/2 on inp, -vx/2 on
+inn, between the CTLE output and that slicer's preamp): the vx at which
+the slicer turns is the signal at the CTLE output that balances the three
+offsets. (The CTLE's input cannot carry it: it is AC-coupled, muted, and
+feeds every preamp.) The trim, a step at the slicer's input, reaches the
+CTLE output through the preamp: a fit of (offset after - offset before)
+against (code - 16) over the 30 samples at tt gives 3.45 mV a code there,
+not the 2.9 / 1.39 = 2.1 mV that slicer_tr's step and the preamp's DC gain
+would give (doc/notes/trim-offset-spread.md); codes 9 to 24 were found.
+Preamps, as in rx_lane: one in front of each of slicers E, O and
+slicer_err (on the CTLE output), a fourth carrying the ladder's refp and
+refn to slicer_err's reference pair; one 80 uA line into the four
+preamps' bias diodes, as the bias block's; 2 fF of wire to each slicer
+input. Mismatch: signoff's mismatch libraries put the kit's mismatch on
+every device of the deck at the sample's seed (MOS, rppd and MIM), so in
+every preamp as in the slicers and the CTLE.
 One transient does it all, sequenced by benches/trim_cosim.sv through
 ngspice's d_cosim on Icarus (built here, in the run's folder), because an
 Icarus simulation runs once per ngspice run (a second transient hangs:
@@ -92,23 +108,29 @@ cycles; bisection at its codes (offset after, boost 0); boost 0 -> 7 and
 4 cycles' wait (the muted CTLE within 0.1 mV in 2 ns); offset_cal again
 (the sequencer recalibrates at the trained code); bisection (boost 7);
 then an end mark on vx (codes 0 and 255), at which the transient stops
-(79 to 97 ns at tt, 126.5 ns at most; not reached, the row fails). A
+(86 to 114 ns at tt, 146.5 ns at most; not reached, the row fails). A
 bisection ends as soon as both slicers' searches have ended; each result
 shows on vx for one cycle. Reads: the offset before 19.5 ns ahead of the
 first done, the offset after at boost 0 0.5 ns ahead of the boost step,
 at boost 7 0.5 ns ahead of the end mark.
 Bisection: 8 steps over +-64 mV (before) and 6 over +-16 mV (after), to
 0.5 mV codes, vx from an 8-bit code through dac_bridges (a result at a
-window's edge is beyond it). A step holds its test value for two decisions: two
-ones put the offset below it, two zeros above, and a one and a zero end
+window's edge is beyond it). A step holds its test value for four cycles
+and judges it by the last two decisions of each slicer: the first decision
+that the sequencer reads after it sets a test value is slicer E's at the
+ck0 edge at which the new vx reaches the deck (10 to 30 ps after that
+edge's 50 % point), and behind its preamp E samples before the new value
+arrives (doc/notes/trim-preamp-void-decision.md). Two
+ones put the offset below the test value, two zeros above, and a one and a zero end
 the search there (the slicer decides 1 and 0 equally often at that input,
 leaning on its last decision: the offset's definition). offset_cal: N = 1
 decision a step, settle 2 cycles (the trim DAC settles to 1.4 % of a
 full-scale step in 2 ns); its codes reach t0..t4 through dac_bridges.
-Error slicer: on ck0 with E, its references from the ladder's Thevenin
-equivalent at code 21 (its tap ratio; 10 kohm: the string's 8.3 kohm at its
-CM tap and two switches; its 600 fF): the
-ladder's 800 devices would cost about 2.3 CPU s per simulated ns.
+Error slicer: on ck0 with E, behind its preamp; its references from the
+ladder's Thevenin equivalent at code 21 (its tap ratio; 10 kohm: the
+string's 8.3 kohm at its CM tap and two switches; its 600 fF) through the
+fourth preamp: the ladder's 800 devices would cost about 2.3 CPU s per
+simulated ns.
 Drive: the CTLE input from rx_fe's output impedance (100 ohm per side to
 its output CM, muted anyway); clocks through 50 ohm, 50 ps edges.
 ```
@@ -197,8 +219,10 @@ fingers are numbered one by one, gives the same figures as the schematic:
 ## cal_data
 
 A command bench (benches/cal_data.py) at tt, mismatch samples 1 and 2: the deck of `trim` from the
-CTLE's input on, behind the lane's transmitter, channel, pads and the extracted front end, run once
-with PRBS7 and once with the transmitter idle.
+CTLE's input on (its four preamps, three slicers and sequencer ports, read from benches/trim.sp at
+run time), behind the lane's transmitter, channel, pads and the extracted front end, run once
+with PRBS7 and once with the transmitter idle. A sample here does not carry the trim bench's
+mismatch of the same seed (this deck has rx_fe's devices too): the codes found differ between them.
 
 ```
 Schedule (ck0 rises at 0.1 + k ns): the first bit reaches rx_fe's output at 10.9 ns (tt); the

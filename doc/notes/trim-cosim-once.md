@@ -98,3 +98,21 @@ The RTL's SAR with N = 1 meets the same band, so after trim a slicer sits within
 plus half the band of zero: in the 30 samples at tt every offset after trim was -4 to 0 mV
 (E and O, boost 0 and 7), before trim -24 to +28 mV (standard deviation 11.1 mV over the 60
 slicers, on the search's grid).
+
+**With the preamps.** Four preamps (36 MOS devices and 32 rppd on the CTLE's 85, the slicers'
+162 and slicer_err's 32 MOS devices) make each Newton iteration dearer: sample 1 at tt by hand
+with `rusage`, the two decks side by side on the same loaded machine, three cycles a step: 6768
+accepted points, 31355 iterations, 93.5 s of device load and 102 s user without preamps (to
+91.1 ns); 7406 points, 34398 iterations, 129.8 s of load and 141 s with them (to 100.1 ns, its
+searches ending a step later on its new offsets): 74 points a ns either way, 3.0 against 3.8 ms
+of load an iteration (+27 %). `signoff sim signoff/fujara_rx.toml trim --corner tt --samples 2
+-j 1`: 107 CPU s a sample without preamps, 140 with. Four cycles a bisection step
+(doc/notes/trim-preamp-void-decision.md) add up to 20 cycles: samples 1 to 4 ended at 114.1,
+106.1, 98.1 and 98.1 ns against 100.1, 94.1, 82.1 and 94.1 with three. 30 samples
+(`signoff sim signoff/fujara_rx.toml trim --corner tt --samples 30 -j 2`): 86.1 to 114.1 ns
+(mean 103.7), 68.0 CPU minutes and 35.9 minutes on two cores, 136 CPU s a sample (2.3 minutes)
+against about 107 s (1.8 minutes) without preamps and three cycles a step.
+No cut in the schedule was found that costs no accuracy: the two decisions a step need four
+cycles behind the preamp, offset_cal's 18 cycles are the RTL's, and a narrower or coarser first
+search (+-32 mV, or 1 mV codes) would clip or blur the spread that rows trim_offset_sigma_e and
+_o judge.

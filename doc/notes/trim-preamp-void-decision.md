@@ -15,8 +15,11 @@ to 30 ps after that edge's 50 % point.
 does. Without preamps the StrongARM's own inputs took the new vx during its integration, so that
 first decision mostly followed it; behind a preamp (its output reaches -26 of -27.7 mV at
 11.25 ns, 140 ps after the edge) E samples the old value. Slicer O samples on ck180, half a cycle
-after the new vx, and was not hit. The RTL's offset_cal is not hit either: its settle count
-waits at least one whole cycle after a code reaches the slicers.
+after the new vx, and was not hit. The RTL's offset_cal is not hit: counted the same way, settle 2
+leaves one whole cycle between a code's arrival and the first decision it reads (the trim string
+within about 12 % of a step by then, doc/notes/trim-cosim-once.md, against the 1.4 % in 2 ns
+that the bench's settle 2 was chosen for); the bisection after it measures the offset at
+whatever code it found.
 
 **Fix.** Four cycles a step: each search judges a test value by the two decisions after the one
 at the edge where it arrives (benches/trim_cosim.sv). The longest schedule grows by 20 cycles,
