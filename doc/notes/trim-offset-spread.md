@@ -19,5 +19,5 @@ points and the CTLE's -4.4 mV).
 
 **Fix.** Not in the bench: the row stays a miss until the preamp and slicer pair give the slicer's
 offset a gain of about 1.4 in front of it at the decision, or the preamp's pair matches better.
-The same figure says that the trim string needs no rescaling for the preamp's gain: referred to
+The same figure suggests that the trim string needs no rescaling for the preamp's gain: referred to
 the CTLE output its step is already 3.45 mV and its reach about 15.5 x 3.45 = 53 mV either way.
