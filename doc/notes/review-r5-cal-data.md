@@ -74,3 +74,10 @@ and E 16, O 22 idle: code_diff_lsb 16 against 1.
   a decision had slipped. The difference of two transients with different time steps and slicer
   kickback is not the mute's residual (ctle_ac's row ctle_mute measures that: 2 to 5 uV). Fix: the
   bench counts the decisions that differ between the runs, before the data and in calibration.
+
+## With the preamps
+The bench reads trim.sp's circuit when it runs, so it took the four preamps with them (one in front
+of each slicer, the fourth on the references). `signoff sim signoff/fujara_rx.toml cal_data
+--corner tt` on the preamp with its 10 um pair: sample 1 E 16/16, O 11/11; sample 2 E 10/10,
+O 16/16 (data / idle); fe_swing 214 and 215 mV; 0 of 20 decisions differing before the data and
+0 of 38 in calibration; code_diff_lsb 0; 11.1 CPU minutes for the two samples.
