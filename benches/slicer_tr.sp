@@ -1,6 +1,6 @@
-* slicer_tr: data slicer and error slicer, transient bench
+* slicer_tr: data slicer and error slicer behind their preamps, transient bench
 * (signoff supplies the models, the corner, .param vdd and the cells)
-* figures and drive: doc/benches.md
+* figures and drive: doc/benches.md; every figure at the CTLE output
 
 .param vcm={0.85*vdd/1.2} clklo=0
 * source per cycle (V differential, on 0.1 + k ns edges), step for the aperture
@@ -12,6 +12,7 @@
 Vdd  vdd  0 {vdd}
 Vdds vdds 0 {vdd}
 Vdde vdde 0 {vdd}
+Vddp vddp 0 {vdd}
 Vclks clks 0 pulse({clklo} {vdd} 0.075n 50p 50p 450p 1n)
 Vclkbs clkbs 0 pulse({vdd} {clklo} 0.075n 50p 50p 450p 1n)
 Rclk  clks clk 50
@@ -25,33 +26,59 @@ Esp  sp 0 vol='vcm + (v(da) + v(db))/2'
 Esn  sn 0 vol='vcm - (v(da) + v(db))/2'
 XRop sp outp 0 rppd w=4u l=4.86u
 XRon sn outn 0 rppd w=4u l=4.86u
+* its own 60 fF and 100 um of wire to the preamps
 Cop  outp 0 80f
 Con  outn 0 80f
 Ed   xd 0 outp outn 1
 Esd  xs 0 sp sn 1
-* slicer E: its inp through a 0 V source for the input current (.ac)
-Vinac inpac outp dc 0 ac 1
+Ec   xc 0 vol='(v(outp) + v(outn))/2 - vcm'
+
+* ---- three preamps on the CTLE output, a fourth on the ladder's levels ----
+* preamp E's inputs through 0 V sources: .ac 1 V differential, its input current
+Vinac inpac outp dc 0 ac 0.5
+Vinacn innac outn dc 0 ac 0.5 180
+Ipe  vdd ibe 20u
+Ipo  vdd ibo 20u
+Ipr  vdd ibr 20u
+Ipl  vdd ibl 20u
+Xpe  inpac innac pep pen ibe vddp 0 preamp
+Xpo  outp outn pop pon ibo vddp 0 preamp
+Xpr  outp outn prp prn ibr vddp 0 preamp
+Xpl  refp refn plp pln ibl vddp 0 preamp
+* preamp to its slicer: 10 um a side
+Cwep pep 0 2f
+Cwen pen 0 2f
+Cwop pop 0 2f
+Cwon pon 0 2f
+Cwrp prp 0 2f
+Cwrn prn 0 2f
+Cwlp plp 0 2f
+Cwln pln 0 2f
+
+* ---- slicers E (clk) and O (clkb) ----
 Vt0  t0 0 {b0*vdd}
 Vt1  t1 0 {b1*vdd}
 Vt2  t2 0 {b2*vdd}
 Vt3  t3 0 {b3*vdd}
 Vt4  t4 0 {b4*vdd}
-Xs   inpac outn clk t0 t1 t2 t3 t4 q qb vdds 0 slicer
-Xo   outp outn clkb t0 t1 t2 t3 t4 qo qob vdd 0 slicer
+Xs   pep pen clk t0 t1 t2 t3 t4 q qb vdds 0 slicer
+Xo   pop pon clkb t0 t1 t2 t3 t4 qo qob vdd 0 slicer
 * demux flop input plus a short wire, each output
 Cq   q  0 5f
 Cqb  qb 0 5f
 Cqo  qo  0 5f
 Cqob qob 0 5f
 
-* ---- slicer_err on clk, references: the ladder's Thevenin at lcode ----
+* ---- slicer_err on clk, references: the ladder's Thevenin at lcode, 30 um ----
 Vrp  rps 0 {vdd*(283 + lcode)/400}
 Vrn  rns 0 {vdd*(283 - lcode)/400}
 Rrp  rps refp 10k
 Rrn  rns refn 10k
 XCrp refp 0 cap_cmim w=20u l=20u
 XCrn refn 0 cap_cmim w=20u l=20u
-Xe   outp outn refp refn clk qe qeb vdde 0 slicer_err
+Cwrfp refp 0 6f
+Cwrfn refn 0 6f
+Xe   prp prn plp pln clk qe qeb vdde 0 slicer_err
 Cqe  qe  0 5f
 Cqeb qeb 0 5f
 
@@ -85,12 +112,20 @@ let apt = 0
 let rcd = 0
 let kick = 0
 let kick20 = 0
+let kcm = 0
+let kc = 0
+let dip = 0
+let g0 = 0
+let g3 = 0
+let bw = 0
+let bwv = 0
+let gpre = 0
 let kv = 0
 let idc = 0
 let vdc = 0
 let x = 0
 let steps = vector(10)
-save v(q) v(qe) v(vdd) i(vdds) i(vinac) v(xd) v(xs)
+save v(q) v(qe) v(vdd) i(vdds) i(vddp) i(vinac) v(inpac) v(innac) v(pep) v(pen) v(xd) v(xs) v(xc)
 op
 let vddv = v(vdd)
 let vh = v(vdd)/2
@@ -104,7 +139,9 @@ meas tran tq2r  when v(q)=$&vh rise=1 td=6.1n
 meas tran tq2f  when v(q)=$&vh fall=1 td=7.1n
 meas tran qs integ i(vdds) from=0.6n to=8.6n
 meas tran idc avg i(vdds) from=1.0n to=1.05n
+meas tran ipre avg i(vddp) from=0.6n to=8.6n
 let dacu = -1e6*idc
+let preu = -1e6*ipre/4
 let tq20rp = 1e12*(tq20r - 2.1e-9)
 let tq20fp = 1e12*(tq20f - 3.1e-9)
 let tq2rp = 1e12*(tq2r - 6.1e-9)
@@ -120,6 +157,7 @@ echo "tcq_2mv_rise_ps = $&tq2rp"
 echo "tcq_2mv_fall_ps = $&tq2fp"
 echo "energy_fj = $&efj"
 echo "dac_ua = $&dacu"
+echo "preamp_ua = $&preu"
 destroy all
 
 * ---- aperture: cycles 0 and 1 at -20 mV (q = 0); the source steps to
@@ -159,16 +197,19 @@ echo "aperture_ps = $&apt"
 alterparam astep = 0
 alterparam ts = 5n
 
-* ---- kickback: DC input +20 and -20 mV, four cycles; the pins' difference
-* at the instants clk rise + aperture (E, slicer_err) and clkb rise +
-* aperture (O) of cycles 2 to 4, against the input ----
+* ---- kickback: DC input +20, -20, +250 and -250 mV, four cycles; at the
+* instants clk rise + aperture (E, slicer_err) and clkb rise + aperture (O)
+* of cycles 2 to 4, the pins' difference against the input and their common
+* mode against the source's; the CM's lowest within 100 ps of each edge ----
 let ip = 0
-while ip < 3
-  let vdc = 0.02 - 0.04*ip
+while ip < 4
+  let vdc = 0.02 - 0.04*(ip % 2)
   if ip = 2
-    let vdc = 0.1
     let kick20 = kick
     let kick = 0
+  end
+  if ip > 1
+    let vdc = 0.25 - 0.5*(ip % 2)
   end
   alterparam a0 = $&vdc
   alterparam a1 = $&vdc
@@ -182,9 +223,19 @@ while ip < 3
   while k < 6
     let x = 2.1e-9 + 0.5e-9*k + 1e-12*apt
     meas tran vk find v(xd) at=$&x
+    meas tran vc find v(xc) at=$&x
     let kv = abs(vk - vdc)
     if kv > kick
       let kick = kv
+    end
+    if abs(vc) > kcm
+      let kcm = abs(vc)
+    end
+    let x = 2.1e-9 + 0.5e-9*k
+    let kv = x + 100e-12
+    meas tran vmin min v(xc) from=$&x to=$&kv
+    if -vmin > dip
+      let dip = -vmin
     end
     let k = k + 1
   end
@@ -193,8 +244,12 @@ while ip < 3
 end
 let kick = 1000*kick
 let kick20 = 1000*kick20
-echo "kickback_mv = $&kick20"
-echo "kickback_100mv_mv = $&kick"
+let kcm = 1000*kcm
+let dip = 1000*dip
+echo "kickback_20mv_mv = $&kick20"
+echo "kickback_mv = $&kick"
+echo "kickback_cm_mv = $&kcm"
+echo "cm_dip_mv = $&dip"
 alterparam a0 = 0.02
 alterparam a1 = -0.02
 alterparam a2 = 0.02
@@ -362,23 +417,56 @@ echo "err_thr_code10_mv = $&et10"
 echo "err_thr_code50_mv = $&et50"
 echo "err_thr_error_pct = $&eerr"
 
-* ---- input capacitance, precharge (clk low) and evaluation (clk high), inputs at balance ----
+* ---- preamp E's input capacitance, clk low (precharge) and high
+* (evaluation), inputs at balance; its gain and bandwidth into slicer E ----
 alterparam a0 = 0
 alterparam a1 = 0
 alterparam astep = 0
-alterparam clklo = 0
-reset
-ac lin 1 1g 1g
-let cin_pre = 1e15*imag(i(vinac))/(2*pi*1e9)
-destroy all
-alterparam clklo = $&vddv
-reset
-ac lin 1 1g 1g
-let cin_ev = 1e15*imag(i(vinac))/(2*pi*1e9)
-destroy all
+let ip = 0
+while ip < 2
+  let x = ip*vddv
+  alterparam clklo = $&x
+  reset
+  ac lin 1 1g 1g
+  let x = 1e15*imag(i(vinac)/v(inpac))/(2*pi*1e9)
+  if ip = 0
+    let cin_pre = x
+  else
+    let cin_ev = x
+  end
+  destroy all
+  reset
+  ac dec 40 100meg 30g
+  let gv = mag((v(pep) - v(pen))/(v(inpac) - v(innac)))
+  let g0 = gv[0]
+  let g3 = g0/sqrt(2)
+  let fv = real(frequency)
+  let x = 0
+  let k = 1
+  while k < length(gv)
+    if gv[k] < g3
+      let x = fv[k-1] + (fv[k] - fv[k-1])*(gv[k-1] - g3)/(gv[k-1] - gv[k])
+      let x = x/1e9
+      let k = length(gv)
+    end
+    let k = k + 1
+  end
+  if ip = 0
+    let bw = x
+    let gpre = g0
+  else
+    if x < bw
+      let bw = x
+    end
+  end
+  destroy all
+  let ip = ip + 1
+end
 let cinv = (abs(cin_pre) + abs(cin_ev) + abs(abs(cin_pre) - abs(cin_ev)))/2
 echo "cin_precharge_ff = $&cin_pre"
 echo "cin_evaluate_ff = $&cin_ev"
 echo "cin_ff = $&cinv"
+echo "preamp_gain = $&gpre"
+echo "preamp_bw_ghz = $&bw"
 .endc
 .end

@@ -2,13 +2,14 @@
 * coarse and a fine trim pair on a resistor-string DAC.
 *   clk high = evaluate, clk low = precharge (q, qb hold the last decision).
 *   q = 1 when inp - inn > threshold.
-*   Trim t[4:0] (0..vdd, t0 the LSB): threshold = (code - 15.5) x 2.9 mV at
-*   the input CM 0.85/1.2 of vdd (the CTLE's); a higher code moves the
-*   threshold up (q = 1 needs a larger inp - inn).
+*   Trim t[4:0] (0..vdd, t0 the LSB): threshold = (code - 15.5) x 2.9 mV
+*   at the CTLE output, through the preamp in front (its output CM 0.7083
+*   of vdd); a higher code moves the threshold up (q = 1 needs a larger
+*   inp - inn).
 *
 * Headroom (ss_cold, vdd 1.14 V, -40 C): the pairs' source falls to about
 * 0.1 V when the tail switch closes, so the pairs start with VGS about
-* 0.81 - 0.1 = 0.71 V, above the 0.52 V for 1 uA/um (sizing/tables/summary.md,
+* 0.81 - 0.1 = 0.71 V (less the inputs' kick, about 0.1 V), above the 0.52 V for 1 uA/um (sizing/tables/summary.md,
 * VGS for 1 uA/um, L 0.13, ss_cold): no two VGS are stacked in the evaluation
 * path (tail switch, input device, cross-coupled NMOS conduct in turn).
 *
@@ -16,33 +17,36 @@
 * tail's source node s and are cross-wired (vtp* pulls on the inn side, vtn*
 * on the inp side): a fine pair of 1 finger and a coarse pair of 2. With all
 * pairs at one common mode and one source, their differential currents are
-* gm x v with gm in the finger ratio, so the threshold is (1/6) x (vtpf -
-* vtnf) + (2/6) x (vtpc - vtnc) (times about 1.15 as measured from the
-* CTLE's output impedance, doc/notes/slicer-trim-pair.md): a step that follows
-* resistor ratios and vdd, not the pairs' overdrive (the switched-capacitor
-* trim moved by (I/gm) dC/C: +-33 mV at ss_cold, +-55 mV at ff).
-* One rppd string of vdd, 24 equal units of df/2 (df = 7.48 mV at 1.2 V)
+* gm x v with gm in the finger ratio, so the threshold at the slicer's pins
+* is (1/10) x (vtpf - vtnf) + (2/10) x (vtpc - vtnc), times the trim pairs'
+* gm gain over the input pair, whose gates the kick pulls down behind the
+* preamp (about 1.5 at ss_cold to 1.8 at ff), and divided by the preamp's
+* gain at the CTLE output (doc/notes/slicer-trim-preamp.md): a step that
+* follows resistor ratios and vdd, not the pairs' overdrive alone (the
+* switched-capacitor trim moved by (I/gm) dC/C: +-33 mV at ss_cold, +-55
+* mV at ff).
+* One rppd string of vdd, 24 equal units of df/2 (df = 14.06 mV at 1.2 V)
 * around 0.85/1.2 of vdd (the CTLE's CMFB ratio, so the trim pairs sit at
 * the input pair's CM): fine taps at (i - 3.5) df, i = code[2:0]; coarse
 * taps at (j - 1.5) x 4 df, j = code[4:3]; vtp* take tap i (j), vtn* tap
 * 7 - i (3 - j), each by a PMOS tree (slicer_sel): threshold = (code -
 * 15.5) x 2.9 mV. Coarse and fine split the 5-bit tree's 124 switches to 40
 * (doc/notes/slicer-trim-pair.md). The string is the DAC's only static
-* current: vdd / 139 kohm = 8.6 uA (10 uW at tt).
+* current: vdd / 74 kohm = 16.2 uA (19 uW at tt).
 *
-* Kickback: each input has a capacitor of its device's overlap Cgd to the
-* opposite integration node, so each input sees the same capacitance to
-* both drains and the drains' fall couples no differential charge into the
-* CTLE output while the pair is in saturation (the sampling instant).
+* Kickback: the preamp in front keeps the slicer's kick off the CTLE
+* output, so the inputs carry no neutralising capacitors: those deepened
+* the inputs' dip behind the preamp and slowed the 2 mV decision at ss_cold
+* (doc/notes/slicer-preamp-decision.md).
 *
 * Size of the cell about 25 x 15 um with the string and trees: no signal
 * net runs over 20 um, so no wire load.
 
-* ---- 2:1 selector of the trim trees: PMOS only (taps 0.74 to 0.87 V at
+* ---- 2:1 selector of the trim trees: PMOS only (taps 0.73 to 0.89 V at
 * ss_cold: an NMOS with its gate at 1.14 V would have VGS 0.27 to 0.4 V);
 * bodies on the top tap (w = h24, one n-well) so that no switch sees body effect
 * beyond the tap span. 1 um: about 7 kohm at VSG 0.74 V, ss_cold; three in
-* series and the 30 kohm string tap into 40 fF settle in about 2 ns.
+* series and the 16 kohm string tap into 40 fF settle in about 2 ns.
 .subckt slicer_sel a b y sa sb w
 XA y sa a w sg13_lv_pmos w=1u l=0.13u ng=1
 XB y sb b w sg13_lv_pmos w=1u l=0.13u ng=1
@@ -50,36 +54,39 @@ XB y sb b w sg13_lv_pmos w=1u l=0.13u ng=1
 
 .subckt slicer inp inn clk t0 t1 t2 t3 t4 q qb vdd vss
 
-* -- tail switch: W 12 um, 4/3 of the pairs (6 + 3 um), so that its VDS stays
-* about 0.1 V at the pairs' peak current (about 0.7 mA at VGS 0.75 V: ID/W
-* 46 uA/um at VGS 0.7 V, L 0.13, tt, sizing/tables/nmos_tt.csv)
-XM0  s   clk vss vss sg13_lv_nmos w=12u l=0.13u ng=12
+* -- tail switch: W 20 um, about 3/2 of the pairs (10 + 3 um), so that its
+* VDS stays about 0.1 V at the pairs' peak current (about 1.2 mA at VGS
+* 0.75 V: ID/W 46 uA/um at VGS 0.7 V, L 0.13, tt, sizing/tables/nmos_tt.csv)
+XM0  s   clk vss vss sg13_lv_nmos w=20u l=0.13u ng=20
 
-* -- input pair: W 6 um (ng 6, 1 um fingers near the tables' 1.25 um).
+* -- input pair: W 10 um (ng 10, 1 um fingers near the tables' 1.25 um).
 * At VGS 0.7 V, L 0.13: gm/ID 7.5, ID/W 46 uA/um, Cgg 1.33 fF/um
-* (sizing/tables/nmos_tt.csv) -> 0.28 mA and 2.1 mS per side at the start
-* of evaluation; Cgg 8 fF per side. With the latch below, 4 um (tail 8 um)
-* gave q at 447 ps for 2 mV at ss_cold, 6 um (tail 12 um) 411 ps.
-XM1  dp  inp s   vss sg13_lv_nmos w=6u l=0.13u ng=6
-XM2  dn  inn s   vss sg13_lv_nmos w=6u l=0.13u ng=6
+* (sizing/tables/nmos_tt.csv) -> 0.46 mA and 3.5 mS per side at the start
+* of evaluation; Cgg 13 fF per side, on the preamp only (3.46 GHz at ss).
+* Behind the preamp, 2 mV at the CTLE output at ss_cold: 6 um (tail 12)
+* 453 ps, 8 um (tail 16) 422 ps, 10 um (tail 20) 414 ps; the wider pair
+* also divides the latch's offset (doc/notes/slicer-offset-spread.md)
+XM1  dp  inp s   vss sg13_lv_nmos w=10u l=0.13u ng=10
+XM2  dn  inn s   vss sg13_lv_nmos w=10u l=0.13u ng=10
 
-* -- trim pairs: fine 1 finger (1/6 of the input pair), coarse 2 fingers
-* (1/3), on the same source s; cross-wired. Fine gates +-26 mV, coarse
-* +-45 mV about the CM: inside the pairs' linear range.
+* -- trim pairs: fine 1 finger (1/10 of the input pair), coarse 2 fingers
+* (1/5), on the same source s; cross-wired. Fine gates +-49 mV, coarse
+* +-84 mV about the CM at 1.2 V: the coarse pair compresses a little at
+* its outer taps, so the carries come out a little short. Each
+* of dp and dn carries one fine and one coarse trim drain: a symmetric load
 XM1f dn  vtpf s  vss sg13_lv_nmos w=1u l=0.13u ng=1
 XM2f dp  vtnf s  vss sg13_lv_nmos w=1u l=0.13u ng=1
 XM1c dn  vtpc s  vss sg13_lv_nmos w=2u l=0.13u ng=2
 XM2c dp  vtnc s  vss sg13_lv_nmos w=2u l=0.13u ng=2
 
-* -- neutralising capacitors: each input to the opposite integration node,
-* about the input device's overlap Cgd (6 um): the smallest MIM, 1.14 x
-* 1.14 um, about 2.1 fF with its fringe. (Half-width MOS dummies matched
-* the triode Cgd too but added 5 fF of input capacitance in evaluation:
-* 14.7 fF against the 12 fF budget; doc/notes/slicer-kickback.md)
-XD1  inp dn  cap_cmim w=1.14u l=1.14u
-XD2  inn dp  cap_cmim w=1.14u l=1.14u
-* (the trim gates sit on MIM, not on the CTLE: no neutralisation; each of dp
-* and dn carries one fine and one coarse trim drain, so the load is symmetric)
+* -- lift capacitors: the smallest MIM (1.14 x 1.14 um, about 2.1 fF) from
+* each input to clk. When the tail closes, the input pair's Cgs pulls both
+* inputs down (136 mV at ss_cold on the preamp's loads); clk's rise lifts
+* them back by about 20 mV, so the pair integrates at a higher VGS: +2 mV
+* at ss_cold in 406 against 427 ps (slicer-preamp-decision.md). They load
+* the preamp: 3.18 GHz at ss
+XK1  inp clk cap_cmim w=1.14u l=1.14u
+XK2  inn clk cap_cmim w=1.14u l=1.14u
 
 * -- cross-coupled NMOS: W 3 um, half the pair. At the metastable level
 * (op, on about 0.6 V at ss_cold) VGS 0.6 V gives only 5.7 uA/um at gm/ID 16.5
@@ -101,13 +108,15 @@ XM8  on  clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XM9  dp  clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XM10 dn  clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* -- trim DAC string: vdd - Rt - h24 ... h0 - Rb - vss, 139 kohm, 8.6 uA.
+* -- trim DAC string: vdd - Rt - h24 ... h0 - Rb - vss, 74.1 kohm, 16.2 uA.
 * rppd R = 260 ohm/sq x l/w + 70 ohm.um/w (heads). h_k = vdd x (0.7083 +
-* (k - 12) x 0.003116): 24 units of 435 ohm (w 1, l 1.4); Rt 81.6 units
-* (35.5 kohm, w 0.5, l 68.0), Rb 215.3 units (93.7 kohm, w 0.5, l 179.9):
-* the ratios set the CM (0.85/1.2) and the step (3.74 mV at 1.2 V)
-XRt  vdd h24 vss rppd w=0.5u l=68.0u
-XRb  h0  vss vss rppd w=0.5u l=179.9u
+* (k - 12) x 0.00586): 24 units of 434 ohm (w 1, l 1.4); Rt 37.8 units
+* (16.4 kohm, w 0.5, l 31.3), Rb 108.9 units (47.25 kohm, w 0.5, l 90.6):
+* the ratios set the CM (0.85/1.2) and the step (7.03 mV at 1.2 V), sized
+* so that the smaller side about code 16 at ss_cold, the weakest corner
+* at the CTLE output, is 15 x 2.75 mV (slicer-trim-preamp.md)
+XRt  vdd h24 vss rppd w=0.5u l=31.3u
+XRb  h0  vss vss rppd w=0.5u l=90.6u
 XRh0  h0 h1 vss rppd w=1u l=1.4u
 XRh1  h1 h2 vss rppd w=1u l=1.4u
 XRh2  h2 h3 vss rppd w=1u l=1.4u

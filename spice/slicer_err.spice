@@ -4,51 +4,48 @@
 *   clk high = evaluate, clk low = precharge (q, qb hold the last decision).
 *   q = 1 when (inp - inn) > (refp - refn).
 *
-* The reference pair (XM1r, XM2r) is the data pair's device at 5/6 of
-* its width, with its own tail switch (XM0r), cross-wired: refp pulls on the
+* The reference pair (XM1r, XM2r) is the data pair's device at its full
+* width, with its own tail switch (XM0r), cross-wired: refp pulls on the
 * inn side (dn), refn on the inp side (dp). The currents into dp and dn are
 *   I(dp) = f(inp) + f(refn),  I(dn) = f(inn) + f(refp),
-* so with equal pairs at one common mode the threshold would be the
-* reference difference itself, whatever the pairs' large-signal shape. The
-* data inputs' common mode dips at the clock edge (the slicers' kick on the
-* CTLE output) while the references sit on 600 fF: the narrower reference
-* pair undoes that (see the pair).
-* Kickback: the data inputs have a capacitor of their device's overlap Cgd
-* to the opposite integration node, the references a half-width MOS dummy
-* there (spice/slicer.spice, Kickback).
-* The reference's common mode comes from ref_ladder (283/400 of vdd), the
-* same ratio as the CTLE's CMFB reference, so the two pairs track.
+* so with equal pairs at one common mode the threshold is the reference
+* difference itself, whatever the pairs' large-signal shape. Data and
+* references each come through a preamp of their own (the lane's fourth
+* carries the ladder's levels), so both pairs see one source impedance,
+* one common mode (the preamps' CMFB, 0.7083 vdd) and one kick, and the
+* preamps' gain enters both alike.
+* Kickback: as the data slicer, no neutralising capacitors: the preamps
+* keep the kick off the CTLE output and the ladder (spice/slicer.spice).
 *
 * Headroom (ss_cold, vdd 1.14 V): as the data slicer: each pair's source
 * falls to about 0.1 V, VGS about 0.7 V at the CM 0.81 V of 1.14 V, above
 * the 0.52 V for 1 uA/um (sizing/tables/summary.md, L 0.13, ss_cold); the
-* lowest reference gate (refn at code 63, 0.63 V at 1.14 V) still has
-* 0.53 V, while its partner refp (0.99 V) carries the pair's current.
+* lower reference gate at ladder code 50 (about 0.6 V behind the preamp)
+* still has 0.5 V, while its partner carries the pair's current.
 *
-* Size of the cell about 20 x 12 um: no net runs over 20 um, so no wire load.
+* Size of the cell about 24 x 14 um: no net runs over 20 um, so no wire load.
 * The reference pair and its tail stand in for the data slicer's trim banks
 * on dp/dn (similar capacitance), so the timing stays near the slicer's.
 
 .subckt slicer_err inp inn refp refn clk q qb vdd vss
 
-* -- tail switch: W 12 um, twice the pair, so that its VDS stays about
-* 0.1 V at the pair's peak current (about 0.55 mA at VGS 0.75 V: ID/W
-* 46 uA/um at VGS 0.7 V, L 0.13, tt, sizing/tables/nmos_tt.csv, times 12 um)
-XM0  s   clk vss vss sg13_lv_nmos w=12u l=0.13u ng=12
+* -- tail switch: W 20 um, twice the pair, so that its VDS stays about
+* 0.1 V at the pair's peak current (about 0.9 mA at VGS 0.75 V: ID/W
+* 46 uA/um at VGS 0.7 V, L 0.13, tt, sizing/tables/nmos_tt.csv, times 20 um)
+XM0  s   clk vss vss sg13_lv_nmos w=20u l=0.13u ng=20
 
-* -- input pair: W 6 um (ng 6, 1 um fingers near the tables' 1.25 um).
-* At VGS 0.7 V, L 0.13: gm/ID 7.5, ID/W 46 uA/um, Cgg 1.33 fF/um
-* (sizing/tables/nmos_tt.csv) -> 0.28 mA and 2.1 mS per side at the start
-* of evaluation; Cgg 8 fF per side, under the 12 fF row with overlap Miller.
-* With the latch below, 4 um (tail 8 um) gave q at 447 ps for 2 mV at ss_cold,
-* 6 um (tail 12 um) 411 ps (data slicer).
-XM1  dp  inp s   vss sg13_lv_nmos w=6u l=0.13u ng=6
-XM2  dn  inn s   vss sg13_lv_nmos w=6u l=0.13u ng=6
+* -- input pair: W 10 um, the data slicer's (ng 10, 1 um fingers): 0.46 mA
+* and 3.5 mS per side at the start of evaluation (nmos_tt.csv, VGS 0.7 V);
+* 13 fF per side on its preamp only
+XM1  dp  inp s   vss sg13_lv_nmos w=10u l=0.13u ng=10
+XM2  dn  inn s   vss sg13_lv_nmos w=10u l=0.13u ng=10
 
-* -- neutralising capacitors (as the data slicer): each data input to the
-* opposite integration node, about the device's overlap Cgd
-XD1  inp dn  cap_cmim w=1.14u l=1.14u
-XD2  inn dp  cap_cmim w=1.14u l=1.14u
+* -- lift capacitors on every input, as the data slicer: the smallest MIM
+* to clk, against the dip the pairs' Cgs puts on the preamps' loads
+XK1  inp  clk cap_cmim w=1.14u l=1.14u
+XK2  inn  clk cap_cmim w=1.14u l=1.14u
+XK1r refp clk cap_cmim w=1.14u l=1.14u
+XK2r refn clk cap_cmim w=1.14u l=1.14u
 
 * -- cross-coupled NMOS: W 3 um, half the pair. At the metastable level
 * (op, on about 0.6 V at ss_cold) VGS 0.6 V gives only 5.7 uA/um at gm/ID 16.5
@@ -70,21 +67,13 @@ XM8  on  clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XM9  dp  clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XM10 dn  clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* -- reference pair and its tail: the data pair's devices at 5/6 of its
-* width (5 of its 1 um fingers). From the CTLE's output impedance the data
-* inputs' common mode dips about 60 mV at the clock edge (the slicers'
-* kick on 80 fF) while the references sit on 600 fF, so the data pair
-* integrates weaker: with equal pairs the threshold came out 1.10 to 1.17 x
-* code x 6 mV (slicer_tr, tt and ss_cold); 5.25/6 left +4 % at tt and
-* +10 % at ff (doc/notes/slicer-err-gain.md)
-XM0r sr  clk vss vss sg13_lv_nmos w=10u l=0.13u ng=10
-XM1r dn  refp sr vss sg13_lv_nmos w=5u l=0.13u ng=5
-XM2r dp  refn sr vss sg13_lv_nmos w=5u l=0.13u ng=5
-* their neutralising dummies (half-width MOS; the references sit on 600 fF,
-* so their gate load costs nothing): refp's device drains into dn, so its
-* dummy sits on dp
-XD1r dp  refp dp  vss sg13_lv_nmos w=2.5u l=0.13u ng=3
-XD2r dn  refn dn  vss sg13_lv_nmos w=2.5u l=0.13u ng=3
+* -- reference pair and its tail: the data pair's devices and tail, so
+* that the threshold is the references' difference (the 5/6 pair that
+* undid the CTLE's common-mode dip is gone with the dip: the preamps
+* drive both pairs alike; doc/notes/slicer-err-gain.md)
+XM0r sr  clk vss vss sg13_lv_nmos w=20u l=0.13u ng=20
+XM1r dn  refp sr vss sg13_lv_nmos w=10u l=0.13u ng=10
+XM2r dp  refn sr vss sg13_lv_nmos w=10u l=0.13u ng=10
 
 * -- NAND SR latch with direct reset. The core is two cross-coupled NANDs,
 * q = NAND(op, qb) and qb = NAND(on, q), which hold the decision while op

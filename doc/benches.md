@@ -8,18 +8,30 @@ as `name = number`. The definitions below are those of the decks.
 
 ```
 
+Every figure is referred to the CTLE output, the preamps' inputs, which stays
+the data-slicer input of the specification's rows (review V2).
 Figures (name = number):
-  tcq_20mv_ps   clk rise (50 %) to q crossing vdd/2, +-20 mV input, the
-                worse of q rising and q falling (q falls after a 1)
+  tcq_20mv_ps   clk rise (50 %) to q crossing vdd/2, +-20 mV at the CTLE
+                output, the worse of q rising and q falling (q falls after a 1)
   tcq_2mv_ps    the same for +-2 mV
   energy_fj     data slicer's supply energy per decision (alternating
                 +-20 and +-2 mV, q toggling every cycle: the most),
-                the trim DAC's static current included
+                the trim DAC's static current included, its preamp not
   dac_ua        the slicer's static current after its first decisions,
                 clk low (the trim DAC string's, and leakage)
-  aperture_ps   instant after clk rise (50 %) at which the slicer decides:
-                a -20 -> +20 mV step at the source moved across the edge,
-                less the source's own delay to the pins (its RC)
+  preamp_ua     one preamp's mean supply current (the four over four)
+  aperture_ps   instant after clk rise (50 %) at which the slicer decides,
+                the preamp's delay included: a -20 -> +20 mV step at the
+                source moved across the edge, less the source's own delay
+                to the CTLE output (its RC)
+  kickback_20mv_mv  differential kickback at the CTLE output at the sampling
+                instants (clk rise + aperture, both phases, cycles 2 to 4),
+                DC input +-20 mV: the worst |v(outp) - v(outn) - input|
+  kickback_mv   the same at +-250 mV (the lane's largest one, 220 to 250 mV)
+  kickback_cm_mv  the worst |(v(outp) + v(outn))/2 - CM of the source| at
+                those instants, every input above
+  cm_dip_mv     the lowest of that common mode within 100 ps after each
+                clock edge (both phases, cycles 2 to 4), below the source's
   trim_thr_code<c>_mv  threshold at trim code c = 0, 7, 8, 15, 16, 23, 24, 31
   trim_zero_mv  threshold at code 16 (after a 1 and after a 0, averaged)
   trim_range_mv half the span, (thr(31) - thr(0))/2
@@ -30,25 +42,26 @@ Figures (name = number):
                 as their mean, and the coarse carries 7-8, 15-16, 23-24
   trim_lsb_min_mv the smallest such step (< 0: not monotonic)
   memory_mv     threshold after a 1 minus threshold after a 0, code 16
-  err_thr_code10_mv, err_thr_code50_mv  slicer_err's threshold at its data
-                input, references at ladder codes 10 and 50
+  err_thr_code10_mv, err_thr_code50_mv  slicer_err's threshold at the CTLE
+                output, references at ladder codes 10 and 50
   err_thr_error_pct  the worse |threshold - code x 6 mV| / (code x 6 mV)
-  kickback_mv   differential kickback at the CTLE output at the sampling
-                instants (clk rise + aperture, both phases, cycles 2 to 4),
-                DC input +-20 mV: the worst |v(outp) - v(outn) - input|
-  kickback_100mv_mv  the same at +100 mV (an eye's worth)
-  cin_ff        data slicer's input capacitance per side (the larger of
-                precharge and evaluation, .ac at 1 GHz)
-Drive (review L1): the three slicers of the lane (E on clk, O on clkb,
-slicer_err on clk) share one node pair driven from the CTLE's output:
-a copy of its load resistor (rppd w 4 l 4.86, 333 ohm at tt, following
-the rppd corner) from an ideal source at the CTLE's CM, 0.85/1.2 of vdd
-(its CMFB ratio), with its own 60 fF (drains, sense, wire in the cell)
-and 100 um of wire (20 fF) per side. slicer_err's references: the
-ladder's Thevenin equivalent at the code (its tap ratio (283 +- code)/400
-of vdd, 10 kohm: the string's 8.3 kohm at its CM tap and two switches,
-and its 600 fF): the ladder's 800 devices would cost about 2.3 CPU s per
-simulated ns, three quarters of this bench. Clocks through 50 ohm.
+  cin_ff        preamp E's input capacitance per side, driven differentially
+                (+-0.5 V .ac at 1 GHz, as the preamp bench), the larger of
+                clk low and clk high
+  preamp_gain   preamp E's differential gain into slicer E at 100 MHz
+  preamp_bw_ghz its -3 dB frequency into slicer E, the lower of clk low
+                and clk high
+Drive (review L1, B15): the CTLE's output, a copy of its load resistor
+(rppd w 4 l 4.86, 333 ohm at tt, following the rppd corner) from an ideal
+source at the CTLE's CM, 0.85/1.2 of vdd (its CMFB ratio), with its own
+60 fF and 100 um of wire (20 fF) per side, carries three preamps (20 uA
+into each ib), each with 10 um of wire (2 fF a side) to its slicer: E on
+clk, O on clkb, and slicer_err's data inputs on clk. A fourth preamp
+carries the references to slicer_err's reference inputs: the ladder's
+Thevenin equivalent at the code (its tap ratio (283 +- code)/400 of vdd,
+10 kohm: the string's 8.3 kohm at its CM tap and two switches, its 600
+fF, and 30 um of wire); the ladder's 800 devices would cost about 2.3 CPU
+s per simulated ns. Clocks through 50 ohm.
 A threshold is the differential source voltage at which q flips: a
 bisection (alterparam + reset; cycle 0, clk rising at 0.1 ns, a forced
 decision `pre`, cycle 1 at 1.1 ns the input under test, q read at 1.6 ns):
