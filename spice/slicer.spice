@@ -9,8 +9,9 @@
 *
 * Headroom (ss_cold, vdd 1.14 V, -40 C): the pairs' source falls to about
 * 0.1 V when the tail switch closes, so the pairs start with VGS about
-* 0.81 - 0.1 = 0.71 V (less the inputs' kick, about 0.1 V), above the 0.52 V for 1 uA/um (sizing/tables/summary.md,
-* VGS for 1 uA/um, L 0.13, ss_cold): no two VGS are stacked in the evaluation
+* 0.81 - 0.1 = 0.71 V (less the inputs' kick, about 0.1 V), above the
+* 0.52 V for 1 uA/um (sizing/tables/summary.md, VGS for 1 uA/um, L 0.13,
+* ss_cold): no two VGS are stacked in the evaluation
 * path (tail switch, input device, cross-coupled NMOS conduct in turn).
 *
 * Trim: two trim pairs of the input pair's own 1 um fingers share the
@@ -25,14 +26,14 @@
 * follows resistor ratios and vdd, not the pairs' overdrive alone (the
 * switched-capacitor trim moved by (I/gm) dC/C: +-33 mV at ss_cold, +-55
 * mV at ff).
-* One rppd string of vdd, 24 equal units of df/2 (df = 14.06 mV at 1.2 V)
+* One rppd string of vdd, 24 equal units of df/2 (df = 13.70 mV at 1.2 V)
 * around 0.85/1.2 of vdd (the CTLE's CMFB ratio, so the trim pairs sit at
 * the input pair's CM): fine taps at (i - 3.5) df, i = code[2:0]; coarse
 * taps at (j - 1.5) x 4 df, j = code[4:3]; vtp* take tap i (j), vtn* tap
 * 7 - i (3 - j), each by a PMOS tree (slicer_sel): threshold = (code -
 * 15.5) x 2.9 mV. Coarse and fine split the 5-bit tree's 124 switches to 40
 * (doc/notes/slicer-trim-pair.md). The string is the DAC's only static
-* current: vdd / 74 kohm = 16.2 uA (19 uW at tt).
+* current: vdd / 76 kohm = 15.8 uA (19 uW at tt).
 *
 * Kickback: the preamp in front keeps the slicer's kick off the CTLE
 * output, so the inputs carry no neutralising capacitors: those deepened
@@ -62,16 +63,16 @@ XM0  s   clk vss vss sg13_lv_nmos w=20u l=0.13u ng=20
 * -- input pair: W 10 um (ng 10, 1 um fingers near the tables' 1.25 um).
 * At VGS 0.7 V, L 0.13: gm/ID 7.5, ID/W 46 uA/um, Cgg 1.33 fF/um
 * (sizing/tables/nmos_tt.csv) -> 0.46 mA and 3.5 mS per side at the start
-* of evaluation; Cgg 13 fF per side, on the preamp only (3.46 GHz at ss).
-* Behind the preamp, 2 mV at the CTLE output at ss_cold: 6 um (tail 12)
-* 453 ps, 8 um (tail 16) 422 ps, 10 um (tail 20) 414 ps; the wider pair
+* of evaluation; Cgg 13 fF per side, on the preamp only (3.18 GHz at ss).
+* Behind the preamp, 2 mV at the CTLE output at ss_cold, the old trim
+* step: 6 um (tail 12) 453 ps, 8 um (tail 16) 422 ps, 10 um (tail 20) 414 ps; the wider pair
 * also divides the latch's offset (doc/notes/slicer-offset-spread.md)
 XM1  dp  inp s   vss sg13_lv_nmos w=10u l=0.13u ng=10
 XM2  dn  inn s   vss sg13_lv_nmos w=10u l=0.13u ng=10
 
 * -- trim pairs: fine 1 finger (1/10 of the input pair), coarse 2 fingers
-* (1/5), on the same source s; cross-wired. Fine gates +-49 mV, coarse
-* +-84 mV about the CM at 1.2 V: the coarse pair compresses a little at
+* (1/5), on the same source s; cross-wired. Fine gates +-48 mV, coarse
+* +-82 mV about the CM at 1.2 V: the coarse pair compresses a little at
 * its outer taps, so the carries come out a little short. Each
 * of dp and dn carries one fine and one coarse trim drain: a symmetric load
 XM1f dn  vtpf s  vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -83,7 +84,7 @@ XM2c dp  vtnc s  vss sg13_lv_nmos w=2u l=0.13u ng=2
 * each input to clk. When the tail closes, the input pair's Cgs pulls both
 * inputs down (136 mV at ss_cold on the preamp's loads); clk's rise lifts
 * them back by about 20 mV, so the pair integrates at a higher VGS: +2 mV
-* at ss_cold in 406 against 427 ps (slicer-preamp-decision.md). They load
+* at ss_cold in 406 against 427 ps at one trim step (slicer-preamp-decision.md). They load
 * the preamp: 3.18 GHz at ss
 XK1  inp clk cap_cmim w=1.14u l=1.14u
 XK2  inn clk cap_cmim w=1.14u l=1.14u
@@ -108,15 +109,16 @@ XM8  on  clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XM9  dp  clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XM10 dn  clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* -- trim DAC string: vdd - Rt - h24 ... h0 - Rb - vss, 74.1 kohm, 16.2 uA.
+* -- trim DAC string: vdd - Rt - h24 ... h0 - Rb - vss, 76.0 kohm, 15.8 uA.
 * rppd R = 260 ohm/sq x l/w + 70 ohm.um/w (heads). h_k = vdd x (0.7083 +
-* (k - 12) x 0.00586): 24 units of 434 ohm (w 1, l 1.4); Rt 37.8 units
-* (16.4 kohm, w 0.5, l 31.3), Rb 108.9 units (47.25 kohm, w 0.5, l 90.6):
-* the ratios set the CM (0.85/1.2) and the step (7.03 mV at 1.2 V), sized
-* so that the smaller side about code 16 at ss_cold, the weakest corner
-* at the CTLE output, is 15 x 2.75 mV (slicer-trim-preamp.md)
-XRt  vdd h24 vss rppd w=0.5u l=31.3u
-XRb  h0  vss vss rppd w=0.5u l=90.6u
+* (k - 12) x 0.00571): 24 units of 434 ohm (w 1, l 1.4); Rt 39.1 units
+* (16.96 kohm, w 0.5, l 32.4), Rb 112.0 units (48.63 kohm, w 0.5, l 93.2):
+* the ratios set the CM (0.85/1.2) and the step (6.85 mV at 1.2 V), sized
+* between the smaller side about code 16 at ss_cold (the weakest corner at
+* the CTLE output, >= 40.5 mV) and the half span at tt (<= 49.5 mV);
+* ff is beyond it (slicer-trim-preamp.md)
+XRt  vdd h24 vss rppd w=0.5u l=32.4u
+XRb  h0  vss vss rppd w=0.5u l=93.2u
 XRh0  h0 h1 vss rppd w=1u l=1.4u
 XRh1  h1 h2 vss rppd w=1u l=1.4u
 XRh2  h2 h3 vss rppd w=1u l=1.4u

@@ -45,3 +45,16 @@ and the 2 mV decision at ss_cold to 472 ps. The residual with the MIM is under-n
 with both integration nodes at 0 V, leaves room for one smallest MIM beside the 6 um input
 device, and the decision time at ss_cold keeps the device at 6 um. Figures and the analysis:
 doc/notes/lane-sampling-instant.md, third attempt.
+
+**With the preamps (B15).** The slicers now sit behind their preamps, which take the kick: with
+the neutralising MIM the kick at the CTLE output was 0.003 mV (+-20 mV) and 0.03 mV (+-250 mV)
+differential and 0.8 mV common mode at the instants (slicer_tr, tt); without them, at ff, 0.007
+and 0.03 mV and 0.8 mV (scratch). The MIM only deepened the dip on the slicer's own inputs
+(slicer-preamp-decision.md), so it is gone. Figures at the four corners (`signoff sim signoff/fujara_rx.toml slicer_tr --corner C`), at the CTLE output, mV:
+
+| corner | +-20 mV | +-250 mV | common mode | CM dip within 100 ps of an edge |
+|---|---|---|---|---|
+| tt | 0.015 | 0.064 | 0.71 | 11.0 |
+| ss | 0.015 | 0.128 | 0.40 | 8.8 |
+| ss_cold | 0.025 | 0.170 | 1.42 | 8.1 |
+| ff | 0.013 | 0.060 | 0.99 | 13.1 |

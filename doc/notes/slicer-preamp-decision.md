@@ -29,3 +29,19 @@ sits lower than at the final step):
 | 10 um (tail 20), no MIM | 414 / 404 | 268 | 136 mV |
 | 10 um, trim MIM 40 -> 10 fF | 423 | | |
 | 10 um, string step for 2.9 mV at the output | 437 / 393 | 267 | |
+
+Kept: 10 um pair, 20 um tail, no neutralising MIM, and the lift capacitors (the smallest MIM
+from each input to clk: the dip 139 -> 117 mV at ss_cold). Scratch, trim string at 5.21 mV: 406
+against 427 ps; they load the preamp, whose bandwidth into the slicer is 3.18 GHz at ss (3 GHz
+row). At the final trim step code 16 sits higher, and the margin is smaller (`signoff sim signoff/fujara_rx.toml slicer_tr --corner C`), ps:
+
+| corner | 2 mV, q rising / falling | 20 mV |
+|---|---|---|
+| tt | 210 / 211 | 169 |
+| ss | 324 / 307 | 234 |
+| ss_cold | 424 / 387 | 260 |
+| ff | 148 / 153 | 126 |
+
+Cost: the slicer's energy a decision (its supply, the trim string included, not the preamp)
+rose to 144 (tt), 126 (ss), 118 (ss_cold) and 167 fJ (ff): over the architecture's 150 fJ at ff
+(open; no row holds it).

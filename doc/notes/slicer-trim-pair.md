@@ -109,3 +109,6 @@ Not kept: the string and pairs stay as above. Best figure: 3.25 mV at ff (as it 
 What would close it: a slicer without the decision memory (then the middle carry is a true
 step at every corner and a coarse pair about 2 % longer evens ff without overshooting
 ss_cold's middle carry), with the 2 mV decision at ss_cold given room first (7 ps now).
+
+Behind the preamps (B15) the step, the pair widths and the figures changed again:
+slicer-trim-preamp.md.
