@@ -30,3 +30,11 @@ step below), a trial copy in the `preamp` bench:
 A weaker divider (48 kohm, 0.89 of the level) with XCC as drawn gave 44 mV at ff and a
 99 % overshoot of the output CM after a 25 mV CM step; with the cell as it stands the overshoot
 is 38 % (tt), 70 % (ss), 25 % (ss_cold) and 55 % (ff).
+
+**Adopted.** The cell now senses 0.8 of the output CM (XRS3 from cms to vss) against 0.8 of the
+reference, with 150 fF on cmo, as the first change above, together with the 7 um pair and a
+2 x 20 kohm shunt (preamp-input-capacitance.md). `signoff sim signoff/fujara_rx.toml preamp
+--corner C`: least headroom 114.5 (tt), 137.3 (ss), 147.7 (ss_cold), 82.7 mV (ff) at balance,
+81.1 to 146.1 mV at +-300 mV; output CM within -13.3 to +5.2 mV of 0.7083 vdd.
+At the crossed corners with ff devices at 105 C and 1.14 V, XMR still runs short: -52 mV with bcs
+passives, -70 mV with wcs (doc/notes/corners-crossed.md).

@@ -24,3 +24,9 @@ preamp-cmfb-headroom.md makes room for. A trial copy with both changes:
 A cascode on the pair (gate on vdd) brought the input to 12.5 fF at ff, but left no room for it
 at +-300 mV: on the side that carries the most current, -80 mV on the cascode and -41 mV on the
 input device (ff).
+
+**Adopted.** The 7 um pair with XMV at 30 um, and the shunt raised to 2 x 20 kohm to win back
+gain (1.26 to 1.39 at 1 GHz). With the slicer's pair at 10 um behind it the band fell to 2.86 GHz at
+ss_cold; 40 fF across the sources (a source zero near 4 GHz) holds it at 4.38 to 4.50 GHz with no
+peaking. `signoff sim signoff/fujara_rx.toml preamp --corner C`: input 10.87 (tt), 10.23 (ss),
+10.80 (ss_cold), 11.58 fF (ff) a side.

@@ -17,3 +17,12 @@ preamps divide it by 3 to 6, not by the 6 to 14 that the row needs.
 cascode has no room at +-300 mV (-80 mV at ff) and the differential part rose to 2.7 mV there.
 Open: the common-mode kick has to shrink where it starts, at the slicer's input, or the preamp's
 output CM has to be held at the kick's speed.
+
+**With the cell as adopted** (7 um pair, 40 fF source zero) and the slicer's 10 um pair without
+its neutralisers behind it (slicer-preamp-decision.md), the peak over the cycle at +-250 mV is
+4.6 (tt), 4.0 (ss), 4.8 (ss_cold), 5.0 mV (ff) differential and 8.1, 6.5, 6.1, 9.9 mV common
+mode at balance (`signoff sim signoff/fujara_rx.toml preamp --corner C`). At the sampling
+instants, which is what another slicer sees, slicer_tr reads 0.07 to 0.15 mV differential and
+0.1 to 1.1 mV common mode at +-250 mV. Both preamp rows stay open: a neutralising capacitor from
+each input to the same-phase output would cancel the differential part and halve nothing of the
+common mode (it couples the common-mode kick as Cgd does).
