@@ -51,7 +51,10 @@ LAD_LO, LAD_HI = 10, 40
 NOISE_BAND = (10e6, 10e9)
 FZOUT = 100e6             # CTLE output impedance read here (flat, below its output pole)
 
-BAD = ("aborted", "Error:", "error:", "Timestep too small", "singular matrix", "doAnalyses")
+BAD = ("aborted", "Error:", "error:", "Timestep too small", "doAnalyses")
+# a singular matrix fails the run unless a completed operating point follows it (KLU meets one at
+# PSP's noise node and in the slicers' trim strings; benches/lane.py, doc/notes/lane-op.md)
+DONE = ("gmin stepping completed", "Source stepping completed", "Transient op finished successfully")
 
 
 def fail(msg):
@@ -92,6 +95,9 @@ class Runner:
                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
         out = open(log, errors="replace").read() if os.path.exists(log) else ""
         bad = [m for m in BAD if m in out]
+        last = out.rfind("singular matrix")
+        if last >= 0 and not any(out.find(m, last) >= 0 for m in DONE):
+            bad.append("singular matrix")
         if r.returncode != 0 or bad:
             fail(f"ngspice run {name} failed (exit {r.returncode}, {bad}); see {log}")
         got = {}
