@@ -10,8 +10,8 @@
 * at vb (the triode device is never starved).
 * Gain = RLd / (RT + 1/gm), RLd = RL || RSH/2 the differential load: rppd over rppd with the
 * pair's 1/gm beside RT; the current follows (vdd - Vcm)/RL, so gm holds too. Preamp bench,
-* slicers as loads: 1.26 (ss) to 1.39 (ss_cold, ff) at 1 GHz; bandwidth 4.38 (ss) to 4.50 GHz
-* (ff); input 10.2 to 11.6 fF a side; compression at +-300 mV in 0.44 to 0.55 dB.
+* slicers as loads: 1.24 (ss) to 1.37 (ss_cold, ff) at 1 GHz; bandwidth 3.14 (ss_cold) to 3.55
+* GHz (ff); input 10.1 to 11.5 fF a side; compression at +-300 mV in 0.44 to 0.55 dB.
 * The pair conducts on either side to +-300 mV in: each half is a degenerated device, not a
 * steered tail.
 
@@ -29,9 +29,10 @@ XM2  outp inn sn vss sg13_lv_nmos w=7u l=0.13u ng=7
 * tails: 500 ohm each (w 2: 260 ohm/sq, 35 ohm of heads)
 XRTp sp vb vss rppd w=2u l=3.58u
 XRTn sn vb vss rppd w=2u l=3.58u
-* source zero: 40 fF across the sources (2 RT C: 4 GHz) holds the band against the slicer's
-* 10 um pair (2.86 GHz at ss_cold without it, 4.4 with it; no peaking)
-XCD  sp sn cap_cmim w=5.16u l=5.16u
+* source zero: 20 fF across the sources (2 RT C: 8 GHz) holds the band against the slicer's
+* 10 um pair (2.86 GHz at ss_cold without it, 3.14 with it); 40 fF gave 4.4 GHz, but the lift
+* drew the trained boost two codes above the best eye's (adapt loss 15.5 % at ss_cold)
+XCD  sp sn cap_cmim w=3.65u l=3.65u
 * cmfb device: triode, 30 um, its gate near vdd at ss_cold (the 7 um pair's higher VGS)
 XMV  vb cmo vss vss sg13_lv_nmos w=30u l=0.13u ng=15
 
