@@ -257,7 +257,7 @@ strip of every transistor left without its via, must fail LVS.
 | `rtl/` | the logic: `rx_gear`, `prbs7_chk`, `offset_cal`, `sslms`, `seq`, `regs`, top `rx_logic` (ports and registers in `doc/interfaces.md`) |
 | `model/` | the C++ lane model and IBIS-AMI library, its ctypes wrapper, the `.ami` writer, the statistical eye, `fit.py` with its decks, and `tables/`, the four corners' fitted tables the library ships (with their generator) |
 | `tb/` | cocotb benches of the logic, the training driver `train.py` |
-| `benches/` | ngspice decks `fe_ac` (with its operating-point script `fe_op.py`), `ctle_ac`, `slicer_tr`, `clk_timing`, `trim` (with its d_cosim wrapper), `channel`; `lane.py`, the model and lane benches; `cal_data.py`, calibration with PRBS7 against the TX idle (review R5) |
+| `benches/` | ngspice decks `fe_ac` (with its operating-point script `fe_op.py`), `ctle_ac`, `preamp`, `slicer_tr`, `clk_timing`, `trim` (with its d_cosim wrapper), `channel`; `lane.py`, the model and lane benches; `cal_data.py`, calibration with PRBS7 against the TX idle (review R5) |
 | `layout/` | `rx_fe.py`, the front end's layout script, and the plot of its GDS |
 | `flow/` | the logic's OpenROAD flow on ihp-sg13g2 (`make flow`) |
 | `ibis/` | `fujara_rx.ibs`, the input's IBIS model from transistor sweeps at tt, ss and ff (`make ibis`) |
