@@ -52,8 +52,8 @@ form. The status column is true to the run named under the table.
      - the lane checker passes a dead lane; benches fail open
      - high
      - the lane compares with the transmitter's own sequence after one alignment search and needs 64 ones in 127; the RTL checker locks only on PRBS7; every run checked for errors and its stop time
-     - fault ``slicer_e_stuck_low`` (a stuck slicer E in ``clk_timing``); ``tests/test_lane_script.py`` (cut-short run, missing waveform, dead lane); cocotb test of the checker on zeros, ones and 1010
-     - fault slicer_e_stuck_low caught (demux_order fails); the lane script's tests pass (eight); the cocotb checker test (zeros, ones, 1010, 0011, planted errors counted exactly) passes
+     - ``tests/test_lane_script.py`` (cut-short run, missing waveform, dead lane); cocotb test of the checker on zeros, ones and 1010; the planted stuck slicer E, an edit of ``clk_timing``, gave way to a slip in a netlist (B16)
+     - the lane script's tests pass (eight); the cocotb checker test (zeros, ones, 1010, 0011, planted errors counted exactly) passes
    * - R7
      - CTLE output common mode drifts with rppd
      - medium
@@ -249,21 +249,21 @@ form. The status column is true to the run named under the table.
    * - B15
      - the slicers kick the shared CTLE output
      - high
-     - a preamplifier in front of each of the three slicers
-     - ``slicer_kickback`` at the lane's largest one; the CTLE output's CM dip in the lane; error samples above dLev 35 to 65 %
-     - open: not yet built
+     - a preamplifier in front of each slicer, its own leaf cell (``spice/preamp.spice``), and a fourth that carries the ladder's levels to slicer_err's reference pair; every slicer figure referred to the CTLE output
+     - ``slicer_tr``: ``kickback_mv`` at +-250 mV (row slicer_kickback, max 2 mV), ``kickback_cm_mv`` (row slicer_kickback_cm, max 5); ``preamp``: reverse isolation (rows preamp_reverse_diff, preamp_reverse_cm); the lane: ``cm_dip_mv`` (row lane_cm_dip, max 5) and ``err_above_dlev_pct`` (rows lane_err_above_dlev_low and _high, 35 to 65 %)
+     - partly met: at the sampling instants the kick is 0.07 to 0.15 mV differential and 0.9 to 1.8 mV common mode at +-250 mV (both rows met at every corner); the lane's CM dip at the instants 1.76 / 1.84 / 6.09 / 1.07 mV (tt / ss / ss_cold / ff; 30 to 69 mV before), missed at ss_cold; the preamp's peak over the cycle 4.0 to 5.1 mV differential and 6.1 to 9.9 mV common mode (both missed); error samples above dLev 45 / 5 / 48.7 / 72.5 %, missed at ss and ff (pending rows with the causes)
    * - B16
      - one circuit fault is a bench edit
      - low
-     - a slip in a block's netlist, caught by a row
-     - the faults check
-     - open: ``slicer_e_stuck_low`` still edits ``clk_timing``
+     - ``tests/faults/preamp_cmfb_sign.patch``: the preamp's CMFB amplifier with its inputs swapped in ``spice/preamp.spice``, a slip that turns the loop's feedback positive; ``slicer_e_stuck_low`` removed
+     - the faults check: the patch must fail row preamp_cm (output CM within 0.7083 vdd +- 25 mV) of the ``preamp`` bench
+     - met: with the patch the output CM sits 194 mV low at tt (``signoff sim`` on a patched copy); caught in the sign-off run named below
    * - B17
      - the crossed corners are not complete
      - medium
-     - every block's shortest bench at the crossings after the changes
-     - ``doc/notes/corners-crossed.md``
-     - open: pending row crossed_corners
+     - the shortest bench of every block changed here run at the five crossings after the changes: ``preamp``, ``slicer_tr``, ``clk_timing``, ``ctle_ac``, a few ``trim`` samples; ``fe_ac`` from its own run with the booster at the data rate
+     - ``doc/notes/corners-crossed.md`` (hand runs of ``signoff sim`` on a configuration with the crossed corners)
+     - worked: the note covers every block; the misses are listed in pending row crossed_corners
    * - B18
      - the IBIS file's C_comp columns are in corner order, not value order
      - low
@@ -279,21 +279,21 @@ form. The status column is true to the run named under the table.
    * - B20
      - the slicers' offset spread is wider than planned
      - medium
-     - the preamp's gain divides the StrongARM's share; the offset sigma before trim printed by the trim bench
-     - ``trim`` prints the sigma over its samples
-     - open: not yet built
+     - the preamp's gain (1.24 to 1.37) in front of the StrongARM, whose pair went from 6 to 10 um; the trim bench prints each data slicer's signed offset before trim at the CTLE output
+     - ``trim`` over 30 samples at tt: ``offset_e_before_mv`` and ``offset_o_before_mv``, rows trim_offset_sigma_e and _o (statistic sigma, max 10 mV)
+     - open: sigma 12.84 mV (E) and 11.92 mV (O) against 10 (14.5 mV over both before); the trim moves the CTLE output 3.45 mV a code, so the StrongARM's share is hardly divided by the preamp, and the 7 um preamp pair that the input budget allows adds about 5.8 mV (pending rows trim_offset_sigma_e and _o)
    * - V1
      - a preamp DC-coupled to the CTLE has no operating point at ss_cold
      - high
-     - AC coupling to a replica-set gate bias, split tails with rppd degeneration, CMFB on the loads
-     - ``preamp`` bench at every corner
-     - open: not yet built
+     - DC-coupled, with no current-source tail: a pseudo-differential pair on 500 ohm rppd tails whose common node the CMFB pulls down through a triode NMOS, so the sources need no headroom (0.1 V at ss_cold); gain a resistor ratio with the pair's 1/gm; the CMFB senses 0.8 of the output CM against 0.8 of its reference
+     - ``preamp`` at every corner: gain, bandwidth, input, output CM, headroom at balance and at +-300 mV, compression, supply, reverse isolation; one project row for each budget
+     - met at every corner but reverse isolation: gain 1.31 / 1.24 / 1.37 / 1.37 at 1 GHz, bandwidth 3.37 / 3.17 / 3.14 / 3.55 GHz, input 10.7 / 10.1 / 10.6 / 11.5 fF, least headroom 114 / 137 / 148 / 83 mV (81 to 146 at +-300 mV), compression 0.44 to 0.55 dB, 0.34 to 0.47 mA
    * - V2
      - the preamp moves the slicer's node away from the model
      - medium
-     - every slicer figure referred to the CTLE output; the model gets the preamp as a fitted block
-     - ``ami_eye_error``, ``sampling_instant``, ``lane_trim_threshold`` at every corner
-     - open: not yet built
+     - every slicer figure referred to the preamps' input, the CTLE output; the model fits the preamp at the corner as a block in front of its slicers (its DC gain divided out) and measures the thresholds and trim weights through it
+     - ``ami_eye_error``, ``sampling_instant``, ``lane_trim_threshold`` at every corner; ``model`` decks through the preamps
+     - met but sampling_instant: ami_eye_error 6.80 / 6.96 / 6.92 / 3.25 %, lane_trim_threshold 1.17 mV; sampling_instant 50 ps at tt and ss against 25 (pending)
    * - V3
      - the AMI kit's corners miss the cold one
      - medium
