@@ -34,7 +34,8 @@ model/ami.py wrote Ignore_Bits 0 unless its own adapt default was True.
   alone longest before its first turn lets boost move. 28500 is rounded up to 32000. On the tables
   of the front end with the booster at the data rate (`make tables`) it settles after 17000 (tt),
   16500 (ss), 20500 (ss_cold) and 13500 bits (ff) (`pytest tests/test_ami_kit.py -k ignore_bits`);
-  32000 stays.
+  32000 stays. On the tables with the preamp (`make tables`'s model bench runs, collected with
+  `--run`) it settles after 19000 (tt), 15500 (ss), 23500 (ss_cold) and 14500 bits (ff); 32000 stays.
 - GetWave's SS-LMS follows rtl/sslms.sv as the RTL now has it. Each ckw's vote sum is registered
   and enters two counts a code (votes still wanted up and down). A code steps when a registered
   count reaches 0, two ckw after the word whose votes decided it, and the word after that meets
