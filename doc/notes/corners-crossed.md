@@ -106,3 +106,48 @@ Misses:
   the supply 22.1 and 23.9 mA). The repair named above stands: MN0's drain has to follow x.
 - The input sinks with bcs passives and ss devices: 5.81 mA a side at -40 C and 5.78 mA at 105 C,
   against the architecture's 6 mA (a budget, no row); M1 still keeps 1.27 and 1.33 mA at +-5 mA.
+
+## After the preamps (B17)
+The preamps, the slicers behind them (10 um pair, lift capacitors to clk, a new trim string) and
+the bias block's preamp line changed every block but rx_fe, ref_ladder, demux4 and div4. Each
+changed block's shortest bench ran again at the five crossings, from a configuration of the
+project's benches, cells and rows with the crossed corners (rows tied to locked corners left out):
+`signoff sim CONFIG BENCH --corner NAME`, one run folder each, schematics. rx_fe's crossings are
+those of its own run with the booster at the data rate (above and rx_fe-booster-band.md);
+ref_ladder, demux4 and div4 run inside slicer_tr and clk_timing.
+
+| corner | bench | figure | limit | held or failed |
+|---|---|---|---|---|
+| ss_cold_bcs | preamp | gain 1.33, bandwidth 3.69 GHz, input 10.6 fF, CM error +14.3 mV, compression 0.48 dB, 0.40 mA | rows | held |
+| ss_cold_bcs | preamp | headroom 45.0 mV at balance (XMPB, the CMFB amplifier's output device), 148.6 at +-300 mV | >= 50 | failed |
+| ss_cold_bcs | slicer_tr | tcq 262.1 / 420.4 ps (20 / 2 mV), kickback 0.11 / 1.24 mV (diff / CM), trim 43.3 to 44.5 mV, largest step 2.92 mV, error threshold 8.75 %, input 10.8 fF | rows | held |
+| ss_cold_bcs | ctle_ac | peak code 7 12.24 dB, code 0 1.99 dB, headroom 93.8 mV, CM 0.808 V, mute 4.9 uV | rows | held |
+| ss_cold_bcs | clk_timing | setup 249.6 ps, hold 182.3 ps, order errors 0; clock edge 70.8 ps | rows; edge budget 60 at ss | held; edge over |
+| ss_cold_bcs | trim (2 samples) | after trim 2 and 4 mV, before 11 and 19 mV | <= 12 | held |
+| ff_hot_lv_bcs | preamp | headroom -51.9 mV (XMR, the CMFB's reference input), CM error -24.5 mV | >= 50, +-25 | failed, held |
+| ff_hot_lv_bcs | slicer_tr | trim half span 53.75 mV, largest step 3.56 mV | <= 49.5, <= 3.2 | failed |
+| ff_hot_lv_bcs | slicer_tr, ctle_ac, clk_timing | tcq 149.3 / 178.6 ps, kickback 0.07 / 1.37 mV; peak code 7 12.35 dB, code 0 2.16 dB; setup 276.2, hold 175.4 ps | rows | held |
+| ff_hot_lv_wcs | preamp | headroom -70.0 mV (XMR), CM error -30.1 mV | >= 50, +-25 | failed |
+| ff_hot_lv_wcs | slicer_tr | trim half span 50.25 mV, largest step 3.30 mV | <= 49.5, <= 3.2 | failed |
+| ff_hot_lv_wcs | ctle_ac, clk_timing, trim | peak code 7 13.85 dB; setup 238.4, hold 214.1 ps; after trim 4 and 4 mV | rows | held |
+| ss_bcs | preamp, slicer_tr | preamp rows held (headroom 147.9 mV); tcq 236.2 / 325.9 ps, trim 47.0 to 48.0 mV, step 3.15 mV | rows | held |
+| ss_bcs | ctle_ac | peak code 7 11.63 dB | >= 12 | failed (as before the preamps: 11.65) |
+| ss_bcs | clk_timing | setup 239.0, hold 154.4 ps; clock edge 80.0 ps | rows; edge budget 60 | held; edge over |
+| ff_wcs | preamp | headroom 65.3 mV, bandwidth 3.00 GHz, gain 1.39 | rows | held |
+| ff_wcs | slicer_tr | trim half span 53.0 mV, largest step 3.54 mV | <= 49.5, <= 3.2 | failed |
+| ff_wcs | ctle_ac, clk_timing | peak code 7 14.90 dB, code 0 3.25 dB; setup 240.0, hold 222.4 ps | rows | held |
+
+Every preamp and slicer_tr figure not named held its row at every crossing (kickback 0.07 to
+0.11 mV differential and 1.1 to 1.4 mV common mode at the instants, input 10.2 to 11.6 fF). The
+preamp's reverse isolation over the cycle misses at the crossings as at the locked corners
+(pending rows preamp_reverse_diff and _cm).
+
+**Not mended.**
+- The preamp's CMFB amplifier runs out of room at both ends of the triode device's drive: with
+  ff devices at 105 C and 1.14 V its reference input XMR has -52 to -70 mV, and with ss devices
+  at -40 C and bcs tails its output device XMPB 45 mV. The drive XMV needs spans the amplifier's
+  whole output range; a wider XMV helps the first and costs the second.
+- The slicers' trim spans more with fast devices (pending rows slicer_trim_span, slicer_trim_lsb).
+- The clock edge at the slicers is 70.8 to 80.0 ps with ss devices and bcs passives, against the
+  architecture's 60 ps at ss: the slicers' tail switches grew from 12 to 20 um and each clock pin
+  carries two lift capacitors (doc/notes/slicer-preamp-decision.md).
