@@ -75,11 +75,10 @@ data slicer (its trained trim code through the fitted signed weights of its trim
 vertical margin is the smaller distance from the trained threshold to the 1e-12 edge, less 12 mV,
 the worst residual offset after trim that row trim_offset_after admits; the timing margin is the
 smaller half-opening, early or late, about the instant. They assume the input-referred noise of
-rx_fe and the CTLE from transistor .noise at the corner (10 MHz to 10 GHz, rms at the slicer
-input: 1.22 to 1.28 mV) and a Gaussian clock jitter of 2 ps rms, a figure stated for the bench's
+rx_fe, the CTLE and the preamp from transistor .noise at the corner (10 MHz to 10 GHz, rms at
+slicer E's input over the preamp's DC gain: 1.15 to 1.27 mV at the trained codes) and a Gaussian clock jitter of 2 ps rms, a figure stated for the bench's
 clock source, not measured. They leave out crosstalk, supply and substrate noise, the slicers' own
-noise, decision time, metastability and kickback, the preamplifiers (not yet in the lane), the
-clock buffers' own jitter, duty-cycle error and the skew between ck0 and ck180, mismatch beyond
+noise, decision time, metastability and kickback, the clock buffers' own jitter, duty-cycle error and the skew between ck0 and ck180, mismatch beyond
 the residual offset, compression, patterns longer than PRBS7 and the transmitter's own jitter and
 noise. Until the previous run they were the whole 1e-12 opening at the best phase with a free
 threshold (200 to 334 mV) and the whole width (0.81 to 0.84 UI) (`doc/notes/margin-instant.md`).
