@@ -324,7 +324,8 @@ async def test_cal_out_of_range(dut):
 
 @cocotb.test()
 async def test_sslms_trains(dut):
-    """(c) from boost 0 and dLev 0 the loops reach a boost whose model eye is within 15 % of the best."""
+    """(c) from boost 0 and dLev 0 the loops reach a boost whose model eye is within 15 % of the best,
+    and within one code of it."""
     Model = model_class()
     await start(dut)
     misses = []
@@ -350,6 +351,10 @@ async def test_sslms_trains(dut):
             misses.append(f"{corner}: adapt started at {start_codes}")
         if loss > 0.15:
             misses.append(f"{corner}: boost {boost} eye {eyes[boost]:.1f} mV, best {max(eyes):.1f} mV")
+        # the loop's direction: a flat eye curve lets a loop pinned at its start pass the loss test
+        best = max(range(8), key=lambda b: eyes[b])
+        if abs(boost - best) > 1:
+            misses.append(f"{corner}: boost {boost} is more than one code from the best eye's {best}")
         if st["state"] != RUN:
             misses.append(f"{corner}: ends in {STATE_NAMES[st['state']]} ({CAUSE_NAMES[st['cause']]})")
         m.close()
