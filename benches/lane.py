@@ -11,6 +11,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+from eye_rule import eye_centre, linear_eye, prbs7  # noqa: E402,F401  (shared with the model)
+from ngspice_env import write_spiceinit  # noqa: E402,F401
 UI = 0.5e-9                    # 2 GBd
 TCK = 1.0e-9                   # half-rate clock period
 EDGE_TX = 60e-12 / 0.8         # 60 ps 10-90 % edges: a linear ramp of 75 ps
@@ -33,31 +36,8 @@ def need_env(name):
     return v
 
 
-def prbs7(n, state=0x7F):
-    """PRBS7, x^7 + x^6 + 1, Fibonacci form; the transmitter's own sequence."""
-    out = []
-    for _ in range(n):
-        b = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | b) & 0x7F
-        out.append(b)
-    return np.array(out, dtype=int)
-
-
 def bits_code(value, nbits, vdd):
     return [vdd if (value >> k) & 1 else 0.0 for k in range(nbits)]
-
-
-def write_spiceinit(d):
-    pdk = need_env("PDK_ROOT")
-    osdi = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for f in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-        p = os.path.join(osdi, f)
-        if not os.path.exists(p):
-            fail(f"missing model library {p}")
-        lines.append(f"osdi {p}")
-    with open(os.path.join(d, ".spiceinit"), "w") as fh:
-        fh.write("\n".join(lines) + "\n")
 
 
 def run_ngspice(d, name, deck):
@@ -344,27 +324,6 @@ quit
                 fail(f"slicer threshold search at code {code} ran to its window's edge ({v:.1f} mV)")
             return v
     fail(f"slicer threshold run {name} printed no threshold")
-
-
-def linear_eye(t, p, phase, ncur=24, pre=2, ui=UI):
-    """PRBS7 eye height from the pulse response p(t) sampled at phase + k UI (superposition)."""
-    c = np.interp(phase + np.arange(-pre, ncur) * ui, t, p)
-    a = 2 * prbs7(127) - 1
-    y = np.array([sum(c[k + pre] * a[(n - k) % 127] for k in range(-pre, ncur)) for n in range(127)])
-    return y[a > 0].min() - y[a < 0].max(), y[a > 0].mean(), c[pre]
-
-
-def eye_centre(t, p, t_pk, ui=UI):
-    """The lane's sampling instant on a pulse response p(t) whose peak lies at t_pk: the middle of the
-    phases, within 400 ps of the peak in 5 ps steps, where the linear eye is at least half its
-    largest; its flat top makes the largest alone a poor centre (doc/notes/lane-sampling-instant.md).
-    The same rule places the model's instant (model/stateye.py). None for a closed eye."""
-    phs = np.arange(t_pk - 0.4e-9, t_pk + 0.4e-9, 5e-12)
-    eyes = np.array([linear_eye(t, p, ph, ui=ui)[0] for ph in phs])
-    if eyes.max() <= 0:
-        return None
-    wide = phs[eyes >= 0.5 * eyes.max()]
-    return 0.5 * (wide[0] + wide[-1])
 
 
 def pulse_run(d, vdd, codes):

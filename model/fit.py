@@ -14,9 +14,9 @@ import time
 import numpy as np
 import scipy.linalg as sla
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
-from benches.lane import write_spiceinit  # noqa: E402  (the kit's osdi files, one thread)
+from ngspice_env import write_spiceinit  # noqa: E402  (the kit's osdi files, one thread)
 
 DECKS = os.path.join(ROOT, "model", "decks")
 CHANNEL = os.path.join(ROOT, "channel", "stripline.spice")

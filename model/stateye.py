@@ -9,7 +9,6 @@ from scipy.special import log_ndtr, logsumexp
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-sys.path.insert(1, os.path.join(os.path.dirname(HERE), "benches"))
 from ami import write_ami  # noqa: E402
 from fujara_model import LIB_PATH, Model  # noqa: E402
 
@@ -217,8 +216,8 @@ def main():
     a = 2 * prbs7(127) - 1
     yf = periodic_wave(pulse, a)
 
-    # the sampling instant by the lane's rule (benches/lane.py, eye_centre) on this pulse
-    from lane import eye_centre
+    # the sampling instant by the lane's rule (model/eye_rule.py, which benches/lane.py uses) on this pulse
+    from eye_rule import eye_centre
     tp = np.arange(len(pulse)) * dt
     t_pk = pulse_peak(pulse, dt)
     t_c = eye_centre(tp, pulse, t_pk, ui)

@@ -18,7 +18,7 @@ def fail(msg):
     sys.exit(1)
 
 
-FIT_READS = ("spice", "channel", "layout", "model/fit.py", "model/decks", "benches/lane.py", "signoff")
+FIT_READS = ("spice", "channel", "layout", "model/fit.py", "model/ngspice_env.py", "model/decks", "signoff")
 
 
 def commit():
