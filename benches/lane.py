@@ -437,6 +437,7 @@ def analyse(d, meta):
             fh.write("%X %X %X\n" % w)
     fig = dict(bits_sent=nsent, bits_compared=ncmp, errors=nerr, eye_height_mv=eye,
                max_one_mv=max_one,
+               centre_offset_ps=abs(float(centre)), eye_at_instant_pct=100.0 * eye / max(scan) if max(scan) > 0 else 0.0,
                peak_offset_ps=abs(int(peak)), eye_peak_at_ps=int(peak), eye_centre_at_ps=float(centre),
                energy_pj=ptot / 2e9 * 1e12, power_mw=ptot * 1e3,
                err_above_dlev_pct=100.0 * np.mean(er) if er else 0.0,
