@@ -32,6 +32,11 @@ uint32_t fujara_model_step(void *m);
 double fujara_model_eye_mv(void *m, int boost);
 double fujara_model_h0_mv(void *m, int boost);
 double fujara_model_max_one_mv(void *m, int boost);
+/* the PRBS7's median one there (mV); the error slicer's threshold at a ladder code (mV); the share of
+ * the PRBS7's ones above that threshold at a boost code, noiseless (%) */
+double fujara_model_median_one_mv(void *m, int boost);
+double fujara_model_err_threshold_mv(void *m, int dlev);
+double fujara_model_share_above_pct(void *m, int boost, int dlev);
 /* data slicer threshold at a trim code, input-referred (mV); slicer 0 = E, 1 = O */
 double fujara_model_threshold_mv(void *m, int slicer, int trim);
 

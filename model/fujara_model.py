@@ -30,6 +30,9 @@ def library():
                 ("fujara_model_eye_mv", d, [vp, i]),
                 ("fujara_model_h0_mv", d, [vp, i]),
                 ("fujara_model_max_one_mv", d, [vp, i]),
+                ("fujara_model_median_one_mv", d, [vp, i]),
+                ("fujara_model_err_threshold_mv", d, [vp, i]),
+                ("fujara_model_share_above_pct", d, [vp, i, i]),
                 ("fujara_model_threshold_mv", d, [vp, i, i])):
             f = getattr(lib, name)
             f.restype, f.argtypes = res, args
@@ -98,6 +101,16 @@ class Model:
 
     def max_one_mv(self, boost):
         return self._lib.fujara_model_max_one_mv(self._handle(), int(boost))
+
+    def median_one_mv(self, boost):
+        return self._lib.fujara_model_median_one_mv(self._handle(), int(boost))
+
+    def err_threshold_mv(self, dlev):
+        return self._lib.fujara_model_err_threshold_mv(self._handle(), int(dlev))
+
+    def share_above_pct(self, boost, dlev):
+        """Share of the PRBS7's ones above the error slicer's threshold at dlev, noiseless, at boost's eye centre."""
+        return self._lib.fujara_model_share_above_pct(self._handle(), int(boost), int(dlev))
 
     def threshold_mv(self, slicer, trim):
         """Data slicer threshold at a trim code (mV, input-referred); slicer 0 or 'e' = E, 1 or 'o' = O."""

@@ -176,7 +176,7 @@ static const std::vector<int> &prbs7_symbols() {
     }
     return a;
 }
-static EyeAt prbs7_eye(const Pulse &P, long i) {
+static std::vector<double> prbs7_levels(const Pulse &P, long i) {
     const std::vector<int> &a = prbs7_symbols();
     double c[127] = {0};
     long k = -(i / NSUB);
@@ -186,15 +186,21 @@ static EyeAt prbs7_eye(const Pulse &P, long i) {
         cplx g = z[j] / (1.0 - std::pow(l[j], 127)), lq = 1.0;
         for (int q = 0; q < 127; ++q, lq *= l[j]) c[(((k + q) % 127) + 127) % 127] += (g * lq).real();
     }
+    std::vector<double> y(127, 0.0);
+    for (int n = 0; n < 127; ++n)
+        for (int r = 0; r < 127; ++r) y[n] += c[r] * a[(n - r + 127) % 127];
+    return y;
+}
+static EyeAt prbs7_eye(const Pulse &P, long i) {
+    const std::vector<int> &a = prbs7_symbols();
+    const std::vector<double> y = prbs7_levels(P, i);
     double min1 = 1e300, max0 = -1e300, max1 = -1e300;
     for (int n = 0; n < 127; ++n) {
-        double y = 0.0;
-        for (int r = 0; r < 127; ++r) y += c[r] * a[(n - r + 127) % 127];
         if (a[n] > 0) {
-            min1 = std::min(min1, y);
-            max1 = std::max(max1, y);
+            min1 = std::min(min1, y[n]);
+            max1 = std::max(max1, y[n]);
         } else
-            max0 = std::max(max0, y);
+            max0 = std::max(max0, y[n]);
     }
     return {min1 - max0, max1};
 }
@@ -203,6 +209,7 @@ struct Code {               // one boost code
     Pulse pulse;
     long ic = 0;            // eye centre (index into the pulse)
     double eye = 0, h0 = 0, max_one = 0;
+    std::vector<double> ones; // the PRBS7's 64 ones at ic (V), rising
     std::vector<double> w;  // cursors (mV) on symbols m-J+1, ..., m-1, m of the latest symbol m
     std::vector<cplx> z;    // the rest, on m-J, m-J-1, ...: Re sum_j z_j lambda_j^q (mV)
     std::vector<size_t> mode; // lambda_j's accumulator
@@ -282,6 +289,11 @@ struct Lane {
                 }
             }
             k.h0 = k.pulse.at(k.ic);
+            const std::vector<double> y = prbs7_levels(k.pulse, k.ic);
+            k.ones.clear();
+            for (int n = 0; n < 127; ++n)
+                if (prbs7_symbols()[n] > 0) k.ones.push_back(y[n]);
+            std::sort(k.ones.begin(), k.ones.end());
             L = std::max(L, int(k.ic / NSUB));
         }
         for (int c = 0; c < 8; ++c) // sampled cursors reach the free ring-down of every code
@@ -457,6 +469,22 @@ uint32_t fujara_model_step(void *m) { return static_cast<Lane *>(m)->step(); }
 double fujara_model_eye_mv(void *m, int boost) { return 1e3 * static_cast<Lane *>(m)->code[boost & 7].eye; }
 double fujara_model_h0_mv(void *m, int boost) { return 1e3 * static_cast<Lane *>(m)->code[boost & 7].h0; }
 double fujara_model_max_one_mv(void *m, int boost) { return 1e3 * static_cast<Lane *>(m)->code[boost & 7].max_one; }
+
+double fujara_model_median_one_mv(void *m, int boost) {
+    const std::vector<double> &o = static_cast<Lane *>(m)->code[boost & 7].ones;
+    return 1e3 * 0.5 * (o[o.size() / 2 - 1] + o[o.size() / 2]);
+}
+
+double fujara_model_err_threshold_mv(void *m, int dlev) {
+    const Lane *l = static_cast<Lane *>(m);
+    return l->err_offset + (dlev & 63) * l->ladder;
+}
+
+double fujara_model_share_above_pct(void *m, int boost, int dlev) {
+    const std::vector<double> &o = static_cast<Lane *>(m)->code[boost & 7].ones;
+    const double thr = 1e-3 * fujara_model_err_threshold_mv(m, dlev);
+    return 100.0 * double(o.end() - std::upper_bound(o.begin(), o.end(), thr)) / double(o.size());
+}
 
 double fujara_model_threshold_mv(void *m, int slicer, int trim) {
     return static_cast<Lane *>(m)->threshold(slicer != 0, trim & 31);
