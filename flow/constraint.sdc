@@ -53,9 +53,9 @@ set_output_delay -clock ckw -min 0.0 [all_outputs]
 # (yosys names a register after the output it drives: u_regs.cal_to_o is calto_q); the flops'
 # clock and data pins, not their reset tie cells
 set cfg_regs [get_pins {u_regs.calcfg_q*/CLK u_regs.lmscfg_q*/CLK u_regs.cal_to_o*/CLK
-  u_regs.adapt_to_o*/CLK u_regs.chk_to_o*/CLK u_regs.chk_win_o*/CLK u_regs.chk_maxerr_o*/CLK}]
+  u_regs.adapt_to_o*/CLK u_regs.chk_to_o*/CLK u_regs.chk_win_o*/CLK u_regs.chk_maxerr_o*/CLK u_regs.win_o*/CLK}]
 set cfg_shadows [get_pins {nvote_sh*/D settle_sh*/D vote_sh*/D turns_sh*/D hold_sh*/D cal_to_sh*/D
-  adapt_to_sh*/D chk_to_sh*/D chk_win_sh*/D chk_max_sh*/D}]
+  adapt_to_sh*/D chk_to_sh*/D chk_win_sh*/D chk_max_sh*/D win_sh*/D}]
 # an RTL that renames them stops here
 if {[llength $cfg_regs] != [llength $cfg_shadows] || [llength $cfg_regs] == 0} {
   error "constraint.sdc: [llength $cfg_regs] configuration registers, [llength $cfg_shadows] shadows"

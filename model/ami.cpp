@@ -193,70 +193,147 @@ bool ami_values(const Node &root, std::map<std::string, std::string> &val, std::
     return true;
 }
 
-/* rtl/sslms.sv, one ckw a call (8 UI, even bit first), on even samples with d_k = 1:
+/* rtl/sslms.sv, one ckw a call (8 UI, even bit first), register for register, on even samples
+ * with d_k = 1:
  *   dlev  += sign(e_k)                 e_k = +1 when the sample lies above dlev
  *   boost += sign(e_k) sign(d_k-1)     d_k-1 the odd bit before
- * Each ckw's vote sum enters two counts a code, the net votes still wanted for a step up and for
- * a step down (both T after a step); a code steps when a registered count reaches 0, and the next
- * word meets the new code. After a step of either code the votes of the next kDroppedWords ckw
- * are dropped. A reversal, a push at an end, or H ckw without a step is a turn, counted in the
- * ckw after; boost votes start after dlev's first turn. The words are the slicers' own: the RTL's
- * input flops lie outside this copy. */
-constexpr int kStepLatencyCkw = 2; // ckw from a word to the step its votes decide: sum, count registers
-constexpr int kDroppedWords = 4;   // the RTL's Drop
+ * Each ckw's vote sum is registered, then enters two counts a code, the net votes still wanted for
+ * a step up and for a step down (both T after a step); a code steps when a count reaches 0. After
+ * a step or a load of either code the votes of the next kDrop ckw are dropped. A reversal, a push
+ * at an end, or H ckw without a step is a turn, counted in the ckw after; boost votes start after
+ * dlev's first turn. The end: once boost has R turns, each code of its last pair (the code before
+ * its last step, then its code then) is loaded and, after dlev's next turn, its net votes are
+ * summed over W counted ckw; boost keeps the smaller |net|, a tie going to the code whose net is
+ * above zero; where the kept code's net points to a code not yet measured, that one is measured
+ * next and kept if its |net| is smaller. dlev then adapts alone for R turns and ends by the same
+ * measurement. The words are the slicers' own: the RTL's input flops lie
+ * outside this copy. */
+constexpr int kDrop = 4; // the RTL's Drop
 
 struct Sslms {
+    enum { Lev = 0, Bst = 1 };
+    enum Phase { PBoth, PMeasB, PLev, PMeasL, PDone };
     struct Loop {
-        int code = 0, top = 0, up = 0, dn = 0, turns = 0, hold = 0;
-        bool dir = true, turn_p = false, held_q = false;
-        std::deque<int> sums;        // vote sums on their way to the counts, oldest first
+        int code = 0, prev = 0, top = 0, up = 0, dn = 0, turns = 0, hold = 0, sum_q = 0;
+        bool dir = true, turn_p = false, held_q = false, pin = false;
     };
-    int vote = 32, hold = 512, quiet = 0;
-    bool oprev = false;
+    int vote = 32, hold = 512, turns = 8, win = 512;
+    int quiet = 0, ph = PBoth, pa = 0, pb = 0, msum = 0, cnt = 0;
+    long net = 0, neta = 0;
+    bool oprev = false, sel = false, wait = false;
     Loop loop[2];                    // dlev, boost
     void start(int dlev, int boost) {
         for (int k = 0; k < 2; ++k) {
             loop[k] = Loop();
-            loop[k].code = k ? boost : dlev;
+            loop[k].code = loop[k].prev = k ? boost : dlev;
             loop[k].top = k ? 7 : 63;
             loop[k].up = loop[k].dn = vote;
-            loop[k].sums.assign(kStepLatencyCkw - 1, 0);
         }
+        quiet = 0;
+        ph = PBoth;
+        pa = pb = msum = cnt = 0;
+        net = neta = 0;
+        sel = wait = false;
     }
+    bool settled() const { return ph == PDone; }
     void ckw(const bool d[8], const bool e[8]) {
-        const bool on[2] = {true, loop[0].turns != 0};
         int sum[2] = {0, 0};
         for (int j = 0; j < 4; ++j) {
             if (!d[2 * j]) continue;
             bool dprev = j ? d[2 * j - 1] : oprev;
-            sum[0] += e[2 * j] ? 1 : -1;
-            sum[1] += e[2 * j] == dprev ? 1 : -1;
+            sum[Lev] += e[2 * j] ? 1 : -1;
+            sum[Bst] += e[2 * j] == dprev ? 1 : -1;
         }
-        oprev = d[7];
-        bool stepped = false;
+        const bool on[2] = {ph == PBoth || ph == PMeasB || ph == PLev, ph == PBoth && loop[Lev].turns != 0};
+        bool step[2], go_up[2], at_end[2], held[2];
+        for (int k = 0; k < 2; ++k) {
+            const Loop &l = loop[k];
+            const bool up = on[k] && l.up <= 0, dn = on[k] && l.dn <= 0;
+            go_up[k] = up;
+            step[k] = up || dn;
+            at_end[k] = (up && l.code == l.top) || (dn && l.code == 0);
+            held[k] = on[k] && l.held_q;
+        }
+        // the end rule
+        const bool meas = ph == PMeasB || ph == PMeasL;
+        const int mloop = ph == PMeasL ? Lev : Bst;
+        const bool counted = meas && !wait && quiet == 0;
+        const bool last = counted && cnt + 1 >= win;
+        const long net_d = net + msum;
+        const int keep = std::labs(net_d) < std::labs(neta) ? pb
+                         : std::labs(neta) < std::labs(net_d) ? pa
+                         : (net_d > 0 || neta <= 0) ? pb : pa;
+        const long knet = keep == pb ? net_d : neta;
+        const int other = keep == pb ? pa : pb, nb = knet < 0 ? keep - 1 : keep + 1;
+        const bool go_on = sel && knet != 0 && (knet < 0 ? keep != 0 : keep != loop[mloop].top) && nb != other;
+        const bool start_b = ph == PBoth && loop[Bst].turns >= turns;
+        const bool start_l = ph == PLev && loop[Lev].turns >= turns;
+        const bool load[2] = {start_l || (last && mloop == Lev), start_b || (last && mloop == Bst)};
+        const int ldval = start_b ? loop[Bst].prev : start_l ? loop[Lev].prev : !sel ? pb : go_on ? nb : keep;
+        const bool turn_p_lev = loop[Lev].turn_p;
+        const int code_then[2] = {loop[Lev].code, loop[Bst].code};
         for (int k = 0; k < 2; ++k) {
             Loop &l = loop[k];
-            const bool go_up = l.up <= 0, go_dn = l.dn <= 0, step = go_up || go_dn;
-            const bool at_end = (go_up && l.code == l.top) || (go_dn && l.code == 0);
-            const bool held = on[k] && l.held_q;
-            l.sums.push_back(on[k] ? sum[k] : 0);
-            const int v = l.sums.front();
-            l.sums.pop_front();
-            if (l.turn_p) l.turns = std::min(l.turns + 1, 255);
-            l.turn_p = (step && (at_end || go_up != l.dir)) || (!step && held);
-            l.held_q = hold && l.hold >= hold && !(step || held);
-            l.hold = (!on[k] || step || held) ? 0 : l.hold + 1;
-            if (step) {
+            const int v = l.sum_q;
+            l.sum_q = on[k] ? sum[k] : 0;
+            const bool tp = l.turn_p;
+            l.turn_p = (step[k] && (at_end[k] || go_up[k] != l.dir)) || (!step[k] && held[k]);
+            if (k == Lev && ph == PMeasB && last && sel && !go_on) l.turns = 0;
+            else if (tp) l.turns = std::min(l.turns + 1, 255);
+            const int h = l.hold;
+            l.hold = (!on[k] || step[k] || held[k]) ? 0 : (l.hold + 1) & 0xFFFF;
+            l.held_q = hold && h >= hold && !(step[k] || held[k]);
+            if (load[k]) {
                 l.up = l.dn = vote;
-                l.dir = go_up;
-                if (!at_end) l.code += go_up ? 1 : -1;
-            } else if (quiet == 0) {
+                l.code = ldval;
+            } else if (step[k]) {
+                l.up = l.dn = vote;
+                l.dir = go_up[k];
+                if (at_end[k]) l.pin = true;
+                else {
+                    l.prev = l.code;
+                    l.code += go_up[k] ? 1 : -1;
+                }
+            } else if (on[k] && quiet == 0) {
                 l.up -= v;
                 l.dn += v;
             }
-            stepped |= step;
         }
-        quiet = stepped ? kDroppedWords : std::max(quiet - 1, 0);
+        const bool any = step[0] || step[1] || load[0] || load[1];
+        quiet = any ? kDrop : std::max(quiet - 1, 0);
+        msum = sum[mloop];
+        if ((load[0] || load[1]) && !meas) { // the pair, its first code loaded
+            pa = ldval;
+            pb = start_l ? code_then[Lev] : code_then[Bst];
+            wait = ph == PBoth;
+            ph = ph == PBoth ? PMeasB : PMeasL;
+            sel = false;
+            cnt = 0;
+            net = 0;
+        } else if (meas) {
+            if (wait && turn_p_lev) wait = false;
+            if (last) {
+                cnt = 0;
+                net = 0;
+                if (!sel) { // the pair's second code next
+                    sel = true;
+                    neta = net_d;
+                    wait = ph == PMeasB;
+                } else if (go_on) { // the neighbour next, against the kept code
+                    pa = keep;
+                    neta = knet;
+                    pb = nb;
+                    wait = ph == PMeasB;
+                } else { // the kept code frozen
+                    sel = false;
+                    ph = ph == PMeasB ? PLev : PDone;
+                }
+            } else if (counted) {
+                ++cnt;
+                net = net_d;
+            }
+        }
+        oprev = d[7];
     }
 };
 
@@ -357,6 +434,8 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
     a->err_offset = 1e-3 * a->P.one("err_offset_mv");
     a->lms.vote = std::atoi(val["vote"].c_str());
     a->lms.hold = std::atoi(val["hold"].c_str());
+    a->lms.turns = std::atoi(val["turns"].c_str());
+    a->lms.win = std::atoi(val["window"].c_str());
     a->lms.start(a->dlev, a->boost);
     if (!(sample_interval > 0) || !(bit_time >= sample_interval)) return fail("sample_interval or bit_time out of range");
     if (!impulse_matrix || row_size < 1 || aggressors < 0) return fail("no impulse matrix");
@@ -415,16 +494,23 @@ long AMI_Close(void *AMI_memory) {
     return 1;
 }
 
-void *fujara_sslms_open(int vote, int hold) {
+void *fujara_sslms_open(int vote, int turns, int hold, int win) {
     Sslms *l = new Sslms;
     l->vote = vote;
+    l->turns = turns;
     l->hold = hold;
+    l->win = win;
     l->start(0, 0);
     return l;
 }
 
 uint32_t fujara_sslms_ckw(void *lms, uint32_t nibbles) {
     Sslms *l = static_cast<Sslms *>(lms);
+    if (nibbles >> 12 & 1) { // clear: the loops back to codes 0, o3 still registered
+        l->start(0, 0);
+        l->oprev = nibbles >> 7 & 1;
+        return 0;
+    }
     bool d[8], e[8];
     for (int j = 0; j < 4; ++j) {
         d[2 * j] = (nibbles >> j) & 1;
@@ -433,7 +519,7 @@ uint32_t fujara_sslms_ckw(void *lms, uint32_t nibbles) {
         e[2 * j + 1] = false;
     }
     l->ckw(d, e);
-    return uint32_t(l->loop[0].code) | uint32_t(l->loop[1].code) << 8;
+    return uint32_t(l->loop[0].code) | uint32_t(l->loop[1].code) << 8 | uint32_t(l->settled()) << 16;
 }
 
 void fujara_sslms_close(void *lms) { delete static_cast<Sslms *>(lms); }

@@ -7,12 +7,11 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 AMI_ROOT = "fujara_rx"
 DECLARATIONS = os.path.join(HERE, "tables", "ami_params.txt")   # compiled into the .so as well
 CORNERS = ("tt", "ss", "ss_cold", "ff")
-# adapt True: the SS-LMS of AMI_GetWave from boost 0 and dlev 0 (T 32, H 512) on PRBS7 through each
-# shipped table's channel stays within one code of where it ends after 14500 (ff) to 23500 bits
-# (ss_cold, the slowest: dlev climbs alone until its first turn lets boost move); 32000, set when
-# ss_cold took 28500, keeps that margin. tests/test_ami_kit.py measures it again
-IGNORE_BITS = 32000
-IGNORE_CORNER, IGNORE_SETTLED = "ss_cold", 23500
+# adapt True: the SS-LMS of AMI_GetWave from boost 0 and dlev 0 (T 32, R 8, H 512, W 512) on PRBS7
+# through each shipped table's channel ends, frozen by its end rule, after 38000 (ff) to 75000 bits
+# (ss_cold, the slowest); 96000 keeps a quarter in hand. tests/test_ami_kit.py measures it again
+IGNORE_BITS = 96000
+IGNORE_CORNER, IGNORE_SETTLED = "ss_cold", 75000
 
 
 def declarations():

@@ -41,8 +41,9 @@ double fujara_model_share_above_pct(void *m, int boost, int dlev);
 double fujara_model_threshold_mv(void *m, int slicer, int trim);
 
 /* AMI_GetWave's SS-LMS alone, from codes 0 (its check against rtl/sslms.sv): one ckw a step,
- * de[3:0] | do[3:0] << 4 | ee[3:0] << 8 in, the codes after it out: dlev | boost << 8 */
-void *fujara_sslms_open(int vote, int hold);
+ * de[3:0] | do[3:0] << 4 | ee[3:0] << 8 | clear << 12 in, the codes after it out: dlev | boost << 8 |
+ * settled << 16 */
+void *fujara_sslms_open(int vote, int turns, int hold, int win);
 uint32_t fujara_sslms_ckw(void *l, uint32_t nibbles);
 void fujara_sslms_close(void *l);
 

@@ -32,7 +32,7 @@ module regs (
   output logic [7:0]  nvote_o,
   output logic [3:0]  settle_o,
   output logic [7:0]  vote_o, turns_o,
-  output logic [15:0] hold_o,
+  output logic [15:0] hold_o, win_o,
   output logic [19:0] cal_to_o, adapt_to_o, chk_to_o, chk_win_o,
   output logic [15:0] chk_maxerr_o
 );
@@ -50,6 +50,7 @@ module regs (
   localparam logic [7:0] AChkMax  = 8'h28;
   localparam logic [7:0] ABits    = 8'h2C;
   localparam logic [7:0] AErrs    = 8'h30;
+  localparam logic [7:0] ALmsWin  = 8'h34;
 
   // reset values
   localparam logic [31:0] RCtrl    = 32'h0000_0000;   // idle until start
@@ -61,11 +62,12 @@ module regs (
   localparam logic [19:0] RChkTo   = 20'd4096;
   localparam logic [19:0] RChkWin  = 20'd2048;
   localparam logic [15:0] RChkMax  = 16'd0;
+  localparam logic [15:0] RLmsWin  = 16'd512;
 
   logic        start_q, restart_q, ovr_q;
   logic [31:0] ovrc_q, calcfg_q, lmscfg_q;
   logic [19:0] calto_q, adaptto_q, chkto_q, chkwin_q;
-  logic [15:0] chkmax_q;
+  logic [15:0] chkmax_q, win_q;
   logic [31:0] rdata_q, rdata;
   logic        err_q, err;
   logic [31:0] rsel;
@@ -110,11 +112,12 @@ module regs (
       4'hA:    rsel = {16'd0, chkmax_q};
       4'hB:    rsel = bits_i;
       4'hC:    rsel = errs_i;
+      4'hD:    rsel = {16'd0, win_q};
       default: rsel = '0;
     endcase
   end
   assign widx   = paddr_i[5:2];
-  assign mapped = (paddr_i[7:6] == 2'b00) && (paddr_i[1:0] == 2'b00) && (widx <= 4'hC);
+  assign mapped = (paddr_i[7:6] == 2'b00) && (paddr_i[1:0] == 2'b00) && (widx <= 4'hD);
   // read-only: status, codes, bits, errs
   assign ronly  = (widx == 4'h1) || (widx == 4'h2) || (widx == 4'hB) || (widx == 4'hC);
   assign rdata  = mapped ? rsel : '0;
@@ -141,6 +144,7 @@ module regs (
       chkto_q   <= RChkTo;
       chkwin_q  <= RChkWin;
       chkmax_q  <= RChkMax;
+      win_q     <= RLmsWin;
     end else begin
       restart_q <= 1'b0;
       wr_q      <= setup && pwrite_i && !err;
@@ -164,6 +168,7 @@ module regs (
           AChkTo:   chkto_q   <= pwdata_i[19:0];
           AChkWin:  chkwin_q  <= pwdata_i[19:0];
           AChkMax:  chkmax_q  <= pwdata_i[15:0];
+          ALmsWin:  win_q     <= pwdata_i[15:0];
           default: ;
         endcase
       end
@@ -187,6 +192,7 @@ module regs (
   assign vote_o       = lmscfg_q[7:0];
   assign turns_o      = lmscfg_q[15:8];
   assign hold_o       = lmscfg_q[31:16];
+  assign win_o        = win_q;
   assign cal_to_o     = calto_q;
   assign adapt_to_o   = adaptto_q;
   assign chk_to_o     = chkto_q;

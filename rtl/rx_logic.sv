@@ -39,7 +39,7 @@ module rx_logic (
   logic [4:0]  ovr_trim_e, ovr_trim_o;
   logic [5:0]  ovr_dlev;
   logic [7:0]  nvote, vote, turns, nvote_sh, vote_sh, turns_sh;
-  logic [15:0] hold, hold_sh;
+  logic [15:0] hold, hold_sh, win, win_sh;
   logic [3:0]  settle, settle_sh;
   logic [19:0] cal_to, adapt_to, chk_to, chk_win;
   logic [19:0] cal_to_sh, adapt_to_sh, chk_to_sh, chk_win_sh;
@@ -84,7 +84,8 @@ module rx_logic (
 
   sslms u_lms (
     .clk_i, .rst_ni, .clear_i(lms_clear), .en_i(lms_en), .de_i(de_s), .do_i(do_s), .ee_i(ee_s),
-    .vote_i(vote_sh), .turns_i(turns_sh), .hold_i(hold_sh), .boost_o(boost), .dlev_o(dlev),
+    .vote_i(vote_sh), .turns_i(turns_sh), .hold_i(hold_sh), .win_i(win_sh),
+    .boost_o(boost), .dlev_o(dlev),
     .boost_pin_o(boost_pin), .dlev_pin_o(dlev_pin), .settled_o(settled)
   );
 
@@ -110,7 +111,7 @@ module rx_logic (
     .start_o(start), .restart_o(restart), .ovr_o(ovr), .ovr_cal_o(ovr_cal),
     .ovr_boost_o(ovr_boost), .ovr_trim_e_o(ovr_trim_e), .ovr_trim_o_o(ovr_trim_o),
     .ovr_dlev_o(ovr_dlev), .nvote_o(nvote), .settle_o(settle), .vote_o(vote), .turns_o(turns),
-    .hold_o(hold), .cal_to_o(cal_to), .adapt_to_o(adapt_to), .chk_to_o(chk_to),
+    .hold_o(hold), .win_o(win), .cal_to_o(cal_to), .adapt_to_o(adapt_to), .chk_to_o(chk_to),
     .chk_win_o(chk_win), .chk_maxerr_o(chk_maxerr)
   );
 
@@ -125,6 +126,7 @@ module rx_logic (
       vote_sh    <= vote;
       turns_sh   <= turns;
       hold_sh    <= hold;
+      win_sh     <= win;
       cal_to_sh  <= cal_to;
       adapt_to_sh <= adapt_to;
       chk_to_sh  <= chk_to;

@@ -5,10 +5,17 @@
 //   boost += sign(e_k) * sign(d_k-1), d_k-1 the odd bit before
 // Each ckw's votes are summed into a register. Each code keeps two counts, the net votes still
 // wanted for a step up and for a step down, both T after a step; a code steps when one of its
-// registered counts reaches 0. After a step of either code the votes of the next Drop ckw are
-// dropped. A step that reverses the last one, a push against an end, or H ckw without a step
-// (the votes balance) is a turn; the loops have settled after R turns each. A code pushed
-// against an end is flagged. Boost votes start after dLev's first turn.
+// registered counts reaches 0. After a step or a load of either code the votes of the next Drop
+// ckw are dropped. A step that reverses the last one, a push against an end, or H ckw without a
+// step (the votes balance) is a turn. A code pushed against an end is flagged. Boost votes start
+// after dLev's first turn.
+// The end: once boost has R turns, each code of its last pair (the code before its last step,
+// then its code now) is loaded and, after dLev's next turn there, its net votes are summed over
+// W counted ckw; boost keeps the code with the smaller |net|, a tie going to the code whose net is
+// above zero. Where the kept code's net points to a code not yet measured, that code is measured
+// next and kept if its |net| is smaller, until the net points back. dLev then adapts alone at
+// that boost for R turns and ends by the same measurement (a tie to the code with more than half
+// the ones above it).
 
 module sslms (
   input  logic        clk_i, rst_ni,
@@ -18,83 +25,119 @@ module sslms (
   input  logic [7:0]  vote_i,             // T, at least 1
   input  logic [7:0]  turns_i,            // R
   input  logic [15:0] hold_i,             // H, 0 = no turn on a hold
+  input  logic [15:0] win_i,              // W, 0 counts as 1
   output logic [2:0]  boost_o,
   output logic [5:0]  dlev_o,
   output logic        boost_pin_o, dlev_pin_o, settled_o
 );
 
-  // ckw after a code step whose votes are dropped: the input flops and the vote register (2),
-  // the word the demultiplexers load on the step's own ckw falling, sliced before the step (1),
-  // and the next, whose first bits meet the CTLE still settling (1; 2 ns to 0.1 mV)
+  // ckw after a code step or load whose votes are dropped: the input flops and the vote register
+  // (2), the word the demultiplexers load on the step's own ckw falling, sliced before the step
+  // (1), and the next, whose first bits meet the CTLE still settling (1; 2 ns to 0.1 mV)
   localparam logic [2:0] Drop = 3'd4;
 
   localparam int unsigned Lev = 0;   // the loops: dLev, then boost
   localparam int unsigned Bst = 1;
 
+  // phases of the training
+  localparam logic [2:0] PBoth  = 3'd0;   // both loops
+  localparam logic [2:0] PMeasB = 3'd1;   // boost's pair measured, dLev adapting
+  localparam logic [2:0] PLev   = 3'd2;   // dLev alone at the kept boost
+  localparam logic [2:0] PMeasL = 3'd3;   // dLev's pair measured
+  localparam logic [2:0] PDone  = 3'd4;
+
   logic [2:0]        quiet_q;        // ckw of votes still to drop
   logic              oprev_q;        // o3 of the previous ckw
   logic [3:0]        dprev;
   logic [1:0][3:0]   up;             // each sample's vote says up
-  logic [1:0]        on;             // the loop counts votes
+  logic [1:0]        on;             // the loop counts votes and steps
   logic [1:0]        step;
-  logic [1:0][5:0]   code_q;
+  logic [1:0][5:0]   code_q, prev_q; // code, and the code before its last step
   logic [1:0][7:0]   turn_q;         // turns, each counted in the ckw after it
+  logic [1:0]        turn_p;         // a turn to count
+  logic [1:0][3:0]   sum, sum_q;     // each loop's votes of this ckw, and counted of the last
   logic [1:0]        pin_q;
   logic [10:0]       tt;
+
+  logic [2:0]        ph_q;
+  logic              meas, mloop;    // a pair is measured; which loop's
+  logic [5:0]        pa_q, pb_q;     // the pair: the code before the last step, the code then
+  logic              sel_q;          // measuring the pair's second code
+  logic [3:0]        msum_q;         // the measured loop's votes of the last ckw
+  logic              wait_q;         // for dLev's next turn at the loaded boost
+  logic [15:0]       cnt_q;          // counted ckw
+  logic [19:0]       net_q, neta_q;  // net votes of the code measured, of the first code
+  logic [19:0]       vsum, net_d, mag_a, mag_b;
+  logic              counted, last;
+  logic [5:0]        keep;
+  logic              pos_a, pos_b;   // a net above zero
+  logic [19:0]       knet;           // the kept code's net
+  logic [5:0]        other, nb, top; // the code not kept; the kept code's neighbour its net points to
+  logic              go_on;          // that neighbour is measured next
+  logic              start_b, start_l; // a pair's measurement starts
+  logic [1:0]        load;           // a code loaded by the end rule
+  logic [5:0]        ldval;
 
   assign dprev   = {do_i[2:0], oprev_q};
   assign up[Lev] = ee_i;
   assign up[Bst] = ~(ee_i ^ dprev);  // sign(e) * sign(d_k-1) > 0
-  assign on[Lev] = en_i;
-  assign on[Bst] = en_i && (turn_q[Lev] != 8'd0);
+  assign on[Lev] = en_i && (ph_q == PBoth || ph_q == PMeasB || ph_q == PLev);
+  assign on[Bst] = en_i && (ph_q == PBoth) && (turn_q[Lev] != 8'd0);
   assign tt      = {3'b000, vote_i};
 
   for (genvar k = 0; k < 2; k++) begin : g_loop
     localparam logic [5:0] Top = (k == Lev) ? 6'd63 : 6'd7;
-    logic [3:0]  sum, sum_q;         // this ckw's votes, -4 .. 4
     logic [10:0] v;
     logic [10:0] up_q, dn_q;         // net votes still wanted for a step up, and down
     logic        dir_q;              // last step up
-    logic        turn_p;             // a turn to count
     logic [15:0] hold_q;             // ckw since the last step or turn
     logic        held_q;             // the count has reached H
     logic        go_up, go_dn, at_end, held;
 
     // +1 for each sample with d = 1 that says up, -1 for each that says down
-    assign sum    = 4'($countones(de_i & up[k])) * 4'd2 - 4'($countones(de_i));
-    assign v      = {{7{sum_q[3]}}, sum_q};
-    assign go_up  = en_i && (up_q[10] || up_q == 11'd0);
-    assign go_dn  = en_i && (dn_q[10] || dn_q == 11'd0);
+    assign sum[k] = 4'($countones(de_i & up[k])) * 4'd2 - 4'($countones(de_i));
+    assign v      = {{7{sum_q[k][3]}}, sum_q[k]};
+    assign go_up  = on[k] && (up_q[10] || up_q == 11'd0);
+    assign go_dn  = on[k] && (dn_q[10] || dn_q == 11'd0);
     assign at_end = (go_up && code_q[k] == Top) || (go_dn && code_q[k] == 6'd0);
     assign held   = on[k] && held_q;
     assign step[k] = go_up || go_dn;
 
     always_ff @(posedge clk_i) begin
       if (!rst_ni || clear_i) begin
-        sum_q     <= '0;
+        sum_q[k]  <= '0;
         up_q      <= tt;
         dn_q      <= tt;
         code_q[k] <= '0;
+        prev_q[k] <= '0;
         dir_q     <= 1'b1;
         pin_q[k]  <= 1'b0;
-        turn_p    <= 1'b0;
+        turn_p[k] <= 1'b0;
         turn_q[k] <= '0;
         hold_q    <= '0;
         held_q    <= 1'b0;
       end else begin
-        sum_q  <= on[k] ? sum : 4'd0;
-        turn_p <= (step[k] && (at_end || go_up != dir_q)) || (!step[k] && held);
-        if (turn_p && turn_q[k] != 8'hFF) turn_q[k] <= turn_q[k] + 8'd1;
+        sum_q[k]  <= on[k] ? sum[k] : 4'd0;
+        turn_p[k] <= (step[k] && (at_end || go_up != dir_q)) || (!step[k] && held);
+        if (k == Lev && ph_q == PMeasB && last && sel_q && !go_on) turn_q[k] <= '0;   // dLev's turns anew
+        else if (turn_p[k] && turn_q[k] != 8'hFF) turn_q[k] <= turn_q[k] + 8'd1;
         hold_q <= (!on[k] || step[k] || held) ? '0 : hold_q + 16'd1;
         held_q <= (hold_i != 16'd0) && (hold_q >= hold_i) && !(step[k] || held);
-        if (step[k]) begin
+        if (load[k]) begin
+          up_q      <= tt;
+          dn_q      <= tt;
+          code_q[k] <= ldval;
+        end else if (step[k]) begin
           up_q  <= tt;
           dn_q  <= tt;
           dir_q <= go_up;
           if (at_end) pin_q[k] <= 1'b1;
-          else if (go_up) code_q[k] <= code_q[k] + 6'd1;
-          else code_q[k] <= code_q[k] - 6'd1;
-        end else if (en_i && quiet_q == 3'd0) begin
+          else begin
+            prev_q[k] <= code_q[k];
+            if (go_up) code_q[k] <= code_q[k] + 6'd1;
+            else code_q[k] <= code_q[k] - 6'd1;
+          end
+        end else if (on[k] && quiet_q == 3'd0) begin
           up_q <= up_q - v;
           dn_q <= dn_q + v;
         end
@@ -102,11 +145,78 @@ module sslms (
     end
   end
 
+  // the end rule
+  assign meas    = (ph_q == PMeasB) || (ph_q == PMeasL);
+  assign mloop   = (ph_q == PMeasL) ? 1'b0 : 1'b1;
+  assign vsum    = {{16{msum_q[3]}}, msum_q};
+  assign counted = en_i && meas && !wait_q && (quiet_q == 3'd0);
+  assign last    = counted && (cnt_q + 16'd1 >= win_i);
+  assign net_d   = net_q + vsum;
+  assign mag_a   = neta_q[19] ? -neta_q : neta_q;
+  assign mag_b   = net_d[19] ? -net_d : net_d;
+  // the smaller |net|; a tie to the code whose net is above zero, else the code then
+  assign pos_a   = !neta_q[19] && (neta_q != 20'd0);
+  assign pos_b   = !net_d[19] && (net_d != 20'd0);
+  assign keep    = (mag_b < mag_a) ? pb_q : (mag_a < mag_b) ? pa_q : (pos_b || !pos_a) ? pb_q : pa_q;
+  assign knet    = (keep == pb_q) ? net_d : neta_q;
+  assign other   = (keep == pb_q) ? pa_q : pb_q;
+  assign top     = (mloop == 1'b1) ? 6'd7 : 6'd63;
+  assign nb      = knet[19] ? keep - 6'd1 : keep + 6'd1;
+  assign go_on   = sel_q && (knet != 20'd0) && (knet[19] ? keep != 6'd0 : keep != top) && (nb != other);
+
+  // loads: the pair's first code on entry, its second after the first's window, the kept one last
+  assign start_b = en_i && (ph_q == PBoth) && (turn_q[Bst] >= turns_i);
+  assign start_l = en_i && (ph_q == PLev) && (turn_q[Lev] >= turns_i);
+  assign load[Bst] = start_b || (last && mloop == 1'b1);
+  assign load[Lev] = start_l || (last && mloop == 1'b0);
+  assign ldval     = start_b ? prev_q[Bst] : start_l ? prev_q[Lev] : !sel_q ? pb_q : go_on ? nb : keep;
+
   always_ff @(posedge clk_i) begin
     if (!rst_ni || clear_i) begin
+      ph_q    <= PBoth;
+      pa_q    <= '0;
+      pb_q    <= '0;
+      sel_q   <= 1'b0;
+      msum_q  <= '0;
+      wait_q  <= 1'b0;
+      cnt_q   <= '0;
+      net_q   <= '0;
+      neta_q  <= '0;
       quiet_q <= '0;
     end else begin
-      quiet_q <= (step != 2'b00) ? Drop : (quiet_q != 3'd0) ? quiet_q - 3'd1 : quiet_q;
+      quiet_q <= (step != 2'b00 || load != 2'b00) ? Drop : (quiet_q != 3'd0) ? quiet_q - 3'd1 : quiet_q;
+      msum_q  <= en_i ? sum[mloop] : 4'd0;
+      if (load != 2'b00 && !meas) begin          // the pair, its first code loaded
+        pa_q   <= ldval;
+        pb_q   <= start_l ? code_q[Lev] : code_q[Bst];
+        ph_q   <= (ph_q == PBoth) ? PMeasB : PMeasL;
+        sel_q  <= 1'b0;
+        wait_q <= (ph_q == PBoth);
+        cnt_q  <= '0;
+        net_q  <= '0;
+      end else if (meas) begin
+        if (wait_q && turn_p[Lev]) wait_q <= 1'b0;
+        if (last) begin
+          cnt_q <= '0;
+          net_q <= '0;
+          if (!sel_q) begin                      // the pair's second code next
+            sel_q  <= 1'b1;
+            neta_q <= net_d;
+            wait_q <= (ph_q == PMeasB);
+          end else if (go_on) begin              // the neighbour next, against the kept code
+            pa_q   <= keep;
+            neta_q <= knet;
+            pb_q   <= nb;
+            wait_q <= (ph_q == PMeasB);
+          end else begin                         // the kept code frozen
+            sel_q <= 1'b0;
+            ph_q  <= (ph_q == PMeasB) ? PLev : PDone;
+          end
+        end else if (counted) begin
+          cnt_q <= cnt_q + 16'd1;
+          net_q <= net_d;
+        end
+      end
     end
     oprev_q <= rst_ni && do_i[3];
   end
@@ -115,6 +225,6 @@ module sslms (
   assign dlev_o      = code_q[Lev];
   assign boost_pin_o = pin_q[Bst];
   assign dlev_pin_o  = pin_q[Lev];
-  assign settled_o   = (turn_q[Lev] >= turns_i) && (turn_q[Bst] >= turns_i);
+  assign settled_o   = (ph_q == PDone);
 
 endmodule

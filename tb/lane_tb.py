@@ -16,6 +16,7 @@ CKW_NS = 4
 # register map
 CTRL, STATUS, CODES, OVR, CALCFG, LMSCFG = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
 CAL_TO, ADAPT_TO, CHK_TO, CHK_WIN, CHK_MAX, BITS, ERRS = 0x18, 0x1C, 0x20, 0x24, 0x28, 0x2C, 0x30
+LMSWIN = 0x34
 
 # seq states and causes
 IDLE_STATE, CAL, ADAPT, CAL2, CHECK, RUN, FAULT = range(7)

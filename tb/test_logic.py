@@ -6,7 +6,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge
 
 from lane_tb import (ADAPT, ADAPT_TO, BITS, CAL, CAL2, CASES, CAUSE_NAMES, CHECK, CHK_MAX,
-                     CHK_TO, CHK_WIN, CODES, CTRL, ERRS, FAULT, IDLE, IDLE_STATE, LMSCFG, OVR, PRBS7,
+                     CHK_TO, CHK_WIN, CODES, CTRL, ERRS, FAULT, IDLE, IDLE_STATE, LMSCFG, LMSWIN, OVR, PRBS7,
                      RUN, Feeder, STATE_NAMES, STATUS, CALCFG, CAL_TO, ZEROS, Lane, apb_read,
                      apb_write, go, model_class, nibbles, params, prbs7, start, state)
 
@@ -15,14 +15,15 @@ OUTPUTS = ("word_o", "word_valid_o", "err_word_o", "cal_o", "boost_o", "trim_e_o
            "dlev_o", "prdata_o", "pready_o", "pslverr_o", "state_o", "fault_o", "cause_o",
            "oor_e_o", "oor_o_o", "lock_o")
 RESET_VALUES = {CTRL: 0x0, OVR: 0x0010_1000, CALCFG: 0x440, LMSCFG: 0x0200_0820, CAL_TO: 2048,
-                ADAPT_TO: 65536, CHK_TO: 4096, CHK_WIN: 2048, CHK_MAX: 0}
+                ADAPT_TO: 65536, CHK_TO: 4096, CHK_WIN: 2048, CHK_MAX: 0, LMSWIN: 512}
 SEQ_LIMIT = 2048 + 65536 + 2048 + 4096 + 2048 + 64      # every state's time-out, end to end
-CONFIG = (CALCFG, LMSCFG, CAL_TO, ADAPT_TO, CHK_TO, CHK_WIN, CHK_MAX)
-# values that change any loop they reach: one decision a SAR step, T = R = H = 1, every time-out 1
+CONFIG = (CALCFG, LMSCFG, CAL_TO, ADAPT_TO, CHK_TO, CHK_WIN, CHK_MAX, LMSWIN)
+# values that change any loop they reach: one decision a SAR step, T = R = H = W = 1, every time-out 1
 HOSTILE = {CALCFG: 0x001, LMSCFG: 0x0001_0101, CAL_TO: 1, ADAPT_TO: 1, CHK_TO: 1, CHK_WIN: 1,
-           CHK_MAX: 0xFFFF}
+           CHK_MAX: 0xFFFF, LMSWIN: 1}
 SHADOWS = {"nvote_sh": 1, "settle_sh": 0, "vote_sh": 1, "turns_sh": 1, "hold_sh": 1,
-           "cal_to_sh": 1, "adapt_to_sh": 1, "chk_to_sh": 1, "chk_win_sh": 1, "chk_max_sh": 0xFFFF}
+           "cal_to_sh": 1, "adapt_to_sh": 1, "chk_to_sh": 1, "chk_win_sh": 1, "chk_max_sh": 0xFFFF,
+           "win_sh": 1}
 
 
 def best_trim(m, slicer):
@@ -131,7 +132,7 @@ async def test_regs(dut):
     await start(dut)
     wrong = []
     rw = {OVR: 0x2A15_0B51, CALCFG: 0x0000_0A21, LMSCFG: 0x0100_0410, CAL_TO: 0xABCDE,
-          ADAPT_TO: 0x12345, CHK_TO: 0x54321, CHK_WIN: 0x0F0F0, CHK_MAX: 0xBEEF}
+          ADAPT_TO: 0x12345, CHK_TO: 0x54321, CHK_WIN: 0x0F0F0, CHK_MAX: 0xBEEF, LMSWIN: 0x0F00D}
     for addr, v in rw.items():
         err = await apb_write(dut, addr, v)
         got, rerr = await apb_read(dut, addr)
@@ -142,7 +143,7 @@ async def test_regs(dut):
         got, _ = await apb_read(dut, addr)
         if got != want:
             wrong.append(f"{addr:#04x}: wrote {v:#x} (0 in [7:0]), read {got:#x}, not {want:#x}")
-    for addr in (STATUS, CODES, BITS, ERRS, 0x34, 0xFC):
+    for addr in (STATUS, CODES, BITS, ERRS, 0x38, 0xFC):
         if not await apb_write(dut, addr, 0xFFFF_FFFF):
             wrong.append(f"{addr:#04x}: write without pslverr")
     for _ in range(4):
@@ -359,6 +360,132 @@ async def test_sslms_trains(dut):
             misses.append(f"{corner}: ends in {STATE_NAMES[st['state']]} ({CAUSE_NAMES[st['cause']]})")
         m.close()
     assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def test_sslms_end_centred(dut):
+    """(D1) at the end of training on the model at tt and ss_cold: boost frozen, then dLev alone; the
+    share of even ones above the trained dLev within 35 to 65 %, counted on the model's own samples
+    (noise on) over 4000 ckw in run; the trained dLev within one code of the median one's."""
+    Model = model_class()
+    await start(dut)
+    misses = []
+    for corner in ("tt", "ss_cold"):
+        await restart(dut)
+        m = Model(params(corner), SEED)
+        m.pattern(PRBS7)
+        lane, _ = await sequence(dut, m, lane=Lane(dut, m, trace=True))
+        boost, dlev = int(dut.boost_o.value), int(dut.dlev_o.value)
+        adapt = [r for r in lane.trace if r[1] == ADAPT]
+        moves = [k for k in range(1, len(adapt)) if adapt[k][2:4] != adapt[k - 1][2:4]]
+        last_boost = max((k for k in moves if adapt[k][2] != adapt[k - 1][2]), default=0)
+        alone = [k for k in moves if k > last_boost]
+        ones = above = 0
+        if state(dut) == RUN:
+            for _ in range(4000):
+                de, _, ee = await lane.step()
+                ones += bin(de).count("1")
+                above += bin(de & ee).count("1")
+        share = 100.0 * above / ones if ones else float("nan")
+        med = (m.median_one_mv(boost) - m.get("err_offset_mv")) / m.get("ladder_step_mv")
+        dut._log.info(f"{corner}: boost {boost} dlev {dlev}, {len(alone)} dLev steps after boost's last "
+                      f"move, share above {share:.1f} % of {ones} ones (noiseless {m.share_above_pct(boost, dlev):.1f} %), "
+                      f"median one at code {med:.2f}, ends in {STATE_NAMES[state(dut)]}")
+        if state(dut) != RUN:
+            misses.append(f"{corner}: ends in {STATE_NAMES[state(dut)]}")
+        elif not 35.0 <= share <= 65.0:
+            misses.append(f"{corner}: {share:.1f} % of the even ones above dLev {dlev}")
+        if abs(dlev - med) > 1.0:
+            misses.append(f"{corner}: dLev {dlev} is {dlev - med:+.2f} codes from the median one's")
+        if not alone:
+            misses.append(f"{corner}: dLev never moved alone after boost froze")
+        m.close()
+    assert not misses, "; ".join(misses)
+
+
+class ShareLane:
+    """An error slicer whose share of even ones above dLev is a table of the dLev code: every even
+    bit a one, the odd bits random, each error decision drawn with the share (fixed seed)."""
+
+    def __init__(self, dut, shares, seed):
+        self.dut, self.shares, self.rng = dut, shares, random.Random(seed)
+        self.cycle = 0
+
+    async def step(self):
+        dut = self.dut
+        await FallingEdge(dut.clk_i)
+        p = self.shares(int(dut.dlev_o.value))
+        ee = sum((self.rng.random() < p) << j for j in range(4))
+        dut.de_i.value, dut.do_i.value, dut.ee_i.value = 0xF, self.rng.getrandbits(4), ee
+        self.cycle += 1
+
+    async def run_until(self, done, limit):
+        for _ in range(limit):
+            await self.step()
+            if done():
+                return True
+        return False
+
+
+@cocotb.test()
+async def test_sslms_end_pairs(dut):
+    """(D1, W3) dLev dithering over a pair at 66 / 40 % of the ones above it ends on the 40 % code,
+    over a pair at 45 / 30 % on the 45 % code, at T = 1 and T = 255 (R 8, H 512, W 512); the codes
+    below the pair hold every one above them, those above it none"""
+    await start(dut)
+    misses = []
+    a = 30
+    for hi, lo, want in ((0.66, 0.40, a + 1), (0.45, 0.30, a)):
+        def shares(code, hi=hi, lo=lo):
+            return 1.0 if code < a else hi if code == a else lo if code == a + 1 else 0.0
+        for t in (1, 255):
+            await reset(dut)
+            await apb_write(dut, LMSCFG, (RESET_VALUES[LMSCFG] & ~0xFF) | t)
+            await go(dut)
+            lane = ShareLane(dut, shares, SEED + t)
+            seen = []
+
+            def done():
+                s = state(dut)
+                if not seen or seen[-1] != s:
+                    seen.append(s)
+                return ADAPT in seen and s != ADAPT
+            ok = await lane.run_until(done, SEQ_LIMIT)
+            dlev = int(dut.dlev_o.value)
+            dut._log.info(f"{round(100 * hi)} / {round(100 * lo)} % at codes {a} / {a + 1}, T = {t}: dLev "
+                          f"{dlev} after {lane.cycle} ckw, states {[STATE_NAMES[x] for x in seen]}")
+            if not ok or seen[-1] != CAL2:
+                misses.append(f"{round(100 * hi)}/{round(100 * lo)}, T = {t}: adapt ended in "
+                              f"{[STATE_NAMES[x] for x in seen]}")
+            elif dlev != want:
+                misses.append(f"{round(100 * hi)}/{round(100 * lo)}, T = {t}: dLev {dlev}, not {want}")
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def test_boost_never_turns(dut):
+    """(D1) a boost whose votes always balance (H = 0, no turn on a hold) never has its R turns: adapt
+    ends in fault with adapt_timeout, as before the end rule"""
+    await start(dut)
+    await apb_write(dut, LMSCFG, 0x0000_0820)          # T 32, R 8, H 0
+    await apb_write(dut, ADAPT_TO, 4096)
+    await go(dut)
+    # two even ones a ckw, the bits before them 0 and 1, every error decision 0: dLev pins at 0
+    # (turns), boost's two votes cancel
+    rows = [(0x3, 0x1, 0x0)] * (2048 + 4096 + 256)
+    feeder = Feeder(dut, rows)
+    seen = []
+    while feeder.i < len(rows) and state(dut) != FAULT:
+        await FallingEdge(dut.clk_i)
+        if not seen or seen[-1] != state(dut):
+            seen.append(state(dut))
+    feeder.task.cancel()
+    st = await status(dut)
+    dut._log.info(f"states {[STATE_NAMES[x] for x in seen]}, boost {int(dut.boost_o.value)}, cause "
+                  f"{CAUSE_NAMES[st['cause']]} from {STATE_NAMES[st['fstate']]}")
+    assert st["state"] == FAULT and st["fstate"] == ADAPT and CAUSE_NAMES[st["cause"]] == "adapt_timeout", \
+        f"ends in {STATE_NAMES[st['state']]} from {STATE_NAMES[st['fstate']]}, cause {CAUSE_NAMES[st['cause']]}"
+    assert int(dut.boost_o.value) == 0 and st["dlev_pin"] == 1
 
 
 @cocotb.test()

@@ -217,11 +217,9 @@ def adapt_run(kit, corner, nbits, **change):
 
 
 def settled_bits(codes):
-    """bits after which boost and dlev stay within one code of where they end (the median of the
-    last fifth)"""
-    end = np.round(np.median(codes[-len(codes) // 5:], axis=0))
-    off = np.abs(codes - end).max(axis=1) > 1
-    return 500 * (int(np.nonzero(off)[0].max()) + 1 if off.any() else 0), end
+    """bits after which boost and dlev no longer change (the end rule froze them), and the end codes"""
+    moved = (codes != codes[-1]).any(axis=1)
+    return 500 * (int(np.nonzero(moved)[0].max()) + 1 if moved.any() else 0), codes[-1]
 
 
 def test_ignore_bits_covers_the_training(kit):
@@ -232,6 +230,7 @@ def test_ignore_bits_covers_the_training(kit):
         _, codes = adapt_run(kit, corner, IGNORE_BITS * 5 // 4)
         settled[corner], end = settled_bits(codes)
         assert end[0] > 0 and end[1] > 0, (corner, end)
+        assert settled[corner] < IGNORE_BITS * 5 // 4, (corner, "still adapting at the run's end")
     print("settled bits:", settled)
     slowest = max(settled, key=settled.get)
     assert max(settled.values()) <= IGNORE_BITS, settled
@@ -282,21 +281,23 @@ def test_ibis_ccomp_by_value(tmp_path):
 
 LMS_BENCH = """`timescale 1ns/1ps
 module lms_bench;
-  logic clk = 0, rst_n = 0;
+  logic clk = 0, rst_n = 0, clear = 0, settled;
   logic [3:0] de = 0, dod = 0, ee = 0;
-  logic [7:0] vote;
-  logic [15:0] hold;
+  logic [7:0] vote, turns;
+  logic [15:0] hold, win;
   logic [2:0] boost;
   logic [5:0] dlev;
   integer i, f, seed, lean;
-  sslms dut(.clk_i(clk), .rst_ni(rst_n), .clear_i(1'b0), .en_i(1'b1), .de_i(de), .do_i(dod), .ee_i(ee),
-            .vote_i(vote), .turns_i(8'd8), .hold_i(hold), .boost_o(boost), .dlev_o(dlev),
-            .boost_pin_o(), .dlev_pin_o(), .settled_o());
+  sslms dut(.clk_i(clk), .rst_ni(rst_n), .clear_i(clear), .en_i(1'b1), .de_i(de), .do_i(dod), .ee_i(ee),
+            .vote_i(vote), .turns_i(turns), .hold_i(hold), .win_i(win), .boost_o(boost), .dlev_o(dlev),
+            .boost_pin_o(), .dlev_pin_o(), .settled_o(settled));
   always #2 clk = ~clk;
   initial begin
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("vote=%d", vote));
+    void'($value$plusargs("turns=%d", turns));
     void'($value$plusargs("hold=%d", hold));
+    void'($value$plusargs("win=%d", win));
     f = $fopen("rtl.txt", "w");
     repeat (3) @(posedge clk);
     #1 rst_n = 1;
@@ -305,8 +306,9 @@ module lms_bench;
       de = $random(seed);
       dod = $random(seed);
       ee = lean == 0 ? $random(seed) | $random(seed) : lean == 1 ? $random(seed) & $random(seed) : $random(seed);
+      clear = (i % 2500) == 2499;   // training again from codes 0
       @(posedge clk);
-      #1 $fwrite(f, "%0d %0d %0d %0d %0d\\n", de, dod, ee, dlev, boost);
+      #1 $fwrite(f, "%0d %0d %0d %0d %0d %0d %0d\\n", de, dod, ee, clear, dlev, boost, settled);
     end
     $fclose(f);
     $finish;
@@ -315,31 +317,36 @@ endmodule
 """
 
 
-@pytest.mark.parametrize("seed, vote, hold", [(1, 3, 7), (12345, 1, 0), (99, 5, 40)])
-def test_lms_copy_follows_the_rtl(kit, tmp_path, seed, vote, hold):
-    """GetWave's SS-LMS against rtl/sslms.sv under Icarus, ckw by ckw, on random nibbles"""
+@pytest.mark.parametrize("seed, vote, turns, hold, win", [(1, 3, 8, 7, 40), (12345, 1, 2, 0, 1), (99, 5, 4, 40, 300),
+                                                          (7, 2, 0, 16, 0)])
+def test_lms_copy_follows_the_rtl(kit, tmp_path, seed, vote, turns, hold, win):
+    """GetWave's SS-LMS against rtl/sslms.sv under Icarus, ckw by ckw, on random nibbles, trained
+    again from codes 0 every 2500 ckw: the codes and the end of each training"""
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is missing"
     (tmp_path / "lms_bench.sv").write_text(LMS_BENCH)
     r = subprocess.run(["iverilog", "-g2012", "-o", "lms", "-s", "lms_bench", "lms_bench.sv",
                         os.path.join(ROOT, "rtl", "sslms.sv")], cwd=tmp_path, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
-    r = subprocess.run(["vvp", "-n", "lms", f"+seed={seed}", f"+vote={vote}", f"+hold={hold}"],
-                       cwd=tmp_path, capture_output=True, text=True)
+    r = subprocess.run(["vvp", "-n", "lms", f"+seed={seed}", f"+vote={vote}", f"+turns={turns}", f"+hold={hold}",
+                        f"+win={win}"], cwd=tmp_path, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     rows = np.loadtxt(tmp_path / "rtl.txt", dtype=int)
-    assert rows.shape == (20000, 5)
+    assert rows.shape == (20000, 7)
     lib = ctypes.CDLL(str(kit.dll_path))
     lib.fujara_sslms_open.restype = ctypes.c_void_p
-    lib.fujara_sslms_open.argtypes = [ctypes.c_int, ctypes.c_int]
+    lib.fujara_sslms_open.argtypes = [ctypes.c_int] * 4
     lib.fujara_sslms_ckw.restype = ctypes.c_uint32
     lib.fujara_sslms_ckw.argtypes = [ctypes.c_void_p, ctypes.c_uint32]
     lib.fujara_sslms_close.argtypes = [ctypes.c_void_p]
-    h = lib.fujara_sslms_open(vote, hold)
-    got = np.array([lib.fujara_sslms_ckw(h, int(de | do << 4 | ee << 8)) for de, do, ee, _, _ in rows])
+    h = lib.fujara_sslms_open(vote, turns, hold, max(win, 1))
+    got = np.array([lib.fujara_sslms_ckw(h, int(de | do << 4 | ee << 8 | clr << 12))
+                    for de, do, ee, clr, _, _, _ in rows])
     lib.fujara_sslms_close(h)
-    copy = np.stack([got & 0xFF, got >> 8], axis=1)
-    bad = [int(k) for k in np.nonzero((copy != rows[:, 3:]).any(axis=1))[0]]
-    first = f"first at ckw {bad[0]}: rtl {rows[bad[0], 3:]}, copy {copy[bad[0]]}" if bad else ""
-    assert not first, f"{len(bad)} of 20000 ckw differ, {first} (dlev, boost)"
-    assert (np.diff(rows[:, 3:], axis=0) != 0).sum() > 1000       # the codes move
+    copy = np.stack([got & 0xFF, (got >> 8) & 0xFF, got >> 16], axis=1)
+    bad = [int(k) for k in np.nonzero((copy != rows[:, 4:]).any(axis=1))[0]]
+    first = f"first at ckw {bad[0]}: rtl {rows[bad[0], 4:]}, copy {copy[bad[0]]}" if bad else ""
+    assert not first, f"{len(bad)} of 20000 ckw differ, {first} (dlev, boost, settled)"
+    ends = int((np.diff(rows[:, 6]) == 1).sum())
+    print(f"codes changed in {(np.diff(rows[:, 4:6], axis=0) != 0).any(axis=1).sum()} ckw, {ends} trainings ended")
+    assert ends >= 4                                               # the end rule runs to its end

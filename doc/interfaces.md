@@ -75,7 +75,7 @@ fixes the conventions between them that `spice/rx_lane.spice` relies on. Each bl
 | `rx_gear` | input flops for de, do, ee (sampled on ckw rising); two ckw -> one 16-bit word at 125 MHz, bit 0 first received (e_j, o_j, e_j+1, ...), `word_valid` one ckw in two; the eight ee bits beside it |
 | `prbs7_chk` | x^7 + x^6 + 1 on W-bit words; self-synchronising until it locks (16 clean bits, >= 4 transitions in the last 32 bits, each bit against the one before, and a 7-bit history neither all zeros nor all ones), then runs on its own prediction so each wrong bit counts once; drops lock on a word with >= W/2 errors or < 4 transitions in 32 bits; bits and errors counted while locked, saturating at 2^32 - 1; clear drops lock, empties the window and the history and zeroes the counts. A word's errors and transitions are counted by nibble in the ckw after the word strobe, summed and judged (lock) in the next, and added to the counts in the one after. Used with W = 16 on the word and with W = 8 on each data slicer's bits alone |
 | `offset_cal` | one per data slicer: SAR from code 16, bit 4 down to 0, settle then N decisions (majority of ones keeps the bit); one more step at the end code: `oor` when it is 31 and still 1, or 0 and still 0; `oor` is a flag, the code is kept |
-| `sslms` | on even samples with d_k = 1: dLev += sign(e_k), boost += sign(e_k) sign(o_k-1) (o_k-1 the odd bit before e_k); each ckw's vote sum is registered, then counted into the net votes still wanted for a step up and for a step down (T each after a step), and the code steps when one of the registered counts reaches 0: a code changes three ckw after the rising edge that sampled the nibbles that completed its vote (two ckw later than a step within the ckw of its samples). After a step of either code the votes of the next 4 ckw are dropped: the nibbles sampled on the step's own rising edge and the one before (already in the pipeline), the word the demultiplexers load on the step's ckw falling (sliced before the step) and the next (its first bits meet the CTLE still settling). A reversal, a push against an end, or H ckw without a step is a turn, counted in the ckw after it; settled after R turns of each loop; boost votes start after dLev's first turn; a push against an end sets the code's pin flag |
+| `sslms` | on even samples with d_k = 1: dLev += sign(e_k), boost += sign(e_k) sign(o_k-1) (o_k-1 the odd bit before e_k); each ckw's vote sum is registered, then counted into the net votes still wanted for a step up and for a step down (T each after a step), and the code steps when one of the registered counts reaches 0: a code changes three ckw after the rising edge that sampled the nibbles that completed its vote (two ckw later than a step within the ckw of its samples). After a step of either code the votes of the next 4 ckw are dropped: the nibbles sampled on the step's own rising edge and the one before (already in the pipeline), the word the demultiplexers load on the step's ckw falling (sliced before the step) and the next (its first bits meet the CTLE still settling). A reversal, a push against an end, or H ckw without a step is a turn, counted in the ckw after it; boost votes start after dLev's first turn; a push against an end sets the code's pin flag. Training ends settled (the end rule below) |
 | `seq` | idle (until CTRL.start) -> cal -> adapt -> cal2 (at the trained boost) -> check -> run, or fault |
 | `regs` | APB-lite, no wait states: read data, address check and the write decision taken in the setup phase, a write lands at the end of the access phase that follows; `pslverr` on an unmapped address or a write to a read-only register; N and T stored as at least 1 |
 | `rx_logic` | the top; the loops' configuration in shadow copies (`*_sh`), loaded while the sequencer is idle |
@@ -107,7 +107,22 @@ are cleared on entry; the word checker must lock within CHK_TO (+1) ckw, else fa
 the count reaches CHK_WIN. The codes are frozen outside adapt. An `oor` flag never sends the
 sequencer to fault. Writing CTRL.restart goes back to idle (loops cleared to boost 0, dLev 0).
 
-Configuration seen by the loops: N, the settle count, T, R, H, CAL_TO, ADAPT_TO, CHK_TO, CHK_WIN
+End of training (`sslms`): once boost has R turns, boost's last pair is measured: the code before
+its last step is loaded, then, after dLev's next turn there (dLev keeps adapting), its net boost
+votes are summed over W counted ckw (ckw whose votes are not dropped); then the code boost had at
+its R-th turn, the same way. Boost keeps the code with the smaller |net|, a tie going to the code
+whose net is above zero. Where the kept code's net points to a code not measured yet (up for a net
+above zero), that code is measured next and kept if its |net| is smaller, until the net points
+back at a measured code or at an end: so a three-code dither ends on its middle code. The kept
+boost is loaded and frozen. dLev then adapts alone at that boost, its turns counted anew, and
+after R turns ends by the same measurement on its own votes (net = ones above dLev less ones below
+it), with no wait for a turn: it keeps the code of its last pair nearer half the ones above it, a
+tie going to the code with more than half above. Every load starts a drop window of 4 ckw, as a
+step does. STATUS.settled and the sequencer's exit from adapt come after dLev's end; a boost that
+never has its R turns keeps adapt until its time-out (cause adapt_timeout). With the reset values
+the end adds about 2 x 0.5 k ckw of measurement for each loop and dLev's R turns alone.
+
+Configuration seen by the loops: N, the settle count, T, R, H, W, CAL_TO, ADAPT_TO, CHK_TO, CHK_WIN
 and CHK_MAX reach the loops and the sequencer through shadow copies loaded in every ckw while the
 sequencer is idle. A register written in any other state takes effect at the next start (after a
 restart, or a reset and the start bit), never in a running sequence. The paths from the registers
@@ -122,7 +137,7 @@ Registers (byte addresses; 32-bit; reset values in brackets):
 | 0x08 | CODES | RO | codes driven now: [0] cal, [6:4] boost, [12:8] trim_e, [20:16] trim_o, [29:24] dlev |
 | 0x0C | OVR | RW | same layout (0x0010_1000: cal 0, boost 0, trims 16, dlev 0) |
 | 0x10 | CALCFG | RW | [7:0] N decisions a SAR step (0x40 = 64; writing 0 stores 1), [11:8] settle ckw after a code change (4) |
-| 0x14 | LMSCFG | RW | [7:0] T, vote threshold of both loops (0x20 = 32; writing 0 stores 1), [15:8] R, turns of each loop to settle (8), [31:16] H, ckw without a step that count as a turn (0x200 = 512; 0: never) |
+| 0x14 | LMSCFG | RW | [7:0] T, vote threshold of both loops (0x20 = 32; writing 0 stores 1), [15:8] R, turns of boost, then of dLev alone, before each ends (8), [31:16] H, ckw without a step that count as a turn (0x200 = 512; 0: never) |
 | 0x18 | CAL_TO | RW | [19:0] cal time-out, ckw (2048) |
 | 0x1C | ADAPT_TO | RW | [19:0] adapt time-out, ckw (65536) |
 | 0x20 | CHK_TO | RW | [19:0] ckw to lock in check (4096) |
@@ -130,3 +145,4 @@ Registers (byte addresses; 32-bit; reset values in brackets):
 | 0x28 | CHK_MAX | RW | [15:0] errors allowed in the check window (0) |
 | 0x2C | BITS | RO | bits checked while locked, since the last check entry (saturating; a word counted in the third ckw after its strobe) |
 | 0x30 | ERRS | RO | errors counted while locked, since the last check entry (saturating) |
+| 0x34 | LMSWIN | RW | [15:0] W, counted ckw of each code's measurement at the end of training (0x200 = 512; 0 counts as 1) |
