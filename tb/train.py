@@ -78,6 +78,15 @@ def plot(out, png, title):
     ax[0].legend(fontsize=8, loc="upper left")
     ax[1].step(t, [int(r["boost"]) for r in rows], where="post", label="boost")
     ax[1].step(t, [int(r["state"]) for r in rows], where="post", label="state (1 cal, 2 adapt, 3 cal2, 4 check, 5 run)")
+    # the end rule: boost's last load during adapt, then dLev alone until adapt ends
+    adapt = [r for r in rows if r["state"] == "2"]
+    if adapt:
+        fb = max((int(adapt[k]["cycle"]) for k in range(1, len(adapt)) if adapt[k]["boost"] != adapt[k - 1]["boost"]),
+                 default=int(adapt[0]["cycle"]))
+        end = next((int(r["cycle"]) for r in rows if int(r["cycle"]) > fb and r["state"] != "2"), t[-1])
+        for a in ax:
+            a.axvspan(fb, end, color="0.9", zorder=0)
+        ax[0].text(fb, ax[0].get_ylim()[1] * 0.92, " boost frozen, dLev alone", fontsize=7, va="top")
     ax[1].set_ylabel("code")
     ax[1].set_xlabel("ckw cycle (4 ns)")
     ax[1].legend(fontsize=8, loc="upper left")
