@@ -218,9 +218,9 @@ struct Sslms {
         bool dir = true, turn_p = false, held_q = false, pin = false;
     };
     int vote = 32, hold = 512, turns = 8, win = 512;
-    int quiet = 0, ph = PBoth, pa = 0, pb = 0, msum = 0, cnt = 0;
-    long net = 0, neta = 0;
-    bool oprev = false, sel = false, wait = false;
+    int quiet = 0, ph = PBoth, pa = 0, pb = 0, msum = 0, cnt = 0, keep_q = 0, oth = 0;
+    long net = 0, neta = 0, knet = 0;
+    bool oprev = false, sel = false, wait = false, cmp = false, ld = false; // cmp, ld: the decision's stages
     Loop loop[2];                    // dlev, boost
     void start(int dlev, int boost) {
         for (int k = 0; k < 2; ++k) {
@@ -231,9 +231,9 @@ struct Sslms {
         }
         quiet = 0;
         ph = PBoth;
-        pa = pb = msum = cnt = 0;
-        net = neta = 0;
-        sel = wait = false;
+        pa = pb = msum = cnt = keep_q = oth = 0;
+        net = neta = knet = 0;
+        sel = wait = cmp = ld = false;
     }
     bool settled() const { return ph == PDone; }
     void ckw(const bool d[8], const bool e[8]) {
@@ -254,31 +254,32 @@ struct Sslms {
             at_end[k] = (up && l.code == l.top) || (dn && l.code == 0);
             held[k] = on[k] && l.held_q;
         }
-        // the end rule
+        // the end rule: the window's last count, then the comparison (cmp), then the load (ld)
         const bool meas = ph == PMeasB || ph == PMeasL;
         const int mloop = ph == PMeasL ? Lev : Bst;
-        const bool counted = meas && !wait && quiet == 0;
+        const bool counted = meas && !wait && !cmp && !ld && quiet == 0;
         const bool last = counted && cnt + 1 >= win;
-        const long net_d = net + msum;
-        const int keep = std::labs(net_d) < std::labs(neta) ? pb
-                         : std::labs(neta) < std::labs(net_d) ? pa
-                         : (net_d > 0 || neta <= 0) ? pb : pa;
-        const long knet = keep == pb ? net_d : neta;
-        const int other = keep == pb ? pa : pb, nb = knet < 0 ? keep - 1 : keep + 1;
-        const bool go_on = sel && knet != 0 && (knet < 0 ? keep != 0 : keep != loop[mloop].top) && nb != other;
+        const int keep = std::labs(net) < std::labs(neta) ? pb
+                         : std::labs(neta) < std::labs(net) ? pa
+                         : (net > 0 || neta <= 0) ? pb : pa;
+        const int nb = knet < 0 ? keep_q - 1 : keep_q + 1;
+        const bool go_on = ld && knet != 0 && (knet < 0 ? keep_q != 0 : keep_q != loop[mloop].top) && nb != oth;
         const bool start_b = ph == PBoth && loop[Bst].turns >= turns;
         const bool start_l = ph == PLev && loop[Lev].turns >= turns;
-        const bool load[2] = {start_l || (last && mloop == Lev), start_b || (last && mloop == Bst)};
-        const int ldval = start_b ? loop[Bst].prev : start_l ? loop[Lev].prev : !sel ? pb : go_on ? nb : keep;
+        const bool dec_load = (cmp && !sel) || ld;
+        const bool load[2] = {start_l || (dec_load && mloop == Lev), start_b || (dec_load && mloop == Bst)};
+        const int ldval = start_b ? loop[Bst].prev : start_l ? loop[Lev].prev : !ld ? pb : go_on ? nb : keep_q;
         const bool turn_p_lev = loop[Lev].turn_p;
         const int code_then[2] = {loop[Lev].code, loop[Bst].code};
+        const int msum_then = msum, keep_q_then = keep_q;
+        const long knet_then = knet;
         for (int k = 0; k < 2; ++k) {
             Loop &l = loop[k];
             const int v = l.sum_q;
             l.sum_q = on[k] ? sum[k] : 0;
             const bool tp = l.turn_p;
             l.turn_p = (step[k] && (at_end[k] || go_up[k] != l.dir)) || (!step[k] && held[k]);
-            if (k == Lev && ph == PMeasB && last && sel && !go_on) l.turns = 0;
+            if (k == Lev && ph == PMeasB && ld && !go_on) l.turns = 0;
             else if (tp) l.turns = std::min(l.turns + 1, 255);
             const int h = l.hold;
             l.hold = (!on[k] || step[k] || held[k]) ? 0 : (l.hold + 1) & 0xFFFF;
@@ -302,35 +303,43 @@ struct Sslms {
         const bool any = step[0] || step[1] || load[0] || load[1];
         quiet = any ? kDrop : std::max(quiet - 1, 0);
         msum = sum[mloop];
-        if ((load[0] || load[1]) && !meas) { // the pair, its first code loaded
+        const bool cmp_then = cmp, ld_then = ld;
+        cmp = last;
+        ld = cmp_then && sel;
+        if (start_b || start_l) { // the pair, its first code loaded
             pa = ldval;
             pb = start_l ? code_then[Lev] : code_then[Bst];
-            wait = ph == PBoth;
-            ph = ph == PBoth ? PMeasB : PMeasL;
+            ph = start_b ? PMeasB : PMeasL;
             sel = false;
+            wait = start_b;
             cnt = 0;
             net = 0;
         } else if (meas) {
+            const int ph_then = ph;
             if (wait && turn_p_lev) wait = false;
-            if (last) {
-                cnt = 0;
+            if (counted) {
+                cnt = last ? 0 : cnt + 1;
+                net += msum_then;
+            }
+            if (cmp_then && !sel) { // the pair's second code next
+                sel = true;
+                neta = net;
                 net = 0;
-                if (!sel) { // the pair's second code next
-                    sel = true;
-                    neta = net_d;
-                    wait = ph == PMeasB;
-                } else if (go_on) { // the neighbour next, against the kept code
-                    pa = keep;
-                    neta = knet;
-                    pb = nb;
-                    wait = ph == PMeasB;
-                } else { // the kept code frozen
-                    sel = false;
-                    ph = ph == PMeasB ? PLev : PDone;
-                }
-            } else if (counted) {
-                ++cnt;
-                net = net_d;
+                wait = ph_then == PMeasB;
+            } else if (cmp_then) {
+                keep_q = keep;
+                oth = keep == pb ? pa : pb;
+                knet = keep == pb ? net : neta;
+            }
+            if (ld_then && go_on) { // the neighbour next, against the kept code
+                pa = keep_q_then;
+                neta = knet_then;
+                pb = nb;
+                net = 0;
+                wait = ph_then == PMeasB;
+            } else if (ld_then) { // the kept code frozen
+                sel = false;
+                ph = ph_then == PMeasB ? PLev : PDone;
             }
         }
         oprev = d[7];

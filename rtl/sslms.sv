@@ -66,13 +66,15 @@ module sslms (
   logic [3:0]        msum_q;         // the measured loop's votes of the last ckw
   logic              wait_q;         // for dLev's next turn at the loaded boost
   logic [15:0]       cnt_q;          // counted ckw
-  logic [19:0]       net_q, neta_q;  // net votes of the code measured, of the first code
-  logic [19:0]       vsum, net_d, mag_a, mag_b;
+  logic [19:0]       net_q, neta_q;  // net votes of the code measured, of the pair's other code
+  logic [19:0]       vsum, mag_a, mag_b;
   logic              counted, last;
-  logic [5:0]        keep;
+  // the decision, one ckw a stage: compare (cmp_q), then load (ld_q)
+  logic              cmp_q, ld_q;
+  logic [5:0]        keep, keep_q, oth_q;   // the code kept, and the other
   logic              pos_a, pos_b;   // a net above zero
-  logic [19:0]       knet;           // the kept code's net
-  logic [5:0]        other, nb, top; // the code not kept; the kept code's neighbour its net points to
+  logic [19:0]       knet_q;         // the kept code's net
+  logic [5:0]        nb, top;        // the kept code's neighbour its net points to
   logic              go_on;          // that neighbour is measured next
   logic              start_b, start_l; // a pair's measurement starts
   logic [1:0]        load;           // a code loaded by the end rule
@@ -119,7 +121,7 @@ module sslms (
       end else begin
         sum_q[k]  <= on[k] ? sum[k] : 4'd0;
         turn_p[k] <= (step[k] && (at_end || go_up != dir_q)) || (!step[k] && held);
-        if (k == Lev && ph_q == PMeasB && last && sel_q && !go_on) turn_q[k] <= '0;   // dLev's turns anew
+        if (k == Lev && ph_q == PMeasB && ld_q && !go_on) turn_q[k] <= '0;   // dLev's turns anew
         else if (turn_p[k] && turn_q[k] != 8'hFF) turn_q[k] <= turn_q[k] + 8'd1;
         hold_q <= (!on[k] || step[k] || held) ? '0 : hold_q + 16'd1;
         held_q <= (hold_i != 16'd0) && (hold_q >= hold_i) && !(step[k] || held);
@@ -149,27 +151,26 @@ module sslms (
   assign meas    = (ph_q == PMeasB) || (ph_q == PMeasL);
   assign mloop   = (ph_q == PMeasL) ? 1'b0 : 1'b1;
   assign vsum    = {{16{msum_q[3]}}, msum_q};
-  assign counted = en_i && meas && !wait_q && (quiet_q == 3'd0);
+  assign counted = en_i && meas && !wait_q && !cmp_q && !ld_q && (quiet_q == 3'd0);
   assign last    = counted && (cnt_q + 16'd1 >= win_i);
-  assign net_d   = net_q + vsum;
+  // compare: the smaller |net|, a tie to the code whose net is above zero, else the code then
   assign mag_a   = neta_q[19] ? -neta_q : neta_q;
-  assign mag_b   = net_d[19] ? -net_d : net_d;
-  // the smaller |net|; a tie to the code whose net is above zero, else the code then
+  assign mag_b   = net_q[19] ? -net_q : net_q;
   assign pos_a   = !neta_q[19] && (neta_q != 20'd0);
-  assign pos_b   = !net_d[19] && (net_d != 20'd0);
+  assign pos_b   = !net_q[19] && (net_q != 20'd0);
   assign keep    = (mag_b < mag_a) ? pb_q : (mag_a < mag_b) ? pa_q : (pos_b || !pos_a) ? pb_q : pa_q;
-  assign knet    = (keep == pb_q) ? net_d : neta_q;
-  assign other   = (keep == pb_q) ? pa_q : pb_q;
+  // load: the neighbour the kept code's net points to, when not yet measured, else the kept code
   assign top     = (mloop == 1'b1) ? 6'd7 : 6'd63;
-  assign nb      = knet[19] ? keep - 6'd1 : keep + 6'd1;
-  assign go_on   = sel_q && (knet != 20'd0) && (knet[19] ? keep != 6'd0 : keep != top) && (nb != other);
+  assign nb      = knet_q[19] ? keep_q - 6'd1 : keep_q + 6'd1;
+  assign go_on   = ld_q && (knet_q != 20'd0) && (knet_q[19] ? keep_q != 6'd0 : keep_q != top) && (nb != oth_q);
 
-  // loads: the pair's first code on entry, its second after the first's window, the kept one last
+  // loads: the pair's first code on entry, its second after the first's window, then the
+  // neighbours or the kept code
   assign start_b = en_i && (ph_q == PBoth) && (turn_q[Bst] >= turns_i);
   assign start_l = en_i && (ph_q == PLev) && (turn_q[Lev] >= turns_i);
-  assign load[Bst] = start_b || (last && mloop == 1'b1);
-  assign load[Lev] = start_l || (last && mloop == 1'b0);
-  assign ldval     = start_b ? prev_q[Bst] : start_l ? prev_q[Lev] : !sel_q ? pb_q : go_on ? nb : keep;
+  assign load[Bst] = start_b || ((cmp_q && !sel_q) || ld_q) && mloop == 1'b1;
+  assign load[Lev] = start_l || ((cmp_q && !sel_q) || ld_q) && mloop == 1'b0;
+  assign ldval     = start_b ? prev_q[Bst] : start_l ? prev_q[Lev] : !ld_q ? pb_q : go_on ? nb : keep_q;
 
   always_ff @(posedge clk_i) begin
     if (!rst_ni || clear_i) begin
@@ -182,39 +183,50 @@ module sslms (
       cnt_q   <= '0;
       net_q   <= '0;
       neta_q  <= '0;
+      cmp_q   <= 1'b0;
+      ld_q    <= 1'b0;
+      keep_q  <= '0;
+      oth_q   <= '0;
+      knet_q  <= '0;
       quiet_q <= '0;
     end else begin
       quiet_q <= (step != 2'b00 || load != 2'b00) ? Drop : (quiet_q != 3'd0) ? quiet_q - 3'd1 : quiet_q;
       msum_q  <= en_i ? sum[mloop] : 4'd0;
-      if (load != 2'b00 && !meas) begin          // the pair, its first code loaded
+      cmp_q   <= last;
+      ld_q    <= cmp_q && sel_q;
+      if (start_b || start_l) begin              // the pair, its first code loaded
         pa_q   <= ldval;
         pb_q   <= start_l ? code_q[Lev] : code_q[Bst];
-        ph_q   <= (ph_q == PBoth) ? PMeasB : PMeasL;
+        ph_q   <= start_b ? PMeasB : PMeasL;
         sel_q  <= 1'b0;
-        wait_q <= (ph_q == PBoth);
+        wait_q <= start_b;
         cnt_q  <= '0;
         net_q  <= '0;
       end else if (meas) begin
         if (wait_q && turn_p[Lev]) wait_q <= 1'b0;
-        if (last) begin
-          cnt_q <= '0;
-          net_q <= '0;
-          if (!sel_q) begin                      // the pair's second code next
-            sel_q  <= 1'b1;
-            neta_q <= net_d;
-            wait_q <= (ph_q == PMeasB);
-          end else if (go_on) begin              // the neighbour next, against the kept code
-            pa_q   <= keep;
-            neta_q <= knet;
-            pb_q   <= nb;
-            wait_q <= (ph_q == PMeasB);
-          end else begin                         // the kept code frozen
-            sel_q <= 1'b0;
-            ph_q  <= (ph_q == PMeasB) ? PLev : PDone;
-          end
-        end else if (counted) begin
-          cnt_q <= cnt_q + 16'd1;
-          net_q <= net_d;
+        if (counted) begin
+          cnt_q <= last ? '0 : cnt_q + 16'd1;
+          net_q <= net_q + vsum;
+        end
+        if (cmp_q && !sel_q) begin               // the pair's second code next
+          sel_q  <= 1'b1;
+          neta_q <= net_q;
+          net_q  <= '0;
+          wait_q <= (ph_q == PMeasB);
+        end else if (cmp_q) begin
+          keep_q <= keep;
+          oth_q  <= (keep == pb_q) ? pa_q : pb_q;
+          knet_q <= (keep == pb_q) ? net_q : neta_q;
+        end
+        if (ld_q && go_on) begin                 // the neighbour next, against the kept code
+          pa_q   <= keep_q;
+          neta_q <= knet_q;
+          pb_q   <= nb;
+          net_q  <= '0;
+          wait_q <= (ph_q == PMeasB);
+        end else if (ld_q) begin                 // the kept code frozen
+          sel_q <= 1'b0;
+          ph_q  <= (ph_q == PMeasB) ? PLev : PDone;
         end
       end
     end

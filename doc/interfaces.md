@@ -117,8 +117,8 @@ back at a measured code or at an end: so a three-code dither ends on its middle 
 boost is loaded and frozen. dLev then adapts alone at that boost, its turns counted anew, and
 after R turns ends by the same measurement on its own votes (net = ones above dLev less ones below
 it), with no wait for a turn: it keeps the code of its last pair nearer half the ones above it, a
-tie going to the code with more than half above. Every load starts a drop window of 4 ckw, as a
-step does. STATUS.settled and the sequencer's exit from adapt come after dLev's end; a boost that
+tie going to the code with more than half above. A window's last count, the comparison and the
+load each take one ckw. Every load starts a drop window of 4 ckw, as a step does. STATUS.settled and the sequencer's exit from adapt come after dLev's end; a boost that
 never has its R turns keeps adapt until its time-out (cause adapt_timeout). With the reset values
 the end adds about 2 x 0.5 k ckw of measurement for each loop and dLev's R turns alone.
 
