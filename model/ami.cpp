@@ -218,9 +218,10 @@ struct Sslms {
         bool dir = true, turn_p = false, held_q = false, pin = false;
     };
     int vote = 32, hold = 512, turns = 8, win = 512;
-    int quiet = 0, ph = PBoth, pa = 0, pb = 0, msum = 0, cnt = 0, keep_q = 0, oth = 0;
-    long net = 0, neta = 0, knet = 0;
-    bool oprev = false, sel = false, wait = false, cmp = false, ld = false; // cmp, ld: the decision's stages
+    int quiet = 0, ph = PBoth, pa = 0, pb = 0, msum = 0, cnt = 0;
+    long net = 0, neta = 0;
+    bool oprev = false, sel = false, wait = false, selb = false;
+    bool cmp = false, ld = false;    // the decision's stages
     Loop loop[2];                    // dlev, boost
     void start(int dlev, int boost) {
         for (int k = 0; k < 2; ++k) {
@@ -231,9 +232,9 @@ struct Sslms {
         }
         quiet = 0;
         ph = PBoth;
-        pa = pb = msum = cnt = keep_q = oth = 0;
-        net = neta = knet = 0;
-        sel = wait = cmp = ld = false;
+        pa = pb = msum = cnt = 0;
+        net = neta = 0;
+        sel = wait = selb = cmp = ld = false;
     }
     bool settled() const { return ph == PDone; }
     void ckw(const bool d[8], const bool e[8]) {
@@ -259,20 +260,19 @@ struct Sslms {
         const int mloop = ph == PMeasL ? Lev : Bst;
         const bool counted = meas && !wait && !cmp && !ld && quiet == 0;
         const bool last = counted && cnt + 1 >= win;
-        const int keep = std::labs(net) < std::labs(neta) ? pb
-                         : std::labs(neta) < std::labs(net) ? pa
-                         : (net > 0 || neta <= 0) ? pb : pa;
-        const int nb = knet < 0 ? keep_q - 1 : keep_q + 1;
-        const bool go_on = ld && knet != 0 && (knet < 0 ? keep_q != 0 : keep_q != loop[mloop].top) && nb != oth;
+        const bool selb_d = std::labs(net) < std::labs(neta) || (!(std::labs(neta) < std::labs(net)) && (net > 0 || neta <= 0));
+        const int keep = selb ? pb : pa, oth = selb ? pa : pb;
+        const long knet = selb ? net : neta;
+        const int nb = knet < 0 ? keep - 1 : keep + 1;
+        const bool go_on = ld && knet != 0 && (knet < 0 ? keep != 0 : keep != loop[mloop].top) && nb != oth;
         const bool start_b = ph == PBoth && loop[Bst].turns >= turns;
         const bool start_l = ph == PLev && loop[Lev].turns >= turns;
         const bool dec_load = (cmp && !sel) || ld;
         const bool load[2] = {start_l || (dec_load && mloop == Lev), start_b || (dec_load && mloop == Bst)};
-        const int ldval = start_b ? loop[Bst].prev : start_l ? loop[Lev].prev : !ld ? pb : go_on ? nb : keep_q;
+        const int ldval = start_b ? loop[Bst].prev : start_l ? loop[Lev].prev : !ld ? pb : go_on ? nb : keep;
         const bool turn_p_lev = loop[Lev].turn_p;
         const int code_then[2] = {loop[Lev].code, loop[Bst].code};
-        const int msum_then = msum, keep_q_then = keep_q;
-        const long knet_then = knet;
+        const int msum_then = msum;
         for (int k = 0; k < 2; ++k) {
             Loop &l = loop[k];
             const int v = l.sum_q;
@@ -327,13 +327,11 @@ struct Sslms {
                 net = 0;
                 wait = ph_then == PMeasB;
             } else if (cmp_then) {
-                keep_q = keep;
-                oth = keep == pb ? pa : pb;
-                knet = keep == pb ? net : neta;
+                selb = selb_d;
             }
             if (ld_then && go_on) { // the neighbour next, against the kept code
-                pa = keep_q_then;
-                neta = knet_then;
+                pa = keep;
+                neta = knet;
                 pb = nb;
                 net = 0;
                 wait = ph_then == PMeasB;

@@ -71,9 +71,10 @@ module sslms (
   logic              counted, last;
   // the decision, one ckw a stage: compare (cmp_q), then load (ld_q)
   logic              cmp_q, ld_q;
-  logic [5:0]        keep, keep_q, oth_q;   // the code kept, and the other
+  logic              selb, selb_q;  // the pair's second code kept
+  logic [5:0]        keep, oth;      // the code kept, and the other
   logic              pos_a, pos_b;   // a net above zero
-  logic [19:0]       knet_q;         // the kept code's net
+  logic [19:0]       knet;           // the kept code's net
   logic [5:0]        nb, top;        // the kept code's neighbour its net points to
   logic              go_on;          // that neighbour is measured next
   logic              start_b, start_l; // a pair's measurement starts
@@ -158,11 +159,14 @@ module sslms (
   assign mag_b   = net_q[19] ? -net_q : net_q;
   assign pos_a   = !neta_q[19] && (neta_q != 20'd0);
   assign pos_b   = !net_q[19] && (net_q != 20'd0);
-  assign keep    = (mag_b < mag_a) ? pb_q : (mag_a < mag_b) ? pa_q : (pos_b || !pos_a) ? pb_q : pa_q;
+  assign selb    = (mag_b < mag_a) || (!(mag_a < mag_b) && (pos_b || !pos_a));
   // load: the neighbour the kept code's net points to, when not yet measured, else the kept code
+  assign keep    = selb_q ? pb_q : pa_q;
+  assign oth     = selb_q ? pa_q : pb_q;
+  assign knet    = selb_q ? net_q : neta_q;
   assign top     = (mloop == 1'b1) ? 6'd7 : 6'd63;
-  assign nb      = knet_q[19] ? keep_q - 6'd1 : keep_q + 6'd1;
-  assign go_on   = ld_q && (knet_q != 20'd0) && (knet_q[19] ? keep_q != 6'd0 : keep_q != top) && (nb != oth_q);
+  assign nb      = knet[19] ? keep - 6'd1 : keep + 6'd1;
+  assign go_on   = ld_q && (knet != 20'd0) && (knet[19] ? keep != 6'd0 : keep != top) && (nb != oth);
 
   // loads: the pair's first code on entry, its second after the first's window, then the
   // neighbours or the kept code
@@ -170,7 +174,7 @@ module sslms (
   assign start_l = en_i && (ph_q == PLev) && (turn_q[Lev] >= turns_i);
   assign load[Bst] = start_b || ((cmp_q && !sel_q) || ld_q) && mloop == 1'b1;
   assign load[Lev] = start_l || ((cmp_q && !sel_q) || ld_q) && mloop == 1'b0;
-  assign ldval     = start_b ? prev_q[Bst] : start_l ? prev_q[Lev] : !ld_q ? pb_q : go_on ? nb : keep_q;
+  assign ldval     = start_b ? prev_q[Bst] : start_l ? prev_q[Lev] : !ld_q ? pb_q : go_on ? nb : keep;
 
   always_ff @(posedge clk_i) begin
     if (!rst_ni || clear_i) begin
@@ -185,9 +189,7 @@ module sslms (
       neta_q  <= '0;
       cmp_q   <= 1'b0;
       ld_q    <= 1'b0;
-      keep_q  <= '0;
-      oth_q   <= '0;
-      knet_q  <= '0;
+      selb_q  <= 1'b0;
       quiet_q <= '0;
     end else begin
       quiet_q <= (step != 2'b00 || load != 2'b00) ? Drop : (quiet_q != 3'd0) ? quiet_q - 3'd1 : quiet_q;
@@ -214,13 +216,11 @@ module sslms (
           net_q  <= '0;
           wait_q <= (ph_q == PMeasB);
         end else if (cmp_q) begin
-          keep_q <= keep;
-          oth_q  <= (keep == pb_q) ? pa_q : pb_q;
-          knet_q <= (keep == pb_q) ? net_q : neta_q;
+          selb_q <= selb;
         end
         if (ld_q && go_on) begin                 // the neighbour next, against the kept code
-          pa_q   <= keep_q;
-          neta_q <= knet_q;
+          pa_q   <= keep;
+          neta_q <= knet;
           pb_q   <= nb;
           net_q  <= '0;
           wait_q <= (ph_q == PMeasB);
