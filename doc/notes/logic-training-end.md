@@ -17,7 +17,11 @@ are read about the ones' own median), boost's net votes are summed over W counte
 about 1000 votes). Boost keeps the code with the smaller |net|, a tie going to the code whose net
 is above zero. dLev then adapts alone at the kept boost for R turns and ends by the same
 measurement on its own votes. The window's last count, the comparison and the load each take one
-ckw (the comparison in the same ckw as the load missed setup at the slow Liberty by 2.91 ns).
+ckw: with the comparison in the load's ckw the flow's setup slack at the slow Liberty was -2.91 ns
+(net_q through |net|, the compare, the kept code and its neighbour into code_q), and with the kept
+code's net chosen by an equality after the compare -0.21 ns; the comparison now registers one bit.
+`signoff sim signoff/fujara_rx.toml flow`: setup +0.158 ns (slow), +0.507 (fast), hold +0.123 ns,
+0 DRC errors, 0 router violations, 8227 cells (6471 before), 39.5 CPU minutes.
 
 A pair is not always the dither: at T = 1 dLev walks over three codes, and a last pair at 100 / 66 %
 keeps the 66 % code where 40 % lies one code up. Where the kept code's net points to a code not yet
