@@ -401,13 +401,14 @@ def analyse(d, meta):
     # --- nibbles read on ckw rising, after the compared window opens ---
     up = np.where((ckw[:-1] < vdd / 2) & (ckw[1:] >= vdd / 2))[0]
     tw = t[up] + (vdd / 2 - ckw[up]) / (ckw[up + 1] - ckw[up]) * (t[up + 1] - t[up])
-    rx, er, words = [], [], []
+    rx, er, words, tword = [], [], [], []
     for ti in tw:
         if ti < t_cmp + 4 * TCK:            # the word register holds bits sampled up to 4 ns before
             continue
         i = int(np.searchsorted(t, ti))
         w = nib[min(i, len(t) - 1)]
         words.append(tuple(int(sum(int(w[4 * g + j]) << j for j in range(4))) for g in range(3)))
+        tword.append(ti)
         for j in range(4):
             rx += [int(w[j]), int(w[4 + j])]     # e_j then o_j (even bit first)
             if w[j]:                             # error slicer on the even samples decided 1
@@ -423,6 +424,8 @@ def analyse(d, meta):
         nerr, ncmp = errs[shift], len(rx)
     else:
         nerr, ncmp, shift = nsent, 0, -1
+    # the even samples behind the error slicer's share, on a lane that locked
+    evs = even_samples(t, vd, tphase + td, words, tword) if locked else None
 
     # --- energy over the compared window ---
     m = t >= t_cmp
@@ -446,7 +449,109 @@ def analyse(d, meta):
         fig[f"p_{s}_mw"] = pw[s] * 1e3
     with open(os.path.join(d, "eye_scan.json"), "w") as fh:
         json.dump(dict(offsets_ps=offs.tolist(), eye_mv=scan, align=shift), fh)
+    if evs is not None:
+        fig.update(err_levels(evs))
+        with open(os.path.join(d, "even_samples.json"), "w") as fh:
+            json.dump(dict(t_s=evs["t"].tolist(), v_mv=evs["v"].tolist(), d=evs["d"].tolist(),
+                           e=evs["e"].tolist(), lag=evs["lag"]), fh)
     return fig
+
+
+def even_samples(t, vd, t_e, words, tword):
+    """The even samples behind the nibbles: the CTLE output at slicer E's instants (t_e + k ns) with
+    the data and error decisions that the words carry. A word holds the four even instants before
+    its ckw edge less a lag of whole clock periods; the lag is the one whose data bits best follow
+    the sign at the instants, and one that fits badly fails the run."""
+    if not words:
+        fail("no nibbles in the compared window")
+    last = np.floor((np.array(tword) - t_e) / TCK).astype(int)    # last even instant before the edge
+    dbit = np.array([[(w[0] >> j) & 1 for j in range(4)] for w in words])
+    ebit = np.array([[(w[2] >> j) & 1 for j in range(4)] for w in words])
+    best = None
+    for lag in range(6):
+        k = last[:, None] - lag - 3 + np.arange(4)[None, :]
+        v = 1e3 * np.interp(t_e + k * TCK, t, vd)
+        agree = float(np.mean((v > 0) == (dbit == 1)))
+        if best is None or agree > best[0]:
+            best = (agree, lag, v, t_e + k * TCK)
+    agree, lag, v, ts = best
+    if agree < 0.9:
+        fail(f"even samples: the data bits follow the instants' signs at {100 * agree:.0f} % at best")
+    return dict(t=ts.ravel(), v=v.ravel(), d=dbit.ravel(), e=ebit.ravel(), lag=lag, agree=agree)
+
+
+def err_levels(evs):
+    """The error slicer as the lane reads it: among the even samples decided 1, the largest CTLE
+    output with e = 0 and the smallest with e = 1, and the median of those ones (mV)."""
+    ones = evs["d"] == 1
+    v, e = evs["v"][ones], evs["e"][ones]
+    fig = dict(even_lag_ck=evs["lag"], even_sign_agree_pct=100.0 * evs["agree"],
+               even_ones=int(ones.sum()), lane_median_one_mv=float(np.median(v)) if len(v) else 0.0)
+    if (e == 0).any():
+        fig["lane_err_below_max_mv"] = float(v[e == 0].max())
+    if (e == 1).any():
+        fig["lane_err_above_min_mv"] = float(v[e == 1].min())
+    if (e == 0).any() and (e == 1).any():
+        fig["lane_err_thr_mv"] = 0.5 * (fig["lane_err_below_max_mv"] + fig["lane_err_above_min_mv"])
+    return fig
+
+
+def model_err_share(d, codes, lane_fig, align_s):
+    """The fitted table's model at the lane's codes: its error threshold, its median one and its share
+    of ones above dLev at the trained dLev and either side, against the lane's (design review D2).
+    Unjudged beside them: the model's threshold on the lane's own ones, and the table's chain driven
+    by the lane's own transmitter (190 bits after the idle line) at the lane's even ones, the model's
+    pulse align_s later than the lane's."""
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    from fujara_model import Model
+    params = os.path.join(d, "fujara_rx.params")
+    if not os.path.exists(params):
+        fail(f"no fitted table {params}")
+    b, l = codes["boost"], codes["dlev"]
+    with Model(params, 1) as m:
+        fig = dict(model_err_above_dlev_pct=m.share_above_pct(b, l),
+                   model_err_above_dlev_lo_pct=m.share_above_pct(b, max(l - 1, 0)),
+                   model_err_above_dlev_hi_pct=m.share_above_pct(b, min(l + 1, 63)),
+                   model_err_thr_mv=m.err_threshold_mv(l), model_median_one_mv=m.median_one_mv(b))
+    if "lane_median_one_mv" not in lane_fig:       # no lock: no even samples, and no difference to judge
+        return fig
+    fig["err_share_diff_pct"] = abs(lane_fig["err_above_dlev_pct"] - fig["model_err_above_dlev_pct"])
+    fig["median_one_diff_mv"] = lane_fig["lane_median_one_mv"] - fig["model_median_one_mv"]
+    if "lane_err_thr_mv" in lane_fig:
+        fig["err_thr_diff_mv"] = lane_fig["lane_err_thr_mv"] - fig["model_err_thr_mv"]
+    ev = json.load(open(os.path.join(d, "even_samples.json")))
+    ones = np.array(ev["d"]) == 1
+    v1 = np.array(ev["v_mv"])[ones]
+    fig["lane_ones_above_model_thr_pct"] = 100.0 * float(np.mean(v1 > fig["model_err_thr_mv"]))
+    meta = json.load(open(os.path.join(d, "lane.json")))
+    t, y = table_chain(params, b, [2 * x - 1 for x in prbs7(meta["ntx"])])
+    y1 = 1e3 * np.interp(np.array(ev["t_s"])[ones] + align_s, t, y)
+    fig["model_median_one_lane_bits_mv"] = float(np.median(y1))
+    fig["model_err_above_dlev_lane_bits_pct"] = 100.0 * float(np.mean(y1 > fig["model_err_thr_mv"]))
+    return fig
+
+
+def table_chain(params, boost, levels):
+    """The table's chain (channel impulse, rx_fe, the CTLE at boost, the preamp at unit DC gain) driven
+    by the lane's transmitter, on a 5 ps grid from t = 0 (the lane's time)."""
+    from scipy import signal
+    tab = {}
+    for line in open(params):
+        if " = " in line and not line.startswith("#"):
+            k, v = line.split(" = ", 1)
+            tab[k.strip()] = [float(x) for x in v.split()] if k.strip() != "corner" else v
+    dt = tab["chan_dt_ps"][0] * 1e-12
+    n = int((T0 + len(levels) * UI + 2e-9) / dt)
+    tg = np.arange(n) * dt
+    pts = tx_pwl(levels, T0)
+    emf = 2 * np.interp(tg, [p[0] for p in pts] + [tg[-1]], [p[1] for p in pts] + [pts[-1][1]])
+    y = np.convolve(emf, tab["chan_impulse"])[:n]
+    for name in ("fe", f"ctle{boost}", "pa"):
+        c = np.array(tab[name + "_z"]), np.array(tab[name + "_p"])
+        z, p = (2 * np.pi * (a[0::2] + 1j * a[1::2]) for a in c)      # 're im' pairs in Hz
+        k = tab[name + "_k"][0] * np.prod(-1 / z) / np.prod(-1 / p)   # k prod(1 - s/z) / prod(1 - s/p)
+        _, y, _ = signal.lsim(signal.ZerosPolesGain(z, p, k.real).to_ss(), y, tg)
+    return tg, y
 
 
 def run_tool(d, name, argv):
@@ -626,8 +731,16 @@ def main():
 
     if args.analyse:
         meta = json.load(open(os.path.join(args.analyse, "lane.json")))
-        for k, v in analyse(args.analyse, meta).items():
+        fig = analyse(args.analyse, meta)
+        for k, v in fig.items():
             say(k, v)
+        if os.path.exists(os.path.join(args.analyse, "fujara_rx.params")):
+            log = open(os.path.join(args.analyse, "command.log")).read()
+            al = re.search(r"^model_align_ps = (\S+)", log, re.M)
+            if not al:
+                fail(f"no model_align_ps in {args.analyse}/command.log")
+            for k, v in model_err_share(args.analyse, meta["codes"], fig, float(al.group(1)) * 1e-12).items():
+                say(k, v, "{:.2f}")
         return
 
     d = need_env("SIGNOFF_DIR")
@@ -659,6 +772,8 @@ def main():
         # its best phase against the lane at its instant)
         say("ami_eye_error_rule_pct", err(model_eye["instant"]), "{:.2f}")
         say("ami_eye_error_best_phase_pct", err(model_eye["best_phase"]), "{:.2f}")
+        for k, v in model_err_share(d, codes, fig, mf["model_align_ps"] * 1e-12).items():
+            say(k, v, "{:.2f}")
 
 
 if __name__ == "__main__":
