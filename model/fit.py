@@ -44,9 +44,15 @@ VF_ITER = 30
 # slicer bisections
 NSTEP = 9                 # 240 mV / 2^9: 0.47 mV
 DWIN = 0.12               # data slicer window +-120 mV
-EWIN = 0.3                # error slicer window: the ladder's reference difference +-30 %
 DPRE = 0.25               # the forced decision before each test
 LAD_LO, LAD_HI = 10, 40
+# error slicer under the lane's drive (slicer_err.sp)
+ESTEP = 7                 # 20 % / 2^7: 0.38 mV at code 40
+EWIN = 0.1                # window: the ladder's reference difference +-10 %
+E_AHEAD_S = 15e-12        # slicer E's instant ahead of ck0's mid-swing (the lane bench's t_d)
+# the four tests' weights: the error slicer's last decision is 1 for a quarter of the ones (the
+# previous even bit a one, half of those above dLev), the bit before a one or a zero alike
+E_WEIGHTS = (0.375, 0.375, 0.125, 0.125)
 
 NOISE_BAND = (10e6, 10e9)
 FZOUT = 100e6             # CTLE output impedance read here (flat, below its output pole)
@@ -351,45 +357,69 @@ def main():
         exp = [f"noise_v_code{c}" for c in range(8)] + ["chain_noise_done"]
         return rn.run("chain_noise", "chain_noise", p, exp)
 
-    def slicers(lad, ac):
-        rout = 0.5 * (ac["ctle_zout_side_ohm_code0"] + ac["ctle_zout_side_ohm_code7"])
-        elo = lad["ladder_lo_refp_v"] - lad["ladder_lo_refn_v"]
-        ehi = lad["ladder_hi_refp_v"] - lad["ladder_hi_refn_v"]
-        lo = np.array([-DWIN] * 7 + [elo * (1 - EWIN)] * 2 + [ehi * (1 - EWIN)] * 2)
-        hi = np.array([DWIN] * 7 + [elo * (1 + EWIN)] * 2 + [ehi * (1 + EWIN)] * 2)
+    def ctle_rout(ac):
+        return 0.5 * (ac["ctle_zout_side_ohm_code0"] + ac["ctle_zout_side_ohm_code7"])
+
+    def bisect(deck, base, lo, hi, nstep, keys, qs, tend):
+        """One bisection step a run, every search (parameter keys, decision qs) in the same run; q
+        judged at vdd/2."""
+        lo, hi = np.array(lo, dtype=float), np.array(hi, dtype=float)
         lo0, hi0 = lo.copy(), hi.copy()
-        undecided = [0]
-        base = dict(vcm=ac["ctle_out_cm_v"], rout=rout, dpre=DPRE, eprelo=elo, eprehi=ehi,
-                    erplo=lad["ladder_lo_refp_v"], ernlo=lad["ladder_lo_refn_v"],
-                    erphi=lad["ladder_hi_refp_v"], ernhi=lad["ladder_hi_refn_v"],
-                    rlad=lad["ladder_r_ohm"], clad=lad["ladder_c_f"])
-        for step in range(NSTEP):
+        undecided = 0
+        for step in range(nstep):
             mid = (lo + hi) / 2
-            p = dict(base, **{f"x{i}": m for i, m in enumerate(mid)})
-            r = rn.run("slicer", f"slicer_step{step}", p, ["tend"] + [f"q{i}" for i in range(11)])
-            if abs(r["tend"] - 2.3e-9) > 1e-12:
-                fail(f"slicer step {step} ended at {r['tend']:.4e} s, not 2.3 ns")
-            for i in range(11):
-                q = r[f"q{i}"]
+            p = dict(base, **{k: m for k, m in zip(keys, mid)})
+            r = rn.run(deck, f"{deck}_step{step}", p, ["tend"] + qs)
+            if abs(r["tend"] - tend) > 1e-12:
+                fail(f"{deck} step {step} ended at {r['tend']:.4e} s, not {tend:.4e} s")
+            for i, k in enumerate(qs):
+                q = r[k]
                 if vdd * 0.2 < q < vdd * 0.8:     # not resolved: the input sits on the threshold
-                    undecided[0] += 1
+                    undecided += 1
                 if q > vdd / 2:       # decided 1: the threshold lies below the input
                     hi[i] = mid[i]
                 else:
                     lo[i] = mid[i]
-        pinned = [i for i in range(11) if lo[i] == lo0[i] or hi[i] == hi0[i]]
+        pinned = [k for i, k in enumerate(keys) if lo[i] == lo0[i] or hi[i] == hi0[i]]
         if pinned:
-            fail(f"slicer copies {pinned}: threshold outside the search window")
-        return (lo + hi) / 2, rout, undecided[0]
+            fail(f"{deck} searches {pinned}: threshold outside the search window")
+        return (lo + hi) / 2, undecided
+
+    def slicers(ac):
+        rout = ctle_rout(ac)
+        base = dict(vcm=ac["ctle_out_cm_v"], rout=rout, dpre=DPRE)
+        thr, und = bisect("slicer", base, [-DWIN] * 7, [DWIN] * 7, NSTEP, [f"x{i}" for i in range(7)],
+                          [f"q{i}" for i in range(7)], 2.3e-9)
+        return thr, rout, und
+
+    def err_slicer(lad, ac):
+        """slicer_err at codes LAD_LO and LAD_HI under the lane's drive: four test ones, after a zero
+        and after a one with the error slicer's last decision 0, then 1; each code's threshold their
+        mean in E_WEIGHTS (doc/notes/fit-err-lane-drive.md)."""
+        ck = rn.run("clock", "clock", dict(vpa=ac["preamp_out_cm_v"]), ["ck0_delay_s"])
+        tc = ck["ck0_delay_s"] - E_AHEAD_S
+        elo = lad["ladder_lo_refp_v"] - lad["ladder_lo_refn_v"]
+        ehi = lad["ladder_hi_refp_v"] - lad["ladder_hi_refn_v"]
+        base = dict(vcm=ac["ctle_out_cm_v"], rout=ctle_rout(ac), tc=tc, elo=elo, ehi=ehi,
+                    erplo=lad["ladder_lo_refp_v"], ernlo=lad["ladder_lo_refn_v"],
+                    erphi=lad["ladder_hi_refp_v"], ernhi=lad["ladder_hi_refn_v"],
+                    rlad=lad["ladder_r_ohm"], clad=lad["ladder_c_f"])
+        lv = np.array([elo] * 4 + [ehi] * 4)
+        thr, und = bisect("slicer_err", base, lv * (1 - EWIN), lv * (1 + EWIN), ESTEP,
+                          [f"x{t}{c}" for c in ("lo", "hi") for t in "abcd"],
+                          [f"q{t}{c}" for c in (0, 1) for t in "abcd"], 11.9e-9)
+        return thr, ck["ck0_delay_s"], und
 
     with cf.ThreadPoolExecutor(max_workers=2) as ex:      # at most two ngspice runs at once
         lad = ex.submit(ladder).result()
         fac = ex.submit(chain_ac, lad)
         fno = ex.submit(chain_noise, lad)
         ac = fac.result()
-        fsl = ex.submit(slicers, lad, ac)
+        fsl = ex.submit(slicers, ac)
+        fer = ex.submit(err_slicer, lad, ac)
         no = fno.result()
         thr, rout, nund = fsl.result()
+        ethr, ck0_delay, nund_e = fer.result()
 
     # ---- channel ----
     f_lin, (hch_lin, _) = rn.wrdata("chain_lin.txt", 2, nlin)
@@ -471,8 +501,9 @@ def main():
     thr_mv = thr * 1e3
     thr0 = 0.5 * (thr_mv[0] + thr_mv[1])
     trim_w = [thr_mv[2 + k] - thr_mv[0] for k in range(5)]
-    err_lo = 0.5 * (thr_mv[7] + thr_mv[8])
-    err_hi = 0.5 * (thr_mv[9] + thr_mv[10])
+    ethr_mv = ethr * 1e3
+    err_lo = float(np.dot(E_WEIGHTS, ethr_mv[:4]))
+    err_hi = float(np.dot(E_WEIGHTS, ethr_mv[4:]))
     step = (err_hi - err_lo) / (LAD_HI - LAD_LO)
     err_off = err_lo - LAD_LO * step
     fig["slicer_thr0_mv"] = thr0
@@ -482,8 +513,12 @@ def main():
     fig["trim_range_mv"] = min(trim_w[4], sum(trim_w[:4]))
     fig["ladder_step_mv"] = step
     fig["err_offset_mv"] = err_off
+    for c, code in enumerate((LAD_LO, LAD_HI)):
+        for k, t in enumerate("abcd"):
+            fig[f"err_code{code}_{t}_mv"] = ethr_mv[4 * c + k]
+    fig["ck0_delay_ps"] = ck0_delay * 1e12
     fig["slicer_rout_ohm"] = rout
-    fig["slicer_undecided"] = nund
+    fig["slicer_undecided"] = nund + nund_e
     fig["ctle_out_cm_v"] = ac["ctle_out_cm_v"]
     fig["mute_residual"] = mute
 
