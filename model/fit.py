@@ -47,8 +47,8 @@ DWIN = 0.12               # data slicer window +-120 mV
 DPRE = 0.25               # the forced decision before each test
 LAD_LO, LAD_HI = 10, 40
 # error slicer under the lane's drive (slicer_err.sp)
-ESTEP = 7                 # 20 % / 2^7: 0.38 mV at code 40
-EWIN = 0.1                # window: the ladder's reference difference +-10 %
+ESTEP = 8                 # 30 % / 2^8: 0.28 mV at code 40
+EWIN = 0.15               # window: the ladder's reference difference +-15 % (ss: +10.7 % at code 10)
 E_AHEAD_S = 15e-12        # slicer E's instant ahead of ck0's mid-swing (the lane bench's t_d)
 # the four tests' weights: the error slicer's last decision is 1 for a quarter of the ones (the
 # previous even bit a one, half of those above dLev), the bit before a one or a zero alike
