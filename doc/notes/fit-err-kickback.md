@@ -16,3 +16,6 @@ Kept: the table takes the bench the interface names (a resistor of the CTLE's ou
 CTLE's own drain capacitance and the other two slicers, which lie between these cases; the dLev
 loop absorbs a scale error of this size. The data slicer's threshold moves 3 mV with the same
 change (-54.4 mV ideal, -51.1 mV at 304 ohm, code 0).
+
+Since D2 the table reads slicer_err under the lane's drive, not behind a bench source
+(doc/notes/fit-err-lane-drive.md).

@@ -11,7 +11,9 @@ finite, every waveform file of the expected shape. At most two ngspice runs at o
 | `ladder.sp` | ref_ladder at codes 10 and 40: op, and Z at refp (10 kHz, 1 GHz) | its levels, resistance and decoupling |
 | `chain_ac.sp` | bench TX (2 x 50 ohm, 200 fF, 100 nF), stripline, 200 fF pads, rx_fe (bias block, 100 uA), 8 fF wires, ctle, 20 fF wires, three preamps with slicers E and O and slicer_err behind 2 fF wires, the fourth preamp on the references (all four on the bias block's preamp line) | channel on a linear grid; rx_fe, ctle and the preamps on 10 kHz to 20 GHz, 20 points a decade, every code; mute at codes 0 and 7; output impedance at 100 MHz |
 | `chain_noise.sp` | the same receiver behind a noiseless 100 ohm source, `.options sparse` | noise at slicer E's input at every code |
-| `slicer.sp` | 7 data slicer copies and 4 slicer_err copies in one transient, each behind its own preamp, a run a bisection step | thresholds referred to the CTLE output |
+| `slicer.sp` | 7 data slicer copies in one transient, each behind its own preamp, a run a bisection step | data thresholds referred to the CTLE output |
+| `clock.sp` | clkbuf behind the bench's 50 ohm clocks with the lane's clock wires, slicer E and slicer_err on ck0 | ck0's mid-swing after the bench edge |
+| `slicer_err.sp` | slicer_err at ladder codes 10 and 40 under the lane's drive (two copies in one transient), a run a bisection step | the error threshold referred to the CTLE output |
 
 Slicer clocks stand still in the small-signal decks as in the lane's pulse run (ck0 low, ck180
 high). slicer_err's references in those decks are the ladder's levels from `ladder.sp` as ideal
@@ -46,21 +48,32 @@ Preamp E's transfer from the CTLE output to slicer E's input (code 0; the same a
 of the table stays the CTLE output's (doc/notes/fit-preamp.md).
 
 ## Slicers and ladder
-Bisections of 9 steps, each copy its own input: the data slicer over +-120 mV (0.47 mV), the error
-slicer over its ladder difference +-30 %. Each step is a fresh 2.3 ns run: a forced decision on
-+-250 mV (relative to the expected threshold for slicer_err), then the input under test; q is read
-in the second cycle's hold and judged at vdd/2. Every input comes through a resistor of the CTLE's
+Data slicer: bisections of 9 steps over +-120 mV (0.47 mV), each copy its own input. Each step
+is a fresh 2.3 ns run: a forced decision on +-250 mV, then the input under test; q is read in the
+second cycle's hold and judged at vdd/2. Every input comes through a resistor of the CTLE's
 output impedance a side (100 MHz, mean of codes 0 and 7) at the CTLE's output common mode, with
 20 fF of wire and 15 fF for the other two preamps a side, into the copy's own preamp (20 uA, an
-ideal source) and 2 fF of wire to the slicer. slicer_err's refp and refn come from a Thevenin copy of the ladder (level,
-resistance, decoupling from `ladder.sp`) through a fourth preamp: in the 100 ps of a decision the
-ladder answers through its decoupling only. The source steps ahead of the preamp, so each
+ideal source) and 2 fF of wire to the slicer. The source steps ahead of the preamp, so each
 threshold and trim weight is the CTLE output's.
 - slicer_thr0_mv: the mean of code 0 after a forced 1 and after a forced 0.
 - trim_w_mv[k]: threshold at code 2^k minus threshold at code 0, both after a forced 1; signs as
   measured.
-- ladder_step_mv, err_offset_mv: from the thresholds at codes 10 and 40 (each the mean after a
-  forced 1 and a forced 0).
+
+Error slicer (doc/notes/fit-err-lane-drive.md): bisections of 8 steps over the ladder's
+difference +-15 % (0.28 mV at code 40), at codes 10 and 40. Each copy is the lane's slicer corner:
+the source through the CTLE's output impedance, 20 fF of wire and slicer O's preamp input
+(11 fF) a side, preamp E with slicer E (trim code 16) and the error slicer's data preamp, the
+ladder's Thevenin copy (level, resistance, decoupling from `ladder.sp`) through the fourth preamp,
+and clkbuf behind the bench's 50 ohm clocks with the lane's clock wires and demux taps. The data
+are NRZ at 2 GBd, ones at the code's own ladder difference a and zeros at -a, centred 15 ps
+ahead of ck0's mid-swing (`clock.sp`), where the lane bench's t_d puts slicer E's instant. Four
+test ones each run: after a zero and after a one with the error slicer's last decision 0, then
+the same with its last decision 1; each is read 850 ps after its edge and judged at vdd/2.
+- ladder_step_mv, err_offset_mv: from the thresholds at codes 10 and 40, each the mean of the
+  four tests in 3 : 3 : 1 : 1 (the last error decision is 1 for a quarter of the ones: the even
+  bit before is a one half the time, and above dLev half of that).
+- err_code10_a_mv .. err_code40_d_mv: the four tests (a, b after a zero and a one, last decision
+  0; c, d the same, last decision 1); ck0_delay_ps: `clock.sp`'s figure.
 A threshold whose search ends at its window's edge exits non-zero. A copy whose q has not resolved
 by the read (input within the last step of its threshold) is judged at vdd/2 and counted
 (`slicer_undecided`; doc/notes/fit-slicer-undecided.md).
@@ -79,6 +92,8 @@ jitter_ps = 2: stated, not fitted: a bench clock source, Gaussian, rms.
 - Slicer noise. The latch's kickback no longer reaches the CTLE output through the preamps (B15);
   the threshold benches see what is left of it through the resistor
   (doc/notes/fit-err-kickback.md, from before the preamps).
+- The error slicer's dependence on the bits before a one (6 to 15 mV between its four tests at
+  code 40): the table holds their weighted mean; the model's error slicer has no memory.
 - The preamp's compression (linear to +-300 mV in) and its own offset; its O copy's heavier load
   while slicer O evaluates (doc/notes/fit-preamp.md).
 - Clock jitter (stated), supply noise, mismatch (slicer_e_offset_mv and slicer_o_offset_mv are 0;
@@ -89,3 +104,6 @@ jitter_ps = 2: stated, not fitted: a bench clock source, Gaussian, rms.
 (ss_cold) and 332 CPU s (ff), 270 to 295 s of wall time, on a loaded machine. The slicer
 bisection is 150 to 200 CPU s of it (9 runs of 17 to 22 s), and the preamps add 80 to 115 CPU s
 a corner (doc/notes/fit-preamp.md).
+The error slicer's own deck (doc/notes/fit-err-lane-drive.md) adds about 70 CPU s a corner: 8
+runs of 10 to 13 s against four copies fewer in `slicer.sp` (fit_cpu_s 322.9 against 267.2 s at
+tt, 361.0 against 294.0 s at ff, `model/fit.py --out` on the lane runs' headers, 7 runs).
