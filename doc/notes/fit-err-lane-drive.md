@@ -93,7 +93,7 @@ lane's transmitter at the lane's even ones.
 | ss_cold, 3/39 | 59.0 | 50.0 (71.9 / 31.3) | 9.0 | 215.9 to 221.5 (218.7) | 218.1 | 225.8 | 217.8 | 231.4, 79.5 | 61.5 | 377.0 |
 
 At ss_cold the run as now trained 3/41 and its pulse deck found no operating point (singular
-matrix at slicer O's trim string, `pulse.log`); the row there is from the run before the search
+matrix at slicer O's trim string, `pulse.log`, the same in a second run); the row there is from the run before the search
 window went to +-15 % (the same deck and weights, 7 steps over +-10 %), which trained 3/39, with
 this fit's table at those codes (the threshold 218.1 mV against 218.1 before). Three runs at once
 on eight shared cores: fit_cpu_s is high against the runs alone (Cost).
