@@ -24,6 +24,23 @@ T0 = 1.0e-9                    # first transmitted bit starts here (50 % point);
 SUPPLIES = ["fe", "ctle", "slc", "dmx", "clk", "bias"]
 
 
+def tx_phase():
+    """The PRBS7 bit the transmitter starts at: where the period's running disparity sits at its
+    mean. The operating point leaves the AC couplings at the pattern's mean, and their time
+    constants are far longer than the run, so from this bit on they hold the steady pattern's
+    levels; from the generator's first bit (9.5 bits above that mean) the ones sat about 7 mV
+    high over the 190 bits (doc/notes/fit-err-lane-drive.md)."""
+    d = 2 * prbs7(127) - 1 - 1 / 127
+    c = np.concatenate([[0.0], np.cumsum(d)[:-1]])
+    return int(np.argmin(np.abs(c - c.mean())))
+
+
+def tx_bits(n):
+    """The transmitter's n bits, from tx_phase() on."""
+    k = tx_phase()
+    return prbs7(k + n)[k:]
+
+
 def fail(msg):
     print(f"lane: {msg}", file=sys.stderr)
     sys.exit(1)
@@ -92,11 +109,14 @@ def header_lines(klu=False):
 
 
 def clock_sources(vdd, tphase):
-    """The bench's clocks behind 50 ohm each: EMF 50 % rising crossings of ckp at tphase + k ns."""
+    """The bench's clocks behind 50 ohm each: EMF 50 % rising crossings of ckp at tphase + k ns, ckn
+    its complement from ckp's first rise on. Both start low, every slicer in precharge: a slicer
+    evaluating in the operating point holds a latch to resolve, and with slicer O so at ss_cold,
+    dLev 41, KLU's gmin and source stepping and the transient op all failed (doc/notes/lane-op.md)."""
     td = (tphase - EDGE_CK / 2) % TCK
     pw = TCK / 2 - EDGE_CK
     return (f"vckp ckpe 0 PULSE(0 {vdd} {td:.4e} {EDGE_CK:.4e} {EDGE_CK:.4e} {pw:.4e} {TCK:.4e})\n"
-            f"vckn ckne 0 PULSE({vdd} 0 {td:.4e} {EDGE_CK:.4e} {EDGE_CK:.4e} {pw:.4e} {TCK:.4e})\n"
+            f"vckn ckne 0 PULSE(0 {vdd} {td + TCK / 2:.4e} {EDGE_CK:.4e} {EDGE_CK:.4e} {pw:.4e} {TCK:.4e})\n"
             "rckp ckpe ckp 50\nrckn ckne ckn 50\n")
 
 
@@ -123,8 +143,8 @@ def pwl_text(name, node, pts, sign, extra=""):
 
 def lane_deck(vdd, tphase, levels, codes, tstop, outfile, ac=False, clocks=True):
     """The whole lane: TX (2 x 50 ohm), 200 fF TX pads, 100 nF, stripline, 200 fF RX pads, rx_lane.
-    With clocks=False the clocks stand still (ckp low, ckn high): the pulse response then carries no
-    slicer kickback and the channel's 10 ns of flight time costs little."""
+    With clocks=False the clocks stand still, both low (every slicer in precharge): the pulse
+    response then carries no slicer kickback and the channel's 10 ns of flight time costs little."""
     pts = tx_pwl(levels, T0)
     acp = "AC 0.5" if ac else ""
     acn = "AC 0.5 180" if ac else ""
@@ -142,7 +162,7 @@ def lane_deck(vdd, tphase, levels, codes, tstop, outfile, ac=False, clocks=True)
     # the bench's reference current is drawn from the bias block's own supply, so it is counted
     d += "iref vdd_bias iref 100u\n"
     d += (clock_sources(vdd, tphase) if clocks else
-          f"vckp ckpe 0 0\nvckn ckne 0 {vdd}\nrckp ckpe ckp 50\nrckn ckne ckn 50\n")
+          "vckp ckpe 0 0\nvckn ckne 0 0\nrckp ckpe ckp 50\nrckn ckne ckn 50\n")
     b = bits_code(codes["boost"], 3, vdd)
     te = bits_code(codes["trim_e"], 5, vdd)
     to = bits_code(codes["trim_o"], 5, vdd)
@@ -361,7 +381,7 @@ def analyse(d, meta):
     ckw = v[:, 2]
     nib = v[:, 3:15] > vdd / 2
     cur = -v[:, 15:21]                        # supply currents drawn (ngspice: into + terminal)
-    tx = prbs7(meta["ntx"])
+    tx = tx_bits(meta["ntx"])
 
     # --- compared window: from 10 UI after the first bit reaches the slicers to the end ---
     t_cmp = T0 + tlat + 10 * UI
@@ -524,10 +544,11 @@ def model_err_share(d, codes, lane_fig, align_s):
     v1 = np.array(ev["v_mv"])[ones]
     fig["lane_ones_above_model_thr_pct"] = 100.0 * float(np.mean(v1 > fig["model_err_thr_mv"]))
     meta = json.load(open(os.path.join(d, "lane.json")))
-    t, y = table_chain(params, b, [2 * x - 1 for x in prbs7(meta["ntx"])])
+    t, y = table_chain(params, b, [2 * x - 1 for x in tx_bits(meta["ntx"])])
     y1 = 1e3 * np.interp(np.array(ev["t_s"])[ones] + align_s, t, y)
     fig["model_median_one_lane_bits_mv"] = float(np.median(y1))
     fig["model_err_above_dlev_lane_bits_pct"] = 100.0 * float(np.mean(y1 > fig["model_err_thr_mv"]))
+    fig["err_share_lane_bits_diff_pct"] = abs(lane_fig["err_above_dlev_pct"] - fig["model_err_above_dlev_lane_bits_pct"])
     return fig
 
 
@@ -704,7 +725,7 @@ def lane_part(d, vdd, corner, codes, nbits):
     say("trim_threshold_mv", max(abs(thr["e"]), abs(thr["o"])), "{:.2f}")
 
     tstop = T0 + nbits * UI
-    levels = [2 * b - 1 for b in prbs7(nbits)]
+    levels = [2 * b - 1 for b in tx_bits(nbits)]
     deck, vecs = lane_deck(vdd, tphase, levels, codes, tstop, "lane.dat")
     meta = dict(vdd=vdd, tstop=tstop, tphase=tphase, td=td, t_lat=pr["t_lat"], bits_sent=nbits,
                 ntx=nbits, nvec=len(vecs), corner=corner, codes=codes)

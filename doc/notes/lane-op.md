@@ -44,3 +44,13 @@ there. A transient op is not a DC solution of nodes whose time constants exceed 
 
 Fix (benches/lane.py, lane_deck): `.nodeset` of refp and refn at the ladder's levels for the dLev
 code (vdd x (283 +- code)/400); the operating point then completes by source stepping at 20.5 mA.
+
+## Both clocks low at the operating point
+At ss_cold with boost 3, dLev 41 and trims 15 / 15 (a fit of the error slicer under the lane's
+drive), the pulse run's operating point failed: KLU met a singular matrix in slicer O's trim string
+(xlane.xslo.xrh0), and dynamic and true gmin stepping, source stepping and the transient op all
+failed. The still clocks held ckn high, so slicer O sat in evaluation with its latch to resolve at
+a balanced input. With ckn low as well (both slicers in precharge) the same deck's operating point
+completes by dynamic gmin stepping. The pulse run now holds both clocks low, and the lane's running
+clocks start both low, ckn following ckp's complement from ckp's first rise (benches/lane.py,
+clock_sources); the first nanosecond lies long before the compared bits.
