@@ -135,3 +135,28 @@ them no difference is printed, and row lane_err_share_model fails as a check tha
 **A floating clock divider output.** Taking div4 out of the deck and leaving its 52 fF on ckw
 left a node without a DC path; the operating point failed with a singular matrix. Fix: the
 capacitor goes with div4.
+
+## The transmitter's start, and the four corners with the end rule
+The ones' wander was the bench's: the transmitter started at the generator's first bit, where
+PRBS7's running disparity lies 9.5 bits above its mean over the period, while the operating point
+leaves the AC couplings at the pattern's mean and their time constants are far longer than the
+190 bits. The lane bench now starts the transmitter at bit 63, where the running disparity sits
+at its mean (`tx_phase` in benches/lane.py), so the couplings hold the steady pattern's levels
+through the run. The clocks also start both low (doc/notes/lane-op.md), which cleared the ss_cold
+operating point above.
+
+With the training's end rule (doc/notes/logic-training-end.md), `signoff sim
+signoff/fujara_rx.toml lane --corner C` (tt, ss, ss_cold, ff):
+
+| corner, codes | lane share | model share | difference | lane median one | model median one | lane ones above the model's threshold |
+|---|---|---|---|---|---|---|
+| tt, 3/27 | 45.0 | 37.5 | 7.5 | 156.8 | 155.4 | 47.5 |
+| ss, 3/26 | 47.5 | 53.1 | 5.6 | 153.3 | 153.5 | 52.5 |
+| ss_cold, 3/39 | 45.2 | 50.0 | 4.8 | 219.2 | 217.8 | 54.8 |
+| ff, 3/25 | 50.0 | 45.3 | 4.7 | 152.0 | 153.2 | 47.6 |
+
+Row lane_err_share_model is met at every corner, and so are lane_err_above_dlev_low and _high.
+The lane's median one now lies within 1.4 mV of the model's. The diagnostic "model on the lane's
+bits" (`table_chain` from rest on the same 190 bits) reads 52.5, 65.0, 66.7 and 50.0 %, 0 to 21
+points from the lane: with the transmitter's new start it no longer follows the lane, and its cause
+was not looked into; it is printed, not judged.
