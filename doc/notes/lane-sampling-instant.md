@@ -107,3 +107,13 @@ Best figures stand: the MIM's 4.0 / 3.0 / 5.5 mV at 100 mV (tt / ss_cold / ff), 
 largest 50 / 50 / 25 / 75 ps from the instant. What is left: a faster latch at ss_cold (so the
 input pair can shrink to 5 um and carry a 3.5 fF neutraliser), or an input buffer at the cost of
 power and common-mode room.
+
+## The rows judge the opening's middle (D11)
+The scan's largest point says little on a top flat within 3 to 6 mV over 75 ps. Row
+sampling_instant now judges the middle of the scan's half-height opening against the instant
+(`centre_offset_ps`, at most 25 ps, as review R3 meant), and row lane_eye_at_instant holds the eye
+at the instant at 97 % of the scan's largest or more (`eye_at_instant_pct`), so a slope under a
+flat top still shows. `signoff sim signoff/fujara_rx.toml lane --corner C` with the trained codes
+(3/27, 3/26, 3/39, 3/25 at tt, ss, ss_cold, ff): the middle lies 0 ps from the instant at every
+corner; the eye at the instant is 98.9, 98.7, 99.0 and 99.9 % of the scan's largest, which lies
+50, 25, 25 and 25 ps away.
