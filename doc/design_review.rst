@@ -3,7 +3,8 @@ Design review table
 
 Every finding against the design, from the review of the plan (R1 to R8), its second review (cases
 C1 to C3), the review of the first transistor lane (L1 to L9), the review of the training plan (T1 to
-T4), the review of the built lane (B1 to B20) and the review of the revised plan (V1 to V5), with the failing case it names, its severity, the fix (or the reason for none), and the
+T4), the review of the built lane (B1 to B20), the review of the revised plan (V1 to V5), the review
+of the repairs (D1 to D13) and of the plan revised for them (W1 to W4), with the failing case it names, its severity, the fix (or the reason for none), and the
 test or run that shows what became of it. Severity: *high*, the lane fails a binding row or carries
 wrong data; *medium*, a row is met only by luck or a check can pass wrongly; *low*, cost, time or
 form. The status column is true to the run named under the table.
@@ -35,7 +36,7 @@ form. The status column is true to the run named under the table.
      - high
      - tphase = eye centre - t_d (mod 1 ns); eye read at bench edge + t_d
      - ``lane`` eye scan at +-300 ps in 25 ps steps around the instant; row sampling_instant
-     - on the extracted front end with the booster at the data rate the eye scan's largest lies 50, 25, 25 and 25 ps from the instant (tt, ss, ss_cold, ff), on flat tops with the residual kickback dip: row sampling_instant met at ss, ss_cold and ff, missed at tt (ff before), pending after three attempts
+     - met: the middle of the eye scan's half-height opening lies 0 ps from the instant at every corner (the row judges it since D11); the scan's largest lies 50, 25, 25 and 25 ps away on flat tops (tt, ss, ss_cold, ff), and the eye at the instant is 98.7 to 99.9 % of it (row lane_eye_at_instant)
    * - R4
      - one word clock cannot serve both demultiplexer phases; the logic captures a racing word
      - high
@@ -251,7 +252,7 @@ form. The status column is true to the run named under the table.
      - high
      - a preamplifier in front of each slicer, its own leaf cell (``spice/preamp.spice``), and a fourth that carries the ladder's levels to slicer_err's reference pair; every slicer figure referred to the CTLE output
      - ``slicer_tr``: ``kickback_mv`` at +-250 mV (row slicer_kickback, max 2 mV), ``kickback_cm_mv`` (row slicer_kickback_cm, max 5); ``preamp``: reverse isolation (rows preamp_reverse_diff, preamp_reverse_cm); the lane: ``cm_dip_mv`` (row lane_cm_dip, max 5) and ``err_above_dlev_pct`` (rows lane_err_above_dlev_low and _high, 35 to 65 %)
-     - partly met: at the sampling instants the kick is 0.07 to 0.15 mV differential and 0.9 to 1.8 mV common mode at +-250 mV (both rows met at every corner); the lane's CM dip at the instants 1.76 / 1.84 / 6.09 / 1.07 mV (tt / ss / ss_cold / ff; 30 to 69 mV before), missed at ss_cold; the preamp's peak over the cycle 4.0 to 5.1 mV differential and 6.1 to 9.9 mV common mode (both missed); error samples above dLev 45 / 5 / 48.7 / 72.5 %, missed at ss and ff (pending rows with the causes)
+     - partly met: at the sampling instants the kick is 0.07 to 0.15 mV differential and 0.9 to 1.8 mV common mode at +-250 mV (both rows met at every corner); the lane's CM dip at the instants 1.47 / 1.36 / 4.89 / 0.70 mV (tt / ss / ss_cold / ff; 30 to 69 mV before), met; the preamp's peak over the cycle 4.0 to 5.1 mV differential and 6.1 to 9.9 mV common mode (both missed, pending); error samples above dLev 45.0 / 47.5 / 45.2 / 50.0 % with the training's end rule (D1) and the transmitter's steady start (D2), met
    * - B16
      - one circuit fault is a bench edit
      - low
@@ -293,7 +294,7 @@ form. The status column is true to the run named under the table.
      - medium
      - every slicer figure referred to the preamps' input, the CTLE output; the model fits the preamp at the corner as a block in front of its slicers (its DC gain divided out) and measures the thresholds and trim weights through it
      - ``ami_eye_error``, ``sampling_instant``, ``lane_trim_threshold`` at every corner; ``model`` decks through the preamps
-     - met but sampling_instant: ami_eye_error 6.80 / 6.96 / 6.92 / 3.25 %, lane_trim_threshold 1.17 mV; sampling_instant 50 ps at tt and ss against 25 (pending)
+     - met: ami_eye_error 5.70 / 5.21 / 5.81 / 2.60 %, lane_trim_threshold 1.17 mV; sampling_instant 0 ps at every corner (judged on the opening's middle since D11)
    * - V3
      - the AMI kit's corners miss the cold one
      - medium
@@ -312,6 +313,30 @@ form. The status column is true to the run named under the table.
      - ``seq`` waits in idle for CTRL.start; the loops read shadow copies loaded while idle; T and N stored as at least 1; votes taken before a step reached the analog dropped
      - cocotb ``test_config_every_state`` (every configuration register written in every state: the trace equals a run without writes, the next start takes the new values) and ``test_train_vote`` (T = 0, 1, 255)
      - met: the trace with writes in every state equals the one without; T = 0, 1 and 255 end in run with 0 errors, and T = 0 trains exactly as T = 1
+   * - D1
+     - training ends on whatever code stepped last
+     - high
+     - boost's last pair measured over W counted ckw (register LMSWIN, 512) after dLev's next turn at each code, the smaller abs(net) kept and the kept code's neighbour measured where its net points; then dLev alone at that boost for R turns, ending by the same measurement; the model's copy follows (``doc/notes/logic-training-end.md``)
+     - cocotb ``test_sslms_end_centred`` (share above dLev at the end within 35 to 65 %, dLev within one code of the median one, at tt and ss_cold), ``test_sslms_end_pairs``, ``test_boost_never_turns``; ``test_lms_copy_follows_the_rtl``; the lane: rows lane_err_above_dlev_low and _high, adapt_eye_loss
+     - met: the lane's error samples above dLev 45.0 / 47.5 / 45.2 / 50.0 % at the trained codes 3/27, 3/26, 3/39, 3/25 (tt / ss / ss_cold / ff); on the model 37.6 % (tt) and 51.0 % (ss_cold) at the end of training, dLev 0.5 and 0.06 codes from the median one; adapt loss 2.8 / 0 / 1.6 / 7.6 % (aim 5 %: at ff the sign-sign loop's zero lies nearer boost 3 than the best eye's 2); flow met with the end rule (setup +0.158 ns)
+   * - D2
+     - the model and the lane read the error slicer one to one and a half codes apart
+     - high
+     - slicer_err read under the lane's drive (``model/decks/slicer_err.sp``: NRZ data at the code's level, clkbuf's clock with the lane's loads, four test ones weighted by their history); the lane's transmitter starts where PRBS7's running disparity sits at its mean, so the couplings hold the steady levels (``doc/notes/fit-err-lane-drive.md``)
+     - ``lane`` prints the model's share above dLev at the trained codes beside the lane's, the threshold bracket and the median ones; row lane_err_share_model (at most 15 points)
+     - met: 7.5 / 5.6 / 4.8 / 4.7 points; the lane's median one within 1.4 mV of the model's
+   * - D11
+     - the sampling-instant row judges a flat top by its largest point
+     - medium
+     - the row judges the middle of the half-height opening; a second row holds the eye at the instant against the scan's largest
+     - ``lane``: rows sampling_instant (``centre_offset_ps``, at most 25 ps) and lane_eye_at_instant (at least 97 %)
+     - met: the middle 0 ps from the instant at every corner; the eye at the instant 98.9 / 98.7 / 99.0 / 99.9 % of the scan's largest
+   * - W3
+     - the dither code whose net votes are nearer zero is a tie
+     - medium
+     - each code measured over a fixed window after its drop window, not by the counts that made it step; a tie to the code whose net is above zero; every load starts a drop window
+     - cocotb ``test_sslms_end_pairs``: dLev over pairs at 66 / 40 % and 45 / 30 % at T = 1 and T = 255
+     - met: every case ends on the code nearer half (31 and 30)
 
 The status column is from `bash .ci/run` (``signoff run signoff/rx_fe.toml``, then ``signoff run
 signoff/fujara_rx.toml`` with the extracted front end) on a clean clone of commit bd5c635, every
