@@ -11,6 +11,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from ami import write_ami  # noqa: E402
 from fujara_model import LIB_PATH, Model  # noqa: E402
+from eye_rule import prbs7  # noqa: E402  (the lane bench's sequence)
 
 NSUB = 64                    # AMI samples a UI (the model's own step)
 FINE = 4                     # waveform interpolated to UI/256 for the jitter and the bathtub
@@ -38,16 +39,6 @@ def read_table(path):
                 k, _, v = line.partition("=")
                 t[k.strip()] = v.split()
     return t
-
-
-def prbs7(n, state=0x7F):
-    """x^7 + x^6 + 1, Fibonacci, state all ones: the lane bench's sequence."""
-    out = []
-    for _ in range(n):
-        b = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | b) & 0x7F
-        out.append(b)
-    return np.array(out)
 
 
 def resample(h, dt_in, dt_out, n_out):

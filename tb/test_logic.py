@@ -403,13 +403,13 @@ async def test_sslms_end_centred(dut):
     assert not misses, "; ".join(misses)
 
 
-class ShareLane:
+class ShareLane(Lane):
     """An error slicer whose share of even ones above dLev is a table of the dLev code: every even
     bit a one, the odd bits random, each error decision drawn with the share (fixed seed)."""
 
     def __init__(self, dut, shares, seed):
-        self.dut, self.shares, self.rng = dut, shares, random.Random(seed)
-        self.cycle = 0
+        super().__init__(dut, None)
+        self.shares, self.rng = shares, random.Random(seed)
 
     async def step(self):
         dut = self.dut
@@ -418,13 +418,6 @@ class ShareLane:
         ee = sum((self.rng.random() < p) << j for j in range(4))
         dut.de_i.value, dut.do_i.value, dut.ee_i.value = 0xF, self.rng.getrandbits(4), ee
         self.cycle += 1
-
-    async def run_until(self, done, limit):
-        for _ in range(limit):
-            await self.step()
-            if done():
-                return True
-        return False
 
 
 @cocotb.test()
