@@ -152,7 +152,7 @@ after the verdicts.
 
 | target | prints |
 |---|---|
-| `make lane CORNER=c` | the trained codes, bits sent, bits compared, errors, the eye height, the largest one, energy per bit, t_d, tphase, the 1 GHz gain, h0, the eye peak's offset from the instant, each data slicer's threshold at its trims, the model's eye and its error against the lane, then signoff's verdict on each row; non-zero exit while a row is unmet (c = tt, ss, ss_cold, ff) |
+| `make lane CORNER=c` | the trained codes, bits sent, bits compared, errors, the eye height, the largest one, energy per bit, t_d, tphase, the 1 GHz gain, h0, the half-height opening's middle and the eye at the instant against the scan's largest, each data slicer's threshold at its trims, the model's eye and its error against the lane, the lane's and the model's shares of ones above dLev, then signoff's verdict on each row; non-zero exit while a row is unmet (c = tt, ss, ss_cold, ff) |
 | `make trim` | the mismatch trim bench, 30 samples at tt: offsets before and after the RTL's calibration, and the row's verdict |
 | `make eye CORNER=c` | the model at the corner: trained codes, the model's eye at them and at the best code, the adapt loss, the margins at 1e-12 with the noise and jitter they assume; writes `doc/img/stateye_c.png` |
 | `make ami CORNER=c` | the model's eye against the transistor lane's at the same codes, PRBS7 and instant, and the `ami_eye_error` row |
@@ -174,16 +174,22 @@ The logic trains the lane; no code is typed in a bench. The `model` and `lane` b
 
 1. `model/fit.py` runs the transistor blocks through `$SIGNOFF_NETLIST` and fits the model: the
    channel with the pads into rx_fe, rx_fe and the CTLE at all eight codes as rational transfer
-   functions (within 0.5 dB and 5 degrees from 100 kHz to 4 GHz), the data slicer's threshold and
-   trim bits, the ladder's step, the mute and the noise of rx_fe and the CTLE (.noise). A fit
-   beyond its tolerance stops the bench.
+   functions (within 0.5 dB and 5 degrees from 100 kHz to 4 GHz), the preamp, the data slicer's
+   threshold and trim bits, the error slicer's threshold on the ladder read under the lane's drive
+   (NRZ data at the code's level, the clock through clkbuf, four test ones weighted by their
+   history: `doc/notes/fit-err-lane-drive.md`), the mute and the noise of rx_fe, the CTLE and the
+   preamp (.noise). A fit beyond its tolerance stops the bench.
 2. `make -C model` builds the C++ model (C++17, standard library only) with the IBIS-AMI entry
    points and a C API that steps the lane one ckw at a time.
 3. `tb/train.py` runs the RTL (`rtl/rx_logic.sv`, Icarus under cocotb) on the model with noise:
    after reset the sequencer waits in idle until the script writes CTRL.start, which loads the
-   loops' shadow copies of N, T, R, H and the time-outs; then offset calibration, SS-LMS of boost
-   and dLev (each step decided from registered vote counts three ckw after its samples, the votes
-   of the next four ckw dropped), calibration again at the trained boost, PRBS7 check, run.
+   loops' shadow copies of N, T, R, H, W and the time-outs; then offset calibration, SS-LMS of
+   boost and dLev (each step decided from registered vote counts three ckw after its samples, the
+   votes of the next four ckw dropped), calibration again at the trained boost, PRBS7 check, run.
+   Training ends settled: once boost has R turns, each code of its last pair is measured over W
+   counted ckw and boost keeps the one whose net votes are nearer zero; dLev then adapts alone at
+   that boost and ends by the same measurement, so the lane receives the centre of each dither, not
+   the code that stepped last (`doc/interfaces.md`, `doc/notes/logic-training-end.md`).
 4. The model's noiseless eye at every boost code gives the adapt loss; `model/stateye.py` gives
    the statistical eye at 1e-12 through pyibis-ami's `AMIModel` on AMI_Init's impulse, and the
    margins at the lane's sampling instant about the trained thresholds.
@@ -200,8 +206,9 @@ each corner) are compiled into the library, and the `.ami` parameter `corner` pi
 IBIS column; C_comp's min and max hold the smallest and largest values (ff and ss), as IBIS
 requires. Every parameter is checked against its declared range and type, and AMI_Init fails with
 a message naming a bad one. `trim_e` and `trim_o` move the data slicers' thresholds in GetWave
-through the fitted bit weights; with `adapt` True, GetWave runs the RTL's SS-LMS and Ignore_Bits
-(32000) covers its training. `tests/test_ami_kit.py` copies the three files into an empty folder
+through the fitted bit weights; with `adapt` True, GetWave runs the RTL's SS-LMS with its end rule
+(`vote`, `turns`, `hold` and `window` are T, R, H and W) and Ignore_Bits (110000) covers its
+training, which freezes the codes after 48500 to 86500 bits on the shipped tables. `tests/test_ami_kit.py` copies the three files into an empty folder
 and loads them from another through pyibis-ami at each corner (`doc/notes/ami-kit.md`).
 
 ## The front end and its layout
