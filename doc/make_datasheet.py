@@ -54,8 +54,18 @@ LANE_DIRS = [
     (r"t[eo][0-4]", "in"), (r"l[0-5]", "in"), (r"(de|do|ee)[0-3]|ckw", "out"),
     (r"vdd_\w+", "supply"), (r"vss", "ground"),
 ]
-LANE_UNSAID = [(r"vdd_\w+", "the supply of one block (its energy is measured on it)"),
-               (r"vss", "ground, common to every block")]
+# what each rx_lane port carries (the netlist's subckt line gives the ports, in order)
+LANE_MEANING = [
+    (r"pad[pn]", "pads (the bench adds the 200 fF pad and ESD capacitance)"),
+    (r"ck[pn]", "complementary 1 GHz clocks from the bench"),
+    (r"iref", "100 uA reference current from the bench"),
+    (r"cal|b[0-2]", "CTLE mute and boost code"),
+    (r"t[eo][0-4]", "trim codes of data slicers E and O"),
+    (r"l[0-5]", "error-slicer threshold code (dLev)"),
+    (r"(de|do|ee)[0-3]|ckw", "nibbles to the logic and its 250 MHz word clock"),
+    (r"vdd_\w+", "the supply of one block (its energy is measured on it)"),
+    (r"vss", "ground, common to every block"),
+]
 
 # the lane bench's power figures (benches/lane.py, SUPPLIES) and the blocks on each supply
 POWER = [("p_fe_mw", "rx_fe"), ("p_ctle_mw", "ctle"), ("p_slc_mw", "slicers, error slicer, ladder"),
@@ -163,23 +173,11 @@ def lane_pins():
         stop("spice/rx_lane.spice: no .subckt rx_lane line")
     ports = re.sub(r"\n\+", " ", m.group(1)).split()
     meaning = {}
-    block = re.search(r"^\* Ports:\n((?:\*   .*\n)+)", text, re.M)
-    if not block:
-        stop("spice/rx_lane.spice: no 'Ports:' comment before the subckt line")
-    for line in block.group(1).splitlines():
-        body = line[1:].strip()
-        parts = re.split(r"\s{2,}", body, maxsplit=1)
-        names, what = parts[0].split(), (parts[1] if len(parts) > 1 else "")
-        for n in names:
-            r = re.fullmatch(r"([a-z_]+)(\d+)\.\.\1(\d+)", n)
-            expanded = [f"{r.group(1)}{i}" for i in range(int(r.group(2)), int(r.group(3)) + 1)] if r else [n]
-            for e in expanded:
-                meaning[e] = what or next((t for pat, t in LANE_UNSAID if re.fullmatch(pat, e)), "")
-    missing = [p for p in ports if not meaning.get(p)]
-    extra = [p for p in meaning if p not in ports]
-    if missing or extra:
-        stop(f"spice/rx_lane.spice: ports without a meaning in its comment {missing}, "
-             f"meanings of no port {extra}")
+    for p in ports:
+        got = [t for pat, t in LANE_MEANING if re.fullmatch(pat, p)]
+        if len(got) != 1:
+            stop(f"rx_lane port {p}: {len(got)} meanings in LANE_MEANING")
+        meaning[p] = got[0]
     rows = []
     for p in ports:
         dirs = [d for pat, d in LANE_DIRS if re.fullmatch(pat, p)]

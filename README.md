@@ -31,100 +31,107 @@ the pins, the registers and every figure of the last sign-off run.
 
 ## Results
 
-Run: `bash .ci/run` (that is, `make test`) on a clean clone of commit bd5c635, 2026-12-22, with an
+Run: `bash .ci/run` (that is, `make test`) on a clean clone of commit 10780d3, 2026-12-22, with an
 empty HOME, every bench at every corner it names; the trim bench over 30 fixed-seed mismatch
-samples at tt. It exits 0 (68 pytest tests passed). Verdicts: SIGNOFF PASS for `rx_fe` (the drawn
+samples at tt. It exits 0 (75 pytest tests passed). Verdicts: SIGNOFF PASS for `rx_fe` (the drawn
 front end alone: DRC 0 errors with the kit's KLayout deck, LVS match, extraction,
 `fe_bandwidth_extracted` 2.78 GHz at ss and 3.07 at ss_cold, its layout fault caught by LVS) and
-SIGNOFF OPEN for `fujara_rx` (50 of 53 rows met, every miss listed in `signoff/pending`, its three
-planted faults caught). All figures
-are from transistors. The front end is its extracted layout in every bench (Magic's extraction
-through signoff, capacitance only), marked "extracted"; the other blocks are schematics, as the
-specification draws only the front end. The lane ran with the codes the logic (the plain RTL of
-`rtl/`) trained on the model fitted at the same corner; none is typed in a bench. The datasheet
-(`make datasheet`, `doc/datasheet.md`) holds every row of both configurations from the same run.
-The specification's rows:
+SIGNOFF OPEN for `fujara_rx` (67 of 73 rows met, every miss listed in `signoff/pending`, its three
+planted faults caught: a preamp's CMFB sign in its netlist, the CTLE's boost bits swapped, the
+boost update's sign in the RTL). All figures are from transistors. The front end is its extracted
+layout in every bench (Magic's extraction through signoff, capacitance only), marked "extracted";
+the other blocks are schematics, as the specification draws only the front end. The lane ran with
+the codes the logic (the plain RTL of `rtl/`) trained on the model fitted at the same corner;
+none is typed in a bench. The datasheet (`make datasheet`, `doc/datasheet.md`) holds every row of
+both configurations from the same run. The specification's rows:
 
 | row (limit) | tt | ss | ss_cold | ff | status |
 |---|---|---|---|---|---|
 | lane_errors, lane_errors_tt: PRBS7 errors, extracted front end (0) | 0 | 0 | 0 | 0 | met |
-| lane_bits, bits compared (>= 127) | 152 | 152 | 152 | 152 | met |
-| eye_height at the slicer inputs, extracted front end (>= 80 mVppd) | 243.9 | 248.9 | 354.0 | 236.2 | met |
-| energy_per_bit (<= 20 pJ, tt) | 15.54 | | | | met |
-| ami_eye_error, model's eye at the lane's instant against the lane's (<= 20 %) | 9.69 | 10.07 | 10.33 | 4.54 | met |
-| adapt_eye_loss, model eye at trained against best code (<= 15 %) | 5.86 | 0 | 5.04 | 9.86 | met |
-| margin_1e12, stretch: about the trained threshold at the instant, less 12 mV (>= 20 mV) | 111.7 | 113.2 | 170.3 | 100.2 | met |
-| timing_margin, stretch: smaller half-opening about the instant (>= 0.3 UI) | 0.43 | 0.42 | 0.42 | 0.42 | met |
+| lane_bits, bits compared (>= 127) | 144 | 144 | 152 | 152 | met |
+| eye_height at the slicer inputs, extracted front end (>= 80 mVppd) | 252.4 | 258.4 | 368.0 | 240.3 | met |
+| energy_per_bit (<= 20 pJ, tt) | 16.60 | | | | met |
+| ami_eye_error, model's eye at the lane's instant against the lane's (<= 20 %) | 5.70 | 5.21 | 5.81 | 2.60 | met |
+| adapt_eye_loss, model eye at trained against best code (<= 15 %) | 2.83 | 0 | 1.61 | 7.58 | met |
+| margin_1e12, stretch: about the trained threshold at the instant, less 12 mV (>= 20 mV) | 110.9 | 112.3 | 170.2 | 100.2 | met |
+| timing_margin, stretch: smaller half-opening about the instant (>= 0.3 UI) | 0.43 | 0.42 | 0.43 | 0.42 | met |
 | trim_offset_after, 30 samples (<= 12 mV) | 4 (worst) | | | | met |
-| trim_offset_before, 30 samples (reported) | 40 (worst) | | | | reported |
+| trim_offset_before, 30 samples (reported) | 32 (worst) | | | | reported |
 | fe_bandwidth, extracted (>= 1.4 GHz, ss and ss_cold) | | 2.78 | 3.07 | | met |
-| return_loss to 1 GHz, extracted (>= 10 dB) | 32.9 | 30.2 | 35.2 | 23.6 | met |
-| ctle_peak_high, code 7 (>= 12 dB, slow corners) | | 13.24 | 13.99 | | met |
-| ctle_peak_low, code 0 (<= 4 dB, slow corners) | | 2.39 | 2.71 | | met |
+| return_loss to 1 GHz, extracted (>= 10 dB) | 32.9 | 30.2 | 35.1 | 23.6 | met |
+| ctle_peak_high, code 7 (>= 12 dB, slow corners) | | 13.22 | 13.96 | | met |
+| ctle_peak_low, code 0 (<= 4 dB, slow corners) | | 2.36 | 2.68 | | met |
 | channel_loss at 1 GHz (13.7 to 14.3 dB) | 14.05 | | | | met |
 | channel_pulse against FFT of S21 (<= 5 %) | 0.34 | | | | met |
 | ibis_ccomp (<= 10 %), ibis_iv (<= 5 %), tt / ss / ff | 0.000, 0.018 | 0.008, 0.017 | | 4.114, 0.019 | met |
-| logic_failures (0), logic_tests (>= 6) | 0, 12 | | | | met |
-| flow_setup_slack (>= 0 ns), worst of slow and fast Liberty | 0.227 | | | | met |
-| flow_hold_slack (>= 0 ns), flow_drc (0), flow_route_violations (0) | 0.115, 0, 0 | | | | met |
+| logic_failures (0), logic_tests (>= 6) | 0, 15 | | | | met |
+| flow_setup_slack (>= 0 ns), worst of slow and fast Liberty | 0.158 | | | | met |
+| flow_hold_slack (>= 0 ns), flow_drc (0), flow_route_violations (0) | 0.123, 0, 0 | | | | met |
 
 The margins are the model's (`model/stateye.py`, through pyibis-ami on AMI_Init's impulse at the
 trained codes) at a BER of 1e-12, at the lane's sampling instant (the lane's rule on the model's
-pulse, within 4.6 ps of where the transistor lane samples) and at the trained threshold of each
-data slicer (its trained trim code through the fitted signed weights of its trim bits). The
-vertical margin is the smaller distance from the trained threshold to the 1e-12 edge, less 12 mV,
-the worst residual offset after trim that row trim_offset_after admits; the timing margin is the
-smaller half-opening, early or late, about the instant. They assume the input-referred noise of
-rx_fe, the CTLE and the preamp from transistor .noise at the corner (10 MHz to 10 GHz, rms at
-slicer E's input over the preamp's DC gain: 1.15 to 1.27 mV at the trained codes) and a Gaussian clock jitter of 2 ps rms, a figure stated for the bench's
-clock source, not measured. They leave out crosstalk, supply and substrate noise, the slicers' own
-noise, decision time, metastability and kickback, the clock buffers' own jitter, duty-cycle error and the skew between ck0 and ck180, mismatch beyond
-the residual offset, compression, patterns longer than PRBS7 and the transmitter's own jitter and
-noise. Until the previous run they were the whole 1e-12 opening at the best phase with a free
-threshold (200 to 334 mV) and the whole width (0.81 to 0.84 UI) (`doc/notes/margin-instant.md`).
-`ami_eye_error` compares the model's eye with the lane's at the lane's own instant, carried onto
-the model's pulse by the shift that best matches the two pulses.
+pulse) and at the trained threshold of each data slicer (its trained trim code through the fitted
+signed weights of its trim bits). The vertical margin is the smaller distance from the trained
+threshold to the 1e-12 edge, less 12 mV, the worst residual offset after trim that row
+trim_offset_after admits; the timing margin is the smaller half-opening, early or late, about the
+instant. They assume the input-referred noise of rx_fe, the CTLE and the preamp from transistor
+.noise at the corner (10 MHz to 10 GHz, rms at slicer E's input over the preamp's DC gain: 1.15 to
+1.27 mV at the trained codes) and a Gaussian clock jitter of 2 ps rms, a figure stated for the
+bench's clock source, not measured. They leave out crosstalk, supply and substrate noise, the
+slicers' own noise, decision time, metastability and kickback, the clock buffers' own jitter,
+duty-cycle error and the skew between ck0 and ck180, mismatch beyond the residual offset,
+compression, patterns longer than PRBS7 and the transmitter's own jitter and noise
+(`doc/notes/margin-instant.md`). `ami_eye_error` compares the model's eye with the lane's at the
+lane's own instant, carried onto the model's pulse by the shift that best matches the two pulses.
 
-The trained codes (boost / dLev) are 3 / 28, 3 / 29, 3 / 39 and 3 / 27 (tt, ss, ss_cold, ff),
-trims 15 / 15 at every corner, against 4 / 24, 5 / 24, 4 / 35 and 4 / 23 before the booster worked
-at 1 GHz: the front end now brings 2.2 to 2.3 dB of peaking of its own, so the CTLE trains one or
-two codes lower, and h0 is 155.8 / 151.3 / 215.7 / 152.7 mV (row 100 to 250), the largest one
-184.9 / 171.8 / 246.8 / 187.8 mV (row 300). The front end's own rows at every corner, extracted:
-|1 + A| at 1 GHz 3.73 / 3.48 / 3.83 / 3.93 (row fe_booster_1ghz, >= 3 at ss and ss_cold), the
-follower's Zout at 1 GHz 108.4 / 124.7 / 103.0 / 94.3 ohm (row fe_zout_1ghz, <= 150), headroom,
-M1's least current and compression met as before. The IBIS file's C_comp is 49.81 / 45.45 / 49.81
+Training ends settled: boost is frozen at the centre of its dither and dLev then adapts alone and
+keeps the code of its last pair nearer half the ones above it (`doc/notes/logic-training-end.md`).
+The trained codes (boost / dLev) are 3 / 27, 3 / 26, 3 / 39 and 3 / 25 (tt, ss, ss_cold, ff),
+trims 15 / 15 at every corner; h0 is 155.3 / 150.9 / 215.0 / 152.3 mV (row 100 to 250), the
+largest one 183.1 / 172.6 / 248.6 / 182.8 mV (row 300). On the transistor lane 45.0 / 47.5 / 45.2
+/ 50.0 % of the even ones lie above the trained dLev (rows lane_err_above_dlev_low and _high, 35
+to 65 %), against the model's 37.5 / 53.1 / 50.0 / 45.3 % at the same codes (row
+lane_err_share_model, within 15 points): the error slicer's threshold is now fitted under the
+lane's own drive, and the lane's transmitter starts where PRBS7's running disparity sits at its
+mean, so the AC couplings hold the steady pattern's levels over the 190 bits
+(`doc/notes/fit-err-lane-drive.md`). The adapt loss is within the plan's 5 % aim but at ff
+(7.58 %), where the sign-sign loop's zero lies between boosts 2 and 3, nearer 3, and the best eye
+is at 2. The middle of the lane's half-height opening lies 0 ps from the sampling instant at every
+corner (row sampling_instant, 25 ps), and the eye at the instant is 98.9 / 98.7 / 99.0 / 99.9 % of
+the scan's largest (row lane_eye_at_instant, 97 %). The CTLE output's common-mode dip at the
+instants is 1.47 / 1.36 / 4.89 / 0.70 mV (row lane_cm_dip, 5 mV). The front end's own rows at every
+corner, extracted: |1 + A| at 1 GHz 3.48 and 3.83 at ss and ss_cold (row fe_booster_1ghz, >= 3),
+the follower's Zout at 1 GHz 108.4 / 124.7 / 103.0 / 94.3 ohm (row fe_zout_1ghz, <= 150),
+headroom, M1's least current and compression met. The IBIS file's C_comp is 49.81 / 45.45 / 49.81
 fF (typ / min / max, from tt, ss and tt: by value, as IBIS requires; ff's 47.84 fF lies between
 them, 4.1 % from max). The project's own rows (the design review's findings) are in the
-datasheet; three rows are missed and pending: sampling_instant at tt (50 ps against 25; ff, which
-missed before, now holds 25), slicer_trim_lsb (3.25 mV against 3.2) and slicer_cin (12.2 fF
-against 12) at ff.
+datasheet; six are missed and pending with their causes: the slicers' trim span and largest step
+at ff (57.5 and 3.87 mV against 49.5 and 3.2), the offset spread before trim (sigma 12.84 and
+11.91 mV against 10) and the preamp's reverse isolation over the cycle (5.05 mV differential and
+9.85 mV common mode at ff against 2 and 5).
 
-The logic, routed by the kit's stock OpenROAD flow (`make flow`): 6,471 cells on a die of
-429.5 x 429.5 um, setup slack +0.227 ns at the slow Liberty and +0.503 ns at the fast, hold
-+0.131 and +0.115 ns, with the 5 % derate; 0 router violations and 0 DRC errors with the kit's
-KLayout deck. The plain RTL (`+`, `>=`, counters; each LMS step from registered counts) and a
-floorplan the router finishes in four passes took the flow from 93.5 to 33.8 CPU minutes run alone
-(13.6 minutes on four threads); in the sign-off run of 1e80590, beside the four lane corners, it
-took 52.1 CPU minutes and 27.1 minutes of wall time, in that of bd5c635 19.7 minutes of wall time
-(`doc/notes/flow-rx_logic.md`).
+The logic, routed by the kit's stock OpenROAD flow (`make flow`): 8,227 cells on a die of 221,818
+um2, setup slack +0.158 ns at the slow Liberty and +0.507 ns at the fast, hold +0.145 and +0.123
+ns, with the 5 % derate; 0 router violations and 0 DRC errors with the kit's KLayout deck. The end
+rule of the training added about 1,750 cells; its comparison and its load each take a ckw, as the
+slow Liberty asked (`doc/notes/logic-training-end.md`). The flow took 44.8 CPU minutes and 24.5
+minutes of wall time in this run (`doc/notes/flow-rx_logic.md`).
 
 Bench cost in that run (wall minutes a run, from each run folder's first and last file, one core
-each unless named; 8 cores, every bench sharing them): lane 20.7 to 23.5 a corner on the extracted
-front end; flow 19.7 on four threads; model 4.0 to 4.4; slicer_tr 4.4 to 4.9; clk_timing 4.6 to
-4.9; cal_data 5.1 and 11.8 (2 samples); trim 1.4 to 3.7 a sample (30 samples, 66.5 minutes in all);
-fe_ac 1.3 to 2.6; ctle_ac 1.2 to 1.5; ibis 0.3; logic 1.0; channel 0.2. The whole CI took 52.5
-minutes on 8 cores and 303 CPU minutes (`/usr/bin/time bash .ci/run`: 18,034 s user, 159 s
-system): 22.5 minutes over the architecture's 30 and about 1.5 times the 200 CPU minutes that keep
-a 2-core machine within 120 minutes. The spec check took 40.7 minutes and the faults 8.4. The flow
-starts first, with the lane corners (the sign-off run takes its benches in the order of the locked
-rows, the longest first), so the critical path is a lane corner and the trim samples behind it.
-The run of 1e80590 before it took 61.1 minutes and 393 CPU minutes, and one of fc76057 48.6 minutes
-and 311 CPU minutes with nothing beside it: the same benches run one and a half to three times as
-long from one day to the next on this machine (a lane corner 9.3 to 10.0 minutes in the run of
-23583e7). A second clean-clone run, of 1b80932, whose changes since bd5c635 are documents and the
-datasheet, gave the same values.csv, the same verdicts and 3 of 3 faults in 55.6 minutes and 317
-CPU minutes (18,837 s user, 175 s system). What remains to bring
-the run under 30 minutes and 200 CPU minutes is in `signoff/pending` (ci_time).
+each unless named; 8 cores, every bench sharing them): lane 23.6 to 26.2 a corner on the extracted
+front end; flow 24.5 on four threads; model 6.3 to 7.3 (the error slicer's fit under the lane's
+drive adds about 70 CPU seconds to each fit, in the model and lane benches and the model-bench
+fault); slicer_tr 7.9 to 8.9; clk_timing 5.1 to 5.8; cal_data 5.8 and 6.1 (2 samples); trim 2.2 to
+4.0 a sample (30 samples, 89 minutes in all); fe_ac 1.5 to 2.8; ctle_ac 1.8 to 2.1; preamp 2.2 to
+2.5; ibis 0.2 to 0.3; logic 2.1; channel 0.2. The whole CI took 58.0 minutes on 8 cores and 381 CPU
+minutes (`/usr/bin/time bash .ci/run`: 22,679 s user, 184 s system): 28 minutes over the
+architecture's 30 and about 1.9 times the 200 CPU minutes that keep a 2-core machine within 120
+minutes. The spec check took 44.7 minutes and the faults 9.9. The flow starts first, with the lane
+corners (the sign-off run takes its benches in the order of the locked rows, the longest first),
+so the critical path is a lane corner and the trim samples behind it. Earlier runs of the same
+benches took 48.6 to 61.1 minutes and 303 to 393 CPU minutes, the same benches running one and a
+half to three times as long from one day to the next on this machine. What remains to bring the
+run under 30 minutes and 200 CPU minutes is in `signoff/pending` (ci_time).
 
 ## Use
 
