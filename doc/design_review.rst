@@ -339,7 +339,7 @@ form. The status column is true to the run named under the table.
      - met: every case ends on the code nearer half (31 and 30)
 
 The status column is from `bash .ci/run` (``signoff run signoff/rx_fe.toml``, then ``signoff run
-signoff/fujara_rx.toml`` with the extracted front end) on a clean clone of commit bd5c635, every
+signoff/fujara_rx.toml`` with the extracted front end) on a clean clone of commit 10780d3, every
 bench at every corner it names, and the trim bench over 30 samples at tt; the figures stand in the
 README's results table. B19's fresh-clone ``make lane CORNER=tt`` ran on a clone of 9cbe3f6; the
 RC-extracted run of B9 and the crossed corners of the front end are hand runs named in their notes.
