@@ -18,7 +18,7 @@ module cal_data_cosim (
   logic clk, rst_n, q_e, q_o;
   assign {clk, rst_n, q_e, q_o} = in_i;
 
-  // ---- the RTL under test ----
+  // the RTL under test
   logic       start;
   logic [4:0] trim_e, trim_o;
   logic       done_e, done_o, oor_e, oor_o;
@@ -33,7 +33,7 @@ module cal_data_cosim (
     .dec_i({4{q_o}}), .trim_o(trim_o), .busy_o(), .done_o(done_o), .oor_o(oor_o)
   );
 
-  // ---- one start pulse, CalStart cycles after reset ----
+  // one start pulse, CalStart cycles after reset
   logic [3:0] wait_c;
   logic       started;
 

@@ -13,7 +13,7 @@ Vckn ckne 0 pulse({vdd} 0 0.2n 62.5p 62.5p 437.5p 1n)
 Rckp ckpe ckp 50
 Rckn ckne ckn 50
 
-* ---- input: differential stream about the CTLE's output common mode, from its output impedance ----
+* input: differential stream about the CTLE's output common mode, from its output impedance
 Vcm cm 0 {vcm}
 Ep  sp cm dif 0 0.5
 En  sn cm dif 0 -0.5
@@ -45,14 +45,14 @@ Vdif dif 0 pwl(0.000n 0.3 0.560n 0.3 0.590n -0.3 1.060n -0.3 1.090n -0.3 1.560n 
 + 33.560n 0.002 33.590n 0.002 34.060n 0.002 34.090n 0.002 34.560n 0.002 34.590n 0.002 
 + 35.060n 0.002 35.090n -0.002 35.560n -0.002 35.590n 0.002)
 
-* ---- clocks (wires as rx_lane.spice) ----
+* clocks (wires as rx_lane.spice)
 xckb ckp ckn ck0 ck180 ck0d ck180d vddc 0 clkbuf
 cw_ck0    ck0    0 24f
 cw_ck180  ck180  0 32f
 cw_ck0d   ck0d   0 30f
 cw_ck180d ck180d 0 30f
 
-* ---- slicers, trim code 16 (t4 high); error slicer and ladder at dLev 21 (010101) ----
+* slicers, trim code 16 (t4 high); error slicer and ladder at dLev 21 (010101)
 xsle inp inn ck0   0 0 0 0 vdd qe qeb vdd 0 slicer
 xslo inp inn ck180 0 0 0 0 vdd qo qob vdd 0 slicer
 xslr inp inn refp refn ck0 qr qrb vdd 0 slicer_err
@@ -71,7 +71,7 @@ cw_qe qe 0 12f
 cw_qo qo 0 12f
 cw_qr qr 0 12f
 
-* ---- divider and demultiplexers ----
+* divider and demultiplexers
 xdiv ck180 ckw vdd 0 div4
 cw_ckw ckw 0 40f
 xdiv2 ck180 ckw2 vdd 0 div4
@@ -94,7 +94,7 @@ cee1 ee1 0 10f
 cee2 ee2 0 10f
 cee3 ee3 0 10f
 
-* ---- bias: 100 uA in, its outputs into copies of the consumers' input diodes ----
+* bias: 100 uA in, its outputs into copies of the consumers' input diodes
 Iref vdd iref 100u
 xbias iref ibfe ibctle ibpa vdd 0 bias
 cw_ibfe   ibfe   0 30f
@@ -123,7 +123,7 @@ compose ebits values 1 0 1 0 1 0 0 0 0 1 0 0 0 0 1 0 0 0 0 1 0 1 1 1 1 0 1 1 1 1
 compose abig values 1 0 1 0 1 1 1 1 0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1 0 0 0 0
 compose obits values 0 1 0 1 0 0 0 1 0 0 1 0 0 1 0 0 1 0 0 0 1 1 1 0 1 1 0 1 1 0 1 1 0 1 1 1
 
-* ---- clock figures, at the edges after 20 ns ----
+* clock figures, at the edges after 20 ns
 meas tran tp   when v(ckp)=$&h rise=1 td=20n > /dev/null
 meas tran tn   when v(ckn)=$&h rise=1 td=20n > /dev/null
 meas tran t0   when v(ck0)=$&h rise=1 td=20n > /dev/null
@@ -169,7 +169,7 @@ let tcq_shift_ps = (ts3 - tcks3)*1e12
 let ibfe_ua = -ibfe*1e6
 let ibctle_ua = -ibct*1e6
 
-* ---- setup and hold at every flop ----
+* setup and hold at every flop
 let setmin = 1
 let holdmin = 1
 let nedges = 0
@@ -336,7 +336,7 @@ if nedges lt 100
   let hold_min_ps = 0
 end
 
-* ---- slicer decisions: q read 1 ns after each sampling clock rise, before the next decision ----
+* slicer decisions: q read 1 ns after each sampling clock rise, before the next decision
 let nb = length(ebits)
 let qed = 0*ebits
 let qod = 0*obits
@@ -375,7 +375,7 @@ while k lt nb
   let k = k + 1
 end
 
-* ---- bit order: words read at ckw rising, against the slicers' decisions ----
+* bit order: words read at ckw rising, against the slicers' decisions
 let order_errors = decision_errors_300mv + err_decision_errors
 let words_read = 0
 let x = 7e-9
@@ -447,7 +447,7 @@ echo "slicer O decisions: $&qod"
 echo "error slicer decisions: $&qrd"
 
 
-* ---- div4 start-up from both states: 8 periods of ckw and of the spare's ckw2 ----
+* div4 start-up from both states: 8 periods of ckw and of the spare's ckw2
 let div4_start_errors = 0
 meas tran w1a when v(ckw)=$&h rise=1 td=8n > /dev/null
 meas tran w1b when v(ckw)=$&h rise=7 td=8n > /dev/null

@@ -44,7 +44,7 @@ Xdut padp padn outp outn ib vdd 0 rx_fe
 
 .control
 set noaskquit
-* ---------------- operating point: levels, supply current, headroom ----------------
+* operating point: levels, supply current, headroom
 op
 let vin_cm_v = (v(padp) + v(padn))/2
 let out_cm_v = (v(outp) + v(outn))/2
@@ -62,7 +62,7 @@ let ai_vrg_v = v(xdut.map) - v(xdut.gap)
 echo "ai_vsd_v = $&ai_vsd_v"
 echo "ai_vrg_v = $&ai_vrg_v"
 
-* ---------------- small signal: bandwidth, gain, impedance, return loss ----------------
+* small signal: bandwidth, gain, impedance, return loss
 ac dec 100 10e6 20e9
 let hdb = vdb(outp, outn)
 let h0 = hdb[0]
@@ -115,7 +115,7 @@ alter @izo[acmag] = 0
 alter @vsp[acmag] = 0.5
 alter @vsn[acmag] = 0.5
 
-* ---------------- DC: +-5 mA forced into each input ----------------
+* DC: +-5 mA forced into each input
 * (the board capacitors block DC, so all of Ifd goes into the pads; each M1 carries least at the
 *  end where its own input takes +5 mA; benches/fe_op.py sums its fingers)
 alter @ifd[dc] = 5e-3
@@ -126,7 +126,7 @@ op
 show : ids > fe_dcn.txt
 alter @ifd[dc] = 0
 
-* ---------------- compression: 20 MHz sine, 5 mA against 0.5 mA a side ----------------
+* compression: 20 MHz sine, 5 mA against 0.5 mA a side
 * quasi-static (20 MHz is far above the 1 MHz coupling corners and far below the bandwidth);
 * gain pad-to-output and current-to-output, each half-wave, second cycle
 save all

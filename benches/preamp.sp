@@ -76,7 +76,7 @@ let vd_sn = 0
 let vd_0 = 0
 let step = 0
 
-* ---- operating point at balance: output CM, supply, headroom ----
+* operating point at balance: output CM, supply, headroom
 op
 let out_cm_v = (v(pep) + v(pen))/2
 let out_cm_err_mv = 1000*(out_cm_v - vrefc)
@@ -145,7 +145,7 @@ end
 echo "headroom_mv = $&headroom_mv"
 echo "headroom_300mv_mv = $&headroom_300mv_mv"
 
-* ---- compression at +-300 mV: DC gain at +-300 mV over that at +-10 mV, each half, the worse ----
+* compression at +-300 mV: DC gain at +-300 mV over that at +-10 mV, each half, the worse
 let x = vcmc + 0.005
 alter vsp dc = $&x
 let x = vcmc - 0.005
@@ -176,7 +176,7 @@ echo "gain_dc = $&gain_dc"
 echo "  large-signal gain +300 / -300 mV: $&glp $&gln"
 echo "compression_db = $&compression_db"
 
-* ---- small signal: gain at the preamp's pins, bandwidth, input capacitance a side ----
+* small signal: gain at the preamp's pins, bandwidth, input capacitance a side
 ac dec 100 1e6 30e9
 let hd = mag((v(pep) - v(pen))/(v(dp) - v(dn)))
 let hdb = db(hd)
@@ -191,7 +191,7 @@ meas ac cin_ff find cinv at=1e9
 echo "bw_ghz = $&bw_ghz"
 echo "peaking_db = $&peak_db"
 
-* ---- transient: the CMFB loop's step response, then the slicers clocked ----
+* transient: the CMFB loop's step response, then the slicers clocked
 tran 2p 31.4n
 * CMFB: output CM after a +25 mV CM step at the source; its larger excursion from the settled
 * value, the largest on the other side as a share of it, settling to 1 mV of the settled value

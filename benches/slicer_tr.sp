@@ -18,7 +18,7 @@ Vclkbs clkbs 0 pulse({vdd} {clklo} 0.075n 50p 50p 450p 1n)
 Rclk  clks clk 50
 Rclkb clkbs clkb 50
 
-* ---- the CTLE's output: source, its load resistor, its capacitance ----
+* the CTLE's output: source, its load resistor, its capacitance
 Vda  da 0 pwl(0 {a0} 0.6n {a0} 0.61n {a1} 1.6n {a1} 1.61n {a2} 2.6n {a2} 2.61n {a3}
 + 3.6n {a3} 3.61n {a4} 4.6n {a4} 4.61n {a5} 5.6n {a5} 5.61n {a6} 6.6n {a6} 6.61n {a7})
 Vdb  db 0 pwl(0 0 {ts} 0 {ts+10p} {astep})
@@ -33,7 +33,7 @@ Ed   xd 0 outp outn 1
 Esd  xs 0 sp sn 1
 Ec   xc 0 vol='(v(outp) + v(outn))/2 - vcm'
 
-* ---- three preamps on the CTLE output, a fourth on the ladder's levels ----
+* three preamps on the CTLE output, a fourth on the ladder's levels
 * preamp E's inputs through 0 V sources: .ac 1 V differential, its input current
 Vinac inpac outp dc 0 ac 0.5
 Vinacn innac outn dc 0 ac 0.5 180
@@ -55,7 +55,7 @@ Cwrn prn 0 2f
 Cwlp plp 0 2f
 Cwln pln 0 2f
 
-* ---- slicers E (clk) and O (clkb) ----
+* slicers E (clk) and O (clkb)
 Vt0  t0 0 {b0*vdd}
 Vt1  t1 0 {b1*vdd}
 Vt2  t2 0 {b2*vdd}
@@ -69,7 +69,7 @@ Cqb  qb 0 5f
 Cqo  qo  0 5f
 Cqob qob 0 5f
 
-* ---- slicer_err on clk, references: the ladder's Thevenin at lcode, 30 um ----
+* slicer_err on clk, references: the ladder's Thevenin at lcode, 30 um
 Vrp  rps 0 {vdd*(283 + lcode)/400}
 Vrn  rns 0 {vdd*(283 - lcode)/400}
 Rrp  rps refp 10k
@@ -131,7 +131,7 @@ let vddv = v(vdd)
 let vh = v(vdd)/2
 destroy all
 
-* ---- clock-to-q and energy: +20 -20 +20 -20 +2 -2 +2 -2 mV ----
+* clock-to-q and energy: +20 -20 +20 -20 +2 -2 +2 -2 mV
 tran 1p 8.6n
 meas tran tq20r when v(q)=$&vh rise=1 td=2.1n
 meas tran tq20f when v(q)=$&vh fall=1 td=3.1n
@@ -160,8 +160,8 @@ echo "dac_ua = $&dacu"
 echo "preamp_ua = $&preu"
 destroy all
 
-* ---- aperture: cycles 0 and 1 at -20 mV (q = 0); the source steps to
-* +20 mV at ts; q = 1 at 1.6 ns means the step came before the decision ----
+* aperture: cycles 0 and 1 at -20 mV (q = 0); the source steps to
+* +20 mV at ts; q = 1 at 1.6 ns means the step came before the decision
 alterparam a0 = -0.02
 alterparam a1 = -0.02
 alterparam astep = 0.04
@@ -197,10 +197,10 @@ echo "aperture_ps = $&apt"
 alterparam astep = 0
 alterparam ts = 5n
 
-* ---- kickback: DC input +20, -20, +250 and -250 mV, four cycles; at the
+* kickback: DC input +20, -20, +250 and -250 mV, four cycles; at the
 * instants clk rise + aperture (E, slicer_err) and clkb rise + aperture (O)
 * of cycles 2 to 4, the pins' difference against the input and their common
-* mode against the source's; the CM's lowest within 100 ps of each edge ----
+* mode against the source's; the CM's lowest within 100 ps of each edge
 let ip = 0
 while ip < 4
   let vdc = 0.02 - 0.04*(ip % 2)
@@ -257,7 +257,7 @@ alterparam a3 = -0.02
 alterparam a4 = 0.002
 alterparam a5 = -0.002
 
-* ---- trim: thresholds at codes 0, 31, then 7, 8, 15, 16, 23, 24 ----
+* trim: thresholds at codes 0, 31, then 7, 8, 15, 16, 23, 24
 let codes[0] = 0
 let codes[1] = 31
 let codes[2] = 7
@@ -375,7 +375,7 @@ alterparam b2 = 0
 alterparam b3 = 0
 alterparam b4 = 1
 
-* ---- slicer_err thresholds, references at ladder codes 10 and 50 ----
+* slicer_err thresholds, references at ladder codes 10 and 50
 let ic = 0
 while ic < 2
   let c = 10 + 40*ic
@@ -417,8 +417,8 @@ echo "err_thr_code10_mv = $&et10"
 echo "err_thr_code50_mv = $&et50"
 echo "err_thr_error_pct = $&eerr"
 
-* ---- preamp E's input capacitance, clk low (precharge) and high
-* (evaluation), inputs at balance; its gain and bandwidth into slicer E ----
+* preamp E's input capacitance, clk low (precharge) and high
+* (evaluation), inputs at balance; its gain and bandwidth into slicer E
 alterparam a0 = 0
 alterparam a1 = 0
 alterparam astep = 0

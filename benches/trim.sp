@@ -13,7 +13,7 @@ Vb0  b0 bst 0
 Vb1  b1 bst 0
 Vb2  b2 bst 0
 
-* ---- rx_fe's output impedance into the CTLE (muted) ----
+* rx_fe's output impedance into the CTLE (muted)
 Vfe  fe 0 {vcmi}
 Rfep fe fep 100
 Rfen fe fen 100
@@ -24,18 +24,18 @@ Xctle fep fen outp outn cal b0 b1 b2 ib vdd 0 ctle
 Cwp  outp 0 20f
 Cwn  outn 0 20f
 
-* ---- clocks: 1 GHz, ck0 rises (50 %) at 0.1 + k ns, through 50 ohm ----
+* clocks: 1 GHz, ck0 rises (50 %) at 0.1 + k ns, through 50 ohm
 Vck0  ck0s  0 pulse(0 {vdd} 0.075n 50p 50p 450p 1n)
 Vck1  ck1s  0 pulse({vdd} 0 0.075n 50p 50p 450p 1n)
 Rck0  ck0s ck0 50
 Rck1  ck1s ck1 50
 
-* ---- preamps: one in front of each slicer, a fourth on slicer_err's references (as rx_lane) ----
+* preamps: one in front of each slicer, a fourth on slicer_err's references (as rx_lane)
 * 80 uA into the four preamps' diodes, as the bias block's preamp line
 Iibpa vdds ibpa 80u
 Cibpa ibpa 0 32f
 
-* ---- slicer E (ck0) and O (ck180), each behind its own series vx and preamp ----
+* slicer E (ck0) and O (ck180), each behind its own series vx and preamp
 * vx sits between the CTLE output and the preamp: offsets are read at the CTLE output
 Bxep  ep outp v = 0.25m*(128*v(vx7)+64*v(vx6)+32*v(vx5)+16*v(vx4)+8*v(vx3)+4*v(vx2)+2*v(vx1)+v(vx0))/{vdd} - 32m
 Bxen  en outn v = -0.25m*(128*v(vx7)+64*v(vx6)+32*v(vx5)+16*v(vx4)+8*v(vx3)+4*v(vx2)+2*v(vx1)+v(vx0))/{vdd} + 32m
@@ -58,7 +58,7 @@ Cqeb qeb 0 5f
 Cqo  qo  0 5f
 Cqob qob 0 5f
 
-* ---- slicer_err on ck0 behind its preamp, references: ladder Thevenin at code dlev ----
+* slicer_err on ck0 behind its preamp, references: ladder Thevenin at code dlev
 Vrp  rps 0 {vdd*(283 + dlev)/400}
 Vrn  rns 0 {vdd*(283 - dlev)/400}
 Rrp  rps refp 10k
@@ -75,7 +75,7 @@ Xr  prp prn plp pln ck0 qr qrb vdds 0 slicer_err
 Cqr  qr  0 5f
 Cqrb qrb 0 5f
 
-* ---- the sequencer with the RTL's offset calibration (d_cosim, Icarus) ----
+* the sequencer with the RTL's offset calibration (d_cosim, Icarus)
 Vrst rst 0 pwl(0 0 3.9n 0 3.95n {vdd})
 Aadc [ck0 rst qe qo] [dck drst dqe dqo] adcb
 .model adcb adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
@@ -111,7 +111,7 @@ let ended = 0
 save v(vdd) v(bst) v(vxe) v(vxo) v(te0) v(te1) v(te2) v(te3) v(te4) v(to0) v(to1) v(to2)
 + v(to3) v(to4) v(done_e) v(done_o) v(oor_e) v(oor_o)
 
-* ---- the RTL and the sequencer, built for Icarus in this run's folder ----
+* the RTL and the sequencer, built for Icarus in this run's folder
 shell iverilog -g2012 -o trim_cosim.vvp $ROOT/benches/trim_cosim.sv $ROOT/rtl/offset_cal.sv
 
 * the run ends at the sequencer's end mark (vx codes 0 and 255 at boost 7), or at 146.5 ns

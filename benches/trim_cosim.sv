@@ -19,7 +19,7 @@ module trim_cosim (
   logic clk, rst_n, q_e, q_o;
   assign {clk, rst_n, q_e, q_o} = in_i;
 
-  // ---- the RTL under test ----
+  // the RTL under test
   logic       start, boost;
   logic [4:0] trim_e, trim_o;
   logic       busy_e, busy_o, done_e, done_o, oor_e, oor_o;
@@ -34,7 +34,7 @@ module trim_cosim (
     .dec_i({4{q_o}}), .trim_o(trim_o), .busy_o(busy_o), .done_o(done_o), .oor_o(oor_o)
   );
 
-  // ---- bench sequencer and bisection ----
+  // bench sequencer and bisection
   // a step: two decisions at one test value; 1 1 offset below, 0 0 above,
   // 1 0 or 0 1 equally often there: the search ends.
   // four cycles a step: the first decision read after a new vx is slicer E's

@@ -142,7 +142,7 @@ def md(text):
     return str(text).replace("|", "\\|")
 
 
-# ---------------------------------------------------------------- configurations
+# configurations
 
 def load_config(path):
     """A configuration with its included files, [[spec]], [[corner]] and [[bench]] lists joined."""
@@ -164,7 +164,7 @@ def row_corners(row, corners):
     return list(row.get("corners", names))
 
 
-# ---------------------------------------------------------------- pins
+# pins
 
 def lane_pins():
     text = read("spice/rx_lane.spice")
@@ -270,7 +270,7 @@ def logic_pins():
     return rows
 
 
-# ---------------------------------------------------------------- registers
+# registers
 
 def sv_int(lit):
     """A SystemVerilog literal (32'h0000_0001, 20'd2048, 1'b0) as (value, width or None)."""
@@ -466,7 +466,7 @@ def check_registers(regs):
         stop("doc/interfaces.md lists registers that rtl/regs.sv lacks")
 
 
-# ---------------------------------------------------------------- the run
+# the run
 
 def load_report(run, name, partial):
     path = os.path.join(run, "report.json")
@@ -593,7 +593,7 @@ def pending_for(pend, config, row):
     return None
 
 
-# ---------------------------------------------------------------- writing
+# writing
 
 def fmt(v):
     if v != v or v in (float("inf"), float("-inf")):

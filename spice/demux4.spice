@@ -11,7 +11,6 @@
 * and at ss_cold (1.14 V) an sg13_lv NMOS needs 0.52 V for 1 uA/um (sizing/tables/summary.md),
 * so every TG and inverter keeps more than 0.6 V of overdrive-free swing.
 
-* ---------------------------------------------------------------------------------------------
 * Static TG flop: master transparent while c = 0, captures on c rising; cb = not c.
 * Transmission gates Wn 0.5 / Wp 0.8 um: pmos ID/W about half of nmos at gm/ID 8
 * (18 against 39 uA/um at L 0.13, sizing/tables/pmos_tt.csv, nmos_tt.csv).
@@ -46,7 +45,6 @@ XM3 y  n1 vss vss sg13_lv_nmos w=0.3u l=0.5u
 XM4 y  n1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u
 .ends demux4_hold
 
-* ---------------------------------------------------------------------------------------------
 .subckt demux4 d ck ckw q0 q1 q2 q3 vdd vss
 * local clocks of the shift register: two inverters, Wn 1 / Wp 2 um (the FO4 cell) into
 * 4 flops x 4 gates (about 10 fF) + 40 um of clock wire along the four flops (8 fF)

@@ -46,7 +46,7 @@
 * pass the 8 row switches of their side, 80 um (16 fF). Group buses and the
 * string's own links stay under 20 um.
 
-* ---- one unit and eight units in series (bulk terminal to vss) ----
+* one unit and eight units in series (bulk terminal to vss)
 .subckt ref_ladder_r8 a b vss
 XR1 a  n1 vss rppd w=2u l=0.5u
 XR2 n1 n2 vss rppd w=2u l=0.5u
@@ -69,14 +69,14 @@ X7 n6 n7 vss ref_ladder_r8
 X8 n7 b  vss ref_ladder_r8
 .ends ref_ladder_r64
 
-* ---- transmission gate: NMOS 0.5 um + PMOS 0.5 um, minimum L (DC only) ----
+* transmission gate: NMOS 0.5 um + PMOS 0.5 um, minimum L (DC only)
 .subckt ref_ladder_tg a b en enb vdd vss
 XMN a en  b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP a enb b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 .ends ref_ladder_tg
 
-* ---- group: 8 units from tap a (tap 0 of the group) to b (next group's
-* tap 0), taps 0..7 to the bus through column switches c0..c7 ----
+* group: 8 units from tap a (tap 0 of the group) to b (next group's
+* tap 0), taps 0..7 to the bus through column switches c0..c7
 .subckt ref_ladder_grp a b bus c0 c1 c2 c3 c4 c5 c6 c7 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 vdd vss
 XR0 a  k1 vss rppd w=2u l=0.5u
 XR1 k1 k2 vss rppd w=2u l=0.5u
@@ -96,7 +96,7 @@ XG6 k6 bus c6 cb6 vdd vss ref_ladder_tg
 XG7 k7 bus c7 cb7 vdd vss ref_ladder_tg
 .ends ref_ladder_grp
 
-* ---- 3-input NAND and inverter: static decode, 0.3 um devices ----
+* 3-input NAND and inverter: static decode, 0.3 um devices
 .subckt ref_ladder_nand3 a b c y vdd vss
 XP1 y  a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XP2 y  b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -111,7 +111,7 @@ XP y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XN y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends ref_ladder_inv
 
-* ---- 3-to-8 decoder: s_k = 1 and sb_k = 0 for k = 4 x2 + 2 x1 + x0 ----
+* 3-to-8 decoder: s_k = 1 and sb_k = 0 for k = 4 x2 + 2 x1 + x0
 .subckt ref_ladder_dec x0 x1 x2 s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd vss
 XI0 x0 y0 vdd vss ref_ladder_inv
 XI1 x1 y1 vdd vss ref_ladder_inv

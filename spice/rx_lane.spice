@@ -13,7 +13,7 @@
 + de0 de1 de2 de3 do0 do1 do2 do3 ee0 ee1 ee2 ee3 ckw
 + vdd_fe vdd_ctle vdd_slc vdd_dmx vdd_clk vdd_bias vss
 
-* ---- analog path ----
+* analog path
 xfe   padp padn fep fen ibfe vdd_fe vss rx_fe
 * rx_fe out -> ctle in: 40 um each side
 cw_fep fep vss 8f
@@ -23,7 +23,7 @@ xctle fep fen slp sln cal b0 b1 b2 ibctle vdd_ctle vss ctle
 cw_slp slp vss 20f
 cw_sln sln vss 20f
 
-* ---- preamps, slicers and threshold ladder ----
+* preamps, slicers and threshold ladder
 * one preamp in front of each slicer; the fourth carries the ladder's levels to slicer_err's
 * reference pair, so that data and reference see the same gain (its threshold stays the ladder's)
 xpae  slp  sln  pep pen ibpa vdd_slc vss preamp
@@ -51,7 +51,7 @@ cw_qe qe vss 12f
 cw_qo qo vss 12f
 cw_qr qr vss 12f
 
-* ---- clocks: slicers sample on ck0 (E, error) and ck180 (O); demux shifts mid-window ----
+* clocks: slicers sample on ck0 (E, error) and ck180 (O); demux shifts mid-window
 xckb ckp ckn ck0 ck180 ck0d ck180d vdd_clk vss clkbuf
 * clkbuf (bottom edge) -> slicers: 120 um; -> demuxes: 150 um; ck180 also to div4: +40 um
 cw_ck0    ck0    vss 24f
@@ -62,12 +62,12 @@ xdiv ck180 ckw vdd_dmx vss div4
 * ckw to three demuxes and out to the logic: 200 um
 cw_ckw ckw vss 40f
 
-* ---- demultiplexers: E and error shift on ck180d, O on ck0d; all words load on ckw falling ----
+* demultiplexers: E and error shift on ck180d, O on ck0d; all words load on ckw falling
 xdme qe ck180d ckw de0 de1 de2 de3 vdd_dmx vss demux4
 xdmo qo ck0d   ckw do0 do1 do2 do3 vdd_dmx vss demux4
 xdmr qr ck180d ckw ee0 ee1 ee2 ee3 vdd_dmx vss demux4
 
-* ---- bias: 100 uA reference mirrored to the front end, the CTLE and the preamps ----
+* bias: 100 uA reference mirrored to the front end, the CTLE and the preamps
 xbias iref ibfe ibctle ibpa vdd_bias vss bias
 * bias (bottom edge) -> rx_fe 150 um, -> ctle 120 um
 cw_ibfe   ibfe   vss 30f

@@ -43,7 +43,7 @@
 * Size of the cell about 25 x 15 um with the string and trees: no signal
 * net runs over 20 um, so no wire load.
 
-* ---- 2:1 selector of the trim trees: PMOS only (taps 0.73 to 0.89 V at
+* 2:1 selector of the trim trees: PMOS only (taps 0.73 to 0.89 V at
 * ss_cold: an NMOS with its gate at 1.14 V would have VGS 0.27 to 0.4 V);
 * bodies on the top tap (w = h24, one n-well) so that no switch sees body effect
 * beyond the tap span. 1 um: about 7 kohm at VSG 0.74 V, ss_cold; three in

@@ -9,7 +9,7 @@ Vclk clk 0 pulse(0 {vdd} 0.475n 50p 50p 450p 1n)
 Vcm cm 0 {vcm}
 Von on 0 {vdd}
 
-* ---- data slicer copy: differential input pre, then x ----
+* data slicer copy: differential input pre, then x
 .subckt fit_dslc cm clk t0 t1 t2 t3 t4 q vdd pre=0 x=0 rout=100
 Vd d 0 pwl(0 {pre} 1.1n {pre} 1.11n {x})
 Ep sp cm d 0 0.5

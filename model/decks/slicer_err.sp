@@ -9,7 +9,7 @@ Vckp ckpe 0 pulse(0 {vdd} 0.96875n 62.5p 62.5p 437.5p 1n)
 Vckn ckne 0 pulse({vdd} 0 0.96875n 62.5p 62.5p 437.5p 1n)
 Vcm cm 0 {vcm}
 
-* ---- the lane's slicer corner at one ladder code ----
+* the lane's slicer corner at one ladder code
 * data: NRZ at 2 GBd centred tc after each ckp edge (slicer E's instant), 60 ps ramps, ones at the
 * code's own level a and zeros at -a, as the dLev loop leaves them. Four test ones: xa (edge 4)
 * after a zero and xb (edge 7) after a one, the error slicer's last decision 0; xc (edge 9) after a
