@@ -49,22 +49,17 @@ LOGIC = {
 }
 
 # rx_lane ports: direction by name; a port no pattern or two patterns take stops the generator
-LANE_DIRS = [
-    (r"pad[pn]", "in"), (r"ck[pn]", "in"), (r"iref", "in (current)"), (r"cal|b[0-2]", "in"),
-    (r"t[eo][0-4]", "in"), (r"l[0-5]", "in"), (r"(de|do|ee)[0-3]|ckw", "out"),
-    (r"vdd_\w+", "supply"), (r"vss", "ground"),
-]
-# what each rx_lane port carries (the netlist's subckt line gives the ports, in order)
-LANE_MEANING = [
-    (r"pad[pn]", "pads (the bench adds the 200 fF pad and ESD capacitance)"),
-    (r"ck[pn]", "complementary 1 GHz clocks from the bench"),
-    (r"iref", "100 uA reference current from the bench"),
-    (r"cal|b[0-2]", "CTLE mute and boost code"),
-    (r"t[eo][0-4]", "trim codes of data slicers E and O"),
-    (r"l[0-5]", "error-slicer threshold code (dLev)"),
-    (r"(de|do|ee)[0-3]|ckw", "nibbles to the logic and its 250 MHz word clock"),
-    (r"vdd_\w+", "the supply of one block (its energy is measured on it)"),
-    (r"vss", "ground, common to every block"),
+# rx_lane's ports (the netlist's subckt line gives them, in order): direction and what each carries
+LANE_PINS = [
+    (r"pad[pn]", "in", "pads (the bench adds the 200 fF pad and ESD capacitance)"),
+    (r"ck[pn]", "in", "complementary 1 GHz clocks from the bench"),
+    (r"iref", "in (current)", "100 uA reference current from the bench"),
+    (r"cal|b[0-2]", "in", "CTLE mute and boost code"),
+    (r"t[eo][0-4]", "in", "trim codes of data slicers E and O"),
+    (r"l[0-5]", "in", "error-slicer threshold code (dLev)"),
+    (r"(de|do|ee)[0-3]|ckw", "out", "nibbles to the logic and its 250 MHz word clock"),
+    (r"vdd_\w+", "supply", "the supply of one block (its energy is measured on it)"),
+    (r"vss", "ground", "ground, common to every block"),
 ]
 
 # the lane bench's power figures (benches/lane.py, SUPPLIES) and the blocks on each supply
@@ -172,18 +167,12 @@ def lane_pins():
     if not m:
         stop("spice/rx_lane.spice: no .subckt rx_lane line")
     ports = re.sub(r"\n\+", " ", m.group(1)).split()
-    meaning = {}
-    for p in ports:
-        got = [t for pat, t in LANE_MEANING if re.fullmatch(pat, p)]
-        if len(got) != 1:
-            stop(f"rx_lane port {p}: {len(got)} meanings in LANE_MEANING")
-        meaning[p] = got[0]
     rows = []
     for p in ports:
-        dirs = [d for pat, d in LANE_DIRS if re.fullmatch(pat, p)]
-        if len(dirs) != 1:
-            stop(f"rx_lane port {p}: {len(dirs)} directions in LANE_DIRS")
-        rows.append((p, dirs[0], meaning[p]))
+        got = [(d, w) for pat, d, w in LANE_PINS if re.fullmatch(pat, p)]
+        if len(got) != 1:
+            stop(f"rx_lane port {p}: {len(got)} entries in LANE_PINS")
+        rows.append((p, *got[0]))
     return rows
 
 
