@@ -25,7 +25,7 @@ $(LPY):
 	.venv-layout/bin/pip install --quiet --disable-pip-version-check gdstk==1.0.2
 
 # the whole transistor lane at one corner, with the codes the logic trained on the model
-LANE_FIGS := boost|dlev|trim_e|trim_o|train_state|bits_sent|bits_compared|errors|eye_height_mv|max_one_mv|energy_pj|td_ps|tphase_ps|gain_1ghz_db|h0_mv|centre_offset_ps|eye_at_instant_pct|peak_offset_ps|threshold_e_mv|threshold_o_mv|latency_ps|model_eye_mv|model_eye_aligned_mv|ami_eye_error_pct|ami_eye_error_rule_pct|ami_eye_error_best_phase_pct|adapt_loss_pct|err_above_dlev_pct|model_err_above_dlev_pct|err_share_diff_pct|err_share_lane_bits_diff_pct|lane_err_thr_mv|model_err_thr_mv|lane_median_one_mv|model_median_one_mv
+LANE_FIGS := boost|dlev|trim_e|trim_o|train_state|bits_sent|bits_compared|errors|eye_height_mv|max_one_mv|energy_pj|td_ps|tphase_ps|gain_1ghz_db|h0_mv|centre_offset_ps|eye_at_instant_pct|peak_offset_ps|threshold_e_mv|threshold_o_mv|latency_ps|model_eye_mv|model_eye_aligned_mv|ami_eye_error_pct|ami_eye_error_rule_pct|ami_eye_error_best_phase_pct|adapt_loss_pct|err_above_dlev_pct|model_err_above_dlev_pct|err_share_diff_pct|lane_err_thr_mv|model_err_thr_mv|lane_median_one_mv|model_median_one_mv
 lane: corner-ok $(PY) model-lib gds
 	@mkdir -p build/signoff
 	@$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) > $(SIM).lane.$(CORNER).txt 2>&1; rc=$$?; \

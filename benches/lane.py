@@ -3,7 +3,6 @@
 import argparse
 import json
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -516,12 +515,10 @@ def err_levels(evs):
     return fig
 
 
-def model_err_share(d, codes, lane_fig, align_s):
+def model_err_share(d, codes, lane_fig):
     """The fitted table's model at the lane's codes: its error threshold, its median one and its share
-    of ones above dLev at the trained dLev and either side, against the lane's (design review D2).
-    Unjudged beside them: the model's threshold on the lane's own ones, and the table's chain driven
-    by the lane's own transmitter (190 bits after the idle line) at the lane's even ones, the model's
-    pulse align_s later than the lane's."""
+    of ones above dLev at the trained dLev and either side, against the lane's (design review D2);
+    unjudged beside them, the model's threshold on the lane's own ones."""
     sys.path.insert(0, os.path.join(ROOT, "model"))
     from fujara_model import Model
     params = os.path.join(d, "fujara_rx.params")
@@ -540,39 +537,9 @@ def model_err_share(d, codes, lane_fig, align_s):
     if "lane_err_thr_mv" in lane_fig:
         fig["err_thr_diff_mv"] = lane_fig["lane_err_thr_mv"] - fig["model_err_thr_mv"]
     ev = json.load(open(os.path.join(d, "even_samples.json")))
-    ones = np.array(ev["d"]) == 1
-    v1 = np.array(ev["v_mv"])[ones]
+    v1 = np.array(ev["v_mv"])[np.array(ev["d"]) == 1]
     fig["lane_ones_above_model_thr_pct"] = 100.0 * float(np.mean(v1 > fig["model_err_thr_mv"]))
-    meta = json.load(open(os.path.join(d, "lane.json")))
-    t, y = table_chain(params, b, [2 * x - 1 for x in tx_bits(meta["ntx"])])
-    y1 = 1e3 * np.interp(np.array(ev["t_s"])[ones] + align_s, t, y)
-    fig["model_median_one_lane_bits_mv"] = float(np.median(y1))
-    fig["model_err_above_dlev_lane_bits_pct"] = 100.0 * float(np.mean(y1 > fig["model_err_thr_mv"]))
-    fig["err_share_lane_bits_diff_pct"] = abs(lane_fig["err_above_dlev_pct"] - fig["model_err_above_dlev_lane_bits_pct"])
     return fig
-
-
-def table_chain(params, boost, levels):
-    """The table's chain (channel impulse, rx_fe, the CTLE at boost, the preamp at unit DC gain) driven
-    by the lane's transmitter, on a 5 ps grid from t = 0 (the lane's time)."""
-    from scipy import signal
-    tab = {}
-    for line in open(params):
-        if " = " in line and not line.startswith("#"):
-            k, v = line.split(" = ", 1)
-            tab[k.strip()] = [float(x) for x in v.split()] if k.strip() != "corner" else v
-    dt = tab["chan_dt_ps"][0] * 1e-12
-    n = int((T0 + len(levels) * UI + 2e-9) / dt)
-    tg = np.arange(n) * dt
-    pts = tx_pwl(levels, T0)
-    emf = 2 * np.interp(tg, [p[0] for p in pts] + [tg[-1]], [p[1] for p in pts] + [pts[-1][1]])
-    y = np.convolve(emf, tab["chan_impulse"])[:n]
-    for name in ("fe", f"ctle{boost}", "pa"):
-        c = np.array(tab[name + "_z"]), np.array(tab[name + "_p"])
-        z, p = (2 * np.pi * (a[0::2] + 1j * a[1::2]) for a in c)      # 're im' pairs in Hz
-        k = tab[name + "_k"][0] * np.prod(-1 / z) / np.prod(-1 / p)   # k prod(1 - s/z) / prod(1 - s/p)
-        _, y, _ = signal.lsim(signal.ZerosPolesGain(z, p, k.real).to_ss(), y, tg)
-    return tg, y
 
 
 def run_tool(d, name, argv):
@@ -756,11 +723,7 @@ def main():
         for k, v in fig.items():
             say(k, v)
         if os.path.exists(os.path.join(args.analyse, "fujara_rx.params")):
-            log = open(os.path.join(args.analyse, "command.log")).read()
-            al = re.search(r"^model_align_ps = (\S+)", log, re.M)
-            if not al:
-                fail(f"no model_align_ps in {args.analyse}/command.log")
-            for k, v in model_err_share(args.analyse, meta["codes"], fig, float(al.group(1)) * 1e-12).items():
+            for k, v in model_err_share(args.analyse, meta["codes"], fig).items():
                 say(k, v, "{:.2f}")
         return
 
@@ -793,7 +756,7 @@ def main():
         # its best phase against the lane at its instant)
         say("ami_eye_error_rule_pct", err(model_eye["instant"]), "{:.2f}")
         say("ami_eye_error_best_phase_pct", err(model_eye["best_phase"]), "{:.2f}")
-        for k, v in model_err_share(d, codes, fig, mf["model_align_ps"] * 1e-12).items():
+        for k, v in model_err_share(d, codes, fig).items():
             say(k, v, "{:.2f}")
 
 
