@@ -34,7 +34,7 @@ bp outp vss v = 0.85*v(vdd)/1.2 + v(op)/2
 bn outn vss v = 0.85*v(vdd)/1.2 - v(op)/2
 .ends ctle
 
-.subckt preamp inp inn outp outn ib vdd vss
+.subckt preamp inp inn outp outn tp tn ib vdd vss
 * gain 1.4, one pole at 4 GHz, output CM 0.85/1.2 vdd
 rib ib vss 10k
 ed d vss inp inn 1.4
@@ -44,7 +44,7 @@ bp outp vss v = 0.85*v(vdd)/1.2 + v(o)/2
 bn outn vss v = 0.85*v(vdd)/1.2 - v(o)/2
 .ends preamp
 
-.subckt slicer inp inn clk t0 t1 t2 t3 t4 q qb vdd vss
+.subckt slicer inp inn clk ckw t0 t1 t2 t3 t4 tp tn q qb vdd vss
 bd d vss v = (v(inp) - v(inn) > 0) ? 1 : 0
 a1 [d clk] [dd dclk] adc1
 a2 dd dclk null null qd qbd dff1

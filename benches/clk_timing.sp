@@ -53,8 +53,8 @@ cw_ck0d   ck0d   0 30f
 cw_ck180d ck180d 0 30f
 
 * slicers, trim code 16 (t4 high); error slicer and ladder at dLev 21 (010101)
-xsle inp inn ck0   0 0 0 0 vdd qe qeb vdd 0 slicer
-xslo inp inn ck180 0 0 0 0 vdd qo qob vdd 0 slicer
+xsle inp inn ck0   ckw 0 0 0 0 vdd tpe tne qe qeb vdd 0 slicer
+xslo inp inn ck180 ckw 0 0 0 0 vdd tpo tno qo qob vdd 0 slicer
 xslr inp inn refp refn ck0 qr qrb vdd 0 slicer_err
 * the ladder at dLev 21 as its output impedance (ref_ladder at tt: taps 304 and 262 of 400 units
 * of vdd, 20.1 and 29.2 kohm through the string and switches, its 600 fF MIM and 16 fF of wire on

@@ -65,10 +65,10 @@ Vslc vslc 0 {vdd}
 Iibpa vslc ibpa 80u
 Vck  ckh 0 {vdd}
 Vt4  t4 0 {vdd}
-Xpae outp outn pep pen ibpa vslc 0 preamp
-Xpao outp outn pop pon ibpa vslc 0 preamp
-Xpar outp outn prp prn ibpa vslc 0 preamp
-Xpal refp refn plp pln ibpa vslc 0 preamp
+Xpae outp outn pep pen tpe tne ibpa vslc 0 preamp
+Xpao outp outn pop pon tpo tno ibpa vslc 0 preamp
+Xpar outp outn prp prn outp outn ibpa vslc 0 preamp
+Xpal refp refn plp pln refp refn ibpa vslc 0 preamp
 Cwpep pep 0 {10*cw}
 Cwpen pen 0 {10*cw}
 Cwpop pop 0 {10*cw}
@@ -77,8 +77,8 @@ Cwprp prp 0 {10*cw}
 Cwprn prn 0 {10*cw}
 Cwplp plp 0 {10*cw}
 Cwpln pln 0 {10*cw}
-Xsle pep pen ckh 0 0 0 0 t4 qe qeb vslc 0 slicer
-Xslo pop pon ckh 0 0 0 0 t4 qo qob vslc 0 slicer
+Xsle pep pen ckh 0 0 0 0 0 t4 tpe tne qe qeb vslc 0 slicer
+Xslo pop pon ckh 0 0 0 0 0 t4 tpo tno qo qob vslc 0 slicer
 Xsler prp prn plp pln ckh qr qrb vslc 0 slicer_err
 * the ladder at dLev 21 as its output impedance (taps 304 and 262 of 400 units of vdd, 20.1 and
 * 29.2 kohm, its 600 fF MIM; as clk_timing): the whole ladder took 200 of 300 CPU s here, no figure moved

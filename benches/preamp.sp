@@ -41,9 +41,9 @@ Cin inn 0 80f
 * data preamp; each through a 0 V probe (the measured one's input current in .ac)
 Vpp inp dp dc 0
 Vpn inn dn dc 0
-Xdut dp dn pep pen ib vdda 0 preamp
-Xpao inp inn pop pon ibo vslc 0 preamp
-Xpar inp inn prp prn ibr vslc 0 preamp
+Xdut dp dn pep pen tpe tne ib vdda 0 preamp
+Xpao inp inn pop pon tpo tno ibo vslc 0 preamp
+Xpar inp inn prp prn tpr tnr ibr vslc 0 preamp
 * preamp -> its slicer: 10 um (2 fF) a side
 Cwep pep 0 2f
 Cwen pen 0 2f
@@ -54,9 +54,9 @@ Cwrn prn 0 2f
 * data slicers at trim code 16: E on ck, O on ckb; the error slicer's data side is a data slicer
 * on ck (the same StrongARM core; its reference pair and the fourth preamp are left out)
 Vt4 t4 0 {vdd}
-Xsle pep pen ck  0 0 0 0 t4 qe qeb vslc 0 slicer
-Xslo pop pon ckb 0 0 0 0 t4 qo qob vslc 0 slicer
-Xslr prp prn ck  0 0 0 0 t4 qr qrb vslc 0 slicer
+Xsle pep pen ck  0 0 0 0 0 t4 tpe tne qe qeb vslc 0 slicer
+Xslo pop pon ckb 0 0 0 0 0 t4 tpo tno qo qob vslc 0 slicer
+Xslr prp prn ck  0 0 0 0 0 t4 tpr tnr qr qrb vslc 0 slicer
 * demux flop input and wire on each q
 Cqe qe 0 12f
 Cqo qo 0 12f

@@ -17,6 +17,8 @@ Vclks clks 0 pulse({clklo} {vdd} 0.075n 50p 50p 450p 1n)
 Vclkbs clkbs 0 pulse({vdd} {clklo} 0.075n 50p 50p 450p 1n)
 Rclk  clks clk 50
 Rclkb clkbs clkb 50
+* ckw: 250 MHz, the trims' refresh; high (hold) from 0.3 ns
+Vckw ckw 0 pulse(0 {vdd} 0.3n 50p 50p 1.95n 4n)
 
 * the CTLE's output: source, its load resistor, its capacitance
 Vda  da 0 pwl(0 {a0} 0.6n {a0} 0.61n {a1} 1.6n {a1} 1.61n {a2} 2.6n {a2} 2.61n {a3}
@@ -41,10 +43,10 @@ Ipe  vdd ibe 20u
 Ipo  vdd ibo 20u
 Ipr  vdd ibr 20u
 Ipl  vdd ibl 20u
-Xpe  inpac innac pep pen ibe vddp 0 preamp
-Xpo  outp outn pop pon ibo vddp 0 preamp
-Xpr  outp outn prp prn ibr vddp 0 preamp
-Xpl  refp refn plp pln ibl vddp 0 preamp
+Xpe  inpac innac pep pen tpe tne ibe vddp 0 preamp
+Xpo  outp outn pop pon tpo tno ibo vddp 0 preamp
+Xpr  outp outn prp prn outp outn ibr vddp 0 preamp
+Xpl  refp refn plp pln refp refn ibl vddp 0 preamp
 * preamp to its slicer: 10 um a side
 Cwep pep 0 2f
 Cwen pen 0 2f
@@ -61,8 +63,8 @@ Vt1  t1 0 {b1*vdd}
 Vt2  t2 0 {b2*vdd}
 Vt3  t3 0 {b3*vdd}
 Vt4  t4 0 {b4*vdd}
-Xs   pep pen clk t0 t1 t2 t3 t4 q qb vdds 0 slicer
-Xo   pop pon clkb t0 t1 t2 t3 t4 qo qob vdd 0 slicer
+Xs   pep pen clk ckw t0 t1 t2 t3 t4 tpe tne q qb vdds 0 slicer
+Xo   pop pon clkb ckw t0 t1 t2 t3 t4 tpo tno qo qob vdd 0 slicer
 * demux flop input plus a short wire, each output
 Cq   q  0 5f
 Cqb  qb 0 5f

@@ -43,15 +43,15 @@ Bxop  op outp v = 0.25m*(128*v(vy7)+64*v(vy6)+32*v(vy5)+16*v(vy4)+8*v(vy3)+4*v(v
 Bxon  on outn v = -0.25m*(128*v(vy7)+64*v(vy6)+32*v(vy5)+16*v(vy4)+8*v(vy3)+4*v(vy2)+2*v(vy1)+v(vy0))/{vdd} + 32m
 Exe  vxe 0 vol='v(ep) - v(outp) - v(en) + v(outn)'
 Exo  vxo 0 vol='v(op) - v(outp) - v(on) + v(outn)'
-Xpe  ep en pep pen ibpa vdds 0 preamp
-Xpo  op on pop pon ibpa vdds 0 preamp
+Xpe  ep en pep pen tpe tne ibpa vdds 0 preamp
+Xpo  op on pop pon tpo tno ibpa vdds 0 preamp
 * preamp to slicer: 10 um each side
 Cwpep pep 0 2f
 Cwpen pen 0 2f
 Cwpop pop 0 2f
 Cwpon pon 0 2f
-Xe  pep pen ck0 te0 te1 te2 te3 te4 qe qeb vdds 0 slicer
-Xo  pop pon ck1 to0 to1 to2 to3 to4 qo qob vdds 0 slicer
+Xe  pep pen ck0 ckw te0 te1 te2 te3 te4 tpe tne qe qeb vdds 0 slicer
+Xo  pop pon ck1 ckw to0 to1 to2 to3 to4 tpo tno qo qob vdds 0 slicer
 * demux flop and wire, each output
 Cqe  qe  0 5f
 Cqeb qeb 0 5f
@@ -65,8 +65,8 @@ Rrp  rps refp 10k
 Rrn  rns refn 10k
 XCrp refp 0 cap_cmim w=20u l=20u
 XCrn refn 0 cap_cmim w=20u l=20u
-Xpr  outp outn prp prn ibpa vdds 0 preamp
-Xpl  refp refn plp pln ibpa vdds 0 preamp
+Xpr  outp outn prp prn outp outn ibpa vdds 0 preamp
+Xpl  refp refn plp pln refp refn ibpa vdds 0 preamp
 Cwprp prp 0 2f
 Cwprn prn 0 2f
 Cwplp plp 0 2f

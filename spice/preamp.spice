@@ -1,13 +1,18 @@
 * preamp: a slicer's input stage (doc/notes/preamp-design.md)
 
-.subckt preamp inp inn outp outn ib vdd vss
+.subckt preamp inp inn outp outn tp tn ib vdd vss
 
 * bias diode: 20 uA, 2.5 uA/um
 XMB  ib ib vss vss sg13_lv_nmos w=8u l=0.5u ng=4
 
-* pair: 7 um, inside the 12 fF input; drains crossed
-XM1  outn inp sp vss sg13_lv_nmos w=7u l=0.13u ng=7
-XM2  outp inn sn vss sg13_lv_nmos w=7u l=0.13u ng=7
+* pair: 7 x 0.2 um, for matching; drains crossed
+XM1  outn inp sp vss sg13_lv_nmos w=7u l=0.2u ng=7
+XM2  outp inn sn vss sg13_lv_nmos w=7u l=0.2u ng=7
+* trim pair: one finger of the pair, its tail 7 x RT
+XT1  outn tp  stp vss sg13_lv_nmos w=1u l=0.2u ng=1
+XT2  outp tn  stn vss sg13_lv_nmos w=1u l=0.2u ng=1
+XRTtp stp vb vss rppd w=1u l=13.19u
+XRTtn stn vb vss rppd w=1u l=13.19u
 
 * rppd tails: 500 ohm, no headroom needed
 XRTp sp vb vss rppd w=2u l=3.58u

@@ -26,10 +26,10 @@ cw_sln sln vss 20f
 * preamps, slicers and threshold ladder
 * one preamp in front of each slicer; the fourth carries the ladder's levels to slicer_err's
 * reference pair, so that data and reference see the same gain (its threshold stays the ladder's)
-xpae  slp  sln  pep pen ibpa vdd_slc vss preamp
-xpao  slp  sln  pop pon ibpa vdd_slc vss preamp
-xpar  slp  sln  prp prn ibpa vdd_slc vss preamp
-xpal  refp refn plp pln ibpa vdd_slc vss preamp
+xpae  slp  sln  pep pen tpe tne ibpa vdd_slc vss preamp
+xpao  slp  sln  pop pon tpo tno ibpa vdd_slc vss preamp
+xpar  slp  sln  prp prn slp sln ibpa vdd_slc vss preamp
+xpal  refp refn plp pln refp refn ibpa vdd_slc vss preamp
 * preamp -> its slicer: 10 um each side
 cw_pep pep vss 2f
 cw_pen pen vss 2f
@@ -39,8 +39,8 @@ cw_prp prp vss 2f
 cw_prn prn vss 2f
 cw_plp plp vss 2f
 cw_pln pln vss 2f
-xsle  pep pen ck0   te0 te1 te2 te3 te4 qe qeb vdd_slc vss slicer
-xslo  pop pon ck180 to0 to1 to2 to3 to4 qo qob vdd_slc vss slicer
+xsle  pep pen ck0   ckw te0 te1 te2 te3 te4 tpe tne qe qeb vdd_slc vss slicer
+xslo  pop pon ck180 ckw to0 to1 to2 to3 to4 tpo tno qo qob vdd_slc vss slicer
 xsler prp prn plp pln ck0 qr qrb vdd_slc vss slicer_err
 xlad  l0 l1 l2 l3 l4 l5 refp refn vdd_slc vss ref_ladder
 * ladder -> error slicer: 30 um

@@ -37,10 +37,10 @@ Cwfen fen 0 8f
 Xctle fep fen slp sln cal b0 b1 b2 ibctle vdd 0 ctle
 Cwslp slp 0 20f
 Cwsln sln 0 20f
-Xpae slp sln pep pen ibpa vdd 0 preamp
-Xpao slp sln pop pon ibpa vdd 0 preamp
-Xpar slp sln prp prn ibpa vdd 0 preamp
-Xpal refp refn plp pln ibpa vdd 0 preamp
+Xpae slp sln pep pen tpe tne ibpa vdd 0 preamp
+Xpao slp sln pop pon tpo tno ibpa vdd 0 preamp
+Xpar slp sln prp prn slp sln ibpa vdd 0 preamp
+Xpal refp refn plp pln refp refn ibpa vdd 0 preamp
 Cwpep pep 0 2f
 Cwpen pen 0 2f
 Cwpop pop 0 2f
@@ -49,8 +49,8 @@ Cwprp prp 0 2f
 Cwprn prn 0 2f
 Cwplp plp 0 2f
 Cwpln pln 0 2f
-Xsle pep pen ck0 0 0 0 0 t4 qe qeb vdd 0 slicer
-Xslo pop pon ck180 0 0 0 0 t4 qo qob vdd 0 slicer
+Xsle pep pen ck0 0 0 0 0 0 t4 tpe tne qe qeb vdd 0 slicer
+Xslo pop pon ck180 0 0 0 0 0 t4 tpo tno qo qob vdd 0 slicer
 Xsler prp prn plp pln ck0 qr qrb vdd 0 slicer_err
 Vrefp refp 0 {vrefp}
 Vrefn refn 0 {vrefn}

@@ -19,7 +19,7 @@ Cdm180 ck180d 0 8f
 Vpp pp 0 {vpa+0.01}
 Vpn pn 0 {vpa-0.01}
 Vt4 t4 0 {vdd}
-Xsle pp pn ck0 0 0 0 0 t4 qe qeb vdd 0 slicer
+Xsle pp pn ck0 0 0 0 0 0 t4 tpe tne qe qeb vdd 0 slicer
 Cwqe qe 0 12f
 Xsler pp pn pn pp ck0 q qb vdd 0 slicer_err
 Cwq q 0 12f

@@ -23,10 +23,10 @@ Cop inp 0 15f
 Con inn 0 15f
 * its preamp, 20 uA as from the bias line, 10 um of wire to the slicer
 Ipa vdd ib 20u
-Xpa inp inn pp pn ib vdd 0 preamp
+Xpa inp inn pp pn tp tn ib vdd 0 preamp
 Cwpp pp 0 2f
 Cwpn pn 0 2f
-Xs pp pn clk t0 t1 t2 t3 t4 q qb vdd 0 slicer
+Xs pp pn clk ckw t0 t1 t2 t3 t4 tp tn q qb vdd 0 slicer
 * demux flop input and wire
 Cq q 0 12f
 Cqb qb 0 12f

@@ -47,14 +47,14 @@ Cdm180 ck180d 0 8f
 * slicer E behind its preamp at trim code 16, on ck0 with the error slicer
 Vt4 t4 0 {vdd}
 Ipe vdd ibe 20u
-Xpae inp inn pep pen ibe vdd 0 preamp
+Xpae inp inn pep pen tpe tne ibe vdd 0 preamp
 Cwep pep 0 2f
 Cwen pen 0 2f
-Xsle pep pen ck0 0 0 0 0 t4 qe qeb vdd 0 slicer
+Xsle pep pen ck0 0 0 0 0 0 t4 tpe tne qe qeb vdd 0 slicer
 Cwqe qe 0 12f
 * the error slicer's data preamp
 Ipr vdd ibr 20u
-Xpar inp inn prp prn ibr vdd 0 preamp
+Xpar inp inn prp prn inp inn ibr vdd 0 preamp
 Cwrp prp 0 2f
 Cwrn prn 0 2f
 * the ladder's Thevenin copy (its decoupling and wire in clad) through the fourth preamp
@@ -65,7 +65,7 @@ Rrn rn0 refn {rlad}
 Crp refp 0 {clad}
 Crn refn 0 {clad}
 Ipl vdd ibl 20u
-Xpal refp refn plp pln ibl vdd 0 preamp
+Xpal refp refn plp pln refp refn ibl vdd 0 preamp
 Cwlp plp 0 2f
 Cwln pln 0 2f
 Xsler prp prn plp pln ck0 q qb vdd 0 slicer_err
