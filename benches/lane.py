@@ -225,13 +225,13 @@ def slicer_loads(vdd, codes):
              "cw0 ck0 0 24f\ncw1 ck180 0 32f\ncw2 ck0d 0 30f\ncw3 ck180d 0 30f\n"
              f"cwp inp 0 {CW_SL}\ncwn inn 0 {CW_SL}\n"
              "iibpa vdd ibpa 80u\n"
-             "xpae inp inn pep pen ibpa vdd 0 preamp\n"
-             "xpao inp inn pop pon ibpa vdd 0 preamp\n"
-             "xpar inp inn prp prn ibpa vdd 0 preamp\n"
-             "xpal refp refn plp pln ibpa vdd 0 preamp\n"
+             "xpae inp inn pep pen tpe tne ibpa vdd 0 preamp\n"
+             "xpao inp inn pop pon tpo tno ibpa vdd 0 preamp\n"
+             "xpar inp inn prp prn inp inn ibpa vdd 0 preamp\n"
+             "xpal refp refn plp pln refp refn ibpa vdd 0 preamp\n"
              + "".join(f"cw{n} {n} 0 2f\n" for n in ("pep", "pen", "pop", "pon", "prp", "prn", "plp", "pln"))
-             + "xsle pep pen ck0 te0 te1 te2 te3 te4 qe qeb vdd 0 slicer\n"
-             "xslo pop pon ck180 to0 to1 to2 to3 to4 qo qob vdd 0 slicer\n"
+             + "xsle pep pen ck0 ckw te0 te1 te2 te3 te4 tpe tne qe qeb vdd 0 slicer\n"
+             "xslo pop pon ck180 ckw to0 to1 to2 to3 to4 tpo tno qo qob vdd 0 slicer\n"
              "xsler prp prn plp pln ck0 qr qrb vdd 0 slicer_err\n"
              "xlad l0 l1 l2 l3 l4 l5 refp refn vdd 0 ref_ladder\n"
              "cwrp refp 0 6f\ncwrn refn 0 6f\ncwqe qe 0 12f\ncwqo qo 0 12f\ncwqr qr 0 12f\n"
@@ -289,12 +289,16 @@ def slicer_threshold_mv(d, vdd, code, name):
     deck += f".param a0=0.15 a1=0\nvdd vdd 0 {vdd}\n"
     deck += f"vclk clke 0 PULSE(0 {vdd} 0.475n {EDGE_CK:.4e} {EDGE_CK:.4e} {TCK / 2 - EDGE_CK:.4e} {TCK:.4e})\n"
     deck += "rclk clke clk 50\n"
-    deck += "vda da 0 PWL(0 {a0} 1.1n {a0} 1.11n {a1})\n"
+    # ckw at 250 MHz, high (hold) from 0.1 ns: the trim DAC's second hold, from 4.1 ns, holds the
+    # code as the lane does (the first, from the operating point, reaches 96 % of it); the input
+    # under test at the clock's sixth edge, 5.5 ns (doc/notes/fit-trim-hold.md)
+    deck += f"vckw ckw 0 PULSE(0 {vdd} 0.075n 50p 50p 1.95n 4n)\n"
+    deck += "vda da 0 PWL(0 {a0} 5.1n {a0} 5.11n {a1})\n"
     deck += (f"evp vip 0 vol='{cm} + v(da)/2'\nevn vin 0 vol='{cm} - v(da)/2'\n"
              f"rip vip inp {RCTLE}\nrin vin inn {RCTLE}\ncwp inp 0 {CW_SL}\ncwn inn 0 {CW_SL}\n")
     deck += "".join(f"vt{k} t{k} 0 {t[k]}\n" for k in range(5))
-    deck += ("iib vdd ib 20u\nxp inp inn pp pn ib vdd 0 preamp\ncpp pp 0 2f\ncpn pn 0 2f\n"
-             "xs pp pn clk t0 t1 t2 t3 t4 q qb vdd 0 slicer\ncq q 0 12f\ncqb qb 0 5f\n")
+    deck += ("iib vdd ib 20u\nxp inp inn pp pn tp tn ib vdd 0 preamp\ncpp pp 0 2f\ncpn pn 0 2f\n"
+             "xs pp pn clk ckw t0 t1 t2 t3 t4 tp tn q qb vdd 0 slicer\ncq q 0 12f\ncqb qb 0 5f\n")
     deck += f""".control
 let vh = {vdd / 2}
 let tsum = 0
@@ -316,7 +320,7 @@ while ip < 2
     let mid = (lo + hi)/2
     alterparam a1 = $&mid
     reset
-    tran 5p 2.3n
+    tran 5p 6.3n
     let qv = v(q)[length(v(q)) - 1]
     destroy all
     if qv > vh

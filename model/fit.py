@@ -44,7 +44,7 @@ VF_ITER = 30
 # slicer bisections
 NSTEP = 9                 # 240 mV / 2^9: 0.47 mV
 DWIN = 0.12               # data slicer window +-120 mV
-DPRE = 0.25               # the forced decision before each test
+DPRE = 0.25               # the forced decisions before each test
 LAD_LO, LAD_HI = 10, 40
 # error slicer under the lane's drive (slicer_err.sp)
 ESTEP = 8                 # 30 % / 2^8: 0.28 mV at code 40
@@ -389,7 +389,7 @@ def main():
         rout = ctle_rout(ac)
         base = dict(vcm=ac["ctle_out_cm_v"], rout=rout, dpre=DPRE)
         thr, und = bisect("slicer", base, [-DWIN] * 7, [DWIN] * 7, NSTEP, [f"x{i}" for i in range(7)],
-                          [f"q{i}" for i in range(7)], 2.3e-9)
+                          [f"q{i}" for i in range(7)], 6.3e-9)
         return thr, rout, und
 
     def err_slicer(lad, ac):

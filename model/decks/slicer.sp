@@ -4,14 +4,18 @@
 * chain_ac.sp), x0..x6, dpre. The error slicer's own deck is slicer_err.sp.
 
 Vdd vdd 0 {vdd}
-* clk rises (50 %) at 0.5 ns (the forced decision) and 1.5 ns (the input under test)
+* clk rises (50 %) at 0.5 ns and each ns after it: forced decisions up to 4.5 ns, the input under
+* test at 5.5 ns
 Vclk clk 0 pulse(0 {vdd} 0.475n 50p 50p 450p 1n)
+* ckw at the lane's 250 MHz, high (hold) from 0.1 ns: the trim DAC's second hold, from 4.1 ns, holds
+* the code as in the lane (the first, from the operating point, reaches 96 % of it); settled by 5.5 ns
+Vckw ckw 0 pulse(0 {vdd} 0.075n 50p 50p 1.95n 4n)
 Vcm cm 0 {vcm}
 Von on 0 {vdd}
 
 * data slicer copy: differential input pre, then x
-.subckt fit_dslc cm clk t0 t1 t2 t3 t4 q vdd pre=0 x=0 rout=100
-Vd d 0 pwl(0 {pre} 1.1n {pre} 1.11n {x})
+.subckt fit_dslc cm clk ckw t0 t1 t2 t3 t4 q vdd pre=0 x=0 rout=100
+Vd d 0 pwl(0 {pre} 5.1n {pre} 5.11n {x})
 Ep sp cm d 0 0.5
 En sn cm d 0 -0.5
 Rp sp inp {rout}
@@ -33,18 +37,18 @@ Cqb qb 0 12f
 .ends fit_dslc
 
 * copies 0..6: trim code 0 after a forced 1 and after a forced 0, then codes 1, 2, 4, 8, 16
-X0 cm clk 0 0 0 0 0 q0 vdd fit_dslc pre={dpre} x={x0} rout={rout}
-X1 cm clk 0 0 0 0 0 q1 vdd fit_dslc pre={-dpre} x={x1} rout={rout}
-X2 cm clk on 0 0 0 0 q2 vdd fit_dslc pre={dpre} x={x2} rout={rout}
-X3 cm clk 0 on 0 0 0 q3 vdd fit_dslc pre={dpre} x={x3} rout={rout}
-X4 cm clk 0 0 on 0 0 q4 vdd fit_dslc pre={dpre} x={x4} rout={rout}
-X5 cm clk 0 0 0 on 0 q5 vdd fit_dslc pre={dpre} x={x5} rout={rout}
-X6 cm clk 0 0 0 0 on q6 vdd fit_dslc pre={dpre} x={x6} rout={rout}
+X0 cm clk ckw 0 0 0 0 0 q0 vdd fit_dslc pre={dpre} x={x0} rout={rout}
+X1 cm clk ckw 0 0 0 0 0 q1 vdd fit_dslc pre={-dpre} x={x1} rout={rout}
+X2 cm clk ckw on 0 0 0 0 q2 vdd fit_dslc pre={dpre} x={x2} rout={rout}
+X3 cm clk ckw 0 on 0 0 0 q3 vdd fit_dslc pre={dpre} x={x3} rout={rout}
+X4 cm clk ckw 0 0 on 0 0 q4 vdd fit_dslc pre={dpre} x={x4} rout={rout}
+X5 cm clk ckw 0 0 0 on 0 q5 vdd fit_dslc pre={dpre} x={x5} rout={rout}
+X6 cm clk ckw 0 0 0 0 on q6 vdd fit_dslc pre={dpre} x={x6} rout={rout}
 
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
-* q read in the second cycle's hold
-tran 10p 2.3n
+* q read in the test cycle's precharge, the latch holding it
+tran 10p 6.3n
 let n = length(time) - 1
 let tend = time[n]
 echo "tend = $&tend"

@@ -16,7 +16,8 @@ finite, every waveform file of the expected shape. At most two ngspice runs at o
 | `slicer_err.sp` | slicer_err at ladder codes 10 and 40 under the lane's drive (two copies in one transient), a run a bisection step | the error threshold referred to the CTLE output |
 
 Slicer clocks stand still in the small-signal decks as in the lane's pulse run (ck0 low, ck180
-high). slicer_err's references in those decks are the ladder's levels from `ladder.sp` as ideal
+high), and ckw is tied low: the data slicers' trim DACs stay in reset, their hold capacitors at the
+operating point's level (0.67 V a side at tt) with no difference between them. slicer_err's references in those decks are the ladder's levels from `ladder.sp` as ideal
 sources: its 600 fF decoupling holds them at AC ground, and the ladder's 1000 nodes cost 3.4 s an
 operating point (doc/notes/fit-deck-cost.md).
 
@@ -49,8 +50,11 @@ of the table stays the CTLE output's (doc/notes/fit-preamp.md).
 
 ## Slicers and ladder
 Data slicer: bisections of 9 steps over +-120 mV (0.47 mV), each copy its own input. Each step
-is a fresh 2.3 ns run: a forced decision on +-250 mV, then the input under test; q is read in the
-second cycle's hold and judged at vdd/2. Every input comes through a resistor of the CTLE's
+is a fresh 6.3 ns run with ckw at the lane's 250 MHz, high (the trim DAC's hold) from 0.1 ns:
+forced decisions on +-250 mV at the clock's first five edges, then the input under test at 5.5 ns,
+1.4 ns into the DAC's second hold, where it holds the code as the lane does (the first hold, from
+the operating point, reaches 96 % of it: doc/notes/fit-trim-hold.md); q is read in that cycle's
+precharge and judged at vdd/2. Every input comes through a resistor of the CTLE's
 output impedance a side (100 MHz, mean of codes 0 and 7) at the CTLE's output common mode, with
 20 fF of wire and 15 fF for the other two preamps a side, into the copy's own preamp (20 uA, an
 ideal source) and 2 fF of wire to the slicer. The source steps ahead of the preamp, so each
