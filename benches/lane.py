@@ -289,10 +289,10 @@ def slicer_threshold_mv(d, vdd, code, name):
     deck += f".param a0=0.15 a1=0\nvdd vdd 0 {vdd}\n"
     deck += f"vclk clke 0 PULSE(0 {vdd} 0.475n {EDGE_CK:.4e} {EDGE_CK:.4e} {TCK / 2 - EDGE_CK:.4e} {TCK:.4e})\n"
     deck += "rclk clke clk 50\n"
-    # ckw at 250 MHz, high (hold) from 0.1 ns: the trim DAC's second hold, from 4.1 ns, holds the
-    # code as the lane does (the first, from the operating point, reaches 96 % of it); the input
-    # under test at the clock's sixth edge, 5.5 ns (doc/notes/fit-trim-hold.md)
-    deck += f"vckw ckw 0 PULSE(0 {vdd} 0.075n 50p 50p 1.95n 4n)\n"
+    # ckw: holds 0.1 to 1.8 ns and 3.8 to 5.8 ns, the lane's 2 ns reset between them; the input
+    # under test meets the clock's sixth edge, 1.7 ns into the second hold (doc/notes/fit-trim-hold.md)
+    deck += (f"vckw ckw 0 PWL(0 0 0.075n 0 0.125n {vdd} 1.775n {vdd} 1.825n 0 3.775n 0 3.825n {vdd} "
+             f"5.775n {vdd} 5.825n 0)\n")
     deck += "vda da 0 PWL(0 {a0} 5.1n {a0} 5.11n {a1})\n"
     deck += (f"evp vip 0 vol='{cm} + v(da)/2'\nevn vin 0 vol='{cm} - v(da)/2'\n"
              f"rip vip inp {RCTLE}\nrin vin inn {RCTLE}\ncwp inp 0 {CW_SL}\ncwn inn 0 {CW_SL}\n")

@@ -7,9 +7,11 @@ Vdd vdd 0 {vdd}
 * clk rises (50 %) at 0.5 ns and each ns after it: forced decisions up to 4.5 ns, the input under
 * test at 5.5 ns
 Vclk clk 0 pulse(0 {vdd} 0.475n 50p 50p 450p 1n)
-* ckw at the lane's 250 MHz, high (hold) from 0.1 ns: the trim DAC's second hold, from 4.1 ns, holds
-* the code as in the lane (the first, from the operating point, reaches 96 % of it); settled by 5.5 ns
-Vckw ckw 0 pulse(0 {vdd} 0.075n 50p 50p 1.95n 4n)
+* ckw: holds 0.1 to 1.8 ns and 3.8 to 5.8 ns, the lane's 2 ns reset between them; the first, from
+* the operating point, reaches 96 % of the code, the second holds it as the lane does, and the test
+* meets it 1.7 ns in, as late as the decision allows (doc/notes/fit-trim-hold.md)
+Vckw ckw 0 pwl(0 0 0.075n 0 0.125n {vdd} 1.775n {vdd} 1.825n 0 3.775n 0 3.825n {vdd} 5.775n {vdd}
++ 5.825n 0)
 Vcm cm 0 {vcm}
 Von on 0 {vdd}
 

@@ -50,11 +50,11 @@ of the table stays the CTLE output's (doc/notes/fit-preamp.md).
 
 ## Slicers and ladder
 Data slicer: bisections of 9 steps over +-120 mV (0.47 mV), each copy its own input. Each step
-is a fresh 6.3 ns run with ckw at the lane's 250 MHz, high (the trim DAC's hold) from 0.1 ns:
-forced decisions on +-250 mV at the clock's first five edges, then the input under test at 5.5 ns,
-1.4 ns into the DAC's second hold, where it holds the code as the lane does (the first hold, from
-the operating point, reaches 96 % of it: doc/notes/fit-trim-hold.md); q is read in that cycle's
-precharge and judged at vdd/2. Every input comes through a resistor of the CTLE's
+is a fresh 6.3 ns run in which ckw (high: the trim DAC's hold) holds from 0.1 to 1.8 ns and from
+3.8 to 5.8 ns, with the lane's 2 ns reset between: forced decisions on +-250 mV at the clock's
+first five edges, then the input under test at 5.5 ns, 1.7 ns into the second hold, where the DAC
+holds the code as the lane does (the first hold, from the operating point, reaches 96 % of it:
+doc/notes/fit-trim-hold.md); q is read in that cycle's precharge and judged at vdd/2. Every input comes through a resistor of the CTLE's
 output impedance a side (100 MHz, mean of codes 0 and 7) at the CTLE's output common mode, with
 20 fF of wire and 15 fF for the other two preamps a side, into the copy's own preamp (20 uA, an
 ideal source) and 2 fF of wire to the slicer. The source steps ahead of the preamp, so each
