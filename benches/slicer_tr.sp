@@ -6,6 +6,8 @@
 * source per cycle (V differential, on 0.1 + k ns edges), step for the aperture
 .param a0=0.02 a1=-0.02 a2=0.02 a3=-0.02 a4=0.002 a5=-0.002 a6=0.002 a7=-0.002
 .param ts=5n astep=0
+* delay of the clocks and data: the trim's runs start after the DAC's first refresh
+.param tsh=0
 * trim bits (code 16), ladder code
 .param b0=0 b1=0 b2=0 b3=0 b4=1 lcode=10
 
@@ -13,16 +15,16 @@ Vdd  vdd  0 {vdd}
 Vdds vdds 0 {vdd}
 Vdde vdde 0 {vdd}
 Vddp vddp 0 {vdd}
-Vclks clks 0 pulse({clklo} {vdd} 0.075n 50p 50p 450p 1n)
-Vclkbs clkbs 0 pulse({vdd} {clklo} 0.075n 50p 50p 450p 1n)
+Vclks clks 0 pulse({clklo} {vdd} {0.075n+tsh} 50p 50p 450p 1n)
+Vclkbs clkbs 0 pulse({vdd} {clklo} {0.075n+tsh} 50p 50p 450p 1n)
 Rclk  clks clk 50
 Rclkb clkbs clkb 50
-* ckw: 250 MHz, the trims' refresh; high (hold) from 0.3 ns
-Vckw ckw 0 pulse(0 {vdd} 0.3n 50p 50p 1.95n 4n)
+* ckw: 250 MHz, the trims' refresh; hold from 0.05 ns
+Vckw ckw 0 pulse(0 {vdd} 0.05n 50p 50p 1.95n 4n)
 
 * the CTLE's output: source, its load resistor, its capacitance
-Vda  da 0 pwl(0 {a0} 0.6n {a0} 0.61n {a1} 1.6n {a1} 1.61n {a2} 2.6n {a2} 2.61n {a3}
-+ 3.6n {a3} 3.61n {a4} 4.6n {a4} 4.61n {a5} 5.6n {a5} 5.61n {a6} 6.6n {a6} 6.61n {a7})
+Vda  da 0 pwl(0 {a0} {0.6n+tsh} {a0} {0.61n+tsh} {a1} {1.6n+tsh} {a1} {1.61n+tsh} {a2} {2.6n+tsh} {a2} {2.61n+tsh} {a3}
++ {3.6n+tsh} {a3} {3.61n+tsh} {a4} {4.6n+tsh} {a4} {4.61n+tsh} {a5} {5.6n+tsh} {a5} {5.61n+tsh} {a6} {6.6n+tsh} {a6} {6.61n+tsh} {a7})
 Vdb  db 0 pwl(0 0 {ts} 0 {ts+10p} {astep})
 Esp  sp 0 vol='vcm + (v(da) + v(db))/2'
 Esn  sn 0 vol='vcm - (v(da) + v(db))/2'
@@ -100,6 +102,8 @@ let vp = 0
 let tsum = 0
 let tdif = 0
 let mem16 = 0
+let zero16 = 0
+let t1st = 0
 let cin_pre = 0
 let cin_ev = 0
 let codes = vector(8)
@@ -259,7 +263,9 @@ alterparam a3 = -0.02
 alterparam a4 = 0.002
 alterparam a5 = -0.002
 
-* trim: thresholds at codes 0, 31, then 7, 8, 15, 16, 23, 24
+* trim: thresholds at codes 0, 31, then 7, 8, 15, 16, 23, 24; clocks and data
+* 4 ns late, so the decisions fall in the DAC's second hold
+alterparam tsh = 4n
 let codes[0] = 0
 let codes[1] = 31
 let codes[2] = 7
@@ -306,7 +312,7 @@ while ic < 8
       let mid = (lo + hi)/2
       alterparam a1 = $&mid
       reset
-      tran 10p 1.6n
+      tran 10p 5.6n
       let qv = v(q)[length(v(q)) - 1]
       destroy all
       if qv > vh
@@ -318,11 +324,15 @@ while ic < 8
     end
     let tsum = tsum + (lo + hi)/2
     let tdif = tdif + (1 - 2*ip)*(lo + hi)/2
+    if ip = 0
+      let t1st = (lo + hi)/2
+    end
     let ip = ip + 1
   end
-  let thr[ic] = tsum/npre
+  let thr[ic] = t1st
   if c = 16
     let mem16 = 1000*tdif
+    let zero16 = 1000*tsum/2
   end
   let ic = ic + 1
 end
@@ -343,7 +353,7 @@ echo "trim_thr_code23_mv = $&x"
 let x = thr[7]
 echo "trim_thr_code24_mv = $&x"
 echo "trim_thr_code31_mv = $&t31v"
-echo "trim_zero_mv = $&t16v"
+echo "trim_zero_mv = $&zero16"
 let lsb = (t31v - t0v)/31
 let rng = (t31v - t0v)/2
 let rngm = ((t31v - t16v) + (t16v - t0v) - abs((t31v - t16v) - (t16v - t0v)))/2
@@ -376,6 +386,7 @@ alterparam b1 = 0
 alterparam b2 = 0
 alterparam b3 = 0
 alterparam b4 = 1
+alterparam tsh = 0
 
 * slicer_err thresholds, references at ladder codes 10 and 50
 let ic = 0

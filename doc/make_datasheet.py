@@ -28,9 +28,11 @@ BLOCKS = {
     "ctle": "two-stage source-degenerated CTLE, on-chip AC coupling in, 3-bit boost code b[2:0], "
             "cal mute, output common mode 0.85 V by CMFB",
     "preamp": "preamplifier in front of each slicer: pseudo-differential pair on rppd tails, gain about "
-              "1.3, output common mode by CMFB; a fourth carries the ladder's levels to the error slicer",
-    "slicer": "StrongARM data slicer with a NAND SR latch and a 5-bit offset trim (trim pairs on a resistor "
-              "string; one slicer for the even phase on ck0, one for the odd on ck180)",
+              "1.3, output common mode by CMFB, a trim pair of a third of its width whose gates the "
+              "slicer's trim holds; a fourth carries the ladder's levels to the error slicer",
+    "slicer": "StrongARM data slicer with a NAND SR latch and a 5-bit binary switched-capacitor offset trim "
+              "(a charge-redistribution DAC of MIM units refreshed on ckw, holding its preamp's trim "
+              "gates; one slicer for the even phase on ck0, one for the odd on ck180)",
     "slicer_err": "error slicer on the even phase: the same core with a second input pair for its threshold",
     "ref_ladder": "rppd reference ladder: the error slicer's threshold, code x 6 mV (dLev, 6 bits)",
     "demux4": "1:4 demultiplexer: shift register on a delayed clock tap, word register on ckw falling",

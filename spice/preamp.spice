@@ -5,14 +5,14 @@
 * bias diode: 20 uA, 2.5 uA/um
 XMB  ib ib vss vss sg13_lv_nmos w=8u l=0.5u ng=4
 
-* pair: 7 x 0.2 um, for matching; drains crossed
-XM1  outn inp sp vss sg13_lv_nmos w=7u l=0.2u ng=7
-XM2  outp inn sn vss sg13_lv_nmos w=7u l=0.2u ng=7
-* trim pair: one finger of the pair, its tail 7 x RT
-XT1  outn tp  stp vss sg13_lv_nmos w=1u l=0.2u ng=1
-XT2  outp tn  stn vss sg13_lv_nmos w=1u l=0.2u ng=1
-XRTtp stp vb vss rppd w=1u l=13.19u
-XRTtn stn vb vss rppd w=1u l=13.19u
+* pair: 6 x 0.2 um, matching inside 12 fF; drains crossed
+XM1  outn inp sp vss sg13_lv_nmos w=6u l=0.2u ng=6
+XM2  outp inn sn vss sg13_lv_nmos w=6u l=0.2u ng=6
+* trim pair: a third of the pair, tail 3 x RT
+XT1  outn tp  stp vss sg13_lv_nmos w=2u l=0.2u ng=2
+XT2  outp tn  stn vss sg13_lv_nmos w=2u l=0.2u ng=2
+XRTtp stp vb vss rppd w=1u l=5.50u
+XRTtn stn vb vss rppd w=1u l=5.50u
 
 * rppd tails: 500 ohm, no headroom needed
 XRTp sp vb vss rppd w=2u l=3.58u
