@@ -3,7 +3,6 @@
 * figures and drive: doc/benches.md
 
 .param vcm={0.85*vdd/1.2}   $ the CTLE's output CM (its CMFB reference, 0.85/1.2 of vdd)
-.param rctle=310             $ the CTLE's output impedance a side (ctle_ac zout_ohm, tt: 311 ohm at 10 MHz, 294 at 1 GHz)
 
 Vdd  vdd  0 {vdd}
 Vclk vddc 0 {vdd}
@@ -13,15 +12,15 @@ Vckn ckne 0 pulse({vdd} 0 0.2n 62.5p 62.5p 437.5p 1n)
 Rckp ckpe ckp 50
 Rckn ckne ckn 50
 
-* input: differential stream about the CTLE's output common mode, from its output impedance
+* input: the CTLE's output, a stream about its CM behind a copy of its load resistor (rppd
+* w 4 l 4.86, as slicer_tr), its own 60 fF and 100 um of wire to the three preamps a side
 Vcm cm 0 {vcm}
 Ep  sp cm dif 0 0.5
 En  sn cm dif 0 -0.5
-Rop sp inp {rctle}
-Ron sn inn {rctle}
-* CTLE output to the three slicers: 100 um a side (rx_lane.spice)
-cw_inp inp 0 20f
-cw_inn inn 0 20f
+XRop sp slp 0 rppd w=4u l=4.86u
+XRon sn sln 0 rppd w=4u l=4.86u
+cw_slp slp 0 80f
+cw_sln sln 0 80f
 Vdif dif 0 pwl(0.000n 0.3 0.560n 0.3 0.590n -0.3 1.060n -0.3 1.090n -0.3 1.560n -0.3 1.590n 0.3 
 + 2.060n 0.3 2.090n 0.3 2.560n 0.3 2.590n -0.3 3.060n -0.3 3.090n -0.3 3.560n -0.3 3.590n 0.3 
 + 4.060n 0.3 4.090n 0.3 4.560n 0.3 4.590n -0.3 5.060n -0.3 5.090n -0.3 5.560n -0.3 5.590n -0.3 
@@ -52,10 +51,26 @@ cw_ck180  ck180  0 32f
 cw_ck0d   ck0d   0 30f
 cw_ck180d ck180d 0 30f
 
-* slicers, trim code 16 (t4 high); error slicer and ladder at dLev 21 (010101)
-xsle inp inn ck0   ckw 0 0 0 0 vdd tpe tne qe qeb vdd 0 slicer
-xslo inp inn ck180 ckw 0 0 0 0 vdd tpo tno qo qob vdd 0 slicer
-xslr inp inn refp refn ck0 qr qrb vdd 0 slicer_err
+* preamps as rx_lane.spice: one before each slicer, the fourth on the ladder's levels;
+* 20 uA each from the bias block's preamp line
+xpae slp  sln  pep pen tpe tne ibpa vdd 0 preamp
+xpao slp  sln  pop pon tpo tno ibpa vdd 0 preamp
+xpar slp  sln  prp prn slp sln ibpa vdd 0 preamp
+xpal refp refn plp pln refp refn ibpa vdd 0 preamp
+* preamp to its slicer: 10 um a side
+cw_pep pep 0 2f
+cw_pen pen 0 2f
+cw_pop pop 0 2f
+cw_pon pon 0 2f
+cw_prp prp 0 2f
+cw_prn prn 0 2f
+cw_plp plp 0 2f
+cw_pln pln 0 2f
+
+* slicers, trim code 16 (t4 high), their DACs refreshed on ckw; error slicer at dLev 21 (010101)
+xsle pep pen ck0   ckw 0 0 0 0 vdd tpe tne qe qeb vdd 0 slicer
+xslo pop pon ck180 ckw 0 0 0 0 vdd tpo tno qo qob vdd 0 slicer
+xslr prp prn plp pln ck0 qr qrb vdd 0 slicer_err
 * the ladder at dLev 21 as its output impedance (ref_ladder at tt: taps 304 and 262 of 400 units
 * of vdd, 20.1 and 29.2 kohm through the string and switches, its 600 fF MIM and 16 fF of wire on
 * each output: 253 ohm at 1 GHz); the whole ladder costs 185 s of CPU a corner here
@@ -97,7 +112,7 @@ cee1 ee1 0 10f
 cee2 ee2 0 10f
 cee3 ee3 0 10f
 
-* bias: 100 uA in, its outputs into copies of the consumers' input diodes
+* bias: 100 uA in; rx_fe's and the CTLE's outputs into copies of their input diodes
 Iref vdd iref 100u
 xbias iref ibfe ibctle ibpa vdd 0 bias
 cw_ibfe   ibfe   0 30f
@@ -108,9 +123,8 @@ Victle ibctle ibctle_d 0
 XRcfe ibfe_d ncfe 0 rppd w=0.5u l=10.4u
 XMcfe ncfe ibfe_d 0 0 sg13_lv_nmos w=2u l=0.2u ng=1
 XMcct ibctle_d ibctle_d 0 0 sg13_lv_nmos w=16u l=0.5u ng=2
-* the four preamps' diodes (8 um each, L 0.5) on one line
+* bias to the four preamps: 160 um
 cw_ibpa ibpa 0 32f
-XMcpa ibpa ibpa 0 0 sg13_lv_nmos w=32u l=0.5u ng=16
 
 .control
 set noaskquit
@@ -175,6 +189,8 @@ let ibctle_ua = -ibct*1e6
 * setup and hold at every flop
 let setmin = 1
 let holdmin = 1
+let setup_e_first_ps = 0
+let hold_e_first_ps = 0
 let nedges = 0
 let grp = 0
 while grp lt 4
@@ -321,6 +337,12 @@ while grp lt 4
       let su_p = su_n*1e12
       let ho_p = ho_n*1e12
       echo "flop group $&grp node $&ni: setup $&su_p ps, hold $&ho_p ps"
+      if grp eq 0
+        if ni eq 0
+          let setup_e_first_ps = su_p
+          let hold_e_first_ps = ho_p
+        end
+      end
       if su_n lt setmin
         let setmin = su_n
       end
@@ -337,6 +359,8 @@ let hold_min_ps = holdmin*1e12
 if nedges lt 100
   let setup_min_ps = 0
   let hold_min_ps = 0
+  let setup_e_first_ps = 0
+  let hold_e_first_ps = 0
 end
 
 * slicer decisions: q read 1 ns after each sampling clock rise, before the next decision
@@ -467,6 +491,8 @@ end
 
 echo "setup_min_ps = $&setup_min_ps"
 echo "hold_min_ps = $&hold_min_ps"
+echo "setup_e_first_ps = $&setup_e_first_ps"
+echo "hold_e_first_ps = $&hold_e_first_ps"
 echo "order_errors = $&order_errors"
 echo "words_read = $&words_read"
 echo "decision_errors_300mv = $&decision_errors_300mv"

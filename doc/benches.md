@@ -153,24 +153,34 @@ its output CM, muted anyway); clocks through 50 ohm, 50 ps edges.
 ```
 
 What runs: clkbuf on complementary 1 GHz clocks (0 to vdd, 50 ps 10-90 % edges, through 50 ohm
-each); slicer E on ck0, slicer O on ck180 (trim code 16) and slicer_err on ck0 with its ladder's
-output impedance at dLev 21 (the lane's code), all three driven from the CTLE's output
-impedance at the CTLE's output common mode (0.85/1.2 of vdd); demux E and the error demux shift on ck180d, demux O on ck0d; div4
-on ck180 gives ckw to all three, whose word registers load on ckw falling (doc/interfaces.md).
-Clock, data, reference and ckw wires carry the loads of rx_lane.spice. A second div4 starts from
-the other power-up state. The bias block sits on the same supply and feeds copies of the
-consumers' input diodes (rx_fe's MN0 with RD0, the CTLE's MB).
+each); slicer E on ck0, slicer O on ck180 (trim code 16) and slicer_err on ck0, each behind its
+own preamp as rx_lane.spice wires them, with 10 um of wire (2 fF a side) from preamp to slicer;
+slicer_err's reference pair behind a fourth preamp on its ladder's output impedance at dLev 21
+(the lane's code). The four preamps take 20 uA each from the bias block's preamp line (80 uA).
+The three on the data hang on the CTLE's output as slicer_tr drives it: a stream about its
+output common mode (0.85/1.2 of vdd) behind a copy of its load resistor (rppd w 4 l 4.86 um a
+side), its own 60 fF and 100 um of wire (20 fF) a side. The data slicers' trim DACs are
+refreshed on ckw from the bench's div4, as in the lane; their held nodes start at v0 (.ic), since
+they have no DC path (doc/notes/clocking-preamps.md). Demux E and the error demux shift on
+ck180d, demux O on ck0d; div4 on ck180 gives ckw to all three, whose word registers load on ckw
+falling (doc/interfaces.md). Clock, data, reference and ckw wires carry the loads of
+rx_lane.spice. A second div4 starts from the other power-up state. The bias block sits on the
+same supply; its rx_fe and CTLE outputs feed copies of those blocks' input diodes (rx_fe's MN0
+with RD0, the CTLE's MB).
 Input: a 2 Gb/s stream e0 o0 e1 o1 ... (even bit first), changing mid-way between the two
 slicers' sampling instants: 4 pairs of preamble (e 1010, o 0101), then a walking one in each
 even nibble (1000 0100 0010 0001) and its inverse, and the same walking the other way in the
-odd nibbles; amplitude +-300 mV differential for the preamble and the even-numbered nibbles,
-+-2 mV for the odd-numbered ones.
+odd nibbles; amplitude at the CTLE output (the preamps' inputs) +-300 mV differential for the
+preamble and the even-numbered nibbles, +-2 mV for the odd-numbered ones.
 
 Figures (name = number):
   setup_min_ps  least (active clock edge - last change of D before it) over every flop: the
                 4 shift and 4 word flops of each of the three demux4, and both div4 flops;
                 changes of D from 6 ns (after start-up) to the end
   hold_min_ps   least (next change of D - active clock edge) over the same flops and edges
+  setup_e_first_ps, hold_e_first_ps  the same at demux E's first shift flop alone (D = slicer
+                E's q, on ck180d): the slicer's decision time behind its preamp, at +-2 mV the
+                slowest, sets it
   order_errors  bits of de (demux E), do (demux O) and ee (error demux) out of place, read at
                 ckw rising: a word loaded at a ckw fall that follows the ck180 rise m (ns) must
                 hold de = e(m-4)..e(m-1) in q0..q3, do = o(m-4)..o(m-1) and ee = r(m-4)..r(m-1)
@@ -181,8 +191,9 @@ Figures (name = number):
   decision_errors_300mv, decision_errors_2mv  data-slicer decisions (E and O) that differ from
                 the driven bits at each amplitude (at +-2 mV the untrimmed slicer's offset
                 decides; trimming is the trim bench's and the lane's business)
-  err_decision_errors  error-slicer decisions that differ from (input > dLev 21 threshold, about
-                120 mV): the driven bit at +-300 mV, 0 at +-2 mV
+  err_decision_errors  error-slicer decisions that differ from (input > dLev 21 threshold,
+                vdd x 42/400, 120 to 132 mV, at the CTLE output): the driven bit at +-300 mV,
+                0 at +-2 mV
   words_read    words compared
   div4_start_errors  div4 copies (started from states 00 and 11) whose ckw period is not
                 4 ns +- 2 % over 6 periods, or that stop
@@ -191,7 +202,7 @@ Figures (name = number):
   edge_ps       the slowest 20-80 % edge (rise or fall) of ck0 and ck180 with their loads
   clk_mw        clkbuf supply power
   tdiv_ps       ck180 rise to ckw fall; tcq_shift_ps demux ck rise to s3 change (demux O, on ck0d)
-  ibfe_ua, ibctle_ua  bias outputs into copies of the consumers' input diodes
+  ibfe_ua, ibctle_ua  bias outputs into copies of rx_fe's and the CTLE's input diodes
 Setup and hold are read at the flop's pins (D node, the demux's ck or ckw pin, div4's ck pin),
 at vdd/2, over every edge, by bounded walks of meas (at most 80 steps per node).
 ```
