@@ -79,6 +79,11 @@ Cwplp plp 0 {10*cw}
 Cwpln pln 0 {10*cw}
 Xsle pep pen ckh 0 0 0 0 0 t4 tpe tne qe qeb vslc 0 slicer
 Xslo pop pon ckh 0 0 0 0 0 t4 tpo tno qo qob vslc 0 slicer
+* trim at its middle: ckw low, the held gates at the CTLE's CM
+Vhtpe tpe 0 {0.85*vdd/1.2}
+Vhtne tne 0 {0.85*vdd/1.2}
+Vhtpo tpo 0 {0.85*vdd/1.2}
+Vhtno tno 0 {0.85*vdd/1.2}
 Xsler prp prn plp pln ckh qr qrb vslc 0 slicer_err
 * the ladder at dLev 21 as its output impedance (taps 304 and 262 of 400 units of vdd, 20.1 and
 * 29.2 kohm, its 600 fF MIM; as clk_timing): the whole ladder took 200 of 300 CPU s here, no figure moved

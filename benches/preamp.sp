@@ -57,6 +57,13 @@ Vt4 t4 0 {vdd}
 Xsle pep pen ck  0 0 0 0 0 t4 tpe tne qe qeb vslc 0 slicer
 Xslo pop pon ckb 0 0 0 0 0 t4 tpo tno qo qob vslc 0 slicer
 Xslr prp prn ck  0 0 0 0 0 t4 tpr tnr qr qrb vslc 0 slicer
+* trim at its middle: ckw low, the held gates at the CTLE's CM
+Vhtpe tpe 0 {0.85*vdd/1.2}
+Vhtne tne 0 {0.85*vdd/1.2}
+Vhtpo tpo 0 {0.85*vdd/1.2}
+Vhtno tno 0 {0.85*vdd/1.2}
+Vhtpr tpr 0 {0.85*vdd/1.2}
+Vhtnr tnr 0 {0.85*vdd/1.2}
 * demux flop input and wire on each q
 Cqe qe 0 12f
 Cqo qo 0 12f

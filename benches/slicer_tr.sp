@@ -263,8 +263,9 @@ alterparam a3 = -0.02
 alterparam a4 = 0.002
 alterparam a5 = -0.002
 
-* trim: thresholds at codes 0, 31, then 7, 8, 15, 16, 23, 24; clocks and data
-* 4 ns late, so the decisions fall in the DAC's second hold
+* trim: thresholds at codes 0, 31, then 7, 8, 15, 16 (the carries into bits
+* 3 and 4), each after a forced 1; clocks and data 4 ns late, so the
+* decisions fall in the DAC's second hold
 alterparam tsh = 4n
 let codes[0] = 0
 let codes[1] = 31
@@ -272,10 +273,8 @@ let codes[2] = 7
 let codes[3] = 8
 let codes[4] = 15
 let codes[5] = 16
-let codes[6] = 23
-let codes[7] = 24
 let ic = 0
-while ic < 8
+while ic < 6
   let c = codes[ic]
   let bb = c % 2
   alterparam b0 = $&bb
@@ -298,9 +297,13 @@ while ic < 8
     let vp = 0.15 - 0.3*ip
     alterparam a0 = $&vp
     if ic < 2
-      let lo = -0.064
-      let hi = 0.064
-      let nk = 8
+      let lo = 0.036*(2*ic - 1)
+      let hi = 0.058*(2*ic - 1)
+      if ic = 0
+        let lo = -0.058
+        let hi = -0.036
+      end
+      let nk = 6
     else
       let mid = thr[0] + (thr[1] - thr[0])*c/31
       let lo = mid - 0.004
@@ -348,25 +351,20 @@ echo "trim_thr_code8_mv = $&x"
 let x = thr[4]
 echo "trim_thr_code15_mv = $&x"
 echo "trim_thr_code16_mv = $&t16v"
-let x = thr[6]
-echo "trim_thr_code23_mv = $&x"
-let x = thr[7]
-echo "trim_thr_code24_mv = $&x"
 echo "trim_thr_code31_mv = $&t31v"
 echo "trim_zero_mv = $&zero16"
 let lsb = (t31v - t0v)/31
 let rng = (t31v - t0v)/2
 let rngm = ((t31v - t16v) + (t16v - t0v) - abs((t31v - t16v) - (t16v - t0v)))/2
-* steps: fine (mean of 0..7 and of 24..31), carries 7-8, 15-16, 23-24
+* steps: the means of codes 0..7 and 16..31, the carries 7-8 and 15-16
 let steps[0] = (thr[2] - thr[0])/7
-let steps[1] = (thr[1] - thr[7])/7
+let steps[1] = (thr[1] - thr[5])/15
 let steps[2] = thr[3] - thr[2]
 let steps[3] = thr[5] - thr[4]
-let steps[4] = thr[7] - thr[6]
 let smax = steps[0]
 let smin = steps[0]
 let k = 1
-while k < 5
+while k < 4
   if steps[k] > smax
     let smax = steps[k]
   end

@@ -64,6 +64,11 @@ Cwplp plp 0 2f
 Cwpln pln 0 2f
 Xsle pep pen ck0 0 0 0 0 0 t4 tpe tne qe qeb vdd 0 slicer
 Xslo pop pon ck180 0 0 0 0 0 t4 tpo tno qo qob vdd 0 slicer
+* trim at its middle: ckw low, the held gates at the CTLE's CM
+Vhtpe tpe 0 {0.85*vdd/1.2}
+Vhtne tne 0 {0.85*vdd/1.2}
+Vhtpo tpo 0 {0.85*vdd/1.2}
+Vhtno tno 0 {0.85*vdd/1.2}
 Xsler prp prn plp pln ck0 qr qrb vdd 0 slicer_err
 Vrefp refp 0 {vrefp}
 Vrefn refn 0 {vrefn}
