@@ -128,9 +128,6 @@ XDhp tp  hbd tp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XCht tn  vss cap_cmim w=3.66u l=3.66u
 XChp tp  vss cap_cmim w=3.66u l=3.66u
 
-* no DC path to tops and held gates: the operating point's start
-.ic v(an)={0.6624*vdd} v(ap)={0.6624*vdd} v(tp)={0.7083*vdd} v(tn)={0.7083*vdd}
-
 * v0 = 0.6624 vdd: tp, tn then sit at the CTLE's 0.85/1.2; 10 uA
 XRv1 vdd v0 vss rppd w=0.5u l=77.63u
 XRv2 v0 vss vss rppd w=0.5u l=152.60u
