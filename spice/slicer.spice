@@ -111,8 +111,8 @@ XAp4 ap w4 cap_cmim w=1.14u l=1.14u m=16
 * half step: code 16 at zero
 XApz ap bv cap_cmim w=1.14u l=1.14u m=1
 * attenuator: the step, 2.9 mV at the CTLE output
-XAna an vss cap_cmim w=1.14u l=1.14u m=237
-XApa ap vss cap_cmim w=1.14u l=1.14u m=237
+XAna an vss cap_cmim w=1.14u l=1.14u m=244
+XApa ap vss cap_cmim w=1.14u l=1.14u m=244
 
 * reset: tops to v0 and to each other
 XSvn an  rab v0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
