@@ -92,6 +92,10 @@ cw_ckw ckw 0 40f
 xdiv2 ck180 ckw2 vdd 0 div4
 cw_ckw2 ckw2 0 40f
 .ic v(xdiv.xa.m)=0 v(xdiv.xb.m)=0 v(xdiv2.xa.m)=1.1 v(xdiv2.xb.m)=1.1
+* the trim DACs: tops at v0 (0.6624 vdd), held gates at the CTLE's CM;
+* no DC path reaches them (doc/notes/clocking-preamps.md)
+.ic v(xsle.an)={0.6624*vdd} v(xsle.ap)={0.6624*vdd} v(tpe)={0.7083*vdd} v(tne)={0.7083*vdd}
+.ic v(xslo.an)={0.6624*vdd} v(xslo.ap)={0.6624*vdd} v(tpo)={0.7083*vdd} v(tno)={0.7083*vdd}
 xdme qe ck180d ckw de0 de1 de2 de3 vdd 0 demux4
 xdmo qo ck0d   ckw do0 do1 do2 do3 vdd 0 demux4
 xdmr qr ck180d ckw ee0 ee1 ee2 ee3 vdd 0 demux4
