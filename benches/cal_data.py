@@ -16,14 +16,14 @@ TRIM = os.path.join(ROOT, "benches", "trim.sp")
 # trim.sp's ideal front end (a source at rx_fe's output CM behind 100 ohm and 8 fF a side): replaced
 TRIM_FE = ("vfe", "rfep", "rfen", "cfep", "cfen")
 COSIM = "cal_data_cosim"
-NBITS = 62                     # PRBS7 bits from T0 = 1 ns to the stop time
-TSTOP = 32e-9
-T_CODES = 31.6e-9              # codes final at 28.1 ns, done at 31.1 ns
+NBITS = 126                    # PRBS7 bits from T0 = 1 ns to the stop time
+TSTOP = 64e-9
+T_CODES = 63.6e-9              # codes final at 55.1 ns, done at 63.1 ns
 FE_FROM = 12e-9                # the first bit is at rx_fe's output by about 11 ns
 FE_MIN_MV = 100.0
 VEC = ["v(fep)", "v(fen)", "v(qe)", "v(qo)"]
 # decision windows: the ck0 edges (0.1 + k ns) at which the sequencer reads q of E and O
-WINDOWS = (("before_data", 1.1e-9, 10.1e-9), ("cal", 13.1e-9, 31.1e-9))
+WINDOWS = (("before_data", 1.1e-9, 10.1e-9), ("cal", 15.1e-9, 63.1e-9))
 T_Q = -30e-12                  # q read 5 ps before ck0's ramp starts
 
 

@@ -4,19 +4,22 @@
 // transmitter's first bits, and no offset bisections (doc/notes/review-r5-cal-data.md)
 
 module cal_data_cosim (
-  input  logic [3:0]  in_i,   // clk, rst_n, q of slicer E, q of slicer O
-  output logic [30:0] out_o   // boost, trim_e[4:0], trim_o[4:0], vx_e[7:0], vx_o[7:0],
+  input  logic [4:0]  in_i,   // clk, rst_n, q of slicer E, q of slicer O, ckw
+  output logic [26:0] out_o,  // boost, trim_e[4:0], trim_o[4:0], vx_e[7:0], vx_o[7:0]
+  output logic [10:0] aux_o   // force_e[1:0], force_o[1:0], show after 1, show after 0, fin,
                               // done_e, done_o, oor_e, oor_o
 );
 
   localparam logic [7:0] NVote    = 8'd1;  // as the trim bench: one decision a step
-  localparam logic [3:0] Settle   = 4'd2;  // as the trim bench
-  localparam logic [3:0] CalStart = 4'd7;  // ck0 cycles from reset to start: 12.1 ns in the deck,
-                                           // after the first bit's 10.9 ns to rx_fe's output
+  localparam logic [3:0] Settle   = 4'd7;  // as the trim bench: each code read in the second
+                                           // ckw hold after it
+  localparam logic [3:0] CalStart = 4'd8;  // ck0 cycles from reset, then the next edge 1.6 ns
+                                           // after a ckw rise, as in the trim bench: 14.1 ns, after
+                                           // the first bit's 10.9 ns to rx_fe's output
   localparam logic [7:0] VxZero   = 8'd128;  // the trim bench's offset sources at 0 V
 
-  logic clk, rst_n, q_e, q_o;
-  assign {clk, rst_n, q_e, q_o} = in_i;
+  logic clk, rst_n, q_e, q_o, ckw;
+  assign {clk, rst_n, q_e, q_o, ckw} = in_i;
 
   // the RTL under test
   logic       start;
@@ -33,22 +36,31 @@ module cal_data_cosim (
     .dec_i({4{q_o}}), .trim_o(trim_o), .busy_o(), .done_o(done_o), .oor_o(oor_o)
   );
 
-  // one start pulse, CalStart cycles after reset
+  // ckw phase of this ck0 edge: 1 at the first edge with ckw high
+  logic       ckw_d;
+  logic [1:0] ph_q, ph;
+  assign ph = (ckw && !ckw_d) ? 2'd1 : ph_q + 2'd1;
+
+  // one start pulse, at the first phase 2 edge CalStart cycles after reset: codes then change
+  // 1.4 ns ahead of a ckw rise
   logic [3:0] wait_c;
   logic       started;
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      wait_c <= CalStart; start <= 1'b0; started <= 1'b0;
+      wait_c <= CalStart; start <= 1'b0; started <= 1'b0; ckw_d <= 1'b0; ph_q <= 2'd0;
     end else begin
+      ckw_d <= ckw;
+      ph_q  <= ph;
       start <= 1'b0;
       if (wait_c != 4'd0) wait_c <= wait_c - 4'd1;
-      else if (!started) begin
+      else if (!started && ph == 2'd2) begin
         start <= 1'b1; started <= 1'b1;
       end
     end
   end
 
-  assign out_o = {1'b0, trim_e, trim_o, VxZero, VxZero, done_e, done_o, oor_e, oor_o};
+  assign out_o = {1'b0, trim_e, trim_o, VxZero, VxZero};
+  assign aux_o = {4'd0, 3'd0, done_e, done_o, oor_e, oor_o};
 
 endmodule

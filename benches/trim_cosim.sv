@@ -1,23 +1,24 @@
 `timescale 1ns/1ps
-// Trim bench sequencer (doc/notes/trim-cosim-once.md)
+// Trim bench sequencer (doc/benches.md, trim; doc/notes/trim-cosim-once.md)
 
 module trim_cosim (
-  input  logic [3:0]  in_i,   // clk, rst_n, q of slicer E, q of slicer O
-  output logic [30:0] out_o   // boost, trim_e[4:0], trim_o[4:0], vx_e[7:0], vx_o[7:0],
-                              // done_e, done_o, oor_e, oor_o
+  input  logic [4:0]  in_i,   // clk, rst_n, q of slicer E, q of slicer O, ckw
+  output logic [26:0] out_o,  // boost, trim_e[4:0], trim_o[4:0], vx_e[7:0], vx_o[7:0]
+  output logic [10:0] aux_o   // force_e[1:0], force_o[1:0], show after 1, show after 0, fin,
+                              // done_e, done_o, oor_e, oor_o (a port carries 32 bits at most)
 );
 
-  localparam logic [7:0] NVote   = 8'd1;  // one decision a step: the deck has no noise
-  localparam logic [3:0] Settle  = 4'd2;  // trim DAC settles in 2 ns to 1.4 % of a step
-  localparam int         CalWait = 20;    // time-out: offset_cal ends 18 cycles after start
-  localparam int         BstWait = 4;     // CTLE after the boost step: 0.1 mV differential in 2 ns
-  localparam int         BisSteps = 8;    // before: +-64 mV in 0.5 mV codes, to 0.5 mV
-  localparam int         BisStepsA = 6;   // after: +-16 mV (codes 96..160), to 0.5 mV
-  localparam logic [7:0] EndE = 8'd0;     // end mark on vx: codes no search reaches together
-  localparam logic [7:0] EndO = 8'd255;
+  localparam logic [7:0] NVote    = 8'd1;  // one decision a step: the deck has no noise
+  localparam logic [3:0] Settle   = 4'd7;  // two ckw periods a step: each code is read
+                                           // in the second hold after it lands
+  localparam int         CalPer   = 12;    // ckw periods from start to done: 6 steps of 8 cycles
+  localparam int         StepsB   = 7;     // before: +-64 mV in 0.5 mV codes, to 1 mV
+  localparam int         StepsA   = 5;     // after: +-16 mV (codes 96..160), to 1 mV
+  localparam logic [7:0] Mid      = 8'd128;
+  localparam logic [1:0] FPos = 2'b10, FNeg = 2'b01, FNone = 2'b00;
 
-  logic clk, rst_n, q_e, q_o;
-  assign {clk, rst_n, q_e, q_o} = in_i;
+  logic clk, rst_n, q_e, q_o, ckw;
+  assign {clk, rst_n, q_e, q_o, ckw} = in_i;
 
   // the RTL under test
   logic       start, boost;
@@ -34,111 +35,130 @@ module trim_cosim (
     .dec_i({4{q_o}}), .trim_o(trim_o), .busy_o(busy_o), .done_o(done_o), .oor_o(oor_o)
   );
 
-  // bench sequencer and bisection
-  // a step: two decisions at one test value; 1 1 offset below, 0 0 above,
-  // 1 0 or 0 1 equally often there: the search ends.
-  // four cycles a step: the first decision read after a new vx is slicer E's
-  // at the edge where vx reaches the deck, taken on the old one behind its
-  // preamp (doc/notes/trim-preamp-void-decision.md)
-  typedef enum logic [2:0] {Idle, Bisect, Show, Cal, Boost, Hold} phase_t;
-  phase_t     phase;
+  // ckw phase of this ck0 edge: 1 at the first edge with ckw high (0.6 ns after its rise)
+  logic       ckw_d;
+  logic [1:0] ph_q, ph;
+  assign ph = (ckw && !ckw_d) ? 2'd1 : ph_q + 2'd1;
+
+  // a step a ckw period: E +150 mV, test after a 1, -150 mV, test after a 0 (ph 0 to 3), its vx
+  // on ck0's fall; O one edge later; tests clear of the trim's dip after a ckw rise (doc/benches.md)
+  typedef enum logic [2:0] {PIdle, PBis, PDrain, PCal, PBoost, PFin} per_t;
+  per_t       pt;
   logic [1:0] round;          // 0: before, 1: boost 0, 2: boost 7
-  logic [7:0] wait_c;
-  logic [3:0] step;
-  logic [1:0] sub;            // cycle within a step
-  logic       da_e, da_o;     // first decision at the test value
-  logic [7:0] lo_e, hi_e, lo_o, hi_o;
+  logic [3:0] step, per;
+  logic       synced;
+  logic [8:0] la_e, ha_e, lb_e, hb_e, la_o, ha_o, lb_o, hb_o;  // searches after 1 (a), after 0 (b)
   logic [7:0] vx_e, vx_o;
+  logic [1:0] f_e, f_o;
+  logic       sh1, sh0, fin;
 
-  // one bisection update from the two decisions a, b at the test value t;
-  // lo = hi: the search has ended, and t stays
-  function automatic logic [23:0] bis(input logic a, b, input logic [7:0] lo, hi, t);
-    logic [7:0] lo_n, hi_n, t_n;
-    lo_n = lo; hi_n = hi;
-    if (a && b)        hi_n = t;
-    else if (!a && !b) lo_n = t;
-    else begin lo_n = t; hi_n = t; end
-    t_n = 8'(({1'b0, lo_n} + {1'b0, hi_n} + 9'd1) >> 1);
-    return {lo_n, hi_n, t_n};
-  endfunction
-
-  // the update of both searches at this step, and whether both have ended
-  logic [23:0] nx_e, nx_o;
-  logic        ended;
-  assign nx_e  = bis(da_e, q_e, lo_e, hi_e, vx_e);
-  assign nx_o  = bis(da_o, q_o, lo_o, hi_o, vx_o);
-  assign ended = (nx_e[23:16] == nx_e[15:8]) && (nx_o[23:16] == nx_o[15:8]);
+  logic [7:0] ta_e, tb_e, ta_o, tb_o;
+  assign ta_e = 8'((la_e + ha_e) >> 1);
+  assign tb_e = 8'((lb_e + hb_e) >> 1);
+  assign ta_o = 8'((la_o + ha_o) >> 1);
+  assign tb_o = 8'((lb_o + hb_o) >> 1);
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      phase <= Idle; round <= '0; wait_c <= 8'd2; step <= '0; sub <= '0;
-      da_e <= 1'b0; da_o <= 1'b0;
-      lo_e <= 8'd0; hi_e <= 8'd255; lo_o <= 8'd0; hi_o <= 8'd255;
-      vx_e <= 8'd128; vx_o <= 8'd128; start <= 1'b0; boost <= 1'b0;
+      ckw_d <= 1'b0; ph_q <= 2'd0; synced <= 1'b0;
+      pt <= PIdle; round <= '0; step <= '0; per <= '0;
+      la_e <= 9'd0; ha_e <= 9'd256; lb_e <= 9'd0; hb_e <= 9'd256;
+      la_o <= 9'd0; ha_o <= 9'd256; lb_o <= 9'd0; hb_o <= 9'd256;
+      vx_e <= Mid; vx_o <= Mid; f_e <= FNone; f_o <= FNone;
+      sh1 <= 1'b0; sh0 <= 1'b0; fin <= 1'b0; start <= 1'b0; boost <= 1'b0;
     end else begin
+      ckw_d <= ckw;
+      ph_q  <= ph;
       start <= 1'b0;
-      case (phase)
-        Idle: begin
-          if (wait_c != 0) wait_c <= wait_c - 8'd1;
-          else begin
-            phase <= Bisect; step <= '0; sub <= '0;
-            lo_e <= 8'd0; hi_e <= 8'd255; lo_o <= 8'd0; hi_o <= 8'd255;
-          end
-        end
-        Bisect: begin
-          case (sub)
+      if (ckw && !ckw_d) synced <= 1'b1;
+      case (pt)
+        PIdle: if (synced && ph == 2'd3) pt <= PBis;
+        PBis: begin
+          case (ph)
             2'd0: begin
-              sub <= 2'd1;
+              vx_e <= Mid; f_e <= FPos;
+              vx_o <= (step != 0) ? tb_o : Mid; f_o <= FNone;
+            end
+            2'd1: begin
+              vx_e <= ta_e; f_e <= FNone;
+              vx_o <= Mid; f_o <= FPos;
               if (step != 0) begin
-                {lo_e, hi_e, vx_e} <= nx_e;
-                {lo_o, hi_o, vx_o} <= nx_o;
-              end else begin
-                vx_e <= 8'd128; vx_o <= 8'd128;
-              end
-              // the last step, or both searches ended: the result shows for one cycle
-              if ((int'(step) == ((round == 2'd0) ? BisSteps : BisStepsA)) ||
-                  ((step != 0) && ended)) begin
-                phase <= Show; wait_c <= 8'd0;
+                if (q_e) hb_e <= {1'b0, tb_e}; else lb_e <= {1'b0, tb_e};
+                if (q_o) hb_o <= {1'b0, tb_o}; else lb_o <= {1'b0, tb_o};
               end
             end
-            2'd1, 2'd2: sub <= sub + 2'd1;
+            2'd2: begin
+              vx_e <= Mid; f_e <= FNeg;
+              vx_o <= ta_o; f_o <= FNone;
+            end
             default: begin
-              da_e <= q_e; da_o <= q_o;
-              sub <= 2'd0; step <= step + 4'd1;
+              vx_e <= tb_e; f_e <= FNone;
+              vx_o <= Mid; f_o <= FNeg;
+              if (q_e) ha_e <= {1'b0, ta_e}; else la_e <= {1'b0, ta_e};
+              if (q_o) ha_o <= {1'b0, ta_o}; else la_o <= {1'b0, ta_o};
+              step <= step + 4'd1;
+              if (int'(step) == ((round == 2'd0) ? StepsB : StepsA) - 1) pt <= PDrain;
             end
           endcase
         end
-        Show: begin
-          if (wait_c != 0) wait_c <= wait_c - 8'd1;
-          else if (round == 2'd2) begin
-            phase <= Hold; vx_e <= EndE; vx_o <= EndO;
-          end
-          else if (round == 2'd1) begin
-            phase <= Boost; boost <= 1'b1; wait_c <= 8'(BstWait); vx_e <= 8'd128; vx_o <= 8'd128;
-          end else begin
-            phase <= Cal; start <= 1'b1; wait_c <= 8'(CalWait); vx_e <= 8'd128; vx_o <= 8'd128;
+        PDrain: begin
+          case (ph)
+            2'd0: begin
+              vx_e <= Mid; f_e <= FNone;
+              vx_o <= tb_o; f_o <= FNone;
+            end
+            2'd1: begin
+              vx_o <= Mid; f_o <= FNone;
+              if (q_e) hb_e <= {1'b0, tb_e}; else lb_e <= {1'b0, tb_e};
+              if (q_o) hb_o <= {1'b0, tb_o}; else lb_o <= {1'b0, tb_o};
+            end
+            // each threshold shows on vx for one cycle, the middle of its last bracket
+            2'd2: begin
+              vx_e <= 8'(la_e + 9'd1); vx_o <= 8'(la_o + 9'd1); sh1 <= 1'b1;
+              start <= (round == 2'd0);
+            end
+            default: begin
+              vx_e <= 8'(lb_e + 9'd1); vx_o <= 8'(lb_o + 9'd1); sh1 <= 1'b0; sh0 <= 1'b1;
+              per <= '0;
+              if (round == 2'd0) pt <= PCal;
+              else if (round == 2'd1) pt <= PBoost;
+              else pt <= PFin;
+            end
+          endcase
+        end
+        PBoost: begin
+          vx_e <= Mid; vx_o <= Mid; sh0 <= 1'b0;
+          if (ph == 2'd0) boost <= 1'b1;
+          if (ph == 2'd2) start <= 1'b1;
+          if (ph == 2'd3) pt <= PCal;
+        end
+        PCal: begin
+          // codes change at ph 3, 1.4 ns ahead of a ckw rise, read two periods on
+          vx_e <= Mid; vx_o <= Mid; sh0 <= 1'b0;
+          if (ph == 2'd3) begin
+            per <= per + 4'd1;
+            if (int'(per) == CalPer - 1) begin
+              pt <= PBis; step <= '0; round <= round + 2'd1;
+              la_e <= 9'd96; ha_e <= 9'd160; lb_e <= 9'd96; hb_e <= 9'd160;
+              la_o <= 9'd96; ha_o <= 9'd160; lb_o <= 9'd96; hb_o <= 9'd160;
+            end
           end
         end
-        Cal: begin
-          // on to the bisection the cycle after both calibrations end (or at the time-out)
-          if (wait_c != 0) wait_c <= wait_c - 8'd1;
-          if ((wait_c == 0) ||
-              ((int'(wait_c) < CalWait - 1) && !busy_e && !busy_o && done_e && done_o)) begin
-            phase <= Bisect; step <= '0; sub <= '0; round <= round + 2'd1;
-            lo_e <= 8'd96; hi_e <= 8'd160; lo_o <= 8'd96; hi_o <= 8'd160;
-          end
+        default: begin
+          vx_e <= Mid; vx_o <= Mid; sh0 <= 1'b0; fin <= 1'b1;
         end
-        Boost: begin
-          if (wait_c != 0) wait_c <= wait_c - 8'd1;
-          else begin
-            phase <= Cal; start <= 1'b1; wait_c <= 8'(CalWait);
-          end
-        end
-        default: ;
       endcase
     end
   end
 
-  assign out_o = {boost, trim_e, trim_o, vx_e, vx_o, done_e, done_o, oor_e, oor_o};
+  // E's vx on ck0's fall
+  logic [7:0] vx_eh;
+  logic [1:0] f_eh;
+  always_ff @(negedge clk) begin
+    vx_eh <= vx_e; f_eh <= f_e;
+  end
+
+  assign out_o = {boost, trim_e, trim_o, vx_eh, vx_o};
+  assign aux_o = {f_eh, f_o, sh1, sh0, fin, done_e, done_o, oor_e, oor_o};
 
 endmodule

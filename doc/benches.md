@@ -82,27 +82,35 @@ Figures (name = number):
                 the figures of rows trim_offset_sigma_e and _o (their
                 sigma over the 30 samples, B20)
   offset_before_mv  the larger |offset| of the two
+  memory_e_mv, memory_o_mv  each slicer's decision memory at code 16, boost 0:
+                threshold after a forced 1 less threshold after a forced 0
+                (> 0: it leans towards toggling)
   code_e_b0, code_o_b0, code_e_b7, code_o_b7  trim codes that the RTL's
                 offset_cal found against these transistors at boost 0 and 7
   oor_e_b0 ... oor_o_b7  its out-of-range flags
   offset_e_after_b0_mv ... offset_o_after_b7_mv  offsets at those codes
+  memory_e_after_b0_mv ... memory_o_after_b7_mv  memories at those codes
   offset_after_mv   the largest |offset after| of both slicers, both codes
+  memory_mv     the largest |memory| of E and O, at code 16 and at the
+                codes found (row trim_memory, D4)
   cal_done      1 when both calibrations finished at both codes
 Offset: the differential input at the CTLE output at which a data slicer,
-behind its preamp, turns from 0 to 1, with the CTLE attached (its own
-offset included) and muted: the CTLE output is the preamps' input and the
-specification's data-slicer input (architecture, V2), so the figure holds
-the CTLE's, the preamp's and the slicer's offsets together, the slicer's
-as it reaches the CTLE output through the preamp (gain 1.39 at tt). It is found by adding a DC
-voltage vx in series with each preamp's inputs (+vx/2 on inp, -vx/2 on
-inn, between the CTLE output and that slicer's preamp): the vx at which
-the slicer turns is the signal at the CTLE output that balances the three
-offsets. (The CTLE's input cannot carry it: it is AC-coupled, muted, and
-feeds every preamp.) The trim, a step at the slicer's input, reaches the
-CTLE output through the preamp: a fit of (offset after - offset before)
-against (code - 16) over the 30 samples at tt gives 3.45 mV a code there,
-not the 2.9 / 1.39 = 2.1 mV that slicer_tr's step and the preamp's DC gain
-would give (doc/notes/trim-offset-spread.md); codes 9 to 24 were found.
+behind its preamp, decides 1 and 0 equally often, with the CTLE attached (its
+own offset included) and muted: the CTLE output is the preamps' input and the
+specification's data-slicer input (architecture, V2), so the figure holds the
+CTLE's, the preamp's and the slicer's offsets together. Each data preamp's
+inputs are the CTLE output plus vx (+vx/2 on inp, -vx/2 on inn) from ideal
+sources; the two preamps' input capacitance stays on the CTLE output as 12 fF a
+side each. (In series with the CTLE output, the forced steps below on one
+preamp's inputs kicked the other slicer's threshold by about 1 mV through the
+CTLE's output impedance: sample 1, O's two thresholds 2.5 and 4.5 mV with E's
+search running, 4.5 and 2.5 mV with E's vx held, in the first bisection of the
+deck by hand at tt.) The CTLE's input cannot carry vx: it is AC-coupled,
+muted, and feeds every preamp.
+Threshold after a 1 (after a 0): the vx at which the slicer turns, each test
+value judged by the decision that follows a forced decision at +150 mV
+(-150 mV) in the cycle before it. Offset: the mean of the two; memory: their
+difference (review D4).
 Preamps, as in rx_lane: one in front of each of slicers E, O and
 slicer_err (on the CTLE output), a fourth carrying the ladder's refp and
 refn to slicer_err's reference pair; one 80 uA line into the four
@@ -113,32 +121,35 @@ every preamp as in the slicers and the CTLE.
 One transient does it all, sequenced by benches/trim_cosim.sv through
 ngspice's d_cosim on Icarus (built here, in the run's folder), because an
 Icarus simulation runs once per ngspice run (a second transient hangs:
-doc/notes/trim-cosim-once.md). Clock: ck0, 1 GHz, one decision of each
-slicer a cycle. Sequence (ck0 edges at 0.1 + k ns; reset to k = 3, the
-sequencer's first edge seen at k = 5): bisection at trim 16, boost 0
-(offset before); the RTL's offset_cal (one per slicer) at boost 0, 18
-cycles; bisection at its codes (offset after, boost 0); boost 0 -> 7 and
-4 cycles' wait (the muted CTLE within 0.1 mV in 2 ns); offset_cal again
-(the sequencer recalibrates at the trained code); bisection (boost 7);
-then an end mark on vx (codes 0 and 255), at which the transient stops
-(86 to 114 ns at tt, 146.5 ns at most; not reached, the row fails). A
-bisection ends as soon as both slicers' searches have ended; each result
-shows on vx for one cycle. Reads: the offset before 19.5 ns ahead of the
-first done, the offset after at boost 0 0.5 ns ahead of the boost step,
-at boost 7 0.5 ns ahead of the end mark.
-Bisection: 8 steps over +-64 mV (before) and 6 over +-16 mV (after), to
-0.5 mV codes, vx from an 8-bit code through dac_bridges (a result at a
-window's edge is beyond it). A step holds its test value for four cycles
-and judges it by the last two decisions of each slicer: the first decision
-that the sequencer reads after it sets a test value is slicer E's at the
-ck0 edge at which the new vx reaches the deck (10 to 30 ps after that
-edge's 50 % point), and behind its preamp E samples before the new value
-arrives (doc/notes/trim-preamp-void-decision.md). Two
-ones put the offset below the test value, two zeros above, and a one and a zero end
-the search there (the slicer decides 1 and 0 equally often at that input,
-leaning on its last decision: the offset's definition). offset_cal: N = 1
-decision a step, settle 2 cycles (the trim DAC settles to 1.4 % of a
-full-scale step in 2 ns); its codes reach t0..t4 through dac_bridges.
+doc/notes/trim-cosim-once.md). d_cosim holds its outputs 1 ns after the
+edge that sets them unless its delay is set: the deck sets 1 ps
+(doc/notes/trim-decision-memory.md).
+Clocks: ck0 and ck180, 1 GHz, E decides at ck0's rise (0.1 + k ns), O at
+ck180's; ckw, 250 MHz, the trim DACs' refresh, rises at 0.5 + 4m ns (its
+hold phase, ckw high, from 0.1 ns ahead of a ck180 edge). For 1.2 ns after
+each ckw rise the DAC's held trim dips towards zero, so every test decision
+falls outside that window: E's at 1.6 and 3.6 ns after the rise, O's at 2.1
+and 4.1 ns; the forced decisions take the slots inside it.
+Bisection step: one ckw period. Slicer E: +150 mV, the test after a 1,
+-150 mV, the test after a 0, one a cycle; O the same half a cycle later.
+Each slicer's vx changes half a cycle after its own decision (E's on ck0's
+fall, O's on its rise). 7 steps over +-64 mV (before) and 5 over +-16 mV
+(after), 0.5 mV codes, a bracket of 1 mV at the end; the threshold printed
+is its middle (within 0.5 mV). A threshold on a window's edge lies beyond
+it and fails row trim_memory.
+offset_cal: N = 1 decision a step (the deck has no noise), settle 7 ck0
+cycles: a step is two ckw periods, each code changes 1.4 ns ahead of a ckw
+rise and is read in the second hold after it (E's decision 5.6 ns after
+that rise, past the hold's dip; O's 6.1 ns), the first hold leaving about
+4 % of a step behind (the hold capacitor's share). Its codes reach t0..t4
+through dac_bridges.
+Sequence (ckw periods from 8.1 ns): bisection at trim 16, boost 0 (7);
+its thresholds shown; offset_cal at boost 0 (12); bisection at its codes
+(5); boost 0 -> 7 and the start 2 ns later; offset_cal (12); bisection
+(5); the end mark (fin), at which the transient stops (188.1 ns; not
+reached by 196 ns, the rows fail). Each threshold shows on vx for one
+cycle from a rise of sh1 (after a 1) or sh0 (after a 0) and is read
+0.75 ns after it; codes and flags with the thresholds after trim.
 Error slicer: on ck0 with E, behind its preamp; its references from the
 ladder's Thevenin equivalent at code 21 (its tap ratio; 10 kohm: the
 string's 8.3 kohm at its CM tap and two switches; its 600 fF) through the
@@ -307,10 +318,11 @@ with PRBS7 and once with the transmitter idle. A sample here does not carry the 
 mismatch of the same seed (this deck has rx_fe's devices too): the codes found differ between them.
 
 ```
-Schedule (ck0 rises at 0.1 + k ns): the first bit reaches rx_fe's output at 10.9 ns (tt); the
-start pulse comes at 12.1 ns and both offset_cal instances (boost code 0, as in the product's
-first calibration: the LMS is cleared in reset) read the slicers at 16.1, 19.1, 22.1, 25.1 and
-28.1 ns (codes final) and 31.1 ns (range check, done); the run stops at 32 ns.
+Schedule (ck0 rises at 0.1 + k ns, ckw at 0.5 + 4m ns, as in `trim`): the first bit reaches
+rx_fe's output at 10.9 ns (tt); the start pulse comes at 14.1 ns and both offset_cal instances
+(boost code 0, as in the product's first calibration: the LMS is cleared in reset; settle 7 as
+in `trim`, each code read in the second ckw hold after it) read the slicers at 23.1, 31.1, 39.1,
+47.1 and 55.1 ns (codes final) and 63.1 ns (range check, done); the run stops at 64 ns.
 
 Figures (name = number):
   code_e_data, code_o_data   trim codes of slicers E and O at the end of calibration, data run
@@ -323,7 +335,7 @@ Figures (name = number):
                              data run: the data reaches the CTLE's (muted) input; below 100 mV
                              the run is void and the bench exits non-zero
   decisions_cal              decisions of slicers E and O as the sequencer reads them, both at each
-                             ck0 edge from 13.1 to 31.1 ns (the calibration's, the settling
+                             ck0 edge from 15.1 to 63.1 ns (the calibration's, the settling
                              cycles' included)
   decisions_differ_cal       how many of them differ between the data run and the idle run
   decisions_differ_before_data  the same at the edges from 1.1 to 10.1 ns, before the first bit

@@ -81,3 +81,13 @@ of each slicer, the fourth on the references). `signoff sim signoff/fujara_rx.to
 --corner tt` on the preamp with its 10 um pair: sample 1 E 16/16, O 11/11; sample 2 E 10/10,
 O 16/16 (data / idle); fe_swing 214 and 215 mV; 0 of 20 decisions differing before the data and
 0 of 38 in calibration; code_diff_lsb 0; 11.1 CPU minutes for the two samples.
+
+## With the switched-capacitor trim
+The slicers' trim DACs refresh on ckw, so the bench runs offset_cal as the trim bench does
+(settle 7 ck0 cycles, each code read in the second ckw hold after it; doc/notes/
+trim-ckw-alignment.md): the start at 14.1 ns, done at 63.1 ns, runs of 64 ns and 126 PRBS7 bits.
+`signoff sim signoff/fujara_rx.toml cal_data --corner tt -j 2`: sample 1 E 15/15, O 11/11;
+sample 2 E 15/16, O 16/16 (data / idle); fe_swing 214 and 215 mV; no decision differing before
+the data in either sample, 0 and 41 of 98 in calibration (sample 2's from the step where E's
+codes part); code_diff_lsb 1, row cal_with_data met; 1296 CPU s for the four runs, 11.3
+minutes on two cores.

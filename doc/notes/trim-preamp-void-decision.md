@@ -29,3 +29,7 @@ sample 3 now prints offset_e_before_mv = -10 with the same code 18 and the same 
 (`signoff sim signoff/fujara_rx.toml trim --corner tt --samples 4 -j 2`). The three-cycle step had
 been kept because its first decision was thought to come one edge after the new vx; the deck
 without preamps hid the void decision, since there it took the new value.
+
+**Cause, found later.** The lag was d_cosim's own: its outputs leave 1 ns after the edge that
+sets them unless its `delay` is set, so vx reached the deck at the next ck0 edge
+(doc/notes/trim-cosim-delay.md). The deck now sets 1 ps.

@@ -1,0 +1,51 @@
+# trim: the data slicer's decision memory is its SR latch's set PMOS
+
+**Failure.** At a static input the data slicer alternates its decisions over a band a few mV
+wide (review D4), so the trim bench's bisection stopped wherever it met the band: offsets before
+trim on a 4 mV grid, after trim on a 2 mV grid, and offset_cal with N = 1 settled anywhere in it.
+
+**Fix in the bench.** Every test value is judged by the decision that follows a forced one at
++150 mV (threshold after a 1) or at -150 mV (after a 0), each threshold bisected to a 1 mV
+bracket; the offset is the mean of the two and the memory their difference, printed as
+memory_e_mv, memory_o_mv and row trim_memory's memory_mv (doc/benches.md, trim).
+
+**Figures** (the trim deck by hand at tt: `ngspice -b` on benches/trim.sp behind signoff's tt
+mismatch header, cells from spice/; memory = threshold after a 1 less threshold after a 0):
+
+| sample | E at code 16 | O at code 16 | E, O at the codes found (boost 0 and 7) |
+|---|---|---|---|
+| 1 | +2 mV | +2 mV | +2, +2 mV |
+| 2 | +3 mV | +2 mV | +2, +2 mV |
+
+Each threshold is the middle of its last 1 mV bracket, so a memory is good to about 1 mV. It is
+positive: after a 1 the threshold is higher, and inside the band the slicer toggles. slicer_tr's
+memory_mv reads the same lean (3.0 mV at tt, doc/notes/slicer-decision-memory.md).
+
+**Cause.** The deck cut after its first bisection (sample 1, code 16), one part changed at a time
+in a scratch copy:
+
+| change | E | O |
+|---|---|---|
+| none | +2 | +2 |
+| set PMOS XN1a, XN2a of the SR latch taken out | 0 | 0 |
+| lift capacitors XK1, XK2 taken out | +1 | +1 |
+| trim gates on ideal sources, the DAC off the preamp | +2 | +2 |
+| forced decisions at +-30 mV instead of +-150 mV | +2 | +2 |
+
+The memory does not depend on how large the last decision was, nor on the DAC's or the preamp's
+nodes: it is the stored state. It is the set PMOS named in doc/notes/slicer-decision-memory.md:
+with q high its channel forms fully as op falls, so op carries more load after a 1 and the next
+decision leans to 0. The lift capacitors' 1 mV is within the figure's resolution. Ways out, for
+slicer.spice: give op and on a load that does not follow q (the set devices' gates from a small
+buffer of op and on, at the cost of a gate delay in the 430 ps row at ss_cold), or a smaller set
+PMOS with the SR latch's drive kept by its feedback devices; each rerun at every corner, as the
+memory changed sign at ss_cold in slicer_tr.
+
+**N for offset_cal.** Inside the band the slicer toggles: at a static input there, any even run
+of decisions holds exactly as many ones as zeros. offset_cal takes a majority "more ones than
+N/2", so with an even N (the register's 64) every input in the band reads 0 and each slicer's
+trim ends at the band's edge, about m/2 = 1 to 1.5 mV off, the same sign in every slicer; with
+N = 1 or any odd N the first decision of the run decides, and the trim ends anywhere in the band
+(within m/2 either way), as in this bench. No N averages a deterministic band away; the input
+noise does, and a toggling memory lowers the count's spread rather than raising it. So the memory
+asks for an odd N (63 in place of 64), not a larger one; the noise sets how large.
