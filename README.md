@@ -160,7 +160,7 @@ after the verdicts.
 | target | prints |
 |---|---|
 | `make lane CORNER=c` | the trained codes, bits sent, bits compared, errors, the eye height, the largest one, energy per bit, t_d, tphase, the 1 GHz gain, h0, the half-height opening's middle and the eye at the instant against the scan's largest, each data slicer's threshold at its trims, the model's eye and its error against the lane, the lane's and the model's shares of ones above dLev, then signoff's verdict on each row; non-zero exit while a row is unmet (c = tt, ss, ss_cold, ff) |
-| `make trim` | the mismatch trim bench, 30 samples at tt: offsets before and after the RTL's calibration, and the row's verdict |
+| `make trim` | the mismatch trim bench, 30 samples at tt: offsets before and after the RTL's calibration, each data slicer's decision memory, and the rows' verdicts |
 | `make eye CORNER=c` | the model at the corner: trained codes, the model's eye at them and at the best code, the adapt loss, the margins at 1e-12 with the noise and jitter they assume; writes `doc/img/stateye_c.png` |
 | `make ami CORNER=c` | the model's eye against the transistor lane's at the same codes, PRBS7 and instant, and the `ami_eye_error` row |
 | `make eye-plot CORNER=c` | writes `doc/img/eye_c.png`, the slicer-input eye of the last `make lane` at that corner |

@@ -126,7 +126,7 @@ edge that sets them unless its delay is set: the deck sets 1 ps
 (doc/notes/trim-decision-memory.md).
 Clocks: ck0 and ck180, 1 GHz, E decides at ck0's rise (0.1 + k ns), O at
 ck180's; ckw, 250 MHz, the trim DACs' refresh, rises at 0.5 + 4m ns (its
-hold phase, ckw high, from 0.1 ns ahead of a ck180 edge). For 1.2 ns after
+hold phase, ckw high, from 0.1 ns ahead of a ck180 edge). For about 1.5 ns after
 each ckw rise the DAC's held trim dips towards zero, so every test decision
 falls outside that window: E's at 1.6 and 3.6 ns after the rise, O's at 2.1
 and 4.1 ns; the forced decisions take the slots inside it.

@@ -6,11 +6,11 @@ preamp and slicer from spice/ at a static input, ckw at 250 MHz, codes stepped 1
 16 between ckw rises) gave, for tp - tn at code 31 (-304.6 mV held):
 
 - after every ckw rise the held value dips towards zero: -263 mV at 0.2 ns, -54 mV at 0.5 ns,
-  -288 mV at 1.0 ns, within 0.3 mV from 1.5 ns on; at code 0 the same, mirrored. The hold
+  -288 mV at 1.0 ns, within 0.5 mV from 1.5 ns on; at code 0 the same, mirrored. The hold
   switches close before the bottom plates swap, so tp and tn first share the tops' reset
   level. A decision in that window sees most of its trim gone;
 - the first hold after a code change falls short of the step, by 3.9 % when the code landed 2 ns
-  ahead of the rise, 4.1 % at 1.5 ns, 5.5 % at 1.0 ns and 14.5 % at 0.5 ns: the hold capacitor
+  ahead of the rise, 4.1 % at 1.5 ns, 5.4 % at 1.0 ns and 14 % at 0.5 ns: the hold capacitor
   keeps its old charge against the tops, and a late code leaves the reset unfinished. The second
   hold is within 0.2 %.
 
@@ -18,7 +18,7 @@ tp - tn spans about +-305 mV for the trim's range; in the trim bench a code move
 the CTLE output by about 3 mV, 0.15 of a code's 20 mV at tp - tn.
 
 **Fix in the bench.** ckw rises at 0.5 + 4m ns. Every test decision of the bisections falls
-outside the 1.2 ns after a rise (E at 1.6 and 3.6 ns after it, O at 2.1 and 4.1 ns); the forced
+outside the 0.2 to 1.5 ns after a rise (E at 1.6 and 3.6 ns after it, O at 2.1 and 4.1 ns); the forced
 decisions take the slots inside it. offset_cal (settle 7, a step of two ckw periods) changes each
 code 1.4 ns ahead of a rise and reads it in the second hold, E's decision 5.6 ns and O's 6.1 ns
 after that rise. A settle of 3 (one ckw period a step) cannot both land the code ahead of a rise
@@ -30,4 +30,7 @@ fall in the dip: one decision in four of each slicer is taken with most of its t
 
 **Cost.** The two searches a slicer and the two-period calibration step make the sequence 188 ns
 against 86 to 114 ns before; samples 1 and 2 by hand at tt, side by side: 312 CPU s each, against
-128 CPU s for sample 1 of the previous deck and cells on the same machine.
+128 CPU s for sample 1 of the previous deck and cells on the same machine; `signoff sim
+signoff/fujara_rx.toml trim --corner tt --samples 16 -j 2`: 5230 CPU s, 327 a sample, 49 minutes
+on two cores. Half the sequence is the two calibrations (48 ns each); a settle of 3 would save
+48 ns but read each code after one hold, about 4 % of its step short.
