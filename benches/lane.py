@@ -180,9 +180,10 @@ def lane_deck(vdd, tphase, levels, codes, tstop, outfile, ac=False, clocks=True)
         for i in range(4):
             d += f"c{k}{i} {k}{i} 0 10f\n"
     d += "cckw ckw 0 10f\n"
-    # rshunt: 1 Tohm from every node to ground (1 pA/V) gives the channel's nodes behind the 100 nF
-    # coupling capacitors a DC path, so the operating point converges directly (doc/notes/lane-op.md)
-    d += ".options rshunt=1e12\n"
+    # rshunt: 1 Gohm from every node to ground (1 nA/V) gives the channel's nodes behind the 100 nF
+    # coupling capacitors and the trim DACs' floating plates a DC path, so the operating point
+    # converges (doc/notes/lane-op.md, doc/notes/slicer-trim-sc.md)
+    d += ".options rshunt=1e9\n"
     # the ladder's levels at the dLev code as the operating point's first guess: with the fourth
     # preamp on refp and refn, gmin stepping under KLU failed and the transient op left rx_fe in a
     # state 4.5 mA from its own (doc/notes/lane-op.md)

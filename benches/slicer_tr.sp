@@ -59,13 +59,13 @@ Cwrn prn 0 2f
 Cwlp plp 0 2f
 Cwln pln 0 2f
 
-* slicers E (clk) and O (clkb); 1 Gohm to the CTLE's CM gives the held trim
-* gates an operating point for the .ac runs (20 us against ckw's 4 ns)
+* slicers E (clk) and O (clkb); 100 Mohm to the CTLE's CM gives the held trim
+* gates their operating point (2 us against ckw's 4 ns)
 Vhcm hcm 0 {vcm}
-Rhpe tpe hcm 1g
-Rhne tne hcm 1g
-Rhpo tpo hcm 1g
-Rhno tno hcm 1g
+Rhpe tpe hcm 100meg
+Rhne tne hcm 100meg
+Rhpo tpo hcm 100meg
+Rhno tno hcm 100meg
 Vt0  t0 0 {b0*vdd}
 Vt1  t1 0 {b1*vdd}
 Vt2  t2 0 {b2*vdd}
