@@ -55,7 +55,7 @@ module regs (
   // reset values
   localparam logic [31:0] RCtrl    = 32'h0000_0000;   // idle until start
   localparam logic [31:0] ROvr     = 32'h0010_1000;   // trims 16, boost 0, dlev 0, cal 0
-  localparam logic [31:0] RCalCfg  = 32'h0000_0440;   // N 64, settle 4
+  localparam logic [31:0] RCalCfg  = 32'h0000_043F;   // N 63 (odd: memory), settle 4
   localparam logic [31:0] RLmsCfg  = 32'h0200_0820;   // T 32, R 8, H 512
   localparam logic [19:0] RCalTo   = 20'd2048;
   localparam logic [19:0] RAdaptTo = 20'd65536;

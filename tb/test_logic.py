@@ -14,7 +14,7 @@ SEED = 7
 OUTPUTS = ("word_o", "word_valid_o", "err_word_o", "cal_o", "boost_o", "trim_e_o", "trim_o_o",
            "dlev_o", "prdata_o", "pready_o", "pslverr_o", "state_o", "fault_o", "cause_o",
            "oor_e_o", "oor_o_o", "lock_o")
-RESET_VALUES = {CTRL: 0x0, OVR: 0x0010_1000, CALCFG: 0x440, LMSCFG: 0x0200_0820, CAL_TO: 2048,
+RESET_VALUES = {CTRL: 0x0, OVR: 0x0010_1000, CALCFG: 0x43F, LMSCFG: 0x0200_0820, CAL_TO: 2048,
                 ADAPT_TO: 65536, CHK_TO: 4096, CHK_WIN: 2048, CHK_MAX: 0, LMSWIN: 512}
 SEQ_LIMIT = 2048 + 65536 + 2048 + 4096 + 2048 + 64      # every state's time-out, end to end
 CONFIG = (CALCFG, LMSCFG, CAL_TO, ADAPT_TO, CHK_TO, CHK_WIN, CHK_MAX, LMSWIN)

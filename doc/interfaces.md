@@ -136,7 +136,7 @@ Registers (byte addresses; 32-bit; reset values in brackets):
 | 0x04 | STATUS | RO | [2:0] state, [3] fault, [5:4] cause, [6] oor_e, [7] oor_o, [8] lock, [9] boost_pin, [10] dlev_pin, [11] settled, [14:12] state the fault came from, [16] lock of slicer E's bits alone, [17] lock of slicer O's bits alone |
 | 0x08 | CODES | RO | codes driven now: [0] cal, [6:4] boost, [12:8] trim_e, [20:16] trim_o, [29:24] dlev |
 | 0x0C | OVR | RW | same layout (0x0010_1000: cal 0, boost 0, trims 16, dlev 0) |
-| 0x10 | CALCFG | RW | [7:0] N decisions a SAR step (0x40 = 64; writing 0 stores 1), [11:8] settle ckw after a code change (4) |
+| 0x10 | CALCFG | RW | [7:0] N decisions a SAR step (0x3F = 63, odd so that a slicer alternating inside its memory band is not read as all zeros; writing 0 stores 1), [11:8] settle ckw after a code change (4) |
 | 0x14 | LMSCFG | RW | [7:0] T, vote threshold of both loops (0x20 = 32; writing 0 stores 1), [15:8] R, turns of boost, then of dLev alone, before each ends (8), [31:16] H, ckw without a step that count as a turn (0x200 = 512; 0: never) |
 | 0x18 | CAL_TO | RW | [19:0] cal time-out, ckw (2048) |
 | 0x1C | ADAPT_TO | RW | [19:0] adapt time-out, ckw (65536) |

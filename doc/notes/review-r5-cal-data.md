@@ -10,7 +10,7 @@ from that file at run time); in front of the CTLE it has the lane bench's transm
 pads. Row `cal_with_data` takes the larger of |code(data) - code(idle)| over slicers E and O,
 at most 1 LSB, at tt, on signoff's mismatch samples 1 and 2 (seeds 1 and 2).
 
-**N.** The product calibrates with N = 64 (the calibration register's reset value, rtl/regs.sv) on
+**N.** The product calibrates with N = 63 (the calibration register's reset value, rtl/regs.sv, odd since the trim bench found the slicers' decision memory: doc/notes/trim-decision-memory.md) on
 ckw, four decisions a cycle with 4 cycles of settling: 80 ns a step, 480 ns a calibration, about
 15 times this bench's 32 ns transients (some 90 CPU minutes for two samples). The bench keeps the trim bench's N = 1: one decision is all a leak
 through the mute has to flip, so N = 1 is the harder case for this row.
