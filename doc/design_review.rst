@@ -106,9 +106,9 @@ form. The status column is true to the run named under the table.
    * - L4
      - the capacitive trim's range follows the pair's overdrive
      - high
-     - a trim step that does not scale with overdrive
-     - ``slicer_tr`` trim range and LSB at every corner; ``trim``
-     - reach 40.6 to 48.3 mV on the smaller side and half-span 41.3 to 49.0 mV at every corner (met); largest step 3.25 mV at ff against 3.2 (pending after three attempts)
+     - a trim step that does not scale with overdrive; the repair first taken (coarse and fine trim pairs in the StrongARM on an rppd string) is withdrawn: behind the preamp the pairs acted 1.5 to 1.8 times their width ratio, and it was not the specified switched-capacitor trim (D3)
+     - ``slicer_tr`` trim range, largest step and monotonicity at every corner; ``trim``
+     - withdrawn for D3's trim, whose step follows capacitor ratios, a width ratio and vdd; its figures stand under D3
    * - L5
      - CI over its time aim
      - low
@@ -331,6 +331,36 @@ form. The status column is true to the run named under the table.
      - the row judges the middle of the half-height opening; a second row holds the eye at the instant against the scan's largest
      - ``lane``: rows sampling_instant (``centre_offset_ps``, at most 25 ps) and lane_eye_at_instant (at least 97 %)
      - met: the middle 0 ps from the instant at every corner; the eye at the instant 98.9 / 98.7 / 99.0 / 99.9 % of the scan's largest
+   * - D3
+     - the data slicers' trim is not the specified one
+     - high
+     - a 5-bit binary switched-capacitor DAC per data slicer (``spice/slicer.spice``): binary arrays of the kit's smallest MIM and a 244-unit attenuator, refreshed on ckw (reset off, bottoms up, hold on in turn), holding the gates of a trim pair of a third of the preamp's pair (two of its 1 um fingers, L 0.2 um, each with 3 x RT of tail to the same vb): the trim adds (2/6)(tn - tp) at the preamp's input, 2.9 mV a code at 1.2 V; dummy switches just after the hold opens; a fixed unit puts code 16 at zero (``doc/notes/slicer-trim-sc.md``); the string and pairs of L4 withdrawn
+     - ``slicer_tr``: rows slicer_trim_range, slicer_trim_span, slicer_trim_lsb and slicer_trim_monotonic at every corner; the planted slip ``slicer_trim_bits_swapped`` (bits 3 and 4 exchanged) fails slicer_trim_monotonic; ``trim``, ``cal_data``
+     - partly met: half span 45.1 / 43.0 / 42.9 / 47.3 mV, smaller side 43.8 / 41.8 / 41.4 / 45.7 mV, code 16 within 0.2 mV of zero, every step 2.5 to 3.3 mV and monotonic (tt / ss / ss_cold / ff, slicer_tr); the largest step 3.30 mV at ff against 3.2 and the preamp's input 12.24 fF at ff against 12 (pending); the decision times 224 / 329 / 420 / 162 ps at 2 mV
+   * - D4
+     - the trim bench reads offsets to +-4 mV
+     - high
+     - each test value judged after a forced decision at +150 mV and at -150 mV; each threshold bisected to 1 mV; the offset their mean, the memory their difference (``doc/notes/trim-decision-memory.md``); offset_cal's N at 63 by reset, odd, since inside the memory's band the slicer alternates and an even N read it as all zeros
+     - ``trim``: memory_mv (row trim_memory, at most 2 mV at tt over 30 samples), offsets before and after to 1 mV
+     - partly met: offsets read to 1 mV and offset after trim 3.5 mV at worst (met); the memory 2 to 4 mV at tt (16 samples), row trim_memory missed and pending: the SR latch's set PMOS, and the DAC's held gates floating in reset away from code 16
+   * - D5
+     - the stated cause of the offset spread is untrue
+     - medium
+     - one diagnostic run at tt over the 30 seeds split the spread at the CTLE output into the muted CTLE's own offset (6.7 mV), the preamp's (5.0) and the StrongARM's (5.5) (``doc/notes/trim-offset-sources.md``); the preamp's pair lengthened to 0.2 um (six fingers: at seven the input was 12.9 fF); the StrongARM carries no trim pairs
+     - ``trim``: rows trim_offset_sigma_e and _o (at most 10 mV over 30 samples)
+     - cause corrected (pending's text and the note); sigma 13.8 (E) and 11.1 mV (O) over 16 samples, rows missed and pending: the CTLE's share is the largest
+   * - D12
+     - two benches do not load or drive as the lane does
+     - medium
+     - ``clk_timing``: each slicer behind its own preamp as in rx_lane, the preamps on a copy of the CTLE's output (rppd and 80 fF a side), the DACs on the bench's div4 (``doc/notes/clocking-preamps.md``); ``ctle_ac``'s source is worked with the front end (D6 to D10)
+     - ``clk_timing`` at every corner: rows demux_setup, demux_hold, demux_order; E's first shift flop printed
+     - met for clk_timing: setup at least 204 ps, hold at least 184 ps, 0 order errors at every corner; E's first shift flop's setup 552 / 379 / 333 / 600 ps (tt / ss / ss_cold / ff) against 622 / 517 / 512 / 649 without the preamps; ctle_ac open with the front end
+   * - W2
+     - a trim switched by the clock edge onto the slicer's inputs cannot make a 2.9 mV step
+     - high
+     - no capacitor switched on the preamp's output or by the data-rate clock: the DAC holds DC gates in front of the gain and is refreshed on ckw (D3)
+     - ``slicer_tr``: the trim rows at every corner; the ``preamp`` bench's band and input rows
+     - met: nothing switched on the preamp's output or by ck0 and ck180; the preamp's band 3.05 GHz at ss_cold (slicer_tr)
    * - W3
      - the dither code whose net votes are nearer zero is a tie
      - medium
