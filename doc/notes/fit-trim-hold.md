@@ -73,3 +73,12 @@ load average at 9 to 10; the data slicer's nine runs now end after the error sli
 set the fit's length. benches/lane.py's own threshold search (slicer_threshold_mv: 8 steps over
 +-100 mV, the mean after a forced 1 and a forced 0) read -42.58 mV at code 0 and +1.56 mV at code
 16 on that run's header and netlist, 86 CPU s a code.
+
+## Since: the DAC's sequence and dummies
+Both faults of the held trim above were the DAC's, and `spice/slicer.spice` changed after these
+runs (doc/notes/slicer-trim-sc.md): on ckw's rise the reset opens, the bottom plates rise and only
+then the hold closes, so tp and tn no longer share with tops still at v0; dummy switches driven just
+after the hold opens take back its charge (the common mode moves 3 mV at tt between hold and reset
+against 60 mV without them, the difference 0.3 %). The deck's timing, the test 1.7 ns into the
+second hold, stands. The tables now in model/tables came from the model bench on 49005ec:
+trim_w_mv 2.81, 5.63, 10.78, 22.03, 44.06 at tt; 2.81, 5.16, 10.31, 21.09, 41.72 at ss_cold.

@@ -58,3 +58,8 @@ N = 1 or any odd N the first decision of the run decides, and the trim ends anyw
 (within m/2 either way), as in this bench. No N averages a deterministic band away; the input
 noise does, and a toggling memory lowers the count's spread rather than raising it. So the memory
 asks for an odd N (63 in place of 64), not a larger one; the noise sets how large.
+
+**Since.** These runs were on the DAC's first sequence, whose hold closed before the bottom plates
+rose and whose switches left about 28 mV of charge on tp and tn in reset; slicer.spice now raises
+the bottoms first and carries dummies (doc/notes/slicer-trim-sc.md), and offset_cal's N is 63 by
+reset. The memory's figures in CI's trim bench are those of the present DAC.
