@@ -3,7 +3,7 @@
 fujara-rx is a receiver slice for a processor's host link on IHP SG13G2 1.2 V CMOS: a 2 GBd NRZ
 lane from the pad to 16-bit words at 125 MHz. A regulated-cascode front end takes the line, a
 two-stage CTLE with a 3-bit boost code equalises 14 dB of board loss, two half-rate StrongARM
-slicers with offset trim and an error slicer on a reference ladder decide the bits, and transistor
+slicers with a 5-bit switched-capacitor offset trim and an error slicer on a reference ladder decide the bits, and transistor
 1:4 demultiplexers hand nibbles at 250 MHz to SystemVerilog logic, which finishes the
 demultiplexing, checks PRBS7, calibrates the slicers' offsets and adapts the boost code and the
 error-slicer level by sign-sign LMS. A C++ IBIS-AMI model, fitted at every run to the transistor
@@ -20,6 +20,7 @@ the pins, the registers and every figure of the last sign-off run.
  │ rx_fe: rppd series R → RGC (level-shifted booster) → gain, active-inductor load → SF│
  │   ═ AC coupling ═> ctle (cal mute, 2 stages, CMFB) ─┬→ preamp → slicer E (ck0)    │
  │                                                     ├→ preamp → slicer O (ck180)  │
+ │        each data slicer's 5-bit SC trim DAC (ckw) holds its preamp's trim pair    │
  │                                                     └→ preamp → slicer_err (ck0)  │
  │                               ref_ladder(l[5:0]) → preamp → its reference pair    │
  │   slicer → demux4 (shift mid-window on ck180d / ck0d, word on ckw↓) → de, do, ee  │
