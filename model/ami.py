@@ -8,10 +8,10 @@ AMI_ROOT = "fujara_rx"
 DECLARATIONS = os.path.join(HERE, "tables", "ami_params.txt")   # compiled into the .so as well
 CORNERS = ("tt", "ss", "ss_cold", "ff")
 # adapt True: the SS-LMS of AMI_GetWave from boost 0 and dlev 0 (T 32, R 8, H 512, W 512) on PRBS7
-# through each shipped table's channel ends, frozen by its end rule, after 48500 (ff) to 86500 bits
-# (ss_cold, the slowest); 110000 keeps a quarter in hand. tests/test_ami_kit.py measures it again
+# through each shipped table's channel ends, frozen by its end rule, after 42500 (ss) to 79000 bits
+# (ss_cold, the slowest); 110000 keeps more than a quarter in hand. tests/test_ami_kit.py measures it again
 IGNORE_BITS = 110000
-IGNORE_CORNER, IGNORE_SETTLED = "ss_cold", 86500
+IGNORE_CORNER, IGNORE_SETTLED = "ss_cold", 79000
 
 
 def declarations():

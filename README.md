@@ -216,7 +216,7 @@ requires. Every parameter is checked against its declared range and type, and AM
 a message naming a bad one. `trim_e` and `trim_o` move the data slicers' thresholds in GetWave
 through the fitted bit weights; with `adapt` True, GetWave runs the RTL's SS-LMS with its end rule
 (`vote`, `turns`, `hold` and `window` are T, R, H and W) and Ignore_Bits (110000) covers its
-training, which freezes the codes after 48500 to 86500 bits on the shipped tables. `tests/test_ami_kit.py` copies the three files into an empty folder
+training, which freezes the codes after 42500 to 79000 bits on the shipped tables. `tests/test_ami_kit.py` copies the three files into an empty folder
 and loads them from another through pyibis-ami at each corner (`doc/notes/ami-kit.md`).
 
 ## The front end and its layout
