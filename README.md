@@ -32,6 +32,28 @@ the pins, the registers and every figure of the last sign-off run.
 
 ## Results
 
+The data slicers now carry the specification's switched-capacitor trim (doc/notes/slicer-trim-sc.md).
+The table below is still from the run of 10780d3, before that change. From the clean-clone
+`bash .ci/run` of 1688681, partly read while it ran:
+- pytest: 75 passed. SIGNOFF PASS rx_fe.
+- Lane (tt / ss / ss_cold / ff):
+  - 0 errors on 144 bits;
+  - eye 253.5 / 260.2 / 373.5 / 241.1 mVppd;
+  - energy 16.51 pJ/bit at tt;
+  - ami_eye_error 5.12 / 4.19 / 4.15 / 2.25 %;
+  - trained codes 3/26, 3/26, 3/39 and 3/25, trims 15 and 15 to 16.
+- Trim bench, first 13 samples: offset after trim at most 4 mV, decision memory 2 to 4 mV.
+
+The trim's own figures are hand runs of `signoff sim signoff/fujara_rx.toml slicer_tr --corner C`:
+
+| corner | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| half span (mV) | 45.1 | 43.0 | 42.9 | 47.3 |
+| smaller side (mV) | 43.8 | 41.8 | 41.4 | 45.7 |
+| largest step (mV) | 2.92 | 2.80 | 2.77 | 3.30 |
+
+ff's largest step misses 3.2 mV and is pending.
+
 Run: `bash .ci/run` (that is, `make test`) on a clean clone of commit 10780d3, 2026-12-22, with an
 empty HOME, every bench at every corner it names; the trim bench over 30 fixed-seed mismatch
 samples at tt. It exits 0 (75 pytest tests passed). Verdicts: SIGNOFF PASS for `rx_fe` (the drawn
