@@ -42,7 +42,10 @@ The table below is still from the run of 10780d3, before that change. From the c
   - energy 16.51 pJ/bit at tt;
   - ami_eye_error 5.12 / 4.19 / 4.15 / 2.25 %;
   - trained codes 3/26, 3/26, 3/39 and 3/25, trims 15 and 15 to 16.
-- Trim bench, first 13 samples: offset after trim at most 4 mV, decision memory 2 to 4 mV.
+- Trim bench, all 30 samples at tt:
+  - offset after trim at most 4 mV;
+  - offset sigma before trim 12.13 (E) and 10.13 mV (O);
+  - decision memory 2 to 4 mV.
 
 The trim's own figures are hand runs of `signoff sim signoff/fujara_rx.toml slicer_tr --corner C`:
 
