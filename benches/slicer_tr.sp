@@ -303,12 +303,8 @@ while ic < 6
     let vp = 0.15 - 0.3*ip
     alterparam a0 = $&vp
     if ic < 2
-      let lo = 0.036*(2*ic - 1)
-      let hi = 0.058*(2*ic - 1)
-      if ic = 0
-        let lo = -0.058
-        let hi = -0.036
-      end
+      let lo = -0.058 + 0.094*ic
+      let hi = -0.036 + 0.094*ic
       let nk = 6
     else
       let mid = thr[0] + (thr[1] - thr[0])*c/31

@@ -12,21 +12,31 @@ tails take the sources' 0.1 V (ss_cold) to 0.27 V (ff), and the CMFB takes up th
 at vb (the triode device is never starved).
 Gain = RLd / (RT + 1/gm), RLd = RL || RSH/2 the differential load: rppd over rppd with the
 pair's 1/gm beside RT; the current follows (vdd - Vcm)/RL, so gm holds too. Preamp bench
-(`signoff sim signoff/fujara_rx.toml preamp --corner C`), slicers as loads: 1.24 (ss) to 1.37 (ss_cold, ff) at 1 GHz; bandwidth 3.14 (ss_cold) to 3.55
-GHz (ff); input 10.1 to 11.5 fF a side; compression at +-300 mV in 0.44 to 0.55 dB.
+(`signoff sim signoff/fujara_rx.toml preamp --corner C` on 3163176), slicers as loads: 1.10 (tt),
+1.00 (ss), 1.17 (ss_cold), 1.18 (ff) at 1 GHz; bandwidth 3.25 / 3.04 / 3.04 / 3.45 GHz; input 11.2 /
+10.6 / 11.0 / 12.0 fF a side; compression at +-300 mV in 0.53 to 0.67 dB. With the trim pair
+taking a quarter of the loads' current and the longer pair, the gain at ss sits on the row's 1.0
+(it was 1.24 with 7 x 0.13 um and no trim pair): more gain needs a larger load drop, which the
+output common mode fixes.
 The pair conducts on either side to +-300 mV in: each half is a degenerated device, not a
 steered tail.
 
 ## Sizes and their reasons
 - XMB: 20 uA from the bias block, 2.5 uA/um at L 0.5 like the bias block's mirrors.
-- XM1, XM2: 7 um at L 0.13 (ng 7, 1 um fingers): input 10.1 to 11.5 fF a side against the 12 fF
-  budget, most of it the overlap Cgd times (1 + gain); at 10 um it was 14 to 16 fF. The drains are
-  crossed so that outp follows inp.
+- XM1, XM2: 6 um at L 0.2 um (ng 6, 1 um fingers), lengthened from 7 x 0.13 um for matching
+  (design review D5; doc/notes/trim-offset-sources.md): at 7 x 0.2 um the input read 12.9 fF and
+  the band 2.98 GHz at ss_cold, at 6 x 0.2 um 11.2 fF and 3.07 GHz (`signoff sim
+  signoff/fujara_rx.toml preamp --corner ss_cold`). The drains are crossed so that outp follows
+  inp.
+- XT1, XT2, XRTtp, XRTtn: the trim pair, two of the pair's fingers with 3 x RT of tail each to the
+  same vb, so each trim half is a third of an input half at the same current density; their gates
+  are the slicer's switched-capacitor DAC's held outputs (doc/notes/slicer-trim-sc.md). The error
+  slicer's two preamps tie them to their own inputs, so the pair stays matched.
 - XRTp, XRTn: 500 ohm each (w 2: 260 ohm/sq, 35 ohm of heads).
 - XCD: 20 fF across the sources (2 RT C: 8 GHz) holds the band against the slicer's 10 um pair
   (2.86 GHz at ss_cold without it, 3.14 with it); 40 fF gave 4.4 GHz, but the lift drew the trained
   boost two codes above the best eye's (adapt loss 15.5 % at ss_cold).
-- XMV: the CMFB's triode device, 30 um, its gate near vdd at ss_cold (the 7 um pair's higher VGS).
+- XMV: the CMFB's triode device, 30 um, its gate near vdd at ss_cold (the pair's VGS).
 - XRLp, XRLn: 2 kohm (w 1, l 7.42): 0.15 to 0.22 mA a side for 0.29 vdd of drop.
 - XRS1, XRS2, XRS3: the 2 x 20 kohm shunt sets the gain near 1.35 (RLd 1.82 kohm); its midpoint,
   with 40 kohm to vss, senses 0.8 of the output CM at cms.
