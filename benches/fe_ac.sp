@@ -3,6 +3,8 @@
 
 * KLU: the extracted front end's 477 transistor fingers (doc/notes/layout-rx_fe-solver.md)
 .options klu
+* 100 Gohm to ground: 1 nS a node moved the booster's bias (doc/notes/rshunt-rgc-bias.md)
+.options rshunt=1e11
 
 Vdd vdd 0 {vdd}
 * bias: 50 uA into ib from an ideal source (doc/interfaces.md, Bias)

@@ -182,7 +182,8 @@ def lane_deck(vdd, tphase, levels, codes, tstop, outfile, ac=False, clocks=True)
     d += "cckw ckw 0 10f\n"
     # rshunt: 1 Gohm from every node to ground (1 nA/V) gives the channel's nodes behind the 100 nF
     # coupling capacitors and the trim DACs' floating plates a DC path, so the operating point
-    # converges (doc/notes/lane-op.md, doc/notes/slicer-trim-sc.md)
+    # converges; at 100 Gohm the .ac deck's failed at tt (doc/notes/lane-op.md,
+    # doc/notes/rshunt-rgc-bias.md)
     d += ".options rshunt=1e9\n"
     # the ladder's levels at the dLev code as the operating point's first guess: with the fourth
     # preamp on refp and refn, gmin stepping under KLU failed and the transient op left rx_fe in a

@@ -1,6 +1,8 @@
 * slicer_tr: data slicer and error slicer behind their preamps, transient bench
 * (signoff supplies the models, the corner, .param vdd and the cells)
 * figures and drive: doc/benches.md; every figure at the CTLE output
+* 100 Gohm to ground: 1 nS a node drains the held trim gates (doc/notes/rshunt-rgc-bias.md)
+.options rshunt=1e11
 
 .param vcm={0.85*vdd/1.2} clklo=0
 * source per cycle (V differential, on 0.1 + k ns edges), step for the aperture

@@ -63,6 +63,10 @@ Cwpop pop 0 2f
 Cwpon pon 0 2f
 Xe  pep pen ck0 ckw te0 te1 te2 te3 te4 tpe tne qe qeb vdds 0 slicer
 Xo  pop pon ck1 ckw to0 to1 to2 to3 to4 tpo tno qo qob vdds 0 slicer
+* the held trim gates float in reset: the transient starts them at the CTLE's level, and 100
+* Gohm to ground does not drain them (doc/notes/rshunt-rgc-bias.md)
+.options rshunt=1e11
+.ic v(tpe)={0.7083*vdd} v(tne)={0.7083*vdd} v(tpo)={0.7083*vdd} v(tno)={0.7083*vdd}
 * demux flop and wire, each output
 Cqe  qe  0 5f
 Cqeb qeb 0 5f

@@ -334,7 +334,7 @@ form. The status column is true to the run named under the table.
    * - D3
      - the data slicers' trim is not the specified one
      - high
-     - a 5-bit binary switched-capacitor DAC per data slicer (``spice/slicer.spice``): binary arrays of the kit's smallest MIM and a 244-unit attenuator, refreshed on ckw (reset off, bottoms up, hold on in turn), holding the gates of a trim pair of a third of the preamp's pair (two of its 1 um fingers, L 0.2 um, each with 3 x RT of tail to the same vb): the trim adds (2/6)(tn - tp) at the preamp's input, 2.9 mV a code at 1.2 V; dummy switches just after the hold opens; a fixed unit puts code 16 at zero (``doc/notes/slicer-trim-sc.md``); the string and pairs of L4 withdrawn
+     - a 5-bit binary switched-capacitor DAC per data slicer (``spice/slicer.spice``): binary arrays of the kit's smallest MIM and a 244-unit attenuator, refreshed on ckw (reset off, bottoms up, hold on in turn), holding the gates of a trim pair of a third of the preamp's pair (two of its 1 um fingers, L 0.18 um, each with 3 x RT of tail to the same vb): the trim adds (2/6)(tn - tp) at the preamp's input, 2.9 mV a code at 1.2 V; dummy switches just after the hold opens; a fixed unit puts code 16 at zero (``doc/notes/slicer-trim-sc.md``); the string and pairs of L4 withdrawn
      - ``slicer_tr``: rows slicer_trim_range, slicer_trim_span, slicer_trim_lsb and slicer_trim_monotonic at every corner; the planted slip ``slicer_trim_bits_swapped`` (bits 3 and 4 exchanged) fails slicer_trim_monotonic; ``trim``, ``cal_data``
      - partly met: half span 45.1 / 43.0 / 42.9 / 47.3 mV, smaller side 43.8 / 41.8 / 41.4 / 45.7 mV, code 16 within 0.2 mV of zero, every step 2.5 to 3.3 mV and monotonic (tt / ss / ss_cold / ff, slicer_tr); the largest step 3.30 mV at ff against 3.2 and the preamp's input 12.24 fF at ff against 12 (pending); the decision times 224 / 329 / 420 / 162 ps at 2 mV
    * - D4
@@ -346,7 +346,7 @@ form. The status column is true to the run named under the table.
    * - D5
      - the stated cause of the offset spread is untrue
      - medium
-     - one diagnostic run at tt over the 30 seeds split the spread at the CTLE output into the muted CTLE's own offset (6.7 mV), the preamp's (5.0) and the StrongARM's (5.5) (``doc/notes/trim-offset-sources.md``); the preamp's pair lengthened to 0.2 um (six fingers: at seven the input was 12.9 fF); the StrongARM carries no trim pairs
+     - one diagnostic run at tt over the 30 seeds split the spread at the CTLE output into the muted CTLE's own offset (6.7 mV), the preamp's (5.0) and the StrongARM's (5.5) (``doc/notes/trim-offset-sources.md``); the preamp's pair lengthened to 0.18 um (six fingers: at 7 x 0.2 um the input was 12.9 fF, at 6 x 0.2 um the gain at ss 1.00 against 1.0); the StrongARM carries no trim pairs
      - ``trim``: rows trim_offset_sigma_e and _o (at most 10 mV over 30 samples)
      - cause corrected (pending's text and the note); sigma 13.8 (E) and 11.1 mV (O) over 16 samples, rows missed and pending: the CTLE's share is the largest
    * - D12

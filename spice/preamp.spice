@@ -5,12 +5,12 @@
 * bias diode: 20 uA, 2.5 uA/um
 XMB  ib ib vss vss sg13_lv_nmos w=8u l=0.5u ng=4
 
-* pair: 6 x 0.2 um, matching inside 12 fF; drains crossed
-XM1  outn inp sp vss sg13_lv_nmos w=6u l=0.2u ng=6
-XM2  outp inn sn vss sg13_lv_nmos w=6u l=0.2u ng=6
+* pair: 6 x 0.18 um, matching inside 12 fF; drains crossed
+XM1  outn inp sp vss sg13_lv_nmos w=6u l=0.18u ng=6
+XM2  outp inn sn vss sg13_lv_nmos w=6u l=0.18u ng=6
 * trim pair: a third of the pair, tail 3 x RT
-XT1  outn tp  stp vss sg13_lv_nmos w=2u l=0.2u ng=2
-XT2  outp tn  stn vss sg13_lv_nmos w=2u l=0.2u ng=2
+XT1  outn tp  stp vss sg13_lv_nmos w=2u l=0.18u ng=2
+XT2  outp tn  stn vss sg13_lv_nmos w=2u l=0.18u ng=2
 XRTtp stp vb vss rppd w=1u l=5.50u
 XRTtn stn vb vss rppd w=1u l=5.50u
 

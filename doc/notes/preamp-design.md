@@ -12,23 +12,25 @@ tails take the sources' 0.1 V (ss_cold) to 0.27 V (ff), and the CMFB takes up th
 at vb (the triode device is never starved).
 Gain = RLd / (RT + 1/gm), RLd = RL || RSH/2 the differential load: rppd over rppd with the
 pair's 1/gm beside RT; the current follows (vdd - Vcm)/RL, so gm holds too. Preamp bench
-(`signoff sim signoff/fujara_rx.toml preamp --corner C` on 3163176), slicers as loads: 1.10 (tt),
-1.00 (ss), 1.17 (ss_cold), 1.18 (ff) at 1 GHz; bandwidth 3.25 / 3.04 / 3.04 / 3.45 GHz; input 11.2 /
-10.6 / 11.0 / 12.0 fF a side; compression at +-300 mV in 0.53 to 0.67 dB. With the trim pair
-taking a quarter of the loads' current and the longer pair, the gain at ss sits on the row's 1.0
-(it was 1.24 with 7 x 0.13 um and no trim pair): more gain needs a larger load drop, which the
-output common mode fixes.
+(`signoff sim signoff/fujara_rx.toml preamp --corner C`, the pair at 6 x 0.18 um), slicers as
+loads: 1.11 (tt), 1.02 (ss), 1.18 (ss_cold), 1.19 (ff) at 1 GHz; bandwidth 3.26 / 3.06 / 3.05 /
+3.46 GHz; input 10.6 / 9.9 / 10.4 / 11.3 fF a side; compression at +-300 mV in 0.54 to 0.68 dB.
+With the trim pair taking a quarter of the loads' current and the longer pair, the gain at ss
+sits near the row's 1.0 (it was 1.24 with 7 x 0.13 um and no trim pair, and 1.00 at 6 x 0.2 um):
+more gain needs a larger load drop, which the output common mode fixes.
 The pair conducts on either side to +-300 mV in: each half is a degenerated device, not a
 steered tail.
 
 ## Sizes and their reasons
 - XMB: 20 uA from the bias block, 2.5 uA/um at L 0.5 like the bias block's mirrors.
-- XM1, XM2: 6 um at L 0.2 um (ng 6, 1 um fingers), lengthened from 7 x 0.13 um for matching
+- XM1, XM2: 6 um at L 0.18 um (ng 6, 1 um fingers), lengthened from 7 x 0.13 um for matching
   (design review D5; doc/notes/trim-offset-sources.md): at 7 x 0.2 um the input read 12.9 fF and
   the band 2.98 GHz at ss_cold, at 6 x 0.2 um 11.2 fF and 3.07 GHz (`signoff sim
-  signoff/fujara_rx.toml preamp --corner ss_cold`). The drains are crossed so that outp follows
-  inp.
-- XT1, XT2, XRTtp, XRTtn: the trim pair, two of the pair's fingers with 3 x RT of tail each to the
+  signoff/fujara_rx.toml preamp --corner ss_cold`), but the gain at ss 1.00 against the row's 1.0
+  and slicer_tr's input 12.04 fF at ff against 12; at 6 x 0.18 um 1.015 at ss and 11.3 fF at ff
+  (preamp bench), for 5 % more of the pair's share of the offset. The drains are crossed so that
+  outp follows inp.
+- XT1, XT2, XRTtp, XRTtn: the trim pair, two of the pair's fingers (L 0.18 as the pair) with 3 x RT of tail each to the
   same vb, so each trim half is a third of an input half at the same current density; their gates
   are the slicer's switched-capacitor DAC's held outputs (doc/notes/slicer-trim-sc.md). The error
   slicer's two preamps tie them to their own inputs, so the pair stays matched.

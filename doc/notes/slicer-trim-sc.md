@@ -61,22 +61,25 @@ read the trim in the second hold, and offset_cal waits its settle count after ea
 
 | corner | half span | smaller side | code 16 | steps (mean 0-7, mean 16-31, 7-8, 15-16) largest / smallest | 2 mV decision | preamp input |
 |---|---|---|---|---|---|---|
-| tt | 45.1 mV | 43.8 | +0.21 | 2.92 / 2.89 | 224 ps | 11.50 fF |
-| ss | 43.0 | 41.8 | +0.11 | 2.80 / 2.53 | 329 | 10.30 |
-| ss_cold | 42.9 | 41.4 | +0.12 | 2.77 / 2.75 | 420 | 11.41 |
-| ff | 47.3 | 45.7 | +0.20 | 3.30 / 3.04 | 162 | 12.24 |
+| tt | 46.0 mV | 44.6 | +0.19 | 2.97 / 2.95 | 225 ps | 10.64 fF |
+| ss | 43.0 | 41.8 | +0.11 | 2.80 / 2.53 | 328 | 10.01 |
+| ss_cold | 43.0 | 41.8 | +0.04 | 2.79 / 2.76 | 420 | 10.51 |
+| ff | 48.4 | 46.9 | +0.23 | 3.13 / 3.10 | 162 | 11.36 |
 
-(tt and ff on 49005ec, ss and ss_cold on f5c8f53, the same slicer with rshunt at 1 Tohm.) The rows
-want 40.5 to 49.5 mV and a largest step of 3.2: the step follows vdd, 1.105 from ss_cold to ff,
-and the trim pair's gm adds a few %, so ff's largest step misses by 0.1 mV when ss_cold's smaller
-side keeps 0.9 mV of margin (pending). The attenuator went from 209 to 240, 237 and 244 units.
+(The preamp's pairs at 6 x 0.18 um, rshunt at 100 Gohm.) The rows want 40.5 to 49.5 mV and a
+largest step of 3.2: the step follows vdd, 1.105 from ss_cold to ff, and the trim pair's gm adds a
+few %. At 1 Gohm the held gates leaked: ff's largest step read 3.30 mV and its half span 47.3, with
+the pairs at 6 x 0.2 um (doc/notes/rshunt-rgc-bias.md). The attenuator went from 209 to 240, 237
+and 244 units.
 
 **The operating point.** The tops and held gates have no DC path. With rshunt at 1 Tohm the
 plain operating point failed at ff (slicer_tr, the lane) and at tt (the model's slicer deck); an
-.ic in the cell made slicer_tr's plain `op` fail at ff; rshunt at 1 Gohm (1 nA a volt, 20 us on
-the hold capacitor) solves every deck tried (the lane's .ac and transient at tt and ff, the model's
-slicer deck at tt); clk_timing keeps an .ic on the DAC's nodes. Decks that hold ckw low put the
-trim gates on the CTLE's common mode by source.
+.ic in the cell made slicer_tr's plain `op` fail at ff. rshunt at 1 Gohm solved every deck but
+moved the front end's bias and drained the held gates (doc/notes/rshunt-rgc-bias.md). slicer_tr
+and the trim bench set 100 Gohm in their decks: slicer_tr solves at every corner, and the trim
+bench, like clk_timing, starts the held gates at the CTLE's level by `.ic`. The lane and the
+model's decks keep 1 Gohm. Decks that hold ckw low put the trim gates on the CTLE's common mode by
+source.
 
 **Energy.** The bottoms draw about 32 units of charge a ckw and the divider 10 uA: slicer_tr's
 energy a decision rose from 144 to about 190 fJ at tt, against the plan's 150 (0.1 mW on the lane).
