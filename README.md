@@ -11,7 +11,7 @@ blocks at the corner being judged, is what the logic trains on; the transistor l
 the codes it found. It is product IP: hand-written SPICE subcircuits on the kit's sg13_lv devices
 and passives, plain ngspice benches, synthesisable SystemVerilog and a model that reads like its
 equations. No compliance with any standard is claimed. The datasheet, `doc/datasheet.md`, holds
-the pins, the registers and every figure of the last sign-off run.
+the pins, the registers and every figure of the last complete sign-off run (see `signoff/pending`, datasheet).
 
 ```
  bench TX ─ 200 fF ─ 100 nF ─ stripline 14 dB @ 1 GHz ─ 200 fF ─┐ padp/padn
@@ -32,67 +32,52 @@ the pins, the registers and every figure of the last sign-off run.
 
 ## Results
 
-The data slicers now carry the specification's switched-capacitor trim (doc/notes/slicer-trim-sc.md).
-The table below is still from the run of 10780d3, before that change. From the clean-clone
-`bash .ci/run` of 1688681, partly read while it ran:
-- pytest: 75 passed. SIGNOFF PASS rx_fe.
-- Lane (tt / ss / ss_cold / ff):
-  - 0 errors on 144 bits;
-  - eye 253.5 / 260.2 / 373.5 / 241.1 mVppd;
-  - energy 16.51 pJ/bit at tt;
-  - ami_eye_error 5.12 / 4.19 / 4.15 / 2.25 %;
-  - trained codes 3/26, 3/26, 3/39 and 3/25, trims 15 and 15 to 16.
-- Trim bench, all 30 samples at tt:
-  - offset after trim at most 4 mV;
-  - offset sigma before trim 12.13 (E) and 10.13 mV (O);
-  - decision memory 2 to 4 mV.
-
-The trim's own figures are hand runs of `signoff sim signoff/fujara_rx.toml slicer_tr --corner C`:
-
-| corner | tt | ss | ss_cold | ff |
-|---|---|---|---|---|
-| half span (mV) | 45.1 | 43.0 | 42.9 | 47.3 |
-| smaller side (mV) | 43.8 | 41.8 | 41.4 | 45.7 |
-| largest step (mV) | 2.92 | 2.80 | 2.77 | 3.30 |
-
-ff's largest step misses 3.2 mV and is pending.
-
-Run: `bash .ci/run` (that is, `make test`) on a clean clone of commit 10780d3, 2026-12-22, with an
+Run: `bash .ci/run` (that is, `make test`) on a clean clone of commit 61c1a5d, 2026-12-23, with an
 empty HOME, every bench at every corner it names; the trim bench over 30 fixed-seed mismatch
-samples at tt. It exits 0 (75 pytest tests passed). Verdicts: SIGNOFF PASS for `rx_fe` (the drawn
-front end alone: DRC 0 errors with the kit's KLayout deck, LVS match, extraction,
-`fe_bandwidth_extracted` 2.78 GHz at ss and 3.07 at ss_cold, its layout fault caught by LVS) and
-SIGNOFF OPEN for `fujara_rx` (67 of 73 rows met, every miss listed in `signoff/pending`, its three
-planted faults caught: a preamp's CMFB sign in its netlist, the CTLE's boost bits swapped, the
-boost update's sign in the RTL). All figures are from transistors. The front end is its extracted
-layout in every bench (Magic's extraction through signoff, capacitance only), marked "extracted";
-the other blocks are schematics, as the specification draws only the front end. The lane ran with
-the codes the logic (the plain RTL of `rtl/`) trained on the model fitted at the same corner;
-none is typed in a bench. The datasheet (`make datasheet`, `doc/datasheet.md`) holds every row of
-both configurations from the same run. The specification's rows:
+samples at tt. 75 pytest tests passed. `rx_fe`: SIGNOFF PASS (the drawn front end alone: DRC 0
+errors with the kit's KLayout deck, LVS match, extraction, `fe_bandwidth_extracted`, its layout
+fault caught by LVS). `fujara_rx`: **not signed off**. The spec check ended in ERROR (52 of 75
+items passed): the lane bench at tt and at ss ran past its 40-minute time-out beside the other
+benches (their transients had started after 32 minutes of fit and training), and one of
+cal_data's two samples past its 15, so those rows were not measured in that run. The time-outs
+are now 70 and 30 minutes (`signoff/fujara_rx.toml`); no whole run has been made with them yet.
+Every other row is as below; each miss that was measured is listed in `signoff/pending`. All
+figures are from transistors; the front end is its extracted layout (capacitance only) in every
+bench, the other blocks are schematics. The lane ran with the codes the logic (`rtl/`) trained on
+the model fitted at the same corner.
 
 | row (limit) | tt | ss | ss_cold | ff | status |
 |---|---|---|---|---|---|
-| lane_errors, lane_errors_tt: PRBS7 errors, extracted front end (0) | 0 | 0 | 0 | 0 | met |
-| lane_bits, bits compared (>= 127) | 144 | 144 | 152 | 152 | met |
-| eye_height at the slicer inputs, extracted front end (>= 80 mVppd) | 252.4 | 258.4 | 368.0 | 240.3 | met |
-| energy_per_bit (<= 20 pJ, tt) | 16.60 | | | | met |
-| ami_eye_error, model's eye at the lane's instant against the lane's (<= 20 %) | 5.70 | 5.21 | 5.81 | 2.60 | met |
-| adapt_eye_loss, model eye at trained against best code (<= 15 %) | 2.83 | 0 | 1.61 | 7.58 | met |
-| margin_1e12, stretch: about the trained threshold at the instant, less 12 mV (>= 20 mV) | 110.9 | 112.3 | 170.2 | 100.2 | met |
-| timing_margin, stretch: smaller half-opening about the instant (>= 0.3 UI) | 0.43 | 0.42 | 0.43 | 0.42 | met |
+| lane_errors: PRBS7 errors, extracted front end (0) | timed out | timed out | 0 | 0 | not measured at tt, ss |
+| lane_bits, bits compared (>= 127) | | | 144 | 144 | |
+| eye_height at the slicer inputs (>= 80 mVppd) | | | 373.4 | 241.1 | |
+| energy_per_bit (<= 20 pJ, tt) | timed out | | | | not measured |
+| ami_eye_error (<= 20 %) | | | 4.15 | 2.25 | |
+| adapt_eye_loss (<= 15 %) | 12.16 | 0 | 1.12 | 7.15 | met |
+| margin_1e12, stretch (>= 20 mV) | 94.1 | 109.7 | 167.7 | 102.5 | met |
+| timing_margin, stretch (>= 0.3 UI) | 0.41 | 0.41 | 0.43 | 0.42 | met |
 | trim_offset_after, 30 samples (<= 12 mV) | 4 (worst) | | | | met |
-| trim_offset_before, 30 samples (reported) | 32 (worst) | | | | reported |
-| fe_bandwidth, extracted (>= 1.4 GHz, ss and ss_cold) | | 2.78 | 3.07 | | met |
+| trim_offset_before, 30 samples (reported) | 23 (worst) | | | | reported |
+| fe_bandwidth, extracted (>= 1.4 GHz, slow corners) | | 2.78 | 3.07 | | met |
 | return_loss to 1 GHz, extracted (>= 10 dB) | 32.9 | 30.2 | 35.1 | 23.6 | met |
-| ctle_peak_high, code 7 (>= 12 dB, slow corners) | | 13.22 | 13.96 | | met |
-| ctle_peak_low, code 0 (<= 4 dB, slow corners) | | 2.36 | 2.68 | | met |
-| channel_loss at 1 GHz (13.7 to 14.3 dB) | 14.05 | | | | met |
-| channel_pulse against FFT of S21 (<= 5 %) | 0.34 | | | | met |
-| ibis_ccomp (<= 10 %), ibis_iv (<= 5 %), tt / ss / ff | 0.000, 0.018 | 0.008, 0.017 | | 4.114, 0.019 | met |
+| ctle_peak_high, code 7 (>= 12 dB, slow corners) | | 13.19 | 13.93 | | met |
+| ctle_peak_low, code 0 (<= 4 dB, slow corners) | | 2.33 | 2.65 | | met |
+| channel_loss at 1 GHz (13.7 to 14.3 dB), channel_pulse (<= 5 %) | 14.05, 0.34 | | | | met |
+| ibis_ccomp (<= 10 %), ibis_iv (<= 5 %), tt / ss / ff | 0.095, 0.018 | 0.104, 0.017 | | 4.209, 0.019 | met |
 | logic_failures (0), logic_tests (>= 6) | 0, 15 | | | | met |
-| flow_setup_slack (>= 0 ns), worst of slow and fast Liberty | 0.158 | | | | met |
-| flow_hold_slack (>= 0 ns), flow_drc (0), flow_route_violations (0) | 0.123, 0, 0 | | | | met |
+| flow_setup_slack, flow_hold_slack (>= 0 ns), flow_drc (0) | 0.129, 0.123, 0 | | | | met |
+
+The data slicers' switched-capacitor trim, from the same run (slicer_tr): half span 46.0 / 43.0 /
+43.0 / 48.4 mV, smaller side 44.6 / 41.8 / 41.8 / 46.9 mV (rows 40.5 to 49.5), largest step 2.97 /
+2.80 / 2.79 / 3.13 mV (row 3.2), monotonic, the preamp's input 10.64 / 10.01 / 10.51 / 11.36 fF
+(row 12), the decision at 2 mV 328 and 420 ps at ss and ss_cold (row 430). The trim bench over 30
+samples: offset after trim 1 to 4 mV; sigma before trim 12.57 (E) and 10.26 mV (O) against 10 and
+the decision memory 2 to 3 mV against 2 (pending). The preamp: gain at 1 GHz 1.11 / 1.02 / 1.18 /
+1.19, band 3.26 / 3.06 / 3.05 / 3.46 GHz. clk_timing, the slicers behind their preamps: setup at
+least 206 ps, hold at least 182 ps, 0 order errors.
+
+Hand runs of the lane at tt and ss on the same commit, alone on the machine (`signoff sim
+signoff/fujara_rx.toml lane --corner C`): LANE_HAND_RUNS
 
 The margins are the model's (`model/stateye.py`, through pyibis-ami on AMI_Init's impulse at the
 trained codes) at a BER of 1e-12, at the lane's sampling instant (the lane's rule on the model's
@@ -112,52 +97,44 @@ lane's own instant, carried onto the model's pulse by the shift that best matche
 
 Training ends settled: boost is frozen at the centre of its dither and dLev then adapts alone and
 keeps the code of its last pair nearer half the ones above it (`doc/notes/logic-training-end.md`).
-The trained codes (boost / dLev) are 3 / 27, 3 / 26, 3 / 39 and 3 / 25 (tt, ss, ss_cold, ff),
-trims 15 / 15 at every corner; h0 is 155.3 / 150.9 / 215.0 / 152.3 mV (row 100 to 250), the
-largest one 183.1 / 172.6 / 248.6 / 182.8 mV (row 300). On the transistor lane 45.0 / 47.5 / 45.2
-/ 50.0 % of the even ones lie above the trained dLev (rows lane_err_above_dlev_low and _high, 35
-to 65 %), against the model's 37.5 / 53.1 / 50.0 / 45.3 % at the same codes (row
-lane_err_share_model, within 15 points): the error slicer's threshold is now fitted under the
-lane's own drive, and the lane's transmitter starts where PRBS7's running disparity sits at its
-mean, so the AC couplings hold the steady pattern's levels over the 190 bits
-(`doc/notes/fit-err-lane-drive.md`). The adapt loss is within the plan's 5 % aim but at ff
-(7.58 %), where the sign-sign loop's zero lies between boosts 2 and 3, nearer 3, and the best eye
-is at 2. The middle of the lane's half-height opening lies 0 ps from the sampling instant at every
-corner (row sampling_instant, 25 ps), and the eye at the instant is 98.9 / 98.7 / 99.0 / 99.9 % of
-the scan's largest (row lane_eye_at_instant, 97 %). The CTLE output's common-mode dip at the
-instants is 1.47 / 1.36 / 4.89 / 0.70 mV (row lane_cm_dip, 5 mV). The front end's own rows at every
-corner, extracted: |1 + A| at 1 GHz 3.48 and 3.83 at ss and ss_cold (row fe_booster_1ghz, >= 3),
-the follower's Zout at 1 GHz 108.4 / 124.7 / 103.0 / 94.3 ohm (row fe_zout_1ghz, <= 150),
-headroom, M1's least current and compression met. The IBIS file's C_comp is 49.81 / 45.45 / 49.81
-fF (typ / min / max, from tt, ss and tt: by value, as IBIS requires; ff's 47.84 fF lies between
-them, 4.1 % from max). The project's own rows (the design review's findings) are in the
-datasheet; six are missed and pending with their causes: the slicers' trim span and largest step
-at ff (57.5 and 3.87 mV against 49.5 and 3.2), the offset spread before trim (sigma 12.84 and
-11.91 mV against 10) and the preamp's reverse isolation over the cycle (5.05 mV differential and
-9.85 mV common mode at ff against 2 and 5).
+In the clean-clone run, at ss_cold and ff: trained codes (boost / dLev) 3 / 39 and 3 / 25, trims
+16 / 15 and 15 / 15; h0 216.0 and 152.3 mV (row 100 to 250), the largest one 248.9 and 182.4 mV
+(row 300); 47.5 and 50.0 % of the even ones above the trained dLev (rows 35 to 65 %), 8.4 and 9.4
+points from the model's share at the same codes (row 15); the middle of the half-height opening
+0 ps from the instant (row 25 ps), the eye at the instant 98.9 and 99.8 % of the scan's largest
+(row 97 %); energy 14.14 and 19.07 pJ a bit (the row is set at tt). The CTLE output's
+common-mode dip at the instants is 5.71 mV at ss_cold against 5 and 1.15 mV at ff (row
+lane_cm_dip, pending: O's instants carry the tail of the kick that slicer E and the error slicer
+give together). The adapt loss is 12.2 % at tt, within the row's 15 but above the plan's 5 % aim,
+and 7.1 % at ff. The front end's own rows at every corner, extracted: |1 + A| at 1 GHz 3.48 and
+3.83 at ss and ss_cold (row fe_booster_1ghz, >= 3), the follower's Zout at 1 GHz 108.4 / 124.7 /
+103.1 / 94.3 ohm (row fe_zout_1ghz, <= 150), headroom, M1's least current and compression met. The
+IBIS file's C_comp is 49.81 / 45.45 / 49.81 fF (typ / min / max, by value, as IBIS requires);
+against fresh transistor runs 0.095 / 0.104 / 4.21 % (tt / ss / ff). The decks whose figures
+rshunt at 1 Gohm moved now set 100 Gohm themselves (fe_ac, ibis, slicer_tr, trim); the lane and
+the model's decks keep 1 Gohm for their operating points, which holds the front end's booster
+bias about 7 mV low in them (`doc/notes/rshunt-rgc-bias.md`). The project's own rows (the design
+review's findings) are in the datasheet; the measured misses are pending with their causes: the
+offset spread before trim, the decision memory, the preamp's reverse isolation over the cycle
+(4.62 mV differential and 7.98 mV common mode at ff against 2 and 5) and the CM dip at ss_cold.
 
-The logic, routed by the kit's stock OpenROAD flow (`make flow`): 8,227 cells on a die of 221,818
-um2, setup slack +0.158 ns at the slow Liberty and +0.507 ns at the fast, hold +0.145 and +0.123
-ns, with the 5 % derate; 0 router violations and 0 DRC errors with the kit's KLayout deck. The end
-rule of the training added about 1,750 cells; its comparison and its load each take a ckw, as the
-slow Liberty asked (`doc/notes/logic-training-end.md`). The flow took 44.8 CPU minutes and 24.5
-minutes of wall time in this run (`doc/notes/flow-rx_logic.md`).
+The logic, routed by the kit's stock OpenROAD flow (`make flow`): 8,225 cells on a die of 221,728
+um2, setup slack +0.129 ns at the slow Liberty and +0.496 ns at the fast, hold +0.207 and +0.123
+ns, with the 5 % derate; 0 router violations and 0 DRC errors with the kit's KLayout deck
+(`doc/notes/flow-rx_logic.md`). The flow took 52.8 CPU minutes in the clean-clone run.
 
-Bench cost in that run (wall minutes a run, from each run folder's first and last file, one core
-each unless named; 8 cores, every bench sharing them): lane 23.6 to 26.2 a corner on the extracted
-front end; flow 24.5 on four threads; model 6.3 to 7.3 (the error slicer's fit under the lane's
-drive adds about 70 CPU seconds to each fit, in the model and lane benches and the model-bench
-fault); slicer_tr 7.9 to 8.9; clk_timing 5.1 to 5.8; cal_data 5.8 and 6.1 (2 samples); trim 2.2 to
-4.0 a sample (30 samples, 89 minutes in all); fe_ac 1.5 to 2.8; ctle_ac 1.8 to 2.1; preamp 2.2 to
-2.5; ibis 0.2 to 0.3; logic 2.1; channel 0.2. The whole CI took 58.0 minutes on 8 cores and 381 CPU
-minutes (`/usr/bin/time bash .ci/run`: 22,679 s user, 184 s system): 28 minutes over the
-architecture's 30 and about 1.9 times the 200 CPU minutes that keep a 2-core machine within 120
-minutes. The spec check took 44.7 minutes and the faults 9.9. The flow starts first, with the lane
-corners (the sign-off run takes its benches in the order of the locked rows, the longest first),
-so the critical path is a lane corner and the trim samples behind it. Earlier runs of the same
-benches took 48.6 to 61.1 minutes and 303 to 393 CPU minutes, the same benches running one and a
-half to three times as long from one day to the next on this machine. What remains to bring the
-run under 30 minutes and 200 CPU minutes is in `signoff/pending` (ci_time).
+Bench cost in that run (wall minutes a run, from each run folder's first and
+last file, one core each unless named; 8 cores, every bench sharing them): lane 30.3 and 30.4 at
+ss_cold and ff, tt and ss stopped at 40; trim 6.6 to 11.9 a sample (30 samples, 245 minutes in
+all, against 2.2 to 4.0 a sample before the switched-capacitor trim); model 10.4 to 14.5; flow 31.8
+(52.8 CPU minutes); slicer_tr 14.3 to 18.8; cal_data 14.7 and 14.9; clk_timing 7.5 to 7.6; fe_ac 2.0
+to 3.2; preamp 3.4 to 4.4; ctle_ac 1.9 to 3.9; logic 2.3; ibis 0.3; channel 0.1. The whole CI took
+122.6 minutes on 8 cores and 757 CPU minutes (`/usr/bin/time bash .ci/run`: 45,111 s user, 286 s
+system), exit 2: 93 minutes over the architecture's 30 and 3.8 times the 200 CPU minutes that keep
+a 2-core machine within 120. The spec check took 90.1 minutes and the faults 27.4. The trim
+samples, a third of the CPU, ran beside the lane corners and stretched them past their time-outs.
+What remains to bring the run under 30 minutes and 200 CPU minutes is in `signoff/pending`
+(ci_time).
 
 ## Use
 
