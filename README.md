@@ -77,7 +77,9 @@ the decision memory 2 to 3 mV against 2 (pending). The preamp: gain at 1 GHz 1.1
 least 206 ps, hold at least 182 ps, 0 order errors.
 
 Hand runs of the lane at tt and ss on the same commit, alone on the machine (`signoff sim
-signoff/fujara_rx.toml lane --corner C`): LANE_HAND_RUNS
+signoff/fujara_rx.toml lane --corner C`): every lane row met at both; 0 errors on 144 bits, eye 220.0 and 260.6 mVppd,
+energy 16.51 pJ a bit at tt (14.20 at ss), ami_eye_error 6.97 and 4.20 %, CM dip 2.00 and 1.83 mV,
+trained codes (boost / dLev) 4 / 23 and 3 / 26.
 
 The margins are the model's (`model/stateye.py`, through pyibis-ami on AMI_Init's impulse at the
 trained codes) at a BER of 1e-12, at the lane's sampling instant (the lane's rule on the model's
