@@ -245,8 +245,8 @@ form. The status column is true to the run named under the table.
      - records claim more than the runs
      - medium
      - statuses and comments true to the last run
-     - this table; ``spice/rx_fe.spice``'s comments
-     - met: L8's status reads open with its figures; ``spice/rx_fe.spice``'s comments carry the extracted figures of the circuit as it now is at the corners named; this table's rows B9 to B14 and V4 are from the run named below
+     - this table; ``doc/notes/rx_fe-sizes.md``
+     - met: L8's status reads open with its figures; ``doc/notes/rx_fe-sizes.md`` (the sizing record that stood as ``spice/rx_fe.spice``'s comments) carries the extracted figures of the circuit as it now is at the corners named; this table's rows B9 to B14 and V4 are from the run named below
    * - B15
      - the slicers kick the shared CTLE output
      - high
