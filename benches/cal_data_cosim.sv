@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
-// cal_data bench sequencer: the trim bench's ports (benches/trim_cosim.sv) and its offset_cal
-// settings, with one calibration at boost 0 started as soon as the channel has delivered the
+// cal_data bench sequencer: the trim bench's ports (benches/trim_cosim.sv) and its N, with
+// settle 7 and one calibration at boost 0 started as soon as the channel has delivered the
 // transmitter's first bits, and no offset bisections (doc/notes/review-r5-cal-data.md)
 
 module cal_data_cosim (
@@ -11,8 +11,8 @@ module cal_data_cosim (
 );
 
   localparam logic [7:0] NVote    = 8'd1;  // as the trim bench: one decision a step
-  localparam logic [3:0] Settle   = 4'd7;  // as the trim bench: each code read in the second
-                                           // ckw hold after it
+  localparam logic [3:0] Settle   = 4'd7;  // each code read in the second ckw hold after it
+                                           // (the trim bench reads in the first)
   localparam logic [3:0] CalStart = 4'd8;  // ck0 cycles from reset, then the next edge 1.6 ns
                                            // after a ckw rise, as in the trim bench: 14.1 ns, after
                                            // the first bit's 10.9 ns to rx_fe's output

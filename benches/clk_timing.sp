@@ -129,7 +129,8 @@ cw_ibpa ibpa 0 32f
 
 .control
 set noaskquit
-tran 5p 40n
+* steps of 10 ps at most: the figures within 0.3 ps of 5 ps (doc/notes/ci-bench-cost.md)
+tran 5p 40n 0 10p
 let h = 0.5*mean(v(vdd))
 let vd = 2*h
 let tstart = 6e-9

@@ -294,6 +294,7 @@ while ic < 6
   alterparam b3 = $&bb
   let bb = floor(c/16) % 2
   alterparam b4 = $&bb
+  reset
   let tsum = 0
   let tdif = 0
   let npre = 1
@@ -303,7 +304,6 @@ while ic < 6
   let ip = 0
   while ip < npre
     let vp = 0.15 - 0.3*ip
-    alterparam a0 = $&vp
     if ic < 2
       let lo = -0.058 + 0.094*ic
       let hi = -0.036 + 0.094*ic
@@ -317,8 +317,8 @@ while ic < 6
     let k = 0
     while k < nk
       let mid = (lo + hi)/2
-      alterparam a1 = $&mid
-      reset
+      * the source's own pwl, 4 ns late: no reset, no reparse
+      alter @vda[pwl] = [ 0 $&vp 4.6n $&vp 4.61n $&mid 5.6n $&mid ]
       tran 10p 5.6n
       let qv = v(q)[length(v(q)) - 1]
       destroy all
@@ -395,18 +395,17 @@ let ic = 0
 while ic < 2
   let c = 10 + 40*ic
   alterparam lcode = $&c
+  reset
   let tsum = 0
   let ip = 0
   while ip < 2
     let vp = 0.006*c + 0.15 - 0.3*ip
-    alterparam a0 = $&vp
     let lo = 0.006*c*0.8
     let hi = 0.006*c*1.2
     let k = 0
     while k < 6
       let mid = (lo + hi)/2
-      alterparam a1 = $&mid
-      reset
+      alter @vda[pwl] = [ 0 $&vp 0.6n $&vp 0.61n $&mid 1.6n $&mid ]
       tran 10p 1.6n
       let qv = v(qe)[length(v(qe)) - 1]
       destroy all

@@ -134,7 +134,7 @@ save v(vdd) v(vxe) v(vxo) v(sh1) v(sh0) v(fin) v(te0) v(te1) v(te2) v(te3) v(te4
 * the RTL and the sequencer, built for Icarus in this run's folder
 shell iverilog -g2012 -o trim_cosim.vvp $ROOT/benches/trim_cosim.sv $ROOT/rtl/offset_cal.sv
 
-* the run ends at the sequencer's end mark (fin), 188.1 ns when on time, or at 196 ns
+* the run ends at the sequencer's end mark (fin), 140.1 ns when on time, or at 196 ns
 stop when v(fin) > 0.6
 tran 50p 196n
 let vh = v(vdd)[0]/2

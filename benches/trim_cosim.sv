@@ -9,9 +9,9 @@ module trim_cosim (
 );
 
   localparam logic [7:0] NVote    = 8'd1;  // one decision a step: the deck has no noise
-  localparam logic [3:0] Settle   = 4'd7;  // two ckw periods a step: each code is read
-                                           // in the second hold after it lands
-  localparam int         CalPer   = 12;    // ckw periods from start to done: 6 steps of 8 cycles
+  localparam logic [3:0] Settle   = 4'd3;  // one ckw period a step: each code read in the
+                                           // first hold, about 4 % of a step short
+  localparam int         CalPer   = 6;     // ckw periods from start to done: 6 steps of 4 cycles
   localparam int         StepsB   = 7;     // before: +-64 mV in 0.5 mV codes, to 1 mV
   localparam int         StepsA   = 5;     // after: +-16 mV (codes 96..160), to 1 mV
   localparam logic [7:0] Mid      = 8'd128;
@@ -133,7 +133,7 @@ module trim_cosim (
           if (ph == 2'd3) pt <= PCal;
         end
         PCal: begin
-          // codes change at ph 3, 1.4 ns ahead of a ckw rise, read two periods on
+          // codes change at ph 3, 1.4 ns ahead of a ckw rise, read one period on
           vx_e <= Mid; vx_o <= Mid; sh0 <= 1'b0;
           if (ph == 2'd3) begin
             per <= per + 4'd1;

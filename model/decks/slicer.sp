@@ -3,6 +3,8 @@
 * (doc/notes/fit-method.md, doc/notes/fit-preamp.md). From fit.py: vcm, rout (the CTLE's output,
 * chain_ac.sp), x0..x6, dpre. The error slicer's own deck is slicer_err.sp.
 
+* op: gmin stepping fails on the latches, source stepping at once (doc/notes/fit-op-stepping.md)
+.options gminsteps=0
 Vdd vdd 0 {vdd}
 * clk rises (50 %) at 0.5 ns and each ns after it: forced decisions up to 4.5 ns, the input under
 * test at 5.5 ns

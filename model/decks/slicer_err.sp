@@ -3,6 +3,8 @@
 * (clock.sp), elo, ehi (ladder differences), erplo, ernlo, erphi, ernhi, rlad, clad (ladder.sp),
 * xalo .. xdlo, xahi .. xdhi (the four test levels of each code).
 
+* op: gmin stepping fails on the latches, source stepping at once (doc/notes/fit-op-stepping.md)
+.options gminsteps=0
 Vdd vdd 0 {vdd}
 * the bench's clocks behind 50 ohm, ckp's EMF at mid-swing at 1, 2, ... ns (benches/lane.py)
 Vckp ckpe 0 pulse(0 {vdd} 0.96875n 62.5p 62.5p 437.5p 1n)

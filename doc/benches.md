@@ -63,7 +63,8 @@ Thevenin equivalent at the code (its tap ratio (283 +- code)/400 of vdd,
 fF, and 30 um of wire); the ladder's 800 devices would cost about 2.3 CPU
 s per simulated ns. Clocks through 50 ohm.
 A threshold is the differential source voltage at which q flips: a
-bisection (alterparam + reset; cycle 0, clk rising at 0.1 ns, a forced
+bisection (alterparam + reset; the trim and slicer_err searches alter the
+source's pwl and run again without reset, a reset at each code; cycle 0, clk rising at 0.1 ns, a forced
 decision `pre`, cycle 1 at 1.1 ns the input under test, q read at 1.6 ns):
 8 steps over +-64 mV at codes 0 and 31 (0.5 mV), then 5 steps over +-4 mV
 around the straight line through them (0.25 mV) at the other codes;
@@ -137,16 +138,20 @@ fall, O's on its rise). 7 steps over +-64 mV (before) and 5 over +-16 mV
 (after), 0.5 mV codes, a bracket of 1 mV at the end; the threshold printed
 is its middle (within 0.5 mV). A threshold on a window's edge lies beyond
 it and fails row trim_memory.
-offset_cal: N = 1 decision a step (the deck has no noise), settle 7 ck0
-cycles: a step is two ckw periods, each code changes 1.4 ns ahead of a ckw
-rise and is read in the second hold after it (E's decision 5.6 ns after
-that rise, past the hold's dip; O's 6.1 ns), the first hold leaving about
-4 % of a step behind (the hold capacitor's share). Its codes reach t0..t4
-through dac_bridges.
+offset_cal: N = 1 decision a step (the deck has no noise), settle 3 ck0
+cycles: a step is one ckw period, each code changes 1.4 ns ahead of a ckw
+rise and is read in the first hold after it (E's decision 1.6 ns after
+that rise, past the hold's dip; O's 2.1 ns), about 4 % of the step short
+(the hold capacitor's share; the second hold is within 0.2 %). The
+product waits settle = 4 ckw periods a step, so the bench's codes can land
+no nearer than the product's: at most a code off, where an offset lies
+within 4 % of a step of a test level. The offsets after trim are read by
+their own bisections at the codes found. Its codes reach t0..t4 through
+dac_bridges.
 Sequence (ckw periods from 8.1 ns): bisection at trim 16, boost 0 (7);
-its thresholds shown; offset_cal at boost 0 (12); bisection at its codes
-(5); boost 0 -> 7 and the start 2 ns later; offset_cal (12); bisection
-(5); the end mark (fin), at which the transient stops (188.1 ns; not
+its thresholds shown; offset_cal at boost 0 (6); bisection at its codes
+(5); boost 0 -> 7 and the start 2 ns later; offset_cal (6); bisection
+(5); the end mark (fin), at which the transient stops (140.1 ns; not
 reached by 196 ns, the rows fail). Each threshold shows on vx for one
 cycle from a rise of sh1 (after a 1) or sh0 (after a 0) and is read
 0.75 ns after it; codes and flags with the thresholds after trim.
@@ -331,8 +336,8 @@ mismatch of the same seed (this deck has rx_fe's devices too): the codes found d
 ```
 Schedule (ck0 rises at 0.1 + k ns, ckw at 0.5 + 4m ns, as in `trim`): the first bit reaches
 rx_fe's output at 10.9 ns (tt); the start pulse comes at 14.1 ns and both offset_cal instances
-(boost code 0, as in the product's first calibration: the LMS is cleared in reset; settle 7 as
-in `trim`, each code read in the second ckw hold after it) read the slicers at 23.1, 31.1, 39.1,
+(boost code 0, as in the product's first calibration: the LMS is cleared in reset; settle 7,
+each code read in the second ckw hold after it, where `trim` reads in the first) read the slicers at 23.1, 31.1, 39.1,
 47.1 and 55.1 ns (codes final) and 63.1 ns (range check, done); the run stops at 64 ns.
 
 Figures (name = number):

@@ -34,3 +34,17 @@ against 86 to 114 ns before; samples 1 and 2 by hand at tt, side by side: 312 CP
 signoff/fujara_rx.toml trim --corner tt --samples 16 -j 2`: 5230 CPU s, 327 a sample, 49 minutes
 on two cores. Half the sequence is the two calibrations (48 ns each); a settle of 3 would save
 48 ns but read each code after one hold, about 4 % of its step short.
+
+**Settle 3.** The sequence's length, in CI beside the lane corners, ran the 30 samples to 245 CPU
+minutes and the lanes past their time-outs, so offset_cal now waits settle 3 (one ckw period a
+step) and reads each code in the first hold after it: E's decision 1.6 ns after the rise, past the
+dip, about 4 % of the step short. The product waits settle 4 ckw periods (its register's default),
+so the bench's codes can only land farther from the offset than the product's, by at most a code
+where an offset lies within 4 % of a step of a test level; the offsets after trim are still read
+by their own bisections at the codes found. The sequence ends at 140.1 ns against 188.1. `signoff
+sim signoff/fujara_rx.toml trim --corner tt --samples 30 -j 5` (beside a lane and two slicer_tr
+runs, load about 9 on 8 cores): 9341 CPU s, 311 a sample, 32.9 minutes; offset after trim 1 to 5
+mV (1 to 4 with settle 7 in the clean-clone run of 61c1a5d), sample 27's O the 5 mV (before -8
+mV, code 17 at boost 0, where code 18 would leave about -2); sigma before 12.57 (E) and 10.26 mV
+(O), unchanged, the first search being the same; memory 2 to 3 mV, 26 samples above 2 (24). Samples
+1 and 2 by hand gave the same codes with settle 3 and 7.
