@@ -5,6 +5,7 @@ front end, and with the transmitter idle (doc/notes/review-r5-cal-data.md).
 """
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -64,6 +65,7 @@ def trim_body():
 
 
 def deck(data):
+    name = "data" if data else "idle"
     levels = [2 * b - 1 for b in lane.prbs7(NBITS)] if data else [0] * NBITS
     pts = lane.tx_pwl(levels, lane.T0)
     d = (f"* cal_data, {'PRBS7 through the channel' if data else 'TX idle'} "
@@ -82,7 +84,9 @@ def deck(data):
     d += ("iibfe vdd ibfe 50u\n"
           "xfe padp padn fep fen ibfe vdd 0 rx_fe\n"
           "cw_fep fep 0 8f\ncw_fen fen 0 8f\n")
-    d += "* ---- benches/trim.sp from the CTLE on ----\n" + trim_body()
+    # each run its own build of the sequencer: the two run side by side in one folder
+    d += ("* ---- benches/trim.sp from the CTLE on ----\n"
+          + trim_body().replace(f'sim_args=["{COSIM}.vvp"]', f'sim_args=["{COSIM}_{name}.vvp"]'))
     # channel nodes behind the 100 nF have no DC path but through rx_fe (doc/notes/lane-op.md)
     d += ".options rshunt=1e12\n"
     sv = os.path.join(ROOT, "benches", COSIM + ".sv")
@@ -91,7 +95,7 @@ def deck(data):
     d += f""".control
 set num_threads=1
 save {' '.join(VEC)} v(vdd) {bits} v(done_e) v(done_o) v(oor_e) v(oor_o)
-shell iverilog -g2012 -o {COSIM}.vvp {sv} {cal}
+shell iverilog -g2012 -o {COSIM}_{name}.vvp {sv} {cal}
 tran 50p {TSTOP:.4e}
 let vh = v(vdd)[0]/2
 """
@@ -108,7 +112,7 @@ let x = floor((de + do)/(4*vh) + 0.01)
 echo "cal_done = $&x"
 let x = floor((oe + oo)/(2*vh) + 0.5)
 echo "oor = $&x"
-wrdata {'data' if data else 'idle'}.dat {' '.join(VEC)}
+wrdata {name}.dat {' '.join(VEC)}
 quit
 .endc
 .end
@@ -137,9 +141,12 @@ def main():
     print(f"# cal_data at corner {corner}, vdd {vdd} V, mismatch seed {seed}")
     lane.write_spiceinit(d)
     fig, wave = {}, {}
+    # the two transients side by side, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        logs = dict(zip(("data", "idle"), pool.map(lambda n: lane.run_ngspice(d, n, deck(n == "data")),
+                                                   ("data", "idle"))))
     for name in ("data", "idle"):
-        log = lane.run_ngspice(d, name, deck(name == "data"))
-        fig[name] = figures(log, name)
+        fig[name] = figures(logs[name], name)
         t, v = lane.read_wrdata(os.path.join(d, name + ".dat"), len(VEC))
         if t[-1] < TSTOP * 0.999:
             fail(f"run {name} ended at {t[-1]:.4e} s, before {TSTOP:.4e} s")

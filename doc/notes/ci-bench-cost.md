@@ -24,6 +24,22 @@ so compare within a pair only):
   against 263.62 ps, hold 182.72 against 183.03 ps, edge 61.61 against 61.38 ps, every other
   figure within 0.4 ps; 254 against 354 CPU s. At 20 ps the hold moved 1.7 ps and the edge 2.2 ps.
 
+- cal_data: its two transients (PRBS7, TX idle) side by side, each with its own build of the
+  sequencer in the run's folder, one ngspice thread each: `signoff sim signoff/fujara_rx.toml
+  cal_data --corner tt -j 2` printed every figure as the clean-clone run of 8be5b6c (codes 12/16
+  and 16/17 in both drives, 98 decisions, none differing), 7.5 minutes against 12.6 there, where it
+  was the last bench of the spec check to end.
+
+**The clean-clone run of 8be5b6c** (`bash .ci/run`, empty HOME, 8 cores, with the first four
+cuts): 116.2 minutes, 740 CPU minutes (44,098 s user, 307 s system), exit 0. Before fujara_rx's
+run 4.6 minutes (the venvs, the GDS, pytest, rx_fe's sign-off); its spec check 80.5 minutes, the
+lanes 42 minutes each beside the trim samples, cal_data started last and ended it; its faults 31
+minutes: each fault ran two corners at a time, and slicer_trim_bits_swapped's four slicer_tr runs
+(13 to 17 minutes each) were the longest, the model bench's four corners for
+ctle_boost_bits_swapped 16. That leaves about 4 minutes under the 7200 s; cal_data side by side
+takes about 4.5 off the spec check's end. The next cut is the slicer_tr corner itself (its 37 trim
+runs, each 4 ns of the DAC's two holds before the decision), then the lane and the trim sample.
+
 Tried and not kept: steps of 40 ps at most in slicer_tr's trim runs (the 4 ns wait): 11 % less
 CPU, but code 0's threshold moved one bisection step (0.34 mV). rx_fe's own sign-off run beside
 the other: it takes 2.4 minutes (295 CPU s), too little to move.
