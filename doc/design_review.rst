@@ -252,7 +252,7 @@ form. The status column is true to the run named under the table.
      - high
      - a preamplifier in front of each slicer, its own leaf cell (``spice/preamp.spice``), and a fourth that carries the ladder's levels to slicer_err's reference pair; every slicer figure referred to the CTLE output
      - ``slicer_tr``: ``kickback_mv`` at +-250 mV (row slicer_kickback, max 2 mV), ``kickback_cm_mv`` (row slicer_kickback_cm, max 5); ``preamp``: reverse isolation (rows preamp_reverse_diff, preamp_reverse_cm); the lane: ``cm_dip_mv`` (row lane_cm_dip, max 5) and ``err_above_dlev_pct`` (rows lane_err_above_dlev_low and _high, 35 to 65 %)
-     - partly met (clean-clone run of 61c1a5d): at the sampling instants the kick is 0.16 to 0.23 mV differential and 1.9 to 2.1 mV common mode at +-250 mV (both rows met at every corner); the lane's CM dip at the instants 5.71 mV at ss_cold against 5 (missed, pending) and 1.15 mV at ff, tt and ss not measured (the lane bench's time-out); the preamp's peak over the cycle 3.4 to 4.6 mV differential and 5.0 to 8.0 mV common mode (both missed, pending); error samples above dLev 47.5 and 50.0 % at ss_cold and ff, met
+     - partly met (clean-clone run of 8be5b6c): at the sampling instants the kick is 0.16 to 0.23 mV differential and 1.9 to 2.1 mV common mode at +-250 mV (both rows met at every corner); the lane's CM dip at the instants 5.71 mV at ss_cold against 5 (missed, pending), 2.00 / 1.83 / 1.15 mV at tt / ss / ff; the preamp's peak over the cycle 3.4 to 4.6 mV differential and 5.0 to 8.0 mV common mode (both missed, pending); error samples above dLev 47.5 and 50.0 % at ss_cold and ff, met
    * - B16
      - one circuit fault is a bench edit
      - low
@@ -336,31 +336,31 @@ form. The status column is true to the run named under the table.
      - high
      - a 5-bit binary switched-capacitor DAC per data slicer (``spice/slicer.spice``): binary arrays of the kit's smallest MIM and a 244-unit attenuator, refreshed on ckw (reset off, bottoms up, hold on in turn), holding the gates of a trim pair of a third of the preamp's pair (two of its 1 um fingers, L 0.18 um, each with 3 x RT of tail to the same vb): the trim adds (2/6)(tn - tp) at the preamp's input, 2.9 mV a code at 1.2 V; dummy switches just after the hold opens; a fixed unit puts code 16 at zero (``doc/notes/slicer-trim-sc.md``); the string and pairs of L4 withdrawn
      - ``slicer_tr``: rows slicer_trim_range, slicer_trim_span, slicer_trim_lsb and slicer_trim_monotonic at every corner; the planted slip ``slicer_trim_bits_swapped`` (bits 3 and 4 exchanged) fails slicer_trim_monotonic; ``trim``, ``cal_data``
-     - met (clean-clone run of 61c1a5d, slicer_tr): half span 46.0 / 43.0 / 43.0 / 48.4 mV, smaller side 44.6 / 41.8 / 41.8 / 46.9 mV, largest step 2.97 / 2.80 / 2.79 / 3.13 mV, monotonic, code 16 within 0.23 mV of zero (tt / ss / ss_cold / ff); the preamp's input 10.64 / 10.01 / 10.51 / 11.36 fF with its pairs at 6 x 0.18 um; the decision at 2 mV 328 and 420 ps at ss and ss_cold; with rshunt at 1 Gohm the held gates leaked and the step read 3.30 mV at ff (``doc/notes/rshunt-rgc-bias.md``)
+     - met (clean-clone run of 8be5b6c, slicer_tr): half span 46.0 / 43.0 / 43.0 / 48.4 mV, smaller side 44.6 / 41.8 / 41.8 / 46.9 mV, largest step 2.97 / 2.80 / 2.79 / 3.13 mV, monotonic, code 16 within 0.23 mV of zero (tt / ss / ss_cold / ff); the preamp's input 10.64 / 10.01 / 10.51 / 11.36 fF with its pairs at 6 x 0.18 um; the decision at 2 mV 328 and 420 ps at ss and ss_cold; with rshunt at 1 Gohm the held gates leaked and the step read 3.30 mV at ff (``doc/notes/rshunt-rgc-bias.md``)
    * - D4
      - the trim bench reads offsets to +-4 mV
      - high
      - each test value judged after a forced decision at +150 mV and at -150 mV; each threshold bisected to 1 mV; the offset their mean, the memory their difference (``doc/notes/trim-decision-memory.md``); offset_cal's N at 63 by reset, odd, since inside the memory's band the slicer alternates and an even N read it as all zeros
      - ``trim``: memory_mv (row trim_memory, at most 2 mV at tt over 30 samples), offsets before and after to 1 mV
-     - partly met (clean-clone run of 61c1a5d): offsets read to 1 mV and offset after trim 1 to 4 mV over the 30 samples (met); the memory 2 to 3 mV at tt over the 30 samples, 24 above 2, row trim_memory missed and pending: the SR latch's set PMOS, and the DAC's held gates floating in reset away from code 16
+     - partly met (clean-clone run of 8be5b6c): offsets read to 1 mV and offset after trim 1 to 5 mV over the 30 samples (met; offset_cal at settle 3, one ckw hold a step, ``doc/notes/trim-ckw-alignment.md``); the memory 2 to 3 mV at tt over the 30 samples, 26 above 2, row trim_memory missed and pending: the SR latch's set PMOS, and the DAC's held gates floating in reset away from code 16
    * - D5
      - the stated cause of the offset spread is untrue
      - medium
      - one diagnostic run at tt over the 30 seeds split the spread at the CTLE output into the muted CTLE's own offset (6.7 mV), the preamp's (5.0) and the StrongARM's (5.5) (``doc/notes/trim-offset-sources.md``); the preamp's pair lengthened to 0.18 um (six fingers: at 7 x 0.2 um the input was 12.9 fF, at 6 x 0.2 um the gain at ss 1.00 against 1.0); the StrongARM carries no trim pairs
      - ``trim``: rows trim_offset_sigma_e and _o (at most 10 mV over 30 samples)
-     - cause corrected (pending's text and the note); sigma 12.57 (E) and 10.26 mV (O) over the 30 samples (clean-clone run of 61c1a5d), rows missed and pending: the CTLE's share is the largest
+     - cause corrected (pending's text and the note); sigma 12.57 (E) and 10.26 mV (O) over the 30 samples (clean-clone run of 8be5b6c), rows missed and pending: the CTLE's share is the largest
    * - D12
      - two benches do not load or drive as the lane does
      - medium
      - ``clk_timing``: each slicer behind its own preamp as in rx_lane, the preamps on a copy of the CTLE's output (rppd and 80 fF a side), the DACs on the bench's div4 (``doc/notes/clocking-preamps.md``); ``ctle_ac``'s source is worked with the front end (D6 to D10)
      - ``clk_timing`` at every corner: rows demux_setup, demux_hold, demux_order; E's first shift flop printed
-     - met for clk_timing (clean-clone run of 61c1a5d): setup at least 206 ps, hold at least 182 ps, 0 order errors at every corner; ctle_ac open with the front end
+     - met for clk_timing (clean-clone run of 8be5b6c, 10 ps steps): setup at least 206 ps, hold at least 181.7 ps, 0 order errors at every corner; ctle_ac open with the front end
    * - W2
      - a trim switched by the clock edge onto the slicer's inputs cannot make a 2.9 mV step
      - high
      - no capacitor switched on the preamp's output or by the data-rate clock: the DAC holds DC gates in front of the gain and is refreshed on ckw (D3)
      - ``slicer_tr``: the trim rows at every corner; the ``preamp`` bench's band and input rows
-     - met: nothing switched on the preamp's output or by ck0 and ck180; the preamp's band 3.26 / 3.06 / 3.05 / 3.46 GHz (clean-clone run of 61c1a5d, preamp bench)
+     - met: nothing switched on the preamp's output or by ck0 and ck180; the preamp's band 3.26 / 3.06 / 3.05 / 3.46 GHz (clean-clone run of 8be5b6c, preamp bench)
    * - W3
      - the dither code whose net votes are nearer zero is a tie
      - medium
@@ -369,7 +369,8 @@ form. The status column is true to the run named under the table.
      - met: every case ends on the code nearer half (31 and 30)
 
 The status column is from `bash .ci/run` (``signoff run signoff/rx_fe.toml``, then ``signoff run
-signoff/fujara_rx.toml`` with the extracted front end) on a clean clone of commit 10780d3, every
+signoff/fujara_rx.toml`` with the extracted front end) on a clean clone of commit 8be5b6c where a
+row names it, and of commit 10780d3 elsewhere, every
 bench at every corner it names, and the trim bench over 30 samples at tt; the figures stand in the
 README's results table. B19's fresh-clone ``make lane CORNER=tt`` ran on a clone of 9cbe3f6; the
 RC-extracted run of B9 and the crossed corners of the front end are hand runs named in their notes.

@@ -32,31 +32,28 @@ the pins, the registers and every figure of the last complete sign-off run (see 
 
 ## Results
 
-Run: `bash .ci/run` (that is, `make test`) on a clean clone of commit 61c1a5d, 2026-12-23, with an
+Run: `bash .ci/run` (that is, `make test`) on a clean clone of commit 8be5b6c, 2026-12-23, with an
 empty HOME, every bench at every corner it names; the trim bench over 30 fixed-seed mismatch
 samples at tt. 75 pytest tests passed. `rx_fe`: SIGNOFF PASS (the drawn front end alone: DRC 0
 errors with the kit's KLayout deck, LVS match, extraction, `fe_bandwidth_extracted`, its layout
-fault caught by LVS). `fujara_rx`: **not signed off**. The spec check ended in ERROR (52 of 75
-items passed): the lane bench at tt and at ss ran past its 40-minute time-out beside the other
-benches (their transients had started after 32 minutes of fit and training), and one of
-cal_data's two samples past its 15, so those rows were not measured in that run. The time-outs
-are now 70 and 30 minutes (`signoff/fujara_rx.toml`); no whole run has been made with them yet.
-Every other row is as below; each miss that was measured is listed in `signoff/pending`. All
-figures are from transistors; the front end is its extracted layout (capacitance only) in every
-bench, the other blocks are schematics. The lane ran with the codes the logic (`rtl/`) trained on
-the model fitted at the same corner.
+fault caught by LVS). `fujara_rx`: SIGNOFF OPEN, **not signed off**: 69 of 75 spec items passed,
+every miss is listed in `signoff/pending`, and the four planted faults were caught. All figures
+are from transistors; the front end is its extracted layout (capacitance only) in every bench, the
+other blocks are schematics. The lane ran with the codes the logic (`rtl/`) trained on the model
+fitted at the same corner. The one later commit, cal_data's two transients side by side, was run
+by hand (the same figures) and not in a whole run.
 
 | row (limit) | tt | ss | ss_cold | ff | status |
 |---|---|---|---|---|---|
-| lane_errors: PRBS7 errors, extracted front end (0) | timed out | timed out | 0 | 0 | not measured at tt, ss |
-| lane_bits, bits compared (>= 127) | | | 144 | 144 | |
-| eye_height at the slicer inputs (>= 80 mVppd) | | | 373.4 | 241.1 | |
-| energy_per_bit (<= 20 pJ, tt) | timed out | | | | not measured |
-| ami_eye_error (<= 20 %) | | | 4.15 | 2.25 | |
+| lane_errors: PRBS7 errors, extracted front end (0) | 0 | 0 | 0 | 0 | met |
+| lane_bits, bits compared (>= 127) | 144 | 144 | 144 | 144 | met |
+| eye_height at the slicer inputs (>= 80 mVppd) | 220.0 | 260.6 | 373.4 | 241.1 | met |
+| energy_per_bit (<= 20 pJ, tt) | 16.51 | | | | met |
+| ami_eye_error (<= 20 %) | 6.97 | 4.20 | 4.15 | 2.25 | met |
 | adapt_eye_loss (<= 15 %) | 12.16 | 0 | 1.12 | 7.15 | met |
 | margin_1e12, stretch (>= 20 mV) | 94.1 | 109.7 | 167.7 | 102.5 | met |
 | timing_margin, stretch (>= 0.3 UI) | 0.41 | 0.41 | 0.43 | 0.42 | met |
-| trim_offset_after, 30 samples (<= 12 mV) | 4 (worst) | | | | met |
+| trim_offset_after, 30 samples (<= 12 mV) | 5 (worst) | | | | met |
 | trim_offset_before, 30 samples (reported) | 23 (worst) | | | | reported |
 | fe_bandwidth, extracted (>= 1.4 GHz, slow corners) | | 2.78 | 3.07 | | met |
 | return_loss to 1 GHz, extracted (>= 10 dB) | 32.9 | 30.2 | 35.1 | 23.6 | met |
@@ -71,14 +68,13 @@ The data slicers' switched-capacitor trim, from the same run (slicer_tr): half s
 43.0 / 48.4 mV, smaller side 44.6 / 41.8 / 41.8 / 46.9 mV (rows 40.5 to 49.5), largest step 2.97 /
 2.80 / 2.79 / 3.13 mV (row 3.2), monotonic, the preamp's input 10.64 / 10.01 / 10.51 / 11.36 fF
 (row 12), the decision at 2 mV 328 and 420 ps at ss and ss_cold (row 430). The trim bench over 30
-samples: offset after trim 1 to 4 mV; sigma before trim 12.57 (E) and 10.26 mV (O) against 10 and
+samples, offset_cal at settle 3: offset after trim 1 to 5 mV; sigma before trim 12.57 (E) and 10.26 mV (O) against 10 and
 the decision memory 2 to 3 mV against 2 (pending). The preamp: gain at 1 GHz 1.11 / 1.02 / 1.18 /
 1.19, band 3.26 / 3.06 / 3.05 / 3.46 GHz. clk_timing, the slicers behind their preamps: setup at
-least 206 ps, hold at least 182 ps, 0 order errors.
+least 206 ps, hold at least 181.7 ps, 0 order errors.
 
-Hand runs of the lane at tt and ss on the same commit, alone on the machine (`signoff sim
-signoff/fujara_rx.toml lane --corner C`): every lane row met at both; 0 errors on 144 bits, eye 220.0 and 260.6 mVppd,
-energy 16.51 pJ a bit at tt (14.20 at ss), ami_eye_error 6.97 and 4.20 %, CM dip 2.00 and 1.83 mV,
+The lane at tt and ss in the same run: 0 errors on 144 bits, eye 220.0 and 260.6 mVppd, energy
+16.51 pJ a bit at tt (14.20 at ss), ami_eye_error 6.97 and 4.20 %, CM dip 2.00 and 1.83 mV,
 trained codes (boost / dLev) 4 / 23 and 3 / 26.
 
 The margins are the model's (`model/stateye.py`, through pyibis-ami on AMI_Init's impulse at the
@@ -123,20 +119,19 @@ offset spread before trim, the decision memory, the preamp's reverse isolation o
 The logic, routed by the kit's stock OpenROAD flow (`make flow`): 8,225 cells on a die of 221,728
 um2, setup slack +0.129 ns at the slow Liberty and +0.496 ns at the fast, hold +0.207 and +0.123
 ns, with the 5 % derate; 0 router violations and 0 DRC errors with the kit's KLayout deck
-(`doc/notes/flow-rx_logic.md`). The flow took 52.8 CPU minutes in the clean-clone run.
+(`doc/notes/flow-rx_logic.md`). The flow took 35.5 minutes beside the other benches in the clean-clone
+run of 8be5b6c (52.8 CPU minutes in that of 61c1a5d).
 
-Bench cost in that run (wall minutes a run, from each run folder's first and
-last file, one core each unless named; 8 cores, every bench sharing them): lane 30.3 and 30.4 at
-ss_cold and ff, tt and ss stopped at 40; trim 6.6 to 11.9 a sample (30 samples, 245 minutes in
-all, against 2.2 to 4.0 a sample before the switched-capacitor trim); model 10.4 to 14.5; flow 31.8
-(52.8 CPU minutes); slicer_tr 14.3 to 18.8; cal_data 14.7 and 14.9; clk_timing 7.5 to 7.6; fe_ac 2.0
-to 3.2; preamp 3.4 to 4.4; ctle_ac 1.9 to 3.9; logic 2.3; ibis 0.3; channel 0.1. The whole CI took
-122.6 minutes on 8 cores and 757 CPU minutes (`/usr/bin/time bash .ci/run`: 45,111 s user, 286 s
-system), exit 2: 93 minutes over the architecture's 30 and 3.8 times the 200 CPU minutes that keep
-a 2-core machine within 120. The spec check took 90.1 minutes and the faults 27.4. The trim
-samples, a third of the CPU, ran beside the lane corners and stretched them past their time-outs.
-What remains to bring the run under 30 minutes and 200 CPU minutes is in `signoff/pending`
-(ci_time).
+Bench cost in that run (wall minutes a run, from each run folder's first and last file, one core
+each unless named; 8 cores, every bench sharing them): lane 42 at each corner; trim 5.1 to 10.1 a
+sample (30 samples); model 10.0 to 12.3 (two ngspice runs at a time); flow 35.5; slicer_tr 13.3 to
+17.1; cal_data 12.4 and 12.7; clk_timing 3.8 to 4.9; fe_ac 1.8 to 3.8; preamp 2.8 to 4.0; ctle_ac
+1.8 to 3.4; logic 2.9; ibis 0.3; channel 0.3. The whole CI took 116.2 minutes on 8 cores and 740
+CPU minutes (`/usr/bin/time bash .ci/run`: 44,098 s user, 307 s system), exit 0: 4.6 minutes
+before fujara_rx's run, its spec check 80.5, its faults 31 (each fault two corners at a time, the
+slicer_tr runs of slicer_trim_bits_swapped the longest). That is 86 minutes over the
+architecture's 30 and 3.7 times the 200 CPU minutes that keep a 2-core machine within 120; the cuts
+made and those still to make are in `doc/notes/ci-bench-cost.md` and `signoff/pending` (ci_time).
 
 ## Use
 
