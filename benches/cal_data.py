@@ -33,7 +33,7 @@ def fail(msg):
     sys.exit(1)
 
 
-def trim_body():
+def trim_body(vvp):
     """trim.sp's elements and models, without its title, its ideal front end and its control."""
     lines = open(TRIM).read().splitlines()
     start = 1
@@ -61,7 +61,7 @@ def trim_body():
         if text.count(need) != 1:
             fail(f"benches/trim.sp has not one '{need}'")
     # the same ports under d_cosim, the short schedule inside
-    return text.replace('sim_args=["trim_cosim.vvp"]', f'sim_args=["{COSIM}.vvp"]')
+    return text.replace('sim_args=["trim_cosim.vvp"]', f'sim_args=["{vvp}"]')
 
 
 def deck(data):
@@ -85,8 +85,7 @@ def deck(data):
           "xfe padp padn fep fen ibfe vdd 0 rx_fe\n"
           "cw_fep fep 0 8f\ncw_fen fen 0 8f\n")
     # each run its own build of the sequencer: the two run side by side in one folder
-    d += ("* ---- benches/trim.sp from the CTLE on ----\n"
-          + trim_body().replace(f'sim_args=["{COSIM}.vvp"]', f'sim_args=["{COSIM}_{name}.vvp"]'))
+    d += "* ---- benches/trim.sp from the CTLE on ----\n" + trim_body(f"{COSIM}_{name}.vvp")
     # channel nodes behind the 100 nF have no DC path but through rx_fe (doc/notes/lane-op.md)
     d += ".options rshunt=1e12\n"
     sv = os.path.join(ROOT, "benches", COSIM + ".sv")

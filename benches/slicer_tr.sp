@@ -137,6 +137,10 @@ let gpre = 0
 let kv = 0
 let idc = 0
 let vdc = 0
+let tshv = 0
+let ta = 0
+let tb = 0
+let tc = 0
 let x = 0
 let steps = vector(10)
 save v(q) v(qe) v(vdd) i(vdds) i(vddp) i(vinac) v(inpac) v(innac) v(pep) v(pen) v(xd) v(xs) v(xc)
@@ -274,7 +278,11 @@ alterparam a5 = -0.002
 * trim: thresholds at codes 0, 31, then 7, 8, 15, 16 (the carries into bits
 * 3 and 4), each after a forced 1; clocks and data 4 ns late, so the
 * decisions fall in the DAC's second hold
-alterparam tsh = 4n
+let tshv = 4e-9
+alterparam tsh = $&tshv
+let ta = 0.6e-9 + tshv
+let tb = ta + 10e-12
+let tc = 1.6e-9 + tshv
 let codes[0] = 0
 let codes[1] = 31
 let codes[2] = 7
@@ -317,9 +325,9 @@ while ic < 6
     let k = 0
     while k < nk
       let mid = (lo + hi)/2
-      * the source's own pwl, 4 ns late: no reset, no reparse
-      alter @vda[pwl] = [ 0 $&vp 4.6n $&vp 4.61n $&mid 5.6n $&mid ]
-      tran 10p 5.6n
+      * the source's own pwl, tsh late: no reset, no reparse
+      alter @vda[pwl] = [ 0 $&vp $&ta $&vp $&tb $&mid $&tc $&mid ]
+      tran 10p $&tc
       let qv = v(q)[length(v(q)) - 1]
       destroy all
       if qv > vh
