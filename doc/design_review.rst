@@ -4,7 +4,7 @@ Design review table
 Every finding against the design, from the review of the plan (R1 to R8), its second review (cases
 C1 to C3), the review of the first transistor lane (L1 to L9), the review of the training plan (T1 to
 T4), the review of the built lane (B1 to B20), the review of the revised plan (V1 to V5), the review
-of the repairs (D1 to D13) and of the plan revised for them (W1 to W4), with the failing case it names, its severity, the fix (or the reason for none), and the
+of the repairs (D1 to D13), of the plan revised for them (W1 to W4) and of the IBIS kit's documents (K1), with the failing case it names, its severity, the fix (or the reason for none), and the
 test or run that shows what became of it. Severity: *high*, the lane fails a binding row or carries
 wrong data; *medium*, a row is met only by luck or a check can pass wrongly; *low*, cost, time or
 form. The status column is true to the run named under the table.
@@ -367,6 +367,12 @@ form. The status column is true to the run named under the table.
      - each code measured over a fixed window after its drop window, not by the counts that made it step; a tie to the code whose net is above zero; every load starts a drop window
      - cocotb ``test_sslms_end_pairs``: dLev over pairs at 66 / 40 % and 45 / 30 % at T = 1 and T = 255
      - met: every case ends on the code nearer half (31 and 30)
+   * - K1
+     - the ``.ibs``'s clamp slope, 120 / 131 / 110 ohm differential, exceeds the in-band termination; ``ami_eye_error`` bypasses the ``.ibs``
+     - medium
+     - the ``.ibs`` notes, README and datasheet state both
+     - none (documents); ``make ibis`` writes the slopes
+     - stated; the termination stays with D6, pending
 
 The status column is from `bash .ci/run` (``signoff run signoff/rx_fe.toml``, then ``signoff run
 signoff/fujara_rx.toml`` with the extracted front end) on a clean clone of commit 8be5b6c where a

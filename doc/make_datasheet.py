@@ -70,6 +70,12 @@ POWER = [("p_fe_mw", "rx_fe"), ("p_ctle_mw", "ctle"), ("p_slc_mw", "slicers, err
          ("p_bias_mw", "bias (with the bench's 100 uA reference)"), ("power_mw", "total"),
          ("energy_pj", "energy per bit (pJ), total / 2 Gb/s")]
 
+# words after a locked row's own description, where the datasheet says more of how it is taken
+ABOUT_MORE = {
+    "ami_eye_error": "the model on the transistor chain's own pad response (the pads loaded by rx_fe "
+                     "itself), not through the `.ibs`'s C_comp and clamp tables",
+}
+
 # benches whose every figure the datasheet lists, once the configuration has them
 EXTRA_BENCHES = [
     ("flow", "The logic's layout",
@@ -727,7 +733,8 @@ def spec_table(name, cfg, rep, vals, pend, partial):
         src = source_text(b or {}, [v["netlist"] for v in got], drawn) if got else ""
         frm = (f"{name} `spec/{bench}/`" + (f", {src}" if src else "") if b
                else f"{name}: no bench `{bench}` in the configuration")
-        lines.append(f"| {rn} | {md(row.get('about', ''))} | {limit_text(row)} | {md(row.get('unit', ''))} | "
+        about = "; ".join(w for w in (row.get("about", ""), ABOUT_MORE.get(rn, "")) if w)
+        lines.append(f"| {rn} | {md(about)} | {limit_text(row)} | {md(row.get('unit', ''))} | "
                      + " | ".join(cells) + f" | {oth} | {md(status)} | {frm} |")
     return lines
 
@@ -956,6 +963,9 @@ def build(args):
     o.append("")
     o.append("The lane, `signoff/fujara_rx.toml`:")
     o.append("")
+    for rn in ABOUT_MORE:
+        if not any(r["name"] == rn for r in cfg["spec"]):
+            stop(f"ABOUT_MORE names {rn}, no row of signoff/fujara_rx.toml")
     o += spec_table("fujara_rx", cfg, reps["fujara_rx"], vals["fujara_rx"], pend, partial)
     o.append("")
     o.append("The drawn front end alone, `signoff/rx_fe.toml`:")

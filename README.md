@@ -91,7 +91,9 @@ slicers' own noise, decision time, metastability and kickback, the clock buffers
 duty-cycle error and the skew between ck0 and ck180, mismatch beyond the residual offset,
 compression, patterns longer than PRBS7 and the transmitter's own jitter and noise
 (`doc/notes/margin-instant.md`). `ami_eye_error` compares the model's eye with the lane's at the
-lane's own instant, carried onto the model's pulse by the shift that best matches the two pulses.
+lane's own instant, carried onto the model's pulse by the shift that best matches the two pulses;
+the model's channel is the transistor chain's own pad response (the pads loaded by rx_fe itself),
+not the `.ibs`'s C_comp and clamp tables.
 
 Training ends settled: boost is frozen at the centre of its dither and dLev then adapts alone and
 keeps the code of its last pair nearer half the ones above it (`doc/notes/logic-training-end.md`).
@@ -207,16 +209,23 @@ The logic trains the lane; no code is typed in a bench. The `model` and `lane` b
 
 Board and package teams receive three files: `ibis/fujara_rx.ibs`, `ibis/fujara_rx.ami` and
 `model/build/libfujara_rx.so` (`make model-lib`). They work from any folder: the fitted tables of
-tt, ss, ss_cold and ff (`model/tables/`, written by `make tables` from the model bench's fit at
-each corner) are compiled into the library, and the `.ami` parameter `corner` picks one. The
-`.ibs` columns typ, min and max are the corners tt, ss and ff for the clamp tables; ss_cold has no
-IBIS column; C_comp's min and max hold the smallest and largest values (ff and ss), as IBIS
-requires. Every parameter is checked against its declared range and type, and AMI_Init fails with
-a message naming a bad one. `trim_e` and `trim_o` move the data slicers' thresholds in GetWave
-through the fitted bit weights; with `adapt` True, GetWave runs the RTL's SS-LMS with its end rule
-(`vote`, `turns`, `hold` and `window` are T, R, H and W) and Ignore_Bits (110000) covers its
-training, which freezes the codes after 42500 to 79000 bits on the shipped tables. `tests/test_ami_kit.py` copies the three files into an empty folder
-and loads them from another through pyibis-ami at each corner (`doc/notes/ami-kit.md`).
+tt, ss, ss_cold and ff (`model/tables/`, written by `make tables` from the model bench's fit at each
+corner) are compiled into the library, and the `.ami` parameter `corner` picks one. The `.ibs`
+columns typ, min and max are the corners tt, ss and ff for the clamp tables; ss_cold has no IBIS
+column; C_comp's min and max hold the smallest and largest values (ss and tt), as IBIS requires. The
+series rppd and the RGC input terminate the pads at about 100 ohm differential in band (row
+return_loss: at least 23.6 dB from 10 MHz to 1 GHz at every corner), but the clamp tables hold the
+pin's DC current, and with the booster AC-coupled their slope at the pad's own level is 60.1 / 65.6
+/ 55.1 ohm a side (typ / min / max, as read from the file), 120 / 131 / 110 ohm differential: a
+channel built on C_comp and the tables carries more signal at the pads than the die has, and
+`ami_eye_error` is taken on the transistor chain's own pad response, not through the `.ibs`. Every
+parameter is checked against its declared range and type, and AMI_Init fails with a message naming a
+bad one. `trim_e` and `trim_o` move the data slicers' thresholds in GetWave through the fitted bit
+weights; with `adapt` True, GetWave runs the RTL's SS-LMS with its end rule (`vote`, `turns`, `hold`
+and `window` are T, R, H and W) and Ignore_Bits (110000) covers its training, which freezes the
+codes after 42500 to 79000 bits on the shipped tables. `tests/test_ami_kit.py` copies the three
+files into an empty folder and loads them from another through pyibis-ami at each corner
+(`doc/notes/ami-kit.md`).
 
 ## The front end and its layout
 
