@@ -40,8 +40,11 @@ fault caught by LVS). `fujara_rx`: SIGNOFF OPEN, **not signed off**: 69 of 75 sp
 every miss is listed in `signoff/pending`, and the four planted faults were caught. All figures
 are from transistors; the front end is its extracted layout (capacitance only) in every bench, the
 other blocks are schematics. The lane ran with the codes the logic (`rtl/`) trained on the model
-fitted at the same corner. The one later commit, cal_data's two transients side by side, was run
-by hand (the same figures) and not in a whole run.
+fitted at the same corner. A clean-clone `bash .ci/run` of 4b860ae (2026-12-24, empty HOME, 8
+cores), which adds cal_data's two transients side by side and the documents of the IBIS kit, gave
+every figure of this table and of the datasheet's results again, the same verdicts and pending
+list, and the lock compared and passed: 104.3 minutes wall, the spec check 67.9 and the faults
+32.2 (its CPU time was not measured).
 
 | row (limit) | tt | ss | ss_cold | ff | status |
 |---|---|---|---|---|---|
