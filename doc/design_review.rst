@@ -2,12 +2,13 @@ Design review table
 ===================
 
 Every finding against the design, from the review of the plan (R1 to R8), its second review (cases
-C1 to C3), the review of the first transistor lane (L1 to L9), the review of the training plan (T1 to
-T4), the review of the built lane (B1 to B20), the review of the revised plan (V1 to V5), the review
-of the repairs (D1 to D13), of the plan revised for them (W1 to W4) and of the IBIS kit's documents (K1), with the failing case it names, its severity, the fix (or the reason for none), and the
-test or run that shows what became of it. Severity: *high*, the lane fails a binding row or carries
-wrong data; *medium*, a row is met only by luck or a check can pass wrongly; *low*, cost, time or
-form. The status column is true to the run named under the table.
+C1 to C3), the review of the first transistor lane (L1 to L9), the review of the training plan (T1
+to T4), the review of the built lane (B1 to B20), the review of the revised plan (V1 to V5), the
+review of the repairs (D1 to D13), of the plan revised for them (W1 to W4) and of the IBIS kit's
+documents (K1), with the failing case it names, its severity, the fix (or the reason for none), and
+the test or run that shows what became of it. Severity: *high*, the lane fails a binding row or
+carries wrong data; *medium*, a row is met only by luck or a check can pass wrongly; *low*, cost,
+time or form. The status column is true to the run named under the table.
 
 .. list-table::
    :header-rows: 1
